@@ -1,0 +1,62 @@
+"""The accuracy gate on the written library, read back from its file."""
+
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from ..characterise import Limits, judge
+from ..liberty.read import read_cell
+from ..measure.interp import bilinear
+
+
+class GateError(Exception):
+    pass
+
+
+def written_table(cell, output: str, related: str, sense: str, output_edge: str):
+    pin = cell.pins.get(output)
+    if pin is None:
+        raise GateError(f"{cell.name}: output {output} missing from the written library")
+    for group in pin.timing:
+        if group.related_pin == related and group.timing_sense == sense:
+            try:
+                return group.tables[f"cell_{output_edge}"], group.tables[f"{output_edge}_transition"]
+            except KeyError as error:
+                raise GateError(f"{cell.name} {output}/{related}/{sense}: table {error} missing") from None
+    raise GateError(f"{cell.name} {output}/{related}/{sense}: timing group missing from the written library")
+
+
+def check_written(library: Path, records: list[dict], limits: Limits, header) -> list[dict]:
+    """Judge every written table against its held-out runs; one row per table."""
+    rows = []
+    cells = {}
+    for record in records:
+        name = record["cell"]
+        if name not in cells:
+            cells[name] = read_cell(library, name)
+        delay_table, slew_table = written_table(cells[name], record["output"], record["related_pin"],
+                                                record["sense"], record["output_edge"])
+        t, c = header.time_unit, header.capacitance_unit
+        xs = np.array([point["slew"] for point in record["points"]])
+        ys = np.array([point["load"] for point in record["points"]])
+        if len(xs) == 0:
+            raise GateError(f"{name} {record['table']}: no held-out points")
+        predicted = [bilinear(np.asarray(table.index_1) * t, np.asarray(table.index_2) * c,
+                              np.asarray(table.values) * t, xs, ys) for table in (delay_table, slew_table)]
+        gate = judge(limits, predicted[0], predicted[1], list(zip(xs, ys)),
+                     [point["delay"] for point in record["points"]],
+                     [point["slew_ngspice"] for point in record["points"]])
+        rows.append(dict(cell=name, table=record["table"], passed=gate.passed, worst=gate.worst))
+    return rows
+
+
+def load_records(path: Path) -> list[dict]:
+    if not path.is_file():
+        raise GateError(f"{path}: held-out record missing")
+    data = json.loads(path.read_text())
+    if "tables" not in data:
+        raise GateError(f"{path}: no tables section")
+    return data["tables"]

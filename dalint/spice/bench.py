@@ -1,0 +1,179 @@
+"""Benches: one loaded circuit a session, one standalone deck a point."""
+
+from __future__ import annotations
+
+import hashlib
+from dataclasses import dataclass, field, replace
+from functools import lru_cache
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
+
+
+@dataclass(frozen=True)
+class Source:
+    pin: str
+    node: str
+    v1: float
+    v2: float
+    delay: float = 0.0
+    ramp: float = 1e-12
+
+
+@dataclass(frozen=True)
+class Load:
+    node: str
+    value: float
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    ports: tuple[str, ...]
+    cell: str
+
+
+@dataclass(frozen=True)
+class Probe:
+    """A crossing of `node` at `fraction` of the supply, in `direction`."""
+
+    node: str
+    direction: str
+    fraction: float
+
+    @property
+    def key(self) -> str:
+        return f"{self.node}:{self.direction}:{self.fraction:.6f}"
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """What a session loads once: models, netlists, instances, source and load names."""
+
+    bench: str
+    cell: str
+    corner: str
+    section: str
+    temperature: float
+    vdd: float
+    models: str
+    netlist: str
+    instances: tuple[Instance, ...]
+    source_pins: tuple[tuple[str, str], ...]
+    load_nodes: tuple[str, ...]
+    options: str = "gmin=1e-15"
+    extra_includes: tuple[str, ...] = ()
+
+
+@dataclass(frozen=True)
+class Point:
+    circuit: Circuit
+    sources: tuple[Source, ...]
+    loads: tuple[Load, ...]
+    analysis: str
+    stop: float = 0.0
+    step: float = 0.0
+    probes: tuple[Probe, ...] = ()
+    charges: tuple[str, ...] = ()
+    finals: tuple[str, ...] = ()
+    targets: tuple[float, ...] = ()
+    currents: tuple[str, ...] = field(default=())
+
+    def with_window(self, stop: float, step: float) -> "Point":
+        return replace(self, stop=stop, step=step)
+
+
+def _environment() -> jinja2.Environment:
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+@lru_cache(maxsize=None)
+def _template(name: str) -> jinja2.Template:
+    return _environment().get_template(name)
+
+
+def number(value: float) -> str:
+    return f"{value:.9g}"
+
+
+def _measures(point: Point) -> list[str]:
+    lines = []
+    if point.analysis == "tran":
+        for index, probe in enumerate(point.probes):
+            level = number(probe.fraction * point.circuit.vdd)
+            lines.append(f".meas tran x{index} when v({probe.node})={level} {probe.direction}=1")
+        for source in point.charges:
+            lines.append(f".meas tran q_{source.lower()} integ i({source}) from=0 to={number(point.stop)}")
+        for node in point.finals:
+            lines.append(f".meas tran f_{node.lower()} find v({node}) at={number(point.stop)}")
+    return lines
+
+
+def _analysis(point: Point) -> str:
+    if point.analysis == "tran":
+        return f".tran {number(point.step)} {number(point.stop)} 0 {number(point.step)}"
+    if point.analysis == "op":
+        currents = " ".join(f"i({name})" for name in point.currents)
+        return f".control\nop\nprint {currents}\n.endc"
+    raise ValueError(f"unknown analysis {point.analysis}")
+
+
+def render(circuit: Circuit, sources, loads, point: Point | None = None) -> str:
+    context = dict(
+        bench=circuit.bench,
+        cell=circuit.cell,
+        corner=circuit.corner,
+        models=circuit.models,
+        section=circuit.section,
+        netlist=circuit.netlist,
+        extra_includes=list(circuit.extra_includes),
+        temperature=number(circuit.temperature),
+        options=circuit.options,
+        vdd=number(circuit.vdd),
+        sources=[
+            dict(pin=s.pin, node=s.node, v1=number(s.v1), v2=number(s.v2),
+                 delay=number(s.delay), ramp=number(s.ramp))
+            for s in sources
+        ],
+        instances=[dict(name=i.name, ports=list(i.ports), cell=i.cell) for i in circuit.instances],
+        loads=[dict(node=load.node, value=number(load.value)) for load in loads],
+        analysis=_analysis(point) if point else None,
+        measures=_measures(point) if point else [],
+    )
+    return _template("cell.sp").render(**context)
+
+
+def session_deck(circuit: Circuit) -> str:
+    """The deck a session loads: every source low, every load at 1 fF, no analysis."""
+    sources = [Source(pin, node, 0.0, 0.0) for pin, node in circuit.source_pins]
+    loads = [Load(node, 1e-15) for node in circuit.load_nodes]
+    return render(circuit, sources, loads)
+
+
+def standalone_deck(point: Point) -> str:
+    return render(point.circuit, point.sources, point.loads, point)
+
+
+def file_digest(path: str) -> str:
+    return _file_digest(path, Path(path).stat().st_mtime_ns)
+
+
+@lru_cache(maxsize=None)
+def _file_digest(path: str, mtime: int) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def point_key(point: Point, version: str) -> str:
+    """Cache key: the standalone deck, the ngspice version and every file it reads."""
+    digest = hashlib.sha256()
+    digest.update(standalone_deck(point).encode())
+    digest.update(version.encode())
+    for path in (point.circuit.models, point.circuit.netlist, *point.circuit.extra_includes):
+        digest.update(file_digest(path).encode())
+    return digest.hexdigest()

@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# Unit tests, the CI sample through dalint qa, own checks, then signoff.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+PYTHON=${PYTHON:-python3}
+JOBS=${JOBS:-$(nproc)}
+CI_CELLS="clkinv_8 xnor3_1 nor4b_4"
+status=0
+times=()
+
+stage() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    echo "=== $name"
+    "$@"
+    local code=$?
+    times+=("$name: $((SECONDS - start)) s (exit $code)")
+    return $code
+}
+
+stage "unit tests" $PYTHON -m pytest -q -p no:cacheprovider tests || status=1
+stage "signoff extract" signoff extract signoff/dalint.toml || status=1
+stage "dalint qa" $PYTHON -m dalint.cli qa $CI_CELLS --jobs "$JOBS" --misses build/misses/tt_025C_1v80 || status=1
+stage "pending rows of misses" $PYTHON -m dalint.checks.pending signoff/pending build/misses/tt_025C_1v80 || status=1
+stage "signoff run" bash -c 'signoff run signoff/dalint.toml | tee build/signoff-dalint.txt; exit ${PIPESTATUS[0]}' || status=1
+if [ -f build/signoff-dalint.txt ] && ! tail -n 1 build/signoff-dalint.txt | grep -q -E '^SIGNOFF (PASS|OPEN)'; then
+    echo "signoff did not end in PASS or OPEN"
+    status=1
+fi
+
+echo "=== signoff/pending"
+cat signoff/pending
+echo "=== stage times"
+printf '%s\n' "${times[@]}"
+exit $status
