@@ -1,0 +1,308 @@
+"""Library header of a Liberty corner: units, thresholds, conditions, driver waveform."""
+
+import mmap
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dalint.kit import Corner
+from dalint.liberty.parse import Group, LibertyError, _parse, number_list
+
+
+class HeaderError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class DriverWaveform:
+    slews: np.ndarray
+    levels: np.ndarray
+    times: np.ndarray
+    name: str
+
+    def edge(self, slew_s: float) -> tuple[np.ndarray, np.ndarray]:
+        if not np.isfinite(slew_s) or slew_s <= 0:
+            raise ValueError(f"driver waveform {self.name}: slew {slew_s!r} s is not positive")
+
+        # Inside the index we blend the two rows around the slew, and outside
+        # it the nearest two rows are extended along their own line.
+        upper = int(np.searchsorted(self.slews, slew_s))
+        upper = min(max(upper, 1), len(self.slews) - 1)
+        lower = upper - 1
+        weight = (slew_s - self.slews[lower]) / (self.slews[upper] - self.slews[lower])
+        times = self.times[lower] + weight * (self.times[upper] - self.times[lower])
+        return times, self.levels.copy()
+
+    def rail_time(self, slew_s: float) -> float:
+        times, levels = self.edge(slew_s)
+        return float(np.interp(1.0, levels, times) - np.interp(0.0, levels, times))
+
+
+@dataclass(frozen=True)
+class Header:
+    library: str
+    source: str
+    time_unit: float
+    capacitance_unit: float
+    leakage_unit: float
+    voltage_unit: float
+    current_unit: float
+    input_threshold_rise: float
+    input_threshold_fall: float
+    output_threshold_rise: float
+    output_threshold_fall: float
+    slew_lower_rise: float
+    slew_lower_fall: float
+    slew_upper_rise: float
+    slew_upper_fall: float
+    slew_derate: float
+    nom_voltage: float
+    nom_temperature: float
+    nom_process: float
+    operating_conditions: str
+    voltage: float
+    temperature: float
+    process: float
+    default_operating_conditions: str
+    voltage_map: tuple[tuple[str, float], ...]
+    driver_waveform: DriverWaveform
+
+
+# Raw header text
+
+_FIRST_CELL = re.compile(rb"(?<![A-Za-z0-9_])cell\s*\(")
+
+
+def header_text(path) -> str:
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            if path.stat().st_size == 0:
+                raise HeaderError(f"{path}: file is empty")
+            with mmap.mmap(handle.fileno(), 0, access=mmap.ACCESS_READ) as data:
+                match = _FIRST_CELL.search(data)
+                end = match.start() if match else len(data)
+                raw = data[:end]
+    except OSError as error:
+        raise HeaderError(f"{path}: cannot read: {error}") from error
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise HeaderError(f"{path}: header is not text: {error}") from error
+
+
+# Units
+
+_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+_UNIT = re.compile(r"\s*(\d+(?:\.\d*)?)?\s*([fpnumk]?)([A-Za-z]+)\s*")
+
+
+def _unit(text: str, base: str, path, attribute: str, scale: bool = True) -> float:
+    match = _UNIT.fullmatch(text)
+    if (
+        match is None
+        or match.group(3) != base
+        or (match.group(1) is None) == scale
+        or (scale and float(match.group(1)) <= 0)
+    ):
+        raise HeaderError(f"{path}: {attribute} garbled: unknown unit {text!r} (expected a multiple of {base})")
+    return float(match.group(1) or 1.0) * _PREFIXES[match.group(2)]
+
+
+def _capacitance_unit(library: Group, path) -> float:
+    attribute = "capacitive_load_unit"
+    args = library.first_complex(attribute)
+    if args is None:
+        raise HeaderError(f"{path}: {attribute} missing")
+    if len(args) != 2:
+        raise HeaderError(f"{path}: {attribute} garbled: {args!r}")
+    try:
+        scale = float(args[0])
+    except ValueError:
+        raise HeaderError(f"{path}: {attribute} garbled: {args[0]!r} is not a number") from None
+    if not np.isfinite(scale) or scale <= 0:
+        raise HeaderError(f"{path}: {attribute} garbled: {args[0]!r}")
+    # Liberty spells the farad units in lower case (pf, ff).
+    return scale * _unit(args[1].lower(), "f", path, attribute, scale=False)
+
+
+# Attributes
+
+def _text(group: Group, name: str, path, label: str | None = None) -> str:
+    label = label or name
+    if name not in group.attrs:
+        raise HeaderError(f"{path}: {label} missing")
+    return group.attrs[name]
+
+
+def _number(group: Group, name: str, path, label: str | None = None) -> float:
+    label = label or name
+    text = _text(group, name, path, label)
+    try:
+        value = float(text)
+    except ValueError:
+        raise HeaderError(f"{path}: {label} garbled: {text!r} is not a number") from None
+    if not np.isfinite(value):
+        raise HeaderError(f"{path}: {label} garbled: {text!r}")
+    return value
+
+
+def _fraction(library: Group, name: str, path) -> float:
+    percent = _number(library, name, path)
+    if not 0.0 <= percent <= 100.0:
+        raise HeaderError(f"{path}: {name} garbled: {percent} is outside 0 to 100 percent")
+    return percent / 100.0
+
+
+def _voltage_map(library: Group, voltage_unit: float, path) -> tuple[tuple[str, float], ...]:
+    entries = library.all_complex("voltage_map")
+    if not entries:
+        raise HeaderError(f"{path}: voltage_map missing")
+    result = []
+    for args in entries:
+        if len(args) != 2:
+            raise HeaderError(f"{path}: voltage_map garbled: {args!r}")
+        try:
+            value = float(args[1])
+        except ValueError:
+            raise HeaderError(f"{path}: voltage_map garbled: {args[1]!r} is not a number") from None
+        result.append((args[0], value * voltage_unit))
+    return tuple(result)
+
+
+def _driver_waveform(library: Group, time_unit: float, path) -> DriverWaveform:
+    attribute = "normalized_driver_waveform"
+    groups = library.children(attribute)
+    if not groups:
+        raise HeaderError(f"{path}: {attribute} missing")
+    if len(groups) > 1:
+        raise HeaderError(f"{path}: {attribute} given {len(groups)} times, expected one")
+    group = groups[0]
+    name = _text(group, "driver_waveform_name", path, f"{attribute} driver_waveform_name")
+
+    def numbers(part: str) -> list[np.ndarray]:
+        args = group.first_complex(part)
+        if args is None:
+            raise HeaderError(f"{path}: {attribute} {part} missing")
+        try:
+            return [number_list(text) for text in args]
+        except LibertyError as error:
+            raise HeaderError(f"{path}: {attribute} {part} garbled: {error}") from None
+
+    slews = numbers("index_1")
+    levels = numbers("index_2")
+    rows = numbers("values")
+    if len(slews) != 1 or len(levels) != 1:
+        raise HeaderError(f"{path}: {attribute} index_1 and index_2 must be one list each")
+    slews, levels = slews[0], levels[0]
+    if len(slews) < 2 or np.any(np.diff(slews) <= 0) or slews[0] <= 0:
+        raise HeaderError(f"{path}: {attribute} index_1 garbled: needs two or more rising positive slews")
+    if len(levels) < 2 or np.any(np.diff(levels) <= 0) or levels[0] != 0.0 or levels[-1] != 1.0:
+        raise HeaderError(f"{path}: {attribute} index_2 garbled: levels must rise from 0 to 1")
+    if len(rows) != len(slews) or any(len(row) != len(levels) for row in rows):
+        raise HeaderError(
+            f"{path}: {attribute} values garbled: expected {len(slews)} rows of {len(levels)}"
+        )
+    times = np.vstack(rows)
+    if np.any(np.diff(times, axis=1) < 0):
+        raise HeaderError(f"{path}: {attribute} values garbled: time falls within a row")
+
+    arrays = [slews * time_unit, levels, times * time_unit]
+    for array in arrays:
+        array.setflags(write=False)
+    return DriverWaveform(slews=arrays[0], levels=arrays[1], times=arrays[2], name=name)
+
+
+# Header
+
+def read_header(path, corner: Corner) -> Header:
+    path = Path(path)
+    try:
+        library = _parse(header_text(path), str(path), open_end=True)
+    except LibertyError as error:
+        raise HeaderError(str(error)) from error
+    if library.kind != "library" or len(library.args) != 1:
+        raise HeaderError(f"{path}: library group missing before the first cell")
+    name = library.args[0]
+
+    # Units
+    time_unit = _unit(_text(library, "time_unit", path), "s", path, "time_unit")
+    capacitance_unit = _capacitance_unit(library, path)
+    leakage_unit = _unit(_text(library, "leakage_power_unit", path), "W", path, "leakage_power_unit")
+    voltage_unit = _unit(_text(library, "voltage_unit", path), "V", path, "voltage_unit")
+    current_unit = _unit(_text(library, "current_unit", path), "A", path, "current_unit")
+
+    # Thresholds and derate
+    fractions = {
+        field: _fraction(library, attribute, path)
+        for field, attribute in (
+            ("input_threshold_rise", "input_threshold_pct_rise"),
+            ("input_threshold_fall", "input_threshold_pct_fall"),
+            ("output_threshold_rise", "output_threshold_pct_rise"),
+            ("output_threshold_fall", "output_threshold_pct_fall"),
+            ("slew_lower_rise", "slew_lower_threshold_pct_rise"),
+            ("slew_lower_fall", "slew_lower_threshold_pct_fall"),
+            ("slew_upper_rise", "slew_upper_threshold_pct_rise"),
+            ("slew_upper_fall", "slew_upper_threshold_pct_fall"),
+        )
+    }
+    slew_derate = _number(library, "slew_derate_from_library", path)
+    if slew_derate <= 0:
+        raise HeaderError(f"{path}: slew_derate_from_library garbled: {slew_derate} is not positive")
+
+    # Operating conditions
+    nom_voltage = _number(library, "nom_voltage", path) * voltage_unit
+    nom_temperature = _number(library, "nom_temperature", path)
+    nom_process = _number(library, "nom_process", path)
+    default_conditions = _text(library, "default_operating_conditions", path)
+    conditions_groups = library.children("operating_conditions")
+    if not conditions_groups:
+        raise HeaderError(f"{path}: operating_conditions missing")
+    conditions = library.child("operating_conditions", default_conditions)
+    if conditions is None:
+        raise HeaderError(
+            f"{path}: default_operating_conditions names {default_conditions!r}, "
+            "but no operating_conditions group of that name exists"
+        )
+    label = f"operating_conditions ({default_conditions})"
+    voltage = _number(conditions, "voltage", path, f"{label} voltage") * voltage_unit
+    temperature = _number(conditions, "temperature", path, f"{label} temperature")
+    process = _number(conditions, "process", path, f"{label} process")
+
+    # Agreement with the corner name
+    if name.split("__")[-1] != corner.name:
+        raise HeaderError(f"{path}: library is {name!r}, but corner {corner.name} was asked for")
+    for attribute, value, expected, tolerance in (
+        (f"{label} voltage", voltage, corner.voltage, 1e-6),
+        (f"{label} temperature", temperature, corner.temperature, 1e-3),
+        ("nom_voltage", nom_voltage, corner.voltage, 1e-6),
+        ("nom_temperature", nom_temperature, corner.temperature, 1e-3),
+    ):
+        if abs(value - expected) > tolerance:
+            raise HeaderError(
+                f"{path}: {attribute} is {value:g}, but corner {corner.name} says {expected:g}"
+            )
+
+    return Header(
+        library=name,
+        source=str(path),
+        time_unit=time_unit,
+        capacitance_unit=capacitance_unit,
+        leakage_unit=leakage_unit,
+        voltage_unit=voltage_unit,
+        current_unit=current_unit,
+        slew_derate=slew_derate,
+        nom_voltage=nom_voltage,
+        nom_temperature=nom_temperature,
+        nom_process=nom_process,
+        operating_conditions=conditions.args[0],
+        voltage=voltage,
+        temperature=temperature,
+        process=process,
+        default_operating_conditions=default_conditions,
+        voltage_map=_voltage_map(library, voltage_unit, path),
+        driver_waveform=_driver_waveform(library, time_unit, path),
+        **fractions,
+    )
