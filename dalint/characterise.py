@@ -104,6 +104,7 @@ class CellResult:
     charge_check: dict = field(default_factory=dict)
     leakage: list[tuple[State, float]] = field(default_factory=list)
     step_tests: list[dict] = field(default_factory=list)
+    refined: dict[str, dict] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
 
 
@@ -260,26 +261,6 @@ def reduce_slowest(setup, arc, input_edge, results, count):
     return delays[pick, columns], slews[pick, columns], pick, []
 
 
-def within_step(a: float, b: float) -> bool:
-    return abs(a - b) <= max(STEP_TEST_PCT / 100 * abs(b), STEP_TEST_PS * 1e-12)
-
-
-def characterise_table(setup, pool, circuit, arc, input_edge, factor=1.0):
-    output_edge = arc.output_edge(input_edge)
-    index_1, index_2 = kit_index(setup, arc, output_edge)
-    grid_slew, grid_load = np.meshgrid(index_1, index_2, indexing="ij")
-    slews, loads = grid_slew.ravel(), grid_load.ravel()
-    points = sweep_points(setup, circuit, arc, input_edge, slews, loads, factor)
-    results = pool.run(points)
-    delay, slew, pick, reasons = reduce_slowest(setup, arc, input_edge, results, len(slews))
-    if reasons:
-        return None, reasons
-    shape = grid_slew.shape
-    stops = np.array([p.stop for p in points[: len(slews)]]).reshape(shape)
-    return Table(arc, input_edge, index_1, index_2, delay.reshape(shape), slew.reshape(shape),
-                 pick.reshape(shape), factor, stops), []
-
-
 # held-out gate
 
 def heldout_draw(name: str, index_1: np.ndarray, index_2: np.ndarray) -> list[tuple[float, float]]:
@@ -297,20 +278,15 @@ def heldout_draw(name: str, index_1: np.ndarray, index_2: np.ndarray) -> list[tu
     return draw
 
 
-def heldout_reference(setup, pool, circuit, table: Table, draw, factor):
-    slews = np.array([x for x, _ in draw])
-    loads = np.array([y for _, y in draw])
-    points = sweep_points(setup, circuit, table.arc, table.input_edge, slews, loads, factor)
-    results = pool.run(points)
-    return reduce_slowest(setup, table.arc, table.input_edge, results, len(draw))
-
-
 def judge(limits: Limits, table_delay, table_slew, draw, reference_delay, reference_slew) -> GateResult:
+    """Worst held-out error of delay and slew, as a share of the tolerance at each point."""
     points = []
     worst = None
     for k, (x, y) in enumerate(draw):
         for quantity, predicted, reference in (("delay", table_delay[k], reference_delay[k]),
                                                ("slew", table_slew[k], reference_slew[k])):
+            if not (np.isfinite(predicted) and np.isfinite(reference)):
+                raise MeasureError(f"{quantity} at slew {x:.3e} s, load {y:.3e} F is not a number")
             error = predicted - reference
             ratio = abs(error) / limits.tolerance(reference)
             row = dict(slew=x, load=y, quantity=quantity, table=float(predicted), ngspice=float(reference),
@@ -318,114 +294,74 @@ def judge(limits: Limits, table_delay, table_slew, draw, reference_delay, refere
             points.append(row)
             if worst is None or ratio > worst["ratio"]:
                 worst = row
-    passed = worst is not None and worst["ratio"] <= 1.0
-    return GateResult(points, worst, passed)
+    if worst is None:
+        raise MeasureError("no held-out points to judge")
+    return GateResult(points, worst, worst["ratio"] <= 1.0)
 
 
-def gate_table(setup, pool, circuit, table: Table) -> tuple[GateResult, list[tuple]]:
-    draw = heldout_draw(f"{setup.cell.name}/{setup.corner.name}/{table.name}", table.index_1, table.index_2)
-    reference_delay, reference_slew, _, reasons = heldout_reference(setup, pool, circuit, table, draw, table.step)
-    if reasons:
-        return GateResult([], None, False, "; ".join(reasons)), draw
-    xs = np.array([x for x, _ in draw])
-    ys = np.array([y for _, y in draw])
-    predicted_delay = bilinear(table.index_1, table.index_2, table.delay, xs, ys)
-    predicted_slew = bilinear(table.index_1, table.index_2, table.slew, xs, ys)
-    gate = judge(setup.limits, predicted_delay, predicted_slew, draw, reference_delay, reference_slew)
-    gate.heldout = [dict(slew=x, load=y, delay=float(d), slew_ngspice=float(s))
-                    for (x, y), d, s in zip(draw, reference_delay, reference_slew)]
-    return gate, draw
+class Requests:
+    """Point lists asked for by one cell in one round, answered by one pool run."""
 
+    def __init__(self):
+        self.lists: list[list[Point]] = []
+        self.answers: list[list[dict]] = []
 
-def step_test(setup, pool, circuit, table: Table, draw) -> tuple[bool, dict]:
-    """Held-out points and one grid point again at half the step; both runs must agree."""
-    middle = (len(table.index_1) // 2, len(table.index_2) // 2)
-    pairs = list(draw) + [(float(table.index_1[middle[0]]), float(table.index_2[middle[1]]))]
-    slews = np.array([x for x, _ in pairs])
-    loads = np.array([y for _, y in pairs])
-    coarse = reduce_slowest(setup, table.arc, table.input_edge,
-                            pool.run(sweep_points(setup, circuit, table.arc, table.input_edge, slews, loads,
-                                                  table.step)), len(pairs))
-    fine = reduce_slowest(setup, table.arc, table.input_edge,
-                          pool.run(sweep_points(setup, circuit, table.arc, table.input_edge, slews, loads,
-                                                table.step / 2)), len(pairs))
-    if coarse[3] or fine[3]:
-        return False, dict(table=table.name, step=table.step, reason="; ".join(coarse[3] + fine[3]))
-    worst = 0.0
-    agree = True
-    for a, b in ((coarse[0], fine[0]), (coarse[1], fine[1])):
-        for x, y in zip(a, b):
-            agree &= within_step(x, y)
-            worst = max(worst, abs(x - y))
-    return bool(agree), dict(table=table.name, step=table.step, worst_ps=worst * 1e12, agree=bool(agree))
+    def ask(self, points: list[Point]) -> int:
+        self.lists.append(points)
+        return len(self.lists) - 1
 
+    def points(self) -> list[Point]:
+        return [point for points in self.lists for point in points]
 
-def characterise_timing(setup: Setup, pool, result: CellResult) -> None:
-    circuit = cell_circuit(setup)
-    for arc in setup.arcs:
-        for input_edge in ("rise", "fall"):
-            factor = 1.0
-            for _ in range(STEP_TEST_HALVINGS + 1):
-                table, reasons = characterise_table(setup, pool, circuit, arc, input_edge, factor)
-                if table is None:
-                    break
-                gate, draw = gate_table(setup, pool, circuit, table)
-                agree, record = step_test(setup, pool, circuit, table, draw)
-                result.step_tests.append(record)
-                if agree:
-                    break
-                factor /= 2
-            name = f"{arc.output}/{arc.related_pin}/{arc.sense}/{input_edge}"
-            if table is None:
-                result.failed[name] = "; ".join(reasons)[:500]
-                continue
-            if not agree:
-                result.failed[name] = f"step test: {record}"
-                continue
-            result.tables.append(table)
-            result.gates[table.name] = gate
-            if not gate.passed:
-                worst = gate.worst
-                result.failed[table.name] = (
-                    gate.reason or f"held-out {worst['quantity']} error {worst['error_pct']:+.2f} % "
-                    f"({worst['error_ps']:+.2f} ps) at slew {worst['slew'] * 1e12:.1f} ps, "
-                    f"load {worst['load'] * 1e15:.2f} fF")
+    def take(self, results: list[dict]) -> None:
+        start = 0
+        for points in self.lists:
+            self.answers.append(results[start:start + len(points)])
+            start += len(points)
+
+    def __getitem__(self, handle: int) -> list[dict]:
+        return self.answers[handle]
 
 
 # capacitance
 
-def calibrate(setup: Setup, pool) -> dict[str, tuple[np.ndarray, np.ndarray]]:
-    """Delay of the kit's inv_1 against known capacitors, per edge at its output."""
+def calibration_points(setup: Setup) -> dict[str, list[Point]]:
+    """The kit's inv_1 driving known capacitors, per edge at its output."""
     circuit = driver_circuit(setup, with_cell=False)
     slew = capacitance_slew(setup)
-    curves = {}
+    ramp = setup.slew_ramp(slew)
+    points = {}
     for pin_edge in ("rise", "fall"):
         input_edge = other(pin_edge)
         start, end = (0, 1) if input_edge == "rise" else (1, 0)
         trips = trip_points(setup.header, input_edge, pin_edge)
-        points = []
-        for load in CALIBRATION_LOADS:
-            stop = EDGE_DELAY + setup.slew_ramp(slew) + 400e-12
-            points.append(Point(
-                circuit=circuit,
-                sources=(Source("in", "in", level(setup, start), level(setup, end), EDGE_DELAY,
-                                setup.slew_ramp(slew)),),
-                loads=(Load("pin", float(load)),), analysis="tran", stop=stop, step=step_for(stop, 1.0),
-                probes=(probes("in", "pin", input_edge, pin_edge, trips)[:2]),
-                finals=("pin",), targets=(level(setup, 1 - end),)))
-        delays = []
-        for result in pool.run(points):
-            if "failed" in result:
-                raise MeasureError(f"inv_1 calibration: {result['failed']}")
-            crossings = result["crossings"]
-            t_in = crossings[points[0].probes[0].key]
-            t_out = crossings[points[0].probes[1].key]
-            delays.append(t_out - t_in)
-        delays = np.array(delays)
+        stop = EDGE_DELAY + ramp + 400e-12
+        points[pin_edge] = [
+            Point(circuit=circuit,
+                  sources=(Source("in", "in", level(setup, start), level(setup, end), EDGE_DELAY, ramp),),
+                  loads=(Load("pin", float(load)),), analysis="tran", stop=stop, step=step_for(stop, 1.0),
+                  probes=probes("in", "pin", input_edge, pin_edge, trips)[:2],
+                  finals=("pin",), targets=(level(setup, end ^ 1),))
+            for load in CALIBRATION_LOADS]
+    return points
+
+
+def calibration_curves(points: dict[str, list[Point]], results: dict[str, list[dict]]):
+    curves = {}
+    for pin_edge, edge_points in points.items():
+        delays = np.array([edge_delay(point, result, "inv_1 calibration")
+                           for point, result in zip(edge_points, results[pin_edge])])
         if np.any(np.diff(delays) <= 0):
             raise MeasureError("inv_1 calibration delay does not grow with load")
         curves[pin_edge] = (delays, CALIBRATION_LOADS.copy())
     return curves
+
+
+def edge_delay(point: Point, result: dict, what: str) -> float:
+    if "failed" in result:
+        raise MeasureError(f"{what}: {result['failed']}")
+    crossings = result["crossings"]
+    return crossings[point.probes[1].key] - crossings[point.probes[0].key]
 
 
 def capacitance_slew(setup: Setup) -> float:
@@ -441,100 +377,170 @@ def sensitizing_states(setup: Setup, pin: str) -> list[State]:
     return states
 
 
-def characterise_capacitance(setup: Setup, pool, result: CellResult, curves) -> None:
+def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:
+    """inv_1 driving each pin in each of its sensitizing states, per edge at the pin."""
     circuit = driver_circuit(setup, with_cell=True)
-    slew = capacitance_slew(setup)
-    ramp = setup.slew_ramp(slew)
+    ramp = setup.slew_ramp(capacitance_slew(setup))
+    plans = {}
     for pin in setup.cell.inputs:
-        states = sensitizing_states(setup, pin)
-        if not states:
-            result.problems.append(f"{pin}: no sensitizing state, capacitance not measured")
-            continue
-        values = {}
         for pin_edge in ("rise", "fall"):
             input_edge = other(pin_edge)
             start, end = (0, 1) if input_edge == "rise" else (1, 0)
             trips = trip_points(setup.header, input_edge, pin_edge)
             points = []
-            for state in states:
+            for state in sensitizing_states(setup, pin):
                 side = state.as_dict()
                 sources = []
                 for other_pin in setup.cell.inputs:
+                    node = f"in_{other_pin}"
                     if other_pin == pin:
-                        sources.append(Source(f"in_{pin}", f"in_{pin}", level(setup, start), level(setup, end),
-                                              EDGE_DELAY, ramp))
+                        sources.append(Source(node, node, level(setup, start), level(setup, end), EDGE_DELAY, ramp))
                     else:
-                        held = 1 - side[other_pin]
-                        sources.append(Source(f"in_{other_pin}", f"in_{other_pin}", level(setup, held),
-                                              level(setup, held), EDGE_DELAY, 1e-12))
+                        held = level(setup, side[other_pin] ^ 1)
+                        sources.append(Source(node, node, held, held, EDGE_DELAY, 1e-12))
                 stop = EDGE_DELAY + ramp + 600e-12
                 points.append(Point(
                     circuit=circuit, sources=tuple(sources),
                     loads=tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs),
                     analysis="tran", stop=stop, step=step_for(stop, 1.0),
                     probes=probes(f"in_{pin}", pin, input_edge, pin_edge, trips)[:2],
-                    finals=(pin,), targets=(level(setup, 1 - end),)))
-            capacitances = []
-            for point, run in zip(points, pool.run(points)):
-                if "failed" in run:
-                    raise MeasureError(f"{setup.cell.name} {pin} capacitance: {run['failed']}")
-                delay = run["crossings"][point.probes[1].key] - run["crossings"][point.probes[0].key]
-                delays, loads = curves[pin_edge]
-                if not delays[0] <= delay <= delays[-1]:
-                    raise MeasureError(f"{setup.cell.name} {pin} {pin_edge}: delay {delay:.3e} s outside the "
-                                       "inv_1 calibration")
-                capacitances.append(float(np.interp(delay, delays, loads)))
-            values[pin_edge] = max(capacitances)
-        result.capacitance[pin] = values
+                    finals=(pin,), targets=(level(setup, end ^ 1),)))
+            plans[(pin, pin_edge)] = points
+    return plans
 
 
-def charge_over_swing(setup: Setup, pool, pin: str) -> dict[str, float]:
-    """Pin capacitance as the charge the ideal source gives over its swing, per edge."""
+def capacitance_values(setup, plans, results, curves, result: CellResult) -> None:
+    for (pin, pin_edge), points in plans.items():
+        if not points:
+            result.problems.append(f"{pin}: no sensitizing state, capacitance not measured")
+            continue
+        delays, loads = curves[pin_edge]
+        values = []
+        for point, run in zip(points, results[(pin, pin_edge)]):
+            delay = edge_delay(point, run, f"{setup.cell.name} {pin} capacitance")
+            if not delays[0] <= delay <= delays[-1]:
+                raise MeasureError(f"{setup.cell.name} {pin} {pin_edge}: delay {delay:.3e} s outside the "
+                                   "inv_1 calibration")
+            values.append(float(np.interp(delay, delays, loads)))
+        result.capacitance.setdefault(pin, {})[pin_edge] = max(values)
+
+
+def charge_points(setup: Setup, pin: str) -> dict[str, Point]:
+    """The ideal source alone on the pin, first sensitizing state, per edge."""
     circuit = cell_circuit(setup)
     arc = next(arc for arc in setup.arcs if arc.related_pin == pin)
     slew = capacitance_slew(setup)
-    out = {}
+    points = {}
     for pin_edge in ("rise", "fall"):
-        output_edge = arc.output_edge(pin_edge)
         load = other_load(setup, arc.output)
-        stop = window(setup, arc, output_edge, slew, load)
-        point = timing_point(setup, circuit, arc, arc.states[0], pin_edge, slew, load, stop, step_for(stop, 1.0))
-        run = pool.run([point])[0]
+        stop = window(setup, arc, arc.output_edge(pin_edge), slew, load)
+        points[pin_edge] = timing_point(setup, circuit, arc, arc.states[0], pin_edge, slew, load, stop,
+                                        step_for(stop, 1.0))
+    return points
+
+
+def charge_values(setup: Setup, pin: str, results: dict[str, dict]) -> dict[str, float]:
+    values = {}
+    for pin_edge, run in results.items():
         if "failed" in run:
             raise MeasureError(f"{setup.cell.name} {pin} charge: {run['failed']}")
-        out[pin_edge] = abs(run["charges"][f"V{pin}"]) / setup.vdd
-    return out
+        values[pin_edge] = abs(run["charges"][f"V{pin}"]) / setup.vdd
+    return values
+
+
+def charge_agreement(charge: dict[str, float], matched: dict[str, float]) -> dict:
+    """Relative difference of the two capacitance methods per edge, and whether both lie within bound."""
+    if set(charge) != {"rise", "fall"} or set(matched) != {"rise", "fall"}:
+        raise MeasureError("capacitance comparison needs both edges from both methods")
+    differences = {edge: abs(charge[edge] - matched[edge]) / matched[edge] for edge in ("rise", "fall")}
+    return dict(differences=differences, passed=all(value <= CHARGE_AGREEMENT for value in differences.values()))
 
 
 # leakage
 
-def characterise_leakage(setup: Setup, pool, result: CellResult) -> None:
+LEAKAGE_SOURCES = ("VPWR", "VPB", "VGND", "VNB")
+
+
+def leakage_points(setup: Setup) -> list[Point]:
     circuit = cell_circuit(setup)
-    vectors = arcs_module.static_vectors(setup.cell.inputs)
-    names = tuple(["VPWR", "VPB", "VGND", "VNB"] + [f"V{pin}" for pin in setup.cell.inputs])
+    names = LEAKAGE_SOURCES + tuple(f"V{pin}" for pin in setup.cell.inputs)
     points = []
-    for vector in vectors:
+    for vector in arcs_module.static_vectors(setup.cell.inputs):
         values = vector.as_dict()
         sources = tuple(Source(pin, pin, level(setup, values[pin]), level(setup, values[pin]), 0.0, 1e-12)
                         for pin in setup.cell.inputs)
         loads = tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs)
         points.append(Point(circuit=circuit, sources=sources, loads=loads, analysis="op", currents=names))
-    for vector, point, run in zip(vectors, points, pool.run(points)):
-        if "failed" in run:
-            raise MeasureError(f"{setup.cell.name} leakage {vector.when}: {run['failed']}")
-        values = vector.as_dict()
-        voltages = {"VPWR": setup.vdd, "VPB": setup.vdd, "VGND": 0.0, "VNB": 0.0}
-        voltages.update({f"V{pin}": level(setup, values[pin]) for pin in setup.cell.inputs})
-        power = -sum(voltages[name] * run["currents"][name] for name in names)
-        result.leakage.append((vector, power))
+    return points
 
 
-def characterise(setup: Setup, pool, curves) -> CellResult:
+def leakage_power(setup: Setup, vector: State, run: dict) -> float:
+    """Power delivered by every source; a source's current flows from its + node through it."""
+    if "failed" in run:
+        raise MeasureError(f"{setup.cell.name} leakage {vector.when}: {run['failed']}")
+    values = vector.as_dict()
+    voltages = {"VPWR": setup.vdd, "VPB": setup.vdd, "VGND": 0.0, "VNB": 0.0}
+    voltages.update({f"V{pin}": level(setup, values[pin]) for pin in setup.cell.inputs})
+    missing = set(voltages) - set(run["currents"])
+    if missing:
+        raise MeasureError(f"{setup.cell.name} leakage {vector.when}: no current of {sorted(missing)}")
+    return -sum(voltage * run["currents"][name] for name, voltage in voltages.items())
+
+
+def calibration(setup: Setup, shared: dict):
+    points = calibration_points(setup)
+    requests = Requests()
+    handles = {edge: requests.ask(edge_points) for edge, edge_points in points.items()}
+    requests.take((yield requests.points()))
+    shared["curves"] = calibration_curves(points, {edge: requests[handle] for edge, handle in handles.items()})
+    return shared["curves"]
+
+
+def drive(generators: list, pool) -> list:
+    """Runs generator jobs in lockstep, one pool run a round; the first is answered first."""
+    results = [None] * len(generators)
+    asked = {}
+    for k, job in enumerate(generators):
+        asked[k] = next(job)
+    while asked:
+        order = sorted(asked)
+        points = [point for k in order for point in asked[k]]
+        answers = pool.run(points)
+        start = 0
+        replies = {}
+        for k in order:
+            replies[k] = answers[start:start + len(asked[k])]
+            start += len(asked[k])
+        asked = {}
+        for k in order:
+            try:
+                asked[k] = generators[k].send(replies[k])
+            except StopIteration as stop:
+                results[k] = stop.value
+    return results
+
+
+def cell_job(setup: Setup, shared: dict):
+    """A generator: capacitance, the charge comparison and leakage of one cell, in one round.
+
+    `shared["curves"]` holds the inv_1 calibration by the time the round is back."""
     result = CellResult(setup.cell.name, setup.corner.name)
-    characterise_timing(setup, pool, result)
-    characterise_capacitance(setup, pool, result, curves)
-    pin = setup.cell.inputs[0]
-    charge = charge_over_swing(setup, pool, pin)
-    result.charge_check = dict(pin=pin, charge=charge, delay_matching=result.capacitance.get(pin, {}))
-    characterise_leakage(setup, pool, result)
+    requests = Requests()
+    capacitance = capacitance_points(setup)
+    capacitance_handles = {key: requests.ask(points) for key, points in capacitance.items()}
+    charge_pin = setup.cell.inputs[0]
+    charge = charge_points(setup, charge_pin)
+    charge_handles = {edge: requests.ask([point]) for edge, point in charge.items()}
+    vectors = arcs_module.static_vectors(setup.cell.inputs)
+    leakage_handle = requests.ask(leakage_points(setup))
+    requests.take((yield requests.points()))
+
+    capacitance_values(setup, capacitance, {key: requests[handle] for key, handle in capacitance_handles.items()},
+                       shared["curves"], result)
+    matched = result.capacitance.get(charge_pin, {})
+    measured = charge_values(setup, charge_pin, {edge: requests[handle][0] for edge, handle in charge_handles.items()})
+    result.charge_check = dict(pin=charge_pin, charge=measured, delay_matching=matched,
+                               **charge_agreement(measured, matched))
+    result.leakage = [(vector, leakage_power(setup, vector, run))
+                      for vector, run in zip(vectors, requests[leakage_handle])]
     return result

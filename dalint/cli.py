@@ -37,8 +37,10 @@ def main(argv: list[str] | None = None) -> int:
             print(f"left out: {row}")
         for row in run.written_failures:
             print(f"written library misses: {row}")
+        for row in run.check_failures:
+            print(f"check fails: {row}")
         print("stage times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in run.stages))
-        return 1 if run.written_failures else 0
+        return 1 if run.written_failures or run.check_failures else 0
     return 2
 
 

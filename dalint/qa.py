@@ -10,9 +10,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arcs as arcs_module
-from .characterise import DRIVER, Limits, Setup, calibrate, characterise
+from .characterise import DRIVER, Limits, Setup, calibration, cell_circuit, cell_job, drive
+from .grid import table_job
 from .checks.gate import check_written
-from .kit import find_kit, full_name, parse_corner
+from .kit import CELL_PREFIX, find_kit, full_name, parse_corner
 from .liberty.header import read_header
 from .liberty.read import read_cell
 from .liberty.write import templates_of, write_fragment, write_library
@@ -34,6 +35,7 @@ class Run:
     stages: list[tuple[str, float]] = field(default_factory=list)
     misses: list[str] = field(default_factory=list)
     written_failures: list[str] = field(default_factory=list)
+    check_failures: list[str] = field(default_factory=list)
 
     def stage(self, name: str, started: float) -> None:
         seconds = time.monotonic() - started
@@ -83,43 +85,67 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     run.stage("extract", started)
 
     fragments = []
-    results = []
     records = []
     report = dict(corner=corner_name, cells={})
+    setups = []
+    for name in names:
+        cell = kit_cells[name]
+        setup = Setup(cell=cell, corner=corner, header=header, models=kit.models,
+                      netlist=extracted(build, name).resolve(),
+                      driver_netlist=extracted(build, DRIVER).resolve(), limits=limits)
+        setup.arcs = arcs_module.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})
+        setups.append(setup)
+
+    started = time.monotonic()
+    shared: dict = {}
+    jobs_ = [calibration(setups[0], shared)]
+    owners = []
+    for setup in setups:
+        circuit = cell_circuit(setup)
+        jobs_.append(cell_job(setup, shared))
+        owners.append((setup, None))
+        for arc in setup.arcs:
+            for edge in ("rise", "fall"):
+                jobs_.append(table_job(setup, circuit, arc, edge))
+                owners.append((setup, arc))
     with Pool(jobs, build) as pool:
-        first = None
-        for name in names:
-            cell = kit_cells[name]
-            setup = Setup(cell=cell, corner=corner, header=header, models=kit.models,
-                          netlist=extracted(build, name), driver_netlist=extracted(build, DRIVER),
-                          limits=limits)
-            setup.arcs = arcs_module.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})
+        outcomes = drive(jobs_, pool)[1:]
+        print(f"ngspice runs: {pool.simulated} simulated in {pool.batches} batches, the rest from the cache",
+              flush=True)
+    run.stage("characterise " + " ".join(cell.name.removeprefix(CELL_PREFIX) for cell in kit_cells.values()),
+              started)
 
-            if first is None:
-                started = time.monotonic()
-                curves = calibrate(setup, pool)
-                run.stage("inv_1 calibration", started)
-                first = setup
+    results = []
+    for (setup, arc), outcome in zip(owners, outcomes):
+        if arc is None:
+            results.append(outcome)
+            continue
+        result = results[-1]
+        result.step_tests += outcome.step_tests
+        result.refined[outcome.name] = outcome.added
+        if outcome.table is not None:
+            result.tables.append(outcome.table)
+            result.gates[outcome.name] = outcome.gate
+        if outcome.failed:
+            result.failed[outcome.name] = outcome.failed
 
-            started = time.monotonic()
-            result = characterise(setup, pool, curves)
-            run.stage(f"characterise {cell.name}", started)
-
-            for table_name, reason in result.failed.items():
-                run.misses.append(f"arc:{cell.name}/{corner_name}/{table_name}  {reason}")
-            result.tables = [table for table in result.tables if table.name not in result.failed]
-            path = build / "fragments" / corner_name / f"{cell.name}.lib"
-            write_fragment(path, cell, header, result)
-            fragments.append(path)
-            results.append(result)
-
-            for table in result.tables:
-                gate = result.gates[table.name]
-                records.append(dict(cell=cell.name, table=table.name, output=table.arc.output,
-                                    related_pin=table.arc.related_pin, sense=table.arc.sense,
-                                    output_edge=table.output_edge, points=gate.heldout))
-            report["cells"][cell.name] = cell_report(result)
-        print(f"ngspice runs: {pool.simulated} simulated, the rest from the cache", flush=True)
+    for setup, result in zip(setups, results):
+        cell = setup.cell
+        for table_name, reason in result.failed.items():
+            run.misses.append(f"arc:{cell.name}/{corner_name}/{table_name}  {reason}")
+        if not result.charge_check["passed"]:
+            run.check_failures.append(f"{cell.name} {result.charge_check['pin']}: capacitance methods differ "
+                                      f"{result.charge_check['differences']}")
+        result.tables = [table for table in result.tables if table.name not in result.failed]
+        path = build / "fragments" / corner_name / f"{cell.name}.lib"
+        write_fragment(path, cell, header, result)
+        fragments.append(path)
+        for table in result.tables:
+            gate = result.gates[table.name]
+            records.append(dict(cell=cell.name, table=table.name, output=table.arc.output,
+                                related_pin=table.arc.related_pin, sense=table.arc.sense,
+                                output_edge=table.output_edge, points=gate.heldout))
+        report["cells"][cell.name] = cell_report(result)
 
     started = time.monotonic()
     name = library_name or f"dalint__{corner_name}"
@@ -147,8 +173,12 @@ def cell_report(result) -> dict:
         charge_check=dict(pin=result.charge_check.get("pin"),
                           charge_ff={edge: value * 1e15 for edge, value in result.charge_check.get("charge", {}).items()},
                           delay_matching_ff={edge: value * 1e15 for edge, value in
-                                             result.charge_check.get("delay_matching", {}).items()}),
+                                             result.charge_check.get("delay_matching", {}).items()},
+                          differences=result.charge_check.get("differences"),
+                          passed=result.charge_check.get("passed")),
         leakage_pw={state.when: power * 1e12 for state, power in result.leakage},
         step_tests=result.step_tests,
+        refined={name: {axis: [value for value in values] for axis, values in added.items()}
+                 for name, added in result.refined.items() if added["index_1"] or added["index_2"]},
         problems=result.problems,
     )

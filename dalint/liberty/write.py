@@ -19,7 +19,8 @@ def _table(name: str, template: str, index_1, index_2, values, time_unit, cap_un
     lines = [f"{pad}{name} (\"{template}\") {{",
              f"{pad}    index_1(\"{_numbers(index_1, time_unit)}\");",
              f"{pad}    index_2(\"{_numbers(index_2, cap_unit)}\");"]
-    lines.append(f"{pad}    values({(', \\' + chr(10) + pad + '        ').join(rows)});")
+    joiner = ", \\\n" + pad + "        "
+    lines.append(f"{pad}    values({joiner.join(rows)});")
     lines.append(f"{pad}}}")
     return lines
 
@@ -112,7 +113,7 @@ def header_text(header, name: str, templates: set[tuple[int, int]]) -> str:
              f"    voltage_unit : \"{_unit(header.voltage_unit, 'V')}\";",
              f"    current_unit : \"{_unit(header.current_unit, 'A')}\";",
              f"    leakage_power_unit : \"{_unit(header.leakage_unit, 'W')}\";",
-             f"    capacitive_load_unit (1, \"{_unit(header.capacitance_unit, 'f').lower()}\");",
+             f"    capacitive_load_unit (1, \"{_unit(header.capacitance_unit, 'f')[1:]}\");",
              "    pulling_resistance_unit : \"1kohm\";",
              f"    nom_process : {header.nom_process:g};",
              f"    nom_temperature : {header.nom_temperature:g};",
@@ -158,8 +159,8 @@ def header_text(header, name: str, templates: set[tuple[int, int]]) -> str:
 def _unit(value: float, base: str) -> str:
     for prefix, scale in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)):
         count = value / scale
-        if abs(count - round(count)) < 1e-9 and 1 <= round(count) < 1000:
-            return f"{round(count)}{prefix}{base}"
+        if abs(count - 1) < 1e-9:
+            return f"1{prefix}{base}"
     raise ValueError(f"unit {value} {base} has no prefix form")
 
 

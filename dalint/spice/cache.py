@@ -29,6 +29,13 @@ class Cache:
         )
         self.db.commit()
 
+    def put_many(self, rows) -> None:
+        self.db.executemany(
+            "insert or replace into raw (key, deck, result) values (?, ?, ?)",
+            [(key, deck, json.dumps(result)) for key, deck, result in rows],
+        )
+        self.db.commit()
+
     def deck(self, key: str) -> str | None:
         row = self.db.execute("select deck from raw where key = ?", (key,)).fetchone()
         return row[0] if row else None

@@ -1,36 +1,27 @@
-"""Worker pool: one process, one run folder and one ngspice session a worker."""
+"""Worker pool: one process, one run folder and one loaded circuit a batch."""
 
 from __future__ import annotations
 
+import math
 import multiprocessing
 import os
 from concurrent.futures import Executor, ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from .bench import Point
+from .bench import Point, point_key, standalone_deck
+from .cache import Cache
 
 WINDOW_DOUBLINGS = 3
 SETTLE_FRACTION = 0.01
-
-_session = None
-
-
-def _start(counter, build: str) -> None:
-    global _session
-    with counter.get_lock():
-        index = counter.value
-        counter.value += 1
-    from .session import Session
-
-    root = Path(build)
-    _session = Session(root / "run" / f"worker-{index}", root / "cache" / "sim.sqlite")
+POINTS_PER_BATCH = 150
 
 
 def problem(point: Point, result: dict) -> str | None:
     """Why a raw result cannot be used, or None."""
     if "error" in result:
-        return f"ngspice: {result['error'].splitlines()[0] if result['error'] else 'error'}"
+        first = result["error"].splitlines()[0] if result["error"] else "error"
+        return f"ngspice: {first}"
     if point.analysis == "op":
         return None
     if abs(result["end"] - point.stop) > 1e-6 * point.stop:
@@ -44,60 +35,105 @@ def problem(point: Point, result: dict) -> str | None:
     return None
 
 
-def converge(session, point: Point) -> dict:
-    """Run a point, doubling its window until every trip point exists and every output settles."""
-    reason = None
+def trials(point: Point):
+    if point.analysis != "tran":
+        yield point
+        return
     for doubling in range(WINDOW_DOUBLINGS + 1):
-        trial = replace(point, stop=point.stop * 2**doubling) if point.analysis == "tran" else point
-        result = session.result(trial)
+        yield replace(point, stop=point.stop * 2**doubling)
+
+
+def converge(lookup, point: Point) -> tuple[dict | None, list[tuple[str, str, dict]]]:
+    """Run a point, doubling its window until every trip point exists and every output settles.
+
+    `lookup(trial)` gives a raw result, or None when it is neither cached nor simulated; the
+    second value lists the rows simulated on the way, for the cache."""
+    reason = None
+    for doubling, trial in enumerate(trials(point)):
+        result = lookup(trial)
+        if result is None:
+            return None, []
         reason = problem(trial, result)
         if reason is None:
-            return dict(result, doublings=doubling)
-        if "error" in result or point.analysis == "op":
+            return dict(result, doublings=doubling), []
+        if "error" in result:
             break
-    return {"failed": reason}
+    return {"failed": reason}, []
 
 
-def _run(points: list[Point]) -> tuple[list[dict], int]:
-    before = _session.simulated
-    results = [converge(_session, point) for point in points]
-    return results, _session.simulated - before
+_session = None
+_rows: list = []
+
+
+def _worker_lookup(trial: Point) -> dict:
+    key = point_key(trial, _session.version)
+    cached = _session.cache.get(key)
+    if cached is not None:
+        return cached
+    result = _session.simulate(trial)
+    _rows.append((key, standalone_deck(trial), result))
+    return result
+
+
+def _run(build: str, index: int, points: list[Point]) -> tuple[list[dict], list, int]:
+    """One batch in a fresh process: a session loads its circuit once, because ngspice reloads
+    grow slower with every circuit a process has loaded."""
+    global _session
+    from .session import Session
+
+    root = Path(build)
+    _session = Session(root / "run" / f"worker-{index}", root / "cache" / "sim.sqlite")
+    results = [converge(_worker_lookup, point)[0] for point in points]
+    return results, list(_rows), _session.simulated
 
 
 class Pool:
-    """Runs points in worker processes, batched by circuit so a worker keeps its loaded deck."""
+    """Runs points in worker processes, batched by circuit; the parent owns the cache."""
 
-    def __init__(self, jobs: int, build: Path, executor: Executor | None = None, batch: int = 40):
+    def __init__(self, jobs: int, build: Path, executor: Executor | None = None):
         self.jobs = jobs
-        self.batch = batch
+        self.build = Path(build).resolve()
+        self.cache = Cache(self.build / "cache" / "sim.sqlite")
+        self.version = None
         self.simulated = 0
-        if executor is None:
-            context = multiprocessing.get_context("spawn")
-            counter = context.Value("i", 0)
-            executor = ProcessPoolExecutor(
-                max_workers=jobs, mp_context=context, initializer=_start,
-                initargs=(counter, str(Path(build).resolve())),
-            )
-        self.executor = executor
+        self.batches = 0
+        self.executor = executor or ProcessPoolExecutor(
+            max_workers=jobs, mp_context=multiprocessing.get_context("spawn"), max_tasks_per_child=1)
+
+    def _version(self) -> str:
+        if self.version is None:
+            self.version = self.executor.submit(_version).result()
+        return self.version
+
+    def _cached(self, trial: Point) -> dict | None:
+        return self.cache.get(point_key(trial, self._version()))
 
     def run(self, points: list[Point]) -> list[dict]:
-        order = sorted(range(len(points)), key=lambda k: (points[k].circuit.cell, points[k].circuit.bench))
-        batches = []
-        current: list[int] = []
-        for k in order:
-            if current and (len(current) >= self.batch
-                            or points[current[-1]].circuit != points[k].circuit):
-                batches.append(current)
-                current = []
-            current.append(k)
-        if current:
-            batches.append(current)
+        unique = list(dict.fromkeys(points))
+        found = dict(zip(unique, self._run(unique)))
+        return [found[point] for point in points]
 
-        futures = [self.executor.submit(_run, [points[k] for k in batch]) for batch in batches]
-        results: list[dict | None] = [None] * len(points)
+    def _run(self, points: list[Point]) -> list[dict]:
+        results: list[dict | None] = [converge(self._cached, point)[0] for point in points]
+        todo = [k for k, result in enumerate(results) if result is None]
+
+        groups: dict = {}
+        for k in todo:
+            groups.setdefault(points[k].circuit, []).append(k)
+        batches = []
+        for members in groups.values():
+            count = max(1, min(self.jobs, math.ceil(len(members) / POINTS_PER_BATCH)))
+            size = math.ceil(len(members) / count)
+            batches += [members[start:start + size] for start in range(0, len(members), size)]
+        batches.sort(key=len, reverse=True)
+
+        futures = [self.executor.submit(_run, str(self.build), self.batches + n, [points[k] for k in batch])
+                   for n, batch in enumerate(batches)]
+        self.batches += len(batches)
         for batch, future in zip(batches, futures):
-            batch_results, simulated = future.result()
+            batch_results, rows, simulated = future.result()
             self.simulated += simulated
+            self.cache.put_many(rows)
             for k, result in zip(batch, batch_results):
                 results[k] = result
         return results
@@ -110,6 +146,12 @@ class Pool:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def _version() -> str:
+    from .ngspice import NgSpice
+
+    return NgSpice().version()
 
 
 def default_jobs() -> int:

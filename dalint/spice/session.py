@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import Circuit, Point, number, point_key, session_deck, standalone_deck
+from .bench import Circuit, Point, number, session_deck
 from .cache import Cache
 from .ngspice import NgSpice, SpiceError
 
@@ -47,16 +47,6 @@ class Session:
         self.loaded = None
         self.spice.load(session_deck(circuit).splitlines())
         self.loaded = circuit
-
-    def result(self, point: Point) -> dict:
-        """Raw result of a point, from the cache or from a fresh run."""
-        key = point_key(point, self.version)
-        cached = self.cache.get(key)
-        if cached is not None:
-            return cached
-        result = self.simulate(point)
-        self.cache.put(key, standalone_deck(point), result)
-        return result
 
     def simulate(self, point: Point) -> dict:
         self.load(point.circuit)

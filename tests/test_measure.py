@@ -1,0 +1,140 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from dalint.characterise import Limits, charge_agreement, judge, leakage_power
+from dalint.arcs import State
+from dalint.measure.timing import MeasureError, TripPoints, delay_and_slew, probes, trip_points
+from dalint.spice.session import crossing, integral
+
+
+def header(derate):
+    return SimpleNamespace(
+        input_threshold_rise=0.5, input_threshold_fall=0.5, output_threshold_rise=0.5, output_threshold_fall=0.5,
+        slew_lower_rise=0.3, slew_lower_fall=0.3, slew_upper_rise=0.7, slew_upper_fall=0.7, slew_derate=derate)
+
+
+def raw(trips, related, output, input_edge, output_edge, times):
+    keys = [probe.key for probe in probes(related, output, input_edge, output_edge, trips)]
+    return {"crossings": dict(zip(keys, times))}
+
+
+# Trip points
+
+def test_trip_points_follow_output_edge():
+    trips = trip_points(header(0.6), "rise", "fall")
+    assert trips == TripPoints(input=0.5, output=0.5, lower=0.3, upper=0.7, derate=0.6)
+
+
+def test_slew_divides_by_derate():
+    trips = trip_points(header(0.6), "rise", "fall")
+    # falling output: 70 % at 130 ps, 50 % at 150 ps, 30 % at 190 ps; input 50 % at 100 ps
+    result = raw(trips, "A", "Y", "rise", "fall", [100e-12, 150e-12, 190e-12, 130e-12])
+    delay, slew = delay_and_slew(result, "A", "Y", "rise", "fall", trips)
+    assert delay == pytest.approx(50e-12)
+    assert slew == pytest.approx(60e-12 / 0.6)
+
+
+def test_missing_crossing_fails():
+    trips = trip_points(header(1.0), "rise", "rise")
+    result = raw(trips, "A", "Y", "rise", "rise", [100e-12, None, 190e-12, 130e-12])
+    with pytest.raises(MeasureError, match="never crosses"):
+        delay_and_slew(result, "A", "Y", "rise", "rise", trips)
+
+
+def test_failed_result_fails():
+    trips = trip_points(header(1.0), "rise", "rise")
+    with pytest.raises(MeasureError):
+        delay_and_slew({"failed": "no crossing"}, "A", "Y", "rise", "rise", trips)
+
+
+def test_crossing_interpolates_and_keeps_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 1.0, 0.2, 1.8])
+    assert crossing(time, wave, 0.5, "rise") == pytest.approx(0.5)
+    assert crossing(time, wave, 0.5, "fall") == pytest.approx(1.0 + 0.5 / 0.8)
+    assert crossing(time, wave, 1.9, "rise") is None
+    with pytest.raises(ValueError):
+        crossing(time, wave, 0.5, "up")
+
+
+def test_integral_of_ramp():
+    time = np.linspace(0, 2e-9, 11)
+    assert integral(time, 1e-3 * time / 2e-9) == pytest.approx(1e-12)
+
+
+# Gate
+
+LIMITS = Limits(arc_error_pct=5, arc_error_ps=2)
+
+
+def test_tolerance_takes_the_larger():
+    assert LIMITS.tolerance(100e-12) == pytest.approx(5e-12)
+    assert LIMITS.tolerance(10e-12) == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("error, passed", [(0.0499, True), (0.0501, False)])
+def test_gate_percent_limit(error, passed):
+    reference = [1e-9]
+    gate = judge(LIMITS, [reference[0] * (1 + error)], [reference[0]], [(0.1e-9, 1e-15)], reference, reference)
+    assert gate.passed is passed
+
+
+@pytest.mark.parametrize("error, passed", [(1.99e-12, True), (2.01e-12, False)])
+def test_gate_picosecond_limit(error, passed):
+    reference = [20e-12]
+    gate = judge(LIMITS, [reference[0]], [reference[0] - error], [(0.1e-9, 1e-15)], reference, reference)
+    assert gate.passed is passed
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_gate_picks_the_worst_in_either_order(order):
+    draw = [(1e-10, 1e-15), (2e-10, 2e-15)]
+    reference = [100e-12, 100e-12]
+    table = [103e-12, 108e-12] if order == 0 else [108e-12, 103e-12]
+    gate = judge(LIMITS, table, reference, draw, reference, reference)
+    assert not gate.passed
+    assert gate.worst["error_ps"] == pytest.approx(8.0)
+    assert gate.worst["slew"] == draw[1 - order][0]
+
+
+def test_gate_refuses_nan_and_empty():
+    with pytest.raises(MeasureError):
+        judge(LIMITS, [np.nan], [1e-12], [(1e-10, 1e-15)], [1e-12], [1e-12])
+    with pytest.raises(MeasureError):
+        judge(LIMITS, [], [], [], [], [])
+
+
+# Capacitance comparison
+
+@pytest.mark.parametrize("share, passed", [(0.099, True), (0.101, False)])
+def test_charge_agreement_limit(share, passed):
+    matched = {"rise": 10e-15, "fall": 10e-15}
+    assert charge_agreement({"rise": 10e-15 * (1 + share), "fall": 10e-15}, matched)["passed"] is passed
+    assert charge_agreement({"rise": 10e-15, "fall": 10e-15 * (1 - share)}, matched)["passed"] is passed
+
+
+def test_charge_agreement_catches_a_factor_of_two():
+    matched = {"rise": 5e-15, "fall": 5e-15}
+    assert not charge_agreement({"rise": 10e-15, "fall": 10e-15}, matched)["passed"]
+
+
+def test_charge_agreement_needs_both_edges():
+    with pytest.raises(MeasureError):
+        charge_agreement({"rise": 1e-15}, {"rise": 1e-15, "fall": 1e-15})
+
+
+# Leakage
+
+def test_leakage_power_by_hand():
+    setup = SimpleNamespace(vdd=1.8, cell=SimpleNamespace(name="x", inputs=["A", "B"]))
+    vector = State((("A", 1), ("B", 0)))
+    # VPWR gives 10 pA out of its + node; input A sinks 1 pA into its source; the grounds carry current at 0 V
+    currents = {"VPWR": -10e-12, "VPB": -1e-12, "VGND": 11e-12, "VNB": 0.0, "VA": 1e-12, "VB": 0.0}
+    expected = 1.8 * (10e-12 + 1e-12) - 1.8 * 1e-12
+    assert leakage_power(setup, vector, {"currents": currents}) == pytest.approx(expected)
+    with pytest.raises(MeasureError):
+        leakage_power(setup, vector, {"currents": {"VPWR": 0.0}})
+    with pytest.raises(MeasureError):
+        leakage_power(setup, vector, {"failed": "ngspice: error"})

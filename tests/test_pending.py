@@ -1,0 +1,54 @@
+import pytest
+
+from dalint.checks.pending import PendingError, accuracy_rows, compare, main, read_rows
+
+ARC = "arc:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/Y/A/negative_unate/rise"
+
+
+def test_rows_need_reasons(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("spec:ring-prediction not built yet\nspec:bare\n")
+    with pytest.raises(PendingError, match="without a reason"):
+        read_rows(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(PendingError):
+        read_rows(tmp_path / "absent")
+
+
+def test_duplicate_key_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("spec:a one\nspec:a two\n")
+    with pytest.raises(PendingError, match="twice"):
+        read_rows(path)
+
+
+def test_unlisted_miss_and_stale_row():
+    assert compare({}, {ARC: "held-out delay error 6 %"}, "tt_025C_1v80")
+    assert compare({ARC: "held-out delay error 6 %"}, {}, "tt_025C_1v80")
+    assert not compare({ARC: "x"}, {ARC: "y"}, "tt_025C_1v80")
+    assert not compare({ARC: "x"}, {}, "tt_100C_1v80")
+
+
+@pytest.mark.parametrize("key", ["dalint:arcs", "dalint:reference:tt_025C_1v80", "dalint_hot:arcs:x",
+                                 "gate:heldout", "dalint-base:arcs"])
+def test_accuracy_rows_are_refused(key):
+    assert accuracy_rows({key: "reason"}) == [key]
+    assert compare({key: "reason"}, {}, None)
+
+
+def test_other_rows_pass():
+    assert accuracy_rows({"dalint:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present": "x",
+                          "spec:ring-prediction": "x"}) == []
+
+
+def test_main_exit_codes(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    misses = tmp_path / "tt_025C_1v80"
+    pending.write_text(f"{ARC} held-out delay error 6 %\n")
+    misses.write_text(f"{ARC}  held-out delay error 6 %\n")
+    assert main([str(pending), str(misses)]) == 0
+    misses.write_text("")
+    assert main([str(pending), str(misses)]) == 1
+    assert main([str(pending), str(tmp_path / "absent")]) == 1

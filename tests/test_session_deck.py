@@ -1,0 +1,61 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from dalint import arcs
+from dalint.characterise import Limits, Setup, cell_circuit, step_for, timing_point, window
+from dalint.kit import find_kit, parse_corner
+from dalint.liberty.header import read_header
+from dalint.liberty.read import read_cell
+from dalint.spice.bench import standalone_deck
+from dalint.spice.pool import Pool
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sky130_fd_sc_hd__clkinv_8"
+
+
+@pytest.fixture(scope="module")
+def setup(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted")
+    subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), CELL, "sky130_fd_sc_hd__inv_1",
+                    "--to", str(folder)], check=True, cwd=ROOT, capture_output=True)
+    kit = find_kit()
+    corner = parse_corner("tt_025C_1v80")
+    liberty = kit.liberty(corner.name)
+    cell = read_cell(liberty, CELL)
+    setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
+                  netlist=folder / f"{CELL}.spice", driver_netlist=folder / "sky130_fd_sc_hd__inv_1.spice",
+                  limits=Limits(5, 2))
+    setup.arcs = arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function})
+    return setup
+
+
+def test_session_point_equals_standalone_deck(setup, tmp_path):
+    arc = setup.arcs[0]
+    slew, load = 0.1e-9, 20e-15
+    stop = window(setup, arc, "fall", slew, load)
+    point = timing_point(setup, cell_circuit(setup), arc, arc.states[0], "rise", slew, load, stop,
+                         step_for(stop, 1.0))
+
+    with Pool(1, tmp_path / "build") as pool:
+        session = pool.run([point])[0]
+    assert "failed" not in session
+    assert session["doublings"] == 0
+
+    deck = tmp_path / "point.sp"
+    deck.write_text(standalone_deck(point))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, flags=re.M))
+
+    for index, probe in enumerate(point.probes):
+        assert float(printed[f"x{index}"]) == pytest.approx(session["crossings"][probe.key], abs=0.05e-12)
+    for source in point.charges:
+        assert float(printed[f"q_{source.lower()}"]) == pytest.approx(session["charges"][source], rel=2e-3)
+
+    # input trip at half the ramp after the edge starts; the output falls after it
+    ramp = setup.slew_ramp(slew)
+    assert session["crossings"][point.probes[0].key] == pytest.approx(10e-12 + ramp / 2, rel=1e-6)
+    assert session["crossings"][point.probes[1].key] > session["crossings"][point.probes[0].key]

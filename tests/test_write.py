@@ -1,0 +1,77 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dalint import arcs
+from dalint.characterise import CellResult, Table
+from dalint.kit import find_kit, parse_corner
+from dalint.liberty.header import read_header
+from dalint.liberty.read import read_cell
+from dalint.liberty.write import templates_of, write_fragment, write_library
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = parse_corner("tt_025C_1v80")
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    kit = find_kit()
+    liberty = kit.liberty(CORNER.name)
+    header = read_header(liberty, CORNER)
+    cell = read_cell(liberty, "clkinv_8")
+    arc = arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function})[0]
+    index_1 = np.array([0.01, 0.05, 0.3]) * 1e-9
+    index_2 = np.array([1.0, 10.0, 100.0, 400.0]) * 1e-15
+    result = CellResult(cell.name, CORNER.name)
+    for edge, offset in (("rise", 0.0), ("fall", 3e-12)):
+        delay = 10e-12 + offset + 0.2 * index_1[:, None] + 2000 * index_2[None, :]
+        slew = 5e-12 + 0.1 * index_1[:, None] + 3000 * index_2[None, :]
+        result.tables.append(Table(arc, edge, index_1, index_2, delay, slew, np.zeros(delay.shape, int), 1.0,
+                                   np.zeros(delay.shape)))
+    result.capacitance = {"A": {"rise": 22e-15, "fall": 16e-15}}
+    result.leakage = [(state, power) for state, power in zip(arcs.static_vectors(["A"]), (0.5e-12, 32e-12))]
+    folder = tmp_path_factory.mktemp("lib")
+    fragment = folder / "fragment.lib"
+    write_fragment(fragment, cell, header, result)
+    library = folder / f"dalint__{CORNER.name}.lib"
+    write_library(library, header, f"dalint__{CORNER.name}", [fragment], templates_of([result]))
+    return library, result, header
+
+
+def test_written_values_read_back(written):
+    library, result, header = written
+    cell = read_cell(library, "clkinv_8")
+    pin = cell.pins["A"]
+    assert pin.rise_capacitance == pytest.approx(0.022)
+    assert pin.fall_capacitance == pytest.approx(0.016)
+    assert pin.capacitance == pytest.approx(0.019)
+    assert {leak.when: leak.value for leak in cell.leakage} == pytest.approx({"!A": 0.0005, "A": 0.032})
+    assert cell.cell_leakage_power == pytest.approx(0.01625)
+    output = cell.pins["Y"]
+    assert output.max_capacitance == pytest.approx(0.4)
+    (group,) = output.timing
+    assert (group.related_pin, group.timing_sense) == ("A", "negative_unate")
+    # the rise input edge makes the output fall
+    fall = group.tables["cell_fall"]
+    assert list(fall.index_1) == pytest.approx([0.01, 0.05, 0.3])
+    assert list(fall.index_2) == pytest.approx([0.001, 0.01, 0.1, 0.4])
+    assert fall.values[2, 3] == pytest.approx((10e-12 + 0.2 * 0.3e-9 + 2000 * 400e-15) * 1e9)
+    assert group.tables["cell_rise"].values[0, 0] == pytest.approx((13e-12 + 0.2 * 0.01e-9 + 2000e-15) * 1e9)
+
+
+def test_header_restated(written):
+    library, _, header = written
+    again = read_header(library, CORNER)
+    for field in ("time_unit", "capacitance_unit", "leakage_unit", "slew_derate", "input_threshold_rise",
+                  "slew_lower_fall", "slew_upper_rise", "voltage", "temperature"):
+        assert getattr(again, field) == pytest.approx(getattr(header, field)), field
+    assert np.allclose(again.driver_waveform.times, header.driver_waveform.times)
+
+
+def test_opensta_and_yosys_read_it(written):
+    library, _, _ = written
+    done = subprocess.run(["bash", "scripts/read_liberty.sh", str(library)], cwd=ROOT, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
