@@ -34,7 +34,7 @@ def main(argv: list[str] | None = None) -> int:
             args.misses.parent.mkdir(parents=True, exist_ok=True)
             args.misses.write_text("".join(f"{row}\n" for row in run.misses))
         for row in run.misses:
-            print(f"left out: {row}")
+            print(f"miss: {row}")
         for row in run.written_failures:
             print(f"written library misses: {row}")
         for row in run.check_failures:

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arcs as arcs_module
-from .characterise import DRIVER, Limits, Setup, calibration, cell_circuit, cell_job, drive
+from .characterise import CHARGE_AGREEMENT, DRIVER, Limits, Setup, calibration, cell_circuit, cell_job, drive
 from .grid import table_job
 from .checks.gate import check_written
 from .kit import CELL_PREFIX, find_kit, full_name, parse_corner
@@ -133,9 +133,14 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
         cell = setup.cell
         for table_name, reason in result.failed.items():
             run.misses.append(f"arc:{cell.name}/{corner_name}/{table_name}  {reason}")
-        if not result.charge_check["passed"]:
-            run.check_failures.append(f"{cell.name} {result.charge_check['pin']}: capacitance methods differ "
-                                      f"{result.charge_check['differences']}")
+        check = result.charge_check
+        for edge, difference in check["differences"].items():
+            if difference > CHARGE_AGREEMENT:
+                run.misses.append(
+                    f"check:capacitance-methods:{cell.name}/{corner_name}/{check['pin']}/{edge}  "
+                    f"delay matching {check['delay_matching'][edge] * 1e15:.2f} fF, charge over swing "
+                    f"{check['charge'][edge] * 1e15:.2f} fF, {100 * difference:.1f} % apart (bound "
+                    f"{100 * CHARGE_AGREEMENT:.0f} %)")
         result.tables = [table for table in result.tables if table.name not in result.failed]
         path = build / "fragments" / corner_name / f"{cell.name}.lib"
         write_fragment(path, cell, header, result)

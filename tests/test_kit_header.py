@@ -98,15 +98,15 @@ def test_find_kit_errors(tmp_path, monkeypatch):
 def test_kit_header_values(kit):
     header = read_header(kit.liberty("tt_025C_1v80"), TT)
     assert header.library == "sky130_fd_sc_hd__tt_025C_1v80"
-    assert header.time_unit == pytest.approx(1e-9)
-    assert header.capacitance_unit == pytest.approx(1e-12)
-    assert header.leakage_unit == pytest.approx(1e-9)
+    assert header.time_unit == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert header.capacitance_unit == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert header.leakage_unit == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert header.voltage_unit == 1.0
-    assert header.current_unit == pytest.approx(1e-3)
+    assert header.current_unit == pytest.approx(1e-3, rel=1e-6, abs=0)
     for name in ("input_threshold", "output_threshold"):
         assert getattr(header, f"{name}_rise") == getattr(header, f"{name}_fall") == 0.5
-    assert header.slew_lower_rise == header.slew_lower_fall == pytest.approx(0.2)
-    assert header.slew_upper_rise == header.slew_upper_fall == pytest.approx(0.8)
+    assert header.slew_lower_rise == header.slew_lower_fall == pytest.approx(0.2, rel=1e-6, abs=0)
+    assert header.slew_upper_rise == header.slew_upper_fall == pytest.approx(0.8, rel=1e-6, abs=0)
     assert header.slew_derate == 1.0
     assert (header.voltage, header.temperature, header.process) == (1.8, 25.0, 1.0)
     assert (header.nom_voltage, header.nom_temperature, header.nom_process) == (1.8, 25.0, 1.0)
@@ -221,7 +221,7 @@ def test_conditions_disagreeing_with_name_raise(tmp_path, old, new, attribute):
 
 def test_conditions_within_tolerance_pass(tmp_path):
     path = edited(tmp_path, " voltage : 1.8000000000", " voltage : 1.8000005000")
-    assert read_header(path, TT).voltage == pytest.approx(1.8000005)
+    assert read_header(path, TT).voltage == pytest.approx(1.8000005, rel=1e-6, abs=0)
 
 
 def test_other_library_name_raises():
@@ -257,11 +257,11 @@ def test_other_units_scale(tmp_path):
     text = text.replace('"1ns"', '"1ps"').replace('"1nW"', '"1uW"').replace('"1mA"', '"1uA"')
     text = text.replace('(1.0000000000, "pf")', '(1.0000000000, "ff")')
     header = read_header(variant(tmp_path, text), TT)
-    assert header.time_unit == pytest.approx(1e-12)
-    assert header.leakage_unit == pytest.approx(1e-6)
-    assert header.current_unit == pytest.approx(1e-6)
-    assert header.capacitance_unit == pytest.approx(1e-15)
-    assert header.driver_waveform.slews[0] == pytest.approx(0.01e-12)
+    assert header.time_unit == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert header.leakage_unit == pytest.approx(1e-6, rel=1e-6, abs=0)
+    assert header.current_unit == pytest.approx(1e-6, rel=1e-6, abs=0)
+    assert header.capacitance_unit == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert header.driver_waveform.slews[0] == pytest.approx(0.01e-12, rel=1e-6, abs=0)
 
 
 def test_header_syntax_error_names_line(tmp_path):

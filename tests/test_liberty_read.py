@@ -21,7 +21,7 @@ def test_clkinv_8(liberty):
     cell = read_cell(liberty, "clkinv_8")
     assert cell.name == "sky130_fd_sc_hd__clkinv_8"
     assert cell.inputs == ["A"] and cell.outputs == ["Y"]
-    assert cell.area == pytest.approx(16.2656)
+    assert cell.area == pytest.approx(16.2656, rel=1e-6, abs=0)
     assert [pin.args[0] for pin in cell.pg_pins] == ["VGND", "VNB", "VPB", "VPWR"]
 
     a, y = cell.pins["A"], cell.pins["Y"]
@@ -52,7 +52,7 @@ def test_clkinv_8(liberty):
 def test_xnor3_1(liberty):
     cell = read_cell(liberty, "sky130_fd_sc_hd__xnor3_1")
     assert cell.inputs == ["A", "B", "C"] and cell.outputs == ["X"]
-    assert cell.area == pytest.approx(22.5216)
+    assert cell.area == pytest.approx(22.5216, rel=1e-6, abs=0)
     assert [cell.pins[name].capacitance for name in "ABC"] == [0.002444, 0.005284, 0.00348]
     assert cell.pins["B"].rise_capacitance == 0.005436
 

@@ -32,8 +32,8 @@ def test_slew_divides_by_derate():
     # falling output: 70 % at 130 ps, 50 % at 150 ps, 30 % at 190 ps; input 50 % at 100 ps
     result = raw(trips, "A", "Y", "rise", "fall", [100e-12, 150e-12, 190e-12, 130e-12])
     delay, slew = delay_and_slew(result, "A", "Y", "rise", "fall", trips)
-    assert delay == pytest.approx(50e-12)
-    assert slew == pytest.approx(60e-12 / 0.6)
+    assert delay == pytest.approx(50e-12, rel=1e-6, abs=0)
+    assert slew == pytest.approx(60e-12 / 0.6, rel=1e-6, abs=0)
 
 
 def test_missing_crossing_fails():
@@ -52,8 +52,8 @@ def test_failed_result_fails():
 def test_crossing_interpolates_and_keeps_direction():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     wave = np.array([0.0, 1.0, 0.2, 1.8])
-    assert crossing(time, wave, 0.5, "rise") == pytest.approx(0.5)
-    assert crossing(time, wave, 0.5, "fall") == pytest.approx(1.0 + 0.5 / 0.8)
+    assert crossing(time, wave, 0.5, "rise") == pytest.approx(0.5, rel=1e-6, abs=0)
+    assert crossing(time, wave, 0.5, "fall") == pytest.approx(1.0 + 0.5 / 0.8, rel=1e-6, abs=0)
     assert crossing(time, wave, 1.9, "rise") is None
     with pytest.raises(ValueError):
         crossing(time, wave, 0.5, "up")
@@ -61,7 +61,7 @@ def test_crossing_interpolates_and_keeps_direction():
 
 def test_integral_of_ramp():
     time = np.linspace(0, 2e-9, 11)
-    assert integral(time, 1e-3 * time / 2e-9) == pytest.approx(1e-12)
+    assert integral(time, 1e-3 * time / 2e-9) == pytest.approx(1e-12, rel=1e-6, abs=0)
 
 
 # Gate
@@ -70,8 +70,8 @@ LIMITS = Limits(arc_error_pct=5, arc_error_ps=2)
 
 
 def test_tolerance_takes_the_larger():
-    assert LIMITS.tolerance(100e-12) == pytest.approx(5e-12)
-    assert LIMITS.tolerance(10e-12) == pytest.approx(2e-12)
+    assert LIMITS.tolerance(100e-12) == pytest.approx(5e-12, rel=1e-6, abs=0)
+    assert LIMITS.tolerance(10e-12) == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("error, passed", [(0.0499, True), (0.0501, False)])
@@ -95,7 +95,7 @@ def test_gate_picks_the_worst_in_either_order(order):
     table = [103e-12, 108e-12] if order == 0 else [108e-12, 103e-12]
     gate = judge(LIMITS, table, reference, draw, reference, reference)
     assert not gate.passed
-    assert gate.worst["error_ps"] == pytest.approx(8.0)
+    assert gate.worst["error_ps"] == pytest.approx(8.0, rel=1e-6, abs=0)
     assert gate.worst["slew"] == draw[1 - order][0]
 
 
@@ -133,7 +133,7 @@ def test_leakage_power_by_hand():
     # VPWR gives 10 pA out of its + node; input A sinks 1 pA into its source; the grounds carry current at 0 V
     currents = {"VPWR": -10e-12, "VPB": -1e-12, "VGND": 11e-12, "VNB": 0.0, "VA": 1e-12, "VB": 0.0}
     expected = 1.8 * (10e-12 + 1e-12) - 1.8 * 1e-12
-    assert leakage_power(setup, vector, {"currents": currents}) == pytest.approx(expected)
+    assert leakage_power(setup, vector, {"currents": currents}) == pytest.approx(expected, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         leakage_power(setup, vector, {"currents": {"VPWR": 0.0}})
     with pytest.raises(MeasureError):

@@ -116,7 +116,7 @@ def test_rc_step(spice):
     times = values["time"]
     assert times[-1] == pytest.approx(10e-9, abs=1e-18)
     level = np.interp(1e-9, times, values["v(out)"])
-    assert level == pytest.approx(1 - math.exp(-1), rel=0.005)
+    assert level == pytest.approx(1 - math.exp(-1), rel=0.005, abs=0)
     spice.destroy_plots()
 
 
@@ -133,8 +133,8 @@ def test_alter_capacitor(spice):
     spice.run("tran 10p 10n 0 10p")
     times = spice.vector("time")
     output = spice.vector("v(out)")
-    assert np.interp(2e-9, times, output) == pytest.approx(1 - math.exp(-1), rel=0.005)
-    assert np.interp(1e-9, times, output) == pytest.approx(1 - math.exp(-0.5), rel=0.005)
+    assert np.interp(2e-9, times, output) == pytest.approx(1 - math.exp(-1), rel=0.005, abs=0)
+    assert np.interp(1e-9, times, output) == pytest.approx(1 - math.exp(-0.5), rel=0.005, abs=0)
     spice.destroy_plots()
 
 
@@ -284,11 +284,11 @@ def test_stop_reached_limits():
 
 
 def test_transient_stop():
-    assert transient_stop("tran 1p 2n 0 1p") == pytest.approx(2e-9)
-    assert transient_stop("TRAN 1p 2ns") == pytest.approx(2e-9)
-    assert spice_number("1meg") == pytest.approx(1e6)
-    assert spice_number("1m") == pytest.approx(1e-3)
-    assert spice_number("-2.5e-3u") == pytest.approx(-2.5e-9)
+    assert transient_stop("tran 1p 2n 0 1p") == pytest.approx(2e-9, rel=1e-6, abs=0)
+    assert transient_stop("TRAN 1p 2ns") == pytest.approx(2e-9, rel=1e-6, abs=0)
+    assert spice_number("1meg") == pytest.approx(1e6, rel=1e-6, abs=0)
+    assert spice_number("1m") == pytest.approx(1e-3, rel=1e-6, abs=0)
+    assert spice_number("-2.5e-3u") == pytest.approx(-2.5e-9, rel=1e-6, abs=0)
     with pytest.raises(SpiceError):
         transient_stop("tran 1p")
     with pytest.raises(SpiceError):

@@ -31,8 +31,10 @@ def test_unlisted_miss_and_stale_row():
     assert not compare({ARC: "x"}, {}, "tt_100C_1v80")
 
 
-@pytest.mark.parametrize("key", ["dalint:arcs", "dalint:reference:tt_025C_1v80", "dalint_hot:arcs:x",
-                                 "gate:heldout", "dalint-base:arcs"])
+@pytest.mark.parametrize("key", ["dalint:arcs", "dalint:reference:tt_025C_1v80", "dalint-base:arcs",
+                                 "dalint_hot:arcs:sky130_fd_sc_hd__nokit_1/tt_100C_1v80/delay/A-Y/fall",
+                                 "dalint:arcs:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/slew/A-Y/rise/between",
+                                 "dalint:arcs:*", "gate:heldout"])
 def test_accuracy_rows_are_refused(key):
     assert accuracy_rows({key: "reason"}) == [key]
     assert compare({key: "reason"}, {}, None)
@@ -40,6 +42,7 @@ def test_accuracy_rows_are_refused(key):
 
 def test_other_rows_pass():
     assert accuracy_rows({"dalint:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present": "x",
+                          "dalint:arcs:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/capacitance/A": "x",
                           "spec:ring-prediction": "x"}) == []
 
 

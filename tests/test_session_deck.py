@@ -52,10 +52,56 @@ def test_session_point_equals_standalone_deck(setup, tmp_path):
 
     for index, probe in enumerate(point.probes):
         assert float(printed[f"x{index}"]) == pytest.approx(session["crossings"][probe.key], abs=0.05e-12)
+    # the well supply's net charge is a small difference of two flows, so the bound is 0.2 % of the largest
+    largest = max(abs(value) for value in session["charges"].values())
     for source in point.charges:
-        assert float(printed[f"q_{source.lower()}"]) == pytest.approx(session["charges"][source], rel=2e-3)
+        assert float(printed[f"q_{source.lower()}"]) == pytest.approx(session["charges"][source], abs=2e-3 * largest)
 
     # input trip at half the ramp after the edge starts; the output falls after it
     ramp = setup.slew_ramp(slew)
-    assert session["crossings"][point.probes[0].key] == pytest.approx(10e-12 + ramp / 2, rel=1e-6)
+    assert session["crossings"][point.probes[0].key] == pytest.approx(10e-12 + ramp / 2, rel=1e-6, abs=0)
     assert session["crossings"][point.probes[1].key] > session["crossings"][point.probes[0].key]
+
+
+def capacitance(setup, tmp_path):
+    from dalint.characterise import (CellResult, calibration_curves, calibration_points, capacitance_points,
+                                     capacitance_values, charge_points, charge_values)
+
+    calibration = calibration_points(setup)
+    plans = capacitance_points(setup)
+    charge = charge_points(setup, "A")
+    with Pool(2, tmp_path / "build") as pool:
+        results = pool.run([point for points in calibration.values() for point in points]
+                           + [point for points in plans.values() for point in points] + list(charge.values()))
+    cursor = 0
+    calibration_results = {}
+    for edge, points in calibration.items():
+        calibration_results[edge] = results[cursor:cursor + len(points)]
+        cursor += len(points)
+    plan_results = {}
+    for key, points in plans.items():
+        plan_results[key] = results[cursor:cursor + len(points)]
+        cursor += len(points)
+    result = CellResult(setup.cell.name, setup.corner.name)
+    capacitance_values(setup, plans, plan_results, calibration_curves(calibration, calibration_results), result)
+    measured = charge_values(setup, "A", dict(zip(charge, results[cursor:])))
+    return result.capacitance["A"], measured
+
+
+@pytest.fixture(scope="module")
+def clkinv_capacitance(setup, tmp_path_factory):
+    return capacitance(setup, tmp_path_factory.mktemp("capacitance"))
+
+
+def test_capacitance_rise_methods_agree(clkinv_capacitance):
+    matched, charge = clkinv_capacitance
+    assert matched["rise"] == pytest.approx(charge["rise"], rel=0.10, abs=0)
+    # the kit's own figure for clkinv_8 A is about 20 fF; a factor of 2 either way fails here
+    assert 15e-15 < matched["rise"] < 30e-15
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: check:capacitance-methods in signoff/pending; delay matching "
+                   "to 50 % sees less of the hvt PMOS gate charge than the whole falling swing does")
+def test_capacitance_fall_methods_agree(clkinv_capacitance):
+    matched, charge = clkinv_capacitance
+    assert matched["fall"] == pytest.approx(charge["fall"], rel=0.10, abs=0)

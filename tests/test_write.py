@@ -44,21 +44,21 @@ def test_written_values_read_back(written):
     library, result, header = written
     cell = read_cell(library, "clkinv_8")
     pin = cell.pins["A"]
-    assert pin.rise_capacitance == pytest.approx(0.022)
-    assert pin.fall_capacitance == pytest.approx(0.016)
-    assert pin.capacitance == pytest.approx(0.019)
-    assert {leak.when: leak.value for leak in cell.leakage} == pytest.approx({"!A": 0.0005, "A": 0.032})
-    assert cell.cell_leakage_power == pytest.approx(0.01625)
+    assert pin.rise_capacitance == pytest.approx(0.022, rel=1e-6, abs=0)
+    assert pin.fall_capacitance == pytest.approx(0.016, rel=1e-6, abs=0)
+    assert pin.capacitance == pytest.approx(0.019, rel=1e-6, abs=0)
+    assert {leak.when: leak.value for leak in cell.leakage} == pytest.approx({"!A": 0.0005, "A": 0.032}, rel=1e-6, abs=0)
+    assert cell.cell_leakage_power == pytest.approx(0.01625, rel=1e-6, abs=0)
     output = cell.pins["Y"]
-    assert output.max_capacitance == pytest.approx(0.4)
+    assert output.max_capacitance == pytest.approx(0.4, rel=1e-6, abs=0)
     (group,) = output.timing
     assert (group.related_pin, group.timing_sense) == ("A", "negative_unate")
     # the rise input edge makes the output fall
     fall = group.tables["cell_fall"]
-    assert list(fall.index_1) == pytest.approx([0.01, 0.05, 0.3])
-    assert list(fall.index_2) == pytest.approx([0.001, 0.01, 0.1, 0.4])
-    assert fall.values[2, 3] == pytest.approx((10e-12 + 0.2 * 0.3e-9 + 2000 * 400e-15) * 1e9)
-    assert group.tables["cell_rise"].values[0, 0] == pytest.approx((13e-12 + 0.2 * 0.01e-9 + 2000e-15) * 1e9)
+    assert list(fall.index_1) == pytest.approx([0.01, 0.05, 0.3], rel=1e-6, abs=0)
+    assert list(fall.index_2) == pytest.approx([0.001, 0.01, 0.1, 0.4], rel=1e-6, abs=0)
+    assert fall.values[2, 3] == pytest.approx((10e-12 + 0.2 * 0.3e-9 + 2000 * 400e-15) * 1e9, rel=1e-6, abs=0)
+    assert group.tables["cell_rise"].values[0, 0] == pytest.approx((13e-12 + 0.2 * 0.01e-9 + 2000e-15) * 1e9, rel=1e-6, abs=0)
 
 
 def test_header_restated(written):
@@ -66,7 +66,7 @@ def test_header_restated(written):
     again = read_header(library, CORNER)
     for field in ("time_unit", "capacitance_unit", "leakage_unit", "slew_derate", "input_threshold_rise",
                   "slew_lower_fall", "slew_upper_rise", "voltage", "temperature"):
-        assert getattr(again, field) == pytest.approx(getattr(header, field)), field
+        assert getattr(again, field) == pytest.approx(getattr(header, field), rel=1e-6, abs=0), field
     assert np.allclose(again.driver_waveform.times, header.driver_waveform.times)
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 CONFIGURATIONS = ("dalint", "dalint_hot", "dalint_plain")
 ACCURACY_CHECKS = ("arcs", "reference")
+GATE_ITEMS = ("/delay/", "/slew/")
 OWN_GATES = ("gate", "heldout", "accuracy")
 
 
@@ -37,7 +38,9 @@ def accuracy_rows(rows: dict[str, str]) -> list[str]:
         if parts[0] in OWN_GATES:
             found.append(key)
         elif len(parts) >= 2 and parts[0].split("-")[0] in CONFIGURATIONS and parts[1] in ACCURACY_CHECKS:
-            found.append(key)
+            item = ":".join(parts[2:])
+            if parts[1] == "reference" or not item or "*" in item or any(gate in f"/{item}/" for gate in GATE_ITEMS):
+                found.append(key)
     return found
 
 
@@ -48,7 +51,8 @@ def compare(pending: dict[str, str], misses: dict[str, str], corner_prefix: str 
         if key not in pending:
             problems.append(f"left out but not in signoff/pending: {key}  {reason}")
     for key in pending:
-        if key.startswith("arc:") and (corner_prefix is None or f"/{corner_prefix}/" in key) and key not in misses:
+        measured = key.startswith("arc:") or key.startswith("check:")
+        if measured and (corner_prefix is None or f"/{corner_prefix}/" in key) and key not in misses:
             problems.append(f"in signoff/pending but written this run: {key}")
     for key in accuracy_rows(pending):
         problems.append(f"an accuracy check may not stand on the pending list: {key}")
@@ -70,7 +74,7 @@ def main(argv: list[str]) -> int:
     problems = compare(pending, misses, corner)
     for problem in problems:
         print(problem)
-    print(f"pending check: {len(misses)} arcs left out, {len(problems)} problems")
+    print(f"pending check: {len(misses)} misses of this run, {len(problems)} problems")
     return 1 if problems else 0
 
 

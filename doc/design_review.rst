@@ -1,0 +1,104 @@
+Design review
+=============
+
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, and D1 onwards from building and running the timing method. A row whose part is not built yet names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - R1
+     - The kit's headers all say ``process : 1.0``, so the model section cannot be read from them, and a ring row at 1.76 V and -40 C fits both an ss and an ff corner whose ``clkinv_8`` delays differ by about 80 %.
+     - high
+     - The section comes from the corner's name. Supply and temperature from ``operating_conditions`` must agree with the name, and the library name must end in the corner's name. Ring rows that match no corner or two are listed, not predicted (not built yet, ``spec:ring-prediction``).
+     - ``tests/test_kit_header.py``: every kit corner maps to tt, ss or ff; a header whose voltage disagrees with its name fails; each required attribute missing in turn fails.
+   * - R2
+     - An unconditioned input group subtracted from output energy makes our figure disagree with signoff's (``mux2i_2`` Y from S 21.6 fJ against 37.5 fJ).
+     - high
+     - Hidden power per holding state with its ``when``, so the share is zero on every switching toggle. Not built yet (``spec:internal-power``, ``spec:hidden-power``).
+     - Not built yet.
+   * - R3
+     - One mean hidden value per edge misses the 2 % energy balance (``a2bb2oi_1`` A1_N holding states range from 0.19 to 12.84 fJ).
+     - high
+     - Per-state hidden groups, looked up by state in the balance. Not built yet (``spec:energy-balance``).
+     - Not built yet.
+   * - R4
+     - ``fa_1`` events that switch COUT and SUM together leave SUM with almost no energy, and a ring through SUM loses COUT's share.
+     - high
+     - Each output's group holds its own load-dependent part and half of the rest. Not built yet (``spec:internal-power``).
+     - Not built yet.
+   * - R5
+     - A window that ends at 1 % of the rail leaves up to 1 % of C_L VDD^2 in the internal energy (44.8 fJ at 1.38 pF).
+     - high
+     - Subtract C_L VDD (V_end - V_start) measured on the output. Not built yet (``spec:internal-power``).
+     - Not built yet.
+   * - R6
+     - Halving the step at every point put CI at 70 to 125 minutes on two cores.
+     - high
+     - The step test runs only on the held-out points and one grid point a table. CI characterises three cells at one corner. Each stage's time is printed.
+     - ``scripts/test.sh`` prints the stage times. The CI sample took 154 s of simulation on 8 cores from an empty cache (run of 2026-12-19).
+   * - R7
+     - Held energy depends on history (``nor4b_4`` first held B fall 24.8 fJ, repeats 12.7 fJ).
+     - high
+     - The hidden bench toggles twice and records the second pair. Not built yet (``spec:hidden-power``).
+     - Not built yet.
+   * - R8
+     - A dropped C_L VDD^2 term cannot be seen by an internal-energy gate, because interpolation in load reproduces it exactly.
+     - high
+     - The energy balance on raw supply charge and a one-point load-slope check. Not built yet (``spec:fault-dropped-cv2``, ``spec:load-slope-check``).
+     - Not built yet.
+   * - R9
+     - The last-interval rule read the kit's own on-grid error as curvature.
+     - medium
+     - Split the off-grid error into the kit's error at the neighbouring grid points and the rest. Not built yet (``spec:grid-rules``).
+     - Not built yet.
+   * - R10
+     - ``pfet_01v8_lvt`` has no bin below L = 0.35 um, so a PMOS swap to it cannot load.
+     - high (later release)
+     - PMOS steps down to ``pfet_01v8``, NMOS to ``nfet_01v8_lvt``, with bins read first. Not built yet (``spec:mixed-threshold-variants``).
+     - Not built yet.
+   * - R11
+     - Table errors within the gate add up over a ring, and a pin capacitance 20 % high passes signoff's factor of 1.35.
+     - medium
+     - Capacitance per edge by delay matching against the kit's ``inv_1``, with charge over swing at one pin per cell within 10 %. The split of a ring's error into parts is not built yet (``spec:ring-prediction``). See D2 for what the comparison found.
+     - ``tests/test_measure.py`` (bound just inside and just past 10 %, a factor of 2, a missing edge); ``tests/test_session_deck.py`` compares both methods on ``clkinv_8`` A.
+   * - R12
+     - At 25 C our ``nor4b_4`` leakage states lie within 5 pA of each other, so an inverted ``when`` cannot move a value past its tolerance.
+     - high
+     - ``nor4b_4`` is also characterised at ``tt_100C_1v80``. Not built yet (``spec:hot-corner``).
+     - Not built yet.
+   * - C1
+     - The ring CSV does not say which input, output and side state oscillate, so two ``nor4b_4`` rings through A and C cannot both be predicted from the right arc.
+     - high
+     - The CSV must carry input pin, output pin and side state, rows without them are refused, and the prediction uses that state's own timing. Not built yet (``spec:ring-prediction``).
+     - Not built yet.
+   * - C2
+     - The prediction leaves out the wire between stages, so all three predictions agree with each other and run faster than silicon.
+     - high
+     - A required wire capacitance per stage, added to the load of both table predictions and placed as a capacitor in the transistor ring. Not built yet (``spec:ring-prediction``, ``spec:transistor-rings``).
+     - Not built yet.
+   * - C3
+     - The user's current is per stage, the prediction's for the whole ring, which shows an 11-fold error on an 11-stage ring.
+     - high
+     - The column is ``idd_per_stage_a``, and both simulated and predicted currents are divided by the number of stages. Not built yet (``spec:ring-prediction``).
+     - Not built yet.
+   * - D1
+     - A process that loads a second ngspice circuit, even after ``remcirc``, loads it far slower (5 s, 14 s, then 27 s for the same cell), so a worker that moves between cells spends its time loading.
+     - high
+     - One circuit per worker process. Every batch runs in a fresh process, and the parent owns the cache (see ``doc/simulation.rst``).
+     - The CI sample run prints how many points were simulated and in how many batches.
+   * - D2
+     - Delay matching and charge over swing disagree on falling pins: ``clkinv_8`` A fall 15.82 fF against 22.15 fF, ``xnor3_1`` A fall 1.97 fF against 2.58 fF, ``nor4b_4`` A fall 7.36 fF against 9.44 fF. Much of the hvt PMOS gate charge of a falling pin arrives after the 50 % point that delay matching sees. signoff's factor of 1.35 fails on ``clkinv_8`` A.
+     - medium
+     - No limit is eased. Each miss is listed in ``signoff/pending`` with both figures, and the written value stays the thesis's delay-matching figure.
+     - ``dalint qa`` writes every miss of the comparison and ``dalint.checks.pending`` fails CI if one is not listed; ``tests/test_session_deck.py`` keeps the ``clkinv_8`` fall case as a listed miss.
+   * - D3
+     - On the kit's own index, bilinear interpolation misses fresh runs by up to 7.8 % (``clkinv_8`` rise at 1.22 ns, 55 fF) and 6.4 % (fall at 0.89 ns, 185 fF).
+     - high
+     - Grid refinement as planned: midpoints of the worse axis where a checked cell misses by more than half the bound. Every table of the CI sample then passes, the worst at 0.40 of the bound.
+     - The held-out gate in every ``dalint qa`` run, again on the written file; ``tests/test_grid.py``.

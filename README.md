@@ -1,0 +1,56 @@
+# dalint
+
+dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance by delay matching against the kit's `inv_1`, and leakage for every static input vector. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
+
+The written library is signed off by `signoff`, which simulates it again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+
+## Quick start
+
+On a fresh machine with the PDK in `$PDK_ROOT`, ngspice 45 (with `libngspice`), OpenSTA, Yosys and `signoff` on the path:
+
+```
+make qa        # install, extract the default cells, run the main job (six cells at tt_025C_1v80)
+make test      # install, unit tests, the CI sample through dalint qa and signoff
+```
+
+`make qa` writes `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib`, one fragment per cell under `build/fragments/`, and the reports under `build/reports/`. `make test` is what `.ci/run` calls.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 and `libngspice` | every simulation, loaded through ctypes |
+| `signoff` | `signoff extract` writes the extracted netlists we characterise; `signoff run` signs off the written Liberty |
+| OpenSTA (`sta`) and Yosys | must read every library we write |
+| Python 3.11 with numpy, jinja2 and pytest | the package and its tests |
+
+## How a cell is characterised
+
+A run takes a cell list and a corner. The corner's name gives the model section (tt, ss or ff), because every kit header says `process : 1.0`. Supply and temperature are read from the header's `operating_conditions` and must agree with the name. Thresholds, `slew_derate_from_library`, units and the normalized driver waveform are read from the same header, and a missing or garbled attribute stops the run.
+
+Arcs come from each output's `function`. For every input we find the side vectors in which the output follows it. A binate input (such as any input of `xnor3_1`) gets one timing group per sense. At each table point the group holds the slowest of its sensitizing states, and the slew table holds the slew of that same state.
+
+Each worker process owns one libngspice instance, one run folder and one loaded circuit, and sets each point with `alter`. A point is accepted only when ngspice reports no error, reaches the stop time, every trip point exists and the outputs settle within 1 % of their rail (the window doubles up to three times otherwise). Every point is also rendered as a standalone deck, whose SHA-256 with the ngspice version and the model and netlist hashes keys a sqlite cache of raw crossings and charges (`build/cache/sim.sqlite`).
+
+Tables start on the kit's index. The centres of the diagonal cells and of every cell in the last interval of each axis are simulated too, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The held-out points and one grid point a table are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
+
+## Commands
+
+| command | does |
+|---|---|
+| `dalint qa [CELL ...] [--corner C] [--jobs N] [--misses FILE]` | all stages for a cell list (default: a2bb2oi_1 mux2i_2 fa_1 xnor3_1 nor4b_4 clkinv_8 at tt_025C_1v80) |
+| `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list |
+| `scripts/read_liberty.sh LIB ...` | OpenSTA and Yosys read each library without a warning |
+
+## Layout
+
+| path | content |
+|---|---|
+| `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
+| `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
+| `dalint/decks/cell.sp` | the Jinja2 deck template of every bench |
+| `dalint/spice/` | libngspice wrapper, sessions, cache and worker pool |
+| `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement, capacitance, leakage, grid refinement and the gate |
+| `dalint/checks/` | the gate on the written file and the pending-list check |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/design_review.rst` | the design-review table |
