@@ -22,8 +22,9 @@ stage() {
 stage "unit tests" $PYTHON -m pytest -q -p no:cacheprovider tests || status=1
 stage "signoff extract" signoff extract signoff/dalint.toml || status=1
 stage "dalint qa" $PYTHON -m dalint.cli qa $CI_CELLS --jobs "$JOBS" --misses build/misses/tt_025C_1v80 || status=1
+stage "OpenSTA and Yosys read the library" bash scripts/read_liberty.sh build/lib/tt_025C_1v80/*.lib || status=1
 stage "pending rows of misses" $PYTHON -m dalint.checks.pending signoff/pending build/misses/tt_025C_1v80 || status=1
-stage "signoff run" bash -c 'signoff run signoff/dalint.toml | tee build/signoff-dalint.txt; exit ${PIPESTATUS[0]}' || status=1
+stage "signoff run" bash -c 'signoff run -v signoff/dalint.toml | tee build/signoff-dalint.txt; exit ${PIPESTATUS[0]}' || status=1
 if [ -f build/signoff-dalint.txt ] && ! tail -n 1 build/signoff-dalint.txt | grep -q -E '^SIGNOFF (PASS|OPEN)'; then
     echo "signoff did not end in PASS or OPEN"
     status=1
