@@ -16,7 +16,6 @@ from .measure.timing import MeasureError, delay_and_slew, probes, trip_points
 from .netlist import subckt_ports
 from .spice.bench import Circuit, Instance, Load, Point, Source
 
-SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0.0, "VNB": 0.0}
 EDGE_DELAY = 10e-12
 MAX_STEP = 10e-12
 STEPS_PER_WINDOW = 400
@@ -296,7 +295,7 @@ def judge(limits: Limits, table_delay, table_slew, draw, reference_delay, refere
                 worst = row
     if worst is None:
         raise MeasureError("no held-out points to judge")
-    return GateResult(points, worst, worst["ratio"] <= 1.0)
+    return GateResult(points, worst, bool(worst["ratio"] <= 1.0))
 
 
 class Requests:

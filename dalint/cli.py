@@ -23,7 +23,14 @@ def main(argv: list[str] | None = None) -> int:
     qa.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
     qa.add_argument("--misses", type=Path, help="write the arcs left out, one pending row each")
 
+    check = commands.add_parser("check", help="gate the written library again from its held-out record")
+    check.add_argument("--corner", default=DEFAULT_CORNER)
+    check.add_argument("--build", type=Path, default=Path("build"))
+    check.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
+
     args = parser.parse_args(argv)
+    if args.command == "check":
+        return check_written_library(args)
     if args.command == "qa":
         try:
             run = run_qa(args.cells, args.corner, args.build, args.jobs, args.limits, args.config)
@@ -42,6 +49,30 @@ def main(argv: list[str] | None = None) -> int:
         print("stage times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in run.stages))
         return 1 if run.written_failures or run.check_failures else 0
     return 2
+
+
+def check_written_library(args) -> int:
+    from .checks.gate import GateError, check_written, load_records
+    from .kit import find_kit, parse_corner
+    from .liberty.header import read_header
+    from .qa import read_limits
+
+    corner = parse_corner(args.corner)
+    try:
+        records, library = load_records(args.build / "reports" / args.corner / "heldout.json")
+        header = read_header(find_kit().liberty(args.corner), corner)
+        rows = check_written(library, records, read_limits(args.limits), header)
+    except (GateError, QaError, OSError) as error:
+        print(f"dalint check: {error}", file=sys.stderr)
+        return 2
+    for row in rows:
+        worst = row["worst"]
+        verdict = "pass" if row["passed"] else "MISS"
+        print(f"{verdict} {row['cell']} {row['table']}: worst {worst['quantity']} {worst['error_pct']:+.2f} % "
+              f"({worst['error_ps']:+.2f} ps), {worst['ratio']:.2f} of the bound")
+    missed = sum(not row["passed"] for row in rows)
+    print(f"dalint check: {len(rows)} tables, {missed} miss")
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

@@ -49,14 +49,21 @@ def check_written(library: Path, records: list[dict], limits: Limits, header) ->
         gate = judge(limits, predicted[0], predicted[1], list(zip(xs, ys)),
                      [point["delay"] for point in record["points"]],
                      [point["slew_ngspice"] for point in record["points"]])
-        rows.append(dict(cell=name, table=record["table"], passed=gate.passed, worst=gate.worst))
+        rows.append(dict(cell=name, table=record["table"], passed=bool(gate.passed), worst=gate.worst))
     return rows
 
 
-def load_records(path: Path) -> list[dict]:
+def load_records(path: Path) -> tuple[list[dict], Path]:
+    """The held-out points of every written table, and the library they belong to."""
     if not path.is_file():
         raise GateError(f"{path}: held-out record missing")
-    data = json.loads(path.read_text())
-    if "tables" not in data:
-        raise GateError(f"{path}: no tables section")
-    return data["tables"]
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise GateError(f"{path}: not readable: {error}") from None
+    for key in ("tables", "library"):
+        if key not in data:
+            raise GateError(f"{path}: no {key} section")
+    if not data["tables"]:
+        raise GateError(f"{path}: no table recorded")
+    return data["tables"], Path(data["library"])
