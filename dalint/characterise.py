@@ -19,6 +19,7 @@ from .spice.bench import Circuit, Instance, Load, Point, Source
 EDGE_DELAY = 10e-12
 MAX_STEP = 10e-12
 STEPS_PER_WINDOW = 400
+STEPS_PER_RAMP = 20
 HELDOUT_SEED = 20240611
 HELDOUT_PER_TABLE = 4
 STEP_TEST_HALVINGS = 3
@@ -220,8 +221,12 @@ def final_value(setup: Setup, output: str, side: dict, related: str, value: int)
     return int(arcs_module.parse_function(setup.cell.pins[output].function).evaluate(values))
 
 
-def step_for(stop: float, factor: float) -> float:
-    return min(MAX_STEP, stop / STEPS_PER_WINDOW) * factor
+def step_for(stop: float, factor: float, ramp: float | None = None) -> float:
+    """Largest time step: a share of the window, of the input ramp, and never above 10 ps."""
+    step = min(MAX_STEP, stop / STEPS_PER_WINDOW)
+    if ramp is not None:
+        step = min(step, ramp / STEPS_PER_RAMP)
+    return step * factor
 
 
 def sweep_points(setup, circuit, arc, input_edge, slews, loads, factor):
@@ -232,7 +237,7 @@ def sweep_points(setup, circuit, arc, input_edge, slews, loads, factor):
         for slew, load in zip(slews, loads):
             stop = window(setup, arc, output_edge, slew, load)
             points.append(timing_point(setup, circuit, arc, state, input_edge, slew, load, stop,
-                                       step_for(stop, factor)))
+                                       step_for(stop, factor, setup.slew_ramp(slew))))
     return points
 
 
@@ -338,7 +343,7 @@ def calibration_points(setup: Setup) -> dict[str, list[Point]]:
         points[pin_edge] = [
             Point(circuit=circuit,
                   sources=(Source("in", "in", level(setup, start), level(setup, end), EDGE_DELAY, ramp),),
-                  loads=(Load("pin", float(load)),), analysis="tran", stop=stop, step=step_for(stop, 1.0),
+                  loads=(Load("pin", float(load)),), analysis="tran", stop=stop, step=step_for(stop, 1.0, ramp),
                   probes=probes("in", "pin", input_edge, pin_edge, trips)[:2],
                   finals=("pin",), targets=(level(setup, end ^ 1),))
             for load in CALIBRATION_LOADS]
@@ -401,7 +406,7 @@ def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:
                 points.append(Point(
                     circuit=circuit, sources=tuple(sources),
                     loads=tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs),
-                    analysis="tran", stop=stop, step=step_for(stop, 1.0),
+                    analysis="tran", stop=stop, step=step_for(stop, 1.0, ramp),
                     probes=probes(f"in_{pin}", pin, input_edge, pin_edge, trips)[:2],
                     finals=(pin,), targets=(level(setup, end ^ 1),)))
             plans[(pin, pin_edge)] = points
@@ -434,7 +439,7 @@ def charge_points(setup: Setup, pin: str) -> dict[str, Point]:
         load = other_load(setup, arc.output)
         stop = window(setup, arc, arc.output_edge(pin_edge), slew, load)
         points[pin_edge] = timing_point(setup, circuit, arc, arc.states[0], pin_edge, slew, load, stop,
-                                        step_for(stop, 1.0))
+                                        step_for(stop, 1.0, setup.slew_ramp(slew)))
     return points
 
 

@@ -37,42 +37,58 @@ def check_cells(index_1: np.ndarray, index_2: np.ndarray) -> list[tuple[int, int
     return sorted(cells)
 
 
-def check_coordinates(index_1, index_2, cells):
-    """Per cell: its centre, the middle of its index_1 edge and the middle of its index_2 edge."""
+def centres(index_1, index_2, cells):
+    return [(0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1])) for i, j in cells]
+
+
+def edge_middles(index_1, index_2, cells):
+    """Per cell: the middle of its lower index_1 edge, then the middle of its lower index_2 edge."""
     points = []
     for i, j in cells:
-        middle_1 = 0.5 * (index_1[i] + index_1[i + 1])
-        middle_2 = 0.5 * (index_2[j] + index_2[j + 1])
-        points += [(middle_1, middle_2), (middle_1, index_2[j]), (index_1[i], middle_2)]
+        points += [(0.5 * (index_1[i] + index_1[i + 1]), index_2[j]), (index_1[i], 0.5 * (index_2[j] + index_2[j + 1]))]
     return points
+
+
+def miss_share(limits, index_1, index_2, delay, slew, point, measured_delay, measured_slew) -> float:
+    """The larger interpolation error of delay and slew at a point, as a share of the bound."""
+    x, y = point
+    return max(abs(bilinear(index_1, index_2, table, x, y) - measured) / limits.tolerance(measured)
+               for table, measured in ((delay, measured_delay), (slew, measured_slew)))
+
+
+def missed_cells(limits, index_1, index_2, delay, slew, cells, centre_delay, centre_slew):
+    """Cells whose centre misses by more than half the bound, with that share."""
+    missed = []
+    for k, (cell, point) in enumerate(zip(cells, centres(index_1, index_2, cells))):
+        share = miss_share(limits, index_1, index_2, delay, slew, point, centre_delay[k], centre_slew[k])
+        if share > REFINE_SHARE:
+            missed.append((cell, share))
+    return missed
+
+
+def refinement(limits, index_1, index_2, delay, slew, missed, edge_delay, edge_slew):
+    """Index values to add, worst cell first: each missed cell gains the midpoint of the axis whose
+    edge misses more, up to the cap of values on an axis."""
+    cells = [cell for cell, _ in missed]
+    points = edge_middles(index_1, index_2, cells)
+    add_1, add_2 = [], []
+    order = sorted(range(len(missed)), key=lambda k: -missed[k][1])
+    for k in order:
+        (i, j), _ = missed[k]
+        share_1 = miss_share(limits, index_1, index_2, delay, slew, points[2 * k], edge_delay[2 * k], edge_slew[2 * k])
+        share_2 = miss_share(limits, index_1, index_2, delay, slew, points[2 * k + 1], edge_delay[2 * k + 1],
+                             edge_slew[2 * k + 1])
+        if share_1 >= share_2:
+            value, axis, limit = float(points[2 * k][0]), add_1, MAX_AXIS_POINTS - len(index_1)
+        else:
+            value, axis, limit = float(points[2 * k + 1][1]), add_2, MAX_AXIS_POINTS - len(index_2)
+        if value not in axis and len(axis) < limit:
+            axis.append(value)
+    return sorted(add_1), sorted(add_2)
 
 
 def within_step(a: float, b: float) -> bool:
     return abs(a - b) <= max(STEP_TEST_PCT / 100 * abs(b), STEP_TEST_PS * 1e-12)
-
-
-def refinement(limits, index_1, index_2, delay, slew, cells, check_delay, check_slew):
-    """Index values to add: a missed cell gains the midpoint of the axis whose edge misses more."""
-    add_1, add_2 = set(), set()
-    for k, (i, j) in enumerate(cells):
-        centre, edge_1, edge_2 = (3 * k, 3 * k + 1, 3 * k + 2)
-        coordinates = check_coordinates(index_1, index_2, [(i, j)])
-
-        def share(n, point):
-            x, y = point
-            worst = 0.0
-            for table, measured in ((delay, check_delay[n]), (slew, check_slew[n])):
-                predicted = bilinear(index_1, index_2, table, x, y)
-                worst = max(worst, abs(predicted - measured) / limits.tolerance(measured))
-            return worst
-
-        if share(centre, coordinates[0]) <= REFINE_SHARE:
-            continue
-        if share(edge_1, coordinates[1]) >= share(edge_2, coordinates[2]):
-            add_1.add(float(coordinates[0][0]))
-        else:
-            add_2.add(float(coordinates[0][1]))
-    return sorted(add_1), sorted(add_2)
 
 
 def table_job(setup, circuit, arc, input_edge):
@@ -88,13 +104,13 @@ def table_job(setup, circuit, arc, input_edge):
             count = grid_slew.size
             grid = sweep_points(setup, circuit, arc, input_edge, grid_slew.ravel(), grid_load.ravel(), factor)
             cells = check_cells(index_1, index_2)
-            coordinates = check_coordinates(index_1, index_2, cells)
-            checks = sweep_points(setup, circuit, arc, input_edge, np.array([x for x, _ in coordinates]),
-                                  np.array([y for _, y in coordinates]), factor)
+            middles = centres(index_1, index_2, cells)
+            checks = sweep_points(setup, circuit, arc, input_edge, np.array([x for x, _ in middles]),
+                                  np.array([y for _, y in middles]), factor)
             results = yield grid + checks
             delay, slew, pick, reasons = reduce_slowest(setup, arc, input_edge, results[:len(grid)], count)
-            check_delay, check_slew, _, check_reasons = reduce_slowest(
-                setup, arc, input_edge, results[len(grid):], len(coordinates))
+            centre_delay, centre_slew, _, check_reasons = reduce_slowest(
+                setup, arc, input_edge, results[len(grid):], len(middles))
             if reasons or check_reasons:
                 outcome.failed = "; ".join(reasons + check_reasons)[:500]
                 return outcome
@@ -102,9 +118,18 @@ def table_job(setup, circuit, arc, input_edge):
             delay, slew, pick = delay.reshape(shape), slew.reshape(shape), pick.reshape(shape)
             if round_ == REFINE_ROUNDS:
                 break
-            add_1, add_2 = refinement(setup.limits, index_1, index_2, delay, slew, cells, check_delay, check_slew)
-            add_1 = add_1[: max(0, MAX_AXIS_POINTS - len(index_1))]
-            add_2 = add_2[: max(0, MAX_AXIS_POINTS - len(index_2))]
+            missed = missed_cells(setup.limits, index_1, index_2, delay, slew, cells, centre_delay, centre_slew)
+            if not missed:
+                break
+
+            edges = edge_middles(index_1, index_2, [cell for cell, _ in missed])
+            results = yield sweep_points(setup, circuit, arc, input_edge, np.array([x for x, _ in edges]),
+                                         np.array([y for _, y in edges]), factor)
+            edge_delay, edge_slew, _, reasons = reduce_slowest(setup, arc, input_edge, results, len(edges))
+            if reasons:
+                outcome.failed = "; ".join(reasons)[:500]
+                return outcome
+            add_1, add_2 = refinement(setup.limits, index_1, index_2, delay, slew, missed, edge_delay, edge_slew)
             if not add_1 and not add_2:
                 break
             outcome.added["index_1"] += add_1
@@ -120,18 +145,19 @@ def table_job(setup, circuit, arc, input_edge):
         slews = np.array([x for x, _ in draw])
         loads = np.array([y for _, y in draw])
         heldout = sweep_points(setup, circuit, arc, input_edge, slews, loads, factor)
-        fine = sweep_points(setup, circuit, arc, input_edge, np.append(slews, index_1[middle[0]]),
-                            np.append(loads, index_2[middle[1]]), factor / 2)
+        fine = sweep_points(setup, circuit, arc, input_edge, np.append(slews, [index_1[0], index_1[middle[0]]]),
+                            np.append(loads, [index_2[0], index_2[middle[1]]]), factor / 2)
         results = yield heldout + fine
         reference_delay, reference_slew, _, reasons = reduce_slowest(
             setup, arc, input_edge, results[:len(heldout)], len(draw))
         fine_delay, fine_slew, _, fine_reasons = reduce_slowest(
-            setup, arc, input_edge, results[len(heldout):], len(draw) + 1)
+            setup, arc, input_edge, results[len(heldout):], len(draw) + 2)
         if reasons or fine_reasons:
             outcome.failed = "held-out runs: " + "; ".join(reasons + fine_reasons)[:500]
             return outcome
 
-        coarse = np.concatenate([reference_delay, [delay[middle]], reference_slew, [slew[middle]]])
+        coarse = np.concatenate([reference_delay, [delay[0, 0], delay[middle]], reference_slew,
+                                 [slew[0, 0], slew[middle]]])
         halved = np.concatenate([fine_delay, fine_slew])
         agree = all(within_step(a, b) for a, b in zip(coarse, halved))
         outcome.step_tests.append(dict(table=name, step_factor=factor, agree=bool(agree),

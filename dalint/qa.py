@@ -131,8 +131,9 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
 
     for setup, result in zip(setups, results):
         cell = setup.cell
-        for table_name, reason in result.failed.items():
-            run.misses.append(f"arc:{cell.name}/{corner_name}/{table_name}  {reason}")
+        left_out = arcs_left_out(result.failed)
+        for arc_name, reasons in left_out.items():
+            run.misses.append(f"arc:{cell.name}/{corner_name}/{arc_name}  {'; '.join(reasons)}")
         check = result.charge_check
         for edge, difference in check["differences"].items():
             if difference > CHARGE_AGREEMENT:
@@ -141,7 +142,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                     f"delay matching {check['delay_matching'][edge] * 1e15:.2f} fF, charge over swing "
                     f"{check['charge'][edge] * 1e15:.2f} fF, {100 * difference:.1f} % apart (bound "
                     f"{100 * CHARGE_AGREEMENT:.0f} %)")
-        result.tables = [table for table in result.tables if table.name not in result.failed]
+        result.tables = [table for table in result.tables if arc_of(table.name) not in left_out]
         path = build / "fragments" / corner_name / f"{cell.name}.lib"
         write_fragment(path, cell, header, result)
         fragments.append(path)
@@ -166,6 +167,20 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
             run.written_failures.append(f"{row['cell']} {row['table']}: {row['worst']}")
     run.stage("write and check written library", started)
     return run
+
+
+def arc_of(table_name: str) -> str:
+    """output/related_pin/sense of a table name that ends in its input edge."""
+    return table_name.rsplit("/", 1)[0]
+
+
+def arcs_left_out(failed: dict[str, str]) -> dict[str, list[str]]:
+    """A timing group is written whole or not at all, so one failed edge leaves out its arc."""
+    left_out: dict[str, list[str]] = {}
+    for table_name, reason in sorted(failed.items()):
+        edge = table_name.rsplit("/", 1)[1]
+        left_out.setdefault(arc_of(table_name), []).append(f"input {edge}: {reason}")
+    return left_out
 
 
 def cell_report(result) -> dict:

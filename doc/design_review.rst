@@ -75,17 +75,17 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - C1
      - The ring CSV does not say which input, output and side state oscillate, so two ``nor4b_4`` rings through A and C cannot both be predicted from the right arc.
      - high
-     - The CSV must carry input pin, output pin and side state, rows without them are refused, and the prediction uses that state's own timing. Not built yet (``spec:ring-prediction``).
+     - The CSV must carry input pin, output pin and side state, rows without them are refused, and the prediction uses that state's own timing. Not built yet (``spec:ring-csv-arc``).
      - Not built yet.
    * - C2
      - The prediction leaves out the wire between stages, so all three predictions agree with each other and run faster than silicon.
      - high
-     - A required wire capacitance per stage, added to the load of both table predictions and placed as a capacitor in the transistor ring. Not built yet (``spec:ring-prediction``, ``spec:transistor-rings``).
+     - A required wire capacitance per stage, added to the load of both table predictions and placed as a capacitor in the transistor ring. Not built yet (``spec:ring-csv-wire``).
      - Not built yet.
    * - C3
      - The user's current is per stage, the prediction's for the whole ring, which shows an 11-fold error on an 11-stage ring.
      - high
-     - The column is ``idd_per_stage_a``, and both simulated and predicted currents are divided by the number of stages. Not built yet (``spec:ring-prediction``).
+     - The column is ``idd_per_stage_a``, and both simulated and predicted currents are divided by the number of stages. Not built yet (``spec:ring-csv-current``).
      - Not built yet.
    * - D1
      - A process that loads a second ngspice circuit, even after ``remcirc``, loads it far slower (5 s, 14 s, then 27 s for the same cell), so a worker that moves between cells spends its time loading.

@@ -55,3 +55,14 @@ def test_main_exit_codes(tmp_path, capsys):
     misses.write_text("")
     assert main([str(pending), str(misses)]) == 1
     assert main([str(pending), str(tmp_path / "absent")]) == 1
+
+
+def test_one_failed_edge_leaves_out_its_whole_arc():
+    from dalint.qa import arc_of, arcs_left_out
+
+    failed = {"Y/A/negative_unate/rise": "held-out delay error +6 %", "Y/B/negative_unate/fall": "no crossing"}
+    left_out = arcs_left_out(failed)
+    assert left_out == {"Y/A/negative_unate": ["input rise: held-out delay error +6 %"],
+                        "Y/B/negative_unate": ["input fall: no crossing"]}
+    assert arc_of("Y/A/negative_unate/fall") in left_out
+    assert arc_of("Y/C/negative_unate/fall") not in left_out

@@ -37,7 +37,7 @@ def test_session_point_equals_standalone_deck(setup, tmp_path):
     slew, load = 0.1e-9, 20e-15
     stop = window(setup, arc, "fall", slew, load)
     point = timing_point(setup, cell_circuit(setup), arc, arc.states[0], "rise", slew, load, stop,
-                         step_for(stop, 1.0))
+                         step_for(stop, 1.0, setup.slew_ramp(slew)))
 
     with Pool(1, tmp_path / "build") as pool:
         session = pool.run([point])[0]
