@@ -1,6 +1,5 @@
 """Library header of a Liberty corner: units, thresholds, conditions, driver waveform."""
 
-import mmap
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from dalint.kit import Corner
-from dalint.liberty.parse import Group, LibertyError, _parse, number_list
+from dalint.liberty.parse import Group, LibertyError, _parse, number_list, read_slice
 
 
 class HeaderError(Exception):
@@ -76,21 +75,11 @@ _FIRST_CELL = re.compile(rb"(?<![A-Za-z0-9_])cell\s*\(")
 
 
 def header_text(path) -> str:
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            if path.stat().st_size == 0:
-                raise HeaderError(f"{path}: file is empty")
-            with mmap.mmap(handle.fileno(), 0, access=mmap.ACCESS_READ) as data:
-                match = _FIRST_CELL.search(data)
-                end = match.start() if match else len(data)
-                raw = data[:end]
-    except OSError as error:
-        raise HeaderError(f"{path}: cannot read: {error}") from error
-    try:
-        return raw.decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise HeaderError(f"{path}: header is not text: {error}") from error
+    def before_first_cell(data):
+        match = _FIRST_CELL.search(data)
+        return 0, match.start() if match else len(data)
+
+    return read_slice(path, before_first_cell, HeaderError)[0]
 
 
 # Units

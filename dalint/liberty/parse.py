@@ -1,8 +1,10 @@
 """Generic Liberty group parser."""
 
 import math
+import mmap
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -27,11 +29,8 @@ class Group:
 
     def number(self, name: str, source: str) -> float:
         text = self.attr(name, source)
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        value = finite(text)
+        if value is None:
             raise LibertyError(f"{source}: attribute {name} garbled: {text!r}")
         return value
 
@@ -56,17 +55,42 @@ class Group:
         return None
 
 
+def finite(text: str) -> float | None:
+    """The number a string holds, or None for anything that is not a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
 def number_list(text: str) -> np.ndarray:
     values = []
     for item in text.split(","):
-        try:
-            value = float(item)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        value = finite(item)
+        if value is None:
             raise LibertyError(f"garbled number {item.strip()!r} in list {text!r}")
         values.append(value)
     return np.array(values, dtype=float)
+
+
+def read_slice(path, locate, error=LibertyError) -> tuple[str, int]:
+    """Text between the offsets `locate(data)` gives in a mapped file, and its first line number."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            if path.stat().st_size == 0:
+                raise error(f"{path}: file is empty")
+            with mmap.mmap(handle.fileno(), 0, access=mmap.ACCESS_READ) as data:
+                start, end = locate(data)
+                line = data[:start].count(b"\n") + 1
+                raw = data[start:end]
+    except OSError as failure:
+        raise error(f"{path}: cannot read: {failure}") from failure
+    try:
+        return raw.decode("utf-8"), line
+    except UnicodeDecodeError as failure:
+        raise error(f"{path}: not text: {failure}") from failure
 
 
 def parse(text: str, source: str) -> Group:

@@ -1,6 +1,5 @@
 """One cell of a Liberty file, with its pins, tables and leakage."""
 
-import mmap
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from dalint.kit import full_name
-from dalint.liberty.parse import Group, LibertyError, _parse, number_list
+from dalint.liberty.parse import Group, LibertyError, _parse, number_list, read_slice
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -132,21 +131,7 @@ def _locate(data, name: str, path) -> tuple[int, int]:
 
 
 def _cell_slice(path, name: str) -> tuple[str, int]:
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            if path.stat().st_size == 0:
-                raise LibertyError(f"{path}: file is empty")
-            with mmap.mmap(handle.fileno(), 0, access=mmap.ACCESS_READ) as data:
-                start, end = _locate(data, name, path)
-                line = data[:start].count(b"\n") + 1
-                raw = data[start:end]
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read: {error}") from error
-    try:
-        return raw.decode("utf-8"), line
-    except UnicodeDecodeError as error:
-        raise LibertyError(f"{path}: cell {name} is not text: {error}") from error
+    return read_slice(path, lambda data: _locate(data, name, Path(path)))
 
 
 def cell_text(path, name: str) -> str:
