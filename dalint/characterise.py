@@ -20,8 +20,8 @@ EDGE_DELAY = 10e-12
 MAX_STEP = 10e-12
 STEPS_PER_WINDOW = 400
 STEPS_PER_RAMP = 20
-HELDOUT_SEED = 20240611
-HELDOUT_PER_TABLE = 4
+UNSEEN_SEED = 20240611
+UNSEEN_PER_TABLE = 4
 STEP_TEST_HALVINGS = 3
 STEP_TEST_PCT = 0.5
 STEP_TEST_PS = 0.2
@@ -90,7 +90,7 @@ class GateResult:
     worst: dict | None
     passed: bool
     reason: str = ""
-    heldout: list[dict] = field(default_factory=list)
+    unseen: list[dict] = field(default_factory=list)
 
 
 @dataclass
@@ -265,13 +265,13 @@ def reduce_slowest(setup, arc, input_edge, results, count):
     return delays[pick, columns], slews[pick, columns], pick, []
 
 
-# held-out gate
+# unseen gate
 
-def heldout_draw(name: str, index_1: np.ndarray, index_2: np.ndarray) -> list[tuple[float, float]]:
+def unseen_draw(name: str, index_1: np.ndarray, index_2: np.ndarray) -> list[tuple[float, float]]:
     """Points off the grid in both axes; the first three sit in a last interval."""
-    rng = np.random.default_rng([HELDOUT_SEED, zlib.crc32(name.encode())])
+    rng = np.random.default_rng([UNSEEN_SEED, zlib.crc32(name.encode())])
     last_1, last_2 = len(index_1) - 2, len(index_2) - 2
-    intervals = [(last_1, last_2), (last_1, None), (None, last_2)] + [(None, None)] * (HELDOUT_PER_TABLE - 3)
+    intervals = [(last_1, last_2), (last_1, None), (None, last_2)] + [(None, None)] * (UNSEEN_PER_TABLE - 3)
     draw = []
     for i, j in intervals:
         i = int(rng.integers(0, last_1 + 1)) if i is None else i
@@ -283,7 +283,7 @@ def heldout_draw(name: str, index_1: np.ndarray, index_2: np.ndarray) -> list[tu
 
 
 def judge(limits: Limits, table_delay, table_slew, draw, reference_delay, reference_slew) -> GateResult:
-    """Worst held-out error of delay and slew, as a share of the tolerance at each point."""
+    """Worst unseen error of delay and slew, as a share of the tolerance at each point."""
     points = []
     worst = None
     for k, (x, y) in enumerate(draw):
@@ -299,7 +299,7 @@ def judge(limits: Limits, table_delay, table_slew, draw, reference_delay, refere
             if worst is None or ratio > worst["ratio"]:
                 worst = row
     if worst is None:
-        raise MeasureError("no held-out points to judge")
+        raise MeasureError("no unseen points to judge")
     return GateResult(points, worst, bool(worst["ratio"] <= 1.0))
 
 

@@ -23,7 +23,7 @@ def main(argv: list[str] | None = None) -> int:
     qa.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
     qa.add_argument("--misses", type=Path, help="write the arcs left out, one pending row each")
 
-    check = commands.add_parser("check", help="gate the written library again from its held-out record")
+    check = commands.add_parser("check", help="gate the written library again from its unseen record")
     check.add_argument("--corner", default=DEFAULT_CORNER)
     check.add_argument("--build", type=Path, default=Path("build"))
     check.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
@@ -59,7 +59,7 @@ def check_written_library(args) -> int:
 
     corner = parse_corner(args.corner)
     try:
-        records, library = load_records(args.build / "reports" / args.corner / "heldout.json")
+        records, library = load_records(args.build / "reports" / args.corner / "unseen.json")
         header = read_header(find_kit().liberty(args.corner), corner)
         rows = check_written(library, records, read_limits(args.limits), header)
     except (GateError, QaError, OSError) as error:

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .characterise import (
-    STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, GateResult, Table, heldout_draw, judge, kit_index,
+    STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, GateResult, Table, unseen_draw, judge, kit_index,
     reduce_slowest, sweep_points,
 )
 from .measure.interp import bilinear
@@ -140,20 +140,20 @@ def table_job(setup, circuit, arc, input_edge):
         stops = np.array([point.stop for point in grid[:count]]).reshape(shape)
         table = Table(arc, input_edge, index_1, index_2, delay, slew, pick, factor, stops)
 
-        draw = heldout_draw(f"{setup.cell.name}/{setup.corner.name}/{name}", index_1, index_2)
+        draw = unseen_draw(f"{setup.cell.name}/{setup.corner.name}/{name}", index_1, index_2)
         middle = (len(index_1) // 2, len(index_2) // 2)
         slews = np.array([x for x, _ in draw])
         loads = np.array([y for _, y in draw])
-        heldout = sweep_points(setup, circuit, arc, input_edge, slews, loads, factor)
+        unseen = sweep_points(setup, circuit, arc, input_edge, slews, loads, factor)
         fine = sweep_points(setup, circuit, arc, input_edge, np.append(slews, [index_1[0], index_1[middle[0]]]),
                             np.append(loads, [index_2[0], index_2[middle[1]]]), factor / 2)
-        results = yield heldout + fine
+        results = yield unseen + fine
         reference_delay, reference_slew, _, reasons = reduce_slowest(
-            setup, arc, input_edge, results[:len(heldout)], len(draw))
+            setup, arc, input_edge, results[:len(unseen)], len(draw))
         fine_delay, fine_slew, _, fine_reasons = reduce_slowest(
-            setup, arc, input_edge, results[len(heldout):], len(draw) + 2)
+            setup, arc, input_edge, results[len(unseen):], len(draw) + 2)
         if reasons or fine_reasons:
-            outcome.failed = "held-out runs: " + "; ".join(reasons + fine_reasons)[:500]
+            outcome.failed = "unseen runs: " + "; ".join(reasons + fine_reasons)[:500]
             return outcome
 
         coarse = np.concatenate([reference_delay, [delay[0, 0], delay[middle]], reference_slew,
@@ -172,13 +172,13 @@ def table_job(setup, circuit, arc, input_edge):
     xs, ys = slews, loads
     gate = judge(setup.limits, bilinear(index_1, index_2, delay, xs, ys),
                  bilinear(index_1, index_2, slew, xs, ys), draw, reference_delay, reference_slew)
-    gate.heldout = [dict(slew=x, load=y, delay=float(d), slew_ngspice=float(s))
+    gate.unseen = [dict(slew=x, load=y, delay=float(d), slew_ngspice=float(s))
                     for (x, y), d, s in zip(draw, reference_delay, reference_slew)]
     outcome.table = table
     outcome.gate = gate
     if not gate.passed:
         worst = gate.worst
-        outcome.failed = (f"held-out {worst['quantity']} error {worst['error_pct']:+.2f} % "
+        outcome.failed = (f"unseen {worst['quantity']} error {worst['error_pct']:+.2f} % "
                           f"({worst['error_ps']:+.2f} ps) at slew {worst['slew'] * 1e12:.1f} ps, "
                           f"load {worst['load'] * 1e15:.2f} fF")
     return outcome

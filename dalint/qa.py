@@ -150,14 +150,14 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
             gate = result.gates[table.name]
             records.append(dict(cell=cell.name, table=table.name, output=table.arc.output,
                                 related_pin=table.arc.related_pin, sense=table.arc.sense,
-                                output_edge=table.output_edge, points=gate.heldout))
+                                output_edge=table.output_edge, points=gate.unseen))
         report["cells"][cell.name] = cell_report(result)
 
     started = time.monotonic()
     name = library_name or f"dalint__{corner_name}"
     library = build / "lib" / corner_name / f"{name}.lib"
     write_library(library, header, name, fragments, templates_of(results))
-    record_path = build / "reports" / corner_name / "heldout.json"
+    record_path = build / "reports" / corner_name / "unseen.json"
     record_path.parent.mkdir(parents=True, exist_ok=True)
     record_path.write_text(json.dumps(dict(corner=corner_name, library=str(library), tables=records), indent=1))
     (build / "reports" / corner_name / "qa.json").write_text(json.dumps(report, indent=1))

@@ -40,7 +40,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - R6
      - Halving the step at every point put CI at 70 to 125 minutes on two cores.
      - high
-     - The step test runs only on the held-out points and one grid point a table. CI characterises three cells at one corner. Each stage's time is printed.
+     - The step test runs only on the unseen points and one grid point a table. CI characterises three cells at one corner. Each stage's time is printed.
      - ``scripts/test.sh`` prints the stage times. The CI sample took 154 s of simulation on 8 cores from an empty cache (run of 2026-12-19).
    * - R7
      - Held energy depends on history (``nor4b_4`` first held B fall 24.8 fJ, repeats 12.7 fJ).
@@ -101,4 +101,4 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - On the kit's own index, bilinear interpolation misses fresh runs by up to 7.8 % (``clkinv_8`` rise at 1.22 ns, 55 fF) and 6.4 % (fall at 0.89 ns, 185 fF).
      - high
      - Grid refinement as planned: midpoints of the worse axis where a checked cell misses by more than half the bound. Every table of the CI sample then passes, the worst at 0.40 of the bound.
-     - The held-out gate in every ``dalint qa`` run, again on the written file; ``tests/test_grid.py``.
+     - The unseen gate in every ``dalint qa`` run, again on the written file; ``tests/test_grid.py``.

@@ -12,7 +12,7 @@ The pool first looks each point up in the cache, in the parent process, which ow
 
 We give every batch a fresh process because ngspice loads grow slower with every circuit a process has loaded before, even after ``remcirc``. On this machine the sky130 ``tt`` section with one cell took 5 s, 14 s and 27 s for three loads in a row in one process. So the models are loaded once per batch, not once per cell, and a process never holds a second circuit. An executor for a cluster must keep the same rule (one batch a process), which the dask route does not do yet.
 
-A table job takes one or two rounds per refinement round and one round for the held-out points and the step test, and starts again at half the step if the step test fails. Rounds are counted, never timed.
+A table job takes one or two rounds per refinement round and one round for the unseen points and the step test, and starts again at half the step if the step test fails. Rounds are counted, never timed.
 
 Windows and convergence
 -----------------------
@@ -21,7 +21,7 @@ A point's window is the input edge's start (10 ps), its ramp, and three times th
 
 A point is used only when ngspice printed no error, the transient reached its stop time, every trip point exists, and every output ends within 1 % of the supply of its expected rail. Otherwise the window doubles with the step kept, at most three times. A point on which ngspice reported an error is not run again. A point that still fails has no value.
 
-The held-out points of each table, its first grid point (smallest slew and load) and its middle grid point run again at half the step, and the two runs must agree within 0.5 % or 0.2 ps. Otherwise the step halves for the whole table, refinement runs again at the new step, and this happens at most three times.
+The unseen points of each table, its first grid point (smallest slew and load) and its middle grid point run again at half the step, and the two runs must agree within 0.5 % or 0.2 ps. Otherwise the step halves for the whole table, refinement runs again at the new step, and this happens at most three times.
 
 Grid refinement
 ---------------

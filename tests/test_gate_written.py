@@ -69,7 +69,7 @@ def test_missing_group_fails(library):
 
 
 def test_record_file_must_be_whole(tmp_path):
-    path = tmp_path / "heldout.json"
+    path = tmp_path / "unseen.json"
     with pytest.raises(GateError, match="missing"):
         load_records(path)
     path.write_text("{not json")

@@ -12,7 +12,7 @@ TABLE = [
     [11.6, 14.2, 22.0],
 ]
 
-# x, y, value worked by hand from the four corners of the interval
+# x, y, value: a hand calculation from the four corners of the interval
 POINTS = [
     (1.25, 12.0, 5.4),
     (3.5, 12.0, 10.98),

@@ -25,8 +25,8 @@ def test_duplicate_key_fails(tmp_path):
 
 
 def test_unlisted_miss_and_stale_row():
-    assert compare({}, {ARC: "held-out delay error 6 %"}, "tt_025C_1v80")
-    assert compare({ARC: "held-out delay error 6 %"}, {}, "tt_025C_1v80")
+    assert compare({}, {ARC: "unseen delay error 6 %"}, "tt_025C_1v80")
+    assert compare({ARC: "unseen delay error 6 %"}, {}, "tt_025C_1v80")
     assert not compare({ARC: "x"}, {ARC: "y"}, "tt_025C_1v80")
     assert not compare({ARC: "x"}, {}, "tt_100C_1v80")
 
@@ -34,7 +34,7 @@ def test_unlisted_miss_and_stale_row():
 @pytest.mark.parametrize("key", ["dalint:arcs", "dalint:reference:tt_025C_1v80", "dalint-base:arcs",
                                  "dalint_hot:arcs:sky130_fd_sc_hd__nokit_1/tt_100C_1v80/delay/A-Y/fall",
                                  "dalint:arcs:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/slew/A-Y/rise/between",
-                                 "dalint:arcs:*", "gate:heldout"])
+                                 "dalint:arcs:*", "gate:unseen"])
 def test_accuracy_rows_are_refused(key):
     assert accuracy_rows({key: "reason"}) == [key]
     assert compare({key: "reason"}, {}, None)
@@ -49,8 +49,8 @@ def test_other_rows_pass():
 def test_main_exit_codes(tmp_path, capsys):
     pending = tmp_path / "pending"
     misses = tmp_path / "tt_025C_1v80"
-    pending.write_text(f"{ARC} held-out delay error 6 %\n")
-    misses.write_text(f"{ARC}  held-out delay error 6 %\n")
+    pending.write_text(f"{ARC} unseen delay error 6 %\n")
+    misses.write_text(f"{ARC}  unseen delay error 6 %\n")
     assert main([str(pending), str(misses)]) == 0
     misses.write_text("")
     assert main([str(pending), str(misses)]) == 1
@@ -60,9 +60,9 @@ def test_main_exit_codes(tmp_path, capsys):
 def test_one_failed_edge_leaves_out_its_whole_arc():
     from dalint.qa import arc_of, arcs_left_out
 
-    failed = {"Y/A/negative_unate/rise": "held-out delay error +6 %", "Y/B/negative_unate/fall": "no crossing"}
+    failed = {"Y/A/negative_unate/rise": "unseen delay error +6 %", "Y/B/negative_unate/fall": "no crossing"}
     left_out = arcs_left_out(failed)
-    assert left_out == {"Y/A/negative_unate": ["input rise: held-out delay error +6 %"],
+    assert left_out == {"Y/A/negative_unate": ["input rise: unseen delay error +6 %"],
                         "Y/B/negative_unate": ["input fall: no crossing"]}
     assert arc_of("Y/A/negative_unate/fall") in left_out
     assert arc_of("Y/C/negative_unate/fall") not in left_out

@@ -30,7 +30,7 @@ def written_table(cell, output: str, related: str, sense: str, output_edge: str)
 
 
 def check_written(library: Path, records: list[dict], limits: Limits, header) -> list[dict]:
-    """Judge every written table against its held-out runs; one row per table."""
+    """Judge every written table against its unseen runs; one row per table."""
     rows = []
     cells = {}
     for record in records:
@@ -43,7 +43,7 @@ def check_written(library: Path, records: list[dict], limits: Limits, header) ->
         xs = np.array([point["slew"] for point in record["points"]])
         ys = np.array([point["load"] for point in record["points"]])
         if len(xs) == 0:
-            raise GateError(f"{name} {record['table']}: no held-out points")
+            raise GateError(f"{name} {record['table']}: no unseen points")
         predicted = [bilinear(np.asarray(table.index_1) * t, np.asarray(table.index_2) * c,
                               np.asarray(table.values) * t, xs, ys) for table in (delay_table, slew_table)]
         gate = judge(limits, predicted[0], predicted[1], list(zip(xs, ys)),
@@ -54,9 +54,9 @@ def check_written(library: Path, records: list[dict], limits: Limits, header) ->
 
 
 def load_records(path: Path) -> tuple[list[dict], Path]:
-    """The held-out points of every written table, and the library they belong to."""
+    """The unseen points of every written table, and the library they belong to."""
     if not path.is_file():
-        raise GateError(f"{path}: held-out record missing")
+        raise GateError(f"{path}: unseen record missing")
     try:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:

@@ -8,7 +8,7 @@ from pathlib import Path
 CONFIGURATIONS = ("dalint", "dalint_hot", "dalint_plain")
 ACCURACY_CHECKS = ("arcs", "reference")
 GATE_ITEMS = ("/delay/", "/slew/")
-OWN_GATES = ("gate", "heldout", "accuracy")
+OWN_GATES = ("gate", "unseen", "accuracy")
 
 
 class PendingError(Exception):

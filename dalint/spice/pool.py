@@ -115,10 +115,10 @@ class Pool:
 
     def _run(self, points: list[Point]) -> list[dict]:
         results: list[dict | None] = [converge(self._cached, point)[0] for point in points]
-        todo = [k for k, result in enumerate(results) if result is None]
+        missing = [k for k, result in enumerate(results) if result is None]
 
         groups: dict = {}
-        for k in todo:
+        for k in missing:
             groups.setdefault(points[k].circuit, []).append(k)
         batches = []
         for members in groups.values():

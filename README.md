@@ -32,7 +32,7 @@ Arcs come from each output's `function`. For every input we find the side vector
 
 Each worker process owns one libngspice instance, one run folder and one loaded circuit, and sets each point with `alter`. A point is accepted only when ngspice reports no error, reaches the stop time, every trip point exists and the outputs settle within 1 % of their rail (the window doubles up to three times otherwise). Every point is also rendered as a standalone deck, whose SHA-256 with the ngspice version and the model and netlist hashes keys a sqlite cache of raw crossings and charges (`build/cache/sim.sqlite`).
 
-Tables start on the kit's index. The centres of the diagonal cells and of every cell in the last interval of each axis are simulated too, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The held-out points and one grid point a table are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
+Tables start on the kit's index. The centres of the diagonal cells and of every cell in the last interval of each axis are simulated too, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and one grid point a table are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
 
 ## Commands
 
