@@ -73,7 +73,6 @@ class Table:
     slew: np.ndarray
     state: np.ndarray
     step: float
-    window: np.ndarray
 
     @property
     def output_edge(self) -> str:

@@ -6,8 +6,18 @@ import argparse
 import sys
 from pathlib import Path
 
+from .arcs import FunctionError
+from .kit import KitError
+from .liberty.header import HeaderError
+from .liberty.parse import LibertyError
+from .measure.timing import MeasureError
+from .netlist import NetlistError
 from .qa import DEFAULT_CELLS, DEFAULT_CORNER, QaError, run_qa
+from .spice.ngspice import SpiceError
 from .spice.pool import default_jobs
+
+
+STOPS = (QaError, KitError, HeaderError, LibertyError, FunctionError, MeasureError, NetlistError, SpiceError)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -34,7 +44,7 @@ def main(argv: list[str] | None = None) -> int:
     if args.command == "qa":
         try:
             run = run_qa(args.cells, args.corner, args.build, args.jobs, args.limits, args.config)
-        except QaError as error:
+        except STOPS as error:
             print(f"dalint: {error}", file=sys.stderr)
             return 2
         if args.misses:
@@ -62,7 +72,7 @@ def check_written_library(args) -> int:
         records, library = load_records(args.build / "reports" / args.corner / "unseen.json")
         header = read_header(find_kit().liberty(args.corner), corner)
         rows = check_written(library, records, read_limits(args.limits), header)
-    except (GateError, QaError, OSError) as error:
+    except (GateError, OSError) + STOPS as error:
         print(f"dalint check: {error}", file=sys.stderr)
         return 2
     for row in rows:

@@ -137,8 +137,7 @@ def table_job(setup, circuit, arc, input_edge):
             index_1 = np.array(sorted(set(index_1.tolist()) | set(add_1)))
             index_2 = np.array(sorted(set(index_2.tolist()) | set(add_2)))
 
-        stops = np.array([point.stop for point in grid[:count]]).reshape(shape)
-        table = Table(arc, input_edge, index_1, index_2, delay, slew, pick, factor, stops)
+        table = Table(arc, input_edge, index_1, index_2, delay, slew, pick, factor)
 
         draw = unseen_draw(f"{setup.cell.name}/{setup.corner.name}/{name}", index_1, index_2)
         middle = (len(index_1) // 2, len(index_2) // 2)

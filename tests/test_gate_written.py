@@ -25,8 +25,7 @@ def library(tmp_path_factory):
     index_2 = np.array([1.0, 10.0, 100.0]) * 1e-15
     result = CellResult(cell.name, CORNER.name)
     delay = 20e-12 + 0.3 * index_1[:, None] + 4000 * index_2[None, :] + 1e12 * index_1[:, None] * index_2[None, :]
-    result.tables.append(Table(arc, "rise", index_1, index_2, delay, delay / 2, np.zeros((3, 3), int), 1.0,
-                               np.zeros((3, 3))))
+    result.tables.append(Table(arc, "rise", index_1, index_2, delay, delay / 2, np.zeros((3, 3), int), 1.0))
     result.capacitance = {"A": {"rise": 20e-15, "fall": 18e-15}}
     folder = tmp_path_factory.mktemp("gate")
     fragment = folder / "clkinv_8.lib"

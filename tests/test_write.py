@@ -28,8 +28,7 @@ def written(tmp_path_factory):
     for edge, offset in (("rise", 0.0), ("fall", 3e-12)):
         delay = 10e-12 + offset + 0.2 * index_1[:, None] + 2000 * index_2[None, :]
         slew = 5e-12 + 0.1 * index_1[:, None] + 3000 * index_2[None, :]
-        result.tables.append(Table(arc, edge, index_1, index_2, delay, slew, np.zeros(delay.shape, int), 1.0,
-                                   np.zeros(delay.shape)))
+        result.tables.append(Table(arc, edge, index_1, index_2, delay, slew, np.zeros(delay.shape, int), 1.0))
     result.capacitance = {"A": {"rise": 22e-15, "fall": 16e-15}}
     result.leakage = [(state, power) for state, power in zip(arcs.static_vectors(["A"]), (0.5e-12, 32e-12))]
     folder = tmp_path_factory.mktemp("lib")
