@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from dalint.kit import Corner
-from dalint.liberty.parse import Group, LibertyError, _parse, number_list, read_slice
+from dalint.liberty.parse import Group, LibertyError, _parse, finite, number_list, read_slice
 
 
 class HeaderError(Exception):
@@ -107,11 +107,8 @@ def _capacitance_unit(library: Group, path) -> float:
         raise HeaderError(f"{path}: {attribute} missing")
     if len(args) != 2:
         raise HeaderError(f"{path}: {attribute} garbled: {args!r}")
-    try:
-        scale = float(args[0])
-    except ValueError:
-        raise HeaderError(f"{path}: {attribute} garbled: {args[0]!r} is not a number") from None
-    if not np.isfinite(scale) or scale <= 0:
+    scale = _value(args[0], path, attribute)
+    if scale <= 0:
         raise HeaderError(f"{path}: {attribute} garbled: {args[0]!r}")
     # Liberty spells the farad units in lower case (pf, ff).
     return scale * _unit(args[1].lower(), "f", path, attribute, scale=False)
@@ -128,13 +125,13 @@ def _text(group: Group, name: str, path, label: str | None = None) -> str:
 
 def _number(group: Group, name: str, path, label: str | None = None) -> float:
     label = label or name
-    text = _text(group, name, path, label)
-    try:
-        value = float(text)
-    except ValueError:
-        raise HeaderError(f"{path}: {label} garbled: {text!r} is not a number") from None
-    if not np.isfinite(value):
-        raise HeaderError(f"{path}: {label} garbled: {text!r}")
+    return _value(_text(group, name, path, label), path, label)
+
+
+def _value(text: str, path, label: str) -> float:
+    value = finite(text)
+    if value is None:
+        raise HeaderError(f"{path}: {label} garbled: {text!r} is not a number")
     return value
 
 
@@ -153,11 +150,7 @@ def _voltage_map(library: Group, voltage_unit: float, path) -> tuple[tuple[str, 
     for args in entries:
         if len(args) != 2:
             raise HeaderError(f"{path}: voltage_map garbled: {args!r}")
-        try:
-            value = float(args[1])
-        except ValueError:
-            raise HeaderError(f"{path}: voltage_map garbled: {args[1]!r} is not a number") from None
-        result.append((args[0], value * voltage_unit))
+        result.append((args[0], _value(args[1], path, "voltage_map") * voltage_unit))
     return tuple(result)
 
 
