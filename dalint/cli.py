@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .arcs import FunctionError
-from .kit import KitError
+from .kit import KitError, full_name
 from .liberty.header import HeaderError
 from .liberty.parse import LibertyError
 from .measure.timing import MeasureError
@@ -49,7 +49,8 @@ def main(argv: list[str] | None = None) -> int:
             return 2
         if args.misses:
             args.misses.parent.mkdir(parents=True, exist_ok=True)
-            args.misses.write_text("".join(f"{row}\n" for row in run.misses))
+            cells = " ".join(full_name(cell) for cell in args.cells)
+            args.misses.write_text(f"# cells: {cells}\n" + "".join(f"{row}\n" for row in run.misses))
         for row in run.misses:
             print(f"miss: {row}")
         for row in run.written_failures:

@@ -41,7 +41,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - Halving the step at every point put CI at 70 to 125 minutes on two cores.
      - high
      - The step test runs only on the unseen points and one grid point a table. CI characterises three cells at one corner. Each stage's time is printed.
-     - ``scripts/test.sh`` prints the stage times. The CI sample took 154 s of simulation on 8 cores from an empty cache (run of 2026-12-19).
+     - ``scripts/test.sh`` prints the stage times. On two cores from a clean clone and an empty cache, ``.ci/run`` took 6 min 27 s, of which ``dalint qa`` took 341 s for 3417 ngspice runs (run of 2026-12-19).
    * - R7
      - Held energy depends on history (``nor4b_4`` first held B fall 24.8 fJ, repeats 12.7 fJ).
      - high
@@ -93,12 +93,12 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - One circuit per worker process. Every batch runs in a fresh process, and the parent owns the cache (see ``doc/simulation.rst``).
      - The CI sample run prints how many points were simulated and in how many batches.
    * - D2
-     - Delay matching and charge over swing disagree on falling pins: ``clkinv_8`` A fall 15.82 fF against 22.15 fF, ``xnor3_1`` A fall 1.97 fF against 2.58 fF, ``nor4b_4`` A fall 7.36 fF against 9.44 fF. Much of the hvt PMOS gate charge of a falling pin arrives after the 50 % point that delay matching sees. signoff's factor of 1.35 fails on ``clkinv_8`` A.
+     - Delay matching and charge over swing disagree on falling pins: ``clkinv_8`` A fall 15.82 fF against 22.15 fF, ``xnor3_1`` A fall 1.97 fF against 2.58 fF, ``nor4b_4`` A fall 7.36 fF against 9.44 fF, and 13 % to 28 % on the first pins of ``a2bb2oi_1``, ``mux2i_2`` and ``fa_1``. Much of the hvt PMOS gate charge of a falling pin arrives after the 50 % point that delay matching sees. signoff's factor of 1.35 fails on ``clkinv_8`` A.
      - medium
      - No limit is eased. Each miss is listed in ``signoff/pending`` with both figures, and the written value stays the thesis's delay-matching figure.
      - ``dalint qa`` writes every miss of the comparison and ``dalint.checks.pending`` fails CI if one is not listed; ``tests/test_session_deck.py`` keeps the ``clkinv_8`` fall case as a listed miss.
    * - D3
      - On the kit's own index, bilinear interpolation misses fresh runs by up to 7.8 % (``clkinv_8`` rise at 1.22 ns, 55 fF) and 6.4 % (fall at 0.89 ns, 185 fF).
      - high
-     - Grid refinement as planned: midpoints of the worse axis where a checked cell misses by more than half the bound. Every table of the CI sample then passes, the worst at 0.40 of the bound.
+     - Grid refinement as planned: midpoints of the worse axis where a checked cell misses by more than half the bound. Every table of the six default cells then passes, and the worst table of the CI sample reaches 0.40 of the bound (run of 2026-12-19).
      - The unseen gate in every ``dalint qa`` run, again on the written file; ``tests/test_grid.py``.

@@ -24,11 +24,15 @@ def test_duplicate_key_fails(tmp_path):
         read_rows(path)
 
 
+CELLS = ["sky130_fd_sc_hd__nokit_1"]
+
+
 def test_unlisted_miss_and_stale_row():
-    assert compare({}, {ARC: "unseen delay error 6 %"}, "tt_025C_1v80")
-    assert compare({ARC: "unseen delay error 6 %"}, {}, "tt_025C_1v80")
-    assert not compare({ARC: "x"}, {ARC: "y"}, "tt_025C_1v80")
-    assert not compare({ARC: "x"}, {}, "tt_100C_1v80")
+    assert compare({}, {ARC: "unseen delay error 6 %"}, "tt_025C_1v80", CELLS)
+    assert compare({ARC: "unseen delay error 6 %"}, {}, "tt_025C_1v80", CELLS)
+    assert not compare({ARC: "x"}, {ARC: "y"}, "tt_025C_1v80", CELLS)
+    assert not compare({ARC: "x"}, {}, "tt_100C_1v80", CELLS)
+    assert not compare({ARC: "x"}, {}, "tt_025C_1v80", ["sky130_fd_sc_hd__nokit_2"])
 
 
 @pytest.mark.parametrize("key", ["dalint:arcs", "dalint:reference:tt_025C_1v80", "dalint-base:arcs",
@@ -37,7 +41,7 @@ def test_unlisted_miss_and_stale_row():
                                  "dalint:arcs:*", "gate:unseen"])
 def test_accuracy_rows_are_refused(key):
     assert accuracy_rows({key: "reason"}) == [key]
-    assert compare({key: "reason"}, {}, None)
+    assert compare({key: "reason"}, {}, "tt_025C_1v80", CELLS)
 
 
 def test_other_rows_pass():
@@ -50,9 +54,11 @@ def test_main_exit_codes(tmp_path, capsys):
     pending = tmp_path / "pending"
     misses = tmp_path / "tt_025C_1v80"
     pending.write_text(f"{ARC} unseen delay error 6 %\n")
-    misses.write_text(f"{ARC}  unseen delay error 6 %\n")
+    misses.write_text(f"# cells: {CELLS[0]}\n{ARC}  unseen delay error 6 %\n")
     assert main([str(pending), str(misses)]) == 0
-    misses.write_text("")
+    misses.write_text(f"# cells: {CELLS[0]}\n")
+    assert main([str(pending), str(misses)]) == 1
+    misses.write_text(f"{ARC}  unseen delay error 6 %\n")
     assert main([str(pending), str(misses)]) == 1
     assert main([str(pending), str(tmp_path / "absent")]) == 1
 

@@ -44,16 +44,26 @@ def accuracy_rows(rows: dict[str, str]) -> list[str]:
     return found
 
 
-def compare(pending: dict[str, str], misses: dict[str, str], corner_prefix: str | None = None) -> list[str]:
-    """Problems: a miss not listed, a listed arc that no longer misses, an accuracy gate on the list."""
+def run_cells(path: Path) -> list[str]:
+    """The cells a misses file speaks for, from its `# cells:` line."""
+    for line in path.read_text().splitlines():
+        if line.startswith("# cells:"):
+            return line.split(":", 1)[1].split()
+    raise PendingError(f"{path}: no '# cells:' line")
+
+
+def compare(pending: dict[str, str], misses: dict[str, str], corner: str, cells: list[str]) -> list[str]:
+    """Problems: a miss not listed, a listed miss of this run's cells that no longer misses, an
+    accuracy gate on the list."""
     problems = []
     for key, reason in misses.items():
         if key not in pending:
-            problems.append(f"left out but not in signoff/pending: {key}  {reason}")
+            problems.append(f"missed but not in signoff/pending: {key}  {reason}")
     for key in pending:
-        measured = key.startswith("arc:") or key.startswith("check:")
-        if measured and (corner_prefix is None or f"/{corner_prefix}/" in key) and key not in misses:
-            problems.append(f"in signoff/pending but written this run: {key}")
+        if key.split(":")[0] not in ("arc", "check") or key in misses:
+            continue
+        if any(f"{cell}/{corner}/" in key for cell in cells):
+            problems.append(f"in signoff/pending but met this run: {key}")
     for key in accuracy_rows(pending):
         problems.append(f"an accuracy check may not stand on the pending list: {key}")
     return problems
@@ -66,12 +76,17 @@ def main(argv: list[str]) -> int:
     pending_path, misses_path = map(Path, argv)
     try:
         pending = read_rows(pending_path)
-        misses = read_rows(misses_path) if misses_path.stat().st_size else {}
+        misses = read_rows(misses_path)
     except (PendingError, FileNotFoundError) as error:
         print(f"pending check: {error}")
         return 1
     corner = misses_path.name
-    problems = compare(pending, misses, corner)
+    try:
+        cells = run_cells(misses_path)
+    except PendingError as error:
+        print(f"pending check: {error}")
+        return 1
+    problems = compare(pending, misses, corner, cells)
     for problem in problems:
         print(problem)
     print(f"pending check: {len(misses)} misses of this run, {len(problems)} problems")
