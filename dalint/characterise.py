@@ -88,7 +88,6 @@ class GateResult:
     points: list[dict]
     worst: dict | None
     passed: bool
-    reason: str = ""
     unseen: list[dict] = field(default_factory=list)
 
 
@@ -241,7 +240,7 @@ def sweep_points(setup, circuit, arc, input_edge, slews, loads, factor):
 
 
 def reduce_slowest(setup, arc, input_edge, results, count):
-    """Delay and slew of the slowest state at each of `count` points; NaN where any state failed."""
+    """Delay and slew of the slowest state at each of `count` points, or the reasons a state failed."""
     output_edge = arc.output_edge(input_edge)
     trips = trip_points(setup.header, input_edge, output_edge)
     delays = np.full((len(arc.states), count), np.nan)

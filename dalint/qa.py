@@ -46,19 +46,20 @@ class Run:
 def read_limits(path: Path) -> Limits:
     if not path.is_file():
         raise QaError(f"{path}: limits file missing")
-    data = tomllib.loads(path.read_text())
     try:
-        limits = data["limits"]
+        limits = tomllib.loads(path.read_text())["limits"]
         return Limits(float(limits["arc_error_pct"]), float(limits["arc_error_ps"]))
     except KeyError as error:
         raise QaError(f"{path}: limit {error} missing") from None
+    except (tomllib.TOMLDecodeError, TypeError, ValueError) as error:
+        raise QaError(f"{path}: garbled: {error}") from None
 
 
 def ensure_extracted(build: Path, config: Path, cells: list[str]) -> None:
     missing = [cell for cell in cells if not (build / "extracted" / f"{cell}.spice").is_file()]
     if not missing:
         return
-    command = ["signoff", "extract", str(config), *missing]
+    command = ["signoff", "extract", str(config), *missing, "--to", str(build / "extracted")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise QaError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")

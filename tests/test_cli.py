@@ -14,3 +14,24 @@ def test_unknown_cell_stops_with_a_message(capsys):
 def test_check_without_a_record_fails(tmp_path, capsys):
     assert main(["check", "--build", str(tmp_path)]) == 2
     assert "unseen.json" in capsys.readouterr().err
+
+
+def test_limits_must_be_whole(tmp_path):
+    import pytest
+
+    from dalint.qa import QaError, read_limits
+
+    path = tmp_path / "limits.toml"
+    with pytest.raises(QaError, match="missing"):
+        read_limits(path)
+    path.write_text("[limits]\narc_error_pct = 5\n")
+    with pytest.raises(QaError, match="arc_error_ps"):
+        read_limits(path)
+    path.write_text("[limits\n")
+    with pytest.raises(QaError, match="garbled"):
+        read_limits(path)
+    path.write_text("[limits]\narc_error_pct = 5\narc_error_ps = 'two'\n")
+    with pytest.raises(QaError, match="garbled"):
+        read_limits(path)
+    path.write_text("[limits]\narc_error_pct = 5\narc_error_ps = 2\n")
+    assert read_limits(path).tolerance(10e-12) == 2e-12
