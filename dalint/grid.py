@@ -168,11 +168,10 @@ def table_job(setup, circuit, arc, input_edge):
         outcome.failed = f"step test did not hold after {STEP_TEST_HALVINGS} halvings"
         return outcome
 
-    xs, ys = slews, loads
-    gate = judge(setup.limits, bilinear(index_1, index_2, delay, xs, ys),
-                 bilinear(index_1, index_2, slew, xs, ys), draw, reference_delay, reference_slew)
+    gate = judge(setup.limits, bilinear(index_1, index_2, delay, slews, loads),
+                 bilinear(index_1, index_2, slew, slews, loads), draw, reference_delay, reference_slew)
     gate.unseen = [dict(slew=x, load=y, delay=float(d), slew_ngspice=float(s))
-                    for (x, y), d, s in zip(draw, reference_delay, reference_slew)]
+                   for (x, y), d, s in zip(draw, reference_delay, reference_slew)]
     outcome.table = table
     outcome.gate = gate
     if not gate.passed:
