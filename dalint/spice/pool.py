@@ -43,22 +43,22 @@ def trials(point: Point):
         yield replace(point, stop=point.stop * 2**doubling)
 
 
-def converge(lookup, point: Point) -> tuple[dict | None, list[tuple[str, str, dict]]]:
+def converge(lookup, point: Point) -> dict | None:
     """Run a point, doubling its window until every trip point exists and every output settles.
 
-    `lookup(trial)` gives a raw result, or None when it is neither cached nor simulated; the
-    second value lists the rows simulated on the way, for the cache."""
+    `lookup(trial)` gives a raw result, or None when it is neither cached nor simulated, and then
+    so does this."""
     reason = None
     for doubling, trial in enumerate(trials(point)):
         result = lookup(trial)
         if result is None:
-            return None, []
+            return None
         reason = problem(trial, result)
         if reason is None:
-            return dict(result, doublings=doubling), []
+            return dict(result, doublings=doubling)
         if "error" in result:
             break
-    return {"failed": reason}, []
+    return {"failed": reason}
 
 
 _session = None
@@ -83,7 +83,7 @@ def _run(build: str, index: int, points: list[Point]) -> tuple[list[dict], list,
 
     root = Path(build)
     _session = Session(root / "run" / f"worker-{index}", root / "cache" / "sim.sqlite")
-    results = [converge(_worker_lookup, point)[0] for point in points]
+    results = [converge(_worker_lookup, point) for point in points]
     return results, list(_rows), _session.simulated
 
 
@@ -114,7 +114,7 @@ class Pool:
         return [found[point] for point in points]
 
     def _run(self, points: list[Point]) -> list[dict]:
-        results: list[dict | None] = [converge(self._cached, point)[0] for point in points]
+        results: list[dict | None] = [converge(self._cached, point) for point in points]
         missing = [k for k, result in enumerate(results) if result is None]
 
         groups: dict = {}
