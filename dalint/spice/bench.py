@@ -169,11 +169,26 @@ def _file_digest(path: str, mtime: int) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+@lru_cache(maxsize=None)
+def folder_digest(path: str) -> str:
+    """Every file in the folder of a model library, which its sections include by relative path.
+
+    Read once a process, because the models never change during a run."""
+    folder = Path(path).resolve().parent
+    digest = hashlib.sha256()
+    for item in sorted(folder.rglob("*")):
+        if item.is_file():
+            digest.update(str(item.relative_to(folder)).encode())
+            digest.update(item.read_bytes())
+    return digest.hexdigest()
+
+
 def point_key(point: Point, version: str) -> str:
     """Cache key: the standalone deck, the ngspice version and every file it reads."""
     digest = hashlib.sha256()
     digest.update(standalone_deck(point).encode())
     digest.update(version.encode())
-    for path in (point.circuit.models, point.circuit.netlist, *point.circuit.extra_includes):
+    digest.update(folder_digest(point.circuit.models).encode())
+    for path in (point.circuit.netlist, *point.circuit.extra_includes):
         digest.update(file_digest(path).encode())
     return digest.hexdigest()

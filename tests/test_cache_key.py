@@ -1,0 +1,30 @@
+from dalint.spice.bench import Circuit, Point, folder_digest, point_key
+
+
+def point(tmp_path, netlist_text="* cell\n"):
+    models = tmp_path / "models" / "top.lib.spice"
+    models.parent.mkdir(exist_ok=True)
+    if not models.exists():
+        models.write_text(".lib tt\n.include parts/fet.spice\n.endl tt\n")
+        (models.parent / "parts").mkdir()
+        (models.parent / "parts" / "fet.spice").write_text("* fet v1\n")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(netlist_text)
+    circuit = Circuit(bench="cell", cell="nokit_1", corner="tt_025C_1v80", section="tt", temperature=25.0,
+                      vdd=1.8, models=str(models), netlist=str(netlist), instances=(), source_pins=(),
+                      load_nodes=())
+    return Point(circuit=circuit, sources=(), loads=(), analysis="tran", stop=1e-9, step=1e-12)
+
+
+def test_key_follows_included_model_files(tmp_path):
+    first = point_key(point(tmp_path), "ngspice-45")
+    assert point_key(point(tmp_path), "ngspice-45") == first
+    assert point_key(point(tmp_path), "ngspice-46") != first
+    (tmp_path / "models" / "parts" / "fet.spice").write_text("* fet v2, a changed model\n")
+    folder_digest.cache_clear()
+    assert point_key(point(tmp_path), "ngspice-45") != first
+
+
+def test_key_follows_netlist(tmp_path):
+    first = point_key(point(tmp_path), "ngspice-45")
+    assert point_key(point(tmp_path, "* cell, extracted again\n"), "ngspice-45") != first
