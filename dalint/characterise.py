@@ -501,22 +501,15 @@ def calibration(setup: Setup, shared: dict):
 def drive(generators: list, pool) -> list:
     """Runs generator jobs in lockstep, one pool run a round; the first is answered first."""
     results = [None] * len(generators)
-    asked = {}
-    for k, job in enumerate(generators):
-        asked[k] = next(job)
+    asked = {k: next(job) for k, job in enumerate(generators)}
     while asked:
-        order = sorted(asked)
-        points = [point for k in order for point in asked[k]]
-        answers = pool.run(points)
-        start = 0
-        replies = {}
-        for k in order:
-            replies[k] = answers[start:start + len(asked[k])]
-            start += len(asked[k])
+        requests = Requests()
+        handles = {k: requests.ask(asked[k]) for k in sorted(asked)}
+        requests.take(pool.run(requests.points()))
         asked = {}
-        for k in order:
+        for k, handle in handles.items():
             try:
-                asked[k] = generators[k].send(replies[k])
+                asked[k] = generators[k].send(requests[handle])
             except StopIteration as stop:
                 results[k] = stop.value
     return results

@@ -1,4 +1,7 @@
+import pytest
+
 from dalint.cli import main
+from dalint.qa import QaError, read_limits
 
 
 def test_unknown_corner_stops_with_a_message(capsys):
@@ -16,22 +19,21 @@ def test_check_without_a_record_fails(tmp_path, capsys):
     assert "unseen.json" in capsys.readouterr().err
 
 
-def test_limits_must_be_whole(tmp_path):
-    import pytest
-
-    from dalint.qa import QaError, read_limits
-
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("[limits]\narc_error_pct = 5\n", "arc_error_ps"),
+    ("[limits\n", "garbled"),
+    ("[limits]\narc_error_pct = 5\narc_error_ps = 'two'\n", "garbled"),
+])
+def test_limits_must_be_whole(tmp_path, text, message):
     path = tmp_path / "limits.toml"
-    with pytest.raises(QaError, match="missing"):
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(QaError, match=message):
         read_limits(path)
-    path.write_text("[limits]\narc_error_pct = 5\n")
-    with pytest.raises(QaError, match="arc_error_ps"):
-        read_limits(path)
-    path.write_text("[limits\n")
-    with pytest.raises(QaError, match="garbled"):
-        read_limits(path)
-    path.write_text("[limits]\narc_error_pct = 5\narc_error_ps = 'two'\n")
-    with pytest.raises(QaError, match="garbled"):
-        read_limits(path)
+
+
+def test_limits_read(tmp_path):
+    path = tmp_path / "limits.toml"
     path.write_text("[limits]\narc_error_pct = 5\narc_error_ps = 2\n")
     assert read_limits(path).tolerance(10e-12) == 2e-12

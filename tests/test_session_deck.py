@@ -64,27 +64,23 @@ def test_session_point_equals_standalone_deck(setup, tmp_path):
 
 
 def capacitance(setup, tmp_path):
-    from dalint.characterise import (CellResult, calibration_curves, calibration_points, capacitance_points,
-                                     capacitance_values, charge_points, charge_values)
+    from dalint.characterise import (CellResult, Requests, calibration_curves, calibration_points,
+                                     capacitance_points, capacitance_values, charge_points, charge_values)
 
     calibration = calibration_points(setup)
     plans = capacitance_points(setup)
     charge = charge_points(setup, "A")
+    requests = Requests()
+    calibration_handles = {edge: requests.ask(points) for edge, points in calibration.items()}
+    plan_handles = {key: requests.ask(points) for key, points in plans.items()}
+    charge_handle = requests.ask(list(charge.values()))
     with Pool(2, tmp_path / "build") as pool:
-        results = pool.run([point for points in calibration.values() for point in points]
-                           + [point for points in plans.values() for point in points] + list(charge.values()))
-    cursor = 0
-    calibration_results = {}
-    for edge, points in calibration.items():
-        calibration_results[edge] = results[cursor:cursor + len(points)]
-        cursor += len(points)
-    plan_results = {}
-    for key, points in plans.items():
-        plan_results[key] = results[cursor:cursor + len(points)]
-        cursor += len(points)
+        requests.take(pool.run(requests.points()))
+    calibration_results = {edge: requests[handle] for edge, handle in calibration_handles.items()}
+    plan_results = {key: requests[handle] for key, handle in plan_handles.items()}
     result = CellResult(setup.cell.name, setup.corner.name)
     capacitance_values(setup, plans, plan_results, calibration_curves(calibration, calibration_results), result)
-    measured = charge_values(setup, "A", dict(zip(charge, results[cursor:])))
+    measured = charge_values(setup, "A", dict(zip(charge, requests[charge_handle])))
     return result.capacitance["A"], measured
 
 
