@@ -99,26 +99,26 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
 
     started = time.monotonic()
     shared: dict = {}
-    jobs_ = [calibration(setups[0], shared)]
-    owners = []
+    work = [calibration(setups[0], shared)]
+    is_table = []
     for setup in setups:
         circuit = cell_circuit(setup)
-        jobs_.append(cell_job(setup, shared))
-        owners.append((setup, None))
+        work.append(cell_job(setup, shared))
+        is_table.append(False)
         for arc in setup.arcs:
             for edge in ("rise", "fall"):
-                jobs_.append(table_job(setup, circuit, arc, edge))
-                owners.append((setup, arc))
+                work.append(table_job(setup, circuit, arc, edge))
+                is_table.append(True)
     with Pool(jobs, build) as pool:
-        outcomes = drive(jobs_, pool)[1:]
+        outcomes = drive(work, pool)[1:]
         print(f"ngspice runs: {pool.simulated} simulated in {pool.batches} batches, the rest from the cache",
               flush=True)
     run.stage("characterise " + " ".join(cell.name.removeprefix(CELL_PREFIX) for cell in kit_cells.values()),
               started)
 
     results = []
-    for (setup, arc), outcome in zip(owners, outcomes):
-        if arc is None:
+    for table, outcome in zip(is_table, outcomes):
+        if not table:
             results.append(outcome)
             continue
         result = results[-1]

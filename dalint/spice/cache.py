@@ -22,20 +22,9 @@ class Cache:
         row = self.db.execute("select result from raw where key = ?", (key,)).fetchone()
         return json.loads(row[0]) if row else None
 
-    def put(self, key: str, deck: str, result: dict) -> None:
-        self.db.execute(
-            "insert or replace into raw (key, deck, result) values (?, ?, ?)",
-            (key, deck, json.dumps(result)),
-        )
-        self.db.commit()
-
     def put_many(self, rows) -> None:
         self.db.executemany(
             "insert or replace into raw (key, deck, result) values (?, ?, ?)",
             [(key, deck, json.dumps(result)) for key, deck, result in rows],
         )
         self.db.commit()
-
-    def deck(self, key: str) -> str | None:
-        row = self.db.execute("select deck from raw where key = ?", (key,)).fetchone()
-        return row[0] if row else None
