@@ -18,7 +18,7 @@ from .liberty.header import read_header
 from .liberty.read import read_cell
 from .liberty.write import templates_of, write_fragment, write_library
 from .netlist import NetlistError, extracted
-from .spice.pool import Pool
+from .spice.pool import Pool, figures_line
 
 DEFAULT_CELLS = ["a2bb2oi_1", "mux2i_2", "fa_1", "xnor3_1", "nor4b_4", "clkinv_8"]
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -36,6 +36,7 @@ class Run:
     misses: list[str] = field(default_factory=list)
     written_failures: list[str] = field(default_factory=list)
     check_failures: list[str] = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
 
     def stage(self, name: str, started: float) -> None:
         seconds = time.monotonic() - started
@@ -111,8 +112,8 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                 is_table.append(True)
     with Pool(jobs, build) as pool:
         outcomes = drive(work, pool)[1:]
-        print(f"ngspice runs: {pool.simulated} simulated in {pool.batches} batches, the rest from the cache",
-              flush=True)
+        run.figures = pool.figures()
+        print(figures_line(run.figures), flush=True)
     run.stage("characterise " + " ".join(cell.name.removeprefix(CELL_PREFIX) for cell in kit_cells.values()),
               started)
 
@@ -161,6 +162,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     record_path = build / "reports" / corner_name / "unseen.json"
     record_path.parent.mkdir(parents=True, exist_ok=True)
     record_path.write_text(json.dumps(dict(corner=corner_name, library=str(library), tables=records), indent=1))
+    report["simulation"] = run.figures
     (build / "reports" / corner_name / "qa.json").write_text(json.dumps(report, indent=1))
 
     for row in check_written(library, records, limits, header):

@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 import multiprocessing
 import os
+import time
 from concurrent.futures import Executor, ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -63,19 +64,22 @@ def converge(lookup, point: Point) -> dict | None:
 
 _session = None
 _rows: list = []
+_hits = 0
 
 
 def _worker_lookup(trial: Point) -> dict:
+    global _hits
     key = point_key(trial, _session.version)
     cached = _session.cache.get(key)
     if cached is not None:
+        _hits += 1
         return cached
     result = _session.simulate(trial)
     _rows.append((key, standalone_deck(trial), result))
     return result
 
 
-def _run(build: str, index: int, points: list[Point]) -> tuple[list[dict], list, int]:
+def _run(build: str, index: int, points: list[Point]) -> tuple[list[dict], list, dict]:
     """One batch in a fresh process: a session loads its circuit once, because ngspice reloads
     grow slower with every circuit a process has loaded."""
     global _session
@@ -84,7 +88,8 @@ def _run(build: str, index: int, points: list[Point]) -> tuple[list[dict], list,
     root = Path(build)
     _session = Session(root / "run" / f"worker-{index}", root / "cache" / "sim.sqlite")
     results = [converge(_worker_lookup, point) for point in points]
-    return results, list(_rows), _session.simulated
+    return results, list(_rows), dict(simulated=_session.simulated, hits=_hits, loads=_session.loads,
+                                      analysis_seconds=_session.analysis_seconds)
 
 
 class Pool:
@@ -97,6 +102,10 @@ class Pool:
         self.version = None
         self.simulated = 0
         self.batches = 0
+        self.hits = 0
+        self.loads = 0
+        self.analysis_seconds = 0.0
+        self.started = time.monotonic()
         self.executor = executor or ProcessPoolExecutor(
             max_workers=jobs, mp_context=multiprocessing.get_context("spawn"), max_tasks_per_child=1)
 
@@ -106,7 +115,9 @@ class Pool:
         return self.version
 
     def _cached(self, trial: Point) -> dict | None:
-        return self.cache.get(point_key(trial, self._version()))
+        result = self.cache.get(point_key(trial, self._version()))
+        self.hits += result is not None
+        return result
 
     def run(self, points: list[Point]) -> list[dict]:
         unique = list(dict.fromkeys(points))
@@ -131,12 +142,21 @@ class Pool:
                    for n, batch in enumerate(batches)]
         self.batches += len(batches)
         for batch, future in zip(batches, futures):
-            batch_results, rows, simulated = future.result()
-            self.simulated += simulated
+            batch_results, rows, counts = future.result()
+            self.simulated += counts["simulated"]
+            self.hits += counts["hits"]
+            self.loads += counts["loads"]
+            self.analysis_seconds += counts["analysis_seconds"]
             self.cache.put_many(rows)
             for k, result in zip(batch, batch_results):
                 results[k] = result
         return results
+
+    def figures(self) -> dict:
+        wall = time.monotonic() - self.started
+        return dict(simulated=self.simulated, cache_hits=self.hits, sessions=self.batches, model_loads=self.loads,
+                    analysis_seconds=self.analysis_seconds, wall_seconds=wall, jobs=self.jobs,
+                    efficiency=self.analysis_seconds / (wall * self.jobs))
 
     def close(self) -> None:
         self.executor.shutdown()
@@ -156,3 +176,10 @@ def _version() -> str:
 
 def default_jobs() -> int:
     return max(1, len(os.sched_getaffinity(0)))
+
+
+def figures_line(figures: dict) -> str:
+    return (f"ngspice runs {figures['simulated']} simulated, {figures['cache_hits']} from the cache; "
+            f"{figures['sessions']} sessions, {figures['model_loads']} model loads; "
+            f"analysis {figures['analysis_seconds']:.1f} s in {figures['wall_seconds']:.1f} s wall on "
+            f"{figures['jobs']} jobs, efficiency {figures['efficiency']:.2f}")

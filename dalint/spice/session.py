@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import os
+import time
 from pathlib import Path
 
 import numpy as np
@@ -40,12 +41,15 @@ class Session:
         self.cache = Cache(cache_path)
         self.loaded: Circuit | None = None
         self.simulated = 0
+        self.loads = 0
+        self.analysis_seconds = 0.0
 
     def load(self, circuit: Circuit) -> None:
         if self.loaded == circuit:
             return
         self.loaded = None
         self.spice.load(session_deck(circuit).splitlines())
+        self.loads += 1
         self.loaded = circuit
 
     def simulate(self, point: Point) -> dict:
@@ -69,8 +73,15 @@ class Session:
             self.spice.destroy_plots()
         raise ValueError(f"unknown analysis {point.analysis}")
 
+    def _analyse(self, command: str) -> None:
+        started = time.perf_counter()
+        try:
+            self.spice.run(command)
+        finally:
+            self.analysis_seconds += time.perf_counter() - started
+
     def _tran(self, point: Point) -> dict:
-        self.spice.run(f"tran {number(point.step)} {number(point.stop)} 0 {number(point.step)}")
+        self._analyse(f"tran {number(point.step)} {number(point.stop)} 0 {number(point.step)}")
         names = {probe.node for probe in point.probes} | set(point.finals)
         waves = self.spice.vectors(["time"] + [node.lower() for node in names]
                                    + [f"{source.lower()}#branch" for source in point.charges])
@@ -86,6 +97,6 @@ class Session:
                 "end": float(time[-1]), "stop": point.stop}
 
     def _op(self, point: Point) -> dict:
-        self.spice.run("op")
+        self._analyse("op")
         waves = self.spice.vectors([f"{name.lower()}#branch" for name in point.currents])
         return {"currents": {name: float(waves[f"{name.lower()}#branch"][0]) for name in point.currents}}
