@@ -498,23 +498,6 @@ def calibration(setup: Setup, shared: dict):
     return shared["curves"]
 
 
-def drive(generators: list, pool) -> list:
-    """Runs generator jobs in lockstep, one pool run a round; the first is answered first."""
-    results = [None] * len(generators)
-    asked = {k: next(job) for k, job in enumerate(generators)}
-    while asked:
-        requests = Requests()
-        handles = {k: requests.ask(asked[k]) for k in sorted(asked)}
-        requests.take(pool.run(requests.points()))
-        asked = {}
-        for k, handle in handles.items():
-            try:
-                asked[k] = generators[k].send(requests[handle])
-            except StopIteration as stop:
-                results[k] = stop.value
-    return results
-
-
 def cell_job(setup: Setup, shared: dict):
     """A generator: capacitance, the charge comparison and leakage of one cell, in one round.
 

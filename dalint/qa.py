@@ -10,7 +10,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arcs as arcs_module
-from .characterise import CHARGE_AGREEMENT, DRIVER, Limits, Setup, calibration, cell_circuit, cell_job, drive
+from .characterise import (CHARGE_AGREEMENT, DRIVER, Limits, Setup, calibration, cell_circuit, cell_job,
+                           driver_circuit)
 from .grid import table_job
 from .checks.gate import check_written
 from .kit import CELL_PREFIX, find_kit, full_name, parse_corner
@@ -18,7 +19,7 @@ from .liberty.header import read_header
 from .liberty.read import read_cell
 from .liberty.write import templates_of, write_fragment, write_library
 from .netlist import NetlistError, extracted
-from .spice.pool import Pool, figures_line
+from .spice.pool import Pool, Unit, figures_line
 
 DEFAULT_CELLS = ["a2bb2oi_1", "mux2i_2", "fa_1", "xnor3_1", "nor4b_4", "clkinv_8"]
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -100,36 +101,34 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
 
     started = time.monotonic()
     shared: dict = {}
-    work = [calibration(setups[0], shared)]
-    is_table = []
+    units = []
     for setup in setups:
         circuit = cell_circuit(setup)
-        work.append(cell_job(setup, shared))
-        is_table.append(False)
-        for arc in setup.arcs:
-            for edge in ("rise", "fall"):
-                work.append(table_job(setup, circuit, arc, edge))
-                is_table.append(True)
-    with Pool(jobs, build) as pool:
-        outcomes = drive(work, pool)[1:]
+        jobs_of_cell = [cell_job(setup, shared)]
+        jobs_of_cell += [table_job(setup, circuit, arc, edge) for arc in setup.arcs for edge in ("rise", "fall")]
+        units.append(Unit(setup.cell.name.removeprefix(CELL_PREFIX), jobs_of_cell,
+                          {circuit, driver_circuit(setup, with_cell=True)}))
+    with Pool(jobs, build, progress=lambda text: print(text, flush=True)) as pool:
+        # the calibration's circuit is shared, so it runs and is retired before any cell holds a place
+        pool.run_units([Unit("inv_1 calibration", [calibration(setups[0], shared)],
+                             {driver_circuit(setups[0], with_cell=False)})])
+        outcomes = pool.run_units(units)
         run.figures = pool.figures()
         print(figures_line(run.figures), flush=True)
     run.stage("characterise " + " ".join(cell.name.removeprefix(CELL_PREFIX) for cell in kit_cells.values()),
               started)
 
     results = []
-    for table, outcome in zip(is_table, outcomes):
-        if not table:
-            results.append(outcome)
-            continue
-        result = results[-1]
-        result.step_tests += outcome.step_tests
-        result.refined[outcome.name] = outcome.added
-        if outcome.table is not None:
-            result.tables.append(outcome.table)
-            result.gates[outcome.name] = outcome.gate
-        if outcome.failed:
-            result.failed[outcome.name] = outcome.failed
+    for result, *tables in outcomes:
+        results.append(result)
+        for outcome in tables:
+            result.step_tests += outcome.step_tests
+            result.refined[outcome.name] = outcome.added
+            if outcome.table is not None:
+                result.tables.append(outcome.table)
+                result.gates[outcome.name] = outcome.gate
+            if outcome.failed:
+                result.failed[outcome.name] = outcome.failed
 
     for setup, result in zip(setups, results):
         cell = setup.cell

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, and D1 onwards from building and running the timing method. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, and S1 from the review of the changed plan. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - D1
      - A process that loads a second ngspice circuit, even after ``remcirc``, loads it far slower (5 s, 14 s, then 27 s for the same cell), so a worker that moves between cells spends its time loading.
      - high
-     - One circuit per worker process. Every batch runs in a fresh process, and the parent owns the cache (see ``doc/simulation.rst``).
-     - The CI sample run prints how many points were simulated and in how many batches.
+     - One circuit per session process for its whole life. Further sessions of a circuit fork the loaded one, so a circuit pays one model load (see ``doc/simulation.rst``).
+     - ``dalint qa`` prints the sessions started and the model loads of every run; ``tests/test_pool.py`` counts one model load per circuit.
    * - D2
      - Delay matching and charge over swing disagree on falling pins: ``clkinv_8`` A fall 15.82 fF against 22.15 fF, ``xnor3_1`` A fall 1.97 fF against 2.58 fF, ``nor4b_4`` A fall 7.36 fF against 9.44 fF, and 13 % to 28 % on the first pins of ``a2bb2oi_1``, ``mux2i_2`` and ``fa_1``. Much of the hvt PMOS gate charge of a falling pin arrives after the 50 % point that delay matching sees. signoff's factor of 1.35 fails on ``clkinv_8`` A.
      - medium
@@ -102,3 +102,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - high
      - Grid refinement as planned: midpoints of the worse axis where a checked cell misses by more than half the bound. Every table of the six default cells then passes, and the worst table of the CI sample reaches 0.40 of the bound (run of 2026-12-19).
      - The unseen gate in every ``dalint qa`` run, again on the written file; ``tests/test_grid.py``.
+   * - S1
+     - Sessions that live across rounds cannot be served by a ``concurrent.futures`` executor, which cannot choose the process a point runs in. In a two-worker stand-in the processes came to hold six and seven circuits, and one crash broke every later submit. Sessions kept until the end of a run grow with the circuits, not the cores.
+     - high
+     - The pool keeps its own session processes keyed by circuit, at most twice the job count, with at most ``jobs`` loading or simulating at once. Cells are admitted whole and their sessions retired when their last job returns, and an idle extra session gives way to a waiting cell. A dead session is replaced, its point is sent again at most twice, and nothing it sent is cached. Further sessions of a circuit fork the loaded one.
+     - ``tests/test_pool.py``: a session killed in the middle of a round loses no point and the results equal an undisturbed run; a point that kills every session fails after three sends and is not cached; three units of five circuits on one job (two places) finish with every point, at most two sessions alive and one model load per circuit; forked sessions give the same raw results as one freshly loaded session; idle extra sessions give way to a unit that needs every place. The run figures of every ``dalint qa`` (sessions, model loads, efficiency).

@@ -1,16 +1,27 @@
 Simulation and job control
 ==========================
 
-This page describes how dalint runs ngspice as built, where it departs from the first plan.
+This page describes how dalint runs ngspice as built.
 
-Rounds and batches
-------------------
+Sessions
+--------
 
-Every part of a characterisation is written as a job that asks for a list of points, receives their raw results and then either asks for more or returns. A round collects the requests of every job of the run (the ``inv_1`` calibration, the capacitance, charge and leakage benches of each cell, and one job per timing table) and hands the whole list to the pool at once. Identical points in a round are simulated once.
+A session is a process of our own, spawned with ``multiprocessing``, that owns one libngspice instance (``num_threads=1``), one run folder (``build/run/session-N/``) and one loaded circuit for its whole life. A circuit is the models' section, the netlists, the instances, a source per input and a load capacitor per output. Each point sets its values with ``alter`` and runs ``tran`` or ``op``, and every transient starts from its own operating point, so a point's result does not depend on the session that ran it or on what that session ran before.
 
-The pool first looks each point up in the cache, in the parent process, which owns the cache and writes every new row. Points that are not cached are grouped by circuit and cut into batches of about 150 points, at most as many batches a circuit as there are workers. Each batch runs in a fresh worker process (``max_tasks_per_child=1``) with its own run folder and one libngspice instance, which loads the batch's circuit once and sets each point with ``alter``. A point's result does not depend on the batch it ran in, because every transient starts from its own operating point.
+A process never loads a second circuit, because ngspice loads grow slower with every circuit a process has held, even after ``remcirc`` (5 s, 14 s and 27 s for three loads of one cell in a row). When a circuit has more queued points than free sessions and a place is free, the pool asks a loaded session of that circuit to fork. The child gets a run folder and a pipe of its own, and the pipe's other end is passed back to the pool over the parent session's pipe. A circuit therefore pays one model load however many sessions serve it. ``tests/test_pool.py`` runs 40 ``clkinv_8`` points in one freshly loaded session and again on four jobs with forked sessions, and the two sets of raw results must be equal.
 
-We give every batch a fresh process because ngspice loads grow slower with every circuit a process has loaded before, even after ``remcirc``. On this machine the sky130 ``tt`` section with one cell took 5 s, 14 s and 27 s for three loads in a row in one process. So the models are loaded once per batch, not once per cell, and a process never holds a second circuit. An executor for a cluster must keep the same rule (one batch a process), which the dask route does not do yet.
+The pool keeps its sessions itself, keyed by circuit, because a ``concurrent.futures`` executor cannot send a point to the process that holds its circuit. It holds at most twice as many sessions as jobs, and at most ``jobs`` of them load or simulate at once. The parent process owns the cache. It looks every point up before it sends it, passes any cached trial along with the point, and writes every new row.
+
+Units and rounds
+----------------
+
+Work comes to the pool as units: one unit a cell, holding the cell's capacitance, charge and leakage job and one job per timing table, and one unit for the shared ``inv_1`` calibration. Every job asks for a list of points, receives their raw results and then either asks for more or returns. A unit's jobs advance in rounds of their own, so a round of one cell never waits for another cell. Identical points in a round are simulated once. ``dalint qa`` prints a line at the start of every round with the unit, the round, the points found in the cache, the points to simulate, and how far the run has come.
+
+A unit is admitted only when every circuit it needs has a place, and its sessions are retired when its last job returns. An idle session beyond the first of its circuit gives up its place to a unit that waits. So no circuit can wait on a place that an idle session holds, and a run with more circuits than places cannot deadlock. A unit that needs more circuits than the pool holds is refused at the start. The calibration's circuit is shared by every cell, so the calibration runs first and its session is retired before the cells are admitted.
+
+A session that dies, or whose ngspice asks to exit, is dropped, and its point goes to another session of the circuit (forked from a live one, or loaded afresh when none is left). A point is sent again at most twice. After a third death it fails with that reason, and nothing a dead session sent is cached. A circuit whose sessions die three times while loading, or that does not load at all, stops the run with an error.
+
+At the end of a run ``dalint qa`` prints, and writes to ``qa.json``, the points simulated, the cache hits, the sessions started, the model loads, the analysis seconds summed over the sessions (timed around each ``tran`` and ``op``), the wall seconds, the jobs, and the efficiency, which is the analysis seconds over the wall seconds times the jobs.
 
 A table job takes one or two rounds per refinement round and one round for the unseen points and the step test, and starts again at half the step if the step test fails. Rounds are counted, never timed.
 

@@ -1,7 +1,7 @@
 import pytest
 
 from dalint.spice.bench import Circuit, Point, Probe
-from dalint.spice.pool import WINDOW_DOUBLINGS, converge, problem
+from dalint.spice.convergence import WINDOW_DOUBLINGS, converge, problem
 
 CIRCUIT = Circuit(bench="cell", cell="nokit_1", corner="tt_025C_1v80", section="tt", temperature=25.0, vdd=1.8,
                   models="models.spice", netlist="cell.spice", instances=(), source_pins=(), load_nodes=())

@@ -1,9 +1,16 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from dalint.characterise import Limits
+from dalint import arcs
+from dalint.characterise import EDGE_DELAY, STEP_TEST_PCT, STEP_TEST_PS, Limits, Setup, kit_index, step_for
 from dalint.grid import (MAX_AXIS_POINTS, centres, check_cells, edge_middles, missed_cells, refinement,
-                         within_step)
+                         table_job, within_step)
+from dalint.kit import find_kit, parse_corner
+from dalint.liberty.header import read_header
+from dalint.liberty.read import read_cell
+from dalint.spice.bench import Circuit
 
 LIMITS = Limits(arc_error_pct=5, arc_error_ps=2)
 INDEX_1 = np.array([0.01, 0.05, 0.2, 1.0]) * 1e-9
@@ -63,6 +70,23 @@ def test_step_agreement_limits(a, b, agree):
     assert within_step(a, b) is agree
 
 
+# 0.2 ps uses nearly every bit of a double, so its sum with anything much larger rounds. The
+# picosecond case therefore sits at an unphysically short 0.2 ps.
+@pytest.mark.parametrize("a, b, limit", [(91.455e-12, 91e-12, "percent"), (90.545e-12, 91e-12, "percent"),
+                                         (0.4e-12, 0.2e-12, "picosecond")])
+def test_step_agreement_exactly_at_the_limit(a, b, limit):
+    percent = STEP_TEST_PCT / 100 * abs(b)
+    picosecond = STEP_TEST_PS * 1e-12
+    bound = percent if limit == "percent" else picosecond
+    assert bound == max(percent, picosecond)
+    assert abs(a - b) == bound
+    assert within_step(a, b)
+
+    past = np.nextafter(a, 2 * a - b)
+    assert abs(past - b) > bound
+    assert not within_step(past, b)
+
+
 def test_cap_keeps_the_worst_cells_when_the_first_is_worst():
     index_1 = np.geomspace(0.01e-9, 1.5e-9, MAX_AXIS_POINTS - 1)
     # two kinks: a large one inside the first interval, a smaller one inside the last
@@ -72,3 +96,89 @@ def test_cap_keeps_the_worst_cells_when_the_first_is_worst():
                        index_1=index_1)
     assert add_1 == [pytest.approx(0.5 * (index_1[0] + index_1[1]), rel=1e-9, abs=0)]
     assert not add_2
+
+
+# Step test through the whole table job
+
+CELL = "sky130_fd_sc_hd__clkinv_8"
+CIRCUIT = Circuit(bench="cell", cell=CELL, corner="tt_025C_1v80", section="tt", temperature=25.0, vdd=1.8,
+                  models="models.spice", netlist="cells.spice", instances=(), source_pins=(("A", "A"),),
+                  load_nodes=("Y",))
+STEP_ERROR = 1e-12
+
+
+@pytest.fixture(scope="module")
+def liberty_setup():
+    kit = find_kit()
+    corner = parse_corner("tt_025C_1v80")
+    liberty = kit.liberty(corner.name)
+    cell = read_cell(liberty, CELL)
+    setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
+                  netlist=Path("cells.spice"), driver_netlist=Path("inv_1.spice"), limits=Limits(5, 2))
+    setup.arcs = arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function})
+    return setup
+
+
+def bilinear_delay(slew, load):
+    return 12e-12 + 0.25 * slew + 3e3 * load + 1e12 * slew * load
+
+
+def bilinear_slew(slew, load):
+    return 8e-12 + 0.1 * slew + 5e3 * load + 0.5e12 * slew * load
+
+
+def simulate(setup, points, fault):
+    """Crossings of a cell whose delay and slew are bilinear, except that every run at the grid point
+    `fault` moves by STEP_ERROR once its step is half the coarse one or less."""
+    waveform = setup.header.driver_waveform
+    ramps = [setup.slew_ramp(slew) for slew in waveform.slews]
+    results = []
+    for point in points:
+        ramp = point.sources[0].ramp
+        slew = float(np.interp(ramp, ramps, waveform.slews))
+        load = point.loads[0].value
+        delay = bilinear_delay(slew, load)
+        if (fault is not None and np.isclose(slew, fault[0], rtol=1e-9, atol=0) and load == fault[1]
+                and point.step <= step_for(point.stop, 0.5, ramp)):
+            delay += STEP_ERROR
+        start = EDGE_DELAY + ramp / 2
+        end = start + delay
+        times = [start, end, end, end + bilinear_slew(slew, load) * setup.header.slew_derate]
+        results.append({"crossings": {probe.key: time for probe, time in zip(point.probes, times)}})
+    return results
+
+
+def run_table(setup, fault):
+    job = table_job(setup, CIRCUIT, setup.arcs[0], "rise")
+    points = next(job)
+    while True:
+        try:
+            points = job.send(simulate(setup, points, fault))
+        except StopIteration as stop:
+            return stop.value
+
+
+@pytest.mark.parametrize("position", ["first", "middle", None])
+def test_step_test_runs_the_first_and_middle_grid_points(liberty_setup, position):
+    setup = liberty_setup
+    index_1, index_2 = kit_index(setup, setup.arcs[0], "fall")
+    assert len(index_1) == len(index_2) == 7
+    grid = {"first": (0, 0), "middle": (3, 3)}
+    fault = None
+    if position is not None:
+        i, j = grid[position]
+        fault = (index_1[i], index_2[j])
+        assert STEP_ERROR > max(STEP_TEST_PCT / 100 * bilinear_delay(*fault), STEP_TEST_PS * 1e-12)
+
+    outcome = run_table(setup, fault)
+    assert outcome.failed is None
+    assert outcome.gate.passed
+    assert outcome.added == {"index_1": [], "index_2": []}
+    agree = [entry["agree"] for entry in outcome.step_tests]
+    factors = [entry["step_factor"] for entry in outcome.step_tests]
+    if position is None:
+        assert agree == [True] and factors == [1.0]
+        assert outcome.step_tests[0]["worst_ps"] == pytest.approx(0.0, abs=1e-6)
+    else:
+        assert agree == [False, True] and factors == [1.0, 0.5]
+        assert outcome.step_tests[0]["worst_ps"] == pytest.approx(STEP_ERROR * 1e12, rel=1e-6)

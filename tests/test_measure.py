@@ -3,9 +3,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from dalint.characterise import Limits, charge_agreement, judge, leakage_power
+from dalint.characterise import (CALIBRATION_LOADS, Limits, calibration_curves, charge_agreement, edge_delay,
+                                 judge, leakage_power, other)
 from dalint.arcs import State
 from dalint.measure.timing import MeasureError, TripPoints, delay_and_slew, probes, trip_points
+from dalint.spice.bench import Load, Point
 from dalint.spice.session import crossing, integral
 
 
@@ -123,6 +125,47 @@ def test_charge_agreement_catches_a_factor_of_two():
 def test_charge_agreement_needs_both_edges():
     with pytest.raises(MeasureError):
         charge_agreement({"rise": 1e-15}, {"rise": 1e-15, "fall": 1e-15})
+
+
+# inv_1 calibration
+
+def calibration(delays):
+    """Points and raw results of both edges at the pin, with the given delays at every load."""
+    trips = trip_points(header(1.0), "rise", "rise")
+    points, results = {}, {}
+    for pin_edge in ("rise", "fall"):
+        edge_probes = probes("in", "pin", other(pin_edge), pin_edge, trips)[:2]
+        points[pin_edge] = [Point(circuit=None, sources=(), loads=(Load("pin", float(load)),), analysis="tran",
+                                  probes=edge_probes) for load in CALIBRATION_LOADS]
+        results[pin_edge] = [{"crossings": {edge_probes[0].key: 60e-12, edge_probes[1].key: 60e-12 + delay}}
+                             for delay in delays[pin_edge]]
+    return points, results
+
+
+RISING = [20e-12 + 2e3 * float(load) for load in CALIBRATION_LOADS]
+
+
+def test_calibration_curve_rising_with_load():
+    points, results = calibration({"rise": RISING, "fall": RISING})
+    curves = calibration_curves(points, results)
+    for pin_edge in ("rise", "fall"):
+        delays, loads = curves[pin_edge]
+        assert delays == pytest.approx(RISING, rel=1e-9, abs=0)
+        assert np.array_equal(loads, CALIBRATION_LOADS)
+
+
+@pytest.mark.parametrize("change", ["equal", "falling"])
+def test_calibration_curve_must_grow(change):
+    delays = list(RISING)
+    delays[6] = delays[5] if change == "equal" else delays[5] - 1e-12
+    points, results = calibration({"rise": RISING, "fall": delays})
+    measured = [edge_delay(point, result, "test") for point, result in zip(points["fall"], results["fall"])]
+    if change == "equal":
+        assert measured[6] == measured[5]
+    else:
+        assert measured[6] < measured[5]
+    with pytest.raises(MeasureError, match="does not grow"):
+        calibration_curves(points, results)
 
 
 # Leakage

@@ -1,35 +1,16 @@
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from dalint import arcs
-from dalint.characterise import Limits, Setup, cell_circuit, step_for, timing_point, window
-from dalint.kit import find_kit, parse_corner
-from dalint.liberty.header import read_header
-from dalint.liberty.read import read_cell
+from dalint.characterise import cell_circuit, step_for, timing_point, window
 from dalint.spice.bench import standalone_deck
 from dalint.spice.pool import Pool
 
-ROOT = Path(__file__).resolve().parent.parent
-CELL = "sky130_fd_sc_hd__clkinv_8"
-
 
 @pytest.fixture(scope="module")
-def setup(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extracted")
-    subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), CELL, "sky130_fd_sc_hd__inv_1",
-                    "--to", str(folder)], check=True, cwd=ROOT, capture_output=True)
-    kit = find_kit()
-    corner = parse_corner("tt_025C_1v80")
-    liberty = kit.liberty(corner.name)
-    cell = read_cell(liberty, CELL)
-    setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
-                  netlist=folder / f"{CELL}.spice", driver_netlist=folder / "sky130_fd_sc_hd__inv_1.spice",
-                  limits=Limits(5, 2))
-    setup.arcs = arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function})
-    return setup
+def setup(clkinv_setup):
+    return clkinv_setup
 
 
 def test_session_point_equals_standalone_deck(setup, tmp_path):

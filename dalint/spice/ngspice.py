@@ -388,6 +388,11 @@ class NgSpice:
             raise SpiceError(f"no plot {plot}")
         return _strings(self._lib.ngSpice_AllVecs(plot.encode()))
 
+    @property
+    def exited(self) -> bool:
+        """ngspice asked to exit; the process cannot run another analysis."""
+        return self._exit is not None
+
     def close(self):
         # libngspice cannot be unloaded safely, so the library stays mapped
         self._closed = True

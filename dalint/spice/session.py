@@ -1,19 +1,23 @@
-"""A worker's ngspice session: one loaded circuit, points set with alter."""
+"""A session process: one libngspice instance, one run folder and one loaded circuit for its whole life."""
 
 from __future__ import annotations
 
+import multiprocessing
 import os
+import signal
 import time
+import traceback
+from multiprocessing import reduction
 from pathlib import Path
 
 import numpy as np
 
 from .bench import Circuit, Point, number, session_deck
-from .cache import Cache
+from .convergence import converge, trials
 from .ngspice import NgSpice, SpiceError
 
 
-def crossing(time: np.ndarray, wave: np.ndarray, level: float, direction: str) -> float | None:
+def crossing(time_: np.ndarray, wave: np.ndarray, level: float, direction: str) -> float | None:
     """First crossing of `level` in `direction`, linearly interpolated; None if it never happens."""
     if direction not in ("rise", "fall"):
         raise ValueError(f"direction {direction!r}")
@@ -23,37 +27,34 @@ def crossing(time: np.ndarray, wave: np.ndarray, level: float, direction: str) -
         return None
     k = hits[0]
     v0, v1 = wave[k], wave[k + 1]
-    return float(time[k] + (level - v0) * (time[k + 1] - time[k]) / (v1 - v0))
+    return float(time_[k] + (level - v0) * (time_[k + 1] - time_[k]) / (v1 - v0))
 
 
-def integral(time: np.ndarray, wave: np.ndarray) -> float:
-    return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time)))
+def integral(time_: np.ndarray, wave: np.ndarray) -> float:
+    return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time_)))
 
 
 class Session:
-    """Owns the process's NgSpice and its run folder; loads a circuit once and reuses it."""
+    """Owns the process's NgSpice and its run folder, and holds one circuit."""
 
-    def __init__(self, run_dir: Path, cache_path: Path):
-        run_dir.mkdir(parents=True, exist_ok=True)
-        os.chdir(run_dir)
+    def __init__(self, run_dir: Path, circuit: Circuit):
+        self.move(run_dir)
         self.spice = NgSpice()
         self.version = self.spice.version()
-        self.cache = Cache(cache_path)
-        self.loaded: Circuit | None = None
-        self.simulated = 0
-        self.loads = 0
+        self.circuit = circuit
         self.analysis_seconds = 0.0
-
-    def load(self, circuit: Circuit) -> None:
-        if self.loaded == circuit:
-            return
-        self.loaded = None
+        started = time.perf_counter()
         self.spice.load(session_deck(circuit).splitlines())
-        self.loads += 1
-        self.loaded = circuit
+        self.load_seconds = time.perf_counter() - started
+
+    def move(self, run_dir: Path) -> None:
+        run_dir.mkdir(parents=True, exist_ok=True)
+        os.chdir(run_dir)
 
     def simulate(self, point: Point) -> dict:
-        self.load(point.circuit)
+        if point.circuit != self.circuit:
+            raise SpiceError(f"session holds {self.circuit.bench} bench of {self.circuit.cell}, "
+                             f"not the point's {point.circuit.bench} bench of {point.circuit.cell}")
         for source in point.sources:
             self.spice.alter(
                 f"@v{source.pin}[pulse] = [ {number(source.v1)} {number(source.v2)} "
@@ -61,7 +62,6 @@ class Session:
             )
         for load in point.loads:
             self.spice.alter(f"c{load.node} = {number(load.value)}")
-        self.simulated += 1
         try:
             if point.analysis == "tran":
                 return self._tran(point)
@@ -70,8 +70,27 @@ class Session:
         except SpiceError as error:
             return {"error": str(error)[:2000]}
         finally:
-            self.spice.destroy_plots()
+            if not self.spice.exited:
+                self.spice.destroy_plots()
         raise ValueError(f"unknown analysis {point.analysis}")
+
+    def converge(self, point: Point, known: list) -> tuple[dict, list[tuple[int, dict]], int]:
+        """The point's converged result, the trials simulated here by index, and the cached ones used."""
+        index = {trial: k for k, trial in enumerate(trials(point))}
+        simulated = []
+        used = 0
+
+        def lookup(trial):
+            nonlocal used
+            k = index[trial]
+            if k < len(known) and known[k] is not None:
+                used += 1
+                return known[k]
+            result = self.simulate(trial)
+            simulated.append((k, result))
+            return result
+
+        return converge(lookup, point), simulated, used
 
     def _analyse(self, command: str) -> None:
         started = time.perf_counter()
@@ -85,18 +104,82 @@ class Session:
         names = {probe.node for probe in point.probes} | set(point.finals)
         waves = self.spice.vectors(["time"] + [node.lower() for node in names]
                                    + [f"{source.lower()}#branch" for source in point.charges])
-        time = waves["time"]
+        time_ = waves["time"]
         vdd = point.circuit.vdd
         crossings = {
-            probe.key: crossing(time, waves[probe.node.lower()], probe.fraction * vdd, probe.direction)
+            probe.key: crossing(time_, waves[probe.node.lower()], probe.fraction * vdd, probe.direction)
             for probe in point.probes
         }
-        charges = {source: integral(time, waves[f"{source.lower()}#branch"]) for source in point.charges}
+        charges = {source: integral(time_, waves[f"{source.lower()}#branch"]) for source in point.charges}
         finals = {node: float(waves[node.lower()][-1]) for node in point.finals}
         return {"crossings": crossings, "charges": charges, "finals": finals,
-                "end": float(time[-1]), "stop": point.stop}
+                "end": float(time_[-1]), "stop": point.stop}
 
     def _op(self, point: Point) -> dict:
         self._analyse("op")
         waves = self.spice.vectors([f"{name.lower()}#branch" for name in point.currents])
         return {"currents": {name: float(waves[f"{name.lower()}#branch"][0]) for name in point.currents}}
+
+
+# session process
+
+def serve(connection, run_dir: str, circuit: Circuit) -> None:
+    """Entry of a spawned session: load the circuit, then answer the pool until it says stop."""
+    # forked sessions are reaped by the kernel, because the pool cannot wait for them
+    signal.signal(signal.SIGCHLD, signal.SIG_IGN)
+    try:
+        session = Session(Path(run_dir), circuit)
+    except SpiceError as error:
+        connection.send(("load failed", str(error)[:4000]))
+        return
+    connection.send(("ready", os.getpid(), session.version, session.load_seconds))
+    answer(connection, session)
+
+
+def answer(connection, session: Session) -> None:
+    while True:
+        try:
+            message = connection.recv()
+        except (EOFError, OSError):
+            return
+        kind = message[0]
+        if kind == "stop":
+            return
+        if kind == "fork":
+            fork(connection, session, *message[1:])
+        elif kind == "point":
+            tag, point, known = message[1:]
+            before = session.analysis_seconds
+            try:
+                result, simulated, used = session.converge(point, known)
+            except Exception:
+                reason = "ngspice asked to exit" if session.spice.exited else traceback.format_exc()[-4000:]
+                connection.send(("crashed", tag, reason))
+                return
+            if session.spice.exited:
+                connection.send(("crashed", tag, "ngspice asked to exit"))
+                return
+            connection.send(("result", tag, result, simulated, used, session.analysis_seconds - before))
+        else:
+            connection.send(("crashed", None, f"unknown message {kind!r}"))
+            return
+
+
+def fork(connection, session: Session, run_dir: str, pool_pid: int) -> None:
+    """A copy of this loaded session on a pipe of its own; the pool receives the pipe's other end."""
+    ours, theirs = multiprocessing.Pipe()
+    pid = os.fork()
+    if pid == 0:
+        try:
+            theirs.close()
+            connection.close()
+            session.move(Path(run_dir))
+            session.analysis_seconds = 0.0
+            ours.send(("ready", os.getpid(), session.version, 0.0))
+            answer(ours, session)
+        finally:
+            os._exit(0)
+    ours.close()
+    connection.send(("forked", pid))
+    reduction.send_handle(connection, theirs.fileno(), pool_pid)
+    theirs.close()

@@ -1,0 +1,52 @@
+"""The convergence check every point passes before its values are used."""
+
+from __future__ import annotations
+
+from dataclasses import replace
+
+from .bench import Point
+
+WINDOW_DOUBLINGS = 3
+SETTLE_FRACTION = 0.01
+
+
+def problem(point: Point, result: dict) -> str | None:
+    """Why a raw result cannot be used, or None."""
+    if "error" in result:
+        first = result["error"].splitlines()[0] if result["error"] else "error"
+        return f"ngspice: {first}"
+    if point.analysis == "op":
+        return None
+    if abs(result["end"] - point.stop) > 1e-6 * point.stop:
+        return f"stopped at {result['end']:.4g} s of {point.stop:.4g} s"
+    missing = [key for key, value in result["crossings"].items() if value is None]
+    if missing:
+        return f"no crossing {', '.join(missing)}"
+    for node, target in zip(point.finals, point.targets):
+        if abs(result["finals"][node] - target) > SETTLE_FRACTION * point.circuit.vdd:
+            return f"{node} at {result['finals'][node]:.4f} V, not settled to {target:.3f} V"
+    return None
+
+
+def trials(point: Point) -> list[Point]:
+    if point.analysis != "tran":
+        return [point]
+    return [replace(point, stop=point.stop * 2**doubling) for doubling in range(WINDOW_DOUBLINGS + 1)]
+
+
+def converge(lookup, point: Point) -> dict | None:
+    """Run a point, doubling its window until every trip point exists and every output settles.
+
+    `lookup(trial)` gives a raw result, or None when it is neither cached nor simulated, and then
+    so does this."""
+    reason = None
+    for doubling, trial in enumerate(trials(point)):
+        result = lookup(trial)
+        if result is None:
+            return None
+        reason = problem(trial, result)
+        if reason is None:
+            return dict(result, doublings=doubling)
+        if "error" in result:
+            break
+    return {"failed": reason}

@@ -30,7 +30,7 @@ A run takes a cell list and a corner. The corner's name gives the model section 
 
 Arcs come from each output's `function`. For every input we find the side vectors in which the output follows it. A binate input (such as any input of `xnor3_1`) gets one timing group per sense. At each table point the group holds the slowest of its sensitizing states, and the slew table holds the slew of that same state.
 
-Each worker process owns one libngspice instance, one run folder and one loaded circuit, and sets each point with `alter`. A point is accepted only when ngspice reports no error, reaches the stop time, every trip point exists and the outputs settle within 1 % of their rail (the window doubles up to three times otherwise). Every point is also rendered as a standalone deck, whose SHA-256 with the ngspice version and the model and netlist hashes keys a sqlite cache of raw crossings and charges (`build/cache/sim.sqlite`).
+Each session process owns one libngspice instance, one run folder and one loaded circuit for its whole life, and sets each point with `alter`. Further sessions of a circuit are forked from the loaded one, so a circuit loads the models once. A run ends by printing its points simulated, cache hits, sessions, model loads and efficiency. A point is accepted only when ngspice reports no error, reaches the stop time, every trip point exists and the outputs settle within 1 % of their rail (the window doubles up to three times otherwise). Every point is also rendered as a standalone deck, whose SHA-256 with the ngspice version and the model and netlist hashes keys a sqlite cache of raw crossings and charges (`build/cache/sim.sqlite`).
 
 Tables start on the kit's index. The centres of the diagonal cells and of every cell in the last interval of each axis are simulated too, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and one grid point a table are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
 
@@ -41,6 +41,7 @@ Tables start on the kit's index. The centres of the diagonal cells and of every 
 | `dalint qa [CELL ...] [--corner C] [--jobs N] [--misses FILE]` | all stages for a cell list (default: a2bb2oi_1 mux2i_2 fa_1 xnor3_1 nor4b_4 clkinv_8 at tt_025C_1v80) |
 | `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list |
 | `scripts/read_liberty.sh LIB ...` | OpenSTA and Yosys read each library without a warning |
+| `bench/ci_sample.py [--jobs N]` | the CI sample from an empty cache, with the run figures (a benchmark, not a test) |
 
 ## Layout
 
@@ -49,8 +50,9 @@ Tables start on the kit's index. The centres of the diagonal cells and of every 
 | `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
 | `dalint/decks/cell.sp` | the Jinja2 deck template of every bench |
-| `dalint/spice/` | libngspice wrapper, sessions, cache and worker pool |
+| `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache and session pool |
 | `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement, capacitance, leakage, grid refinement and the gate |
 | `dalint/checks/` | the gate on the written file and the pending-list check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/design_review.rst` | the design-review table |
+| `bench/` | the simulation benchmark |
