@@ -25,6 +25,52 @@ At the end of a run ``dalint qa`` prints, and writes to ``qa.json``, the points 
 
 A table job takes one or two rounds per refinement round and one round for the unseen points and the step test, and starts again at half the step if the step test fails. Rounds are counted, never timed.
 
+Run figures
+-----------
+
+``bench/ci_sample.py`` runs the CI sample (``clkinv_8``, ``xnor3_1`` and ``nor4b_4`` at ``tt_025C_1v80``) from an empty cache and prints the run figures. It is a benchmark, not a timed test. The figures below come from runs of 2026-12-19 on this eight-core machine, the two-job runs pinned to two cores with ``taskset -c 0,1``. "Before" is commit 3797403, which gave every batch of about 150 points a fresh process. "After" is commit 181326e, with the session pool. All four runs simulated the same 3417 points and took 1372 from the cache.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - jobs
+     - sessions
+     - model loads
+     - analysis (s)
+     - wall (s)
+     - efficiency
+   * - before
+     - 8
+     - 35
+     - 35
+     - 818.3
+     - 343.0
+     - 0.30
+   * - after
+     - 8
+     - 33
+     - 7
+     - 947.2
+     - 150.4
+     - 0.79
+   * - before
+     - 2
+     - 27
+     - 27
+     - 862.4
+     - 665.2
+     - 0.65
+   * - after
+     - 2
+     - 9
+     - 7
+     - 838.6
+     - 478.6
+     - 0.88
+
+The analysis seconds of the same points vary by up to 16 % between runs on this machine, so the efficiency is the better figure to compare. The seven model loads are one for the calibration and two for each cell. We have not measured where the eight-job run loses the rest. The calibration runs alone before the cells are admitted, and the last rounds of each cell hold few points, so cores wait in both.
+
 Windows and convergence
 -----------------------
 
