@@ -11,6 +11,7 @@ import numpy as np
 from . import arcs as arcs_module
 from .arcs import Arc, State
 from .kit import CELL_PREFIX
+from .measure.capacitance import matched_capacitance, pin_charge
 from .measure.interp import bilinear
 from .measure.timing import MeasureError, delay_and_slew, probes, trip_points
 from .netlist import subckt_ports
@@ -28,7 +29,6 @@ STEP_TEST_PS = 0.2
 DRIVER = CELL_PREFIX + "inv_1"
 CALIBRATION_LOADS = np.geomspace(0.25e-15, 64e-15, 14)
 CAPACITANCE_SLEW_INDEX = 2
-CHARGE_AGREEMENT = 0.10
 
 
 def other(edge: str) -> str:
@@ -73,6 +73,8 @@ class Table:
     slew: np.ndarray
     state: np.ndarray
     step: float
+    state_delay: np.ndarray | None = None
+    state_slew: np.ndarray | None = None
 
     @property
     def output_edge(self) -> str:
@@ -89,6 +91,7 @@ class GateResult:
     worst: dict | None
     passed: bool
     unseen: list[dict] = field(default_factory=list)
+    when: str | None = None
 
 
 @dataclass
@@ -97,9 +100,12 @@ class CellResult:
     corner: str
     tables: list[Table] = field(default_factory=list)
     gates: dict[str, GateResult] = field(default_factory=dict)
+    state_gates: dict[str, list[GateResult]] = field(default_factory=dict)
     failed: dict[str, str] = field(default_factory=dict)
     capacitance: dict[str, dict[str, float]] = field(default_factory=dict)
-    charge_check: dict = field(default_factory=dict)
+    capacitance_state: dict[str, dict[str, State]] = field(default_factory=dict)
+    delay_matching: dict[str, dict[str, float]] = field(default_factory=dict)
+    second_capacitance: list[dict] = field(default_factory=list)
     leakage: list[tuple[State, float]] = field(default_factory=list)
     step_tests: list[dict] = field(default_factory=list)
     refined: dict[str, dict] = field(default_factory=dict)
@@ -133,7 +139,7 @@ def driver_circuit(setup: Setup, with_cell: bool) -> Circuit:
     cell = setup.cell
     instances = []
     for pin in cell.inputs:
-        ports = tuple({"A": f"in_{pin}", "Y": pin}.get(port, port) for port in driver_ports)
+        ports = tuple({"A": f"in_{pin}", "Y": f"drv_{pin}"}.get(port, port) for port in driver_ports)
         instances.append(Instance(f"Xdrv_{pin}", ports, DRIVER))
     instances.append(Instance("Xdut", subckt_ports(setup.netlist, cell.name), cell.name))
     return Circuit(
@@ -142,7 +148,13 @@ def driver_circuit(setup: Setup, with_cell: bool) -> Circuit:
         netlist=str(setup.netlist), instances=tuple(instances),
         source_pins=tuple((f"in_{pin}", f"in_{pin}") for pin in cell.inputs),
         load_nodes=tuple(cell.outputs), extra_includes=(str(setup.driver_netlist),),
+        meters=tuple((meter(pin), f"drv_{pin}", pin) for pin in cell.inputs),
     )
+
+
+def meter(pin: str) -> str:
+    """The 0 V source between a pin and its inv_1, whose current is the pin's."""
+    return f"Vq_{pin}"
 
 
 def level(setup: Setup, value: int) -> float:
@@ -239,8 +251,9 @@ def sweep_points(setup, circuit, arc, input_edge, slews, loads, factor):
     return points
 
 
-def reduce_slowest(setup, arc, input_edge, results, count):
-    """Delay and slew of the slowest state at each of `count` points, or the reasons a state failed."""
+def reduce_states(setup, arc, input_edge, results, count):
+    """Delay and slew of every state at each of `count` points, (states, count) each, or the reasons a
+    state failed."""
     output_edge = arc.output_edge(input_edge)
     trips = trip_points(setup.header, input_edge, output_edge)
     delays = np.full((len(arc.states), count), np.nan)
@@ -256,11 +269,14 @@ def reduce_slowest(setup, arc, input_edge, results, count):
                                                        output_edge, trips)
         except MeasureError as error:
             reasons.append(f"state {arc.states[s].when or '-'}: {error}")
-    if reasons:
-        return None, None, None, reasons
+    return delays, slews, reasons
+
+
+def slowest_of(delays, slews):
+    """Delay and slew of the slowest state at each point, and that state's index."""
     pick = arcs_module.slowest(delays)
-    columns = np.arange(count)
-    return delays[pick, columns], slews[pick, columns], pick, []
+    columns = np.arange(delays.shape[1])
+    return delays[pick, columns], slews[pick, columns], pick
 
 
 # unseen gate
@@ -400,62 +416,55 @@ def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:
                     else:
                         held = level(setup, side[other_pin] ^ 1)
                         sources.append(Source(node, node, held, held, EDGE_DELAY, 1e-12))
+                settled = tuple(setup.cell.outputs)
                 stop = EDGE_DELAY + ramp + 600e-12
                 points.append(Point(
                     circuit=circuit, sources=tuple(sources),
                     loads=tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs),
                     analysis="tran", stop=stop, step=step_for(stop, 1.0, ramp),
-                    probes=probes(f"in_{pin}", pin, input_edge, pin_edge, trips)[:2],
-                    finals=(pin,), targets=(level(setup, end ^ 1),)))
+                    probes=probes(f"in_{pin}", pin, input_edge, pin_edge, trips)[:2], charges=(meter(pin),),
+                    finals=(pin,) + settled,
+                    targets=(level(setup, end ^ 1),) + tuple(
+                        level(setup, final_value(setup, out, side, pin, end ^ 1)) for out in settled)))
             plans[(pin, pin_edge)] = points
     return plans
 
 
 def capacitance_values(setup, plans, results, curves, result: CellResult) -> None:
+    """Charge over swing per edge, largest over states, is written; delay matching is reported beside it."""
     for (pin, pin_edge), points in plans.items():
         if not points:
             result.problems.append(f"{pin}: no sensitizing state, capacitance not measured")
             continue
-        delays, loads = curves[pin_edge]
-        values = []
-        for point, run in zip(points, results[(pin, pin_edge)]):
-            delay = edge_delay(point, run, f"{setup.cell.name} {pin} capacitance")
-            if not delays[0] <= delay <= delays[-1]:
-                raise MeasureError(f"{setup.cell.name} {pin} {pin_edge}: delay {delay:.3e} s outside the "
-                                   "inv_1 calibration")
-            values.append(float(np.interp(delay, delays, loads)))
-        result.capacitance.setdefault(pin, {})[pin_edge] = max(values)
+        what = f"{setup.cell.name} {pin} {pin_edge} capacitance"
+        runs = results[(pin, pin_edge)]
+        charges = [pin_charge(run, meter(pin), setup.vdd, what) for run in runs]
+        matched = [matched_capacitance(edge_delay(point, run, what), curves[pin_edge], what)
+                   for point, run in zip(points, runs)]
+        largest = int(np.argmax(charges))
+        result.capacitance.setdefault(pin, {})[pin_edge] = charges[largest]
+        result.capacitance_state.setdefault(pin, {})[pin_edge] = sensitizing_states(setup, pin)[largest]
+        result.delay_matching.setdefault(pin, {})[pin_edge] = max(matched)
 
 
-def charge_points(setup: Setup, pin: str) -> dict[str, Point]:
-    """The ideal source alone on the pin, first sensitizing state, per edge."""
+def charge_points(setup: Setup, pin: str) -> dict[tuple[str, State], Point]:
+    """An ideal ramp alone on the pin, in every sensitizing state, per edge at the pin."""
     circuit = cell_circuit(setup)
-    arc = next(arc for arc in setup.arcs if arc.related_pin == pin)
     slew = capacitance_slew(setup)
     points = {}
-    for pin_edge in ("rise", "fall"):
+    for state in sensitizing_states(setup, pin):
+        arc = next(arc for arc in setup.arcs if arc.related_pin == pin and state in arc.states)
         load = other_load(setup, arc.output)
-        stop = window(setup, arc, arc.output_edge(pin_edge), slew, load)
-        points[pin_edge] = timing_point(setup, circuit, arc, arc.states[0], pin_edge, slew, load, stop,
-                                        step_for(stop, 1.0, setup.slew_ramp(slew)))
+        for pin_edge in ("rise", "fall"):
+            stop = window(setup, arc, arc.output_edge(pin_edge), slew, load)
+            points[(pin_edge, state)] = timing_point(setup, circuit, arc, state, pin_edge, slew, load, stop,
+                                                     step_for(stop, 1.0, setup.slew_ramp(slew)))
     return points
 
 
-def charge_values(setup: Setup, pin: str, results: dict[str, dict]) -> dict[str, float]:
-    values = {}
-    for pin_edge, run in results.items():
-        if "failed" in run:
-            raise MeasureError(f"{setup.cell.name} {pin} charge: {run['failed']}")
-        values[pin_edge] = abs(run["charges"][f"V{pin}"]) / setup.vdd
-    return values
-
-
-def charge_agreement(charge: dict[str, float], matched: dict[str, float]) -> dict:
-    """Relative difference of the two capacitance methods per edge, and whether both lie within bound."""
-    if set(charge) != {"rise", "fall"} or set(matched) != {"rise", "fall"}:
-        raise MeasureError("capacitance comparison needs both edges from both methods")
-    differences = {edge: abs(charge[edge] - matched[edge]) / matched[edge] for edge in ("rise", "fall")}
-    return dict(differences=differences, passed=all(value <= CHARGE_AGREEMENT for value in differences.values()))
+def charge_values(setup: Setup, pin: str, results: dict[tuple[str, State], dict]) -> dict[tuple[str, State], float]:
+    return {key: pin_charge(run, f"V{pin}", setup.vdd, f"{setup.cell.name} {pin} {key[0]} ideal ramp")
+            for key, run in results.items()}
 
 
 # leakage
@@ -499,26 +508,27 @@ def calibration(setup: Setup, shared: dict):
 
 
 def cell_job(setup: Setup, shared: dict):
-    """A generator: capacitance, the charge comparison and leakage of one cell, in one round.
+    """A generator: capacitance, its second simulation at every pin and leakage of one cell, in one round.
 
     `shared["curves"]` holds the inv_1 calibration by the time the round is back."""
     result = CellResult(setup.cell.name, setup.corner.name)
     requests = Requests()
     capacitance = capacitance_points(setup)
     capacitance_handles = {key: requests.ask(points) for key, points in capacitance.items()}
-    charge_pin = setup.cell.inputs[0]
-    charge = charge_points(setup, charge_pin)
-    charge_handles = {edge: requests.ask([point]) for edge, point in charge.items()}
+    ramps = {pin: charge_points(setup, pin) for pin in setup.cell.inputs}
+    ramp_handles = {pin: requests.ask(list(points.values())) for pin, points in ramps.items()}
     vectors = arcs_module.static_vectors(setup.cell.inputs)
     leakage_handle = requests.ask(leakage_points(setup))
     requests.take((yield requests.points()))
 
     capacitance_values(setup, capacitance, {key: requests[handle] for key, handle in capacitance_handles.items()},
                        shared["curves"], result)
-    matched = result.capacitance.get(charge_pin, {})
-    measured = charge_values(setup, charge_pin, {edge: requests[handle][0] for edge, handle in charge_handles.items()})
-    result.charge_check = dict(pin=charge_pin, charge=measured, delay_matching=matched,
-                               **charge_agreement(measured, matched))
+    for pin, points in ramps.items():
+        ideal = charge_values(setup, pin, dict(zip(points, requests[ramp_handles[pin]])))
+        states = result.capacitance_state.get(pin, {})
+        result.second_capacitance.append(dict(pin=pin,
+                                              values={edge: ideal[(edge, state)] for edge, state in states.items()},
+                                              states={edge: state.when for edge, state in states.items()}))
     result.leakage = [(vector, leakage_power(setup, vector, run))
                       for vector, run in zip(vectors, requests[leakage_handle])]
     return result

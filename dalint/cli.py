@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .arcs import FunctionError
+from .checks.gate import GateError
 from .kit import KitError, full_name
 from .liberty.header import HeaderError
 from .liberty.parse import LibertyError
@@ -17,7 +18,8 @@ from .spice.ngspice import SpiceError
 from .spice.pool import default_jobs
 
 
-STOPS = (QaError, KitError, HeaderError, LibertyError, FunctionError, MeasureError, NetlistError, SpiceError)
+STOPS = (QaError, KitError, HeaderError, LibertyError, FunctionError, MeasureError, NetlistError, SpiceError,
+         GateError)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -63,7 +65,7 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def check_written_library(args) -> int:
-    from .checks.gate import GateError, check_written, load_records
+    from .checks.gate import check_written, load_records
     from .kit import find_kit, parse_corner
     from .liberty.header import read_header
     from .qa import read_limits
@@ -73,13 +75,14 @@ def check_written_library(args) -> int:
         records, library = load_records(args.build / "reports" / args.corner / "unseen.json")
         header = read_header(find_kit().liberty(args.corner), corner)
         rows = check_written(library, records, read_limits(args.limits), header)
-    except (GateError, OSError) + STOPS as error:
+    except (OSError,) + STOPS as error:
         print(f"dalint check: {error}", file=sys.stderr)
         return 2
     for row in rows:
         worst = row["worst"]
         verdict = "pass" if row["passed"] else "MISS"
-        print(f"{verdict} {row['cell']} {row['table']}: worst {worst['quantity']} {worst['error_pct']:+.2f} % "
+        state = f" when {row['when']}" if row.get("when") else ""
+        print(f"{verdict} {row['cell']} {row['table']}{state}: worst {worst['quantity']} {worst['error_pct']:+.2f} % "
               f"({worst['error_ps']:+.2f} ps), {worst['ratio']:.2f} of the bound")
     missed = sum(not row["passed"] for row in rows)
     print(f"dalint check: {len(rows)} tables, {missed} miss")

@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .characterise import (
-    STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, GateResult, Table, unseen_draw, judge, kit_index,
-    reduce_slowest, sweep_points,
+    STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, GateResult, Table, judge, kit_index, reduce_states, slowest_of,
+    sweep_points, unseen_draw,
 )
 from .measure.interp import bilinear
 
@@ -24,6 +24,7 @@ class Outcome:
     gate: GateResult | None = None
     failed: str | None = None
     step_tests: list[dict] = field(default_factory=list)
+    state_gates: list[GateResult] = field(default_factory=list)
     added: dict[str, list[float]] = field(default_factory=lambda: {"index_1": [], "index_2": []})
 
 
@@ -50,10 +51,41 @@ def edge_middles(index_1, index_2, cells):
 
 
 def miss_share(limits, index_1, index_2, delay, slew, point, measured_delay, measured_slew) -> float:
-    """The larger interpolation error of delay and slew at a point, as a share of the bound."""
+    """The largest interpolation error of delay and slew at a point, as a share of the bound.
+
+    Tables may be stacked on a leading axis (the slowest state, then each state), with one measured
+    value a table."""
     x, y = point
-    return max(abs(bilinear(index_1, index_2, table, x, y) - measured) / limits.tolerance(measured)
-               for table, measured in ((delay, measured_delay), (slew, measured_slew)))
+    delays, slews = _stacked(delay), _stacked(slew)
+    measured = zip(np.atleast_1d(measured_delay), np.atleast_1d(measured_slew))
+    return max(abs(bilinear(index_1, index_2, table, x, y) - value) / limits.tolerance(value)
+               for table_delay, table_slew, (value_delay, value_slew) in zip(delays, slews, measured, strict=True)
+               for table, value in ((table_delay, value_delay), (table_slew, value_slew)))
+
+
+def _stacked(table) -> np.ndarray:
+    table = np.asarray(table)
+    return table[None] if table.ndim == 2 else table
+
+
+def variants(delay, slew, state_delay, state_slew):
+    """The slowest-state tables and, where an arc has more than one state, every state's own."""
+    if len(state_delay) == 1:
+        return delay[None], slew[None]
+    return np.concatenate([delay[None], state_delay]), np.concatenate([slew[None], state_slew])
+
+
+def measured_variants(delays, slews):
+    """Per point, the slowest state's value and then every state's, as variants() stacks them."""
+    slowest_delay, slowest_slew, _ = slowest_of(delays, slews)
+    if len(delays) == 1:
+        return slowest_delay[:, None], slowest_slew[:, None]
+    return np.column_stack([slowest_delay, delays.T]), np.column_stack([slowest_slew, slews.T])
+
+
+def step_test_cells(index_1, index_2) -> list[tuple[int, int]]:
+    """Grid points that run again at half the step beside the unseen points: the first and the middle."""
+    return [(0, 0), (len(index_1) // 2, len(index_2) // 2)]
 
 
 def missed_cells(limits, index_1, index_2, delay, slew, cells, centre_delay, centre_slew):
@@ -108,28 +140,33 @@ def table_job(setup, circuit, arc, input_edge):
             checks = sweep_points(setup, circuit, arc, input_edge, np.array([x for x, _ in middles]),
                                   np.array([y for _, y in middles]), factor)
             results = yield grid + checks
-            delay, slew, pick, reasons = reduce_slowest(setup, arc, input_edge, results[:len(grid)], count)
-            centre_delay, centre_slew, _, check_reasons = reduce_slowest(
+            grid_delays, grid_slews, reasons = reduce_states(setup, arc, input_edge, results[:len(grid)], count)
+            centre_delays, centre_slews, check_reasons = reduce_states(
                 setup, arc, input_edge, results[len(grid):], len(middles))
             if reasons or check_reasons:
                 outcome.failed = "; ".join(reasons + check_reasons)[:500]
                 return outcome
             shape = grid_slew.shape
-            delay, slew, pick = delay.reshape(shape), slew.reshape(shape), pick.reshape(shape)
+            delay, slew, pick = (values.reshape(shape) for values in slowest_of(grid_delays, grid_slews))
+            state_delay = grid_delays.reshape((-1,) + shape)
+            state_slew = grid_slews.reshape((-1,) + shape)
             if round_ == REFINE_ROUNDS:
                 break
-            missed = missed_cells(setup.limits, index_1, index_2, delay, slew, cells, centre_delay, centre_slew)
+            tables = variants(delay, slew, state_delay, state_slew)
+            missed = missed_cells(setup.limits, index_1, index_2, *tables, cells,
+                                  *measured_variants(centre_delays, centre_slews))
             if not missed:
                 break
 
             edges = edge_middles(index_1, index_2, [cell for cell, _ in missed])
             results = yield sweep_points(setup, circuit, arc, input_edge, np.array([x for x, _ in edges]),
                                          np.array([y for _, y in edges]), factor)
-            edge_delay, edge_slew, _, reasons = reduce_slowest(setup, arc, input_edge, results, len(edges))
+            edge_delays, edge_slews, reasons = reduce_states(setup, arc, input_edge, results, len(edges))
             if reasons:
                 outcome.failed = "; ".join(reasons)[:500]
                 return outcome
-            add_1, add_2 = refinement(setup.limits, index_1, index_2, delay, slew, missed, edge_delay, edge_slew)
+            add_1, add_2 = refinement(setup.limits, index_1, index_2, *tables, missed,
+                                      *measured_variants(edge_delays, edge_slews))
             if not add_1 and not add_2:
                 break
             outcome.added["index_1"] += add_1
@@ -137,28 +174,29 @@ def table_job(setup, circuit, arc, input_edge):
             index_1 = np.array(sorted(set(index_1.tolist()) | set(add_1)))
             index_2 = np.array(sorted(set(index_2.tolist()) | set(add_2)))
 
-        table = Table(arc, input_edge, index_1, index_2, delay, slew, pick, factor)
+        table = Table(arc, input_edge, index_1, index_2, delay, slew, pick, factor, state_delay, state_slew)
 
         draw = unseen_draw(f"{setup.cell.name}/{setup.corner.name}/{name}", index_1, index_2)
-        middle = (len(index_1) // 2, len(index_2) // 2)
+        again = step_test_cells(index_1, index_2)
         slews = np.array([x for x, _ in draw])
         loads = np.array([y for _, y in draw])
         unseen = sweep_points(setup, circuit, arc, input_edge, slews, loads, factor)
-        fine = sweep_points(setup, circuit, arc, input_edge, np.append(slews, [index_1[0], index_1[middle[0]]]),
-                            np.append(loads, [index_2[0], index_2[middle[1]]]), factor / 2)
+        fine = sweep_points(setup, circuit, arc, input_edge, np.append(slews, [index_1[i] for i, _ in again]),
+                            np.append(loads, [index_2[j] for _, j in again]), factor / 2)
         results = yield unseen + fine
-        reference_delay, reference_slew, _, reasons = reduce_slowest(
+        reference_delays, reference_slews, reasons = reduce_states(
             setup, arc, input_edge, results[:len(unseen)], len(draw))
-        fine_delay, fine_slew, _, fine_reasons = reduce_slowest(
-            setup, arc, input_edge, results[len(unseen):], len(draw) + 2)
+        fine_delays, fine_slews, fine_reasons = reduce_states(
+            setup, arc, input_edge, results[len(unseen):], len(draw) + len(again))
         if reasons or fine_reasons:
             outcome.failed = "unseen runs: " + "; ".join(reasons + fine_reasons)[:500]
             return outcome
 
-        coarse = np.concatenate([reference_delay, [delay[0, 0], delay[middle]], reference_slew,
-                                 [slew[0, 0], slew[middle]]])
-        halved = np.concatenate([fine_delay, fine_slew])
-        agree = all(within_step(a, b) for a, b in zip(coarse, halved))
+        coarse = np.concatenate([
+            np.column_stack([reference_delays] + [state_delay[:, i, j] for i, j in again]).ravel(),
+            np.column_stack([reference_slews] + [state_slew[:, i, j] for i, j in again]).ravel()])
+        halved = np.concatenate([fine_delays.ravel(), fine_slews.ravel()])
+        agree = all(within_step(a, b) for a, b in zip(coarse, halved, strict=True))
         outcome.step_tests.append(dict(table=name, step_factor=factor, agree=bool(agree),
                                        worst_ps=float(np.max(np.abs(coarse - halved)) * 1e12)))
         if agree:
@@ -168,15 +206,32 @@ def table_job(setup, circuit, arc, input_edge):
         outcome.failed = f"step test did not hold after {STEP_TEST_HALVINGS} halvings"
         return outcome
 
+    reference_delay, reference_slew, _ = slowest_of(reference_delays, reference_slews)
+    gates = [gate_of(setup, index_1, index_2, delay, slew, draw, reference_delay, reference_slew, None)]
+    if len(arc.states) > 1:
+        gates += [gate_of(setup, index_1, index_2, state_delay[k], state_slew[k], draw, reference_delays[k],
+                          reference_slews[k], state.when)
+                  for k, state in enumerate(arc.states)]
+    outcome.table = table
+    outcome.gate = gates[0]
+    outcome.state_gates = gates[1:]
+    missed = [gate for gate in gates if not gate.passed]
+    if missed:
+        gate = max(missed, key=lambda gate: gate.worst["ratio"])
+        worst = gate.worst
+        outcome.failed = (f"unseen {worst['quantity']} error {worst['error_pct']:+.2f} % "
+                          f"({worst['error_ps']:+.2f} ps) at slew {worst['slew'] * 1e12:.1f} ps, "
+                          f"load {worst['load'] * 1e15:.2f} fF"
+                          + (f" in state {gate.when}" if gate.when else ""))
+    return outcome
+
+
+def gate_of(setup, index_1, index_2, delay, slew, draw, reference_delay, reference_slew, when):
+    slews = np.array([x for x, _ in draw])
+    loads = np.array([y for _, y in draw])
     gate = judge(setup.limits, bilinear(index_1, index_2, delay, slews, loads),
                  bilinear(index_1, index_2, slew, slews, loads), draw, reference_delay, reference_slew)
     gate.unseen = [dict(slew=x, load=y, delay=float(d), slew_ngspice=float(s))
                    for (x, y), d, s in zip(draw, reference_delay, reference_slew)]
-    outcome.table = table
-    outcome.gate = gate
-    if not gate.passed:
-        worst = gate.worst
-        outcome.failed = (f"unseen {worst['quantity']} error {worst['error_pct']:+.2f} % "
-                          f"({worst['error_ps']:+.2f} ps) at slew {worst['slew'] * 1e12:.1f} ps, "
-                          f"load {worst['load'] * 1e15:.2f} fF")
-    return outcome
+    gate.when = when
+    return gate

@@ -10,9 +10,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arcs as arcs_module
-from .characterise import (CHARGE_AGREEMENT, DRIVER, Limits, Setup, calibration, cell_circuit, cell_job,
+from .characterise import (DRIVER, Limits, Setup, calibration, cell_circuit, cell_job,
                            driver_circuit)
 from .grid import table_job
+from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
 from .checks.gate import check_written
 from .kit import CELL_PREFIX, find_kit, full_name, parse_corner
 from .liberty.header import read_header
@@ -127,6 +128,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
             if outcome.table is not None:
                 result.tables.append(outcome.table)
                 result.gates[outcome.name] = outcome.gate
+                result.state_gates[outcome.name] = outcome.state_gates
             if outcome.failed:
                 result.failed[outcome.name] = outcome.failed
 
@@ -135,23 +137,15 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
         left_out = arcs_left_out(result.failed)
         for arc_name, reasons in left_out.items():
             run.misses.append(f"arc:{cell.name}/{corner_name}/{arc_name}  {'; '.join(reasons)}")
-        check = result.charge_check
-        for edge, difference in check["differences"].items():
-            if difference > CHARGE_AGREEMENT:
-                run.misses.append(
-                    f"check:capacitance-methods:{cell.name}/{corner_name}/{check['pin']}/{edge}  "
-                    f"delay matching {check['delay_matching'][edge] * 1e15:.2f} fF, charge over swing "
-                    f"{check['charge'][edge] * 1e15:.2f} fF, {100 * difference:.1f} % apart (bound "
-                    f"{100 * CHARGE_AGREEMENT:.0f} %)")
         result.tables = [table for table in result.tables if arc_of(table.name) not in left_out]
         path = build / "fragments" / corner_name / f"{cell.name}.lib"
         write_fragment(path, cell, header, result)
         fragments.append(path)
         for table in result.tables:
-            gate = result.gates[table.name]
-            records.append(dict(cell=cell.name, table=table.name, output=table.arc.output,
-                                related_pin=table.arc.related_pin, sense=table.arc.sense,
-                                output_edge=table.output_edge, points=gate.unseen))
+            for gate in [result.gates[table.name]] + result.state_gates[table.name]:
+                records.append(dict(cell=cell.name, table=table.name, when=gate.when, output=table.arc.output,
+                                    related_pin=table.arc.related_pin, sense=table.arc.sense,
+                                    output_edge=table.output_edge, points=gate.unseen))
         report["cells"][cell.name] = cell_report(result)
 
     started = time.monotonic()
@@ -162,11 +156,24 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     record_path.parent.mkdir(parents=True, exist_ok=True)
     record_path.write_text(json.dumps(dict(corner=corner_name, library=str(library), tables=records), indent=1))
     report["simulation"] = run.figures
-    (build / "reports" / corner_name / "qa.json").write_text(json.dumps(report, indent=1))
 
     for row in check_written(library, records, limits, header):
         if not row["passed"]:
-            run.written_failures.append(f"{row['cell']} {row['table']}: {row['worst']}")
+            state = f" when {row['when']}" if row["when"] else ""
+            run.written_failures.append(f"{row['cell']} {row['table']}{state}: {row['worst']}")
+    second = [dict(cell=result.name, **record) for result in results for record in result.second_capacitance]
+    for row in check_capacitance(library, second, header):
+        report["cells"][row["cell"]].setdefault("capacitance_check", {})[row["pin"]] = dict(
+            states=row["states"], passed=row["passed"], differences=row["differences"],
+            written_ff={edge: value * 1e15 for edge, value in row["written"].items()},
+            ideal_ramp_ff={edge: value * 1e15 for edge, value in row["second"].items()})
+        if not row["passed"]:
+            run.check_failures.append(
+                f"{row['cell']} {row['pin']} capacitance: written "
+                + ", ".join(f"{edge} {row['written'][edge] * 1e15:.2f} fF against {row['second'][edge] * 1e15:.2f} fF"
+                            for edge in ("rise", "fall"))
+                + f" from an ideal ramp (bound {100 * SECOND_SIMULATION_BOUND:.0f} %)")
+    (build / "reports" / corner_name / "qa.json").write_text(json.dumps(report, indent=1))
     run.stage("write and check written library", started)
     return run
 
@@ -187,17 +194,16 @@ def arcs_left_out(failed: dict[str, str]) -> dict[str, list[str]]:
 
 def cell_report(result) -> dict:
     return dict(
-        tables={table.name: dict(worst=result.gates[table.name].worst, step=table.step)
+        tables={table.name: dict(worst=result.gates[table.name].worst, step=table.step,
+                                 states={gate.when: gate.worst for gate in result.state_gates[table.name]})
                 for table in result.tables},
         failed=result.failed,
         capacitance_ff={pin: {edge: value * 1e15 for edge, value in edges.items()}
                         for pin, edges in result.capacitance.items()},
-        charge_check=dict(pin=result.charge_check.get("pin"),
-                          charge_ff={edge: value * 1e15 for edge, value in result.charge_check.get("charge", {}).items()},
-                          delay_matching_ff={edge: value * 1e15 for edge, value in
-                                             result.charge_check.get("delay_matching", {}).items()},
-                          differences=result.charge_check.get("differences"),
-                          passed=result.charge_check.get("passed")),
+        capacitance_state={pin: {edge: state.when for edge, state in edges.items()}
+                           for pin, edges in result.capacitance_state.items()},
+        delay_matching_ff={pin: {edge: value * 1e15 for edge, value in edges.items()}
+                           for pin, edges in result.delay_matching.items()},
         leakage_pw={state.when: power * 1e12 for state, power in result.leakage},
         step_tests=result.step_tests,
         refined={name: {axis: [value for value in values] for axis, values in added.items()}

@@ -3,8 +3,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from dalint.characterise import (CALIBRATION_LOADS, Limits, calibration_curves, charge_agreement, edge_delay,
-                                 judge, leakage_power, other)
+from dalint.characterise import (CALIBRATION_LOADS, Limits, calibration_curves, edge_delay, judge, leakage_power,
+                                 other)
+from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
+from dalint.measure.capacitance import agreement, matched_capacitance, pin_charge
 from dalint.arcs import State
 from dalint.measure.timing import MeasureError, TripPoints, delay_and_slew, probes, trip_points
 from dalint.spice.bench import Load, Point
@@ -108,23 +110,57 @@ def test_gate_refuses_nan_and_empty():
         judge(LIMITS, [], [], [], [], [])
 
 
-# Capacitance comparison
+# Capacitance
 
-@pytest.mark.parametrize("share, passed", [(0.099, True), (0.101, False)])
-def test_charge_agreement_limit(share, passed):
-    matched = {"rise": 10e-15, "fall": 10e-15}
-    assert charge_agreement({"rise": 10e-15 * (1 + share), "fall": 10e-15}, matched)["passed"] is passed
-    assert charge_agreement({"rise": 10e-15, "fall": 10e-15 * (1 - share)}, matched)["passed"] is passed
-
-
-def test_charge_agreement_catches_a_factor_of_two():
-    matched = {"rise": 5e-15, "fall": 5e-15}
-    assert not charge_agreement({"rise": 10e-15, "fall": 10e-15}, matched)["passed"]
+@pytest.mark.parametrize("share, passed", [(0.0099, True), (0.0101, False)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_capacitance_agreement_limit(share, passed, edge, sign):
+    second = {"rise": 10e-15, "fall": 12e-15}
+    written = dict(second)
+    written[edge] = second[edge] * (1 + sign * share)
+    assert agreement(written, second, SECOND_SIMULATION_BOUND)["passed"] is passed
 
 
-def test_charge_agreement_needs_both_edges():
+def test_capacitance_agreement_catches_a_factor_of_two():
+    second = {"rise": 5e-15, "fall": 5e-15}
+    assert not agreement({"rise": 10e-15, "fall": 10e-15}, second, SECOND_SIMULATION_BOUND)["passed"]
+    assert not agreement({"rise": 2.5e-15, "fall": 2.5e-15}, second, SECOND_SIMULATION_BOUND)["passed"]
+
+
+def test_capacitance_agreement_catches_a_swapped_edge():
+    # nor4b_4 A on the CI sample: rise 9.26 fF, fall 9.43 fF, 1.8 % apart
+    second = {"rise": 9.26e-15, "fall": 9.43e-15}
+    assert agreement(second, second, SECOND_SIMULATION_BOUND)["passed"]
+    swapped = {"rise": 9.43e-15, "fall": 9.26e-15}
+    assert not agreement(swapped, second, SECOND_SIMULATION_BOUND)["passed"]
+
+
+@pytest.mark.parametrize("written", [{"rise": 1e-15}, {"rise": 1e-15, "fall": np.nan}, {"rise": 1e-15, "fall": 0.0},
+                                     {"rise": 1e-15, "fall": -1e-15}])
+def test_capacitance_agreement_refuses_garbled_figures(written):
     with pytest.raises(MeasureError):
-        charge_agreement({"rise": 1e-15}, {"rise": 1e-15, "fall": 1e-15})
+        agreement(written, {"rise": 1e-15, "fall": 1e-15}, SECOND_SIMULATION_BOUND)
+
+
+def test_pin_charge_over_swing():
+    assert pin_charge({"charges": {"Vq_A": -36e-15}}, "Vq_A", 1.8, "A") == pytest.approx(20e-15, rel=1e-12, abs=0)
+    with pytest.raises(MeasureError, match="no charge"):
+        pin_charge({"charges": {"VA": 1e-15}}, "Vq_A", 1.8, "A")
+    with pytest.raises(MeasureError, match="no charge"):
+        pin_charge({"charges": {"Vq_A": float("nan")}}, "Vq_A", 1.8, "A")
+    with pytest.raises(MeasureError, match="not settled"):
+        pin_charge({"failed": "Y not settled"}, "Vq_A", 1.8, "A")
+
+
+def test_delay_matching_interpolates_inside_the_curve_only():
+    curve = (np.array([10e-12, 20e-12, 40e-12]), np.array([1e-15, 3e-15, 7e-15]))
+    assert matched_capacitance(30e-12, curve, "A") == pytest.approx(5e-15, rel=1e-12, abs=0)
+    assert matched_capacitance(40e-12, curve, "A") == pytest.approx(7e-15, rel=1e-12, abs=0)
+    with pytest.raises(MeasureError, match="outside"):
+        matched_capacitance(40.1e-12, curve, "A")
+    with pytest.raises(MeasureError, match="outside"):
+        matched_capacitance(9.9e-12, curve, "A")
 
 
 # inv_1 calibration

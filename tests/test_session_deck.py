@@ -4,6 +4,7 @@ import subprocess
 import pytest
 
 from dalint.characterise import cell_circuit, step_for, timing_point, window
+from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
 from dalint.spice.bench import standalone_deck
 from dalint.spice.pool import Pool
 
@@ -50,19 +51,19 @@ def capacitance(setup, tmp_path):
 
     calibration = calibration_points(setup)
     plans = capacitance_points(setup)
-    charge = charge_points(setup, "A")
+    ramps = charge_points(setup, "A")
     requests = Requests()
     calibration_handles = {edge: requests.ask(points) for edge, points in calibration.items()}
     plan_handles = {key: requests.ask(points) for key, points in plans.items()}
-    charge_handle = requests.ask(list(charge.values()))
+    ramp_handle = requests.ask(list(ramps.values()))
     with Pool(2, tmp_path / "build") as pool:
         requests.take(pool.run(requests.points()))
     calibration_results = {edge: requests[handle] for edge, handle in calibration_handles.items()}
     plan_results = {key: requests[handle] for key, handle in plan_handles.items()}
     result = CellResult(setup.cell.name, setup.corner.name)
     capacitance_values(setup, plans, plan_results, calibration_curves(calibration, calibration_results), result)
-    measured = charge_values(setup, "A", dict(zip(charge, requests[charge_handle])))
-    return result.capacitance["A"], measured
+    ideal = charge_values(setup, "A", dict(zip(ramps, requests[ramp_handle])))
+    return result, {key[0]: value for key, value in ideal.items()}
 
 
 @pytest.fixture(scope="module")
@@ -70,15 +71,18 @@ def clkinv_capacitance(setup, tmp_path_factory):
     return capacitance(setup, tmp_path_factory.mktemp("capacitance"))
 
 
-def test_capacitance_rise_methods_agree(clkinv_capacitance):
-    matched, charge = clkinv_capacitance
-    assert matched["rise"] == pytest.approx(charge["rise"], rel=0.10, abs=0)
+def test_charge_over_swing_equals_an_ideal_ramp(clkinv_capacitance):
+    result, ideal = clkinv_capacitance
+    written = result.capacitance["A"]
+    for edge in ("rise", "fall"):
+        assert written[edge] == pytest.approx(ideal[edge], rel=SECOND_SIMULATION_BOUND, abs=0)
     # the kit's own figure for clkinv_8 A is about 20 fF; a factor of 2 either way fails here
-    assert 15e-15 < matched["rise"] < 30e-15
+    assert 15e-15 < written["rise"] < 30e-15 and 15e-15 < written["fall"] < 30e-15
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: check:capacitance-methods in signoff/pending; delay matching "
-                   "to 50 % sees less of the hvt PMOS gate charge than the whole falling swing does")
-def test_capacitance_fall_methods_agree(clkinv_capacitance):
-    matched, charge = clkinv_capacitance
-    assert matched["fall"] == pytest.approx(charge["fall"], rel=0.10, abs=0)
+def test_delay_matching_is_reported_beside_the_charge(clkinv_capacitance):
+    result, _ = clkinv_capacitance
+    matched = result.delay_matching["A"]
+    # much of the hvt PMOS gate charge of a falling pin arrives after the 50 % point that delay matching sees
+    assert matched["fall"] < 0.8 * result.capacitance["A"]["fall"]
+    assert matched["rise"] == pytest.approx(result.capacitance["A"]["rise"], rel=0.10, abs=0)

@@ -16,17 +16,22 @@ class GateError(Exception):
     pass
 
 
-def written_table(cell, output: str, related: str, sense: str, output_edge: str):
+def written_table(cell, output: str, related: str, sense: str, output_edge: str, when: str | None = None):
+    """The delay and slew tables of one timing group; `when` None is the group without a condition."""
     pin = cell.pins.get(output)
+    name = f"{cell.name} {output}/{related}/{sense}" + (f" when {when}" if when else "")
     if pin is None:
         raise GateError(f"{cell.name}: output {output} missing from the written library")
-    for group in pin.timing:
-        if group.related_pin == related and group.timing_sense == sense:
-            try:
-                return group.tables[f"cell_{output_edge}"], group.tables[f"{output_edge}_transition"]
-            except KeyError as error:
-                raise GateError(f"{cell.name} {output}/{related}/{sense}: table {error} missing") from None
-    raise GateError(f"{cell.name} {output}/{related}/{sense}: timing group missing from the written library")
+    groups = [group for group in pin.timing
+              if group.related_pin == related and group.timing_sense == sense and group.when == when]
+    if len(groups) > 1:
+        raise GateError(f"{name}: {len(groups)} timing groups in the written library")
+    if not groups:
+        raise GateError(f"{name}: timing group missing from the written library")
+    try:
+        return groups[0].tables[f"cell_{output_edge}"], groups[0].tables[f"{output_edge}_transition"]
+    except KeyError as error:
+        raise GateError(f"{name}: table {error} missing") from None
 
 
 def check_written(library: Path, records: list[dict], limits: Limits, header) -> list[dict]:
@@ -38,7 +43,7 @@ def check_written(library: Path, records: list[dict], limits: Limits, header) ->
         if name not in cells:
             cells[name] = read_cell(library, name)
         delay_table, slew_table = written_table(cells[name], record["output"], record["related_pin"],
-                                                record["sense"], record["output_edge"])
+                                                record["sense"], record["output_edge"], record.get("when"))
         t, c = header.time_unit, header.capacitance_unit
         xs = np.array([point["slew"] for point in record["points"]])
         ys = np.array([point["load"] for point in record["points"]])
@@ -49,7 +54,8 @@ def check_written(library: Path, records: list[dict], limits: Limits, header) ->
         gate = judge(limits, predicted[0], predicted[1], list(zip(xs, ys)),
                      [point["delay"] for point in record["points"]],
                      [point["slew_ngspice"] for point in record["points"]])
-        rows.append(dict(cell=name, table=record["table"], passed=bool(gate.passed), worst=gate.worst))
+        rows.append(dict(cell=name, table=record["table"], when=record.get("when"), passed=bool(gate.passed),
+                         worst=gate.worst))
     return rows
 
 

@@ -22,6 +22,13 @@ V{{ source.pin }} {{ source.node }} 0 PULSE({{ source.v1 }} {{ source.v2 }} {{ s
 {%- for instance in instances %}
 {{ instance.name }} {{ instance.ports | join(' ') }} {{ instance.cell }}
 {%- endfor %}
+{%- if meters %}
+
+* current meters
+{%- for meter in meters %}
+{{ meter.name }} {{ meter.plus }} {{ meter.minus }} 0
+{%- endfor %}
+{%- endif %}
 
 * loads
 {%- for load in loads %}

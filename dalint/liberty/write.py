@@ -88,21 +88,40 @@ def fragment(cell, header, result) -> str:
             for table in tables:
                 groups.setdefault((table.arc.related_pin, table.arc.sense), []).append(table)
             for (related, sense), members in groups.items():
-                lines += ["            timing () {",
-                          f"                related_pin : \"{related}\";",
-                          f"                timing_sense : \"{sense}\";",
-                          "                timing_type : \"combinational\";"]
-                for table in sorted(members, key=lambda table: table.output_edge, reverse=True):
-                    edge = table.output_edge
-                    template = template_name(len(table.index_1), len(table.index_2))
-                    lines += _table(f"cell_{edge}", template, table.index_1, table.index_2, table.delay,
-                                    t, c, t, 16)
-                    lines += _table(f"{edge}_transition", template, table.index_1, table.index_2, table.slew,
-                                    t, c, t, 16)
-                lines.append("            }")
+                members = sorted(members, key=lambda table: table.output_edge, reverse=True)
+                lines += _timing(related, sense, None, [(table, table.delay, table.slew) for table in members],
+                                 t, c)
+                states = members[0].arc.states
+                if len(states) > 1:
+                    for k, state in enumerate(states):
+                        lines += _timing(related, sense, state,
+                                         [(table, table.state_delay[k], table.state_slew[k]) for table in members],
+                                         t, c)
         lines.append("        }")
     lines.append("    }")
     return "\n".join(lines) + "\n"
+
+
+def _timing(related: str, sense: str, state, tables, t: float, c: float) -> list[str]:
+    """A timing group: the slowest state's tables when `state` is None, else that state's with its when."""
+    lines = ["            timing () {",
+             f"                related_pin : \"{related}\";",
+             f"                timing_sense : \"{sense}\";",
+             "                timing_type : \"combinational\";"]
+    if state is not None:
+        lines += [f"                when : \"{state.when}\";",
+                  f"                sdf_cond : \"{sdf_condition(state)}\";"]
+    for table, delay, slew in tables:
+        edge = table.output_edge
+        template = template_name(len(table.index_1), len(table.index_2))
+        lines += _table(f"cell_{edge}", template, table.index_1, table.index_2, delay, t, c, t, 16)
+        lines += _table(f"{edge}_transition", template, table.index_1, table.index_2, slew, t, c, t, 16)
+    lines.append("            }")
+    return lines
+
+
+def sdf_condition(state) -> str:
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in state.values)
 
 
 def _quote(value: str) -> str:

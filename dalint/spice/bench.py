@@ -65,6 +65,7 @@ class Circuit:
     load_nodes: tuple[str, ...]
     options: str = "gmin=1e-15"
     extra_includes: tuple[str, ...] = ()
+    meters: tuple[tuple[str, str, str], ...] = ()
 
 
 @dataclass(frozen=True)
@@ -142,6 +143,7 @@ def render(circuit: Circuit, sources, loads, point: Point | None = None) -> str:
             for s in sources
         ],
         instances=[dict(name=i.name, ports=list(i.ports), cell=i.cell) for i in circuit.instances],
+        meters=[dict(name=name, plus=plus, minus=minus) for name, plus, minus in circuit.meters],
         loads=[dict(node=load.node, value=number(load.value)) for load in loads],
         analysis=_analysis(point) if point else None,
         measures=_measures(point) if point else [],
