@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, and S1 from the review of the changed plan. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, and M1, M2, S1 and S2 from the review of the changed plan. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - R11
      - Table errors within the gate add up over a ring, and a pin capacitance 20 % high passes signoff's factor of 1.35.
      - medium
-     - Capacitance per edge by delay matching against the kit's ``inv_1``, with charge over swing at one pin per cell within 10 %. The split of a ring's error into parts is not built yet (``spec:ring-prediction``). See D2 for what the comparison found.
-     - ``tests/test_measure.py`` (bound just inside and just past 10 %, a factor of 2, a missing edge); ``tests/test_session_deck.py`` compares both methods on ``clkinv_8`` A.
+     - Capacitance per edge by charge over swing under the kit's ``inv_1`` (M1), checked at every pin against an ideal-ramp drive within 1 %. The split of a ring's error into parts is not built yet (``spec:ring-prediction``).
+     - ``tests/test_measure.py`` (bound just inside and just past 1 % on both edges and both sides, a factor of 2 either way, a swapped edge, garbled figures); ``tests/test_session_deck.py`` compares both drives on ``clkinv_8`` A; every ``dalint qa`` checks every pin of its cells from the written file.
    * - R12
      - At 25 C our ``nor4b_4`` leakage states lie within 5 pA of each other, so an inverted ``when`` cannot move a value past its tolerance.
      - high
@@ -95,8 +95,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - D2
      - Delay matching and charge over swing disagree on falling pins: ``clkinv_8`` A fall 15.82 fF against 22.15 fF, ``xnor3_1`` A fall 1.97 fF against 2.58 fF, ``nor4b_4`` A fall 7.36 fF against 9.44 fF, and 13 % to 28 % on the first pins of ``a2bb2oi_1``, ``mux2i_2`` and ``fa_1``. Much of the hvt PMOS gate charge of a falling pin arrives after the 50 % point that delay matching sees. signoff's factor of 1.35 fails on ``clkinv_8`` A.
      - medium
-     - No limit is eased. Each miss is listed in ``signoff/pending`` with both figures, and the written value stays the thesis's delay-matching figure.
-     - ``dalint qa`` writes every miss of the comparison and ``dalint.checks.pending`` fails CI if one is not listed; ``tests/test_session_deck.py`` keeps the ``clkinv_8`` fall case as a listed miss.
+     - The written figure is now the charge over swing (M1). Delay matching is reported beside it in ``qa.json``, and the comparison of the two methods is no longer a check.
+     - ``tests/test_session_deck.py`` asserts that delay matching reads the ``clkinv_8`` A fall below 0.8 of the charge.
    * - D3
      - On the kit's own index, bilinear interpolation misses fresh runs by up to 7.8 % (``clkinv_8`` rise at 1.22 ns, 55 fF) and 6.4 % (fall at 0.89 ns, 185 fF).
      - high
@@ -107,3 +107,18 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - high
      - The pool keeps its own session processes keyed by circuit, at most twice the job count, with at most ``jobs`` loading or simulating at once. Cells are admitted whole and their sessions retired when their last job returns, and an idle extra session gives way to a waiting cell. A dead session is replaced, its point is sent again at most twice, and nothing it sent is cached. Further sessions of a circuit fork the loaded one.
      - ``tests/test_pool.py``: a session killed in the middle of a round loses no point and the results equal an undisturbed run; a point that kills every session fails after three sends and is not cached; three units of five circuits on one job (two places) finish with every point, at most two sessions alive and one model load per circuit; forked sessions give the same raw results as one freshly loaded session; idle extra sessions give way to a unit that needs every place. The run figures of every ``dalint qa`` (sessions, model loads, efficiency).
+   * - M1
+     - With delay matching as the written pin capacitance, signoff's charge check fails on ``clkinv_8`` A fall (15.82 fF against 22.15 fF, a factor of 1.40 against its 1.35), and a stage driving such a pin sees a lighter load than it carries, so paths and rings through it read fast.
+     - high
+     - Written ``rise_capacitance`` and ``fall_capacitance`` are the charge over the whole swing under the kit's ``inv_1``, per edge, largest over the sensitizing states, by one rule for every pin and corner. Delay matching is reported beside it.
+     - ``signoff run signoff/dalint.toml`` on the CI sample: arcs 106 of 107 with delay matching (CI run of commit 181326e), 203 of 203 and SIGNOFF PASS with the charge (library of commit c7776b5, 2026-12-19); the capacitance check at every pin in every ``dalint qa``.
+   * - M2
+     - The default timing group holds the slowest state at each point, so a path held in another state reads slow. On ``xnor3_1`` A to X (negative unate, 122 ps slew, 8.8 fF) the output rise takes 437.1 ps with B=C=0 and 409.8 ps with B=C=1, 6.7 % apart (library of commit c7776b5).
+     - high
+     - Every arc with more than one sensitizing state also gets one timing group per state with its ``when`` and ``sdf_cond``, gated like any table. A chain or ring uses its own state's group through case analysis.
+     - ``tests/test_state_groups.py`` (a bend in a faster state is refined, each state gated, groups read back by ``when``, a missing or doubled group fails); signoff judges every ``when`` group of the CI sample (items such as ``xnor3_1 delay/A-X@!B&C``).
+   * - S2
+     - Choosing the written capacitance by the timed chains would make a library depend on which chains it was given, leave pins that no chain passes through without a rule, and let the chain gate pass whenever either figure passes.
+     - high
+     - One fixed rule (M1), measured in ``dalint qa`` for every pin, edge and corner before anything is written. The chains choose nothing.
+     - signoff's ``[[rebuilt]]`` check of the committed CI-sample library against a fresh CI build.

@@ -85,7 +85,7 @@ Grid refinement
 
 A table starts on the kit's index for that arc. Each round also simulates the centres of the diagonal cells and of every cell of the last interval of each axis (16 cells on a 7 by 7 index). Where bilinear interpolation misses a centre by more than half the bound (5 % or 2 ps), the middles of that cell's two lower edges are simulated in a second round. The midpoint of the axis whose edge middle misses more is then added, worst cell first, until an axis holds twelve values. Refinement stops after three rounds, or when no centre misses.
 
-At every point the delay table takes the slowest sensitizing state of the group's sense, the lowest-numbered state on a tie, and the slew table takes that same state's slew. A change of the slowest state between grid points shows as a bend that the refinement and the gate see like any other.
+At every point the default timing group takes the slowest sensitizing state of the group's sense, the lowest-numbered state on a tie, and its slew table takes that same state's slew. A change of the slowest state between grid points shows as a bend that the refinement and the gate see like any other. Where an arc has more than one sensitizing state, every state also gets a timing group of its own with its ``when`` and ``sdf_cond`` (on ``xnor3_1`` A, for example, ``!B&!C`` and ``B == 1'b0 && C == 1'b0``). All states are simulated at every point anyway, so the state tables share the default group's index. Refinement takes the worst miss over the default and every state table, and the unseen points and the step test judge each of them. If any of them misses, the whole arc is left out.
 
 Accuracy gate
 -------------
@@ -97,6 +97,8 @@ A timing group is written whole or not at all. If either edge of an arc misses t
 Capacitance bench
 -----------------
 
-The kit's ``inv_1`` first drives fourteen capacitors from 0.25 fF to 64 fF, which gives a delay against load curve per edge at its output. In the capacitance bench every input of the cell is driven by its own ``inv_1``. The inverter of the pin under test switches, and the others hold the side inputs of one sensitizing state at their rails. Every inverter input is a ramp with the slew of the driver waveform's third index (53 ps). The cell's outputs carry the smallest load of the kit's index. The measured delay is mapped back to a capacitance on the curve, and the largest over states is written per edge.
+Every input of the cell is driven by its own copy of the kit's ``inv_1``, through a 0 V source that measures the pin's current. The inverter of the pin under test switches, and the others hold the side inputs of one sensitizing state at their rails. Every inverter input is a ramp with the slew of the driver waveform's third index (53 ps), and the cell's outputs carry the smallest load of the kit's index. The run lasts until the pin and every output have settled within 1 % of their rails. The charge through the meter over the whole run, divided by the supply, is the pin's capacitance for that edge and state. The largest over the sensitizing states is written as ``rise_capacitance`` or ``fall_capacitance``, and ``capacitance`` is their mean. The rule is the same for every pin, edge and corner.
 
-The second method drives the first input pin of each cell from an ideal ramp of the same slew in the first sensitizing state, with the smallest load. The pin's capacitance is the charge the source gives from the start of the run until the end of its window, when the outputs have settled, divided by the supply. Both edges are compared with the delay-matching figure, and each must agree within 10 %.
+Delay matching (the thesis, section 3.1.2) is measured on the same runs and reported beside the written figure in ``qa.json``. The ``inv_1`` first drives fourteen capacitors from 0.25 fF to 64 fF, which gives a delay against load curve per edge at its output, and the delay seen with the cell's pin is mapped back to a capacitance on that curve. On falling pins it reads much lower than the charge, because much of the hvt PMOS gate charge arrives after the 50 % point that delay matching sees (``clkinv_8`` A fall 15.82 fF against 22.15 fF).
+
+As a second simulation, an ideal ramp of the same slew drives every pin alone, in the state that gave the written figure, and the charge the source delivers is compared with the written ``rise_capacitance`` and ``fall_capacitance`` read back from the library file. They must agree within 1 %. On the CI sample the two drives agree within 0.4 %, while rise and fall differ by up to 1.9 % (``nor4b_4`` A), so a swapped edge shows on such a pin. On pins whose edges differ by less than the bound a swap cannot be seen, and it then moves the figure by less than 1 %.

@@ -1,6 +1,6 @@
 # dalint
 
-dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance by delay matching against the kit's `inv_1`, and leakage for every static input vector. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
+dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance as the charge over the whole swing under the kit's `inv_1` (delay matching is reported beside it), and leakage for every static input vector. Arcs with more than one sensitizing state get a timing group per state with its `when`, beside the default group that holds the slowest state. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
 
 The written library is signed off by `signoff`, which simulates it again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -52,7 +52,7 @@ Tables start on the kit's index. The centres of the diagonal cells and of every 
 | `dalint/decks/cell.sp` | the Jinja2 deck template of every bench |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache and session pool |
 | `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement, capacitance, leakage, grid refinement and the gate |
-| `dalint/checks/` | the gate on the written file and the pending-list check |
+| `dalint/checks/` | the gate on the written file, the capacitance check and the pending-list check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/design_review.rst` | the design-review table |
 | `bench/` | the simulation benchmark |
