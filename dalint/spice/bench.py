@@ -65,6 +65,7 @@ class Circuit:
     load_nodes: tuple[str, ...]
     options: str = "gmin=1e-15"
     extra_includes: tuple[str, ...] = ()
+    template: str = "cell.sp"
 
 
 @dataclass(frozen=True)
@@ -146,7 +147,7 @@ def render(circuit: Circuit, sources, loads, point: Point | None = None) -> str:
         analysis=_analysis(point) if point else None,
         measures=_measures(point) if point else [],
     )
-    return _template("cell.sp").render(**context)
+    return _template(circuit.template).render(**context)
 
 
 def session_deck(circuit: Circuit) -> str:
