@@ -295,13 +295,17 @@ def row_text(row: dict, bound: float) -> str:
             f"{100 * row['error']:+.2f} % ({'within' if row['passed'] else 'MISSES'} {100 * bound:.0f} %)")
 
 
-def sdf_texts(verdict: dict) -> list[str]:
-    return [f"wire {row['wire'] * 1e15:g} fF: SDF round trip: {row['problem']}" for row in verdict["sdf_problems"]]
+def sdf_texts(verdict: dict, notes: bool = False) -> list[str]:
+    texts = [f"wire {row['wire'] * 1e15:g} fF: SDF round trip fails: {row['problem']}"
+             for row in verdict["sdf_problems"]]
+    if notes:
+        texts += [f"wire {row['wire'] * 1e15:g} fF: SDF round trip: {row['note']}" for row in verdict["sdf_notes"]]
+    return texts
 
 
 def chain_lines(verdict: dict) -> list[str]:
     lines = [f"chain {verdict['chain']}, {verdict['stages']} stages: {'pass' if verdict['passed'] else 'FAIL'}"]
-    texts = [row_text(row, verdict["bound"]) for row in verdict["rows"]] + sdf_texts(verdict)
+    texts = [row_text(row, verdict["bound"]) for row in verdict["rows"]] + sdf_texts(verdict, notes=True)
     return lines + [f"  {text}" for text in texts]
 
 

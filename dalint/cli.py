@@ -38,9 +38,25 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--build", type=Path, default=Path("build"))
     check.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
 
+    chain = commands.add_parser("chain", help="simulate one chain of a cell and time it with the written library")
+    chain.add_argument("cell")
+    chain.add_argument("--input", required=True)
+    chain.add_argument("--output", required=True)
+    chain.add_argument("--state", default="", help="the other inputs, such as 'B=0 C=0'")
+    chain.add_argument("--stages", type=int, default=11)
+    chain.add_argument("--wire-cap", type=float, default=0.0, help="farads on every stage's output")
+    chain.add_argument("--corner", default=DEFAULT_CORNER)
+    chain.add_argument("--build", type=Path, default=Path("build"))
+    chain.add_argument("--library", type=Path, help="default: the library written in the build folder")
+    chain.add_argument("--jobs", type=int, default=default_jobs())
+    chain.add_argument("--config", type=Path, default=Path("signoff/dalint.toml"))
+    chain.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
+
     args = parser.parse_args(argv)
     if args.command == "check":
         return check_written_library(args)
+    if args.command == "chain":
+        return time_one_chain(args)
     if args.command == "qa":
         try:
             run = run_qa(args.cells, args.corner, args.build, args.jobs, args.limits, args.config)
@@ -84,6 +100,35 @@ def check_written_library(args) -> int:
     missed = sum(not row["passed"] for row in rows)
     print(f"dalint check: {len(rows)} tables, {missed} miss")
     return 1 if missed else 0
+
+
+def time_one_chain(args) -> int:
+    from .chain import ChainError, define_chain, run_chains
+    from .characterise import DRIVER, Setup
+    from .kit import find_kit, parse_corner
+    from .liberty.header import read_header
+    from .liberty.read import read_cell
+    from .netlist import extracted
+    from .opensta import StaError
+    from .qa import ensure_extracted, read_limits
+
+    try:
+        kit = find_kit()
+        corner = parse_corner(args.corner)
+        liberty = kit.liberty(args.corner)
+        cell = read_cell(liberty, full_name(args.cell))
+        chain = define_chain(cell, args.input, args.output, args.state, args.stages)
+        ensure_extracted(args.build, args.config, [cell.name, DRIVER])
+        setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
+                      netlist=extracted(args.build, cell.name).resolve(),
+                      driver_netlist=extracted(args.build, DRIVER).resolve(), limits=read_limits(args.limits))
+        library = args.library or args.build / "lib" / args.corner / f"dalint__{args.corner}.lib"
+        verdicts = run_chains([(setup, chain)], library, args.build, args.jobs, wires=(args.wire_cap,),
+                              progress=lambda text: print(text, flush=True))
+    except (ChainError, StaError) + STOPS as error:
+        print(f"dalint chain: {error}", file=sys.stderr)
+        return 2
+    return 0 if all(verdict["passed"] for verdict in verdicts) else 1
 
 
 if __name__ == "__main__":

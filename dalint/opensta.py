@@ -112,6 +112,7 @@ def run_chain(library: Path, cell, chain, wire: float, slew: float, folder: Path
         DALINT_SPEF=str(spef), DALINT_SDF=str(sdf), DALINT_SDF_DIGITS=str(SDF_DIGITS), DALINT_SLEW=number(slew),
         DALINT_CASE=" ".join(f"{pin}={value}" for pin, value in chain.side.values),
         DALINT_NETS=" ".join(chain.net(stage) for stage in range(1, chain.count + 1)),
+        DALINT_ARC=f"{chain.input} {chain.output}",
     )
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(TCL)],
                           capture_output=True, text=True, env=environment, cwd=folder)
@@ -128,6 +129,7 @@ _LINES = {
     "wire": re.compile(r"wire (\S+) (\S+)"),
     "annotation": re.compile(r"unannotated (\d+) partially (\d+)"),
     "sdf": re.compile(r"sdf annotated (\d+) of (\d+)"),
+    "entries": re.compile(r"sdf entries (\d+)"),
     "path": re.compile(r"path (spef|sdf) (rise|fall) (rise|fall) (\S+)"),
     "done": re.compile(r"done"),
 }
@@ -150,7 +152,7 @@ def read_report(text: str | None, chain, wire: float, resolution: float) -> dict
     in which the SDF is written."""
     if not text or not text.strip():
         raise StaError("no OpenSTA report")
-    wires, paths, annotation, annotated, done = {}, {}, None, None, False
+    wires, paths, annotation, annotated, entries, done = {}, {}, None, None, None, False
     for line in text.splitlines():
         if not line.strip():
             continue
@@ -166,6 +168,8 @@ def read_report(text: str | None, chain, wire: float, resolution: float) -> dict
             annotation = (int(match.group(1)), int(match.group(2)))
         elif kind == "sdf":
             annotated = (int(match.group(1)), int(match.group(2)))
+        elif kind == "entries":
+            entries = int(match.group(1))
         elif kind == "path":
             key = (match.group(1), match.group(2), match.group(3))
             if key in paths:
@@ -188,6 +192,11 @@ def read_report(text: str | None, chain, wire: float, resolution: float) -> dict
         raise StaError(f"SPEF leaves {annotation[0]} drivers unannotated and {annotation[1]} partially annotated")
     if annotated is None:
         raise StaError("no SDF annotation count")
+    if entries is None:
+        raise StaError("no count of SDF entries")
+    if entries == 0 or entries % chain.count:
+        raise StaError(f"the SDF holds {entries} entries from {chain.input} to {chain.output} in "
+                       f"{chain.count} instances")
 
     delays, sdf = {}, {}
     for input_edge in EDGES:
@@ -204,9 +213,16 @@ def read_report(text: str | None, chain, wire: float, resolution: float) -> dict
     problems = []
     if annotated[1] == 0 or annotated[0] != annotated[1]:
         problems.append(f"the SDF annotates {annotated[0]} of {annotated[1]} delays")
-    for input_edge in EDGES:
-        # each cell arc on the path is rounded to the SDF's last digit
-        if abs(sdf[input_edge] - delays[input_edge]) > chain.stages * 10.0 ** -SDF_DIGITS * resolution:
-            problems.append(f"{input_edge} input {delays[input_edge] * 1e12:.2f} ps, "
-                            f"{sdf[input_edge] * 1e12:.2f} ps after the SDF is read back")
-    return dict(delays=delays, sdf=sdf, sdf_problem="; ".join(problems) or None)
+    changes = [f"{edge} input {delays[edge] * 1e12:.2f} ps, {sdf[edge] * 1e12:.2f} ps after the SDF is read back"
+               for edge in EDGES
+               # each cell arc on the path is rounded to the SDF's last digit
+               if abs(sdf[edge] - delays[edge]) > chain.stages * 10.0 ** -SDF_DIGITS * resolution]
+    note = None
+    if entries == chain.count:
+        problems += changes
+    elif changes:
+        # OpenSTA's reader applies an unconditioned entry to every arc between its pins, the
+        # conditional ones too, so with several entries a pin pair cannot come back as written
+        note = (f"{entries // chain.count} entries from {chain.input} to {chain.output} in each instance, "
+                f"not judged: {'; '.join(changes)}")
+    return dict(delays=delays, sdf=sdf, sdf_problem="; ".join(problems) or None, sdf_note=note)

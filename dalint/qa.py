@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arcs as arcs_module
+from .chain import ChainError, failure_text, ring_chain, run_chains
 from .characterise import (CHARGE_AGREEMENT, DRIVER, Limits, Setup, calibration, cell_circuit, cell_job,
                            driver_circuit)
 from .grid import table_job
@@ -168,6 +169,19 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
         if not row["passed"]:
             run.written_failures.append(f"{row['cell']} {row['table']}: {row['worst']}")
     run.stage("write and check written library", started)
+
+    started = time.monotonic()
+    plans = []
+    for setup in setups:
+        try:
+            plans.append((setup, ring_chain(setup.cell)))
+        except ChainError as error:
+            run.check_failures.append(f"chain {setup.cell.name}: {error}")
+    if plans:
+        for verdict in run_chains(plans, library, build, jobs, progress=lambda text: print(text, flush=True)):
+            if not verdict["passed"]:
+                run.check_failures.append(failure_text(verdict))
+    run.stage("chains", started)
     return run
 
 

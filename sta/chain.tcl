@@ -6,7 +6,7 @@ proc fail {message} {
 }
 
 foreach name {DALINT_LIBERTY DALINT_VERILOG DALINT_SPEF DALINT_SDF DALINT_SDF_DIGITS DALINT_SLEW DALINT_CASE
-              DALINT_NETS} {
+              DALINT_NETS DALINT_ARC} {
     if {![info exists ::env($name)]} {
         fail "$name is not set"
     }
@@ -71,6 +71,11 @@ if {[catch {
 } message]} {
     fail $message
 }
+set file [open $::env(DALINT_SDF)]
+set sdf [read $file]
+close $file
+lassign $::env(DALINT_ARC) from to
+puts "sdf entries [regexp -all "\\(IOPATH $from $to " $sdf]"
 with_output_to_variable delays {report_annotated_delay}
 set totals [lrange [regexp -all -inline -line {^[ \t]*(\d+)[ \t]+(\d+)[ \t]+(\d+)[ \t]*$} $delays] end-2 end]
 if {[llength $totals] != 3 || [lindex $totals 0] != [lindex $totals 1] + [lindex $totals 2]} {

@@ -9,7 +9,8 @@ PATH_ERROR = 0.10
 
 def judge_chain(chain, rows: list[dict], reports: dict, resolution: float) -> dict:
     """Every row (one input edge on one wire) must lie within 10 % of ngspice. A row that cannot be
-    judged fails the chain, and so does an SDF round trip that changes a path delay.
+    judged fails the chain, and so does an SDF round trip that changes a path delay where the SDF
+    holds one entry for the arc in each instance.
 
     `reports` holds OpenSTA's output for each wire, or None where there is none."""
     timed = {}
@@ -36,8 +37,9 @@ def judge_chain(chain, rows: list[dict], reports: dict, resolution: float) -> di
 
     scored = [row for row in judged if row["error"] is not None]
     worst = max(scored, key=lambda row: abs(row["error"]), default=None)
-    sdf = [dict(wire=wire, problem=report["sdf_problem"]) for wire, report in timed.items()
-           if not isinstance(report, str) and report["sdf_problem"]]
+    read = [(wire, report) for wire, report in timed.items() if not isinstance(report, str)]
+    sdf = [dict(wire=wire, problem=report["sdf_problem"]) for wire, report in read if report["sdf_problem"]]
+    notes = [dict(wire=wire, note=report["sdf_note"]) for wire, report in read if report["sdf_note"]]
     return dict(chain=chain.name, cell=chain.cell, input=chain.input, output=chain.output,
                 side=dict(chain.side.values), stages=chain.stages, bound=PATH_ERROR, rows=judged, worst=worst,
-                sdf_problems=sdf, passed=bool(judged) and all(row["passed"] for row in judged) and not sdf)
+                sdf_problems=sdf, sdf_notes=notes, passed=bool(judged) and all(row["passed"] for row in judged) and not sdf)
