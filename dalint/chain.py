@@ -25,7 +25,6 @@ from .spice.pool import Pool, Unit, figures_line
 STAGES = 11
 WIRES = (0.0, 2e-15)
 INPUT = "chain_in"
-OUTPUT = "chain_out"
 EDGES = ("rise", "fall")
 STEP_FACTORS = (1.0, 0.5)
 MIN_STAGE_TIME = 20e-12
@@ -60,7 +59,7 @@ class Chain:
     def name(self) -> str:
         state = " ".join(f"{pin}={value}" for pin, value in self.side.values)
         arc = f"{self.cell.removeprefix(CELL_PREFIX)} {self.input}->{self.output}"
-        return f"{arc} {state}".strip() if state else arc
+        return f"{arc} {state}" if state else arc
 
     @property
     def count(self) -> int:
@@ -258,7 +257,7 @@ def run_chains(plans: list[tuple[Setup, Chain]], library: Path, build: Path, job
                progress=print) -> list[dict]:
     """Simulate every chain, time it with OpenSTA on `library` and judge it; writes chains.json."""
     corner = plans[0][0].corner.name
-    with Pool(jobs, build, progress=lambda text: progress(text)) as pool:
+    with Pool(jobs, build, progress=progress) as pool:
         outcomes = pool.run_units([chain_unit(setup, chain, wires) for setup, chain in plans])
         progress(figures_line(pool.figures()))
 

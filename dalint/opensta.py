@@ -12,6 +12,7 @@ from .spice.bench import number
 
 TCL = Path(__file__).resolve().parent.parent / "sta" / "chain.tcl"
 DESIGN = "chain"
+OUTPUT = "chain_out"
 SDF_DIGITS = 6
 WIRE_MATCH = 1e-6
 EDGES = ("rise", "fall")
@@ -32,7 +33,7 @@ def side_ports(chain) -> list[str]:
 
 
 def chain_verilog(chain, cell) -> str:
-    start, end = chain.net(0), "chain_out"
+    start, end = chain.net(0), OUTPUT
     nets = [chain.net(stage) for stage in range(1, chain.count + 1)]
     lines = [f"module {DESIGN} ({', '.join([start, *side_ports(chain), end])});",
              f"  input {', '.join([start, *side_ports(chain)])};",
@@ -75,7 +76,7 @@ def chain_spef(chain, wire: float) -> str:
              "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM",
              "*L_UNIT 1 HENRY", "", "*PORTS", f"{chain.net(0)} I"]
     lines += [f"{pin} I" for pin in side_ports(chain)]
-    lines += ["chain_out O", ""]
+    lines += [f"{OUTPUT} O", ""]
 
     # the chain input and the side inputs are driven by ideal ports and carry no wire
     lines += _net(chain.net(0), f"*P {chain.net(0)} I", [f"*I stage1:{chain.input} I"], 0.0)
@@ -88,7 +89,7 @@ def chain_spef(chain, wire: float) -> str:
         if stage < chain.count:
             loads.append(f"*I {instance_name(chain, stage + 1)}:{chain.input} I")
         if stage == chain.stages:
-            loads.append("*P chain_out O")
+            loads.append(f"*P {OUTPUT} O")
         driver = f"*I {instance_name(chain, stage)}:{chain.output} O"
         lines += _net(chain.net(stage), driver, loads, wire / 1e-15)
     return "\n".join(lines)
@@ -102,6 +103,7 @@ def run_chain(library: Path, cell, chain, wire: float, slew: float, folder: Path
         raise StaError(f"{library}: library missing")
     if shutil.which("sta") is None:
         raise StaError("OpenSTA (sta) is not on the path")
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     verilog, spef, sdf = folder / "chain.v", folder / "chain.spef", folder / "chain.sdf"
     verilog.write_text(chain_verilog(chain, cell))
@@ -135,7 +137,7 @@ _LINES = {
 }
 
 
-def _seconds(text: str, line: str) -> float:
+def _number(text: str, line: str) -> float:
     try:
         value = float(text)
     except ValueError:
@@ -158,12 +160,14 @@ def read_report(text: str | None, chain, wire: float, resolution: float) -> dict
             continue
         if done:
             raise StaError(f"OpenSTA printed {line!r} after the report ended")
-        kind, match = next(((kind, pattern.fullmatch(line)) for kind, pattern in _LINES.items()
-                            if pattern.fullmatch(line)), (None, None))
-        if kind is None:
+        for kind, pattern in _LINES.items():
+            match = pattern.fullmatch(line)
+            if match:
+                break
+        else:
             raise StaError(f"OpenSTA printed {line!r}")
         if kind == "wire":
-            wires[match.group(1)] = _seconds(match.group(2), line)
+            wires[match.group(1)] = _number(match.group(2), line)
         elif kind == "annotation":
             annotation = (int(match.group(1)), int(match.group(2)))
         elif kind == "sdf":
@@ -174,7 +178,7 @@ def read_report(text: str | None, chain, wire: float, resolution: float) -> dict
             key = (match.group(1), match.group(2), match.group(3))
             if key in paths:
                 raise StaError(f"OpenSTA gave two paths for {' '.join(key)}")
-            paths[key] = _seconds(match.group(4), line)
+            paths[key] = _number(match.group(4), line)
         else:
             done = True
     if not done:

@@ -1,4 +1,4 @@
-# Path delays of one chain on our library, before and after an SDF round trip; dalint/opensta.py reads every line.
+# Path delays of one chain on our library, before and after an SDF round trip. Every line printed is parsed.
 
 proc fail {message} {
     puts "error: $message"
