@@ -100,3 +100,144 @@ Capacitance bench
 The kit's ``inv_1`` first drives fourteen capacitors from 0.25 fF to 64 fF, which gives a delay against load curve per edge at its output. In the capacitance bench every input of the cell is driven by its own ``inv_1``. The inverter of the pin under test switches, and the others hold the side inputs of one sensitizing state at their rails. Every inverter input is a ramp with the slew of the driver waveform's third index (53 ps). The cell's outputs carry the smallest load of the kit's index. The measured delay is mapped back to a capacitance on the curve, and the largest over states is written per edge.
 
 The second method drives the first input pin of each cell from an ideal ramp of the same slew in the first sensitizing state, with the smallest load. The pin's capacitance is the charge the source gives from the start of the run until the end of its window, when the outputs have settled, divided by the supply. Both edges are compared with the delay-matching figure, and each must agree within 10 %.
+
+Timed chains
+------------
+
+A chain is N stages of one cell, joined through one input pin and one output pin, with the other inputs held by a side state. The last timed stage drives one more stage of the same cell, which is not timed, so that every timed stage sees a real pin load. Every stage output, the untimed one included, carries a wire capacitor to ground (zero is allowed). The chain input is an ideal ramp with the slew of the driver waveform's third index (53 ps) and the rail-to-rail time that the waveform gives for it. The path delay runs from the input's trip point to the trip point of the last timed output, at the header's thresholds, for a rising and for a falling input.
+
+``dalint qa`` times one chain of 11 stages per cell, with no wire and with 2 fF a stage, after the library is written. The arc is the one a ring of that cell would use:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input
+     - output
+     - side state
+   * - ``clkinv_8``
+     - A
+     - Y
+     - none
+   * - ``xnor3_1``
+     - A
+     - X
+     - B=0 C=0
+   * - ``nor4b_4``
+     - A
+     - Y
+     - B=0 C=0 D_N=1
+   * - ``a2bb2oi_1``
+     - B1
+     - Y
+     - A1_N=1 A2_N=0 B2=1
+   * - ``mux2i_2``
+     - A0
+     - Y
+     - S=0 A1=0
+   * - ``fa_1``
+     - A
+     - SUM
+     - B=1 CIN=0
+
+A side state must sensitize the arc, that is, the output must follow the input in that state, and it must hold every other input of the cell. Anything else is refused before a run, as is an unknown pin. An open chain may follow its input, but the ring arcs above must invert, because a ring of an odd number of stages oscillates only when each stage inverts. ``dalint chain`` runs one chain of any arc, for example ``dalint chain nor4b_4 --input A --output Y --state 'B=0 C=0 D_N=1' --stages 11 --wire-cap 2e-15``.
+
+On the ngspice side the chain is one circuit (``dalint/decks/chain.sp``) with the side inputs tied to the ``VPWR`` and ``VGND`` nets. The wire capacitors and the input edge are set with ``alter``, so both wire values share one loaded circuit. Each chain is a pool unit of its own, and a cell's characterisation unit keeps its two circuits. Every point passes the convergence check, with every stage output as a settling node. The window is the input edge, 1.5 times the sum of the kit's delay and slew over the stages, and 20 ps. Each point also runs at half the time step, and both path delays must agree within 0.5 % or 0.2 ps.
+
+On the OpenSTA side we write the same chain as structural Verilog (``stage1`` to ``stageN`` and ``tail``, with ports ``chain_in``, ``chain_out`` and one per side input) and the wires as SPEF in fF. Each stage net holds its whole capacitance on the driving pin, with a 0 ohm resistor to each load. The resistors are needed because OpenSTA leaves out a capacitor that no resistor joins to the rest of its net. ``sta/chain.tcl`` reads our library, the Verilog and the SPEF, sets case analysis on the side ports and the input transition to the chain's slew, and reports the worst path delay from each input edge to each output edge. It sets ``sta_cond_default_arcs_enabled 0``, so that once the library holds a ``when`` group per state beside the default group, the group selected by the case analysis times the path (``tests/test_chain.py`` checks this on a copy of ``xnor3_1`` with such groups). Every line that OpenSTA prints is parsed, and a warning, an error or any other line fails the chain. So do a wire capacitance that differs from the SPEF, an unannotated net, and a path to the output edge that the side state does not give.
+
+The gate is the timed-path bound of 10 %. For each input edge and each wire, OpenSTA's path delay must lie within 10 % of ngspice, in either direction. A chain with a failed point, a failed step test or an OpenSTA report that cannot be read fails as well, and the failure goes to the run's check failures, never to ``signoff/pending``. ``build/reports/CORNER/chains.json`` holds each chain's figures.
+
+SDF round trip
+~~~~~~~~~~~~~~
+
+After timing, OpenSTA writes the chain's SDF (six digits in ns) and reads it back. Every delay must be annotated with no warning. Where the SDF holds exactly one entry for the chain's arc in each instance, the path delays after reading must equal those before within the SDF's rounding, one unit of the last digit per stage. Where it holds more, the two delays are reported but not judged, because OpenSTA's reader applies an entry without ``COND`` to every arc between its pins, the conditional ones included. ``xnor3_1`` A to X has two entries today (one per sense), and its path comes back between 21 % and 25 % fast. A library with per-state groups will have more. In a trial with such groups added to a copy of the library, OpenSTA wrote each switched-off default arc as a zero-delay entry after the conditional ones, and the path read back as 0 ps.
+
+CI sample
+~~~~~~~~~
+
+The table gives the three chains of the CI sample on the committed library, 11 stages each. A negative error means that OpenSTA is faster than ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - wire (fF)
+     - input
+     - ngspice (ps)
+     - OpenSTA (ps)
+     - error
+   * - ``clkinv_8`` A to Y
+     - 0
+     - rise
+     - 426.38
+     - 389.47
+     - -8.66 %
+   * -
+     - 0
+     - fall
+     - 431.98
+     - 396.08
+     - -8.31 %
+   * -
+     - 2
+     - rise
+     - 450.25
+     - 411.40
+     - -8.63 %
+   * -
+     - 2
+     - fall
+     - 455.83
+     - 417.83
+     - -8.34 %
+   * - ``xnor3_1`` A to X
+     - 0
+     - rise
+     - 3994.03
+     - 3966.30
+     - -0.69 %
+   * -
+     - 0
+     - fall
+     - 3975.47
+     - 3948.39
+     - -0.68 %
+   * -
+     - 2
+     - rise
+     - 4279.27
+     - 4240.77
+     - -0.90 %
+   * -
+     - 2
+     - fall
+     - 4259.75
+     - 4221.55
+     - -0.90 %
+   * - ``nor4b_4`` A to Y
+     - 0
+     - rise
+     - 1881.05
+     - 1871.77
+     - -0.49 %
+   * -
+     - 0
+     - fall
+     - 2128.46
+     - 2117.23
+     - -0.53 %
+   * -
+     - 2
+     - rise
+     - 2007.65
+     - 1996.92
+     - -0.53 %
+   * -
+     - 2
+     - fall
+     - 2270.11
+     - 2257.94
+     - -0.54 %
+
+The ``clkinv_8`` chain passes with little margin. Its A ``fall_capacitance`` is the delay-matching figure of 15.82 fF (see D2 in the design-review table). With the charge-over-swing figure of 22.15 fF in a copy of the library, OpenSTA gives 427.83 ps and 430.15 ps for the no-wire chain, within 0.5 % of ngspice. The 24 chain points took 303 s of analysis and 125 s of wall time on three jobs.

@@ -34,11 +34,14 @@ Each session process owns one libngspice instance, one run folder and one loaded
 
 Tables start on the kit's index. The centres of the diagonal cells and of every cell in the last interval of each axis are simulated too, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and one grid point a table are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
 
+Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use is simulated whole in ngspice, once with no wire and once with 2 fF a stage. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
+
 ## Commands
 
 | command | does |
 |---|---|
 | `dalint qa [CELL ...] [--corner C] [--jobs N] [--misses FILE]` | all stages for a cell list (default: a2bb2oi_1 mux2i_2 fa_1 xnor3_1 nor4b_4 clkinv_8 at tt_025C_1v80) |
+| `dalint chain CELL --input PIN --output PIN [--state 'B=0 C=0'] [--stages N] [--wire-cap F] [--corner C] [--build DIR] [--library FILE] [--jobs N]` | one chain, simulated and timed with the library written in the build folder (or `--library`), with both path delays and the error |
 | `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list |
 | `scripts/read_liberty.sh LIB ...` | OpenSTA and Yosys read each library without a warning |
 | `bench/ci_sample.py [--jobs N]` | the CI sample from an empty cache, with the run figures (a benchmark, not a test) |
@@ -49,10 +52,11 @@ Tables start on the kit's index. The centres of the diagonal cells and of every 
 |---|---|
 | `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
-| `dalint/decks/cell.sp` | the Jinja2 deck template of every bench |
+| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell, capacitance and calibration benches, `chain.sp` for chains |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache and session pool |
 | `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement, capacitance, leakage, grid refinement and the gate |
-| `dalint/checks/` | the gate on the written file and the pending-list check |
+| `dalint/chain.py`, `dalint/opensta.py`, `sta/chain.tcl` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA run |
+| `dalint/checks/` | the gate on the written file, the timed-path gate and the pending-list check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/design_review.rst` | the design-review table |
 | `bench/` | the simulation benchmark |
