@@ -9,6 +9,7 @@ from dalint.chain import ChainError, RING_ARCS, chain_circuit, chain_point, defi
 from dalint.characterise import capacitance_slew, cell_circuit, timing_point
 from dalint.checks.chain import PATH_ERROR, judge_chain
 from dalint.cli import main
+from dalint.kit import find_kit
 from dalint.liberty.read import read_cell
 from dalint.measure.path import path_delay
 from dalint.measure.timing import delay_and_slew, trip_points
@@ -26,10 +27,11 @@ def cell(name):
 
 # definition and refusal
 
-def test_ring_table_arcs_invert_on_the_written_cells():
-    for name in ("clkinv_8", "xnor3_1", "nor4b_4"):
-        chain = ring_chain(cell(name))
-        assert chain.inverting and chain.output_edge("rise") == "fall"
+def test_every_ring_arc_inverts():
+    liberty = find_kit().liberty("tt_025C_1v80")
+    for name in RING_ARCS:
+        chain = ring_chain(read_cell(liberty, f"sky130_fd_sc_hd__{name}"))
+        assert chain.inverting and chain.stages == 11 and chain.output_edge("rise") == "fall"
         assert (chain.input, chain.output) == RING_ARCS[name][:2]
 
 
