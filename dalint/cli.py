@@ -109,7 +109,6 @@ def time_one_chain(args) -> int:
     from .liberty.header import read_header
     from .liberty.read import read_cell
     from .netlist import extracted
-    from .opensta import StaError
     from .qa import ensure_extracted, read_limits
 
     try:
@@ -118,14 +117,16 @@ def time_one_chain(args) -> int:
         liberty = kit.liberty(args.corner)
         cell = read_cell(liberty, full_name(args.cell))
         chain = define_chain(cell, args.input, args.output, args.state, args.stages)
+        library = args.library or args.build / "lib" / args.corner / f"dalint__{args.corner}.lib"
+        if not library.is_file():
+            raise ChainError(f"{library}: library missing (run dalint qa first, or name one with --library)")
         ensure_extracted(args.build, args.config, [cell.name, DRIVER])
         setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
                       netlist=extracted(args.build, cell.name).resolve(),
                       driver_netlist=extracted(args.build, DRIVER).resolve(), limits=read_limits(args.limits))
-        library = args.library or args.build / "lib" / args.corner / f"dalint__{args.corner}.lib"
         verdicts = run_chains([(setup, chain)], library, args.build, args.jobs, wires=(args.wire_cap,),
                               progress=lambda text: print(text, flush=True))
-    except (ChainError, StaError) + STOPS as error:
+    except (ChainError,) + STOPS as error:
         print(f"dalint chain: {error}", file=sys.stderr)
         return 2
     return 0 if all(verdict["passed"] for verdict in verdicts) else 1

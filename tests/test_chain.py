@@ -71,6 +71,9 @@ def test_cli_refuses_before_simulating(tmp_path, capsys):
     assert "does not sensitize" in capsys.readouterr().err
     assert not (tmp_path / "extracted").exists()
 
+    assert main(["chain", "clkinv_8", "--input", "A", "--output", "Y", "--build", str(tmp_path)]) == 2
+    assert "library missing" in capsys.readouterr().err
+
 
 # Verilog and SPEF
 
