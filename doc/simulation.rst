@@ -140,13 +140,13 @@ A chain is N stages of one cell, joined through one input pin and one output pin
      - SUM
      - B=1 CIN=0
 
-A side state must sensitize the arc, that is, the output must follow the input in that state, and it must hold every other input of the cell. Anything else is refused before a run, as is an unknown pin. An open chain may follow its input, but the ring arcs above must invert, because a ring of an odd number of stages oscillates only when each stage inverts. ``dalint chain`` runs one chain of any arc, for example ``dalint chain nor4b_4 --input A --output Y --state 'B=0 C=0 D_N=1' --stages 11 --wire-cap 2e-15``.
+A side state must sensitize the arc, that is, the output must change when the input does in that state, and it must hold every other input of the cell. Anything else is refused before a run, as is an unknown pin. An open chain may be non-inverting, but the ring arcs above must invert, because a ring of an odd number of stages oscillates only when each stage inverts. ``dalint chain`` runs one chain of any arc, for example ``dalint chain nor4b_4 --input A --output Y --state 'B=0 C=0 D_N=1' --stages 11 --wire-cap 2e-15``.
 
 On the ngspice side the chain is one circuit (``dalint/decks/chain.sp``) with the side inputs tied to the ``VPWR`` and ``VGND`` nets. The wire capacitors and the input edge are set with ``alter``, so both wire values share one loaded circuit. Each chain is a pool unit of its own, and a cell's characterisation unit keeps its two circuits. Every point passes the convergence check, with every stage output as a settling node. The window is the input edge, 1.5 times the sum of the kit's delay and slew over the stages, and 20 ps. Each point also runs at half the time step, and both path delays must agree within 0.5 % or 0.2 ps.
 
 On the OpenSTA side we write the same chain as structural Verilog (``stage1`` to ``stageN`` and ``tail``, with ports ``chain_in``, ``chain_out`` and one per side input) and the wires as SPEF in fF. Each stage net holds its whole capacitance on the driving pin, with a 0 ohm resistor to each load. The resistors are needed because OpenSTA leaves out a capacitor that no resistor joins to the rest of its net. ``sta/chain.tcl`` reads our library, the Verilog and the SPEF, sets case analysis on the side ports and the input transition to the chain's slew, and reports the worst path delay from each input edge to each output edge. It sets ``sta_cond_default_arcs_enabled 0``, so that once the library holds a ``when`` group per state beside the default group, the group selected by the case analysis times the path (``tests/test_chain.py`` checks this on a copy of ``xnor3_1`` with such groups). Every line that OpenSTA prints is parsed, and a warning, an error or any other line fails the chain. So do a wire capacitance that differs from the SPEF, an unannotated net, and a path to the output edge that the side state does not give.
 
-The gate is the timed-path bound of 10 %. For each input edge and each wire, OpenSTA's path delay must lie within 10 % of ngspice, in either direction. A chain with a failed point, a failed step test or an OpenSTA report that cannot be read fails as well, and the failure goes to the run's check failures, never to ``signoff/pending``. ``build/reports/CORNER/chains.json`` holds each chain's figures.
+The gate is the timed-path bound of 10 %. For each input edge and each wire, OpenSTA's path delay must lie within 10 % of ngspice, in either direction. A chain with a failed point, a failed step test or an OpenSTA report that cannot be read fails as well, and the failure goes to the run's check failures, never to ``signoff/pending``. ``build/reports/CORNER/chains.json`` holds each chain's figures, and ``dalint chain`` writes its one chain to the same file.
 
 SDF round trip
 ~~~~~~~~~~~~~~
