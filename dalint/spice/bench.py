@@ -66,6 +66,7 @@ class Circuit:
     options: str = "gmin=1e-15"
     extra_includes: tuple[str, ...] = ()
     meters: tuple[tuple[str, str, str], ...] = ()
+    template: str = "cell.sp"
 
 
 @dataclass(frozen=True)
@@ -148,7 +149,7 @@ def render(circuit: Circuit, sources, loads, point: Point | None = None) -> str:
         analysis=_analysis(point) if point else None,
         measures=_measures(point) if point else [],
     )
-    return _template("cell.sp").render(**context)
+    return _template(circuit.template).render(**context)
 
 
 def session_deck(circuit: Circuit) -> str:
