@@ -158,7 +158,7 @@ After timing, OpenSTA writes the chain's SDF (six digits in ns) and reads it bac
 CI sample
 ~~~~~~~~~
 
-The table gives the three chains of the CI sample on the committed library, 11 stages each. A negative error means that OpenSTA is faster than ngspice.
+The table gives the three chains of the CI sample, 11 stages each, timed on the committed library of commit c7776b5 (charge-over-swing capacitance and per-state groups) by ``dalint qa`` at commit 7678ee8 on 2026-12-19. A negative error means that OpenSTA is faster than ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -173,73 +173,74 @@ The table gives the three chains of the CI sample on the committed library, 11 s
      - 0
      - rise
      - 426.38
-     - 389.47
-     - -8.66 %
+     - 425.88
+     - -0.12 %
    * -
      - 0
      - fall
      - 431.98
-     - 396.08
-     - -8.31 %
+     - 427.96
+     - -0.93 %
    * -
      - 2
      - rise
      - 450.25
-     - 411.40
-     - -8.63 %
+     - 447.59
+     - -0.59 %
    * -
      - 2
      - fall
      - 455.83
-     - 417.83
-     - -8.34 %
-   * - ``xnor3_1`` A to X
+     - 449.59
+     - -1.37 %
+   * - ``xnor3_1`` A to X, B=0 C=0
      - 0
      - rise
      - 3994.03
-     - 3966.30
-     - -0.69 %
+     - 4037.36
+     - +1.08 %
    * -
      - 0
      - fall
      - 3975.47
-     - 3948.39
-     - -0.68 %
+     - 4016.13
+     - +1.02 %
    * -
      - 2
      - rise
      - 4279.27
-     - 4240.77
-     - -0.90 %
+     - 4295.16
+     - +0.37 %
    * -
      - 2
      - fall
      - 4259.75
-     - 4221.55
-     - -0.90 %
-   * - ``nor4b_4`` A to Y
+     - 4274.35
+     - +0.34 %
+   * - ``nor4b_4`` A to Y, B=0 C=0 D_N=1
      - 0
      - rise
      - 1881.05
-     - 1871.77
-     - -0.49 %
+     - 1930.73
+     - +2.64 %
    * -
      - 0
      - fall
      - 2128.46
-     - 2117.23
-     - -0.53 %
+     - 2180.40
+     - +2.44 %
    * -
      - 2
      - rise
      - 2007.65
-     - 1996.92
-     - -0.53 %
+     - 2056.73
+     - +2.44 %
    * -
      - 2
      - fall
      - 2270.11
-     - 2257.94
-     - -0.54 %
+     - 2322.01
+     - +2.29 %
 
-The ``clkinv_8`` chain passes with little margin. Its A ``fall_capacitance`` is the delay-matching figure of 15.82 fF (see D2 in the design-review table). With the charge-over-swing figure of 22.15 fF in a copy of the library, OpenSTA gives 427.83 ps and 430.15 ps for the no-wire chain, within 0.5 % of ngspice. The 24 chain points took 303 s of analysis and 125 s of wall time on three jobs.
+With the delay-matching capacitance of the earlier library the ``clkinv_8`` chains read 8.3 % to 8.7 % fast, because A's ``fall_capacitance`` (15.82 fF against 22.15 fF) put too light a load on every stage. The 24 chain points took 294 s of analysis and 107 s of wall time on four jobs, most of it in the runs at half the step.
+
