@@ -35,6 +35,7 @@ def side_ports(chain) -> list[str]:
 def chain_verilog(chain, cell) -> str:
     start, end = chain.net(0), OUTPUT
     nets = [chain.net(stage) for stage in range(1, chain.count + 1)]
+    nets += [open_net(stage, pin) for stage in range(1, chain.count + 1) for pin in other_outputs(chain, cell)]
     lines = [f"module {DESIGN} ({', '.join([start, *side_ports(chain), end])});",
              f"  input {', '.join([start, *side_ports(chain)])};",
              f"  output {end};",
@@ -49,12 +50,21 @@ def chain_verilog(chain, cell) -> str:
             elif pin in cell.inputs:
                 net = pin
             else:
-                net = ""
+                net = open_net(stage, pin)
             connections.append(f".{pin}({net})")
         lines.append(f"  {chain.cell} {instance_name(chain, stage)} ({', '.join(connections)});")
     lines.append(f"  assign {end} = {chain.last};")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def other_outputs(chain, cell) -> list[str]:
+    return [pin for pin in cell.outputs if pin != chain.output]
+
+
+def open_net(stage: int, pin: str) -> str:
+    """An output the chain does not use; it drives a net of its own, as in the ngspice bench."""
+    return f"open{stage}_{pin}"
 
 
 def _net(name: str, driver: str, loads: list[str], cap_ff: float) -> list[str]:
@@ -70,7 +80,7 @@ def _net(name: str, driver: str, loads: list[str], cap_ff: float) -> list[str]:
     return lines + ["*END", ""]
 
 
-def chain_spef(chain, wire: float) -> str:
+def chain_spef(chain, wire: float, cell) -> str:
     lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{DESIGN}"', '*DATE "none"', '*VENDOR "dalint"',
              '*PROGRAM "dalint"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /",
              "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM",
@@ -92,6 +102,8 @@ def chain_spef(chain, wire: float) -> str:
             loads.append(f"*P {OUTPUT} O")
         driver = f"*I {instance_name(chain, stage)}:{chain.output} O"
         lines += _net(chain.net(stage), driver, loads, wire / 1e-15)
+        for pin in other_outputs(chain, cell):
+            lines += _net(open_net(stage, pin), f"*I {instance_name(chain, stage)}:{pin} O", [], 0.0)
     return "\n".join(lines)
 
 
@@ -107,7 +119,7 @@ def run_chain(library: Path, cell, chain, wire: float, slew: float, folder: Path
     folder.mkdir(parents=True, exist_ok=True)
     verilog, spef, sdf = folder / "chain.v", folder / "chain.spef", folder / "chain.sdf"
     verilog.write_text(chain_verilog(chain, cell))
-    spef.write_text(chain_spef(chain, wire))
+    spef.write_text(chain_spef(chain, wire, cell))
     sdf.unlink(missing_ok=True)
     environment = dict(
         os.environ, DALINT_LIBERTY=str(Path(library).resolve()), DALINT_VERILOG=str(verilog),

@@ -86,11 +86,23 @@ def test_verilog_and_spef_of_a_small_chain():
     assert "sky130_fd_sc_hd__nor4b_4 tail (.A(n2), .B(B), .C(C), .D_N(D_N), .Y(n3));" in verilog
     assert "assign chain_out = n2;" in verilog
 
-    spef = chain_spef(chain, 2e-15)
+    spef = chain_spef(chain, 2e-15, cell("nor4b_4"))
     assert "*C_UNIT 1 FF" in spef and "*T_UNIT 1 NS" in spef
     nets = [line.split()[1:] for line in spef.splitlines() if line.startswith("*D_NET")]
     assert nets == [["chain_in", "0"], ["B", "0"], ["C", "0"], ["D_N", "0"], ["n1", "2"], ["n2", "2"], ["n3", "2"]]
     assert "*D_NET n2 2\n*CONN\n*I stage2:Y O\n*I tail:A I\n*P chain_out O\n*CAP\n1 stage2:Y 2\n" in spef
+
+
+def test_an_output_outside_the_chain_drives_a_net_of_its_own():
+    # OpenSTA counts an output pin on no net as an unannotated driver, which fails the chain
+    full_adder = read_cell(find_kit().liberty("tt_025C_1v80"), "sky130_fd_sc_hd__fa_1")
+    chain = define_chain(full_adder, "A", "SUM", "B=1 CIN=0", 2)
+    verilog = chain_verilog(chain, full_adder)
+    assert "  wire n1, n2, n3, open1_COUT, open2_COUT, open3_COUT;" in verilog
+    assert "sky130_fd_sc_hd__fa_1 stage2 (.A(n1), .B(B), .CIN(CIN), .COUT(open2_COUT), .SUM(n2));" in verilog
+    spef = chain_spef(chain, 2e-15, full_adder)
+    for stage, instance in ((1, "stage1"), (2, "stage2"), (3, "tail")):
+        assert f"*D_NET open{stage}_COUT 0\n*CONN\n*I {instance}:COUT O\n*CAP\n1 {instance}:COUT 0\n*END" in spef
 
 
 @pytest.mark.parametrize("name, state", [("clkinv_8", ""), ("nor4b_4", "B=0 C=0 D_N=1")])
@@ -122,29 +134,24 @@ def timing_blocks(text):
 
 
 def per_state_library(path):
-    """The written library's xnor3_1 with a when group for each state of the A arcs after its default group.
-
-    The !B&!C group's delays are halved so that the test can tell which group timed the path."""
+    """The written library with the delays of xnor3_1's !B&!C group from A halved, so that a test can
+    tell which group timed the path."""
     text = LIBRARY.read_text()
     start = text.index('    cell ("sky130_fd_sc_hd__xnor3_1")')
-    cell_text = text[start:text.index("    cell (", start + 1)]
-    states = {"negative_unate": ("!B&!C", "B&C"), "positive_unate": ("!B&C", "B&!C")}
+    stop = text.index("    cell (", start + 1) if "    cell (" in text[start + 1:] else len(text)
+    cell_text = text[start:stop]
+    changed = 0
     for begin, end in reversed(timing_blocks(cell_text)):
         block = cell_text[begin:end]
-        if 'related_pin : "A";' not in block:
+        if 'related_pin : "A";' not in block or 'when : "!B&!C";' not in block:
             continue
-        copies = ""
-        for when in states[re.search(r'timing_sense : "(\w+)";', block).group(1)]:
-            copy = block.replace('timing_type : "combinational";',
-                                 f'when : "{when}";\n{" " * 16}sdf_cond : "{when}";\n{" " * 16}'
-                                 'timing_type : "combinational";')
-            if when == "!B&!C":
-                copy = re.sub(r"(cell_(?:rise|fall) \(.*?values\()(.*?)(\);)",
-                              lambda match: match.group(1) + re.sub(r"[0-9.e+-]+", lambda number: repr(
-                                  float(number.group()) / 2), match.group(2)) + match.group(3), copy, flags=re.S)
-            copies += "\n" + " " * 12 + copy
-        cell_text = cell_text[:end] + copies + cell_text[end:]
-    path.write_text(text[:text.index("    cell (")] + cell_text + "}\n")
+        block = re.sub(r"(cell_(?:rise|fall) \(.*?values\()(.*?)(\);)",
+                       lambda match: match.group(1) + re.sub(r"[0-9.e+-]+", lambda number: repr(
+                           float(number.group()) / 2), match.group(2)) + match.group(3), block, flags=re.S)
+        cell_text = cell_text[:begin] + block + cell_text[end:]
+        changed += 1
+    assert changed == 1
+    path.write_text(text[:start] + cell_text + text[stop:])
     return path
 
 
@@ -154,7 +161,8 @@ def test_when_group_of_the_case_state_times_the_path(tmp_path):
     plain = read_report(run_chain(LIBRARY, written, chain, 0.0, 53e-12, tmp_path / "plain"), chain, 0.0, NS)
     library = per_state_library(tmp_path / "per_state.lib")
     groups = read_cell(library, "sky130_fd_sc_hd__xnor3_1").pins["X"].timing
-    assert sorted(group.when for group in groups if group.when) == ["!B&!C", "!B&C", "B&!C", "B&C"]
+    assert sorted(group.when for group in groups if group.when and group.related_pin == "A") == \
+        ["!B&!C", "!B&C", "B&!C", "B&C"]
     timed = read_report(run_chain(library, written, chain, 0.0, 53e-12, tmp_path / "states"), chain, 0.0, NS)
     for edge in ("rise", "fall"):
         assert timed["delays"][edge] == pytest.approx(plain["delays"][edge] / 2, rel=1e-4)
