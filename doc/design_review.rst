@@ -108,7 +108,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - The pool keeps its own session processes keyed by circuit, at most twice the job count, with at most ``jobs`` loading or simulating at once. Cells are admitted whole and their sessions retired when their last job returns, and an idle extra session gives way to a waiting cell. A dead session is replaced, its point is sent again at most twice, and nothing it sent is cached. Further sessions of a circuit fork the loaded one.
      - ``tests/test_pool.py``: a session killed in the middle of a round loses no point and the results equal an undisturbed run; a point that kills every session fails after three sends and is not cached; three units of five circuits on one job (two places) finish with every point, at most two sessions alive and one model load per circuit; forked sessions give the same raw results as one freshly loaded session; idle extra sessions give way to a unit that needs every place. The run figures of every ``dalint qa`` (sessions, model loads, efficiency).
    * - M1
-     - With delay matching as the written pin capacitance, signoff's charge check fails on ``clkinv_8`` A fall (15.82 fF against 22.15 fF, a factor of 1.40 against its 1.35), and a stage driving such a pin sees a lighter load than it carries, so paths and rings through it read fast.
+     - With delay matching as the written pin capacitance, signoff's charge check fails on ``clkinv_8`` A fall (15.82 fF against 22.15 fF, a factor of 1.40 against its 1.35), and a stage driving such a pin sees a lighter load than it carries, so paths and rings through it read fast. Our 11-stage ``clkinv_8`` chains read 8.3 % to 8.7 % fast in OpenSTA against ngspice with the delay-matching figure, and 0.1 % to 1.4 % with the charge (runs of 2026-12-19, ``doc/simulation.rst``).
      - high
      - Written ``rise_capacitance`` and ``fall_capacitance`` are the charge over the whole swing under the kit's ``inv_1``, per edge, largest over the sensitizing states, by one rule for every pin and corner. Delay matching is reported beside it.
      - ``signoff run signoff/dalint.toml`` on the CI sample: arcs 106 of 107 with delay matching (CI run of commit 181326e), 203 of 203 and SIGNOFF PASS with the charge (library of commit c7776b5, 2026-12-19); the capacitance check at every pin in every ``dalint qa``.
@@ -116,7 +116,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - The default timing group holds the slowest state at each point, so a path held in another state reads slow. On ``xnor3_1`` A to X (negative unate, 122 ps slew, 8.8 fF) the output rise takes 437.1 ps with B=C=0 and 409.8 ps with B=C=1, 6.7 % apart (library of commit c7776b5).
      - high
      - Every arc with more than one sensitizing state also gets one timing group per state with its ``when`` and ``sdf_cond``, gated like any table. A chain or ring uses its own state's group through case analysis.
-     - ``tests/test_state_groups.py`` (a bend in a faster state is refined, each state gated, groups read back by ``when``, a missing or doubled group fails); signoff judges every ``when`` group of the CI sample (items such as ``xnor3_1 delay/A-X@!B&C``).
+     - ``tests/test_state_groups.py`` (a bend in a faster state is refined, each state gated, groups read back by ``when``, a missing or doubled group fails); ``tests/test_chain.py`` halves one state group's delays and OpenSTA's chain delay halves with it; signoff judges every ``when`` group of the CI sample (items such as ``xnor3_1 delay/A-X@!B&C``).
    * - S2
      - Choosing the written capacitance by the timed chains would make a library depend on which chains it was given, leave pins that no chain passes through without a rule, and let the chain gate pass whenever either figure passes.
      - high

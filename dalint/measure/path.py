@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from ..spice.bench import Probe
-from .timing import MeasureError, TripPoints
+from .timing import MeasureError, TripPoints, crossing_times
 
 
 def path_probes(start: str, end: str, input_edge: str, output_edge: str, trips: TripPoints) -> tuple[Probe, Probe]:
@@ -13,13 +13,5 @@ def path_probes(start: str, end: str, input_edge: str, output_edge: str, trips: 
 def path_delay(result: dict, probes: tuple[Probe, Probe]) -> float:
     if "failed" in result:
         raise MeasureError(result["failed"])
-    crossings = result.get("crossings")
-    if crossings is None:
-        raise MeasureError(f"no crossings in result: {result.get('error')}")
-    times = []
-    for probe in probes:
-        value = crossings.get(probe.key)
-        if value is None:
-            raise MeasureError(f"{probe.node} never crosses {probe.fraction:.0%} ({probe.direction})")
-        times.append(value)
-    return times[1] - times[0]
+    start, end = crossing_times(result, probes)
+    return end - start

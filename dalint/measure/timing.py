@@ -42,16 +42,20 @@ def probes(related: str, output: str, input_edge: str, output_edge: str, trips: 
 def delay_and_slew(result: dict, related: str, output: str, input_edge: str, output_edge: str,
                    trips: TripPoints) -> tuple[float, float]:
     """Delay (input trip to output trip) and slew ((upper - lower) / derate), in seconds."""
+    t_in, t_out, t_lower, t_upper = crossing_times(result, probes(related, output, input_edge, output_edge, trips))
+    slew = abs(t_upper - t_lower) / trips.derate
+    return t_out - t_in, slew
+
+
+def crossing_times(result: dict, wanted) -> list[float]:
+    """The time of each probe's crossing in a raw result; a missing one fails."""
     crossings = result.get("crossings")
     if crossings is None:
         raise MeasureError(f"no crossings in result: {result.get('failed', result.get('error'))}")
-    wanted = probes(related, output, input_edge, output_edge, trips)
     times = []
     for probe in wanted:
         value = crossings.get(probe.key)
         if value is None:
             raise MeasureError(f"{probe.node} never crosses {probe.fraction:.0%} ({probe.direction})")
         times.append(value)
-    t_in, t_out, t_lower, t_upper = times
-    slew = abs(t_upper - t_lower) / trips.derate
-    return t_out - t_in, slew
+    return times
