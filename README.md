@@ -32,7 +32,7 @@ Arcs come from each output's `function`. For every input we find the side vector
 
 Each session process owns one libngspice instance, one run folder and one loaded circuit for its whole life, and sets each point with `alter`. Further sessions of a circuit are forked from the loaded one, so a circuit loads the models once. A run ends by printing its points simulated, cache hits, sessions, model loads and efficiency. A point is accepted only when ngspice reports no error, reaches the stop time, every trip point exists and the outputs settle within 1 % of their rail (the window doubles up to three times otherwise). Every point is also rendered as a standalone deck, whose SHA-256 with the ngspice version and the model and netlist hashes keys a sqlite cache of raw crossings and charges (`build/cache/sim.sqlite`).
 
-Tables start on the kit's index. The centres of the diagonal cells and of every cell in the last interval of each axis are simulated too, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and one grid point a table are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
+Tables start on the kit's index. The centres of the diagonal cells and of every cell in the last interval of each axis are simulated too, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and two grid points a table (the first and the middle) are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. Every state's own group is refined and gated in the same way. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
 
 Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use is simulated whole in ngspice, once with no wire and once with 2 fF a stage. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
 
