@@ -41,7 +41,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - Halving the step at every point put CI at 70 to 125 minutes on two cores.
      - high
      - The step test runs only on the unseen points and one grid point a table. CI characterises three cells at one corner. Each stage's time is printed.
-     - ``scripts/test.sh`` prints the stage times. On two cores from a clean clone and an empty cache, ``.ci/run`` took 6 min 27 s, of which ``dalint qa`` took 341 s for 3417 ngspice runs (run of 2026-12-19).
+     - ``scripts/test.sh`` prints the stage times. On two cores (``taskset -c 0,1``) from a clean clone and an empty cache, ``.ci/run`` of commit fcb110b took about 14 min: unit tests 116 s, ``dalint qa`` 668 s (3419 runs in 440 s, then 24 chain runs in 224 s) and ``signoff run`` 18 s (run of 2026-12-19).
    * - R7
      - Held energy depends on history (``nor4b_4`` first held B fall 24.8 fJ, repeats 12.7 fJ).
      - high
