@@ -7,14 +7,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from .arcs import Arc, State, parse_function
-from .characterise import (EDGE_DELAY, STEP_TEST_PCT, STEP_TEST_PS, Setup, capacitance_slew, kit_group, level,
-                           other, step_for)
+from .characterise import (EDGE_DELAY, STEP_TEST_PCT, STEP_TEST_PS, Setup, capacitance_slew, kit_edge_time,
+                           level, other, step_for)
 from .checks.chain import judge_chain
 from .kit import CELL_PREFIX
-from .measure.interp import bilinear
 from .measure.path import path_delay, path_probes
 from .measure.timing import MeasureError, trip_points
 from .netlist import NetlistError, subckt_ports
@@ -174,21 +172,15 @@ def chain_circuit(setup: Setup, chain: Chain) -> Circuit:
 def chain_window(setup: Setup, chain: Chain, input_edge: str, wire: float) -> float:
     """A first guess from the kit's tables, one stage after another; the convergence check doubles it if short."""
     slew = capacitance_slew(setup)
-    group = kit_group(setup.cell, chain.arc())
+    arc = chain.arc()
     pin = setup.cell.pins[chain.input]
     pin_load = (pin.capacitance or 0.0) * setup.header.capacitance_unit
-    time_unit, load_unit = setup.header.time_unit, setup.header.capacitance_unit
     total = 0.0
     edge = input_edge
     for stage in range(1, chain.count + 1):
         edge = edge if not chain.inverting else other(edge)
         load = wire + (pin_load if stage < chain.count else 0.0)
-        guess = 0.0
-        for name in (f"cell_{edge}", f"{edge}_transition"):
-            table = group.tables[name]
-            guess += bilinear(np.asarray(table.index_1) * time_unit, np.asarray(table.index_2) * load_unit,
-                              np.asarray(table.values) * time_unit, slew, load)
-        total += max(float(guess), MIN_STAGE_TIME)
+        total += max(kit_edge_time(setup, arc, edge, slew, load), MIN_STAGE_TIME)
     return EDGE_DELAY + setup.slew_ramp(slew) + WINDOW_MARGIN * total + MIN_STAGE_TIME
 
 

@@ -182,8 +182,8 @@ def kit_index(setup: Setup, arc: Arc, output_edge: str) -> tuple[np.ndarray, np.
             np.asarray(table.index_2) * setup.header.capacitance_unit)
 
 
-def window(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
-    """A first guess of the time an edge needs; the convergence check doubles it if short."""
+def kit_edge_time(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
+    """The kit's delay plus slew of an edge; it sizes windows and nothing else."""
     group = kit_group(setup.cell, arc)
     scale = setup.header.time_unit
     guess = 0.0
@@ -191,6 +191,12 @@ def window(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -
         table = group.tables[name]
         guess += bilinear(np.asarray(table.index_1) * scale, np.asarray(table.index_2) * setup.header.capacitance_unit,
                           np.asarray(table.values) * scale, slew, load)
+    return float(guess)
+
+
+def window(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
+    """A first guess of the time an edge needs; the convergence check doubles it if short."""
+    guess = kit_edge_time(setup, arc, output_edge, slew, load)
     return EDGE_DELAY + setup.slew_ramp(slew) + 3 * max(guess, 20e-12) + 20e-12
 
 
