@@ -15,7 +15,7 @@ VNB VNB 0 0
 
 * stimulus
 {%- for source in sources %}
-V{{ source.pin }} {{ source.node }} 0 PULSE({{ source.v1 }} {{ source.v2 }} {{ source.delay }} {{ source.ramp }} {{ source.ramp }} 1 2)
+V{{ source.pin }} {{ source.node }} 0 PULSE({{ source.v1 }} {{ source.v2 }} {{ source.delay }} {{ source.ramp }} {{ source.ramp }} {{ source.width }} {{ source.period }})
 {%- endfor %}
 
 * device under test

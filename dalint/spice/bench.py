@@ -20,6 +20,16 @@ class Source:
     v2: float
     delay: float = 0.0
     ramp: float = 1e-12
+    half: float = 0.0
+
+    @property
+    def width(self) -> float:
+        """A single edge holds for a second; a toggling source spends `half` at each level, ramp included."""
+        return self.half - self.ramp if self.half else 1.0
+
+    @property
+    def period(self) -> float:
+        return 2 * self.half if self.half else 2.0
 
 
 @dataclass(frozen=True)
@@ -82,9 +92,22 @@ class Point:
     finals: tuple[str, ...] = ()
     targets: tuple[float, ...] = ()
     currents: tuple[str, ...] = field(default=())
+    marks: tuple[float, ...] = ()
+    mark_targets: tuple[tuple[float, ...], ...] = ()
 
     def with_window(self, stop: float, step: float) -> "Point":
         return replace(self, stop=stop, step=step)
+
+    def stretched(self, factor: float) -> "Point":
+        """The window `factor` times as long; a toggling bench stretches its half periods and marks
+        about the first mark, so every edge keeps its place in the train."""
+        if not self.marks:
+            return replace(self, stop=self.stop * factor)
+        start = self.marks[0]
+        return replace(
+            self, stop=start + (self.stop - start) * factor,
+            marks=tuple(start + (mark - start) * factor for mark in self.marks),
+            sources=tuple(replace(source, half=source.half * factor) for source in self.sources))
 
 
 def _environment() -> jinja2.Environment:
@@ -114,6 +137,11 @@ def _measures(point: Point) -> list[str]:
             lines.append(f".meas tran q_{source.lower()} integ i({source}) from=0 to={number(point.stop)}")
         for node in point.finals:
             lines.append(f".meas tran f_{node.lower()} find v({node}) at={number(point.stop)}")
+        for k, mark in enumerate(point.marks):
+            for source in point.charges:
+                lines.append(f".meas tran m{k}_q_{source.lower()} integ i({source}) from=0 to={number(mark)}")
+            for node in point.finals:
+                lines.append(f".meas tran m{k}_v_{node.lower()} find v({node}) at={number(mark)}")
     return lines
 
 
@@ -140,7 +168,7 @@ def render(circuit: Circuit, sources, loads, point: Point | None = None) -> str:
         vdd=number(circuit.vdd),
         sources=[
             dict(pin=s.pin, node=s.node, v1=number(s.v1), v2=number(s.v2),
-                 delay=number(s.delay), ramp=number(s.ramp))
+                 delay=number(s.delay), ramp=number(s.ramp), width=number(s.width), period=number(s.period))
             for s in sources
         ],
         instances=[dict(name=i.name, ports=list(i.ports), cell=i.cell) for i in circuit.instances],

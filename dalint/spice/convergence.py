@@ -2,8 +2,6 @@
 
 from __future__ import annotations
 
-from dataclasses import replace
-
 from .bench import Point
 
 WINDOW_DOUBLINGS = 3
@@ -25,13 +23,18 @@ def problem(point: Point, result: dict) -> str | None:
     for node, target in zip(point.finals, point.targets):
         if abs(result["finals"][node] - target) > SETTLE_FRACTION * point.circuit.vdd:
             return f"{node} at {result['finals'][node]:.4f} V, not settled to {target:.3f} V"
+    for k, (mark, targets) in enumerate(zip(point.marks, point.mark_targets)):
+        for node, target in zip(point.finals, targets):
+            value = result["marked"]["levels"][node][k]
+            if abs(value - target) > SETTLE_FRACTION * point.circuit.vdd:
+                return f"{node} at {value:.4f} V at {mark:.4g} s, not settled to {target:.3f} V"
     return None
 
 
 def trials(point: Point) -> list[Point]:
     if point.analysis != "tran":
         return [point]
-    return [replace(point, stop=point.stop * 2**doubling) for doubling in range(WINDOW_DOUBLINGS + 1)]
+    return [point.stretched(2**doubling) for doubling in range(WINDOW_DOUBLINGS + 1)]
 
 
 def converge(lookup, point: Point) -> dict | None:

@@ -34,6 +34,10 @@ def integral(time_: np.ndarray, wave: np.ndarray) -> float:
     return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time_)))
 
 
+def running_integral(time_: np.ndarray, wave: np.ndarray) -> np.ndarray:
+    return np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time_))])
+
+
 class Session:
     """Owns the process's NgSpice and its run folder, and holds one circuit."""
 
@@ -58,7 +62,8 @@ class Session:
         for source in point.sources:
             self.spice.alter(
                 f"@v{source.pin}[pulse] = [ {number(source.v1)} {number(source.v2)} "
-                f"{number(source.delay)} {number(source.ramp)} {number(source.ramp)} 1 2 ]"
+                f"{number(source.delay)} {number(source.ramp)} {number(source.ramp)} "
+                f"{number(source.width)} {number(source.period)} ]"
             )
         for load in point.loads:
             self.spice.alter(f"c{load.node} = {number(load.value)}")
@@ -112,8 +117,15 @@ class Session:
         }
         charges = {source: integral(time_, waves[f"{source.lower()}#branch"]) for source in point.charges}
         finals = {node: float(waves[node.lower()][-1]) for node in point.finals}
-        return {"crossings": crossings, "charges": charges, "finals": finals,
-                "end": float(time_[-1]), "stop": point.stop}
+        result = {"crossings": crossings, "charges": charges, "finals": finals,
+                  "end": float(time_[-1]), "stop": point.stop}
+        if point.marks:
+            marks = np.asarray(point.marks)
+            result["marked"] = {
+                "charges": {source: np.interp(marks, time_, running_integral(time_, waves[f"{source.lower()}#branch"]))
+                            .tolist() for source in point.charges},
+                "levels": {node: np.interp(marks, time_, waves[node.lower()]).tolist() for node in point.finals}}
+        return result
 
     def _op(self, point: Point) -> dict:
         self._analyse("op")
