@@ -285,6 +285,51 @@ def slowest_of(delays, slews):
     return delays[pick, columns], slews[pick, columns], pick
 
 
+# toggle bench
+
+TOGGLE_EDGES = 4
+RECORDED_EDGES = (2, 3)
+
+
+def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: float, loads: dict[str, float],
+                 half: float, factor: float = 1.0) -> Point:
+    """The pin rises, falls, rises and falls in one side state, `half` apart; a mark at every edge's start
+    and at the end splits the supply charge by edge."""
+    side = state.as_dict()
+    ramp = setup.slew_ramp(slew)
+    sources = []
+    for other_pin in setup.cell.inputs:
+        if other_pin == pin:
+            sources.append(Source(pin, pin, 0.0, setup.vdd, EDGE_DELAY, ramp, half=half))
+        else:
+            held = level(setup, side[other_pin])
+            sources.append(Source(other_pin, other_pin, held, held, EDGE_DELAY, 1e-12))
+    outputs = tuple(setup.cell.outputs)
+    settled = {value: tuple(level(setup, final_value(setup, out, side, pin, value)) for out in outputs)
+               for value in (0, 1)}
+    marks = tuple(EDGE_DELAY + k * half for k in range(TOGGLE_EDGES + 1))
+    stop = marks[-1]
+    return Point(
+        circuit=circuit, sources=tuple(sources), loads=tuple(Load(out, loads[out]) for out in outputs),
+        analysis="tran", stop=stop, step=step_for(half, factor, ramp), charges=("VPWR", "VPB"),
+        finals=outputs, targets=settled[0], marks=marks,
+        mark_targets=tuple(settled[k % 2] for k in range(TOGGLE_EDGES + 1)))
+
+
+def toggle_half(setup: Setup, pin: str, slew: float, loads: dict[str, float]) -> float:
+    """Time each level of a toggle is held: every arc of the pin settles, both edges, as in window()."""
+    guess = 20e-12
+    for arc in setup.arcs:
+        if arc.related_pin == pin:
+            for edge in ("rise", "fall"):
+                guess = max(guess, kit_edge_time(setup, arc, edge, slew, loads[arc.output]))
+    return setup.slew_ramp(slew) + 3 * guess + 20e-12
+
+
+def base_loads(setup: Setup) -> dict[str, float]:
+    return {out: other_load(setup, out) for out in setup.cell.outputs}
+
+
 # unseen gate
 
 def unseen_draw(name: str, index_1: np.ndarray, index_2: np.ndarray) -> list[tuple[float, float]]:
