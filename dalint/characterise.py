@@ -11,8 +11,9 @@ import numpy as np
 from . import arcs as arcs_module
 from .arcs import Arc, State
 from .kit import CELL_PREFIX
+from .measure import energy
 from .measure.capacitance import matched_capacitance, pin_charge
-from .measure.interp import bilinear
+from .measure.interp import bilinear, linear
 from .measure.timing import MeasureError, delay_and_slew, probes, trip_points
 from .netlist import subckt_ports
 from .spice.bench import Circuit, Instance, Load, Point, Source
@@ -110,6 +111,7 @@ class CellResult:
     step_tests: list[dict] = field(default_factory=list)
     refined: dict[str, dict] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
+    power: list = field(default_factory=list)
 
 
 # circuits
@@ -328,6 +330,47 @@ def toggle_half(setup: Setup, pin: str, slew: float, loads: dict[str, float]) ->
 
 def base_loads(setup: Setup) -> dict[str, float]:
     return {out: other_load(setup, out) for out in setup.cell.outputs}
+
+
+def toggle_loads(setup: Setup, output: str | None, load: float | None) -> dict[str, float]:
+    loads = base_loads(setup)
+    if output is not None:
+        loads[output] = load
+    return loads
+
+
+def toggle_at(setup: Setup, circuit: Circuit, pin: str, state: State, slew: float, output: str | None,
+              load: float | None, factor: float) -> Point:
+    loads = toggle_loads(setup, output, load)
+    return toggle_point(setup, circuit, pin, state, slew, loads, toggle_half(setup, pin, slew, loads), factor)
+
+
+def toggle_raw(setup: Setup, point: Point, result: dict, pin: str, state: State, what: str) -> dict:
+    """Supply energy and the rising loads' share per edge, with the marks and the input ramp."""
+    side = state.as_dict()
+    rising = []
+    for k in range(TOGGLE_EDGES):
+        before, after = k % 2, 1 - k % 2
+        rising.append({out for out in setup.cell.outputs
+                       if not final_value(setup, out, side, pin, before) and final_value(setup, out, side, pin, after)})
+    loads = {load.node: load.value for load in point.loads}
+    ramp = next(source.ramp for source in point.sources if source.pin == pin)
+    return dict(supply=energy.edge_supply(result, setup.vdd, what),
+                load=energy.edge_load(result, setup.vdd, loads, rising, what),
+                marks=list(point.marks), ramp=ramp)
+
+
+def toggle_energy(setup: Setup, raw: dict, k: int, pin: str, state: State, leakage: dict[State, float]) -> float:
+    """Edge k of a toggle run less its rising loads' charge and the leakage over its window."""
+    side = state.as_dict()
+    vectors = [vector_of(setup, {**side, pin: value}) for value in (k % 2, 1 - k % 2)]
+    start, end = raw["marks"][k], raw["marks"][k + 1]
+    spent = energy.leakage_energy(leakage[vectors[0]], leakage[vectors[1]], start, start + raw["ramp"] / 2, end)
+    return raw["supply"][k] - raw["load"][k] - spent
+
+
+def vector_of(setup: Setup, values: dict[str, int]) -> State:
+    return State(tuple((pin, int(values[pin])) for pin in setup.cell.inputs))
 
 
 # unseen gate
@@ -583,3 +626,116 @@ def cell_job(setup: Setup, shared: dict):
     result.leakage = [(vector, leakage_power(setup, vector, run))
                       for vector, run in zip(vectors, requests[leakage_handle])]
     return result
+
+
+# energy tables
+
+ENERGY_ERROR_PCT = 5.0
+ENERGY_ERROR_J = 0.5e-15
+
+
+@dataclass
+class PowerGroup:
+    """One written internal_power group: tables keyed by the edge of the pin it sits on."""
+    pin: str
+    related_pin: str | None
+    state: State
+    tables: dict[str, tuple]
+    unseen: dict[str, list[dict]] = field(default_factory=dict)
+    excess: dict[str, float] = field(default_factory=dict)
+    joint: tuple[str, ...] = ()
+    gate: dict | None = None
+
+    @property
+    def name(self) -> str:
+        where = f"{self.pin}/{self.related_pin}" if self.related_pin else f"{self.pin}/hidden"
+        return f"{where} when {self.state.when or '-'}"
+
+
+def energy_gate(group: PowerGroup) -> dict:
+    """Worst unseen error of a group's tables, as a share of 5 % or 0.5 fJ."""
+    worst = None
+    for edge, points in group.unseen.items():
+        index_1, index_2, values = group.tables[edge]
+        for point in points:
+            if index_2 is None:
+                predicted = linear(index_1, values, point["slew"])
+            else:
+                predicted = bilinear(index_1, index_2, values, point["slew"], point["load"])
+            reference = point["energy"]
+            if not (np.isfinite(predicted) and np.isfinite(reference)):
+                raise MeasureError(f"{group.name}: energy at slew {point['slew']:.3e} s is not a number")
+            error = float(predicted) - reference
+            ratio = abs(error) / max(ENERGY_ERROR_PCT / 100 * abs(reference), ENERGY_ERROR_J)
+            row = dict(edge=edge, slew=point["slew"], load=point.get("load"), table=float(predicted),
+                       ngspice=reference, error_fj=error * 1e15,
+                       error_pct=100 * error / reference if reference else float("inf"), ratio=ratio)
+            if worst is None or ratio > worst["ratio"]:
+                worst = row
+    if worst is None:
+        raise MeasureError(f"{group.name}: no unseen energy points")
+    return dict(group=group.name, passed=bool(worst["ratio"] <= 1.0), worst=worst)
+
+
+def hidden_groups(setup: Setup, outcome, leakage: dict[State, float]) -> list[PowerGroup]:
+    """Hidden energy of each holding state on its input pin, by slew; the second pair is written."""
+    groups = []
+    for s, state in enumerate(outcome.states):
+        group = PowerGroup(outcome.pin, None, state, {})
+        for edge, k in (("rise", 2), ("fall", 3)):
+            index_1 = outcome.grids[edge][0]
+            values = np.array([toggle_energy(setup, outcome.grid[(s, float(x), None)], k, outcome.pin, state, leakage)
+                               for x in index_1])
+            group.tables[edge] = (index_1, None, values)
+            group.unseen[edge] = [dict(slew=x, energy=toggle_energy(setup, outcome.unseen[(s, x, None)], k,
+                                                                    outcome.pin, state, leakage))
+                                  for x, _ in outcome.draws[edge]]
+            first = [toggle_energy(setup, outcome.grid[(s, float(x), None)], k - 2, outcome.pin, state, leakage)
+                     for x in index_1]
+            group.excess[edge] = float(max(np.subtract(first, values), key=abs))
+        groups.append(group)
+    return groups
+
+
+def internal_groups(setup: Setup, outcome, leakage: dict[State, float], hidden: list[PowerGroup]) -> list[PowerGroup]:
+    """Output internal energy of each sensitizing state, one table per output edge on its timing grid.
+
+    The input pin's own groups that hold in the state are taken off, as an STA tool adds them on the same
+    toggle; with hidden groups on holding states only, none holds here. An event that switches another
+    output too is split (see energy.joint_split)."""
+    arc = outcome.arc
+    pin = arc.related_pin
+    own = [(group.state.when, {edge: (lambda x, table=group.tables[edge]: float(linear(table[0], table[2], x)))
+                               for edge in ("rise", "fall")})
+           for group in hidden if group.pin == pin]
+    groups = []
+    for s, state in enumerate(outcome.states):
+        side = state.as_dict()
+        joint = tuple(out for out in setup.cell.outputs if out != arc.output
+                      and final_value(setup, out, side, pin, 0) != final_value(setup, out, side, pin, 1))
+        group = PowerGroup(arc.output, pin, state, {}, joint=joint)
+        for input_edge, k in (("rise", 2), ("fall", 3)):
+            index_1, index_2 = outcome.grids[input_edge]
+            before = {**side, pin: k % 2}
+
+            def internal(raw, x, edge_index=k):
+                return (toggle_energy(setup, raw, edge_index, pin, state, leakage)
+                        - energy.input_share(own, before, input_edge, x))
+
+            values = np.array([[internal(outcome.grid[(s, float(x), float(y))], x) for y in index_2]
+                               for x in index_1])
+            first = np.array([[internal(outcome.grid[(s, float(x), float(y))], x, k - 2) for y in index_2]
+                              for x in index_1])
+            unseen = [dict(slew=x, load=y, energy=internal(outcome.unseen[(s, x, y)], x))
+                      for x, y in outcome.draws[input_edge]]
+            output_edge = arc.output_edge(input_edge)
+            group.excess[output_edge] = float((first - values).flat[np.argmax(np.abs(first - values))])
+            if joint:
+                base = other_load(setup, arc.output)
+                for point in unseen:
+                    point["energy"] -= 0.5 * float(bilinear(index_1, index_2, values, point["slew"], base))
+                values = energy.joint_split(values, index_2, base)
+            group.tables[output_edge] = (index_1, index_2, values)
+            group.unseen[output_edge] = unseen
+        groups.append(group)
+    return groups

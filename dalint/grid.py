@@ -2,15 +2,17 @@
 
 from __future__ import annotations
 
+import zlib
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from .characterise import (
-    STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, GateResult, Table, judge, kit_index, reduce_states, slowest_of,
-    sweep_points, unseen_draw,
+    STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, UNSEEN_PER_TABLE, UNSEEN_SEED, GateResult, Table, judge,
+    kit_index, reduce_states, slowest_of, sweep_points, toggle_at, toggle_raw, unseen_draw,
 )
 from .measure.interp import bilinear
+from .measure.timing import MeasureError
 
 REFINE_ROUNDS = 3
 MAX_AXIS_POINTS = 12
@@ -235,3 +237,164 @@ def gate_of(setup, index_1, index_2, delay, slew, draw, reference_delay, referen
                    for (x, y), d, s in zip(draw, reference_delay, reference_slew)]
     gate.when = when
     return gate
+
+
+# energy tables
+
+RECORDED = {"rise": 2, "fall": 3}
+FIRST = {"rise": 0, "fall": 1}
+STEP_ENERGY_PCT = 0.5
+STEP_ENERGY_J = 0.05e-15
+
+
+@dataclass
+class EnergyOutcome:
+    """Raw toggle runs of one arc's states (output energy) or one pin's holding states (hidden energy).
+
+    `grids` and `draws` are keyed by input edge; raw runs by (state index, slew, load)."""
+    name: str
+    pin: str
+    states: tuple
+    arc: object = None
+    grids: dict = field(default_factory=dict)
+    draws: dict = field(default_factory=dict)
+    grid: dict = field(default_factory=dict)
+    unseen: dict = field(default_factory=dict)
+    step_tests: list[dict] = field(default_factory=list)
+    failed: str | None = None
+
+
+def lockstep(*jobs):
+    """Several jobs advanced together, one round asking for all their points; returns their values."""
+    values = [None] * len(jobs)
+    asked = {}
+    for k, job in enumerate(jobs):
+        try:
+            asked[k] = next(job)
+        except StopIteration as stop:
+            values[k] = stop.value
+    while asked:
+        results = yield [point for points in asked.values() for point in points]
+        start = 0
+        following = {}
+        for k, points in asked.items():
+            part = results[start:start + len(points)]
+            start += len(points)
+            try:
+                following[k] = jobs[k].send(part)
+            except StopIteration as stop:
+                values[k] = stop.value
+        asked = following
+    return values
+
+
+def arc_job(setup, circuit, arc):
+    """Both timing tables of an arc, then the energy of its states on their grids."""
+    outcomes = yield from lockstep(table_job(setup, circuit, arc, "rise"), table_job(setup, circuit, arc, "fall"))
+    power = yield from energy_job(setup, circuit, arc, outcomes)
+    return outcomes + [power]
+
+
+def within_energy_step(a: float, b: float) -> bool:
+    return abs(a - b) <= max(STEP_ENERGY_PCT / 100 * abs(b), STEP_ENERGY_J)
+
+
+def _toggle_runs(setup, circuit, pin, states, output, pairs, factor):
+    keys = [(s, x, y) for s in range(len(states)) for x, y in pairs]
+    return keys, [toggle_at(setup, circuit, pin, states[s], x, output, y, factor) for s, x, y in keys]
+
+
+def _raw_runs(setup, pin, states, keys, points, results, outcome):
+    raw = {}
+    for key, point, result in zip(keys, points, results, strict=True):
+        what = f"{setup.cell.name} {outcome.name} toggle at state {states[key[0]].when or '-'}"
+        try:
+            raw[key] = toggle_raw(setup, point, result, pin, states[key[0]], what)
+        except MeasureError as error:
+            outcome.failed = str(error)[:500]
+            return None
+    return raw
+
+
+def toggle_job(setup, circuit, outcome, output, grids, draws, checks):
+    """Toggle runs on the grid points, the unseen points and the step test, halving the step until the
+    recorded edges agree at half the step."""
+    pairs = list(dict.fromkeys(pair for grid in grids.values() for pair in grid))
+    unseen_pairs = list(dict.fromkeys(pair for draw in draws.values() for pair in draw))
+    again = unseen_pairs + [pair for pair in checks if pair not in unseen_pairs]
+    factor = 1.0
+    for halving in range(STEP_TEST_HALVINGS + 1):
+        grid_keys, grid_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output, pairs, factor)
+        unseen_keys, unseen_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output,
+                                                  unseen_pairs, factor)
+        fine_keys, fine_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output, again,
+                                              factor / 2)
+        results = yield grid_points + unseen_points + fine_points
+        runs = []
+        for keys, points, part in ((grid_keys, grid_points, results[:len(grid_points)]),
+                                   (unseen_keys, unseen_points,
+                                    results[len(grid_points):len(grid_points) + len(unseen_points)]),
+                                   (fine_keys, fine_points, results[len(grid_points) + len(unseen_points):])):
+            raw = _raw_runs(setup, outcome.pin, outcome.states, keys, points, part, outcome)
+            if raw is None:
+                return outcome
+            runs.append(raw)
+        grid, unseen, fine = runs
+        coarse = {**grid, **unseen}
+        worst = 0.0
+        agree = True
+        for key, halved in fine.items():
+            for k in RECORDED.values():
+                a = coarse[key]["supply"][k] - coarse[key]["load"][k]
+                b = halved["supply"][k] - halved["load"][k]
+                agree &= within_energy_step(a, b)
+                worst = max(worst, abs(a - b))
+        outcome.step_tests.append(dict(table=outcome.name, step_factor=factor, agree=bool(agree),
+                                       worst_fj=worst * 1e15))
+        if agree:
+            outcome.grid, outcome.unseen = grid, unseen
+            return outcome
+        factor /= 2
+    outcome.failed = f"energy step test did not hold after {STEP_TEST_HALVINGS} halvings"
+    return outcome
+
+
+def energy_job(setup, circuit, arc, outcomes):
+    """Toggle runs of every state of an arc, on the union of its two timing grids."""
+    outcome = EnergyOutcome(f"{arc.output}/{arc.related_pin}/{arc.sense}/energy", arc.related_pin, arc.states, arc)
+    for timing in outcomes:
+        if timing.table is None or timing.failed:
+            outcome.failed = "no energy without both timing tables"
+            return outcome
+        table = timing.table
+        outcome.grids[table.input_edge] = (table.index_1, table.index_2)
+    grids, checks = {}, []
+    for edge, (index_1, index_2) in outcome.grids.items():
+        grids[edge] = [(float(x), float(y)) for x in index_1 for y in index_2]
+        outcome.draws[edge] = unseen_draw(f"{setup.cell.name}/{setup.corner.name}/{outcome.name}/{edge}",
+                                          index_1, index_2)
+        checks += [(float(index_1[i]), float(index_2[j])) for i, j in step_test_cells(index_1, index_2)]
+    return (yield from toggle_job(setup, circuit, outcome, arc.output, grids, outcome.draws, checks))
+
+
+def hidden_job(setup, circuit, pin, states, index_1):
+    """Toggle runs of every holding state of a pin, by slew alone."""
+    outcome = EnergyOutcome(f"{pin}/hidden", pin, tuple(states))
+    index_1 = np.asarray(index_1, dtype=float)
+    outcome.grids = {edge: (index_1, None) for edge in ("rise", "fall")}
+    slews = unseen_slews(f"{setup.cell.name}/{setup.corner.name}/{outcome.name}", index_1)
+    outcome.draws = {edge: [(x, None) for x in slews] for edge in ("rise", "fall")}
+    grid = {edge: [(float(x), None) for x in index_1] for edge in ("rise", "fall")}
+    checks = [(float(index_1[0]), None), (float(index_1[len(index_1) // 2]), None)]
+    return (yield from toggle_job(setup, circuit, outcome, None, grid, outcome.draws, checks))
+
+
+def unseen_slews(name: str, index_1: np.ndarray) -> list[float]:
+    """Slews off the grid; the first sits in the last interval."""
+    rng = np.random.default_rng([UNSEEN_SEED, zlib.crc32(name.encode())])
+    last = len(index_1) - 2
+    slews = []
+    for k in range(UNSEEN_PER_TABLE):
+        i = last if k == 0 else int(rng.integers(0, last + 1))
+        slews.append(float(index_1[i] + rng.uniform(0.15, 0.85) * (index_1[i + 1] - index_1[i])))
+    return slews

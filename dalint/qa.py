@@ -11,15 +11,16 @@ from pathlib import Path
 
 from . import arcs as arcs_module
 from .chain import ChainError, failure_text, ring_chain, run_chains
-from .characterise import (DRIVER, Limits, Setup, calibration, cell_circuit, cell_job,
-                           driver_circuit)
-from .grid import table_job
+from .characterise import (DRIVER, Limits, Setup, calibration, cell_circuit, cell_job, driver_circuit,
+                           energy_gate, hidden_groups, internal_groups, kit_index)
+from .checks.power import check_power_written, load_slope
+from .grid import arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
 from .checks.gate import check_written
 from .kit import CELL_PREFIX, find_kit, full_name, parse_corner
 from .liberty.header import read_header
 from .liberty.read import read_cell
-from .liberty.write import templates_of, write_fragment, write_library
+from .liberty.write import power_templates_of, templates_of, write_fragment, write_library
 from .netlist import NetlistError, extracted
 from .spice.pool import Pool, Unit, figures_line
 
@@ -107,7 +108,13 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     for setup in setups:
         circuit = cell_circuit(setup)
         jobs_of_cell = [cell_job(setup, shared)]
-        jobs_of_cell += [table_job(setup, circuit, arc, edge) for arc in setup.arcs for edge in ("rise", "fall")]
+        jobs_of_cell += [arc_job(setup, circuit, arc) for arc in setup.arcs]
+        holding = arcs_module.holding_states(setup.cell.inputs,
+                                             {out: setup.cell.pins[out].function for out in setup.cell.outputs})
+        for pin, states in holding.items():
+            if states:
+                arc = next(arc for arc in setup.arcs if arc.related_pin == pin)
+                jobs_of_cell.append(hidden_job(setup, circuit, pin, states, kit_index(setup, arc, "rise")[0]))
         units.append(Unit(setup.cell.name.removeprefix(CELL_PREFIX), jobs_of_cell,
                           {circuit, driver_circuit(setup, with_cell=True)}))
     with Pool(jobs, build, progress=lambda text: print(text, flush=True)) as pool:
@@ -121,24 +128,43 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
               started)
 
     results = []
-    for result, *tables in outcomes:
+    power_records = []
+    for setup, (result, *jobs_done) in zip(setups, outcomes):
         results.append(result)
-        for outcome in tables:
-            result.step_tests += outcome.step_tests
-            result.refined[outcome.name] = outcome.added
-            if outcome.table is not None:
-                result.tables.append(outcome.table)
-                result.gates[outcome.name] = outcome.gate
-                result.state_gates[outcome.name] = outcome.state_gates
-            if outcome.failed:
-                result.failed[outcome.name] = outcome.failed
+        energies = []
+        for done in jobs_done:
+            tables = done if isinstance(done, list) else [done]
+            for outcome in tables:
+                result.step_tests += outcome.step_tests
+                if hasattr(outcome, "states"):
+                    energies.append(outcome)
+                    continue
+                result.refined[outcome.name] = outcome.added
+                if outcome.table is not None:
+                    result.tables.append(outcome.table)
+                    result.gates[outcome.name] = outcome.gate
+                    result.state_gates[outcome.name] = outcome.state_gates
+                if outcome.failed:
+                    result.failed[outcome.name] = outcome.failed
+        power_misses = compose_power(setup, result, energies)
+        if power_misses:
+            run.check_failures += [f"power {setup.cell.name}: {miss}" for miss in power_misses]
+            run.misses.append(f"cell:{setup.cell.name}/{corner_name}/power  {'; '.join(power_misses)}"[:900])
 
+    kept = []
     for setup, result in zip(setups, results):
         cell = setup.cell
         left_out = arcs_left_out(result.failed)
         for arc_name, reasons in left_out.items():
             run.misses.append(f"arc:{cell.name}/{corner_name}/{arc_name}  {'; '.join(reasons)}")
         result.tables = [table for table in result.tables if arc_of(table.name) not in left_out]
+        result.power = [group for group in result.power
+                        if group.related_pin is None or f"{group.pin}/{group.related_pin}" not in
+                        {"/".join(name.split("/")[:2]) for name in left_out}]
+        report["cells"][cell.name] = cell_report(result)
+        if any(row.startswith(f"cell:{cell.name}/") for row in run.misses):
+            continue
+        kept.append(result)
         path = build / "fragments" / corner_name / f"{cell.name}.lib"
         write_fragment(path, cell, header, result)
         fragments.append(path)
@@ -147,15 +173,20 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                 records.append(dict(cell=cell.name, table=table.name, when=gate.when, output=table.arc.output,
                                     related_pin=table.arc.related_pin, sense=table.arc.sense,
                                     output_edge=table.output_edge, points=gate.unseen))
-        report["cells"][cell.name] = cell_report(result)
+        for group in result.power:
+            for edge, points in group.unseen.items():
+                power_records.append(dict(cell=cell.name, pin=group.pin, related_pin=group.related_pin,
+                                          when=group.state.when or None, edge=edge, points=points))
+    results = kept
 
     started = time.monotonic()
     name = library_name or f"dalint__{corner_name}"
     library = build / "lib" / corner_name / f"{name}.lib"
-    write_library(library, header, name, fragments, templates_of(results))
+    write_library(library, header, name, fragments, templates_of(results), power_templates_of(results))
     record_path = build / "reports" / corner_name / "unseen.json"
     record_path.parent.mkdir(parents=True, exist_ok=True)
-    record_path.write_text(json.dumps(dict(corner=corner_name, library=str(library), tables=records), indent=1))
+    record_path.write_text(json.dumps(dict(corner=corner_name, library=str(library), tables=records,
+                                           power=power_records), indent=1))
     report["simulation"] = run.figures
 
     for row in check_written(library, records, limits, header):
@@ -174,6 +205,21 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                 + ", ".join(f"{edge} {row['written'][edge] * 1e15:.2f} fF against {row['second'][edge] * 1e15:.2f} fF"
                             for edge in ("rise", "fall"))
                 + f" from an ideal ramp (bound {100 * SECOND_SIMULATION_BOUND:.0f} %)")
+    for row in check_power_written(library, power_records, header):
+        if not row["passed"]:
+            worst = row["worst"]
+            run.written_failures.append(
+                f"{row['cell']} {row['group']} {worst['edge']} energy: {worst['error_fj']:+.3f} fJ "
+                f"({worst['error_pct']:+.2f} %) at slew {worst['slew'] * 1e12:.1f} ps")
+    for setup in setups:
+        if any(result.name == setup.cell.name for result in results):
+            slope = load_slope(library, setup.cell.name, header)
+            report["cells"][setup.cell.name]["load_slope"] = slope
+            if not slope["passed"]:
+                run.check_failures.append(
+                    f"{setup.cell.name} load slope: internal {slope['edge']} energy of {slope['pin']} grows "
+                    f"{slope['slope_fj_per_ff']:.3f} fJ/fF, not below half of VDD^2 "
+                    f"({slope['vdd_squared_fj_per_ff']:.3f} fJ/fF)")
     (build / "reports" / corner_name / "qa.json").write_text(json.dumps(report, indent=1))
     run.stage("write and check written library", started)
 
@@ -206,6 +252,33 @@ def arcs_left_out(failed: dict[str, str]) -> dict[str, list[str]]:
     return left_out
 
 
+def compose_power(setup, result, energies) -> list[str]:
+    """Hidden groups first, since the output groups take off the input share; then the unseen gate."""
+    misses = []
+    leakage = dict(result.leakage)
+    hidden = []
+    for outcome in energies:
+        if outcome.arc is None:
+            if outcome.failed:
+                misses.append(f"{outcome.name}: {outcome.failed}")
+            else:
+                hidden += hidden_groups(setup, outcome, leakage)
+    result.power = list(hidden)
+    for outcome in energies:
+        if outcome.arc is not None and not outcome.failed:
+            result.power += internal_groups(setup, outcome, leakage, hidden)
+        elif outcome.arc is not None and outcome.failed != "no energy without both timing tables":
+            misses.append(f"{outcome.name}: {outcome.failed}")
+    for group in result.power:
+        gate = group.gate = energy_gate(group)
+        if not gate["passed"]:
+            worst = gate["worst"]
+            misses.append(f"{group.name} {worst['edge']} energy {worst['error_fj']:+.3f} fJ "
+                          f"({worst['error_pct']:+.2f} %) at slew {worst['slew'] * 1e12:.1f} ps"
+                          + (f", load {worst['load'] * 1e15:.2f} fF" if worst["load"] is not None else ""))
+    return misses
+
+
 def cell_report(result) -> dict:
     return dict(
         tables={table.name: dict(worst=result.gates[table.name].worst, step=table.step,
@@ -219,6 +292,10 @@ def cell_report(result) -> dict:
         delay_matching_ff={pin: {edge: value * 1e15 for edge, value in edges.items()}
                            for pin, edges in result.delay_matching.items()},
         leakage_pw={state.when: power * 1e12 for state, power in result.leakage},
+        power={group.name: dict(worst=gate["worst"], passed=gate["passed"],
+                                first_toggle_excess_fj={edge: value * 1e15 for edge, value in group.excess.items()},
+                                joint=list(group.joint))
+               for group, gate in ((group, group.gate) for group in result.power)},
         step_tests=result.step_tests,
         refined={name: {axis: [value for value in values] for axis, values in added.items()}
                  for name, added in result.refined.items() if added["index_1"] or added["index_2"]},

@@ -29,12 +29,15 @@ def _numbers(values, scale: float) -> str:
 
 def _table(name: str, template: str, index_1, index_2, values, time_unit, cap_unit, value_unit, indent) -> list[str]:
     pad = " " * indent
-    rows = [f'"{_numbers(row, value_unit)}"' for row in np.atleast_2d(values)]
     lines = [f"{pad}{name} (\"{template}\") {{",
-             f"{pad}    index_1(\"{_numbers(index_1, time_unit)}\");",
-             f"{pad}    index_2(\"{_numbers(index_2, cap_unit)}\");"]
-    joiner = ", \\\n" + pad + "        "
-    lines.append(f"{pad}    values({joiner.join(rows)});")
+             f"{pad}    index_1(\"{_numbers(index_1, time_unit)}\");"]
+    if index_2 is None:
+        lines.append(f"{pad}    values(\"{_numbers(values, value_unit)}\");")
+    else:
+        rows = [f'"{_numbers(row, value_unit)}"' for row in np.atleast_2d(values)]
+        lines.append(f"{pad}    index_2(\"{_numbers(index_2, cap_unit)}\");")
+        joiner = ", \\\n" + pad + "        "
+        lines.append(f"{pad}    values({joiner.join(rows)});")
     lines.append(f"{pad}}}")
     return lines
 
@@ -43,9 +46,29 @@ def template_name(rows: int, columns: int) -> str:
     return f"delay_{rows}x{columns}"
 
 
+def power_template_name(rows: int, columns: int | None) -> str:
+    return f"hidden_{rows}" if columns is None else f"energy_{rows}x{columns}"
+
+
+def _power(group, t: float, c: float, e: float) -> list[str]:
+    """One internal_power group: output energy with its related pin, or hidden energy on an input."""
+    lines = ["            internal_power () {"]
+    if group.related_pin:
+        lines.append(f"                related_pin : \"{group.related_pin}\";")
+    if group.state.when:
+        lines.append(f"                when : \"{group.state.when}\";")
+    for edge in ("rise", "fall"):
+        index_1, index_2, values = group.tables[edge]
+        template = power_template_name(len(index_1), None if index_2 is None else len(index_2))
+        lines += _table(f"{edge}_power", template, index_1, index_2, values, t, c, e, 16)
+    lines.append("            }")
+    return lines
+
+
 def fragment(cell, header, result) -> str:
     """One cell group with our own tables, capacitances and leakage; structure from the kit cell."""
     t, c, p = header.time_unit, header.capacitance_unit, header.leakage_unit
+    e = c * header.voltage_unit ** 2
     lines = [f"    cell (\"{cell.name}\") {{"]
 
     for state, power in result.leakage:
@@ -76,6 +99,9 @@ def fragment(cell, header, result) -> str:
             lines += [f"            capacitance : {(capacitance['rise'] + capacitance['fall']) / 2 / c:.7g};",
                       f"            rise_capacitance : {capacitance['rise'] / c:.7g};",
                       f"            fall_capacitance : {capacitance['fall'] / c:.7g};"]
+            for group in result.power:
+                if group.pin == pin.name and group.related_pin is None:
+                    lines += _power(group, t, c, e)
         else:
             lines.append(f"            function : \"{pin.function}\";")
             if "power_down_function" in pin.attrs:
@@ -97,6 +123,9 @@ def fragment(cell, header, result) -> str:
                         lines += _timing(related, sense, state,
                                          [(table, table.state_delay[k], table.state_slew[k]) for table in members],
                                          t, c)
+            for group in result.power:
+                if group.pin == pin.name and group.related_pin is not None:
+                    lines += _power(group, t, c, e)
         lines.append("        }")
     lines.append("    }")
     return "\n".join(lines) + "\n"
@@ -128,7 +157,8 @@ def _quote(value: str) -> str:
     return value if finite(value) is not None else f"\"{value}\""
 
 
-def header_text(header, name: str, templates: set[tuple[int, int]]) -> str:
+def header_text(header, name: str, templates: set[tuple[int, int]],
+                power_templates: set[tuple[int, int | None]] = frozenset()) -> str:
     def pct(value: float) -> str:
         return f"{100 * value:.6g}"
 
@@ -171,6 +201,15 @@ def header_text(header, name: str, templates: set[tuple[int, int]]) -> str:
                   f"        index_1 (\"{', '.join(str(k + 1) for k in range(rows))}\");",
                   f"        index_2 (\"{', '.join(str(k + 1) for k in range(columns))}\");",
                   "    }"]
+    for rows, columns in sorted(power_templates, key=lambda size: (size[1] is not None, size)):
+        lines += [f"    power_lut_template (\"{power_template_name(rows, columns)}\") {{",
+                  "        variable_1 : input_transition_time;"]
+        if columns is not None:
+            lines.append("        variable_2 : total_output_net_capacitance;")
+        lines.append(f"        index_1 (\"{', '.join(str(k + 1) for k in range(rows))}\");")
+        if columns is not None:
+            lines.append(f"        index_2 (\"{', '.join(str(k + 1) for k in range(columns))}\");")
+        lines.append("    }")
     rows = [f"\"{_numbers(row, t)}\"" for row in waveform.times]
     lines += ["    normalized_driver_waveform (\"driver_waveform_template\") {",
               f"        driver_waveform_name : \"{waveform.name}\";",
@@ -193,13 +232,18 @@ def templates_of(results) -> set[tuple[int, int]]:
     return {(len(table.index_1), len(table.index_2)) for result in results for table in result.tables}
 
 
+def power_templates_of(results) -> set[tuple[int, int | None]]:
+    return {(len(index_1), None if index_2 is None else len(index_2))
+            for result in results for group in result.power for index_1, index_2, _ in group.tables.values()}
+
+
 def write_fragment(path: Path, cell, header, result) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"/* {GENERATED} */\n" + fragment(cell, header, result))
 
 
-def write_library(path: Path, header, name: str, fragments: list[Path], templates) -> None:
-    body = [header_text(header, name, templates)]
+def write_library(path: Path, header, name: str, fragments: list[Path], templates, power_templates=frozenset()) -> None:
+    body = [header_text(header, name, templates, power_templates)]
     for fragment_path in fragments:
         text = fragment_path.read_text()
         body.append(text.split("*/\n", 1)[1] if text.startswith("/*") else text)
