@@ -290,11 +290,10 @@ def slowest_of(delays, slews):
 # toggle bench
 
 TOGGLE_EDGES = 4
-RECORDED_EDGES = (2, 3)
 
 
 def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: float, loads: dict[str, float],
-                 half: float, factor: float = 1.0) -> Point:
+                 half: float, factor: float = 1.0, edges: int = TOGGLE_EDGES) -> Point:
     """The pin rises, falls, rises and falls in one side state, `half` apart; a mark at every edge's start
     and at the end splits the supply charge by edge."""
     side = state.as_dict()
@@ -309,13 +308,13 @@ def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: f
     outputs = tuple(setup.cell.outputs)
     settled = {value: tuple(level(setup, final_value(setup, out, side, pin, value)) for out in outputs)
                for value in (0, 1)}
-    marks = tuple(EDGE_DELAY + k * half for k in range(TOGGLE_EDGES + 1))
+    marks = tuple(EDGE_DELAY + k * half for k in range(edges + 1))
     stop = marks[-1]
     return Point(
         circuit=circuit, sources=tuple(sources), loads=tuple(Load(out, loads[out]) for out in outputs),
         analysis="tran", stop=stop, step=step_for(half, factor, ramp), charges=("VPWR", "VPB"),
         finals=outputs, targets=settled[0], marks=marks,
-        mark_targets=tuple(settled[k % 2] for k in range(TOGGLE_EDGES + 1)))
+        mark_targets=tuple(settled[k % 2] for k in range(edges + 1)))
 
 
 def toggle_half(setup: Setup, pin: str, slew: float, loads: dict[str, float]) -> float:
@@ -349,7 +348,7 @@ def toggle_raw(setup: Setup, point: Point, result: dict, pin: str, state: State,
     """Supply energy and the rising loads' share per edge, with the marks and the input ramp."""
     side = state.as_dict()
     rising = []
-    for k in range(TOGGLE_EDGES):
+    for k in range(len(point.marks) - 1):
         before, after = k % 2, 1 - k % 2
         rising.append({out for out in setup.cell.outputs
                        if not final_value(setup, out, side, pin, before) and final_value(setup, out, side, pin, after)})

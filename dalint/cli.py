@@ -15,11 +15,11 @@ from .measure.timing import MeasureError
 from .netlist import NetlistError
 from .qa import DEFAULT_CELLS, DEFAULT_CORNER, QaError, run_qa
 from .spice.ngspice import SpiceError
-from .spice.pool import default_jobs
+from .spice.pool import PoolError, default_jobs
 
 
 STOPS = (QaError, KitError, HeaderError, LibertyError, FunctionError, MeasureError, NetlistError, SpiceError,
-         GateError)
+         GateError, PoolError)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -34,6 +34,8 @@ def main(argv: list[str] | None = None) -> int:
     qa.add_argument("--config", type=Path, default=Path("signoff/dalint.toml"))
     qa.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
     qa.add_argument("--misses", type=Path, help="write the arcs left out, one pending row each")
+    qa.add_argument("--cached-only", action="store_true", help="stop if a point is not in the build's cache")
+    qa.add_argument("--no-chains", action="store_true", help="leave out the timed chains")
 
     check = commands.add_parser("check", help="gate the written library again from its unseen record")
     check.add_argument("--corner", default=DEFAULT_CORNER)
@@ -61,7 +63,8 @@ def main(argv: list[str] | None = None) -> int:
         return time_one_chain(args)
     if args.command == "qa":
         try:
-            run = run_qa(args.cells, args.corner, args.build, args.jobs, args.limits, args.config)
+            run = run_qa(args.cells, args.corner, args.build, args.jobs, args.limits, args.config,
+                         cached_only=args.cached_only, chains=not args.no_chains)
         except STOPS as error:
             print(f"dalint: {error}", file=sys.stderr)
             return 2

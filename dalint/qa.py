@@ -73,7 +73,7 @@ def ensure_extracted(build: Path, config: Path, cells: list[str]) -> None:
 
 
 def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_path: Path,
-           config: Path, library_name: str | None = None) -> Run:
+           config: Path, library_name: str | None = None, cached_only: bool = False, chains: bool = True) -> Run:
     run = Run(corner_name, build)
     names = [full_name(cell) for cell in cells]
 
@@ -117,7 +117,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                 jobs_of_cell.append(hidden_job(setup, circuit, pin, states, kit_index(setup, arc, "rise")[0]))
         units.append(Unit(setup.cell.name.removeprefix(CELL_PREFIX), jobs_of_cell,
                           {circuit, driver_circuit(setup, with_cell=True)}))
-    with Pool(jobs, build, progress=lambda text: print(text, flush=True)) as pool:
+    with Pool(jobs, build, progress=lambda text: print(text, flush=True), cached_only=cached_only) as pool:
         # the calibration's circuit is shared, so it runs and is retired before any cell holds a place
         pool.run_units([Unit("inv_1 calibration", [calibration(setups[0], shared)],
                              {driver_circuit(setups[0], with_cell=False)})])
@@ -206,10 +206,12 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                             for edge in ("rise", "fall"))
                 + f" from an ideal ramp (bound {100 * SECOND_SIMULATION_BOUND:.0f} %)")
     for row in check_power_written(library, power_records, header):
-        if not row["passed"]:
+        if row["reason"]:
+            run.written_failures.append(f"{row['cell']} {row['group']} {row['edge']} energy: {row['reason']}")
+        elif not row["passed"]:
             worst = row["worst"]
             run.written_failures.append(
-                f"{row['cell']} {row['group']} {worst['edge']} energy: {worst['error_fj']:+.3f} fJ "
+                f"{row['cell']} {row['group']} {row['edge']} energy: {worst['error_fj']:+.3f} fJ "
                 f"({worst['error_pct']:+.2f} %) at slew {worst['slew'] * 1e12:.1f} ps")
     for setup in setups:
         if any(result.name == setup.cell.name for result in results):
@@ -223,6 +225,9 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     (build / "reports" / corner_name / "qa.json").write_text(json.dumps(report, indent=1))
     run.stage("write and check written library", started)
 
+    if not chains:
+        print("chains: not run (--no-chains)", flush=True)
+        return run
     started = time.monotonic()
     plans = []
     for setup in setups:

@@ -14,17 +14,39 @@ CLKINV = "sky130_fd_sc_hd__clkinv_8"
 INV = "sky130_fd_sc_hd__inv_1"
 
 
-@pytest.fixture(scope="session")
-def clkinv_setup(tmp_path_factory):
-    """clkinv_8 at tt_025C_1v80 on its extracted netlist, with the kit's inv_1 as driver."""
-    folder = tmp_path_factory.mktemp("extracted")
-    subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), CLKINV, INV, "--to", str(folder)],
+def extracted_setup(folder: Path, name: str, corner_name: str = "tt_025C_1v80") -> Setup:
+    """A cell on its extracted netlist, with the kit's inv_1 as driver."""
+    if not (folder / f"{INV}.spice").is_file():
+        subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), INV, "--to", str(folder)],
+                       check=True, cwd=ROOT, capture_output=True)
+    subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), name, "--to", str(folder)],
                    check=True, cwd=ROOT, capture_output=True)
     kit = find_kit()
-    corner = parse_corner("tt_025C_1v80")
+    corner = parse_corner(corner_name)
     liberty = kit.liberty(corner.name)
-    cell = read_cell(liberty, CLKINV)
+    cell = read_cell(liberty, name)
     setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
-                  netlist=folder / f"{CLKINV}.spice", driver_netlist=folder / f"{INV}.spice", limits=Limits(5, 2))
-    setup.arcs = arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function})
+                  netlist=folder / f"{name}.spice", driver_netlist=folder / f"{INV}.spice", limits=Limits(5, 2))
+    setup.arcs = arcs.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})
     return setup
+
+
+@pytest.fixture(scope="session")
+def extracted_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("extracted")
+
+
+@pytest.fixture(scope="session")
+def clkinv_setup(extracted_folder):
+    """clkinv_8 at tt_025C_1v80 on its extracted netlist, with the kit's inv_1 as driver."""
+    return extracted_setup(extracted_folder, CLKINV)
+
+
+@pytest.fixture(scope="session")
+def nor4b_setup(extracted_folder):
+    return extracted_setup(extracted_folder, "sky130_fd_sc_hd__nor4b_4")
+
+
+@pytest.fixture(scope="session")
+def fa_setup(extracted_folder):
+    return extracted_setup(extracted_folder, "sky130_fd_sc_hd__fa_1")

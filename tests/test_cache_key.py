@@ -1,14 +1,14 @@
 from dalint.spice.bench import Circuit, Point, folder_digest, point_key
 
 
-def point(tmp_path, netlist_text="* cell\n"):
+def point(tmp_path, netlist_text="* cell\n", netlist_folder=None):
     models = tmp_path / "models" / "top.lib.spice"
     models.parent.mkdir(exist_ok=True)
     if not models.exists():
         models.write_text(".lib tt\n.include parts/fet.spice\n.endl tt\n")
         (models.parent / "parts").mkdir()
         (models.parent / "parts" / "fet.spice").write_text("* fet v1\n")
-    netlist = tmp_path / "cell.spice"
+    netlist = (netlist_folder or tmp_path) / "cell.spice"
     netlist.write_text(netlist_text)
     circuit = Circuit(bench="cell", cell="nokit_1", corner="tt_025C_1v80", section="tt", temperature=25.0,
                       vdd=1.8, models=str(models), netlist=str(netlist), instances=(), source_pins=(),
@@ -28,3 +28,9 @@ def test_key_follows_included_model_files(tmp_path):
 def test_key_follows_netlist(tmp_path):
     first = point_key(point(tmp_path), "ngspice-45")
     assert point_key(point(tmp_path, "* cell, extracted again\n"), "ngspice-45") != first
+
+
+def test_key_does_not_follow_the_netlist_folder(tmp_path):
+    (tmp_path / "copy").mkdir()
+    assert point_key(point(tmp_path), "ngspice-45") == point_key(point(tmp_path, netlist_folder=tmp_path / "copy"),
+                                                                 "ngspice-45")

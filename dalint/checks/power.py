@@ -45,11 +45,18 @@ def check_power_written(library, records: list[dict], header) -> list[dict]:
         name = record["cell"]
         if name not in cells:
             cells[name] = read_cell(library, name)
-        group = written_power(cells[name], record["pin"], record["related_pin"], record["when"])
+        group_name = f"{record['pin']}/{record['related_pin'] or 'hidden'} when {record['when'] or '-'}"
         edge = record["edge"]
+        try:
+            group = written_power(cells[name], record["pin"], record["related_pin"], record["when"])
+        except GateError as error:
+            rows.append(dict(cell=name, group=group_name, edge=edge, passed=False, worst=None, reason=str(error)))
+            continue
         table = group.tables.get(f"{edge}_power")
         if table is None:
-            raise GateError(f"{name} {record['pin']}: {edge}_power missing")
+            rows.append(dict(cell=name, group=group_name, edge=edge, passed=False, worst=None,
+                             reason=f"{edge}_power missing"))
+            continue
         if not record["points"]:
             raise GateError(f"{name} {record['pin']} {edge}: no unseen points")
         worst = None
@@ -63,8 +70,8 @@ def check_power_written(library, records: list[dict], header) -> list[dict]:
                        ratio=ratio)
             if worst is None or ratio > worst["ratio"]:
                 worst = row
-        group_name = f"{record['pin']}/{record['related_pin'] or 'hidden'} when {record['when'] or '-'}"
-        rows.append(dict(cell=name, group=group_name, passed=bool(worst["ratio"] <= 1.0), worst=worst))
+        rows.append(dict(cell=name, group=group_name, edge=edge, passed=bool(worst["ratio"] <= 1.0), worst=worst,
+                         reason=None))
     return rows
 
 

@@ -215,9 +215,15 @@ def folder_digest(path: str) -> str:
 
 
 def point_key(point: Point, version: str) -> str:
-    """Cache key: the standalone deck, the ngspice version and every file it reads."""
+    """Cache key: the standalone deck, the ngspice version and every file it reads.
+
+    Netlist paths are taken out of the deck, since their contents are hashed anyway, so that a copy of
+    the project and its build finds its runs in the copied cache."""
+    deck = standalone_deck(point)
+    for path in (point.circuit.netlist, *point.circuit.extra_includes):
+        deck = deck.replace(f'"{path}"', f'"{Path(path).name}"')
     digest = hashlib.sha256()
-    digest.update(standalone_deck(point).encode())
+    digest.update(deck.encode())
     digest.update(version.encode())
     digest.update(folder_digest(point.circuit.models).encode())
     for path in (point.circuit.netlist, *point.circuit.extra_includes):

@@ -70,10 +70,11 @@ class Handle:
 class Pool:
     """Keeps session processes keyed by circuit; the parent owns the cache and writes every row."""
 
-    def __init__(self, jobs: int, build: Path, cap: int | None = None, progress=print):
+    def __init__(self, jobs: int, build: Path, cap: int | None = None, progress=print, cached_only: bool = False):
         if jobs < 1:
             raise PoolError(f"jobs must be at least 1, not {jobs}")
         self.jobs = jobs
+        self.cached_only = cached_only
         self.cap = cap if cap is not None else SESSIONS_PER_JOB * jobs
         self.build = Path(build).resolve()
         self.cache = Cache(self.build / "cache" / "sim.sqlite")
@@ -207,6 +208,9 @@ class Pool:
             self.progress(f"{unit.name} round {unit.round}: {len(points) - len(missing)} points cached, "
                           f"{len(missing)} to simulate ({self.simulated} simulated so far, "
                           f"{self.units_done} of {self.units_total} units done)")
+            if missing and self.cached_only:
+                raise PoolError(f"{unit.name} round {unit.round}: {len(missing)} points are not in the cache, "
+                                f"the first on the {missing[0][0].circuit.bench} bench")
             if missing:
                 unit.waiting = len(missing)
                 for point, known in missing:
