@@ -85,6 +85,7 @@ def main(argv: list[str] | None = None) -> int:
 
 def check_written_library(args) -> int:
     from .checks.gate import check_written, load_records
+    from .checks.power import check_power_written, load_power_records
     from .kit import find_kit, parse_corner
     from .liberty.header import read_header
     from .qa import read_limits
@@ -104,8 +105,24 @@ def check_written_library(args) -> int:
         print(f"{verdict} {row['cell']} {row['table']}{state}: worst {worst['quantity']} {worst['error_pct']:+.2f} % "
               f"({worst['error_ps']:+.2f} ps), {worst['ratio']:.2f} of the bound")
     missed = sum(not row["passed"] for row in rows)
-    print(f"dalint check: {len(rows)} tables, {missed} miss")
-    return 1 if missed else 0
+    print(f"dalint check: {len(rows)} timing tables, {missed} miss")
+    try:
+        power = check_power_written(library, load_power_records(args.build / "reports" / args.corner / "unseen.json"),
+                                    header)
+    except (OSError,) + STOPS as error:
+        print(f"dalint check: {error}", file=sys.stderr)
+        return 2
+    for row in power:
+        verdict = "pass" if row["passed"] else "MISS"
+        if row["reason"]:
+            print(f"{verdict} {row['cell']} {row['group']} {row['edge']} energy: {row['reason']}")
+            continue
+        worst = row["worst"]
+        print(f"{verdict} {row['cell']} {row['group']} {row['edge']} energy: worst {worst['error_pct']:+.2f} % "
+              f"({worst['error_fj']:+.3f} fJ), {worst['ratio']:.2f} of the bound")
+    power_missed = sum(not row["passed"] for row in power)
+    print(f"dalint check: {len(power)} energy tables, {power_missed} miss")
+    return 1 if missed or power_missed else 0
 
 
 def time_one_chain(args) -> int:

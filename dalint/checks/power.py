@@ -2,6 +2,9 @@
 
 from __future__ import annotations
 
+import json
+from pathlib import Path
+
 import numpy as np
 
 from ..characterise import ENERGY_ERROR_J, ENERGY_ERROR_PCT
@@ -99,3 +102,15 @@ def load_slope(library, cell_name: str, header) -> dict:
                         slope_fj_per_ff=slope, vdd_squared_fj_per_ff=vdd_squared,
                         passed=bool(slope < LOAD_SLOPE_SHARE * vdd_squared))
     raise GateError(f"{cell_name}: no output rise_power table in the written library")
+
+
+def load_power_records(path: Path) -> list[dict]:
+    if not path.is_file():
+        raise GateError(f"{path}: unseen record missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise GateError(f"{path}: not readable: {error}") from None
+    if not data.get("power"):
+        raise GateError(f"{path}: no energy table recorded")
+    return data["power"]

@@ -1,0 +1,45 @@
+Power
+=====
+
+We write three kinds of power data for every cell: output internal energy per sensitizing state, hidden energy per holding state on the input pins, and leakage per static input vector. All three come from the same cell circuit as the timing tables, and every table is gated at unseen points before it is written.
+
+Toggle bench
+------------
+
+Energy is measured on one bench, the toggle bench. One input toggles twice in a fixed side state (rise, fall, rise, fall), each level held for a half period. The session reports the running charge of ``VPWR`` and ``VPB`` and the level of every output at the start of each edge and at the end, so one run gives the supply energy of four edges. We write the second pair.
+
+The second pair is written because held energy depends on history. The stack nodes of a cell float between edges and keep their charge, so the first edge after the operating point draws a different energy from every later one. In ``nor4b_4`` (A rises and falls with B=0, C=0, D_N=1, 10 fF) the first Y rise drew 102.6 fJ and every repeat 98.1 fJ, and any other pin's move before the edge gave the repeat value too. Liberty tables have no history, so the bench fixes one: every written edge follows the opposite edge of the same pin in the same state, which is what a periodic workload sees. The difference between the first and the second pair is reported per state in ``qa.json`` (``first_toggle_excess_fj``) as a finding on the model.
+
+The half period is the kit's delay plus slew of the slowest arc of the pin at that slew and load, three times, plus the input ramp and 20 ps. The convergence check requires every output to sit within 1 % of its rail at each mark and doubles the half period (three times at most) if it does not.
+
+Output internal energy
+----------------------
+
+For each edge of the toggle run,
+
+.. code-block:: text
+
+   E_internal = E_supply - E_input_share - C_L VDD (V_end - V_start) - E_leakage
+
+``E_supply`` is VDD times the charge ``VPWR`` and ``VPB`` deliver between the edge's start and the next mark. The load term is taken on rising outputs only and from the output's own levels at the marks, so it is exact when a window ends short of the rail, and a falling output takes nothing from the supply. ``E_leakage`` is the leakage of the old vector up to the middle of the input ramp and of the new vector after it. ``E_input_share`` is the sum of the input pin's own groups whose ``when`` holds in the event's state, which is what an STA power tool adds for the same toggle. Our hidden groups sit on holding states only, so the share is zero on every switching event, but the code computes it from the ``when`` strings.
+
+Each sensitizing state gets one ``internal_power`` group with ``related_pin`` and ``when``. ``rise_power`` holds the energy of an output rise without the load's C_L VDD^2 and ``fall_power`` that of an output fall. Each table is indexed by input slew and output load on the grid of the timing table of the same edge, after refinement. The toggle bench runs on the union of the two timing grids of an arc, since one run gives both edges.
+
+In ``fa_1`` six of SUM's twelve states also switch COUT. Such an event is booked once, split over the two groups. Each output's group holds its own table less half of its value at the smallest load, measured with the other output at its smallest load too. The two groups then add up to the event. At A with B=1 and CIN=0, 0.1 ns and 40 fF on SUM and 25 fF on COUT, the groups gave 9.08 and 8.99 fJ against an event of 18.05 fJ (``tests/test_energy_bench.py``).
+
+Hidden energy
+-------------
+
+For each input pin and holding state the toggle bench runs with every output at its smallest load. The second pair, less leakage, is written as ``rise_power`` and ``fall_power`` of one ``internal_power`` group on the input pin with the state's ``when``, indexed by slew alone on the kit's slew index. Held toggles can return charge to the supply. In ``nor4b_4`` a B rise with A=0, C=0 and D_N=0 gives -12.67 fJ and the fall +12.67 fJ at 0.1 ns.
+
+Gates and checks
+----------------
+
+Every energy table is drawn four unseen points (off the grid in both axes, the first three in a last interval), simulated fresh, and its worst error must be within 5 % or 0.5 fJ per edge. The unseen points and the first and middle grid point of each grid also run at half the time step, and the recorded edges must agree within 0.5 % or 0.05 fJ. A cell whose power misses is left out of the written library, listed in ``signoff/pending`` as ``cell:CELL/CORNER/power`` with its error, and ``dalint qa`` exits 1.
+
+After writing, the gate runs again on the file, read back. Interpolating in load reproduces C_L VDD^2 exactly, so this gate cannot see a table that kept the load's charge. The load-slope check can. It reads the first output ``rise_power`` of each cell at the middle slew between the two middle loads, and its slope must be below half of VDD^2 (3.24 fJ/fF at 1.8 V).
+
+Known limits
+------------
+
+A Y fall of ``nor4b_4`` leaves the inner nodes of the PMOS stack to drain by subthreshold current. The nwell keeps drawing a current that falls off roughly as 1/t (0.94 uA at 1 ns, 0.046 uA at 10 ns), so each doubling of the window adds about the same charge. One point at 0.1 ns and 10 fF gives 14.82 and 65.59 fJ for the recorded edges at one window and 15.60 and 66.20 fJ at twice that window, against 0.05 fJ asked by the window test. The test stays in as a known failure (``check:energy-window:sky130_fd_sc_hd__nor4b_4``). The written value is that of a toggle one half period after the previous edge.
