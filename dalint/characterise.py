@@ -13,6 +13,7 @@ from .arcs import Arc, State
 from .kit import CELL_PREFIX
 from .measure.capacitance import matched_capacitance, pin_charge
 from .measure.interp import bilinear
+from .measure.leakage import LEAKAGE_SOURCES, leakage_power
 from .measure.timing import MeasureError, delay_and_slew, probes, trip_points
 from .netlist import subckt_ports
 from .spice.bench import Circuit, Instance, Load, Point, Source
@@ -520,9 +521,6 @@ def charge_values(setup: Setup, pin: str, results: dict[tuple[str, State], dict]
 
 # leakage
 
-LEAKAGE_SOURCES = ("VPWR", "VPB", "VGND", "VNB")
-
-
 def leakage_points(setup: Setup) -> list[Point]:
     circuit = cell_circuit(setup)
     names = LEAKAGE_SOURCES + tuple(f"V{pin}" for pin in setup.cell.inputs)
@@ -534,19 +532,6 @@ def leakage_points(setup: Setup) -> list[Point]:
         loads = tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs)
         points.append(Point(circuit=circuit, sources=sources, loads=loads, analysis="op", currents=names))
     return points
-
-
-def leakage_power(setup: Setup, vector: State, run: dict) -> float:
-    """Power delivered by every source; a source's current flows from its + node through it."""
-    if "failed" in run:
-        raise MeasureError(f"{setup.cell.name} leakage {vector.when}: {run['failed']}")
-    values = vector.as_dict()
-    voltages = {"VPWR": setup.vdd, "VPB": setup.vdd, "VGND": 0.0, "VNB": 0.0}
-    voltages.update({f"V{pin}": level(setup, values[pin]) for pin in setup.cell.inputs})
-    missing = set(voltages) - set(run["currents"])
-    if missing:
-        raise MeasureError(f"{setup.cell.name} leakage {vector.when}: no current of {sorted(missing)}")
-    return -sum(voltage * run["currents"][name] for name, voltage in voltages.items())
 
 
 def calibration(setup: Setup, shared: dict):
