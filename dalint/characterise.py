@@ -13,7 +13,7 @@ from .arcs import Arc, State
 from .kit import CELL_PREFIX
 from .measure.capacitance import matched_capacitance, pin_charge
 from .measure.interp import bilinear
-from .measure.leakage import LEAKAGE_SOURCES, leakage_power
+from .measure.leakage import LEAKAGE_SOURCES, leakage_power, settled_leakage_power
 from .measure.timing import MeasureError, delay_and_slew, probes, trip_points
 from .netlist import subckt_ports
 from .spice.bench import Circuit, Instance, Load, Point, Source
@@ -108,6 +108,7 @@ class CellResult:
     delay_matching: dict[str, dict[str, float]] = field(default_factory=dict)
     second_capacitance: list[dict] = field(default_factory=list)
     leakage: list[tuple[State, float]] = field(default_factory=list)
+    settled_leakage: list[tuple[State, float]] = field(default_factory=list)
     step_tests: list[dict] = field(default_factory=list)
     refined: dict[str, dict] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
@@ -521,16 +522,44 @@ def charge_values(setup: Setup, pin: str, results: dict[tuple[str, State], dict]
 
 # leakage
 
+SETTLED_FROM = 1e-9
+SETTLED_STOP = 2e-9
+
+
+def held_sources(setup: Setup, vector: State) -> tuple[Source, ...]:
+    values = vector.as_dict()
+    return tuple(Source(pin, pin, level(setup, values[pin]), level(setup, values[pin]), 0.0, 1e-12)
+                 for pin in setup.cell.inputs)
+
+
 def leakage_points(setup: Setup) -> list[Point]:
     circuit = cell_circuit(setup)
     names = LEAKAGE_SOURCES + tuple(f"V{pin}" for pin in setup.cell.inputs)
     points = []
     for vector in arcs_module.static_vectors(setup.cell.inputs):
-        values = vector.as_dict()
-        sources = tuple(Source(pin, pin, level(setup, values[pin]), level(setup, values[pin]), 0.0, 1e-12)
-                        for pin in setup.cell.inputs)
+        sources = held_sources(setup, vector)
         loads = tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs)
         points.append(Point(circuit=circuit, sources=sources, loads=loads, analysis="op", currents=names))
+    return points
+
+
+def settled_leakage_points(setup: Setup) -> list[Point]:
+    """A transient held at every static vector, with marks at both ends of the averaged part."""
+    # The transient starts from the vector's own operating point. Floating stack nodes settle by leakage
+    # over milliseconds, so a transient entering the vector from another one would not settle in time.
+    circuit = cell_circuit(setup)
+    names = LEAKAGE_SOURCES + tuple(f"V{pin}" for pin in setup.cell.inputs)
+    outputs = tuple(setup.cell.outputs)
+    points = []
+    for vector in arcs_module.static_vectors(setup.cell.inputs):
+        inputs = {pin: bool(value) for pin, value in vector.as_dict().items()}
+        levels = tuple(level(setup, arcs_module.parse_function(setup.cell.pins[out].function).evaluate(inputs))
+                       for out in outputs)
+        points.append(Point(
+            circuit=circuit, sources=held_sources(setup, vector),
+            loads=tuple(Load(out, other_load(setup, out)) for out in outputs), analysis="tran",
+            stop=SETTLED_STOP, step=step_for(SETTLED_STOP, 1.0), charges=names, finals=outputs, targets=levels,
+            marks=(SETTLED_FROM, SETTLED_STOP), mark_targets=(levels, levels)))
     return points
 
 
@@ -544,7 +573,7 @@ def calibration(setup: Setup, shared: dict):
 
 
 def cell_job(setup: Setup, shared: dict):
-    """A generator: capacitance, its second simulation at every pin and leakage of one cell, in one round.
+    """A generator: capacitance and leakage of one cell, each with its second simulation, in one round.
 
     `shared["curves"]` holds the inv_1 calibration by the time the round is back."""
     result = CellResult(setup.cell.name, setup.corner.name)
@@ -555,6 +584,8 @@ def cell_job(setup: Setup, shared: dict):
     ramp_handles = {pin: requests.ask(list(points.values())) for pin, points in ramps.items()}
     vectors = arcs_module.static_vectors(setup.cell.inputs)
     leakage_handle = requests.ask(leakage_points(setup))
+    settled = settled_leakage_points(setup)
+    settled_handle = requests.ask(settled)
     requests.take((yield requests.points()))
 
     capacitance_values(setup, capacitance, {key: requests[handle] for key, handle in capacitance_handles.items()},
@@ -567,4 +598,6 @@ def cell_job(setup: Setup, shared: dict):
                                               states={edge: state.when for edge, state in states.items()}))
     result.leakage = [(vector, leakage_power(setup, vector, run))
                       for vector, run in zip(vectors, requests[leakage_handle])]
+    result.settled_leakage = [(vector, settled_leakage_power(setup, vector, point, run))
+                              for vector, point, run in zip(vectors, settled, requests[settled_handle])]
     return result

@@ -1,7 +1,10 @@
-"""Leakage power of a static input vector, from raw source currents."""
+"""Leakage power of a static input vector, from source currents or charges."""
 
 from __future__ import annotations
 
+import math
+
+from ..spice.convergence import trials
 from .timing import MeasureError
 
 LEAKAGE_SOURCES = ("VPWR", "VPB", "VGND", "VNB")
@@ -24,3 +27,29 @@ def leakage_power(setup, vector, run: dict) -> float:
     if missing:
         raise MeasureError(f"{setup.cell.name} leakage {vector.when}: no current of {sorted(missing)}")
     return -sum(voltage * run["currents"][name] for name, voltage in voltages.items())
+
+
+def settled_leakage_power(setup, vector, point, run: dict) -> float:
+    """Mean power delivered by every source between the first and last mark of a held transient."""
+    what = f"{setup.cell.name} settled leakage {vector.when}"
+    if "failed" in run:
+        raise MeasureError(f"{what}: {run['failed']}")
+    if len(point.marks) < 2:
+        raise MeasureError(f"{what}: the point needs two marks to average between")
+
+    # a window that doubled took its marks along
+    marks = trials(point)[run.get("doublings", 0)].marks
+    start, end = marks[0], marks[-1]
+
+    voltages = source_voltages(setup, vector)
+    charges = run.get("marked", {}).get("charges", {})
+    missing = set(voltages) - set(charges)
+    if missing:
+        raise MeasureError(f"{what}: no charge of {sorted(missing)}")
+    energy = 0.0
+    for name, voltage in voltages.items():
+        moved = charges[name][-1] - charges[name][0]
+        if not math.isfinite(moved):
+            raise MeasureError(f"{what}: charge of {name} is not a number")
+        energy -= voltage * moved
+    return energy / (end - start)
