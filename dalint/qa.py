@@ -16,6 +16,7 @@ from .characterise import (DRIVER, Limits, Setup, calibration, cell_circuit, cel
 from .grid import table_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
 from .checks.gate import check_written
+from .checks import leakage as leakage_check
 from .kit import CELL_PREFIX, find_kit, full_name, parse_corner
 from .liberty.header import read_header
 from .liberty.read import read_cell
@@ -174,6 +175,12 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                 + ", ".join(f"{edge} {row['written'][edge] * 1e15:.2f} fF against {row['second'][edge] * 1e15:.2f} fF"
                             for edge in ("rise", "fall"))
                 + f" from an ideal ramp (bound {100 * SECOND_SIMULATION_BOUND:.0f} %)")
+    settled = [dict(cell=result.name, vectors=[dict(values=vector.as_dict(), power=power)
+                                               for vector, power in result.settled_leakage])
+               for result in results]
+    for checked in leakage_check.check_leakage(library, settled, header):
+        report["cells"][checked["cell"]]["leakage_check"] = [leakage_check.report_row(row) for row in checked["rows"]]
+        run.check_failures += [leakage_check.failure_text(row) for row in checked["rows"] if not row["passed"]]
     (build / "reports" / corner_name / "qa.json").write_text(json.dumps(report, indent=1))
     run.stage("write and check written library", started)
 
