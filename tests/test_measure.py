@@ -3,11 +3,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from dalint.characterise import (CALIBRATION_LOADS, Limits, calibration_curves, edge_delay, judge, leakage_power,
-                                 other)
+from dalint.characterise import CALIBRATION_LOADS, Limits, calibration_curves, edge_delay, judge, other
 from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
 from dalint.measure.capacitance import agreement, matched_capacitance, pin_charge
-from dalint.arcs import State
 from dalint.measure.timing import MeasureError, TripPoints, delay_and_slew, probes, trip_points
 from dalint.spice.bench import Load, Point
 from dalint.spice.session import crossing, integral
@@ -203,17 +201,3 @@ def test_calibration_curve_must_grow(change):
     with pytest.raises(MeasureError, match="does not grow"):
         calibration_curves(points, results)
 
-
-# Leakage
-
-def test_leakage_power_by_hand():
-    setup = SimpleNamespace(vdd=1.8, cell=SimpleNamespace(name="x", inputs=["A", "B"]))
-    vector = State((("A", 1), ("B", 0)))
-    # VPWR gives 10 pA out of its + node; input A sinks 1 pA into its source; the grounds carry current at 0 V
-    currents = {"VPWR": -10e-12, "VPB": -1e-12, "VGND": 11e-12, "VNB": 0.0, "VA": 1e-12, "VB": 0.0}
-    expected = 1.8 * (10e-12 + 1e-12) - 1.8 * 1e-12
-    assert leakage_power(setup, vector, {"currents": currents}) == pytest.approx(expected, rel=1e-6, abs=0)
-    with pytest.raises(MeasureError):
-        leakage_power(setup, vector, {"currents": {"VPWR": 0.0}})
-    with pytest.raises(MeasureError):
-        leakage_power(setup, vector, {"failed": "ngspice: error"})
