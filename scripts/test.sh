@@ -30,6 +30,18 @@ if [ -f build/signoff-dalint.txt ] && ! tail -n 1 build/signoff-dalint.txt | gre
     status=1
 fi
 
+# nor4b_4 at the hot corner, for its leakage states
+HOT=tt_100C_1v80
+stage "signoff extract, hot corner" signoff extract signoff/dalint_hot.toml || status=1
+stage "dalint qa, hot corner" $PYTHON -m dalint.cli qa nor4b_4 --corner $HOT --config signoff/dalint_hot.toml \
+    --limits signoff/dalint_hot.limits.toml --jobs "$JOBS" --misses build/misses/$HOT || status=1
+stage "pending rows of misses, hot corner" $PYTHON -m dalint.checks.pending signoff/pending build/misses/$HOT || status=1
+stage "signoff run, hot corner" bash -c 'signoff run -v signoff/dalint_hot.toml | tee build/signoff-dalint_hot.txt; exit ${PIPESTATUS[0]}' || status=1
+if [ -f build/signoff-dalint_hot.txt ] && ! tail -n 1 build/signoff-dalint_hot.txt | grep -q -E '^SIGNOFF (PASS|OPEN)'; then
+    echo "hot-corner signoff did not end in PASS or OPEN"
+    status=1
+fi
+
 echo "=== signoff/pending"
 cat signoff/pending
 echo "=== stage times"
