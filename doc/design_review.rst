@@ -70,8 +70,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - R12
      - At 25 C our ``nor4b_4`` leakage states lie within 5 pA of each other, so an inverted ``when`` cannot move a value past its tolerance.
      - high
-     - ``nor4b_4`` is also characterised at ``tt_100C_1v80``. Not built yet (``spec:hot-corner``).
-     - Not built yet.
+     - ``nor4b_4`` is also characterised at ``tt_100C_1v80`` (``signoff/dalint_hot.toml``), where its states span 35.31 to 272.16 pW and eleven of sixteen have a one-input neighbour more than 9 pW away. Every state of the written file is checked against a settled transient within 5 % or 5 pA. The planted ``when`` fault is not entered yet (``spec:fault-inverted-when``).
+     - ``tests/test_leakage.py`` (swapped, missing and overlapping ``when`` groups, a garbled value, a missing file, the bound just inside and just past 5 % and 5 pA); CI runs ``dalint qa`` and ``signoff run`` on ``nor4b_4`` at ``tt_100C_1v80``.
    * - C1
      - The ring CSV does not say which input, output and side state oscillate, so two ``nor4b_4`` rings through A and C cannot both be predicted from the right arc.
      - high

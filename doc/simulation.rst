@@ -103,6 +103,72 @@ Delay matching (the thesis, section 3.1.2) is measured on the same runs and repo
 
 As a second simulation, an ideal ramp of the same slew drives every pin alone, in the state that gave the written figure, and the charge the source delivers is compared with the written ``rise_capacitance`` and ``fall_capacitance`` read back from the library file. They must agree within 1 %. On the CI sample the two drives agree within 0.4 %, while rise and fall differ by up to 1.9 % (``nor4b_4`` A), so a swapped edge shows on such a pin. On pins whose edges differ by less than the bound a swap cannot be seen, and it then moves the figure by less than 1 %.
 
+Leakage
+-------
+
+Every static input vector of a cell is solved with ``op`` on the cell circuit, with the inputs held at their rails and the outputs at the smallest load of the kit's index. All circuits run at ``gmin=1e-15``, because the default gmin adds more current than a sky130 cell leaks. The leakage power is the power delivered by every source (``VPWR``, ``VPB``, ``VGND``, ``VNB`` and each input), written as one ``leakage_power`` group per vector with its ``when``, and ``cell_leakage_power`` is their mean.
+
+As a second simulation, each vector also runs as a 2 ns transient on the same circuit, and the power delivered by every source is averaged from 1 ns to 2 ns from its charge at two marks. The transient starts from the vector's own operating point. A transient that enters the vector from another one would not do, because the floating nodes of a stack settle by leakage over milliseconds. The second simulation therefore checks the bookkeeping of sources, signs and units and the written file, not the settling. The two agree within 0.001 pW on ``clkinv_8`` at ``tt_025C_1v80`` (0.46 pW at A=0, 32.52 pW at A=1) and within 0.003 pW on every state of ``nor4b_4`` at ``tt_100C_1v80``.
+
+The check reads our library back from its file. For every static vector exactly one ``leakage_power`` group must hold, and its value must lie within 5 % or 5 pA times the supply (9 pW at 1.8 V) of the transient. A vector where no group holds or two groups hold fails with that reason, and a missing file, a missing cell or a value that is not a number stops the run. ``qa.json`` holds each vector's figures under ``leakage_check``.
+
+A ``when`` string swapped between two vectors is seen only where their values differ by more than the bound. At 25 C the states of ``nor4b_4`` lie within 5 pA of their neighbours, so ``nor4b_4`` is also characterised at ``tt_100C_1v80`` (``signoff/dalint_hot.toml``). The table gives our values there, from a ``dalint qa`` run at commit e3932c1, with the largest difference to a vector that differs in one input. Eleven of the sixteen states have such a neighbour past 9 pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vector
+     - leakage (pW)
+     - largest one-input difference (pW)
+   * - ``!A&!B&!C&!D_N``
+     - 71.24
+     - 200.91
+   * - ``!A&!B&!C&D_N``
+     - 272.16
+     - 212.14
+   * - ``!A&!B&C&!D_N``
+     - 41.51
+     - 29.73
+   * - ``!A&!B&C&D_N``
+     - 60.02
+     - 212.14
+   * - ``!A&B&!C&!D_N``
+     - 43.39
+     - 27.85
+   * - ``!A&B&!C&D_N``
+     - 63.39
+     - 208.76
+   * - ``!A&B&C&!D_N``
+     - 40.04
+     - 3.48
+   * - ``!A&B&C&D_N``
+     - 36.56
+     - 26.83
+   * - ``A&!B&!C&!D_N``
+     - 46.66
+     - 25.44
+   * - ``A&!B&!C&D_N``
+     - 72.10
+     - 200.06
+   * - ``A&!B&C&!D_N``
+     - 40.51
+     - 6.14
+   * - ``A&!B&C&D_N``
+     - 40.32
+     - 31.78
+   * - ``A&B&!C&!D_N``
+     - 42.36
+     - 4.30
+   * - ``A&B&!C&D_N``
+     - 42.79
+     - 29.31
+   * - ``A&B&C&!D_N``
+     - 39.82
+     - 4.51
+   * - ``A&B&C&D_N``
+     - 35.31
+     - 7.48
+
 Timed chains
 ------------
 

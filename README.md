@@ -34,6 +34,8 @@ Each session process owns one libngspice instance, one run folder and one loaded
 
 Tables start on the kit's index. The centres of the diagonal cells and of every cell in the last interval of each axis are simulated too, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and two grid points a table (the first and the middle) are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. Every state's own group is refined and gated in the same way. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
 
+Leakage is solved with `op` at `gmin=1e-15` for every static input vector and written as one `leakage_power` group per vector. Each vector also runs as a short transient that starts from its own operating point, and the power of every source averaged over its second half is the second figure. The library is read back from its file, and for every vector exactly one group must hold and lie within 5 % or 5 pA times the supply of that figure. `nor4b_4` is also characterised and signed off at `tt_100C_1v80` (`signoff/dalint_hot.toml`), because at 25 C its states lie too close together for a wrong `when` to show.
+
 Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use is simulated whole in ngspice, once with no wire and once with 2 fF a stage. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
 
 ## Commands
@@ -56,7 +58,7 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache and session pool |
 | `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement, capacitance, leakage, grid refinement and the gate |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/chain.tcl` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA run |
-| `dalint/checks/` | the gate on the written file, the capacitance check, the timed-path gate and the pending-list check |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `dalint/checks/` | the gate on the written file, the capacitance and leakage checks, the timed-path gate and the pending-list check |
+| `signoff/` | sign-off configurations (`dalint.toml`, and `dalint_hot.toml` for `nor4b_4` at `tt_100C_1v80`), locked limits and the pending list |
 | `doc/design_review.rst` | the design-review table |
 | `bench/` | the simulation benchmark |
