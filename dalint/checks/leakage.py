@@ -24,8 +24,7 @@ def vector_key(values: dict[str, int]) -> tuple:
 
 
 def check_leakage(library: Path, records: list[dict], header) -> list[dict]:
-    """Per cell, one row a static vector and the worst row; a row fails when no group or more than one
-    group holds, or when the written value misses the bound."""
+    """Per cell, one row a static vector and the worst of them."""
     checked = []
     for record in records:
         cell = read_cell(library, record["cell"])
