@@ -1,6 +1,6 @@
 # dalint
 
-dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance as the charge over the whole swing under the kit's `inv_1` (delay matching is reported beside it), and leakage for every static input vector. Arcs with more than one sensitizing state get a timing group per state with its `when`, beside the default group that holds the slowest state. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
+dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance as the charge over the whole swing under the kit's `inv_1` (delay matching is reported beside it), output internal energy per sensitizing state, hidden energy per holding state on the input pins, and leakage for every static input vector. Arcs with more than one sensitizing state get a timing group per state with its `when`, beside the default group that holds the slowest state. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
 
 The written library is signed off by `signoff`, which simulates it again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -34,6 +34,8 @@ Each session process owns one libngspice instance, one run folder and one loaded
 
 Tables start on the kit's index. The centres of the diagonal cells and of every cell in the last interval of each axis are simulated too, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and two grid points a table (the first and the middle) are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. Every state's own group is refined and gated in the same way. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
 
+Energy comes from the toggle bench, in which one input rises, falls, rises and falls in one side state and the second pair is written, so that every written edge follows the opposite edge of the same pin (see `doc/power.rst`). Output internal energy is the supply energy of `VPWR` and `VPB` less the charge the supply put on rising loads, the input pin's own groups that hold and the leakage over the window. It is written as one `internal_power` group per sensitizing state on the grid of the timing table of the same edge. Hidden energy is written per holding state on the input pin, by slew alone. Every energy table is gated at four unseen points within 5 % or 0.5 fJ, runs the same step test (0.5 % or 0.05 fJ), and is gated again from the written file. The load slope of each cell's first output rise table must stay below half of VDD^2, which a table that kept C_L VDD^2 cannot. A cell whose power misses is left out of the library.
+
 Leakage is solved with `op` at `gmin=1e-15` for every static input vector and written as one `leakage_power` group per vector. Each vector also runs as a short transient that starts from its own operating point, and the power of every source averaged over its second half is the second figure. The library is read back from its file, and for every vector exactly one group must hold and lie within 5 % or 5 pA times the supply of that figure. `nor4b_4` is also characterised and signed off at `tt_100C_1v80` (`signoff/dalint_hot.toml`), because at 25 C its states lie too close together for a wrong `when` to show.
 
 Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use is simulated whole in ngspice, once with no wire and once with 2 fF a stage. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
@@ -42,7 +44,8 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 
 | command | does |
 |---|---|
-| `dalint qa [CELL ...] [--corner C] [--jobs N] [--misses FILE]` | all stages for a cell list (default: a2bb2oi_1 mux2i_2 fa_1 xnor3_1 nor4b_4 clkinv_8 at tt_025C_1v80) |
+| `dalint qa [CELL ...] [--corner C] [--jobs N] [--misses FILE] [--cached-only] [--no-chains]` | all stages for a cell list (default: a2bb2oi_1 mux2i_2 fa_1 xnor3_1 nor4b_4 clkinv_8 at tt_025C_1v80); `--cached-only` stops at the first point not in the cache, as the planted faults run |
+| `dalint check [--corner C] [--build DIR]` | the timing and energy gates again on the written library, from its unseen record |
 | `dalint chain CELL --input PIN --output PIN [--state 'B=0 C=0'] [--stages N] [--wire-cap F] [--corner C] [--build DIR] [--library FILE] [--jobs N]` | one chain, simulated and timed with the library written in the build folder (or `--library`), with both path delays and the error |
 | `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list |
 | `scripts/read_liberty.sh LIB ...` | OpenSTA and Yosys read each library without a warning |
@@ -54,11 +57,12 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 |---|---|
 | `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
-| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell, capacitance and calibration benches, `chain.sp` for chains |
+| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache and session pool |
-| `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement, capacitance, leakage, grid refinement and the gate |
+| `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement (timing, capacitance, energy, leakage), grid refinement, energy jobs and the gates |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/chain.tcl` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA run |
-| `dalint/checks/` | the gate on the written file, the capacitance and leakage checks, the timed-path gate and the pending-list check |
+| `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate and the pending-list check |
+| `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
 | `signoff/` | sign-off configurations (`dalint.toml`, and `dalint_hot.toml` for `nor4b_4` at `tt_100C_1v80`), locked limits and the pending list |
-| `doc/design_review.rst` | the design-review table |
+| `doc/design_review.rst`, `doc/power.rst`, `doc/simulation.rst` | the design-review table, the power method, sessions and benches |
 | `bench/` | the simulation benchmark |
