@@ -312,9 +312,12 @@ def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: f
                for value in (0, 1)}
     marks = tuple(EDGE_DELAY + k * half for k in range(edges + 1))
     stop = marks[-1]
+
+    # The step follows the half period and not the ramp, as a ramp-sized step over four long levels
+    # costs five times the run; the step test checks the energy at half the step.
     return Point(
         circuit=circuit, sources=tuple(sources), loads=tuple(Load(out, loads[out]) for out in outputs),
-        analysis="tran", stop=stop, step=step_for(half, factor, ramp), charges=("VPWR", "VPB"),
+        analysis="tran", stop=stop, step=step_for(half, factor), charges=("VPWR", "VPB"),
         finals=outputs, targets=settled[0], marks=marks,
         mark_targets=tuple(settled[k % 2] for k in range(edges + 1)))
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, and M1, M2, S1 and S2 from the review of the changed plan. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, and P1 to P3 from building the power method. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,23 +20,23 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - R2
      - An unconditioned input group subtracted from output energy makes our figure disagree with signoff's (``mux2i_2`` Y from S 21.6 fJ against 37.5 fJ).
      - high
-     - Hidden power per holding state with its ``when``, so the share is zero on every switching toggle. Not built yet (``spec:internal-power``, ``spec:hidden-power``).
-     - Not built yet.
+     - Hidden power per holding state with its ``when``, so the share is zero on every switching toggle. The share is still computed from the input pin's groups whose ``when`` holds.
+     - ``tests/test_energy.py``: the share of a ``nor4b_4`` switching state is zero with our groups and equals the table value of an unconditioned group. ``signoff run`` energy items on every CI cell (``xnor3_1`` X from B when A&C 77.32 fJ against signoff's 77.28 fJ, library of the run of 2026-12-20).
    * - R3
      - One mean hidden value per edge misses the 2 % energy balance (``a2bb2oi_1`` A1_N holding states range from 0.19 to 12.84 fJ).
      - high
-     - Per-state hidden groups, looked up by state in the balance. Not built yet (``spec:energy-balance``).
-     - Not built yet.
+     - Per-state hidden groups, looked up by state in the balance.
+     - The energy balance of every cell in ``dalint qa``; the hidden-power fault entry.
    * - R4
      - ``fa_1`` events that switch COUT and SUM together leave SUM with almost no energy, and a ring through SUM loses COUT's share.
      - high
-     - Each output's group holds its own load-dependent part and half of the rest. Not built yet (``spec:internal-power``).
-     - Not built yet.
+     - Each output's group holds its own table less half of its value at the smallest load, measured with the other output at its smallest load. The ring's share of COUT is not built yet (``spec:ring-prediction``).
+     - ``tests/test_energy_bench.py``: at ``fa_1`` A with B=1, CIN=0, 0.1 ns, 40 fF on SUM and 25 fF on COUT the two groups give 9.08 and 8.99 fJ against 18.05 fJ for the event (second edge), within 5 % or 0.5 fJ. ``fa_1`` runs in ``make qa``, not in CI (``spec:default-cells-outside-ci``).
    * - R5
      - A window that ends at 1 % of the rail leaves up to 1 % of C_L VDD^2 in the internal energy (44.8 fJ at 1.38 pF).
      - high
-     - Subtract C_L VDD (V_end - V_start) measured on the output. Not built yet (``spec:internal-power``).
-     - Not built yet.
+     - Subtract C_L VDD (V_end - V_start) measured on each rising output. A falling output takes nothing from the supply and books zero. The stack-node tail of ``nor4b_4`` (P1) still moves a window's energy with its length.
+     - ``tests/test_energy_bench.py``: ``clkinv_8`` at 0.2 ns and 60 fF gives the same recorded energies within 0.00001 fJ at two window lengths. The same test on ``nor4b_4`` is a listed miss (P1).
    * - R6
      - Halving the step at every point put CI at 70 to 125 minutes on two cores.
      - high
@@ -45,13 +45,13 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - R7
      - Held energy depends on history (``nor4b_4`` first held B fall 24.8 fJ, repeats 12.7 fJ).
      - high
-     - The hidden bench toggles twice and records the second pair. Not built yet (``spec:hidden-power``).
-     - Not built yet.
+     - The toggle bench toggles twice and records the second pair, for hidden and output energy alike (P2). The first-toggle excess is reported per state in ``qa.json``. In ``nor4b_4`` it reaches 17.6 fJ on a D_N rise with A=1, B=0, C=0 (run of 2026-12-20).
+     - ``tests/test_energy_bench.py``: a third pair of ``nor4b_4`` B toggles (A=0, C=0, D_N=0) repeats the second within 0.00001 fJ. The energy balance of every cell.
    * - R8
      - A dropped C_L VDD^2 term cannot be seen by an internal-energy gate, because interpolation in load reproduces it exactly.
      - high
-     - The energy balance on raw supply charge and a one-point load-slope check. Not built yet (``spec:fault-dropped-cv2``, ``spec:load-slope-check``).
-     - Not built yet.
+     - The energy balance on raw supply charge, and the load slope of each cell's first output rise table at one point, which must stay below half of VDD^2. The CI sample's slopes are 0.019 (``clkinv_8``), 0.036 (``xnor3_1``) and 0.067 fJ/fF (``nor4b_4``) against 3.24 fJ/fF (run of 2026-12-20).
+     - ``tests/test_energy.py`` (a table that kept C_L VDD^2 fails, its slope is the hand figure 3.54 fJ/fF); the dropped-CV^2 fault entry in ``signoff/dalint.toml``.
    * - R9
      - The last-interval rule read the kit's own on-grid error as curvature.
      - medium
@@ -70,8 +70,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - R12
      - At 25 C our ``nor4b_4`` leakage states lie within 5 pA of each other, so an inverted ``when`` cannot move a value past its tolerance.
      - high
-     - ``nor4b_4`` is also characterised at ``tt_100C_1v80`` (``signoff/dalint_hot.toml``), where its states span 35.31 to 272.16 pW and eleven of sixteen have a one-input neighbour more than 9 pW away. Every state of the written file is checked against a settled transient within 5 % or 5 pA. The planted ``when`` fault is not entered yet (``spec:fault-inverted-when``).
-     - ``tests/test_leakage.py`` (swapped, missing and overlapping ``when`` groups, a garbled value, a missing file, the bound just inside and just past 5 % and 5 pA); CI runs ``dalint qa`` and ``signoff run`` on ``nor4b_4`` at ``tt_100C_1v80``.
+     - ``nor4b_4`` is also characterised at ``tt_100C_1v80`` (``signoff/dalint_hot.toml``), where its states span 35.31 to 272.16 pW and eleven of sixteen have a one-input neighbour more than 9 pW away. Every state of the written file is checked against a settled transient within 5 % or 5 pA. The planted ``when`` fault trades the labels of !A&!B&!C&D_N (272.16 pW) and its D_N neighbour (71.24 pW).
+     - ``tests/test_leakage.py`` (swapped, missing and overlapping ``when`` groups, a garbled value, a missing file, the bound just inside and just past 5 % and 5 pA); CI runs ``dalint qa`` and ``signoff run`` on ``nor4b_4`` at ``tt_100C_1v80``, whose fault entry runs the leakage check on the patched copy.
    * - C1
      - The ring CSV does not say which input, output and side state oscillate, so two ``nor4b_4`` rings through A and C cannot both be predicted from the right arc.
      - high
@@ -122,3 +122,18 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - high
      - One fixed rule (M1), measured in ``dalint qa`` for every pin, edge and corner before anything is written. The chains choose nothing.
      - signoff's ``[[rebuilt]]`` check of the committed CI-sample library against a fresh CI build.
+   * - P1
+     - A Y fall of ``nor4b_4`` leaves the inner nodes of the PMOS stack to drain by subthreshold current, so the nwell keeps drawing a current that falls off roughly as 1/t (0.94 uA at 1 ns, 0.046 uA at 10 ns). Each doubling of the window adds about the same charge. One point (A with B=0, C=0, D_N=1, 0.1 ns, 10 fF) gives 14.82 and 65.59 fJ at one window and 15.60 and 66.20 fJ at twice that window, against the 0.05 fJ of the window test.
+     - medium
+     - Not fixed. The written value is that of a toggle one half period after the previous edge, and the energy balance spaces its edges by the same half period. Listed as ``check:energy-window:sky130_fd_sc_hd__nor4b_4``.
+     - ``tests/test_energy_bench.py``, a strict expected failure.
+   * - P2
+     - Switching energy depends on history as well. In ``nor4b_4`` (A falling with B=0, C=0, D_N=1, 40 ps ramp, 10 fF) the first Y rise after the operating point drew 102.6 fJ and every repeat 98.1 fJ, while a Y rise after a B or C move drew the repeat value. A table from first edges would read 4.5 % high for every edge a sequence sees.
+     - high
+     - Output energy comes from the toggle bench too, which writes the second pair. The timing tables stay first-edge, as signoff's bench measures them.
+     - The energy balance of every cell; ``first_toggle_excess_fj`` in ``qa.json``.
+   * - P3
+     - signoff's energy item on ``nor4b_4`` D_N held with A=1, B=1, C=0 reads 37.44 fJ for rise plus fall at 10 ps and 0.5 fF, against our 28.11 fJ, a factor of 1.33 against its 1.35. The first D_N rise in that state draws 10.9 fJ more than the second (``first_toggle_excess_fj``), which our table leaves out by design (R7).
+     - low
+     - Kept. The item passes, with little margin. A rise of that excess would fail it, and the row would then be listed with a reason starting with 'tool:'.
+     - ``signoff run signoff/dalint.toml`` on the CI sample (arcs items ``nor4b_4/tt_025C_1v80/energy/D_N``, run of 2026-12-20).
