@@ -222,7 +222,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                 run.check_failures.append(
                     f"{setup.cell.name} load slope: internal {slope['edge']} energy of {slope['pin']} grows "
                     f"{slope['slope_fj_per_ff']:.3f} fJ/fF, not below half of VDD^2 "
-                    f"({slope['vdd_squared_fj_per_ff']:.3f} fJ/fF)")
+                    f"(VDD^2 is {slope['vdd_squared_fj_per_ff']:.3f} fJ/fF)")
     settled = [dict(cell=result.name, vectors=[dict(values=vector.as_dict(), power=power)
                                                for vector, power in result.settled_leakage])
                for result in results]
