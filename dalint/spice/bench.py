@@ -77,6 +77,7 @@ class Circuit:
     extra_includes: tuple[str, ...] = ()
     meters: tuple[tuple[str, str, str], ...] = ()
     template: str = "cell.sp"
+    waves: tuple[tuple[str, tuple[float, ...]], ...] = ()
 
 
 @dataclass(frozen=True)
@@ -145,6 +146,14 @@ def _measures(point: Point) -> list[str]:
     return lines
 
 
+def _pwl_lines(values: tuple[float, ...], pairs: int = 4) -> list[str]:
+    """Time and level pairs of a PWL wave, a few to a continuation line."""
+    if len(values) % 2:
+        raise ValueError(f"a PWL wave needs time and level pairs, got {len(values)} numbers")
+    texts = [f"{number(values[k])} {number(values[k + 1])}" for k in range(0, len(values), 2)]
+    return ["  ".join(texts[k:k + pairs]) for k in range(0, len(texts), pairs)]
+
+
 def _analysis(point: Point) -> str:
     if point.analysis == "tran":
         return f".tran {number(point.step)} {number(point.stop)} 0 {number(point.step)}"
@@ -174,6 +183,7 @@ def render(circuit: Circuit, sources, loads, point: Point | None = None) -> str:
         instances=[dict(name=i.name, ports=list(i.ports), cell=i.cell) for i in circuit.instances],
         meters=[dict(name=name, plus=plus, minus=minus) for name, plus, minus in circuit.meters],
         loads=[dict(node=load.node, value=number(load.value)) for load in loads],
+        waves=[dict(pin=pin, lines=_pwl_lines(values)) for pin, values in circuit.waves],
         analysis=_analysis(point) if point else None,
         measures=_measures(point) if point else [],
     )

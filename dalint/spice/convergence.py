@@ -32,7 +32,9 @@ def problem(point: Point, result: dict) -> str | None:
 
 
 def trials(point: Point) -> list[Point]:
-    if point.analysis != "tran":
+    # A point on PWL waves runs once, because the waves are loaded with the circuit and a stretched
+    # window would no longer match them. It fails if it has not settled.
+    if point.analysis != "tran" or point.circuit.waves:
         return [point]
     return [point.stretched(2**doubling) for doubling in range(WINDOW_DOUBLINGS + 1)]
 
