@@ -1,0 +1,509 @@
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dalint import arcs
+from dalint.arcs import State
+from dalint.characterise import (EDGE_DELAY, Limits, Setup, cell_circuit, kit_index, leakage_points, leakage_power,
+                                 toggle_half, toggle_point)
+from dalint.checks.balance import (BOOKED_EDGES, BOUND_PCT, BURSTS, BalanceError, Event, Sequence,
+                                   balance_circuit, balance_job, balance_line, balance_point, balance_row,
+                                   balance_sequence, book, judge, measured_energy, read_library)
+from dalint.kit import find_kit, parse_corner
+from dalint.liberty.header import read_header
+from dalint.liberty.read import read_cell
+from dalint.liberty.write import header_text
+from dalint.spice.bench import Circuit, Instance, Load, Point, point_key, standalone_deck
+from dalint.spice.convergence import trials
+from dalint.spice.pool import Pool
+
+CASES = Path(__file__).resolve().parent / "cases"
+TOY = CASES / "balance" / "toy_nand2.lib"
+CORNER = parse_corner("tt_025C_1v80")
+DEFAULT_CELLS = ("a2bb2oi_1", "mux2i_2", "fa_1", "xnor3_1", "nor4b_4", "clkinv_8")
+FJ = 1e-15
+
+
+def kit_setup(name: str) -> Setup:
+    """A cell on the kit's plain netlist, enough to plan a sequence and render its deck."""
+    kit = find_kit()
+    liberty = kit.liberty(CORNER.name)
+    cell = read_cell(liberty, name)
+    setup = Setup(cell=cell, corner=CORNER, header=read_header(liberty, CORNER), models=kit.models,
+                  netlist=kit.spice_netlist, driver_netlist=kit.spice_netlist, limits=Limits(5, 2))
+    setup.arcs = arcs.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})
+    return setup
+
+
+@pytest.fixture(scope="module")
+def nor4b():
+    return kit_setup("nor4b_4")
+
+
+# PWL bench
+
+def rc_balance_circuit() -> Circuit:
+    waves = (("A", (0.0, 0.0, 100e-12, 0.0, 150e-12, 1.8, 600e-12, 1.8, 650e-12, 0.0)),)
+    return Circuit(bench="balance", cell="rc_stage", corner="tt_025C_1v80", section="tt", temperature=25.0,
+                   vdd=1.8, models=str(CASES / "pool" / "models.lib"), netlist=str(CASES / "pool" / "rc_stage.spice"),
+                   instances=(Instance("Xdut", ("A", "Y", "VGND"), "rc_stage"),), source_pins=(),
+                   load_nodes=("Y",), template="balance.sp", waves=waves)
+
+
+def test_point_with_no_sources_runs_on_its_waves(tmp_path):
+    circuit = rc_balance_circuit()
+    point = Point(circuit=circuit, sources=(), loads=(Load("Y", 3e-15),), analysis="tran", stop=1.2e-9, step=2e-12,
+                  charges=("VA",), finals=("Y",), targets=(0.0,), marks=(100e-12, 600e-12, 1.2e-9),
+                  mark_targets=((0.0,), (1.8,), (0.0,)))
+    deck = standalone_deck(point)
+    assert deck.startswith("* dalint balance bench: rc_stage")
+    assert "VA A 0 PWL(\n+ 0 0  1e-10 0  1.5e-10 1.8  6e-10 1.8\n+ 6.5e-10 0\n+ )" in deck
+    assert trials(point) == [point]
+
+    with Pool(1, tmp_path) as pool:
+        (result,) = pool.run([point])
+    assert "failed" not in result
+
+    # the source charges 2 fF inside the stage and 3 fF of load to 1.8 V, then takes it back
+    charges = result["marked"]["charges"]["VA"]
+    assert charges[1] - charges[0] == pytest.approx(-5e-15 * 1.8, rel=1e-3, abs=0)
+    assert charges[2] == pytest.approx(charges[0], abs=1e-18)
+    assert result["marked"]["levels"]["Y"] == pytest.approx([0.0, 1.8, 0.0], abs=0.01)
+
+
+def test_cache_key_follows_the_waves():
+    circuit = rc_balance_circuit()
+    point = Point(circuit=circuit, sources=(), loads=(Load("Y", 3e-15),), analysis="tran", stop=1.2e-9, step=2e-12)
+    moved = replace(circuit, waves=(("A", (0.0, 0.0, 100e-12, 0.0, 160e-12, 1.8)),))
+    assert point_key(point, "ngspice-45") != point_key(replace(point, circuit=moved), "ngspice-45")
+
+
+# sequence
+
+def test_same_seed_gives_the_same_sequence(nor4b):
+    assert balance_sequence(nor4b) == balance_sequence(nor4b)
+    assert balance_circuit(nor4b) == balance_circuit(nor4b)
+
+
+def test_nor4b_sequence_has_unequal_rises_and_falls_and_held_toggles(nor4b):
+    counts = balance_sequence(nor4b).counts()
+    assert counts["rises"] != counts["falls"]
+    assert counts["rises"] > 0 and counts["falls"] > 0
+    assert counts["held"] >= 1
+
+
+@pytest.mark.parametrize("name", DEFAULT_CELLS)
+def test_every_default_cell_has_a_sequence(name):
+    setup = kit_setup(name)
+    counts = balance_sequence(setup).counts()
+    holding = arcs.holding_states(setup.cell.inputs, {out: setup.cell.pins[out].function
+                                                      for out in setup.cell.outputs})
+    assert counts["rises"] != counts["falls"]
+    assert (counts["held"] > 0) == any(holding.values())
+
+
+def test_every_booked_edge_follows_a_pair_of_the_same_pin_in_the_same_state(nor4b):
+    events = balance_sequence(nor4b).events
+    booked = [k for k, event in enumerate(events) if event.booked]
+    assert booked
+    for k in booked:
+        event = events[k]
+        previous, earlier = events[k - 1], events[k - 2]
+        for before in (previous, earlier):
+            assert before.pins == (event.pin,)
+            assert before.side == event.side
+        assert previous.edge != event.edge
+        assert earlier.edge == event.edge
+        assert previous.after == event.before
+
+
+def test_booked_intervals_are_as_long_as_the_bench_window(nor4b):
+    sequence = balance_sequence(nor4b)
+    loads = dict(sequence.loads)
+    for event in sequence.booked:
+        assert event.length == pytest.approx(toggle_half(nor4b, event.pin, event.slew, loads), rel=1e-12, abs=0)
+        assert event.ramp == nor4b.slew_ramp(event.slew)
+    starts = [event.start for event in sequence.events]
+    assert starts[0] == EDGE_DELAY
+    assert starts[1:] == pytest.approx([event.end for event in sequence.events[:-1]], rel=1e-12, abs=0)
+
+
+def test_slews_and_loads_lie_off_the_grid_inside_the_kit_index(nor4b):
+    sequence = balance_sequence(nor4b)
+    arc = nor4b.arcs[0]
+    slews, loads = kit_index(nor4b, arc, "rise")
+    for index, value in [(loads, load) for _, load in sequence.loads] + [(slews, e.slew) for e in sequence.booked]:
+        assert index[0] < value < index[-1]
+        assert np.min(np.abs(index - value)) > 1e-6 * value
+
+
+def test_bursts_book_three_edges_after_a_warm_pair(nor4b):
+    events = balance_sequence(nor4b).events
+    runs = []
+    for k, event in enumerate(events):
+        if event.booked and k > 0 and events[k - 1].booked:
+            runs[-1].append(k)
+        elif event.booked:
+            runs.append([k])
+    assert len(runs) == BURSTS
+    for run in runs:
+        assert len(run) == BOOKED_EDGES
+        warm = events[run[0] - 2:run[0]]
+        assert not any(event.booked for event in warm)
+        assert all(event.pins == events[run[0]].pins and event.side == events[run[0]].side for event in warm)
+
+
+def test_waves_and_marks_follow_the_events(nor4b):
+    sequence = balance_sequence(nor4b)
+    point = balance_point(nor4b, sequence)
+    assert point.sources == ()
+    assert point.marks == sequence.marks and len(point.marks) == len(sequence.events) + 1
+    assert point.stop == sequence.events[-1].end
+    for pin, values in point.circuit.waves:
+        times = values[0::2]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+        moved = [event for event in sequence.events if pin in event.pins]
+        assert len(times) == 1 + 2 * len(moved)
+    # each mark expects the outputs of the vector before that event
+    function = arcs.parse_function(nor4b.cell.pins["Y"].function)
+    for event, (target,) in zip(sequence.events, point.mark_targets):
+        assert target == (1.8 if function.evaluate(event.before.as_dict()) else 0.0)
+
+
+# booking on a hand-written library
+
+SLEW = 0.0325e-9
+LOAD = 8.5e-15
+RAMP = 0.05e-9
+LENGTH = 1e-9
+
+
+def vector(a: int, b: int) -> State:
+    return State((("A", a), ("B", b)))
+
+
+def toy_sequence() -> Sequence:
+    """A warm pair, three booked A edges in B=1, a move to A=0 and two held B edges."""
+    steps = [((0, 1), (1, 1), False, (("Y", "fall"),)),
+             ((1, 1), (0, 1), False, (("Y", "rise"),)),
+             ((0, 1), (1, 1), True, (("Y", "fall"),)),
+             ((1, 1), (0, 1), True, (("Y", "rise"),)),
+             ((0, 1), (1, 1), True, (("Y", "fall"),)),
+             ((1, 1), (0, 1), False, (("Y", "rise"),)),
+             ((0, 1), (0, 0), True, ()),
+             ((0, 0), (0, 1), True, ())]
+    events = tuple(Event(EDGE_DELAY + k * LENGTH, LENGTH, RAMP, SLEW, vector(*before), vector(*after), booked, moves)
+                   for k, (before, after, booked, moves) in enumerate(steps))
+    return Sequence(events, (("Y", LOAD),))
+
+
+# Hand figures at slew 0.0325 ns (a quarter into 0.01 to 0.1 ns) and load 8.5 fF (three quarters into 1 to 11 fF):
+# Y from A fall 1.625 fJ and rise 3.25 fJ, B hidden fall 0.5 fJ and rise 1.0 fJ. Leakage books the vector
+# before the edge for 0.025 ns and the one after for 0.975 ns, 100 to 400 nW by vector.
+HAND = dict(switching=8.5e-15 * 1.8 ** 2, internal=(1.625 + 3.25 + 1.625) * FJ, hidden=(0.5 + 1.0) * FJ,
+            leakage=(200 * 0.025 + 400 * 0.975 + 400 * 0.025 + 200 * 0.975 + 200 * 0.025 + 400 * 0.975
+                     + 200 * 0.025 + 100 * 0.975 + 100 * 0.025 + 200 * 0.975) * 1e-18)
+
+
+def toy_library(tmp_path, *edits):
+    text = TOY.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "toy.lib"
+    path.write_text(text)
+    return read_library(path, CORNER, "toy_nand2")
+
+
+def test_booking_matches_the_hand_calculation(tmp_path):
+    booking = book(toy_sequence(), toy_library(tmp_path), 1.8)
+    assert booking.problems == []
+    for part, value in HAND.items():
+        assert getattr(booking, part) == pytest.approx(value, rel=1e-9, abs=0), part
+    assert booking.total == pytest.approx(36.835 * FJ, rel=1e-9, abs=0)
+    assert toy_sequence().counts() == dict(rises=1, falls=2, held=2)
+
+
+Y_FROM_A_TABLES = '''                rise_power ("energy_2x2") {
+                    index_1 ("0.01, 0.1");
+                    index_2 ("0.001, 0.011");
+                    values ("0.002, 0.003", "0.004, 0.005");
+                }
+                fall_power ("energy_2x2") {
+                    index_1 ("0.01, 0.1");
+                    index_2 ("0.001, 0.011");
+                    values ("0.001, 0.0015", "0.002, 0.0025");'''
+B_HIDDEN = '''            internal_power () {
+                when : "!A";
+                rise_power ("energy_2") {
+                    index_1 ("0.01, 0.1");
+                    values ("0.0009, 0.0013");
+                }
+                fall_power ("energy_2") {
+                    index_1 ("0.01, 0.1");
+                    values ("0.0004, 0.0008");
+                }
+            }
+'''
+
+
+def swap_edges(text: str) -> str:
+    return text.replace("rise_power", "\0").replace("fall_power", "rise_power").replace("\0", "fall_power")
+
+
+def test_swapped_rise_and_fall_moves_the_sum(tmp_path):
+    booking = book(toy_sequence(), toy_library(tmp_path, (Y_FROM_A_TABLES, swap_edges(Y_FROM_A_TABLES))), 1.8)
+    # two falls now read the rise table and one rise the fall table
+    assert booking.internal == pytest.approx((3.25 + 1.625 + 3.25) * FJ, rel=1e-9, abs=0)
+    assert booking.total - 36.835 * FJ == pytest.approx(1.625 * FJ, rel=1e-9, abs=0)
+
+
+def test_dropped_load_term_moves_the_sum(tmp_path):
+    # C_L VDD^2 at 1 fF and 11 fF added to every rise_power value of Y from A
+    kept = ('values ("0.002, 0.003", "0.004, 0.005");', 'values ("0.00524, 0.03864", "0.00724, 0.04064");')
+    booking = book(toy_sequence(), toy_library(tmp_path, kept), 1.8)
+    assert booking.total - 36.835 * FJ == pytest.approx(LOAD * 1.8 ** 2, rel=1e-9, abs=0)
+
+
+def test_hidden_power_on_the_output_pin_moves_the_sum_and_fails(tmp_path):
+    moved = B_HIDDEN.replace('when : "!A";', 'related_pin : "B";\n                when : "!A";')
+    library = toy_library(tmp_path, (B_HIDDEN, ""),
+                          ('            function : "!(A&B)";\n', '            function : "!(A&B)";\n' + moved))
+    booking = book(toy_sequence(), library, 1.8)
+    assert booking.hidden == 0.0
+    assert booking.total - 36.835 * FJ == pytest.approx(-1.5 * FJ, rel=1e-9, abs=0)
+    assert len(booking.problems) == 2 and all("held toggle" in problem for problem in booking.problems)
+
+
+def test_switching_edge_with_no_output_group_fails(tmp_path):
+    library = toy_library(tmp_path, ('related_pin : "A";\n                when : "B";',
+                                     'related_pin : "A";\n                when : "!B";'))
+    booking = book(toy_sequence(), library, 1.8)
+    assert len(booking.problems) == 3 and all("no internal_power group of Y" in problem
+                                              for problem in booking.problems)
+    row = judge("toy_nand2", CORNER.name, toy_sequence(), booking.total, booking)
+    assert row["difference_pct"] == 0.0 and not row["passed"]
+
+
+def test_missing_leakage_group_fails(tmp_path):
+    library = toy_library(tmp_path, ('            value : 100;\n            when : "!A&!B";\n',
+                                     '            value : 100;\n            when : "A&B";\n'))
+    booking = book(toy_sequence(), library, 1.8)
+    assert any("0 leakage_power groups hold in !A&!B" in problem for problem in booking.problems)
+    assert any("2 leakage_power groups hold in A&B" in problem for problem in booking.problems)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (('values ("0.0005, 0.0007");', 'values ("0.0005, 0.0007, 0.0009");'), "values garbled"),
+    (('values ("0.0009, 0.0013");', 'values ("0.0009, x");'), "garbled"),
+    (('values ("0.001, 0.0015", "0.002, 0.0025");', 'values ("0.001, 0.0015");'), "values garbled"),
+    (('cell ("sky130_fd_sc_hd__toy_nand2")', 'cell ("sky130_fd_sc_hd__toy_nor2")'), "not found"),
+    (('time_unit : "1ns";\n', ''), "time_unit missing"),
+])
+def test_garbled_library_fails_to_read(tmp_path, edit, message):
+    with pytest.raises(BalanceError, match=message):
+        toy_library(tmp_path, edit)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (('''                fall_power ("energy_2") {
+                    index_1 ("0.01, 0.1");
+                    values ("0.0004, 0.0008");
+                }
+''', ""), "fall_power: table missing"),
+    (('index_1 ("0.01, 0.1");\n                    values ("0.0009, 0.0013");',
+      'index_1 ("0.1, 0.01");\n                    values ("0.0009, 0.0013");'), "not strictly increasing"),
+    (('rise_power ("energy_2") {\n                    index_1 ("0.01, 0.1");\n                    values ("0.0009',
+      'rise_power ("energy_3") {\n                    index_1 ("0.01, 0.1");\n                    values ("0.0009'),
+     "template energy_3 is not defined"),
+    (('variable_2 : total_output_net_capacitance;', 'variable_2 : input_transition_time;'),
+     "indexed by input slew and output load"),
+    (('index_2 ("0.001, 0.011");\n                    values ("0.001, 0.0015", "0.002, 0.0025");',
+      'index_2 ("0.001, 0.008");\n                    values ("0.001, 0.0015", "0.002, 0.0025");'),
+     "load 8.5e-15 lies outside"),
+    (('related_pin : "A";\n                when : "B";', 'related_pin : "A";\n                when : "A&B";'), "A&B"),
+])
+def test_garbled_table_fails_the_booking(tmp_path, edit, message):
+    library = toy_library(tmp_path, edit)
+    with pytest.raises(BalanceError, match=message):
+        book(toy_sequence(), library, 1.8)
+
+
+def test_missing_library_file_fails(tmp_path):
+    with pytest.raises(BalanceError, match="library file not found"):
+        read_library(tmp_path / "absent.lib", CORNER, "toy_nand2")
+
+
+def test_job_with_no_library_fails_before_it_simulates(nor4b, tmp_path):
+    job = balance_job(nor4b, tmp_path / "absent.lib")
+    with pytest.raises(StopIteration) as stop:
+        next(job)
+    row = stop.value.value
+    assert row["passed"] is False and "library file not found" in row["failed"]
+    assert "FAIL" in balance_line(row)
+
+
+def test_job_fails_when_the_simulation_failed(nor4b, tmp_path):
+    library = tmp_path / "lib.lib"
+    library.write_text(TOY.read_text().replace("toy_nand2", "nor4b_4"))
+    job = balance_job(nor4b, library)
+    (point,) = next(job)
+    assert point.circuit == balance_circuit(nor4b)
+    with pytest.raises(StopIteration) as stop:
+        job.send([{"failed": "Y at 0.9 V, not settled"}])
+    assert stop.value.value["passed"] is False and "not settled" in stop.value.value["failed"]
+
+
+# judging
+
+def measured_result(sequence: Sequence, energy: float, vdd: float = 1.8) -> dict:
+    """Marked charges that put `energy` into the booked intervals, split evenly, and some into the others."""
+    steps = [(-energy / vdd / len(sequence.booked)) if event.booked else -3e-15 for event in sequence.events]
+    total = np.concatenate([[0.0], np.cumsum(steps)])
+    return {"marked": {"charges": {"VPWR": (0.75 * total).tolist(), "VPB": (0.25 * total).tolist()}}}
+
+
+def test_measured_energy_counts_only_booked_intervals():
+    sequence = toy_sequence()
+    measured = measured_energy(sequence, measured_result(sequence, 40 * FJ), 1.8)
+    assert measured == pytest.approx(40 * FJ, rel=1e-12, abs=0)
+    with pytest.raises(BalanceError, match="not settled"):
+        measured_energy(sequence, {"failed": "Y not settled"}, 1.8)
+
+
+@pytest.mark.parametrize("share, passed", [(0.0199, True), (0.0201, False), (-0.0199, True), (-0.0201, False)])
+def test_bound_on_either_side(tmp_path, share, passed):
+    sequence = toy_sequence()
+    booking = book(sequence, toy_library(tmp_path), 1.8)
+    measured = booking.total / (1 + share)
+    row = judge("toy_nand2", CORNER.name, sequence, measured, booking)
+    assert row["difference_pct"] == pytest.approx(100 * share, rel=1e-9, abs=0)
+    assert row["passed"] is passed
+    assert row["bound_pct"] == BOUND_PCT
+    for part in ("switching", "internal", "hidden", "leakage"):
+        assert row[part] == getattr(booking, part)
+    assert (row["rises"], row["falls"], row["held"]) == (1, 2, 2)
+
+
+def test_zero_measured_energy_fails(tmp_path):
+    sequence = toy_sequence()
+    booking = book(sequence, toy_library(tmp_path), 1.8)
+    assert not judge("toy_nand2", CORNER.name, sequence, 0.0, booking)["passed"]
+
+
+# end to end on clkinv_8
+
+def bracket(index, values) -> np.ndarray:
+    """The grid points on either side of every value."""
+    lower = np.searchsorted(index, values) - 1
+    return np.unique(np.concatenate([index[lower], index[lower + 1]]))
+
+
+def edge_energy(setup, result: dict, edge: int, load: float, half: float, ramp: float, leakage: dict) -> float:
+    """Internal energy of toggle edge `edge` as the bench books it: supply energy less the load's charge
+    on a rise and less leakage split at the middle of the ramp."""
+    charges = result["marked"]["charges"]
+    supply = -setup.vdd * sum(charges[source][edge + 1] - charges[source][edge] for source in ("VPWR", "VPB"))
+    levels = result["marked"]["levels"]["Y"]
+    rises = edge % 2 == 1
+    load_charge = load * setup.vdd * (levels[edge + 1] - levels[edge]) if rises else 0.0
+    before, after = (1, 0) if rises else (0, 1)
+    return supply - load_charge - leakage[before] * ramp / 2 - leakage[after] * (half - ramp / 2)
+
+
+def written_clkinv(setup, slews, loads, rise, fall, leakage) -> str:
+    def rows(values):
+        return ", ".join('"' + ", ".join(f"{value / 1e-12:.9g}" for value in row) + '"' for row in values)
+
+    index = (f'index_1 ("{", ".join(f"{slew / 1e-9:.9g}" for slew in slews)}"); '
+             f'index_2 ("{", ".join(f"{load / 1e-12:.9g}" for load in loads)}");')
+    cell = f'''
+    power_lut_template ("energy") {{
+        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;
+    }}
+    cell ("sky130_fd_sc_hd__clkinv_8") {{
+        leakage_power () {{ value : {leakage[0] / 1e-9:.9g}; when : "!A"; }}
+        leakage_power () {{ value : {leakage[1] / 1e-9:.9g}; when : "A"; }}
+        area : 15.0144;
+        pin ("A") {{ direction : "input"; }}
+        pin ("Y") {{
+            direction : "output";
+            function : "(!A)";
+            internal_power () {{
+                related_pin : "A";
+                rise_power ("energy") {{ {index} values ({rows(rise)}); }}
+                fall_power ("energy") {{ {index} values ({rows(fall)}); }}
+            }}
+        }}
+    }}
+}}
+'''
+    return header_text(setup.header, f"dalint__{setup.corner.name}", set()) + cell
+
+
+@pytest.fixture(scope="module")
+def clkinv_balance(clkinv_setup, tmp_path_factory):
+    """A clkinv_8 library built from toggle-bench runs at the kit's grid points around the sequence's slews
+    and load, and the balance bench run beside them."""
+    setup = clkinv_setup
+    folder = tmp_path_factory.mktemp("balance")
+    sequence = balance_sequence(setup)
+    ((_, load),) = sequence.loads
+    slew_index, load_index = kit_index(setup, setup.arcs[0], "rise")
+    slews = bracket(slew_index, sorted({event.slew for event in sequence.booked}))
+    loads = bracket(load_index, [load])
+
+    circuit = cell_circuit(setup)
+    grid = [(slew, grid_load) for slew in slews for grid_load in loads]
+    halves = [toggle_half(setup, "A", slew, {"Y": grid_load}) for slew, grid_load in grid]
+    toggles = [toggle_point(setup, circuit, "A", State(()), slew, {"Y": grid_load}, half)
+               for (slew, grid_load), half in zip(grid, halves)]
+    vectors = arcs.static_vectors(setup.cell.inputs)
+    balance = balance_point(setup, sequence)
+    with Pool(2, folder / "build") as pool:
+        results = pool.run(toggles + leakage_points(setup) + [balance])
+    assert all("failed" not in result for result in results), [r["failed"] for r in results if "failed" in r]
+    toggle_results, leakage_results = results[:len(toggles)], results[len(toggles):-1]
+
+    leakage = {vector.as_dict()["A"]: leakage_power(setup, vector, run)
+               for vector, run in zip(vectors, leakage_results)}
+    rise = np.zeros((len(slews), len(loads)))
+    fall = np.zeros_like(rise)
+    for k, ((slew, grid_load), half, result) in enumerate(zip(grid, halves, toggle_results)):
+        ramp = setup.slew_ramp(slew)
+        fall[np.unravel_index(k, rise.shape)] = edge_energy(setup, result, 2, grid_load, half, ramp, leakage)
+        rise[np.unravel_index(k, rise.shape)] = edge_energy(setup, result, 3, grid_load, half, ramp, leakage)
+    path = folder / "dalint.lib"
+    path.write_text(written_clkinv(setup, slews, loads, rise, fall, leakage))
+    return setup, path, balance, results[-1], len(toggles)
+
+
+def test_clkinv_balance_closes_on_its_own_library(clkinv_balance):
+    setup, path, balance, result, runs = clkinv_balance
+    assert runs <= 16
+    job = balance_job(setup, path)
+    assert next(job) == [balance]
+    with pytest.raises(StopIteration) as stop:
+        job.send([result])
+    row = stop.value.value
+    assert row["passed"], balance_line(row)
+    assert abs(row["difference_pct"]) <= BOUND_PCT
+    assert (row["rises"], row["falls"], row["held"]) == (24, 12, 0)
+    ((_, load),) = balance_sequence(setup).loads
+    assert row["switching"] == pytest.approx(24 * load * setup.vdd ** 2, rel=1e-12, abs=0)
+    assert row["internal"] > 0 and row["leakage"] > 0 and row["hidden"] == 0
+
+
+def test_clkinv_balance_sees_a_swapped_table(clkinv_balance, tmp_path):
+    setup, path, _, result, _ = clkinv_balance
+    swapped = tmp_path / "swapped.lib"
+    swapped.write_text(swap_edges(path.read_text()))
+    sequence = balance_sequence(setup)
+    good = balance_row(setup, read_library(path, CORNER, "clkinv_8"), sequence, result)
+    bad = balance_row(setup, read_library(swapped, CORNER, "clkinv_8"), sequence, result)
+    # twelve more rises than falls book the other edge's internal energy, and the sum moves past the bound
+    assert good["passed"] and not bad["passed"]
+    assert abs(bad["difference_pct"]) > BOUND_PCT
