@@ -52,11 +52,11 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 |---|---|
 | `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
-| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell, capacitance and calibration benches, `chain.sp` for chains |
+| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell, capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache and session pool |
 | `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement, capacitance, leakage, grid refinement and the gate |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/chain.tcl` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA run |
-| `dalint/checks/` | the gate on the written file, the capacitance check, the timed-path gate and the pending-list check |
+| `dalint/checks/` | the gate on the written file, the capacitance check, the timed-path gate, the energy balance and the pending-list check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/design_review.rst` | the design-review table |
 | `bench/` | the simulation benchmark |
