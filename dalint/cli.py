@@ -15,11 +15,11 @@ from .measure.timing import MeasureError
 from .netlist import NetlistError
 from .qa import DEFAULT_CELLS, DEFAULT_CORNER, QaError, run_qa
 from .spice.ngspice import SpiceError
-from .spice.pool import default_jobs
+from .spice.pool import PoolError, default_jobs
 
 
 STOPS = (QaError, KitError, HeaderError, LibertyError, FunctionError, MeasureError, NetlistError, SpiceError,
-         GateError)
+         GateError, PoolError)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -34,6 +34,8 @@ def main(argv: list[str] | None = None) -> int:
     qa.add_argument("--config", type=Path, default=Path("signoff/dalint.toml"))
     qa.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
     qa.add_argument("--misses", type=Path, help="write the arcs left out, one pending row each")
+    qa.add_argument("--cached-only", action="store_true", help="stop if a point is not in the build's cache")
+    qa.add_argument("--no-chains", action="store_true", help="leave out the timed chains")
 
     check = commands.add_parser("check", help="gate the written library again from its unseen record")
     check.add_argument("--corner", default=DEFAULT_CORNER)
@@ -61,7 +63,8 @@ def main(argv: list[str] | None = None) -> int:
         return time_one_chain(args)
     if args.command == "qa":
         try:
-            run = run_qa(args.cells, args.corner, args.build, args.jobs, args.limits, args.config)
+            run = run_qa(args.cells, args.corner, args.build, args.jobs, args.limits, args.config,
+                         cached_only=args.cached_only, chains=not args.no_chains)
         except STOPS as error:
             print(f"dalint: {error}", file=sys.stderr)
             return 2
@@ -82,6 +85,7 @@ def main(argv: list[str] | None = None) -> int:
 
 def check_written_library(args) -> int:
     from .checks.gate import check_written, load_records
+    from .checks.power import check_power_written, load_power_records
     from .kit import find_kit, parse_corner
     from .liberty.header import read_header
     from .qa import read_limits
@@ -101,8 +105,24 @@ def check_written_library(args) -> int:
         print(f"{verdict} {row['cell']} {row['table']}{state}: worst {worst['quantity']} {worst['error_pct']:+.2f} % "
               f"({worst['error_ps']:+.2f} ps), {worst['ratio']:.2f} of the bound")
     missed = sum(not row["passed"] for row in rows)
-    print(f"dalint check: {len(rows)} tables, {missed} miss")
-    return 1 if missed else 0
+    print(f"dalint check: {len(rows)} timing tables, {missed} miss")
+    try:
+        power = check_power_written(library, load_power_records(args.build / "reports" / args.corner / "unseen.json"),
+                                    header)
+    except (OSError,) + STOPS as error:
+        print(f"dalint check: {error}", file=sys.stderr)
+        return 2
+    for row in power:
+        verdict = "pass" if row["passed"] else "MISS"
+        if row["reason"]:
+            print(f"{verdict} {row['cell']} {row['group']} {row['edge']} energy: {row['reason']}")
+            continue
+        worst = row["worst"]
+        print(f"{verdict} {row['cell']} {row['group']} {row['edge']} energy: worst {worst['error_pct']:+.2f} % "
+              f"({worst['error_fj']:+.3f} fJ), {worst['ratio']:.2f} of the bound")
+    power_missed = sum(not row["passed"] for row in power)
+    print(f"dalint check: {len(power)} energy tables, {power_missed} miss")
+    return 1 if missed or power_missed else 0
 
 
 def time_one_chain(args) -> int:
