@@ -318,7 +318,7 @@ The energy balance checks the bookkeeping of our written library against raw sup
 
 The sequence is twelve bursts, drawn from a seed made of a fixed number and the CRC-32 of the cell name. A burst picks a pin, a side state and a slew. When the cell has holding states every third burst is held, and the other bursts take the sensitizing states of the cell's arcs in shuffled order. The side pins first move to the burst's state together. The pin then toggles twice as a warm-up, which is not booked, and three more times, which are, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. A switching burst starts with its output low and a held burst with its pin low, so rises outnumber falls two to one. Each edge owns an interval of ``toggle_half`` at its slew and the sequence's loads, which is the bench's window. A slew lies between 15 % and 85 % of a random interval of the kit's slew index, and each output has one load drawn the same way from the kit's load index.
 
-The bench is the cell with a PWL source on every input (``dalint/decks/balance.sp``). The waves are part of the circuit, because a session alters only PULSE sources, so the point carries no sources. A mark at every event boundary gives the running supply charge and the output levels there, and at every mark the outputs must have settled within 1 % of their rails. The window is never stretched, since the waves would no longer match it. The maximum step is a 20th of the smallest ramp in the sequence, as on the bench, which makes a cell's balance one long run (18.6 s of analysis for ``clkinv_8`` and 42.5 s for ``nor4b_4``).
+The bench is the cell with a PWL source on every input (``dalint/decks/balance.sp``). The waves are part of the circuit, because a session alters only PULSE sources, so the point carries no sources. A mark at every event boundary gives the running supply charge and the output levels there, and at every mark the outputs must have settled within 1 % of their rails. The window is never stretched, since the waves would no longer match it. The maximum step is a 20th of the smallest ramp in the sequence, as on the bench, which makes a cell's balance one long run (18.6 s of analysis for ``clkinv_8`` and 42.5 s for ``nor4b_4``, from 118 ns and 163 ns of sequence).
 
 Each booked event books four parts from the library, at the event's slew and the sequence's loads.
 
@@ -338,7 +338,33 @@ Each booked event books four parts from the library, at the event's slew and the
 
 A library that cannot be read fails the balance with its reason, as do a missing cell, table or template, a table indexed by anything but slew (and load), and a lookup outside a table's index. So does any booked event that the library cannot book: a switching output with no group whose ``when`` holds, a held toggle with no input group that holds, or a vector with no leakage group or more than one.
 
-The power writer has not landed yet, so the figures below come from trial libraries built from toggle-bench runs at the kit's grid points around each sequence's slews and loads (``tt_025C_1v80``, extracted netlists). The last two columns give the balance after rise and fall were swapped in every output group and after every hidden group was removed.
+The first table gives the balance on the library that ``dalint qa clkinv_8 nor4b_4 fa_1 --no-chains`` wrote at commit 4904d60 (``tt_025C_1v80``, extracted netlists), and on the libraries that the same run wrote from the cache with two of the planted faults applied. The three balance runs took 124.2 s of analysis together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - measured
+     - balance
+     - ``dropped_cv2``
+     - ``hidden_on_output``
+   * - ``clkinv_8``
+     - 6443.6 fJ
+     - +0.05 %
+     - +79.58 %
+     - no held toggles
+   * - ``nor4b_4``
+     - 1214.2 fJ
+     - +0.01 %
+     - +22.05 %
+     - +3.12 %, and 12 held toggles with no group
+   * - ``fa_1``
+     - 5756.0 fJ
+     - -0.01 %
+     - +88.85 %
+     - no held toggles
+
+The run did not cover ``xnor3_1``, so the swapped-power fault was not applied. The second table comes from trial libraries built from toggle-bench runs at the kit's grid points around each sequence's slews and loads. Its last two columns give the balance after rise and fall were swapped in every output group and after every hidden group was removed.
 
 .. list-table::
    :header-rows: 1
@@ -348,16 +374,6 @@ The power writer has not landed yet, so the figures below come from trial librar
      - balance
      - outputs swapped
      - hidden removed
-   * - ``clkinv_8``
-     - 6443.6 fJ
-     - +0.09 %
-     - -14.83 %
-     - no held toggles
-   * - ``nor4b_4``
-     - 1214.2 fJ
-     - +0.08 %
-     - -25.56 %
-     - +3.18 %
    * - ``a2bb2oi_1``
      - 328.3 fJ
      - +0.16 %
@@ -374,4 +390,4 @@ The power writer has not landed yet, so the figures below come from trial librar
      - +1.60 %
      - no held toggles
 
-Note that swapping every output group of ``xnor3_1`` moves its balance by only 1.60 %, inside the bound, so the planted fault that swaps one ``xnor3_1`` arc is caught by the per-edge internal-energy gate and not by the balance. Hidden energy is signed. In ``nor4b_4`` a held A rise in ``!B&!C&!D_N`` books about -12.8 fJ and the fall about +12.8 fJ, so hidden power shows in the sum only because held rises outnumber held falls. ``fa_1`` has not been balanced, because its trial library would need the writer's split of events that switch SUM and COUT together.
+Note that swapping every output group of ``xnor3_1`` moves its balance by only 1.60 %, inside the bound, so the planted fault that swaps one ``xnor3_1`` arc is caught by the per-edge internal-energy gate and not by the balance. Hidden energy is signed. In ``nor4b_4`` a held A rise in ``!B&!C&!D_N`` books about -12.8 fJ and the fall about +12.8 fJ, so hidden power shows in the sum only because held rises outnumber held falls.
