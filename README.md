@@ -57,11 +57,11 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 |---|---|
 | `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
-| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains |
+| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache and session pool |
 | `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement (timing, capacitance, energy, leakage), grid refinement, energy jobs and the gates |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/chain.tcl` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA run |
-| `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate and the pending-list check |
+| `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate, the energy balance and the pending-list check |
 | `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
 | `signoff/` | sign-off configurations (`dalint.toml`, and `dalint_hot.toml` for `nor4b_4` at `tt_100C_1v80`), locked limits and the pending list |
 | `doc/design_review.rst`, `doc/power.rst`, `doc/simulation.rst` | the design-review table, the power method, sessions and benches |
