@@ -13,6 +13,7 @@ from . import arcs as arcs_module
 from .chain import ChainError, failure_text, ring_chain, run_chains
 from .characterise import (DRIVER, Limits, Setup, calibration, cell_circuit, cell_job, driver_circuit,
                            energy_gate, hidden_groups, internal_groups, kit_index)
+from .checks.balance import balance_line, balance_unit
 from .checks.power import check_power_written, load_slope
 from .grid import arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
@@ -229,8 +230,24 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     for checked in leakage_check.check_leakage(library, settled, header):
         report["cells"][checked["cell"]]["leakage_check"] = [leakage_check.report_row(row) for row in checked["rows"]]
         run.check_failures += [leakage_check.failure_text(row) for row in checked["rows"] if not row["passed"]]
-    (build / "reports" / corner_name / "qa.json").write_text(json.dumps(report, indent=1))
     run.stage("write and check written library", started)
+
+    started = time.monotonic()
+    kept_setups = [setup for setup in setups if any(result.name == setup.cell.name for result in results)]
+    with Pool(jobs, build, progress=lambda text: print(text, flush=True), cached_only=cached_only) as pool:
+        balances = pool.run_units([balance_unit(setup, library) for setup in kept_setups])
+    for setup, (row,) in zip(kept_setups, balances):
+        report["cells"][setup.cell.name]["energy_balance"] = row
+        print(balance_line(row), flush=True)
+        if not row["passed"]:
+            run.check_failures.append(f"{setup.cell.name} energy balance: "
+                                      + (row["failed"] if "failed" in row else
+                                         f"booked {row['booked'] * 1e15:.2f} fJ against {row['measured'] * 1e15:.2f} fJ "
+                                         f"from the supplies, {row['difference_pct']:+.2f} % "
+                                         f"(bound {row['bound_pct']:g} %)"
+                                         + "".join(f"; {problem}" for problem in row["problems"])))
+    (build / "reports" / corner_name / "qa.json").write_text(json.dumps(report, indent=1))
+    run.stage("energy balance", started)
 
     if not chains:
         print("chains: not run (--no-chains)", flush=True)

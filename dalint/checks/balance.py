@@ -230,10 +230,9 @@ def balance_point(setup: Setup, sequence: Sequence, circuit: Circuit | None = No
     circuit = circuit or balance_circuit(setup, sequence)
     events = sequence.events
     stop = events[-1].end
-    ramp = min(event.ramp for event in events)
     return Point(
         circuit=circuit, sources=(), loads=tuple(Load(output, value) for output, value in sequence.loads),
-        analysis="tran", stop=stop, step=step_for(stop, 1.0, ramp), charges=SUPPLIES,
+        analysis="tran", stop=stop, step=min(step_for(event.length, 1.0) for event in events), charges=SUPPLIES,
         finals=tuple(setup.cell.outputs), targets=settled(setup, events[-1].after), marks=sequence.marks,
         mark_targets=tuple(settled(setup, event.before) for event in events) + (settled(setup, events[-1].after),))
 
