@@ -15,7 +15,7 @@ The pool keeps its sessions itself, keyed by circuit, because a ``concurrent.fut
 Units and rounds
 ----------------
 
-Work comes to the pool as units: one unit a cell, holding the cell's capacitance, charge and leakage job and one job per timing table, and one unit for the shared ``inv_1`` calibration. Every job asks for a list of points, receives their raw results and then either asks for more or returns. A unit's jobs advance in rounds of their own, so a round of one cell never waits for another cell. Identical points in a round are simulated once. ``dalint qa`` prints a line at the start of every round with the unit, the round, the points found in the cache, the points to simulate, and how far the run has come.
+Work comes to the pool as units: one unit a cell, holding the cell's capacitance, charge and leakage job, one job per arc (its two timing tables in step, then the toggle runs of its states on their grids) and one hidden-energy job per input pin with holding states, and one unit for the shared ``inv_1`` calibration. Every job asks for a list of points, receives their raw results and then either asks for more or returns. A unit's jobs advance in rounds of their own, so a round of one cell never waits for another cell. Identical points in a round are simulated once. ``dalint qa`` prints a line at the start of every round with the unit, the round, the points found in the cache, the points to simulate, and how far the run has come.
 
 A unit is admitted only when every circuit it needs has a place, and its sessions are retired when its last job returns. An idle session beyond the first of its circuit gives up its place to a unit that waits. So no circuit can wait on a place that an idle session holds, and a run with more circuits than places cannot deadlock. A unit that needs more circuits than the pool holds is refused at the start. The calibration's circuit is shared by every cell, so the calibration runs first and its session is retired before the cells are admitted.
 
@@ -314,11 +314,11 @@ With the delay-matching capacitance of the earlier library the ``clkinv_8`` chai
 Energy balance
 --------------
 
-The energy balance checks the bookkeeping of our written library against raw supply charge. One transient a cell plays a fixed-seed input sequence, and VDD times the charge that ``VPWR`` and ``VPB`` deliver over the booked intervals must lie within 2 % of what the library, read back from its file, books for the same events. The check is built (``dalint/checks/balance.py``, job ``balance_job``) but ``dalint qa`` does not run it yet (``spec:energy-balance``).
+The energy balance checks the bookkeeping of our written library against raw supply charge. One transient a cell plays a fixed-seed input sequence, and VDD times the charge that ``VPWR`` and ``VPB`` deliver over the booked intervals must lie within 2 % of what the library, read back from its file, books for the same events. ``dalint qa`` runs it for every cell it writes, in a pool of its own after the library is written, and a balance that misses or cannot be judged makes it exit 1 (``dalint/checks/balance.py``).
 
 The sequence is twelve bursts, drawn from a seed made of a fixed number and the CRC-32 of the cell name. A burst picks a pin, a side state and a slew. When the cell has holding states every third burst is held, and the other bursts take the sensitizing states of the cell's arcs in shuffled order. The side pins first move to the burst's state together. The pin then toggles twice as a warm-up, which is not booked, and three more times, which are, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. A switching burst starts with its output low and a held burst with its pin low, so rises outnumber falls two to one. Each edge owns an interval of ``toggle_half`` at its slew and the sequence's loads, which is the bench's window. A slew lies between 15 % and 85 % of a random interval of the kit's slew index, and each output has one load drawn the same way from the kit's load index.
 
-The bench is the cell with a PWL source on every input (``dalint/decks/balance.sp``). The waves are part of the circuit, because a session alters only PULSE sources, so the point carries no sources. A mark at every event boundary gives the running supply charge and the output levels there, and at every mark the outputs must have settled within 1 % of their rails. The window is never stretched, since the waves would no longer match it. The maximum step is a 20th of the smallest ramp in the sequence, as on the bench, which makes a cell's balance one long run (18.6 s of analysis for ``clkinv_8`` and 42.5 s for ``nor4b_4``, from 118 ns and 163 ns of sequence).
+The bench is the cell with a PWL source on every input (``dalint/decks/balance.sp``). The waves are part of the circuit, because a session alters only PULSE sources, so the point carries no sources. A mark at every event boundary gives the running supply charge and the output levels there, and at every mark the outputs must have settled within 1 % of their rails. The window is never stretched, since the waves would no longer match it. The maximum step is the smallest that any of its intervals would get on the toggle bench (10 ps, or a 400th of the interval). The three balances of the CI sample take about 30 s together on four jobs.
 
 Each booked event books four parts from the library, at the event's slew and the sequence's loads.
 
@@ -338,7 +338,7 @@ Each booked event books four parts from the library, at the event's slew and the
 
 A library that cannot be read fails the balance with its reason, as do a missing cell, table or template, a table indexed by anything but slew (and load), and a lookup outside a table's index. So does any booked event that the library cannot book: a switching output with no group whose ``when`` holds, a held toggle with no input group that holds, or a vector with no leakage group or more than one.
 
-The first table gives the balance on the library that ``dalint qa clkinv_8 nor4b_4 fa_1 --no-chains`` wrote at commit 4904d60 (``tt_025C_1v80``, extracted netlists), and on the libraries that the same run wrote from the cache with two of the planted faults applied. The three balance runs took 124.2 s of analysis together.
+On the CI sample (``dalint qa clkinv_8 xnor3_1 nor4b_4``, run of 2026-12-20 at commit 8b55ee4) the balance reads +0.05 % on ``clkinv_8`` and ``xnor3_1`` and +0.01 % on ``nor4b_4``, and +0.27 % on ``nor4b_4`` at ``tt_100C_1v80``. The first table gives the balance on the library that ``dalint qa clkinv_8 nor4b_4 fa_1 --no-chains`` wrote at commit 4904d60 (``tt_025C_1v80``, extracted netlists), and on the libraries that the same run wrote from the cache with two of the planted faults applied. The three balance runs took 124.2 s of analysis together.
 
 .. list-table::
    :header-rows: 1
