@@ -272,3 +272,15 @@ def test_load_slope_without_an_output_rise_table_fails(tmp_path):
     path, header = written(tmp_path, RISE, [])
     with pytest.raises(GateError, match="no output rise_power"):
         load_slope(path, "sky130_fd_sc_hd__clkinv_8", header)
+
+
+def test_power_records_missing_garbled_or_empty_fail(tmp_path):
+    from dalint.checks.power import load_power_records
+    with pytest.raises(GateError, match="missing"):
+        load_power_records(tmp_path / "unseen.json")
+    (tmp_path / "unseen.json").write_text("{ not json")
+    with pytest.raises(GateError, match="not readable"):
+        load_power_records(tmp_path / "unseen.json")
+    (tmp_path / "unseen.json").write_text('{"tables": [], "power": []}')
+    with pytest.raises(GateError, match="no energy table"):
+        load_power_records(tmp_path / "unseen.json")

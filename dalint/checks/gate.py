@@ -59,14 +59,18 @@ def check_written(library: Path, records: list[dict], limits: Limits, header) ->
     return rows
 
 
-def load_records(path: Path) -> tuple[list[dict], Path]:
-    """The unseen points of every written table, and the library they belong to."""
+def read_record(path: Path) -> dict:
     if not path.is_file():
         raise GateError(f"{path}: unseen record missing")
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise GateError(f"{path}: not readable: {error}") from None
+
+
+def load_records(path: Path) -> tuple[list[dict], Path]:
+    """The unseen points of every written table, and the library they belong to."""
+    data = read_record(path)
     for key in ("tables", "library"):
         if key not in data:
             raise GateError(f"{path}: no {key} section")

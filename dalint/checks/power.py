@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +9,7 @@ import numpy as np
 from ..characterise import ENERGY_ERROR_J, ENERGY_ERROR_PCT
 from ..liberty.read import read_cell
 from ..measure.interp import bilinear, linear
-from .gate import GateError
+from .gate import GateError, read_record
 
 LOAD_SLOPE_SHARE = 0.5
 
@@ -105,12 +104,7 @@ def load_slope(library, cell_name: str, header) -> dict:
 
 
 def load_power_records(path: Path) -> list[dict]:
-    if not path.is_file():
-        raise GateError(f"{path}: unseen record missing")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise GateError(f"{path}: not readable: {error}") from None
+    data = read_record(path)
     if not data.get("power"):
         raise GateError(f"{path}: no energy table recorded")
     return data["power"]
