@@ -28,8 +28,8 @@ def edge_supply(result: dict, vdd: float, what: str) -> list[float]:
 def edge_load(result: dict, vdd: float, loads: dict[str, float], rising: list[set[str]], what: str) -> list[float]:
     """Charge the supply put on each rising output's load over each edge, times VDD.
 
-    Measured from the output's own levels, so an edge whose window ends short of the rail books what
-    was really delivered. A falling or held output takes nothing from the supply."""
+    Measured from the output's own levels, so an edge whose window ends short of the rail books only the
+    charge it delivered. A falling or held output takes nothing from the supply."""
     levels = result["marked"]["levels"]
     energies = []
     for k, outputs in enumerate(rising):
