@@ -15,7 +15,7 @@ from .characterise import (DRIVER, Limits, Setup, calibration, cell_circuit, cel
                            energy_gate, hidden_groups, internal_groups, kit_index)
 from .checks.balance import balance_line, balance_unit
 from .checks.power import check_power_written, load_slope
-from .grid import arc_job, hidden_job
+from .grid import EnergyOutcome, arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
 from .checks.gate import check_written
 from .checks import leakage as leakage_check
@@ -138,7 +138,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
             tables = done if isinstance(done, list) else [done]
             for outcome in tables:
                 result.step_tests += outcome.step_tests
-                if hasattr(outcome, "states"):
+                if isinstance(outcome, EnergyOutcome):
                     energies.append(outcome)
                     continue
                 result.refined[outcome.name] = outcome.added
