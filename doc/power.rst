@@ -39,6 +39,39 @@ Every energy table is drawn four unseen points (off the grid in both axes, the f
 
 After writing, the gate runs again on the file, read back. Interpolating in load reproduces C_L VDD^2 exactly, so this gate cannot see a table that kept the load's charge. The load-slope check can. It reads the first output ``rise_power`` of each cell at the middle slew between the two middle loads, and its slope must be below half of VDD^2 (3.24 fJ/fF at 1.8 V).
 
+Energy balance
+--------------
+
+The bookkeeping is checked against raw supply charge. One transient a cell plays a fixed-seed sequence of bursts, each of which moves the side pins, toggles one pin twice without booking, and then books three more edges, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. Rises outnumber falls two to one, and every third burst is a held toggle where the cell has holding states. VDD times the charge of ``VPWR`` and ``VPB`` over the booked intervals must lie within 2 % of what the written library, read back, books for the same edges: C_L VDD^2 per output rise, the internal energy of every group that holds, the hidden energy of the input's group that holds, and leakage over time. The balance uses the raw charge, never the code that made the tables. The bench and its booking are described in ``doc/simulation.rst``.
+
+On the CI sample the balance reads +0.05 % (``clkinv_8``, 6443.6 fJ), +0.05 % (``xnor3_1``, 1476.8 fJ) and +0.01 % (``nor4b_4``, 1214.2 fJ), and +0.27 % on ``nor4b_4`` at ``tt_100C_1v80`` (runs of 2026-12-20 at commit 8b55ee4).
+
+Planted faults
+--------------
+
+Four faults are planted by ``signoff run`` in a copy of the project and its build, each a patch under ``tests/faults/``. Each entry's command runs ``dalint qa --cached-only --no-chains`` on the copied cache (about 15 s for the CI sample), which must pass on a clean copy and fail on the patched one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - caught by
+     - on the CI sample (2026-12-20)
+   * - C_L VDD^2 no longer taken off (``dropped_cv2.patch``)
+     - load slope and energy balance
+     - slopes of 3.26 to 3.31 fJ/fF against a bound of 1.62 fJ/fF
+   * - rise and fall power swapped on ``xnor3_1`` X from A (``swapped_power.patch``)
+     - per-edge energy gate on the written file
+     - errors of 11.8 % to 29.9 % at the unseen points
+   * - hidden power on the output pin (``hidden_on_output.patch``)
+     - energy balance
+     - ``nor4b_4`` +3.12 %, and 12 held toggles with no group
+   * - ``when`` labels of two ``nor4b_4`` leakage states traded at ``tt_100C_1v80`` (``inverted_when.patch``)
+     - leakage check
+     - 272.16 pW written against 71.24 pW, and the reverse
+
+The balance does not see the swapped-power fault. With every output group of ``xnor3_1`` swapped it moves 1.60 %, inside its bound, because that cell's rise and fall energies are close (``check:balance-swap:sky130_fd_sc_hd__xnor3_1``).
+
 Known limits
 ------------
 
