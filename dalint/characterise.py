@@ -292,6 +292,8 @@ def slowest_of(delays, slews):
 # toggle bench
 
 TOGGLE_EDGES = 4
+TOGGLE_EDGE_TIMES = 2
+TOGGLE_STEPS_PER_HALF = 200
 
 
 def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: float, loads: dict[str, float],
@@ -317,19 +319,24 @@ def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: f
     # costs five times the run; the step test checks the energy at half the step.
     return Point(
         circuit=circuit, sources=tuple(sources), loads=tuple(Load(out, loads[out]) for out in outputs),
-        analysis="tran", stop=stop, step=step_for(half, factor), charges=("VPWR", "VPB"),
+        analysis="tran", stop=stop, step=toggle_step(half, factor), charges=("VPWR", "VPB"),
         finals=outputs, targets=settled[0], marks=marks,
         mark_targets=tuple(settled[k % 2] for k in range(edges + 1)))
 
 
 def toggle_half(setup: Setup, pin: str, slew: float, loads: dict[str, float]) -> float:
-    """Time each level of a toggle is held: every arc of the pin settles, both edges, as in window()."""
+    """Time each level of a toggle is held: the ramp, twice the kit's delay plus slew of the pin's slowest
+    arc and edge, and 20 ps; the convergence check doubles it where an output has not settled."""
     guess = 20e-12
     for arc in setup.arcs:
         if arc.related_pin == pin:
             for edge in ("rise", "fall"):
                 guess = max(guess, kit_edge_time(setup, arc, edge, slew, loads[arc.output]))
-    return setup.slew_ramp(slew) + 3 * guess + 20e-12
+    return setup.slew_ramp(slew) + TOGGLE_EDGE_TIMES * guess + 20e-12
+
+
+def toggle_step(half: float, factor: float = 1.0) -> float:
+    return min(MAX_STEP, half / TOGGLE_STEPS_PER_HALF) * factor
 
 
 def base_loads(setup: Setup) -> dict[str, float]:

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from ..arcs import FunctionError, State, holding_states, parse_function
-from ..characterise import EDGE_DELAY, Setup, cell_circuit, kit_index, level, step_for, toggle_half
+from ..characterise import EDGE_DELAY, Setup, cell_circuit, kit_index, level, toggle_half, toggle_step
 from ..kit import CELL_PREFIX
 from ..liberty.header import HeaderError, header_text, read_header
 from ..liberty.parse import LibertyError, _parse
@@ -232,7 +232,7 @@ def balance_point(setup: Setup, sequence: Sequence, circuit: Circuit | None = No
     stop = events[-1].end
     return Point(
         circuit=circuit, sources=(), loads=tuple(Load(output, value) for output, value in sequence.loads),
-        analysis="tran", stop=stop, step=min(step_for(event.length, 1.0) for event in events), charges=SUPPLIES,
+        analysis="tran", stop=stop, step=min(toggle_step(event.length) for event in events), charges=SUPPLIES,
         finals=tuple(setup.cell.outputs), targets=settled(setup, events[-1].after), marks=sequence.marks,
         mark_targets=tuple(settled(setup, event.before) for event in events) + (settled(setup, events[-1].after),))
 
