@@ -31,12 +31,12 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - ``fa_1`` events that switch COUT and SUM together leave SUM with almost no energy, and a ring through SUM loses COUT's share.
      - high
      - Each output's group holds its own table less half of its value at the smallest load, measured with the other output at its smallest load. The ring's share of COUT is not built yet (``spec:ring-prediction``).
-     - ``tests/test_energy_bench.py``: at ``fa_1`` A with B=1, CIN=0, 0.1 ns, 40 fF on SUM and 25 fF on COUT the two groups give 9.08 and 8.99 fJ against 18.05 fJ for the event (second edge), within 5 % or 0.5 fJ. ``fa_1`` runs in ``make qa``, not in CI (``spec:default-cells-outside-ci``).
+     - ``tests/test_energy_bench.py``: at ``fa_1`` A with B=1, CIN=0, 0.1 ns, 40 fF on SUM and 25 fF on COUT the two groups give 9.08 and 8.98 fJ against 18.03 fJ for the event (second rise of A, commit 69fc0b8), within 5 % or 0.5 fJ. ``fa_1`` runs in ``make qa``, not in CI (``spec:default-cells-outside-ci``).
    * - R5
      - A window that ends at 1 % of the rail leaves up to 1 % of C_L VDD^2 in the internal energy (44.8 fJ at 1.38 pF).
      - high
      - Subtract C_L VDD (V_end - V_start) measured on each rising output. A falling output takes nothing from the supply and books zero. The stack-node tail of ``nor4b_4`` (P1) still moves a window's energy with its length.
-     - ``tests/test_energy_bench.py``: ``clkinv_8`` at 0.2 ns and 60 fF gives the same recorded energies within 0.00001 fJ at two window lengths. The same test on ``nor4b_4`` is a listed miss (P1).
+     - ``tests/test_energy_bench.py``: ``clkinv_8`` at 0.2 ns and 60 fF gives the same recorded energies within 0.0001 fJ at two window lengths. The same test on ``nor4b_4`` is a listed miss (P1).
    * - R6
      - Halving the step at every point put CI at 70 to 125 minutes on two cores.
      - high
@@ -46,7 +46,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - Held energy depends on history (``nor4b_4`` first held B fall 24.8 fJ, repeats 12.7 fJ).
      - high
      - The toggle bench toggles twice and records the second pair, for hidden and output energy alike (P2). The first-toggle excess is reported per state in ``qa.json``. In ``nor4b_4`` it reaches 17.6 fJ on a D_N rise with A=1, B=0, C=0 (run of 2026-12-20).
-     - ``tests/test_energy_bench.py``: a third pair of ``nor4b_4`` B toggles (A=0, C=0, D_N=0) repeats the second within 0.00001 fJ. The energy balance of every cell.
+     - ``tests/test_energy_bench.py``: a third pair of ``nor4b_4`` B toggles (A=0, C=0, D_N=0) repeats the second within 0.000001 fJ. The energy balance of every cell.
    * - R8
      - A dropped C_L VDD^2 term cannot be seen by an internal-energy gate, because interpolation in load reproduces it exactly.
      - high
@@ -123,12 +123,12 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - One fixed rule (M1), measured in ``dalint qa`` for every pin, edge and corner before anything is written. The chains choose nothing.
      - signoff's ``[[rebuilt]]`` check of the committed CI-sample library against a fresh CI build.
    * - P1
-     - A Y fall of ``nor4b_4`` leaves the inner nodes of the PMOS stack to drain by subthreshold current, so the nwell keeps drawing a current that falls off roughly as 1/t (0.94 uA at 1 ns, 0.046 uA at 10 ns). Each doubling of the window adds about the same charge. One point (A with B=0, C=0, D_N=1, 0.1 ns, 10 fF) gives 14.82 and 65.59 fJ at one window and 15.60 and 66.20 fJ at twice that window, against the 0.05 fJ of the window test.
+     - A Y fall of ``nor4b_4`` leaves the inner nodes of the PMOS stack to drain by subthreshold current, so the nwell keeps drawing a current that falls off roughly as 1/t (0.94 uA at 1 ns and 0.046 uA at 10 ns after an A rise at 10 fF, from a 20 ns probe run on 2026-12-20). Each doubling of the window adds about the same charge. One point (A with B=0, C=0, D_N=1, 0.1 ns, 10 fF) gives 14.37 and 65.20 fJ at one window and 15.22 and 65.90 fJ at twice that window (commit 69fc0b8), against the 0.05 fJ of the window test.
      - medium
      - Not fixed. The written value is that of a toggle one half period after the previous edge, and the energy balance spaces its edges by the same half period. Listed as ``check:energy-window:sky130_fd_sc_hd__nor4b_4``.
      - ``tests/test_energy_bench.py``, a strict expected failure.
    * - P2
-     - Switching energy depends on history as well. In ``nor4b_4`` (A falling with B=0, C=0, D_N=1, 40 ps ramp, 10 fF) the first Y rise after the operating point drew 102.6 fJ and every repeat 98.1 fJ, while a Y rise after a B or C move drew the repeat value. A table from first edges would read 4.5 % high for every edge a sequence sees.
+     - Switching energy depends on history as well. In ``nor4b_4`` (A falling with B=0, C=0, D_N=1, 40 ps ramp, 10 fF) the first Y rise after the operating point drew 102.6 fJ and every repeat 98.1 fJ, while a Y rise after a B or C move drew the repeat value (standalone ngspice decks, run on 2026-12-20, not kept as a test). A table from first edges would read 4.5 % high for every edge a sequence sees.
      - high
      - Output energy comes from the toggle bench too, which writes the second pair. The timing tables stay first-edge, as signoff's bench measures them.
      - The energy balance of every cell; ``first_toggle_excess_fj`` in ``qa.json``.

@@ -8,7 +8,7 @@ Toggle bench
 
 Energy is measured on one bench, the toggle bench. One input toggles twice in a fixed side state (rise, fall, rise, fall), each level held for a half period. The session reports the running charge of ``VPWR`` and ``VPB`` and the level of every output at the start of each edge and at the end, so one run gives the supply energy of four edges. We write the second pair.
 
-The second pair is written because held energy depends on history. The stack nodes of a cell float between edges and keep their charge, so the first edge after the operating point draws a different energy from every later one. In ``nor4b_4`` (A rises and falls with B=0, C=0, D_N=1, 10 fF) the first Y rise drew 102.6 fJ and every repeat 98.1 fJ, and any other pin's move before the edge gave the repeat value too. Liberty tables have no history, so the bench fixes one: every written edge follows the opposite edge of the same pin in the same state, which is what a periodic workload sees. The difference between the first and the second pair is reported per state in ``qa.json`` (``first_toggle_excess_fj``) as a finding on the model.
+The second pair is written because held energy depends on history. The stack nodes of a cell float between edges and keep their charge, so the first edge after the operating point draws a different energy from every later one. In ``nor4b_4`` (A rises and falls with B=0, C=0, D_N=1, 10 fF) the first Y rise drew 102.6 fJ and every repeat 98.1 fJ, and any other pin's move before the edge gave the repeat value too (standalone ngspice decks with PWL inputs and a 1 ps step, run on 2026-12-20, not kept as a test). Liberty tables have no history, so the bench fixes one: every written edge follows the opposite edge of the same pin in the same state, which is what a periodic workload sees. The difference between the first and the second pair is reported per state in ``qa.json`` (``first_toggle_excess_fj``) as a finding on the model.
 
 The half period is the input ramp, twice the kit's delay plus slew of the slowest arc of the pin at that slew and load, and 20 ps. The convergence check requires every output to sit within 1 % of its rail at each mark and doubles the half period (three times at most) if it does not. The maximum step is a 200th of the half period, or 10 ps if that is less. It does not follow the ramp, as a ramp-sized step over four long levels made a run up to five times longer, and the step test below checks the energy at half the step.
 
@@ -25,7 +25,7 @@ For each edge of the toggle run,
 
 Each sensitizing state gets one ``internal_power`` group with ``related_pin`` and ``when``. ``rise_power`` holds the energy of an output rise without the load's C_L VDD^2 and ``fall_power`` that of an output fall. Each table is indexed by input slew and output load on the grid of the timing table of the same edge, after refinement. The toggle bench runs on the union of the two timing grids of an arc, since one run gives both edges.
 
-In ``fa_1`` six of SUM's twelve states also switch COUT. Such an event is booked once, split over the two groups. Each output's group holds its own table less half of its value at the smallest load, measured with the other output at its smallest load too. The two groups then add up to the event. At A with B=1 and CIN=0, 0.1 ns and 40 fF on SUM and 25 fF on COUT, the groups gave 9.08 and 8.99 fJ against an event of 18.05 fJ (``tests/test_energy_bench.py``).
+In ``fa_1`` six of SUM's twelve states also switch COUT. Such an event is booked once, split over the two groups. Each output's group holds its own table less half of its value at the smallest load, measured with the other output at its smallest load too. The two groups then add up to the event. At A with B=1 and CIN=0, 0.1 ns and 40 fF on SUM and 25 fF on COUT, the groups gave 9.08 and 8.98 fJ against an event of 18.03 fJ on the second rise of A (``tests/test_energy_bench.py`` at commit 69fc0b8).
 
 Hidden energy
 -------------
@@ -75,4 +75,4 @@ The balance does not see the swapped-power fault. With every output group of ``x
 Known limits
 ------------
 
-A Y fall of ``nor4b_4`` leaves the inner nodes of the PMOS stack to drain by subthreshold current. The nwell keeps drawing a current that falls off roughly as 1/t (0.94 uA at 1 ns, 0.046 uA at 10 ns), so each doubling of the window adds about the same charge. One point at 0.1 ns and 10 fF gives 14.82 and 65.59 fJ for the recorded edges at one window and 15.60 and 66.20 fJ at twice that window, against 0.05 fJ asked by the window test. The test stays in as a known failure (``check:energy-window:sky130_fd_sc_hd__nor4b_4``). The written value is that of a toggle one half period after the previous edge.
+A Y fall of ``nor4b_4`` leaves the inner nodes of the PMOS stack to drain by subthreshold current. The nwell keeps drawing a current that falls off roughly as 1/t (0.94 uA at 1 ns and 0.046 uA at 10 ns after an A rise at 10 fF, from a 20 ns probe run on 2026-12-20), so each doubling of the window adds about the same charge. One point at 0.1 ns and 10 fF gives 14.37 and 65.20 fJ for the recorded edges at one window and 15.22 and 65.90 fJ at twice that window (``tests/test_energy_bench.py`` at commit 69fc0b8), against 0.05 fJ asked by the window test. The test stays in as a known failure (``check:energy-window:sky130_fd_sc_hd__nor4b_4``). The written value is that of a toggle one half period after the previous edge.
