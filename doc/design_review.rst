@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, and P1 to P3 from building the power method. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, and P1 to P4 from building the power method. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - low
      - Kept. The item passes, with little margin. A rise of that excess would fail it, and the row would then be listed with a reason starting with 'tool:'.
      - ``signoff run signoff/dalint.toml`` on the CI sample (arcs items ``nor4b_4/tt_025C_1v80/energy/D_N``, run of 2026-12-20).
+   * - P4
+     - In a six-cell configuration (not committed) signoff's energy item on ``mux2i_2`` A1 held with A0=1, S=0 reads 2.446 fJ for rise plus fall at 10 ps and 0.5 fF, against our -0.012 fJ, and fails. A toggle bench that starts with A1 high gives a first fall of 5.34 fJ and a repeat of 3.21 fJ, while the first rise from A1 low gives -2.92 fJ and the repeat -3.02 fJ. The two first edges add up to 2.42 fJ, so signoff's figure matches two first edges after the operating point, where our table holds the repeat (R7).
+     - medium
+     - Kept, since the repeat is what a periodic workload sees. ``mux2i_2`` is not signed off in CI (``spec:default-cells-outside-ci``), and the item stands in ``signoff/pending`` as ``check:signoff-energy:sky130_fd_sc_hd__mux2i_2/A1`` with a reason starting with 'tool:'. Our first-toggle excess covers the first rise only, so this first fall is not reported in ``qa.json``.
+     - ``signoff run`` on the six-cell library of 2026-12-20 (648 of 649 arcs items); the two toggle runs were a probe of the session, not kept as a test.
