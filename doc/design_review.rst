@@ -133,12 +133,12 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - Output energy comes from the toggle bench too, which writes the second pair. The timing tables stay first-edge, as signoff's bench measures them.
      - The energy balance of every cell; ``first_toggle_excess_fj`` in ``qa.json``.
    * - P3
-     - signoff's energy item on ``nor4b_4`` D_N held with A=1, B=1, C=0 reads 37.44 fJ for rise plus fall at 10 ps and 0.5 fF, against our 28.11 fJ, a factor of 1.33 against its 1.35. The first D_N rise in that state draws 10.9 fJ more than the second (``first_toggle_excess_fj``), which our table leaves out by design (R7).
+     - signoff's energy item on ``nor4b_4`` D_N held with A=1, B=1, C=0 reads 37.44 fJ for rise plus fall at 10 ps and 0.5 fF, against our 28.11 fJ (28.24 fJ after the toggle windows were shortened at commit 69fc0b8), a factor of 1.33 against its 1.35. The first D_N rise in that state draws 10.9 fJ more than the second (``first_toggle_excess_fj``), which our table leaves out by design (R7).
      - low
      - Kept. The item passes, with little margin. A rise of that excess would fail it, and the row would then be listed with a reason starting with 'tool:'.
      - ``signoff run signoff/dalint.toml`` on the CI sample (arcs items ``nor4b_4/tt_025C_1v80/energy/D_N``, run of 2026-12-20).
    * - P4
-     - In a six-cell configuration (not committed) signoff's energy item on ``mux2i_2`` A1 held with A0=1, S=0 reads 2.446 fJ for rise plus fall at 10 ps and 0.5 fF, against our -0.012 fJ, and fails. A toggle bench that starts with A1 high gives a first fall of 5.34 fJ and a repeat of 3.21 fJ, while the first rise from A1 low gives -2.92 fJ and the repeat -3.02 fJ. The two first edges add up to 2.42 fJ, so signoff's figure matches two first edges after the operating point, where our table holds the repeat (R7).
+     - In a six-cell configuration (not committed) signoff's energy item on ``mux2i_2`` A1 held with A0=1, S=0 reads 2.446 fJ for rise plus fall at 10 ps and 0.5 fF, against our -0.012 fJ (-0.018 fJ on the library of commit d357315), and fails. A toggle bench that starts with A1 high gives a first fall of 5.34 fJ and a repeat of 3.21 fJ, while the first rise from A1 low gives -2.92 fJ and the repeat -3.02 fJ. The two first edges add up to 2.42 fJ, so signoff's figure matches two first edges after the operating point, where our table holds the repeat (R7).
      - medium
      - Kept, since the repeat is what a periodic workload sees. ``mux2i_2`` is not signed off in CI (``spec:default-cells-outside-ci``), and the item stands in ``signoff/pending`` as ``check:signoff-energy:sky130_fd_sc_hd__mux2i_2/A1`` with a reason starting with 'tool:'. Our first-toggle excess covers the first rise only, so this first fall is not reported in ``qa.json``.
-     - ``signoff run`` on the six-cell library of 2026-12-20 (648 of 649 arcs items); the two toggle runs were a probe of the session, not kept as a test.
+     - ``signoff run`` on the six-cell libraries of 2026-12-20 at commits d86fa44 and d357315 (648 of 649 arcs items in both); the two toggle runs were a probe of the session, not kept as a test.
