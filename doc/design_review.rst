@@ -41,7 +41,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - Halving the step at every point put CI at 70 to 125 minutes on two cores.
      - high
      - The step test runs only on the unseen points and one grid point a table. CI characterises three cells at one corner. Each stage's time is printed.
-     - ``scripts/test.sh`` prints the stage times. With the power method, the hot corner and the planted faults, ``.ci/run`` from a clean clone and an empty cache took 2609 s on two cores (``taskset -c 6,7``, commit 0018736: unit tests 271 s, ``dalint qa`` 1439 s, hot-corner ``dalint qa`` 760 s, the two ``signoff run`` stages 89 s and 32 s) and 1274 s on six cores (``taskset -c 0-5``, commit d357315, after the toggle windows were shortened: ``dalint qa`` 543 s, hot corner 355 s), runs of 2026-12-20. The toggle runs are the largest share, about two thirds of the window-over-step counts in the cache of the CI sample at commit 0018736.
+     - ``scripts/test.sh`` prints the stage times. With the power method, the hot corner and the planted faults, ``.ci/run`` from a clean clone and an empty cache took 2609 s on two cores (``taskset -c 6,7``, commit 0018736: unit tests 271 s, ``dalint qa`` 1439 s, hot-corner ``dalint qa`` 760 s, the two ``signoff run`` stages 89 s and 32 s) and 1274 s on six cores (``taskset -c 0-5``, commit d357315, after the toggle windows were shortened: ``dalint qa`` 543 s, hot corner 355 s), runs of 2026-12-20. At commit cd2fa2b it took 2845 s on two cores (``taskset -c 0,1``: unit tests 359 s, ``dalint qa`` 1667 s, hot corner 688 s), while a six-cell ``dalint qa`` and a ``signoff run`` used the other six cores for about half of that time. The toggle runs are the largest share, about two thirds of the window-over-step counts in the cache of the CI sample at commit 0018736.
    * - R7
      - Held energy depends on history (``nor4b_4`` first held B fall 24.8 fJ, repeats 12.7 fJ).
      - high
