@@ -368,7 +368,7 @@ def toggle_raw(setup: Setup, point: Point, result: dict, pin: str, state: State,
     ramp = next(source.ramp for source in point.sources if source.pin == pin)
     return dict(supply=energy.edge_supply(result, setup.vdd, what),
                 load=energy.edge_load(result, setup.vdd, loads, rising, what),
-                marks=list(point.marks), ramp=ramp)
+                marks=list(result["marks"]), ramp=ramp)
 
 
 def toggle_energy(setup: Setup, raw: dict, k: int, pin: str, state: State, leakage: dict[State, float]) -> float:
@@ -650,8 +650,8 @@ def cell_job(setup: Setup, shared: dict):
                                               states={edge: state.when for edge, state in states.items()}))
     result.leakage = [(vector, leakage_power(setup, vector, run))
                       for vector, run in zip(vectors, requests[leakage_handle])]
-    result.settled_leakage = [(vector, settled_leakage_power(setup, vector, point, run))
-                              for vector, point, run in zip(vectors, settled, requests[settled_handle])]
+    result.settled_leakage = [(vector, settled_leakage_power(setup, vector, run))
+                              for vector, run in zip(vectors, requests[settled_handle])]
     return result
 
 

@@ -66,3 +66,20 @@ def test_ngspice_error_is_not_retried():
 
 def test_uncached_point_is_undecided():
     assert converge(lambda trial: None, POINT) is None
+
+
+def test_a_toggle_train_that_doubles_reports_the_marks_it_ran_with():
+    from dalint.spice.bench import Source
+    point = Point(circuit=CIRCUIT, sources=(Source("A", "A", 0.0, 1.8, 1e-11, 2e-11, half=1e-9),), loads=(),
+                  analysis="tran", stop=1e-11 + 4e-9, step=1e-12, finals=("Y",), targets=(0.0,),
+                  marks=tuple(1e-11 + k * 1e-9 for k in range(5)), mark_targets=((0.0,),) * 5)
+
+    def lookup(trial):
+        settled = trial.sources[0].half >= 2e-9
+        levels = [0.0 if settled else 0.5] * 5
+        return {"crossings": {}, "charges": {}, "finals": {"Y": 0.0}, "end": trial.stop, "stop": trial.stop,
+                "marked": {"charges": {}, "levels": {"Y": levels}}}
+
+    result = converge(lookup, point)
+    assert result["doublings"] == 1
+    assert result["marks"] == pytest.approx([1e-11 + k * 2e-9 for k in range(5)])

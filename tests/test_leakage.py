@@ -12,7 +12,7 @@ from dalint.checks.leakage import check_leakage, failure_text, leakage_bound, re
 from dalint.liberty.parse import LibertyError
 from dalint.measure.leakage import leakage_power, settled_leakage_power
 from dalint.measure.timing import MeasureError
-from dalint.spice.bench import Point, standalone_deck
+from dalint.spice.bench import standalone_deck
 from dalint.spice.pool import Pool
 
 CASES = Path(__file__).resolve().parent / "cases" / "leakage"
@@ -45,32 +45,29 @@ def marked_run(doublings=0):
     flows = {"VPWR": -20e-12, "VPB": 0.0, "VGND": 18e-12, "VNB": 5e-12, "VA": 2e-12, "VB": 7e-12}
     span = 1e-9 * 2**doublings
     return {"marked": {"charges": {name: [3e-21, 3e-21 + flow * span] for name, flow in flows.items()}},
-            "doublings": doublings}
+            "doublings": doublings, "marks": [span, 2 * span]}
 
 
 @pytest.mark.parametrize("doublings", [0, 2])
 def test_settled_leakage_power_by_hand(doublings):
     setup = two_input_setup()
     vector = State((("A", 1), ("B", 0)))
-    point = Point(circuit=None, sources=(), loads=(), analysis="tran", stop=2e-9, marks=(1e-9, 2e-9))
     expected = 1.8 * 20e-12 - 1.8 * 2e-12
-    assert settled_leakage_power(setup, vector, point, marked_run(doublings)) == pytest.approx(expected, rel=1e-9,
+    assert settled_leakage_power(setup, vector, marked_run(doublings)) == pytest.approx(expected, rel=1e-9,
                                                                                               abs=0)
 
 
 def test_settled_leakage_power_refuses_an_incomplete_run():
     setup = two_input_setup()
     vector = State((("A", 1), ("B", 0)))
-    point = Point(circuit=None, sources=(), loads=(), analysis="tran", stop=2e-9, marks=(1e-9, 2e-9))
     run = marked_run()
     del run["marked"]["charges"]["VB"]
     with pytest.raises(MeasureError, match="no charge"):
-        settled_leakage_power(setup, vector, point, run)
+        settled_leakage_power(setup, vector, run)
     with pytest.raises(MeasureError, match="not settled"):
-        settled_leakage_power(setup, vector, point, {"failed": "Y not settled"})
+        settled_leakage_power(setup, vector, {"failed": "Y not settled"})
     with pytest.raises(MeasureError, match="two marks"):
-        settled_leakage_power(setup, vector, Point(circuit=None, sources=(), loads=(), analysis="tran", stop=2e-9,
-                                                   marks=(2e-9,)), marked_run())
+        settled_leakage_power(setup, vector, dict(marked_run(), marks=[2e-9]))
 
 
 # clkinv_8 in ngspice
@@ -86,8 +83,7 @@ def clkinv_leakage(clkinv_setup, tmp_path_factory):
     count = len(vectors)
     return dict(setup=setup, vectors=vectors, operating=operating, settled=settled,
                 operating_power=[leakage_power(setup, vector, run) for vector, run in zip(vectors, runs[:count])],
-                settled_power=[settled_leakage_power(setup, vector, point, run)
-                               for vector, point, run in zip(vectors, settled, runs[count:])])
+                settled_power=[settled_leakage_power(setup, vector, run) for vector, run in zip(vectors, runs[count:])])
 
 
 def printed(deck: str, folder: Path) -> dict[str, float]:

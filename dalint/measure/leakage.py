@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import math
 
-from ..spice.convergence import trials
 from .timing import MeasureError
 
 LEAKAGE_SOURCES = ("VPWR", "VPB", "VGND", "VNB")
@@ -29,16 +28,14 @@ def leakage_power(setup, vector, run: dict) -> float:
     return -sum(voltage * run["currents"][name] for name, voltage in voltages.items())
 
 
-def settled_leakage_power(setup, vector, point, run: dict) -> float:
+def settled_leakage_power(setup, vector, run: dict) -> float:
     """Mean power delivered by every source between the first and last mark of a held transient."""
     what = f"{setup.cell.name} settled leakage {vector.when}"
     if "failed" in run:
         raise MeasureError(f"{what}: {run['failed']}")
-    if len(point.marks) < 2:
-        raise MeasureError(f"{what}: the point needs two marks to average between")
-
-    # a window that doubled took its marks along
-    marks = trials(point)[run.get("doublings", 0)].marks
+    marks = run.get("marks", [])
+    if len(marks) < 2:
+        raise MeasureError(f"{what}: the run needs two marks to average between")
     start, end = marks[0], marks[-1]
 
     voltages = source_voltages(setup, vector)

@@ -34,7 +34,7 @@ def problem(point: Point, result: dict) -> str | None:
 def trials(point: Point) -> list[Point]:
     # A point on PWL waves runs once, because the waves are loaded with the circuit and a stretched
     # window would no longer match them. It fails if it has not settled.
-    if point.analysis != "tran" or getattr(point.circuit, "waves", ()):
+    if point.analysis != "tran" or point.circuit.waves:
         return [point]
     return [point.stretched(2**doubling) for doubling in range(WINDOW_DOUBLINGS + 1)]
 
@@ -51,7 +51,8 @@ def converge(lookup, point: Point) -> dict | None:
             return None
         reason = problem(trial, result)
         if reason is None:
-            return dict(result, doublings=doubling)
+            # the marks of the trial that held, since a doubled window moves them
+            return dict(result, doublings=doubling, marks=list(trial.marks))
         if "error" in result:
             break
     return {"failed": reason}
