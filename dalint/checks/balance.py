@@ -15,8 +15,8 @@ from ..kit import CELL_PREFIX
 from ..liberty.header import HeaderError, header_text, read_header
 from ..liberty.parse import LibertyError, _parse
 from ..liberty.read import Cell, read_cell
-from ..measure.interp import bilinear, linear
 from ..spice.bench import Circuit, Load, Point
+from .power import lookup
 from ..spice.pool import Unit
 
 SEED = 5207
@@ -304,26 +304,21 @@ def energy(library: Library, group, name: str, where: str, slew: float, load: fl
     variables = library.templates.get(table.template)
     if variables is None:
         raise BalanceError(f"{where}: template {table.template} is not defined in the header")
-    index_1 = np.asarray(table.index_1, dtype=float) * library.time_unit
-    values = np.asarray(table.values, dtype=float) * library.energy_unit
-    try:
-        if load is None:
-            if table.index_2 is not None or variables[0] not in SLEW_VARIABLES or variables[1] is not None:
-                raise BalanceError(f"{where}: an input pin's table must be indexed by input slew alone "
-                                   f"(template {table.template} has {variables})")
-            value = float(linear(index_1, values, slew))
-            inside(index_1, slew, "slew", where)
-            return value
-        if table.index_2 is None or variables[0] not in SLEW_VARIABLES or variables[1] != LOAD_VARIABLE:
-            raise BalanceError(f"{where}: an output pin's table must be indexed by input slew and output load "
+    if load is None:
+        if table.index_2 is not None or variables[0] not in SLEW_VARIABLES or variables[1] is not None:
+            raise BalanceError(f"{where}: an input pin's table must be indexed by input slew alone "
                                f"(template {table.template} has {variables})")
-        index_2 = np.asarray(table.index_2, dtype=float) * library.capacitance_unit
-        value = float(bilinear(index_1, index_2, values, slew, load))
-        inside(index_1, slew, "slew", where)
-        inside(index_2, load, "load", where)
-        return value
+    elif table.index_2 is None or variables[0] not in SLEW_VARIABLES or variables[1] != LOAD_VARIABLE:
+        raise BalanceError(f"{where}: an output pin's table must be indexed by input slew and output load "
+                           f"(template {table.template} has {variables})")
+    try:
+        value = float(lookup(table, library.time_unit, library.capacitance_unit, library.energy_unit, slew, load))
     except ValueError as error:
         raise BalanceError(f"{where}: {error}") from None
+    inside(np.asarray(table.index_1, dtype=float) * library.time_unit, slew, "slew", where)
+    if load is not None:
+        inside(np.asarray(table.index_2, dtype=float) * library.capacitance_unit, load, "load", where)
+    return value
 
 
 def leakage(library: Library, vector: State, problems: list[str]) -> float:
