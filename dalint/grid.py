@@ -262,6 +262,7 @@ class EnergyOutcome:
     unseen: dict = field(default_factory=dict)
     step_tests: list[dict] = field(default_factory=list)
     failed: str | None = None
+    without_timing: bool = False
 
 
 def lockstep(*jobs):
@@ -364,7 +365,8 @@ def energy_job(setup, circuit, arc, outcomes):
     outcome = EnergyOutcome(f"{arc.output}/{arc.related_pin}/{arc.sense}/energy", arc.related_pin, arc.states, arc)
     for timing in outcomes:
         if timing.table is None or timing.failed:
-            outcome.failed = "no energy without both timing tables"
+            # the arc is left out and listed with its timing miss
+            outcome.without_timing = True
             return outcome
         table = timing.table
         outcome.grids[table.input_edge] = (table.index_1, table.index_2)

@@ -294,10 +294,12 @@ def compose_power(setup, result, energies) -> list[str]:
                 hidden += hidden_groups(setup, outcome, leakage)
     result.power = list(hidden)
     for outcome in energies:
-        if outcome.arc is not None and not outcome.failed:
-            result.power += internal_groups(setup, outcome, leakage, hidden)
-        elif outcome.arc is not None and outcome.failed != "no energy without both timing tables":
+        if outcome.arc is None or outcome.without_timing:
+            continue
+        if outcome.failed:
             misses.append(f"{outcome.name}: {outcome.failed}")
+        else:
+            result.power += internal_groups(setup, outcome, leakage, hidden)
     for group in result.power:
         gate = group.gate = energy_gate(group)
         if not gate["passed"]:

@@ -284,3 +284,15 @@ def test_power_records_missing_garbled_or_empty_fail(tmp_path):
     (tmp_path / "unseen.json").write_text('{"tables": [], "power": []}')
     with pytest.raises(GateError, match="no energy table"):
         load_power_records(tmp_path / "unseen.json")
+
+
+def test_an_arc_left_out_for_timing_gives_no_power_miss_and_a_failed_energy_job_does():
+    from dalint.grid import EnergyOutcome
+    from dalint.qa import compose_power
+    state = arcs.State((("B", 0),))
+    arc = arcs.Arc("Y", "A", "negative_unate", (state,))
+    left_out = EnergyOutcome("Y/A/negative_unate/energy", "A", (state,), arc, without_timing=True)
+    failed = EnergyOutcome("Y/A/negative_unate/energy", "A", (state,), arc, failed="energy step test did not hold")
+    result = CellResult("nokit_1", CORNER.name)
+    assert compose_power(None, result, [left_out]) == [] and result.power == []
+    assert compose_power(None, result, [failed]) == ["Y/A/negative_unate/energy: energy step test did not hold"]
