@@ -160,9 +160,6 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
         for arc_name, reasons in left_out.items():
             run.misses.append(f"arc:{cell.name}/{corner_name}/{arc_name}  {'; '.join(reasons)}")
         result.tables = [table for table in result.tables if arc_of(table.name) not in left_out]
-        result.power = [group for group in result.power
-                        if group.related_pin is None or f"{group.pin}/{group.related_pin}" not in
-                        {"/".join(name.split("/")[:2]) for name in left_out}]
         report["cells"][cell.name] = cell_report(result)
         if any(row.startswith(f"cell:{cell.name}/") for row in run.misses):
             continue
