@@ -117,21 +117,29 @@ class _Parser:
             self.fail(f"unexpected {token[1]!r} at column {token[2]}")
         return tree
 
+    # Binding from loosest to tightest, as OpenSTA reads Liberty: OR, explicit AND, XOR, juxtaposed
+    # AND, NOT. So A^B&C is (A^B)&C, while A^B C is A^(B C).
     def parse_or(self):
-        operands = [self.parse_xor()]
+        operands = [self.parse_and()]
         while self.take_operator("|+"):
-            operands.append(self.parse_xor())
+            operands.append(self.parse_and())
         return operands[0] if len(operands) == 1 else ("or", *operands)
 
+    def parse_and(self):
+        operands = [self.parse_xor()]
+        while self.take_operator("&*"):
+            operands.append(self.parse_xor())
+        return operands[0] if len(operands) == 1 else ("and", *operands)
+
     def parse_xor(self):
-        operands = [self.parse_and()]
+        operands = [self.parse_juxtaposed()]
         while self.take_operator("^"):
-            operands.append(self.parse_and())
+            operands.append(self.parse_juxtaposed())
         return operands[0] if len(operands) == 1 else ("xor", *operands)
 
-    def parse_and(self):
+    def parse_juxtaposed(self):
         operands = [self.parse_unary()]
-        while self.take_operator("&*") or self.starts_operand():
+        while self.starts_operand():
             operands.append(self.parse_unary())
         return operands[0] if len(operands) == 1 else ("and", *operands)
 

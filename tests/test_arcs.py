@@ -1,4 +1,7 @@
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -152,8 +155,11 @@ def test_operators_and_precedence():
         "A+B*C": lambda a, b, c: a or (b and c),
         "A B'": lambda a, b, c: a and not b,
         "A^B|C": lambda a, b, c: (a != b) or c,
-        "A^B&C": lambda a, b, c: a != (b and c),
-        "A|B^C&A'": lambda a, b, c: a or (b != (c and not a)),
+        "A^B&C": lambda a, b, c: (a != b) and c,
+        "A^B C": lambda a, b, c: a != (b and c),
+        "A B^C": lambda a, b, c: (a and b) != c,
+        "A|B^C&A'": lambda a, b, c: a or ((b != c) and not a),
+        "!A B+C": lambda a, b, c: (not a and b) or c,
         "!(A|B) C": lambda a, b, c: not (a or b) and c,
         "(A+1)&0|C": lambda a, b, c: c,
     }
@@ -162,6 +168,23 @@ def test_operators_and_precedence():
             values = state.as_dict()
             assert parse_function(text).evaluate(values) == bool(reference(values["A"], values["B"], values["C"])), text
     assert parse_function("!A1_N&(B1 B2)'").pins == {"A1_N", "B1", "B2"}
+
+
+def test_precedence_matches_opensta(tmp_path):
+    """OpenSTA prints each function with every operator in parentheses, so its reading is plain."""
+    library = Path(__file__).parent / "cases" / "functions" / "precedence.lib"
+    script = tmp_path / "report.tcl"
+    script.write_text(f"read_liberty {library}\nreport_lib_cell precedence/mixed\n")
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = dict(re.findall(r"^ (\w+) output function=(.+)$", done.stdout, flags=re.M))
+    written = dict(re.findall(r'pin \((\w+)\) \{ direction : output; function : "([^"]+)"', library.read_text()))
+    assert sorted(printed) == sorted(written) and len(written) == 5
+    for pin, text in written.items():
+        for state in static_vectors(["A", "B", "C"]):
+            values = state.as_dict()
+            assert parse_function(text).evaluate(values) == parse_function(printed[pin]).evaluate(values), pin
 
 
 @pytest.mark.parametrize("text", ["A&", "(A|B", "A|B)", "A#B", "", "A&&B", "A|2", "()"])
