@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+import traceback
 from pathlib import Path
 
 from .arcs import FunctionError
@@ -22,7 +23,22 @@ STOPS = (QaError, KitError, HeaderError, LibertyError, FunctionError, MeasureErr
          GateError, PoolError)
 
 
+# exit codes
+PASSED, MISSED, STOPPED, CRASHED = 0, 1, 2, 3
+
+
 def main(argv: list[str] | None = None) -> int:
+    try:
+        return command(argv)
+    except Exception:
+        # Anything not raised as one of the STOPS is a fault of dalint itself, not a verdict on the
+        # library, so it must never share the exit code of a missed gate.
+        traceback.print_exc()
+        print("dalint: internal error (the traceback above is a fault of dalint, not a finding)", file=sys.stderr)
+        return CRASHED
+
+
+def command(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="dalint")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -67,7 +83,7 @@ def main(argv: list[str] | None = None) -> int:
                          cached_only=args.cached_only, chains=not args.no_chains)
         except STOPS as error:
             print(f"dalint: {error}", file=sys.stderr)
-            return 2
+            return STOPPED
         if args.misses:
             args.misses.parent.mkdir(parents=True, exist_ok=True)
             cells = " ".join(full_name(cell) for cell in args.cells)
@@ -79,25 +95,42 @@ def main(argv: list[str] | None = None) -> int:
         for row in run.check_failures:
             print(f"check fails: {row}")
         print("stage times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in run.stages))
-        return 1 if run.written_failures or run.check_failures else 0
-    return 2
+        return MISSED if run.written_failures or run.check_failures else PASSED
+    return STOPPED
 
 
 def check_written_library(args) -> int:
-    from .checks.gate import check_written, load_records
+    from .checks.gate import check_written, load_records, read_record
     from .checks.power import check_power_written, load_power_records
+    from .checks.written import check_read_back
     from .kit import find_kit, parse_corner
     from .liberty.header import read_header
     from .qa import read_limits
 
-    corner = parse_corner(args.corner)
+    record = args.build / "reports" / args.corner / "unseen.json"
     try:
-        records, library = load_records(args.build / "reports" / args.corner / "unseen.json")
+        corner = parse_corner(args.corner)
+        records, library = load_records(record)
+        written = read_record(record).get("written")
+        if written is None:
+            raise GateError(f"{record}: no written section")
         header = read_header(find_kit().liberty(args.corner), corner)
-        rows = check_written(library, records, read_limits(args.limits), header)
+        limits = read_limits(args.limits)
+        power_records = load_power_records(record)
+        problems = check_read_back(library, written)
+        if not problems:
+            rows = check_written(library, records, limits, header)
+            power = check_power_written(library, power_records, header)
     except (OSError,) + STOPS as error:
         print(f"dalint check: {error}", file=sys.stderr)
-        return 2
+        return STOPPED
+
+    for problem in problems:
+        print(f"MISS read back: {problem}")
+    print(f"dalint check: {library} read back, {len(problems)} differences from what the run wrote")
+    if problems:
+        print("dalint check: timing and energy gates not run, because the library is not the one the run wrote")
+        return MISSED
     for row in rows:
         worst = row["worst"]
         verdict = "pass" if row["passed"] else "MISS"
@@ -106,12 +139,6 @@ def check_written_library(args) -> int:
               f"({worst['error_ps']:+.2f} ps), {worst['ratio']:.2f} of the bound")
     missed = sum(not row["passed"] for row in rows)
     print(f"dalint check: {len(rows)} timing tables, {missed} miss")
-    try:
-        power = check_power_written(library, load_power_records(args.build / "reports" / args.corner / "unseen.json"),
-                                    header)
-    except (OSError,) + STOPS as error:
-        print(f"dalint check: {error}", file=sys.stderr)
-        return 2
     for row in power:
         verdict = "pass" if row["passed"] else "MISS"
         if row["reason"]:
@@ -122,7 +149,7 @@ def check_written_library(args) -> int:
               f"({worst['error_fj']:+.3f} fJ), {worst['ratio']:.2f} of the bound")
     power_missed = sum(not row["passed"] for row in power)
     print(f"dalint check: {len(power)} energy tables, {power_missed} miss")
-    return 1 if missed or power_missed else 0
+    return MISSED if problems or missed or power_missed else PASSED
 
 
 def time_one_chain(args) -> int:
@@ -151,8 +178,8 @@ def time_one_chain(args) -> int:
                               progress=lambda text: print(text, flush=True))
     except (ChainError,) + STOPS as error:
         print(f"dalint chain: {error}", file=sys.stderr)
-        return 2
-    return 0 if all(verdict["passed"] for verdict in verdicts) else 1
+        return STOPPED
+    return PASSED if all(verdict["passed"] for verdict in verdicts) else MISSED
 
 
 if __name__ == "__main__":

@@ -18,11 +18,12 @@ from .checks.power import check_power_written, load_slope
 from .grid import EnergyOutcome, arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
 from .checks.gate import check_written
+from .checks.written import check_read_back, header_digest
 from .checks import leakage as leakage_check
 from .kit import CELL_PREFIX, find_kit, full_name, parse_corner
 from .liberty.header import read_header
 from .liberty.read import read_cell
-from .liberty.write import power_templates_of, templates_of, write_fragment, write_library
+from .liberty.write import power_templates_of, templates_of, write_fragment, write_library, write_whole
 from .netlist import NetlistError, extracted
 from .spice.pool import Pool, Unit, figures_line
 
@@ -77,7 +78,11 @@ def ensure_extracted(build: Path, config: Path, cells: list[str]) -> None:
 def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_path: Path,
            config: Path, library_name: str | None = None, cached_only: bool = False, chains: bool = True) -> Run:
     run = Run(corner_name, build)
+    if not cells:
+        raise QaError("no cells given")
     names = [full_name(cell) for cell in cells]
+    if len(set(names)) != len(names):
+        raise QaError(f"a cell is named twice: {' '.join(cells)}")
 
     started = time.monotonic()
     kit = find_kit()
@@ -93,6 +98,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     run.stage("extract", started)
 
     fragments = []
+    written: dict = dict(cells={})
     records = []
     report = dict(corner=corner_name, cells={})
     setups = []
@@ -165,7 +171,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
             continue
         kept.append(result)
         path = build / "fragments" / corner_name / f"{cell.name}.lib"
-        write_fragment(path, cell, header, result)
+        written["cells"][cell.name] = write_fragment(path, cell, header, result)
         fragments.append(path)
         for table in result.tables:
             for gate in [result.gates[table.name]] + result.state_gates[table.name]:
@@ -182,11 +188,13 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     name = library_name or f"dalint__{corner_name}"
     library = build / "lib" / corner_name / f"{name}.lib"
     write_library(library, header, name, fragments, templates_of(results), power_templates_of(results))
+    written["header_sha256"] = header_digest(library)
     record_path = build / "reports" / corner_name / "unseen.json"
-    record_path.parent.mkdir(parents=True, exist_ok=True)
-    record_path.write_text(json.dumps(dict(corner=corner_name, library=str(library), tables=records,
-                                           power=power_records), indent=1))
+    write_whole(record_path, json.dumps(dict(corner=corner_name, library=str(library.relative_to(build)),
+                                           tables=records, power=power_records, written=written), indent=1))
     report["simulation"] = run.figures
+
+    run.written_failures += check_read_back(library, written)
 
     for row in check_written(library, records, limits, header):
         if not row["passed"]:
@@ -243,7 +251,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                                          f"from the supplies, {row['difference_pct']:+.2f} % "
                                          f"(bound {row['bound_pct']:g} %)"
                                          + "".join(f"; {problem}" for problem in row["problems"])))
-    (build / "reports" / corner_name / "qa.json").write_text(json.dumps(report, indent=1))
+    write_whole(build / "reports" / corner_name / "qa.json", json.dumps(report, indent=1))
     run.stage("energy balance", started)
 
     if not chains:

@@ -69,11 +69,17 @@ def read_record(path: Path) -> dict:
 
 
 def load_records(path: Path) -> tuple[list[dict], Path]:
-    """The unseen points of every written table, and the library they belong to."""
+    """The unseen points of every written table, and the library they belong to.
+
+    The record names its library relative to the build folder it lies in (BUILD/reports/CORNER/unseen.json),
+    so a copied or moved build folder is judged on its own library."""
     data = read_record(path)
     for key in ("tables", "library"):
         if key not in data:
             raise GateError(f"{path}: no {key} section")
     if not data["tables"]:
         raise GateError(f"{path}: no table recorded")
-    return data["tables"], Path(data["library"])
+    name = Path(data["library"])
+    if name.is_absolute() or ".." in name.parts:
+        raise GateError(f"{path}: library {name} is not a path inside the build folder")
+    return data["tables"], path.parent.parent.parent / name

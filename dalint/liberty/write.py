@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +28,9 @@ def _numbers(values, scale: float) -> str:
     return ", ".join(f"{value / scale:.7g}" for value in np.ravel(values))
 
 
-def _table(name: str, template: str, index_1, index_2, values, time_unit, cap_unit, value_unit, indent) -> list[str]:
+def _table(name: str, template: str, index_1, index_2, values, time_unit, cap_unit, value_unit, indent,
+           book: "Book") -> list[str]:
+    book.table(name, index_1, index_2, values, time_unit, cap_unit, value_unit)
     pad = " " * indent
     lines = [f"{pad}{name} (\"{template}\") {{",
              f"{pad}    index_1(\"{_numbers(index_1, time_unit)}\");"]
@@ -42,6 +45,37 @@ def _table(name: str, template: str, index_1, index_2, values, time_unit, cap_un
     return lines
 
 
+def timing_key(related: str, sense: str, when: str | None) -> str:
+    return f"timing {related} {sense}" + (f" when {when}" if when else "")
+
+
+def power_key(related: str | None, when: str | None) -> str:
+    return f"internal_power {related or 'hidden'}" + (f" when {when}" if when else "")
+
+
+class Book:
+    """Every number a fragment prints, keyed by where it stands, for the read-back check."""
+
+    def __init__(self):
+        self.entries: dict[str, dict] = {}
+        self.pin = ""
+        self.group = ""
+
+    def _add(self, key: str, entry: dict) -> None:
+        if key in self.entries:
+            raise ValueError(f"{key} written twice")
+        self.entries[key] = entry
+
+    def value(self, key: str, value: float) -> None:
+        self._add(key, dict(values=float(value)))
+
+    def table(self, name, index_1, index_2, values, time_unit, cap_unit, value_unit) -> None:
+        self._add(f"pin {self.pin}/{self.group}/{name}", dict(
+            index_1=[float(x) / time_unit for x in index_1],
+            index_2=None if index_2 is None else [float(y) / cap_unit for y in index_2],
+            values=(np.asarray(values, dtype=float) / value_unit).tolist()))
+
+
 def template_name(rows: int, columns: int) -> str:
     return f"delay_{rows}x{columns}"
 
@@ -50,8 +84,9 @@ def power_template_name(rows: int, columns: int | None) -> str:
     return f"hidden_{rows}" if columns is None else f"energy_{rows}x{columns}"
 
 
-def _power(group, t: float, c: float, e: float) -> list[str]:
+def _power(group, t: float, c: float, e: float, book: "Book") -> list[str]:
     """One internal_power group: output energy with its related pin, or hidden energy on an input."""
+    book.group = power_key(group.related_pin, group.state.when or None)
     lines = ["            internal_power () {"]
     if group.related_pin:
         lines.append(f"                related_pin : \"{group.related_pin}\";")
@@ -60,27 +95,31 @@ def _power(group, t: float, c: float, e: float) -> list[str]:
     for edge in ("rise", "fall"):
         index_1, index_2, values = group.tables[edge]
         template = power_template_name(len(index_1), None if index_2 is None else len(index_2))
-        lines += _table(f"{edge}_power", template, index_1, index_2, values, t, c, e, 16)
+        lines += _table(f"{edge}_power", template, index_1, index_2, values, t, c, e, 16, book)
     lines.append("            }")
     return lines
 
 
-def fragment(cell, header, result) -> str:
+def fragment(cell, header, result, book: "Book | None" = None) -> str:
     """One cell group with our own tables, capacitances and leakage; structure from the kit cell."""
+    book = book if book is not None else Book()
     t, c, p = header.time_unit, header.capacitance_unit, header.leakage_unit
     e = c * header.voltage_unit ** 2
     lines = [f"    cell (\"{cell.name}\") {{"]
 
     for state, power in result.leakage:
+        book.value(f"leakage_power when {state.when}", power / p)
         lines += ["        leakage_power () {",
                   f"            value : {power / p:.7g};",
                   f"            when : \"{state.when}\";",
                   "        }"]
+    book.value("area", cell.area)
     lines.append(f"        area : {cell.area:.7g};")
     if "cell_footprint" in cell.attrs:
         lines.append(f"        cell_footprint : \"{cell.attrs['cell_footprint']}\";")
     if result.leakage:
         mean = sum(power for _, power in result.leakage) / len(result.leakage)
+        book.value("cell_leakage_power", mean / p)
         lines.append(f"        cell_leakage_power : {mean / p:.7g};")
     for group in cell.pg_pins:
         lines.append(f"        pg_pin (\"{group.args[0]}\") {{")
@@ -94,14 +133,18 @@ def fragment(cell, header, result) -> str:
         for key in ("related_ground_pin", "related_power_pin"):
             if key in pin.attrs:
                 lines.append(f"            {key} : \"{pin.attrs[key]}\";")
+        book.pin = pin.name
         if pin.direction == "input":
             capacitance = result.capacitance[pin.name]
+            book.value(f"pin {pin.name}/capacitance", (capacitance["rise"] + capacitance["fall"]) / 2 / c)
+            book.value(f"pin {pin.name}/rise_capacitance", capacitance["rise"] / c)
+            book.value(f"pin {pin.name}/fall_capacitance", capacitance["fall"] / c)
             lines += [f"            capacitance : {(capacitance['rise'] + capacitance['fall']) / 2 / c:.7g};",
                       f"            rise_capacitance : {capacitance['rise'] / c:.7g};",
                       f"            fall_capacitance : {capacitance['fall'] / c:.7g};"]
             for group in result.power:
                 if group.pin == pin.name and group.related_pin is None:
-                    lines += _power(group, t, c, e)
+                    lines += _power(group, t, c, e, book)
         else:
             lines.append(f"            function : \"{pin.function}\";")
             if "power_down_function" in pin.attrs:
@@ -109,6 +152,7 @@ def fragment(cell, header, result) -> str:
             tables = [table for table in result.tables if table.arc.output == pin.name]
             if tables:
                 largest = max(float(table.index_2[-1]) for table in tables)
+                book.value(f"pin {pin.name}/max_capacitance", largest / c)
                 lines.append(f"            max_capacitance : {largest / c:.7g};")
             groups: dict[tuple[str, str], list] = {}
             for table in tables:
@@ -116,23 +160,24 @@ def fragment(cell, header, result) -> str:
             for (related, sense), members in groups.items():
                 members = sorted(members, key=lambda table: table.output_edge, reverse=True)
                 lines += _timing(related, sense, None, [(table, table.delay, table.slew) for table in members],
-                                 t, c)
+                                 t, c, book)
                 states = members[0].arc.states
                 if len(states) > 1:
                     for k, state in enumerate(states):
                         lines += _timing(related, sense, state,
                                          [(table, table.state_delay[k], table.state_slew[k]) for table in members],
-                                         t, c)
+                                         t, c, book)
             for group in result.power:
                 if group.pin == pin.name and group.related_pin is not None:
-                    lines += _power(group, t, c, e)
+                    lines += _power(group, t, c, e, book)
         lines.append("        }")
     lines.append("    }")
     return "\n".join(lines) + "\n"
 
 
-def _timing(related: str, sense: str, state, tables, t: float, c: float) -> list[str]:
+def _timing(related: str, sense: str, state, tables, t: float, c: float, book: "Book") -> list[str]:
     """A timing group: the slowest state's tables when `state` is None, else that state's with its when."""
+    book.group = timing_key(related, sense, None if state is None else state.when)
     lines = ["            timing () {",
              f"                related_pin : \"{related}\";",
              f"                timing_sense : \"{sense}\";",
@@ -143,8 +188,8 @@ def _timing(related: str, sense: str, state, tables, t: float, c: float) -> list
     for table, delay, slew in tables:
         edge = table.output_edge
         template = template_name(len(table.index_1), len(table.index_2))
-        lines += _table(f"cell_{edge}", template, table.index_1, table.index_2, delay, t, c, t, 16)
-        lines += _table(f"{edge}_transition", template, table.index_1, table.index_2, slew, t, c, t, 16)
+        lines += _table(f"cell_{edge}", template, table.index_1, table.index_2, delay, t, c, t, 16, book)
+        lines += _table(f"{edge}_transition", template, table.index_1, table.index_2, slew, t, c, t, 16, book)
     lines.append("            }")
     return lines
 
@@ -237,9 +282,19 @@ def power_templates_of(results) -> set[tuple[int, int | None]]:
             for result in results for group in result.power for index_1, index_2, _ in group.tables.values()}
 
 
-def write_fragment(path: Path, cell, header, result) -> None:
+def write_whole(path: Path, text: str) -> None:
+    """Write through a temporary file and rename, so that a stopped run never leaves half a file."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"/* {GENERATED} */\n" + fragment(cell, header, result))
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def write_fragment(path: Path, cell, header, result) -> dict:
+    """Write one cell's fragment; gives every number it holds, in library units and before printing."""
+    book = Book()
+    write_whole(path, f"/* {GENERATED} */\n" + fragment(cell, header, result, book))
+    return book.entries
 
 
 def write_library(path: Path, header, name: str, fragments: list[Path], templates, power_templates=frozenset()) -> None:
@@ -248,5 +303,4 @@ def write_library(path: Path, header, name: str, fragments: list[Path], template
         text = fragment_path.read_text()
         body.append(text.split("*/\n", 1)[1] if text.startswith("/*") else text)
     body.append("}\n")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(body))
+    write_whole(path, "\n".join(body))

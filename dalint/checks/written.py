@@ -1,0 +1,115 @@
+"""The written library read back against the numbers the run printed into it."""
+
+from __future__ import annotations
+
+import hashlib
+import re
+from pathlib import Path
+
+import numpy as np
+
+from ..liberty.header import header_text
+from ..liberty.parse import LibertyError
+from ..liberty.read import read_cell
+from ..liberty.write import power_key, timing_key
+from .gate import GateError
+
+# Values are printed to seven significant digits, so a value read back is within half a unit of the
+# seventh digit, at most 5e-7 of itself.
+PRINT_ROUNDING = 1e-6
+
+_CELL = re.compile(r'(?<![A-Za-z0-9_])cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{')
+
+
+def header_digest(library: Path) -> str:
+    return hashlib.sha256(header_text(library).encode()).hexdigest()
+
+
+def cell_names(library: Path) -> list[str]:
+    return _CELL.findall(library.read_text())
+
+
+def entries_of(cell) -> dict[str, dict]:
+    """Every number of a cell read back, under the keys the writer books them by."""
+    entries: dict[str, dict] = {}
+
+    def add(key, entry):
+        if key in entries:
+            raise GateError(f"{cell.source}: cell {cell.name}: {key} given twice")
+        entries[key] = entry
+
+    def add_tables(prefix, tables):
+        for name, table in tables.items():
+            add(f"{prefix}/{name}", dict(index_1=list(table.index_1),
+                                         index_2=None if table.index_2 is None else list(table.index_2),
+                                         values=np.asarray(table.values).tolist()))
+
+    add("area", dict(values=cell.area))
+    if cell.cell_leakage_power is not None:
+        add("cell_leakage_power", dict(values=cell.cell_leakage_power))
+    for leakage in cell.leakage:
+        add(f"leakage_power when {leakage.when}", dict(values=leakage.value))
+    for pin in cell.pins.values():
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+            if getattr(pin, name) is not None:
+                add(f"pin {pin.name}/{name}", dict(values=getattr(pin, name)))
+        for group in pin.timing:
+            add_tables(f"pin {pin.name}/{timing_key(group.related_pin, group.timing_sense, group.when)}", group.tables)
+        for group in pin.internal_power:
+            add_tables(f"pin {pin.name}/{power_key(group.related_pin, group.when)}", group.tables)
+    return entries
+
+
+def differences(written: dict, read: dict) -> list[str]:
+    """What differs between one booked entry and the one read back."""
+    found = []
+    for part in ("index_1", "index_2", "values"):
+        if part not in written:
+            continue
+        expected, actual = written[part], read.get(part)
+        if expected is None or actual is None:
+            if expected is not actual:
+                found.append(f"{part} {'missing' if actual is None else 'not written by the run'}")
+            continue
+        expected, actual = np.asarray(expected, dtype=float), np.asarray(actual, dtype=float)
+        if expected.shape != actual.shape:
+            found.append(f"{part} holds {actual.shape or 'one value'}, the run wrote {expected.shape or 'one value'}")
+            continue
+        off = np.abs(actual - expected) > PRINT_ROUNDING * np.maximum(np.abs(expected), np.abs(actual))
+        if np.any(off):
+            where = tuple(int(k) for k in np.argwhere(off)[0]) if expected.ndim else ()
+            found.append(f"{part}{list(where) if where else ''} reads {actual[where]:.7g}, "
+                         f"the run wrote {expected[where]:.7g}")
+    return found
+
+
+def check_read_back(library: Path, written: dict) -> list[str]:
+    """Problems: a table, value, cell or header of the library that is not what the run wrote."""
+    if not library.is_file():
+        raise GateError(f"{library}: written library missing")
+    for key in ("header_sha256", "cells"):
+        if key not in written:
+            raise GateError(f"{library}: the run's record of it has no {key}")
+    problems = []
+    if header_digest(library) != written["header_sha256"]:
+        problems.append(f"{library}: header differs from the one the run wrote")
+    names = cell_names(library)
+    for name in sorted(set(names) - set(written["cells"])):
+        problems.append(f"{library}: cell {name} was not written by the run")
+    for name, booked in written["cells"].items():
+        if name not in names:
+            problems.append(f"{library}: cell {name} missing")
+            continue
+        try:
+            read = entries_of(read_cell(library, name))
+        except (LibertyError, GateError) as error:
+            problems.append(str(error))
+            continue
+        for key in sorted(set(read) - set(booked)):
+            problems.append(f"{library}: {name} {key} was not written by the run")
+        for key, entry in booked.items():
+            if key not in read:
+                problems.append(f"{library}: {name} {key} missing")
+                continue
+            problems += [f"{library}: {name} {key}: {text}" for text in differences(entry, read[key])]
+    return problems

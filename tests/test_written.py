@@ -1,0 +1,217 @@
+import json
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dalint import arcs
+from dalint.arcs import State
+from dalint.characterise import CellResult, PowerGroup, Table
+from dalint.checks.gate import GateError, load_records
+from dalint.checks.written import PRINT_ROUNDING, check_read_back, differences, header_digest
+from dalint.cli import CRASHED, MISSED, PASSED, STOPPED, main
+from dalint.kit import find_kit, parse_corner
+from dalint.liberty.header import read_header
+from dalint.liberty.read import read_cell
+from dalint.liberty.write import power_templates_of, templates_of, write_fragment, write_library
+
+CORNER = parse_corner("tt_025C_1v80")
+CASES = tomllib.loads((Path(__file__).parent / "cases" / "bad_input" / "written.toml").read_text())["case"]
+CELL = "sky130_fd_sc_hd__clkinv_8"
+SLEWS = np.array([0.01, 0.04, 0.15, 0.5]) * 1e-9
+LOADS = np.array([1.0, 3.0, 10.0, 30.0, 100.0]) * 1e-15
+
+
+def plane(a, b, c, d):
+    """A bilinear surface, so the table gives its exact value anywhere inside the grid."""
+    return lambda slew, load: a + b * slew + c * load + d * slew * load
+
+
+DELAY = {"rise": plane(20e-12, 0.3, 4000, 1e12), "fall": plane(15e-12, 0.25, 3000, 0.8e12)}
+ENERGY = {"rise": plane(2e-15, 1e-6, 0.1, 1e9), "fall": plane(1.5e-15, 2e-6, 0.05, 2e9)}
+UNSEEN = [(0.3e-9, 50e-15), (0.02e-9, 2e-15)]
+
+
+def make_build(folder: Path) -> Path:
+    """A build folder as dalint qa leaves it, for one clkinv_8 with tables made up from planes."""
+    liberty = find_kit().liberty(CORNER.name)
+    header = read_header(liberty, CORNER)
+    cell = read_cell(liberty, CELL)
+    arc = arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function})[0]
+    result = CellResult(cell.name, CORNER.name)
+    s, c = np.meshgrid(SLEWS, LOADS, indexing="ij")
+    records = []
+    for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
+        delay = DELAY[output_edge](s, c)
+        result.tables.append(Table(arc, input_edge, SLEWS, LOADS, delay, delay / 2, np.zeros(delay.shape, int), 1.0))
+        records.append(dict(cell=CELL, table=f"Y/A/negative_unate/{input_edge}", output="Y", related_pin="A",
+                            sense="negative_unate", output_edge=output_edge,
+                            points=[dict(slew=x, load=y, delay=DELAY[output_edge](x, y),
+                                         slew_ngspice=DELAY[output_edge](x, y) / 2) for x, y in UNSEEN]))
+    result.capacitance = {"A": {"rise": 20e-15, "fall": 18e-15}}
+    result.leakage = [(State((("A", 0),)), 1.5 * header.leakage_unit), (State((("A", 1),)), 2.5 * header.leakage_unit)]
+    result.power = [PowerGroup(pin="Y", related_pin="A", state=State(()),
+                               tables={edge: (SLEWS, LOADS, ENERGY[edge](s, c)) for edge in ("rise", "fall")})]
+    power_records = [dict(cell=CELL, pin="Y", related_pin="A", when=None, edge=edge,
+                          points=[dict(slew=x, load=y, energy=ENERGY[edge](x, y)) for x, y in UNSEEN])
+                     for edge in ("rise", "fall")]
+
+    name = f"dalint__{CORNER.name}"
+    fragment = folder / "fragments" / CORNER.name / f"{CELL}.lib"
+    written = dict(cells={CELL: write_fragment(fragment, cell, header, result)})
+    library = folder / "lib" / CORNER.name / f"{name}.lib"
+    write_library(library, header, name, [fragment], templates_of([result]), power_templates_of([result]))
+    written["header_sha256"] = header_digest(library)
+    record = folder / "reports" / CORNER.name / "unseen.json"
+    record.parent.mkdir(parents=True)
+    record.write_text(json.dumps(dict(corner=CORNER.name, library=str(library.relative_to(folder)), tables=records,
+                                      power=power_records, written=written)))
+    return library
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    make_build(folder)
+    return folder
+
+
+def copy_build(build: Path, target: Path) -> tuple[Path, Path]:
+    shutil.copytree(build, target)
+    return (target / "lib" / CORNER.name / f"dalint__{CORNER.name}.lib",
+            target / "reports" / CORNER.name / "unseen.json")
+
+
+def edit_value(text: str, table: str, row: int, column: int, change) -> str:
+    start = text.index(f"{table} (")
+    opening = text.index("values(", start) + len("values(")
+    closing = text.index(");", opening)
+    rows = re.findall(r'"([^"]*)"', text[opening:closing])
+    values = [[float(item) for item in line.split(",")] for line in rows]
+    values[row][column] = change(values[row][column])
+    body = ", \\\n                    ".join('"' + ", ".join(f"{value:.7g}" for value in line) + '"' for line in values)
+    return text[:opening] + body + text[closing:]
+
+
+def apply(case: dict, text: str) -> str:
+    if "table" in case:
+        change = (lambda value: value * case["times"]) if "times" in case else (lambda value: case["set"])
+        return edit_value(text, case["table"], case["row"], case["column"], change)
+    edited, count = re.subn(case["find"], case["replace"], text, count=1)
+    assert count == 1, case["name"]
+    return edited
+
+
+# Read back
+
+def test_untouched_library_reads_back_whole(build, capsys):
+    library, record = copy_build(build, build.parent / "untouched")
+    assert check_read_back(library, json.loads(record.read_text())["written"]) == []
+    assert main(["check", "--build", str(library.parents[2])]) == PASSED
+    out = capsys.readouterr().out
+    assert "0 differences from what the run wrote" in out
+    assert "2 timing tables, 0 miss" in out and "2 energy tables, 0 miss" in out
+
+
+@pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
+def test_edited_library_fails_the_check(build, tmp_path, capsys, case):
+    library, record = copy_build(build, tmp_path / "copy")
+    library.write_text(apply(case, library.read_text()))
+    problems = check_read_back(library, json.loads(record.read_text())["written"])
+    assert any(case["says"] in problem for problem in problems), problems
+    assert all(str(library) in problem for problem in problems)
+
+    # the command judges the library of the build folder it is given, not the one the run wrote
+    assert main(["check", "--build", str(tmp_path / "copy")]) == MISSED
+    out = capsys.readouterr().out
+    assert case["says"] in out and str(library) in out
+
+
+def test_copied_build_reads_its_own_library(build, tmp_path):
+    library, record = copy_build(build, tmp_path / "moved")
+    assert load_records(record)[1] == library
+
+
+@pytest.mark.parametrize("name", ["/tmp/elsewhere.lib", "../other/dalint.lib"])
+def test_record_naming_a_library_outside_the_build_fails(build, tmp_path, name):
+    _, record = copy_build(build, tmp_path / "copy")
+    data = json.loads(record.read_text())
+    data["library"] = name
+    record.write_text(json.dumps(data))
+    with pytest.raises(GateError, match="not a path inside the build folder"):
+        load_records(record)
+
+
+@pytest.mark.parametrize("drop", ["written", "header_sha256", "cells"])
+def test_record_without_its_written_section_fails(build, tmp_path, capsys, drop):
+    _, record = copy_build(build, tmp_path / "copy")
+    data = json.loads(record.read_text())
+    if drop == "written":
+        del data["written"]
+    else:
+        del data["written"][drop]
+    record.write_text(json.dumps(data))
+    assert main(["check", "--build", str(tmp_path / "copy")]) == STOPPED
+    assert drop in capsys.readouterr().err
+
+
+def test_library_missing_fails(build, tmp_path, capsys):
+    library, _ = copy_build(build, tmp_path / "copy")
+    library.unlink()
+    assert main(["check", "--build", str(tmp_path / "copy")]) == STOPPED
+    assert str(library) in capsys.readouterr().err
+
+
+def test_cell_added_or_removed_is_reported(build, tmp_path):
+    library, record = copy_build(build, tmp_path / "copy")
+    written = json.loads(record.read_text())["written"]
+    renamed = library.read_text().replace(f'cell ("{CELL}")', 'cell ("sky130_fd_sc_hd__clkinv_4")')
+    library.write_text(renamed)
+    problems = check_read_back(library, written)
+    assert any("clkinv_4 was not written by the run" in problem for problem in problems)
+    assert any(f"cell {CELL} missing" in problem for problem in problems)
+
+
+# Print rounding
+
+@pytest.mark.parametrize("written, read, same", [
+    (1.0, 1.0 + 0.9 * PRINT_ROUNDING, True),
+    (1.0, 1.0 + 1.1 * PRINT_ROUNDING, False),
+    (1.0 + 1.1 * PRINT_ROUNDING, 1.0, False),
+    (-2.0, -2.0 * (1 + 1.1 * PRINT_ROUNDING), False),
+    (0.0, 0.0, True),
+    (0.0, 1e-30, False),
+])
+def test_print_rounding_bound(written, read, same):
+    assert (differences(dict(values=written), dict(values=read)) == []) is same
+
+
+def test_seven_digit_printing_stays_inside_the_bound():
+    values = np.array([1.0000005, 9.9999995, 1.2345675e-5, -3.33333333])
+    printed = np.array([float(f"{value:.7g}") for value in values])
+    assert differences(dict(values=values.tolist()), dict(values=printed.tolist())) == []
+
+
+def test_shape_change_is_a_difference():
+    assert differences(dict(index_1=[1.0, 2.0], values=[1.0, 2.0]), dict(index_1=[1.0, 2.0, 3.0], values=[1.0, 2.0]))
+
+
+# Exit codes
+
+def test_unknown_corner_on_check_stops(tmp_path, capsys):
+    assert main(["check", "--corner", "xx_025C", "--build", str(tmp_path)]) == STOPPED
+    assert "xx_025C" in capsys.readouterr().err
+
+
+def test_crash_has_its_own_exit_code(monkeypatch, capsys):
+    def broken(*args, **kwargs):
+        raise ZeroDivisionError("planted in the test")
+
+    monkeypatch.setattr("dalint.cli.run_qa", broken)
+    assert main(["qa", "clkinv_8"]) == CRASHED
+    err = capsys.readouterr().err
+    assert "ZeroDivisionError" in err and "internal error" in err
+    assert len({PASSED, MISSED, STOPPED, CRASHED}) == 4
