@@ -1,7 +1,7 @@
 import pytest
 
 from dalint.cli import main
-from dalint.qa import QaError, read_limits
+from dalint.qa import QaError, read_limits, run_qa
 
 
 def test_unknown_corner_stops_with_a_message(capsys):
@@ -37,3 +37,10 @@ def test_limits_read(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("[limits]\narc_error_pct = 5\narc_error_ps = 2\n")
     assert read_limits(path).tolerance(10e-12) == 2e-12
+
+
+@pytest.mark.parametrize("cells, message", [([], "no cells given"), (["clkinv_8", "sky130_fd_sc_hd__clkinv_8"], "named twice")])
+def test_run_needs_a_cell_list(tmp_path, cells, message):
+    with pytest.raises(QaError, match=message):
+        run_qa(cells, "tt_025C_1v80", tmp_path, 1, tmp_path / "limits.toml", tmp_path / "config.toml")
+    assert list(tmp_path.iterdir()) == []
