@@ -9,13 +9,12 @@ from pathlib import Path
 
 
 from .arcs import Arc, State, parse_function
-from .characterise import (EDGE_DELAY, STEP_TEST_PCT, STEP_TEST_PS, Setup, capacitance_slew, kit_edge_time,
-                           level, other, step_for)
+from .characterise import (EDGE_DELAY, STEP_TEST_PCT, STEP_TEST_PS, Setup, bench_ports, capacitance_slew,
+                           kit_edge_time, level, other, step_for)
 from .checks.chain import judge_chain
 from .kit import CELL_PREFIX
 from .measure.path import path_delay, path_probes
 from .measure.timing import MeasureError, trip_points
-from .netlist import NetlistError, subckt_ports
 from .opensta import StaError, run_chain
 from .spice.bench import Circuit, Instance, Load, Point, Source
 from .spice.pool import Pool, Unit, figures_line
@@ -148,10 +147,7 @@ def ring_chain(cell, stages: int = STAGES) -> Chain:
 
 def chain_circuit(setup: Setup, chain: Chain) -> Circuit:
     cell = setup.cell
-    ports = subckt_ports(setup.netlist, cell.name)
-    absent = sorted(set(cell.inputs + cell.outputs) - set(ports))
-    if absent:
-        raise NetlistError(f"{setup.netlist}: .subckt {cell.name} has no port {', '.join(absent)}")
+    ports = bench_ports(setup.netlist, cell)
     rails = {pin: "VPWR" if value else "VGND" for pin, value in chain.side.values}
     instances = []
     for stage in range(1, chain.count + 1):

@@ -9,14 +9,16 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_module
-from .arcs import Arc, State
+from .arcs import Arc, FunctionError, State
 from .kit import CELL_PREFIX
+from .liberty.parse import LibertyError
+from .liberty.read import DELAY_TABLES
 from .measure import energy
 from .measure.capacitance import matched_capacitance, pin_charge
 from .measure.interp import bilinear, linear
 from .measure.leakage import LEAKAGE_SOURCES, leakage_power, settled_leakage_power
 from .measure.timing import MeasureError, delay_and_slew, probes, trip_points
-from .netlist import subckt_ports
+from .netlist import RAILS, checked_ports
 from .spice.bench import Circuit, Instance, Load, Point, Source
 
 EDGE_DELAY = 10e-12
@@ -29,6 +31,7 @@ STEP_TEST_HALVINGS = 3
 STEP_TEST_PCT = 0.5
 STEP_TEST_PS = 0.2
 DRIVER = CELL_PREFIX + "inv_1"
+DRIVER_PINS = ("A", "Y")
 CALIBRATION_LOADS = np.geomspace(0.25e-15, 64e-15, 14)
 CAPACITANCE_SLEW_INDEX = 2
 
@@ -118,9 +121,17 @@ class CellResult:
 
 # circuits
 
+def bench_ports(netlist: Path, cell) -> tuple[str, ...]:
+    return checked_ports(netlist, cell.name, [*cell.pins, *(group.args[0] for group in cell.pg_pins)])
+
+
+def driver_ports(netlist: Path) -> tuple[str, ...]:
+    return checked_ports(netlist, DRIVER, DRIVER_PINS + RAILS)
+
+
 def cell_circuit(setup: Setup) -> Circuit:
     cell = setup.cell
-    ports = subckt_ports(setup.netlist, cell.name)
+    ports = bench_ports(setup.netlist, cell)
     return Circuit(
         bench="cell", cell=cell.name, corner=setup.corner.name, section=setup.corner.process,
         temperature=setup.header.temperature, vdd=setup.vdd, models=str(setup.models),
@@ -131,9 +142,9 @@ def cell_circuit(setup: Setup) -> Circuit:
 
 def driver_circuit(setup: Setup, with_cell: bool) -> Circuit:
     """The kit's inv_1 driving either a capacitor (calibration) or each input of the cell."""
-    driver_ports = subckt_ports(setup.driver_netlist, DRIVER)
+    driver = driver_ports(setup.driver_netlist)
     if not with_cell:
-        ports = tuple({"A": "in", "Y": "pin"}.get(port, port) for port in driver_ports)
+        ports = tuple({"A": "in", "Y": "pin"}.get(port, port) for port in driver)
         return Circuit(
             bench="calibrate", cell=DRIVER, corner=setup.corner.name, section=setup.corner.process,
             temperature=setup.header.temperature, vdd=setup.vdd, models=str(setup.models),
@@ -143,9 +154,9 @@ def driver_circuit(setup: Setup, with_cell: bool) -> Circuit:
     cell = setup.cell
     instances = []
     for pin in cell.inputs:
-        ports = tuple({"A": f"in_{pin}", "Y": f"drv_{pin}"}.get(port, port) for port in driver_ports)
+        ports = tuple({"A": f"in_{pin}", "Y": f"drv_{pin}"}.get(port, port) for port in driver)
         instances.append(Instance(f"Xdrv_{pin}", ports, DRIVER))
-    instances.append(Instance("Xdut", subckt_ports(setup.netlist, cell.name), cell.name))
+    instances.append(Instance("Xdut", bench_ports(setup.netlist, cell), cell.name))
     return Circuit(
         bench="capacitance", cell=cell.name, corner=setup.corner.name, section=setup.corner.process,
         temperature=setup.header.temperature, vdd=setup.vdd, models=str(setup.models),
@@ -178,6 +189,53 @@ def kit_group(cell, arc: Arc):
     if pin.timing:
         return pin.timing[0]
     raise MeasureError(f"{cell.name}: the kit has no timing group on {arc.output} to take an index from")
+
+
+def check_kit_cell(cell) -> None:
+    """Refuse a kit cell that lacks anything characterisation takes from it, before any run."""
+    where = f"{cell.source}: cell {cell.name}"
+
+    # pins and rails
+    for pin in cell.pins.values():
+        if pin.direction not in ("input", "output"):
+            raise LibertyError(f"{where}, pin {pin.name}: direction {pin.direction!r} is neither input nor output")
+        for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            value = getattr(pin, attribute)
+            if value is not None and value < 0:
+                raise LibertyError(f"{where}, pin {pin.name}: {attribute} {value:g} is negative")
+        if pin.direction == "output" and pin.function is None:
+            raise LibertyError(f"{where}, pin {pin.name}: output without a function")
+    for group in cell.pg_pins:
+        if len(group.args) != 1:
+            raise LibertyError(f"{where}: pg_pin at line {group.line} has no single name")
+    rails = [group.args[0] for group in cell.pg_pins]
+    if sorted(rails) != sorted(RAILS):
+        raise LibertyError(f"{where}: pg_pins are {', '.join(rails) or 'none'}, "
+                           f"but the testbench drives {', '.join(RAILS)} and nothing else")
+
+    # arcs and the kit tables they take indexes and guesses from
+    try:
+        found = arcs_module.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})
+    except FunctionError as error:
+        raise LibertyError(f"{where}: {error}") from None
+    used = []
+    for output in cell.outputs:
+        if not cell.pins[output].timing:
+            raise LibertyError(f"{where}, pin {output}: no timing group to take an index from")
+        used.append((output, cell.pins[output].timing[0]))
+    used += [(arc.output, kit_group(cell, arc)) for arc in found]
+    for output, group in used:
+        group_where = f"{where}, pin {output}, timing at line {group.line} (related_pin {group.related_pin})"
+        for name in DELAY_TABLES:
+            table = group.tables.get(name)
+            if table is None:
+                raise LibertyError(f"{group_where}: {name} missing")
+            if table.index_2 is None:
+                raise LibertyError(f"{group_where}: {name} has no index_2, but characterisation needs a table "
+                                   "of slew by load")
+            if min(len(table.index_1), len(table.index_2)) < 2:
+                raise LibertyError(f"{group_where}: {name} is {len(table.index_1)} by {len(table.index_2)}, but "
+                                   "characterisation needs two or more values on each index")
 
 
 def kit_index(setup: Setup, arc: Arc, output_edge: str) -> tuple[np.ndarray, np.ndarray]:

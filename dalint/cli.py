@@ -127,26 +127,30 @@ def check_written_library(args) -> int:
 
 def time_one_chain(args) -> int:
     from .chain import ChainError, define_chain, run_chains
-    from .characterise import DRIVER, Setup
+    from .characterise import DRIVER, Setup, check_kit_cell
     from .kit import find_kit, parse_corner
     from .liberty.header import read_header
     from .liberty.read import read_cell
     from .netlist import extracted
-    from .qa import ensure_extracted, read_limits
+    from .qa import check_netlists, ensure_extracted, read_limits
 
     try:
         kit = find_kit()
         corner = parse_corner(args.corner)
         liberty = kit.liberty(args.corner)
+        header = read_header(liberty, corner)
+        limits = read_limits(args.limits)
         cell = read_cell(liberty, full_name(args.cell))
+        check_kit_cell(cell)
         chain = define_chain(cell, args.input, args.output, args.state, args.stages)
         library = args.library or args.build / "lib" / args.corner / f"dalint__{args.corner}.lib"
         if not library.is_file():
             raise ChainError(f"{library}: library missing (run dalint qa first, or name one with --library)")
         ensure_extracted(args.build, args.config, [cell.name, DRIVER])
-        setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
+        check_netlists(args.build, [cell])
+        setup = Setup(cell=cell, corner=corner, header=header, models=kit.models,
                       netlist=extracted(args.build, cell.name).resolve(),
-                      driver_netlist=extracted(args.build, DRIVER).resolve(), limits=read_limits(args.limits))
+                      driver_netlist=extracted(args.build, DRIVER).resolve(), limits=limits)
         verdicts = run_chains([(setup, chain)], library, args.build, args.jobs, wires=(args.wire_cap,),
                               progress=lambda text: print(text, flush=True))
     except (ChainError,) + STOPS as error:

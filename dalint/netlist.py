@@ -6,6 +6,10 @@ import re
 from pathlib import Path
 
 
+# the rails every testbench drives, by name
+RAILS = ("VPWR", "VGND", "VPB", "VNB")
+
+
 class NetlistError(Exception):
     pass
 
@@ -19,6 +23,18 @@ def subckt_ports(path: Path, cell: str) -> tuple[str, ...]:
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
             return tuple(field for field in fields[2:] if "=" not in field)
     raise NetlistError(f"{path}: no .subckt {cell}")
+
+
+def checked_ports(path: Path, cell: str, pins) -> tuple[str, ...]:
+    """Port order of `.subckt CELL`, refused unless the ports are exactly `pins`, each once."""
+    ports = subckt_ports(path, cell)
+    faults = [f"{pin} missing" for pin in pins if pin not in ports]
+    faults += [f"{port} extra" for port in dict.fromkeys(ports) if port not in pins]
+    faults += [f"{port} given {ports.count(port)} times" for port in dict.fromkeys(ports) if ports.count(port) > 1]
+    if faults:
+        raise NetlistError(f"{path}: .subckt {cell} does not match the cell's pins ({', '.join(faults)}), "
+                           f"expected {' '.join(pins)} in any order")
+    return ports
 
 
 def extracted(build: Path, cell: str) -> Path:

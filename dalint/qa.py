@@ -11,8 +11,8 @@ from pathlib import Path
 
 from . import arcs as arcs_module
 from .chain import ChainError, failure_text, ring_chain, run_chains
-from .characterise import (DRIVER, Limits, Setup, calibration, cell_circuit, cell_job, driver_circuit,
-                           energy_gate, hidden_groups, internal_groups, kit_index)
+from .characterise import (DRIVER, Limits, Setup, bench_ports, calibration, cell_circuit, cell_job, check_kit_cell,
+                           driver_circuit, driver_ports, energy_gate, hidden_groups, internal_groups, kit_index)
 from .checks.balance import balance_line, balance_unit
 from .checks.power import check_power_written, load_slope
 from .grid import EnergyOutcome, arc_job, hidden_job
@@ -74,6 +74,12 @@ def ensure_extracted(build: Path, config: Path, cells: list[str]) -> None:
         extracted(build, cell)
 
 
+def check_netlists(build: Path, cells) -> None:
+    for cell in cells:
+        bench_ports(extracted(build, cell.name), cell)
+    driver_ports(extracted(build, DRIVER))
+
+
 def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_path: Path,
            config: Path, library_name: str | None = None, cached_only: bool = False, chains: bool = True) -> Run:
     run = Run(corner_name, build)
@@ -86,10 +92,13 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     header = read_header(liberty, corner)
     limits = read_limits(limits_path)
     kit_cells = {name: read_cell(liberty, name) for name in names}
+    for cell in kit_cells.values():
+        check_kit_cell(cell)
     run.stage("kit, header and cells", started)
 
     started = time.monotonic()
     ensure_extracted(build, config, names + [DRIVER])
+    check_netlists(build, kit_cells.values())
     run.stage("extract", started)
 
     fragments = []

@@ -301,6 +301,8 @@ def test_missing_leakage_group_fails(tmp_path):
     (('values ("0.001, 0.0015", "0.002, 0.0025");', 'values ("0.001, 0.0015");'), "values garbled"),
     (('cell ("sky130_fd_sc_hd__toy_nand2")', 'cell ("sky130_fd_sc_hd__toy_nor2")'), "not found"),
     (('time_unit : "1ns";\n', ''), "time_unit missing"),
+    (('index_1 ("0.01, 0.1");\n                    values ("0.0009, 0.0013");',
+      'index_1 ("0.1, 0.01");\n                    values ("0.0009, 0.0013");'), "index_1 garbled: 0.1, 0.01 is not strictly"),
 ])
 def test_garbled_library_fails_to_read(tmp_path, edit, message):
     with pytest.raises(BalanceError, match=message):
@@ -313,8 +315,6 @@ def test_garbled_library_fails_to_read(tmp_path, edit, message):
                     values ("0.0004, 0.0008");
                 }
 ''', ""), "fall_power: table missing"),
-    (('index_1 ("0.01, 0.1");\n                    values ("0.0009, 0.0013");',
-      'index_1 ("0.1, 0.01");\n                    values ("0.0009, 0.0013");'), "not strictly increasing"),
     (('rise_power ("energy_2") {\n                    index_1 ("0.01, 0.1");\n                    values ("0.0009',
       'rise_power ("energy_3") {\n                    index_1 ("0.01, 0.1");\n                    values ("0.0009'),
      "template energy_3 is not defined"),

@@ -9,9 +9,10 @@ from dalint.characterise import CellResult, Table
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
-from dalint.liberty.write import templates_of, write_fragment, write_library
+from dalint.liberty.write import header_text, templates_of, write_fragment, write_library
 
 ROOT = Path(__file__).resolve().parent.parent
+HEADER = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hd__tt_025C_1v80.header.lib"
 CORNER = parse_corner("tt_025C_1v80")
 
 
@@ -67,6 +68,25 @@ def test_header_restated(written):
                   "slew_lower_fall", "slew_upper_rise", "voltage", "temperature"):
         assert getattr(again, field) == pytest.approx(getattr(header, field), rel=1e-6, abs=0), field
     assert np.allclose(again.driver_waveform.times, header.driver_waveform.times)
+
+
+def test_header_in_other_units_restated(tmp_path):
+    text = HEADER.read_text().replace("1.8000000000", "1800")
+    for old, new in (('time_unit : "1ns"', 'time_unit : "10ps"'), ('voltage_unit : "1V"', 'voltage_unit : "1mV"'),
+                     ('capacitive_load_unit(1.0000000000, "pf")', 'capacitive_load_unit(10, "ff")')):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    kit = tmp_path / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    kit.write_text(text)
+    header = read_header(kit, CORNER)
+    assert (header.voltage, header.capacitance_unit) == (pytest.approx(1.8), pytest.approx(1e-14))
+
+    written = tmp_path / f"dalint__{CORNER.name}.lib"
+    written.write_text(header_text(header, f"dalint__{CORNER.name}", set()) + "}\n")
+    again = read_header(written, CORNER)
+    for field in ("time_unit", "capacitance_unit", "voltage_unit", "voltage", "nom_voltage"):
+        assert getattr(again, field) == pytest.approx(getattr(header, field), rel=1e-6, abs=0), field
+    assert dict(again.voltage_map) == pytest.approx(dict(header.voltage_map), rel=1e-6, abs=0)
 
 
 def test_opensta_and_yosys_read_it(written):

@@ -88,21 +88,19 @@ _PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, 
 _UNIT = re.compile(r"\s*(\d+(?:\.\d*)?)?\s*([fpnumk]?)([A-Za-z]+)\s*")
 
 
-def _unit(text: str, base: str, path, attribute: str, scale: bool = True) -> float:
+def _unit(text: str, base: str, path, attribute: str) -> float:
     match = _UNIT.fullmatch(text)
-    if (
-        match is None
-        or match.group(3) != base
-        or (match.group(1) is None) == scale
-        or (scale and float(match.group(1)) <= 0)
-    ):
+    if match is None or match.group(3) != base or match.group(1) is None or float(match.group(1)) <= 0:
         raise HeaderError(f"{path}: {attribute} garbled: unknown unit {text!r} (expected a multiple of {base})")
-    return float(match.group(1) or 1.0) * _PREFIXES[match.group(2)]
+    return float(match.group(1)) * _PREFIXES[match.group(2)]
+
+
+_CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
 
 
 def _capacitance_unit(library: Group, path) -> float:
     attribute = "capacitive_load_unit"
-    args = library.first_complex(attribute)
+    args = _single(library, attribute, path)
     if args is None:
         raise HeaderError(f"{path}: {attribute} missing")
     if len(args) != 2:
@@ -110,11 +108,20 @@ def _capacitance_unit(library: Group, path) -> float:
     scale = _value(args[0], path, attribute)
     if scale <= 0:
         raise HeaderError(f"{path}: {attribute} garbled: {args[0]!r}")
-    # Liberty spells the farad units in lower case (pf, ff).
-    return scale * _unit(args[1].lower(), "f", path, attribute, scale=False)
+    unit = args[1].strip().lower()
+    if unit not in _CAPACITANCE_UNITS:
+        raise HeaderError(f"{path}: {attribute} garbled: unit {args[1]!r} is neither ff nor pf")
+    return scale * _CAPACITANCE_UNITS[unit]
 
 
 # Attributes
+
+def _single(group: Group, name: str, path, label: str | None = None) -> list[str] | None:
+    found = group.all_complex(name)
+    if len(found) > 1:
+        raise HeaderError(f"{path}: {label or name} given {len(found)} times, expected one")
+    return found[0] if found else None
+
 
 def _text(group: Group, name: str, path, label: str | None = None) -> str:
     label = label or name
@@ -142,16 +149,29 @@ def _fraction(library: Group, name: str, path) -> float:
     return percent / 100.0
 
 
-def _voltage_map(library: Group, voltage_unit: float, path) -> tuple[tuple[str, float], ...]:
+def _voltage_map(library: Group, voltage_unit: float, supply: float, label: str, path
+                 ) -> tuple[tuple[str, float], ...]:
     entries = library.all_complex("voltage_map")
     if not entries:
         raise HeaderError(f"{path}: voltage_map missing")
-    result = []
+    result = {}
     for args in entries:
         if len(args) != 2:
             raise HeaderError(f"{path}: voltage_map garbled: {args!r}")
-        result.append((args[0], _value(args[1], path, "voltage_map") * voltage_unit))
-    return tuple(result)
+        if args[0] in result:
+            raise HeaderError(f"{path}: voltage_map given twice for {args[0]}")
+        result[args[0]] = _value(args[1], path, "voltage_map") * voltage_unit
+
+    # The testbench drives these four rails, so they must agree with the supply.
+    for rail, expected, source in (("VPWR", supply, label), ("VPB", supply, label),
+                                   ("VGND", 0.0, "ground"), ("VNB", 0.0, "ground")):
+        if rail not in result:
+            raise HeaderError(f"{path}: voltage_map for {rail} missing")
+        if abs(result[rail] - expected) > 1e-6:
+            raise HeaderError(
+                f"{path}: voltage_map gives {rail} {result[rail]:g} V, but {source} is {expected:g} V"
+            )
+    return tuple(result.items())
 
 
 def _driver_waveform(library: Group, time_unit: float, path) -> DriverWaveform:
@@ -165,7 +185,7 @@ def _driver_waveform(library: Group, time_unit: float, path) -> DriverWaveform:
     name = _text(group, "driver_waveform_name", path, f"{attribute} driver_waveform_name")
 
     def numbers(part: str) -> list[np.ndarray]:
-        args = group.first_complex(part)
+        args = _single(group, part, path, f"{attribute} {part}")
         if args is None:
             raise HeaderError(f"{path}: {attribute} {part} missing")
         try:
@@ -230,9 +250,23 @@ def read_header(path, corner: Corner) -> Header:
             ("slew_upper_fall", "slew_upper_threshold_pct_fall"),
         )
     }
+    for edge in ("rise", "fall"):
+        lower, upper = fractions[f"slew_lower_{edge}"], fractions[f"slew_upper_{edge}"]
+        if lower >= upper:
+            raise HeaderError(
+                f"{path}: slew_lower_threshold_pct_{edge} {100 * lower:g} is not below "
+                f"slew_upper_threshold_pct_{edge} {100 * upper:g}"
+            )
+        for kind in ("input", "output"):
+            value = fractions[f"{kind}_threshold_{edge}"]
+            if not lower < value < upper:
+                raise HeaderError(
+                    f"{path}: {kind}_threshold_pct_{edge} {100 * value:g} is not between the {edge} "
+                    f"slew thresholds {100 * lower:g} and {100 * upper:g}"
+                )
     slew_derate = _number(library, "slew_derate_from_library", path)
-    if slew_derate <= 0:
-        raise HeaderError(f"{path}: slew_derate_from_library garbled: {slew_derate} is not positive")
+    if not 0 < slew_derate <= 1:
+        raise HeaderError(f"{path}: slew_derate_from_library garbled: {slew_derate:g} is outside (0, 1]")
 
     # Operating conditions
     nom_voltage = _number(library, "nom_voltage", path) * voltage_unit
@@ -242,6 +276,13 @@ def read_header(path, corner: Corner) -> Header:
     conditions_groups = library.children("operating_conditions")
     if not conditions_groups:
         raise HeaderError(f"{path}: operating_conditions missing")
+    names = [group.args[0] if group.args else "" for group in conditions_groups]
+    for conditions_name in names:
+        if names.count(conditions_name) > 1:
+            raise HeaderError(
+                f"{path}: operating_conditions ({conditions_name}) given {names.count(conditions_name)} times, "
+                "expected one"
+            )
     conditions = library.child("operating_conditions", default_conditions)
     if conditions is None:
         raise HeaderError(
@@ -284,7 +325,7 @@ def read_header(path, corner: Corner) -> Header:
         temperature=temperature,
         process=process,
         default_operating_conditions=default_conditions,
-        voltage_map=_voltage_map(library, voltage_unit, path),
+        voltage_map=_voltage_map(library, voltage_unit, voltage, f"{label} voltage", path),
         driver_waveform=_driver_waveform(library, time_unit, path),
         **fractions,
     )

@@ -39,6 +39,7 @@ class TimingGroup:
     timing_type: str
     when: str | None
     tables: dict[str, Table]
+    line: int = 0
 
 
 @dataclass
@@ -180,6 +181,18 @@ def _table(group: Group, where: str) -> Table:
 
     if index_1 is None:
         raise LibertyError(f"{where}: index_1 missing")
+
+    # Delay, transition and power tables run over slew and load, both positive, and Liberty asks for
+    # a rising index.
+    for part, index in (("index_1", index_1), ("index_2", index_2)):
+        if index is None:
+            continue
+        if np.any(np.diff(index) <= 0):
+            shown = ", ".join(f"{value:g}" for value in index)
+            raise LibertyError(f"{where}: {part} garbled: {shown} is not strictly increasing")
+        if index[0] <= 0:
+            raise LibertyError(f"{where}: {part} garbled: {index[0]:g} is not positive")
+
     if index_2 is None:
         if len(values) != 1 or len(values[0]) != len(index_1):
             raise LibertyError(f"{where}: values garbled: expected one row of {len(index_1)}")
@@ -204,8 +217,14 @@ def _tables(group: Group, kinds: tuple[str, ...], where: str) -> dict[str, Table
     return tables
 
 
+def _group_where(group: Group, where: str) -> str:
+    where = f"{where}, {group.kind} at line {group.line}"
+    related = group.attrs.get("related_pin")
+    return f"{where} (related_pin {related})" if related else where
+
+
 def _timing(group: Group, where: str) -> TimingGroup:
-    where = f"{where}, timing at line {group.line}"
+    where = _group_where(group, where)
     timing_type = group.attr("timing_type", where)
     if timing_type in CONSTRAINT_TYPES:
         timing_sense = group.attrs.get("timing_sense")
@@ -217,11 +236,12 @@ def _timing(group: Group, where: str) -> TimingGroup:
         timing_type=timing_type,
         when=group.attrs.get("when"),
         tables=_tables(group, DELAY_TABLES, where),
+        line=group.line,
     )
 
 
 def _power(group: Group, where: str) -> PowerGroup:
-    where = f"{where}, internal_power at line {group.line}"
+    where = _group_where(group, where)
     return PowerGroup(
         related_pin=group.attrs.get("related_pin"),
         when=group.attrs.get("when"),

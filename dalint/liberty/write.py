@@ -163,7 +163,7 @@ def header_text(header, name: str, templates: set[tuple[int, int]],
         return f"{100 * value:.6g}"
 
     waveform = header.driver_waveform
-    t = header.time_unit
+    t, v = header.time_unit, header.voltage_unit
     lines = [f"/* {GENERATED} */",
              f"library (\"{name}\") {{",
              "    technology (\"cmos\");",
@@ -172,22 +172,22 @@ def header_text(header, name: str, templates: set[tuple[int, int]],
              f"    voltage_unit : \"{_unit(header.voltage_unit, 'V')}\";",
              f"    current_unit : \"{_unit(header.current_unit, 'A')}\";",
              f"    leakage_power_unit : \"{_unit(header.leakage_unit, 'W')}\";",
-             f"    capacitive_load_unit (1, \"{_unit(header.capacitance_unit, 'f')[1:]}\");",
+             f"    capacitive_load_unit ({_capacitance_unit(header.capacitance_unit)});",
              "    pulling_resistance_unit : \"1kohm\";",
              f"    nom_process : {header.nom_process:g};",
              f"    nom_temperature : {header.nom_temperature:g};",
-             f"    nom_voltage : {header.nom_voltage:g};",
+             f"    nom_voltage : {header.nom_voltage / v:g};",
              f"    default_operating_conditions : \"{header.operating_conditions}\";",
              f"    operating_conditions (\"{header.operating_conditions}\") {{",
              f"        process : {header.process:g};",
              f"        temperature : {header.temperature:g};",
-             f"        voltage : {header.voltage:g};",
+             f"        voltage : {header.voltage / v:g};",
              "    }"]
     for key, field in THRESHOLDS.items():
         lines.append(f"    {key} : {pct(getattr(header, field))};")
     lines.append(f"    slew_derate_from_library : {header.slew_derate:g};")
     for supply, volts in header.voltage_map:
-        lines.append(f"    voltage_map (\"{supply}\", {volts:g});")
+        lines.append(f"    voltage_map (\"{supply}\", {volts / v:g});")
     lines += ["    lu_table_template (\"driver_waveform_template\") {",
               "        variable_1 : input_net_transition;",
               "        variable_2 : normalized_voltage;",
@@ -221,11 +221,16 @@ def header_text(header, name: str, templates: set[tuple[int, int]],
 
 
 def _unit(value: float, base: str) -> str:
+    # The largest prefix that leaves a count of one or more, so 10ps stays 10ps.
     for prefix, scale in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)):
-        count = value / scale
-        if abs(count - 1) < 1e-9:
-            return f"1{prefix}{base}"
-    raise ValueError(f"unit {value} {base} has no prefix form")
+        if value / scale >= 1 - 1e-9:
+            break
+    return f"{value / scale:.7g}{prefix}{base}"
+
+
+def _capacitance_unit(value: float) -> str:
+    unit, scale = ("pf", 1e-12) if value >= 1e-12 * (1 - 1e-9) else ("ff", 1e-15)
+    return f"{value / scale:.7g}, \"{unit}\""
 
 
 def templates_of(results) -> set[tuple[int, int]]:
