@@ -14,12 +14,13 @@ from .liberty.parse import LibertyError
 from .measure.timing import MeasureError
 from .netlist import NetlistError
 from .qa import DEFAULT_CELLS, DEFAULT_CORNER, QaError, run_qa
+from .spice.cache import CacheError
 from .spice.ngspice import SpiceError
 from .spice.pool import PoolError, default_jobs
 
 
 STOPS = (QaError, KitError, HeaderError, LibertyError, FunctionError, MeasureError, NetlistError, SpiceError,
-         GateError, PoolError)
+         GateError, PoolError, CacheError)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -71,7 +72,8 @@ def main(argv: list[str] | None = None) -> int:
         if args.misses:
             args.misses.parent.mkdir(parents=True, exist_ok=True)
             cells = " ".join(full_name(cell) for cell in args.cells)
-            args.misses.write_text(f"# cells: {cells}\n" + "".join(f"{row}\n" for row in run.misses))
+            args.misses.write_text(f"# corner: {args.corner}\n# cells: {cells}\n"
+                                   + "".join(f"{row}\n" for row in run.misses))
         for row in run.misses:
             print(f"miss: {row}")
         for row in run.written_failures:

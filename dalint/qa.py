@@ -51,15 +51,31 @@ class Run:
 
 
 def read_limits(path: Path) -> Limits:
+    # each limit lies above zero and below its bound
+    bounds = {"arc_error_pct": (100, "%"), "arc_error_ps": (1000, "ps")}
     if not path.is_file():
         raise QaError(f"{path}: limits file missing")
     try:
         limits = tomllib.loads(path.read_text())["limits"]
-        return Limits(float(limits["arc_error_pct"]), float(limits["arc_error_ps"]))
-    except KeyError as error:
-        raise QaError(f"{path}: limit {error} missing") from None
-    except (tomllib.TOMLDecodeError, TypeError, ValueError) as error:
+    except KeyError:
+        raise QaError(f"{path}: table [limits] missing") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise QaError(f"{path}: garbled: {error}") from None
+    if not isinstance(limits, dict):
+        raise QaError(f"{path}: garbled: limits is not a table")
+
+    values = {}
+    for name, (bound, unit) in bounds.items():
+        if name not in limits:
+            raise QaError(f"{path}: limit '{name}' missing")
+        value = limits[name]
+        # TOML true is an int to Python, and would read as 1 %
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise QaError(f"{path}: garbled: limit {name} = {value!r} is not a number")
+        if not 0 < value < bound:
+            raise QaError(f"{path}: limit {name} = {value!r} must be above 0 and below {bound} {unit}")
+        values[name] = float(value)
+    return Limits(**values)
 
 
 def ensure_extracted(build: Path, config: Path, cells: list[str]) -> None:

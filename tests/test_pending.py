@@ -54,13 +54,13 @@ def test_main_exit_codes(tmp_path, capsys):
     pending = tmp_path / "pending"
     misses = tmp_path / "tt_025C_1v80"
     pending.write_text(f"{ARC} unseen delay error 6 %\n")
-    misses.write_text(f"# cells: {CELLS[0]}\n{ARC}  unseen delay error 6 %\n")
+    misses.write_text(f"# corner: tt_025C_1v80\n# cells: {CELLS[0]}\n{ARC}  unseen delay error 6 %\n")
     assert main([str(pending), str(misses)]) == 0
-    misses.write_text(f"# cells: {CELLS[0]}\n")
+    misses.write_text(f"# corner: tt_025C_1v80\n# cells: {CELLS[0]}\n")
     assert main([str(pending), str(misses)]) == 1
-    misses.write_text(f"{ARC}  unseen delay error 6 %\n")
-    assert main([str(pending), str(misses)]) == 1
-    assert main([str(pending), str(tmp_path / "absent")]) == 1
+    misses.write_text(f"# corner: tt_025C_1v80\n{ARC}  unseen delay error 6 %\n")
+    assert main([str(pending), str(misses)]) == 2
+    assert main([str(pending), str(tmp_path / "absent")]) == 2
 
 
 def test_one_failed_edge_leaves_out_its_whole_arc():

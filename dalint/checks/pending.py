@@ -5,30 +5,97 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
+from ..kit import KitError, parse_corner
+
 CONFIGURATIONS = ("dalint", "dalint_hot", "dalint_plain")
 ACCURACY_CHECKS = ("arcs", "reference")
 GATE_ITEMS = ("/delay/", "/slew/")
 OWN_GATES = ("gate", "unseen", "accuracy")
+
+# rows under a configuration's name are read by signoff itself
+PENDING_KINDS = ("spec", "check", "arc", "cell") + CONFIGURATIONS
+MISS_KINDS = ("arc", "cell")
 
 
 class PendingError(Exception):
     pass
 
 
-def read_rows(path: Path) -> dict[str, str]:
+def read_lines(path: Path) -> list[str]:
     if not path.is_file():
         raise PendingError(f"{path}: missing")
+    try:
+        return path.read_text().splitlines()
+    except UnicodeDecodeError as error:
+        raise PendingError(f"{path}: not UTF-8 text (byte {error.start})") from None
+    except OSError as error:
+        raise PendingError(f"{path}: unreadable ({error.strerror})") from None
+
+
+def read_rows(path: Path) -> dict[str, str]:
+    return rows_of(path, read_lines(path), PENDING_KINDS)
+
+
+def rows_of(path: Path, lines: list[str], kinds: tuple[str, ...]) -> dict[str, str]:
     rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(lines, 1):
         if not line.strip() or line.startswith("#"):
             continue
+        # signoff reads an indented # as a comment, and we would read it as a row
+        if line[0].isspace():
+            raise PendingError(f"{path}:{number}: indented line (rows and comments start in the first column): "
+                               f"{line!r}")
         fields = line.split(None, 1)
         if len(fields) < 2:
             raise PendingError(f"{path}:{number}: row without a reason: {line!r}")
+        kind, colon, item = fields[0].partition(":")
+        if not colon or not item:
+            raise PendingError(f"{path}:{number}: key {fields[0]} is not KIND:ITEM")
+        if not known_kind(kind, kinds):
+            raise PendingError(f"{path}:{number}: row kind {kind!r} is none of {', '.join(kinds)}")
         if fields[0] in rows:
             raise PendingError(f"{path}:{number}: key {fields[0]} listed twice")
         rows[fields[0]] = fields[1].strip()
     return rows
+
+
+def known_kind(kind: str, kinds: tuple[str, ...]) -> bool:
+    """Kinds are case-sensitive. A configuration may name a variant, as in dalint-base."""
+    configuration = kind.split("-")[0]
+    return kind in kinds or configuration in kinds and configuration in CONFIGURATIONS
+
+
+def read_misses(path: Path) -> tuple[str, list[str], dict[str, str]]:
+    """The corner, the cells and the rows of a misses file written by dalint qa --misses."""
+    lines = read_lines(path)
+    header = {}
+    for number, line in enumerate(lines, 1):
+        for name in ("corner", "cells"):
+            if line.startswith(f"# {name}:"):
+                if name in header:
+                    raise PendingError(f"{path}:{number}: a second '# {name}:' line")
+                header[name] = number, line.split(":", 1)[1].split()
+    for name in ("corner", "cells"):
+        if name not in header:
+            raise PendingError(f"{path}: no '# {name}:' line")
+
+    number, words = header["corner"]
+    if len(words) != 1:
+        raise PendingError(f"{path}:{number}: '# corner:' must name exactly one corner, not {len(words)}")
+    corner = words[0]
+    try:
+        parse_corner(corner)
+    except KitError as error:
+        raise PendingError(f"{path}:{number}: {error}") from None
+    number, cells = header["cells"]
+    if not cells:
+        raise PendingError(f"{path}:{number}: '# cells:' names no cell")
+
+    rows = rows_of(path, lines, MISS_KINDS)
+    for key in rows:
+        if f"/{corner}/" not in key:
+            raise PendingError(f"{path}: row {key} is not of its corner {corner}")
+    return corner, cells, rows
 
 
 def accuracy_rows(rows: dict[str, str]) -> list[str]:
@@ -42,14 +109,6 @@ def accuracy_rows(rows: dict[str, str]) -> list[str]:
             if parts[1] == "reference" or not item or "*" in item or any(gate in f"/{item}/" for gate in GATE_ITEMS):
                 found.append(key)
     return found
-
-
-def run_cells(path: Path) -> list[str]:
-    """The cells a misses file speaks for, from its `# cells:` line."""
-    for line in path.read_text().splitlines():
-        if line.startswith("# cells:"):
-            return line.split(":", 1)[1].split()
-    raise PendingError(f"{path}: no '# cells:' line")
 
 
 def compare(pending: dict[str, str], misses: dict[str, str], corner: str, cells: list[str]) -> list[str]:
@@ -76,16 +135,10 @@ def main(argv: list[str]) -> int:
     pending_path, misses_path = map(Path, argv)
     try:
         pending = read_rows(pending_path)
-        misses = read_rows(misses_path)
-    except (PendingError, FileNotFoundError) as error:
-        print(f"pending check: {error}")
-        return 1
-    corner = misses_path.name
-    try:
-        cells = run_cells(misses_path)
+        corner, cells, misses = read_misses(misses_path)
     except PendingError as error:
-        print(f"pending check: {error}")
-        return 1
+        print(f"pending check: {error}", file=sys.stderr)
+        return 2
     problems = compare(pending, misses, corner, cells)
     for problem in problems:
         print(problem)

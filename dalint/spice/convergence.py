@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import math
+
 from .bench import Point
 
 WINDOW_DOUBLINGS = 3
@@ -13,6 +15,9 @@ def problem(point: Point, result: dict) -> str | None:
     if "error" in result:
         first = result["error"].splitlines()[0] if result["error"] else "error"
         return f"ngspice: {first}"
+    for place, value in numbers(result):
+        if not math.isfinite(value):
+            return f"{place} is {value}, not a finite number"
     if point.analysis == "op":
         return None
     if abs(result["end"] - point.stop) > 1e-6 * point.stop:
@@ -29,6 +34,18 @@ def problem(point: Point, result: dict) -> str | None:
             if abs(value - target) > SETTLE_FRACTION * point.circuit.vdd:
                 return f"{node} at {value:.4f} V at {mark:.4g} s, not settled to {target:.3f} V"
     return None
+
+
+def numbers(value, place: str = ""):
+    """Every number a result holds, with its place (such as `marked levels Y[2]`)."""
+    if isinstance(value, dict):
+        for key, item in value.items():
+            yield from numbers(item, f"{place} {key}".strip())
+    elif isinstance(value, list):
+        for k, item in enumerate(value):
+            yield from numbers(item, f"{place}[{k}]")
+    elif isinstance(value, (int, float)) and not isinstance(value, bool):
+        yield place, value
 
 
 def trials(point: Point) -> list[Point]:

@@ -268,7 +268,7 @@ class Pool:
 
     def _cached(self, known: list):
         def lookup(trial: Point) -> dict | None:
-            result = self.cache.get(point_key(trial, self._version()))
+            result = self.cache.get(point_key(trial, self._version()), trial)
             known.append(result)
             self.hits += result is not None
             return result
