@@ -13,6 +13,7 @@ from .characterise import (EDGE_DELAY, STEP_TEST_PCT, STEP_TEST_PS, Setup, bench
                            kit_edge_time, level, other, step_for)
 from .checks.chain import judge_chain
 from .kit import CELL_PREFIX
+from .liberty.write import write_whole
 from .measure.path import path_delay, path_probes
 from .measure.timing import MeasureError, trip_points
 from .opensta import StaError, run_chain
@@ -270,9 +271,7 @@ def run_chains(plans: list[tuple[Setup, Chain]], library: Path, build: Path, job
         for line in chain_lines(verdict):
             progress(line)
 
-    path = build / "reports" / corner / "chains.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(dict(corner=corner, library=str(library), chains=verdicts), indent=1))
+    write_whole(build / "reports" / corner / "chains.json", json.dumps(dict(corner=corner, library=str(library), chains=verdicts), indent=1))
     return verdicts
 
 

@@ -12,6 +12,7 @@ from .checks.gate import GateError
 from .kit import KitError, full_name
 from .liberty.header import HeaderError
 from .liberty.parse import LibertyError
+from .liberty.write import write_whole
 from .measure.timing import MeasureError
 from .netlist import NetlistError
 from .qa import DEFAULT_CELLS, DEFAULT_CORNER, QaError, run_qa
@@ -86,10 +87,9 @@ def command(argv: list[str] | None = None) -> int:
             print(f"dalint: {error}", file=sys.stderr)
             return STOPPED
         if args.misses:
-            args.misses.parent.mkdir(parents=True, exist_ok=True)
             cells = " ".join(full_name(cell) for cell in args.cells)
-            args.misses.write_text(f"# corner: {args.corner}\n# cells: {cells}\n"
-                                   + "".join(f"{row}\n" for row in run.misses))
+            write_whole(args.misses, f"# corner: {args.corner}\n# cells: {cells}\n"
+                        + "".join(f"{row}\n" for row in run.misses))
         for row in run.misses:
             print(f"miss: {row}")
         for row in run.written_failures:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, and P1 to P4 from building the power method. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, and B1 to B9 from trying bad input on the readers and checks. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,48 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - medium
      - Kept, since the repeat is what a periodic workload sees. ``mux2i_2`` is not signed off in CI (``spec:default-cells-outside-ci``), and the item stands in ``signoff/pending`` as ``check:signoff-energy:sky130_fd_sc_hd__mux2i_2/A1`` with a reason starting with 'tool:'. Our first-toggle excess covers the first rise only, so this first fall is not reported in ``qa.json``.
      - ``signoff run`` on the six-cell libraries of 2026-12-20 at commits d86fa44 and d357315 (648 of 649 arcs items in both); the two toggle runs were a probe of the session, not kept as a test.
+   * - B1
+     - A traceback exits 1, as a missed gate does, so CI cannot tell a crash from a finding.
+     - high
+     - Exit codes 0 (passed), 1 (missed), 2 (stopped on bad input, one line naming the file) and 3 (crashed, with the traceback), given in the README. Every reader raises its module's own error, which the command line turns into 2.
+     - ``tests/test_written.py`` (a crash planted by the test exits 3, an unknown corner on ``dalint check`` exits 2), ``tests/test_bad_input_kit.py`` and ``tests/test_bad_input_run.py``.
+   * - B2
+     - ``dalint check`` reads only the four unseen points of each table, so ``cell_rise[3,4]`` times 3 or set to -50 ns, or ``rise_transition[0,0]`` times 10, passed. It also took the library path from its record relative to the folder ``qa`` ran in, so a copied build folder was judged on the original library.
+     - high
+     - The writer books every number it prints (tables with their indexes, capacitances, leakage, area) and a digest of the header. The run records them, and ``dalint check`` reads the whole library back against them within the print rounding before it runs the gates. The record names the library relative to its build folder.
+     - ``tests/test_written.py``: ten edits from ``tests/cases/bad_input/written.toml`` on a copied build folder, the print-rounding bound just inside and past, a cell added and removed.
+   * - B3
+     - A limit of -5 %, -2 ps, ``inf``, ``1e9`` or ``true`` was read as given, so every table passed (a negative limit also stops refinement) and ``true`` read as 1 %.
+     - high
+     - A limit must be an int or a float above zero, below 100 % or 1000 ps.
+     - ``tests/test_bad_input_run.py`` with ``tests/cases/bad_input/limits/``.
+   * - B4
+     - The kit header could carry VPWR at 1.2 V at a 1v80 corner (and our header repeated it), VPWR missing or twice, a lower slew threshold above the upper, a derate of 7, ``capacitive_load_unit (1, "f")``, or a second ``capacitive_load_unit`` or ``operating_conditions`` of one name, and the first value was used.
+     - high
+     - VPWR and VPB must equal the corner's supply and VGND and VNB zero, each once. Slew thresholds must rise and enclose the delay thresholds, the derate must lie in (0, 1], the load unit must be ff or pf, and each attribute the header reader uses must be given once.
+     - ``tests/test_bad_input_kit.py`` with ``tests/cases/bad_input/header.toml``.
+   * - B5
+     - A kit table with a falling or non-positive index, a one-dimensional or missing ``cell_rise``, or an output without ``function`` crashed deep in the run, and a negative load was simulated.
+     - medium
+     - Every table index must be positive and strictly increasing when read. ``check_kit_cell`` refuses a cell that lacks anything characterisation takes from it, before any run.
+     - ``tests/test_bad_input_kit.py`` with ``tests/cases/bad_input/kit_cell.toml``.
+   * - B6
+     - An extracted netlist whose ``.subckt`` lacks the output port was accepted, and the bench ran on a broken circuit.
+     - high
+     - The ports of the cell's and the driver's subcircuits must be exactly the Liberty pins and the four rails, each once, checked after extraction and wherever a bench instantiates them.
+     - ``tests/test_bad_input_kit.py`` with ``tests/cases/bad_input/netlist.toml`` and ``cells.spice``.
+   * - B7
+     - A result with a NaN final value, stop time, crossing, charge or level passed the convergence check.
+     - high
+     - Every number a result carries must be finite, on ``op`` points too.
+     - ``tests/test_bad_input_run.py`` with ``tests/cases/bad_input/convergence.toml``.
+   * - B8
+     - The pending check took the corner from the misses file's name and accepted an empty ``# cells:`` line, an indented comment or an ``ARC:`` row, so stale rows were never reported, and a binary pending file crashed it. A damaged cache (truncated, text, a garbled row, ``{}``) crashed the run.
+     - medium
+     - The misses file carries ``# corner:`` and ``# cells:`` lines, and rows of an unknown kind are refused. A cache row is checked against the point it answers before use, and a damaged cache stops with its path and the advice that deleting it simulates again.
+     - ``tests/test_bad_input_run.py`` with ``tests/cases/bad_input/pending/``, ``misses/`` and ``cache.toml``.
+   * - B9
+     - ``arcs.py`` read ``A^B&C`` as ``A^(B&C)``, where OpenSTA reads ``(A^B)&C``. No function or ``when`` of the kit's tt library mixes the two, so no written file changes.
+     - medium
+     - The binding order is OR, explicit AND, XOR, juxtaposed AND, NOT, as OpenSTA reads it.
+     - ``tests/test_arcs.py``: five mixed functions in ``tests/cases/functions/precedence.lib`` read by OpenSTA, whose fully bracketed print must give our truth tables.

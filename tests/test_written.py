@@ -35,7 +35,7 @@ ENERGY = {"rise": plane(2e-15, 1e-6, 0.1, 1e9), "fall": plane(1.5e-15, 2e-6, 0.0
 UNSEEN = [(0.3e-9, 50e-15), (0.02e-9, 2e-15)]
 
 
-def make_build(folder: Path) -> Path:
+def make_build(folder: Path, repeat_power: bool = False) -> Path:
     """A build folder as dalint qa leaves it, for one clkinv_8 with tables made up from planes."""
     liberty = find_kit().liberty(CORNER.name)
     header = read_header(liberty, CORNER)
@@ -55,6 +55,7 @@ def make_build(folder: Path) -> Path:
     result.leakage = [(State((("A", 0),)), 1.5 * header.leakage_unit), (State((("A", 1),)), 2.5 * header.leakage_unit)]
     result.power = [PowerGroup(pin="Y", related_pin="A", state=State(()),
                                tables={edge: (SLEWS, LOADS, ENERGY[edge](s, c)) for edge in ("rise", "fall")})]
+    result.power *= 2 if repeat_power else 1
     power_records = [dict(cell=CELL, pin="Y", related_pin="A", when=None, edge=edge,
                           points=[dict(slew=x, load=y, energy=ENERGY[edge](x, y)) for x, y in UNSEEN])
                      for edge in ("rise", "fall")]
@@ -173,6 +174,13 @@ def test_cell_added_or_removed_is_reported(build, tmp_path):
     problems = check_read_back(library, written)
     assert any("clkinv_4 was not written by the run" in problem for problem in problems)
     assert any(f"cell {CELL} missing" in problem for problem in problems)
+
+
+def test_group_written_twice_is_reported(tmp_path):
+    library = make_build(tmp_path, repeat_power=True)
+    record = tmp_path / "reports" / CORNER.name / "unseen.json"
+    problems = check_read_back(library, json.loads(record.read_text())["written"])
+    assert any("internal_power A/rise_power given twice" in problem for problem in problems), problems
 
 
 # Print rounding

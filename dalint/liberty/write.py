@@ -62,8 +62,11 @@ class Book:
         self.group = ""
 
     def _add(self, key: str, entry: dict) -> None:
-        if key in self.entries:
-            raise ValueError(f"{key} written twice")
+        # A repeated group is booked under a key of its own, so that the read-back reports it
+        repeat = 1
+        while key in self.entries:
+            repeat += 1
+            key = f"{key.split(' (repeat ')[0]} (repeat {repeat})"
         self.entries[key] = entry
 
     def value(self, key: str, value: float) -> None:

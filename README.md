@@ -49,7 +49,7 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 | `dalint qa [CELL ...] [--corner C] [--jobs N] [--misses FILE] [--cached-only] [--no-chains]` | all stages for a cell list (default: a2bb2oi_1 mux2i_2 fa_1 xnor3_1 nor4b_4 clkinv_8 at tt_025C_1v80); `--cached-only` stops at the first point not in the cache, as the planted faults run |
 | `dalint check [--corner C] [--build DIR]` | the written library read back against what its run wrote, then the timing and energy gates again from its unseen record |
 | `dalint chain CELL --input PIN --output PIN [--state 'B=0 C=0'] [--stages N] [--wire-cap F] [--corner C] [--build DIR] [--library FILE] [--jobs N]` | one chain, simulated and timed with the library written in the build folder (or `--library`), with both path delays and the error |
-| `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list |
+| `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list; FILE is what `dalint qa --misses` writes, with its `# corner:` and `# cells:` lines |
 | `scripts/read_liberty.sh LIB ...` | OpenSTA and Yosys read each library without a warning |
 | `bench/ci_sample.py [--jobs N]` | the CI sample from an empty cache, with the run figures (a benchmark, not a test) |
 
@@ -61,10 +61,10 @@ Every command tells a finding from a fault of its input and from a fault of dali
 |---|---|
 | 0 | every gate and check passed |
 | 1 | a gate or check missed; the lines starting `miss:`, `MISS`, `written library misses:` or `check fails:` say which |
-| 2 | stopped on bad input or a missing tool, with one line naming the file and what is wrong, before anything is written |
+| 2 | stopped on bad input or a missing tool, with one line naming the file and what is wrong |
 | 3 | dalint crashed; the traceback is printed above `dalint: internal error`, and the run judged nothing |
 
-Bad input covers the kit's header and cells, the extracted netlists, the limits file, the simulation cache, `signoff/pending` and a misses file. A cache that cannot be read stops with its path, and deleting it makes the runs simulate again. `dalint check` first reads every table and value of the written library back and compares it with what the run printed into it (within the seven-digit print rounding), so a library edited after its run is a miss even where the unseen points cannot see the edit. It judges the library inside the build folder it is given, so a copied build folder is judged on its own files.
+Bad input covers the kit's header and cells, the extracted netlists, the limits file, the simulation cache, `signoff/pending` and a misses file. The kit, the netlists and the limits are checked before the first simulation, so such a stop writes nothing. A cache row is checked against its point when it is read, which can be after the library was written, and a damaged cache stops with its path (deleting it makes the runs simulate again). The library, its fragments, the records under `build/reports/` and the misses file are written to a temporary name and renamed, so none is left half written. `dalint check` first reads every table and value of the written library back and compares it with what the run printed into it (within the seven-digit print rounding), so a library edited after its run is a miss even where the unseen points cannot see the edit. It judges the library inside the build folder it is given, so a copied build folder is judged on its own files.
 
 ## Layout
 
@@ -78,7 +78,7 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/chain.tcl` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA run |
 | `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate, the energy balance and the pending-list check |
 | `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
-| `tests/cases/bad_input/` | edits to the kit header, a kit cell and a netlist, each with the words its error must hold |
+| `tests/cases/bad_input/` | one file or folder per class of bad input (kit header, kit cell, netlist, written library, limits, convergence, cache, pending and misses files), each case with the words its error must hold |
 | `signoff/` | sign-off configurations (`dalint.toml`, and `dalint_hot.toml` for `nor4b_4` at `tt_100C_1v80`), locked limits and the pending list |
 | `doc/design_review.rst`, `doc/power.rst`, `doc/simulation.rst` | the design-review table, the power method, sessions and benches |
 | `bench/` | the simulation benchmark |
