@@ -50,6 +50,9 @@ def entries_of(cell) -> dict[str, dict]:
     for leakage in cell.leakage:
         add(f"leakage_power when {leakage.when}", dict(values=leakage.value))
     for pin in cell.pins.values():
+        add(f"pin {pin.name}/direction", dict(text=pin.direction))
+        if pin.function is not None:
+            add(f"pin {pin.name}/function", dict(text=pin.function))
         for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if getattr(pin, name) is not None:
                 add(f"pin {pin.name}/{name}", dict(values=getattr(pin, name)))
@@ -63,6 +66,8 @@ def entries_of(cell) -> dict[str, dict]:
 def differences(written: dict, read: dict) -> list[str]:
     """What differs between one booked entry and the one read back."""
     found = []
+    if "text" in written and written["text"] != read.get("text"):
+        found.append(f"reads {read.get('text')!r}, the run wrote {written['text']!r}")
     for part in ("index_1", "index_2", "values"):
         if part not in written:
             continue

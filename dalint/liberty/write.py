@@ -72,6 +72,9 @@ class Book:
     def value(self, key: str, value: float) -> None:
         self._add(key, dict(values=float(value)))
 
+    def text(self, key: str, text: str) -> None:
+        self._add(key, dict(text=text))
+
     def table(self, name, index_1, index_2, values, time_unit, cap_unit, value_unit) -> None:
         self._add(f"pin {self.pin}/{self.group}/{name}", dict(
             index_1=[float(x) / time_unit for x in index_1],
@@ -132,6 +135,7 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
 
     for pin in cell.pins.values():
         lines.append(f"        pin (\"{pin.name}\") {{")
+        book.text(f"pin {pin.name}/direction", pin.direction)
         lines.append(f"            direction : \"{pin.direction}\";")
         for key in ("related_ground_pin", "related_power_pin"):
             if key in pin.attrs:
@@ -149,6 +153,7 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
                 if group.pin == pin.name and group.related_pin is None:
                     lines += _power(group, t, c, e, book)
         else:
+            book.text(f"pin {pin.name}/function", pin.function)
             lines.append(f"            function : \"{pin.function}\";")
             if "power_down_function" in pin.attrs:
                 lines.append(f"            power_down_function : \"{pin.attrs['power_down_function']}\";")

@@ -70,3 +70,9 @@ name = "a when condition renamed"
 find = 'when : "!A";'
 replace = 'when : "A";'
 says = "leakage_power when A given twice"
+
+[[case]]
+name = "output function changed"
+find = 'function : "\(!A\)";'
+replace = 'function : "A";'
+says = "pin Y/function: reads 'A', the run wrote '(!A)'"
