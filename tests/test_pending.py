@@ -72,3 +72,14 @@ def test_one_failed_edge_leaves_out_its_whole_arc():
                         "Y/B/negative_unate": ["input fall: no crossing"]}
     assert arc_of("Y/A/negative_unate/fall") in left_out
     assert arc_of("Y/C/negative_unate/fall") not in left_out
+
+
+def test_crash_exits_3(monkeypatch, tmp_path, capsys):
+    from dalint.checks import pending
+
+    def broken(argv):
+        raise ZeroDivisionError("planted in the test")
+
+    monkeypatch.setattr(pending, "main", broken)
+    assert pending.run([str(tmp_path / "a"), str(tmp_path / "b")]) == 3
+    assert "ZeroDivisionError" in capsys.readouterr().err

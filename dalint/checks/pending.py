@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import sys
+import traceback
 from pathlib import Path
 
 from ..kit import KitError, parse_corner
@@ -146,5 +147,16 @@ def main(argv: list[str]) -> int:
     return 1 if problems else 0
 
 
+def run(argv: list[str]) -> int:
+    # a traceback exits 3, apart from a problem found (1) and a garbled file (2), as dalint's own commands do
+    try:
+        return main(argv)
+    except Exception:
+        traceback.print_exc()
+        print("pending check: internal error (the traceback above is a fault of dalint, not a finding)",
+              file=sys.stderr)
+        return 3
+
+
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run(sys.argv[1:]))
