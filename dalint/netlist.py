@@ -18,11 +18,16 @@ def subckt_ports(path: Path, cell: str) -> tuple[str, ...]:
     """Port order of `.subckt CELL` in a netlist, with `+` continuation lines joined."""
     text = Path(path).read_text()
     joined = re.sub(r"\n\+", " ", text)
+    found = []
     for line in joined.splitlines():
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return tuple(field for field in fields[2:] if "=" not in field)
-    raise NetlistError(f"{path}: no .subckt {cell}")
+            found.append(tuple(field for field in fields[2:] if "=" not in field))
+    if not found:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    if len(found) > 1:
+        raise NetlistError(f"{path}: .subckt {cell} defined {len(found)} times")
+    return found[0]
 
 
 def checked_ports(path: Path, cell: str, pins) -> tuple[str, ...]:

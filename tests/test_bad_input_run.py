@@ -140,6 +140,8 @@ def test_garbled_pending_file_is_refused(name, says):
     ("other_corner_row", ": row arc:sky130_fd_sc_hd__nokit_1/tt_100C_1v80/Y/A/negative_unate is not of its "
                          "corner tt_025C_1v80"),
     ("upper_kind", ":3: row kind 'ARC' is none of arc, cell"),
+    ("other_cell_row", ": row cell:sky130_fd_sc_hd__nokit_2/tt_025C_1v80/power is not of a cell on its "
+                       "'# cells:' line"),
 ])
 def test_garbled_misses_file_is_refused(name, says, capsys):
     path = CASES / "misses" / name

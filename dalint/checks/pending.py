@@ -96,6 +96,8 @@ def read_misses(path: Path) -> tuple[str, list[str], dict[str, str]]:
     for key in rows:
         if f"/{corner}/" not in key:
             raise PendingError(f"{path}: row {key} is not of its corner {corner}")
+        if key.split(":", 1)[1].split("/", 1)[0] not in cells:
+            raise PendingError(f"{path}: row {key} is not of a cell on its '# cells:' line")
     return corner, cells, rows
 
 

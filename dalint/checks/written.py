@@ -45,6 +45,11 @@ def entries_of(cell) -> dict[str, dict]:
                                          values=np.asarray(table.values).tolist()))
 
     add("area", dict(values=cell.area))
+    if "cell_footprint" in cell.attrs:
+        add("cell_footprint", dict(text=cell.attrs["cell_footprint"]))
+    for group in cell.pg_pins:
+        for key, value in group.attrs.items():
+            add(f"pg_pin {group.args[0] if group.args else ''}/{key}", dict(text=value))
     if cell.cell_leakage_power is not None:
         add("cell_leakage_power", dict(values=cell.cell_leakage_power))
     for leakage in cell.leakage:
@@ -53,11 +58,18 @@ def entries_of(cell) -> dict[str, dict]:
         add(f"pin {pin.name}/direction", dict(text=pin.direction))
         if pin.function is not None:
             add(f"pin {pin.name}/function", dict(text=pin.function))
+        for name in ("related_ground_pin", "related_power_pin", "power_down_function"):
+            if name in pin.attrs:
+                add(f"pin {pin.name}/{name}", dict(text=pin.attrs[name]))
         for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if getattr(pin, name) is not None:
                 add(f"pin {pin.name}/{name}", dict(values=getattr(pin, name)))
-        for group in pin.timing:
-            add_tables(f"pin {pin.name}/{timing_key(group.related_pin, group.timing_sense, group.when)}", group.tables)
+        for group, raw in zip(pin.timing, pin.group.children("timing")):
+            prefix = f"pin {pin.name}/{timing_key(group.related_pin, group.timing_sense, group.when)}"
+            add(f"{prefix}/timing_type", dict(text=group.timing_type))
+            if "sdf_cond" in raw.attrs:
+                add(f"{prefix}/sdf_cond", dict(text=raw.attrs["sdf_cond"]))
+            add_tables(prefix, group.tables)
         for group in pin.internal_power:
             add_tables(f"pin {pin.name}/{power_key(group.related_pin, group.when)}", group.tables)
     return entries

@@ -92,6 +92,8 @@ def _unit(text: str, base: str, path, attribute: str) -> float:
     match = _UNIT.fullmatch(text)
     if match is None or match.group(3) != base or match.group(1) is None or float(match.group(1)) <= 0:
         raise HeaderError(f"{path}: {attribute} garbled: unknown unit {text!r} (expected a multiple of {base})")
+    if float(match.group(1)) not in (1.0, 10.0, 100.0):
+        raise HeaderError(f"{path}: {attribute} garbled: {text!r} is not 1, 10 or 100 of a unit")
     return float(match.group(1)) * _PREFIXES[match.group(2)]
 
 

@@ -122,6 +122,7 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
     book.value("area", cell.area)
     lines.append(f"        area : {cell.area:.7g};")
     if "cell_footprint" in cell.attrs:
+        book.text("cell_footprint", cell.attrs["cell_footprint"])
         lines.append(f"        cell_footprint : \"{cell.attrs['cell_footprint']}\";")
     if result.leakage:
         mean = sum(power for _, power in result.leakage) / len(result.leakage)
@@ -130,6 +131,7 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
     for group in cell.pg_pins:
         lines.append(f"        pg_pin (\"{group.args[0]}\") {{")
         for key, value in group.attrs.items():
+            book.text(f"pg_pin {group.args[0]}/{key}", value)
             lines.append(f"            {key} : {_quote(value)};")
         lines.append("        }")
 
@@ -139,6 +141,7 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
         lines.append(f"            direction : \"{pin.direction}\";")
         for key in ("related_ground_pin", "related_power_pin"):
             if key in pin.attrs:
+                book.text(f"pin {pin.name}/{key}", pin.attrs[key])
                 lines.append(f"            {key} : \"{pin.attrs[key]}\";")
         book.pin = pin.name
         if pin.direction == "input":
@@ -156,6 +159,7 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
             book.text(f"pin {pin.name}/function", pin.function)
             lines.append(f"            function : \"{pin.function}\";")
             if "power_down_function" in pin.attrs:
+                book.text(f"pin {pin.name}/power_down_function", pin.attrs["power_down_function"])
                 lines.append(f"            power_down_function : \"{pin.attrs['power_down_function']}\";")
             tables = [table for table in result.tables if table.arc.output == pin.name]
             if tables:
@@ -186,6 +190,9 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
 def _timing(related: str, sense: str, state, tables, t: float, c: float, book: "Book") -> list[str]:
     """A timing group: the slowest state's tables when `state` is None, else that state's with its when."""
     book.group = timing_key(related, sense, None if state is None else state.when)
+    book.text(f"pin {book.pin}/{book.group}/timing_type", "combinational")
+    if state is not None:
+        book.text(f"pin {book.pin}/{book.group}/sdf_cond", sdf_condition(state))
     lines = ["            timing () {",
              f"                related_pin : \"{related}\";",
              f"                timing_sense : \"{sense}\";",

@@ -128,6 +128,20 @@ file = "kit header"
 edit = [{ pattern = 'slew_derate_from_library : 1\.0000000000', replace = 'slew_derate_from_library : 0.8' }]
 passes = true
 
+# units
+
+[[case]]
+name = "time unit of 2.5 ns"
+file = "kit header"
+edit = [{ pattern = 'time_unit : "1ns"', replace = 'time_unit : "2.5ns"' }]
+says = ["time_unit garbled", "'2.5ns' is not 1, 10 or 100 of a unit"]
+
+[[case]]
+name = "time unit of 100 ps"
+file = "kit header"
+edit = [{ pattern = 'time_unit : "1ns"', replace = 'time_unit : "100ps"' }]
+passes = true
+
 # capacitance unit
 
 [[case]]

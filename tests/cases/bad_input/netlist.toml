@@ -76,3 +76,10 @@ cell = "inv_1"
 role = "driver"
 edit = [{ pattern = '(\.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR) Y', replace = '\1' }]
 says = [".subckt sky130_fd_sc_hd__inv_1", "(Y missing)", "expected A Y VPWR VGND VPB VNB in any order"]
+
+[[case]]
+name = "subcircuit defined twice"
+file = "cells.spice"
+cell = "clkinv_8"
+edit = [{ pattern = '(\.subckt sky130_fd_sc_hd__clkinv_8 A VGND VNB VPB VPWR Y\n)', replace = '\1.ends\n\1' }]
+says = [".subckt sky130_fd_sc_hd__clkinv_8 defined 2 times"]

@@ -76,3 +76,15 @@ name = "output function changed"
 find = 'function : "\(!A\)";'
 replace = 'function : "A";'
 says = "pin Y/function: reads 'A', the run wrote '(!A)'"
+
+[[case]]
+name = "power_down_function changed"
+find = 'power_down_function : "\(!VPWR \+ VGND\)";'
+replace = 'power_down_function : "(!VPWR)";'
+says = "pin Y/power_down_function: reads '(!VPWR)', the run wrote '(!VPWR + VGND)'"
+
+[[case]]
+name = "pg_pin voltage name changed"
+find = 'voltage_name : "VPB";'
+replace = 'voltage_name : "VPWR";'
+says = "pg_pin VPB/voltage_name: reads 'VPWR', the run wrote 'VPB'"
