@@ -150,8 +150,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - B2
      - ``dalint check`` reads only the four unseen points of each table, so ``cell_rise[3,4]`` times 3 or set to -50 ns, or ``rise_transition[0,0]`` times 10, passed. It also took the library path from its record relative to the folder ``qa`` ran in, so a copied build folder was judged on the original library.
      - high
-     - The writer books every number it prints (tables with their indexes, capacitances, leakage, area) and a digest of the header. The run records them, and ``dalint check`` reads the whole library back against them within the print rounding before it runs the gates. The record names the library relative to its build folder.
-     - ``tests/test_written.py``: ten edits from ``tests/cases/bad_input/written.toml`` on a copied build folder, the print-rounding bound just inside and past, a cell added and removed.
+     - The writer books every number and text attribute it prints (tables with their indexes, capacitances, leakage, area, functions, directions, ``sdf_cond``, pg_pin and rail attributes) and a digest of the header. The run records them, and ``dalint check`` reads the whole library back against them within the print rounding before it runs the gates. The record names the library relative to its build folder.
+     - ``tests/test_written.py``: thirteen edits from ``tests/cases/bad_input/written.toml`` on a copied build folder, the print-rounding bound just inside and past, a cell added and removed.
    * - B3
      - A limit of -5 %, -2 ps, ``inf``, ``1e9`` or ``true`` was read as given, so every table passed (a negative limit also stops refinement) and ``true`` read as 1 %.
      - high
@@ -160,7 +160,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - B4
      - The kit header could carry VPWR at 1.2 V at a 1v80 corner (and our header repeated it), VPWR missing or twice, a lower slew threshold above the upper, a derate of 7, ``capacitive_load_unit (1, "f")``, or a second ``capacitive_load_unit`` or ``operating_conditions`` of one name, and the first value was used.
      - high
-     - VPWR and VPB must equal the corner's supply and VGND and VNB zero, each once. Slew thresholds must rise and enclose the delay thresholds, the derate must lie in (0, 1], the load unit must be ff or pf, and each attribute the header reader uses must be given once.
+     - VPWR and VPB must equal the corner's supply and VGND and VNB zero, each once. Slew thresholds must rise and enclose the delay thresholds, the derate must lie in (0, 1], a unit must be 1, 10 or 100 of its base, the load unit must be ff or pf, and each attribute the header reader uses must be given once.
      - ``tests/test_bad_input_kit.py`` with ``tests/cases/bad_input/header.toml``.
    * - B5
      - A kit table with a falling or non-positive index, a one-dimensional or missing ``cell_rise``, or an output without ``function`` crashed deep in the run, and a negative load was simulated.
@@ -170,7 +170,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - B6
      - An extracted netlist whose ``.subckt`` lacks the output port was accepted, and the bench ran on a broken circuit.
      - high
-     - The ports of the cell's and the driver's subcircuits must be exactly the Liberty pins and the four rails, each once, checked after extraction and wherever a bench instantiates them.
+     - The ports of the cell's and the driver's subcircuits must be exactly the Liberty pins and the four rails, each once, checked after extraction and wherever a bench instantiates them. A subcircuit defined twice in one netlist is refused.
      - ``tests/test_bad_input_kit.py`` with ``tests/cases/bad_input/netlist.toml`` and ``cells.spice``.
    * - B7
      - A result with a NaN final value, stop time, crossing, charge or level passed the convergence check.
@@ -180,7 +180,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - B8
      - The pending check took the corner from the misses file's name and accepted an empty ``# cells:`` line, an indented comment or an ``ARC:`` row, so stale rows were never reported, and a binary pending file crashed it. A damaged cache (truncated, text, a garbled row, ``{}``) crashed the run.
      - medium
-     - The misses file carries ``# corner:`` and ``# cells:`` lines, and rows of an unknown kind are refused. A cache row is checked against the point it answers before use, and a damaged cache stops with its path and the advice that deleting it simulates again.
+     - The misses file carries ``# corner:`` and ``# cells:`` lines, and each row must be of that corner and of one of those cells. Rows of an unknown kind are refused. A cache row is checked against the point it answers before use, and a damaged cache stops with its path and the advice that deleting it simulates again.
      - ``tests/test_bad_input_run.py`` with ``tests/cases/bad_input/pending/``, ``misses/`` and ``cache.toml``.
    * - B9
      - ``arcs.py`` read ``A^B&C`` as ``A^(B&C)``, where OpenSTA reads ``(A^B)&C``. No function or ``when`` of the kit's tt library mixes the two, so no written file changes.
