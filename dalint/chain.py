@@ -271,7 +271,8 @@ def run_chains(plans: list[tuple[Setup, Chain]], library: Path, build: Path, job
         for line in chain_lines(verdict):
             progress(line)
 
-    write_whole(build / "reports" / corner / "chains.json", json.dumps(dict(corner=corner, library=str(library), chains=verdicts), indent=1))
+    write_whole(build / "reports" / corner / "chains.json",
+                json.dumps(dict(corner=corner, library=str(library), chains=verdicts), indent=1))
     return verdicts
 
 

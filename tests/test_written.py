@@ -183,6 +183,32 @@ def test_group_written_twice_is_reported(tmp_path):
     assert any("internal_power A/rise_power given twice" in problem for problem in problems), problems
 
 
+def test_state_group_condition_is_read_back(tmp_path):
+    liberty = find_kit().liberty(CORNER.name)
+    header = read_header(liberty, CORNER)
+    cell = read_cell(liberty, "mux2_1")
+    arc = next(arc for arc in arcs.find_arcs(cell.inputs, {"X": cell.pins["X"].function}) if arc.related_pin == "A0")
+    assert len(arc.states) == 2
+    s, c = np.meshgrid(SLEWS, LOADS, indexing="ij")
+    result = CellResult(cell.name, CORNER.name)
+    for input_edge, output_edge in (("rise", "rise"), ("fall", "fall")):
+        delay = DELAY[output_edge](s, c)
+        result.tables.append(Table(arc, input_edge, SLEWS, LOADS, delay, delay / 2, np.zeros(delay.shape, int), 1.0,
+                                   state_delay=np.array([delay, 0.9 * delay]), state_slew=np.array([delay, delay]) / 2))
+    result.capacitance = {pin: {"rise": 2e-15, "fall": 2e-15} for pin in cell.inputs}
+    fragment = tmp_path / "mux2_1.lib"
+    written = dict(cells={cell.name: write_fragment(fragment, cell, header, result)})
+    library = tmp_path / "library.lib"
+    write_library(library, header, "library", [fragment], templates_of([result]))
+    written["header_sha256"] = header_digest(library)
+    assert check_read_back(library, written) == []
+
+    library.write_text(library.read_text().replace("sdf_cond : \"A1 == 1'b0 && S == 1'b0\"",
+                                                   "sdf_cond : \"A1 == 1'b1 && S == 1'b0\"", 1))
+    problems = check_read_back(library, written)
+    assert len(problems) == 1 and "when !A1&!S/sdf_cond: reads \"A1 == 1'b1 && S == 1'b0\"" in problems[0], problems
+
+
 # Print rounding
 
 @pytest.mark.parametrize("written, read, same", [

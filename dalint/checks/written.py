@@ -12,7 +12,7 @@ from ..liberty.header import header_text
 from ..liberty.parse import LibertyError
 from ..liberty.read import read_cell
 from ..liberty.write import power_key, timing_key
-from .gate import GateError
+from .gate import GateError, read_record
 
 # Values are printed to seven significant digits, so a value read back is within half a unit of the
 # seventh digit, at most 5e-7 of itself.
@@ -64,11 +64,11 @@ def entries_of(cell) -> dict[str, dict]:
         for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if getattr(pin, name) is not None:
                 add(f"pin {pin.name}/{name}", dict(values=getattr(pin, name)))
-        for group, raw in zip(pin.timing, pin.group.children("timing")):
+        for group in pin.timing:
             prefix = f"pin {pin.name}/{timing_key(group.related_pin, group.timing_sense, group.when)}"
             add(f"{prefix}/timing_type", dict(text=group.timing_type))
-            if "sdf_cond" in raw.attrs:
-                add(f"{prefix}/sdf_cond", dict(text=raw.attrs["sdf_cond"]))
+            if group.sdf_cond is not None:
+                add(f"{prefix}/sdf_cond", dict(text=group.sdf_cond))
             add_tables(prefix, group.tables)
         for group in pin.internal_power:
             add_tables(f"pin {pin.name}/{power_key(group.related_pin, group.when)}", group.tables)
@@ -98,6 +98,14 @@ def differences(written: dict, read: dict) -> list[str]:
             found.append(f"{part}{list(where) if where else ''} reads {actual[where]:.7g}, "
                          f"the run wrote {expected[where]:.7g}")
     return found
+
+
+def load_written(path: Path) -> dict:
+    """What the run printed into its library, from the run's record."""
+    written = read_record(path).get("written")
+    if written is None:
+        raise GateError(f"{path}: no written section")
+    return written
 
 
 def check_read_back(library: Path, written: dict) -> list[str]:

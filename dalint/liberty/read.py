@@ -40,6 +40,7 @@ class TimingGroup:
     when: str | None
     tables: dict[str, Table]
     line: int = 0
+    sdf_cond: str | None = None
 
 
 @dataclass
@@ -237,6 +238,7 @@ def _timing(group: Group, where: str) -> TimingGroup:
         when=group.attrs.get("when"),
         tables=_tables(group, DELAY_TABLES, where),
         line=group.line,
+        sdf_cond=group.attrs.get("sdf_cond"),
     )
 
 
