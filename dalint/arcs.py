@@ -198,6 +198,7 @@ class Arc:
     related_pin: str
     sense: str
     states: tuple[State, ...]
+    binate: bool = False
 
     def __post_init__(self):
         if self.sense not in SENSES:
@@ -209,6 +210,14 @@ class Arc:
         if self.sense == "positive_unate":
             return input_edge
         return "fall" if input_edge == "rise" else "rise"
+
+    @property
+    def state_groups(self) -> bool:
+        """Whether each state gets a when group beside the default group.
+
+        A binate pin has a default group per sense, and an SDF entry cannot tell those apart, so
+        its states get when groups even where a sense has only one."""
+        return len(self.states) > 1 or self.binate
 
 
 def _check_inputs(inputs):
@@ -260,9 +269,10 @@ def find_arcs(inputs: list[str], functions: dict[str, str]) -> list[Arc]:
                 low, high = _toggle(expression, state, pin)
                 if low != high:
                     states["positive_unate" if high else "negative_unate"].append(state)
+            binate = all(states[sense] for sense in SENSES)
             for sense in SENSES:
                 if states[sense]:
-                    arcs.append(Arc(output, pin, sense, tuple(states[sense])))
+                    arcs.append(Arc(output, pin, sense, tuple(states[sense]), binate))
     return arcs
 
 

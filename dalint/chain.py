@@ -3,14 +3,15 @@
 from __future__ import annotations
 
 import json
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 
 from .arcs import Arc, State, parse_function
-from .characterise import (EDGE_DELAY, STEP_TEST_PCT, STEP_TEST_PS, Setup, bench_ports, capacitance_slew,
-                           kit_edge_time, level, other, step_for)
+from .characterise import (EDGE_DELAY, STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, Setup, bench_ports,
+                           capacitance_slew, kit_edge_time, level, other, step_for)
 from .checks.chain import judge_chain
 from .kit import CELL_PREFIX
 from .liberty.write import write_whole
@@ -24,7 +25,6 @@ STAGES = 11
 WIRES = (0.0, 2e-15)
 INPUT = "chain_in"
 EDGES = ("rise", "fall")
-STEP_FACTORS = (1.0, 0.5)
 MIN_STAGE_TIME = 20e-12
 WINDOW_MARGIN = 1.5
 
@@ -209,30 +209,44 @@ def within_step(value: float, reference: float) -> bool:
 
 
 def chain_job(setup: Setup, chain: Chain, wires=WIRES):
-    """A generator: both input edges on every wire, each at the step and at half the step, in one round."""
+    """A generator: both input edges on every wire, and the point with the coarsest step again at half
+    of it. Where the two disagree, the step halves for every point, at most three times."""
     circuit = chain_circuit(setup, chain)
-    plan = [(wire, edge, factor) for wire in wires for edge in EDGES for factor in STEP_FACTORS]
-    points = [chain_point(setup, chain, circuit, edge, wire, factor) for wire, edge, factor in plan]
-    results = dict(zip(plan, (yield points)))
+    plan = [(wire, edge) for wire in wires for edge in EDGES]
+    factor = 1.0
+    for _ in range(STEP_TEST_HALVINGS + 1):
+        points = [chain_point(setup, chain, circuit, edge, wire, factor) for wire, edge in plan]
+        tested = max(range(len(plan)), key=lambda k: (points[k].step, points[k].stop))
+        wire, edge = plan[tested]
+        check = chain_point(setup, chain, circuit, edge, wire, factor / 2)
+        results = yield points + [check]
 
-    rows = []
-    for wire in wires:
-        for edge in EDGES:
-            row = dict(input_edge=edge, output_edge=chain.output_edge(edge), wire=wire)
-            delays = []
-            for factor in STEP_FACTORS:
-                point = points[plan.index((wire, edge, factor))]
-                try:
-                    delays.append(path_delay(results[(wire, edge, factor)], point.probes))
-                except MeasureError as error:
-                    row["failed"] = f"ngspice at {factor:g} of the step: {error}"
-                    break
-            if "failed" not in row:
-                row["ngspice"], row["ngspice_half_step"] = delays
-                if not within_step(delays[0], delays[1]):
-                    row["failed"] = (f"step test: {delays[0] * 1e12:.2f} ps at the step, {delays[1] * 1e12:.2f} ps "
-                                     f"at half the step (bound {STEP_TEST_PCT} % or {STEP_TEST_PS} ps)")
+        rows = []
+        for (wire, edge), point, result in zip(plan, points, results):
+            row = dict(input_edge=edge, output_edge=chain.output_edge(edge), wire=wire, step_factor=factor)
+            try:
+                row["ngspice"] = path_delay(result, point.probes)
+            except MeasureError as error:
+                row["failed"] = f"ngspice at {factor:g} of the step: {error}"
             rows.append(row)
+        row = rows[tested]
+        if "failed" in row:
+            return rows
+        try:
+            row["ngspice_half_step"] = path_delay(results[-1], check.probes)
+        except MeasureError as error:
+            row["failed"] = f"ngspice at {factor / 2:g} of the step: {error}"
+            return rows
+        if within_step(row["ngspice_half_step"], row["ngspice"]):
+            return rows
+        factor /= 2
+
+    failed = (f"step test: {row['ngspice'] * 1e12:.2f} ps at {factor * 2:g} of the step, "
+              f"{row['ngspice_half_step'] * 1e12:.2f} ps at half of it after {STEP_TEST_HALVINGS} halvings "
+              f"(bound {STEP_TEST_PCT} % or {STEP_TEST_PS} ps)")
+    for row in rows:
+        row.pop("ngspice", None)
+        row["failed"] = failed
     return rows
 
 
@@ -240,20 +254,30 @@ def chain_unit(setup: Setup, chain: Chain, wires=WIRES) -> Unit:
     return Unit(f"{chain.name} chain", [chain_job(setup, chain, wires)], {chain_circuit(setup, chain)})
 
 
+def check_wires(wires) -> None:
+    for wire in wires:
+        if not (math.isfinite(wire) and wire >= 0):
+            raise ChainError(f"wire capacitance {wire:g} F must be a finite number of at least zero")
+
+
 # both sides and the gate
 
 def run_chains(plans: list[tuple[Setup, Chain]], library: Path, build: Path, jobs: int, wires=WIRES,
                progress=print) -> list[dict]:
     """Simulate every chain, time it with OpenSTA on `library` and judge it; writes chains.json."""
-    if any(wire < 0 for wire in wires):
-        raise ChainError(f"wire capacitance {min(wires):g} F is negative")
-    corner = plans[0][0].corner.name
+    check_wires(wires)
     with Pool(jobs, build, progress=progress) as pool:
         outcomes = pool.run_units([chain_unit(setup, chain, wires) for setup, chain in plans])
         progress(figures_line(pool.figures()))
+    return time_chains(plans, [rows for rows, in outcomes], library, build, wires, progress)
 
+
+def time_chains(plans: list[tuple[Setup, Chain]], simulated: list[list[dict]], library: Path, build: Path,
+                wires=WIRES, progress=print) -> list[dict]:
+    """OpenSTA on `library` for every chain whose ngspice rows are given, and the gate; writes chains.json."""
+    corner = plans[0][0].corner.name
     verdicts = []
-    for (setup, chain), (rows,) in zip(plans, outcomes):
+    for (setup, chain), rows in zip(plans, simulated, strict=True):
         folder = build / "chains" / corner / chain.cell.removeprefix(CELL_PREFIX)
         reports = {}
         for wire in wires:
@@ -284,17 +308,14 @@ def row_text(row: dict, bound: float) -> str:
             f"{100 * row['error']:+.2f} % ({'within' if row['passed'] else 'MISSES'} {100 * bound:.0f} %)")
 
 
-def sdf_texts(verdict: dict, notes: bool = False) -> list[str]:
-    texts = [f"wire {row['wire'] * 1e15:g} fF: SDF round trip fails: {row['problem']}"
-             for row in verdict["sdf_problems"]]
-    if notes:
-        texts += [f"wire {row['wire'] * 1e15:g} fF: SDF round trip: {row['note']}" for row in verdict["sdf_notes"]]
-    return texts
+def sdf_texts(verdict: dict) -> list[str]:
+    return [f"wire {row['wire'] * 1e15:g} fF: SDF round trip fails: {row['problem']}"
+            for row in verdict["sdf_problems"]]
 
 
 def chain_lines(verdict: dict) -> list[str]:
     lines = [f"chain {verdict['chain']}, {verdict['stages']} stages: {'pass' if verdict['passed'] else 'FAIL'}"]
-    texts = [row_text(row, verdict["bound"]) for row in verdict["rows"]] + sdf_texts(verdict, notes=True)
+    texts = [row_text(row, verdict["bound"]) for row in verdict["rows"]] + sdf_texts(verdict)
     return lines + [f"  {text}" for text in texts]
 
 

@@ -153,7 +153,7 @@ def check_written_library(args) -> int:
 
 
 def time_one_chain(args) -> int:
-    from .chain import ChainError, define_chain, run_chains
+    from .chain import ChainError, check_wires, define_chain, run_chains
     from .characterise import DRIVER, Setup, check_kit_cell
     from .kit import find_kit, parse_corner
     from .liberty.header import read_header
@@ -170,6 +170,7 @@ def time_one_chain(args) -> int:
         cell = read_cell(liberty, full_name(args.cell))
         check_kit_cell(cell)
         chain = define_chain(cell, args.input, args.output, args.state, args.stages)
+        check_wires((args.wire_cap,))
         library = args.library or args.build / "lib" / args.corner / f"dalint__{args.corner}.lib"
         if not library.is_file():
             raise ChainError(f"{library}: library missing (run dalint qa first, or name one with --library)")

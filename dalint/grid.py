@@ -210,7 +210,7 @@ def table_job(setup, circuit, arc, input_edge):
 
     reference_delay, reference_slew, _ = slowest_of(reference_delays, reference_slews)
     gates = [gate_of(setup, index_1, index_2, delay, slew, draw, reference_delay, reference_slew, None)]
-    if len(arc.states) > 1:
+    if arc.state_groups:
         gates += [gate_of(setup, index_1, index_2, state_delay[k], state_slew[k], draw, reference_delays[k],
                           reference_slews[k], state.when)
                   for k, state in enumerate(arc.states)]

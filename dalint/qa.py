@@ -10,10 +10,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arcs as arcs_module
-from .chain import ChainError, failure_text, ring_chain, run_chains
+from .chain import ChainError, chain_unit, failure_text, ring_chain, time_chains
 from .characterise import (DRIVER, Limits, Setup, bench_ports, calibration, cell_circuit, cell_job, check_kit_cell,
                            driver_circuit, driver_ports, energy_gate, hidden_groups, internal_groups, kit_index)
-from .checks.balance import balance_line, balance_unit
+from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
 from .grid import EnergyOutcome, arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
@@ -150,13 +150,26 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                 jobs_of_cell.append(hidden_job(setup, circuit, pin, states, kit_index(setup, arc, "rise")[0]))
         units.append(Unit(setup.cell.name.removeprefix(CELL_PREFIX), jobs_of_cell,
                           {circuit, driver_circuit(setup, with_cell=True)}))
+
+    # The chains and the energy balance need no written library to simulate, so they fill the cores
+    # while the last cells finish. They come after the cells, because a unit holds its places.
+    plans = []
+    if chains:
+        for setup in setups:
+            try:
+                plans.append((setup, ring_chain(setup.cell)))
+            except ChainError as error:
+                run.check_failures.append(f"chain {setup.cell.name}: {error}")
+    later = [chain_unit(setup, chain) for setup, chain in plans] + [balance_unit(setup) for setup in setups]
     with Pool(jobs, build, progress=lambda text: print(text, flush=True), cached_only=cached_only) as pool:
         # the calibration's circuit is shared, so it runs and is retired before any cell holds a place
         pool.run_units([Unit("inv_1 calibration", [calibration(setups[0], shared)],
                              {driver_circuit(setups[0], with_cell=False)})])
-        outcomes = pool.run_units(units)
+        outcomes = pool.run_units(units + later)
         run.figures = pool.figures()
         print(figures_line(run.figures), flush=True)
+    outcomes, chain_rows, balances = (outcomes[:len(units)], outcomes[len(units):len(units) + len(plans)],
+                                      outcomes[len(units) + len(plans):])
     run.stage("characterise " + " ".join(cell.name.removeprefix(CELL_PREFIX) for cell in kit_cells.values()),
               started)
 
@@ -263,10 +276,10 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     run.stage("write and check written library", started)
 
     started = time.monotonic()
-    kept_setups = [setup for setup in setups if any(result.name == setup.cell.name for result in results)]
-    with Pool(jobs, build, progress=lambda text: print(text, flush=True), cached_only=cached_only) as pool:
-        balances = pool.run_units([balance_unit(setup, library) for setup in kept_setups])
-    for setup, (row,) in zip(kept_setups, balances):
+    for setup, (simulated,) in zip(setups, balances):
+        if not any(result.name == setup.cell.name for result in results):
+            continue
+        row = balance_verdict(setup, library, simulated)
         report["cells"][setup.cell.name]["energy_balance"] = row
         print(balance_line(row), flush=True)
         if not row["passed"]:
@@ -283,14 +296,9 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
         print("chains: not run (--no-chains)", flush=True)
         return run
     started = time.monotonic()
-    plans = []
-    for setup in setups:
-        try:
-            plans.append((setup, ring_chain(setup.cell)))
-        except ChainError as error:
-            run.check_failures.append(f"chain {setup.cell.name}: {error}")
     if plans:
-        for verdict in run_chains(plans, library, build, jobs, progress=lambda text: print(text, flush=True)):
+        for verdict in time_chains(plans, [rows for rows, in chain_rows], library, build,
+                                   progress=lambda text: print(text, flush=True)):
             if not verdict["passed"]:
                 run.check_failures.append(failure_text(verdict))
     run.stage("chains", started)

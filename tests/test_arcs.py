@@ -230,3 +230,21 @@ def test_static_vectors():
     assert len({state.when for state in static_vectors(CELLS["nor4b_4"][0])}) == 16
     with pytest.raises(FunctionError):
         static_vectors(["A", "A"])
+
+
+@pytest.mark.parametrize("cell, pin, output, binate, groups", [
+    ("clkinv_8", "A", "Y", False, False),
+    ("nor4b_4", "A", "Y", False, False),
+    ("fa_1", "A", "COUT", False, True),
+    ("xnor3_1", "A", "X", True, True),
+    ("mux2i_2", "S", "Y", True, True),
+    ("mux2i_2", "A0", "Y", False, True),
+])
+def test_state_groups_where_a_pin_pair_has_several_groups(cell, pin, output, binate, groups):
+    inputs, functions = CELLS[cell]
+    found = [arc for arc in find_arcs(inputs, functions) if arc.related_pin == pin and arc.output == output]
+    assert {arc.binate for arc in found} == {binate}
+    assert {arc.state_groups for arc in found} == {groups}
+    if (cell, pin) == ("mux2i_2", "S"):
+        # one state a sense, so only the when groups tell the two senses apart in SDF
+        assert sorted(len(arc.states) for arc in found) == [1, 1]

@@ -9,8 +9,9 @@ from dalint.arcs import State
 from dalint.characterise import (EDGE_DELAY, Limits, Setup, cell_circuit, kit_index, leakage_points, leakage_power,
                                  toggle_half, toggle_point)
 from dalint.checks.balance import (BOOKED_EDGES, BOUND_PCT, BURSTS, BalanceError, Event, Sequence,
-                                   balance_circuit, balance_job, balance_line, balance_point, balance_row,
-                                   balance_sequence, book, judge, measured_energy, read_library)
+                                   balance_circuit, balance_line, balance_point, balance_row, balance_sequence,
+                                   balance_simulation, balance_verdict, book, judge, measured_energy,
+                                   read_library)
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
@@ -336,24 +337,26 @@ def test_missing_library_file_fails(tmp_path):
         read_library(tmp_path / "absent.lib", CORNER, "toy_nand2")
 
 
-def test_job_with_no_library_fails_before_it_simulates(nor4b, tmp_path):
-    job = balance_job(nor4b, tmp_path / "absent.lib")
+def simulated(setup, result):
+    job = balance_simulation(setup)
+    (point,) = next(job)
+    assert point.circuit == balance_circuit(setup)
     with pytest.raises(StopIteration) as stop:
-        next(job)
-    row = stop.value.value
+        job.send([result])
+    return stop.value.value
+
+
+def test_verdict_with_no_library_fails(nor4b, tmp_path):
+    row = balance_verdict(nor4b, tmp_path / "absent.lib", simulated(nor4b, {"failed": "not run"}))
     assert row["passed"] is False and "library file not found" in row["failed"]
     assert "FAIL" in balance_line(row)
 
 
-def test_job_fails_when_the_simulation_failed(nor4b, tmp_path):
+def test_verdict_fails_when_the_simulation_failed(nor4b, tmp_path):
     library = tmp_path / "lib.lib"
     library.write_text(TOY.read_text().replace("toy_nand2", "nor4b_4"))
-    job = balance_job(nor4b, library)
-    (point,) = next(job)
-    assert point.circuit == balance_circuit(nor4b)
-    with pytest.raises(StopIteration) as stop:
-        job.send([{"failed": "Y at 0.9 V, not settled"}])
-    assert stop.value.value["passed"] is False and "not settled" in stop.value.value["failed"]
+    row = balance_verdict(nor4b, library, simulated(nor4b, {"failed": "Y at 0.9 V, not settled"}))
+    assert row["passed"] is False and "not settled" in row["failed"]
 
 
 # judging
@@ -484,11 +487,11 @@ def clkinv_balance(clkinv_setup, tmp_path_factory):
 def test_clkinv_balance_closes_on_its_own_library(clkinv_balance):
     setup, path, balance, result, runs = clkinv_balance
     assert runs <= 16
-    job = balance_job(setup, path)
+    job = balance_simulation(setup)
     assert next(job) == [balance]
     with pytest.raises(StopIteration) as stop:
         job.send([result])
-    row = stop.value.value
+    row = balance_verdict(setup, path, stop.value.value)
     assert row["passed"], balance_line(row)
     assert abs(row["difference_pct"]) <= BOUND_PCT
     assert (row["rises"], row["falls"], row["held"]) == (24, 12, 0)

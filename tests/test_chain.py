@@ -1,19 +1,22 @@
 import json
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from dalint.chain import ChainError, RING_ARCS, chain_circuit, chain_point, define_chain, ring_chain
-from dalint.characterise import capacitance_slew, cell_circuit, timing_point
+from dalint.chain import (ChainError, RING_ARCS, chain_circuit, chain_job, chain_point, define_chain,
+                          ring_chain)
+from dalint.characterise import capacitance_slew, cell_circuit, step_for, timing_point
 from dalint.checks.chain import PATH_ERROR, judge_chain
 from dalint.cli import main
 from dalint.kit import find_kit
 from dalint.liberty.read import read_cell
 from dalint.measure.path import path_delay
 from dalint.measure.timing import delay_and_slew, trip_points
-from dalint.opensta import chain_spef, chain_verilog, read_report, run_chain
+from dalint.opensta import (Report, chain_spef, chain_verilog, instance_name, read_back, read_report,
+                            run_chain)
 from dalint.spice.pool import Pool
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,9 +113,9 @@ def test_opensta_reads_the_chain_without_a_warning(tmp_path, name, state):
     written = cell(name)
     input_pin, output_pin, _ = RING_ARCS[name]
     chain = define_chain(written, input_pin, output_pin, state, 3)
-    text = run_chain(LIBRARY, written, chain, 2e-15, 53e-12, tmp_path)
-    assert text.rstrip().endswith("done")
-    timed = read_report(text, chain, 2e-15, NS)
+    report = run_chain(LIBRARY, written, chain, 2e-15, 53e-12, tmp_path)
+    assert report.before.rstrip().endswith("done") and report.after.rstrip().endswith("done")
+    timed = read_report(report, chain, 2e-15, NS)
     assert timed["sdf_problem"] is None
     assert set(timed["delays"]) == {"rise", "fall"} and all(0 < value < 2 * NS for value in timed["delays"].values())
     assert (tmp_path / "chain.sdf").is_file()
@@ -166,19 +169,77 @@ def test_when_group_of_the_case_state_times_the_path(tmp_path):
     timed = read_report(run_chain(library, written, chain, 0.0, 53e-12, tmp_path / "states"), chain, 0.0, NS)
     for edge in ("rise", "fall"):
         assert timed["delays"][edge] == pytest.approx(plain["delays"][edge] / 2, rel=1e-4)
+        # OpenSTA leaves a cond default arc out where the case analysis makes a when true
+        assert timed["default"][edge] == timed["delays"][edge]
     assert timed["sdf_problem"] is None
+
+
+def xnor3_round_trip(folder):
+    written = cell("xnor3_1")
+    chain = define_chain(written, "A", "X", "B=0 C=0", 3)
+    return chain, run_chain(LIBRARY, written, chain, 2e-15, 53e-12, folder)
+
+
+def test_xnor3_chain_reads_back_within_one_sdf_unit_a_stage(tmp_path):
+    chain, report = xnor3_round_trip(tmp_path)
+    assert "CONDELSE" in report.sdf and "(IOPATH A X (0.000000::0.000000))" not in report.sdf
+    timed = read_report(report, chain, 2e-15, NS)
+    assert timed["sdf_problem"] is None
+    for edge in ("rise", "fall"):
+        for before, after in (("delays", "sdf"), ("default", "sdf_default")):
+            assert abs(timed[after][edge] - timed[before][edge]) <= 3 * 1e-6 * NS
+            assert timed[after][edge] > 0.5 * NS
+
+
+SDF_CASES = tomllib.loads((ROOT / "tests" / "cases" / "sdf" / "round_trip.toml").read_text())["case"]
+
+
+@pytest.mark.parametrize("case", SDF_CASES, ids=[case["name"] for case in SDF_CASES])
+def test_edited_sdf_fails_the_round_trip(tmp_path, case):
+    chain, report = xnor3_round_trip(tmp_path)
+    edited, found = re.subn(case["pattern"], case["replacement"], report.sdf, count=case["count"])
+    assert found, case["name"]
+    sdf = tmp_path / "edited.sdf"
+    sdf.write_text(edited)
+    after = read_back(LIBRARY, chain, 53e-12, tmp_path, sdf)
+    timed = read_report(Report(report.before, after, edited), chain, 2e-15, NS)
+    assert timed["sdf_problem"] is not None and case["says"] in timed["sdf_problem"], timed["sdf_problem"]
 
 
 # the gate
 
-def report(chain, delays, wire=0.0, extra="", entries=1):
-    """A report in the form sta/chain.tcl prints it."""
+def sdf_text(chain, kinds=("bare",)):
+    """An SDF in the form OpenSTA writes it, with one entry of each kind per instance."""
+    lines = ["(DELAYFILE", " (CELL", '  (CELLTYPE "chain")', "  (INSTANCE)", " )"]
+    for stage in range(1, chain.count + 1):
+        lines += [" (CELL", f'  (CELLTYPE "{chain.cell}")', f"  (INSTANCE {instance_name(chain, stage)})",
+                  "  (DELAY", "   (ABSOLUTE"]
+        for kind in kinds:
+            entry = f"(IOPATH {chain.input} {chain.output} (0.030000::0.030000) (0.040000::0.040000))"
+            if kind == "cond":
+                lines += ["    (COND B == 1'b0", f"     {entry})"]
+            elif kind == "condelse":
+                lines.append(f"    (CONDELSE {entry})")
+            else:
+                lines.append(f"    {entry}")
+        lines += ["   )", "  )", " )"]
+    return "\n".join(lines + [")"]) + "\n"
+
+
+def report(chain, delays, wire=0.0, extra="", default=None, after=None, kinds=("bare",)):
+    """A report in the form sta/chain.tcl and sta/chain_sdf.tcl print it."""
+    default = default or delays
+    after = after or {"own": delays, "default": default}
     lines = [f"wire {chain.net(stage)} {wire!r}" for stage in range(1, chain.count + 1)]
     lines += ["unannotated 0 partially 0"]
-    lines += [f"path spef {edge} {chain.output_edge(edge)} {delays[edge]!r}" for edge in ("rise", "fall")]
-    lines += [f"sdf entries {entries * chain.count}", "sdf annotated 9 of 9"]
-    lines += [f"path sdf {edge} {chain.output_edge(edge)} {delays[edge]!r}" for edge in ("rise", "fall")]
-    return "\n".join(lines) + "\n" + extra + "done\n"
+    for arcs, values in (("own", delays), ("default", default)):
+        lines += [f"path {arcs} spef {edge} {chain.output_edge(edge)} {values[edge]!r}" for edge in ("rise", "fall")]
+    before = "\n".join(lines) + "\n" + extra + "done\n"
+    lines = ["sdf annotated 9 of 9"]
+    for arcs in ("own", "default"):
+        lines += [f"path {arcs} sdf {edge} {chain.output_edge(edge)} {after[arcs][edge]!r}"
+                  for edge in ("rise", "fall")]
+    return Report(before, "\n".join(lines) + "\ndone\n", sdf_text(chain, kinds))
 
 
 def rows(ngspice):
@@ -201,6 +262,15 @@ def test_gate_bound_in_both_directions(chain, ratio, passed):
     assert PATH_ERROR == 0.10
 
 
+def test_gate_takes_the_own_state_path_not_the_default_one(chain):
+    ngspice = {"rise": 100e-12, "fall": 100e-12}
+    slow = {"rise": 150e-12, "fall": 150e-12}
+    verdict = judge_chain(chain, rows(ngspice), {0.0: report(chain, ngspice, default=slow)}, NS)
+    assert verdict["passed"]
+    verdict = judge_chain(chain, rows(ngspice), {0.0: report(chain, slow, default=ngspice)}, NS)
+    assert not verdict["passed"]
+
+
 @pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
 def test_gate_picks_the_worst_in_either_order(chain, order):
     ngspice = {edge: 100e-12 for edge in order}
@@ -216,12 +286,11 @@ def test_gate_picks_the_worst_in_either_order(chain, order):
     assert verdict["worst"]["input_edge"] == "fall"
 
 
-@pytest.mark.parametrize("text", [
-    None,
-    "",
-    "done\n",
-])
+@pytest.mark.parametrize("text", [None, Report(""), Report("done\n"), "no after"])
 def test_missing_report_fails(chain, text):
+    if text == "no after":
+        good = report(chain, {"rise": 100e-12, "fall": 100e-12})
+        text = Report(good.before)
     verdict = judge_chain(chain, rows({"rise": 100e-12, "fall": 100e-12}), {0.0: text}, NS)
     assert not verdict["passed"]
     assert verdict["worst"] is None
@@ -230,23 +299,38 @@ def test_missing_report_fails(chain, text):
 
 def garbled(chain):
     good = report(chain, {"rise": 100e-12, "fall": 100e-12})
-    return {
-        "warning": good.replace("done", "Warning: chain.spef line 20, unknown pin.\ndone"),
-        "number": good.replace(repr(100e-12), "nan", 1),
-        "word": good.replace(repr(100e-12), "1.0e-10ps", 1),
-        "ends early": good.replace("done\n", ""),
-        "after done": good + "exit 1\n",
-        "other edge": good.replace("done", "path spef rise rise 9e-11\ndone"),
-        "no sdf path": good.replace(f"path sdf fall rise {100e-12!r}\n", ""),
-        "wire": good.replace("wire n2 0.0", "wire n2 2e-15"),
-        "unannotated": good.replace("unannotated 0 partially 0", "unannotated 1 partially 0"),
-        "entries": good.replace("sdf entries 4", "sdf entries 5"),
-        "no entries": good.replace("sdf entries 4", "sdf entries 0"),
+    before = {
+        "warning": good.before.replace("done", "Warning: chain.spef line 20, unknown pin.\ndone"),
+        "number": good.before.replace(repr(100e-12), "nan", 1),
+        "word": good.before.replace(repr(100e-12), "1.0e-10ps", 1),
+        "ends early": good.before.replace("done\n", ""),
+        "after done": good.before + "exit 1\n",
+        "other edge": good.before.replace("done", "path own spef rise rise 9e-11\ndone"),
+        "no default path": good.before.replace(f"path default spef fall rise {100e-12!r}\n", ""),
+        "twice": good.before.replace("done", f"path own spef fall rise {100e-12!r}\ndone"),
+        "wire": good.before.replace("wire n2 0.0", "wire n2 2e-15"),
+        "unannotated": good.before.replace("unannotated 0 partially 0", "unannotated 1 partially 0"),
+        "sdf line before": good.before.replace("done", "sdf annotated 9 of 9\ndone"),
     }
+    after = {
+        "sdf warning": good.after.replace("done", "Warning 191: chain.sdf line 38, IOPATH A -> Y not found.\ndone"),
+        "no sdf path": good.after.replace(f"path own sdf fall rise {100e-12!r}\n", ""),
+        "no default sdf path": good.after.replace(f"path default sdf rise fall {100e-12!r}\n", ""),
+        "no count": good.after.replace("sdf annotated 9 of 9\n", ""),
+        "sdf ends early": good.after.replace("done\n", ""),
+    }
+    cases = {name: Report(text, good.after, good.sdf) for name, text in before.items()}
+    cases.update({name: Report(good.before, text, good.sdf) for name, text in after.items()})
+    cases["no sdf"] = Report(good.before, good.after, None)
+    cases["two instance lines"] = Report(good.before, good.after,
+                                         good.sdf.replace("(INSTANCE stage2)", "(INSTANCE stage2)\n  (INSTANCE x)"))
+    return cases
 
 
 @pytest.mark.parametrize("case", ["warning", "number", "word", "ends early", "after done", "other edge",
-                                  "no sdf path", "wire", "unannotated", "entries", "no entries"])
+                                  "no default path", "twice", "wire", "unannotated", "sdf line before",
+                                  "sdf warning", "no sdf path", "no default sdf path", "no count", "sdf ends early",
+                                  "no sdf", "two instance lines"])
 def test_garbled_report_fails(chain, case):
     text = garbled(chain)[case]
     verdict = judge_chain(chain, rows({"rise": 100e-12, "fall": 100e-12}), {0.0: text}, NS)
@@ -254,32 +338,38 @@ def test_garbled_report_fails(chain, case):
     assert all("failed" in row for row in verdict["rows"])
 
 
-@pytest.mark.parametrize("old, new, message", [
-    (f"path sdf rise fall {100e-12!r}", "path sdf rise fall 1.2e-10", "after the SDF is read back"),
-    (f"path sdf rise fall {100e-12!r}", "path sdf rise fall 1.0000301e-10", "after the SDF is read back"),
-    ("sdf annotated 9 of 9", "sdf annotated 8 of 9", "annotates 8 of 9"),
+SAME = {"rise": 100e-12, "fall": 100e-12}
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(after={"own": {"rise": 120e-12, "fall": 100e-12}, "default": SAME}), "rise input with the own arcs"),
+    (dict(after={"own": SAME, "default": {"rise": 100e-12, "fall": 100.00301e-12}}),
+     "fall input with the default arcs"),
+    (dict(after={"own": {"rise": 0.0, "fall": 100e-12}, "default": SAME}), "0.00 ps after the SDF"),
+    (dict(after={"own": SAME, "default": {"rise": 100e-12, "fall": 0.0}}), "0.00 ps after the SDF"),
+    (dict(annotated="sdf annotated 8 of 9"), "annotates 8 of 9"),
+    (dict(annotated="sdf annotated 0 of 0"), "annotates 0 of 0"),
+    (dict(kinds=("cond", "cond", "bare")), "without a condition beside its COND entries"),
+    (dict(kinds=("cond", "condelse", "bare")), "without a condition beside its COND entries"),
+    (dict(kinds=()), "tail has no SDF entry from A to Y"),
 ])
-def test_sdf_round_trip_that_changes_the_timing_fails(chain, old, new, message):
-    text = report(chain, {"rise": 100e-12, "fall": 100e-12}).replace(old, new)
-    verdict = judge_chain(chain, rows({"rise": 100e-12, "fall": 100e-12}), {0.0: text}, NS)
+def test_sdf_round_trip_that_changes_the_timing_fails(chain, changes, message):
+    annotated = changes.pop("annotated", None)
+    text = report(chain, SAME, **changes)
+    if annotated:
+        text.after = text.after.replace("sdf annotated 9 of 9", annotated)
+    verdict = judge_chain(chain, rows(SAME), {0.0: text}, NS)
     assert all(row["passed"] for row in verdict["rows"])
     assert not verdict["passed"]
     assert message in verdict["sdf_problems"][0]["problem"]
 
 
-def test_sdf_with_several_entries_a_pin_pair_is_reported_not_judged(chain):
-    text = report(chain, {"rise": 100e-12, "fall": 100e-12}, entries=2).replace(
-        f"path sdf rise fall {100e-12!r}", "path sdf rise fall 8e-11")
-    verdict = judge_chain(chain, rows({"rise": 100e-12, "fall": 100e-12}), {0.0: text}, NS)
-    assert verdict["passed"] and not verdict["sdf_problems"]
-    assert "2 entries from A to Y" in verdict["sdf_notes"][0]["note"]
-
-
-def test_sdf_rounding_is_allowed(chain):
+@pytest.mark.parametrize("kinds", [("bare",), ("cond", "cond", "condelse"), ("cond", "condelse", "condelse")])
+def test_sdf_round_trip_within_the_rounding_passes(chain, kinds):
     # three cell arcs, each written to a millionth of a nanosecond
-    text = report(chain, {"rise": 100e-12, "fall": 100e-12}).replace(f"path sdf rise fall {100e-12!r}",
-                                                                      "path sdf rise fall 1.0000299e-10")
-    assert judge_chain(chain, rows({"rise": 100e-12, "fall": 100e-12}), {0.0: text}, NS)["passed"]
+    after = {"own": {"rise": 100.00299e-12, "fall": 100e-12}, "default": {"rise": 100e-12, "fall": 99.99701e-12}}
+    verdict = judge_chain(chain, rows(SAME), {0.0: report(chain, SAME, after=after, kinds=kinds)}, NS)
+    assert verdict["passed"] and not verdict["sdf_problems"]
 
 
 def test_a_row_that_cannot_be_judged_fails_the_chain(chain):
@@ -316,6 +406,67 @@ def test_one_stage_chain_equals_the_cell_bench(setup, tmp_path):
         delay, _ = delay_and_slew(results[2 * k + 1], "A", "Y", edge, output_edge,
                                   trip_points(setup.header, edge, output_edge))
         assert path_delay(results[2 * k], path.probes) == pytest.approx(delay, abs=1e-12)
+
+
+def drive_chain_job(setup, chain, delay_at):
+    """Runs chain_job on made-up results whose path delay is `delay_at(step factor, point)`."""
+    job = chain_job(setup, chain)
+    asked = []
+    points = next(job)
+    while True:
+        asked.append(points)
+        results = []
+        for point in points:
+            factor = point.step / step_for(point.stop, 1.0, setup.slew_ramp(capacitance_slew(setup)))
+            start, end = point.probes
+            results.append({"crossings": {start.key: 1e-9, end.key: 1e-9 + delay_at(factor, point)}})
+        try:
+            points = job.send(results)
+        except StopIteration as stop:
+            return stop.value, asked
+
+
+@pytest.mark.parametrize("half_step_delay, rounds", [(1004.99e-12, 1), (1005.01e-12, 2)])
+def test_chain_step_test_on_the_coarsest_point(setup, half_step_delay, rounds):
+    chain = define_chain(setup.cell, "A", "Y", "", 3)
+    rows, asked = drive_chain_job(setup, chain, lambda factor, point: 1e-9 if factor > 0.75 else half_step_delay)
+    assert len(asked) == rounds and all(len(points) == 5 for points in asked)
+    # the point run again at half the step is the one with the longest window
+    first = asked[0]
+    longest = max(first[:4], key=lambda point: point.stop)
+    assert first[4].stop == longest.stop and first[4].step == pytest.approx(longest.step / 2)
+    assert all("failed" not in row for row in rows)
+    assert sum("ngspice_half_step" in row for row in rows) == 1
+    assert all(row["ngspice"] == pytest.approx(1e-9 if rounds == 1 else half_step_delay, abs=1e-18) for row in rows)
+    assert all(row["step_factor"] == 0.5 ** (rounds - 1) for row in rows)
+
+
+def test_chain_step_halves_until_it_holds(setup):
+    chain = define_chain(setup.cell, "A", "Y", "", 3)
+    rows, asked = drive_chain_job(setup, chain, lambda factor, point: 1e-9 + (100e-12 * factor if factor > 0.2 else 0))
+    assert len(asked) == 4
+    assert all(row["step_factor"] == 0.125 and row["ngspice"] == pytest.approx(1e-9, abs=1e-18) for row in rows)
+
+
+def test_chain_step_that_never_holds_fails_every_row(setup):
+    chain = define_chain(setup.cell, "A", "Y", "", 3)
+    rows, asked = drive_chain_job(setup, chain, lambda factor, point: 1e-9 + 100e-12 * factor)
+    assert len(asked) == 4
+    assert all("step test" in row["failed"] and "after 3 halvings" in row["failed"] and "ngspice" not in row
+               for row in rows)
+
+
+def test_chain_point_that_fails_fails_its_row(setup):
+    chain = define_chain(setup.cell, "A", "Y", "", 3)
+    job = chain_job(setup, chain)
+    points = next(job)
+    results = [{"failed": "n2 at 0.9 V, not settled"} if k == 1 else
+               {"crossings": {point.probes[0].key: 0.0, point.probes[1].key: 1e-10}}
+               for k, point in enumerate(points)]
+    with pytest.raises(StopIteration) as stop:
+        job.send(results)
+    rows = stop.value.value
+    assert "not settled" in rows[1]["failed"] and all("failed" not in row for k, row in enumerate(rows) if k != 1)
 
 
 def test_clkinv_chain_through_the_command(setup, tmp_path, capsys):

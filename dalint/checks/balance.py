@@ -403,24 +403,32 @@ def balance_row(setup: Setup, library: Library, sequence: Sequence, result: dict
 
 # pool
 
-def balance_job(setup: Setup, library_path):
-    """A generator: one balance point, and the cell's row. A library that cannot be read fails the row
-    before anything is simulated."""
-    failed = dict(cell=setup.cell.name, corner=setup.corner.name, passed=False)
+def balance_simulation(setup: Setup):
+    """A generator: the cell's balance point. It returns the sequence and its result, or a failed row
+    where no sequence can be built."""
     try:
-        library = read_library(library_path, setup.corner, setup.cell.name)
         sequence = balance_sequence(setup)
     except BalanceError as error:
-        return dict(failed, failed=str(error))
+        return dict(cell=setup.cell.name, corner=setup.corner.name, passed=False, failed=str(error))
     (result,) = yield [balance_point(setup, sequence)]
+    return sequence, result
+
+
+def balance_verdict(setup: Setup, library_path, simulated) -> dict:
+    """The cell's row from its simulated balance and the written library."""
+    if isinstance(simulated, dict):
+        return simulated
+    sequence, result = simulated
     try:
+        library = read_library(library_path, setup.corner, setup.cell.name)
         return balance_row(setup, library, sequence, result)
     except BalanceError as error:
-        return dict(failed, failed=str(error))
+        return dict(cell=setup.cell.name, corner=setup.corner.name, passed=False, failed=str(error))
 
 
-def balance_unit(setup: Setup, library_path) -> Unit:
-    return Unit(f"{setup.cell.name.removeprefix(CELL_PREFIX)} balance", [balance_job(setup, library_path)],
+def balance_unit(setup: Setup) -> Unit:
+    """The balance runs before the library is written, so it shares the characterisation's pool."""
+    return Unit(f"{setup.cell.name.removeprefix(CELL_PREFIX)} balance", [balance_simulation(setup)],
                 {balance_circuit(setup)})
 
 

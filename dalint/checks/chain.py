@@ -39,8 +39,7 @@ def judge_chain(chain, rows: list[dict], reports: dict, resolution: float) -> di
     worst = max(scored, key=lambda row: abs(row["error"]), default=None)
     read = [(wire, report) for wire, report in timed.items() if not isinstance(report, str)]
     sdf = [dict(wire=wire, problem=report["sdf_problem"]) for wire, report in read if report["sdf_problem"]]
-    notes = [dict(wire=wire, note=report["sdf_note"]) for wire, report in read if report["sdf_note"]]
     passed = bool(judged) and all(row["passed"] for row in judged) and not sdf
     return dict(chain=chain.name, cell=chain.cell, input=chain.input, output=chain.output,
                 side=dict(chain.side.values), stages=chain.stages, bound=PATH_ERROR, rows=judged, worst=worst,
-                sdf_problems=sdf, sdf_notes=notes, passed=passed)
+                sdf_problems=sdf, passed=passed)

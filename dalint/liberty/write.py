@@ -173,9 +173,8 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
                 members = sorted(members, key=lambda table: table.output_edge, reverse=True)
                 lines += _timing(related, sense, None, [(table, table.delay, table.slew) for table in members],
                                  t, c, book)
-                states = members[0].arc.states
-                if len(states) > 1:
-                    for k, state in enumerate(states):
+                if members[0].arc.state_groups:
+                    for k, state in enumerate(members[0].arc.states):
                         lines += _timing(related, sense, state,
                                          [(table, table.state_delay[k], table.state_slew[k]) for table in members],
                                          t, c, book)
