@@ -94,3 +94,32 @@ def test_opensta_and_yosys_read_it(written):
     done = subprocess.run(["bash", "scripts/read_liberty.sh", str(library)], cwd=ROOT, capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_close_index_points_stay_apart(tmp_path):
+    # Neighbours apart in the eighth digit, as a refined grid can place them. OpenSTA holds an index in
+    # single precision, so points much closer than this would merge there whatever we print.
+    kit = find_kit()
+    liberty = kit.liberty(CORNER.name)
+    header = read_header(liberty, CORNER)
+    cell = read_cell(liberty, "clkinv_8")
+    arc = arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function})[0]
+    index_1 = np.array([0.01, 0.0100000031, 0.3]) * 1e-9
+    index_2 = np.array([1.0, 1.00000031, 100.0, 400.0]) * 1e-15
+    delay = 10e-12 + 0.2 * index_1[:, None] + 2000 * index_2[None, :]
+    result = CellResult(cell.name, CORNER.name)
+    for edge in ("rise", "fall"):
+        result.tables.append(Table(arc, edge, index_1, index_2, delay, delay / 2, np.zeros(delay.shape, int), 1.0))
+    result.capacitance = {"A": {"rise": 22e-15, "fall": 16e-15}}
+    fragment = tmp_path / "fragment.lib"
+    write_fragment(fragment, cell, header, result)
+    library = tmp_path / f"dalint__{CORNER.name}.lib"
+    write_library(library, header, f"dalint__{CORNER.name}", [fragment], templates_of([result]))
+
+    table = read_cell(library, "clkinv_8").pins["Y"].timing[0].tables["cell_rise"]
+    assert table.index_1.tolist() == (index_1 / header.time_unit).tolist()
+    assert table.index_2.tolist() == (index_2 / header.capacitance_unit).tolist()
+    assert table.values.tolist() == (delay / header.time_unit).tolist()
+    done = subprocess.run(["bash", "scripts/read_liberty.sh", str(library)], cwd=ROOT, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout + done.stderr

@@ -24,8 +24,16 @@ THRESHOLDS = {
 }
 
 
+def liberty_number(value: float) -> str:
+    # We print the shortest text that reads back as exactly this double (Python's repr), less the ".0" of
+    # a whole number. Seven digits merged close neighbours of a rising index, such as 1.7747680 and
+    # 1.7747683 ns in the ss_n40C_1v60 driver waveform, and OpenSTA warned that the index did not rise.
+    text = repr(float(value))
+    return text[:-2] if text.endswith(".0") else text
+
+
 def _numbers(values, scale: float) -> str:
-    return ", ".join(f"{value / scale:.7g}" for value in np.ravel(values))
+    return ", ".join(liberty_number(value / scale) for value in np.ravel(values))
 
 
 def _table(name: str, template: str, index_1, index_2, values, time_unit, cap_unit, value_unit, indent,
@@ -116,18 +124,18 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
     for state, power in result.leakage:
         book.value(f"leakage_power when {state.when}", power / p)
         lines += ["        leakage_power () {",
-                  f"            value : {power / p:.7g};",
+                  f"            value : {liberty_number(power / p)};",
                   f"            when : \"{state.when}\";",
                   "        }"]
     book.value("area", cell.area)
-    lines.append(f"        area : {cell.area:.7g};")
+    lines.append(f"        area : {liberty_number(cell.area)};")
     if "cell_footprint" in cell.attrs:
         book.text("cell_footprint", cell.attrs["cell_footprint"])
         lines.append(f"        cell_footprint : \"{cell.attrs['cell_footprint']}\";")
     if result.leakage:
         mean = sum(power for _, power in result.leakage) / len(result.leakage)
         book.value("cell_leakage_power", mean / p)
-        lines.append(f"        cell_leakage_power : {mean / p:.7g};")
+        lines.append(f"        cell_leakage_power : {liberty_number(mean / p)};")
     for group in cell.pg_pins:
         lines.append(f"        pg_pin (\"{group.args[0]}\") {{")
         for key, value in group.attrs.items():
@@ -146,12 +154,11 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
         book.pin = pin.name
         if pin.direction == "input":
             capacitance = result.capacitance[pin.name]
-            book.value(f"pin {pin.name}/capacitance", (capacitance["rise"] + capacitance["fall"]) / 2 / c)
-            book.value(f"pin {pin.name}/rise_capacitance", capacitance["rise"] / c)
-            book.value(f"pin {pin.name}/fall_capacitance", capacitance["fall"] / c)
-            lines += [f"            capacitance : {(capacitance['rise'] + capacitance['fall']) / 2 / c:.7g};",
-                      f"            rise_capacitance : {capacitance['rise'] / c:.7g};",
-                      f"            fall_capacitance : {capacitance['fall'] / c:.7g};"]
+            for name, value in (("capacitance", (capacitance["rise"] + capacitance["fall"]) / 2 / c),
+                                ("rise_capacitance", capacitance["rise"] / c),
+                                ("fall_capacitance", capacitance["fall"] / c)):
+                book.value(f"pin {pin.name}/{name}", value)
+                lines.append(f"            {name} : {liberty_number(value)};")
             for group in result.power:
                 if group.pin == pin.name and group.related_pin is None:
                     lines += _power(group, t, c, e, book)
@@ -165,7 +172,7 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
             if tables:
                 largest = max(float(table.index_2[-1]) for table in tables)
                 book.value(f"pin {pin.name}/max_capacitance", largest / c)
-                lines.append(f"            max_capacitance : {largest / c:.7g};")
+                lines.append(f"            max_capacitance : {liberty_number(largest / c)};")
             groups: dict[tuple[str, str], list] = {}
             for table in tables:
                 groups.setdefault((table.arc.related_pin, table.arc.sense), []).append(table)
@@ -219,9 +226,6 @@ def _quote(value: str) -> str:
 
 def header_text(header, name: str, templates: set[tuple[int, int]],
                 power_templates: set[tuple[int, int | None]] = frozenset()) -> str:
-    def pct(value: float) -> str:
-        return f"{100 * value:.6g}"
-
     waveform = header.driver_waveform
     t, v = header.time_unit, header.voltage_unit
     lines = [f"/* {GENERATED} */",
@@ -234,20 +238,20 @@ def header_text(header, name: str, templates: set[tuple[int, int]],
              f"    leakage_power_unit : \"{_unit(header.leakage_unit, 'W')}\";",
              f"    capacitive_load_unit ({_capacitance_unit(header.capacitance_unit)});",
              "    pulling_resistance_unit : \"1kohm\";",
-             f"    nom_process : {header.nom_process:g};",
-             f"    nom_temperature : {header.nom_temperature:g};",
-             f"    nom_voltage : {header.nom_voltage / v:g};",
+             f"    nom_process : {liberty_number(header.nom_process)};",
+             f"    nom_temperature : {liberty_number(header.nom_temperature)};",
+             f"    nom_voltage : {liberty_number(header.nom_voltage / v)};",
              f"    default_operating_conditions : \"{header.operating_conditions}\";",
              f"    operating_conditions (\"{header.operating_conditions}\") {{",
-             f"        process : {header.process:g};",
-             f"        temperature : {header.temperature:g};",
-             f"        voltage : {header.voltage / v:g};",
+             f"        process : {liberty_number(header.process)};",
+             f"        temperature : {liberty_number(header.temperature)};",
+             f"        voltage : {liberty_number(header.voltage / v)};",
              "    }"]
     for key, field in THRESHOLDS.items():
-        lines.append(f"    {key} : {pct(getattr(header, field))};")
-    lines.append(f"    slew_derate_from_library : {header.slew_derate:g};")
+        lines.append(f"    {key} : {liberty_number(100 * getattr(header, field))};")
+    lines.append(f"    slew_derate_from_library : {liberty_number(header.slew_derate)};")
     for supply, volts in header.voltage_map:
-        lines.append(f"    voltage_map (\"{supply}\", {volts / v:g});")
+        lines.append(f"    voltage_map (\"{supply}\", {liberty_number(volts / v)});")
     lines += ["    lu_table_template (\"driver_waveform_template\") {",
               "        variable_1 : input_net_transition;",
               "        variable_2 : normalized_voltage;",
@@ -285,6 +289,9 @@ def _unit(value: float, base: str) -> str:
     for prefix, scale in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)):
         if value / scale >= 1 - 1e-9:
             break
+
+    # A unit is 1, 10 or 100 of its base (the header reader takes no other), so seven digits here only
+    # drop the noise of the division (1e-7 / 1e-9 gives 99.99999999999999).
     return f"{value / scale:.7g}{prefix}{base}"
 
 
