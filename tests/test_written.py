@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import shutil
 import tomllib
@@ -11,12 +12,12 @@ from dalint import arcs
 from dalint.arcs import State
 from dalint.characterise import CellResult, PowerGroup, Table
 from dalint.checks.gate import GateError, load_records
-from dalint.checks.written import PRINT_ROUNDING, check_read_back, differences, header_digest
+from dalint.checks.written import check_read_back, differences, header_digest
 from dalint.cli import CRASHED, MISSED, PASSED, STOPPED, main
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
-from dalint.liberty.write import power_templates_of, templates_of, write_fragment, write_library
+from dalint.liberty.write import liberty_number, power_templates_of, templates_of, write_fragment, write_library
 
 CORNER = parse_corner("tt_025C_1v80")
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "bad_input" / "written.toml").read_text())["case"]
@@ -93,7 +94,7 @@ def edit_value(text: str, table: str, row: int, column: int, change) -> str:
     rows = re.findall(r'"([^"]*)"', text[opening:closing])
     values = [[float(item) for item in line.split(",")] for line in rows]
     values[row][column] = change(values[row][column])
-    body = ", \\\n                    ".join('"' + ", ".join(f"{value:.7g}" for value in line) + '"' for line in values)
+    body = ", \\\n                    ".join('"' + ", ".join(map(liberty_number, line)) + '"' for line in values)
     return text[:opening] + body + text[closing:]
 
 
@@ -122,8 +123,8 @@ def test_edited_library_fails_the_check(build, tmp_path, capsys, case):
     library, record = copy_build(build, tmp_path / "copy")
     library.write_text(apply(case, library.read_text()))
     problems = check_read_back(library, json.loads(record.read_text())["written"])
-    assert any(case["says"] in problem for problem in problems), problems
-    assert all(str(library) in problem for problem in problems)
+    assert len(problems) == 1 and case["says"] in problems[0], problems
+    assert str(library) in problems[0]
 
     # the command judges the library of the build folder it is given, not the one the run wrote
     assert main(["check", "--build", str(tmp_path / "copy")]) == MISSED
@@ -209,24 +210,35 @@ def test_state_group_condition_is_read_back(tmp_path):
     assert len(problems) == 1 and "when !A1&!S/sdf_cond: reads \"A1 == 1'b1 && S == 1'b0\"" in problems[0], problems
 
 
-# Print rounding
+# Printing
 
 @pytest.mark.parametrize("written, read, same", [
-    (1.0, 1.0 + 0.9 * PRINT_ROUNDING, True),
-    (1.0, 1.0 + 1.1 * PRINT_ROUNDING, False),
-    (1.0 + 1.1 * PRINT_ROUNDING, 1.0, False),
-    (-2.0, -2.0 * (1 + 1.1 * PRINT_ROUNDING), False),
+    (1.0, 1.0, True),
+    (1.0, math.nextafter(1.0, 2.0), False),
+    (math.nextafter(1.0, 2.0), 1.0, False),
+    (-2.0, math.nextafter(-2.0, -3.0), False),
     (0.0, 0.0, True),
     (0.0, 1e-30, False),
+    (float("nan"), 1.0, False),
 ])
-def test_print_rounding_bound(written, read, same):
+def test_read_back_is_exact(written, read, same):
     assert (differences(dict(values=written), dict(values=read)) == []) is same
 
 
-def test_seven_digit_printing_stays_inside_the_bound():
-    values = np.array([1.0000005, 9.9999995, 1.2345675e-5, -3.33333333])
-    printed = np.array([float(f"{value:.7g}") for value in values])
-    assert differences(dict(values=values.tolist()), dict(values=printed.tolist())) == []
+def test_printed_numbers_read_back_exactly():
+    values = [1.0000005, 9.9999995, 1.2345675e-5, -3.33333333, 0.1 + 0.2, 1.774768, 1.7747683, 1e-300, 5e-324, 1e22]
+    printed = [float(liberty_number(value)) for value in values]
+    assert differences(dict(values=values), dict(values=printed)) == []
+
+
+def test_whole_numbers_print_bare():
+    assert [liberty_number(value) for value in (5.0, -40.0, 0.0, 100.0, 2.5)] == ["5", "-40", "0", "100", "2.5"]
+
+
+def test_seven_digit_print_is_an_edit():
+    value = 0.1 + 0.2
+    problems = differences(dict(values=[value]), dict(values=[float(f"{value:.7g}")]))
+    assert problems == ["values[0] reads 0.3, the run wrote 0.30000000000000004"]
 
 
 def test_shape_change_is_a_difference():

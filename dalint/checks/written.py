@@ -11,12 +11,8 @@ import numpy as np
 from ..liberty.header import header_text
 from ..liberty.parse import LibertyError
 from ..liberty.read import read_cell
-from ..liberty.write import power_key, timing_key
+from ..liberty.write import liberty_number, power_key, timing_key
 from .gate import GateError, read_record
-
-# Values are printed to seven significant digits, so a value read back is within half a unit of the
-# seventh digit, at most 5e-7 of itself.
-PRINT_ROUNDING = 1e-6
 
 _CELL = re.compile(r'(?<![A-Za-z0-9_])cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{')
 
@@ -92,11 +88,14 @@ def differences(written: dict, read: dict) -> list[str]:
         if expected.shape != actual.shape:
             found.append(f"{part} holds {actual.shape or 'one value'}, the run wrote {expected.shape or 'one value'}")
             continue
-        off = np.abs(actual - expected) > PRINT_ROUNDING * np.maximum(np.abs(expected), np.abs(actual))
+
+        # The writer prints every number as text that reads back as the same double, so any
+        # difference at all is an edit.
+        off = actual != expected
         if np.any(off):
             where = tuple(int(k) for k in np.argwhere(off)[0]) if expected.ndim else ()
-            found.append(f"{part}{list(where) if where else ''} reads {actual[where]:.7g}, "
-                         f"the run wrote {expected[where]:.7g}")
+            found.append(f"{part}{list(where) if where else ''} reads {liberty_number(actual[where])}, "
+                         f"the run wrote {liberty_number(expected[where])}")
     return found
 
 
