@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, and B1 to B9 from trying bad input on the readers and checks. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, and B10 from a first run at another corner. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +150,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - B2
      - ``dalint check`` reads only the four unseen points of each table, so ``cell_rise[3,4]`` times 3 or set to -50 ns, or ``rise_transition[0,0]`` times 10, passed. It also took the library path from its record relative to the folder ``qa`` ran in, so a copied build folder was judged on the original library.
      - high
-     - The writer books every number and text attribute it prints (tables with their indexes, capacitances, leakage, area, functions, directions, ``sdf_cond``, pg_pin and rail attributes) and a digest of the header. The run records them, and ``dalint check`` reads the whole library back against them within the print rounding before it runs the gates. The record names the library relative to its build folder.
-     - ``tests/test_written.py``: thirteen edits from ``tests/cases/bad_input/written.toml`` on a copied build folder, the print-rounding bound just inside and past, a cell added and removed.
+     - The writer books every number and text attribute it prints (tables with their indexes, capacitances, leakage, area, functions, directions, ``sdf_cond``, pg_pin and rail attributes) and a digest of the header. The run records them, and ``dalint check`` reads the whole library back against them, exactly, before it runs the gates. The record names the library relative to its build folder.
+     - ``tests/test_written.py``: thirteen edits from ``tests/cases/bad_input/written.toml`` on a copied build folder, a value one double away and a seven-digit reprint of a value, a cell added and removed.
    * - B3
      - A limit of -5 %, -2 ps, ``inf``, ``1e9`` or ``true`` was read as given, so every table passed (a negative limit also stops refinement) and ``true`` read as 1 %.
      - high
@@ -187,3 +187,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - medium
      - The binding order is OR, explicit AND, XOR, juxtaposed AND, NOT, as OpenSTA reads it.
      - ``tests/test_arcs.py``: five mixed functions in ``tests/cases/functions/precedence.lib`` read by OpenSTA, whose fully bracketed print must give our truth tables.
+   * - B10
+     - The writer printed seven significant digits, so the ``ss_n40C_1v60`` driver waveform index (1.7747680, 1.7747683 and 1.7747700 ns) was written as 1.774768, 1.774768 and 1.77477. OpenSTA warned that the index did not rise (1173 and 1178), and ``dalint qa clkinv_8 --corner ss_n40C_1v60`` stopped on its own library after characterising the cell. A table made denser by refinement could collapse in the same way.
+     - high
+     - Every number is printed as the shortest text that reads back as the same double, and the read-back compares exactly. Index points closer than about one part in 10^7 still merge in OpenSTA, which holds table indexes in single precision.
+     - ``tests/test_write_corners.py``: the header of each of the 16 kit corners is written, read back exactly with rising indexes, and read by OpenSTA without a warning. ``tests/test_write.py``: index points apart in the eighth digit read back exactly and OpenSTA and Yosys read them cleanly.

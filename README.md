@@ -64,7 +64,7 @@ Every command tells a finding from a fault of its input and from a fault of dali
 | 2 | stopped on bad input or a missing tool, with one line naming the file and what is wrong |
 | 3 | dalint crashed; the traceback is printed above `dalint: internal error`, and the run judged nothing |
 
-Bad input covers the kit's header and cells, the extracted netlists, the limits file, the simulation cache, `signoff/pending` and a misses file. The kit, the netlists and the limits are checked before the first simulation, so such a stop writes nothing. A cache row is checked against its point when it is read, which can be after the library was written, and a damaged cache stops with its path (deleting it makes the runs simulate again). The library, its fragments, the records under `build/reports/` and the misses file are written to a temporary name and renamed, so none is left half written. `dalint check` first reads every table and value of the written library back and compares it with what the run printed into it (within the seven-digit print rounding), so a library edited after its run is a miss even where the unseen points cannot see the edit. It judges the library inside the build folder it is given, so a copied build folder is judged on its own files.
+Bad input covers the kit's header and cells, the extracted netlists, the limits file, the simulation cache, `signoff/pending` and a misses file. The kit, the netlists and the limits are checked before the first simulation, so such a stop writes nothing. A cache row is checked against its point when it is read, which can be after the library was written, and a damaged cache stops with its path (deleting it makes the runs simulate again). The library, its fragments, the records under `build/reports/` and the misses file are written to a temporary name and renamed, so none is left half written. `dalint check` first reads every table and value of the written library back and compares it exactly with what the run printed into it, so a library edited after its run is a miss even where the unseen points cannot see the edit. It judges the library inside the build folder it is given, so a copied build folder is judged on its own files. The comparison can be exact because the writer prints every number as the shortest text that reads back as the same double (0.1 + 0.2 prints as 0.30000000000000004, 0.5 as 0.5). Seven digits were not enough, since the `ss_n40C_1v60` driver waveform holds 1.7747680 and 1.7747683 ns side by side.
 
 ## Layout
 
