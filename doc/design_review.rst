@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, and B10 from a first run at another corner. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, and K1 from the audit of the chains and their SDF. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - high
      - Every number is printed as the shortest text that reads back as the same double, and the read-back compares exactly. Index points closer than about one part in 10^7 still merge in OpenSTA, which holds table indexes in single precision.
      - ``tests/test_write_corners.py``: the header of each of the 16 kit corners is written, read back exactly with rising indexes, and read by OpenSTA without a warning. ``tests/test_write.py``: index points apart in the eighth digit read back exactly and OpenSTA and Yosys read them cleanly.
+   * - K1
+     - OpenSTA wrote each cond default arc that the chain script had switched off as a bare zero ``IOPATH`` after the ``COND`` entries, and its reader applies an entry without a condition to every arc between the two pins. A three-stage ``xnor3_1`` chain from A to X (B=0 C=0, 2 fF) read back 0.00 ps against 1170.68 ps, and the chain check passed it with a note. With default arcs on, the last bare entry overwrote every A to X arc and the path read back 17 % (rise) and 27 % (fall) fast.
+     - high
+     - The SDF is written with default arcs on, and each bare entry of a pin pair that also has ``COND`` entries is rewritten as ``CONDELSE``. A second OpenSTA run reads it back, and every chain's path must come back within one SDF unit a stage, with default arcs on and off. A path that reads back as zero, a missing entry and a bare entry beside ``COND`` entries fail. A binate pin with one state a sense (``mux2i_2`` S) now gets a ``when`` group per sense as well, so every pin pair with more than one timing group carries ``COND`` entries.
+     - ``tests/test_chain.py``: the ``xnor3_1`` chain reads back within 3 fs (one unit a stage), and the three edits of ``tests/cases/sdf/round_trip.toml`` (a bare zero entry after the ``COND`` entries, ``CONDELSE`` dropped, one ``COND`` entry missing) each fail. ``tests/test_state_groups.py``: ``mux2i_2`` S is written with a default and a ``when`` group per sense. The three CI chains in ``dalint qa``.

@@ -1,13 +1,15 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dalint import arcs
-from dalint.characterise import Limits, Setup
+from dalint.characterise import CellResult, Limits, Setup, Table
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
+from dalint.liberty.write import templates_of, write_fragment, write_library
 
 ROOT = Path(__file__).resolve().parent.parent
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
@@ -50,3 +52,28 @@ def nor4b_setup(extracted_folder):
 @pytest.fixture(scope="session")
 def fa_setup(extracted_folder):
     return extracted_setup(extracted_folder, "sky130_fd_sc_hd__fa_1")
+
+
+@pytest.fixture(scope="session")
+def mux2i_select_library(tmp_path_factory):
+    """A library of mux2i_2 with made-up tables on the arcs from S, which has one state a sense, and the
+    arcs it was written from. Each state is 20 ps slower than the one before."""
+    corner = parse_corner("tt_025C_1v80")
+    liberty = find_kit().liberty(corner.name)
+    cell = read_cell(liberty, "sky130_fd_sc_hd__mux2i_2")
+    header = read_header(liberty, corner)
+    found = [arc for arc in arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function}) if arc.related_pin == "S"]
+    result = CellResult(cell.name, corner.name)
+    index_1, index_2 = np.array([0.01e-9, 0.1e-9, 1e-9]), np.array([1e-15, 10e-15, 50e-15])
+    for number, arc in enumerate(found):
+        for edge in ("rise", "fall"):
+            delay = (100e-12 + 20e-12 * number + 0.2 * index_1[:, None] + 2000 * index_2[None, :])[None]
+            result.tables.append(Table(arc, edge, index_1, index_2, delay[0], delay[0] / 2, np.zeros((3, 3), int),
+                                       1.0, delay, delay / 2))
+    result.capacitance = {pin: {"rise": 2e-15, "fall": 2e-15} for pin in cell.inputs}
+    folder = tmp_path_factory.mktemp("mux2i")
+    fragment = folder / "mux2i_2.lib"
+    write_fragment(fragment, cell, header, result)
+    path = folder / "dalint__tt_025C_1v80.lib"
+    write_library(path, header, "dalint__tt_025C_1v80", [fragment], templates_of([result]))
+    return path, found

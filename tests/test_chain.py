@@ -191,6 +191,20 @@ def test_xnor3_chain_reads_back_within_one_sdf_unit_a_stage(tmp_path):
             assert timed[after][edge] > 0.5 * NS
 
 
+def test_mux2i_select_chain_is_judged(mux2i_select_library, tmp_path):
+    library, found = mux2i_select_library
+    written = read_cell(library, "sky130_fd_sc_hd__mux2i_2")
+    for arc in found:
+        state = " ".join(f"{pin}={level}" for pin, level in arc.states[0].values)
+        chain = define_chain(written, "S", "Y", state, 3)
+        report = run_chain(library, written, chain, 2e-15, 53e-12, tmp_path / arc.sense)
+        timed = read_report(report, chain, 2e-15, NS)
+        assert timed["sdf_problem"] is None
+        assert report.sdf.count("(COND ") == 2 * chain.count and report.sdf.count("(CONDELSE ") == 2 * chain.count
+        for edge in ("rise", "fall"):
+            assert abs(timed["sdf"][edge] - timed["delays"][edge]) <= 3 * 1e-6 * NS
+
+
 SDF_CASES = tomllib.loads((ROOT / "tests" / "cases" / "sdf" / "round_trip.toml").read_text())["case"]
 
 

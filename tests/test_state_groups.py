@@ -187,26 +187,10 @@ def test_missing_or_doubled_state_group_fails(written, arc):
         written_table(cell, "X", "A", "positive_unate", "rise", arc.states[0].when)
 
 
-def test_binate_pin_with_one_state_a_sense_gets_when_groups(tmp_path):
-    liberty = find_kit().liberty(CORNER.name)
-    cell = read_cell(liberty, "sky130_fd_sc_hd__mux2i_2")
-    setup = Setup(cell=cell, corner=CORNER, header=read_header(liberty, CORNER), models=Path("models.spice"),
-                  netlist=Path("cells.spice"), driver_netlist=Path("inv_1.spice"), limits=LIMITS)
-    found = [arc for arc in arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function}) if arc.related_pin == "S"]
-    result = CellResult(cell.name, CORNER.name)
-    index_1, index_2 = np.array([0.01e-9, 0.1e-9, 1e-9]), np.array([1e-15, 10e-15, 50e-15])
-    for number, arc in enumerate(found):
-        for edge in ("rise", "fall"):
-            delay = (100e-12 + 20e-12 * number + 0.2 * index_1[:, None] + 2000 * index_2[None, :])[None]
-            result.tables.append(Table(arc, edge, index_1, index_2, delay[0], delay[0] / 2, np.zeros((3, 3), int),
-                                       1.0, delay, delay / 2))
-    result.capacitance = {pin: {"rise": 2e-15, "fall": 2e-15} for pin in cell.inputs}
-    fragment = tmp_path / "mux2i_2.lib"
-    write_fragment(fragment, cell, setup.header, result)
-    path = tmp_path / "dalint__tt_025C_1v80.lib"
-    write_library(path, setup.header, "dalint__tt_025C_1v80", [fragment], templates_of([result]))
-    groups = [(group.timing_sense, group.when) for group in read_cell(path, cell.name).pins["Y"].timing
-              if group.related_pin == "S"]
+def test_binate_pin_with_one_state_a_sense_gets_when_groups(mux2i_select_library):
+    path, found = mux2i_select_library
+    timing = read_cell(path, "sky130_fd_sc_hd__mux2i_2").pins["Y"].timing
+    groups = [(group.timing_sense, group.when) for group in timing if group.related_pin == "S"]
     expected = []
     for arc in found:
         expected += [(arc.sense, None), (arc.sense, arc.states[0].when)]

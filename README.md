@@ -1,6 +1,6 @@
 # dalint
 
-dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance as the charge over the whole swing under the kit's `inv_1` (delay matching is reported beside it), output internal energy per sensitizing state, hidden energy per holding state on the input pins, and leakage for every static input vector. Arcs with more than one sensitizing state get a timing group per state with its `when`, beside the default group that holds the slowest state. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
+dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance as the charge over the whole swing under the kit's `inv_1` (delay matching is reported beside it), output internal energy per sensitizing state, hidden energy per holding state on the input pins, and leakage for every static input vector. Arcs with more than one sensitizing state, and both senses of a binate pin, get a timing group per state with its `when`, beside the default group that holds the slowest state. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
 
 The written library is signed off by `signoff`, which simulates it again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -40,7 +40,7 @@ Energy comes from the toggle bench, in which one input rises, falls, rises and f
 
 Leakage is solved with `op` at `gmin=1e-15` for every static input vector and written as one `leakage_power` group per vector. Each vector also runs as a short transient that starts from its own operating point, and the power of every source averaged over its second half is the second figure. The library is read back from its file, and for every vector exactly one group must hold and lie within 5 % or 5 pA times the supply of that figure. `nor4b_4` is also characterised and signed off at `tt_100C_1v80` (`signoff/dalint_hot.toml`), because at 25 C its states lie too close together for a wrong `when` to show.
 
-Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use is simulated whole in ngspice, once with no wire and once with 2 fF a stage. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
+Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use is simulated whole in ngspice, once with no wire and once with 2 fF a stage. The chains and the energy balance simulate in the same pool as the cells, since neither needs the written library until it is judged. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. OpenSTA then writes the chain's SDF (with `CONDELSE` for the default arc of a pin pair that has `COND` entries) and reads it back, and every path must come back within one SDF unit a stage. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
 
 ## Commands
 
@@ -75,7 +75,7 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 | `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache and session pool |
 | `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement (timing, capacitance, energy, leakage), grid refinement, energy jobs and the gates |
-| `dalint/chain.py`, `dalint/opensta.py`, `sta/chain.tcl` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA run |
+| `dalint/chain.py`, `dalint/opensta.py`, `sta/` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA runs and the SDF round trip |
 | `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate, the energy balance and the pending-list check |
 | `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
 | `tests/cases/bad_input/` | one file or folder per class of bad input (kit header, kit cell, netlist, written library, limits, convergence, cache, pending and misses files), each case with the words its error must hold |
