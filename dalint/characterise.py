@@ -790,8 +790,10 @@ def internal_groups(setup: Setup, outcome, leakage: dict[State, float], hidden: 
     output too is split (see energy.joint_split)."""
     arc = outcome.arc
     pin = arc.related_pin
-    own = [(group.state.when, {edge: (lambda x, table=group.tables[edge]: float(linear(table[0], table[2], x)))
-                               for edge in ("rise", "fall")})
+    # a group of the empty state is written without a when, and holds in every state
+    own = [(group.state.when or None,
+            {edge: (lambda x, table=group.tables[edge]: float(linear(table[0], table[2], x)))
+             for edge in ("rise", "fall")})
            for group in hidden if group.pin == pin]
     groups = []
     for s, state in enumerate(outcome.states):

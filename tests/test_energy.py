@@ -1,10 +1,13 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from dalint import arcs
-from dalint.characterise import CellResult, PowerGroup, Table, energy_gate
+from dalint.characterise import CellResult, PowerGroup, Table, energy_gate, internal_groups, toggle_energy
 from dalint.checks.gate import GateError
 from dalint.checks.power import check_power_written, load_slope, lookup
+from dalint.grid import EnergyOutcome
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
@@ -12,6 +15,7 @@ from dalint.liberty.write import power_templates_of, templates_of, write_fragmen
 from dalint.measure import energy
 from dalint.measure.interp import bilinear
 from dalint.measure.timing import MeasureError
+from dalint.qa import compose_power
 
 CORNER = parse_corner("tt_025C_1v80")
 CELL = "sky130_fd_sc_hd__nor4b_4"
@@ -84,6 +88,88 @@ def test_share_of_an_unconditioned_group_is_its_table_value():
     table = {"rise": lambda x: float(np.interp(x, SLEWS, HIDDEN_RISE)), "fall": lambda x: 0.0}
     share = energy.input_share([(None, table)], {"A": 0, "B": 1}, "rise", 0.55e-9)
     assert share == pytest.approx(np.interp(0.55e-9, SLEWS, HIDDEN_RISE))
+
+
+# toggle energy and output groups of a made-up nor2
+
+NOR2 = SimpleNamespace(cell=SimpleNamespace(name="nokit_1", inputs=["A", "B"], outputs=["Y"],
+                                            pins={"Y": SimpleNamespace(function="!(A|B)")}))
+B_LOW = arcs.State((("B", 0),))
+A_HIGH = arcs.State((("A", 1),))
+ARC_A = arcs.Arc("Y", "A", "negative_unate", (B_LOW,))
+ARC_B = arcs.Arc("Y", "B", "negative_unate", (arcs.State((("A", 0),)),))
+
+
+def vector(a, b):
+    return arcs.State((("A", a), ("B", b)))
+
+
+# leakage in microwatts, so that it shows in femtojoules over a nanosecond
+LEAKAGE = {vector(0, 0): 2e-6, vector(1, 0): 1e-6, vector(0, 1): 1e-6, vector(1, 1): 0.5e-6}
+
+# A rises at edges 0 and 2 and Y falls, A falls at edges 1 and 3 and Y rises into its load
+TOGGLE = dict(supply=[14e-15, 42e-15, 12e-15, 40e-15], load=[0.0, 25e-15, 0.0, 25e-15],
+              marks=[0.01e-9, 1.01e-9, 2.01e-9, 3.01e-9, 4.01e-9], ramp=0.2e-9)
+
+# edge 2 leaks at A=0 for 0.1 ns (the ramp's middle) and at A=1 for 0.9 ns: 0.2 + 0.9 = 1.1 fJ,
+# edge 3 at A=1 for 0.1 ns and at A=0 for 0.9 ns: 0.1 + 1.8 = 1.9 fJ
+EDGE_2 = (12 - 0 - 1.1) * FJ
+EDGE_3 = (40 - 25 - 1.9) * FJ
+
+
+def test_toggle_energy_by_hand():
+    assert toggle_energy(NOR2, TOGGLE, 2, "A", B_LOW, LEAKAGE) == pytest.approx(EDGE_2, rel=1e-9, abs=0)
+    assert toggle_energy(NOR2, TOGGLE, 3, "A", B_LOW, LEAKAGE) == pytest.approx(EDGE_3, rel=1e-9, abs=0)
+
+
+def test_toggle_energy_without_the_leakage_of_a_vector_fails():
+    with pytest.raises(KeyError):
+        toggle_energy(NOR2, TOGGLE, 3, "A", B_LOW, {vector(1, 0): 1e-6})
+
+
+TOGGLE_SLEWS = np.array([0.1e-9, 0.3e-9])
+TOGGLE_LOADS = np.array([2e-15, 8e-15])
+UNSEEN = (0.2e-9, 5e-15)
+
+
+def toggled(arc, without_timing=False):
+    """An arc's toggle runs, all alike, on a two by two grid and at one unseen point."""
+    outcome = EnergyOutcome(f"Y/{arc.related_pin}/negative_unate/energy", arc.related_pin, arc.states, arc,
+                            without_timing=without_timing)
+    if without_timing:
+        return outcome
+    outcome.grids = {edge: (TOGGLE_SLEWS, TOGGLE_LOADS) for edge in ("rise", "fall")}
+    outcome.grid = {(0, float(x), float(y)): TOGGLE for x in TOGGLE_SLEWS for y in TOGGLE_LOADS}
+    outcome.draws = {edge: [UNSEEN] for edge in ("rise", "fall")}
+    outcome.unseen = {(0, *UNSEEN): TOGGLE}
+    return outcome
+
+
+def held(pin, state):
+    """A pin's toggle runs by slew alone in one holding state."""
+    outcome = EnergyOutcome(f"{pin}/hidden", pin, (state,))
+    outcome.grids = {edge: (TOGGLE_SLEWS, None) for edge in ("rise", "fall")}
+    outcome.grid = {(0, float(x), None): TOGGLE for x in TOGGLE_SLEWS}
+    outcome.draws = {edge: [(UNSEEN[0], None)] for edge in ("rise", "fall")}
+    outcome.unseen = {(0, UNSEEN[0], None): TOGGLE}
+    return outcome
+
+
+def test_input_group_without_a_when_is_taken_off_each_output_edge_by_its_own_edge():
+    # A's own group holds in every state, and its rise and fall differ at both slews
+    share = PowerGroup("A", None, arcs.State(()), {"rise": (TOGGLE_SLEWS, None, np.array([3.0, 5.0]) * FJ),
+                                                   "fall": (TOGGLE_SLEWS, None, np.array([-2.0, -6.0]) * FJ)})
+    (group,) = internal_groups(NOR2, toggled(ARC_A), LEAKAGE, [share])
+
+    # an A rise gives the Y fall, less A's rise energy, and an A fall the Y rise, less A's fall energy
+    _, _, fall = group.tables["fall"]
+    assert fall == pytest.approx(np.array([[EDGE_2 - 3 * FJ] * 2, [EDGE_2 - 5 * FJ] * 2]), rel=1e-9, abs=0)
+    _, _, rise = group.tables["rise"]
+    assert rise == pytest.approx(np.array([[EDGE_3 + 2 * FJ] * 2, [EDGE_3 + 6 * FJ] * 2]), rel=1e-9, abs=0)
+
+    # half way between the slews A's group gives 4 fJ on the rise and -4 fJ on the fall
+    assert group.unseen["fall"][0]["energy"] == pytest.approx(EDGE_2 - 4 * FJ, rel=1e-9, abs=0)
+    assert group.unseen["rise"][0]["energy"] == pytest.approx(EDGE_3 + 4 * FJ, rel=1e-9, abs=0)
 
 
 # fa_1 joint split (R4)
