@@ -337,6 +337,11 @@ def compose_power(setup, result, energies) -> list[str]:
             misses.append(f"{group.name} {worst['edge']} energy {worst['error_fj']:+.3f} fJ "
                           f"({worst['error_pct']:+.2f} %) at slew {worst['slew'] * 1e12:.1f} ps"
                           + (f", load {worst['load'] * 1e15:.2f} fF" if worst["load"] is not None else ""))
+
+    # With every arc left out for timing there is no output energy, and the load-slope check would stop
+    # the run on a cell that should only be left out.
+    if not misses and all(group.related_pin is None for group in result.power):
+        misses.append("no output energy to write, as every arc is left out for timing")
     return misses
 
 

@@ -373,12 +373,23 @@ def test_power_records_missing_garbled_or_empty_fail(tmp_path):
 
 
 def test_an_arc_left_out_for_timing_gives_no_power_miss_and_a_failed_energy_job_does():
-    from dalint.grid import EnergyOutcome
-    from dalint.qa import compose_power
-    state = arcs.State((("B", 0),))
-    arc = arcs.Arc("Y", "A", "negative_unate", (state,))
-    left_out = EnergyOutcome("Y/A/negative_unate/energy", "A", (state,), arc, without_timing=True)
-    failed = EnergyOutcome("Y/A/negative_unate/energy", "A", (state,), arc, failed="energy step test did not hold")
     result = CellResult("nokit_1", CORNER.name)
-    assert compose_power(None, result, [left_out]) == [] and result.power == []
-    assert compose_power(None, result, [failed]) == ["Y/A/negative_unate/energy: energy step test did not hold"]
+    result.leakage = list(LEAKAGE.items())
+    assert compose_power(NOR2, result, [toggled(ARC_A), toggled(ARC_B, without_timing=True)]) == []
+    assert [group.name for group in result.power] == ["Y/A when !B"]
+
+    failed = EnergyOutcome("Y/A/negative_unate/energy", "A", ARC_A.states, ARC_A,
+                           failed="energy step test did not hold")
+    assert compose_power(NOR2, result, [failed]) == ["Y/A/negative_unate/energy: energy step test did not hold"]
+
+
+@pytest.mark.parametrize("hidden", [False, True])
+def test_a_cell_with_every_arc_left_out_for_timing_is_a_power_miss(hidden):
+    result = CellResult("nokit_1", CORNER.name)
+    result.leakage = list(LEAKAGE.items())
+    energies = [toggled(ARC_A, without_timing=True), toggled(ARC_B, without_timing=True)]
+    if hidden:
+        energies.append(held("B", A_HIGH))
+    misses = compose_power(NOR2, result, energies)
+    assert misses == ["no output energy to write, as every arc is left out for timing"]
+    assert [group.name for group in result.power] == (["B/hidden when A"] if hidden else [])
