@@ -50,7 +50,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - R8
      - A dropped C_L VDD^2 term cannot be seen by an internal-energy gate, because interpolation in load reproduces it exactly.
      - high
-     - The energy balance on raw supply charge, and the load slope of each cell's first output rise table at one point, which must stay below half of VDD^2. The CI sample's slopes are 0.019 (``clkinv_8``), 0.036 (``xnor3_1``) and 0.067 fJ/fF (``nor4b_4``) against 3.24 fJ/fF (run of 2026-12-20).
+     - The energy balance on raw supply charge, and the load slope of each cell's first output rise table at one point, which must stay below half of VDD^2. The CI sample's slopes are 0.019 (``clkinv_8``), 0.036 (``xnor3_1``) and 0.067 fJ/fF (``nor4b_4``) against a bound of 1.62 fJ/fF (run of 2026-12-20).
      - ``tests/test_energy.py`` (a table that kept C_L VDD^2 fails, its slope is the hand figure 3.54 fJ/fF); the dropped-CV^2 fault entry in ``signoff/dalint.toml``.
    * - R9
      - The last-interval rule read the kit's own on-grid error as curvature.

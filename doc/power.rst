@@ -37,7 +37,7 @@ Gates and checks
 
 Every energy table is drawn four unseen points (off the grid in both axes, the first three in a last interval), simulated fresh, and its worst error must be within 5 % or 0.5 fJ per edge. The unseen points and the first and middle grid point of each grid also run at half the time step, and the recorded edges must agree within 0.5 % or 0.05 fJ. A cell whose power misses is left out of the written library, listed in ``signoff/pending`` as ``cell:CELL/CORNER/power`` with its error, and ``dalint qa`` exits 1. A cell whose arcs are all left out for timing has no output energy to write, and it is treated the same way.
 
-After writing, the gate runs again on the file, read back. Interpolating in load reproduces C_L VDD^2 exactly, so this gate cannot see a table that kept the load's charge. The load-slope check can. It reads the first output ``rise_power`` of each cell at the middle slew between the two middle loads, and its slope must be below half of VDD^2 (3.24 fJ/fF at 1.8 V).
+After writing, the gate runs again on the file, read back. Interpolating in load reproduces C_L VDD^2 exactly, so this gate cannot see a table that kept the load's charge. The load-slope check can. It reads the first output ``rise_power`` of each cell at the middle slew between the two middle loads, and its slope must be below half of VDD^2 (1.62 fJ/fF at 1.8 V).
 
 Energy balance
 --------------

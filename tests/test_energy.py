@@ -354,6 +354,15 @@ def test_load_slope_with_the_load_charge_left_in_fails(tmp_path):
     assert slope["slope_fj_per_ff"] == pytest.approx(3.24 + 0.3, rel=1e-6)
 
 
+@pytest.mark.parametrize("slope, passed", [(1.61, True), (1.63, False)])
+def test_load_slope_bound_is_half_of_vdd_squared(tmp_path, slope, passed):
+    # half of 1.8 V squared is 1.62 fJ/fF, and the made-up table brings 0.3 fJ/fF of its own
+    path, header = written(tmp_path, RISE + LOADS[None, :] * (slope - 0.3))
+    checked = load_slope(path, "sky130_fd_sc_hd__clkinv_8", header)
+    assert checked["slope_fj_per_ff"] == pytest.approx(slope, rel=1e-6)
+    assert checked["passed"] is passed
+
+
 def test_load_slope_without_an_output_rise_table_fails(tmp_path):
     path, header = written(tmp_path, RISE, [])
     with pytest.raises(GateError, match="no output rise_power"):
