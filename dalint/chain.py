@@ -245,8 +245,9 @@ def chain_unit(setup: Setup, chain: Chain, wires=WIRES) -> Unit:
 def run_chains(plans: list[tuple[Setup, Chain]], library: Path, build: Path, jobs: int, wires=WIRES,
                progress=print) -> list[dict]:
     """Simulate every chain, time it with OpenSTA on `library` and judge it; writes chains.json."""
-    if any(wire < 0 for wire in wires):
-        raise ChainError(f"wire capacitance {min(wires):g} F is negative")
+    for wire in wires:
+        if not 0 <= wire < float("inf"):
+            raise ChainError(f"wire capacitance {wire:g} F must be a finite number of at least zero")
     corner = plans[0][0].corner.name
     with Pool(jobs, build, progress=progress) as pool:
         outcomes = pool.run_units([chain_unit(setup, chain, wires) for setup, chain in plans])

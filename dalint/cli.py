@@ -162,6 +162,9 @@ def time_one_chain(args) -> int:
     from .qa import check_netlists, ensure_extracted, read_limits
 
     try:
+        # a NaN fails every comparison, so the wire is refused unless it is shown to be in range
+        if not 0 <= args.wire_cap < float("inf"):
+            raise ChainError(f"wire capacitance {args.wire_cap:g} F must be a finite number of at least zero")
         kit = find_kit()
         corner = parse_corner(args.corner)
         liberty = kit.liberty(args.corner)

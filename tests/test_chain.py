@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from dalint.chain import ChainError, RING_ARCS, chain_circuit, chain_point, define_chain, ring_chain
+from dalint.chain import ChainError, RING_ARCS, chain_circuit, chain_point, define_chain, ring_chain, run_chains
 from dalint.characterise import capacitance_slew, cell_circuit, timing_point
 from dalint.checks.chain import PATH_ERROR, judge_chain
 from dalint.cli import main
@@ -73,6 +73,28 @@ def test_cli_refuses_before_simulating(tmp_path, capsys):
 
     assert main(["chain", "clkinv_8", "--input", "A", "--output", "Y", "--build", str(tmp_path)]) == 2
     assert "library missing" in capsys.readouterr().err
+
+
+class NoPool:
+    def __init__(self, *args, **kwargs):
+        raise AssertionError("a chain with a bad wire reached ngspice")
+
+
+@pytest.mark.parametrize("wire", ["nan", "inf", "-1", "-inf"])
+def test_cli_refuses_a_wire_that_is_not_finite_and_at_least_zero(tmp_path, capsys, monkeypatch, wire):
+    monkeypatch.setattr("dalint.chain.Pool", NoPool)
+    assert main(["chain", "clkinv_8", "--input", "A", "--output", "Y", f"--wire-cap={wire}",
+                 "--build", str(tmp_path), "--library", str(LIBRARY), "--jobs", "1"]) == 2
+    assert "must be a finite number of at least zero" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("wire", [float("nan"), float("inf"), -1e-15])
+def test_run_chains_refuses_a_wire_that_is_not_finite_and_at_least_zero(tmp_path, monkeypatch, wire):
+    monkeypatch.setattr("dalint.chain.Pool", NoPool)
+    with pytest.raises(ChainError, match="must be a finite number of at least zero"):
+        run_chains([], LIBRARY, tmp_path, 1, wires=(0.0, wire))
+    assert list(tmp_path.iterdir()) == []
 
 
 # Verilog and SPEF
