@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -8,7 +9,7 @@ import pytest
 from dalint.arcs import State, static_vectors
 from dalint.characterise import leakage_points, settled_leakage_points
 from dalint.checks.gate import GateError
-from dalint.checks.leakage import check_leakage, failure_text, leakage_bound, report_row
+from dalint.checks.leakage import check_leakage, failure_text, judge_vector, leakage_bound, report_row
 from dalint.liberty.parse import LibertyError
 from dalint.measure.leakage import leakage_power, settled_leakage_power
 from dalint.measure.timing import MeasureError
@@ -211,6 +212,32 @@ def test_floor_bound(difference, passed, sign):
     checked, rows = rows_of("clean.lib", dict(WRITTEN, **{"A&B": 30e-12 + sign * difference}))
     assert rows["A&B"]["bound"] == pytest.approx(9e-12, rel=1e-9, abs=0)
     assert rows["A&B"]["passed"] is passed
+
+
+# Each pair differs by exactly its bound in binary. 5 % of 20 * 2^-36 W (291 pW) is 2^-36 W (14.55 pW), past
+# the 9 pW floor, and 18 pW lies the floor itself away from 9 pW.
+AT_THE_BOUND = [(20 * 2.0**-36, 21 * 2.0**-36), (20 * 2.0**-36, 19 * 2.0**-36),
+                (9e-12, 18e-12), (18e-12, 9e-12)]
+
+
+def judged(second, written):
+    # a leakage unit of one watt keeps the written value exactly as given
+    cell = SimpleNamespace(name=NOR2, leakage=[SimpleNamespace(when="A&!B", value=written)])
+    return judge_vector(cell, State((("A", 1), ("B", 0))), second, SimpleNamespace(voltage=1.8, leakage_unit=1.0))
+
+
+@pytest.mark.parametrize("second, written", AT_THE_BOUND)
+def test_difference_exactly_at_the_bound_passes(second, written):
+    row = judged(second, written)
+    assert row["ratio"] == 1.0
+    assert row["passed"]
+
+
+@pytest.mark.parametrize("second, written", AT_THE_BOUND)
+def test_difference_just_past_the_bound_fails(second, written):
+    row = judged(second, math.nextafter(written, math.inf if written > second else -math.inf))
+    assert row["ratio"] > 1.0
+    assert not row["passed"]
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -3,7 +3,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from dalint.characterise import CALIBRATION_LOADS, Limits, calibration_curves, edge_delay, judge, other
+from dalint.characterise import (CALIBRATION_LOADS, UNSEEN_PER_TABLE, Limits, calibration_curves, edge_delay, judge,
+                                 other, unseen_draw)
 from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
 from dalint.measure.capacitance import agreement, matched_capacitance, pin_charge
 from dalint.measure.timing import MeasureError, TripPoints, delay_and_slew, probes, trip_points
@@ -106,6 +107,31 @@ def test_gate_refuses_nan_and_empty():
         judge(LIMITS, [np.nan], [1e-12], [(1e-10, 1e-15)], [1e-12], [1e-12])
     with pytest.raises(MeasureError):
         judge(LIMITS, [], [], [], [], [])
+
+
+# Unseen draw
+
+SLEW_INDEX = np.array([0.01, 0.05, 0.2, 0.6, 1.5]) * 1e-9
+LOAD_INDEX = np.array([0.5, 2.0, 8.0, 30.0]) * 1e-15
+
+
+def interval(index, value):
+    """The interval a value lies strictly inside, or None on a grid value or outside the index."""
+    for k in range(len(index) - 1):
+        if index[k] < value < index[k + 1]:
+            return k
+    return None
+
+
+@pytest.mark.parametrize("name", [f"nokit_1/tt_025C_1v80/Y/A/negative_unate/{edge}" for edge in ("rise", "fall")]
+                         + [f"nokit_2/tt_025C_1v80/X/B/positive_unate/{edge}" for edge in ("rise", "fall")])
+def test_unseen_draw_is_four_points_off_the_grid_three_in_a_last_interval(name):
+    draw = unseen_draw(name, SLEW_INDEX, LOAD_INDEX)
+    assert len(draw) == UNSEEN_PER_TABLE == 4
+    intervals = [(interval(SLEW_INDEX, x), interval(LOAD_INDEX, y)) for x, y in draw]
+    assert all(i is not None and j is not None for i, j in intervals), draw
+    last = [i == len(SLEW_INDEX) - 2 or j == len(LOAD_INDEX) - 2 for i, j in intervals]
+    assert all(last[:3]), intervals
 
 
 # Capacitance
