@@ -162,6 +162,7 @@ def time_one_chain(args) -> int:
     from .qa import check_netlists, ensure_extracted, read_limits
 
     try:
+        check_wires((args.wire_cap,))
         kit = find_kit()
         corner = parse_corner(args.corner)
         liberty = kit.liberty(args.corner)
@@ -170,7 +171,6 @@ def time_one_chain(args) -> int:
         cell = read_cell(liberty, full_name(args.cell))
         check_kit_cell(cell)
         chain = define_chain(cell, args.input, args.output, args.state, args.stages)
-        check_wires((args.wire_cap,))
         library = args.library or args.build / "lib" / args.corner / f"dalint__{args.corner}.lib"
         if not library.is_file():
             raise ChainError(f"{library}: library missing (run dalint qa first, or name one with --library)")
