@@ -296,8 +296,13 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
         print("chains: not run (--no-chains)", flush=True)
         return run
     started = time.monotonic()
-    if plans:
-        for verdict in time_chains(plans, [rows for rows, in chain_rows], library, build,
+    written_names = {result.name for result in results}
+    timed = [(plan, rows) for plan, (rows,) in zip(plans, chain_rows) if plan[0].cell.name in written_names]
+    for setup, chain in plans:
+        if setup.cell.name not in written_names:
+            print(f"chain {chain.name}: not timed, the cell is left out of the library", flush=True)
+    if timed:
+        for verdict in time_chains([plan for plan, _ in timed], [rows for _, rows in timed], library, build,
                                    progress=lambda text: print(text, flush=True)):
             if not verdict["passed"]:
                 run.check_failures.append(failure_text(verdict))
