@@ -1,5 +1,6 @@
 """Timing arcs, side states and holding states from Liberty output functions."""
 
+import functools
 import itertools
 import re
 from dataclasses import dataclass
@@ -170,6 +171,7 @@ class _Parser:
         self.fail(f"missing operand before {symbol!r} at column {column}")
 
 
+@functools.lru_cache(maxsize=4096)
 def parse_function(text: str) -> Expr:
     return Expr(text, _Parser(text).parse())
 

@@ -59,6 +59,7 @@ class Setup:
     driver_netlist: Path
     limits: Limits
     arcs: list[Arc] = field(default_factory=list)
+    edge_times: dict = field(default_factory=dict, repr=False, compare=False)
 
     @property
     def vdd(self) -> float:
@@ -246,6 +247,13 @@ def kit_index(setup: Setup, arc: Arc, output_edge: str) -> tuple[np.ndarray, np.
 
 def kit_edge_time(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
     """The kit's delay plus slew of an edge; it sizes windows and nothing else."""
+    key = (arc, output_edge, slew, load)
+    if key not in setup.edge_times:
+        setup.edge_times[key] = _kit_edge_time(setup, arc, output_edge, slew, load)
+    return setup.edge_times[key]
+
+
+def _kit_edge_time(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
     group = kit_group(setup.cell, arc)
     scale = setup.header.time_unit
     guess = 0.0
