@@ -52,6 +52,7 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 | `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list; FILE is what `dalint qa --misses` writes, with its `# corner:` and `# cells:` lines |
 | `scripts/read_liberty.sh LIB ...` | OpenSTA and Yosys read each library without a warning |
 | `bench/ci_sample.py [--jobs N]` | the CI sample from an empty cache, with the run figures (a benchmark, not a test) |
+| `bench/side_by_side.py BEFORE [AFTER] [--jobs N]` | the CI sample of two commits from an empty cache at the same time, each pinned to N cores of its own, with both sets of run figures in one table (a benchmark, not a test) |
 
 ## Exit codes
 
