@@ -197,7 +197,7 @@ def _entries(block: list[str]) -> list[tuple[int, str, str, str]]:
         match = _IOPATH.fullmatch(line)
         if match:
             before = block[k - 1].strip() if k else ""
-            kind = "cond" if before.startswith("(COND ") and not before.startswith("(CONDELSE") else "bare"
+            kind = "cond" if before.startswith("(COND ") else "bare"
             found.append((k, match.group(2), match.group(3), kind))
     return found
 

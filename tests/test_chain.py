@@ -15,8 +15,8 @@ from dalint.kit import find_kit
 from dalint.liberty.read import read_cell
 from dalint.measure.path import path_delay
 from dalint.measure.timing import delay_and_slew, trip_points
-from dalint.opensta import (Report, chain_spef, chain_verilog, instance_name, read_back, read_report,
-                            run_chain)
+from dalint.opensta import (Report, chain_spef, chain_verilog, condelse, entry_counts, instance_name, read_back,
+                            read_report, run_chain)
 from dalint.spice.pool import Pool
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -225,6 +225,19 @@ def test_mux2i_select_chain_is_judged(mux2i_select_library, tmp_path):
         assert report.sdf.count("(COND ") == 2 * chain.count and report.sdf.count("(CONDELSE ") == 2 * chain.count
         for edge in ("rise", "fall"):
             assert abs(timed["sdf"][edge] - timed["delays"][edge]) <= 3 * 1e-6 * NS
+
+
+def test_condelse_only_where_the_pin_pair_has_cond_entries():
+    text = "\n".join([" (CELL", "  (INSTANCE stage1)", "    (COND B == 1'b0", "     (IOPATH A X (1::1) (2::2)))",
+                      "    (IOPATH A X (3::3) (4::4))", "    (IOPATH B X (5::5) (6::6))", " )",
+                      " (CELL", "  (INSTANCE stage2)", "    (IOPATH A X (7::7) (8::8))", " )"])
+    lines = condelse(text).split("\n")
+    assert lines[4] == "    (CONDELSE (IOPATH A X (3::3) (4::4)))"
+    assert lines[3] == "     (IOPATH A X (1::1) (2::2)))"
+    # B to X has no COND entry, and stage2 none of its own
+    assert lines[5] == "    (IOPATH B X (5::5) (6::6))" and lines[9] == "    (IOPATH A X (7::7) (8::8))"
+    assert entry_counts(condelse(text), "A", "X") == {"stage1": {"cond": 1, "condelse": 1, "bare": 0},
+                                                      "stage2": {"cond": 0, "condelse": 0, "bare": 1}}
 
 
 SDF_CASES = tomllib.loads((ROOT / "tests" / "cases" / "sdf" / "round_trip.toml").read_text())["case"]
