@@ -17,12 +17,13 @@ from .measure.timing import MeasureError
 from .netlist import NetlistError
 from .qa import DEFAULT_CELLS, DEFAULT_CORNER, QaError, run_qa
 from .spice.cache import CacheError
+from .spice.models import ModelError
 from .spice.ngspice import SpiceError
 from .spice.pool import PoolError, default_jobs
 
 
 STOPS = (QaError, KitError, HeaderError, LibertyError, FunctionError, MeasureError, NetlistError, SpiceError,
-         GateError, PoolError, CacheError)
+         ModelError, GateError, PoolError, CacheError)
 
 
 # exit codes
@@ -160,6 +161,7 @@ def time_one_chain(args) -> int:
     from .liberty.read import read_cell
     from .netlist import extracted
     from .qa import check_netlists, ensure_extracted, read_limits
+    from .spice.models import device_library, devices_of
 
     try:
         check_wires((args.wire_cap,))
@@ -176,7 +178,10 @@ def time_one_chain(args) -> int:
             raise ChainError(f"{library}: library missing (run dalint qa first, or name one with --library)")
         ensure_extracted(args.build, args.config, [cell.name, DRIVER])
         check_netlists(args.build, [cell])
-        setup = Setup(cell=cell, corner=corner, header=header, models=kit.models,
+        models = device_library(kit.models, corner.process,
+                                devices_of([extracted(args.build, cell.name), extracted(args.build, DRIVER)]),
+                                args.build / "models")
+        setup = Setup(cell=cell, corner=corner, header=header, models=models,
                       netlist=extracted(args.build, cell.name).resolve(),
                       driver_netlist=extracted(args.build, DRIVER).resolve(), limits=limits)
         verdicts = run_chains([(setup, chain)], library, args.build, args.jobs, wires=(args.wire_cap,),

@@ -25,6 +25,7 @@ from .liberty.header import read_header
 from .liberty.read import read_cell
 from .liberty.write import power_templates_of, templates_of, write_fragment, write_library, write_whole
 from .netlist import NetlistError, extracted
+from .spice.models import device_library, devices_of
 from .spice.pool import Pool, Unit, figures_line
 
 DEFAULT_CELLS = ["a2bb2oi_1", "mux2i_2", "fa_1", "xnor3_1", "nor4b_4", "clkinv_8"]
@@ -122,6 +123,9 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     check_netlists(build, kit_cells.values())
     run.stage("extract", started)
 
+    models = device_library(kit.models, corner.process, devices_of(extracted(build, name) for name in names + [DRIVER]),
+                            build / "models")
+
     fragments = []
     written: dict = dict(cells={})
     records = []
@@ -129,7 +133,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     setups = []
     for name in names:
         cell = kit_cells[name]
-        setup = Setup(cell=cell, corner=corner, header=header, models=kit.models,
+        setup = Setup(cell=cell, corner=corner, header=header, models=models,
                       netlist=extracted(build, name).resolve(),
                       driver_netlist=extracted(build, DRIVER).resolve(), limits=limits)
         setup.arcs = arcs_module.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, and K1 from the audit of the chains and their SDF. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, and T1 from the work on CI time. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - high
      - The SDF is written with default arcs on, and each bare entry of a pin pair that also has ``COND`` entries is rewritten as ``CONDELSE``. A second OpenSTA run reads it back, and every chain's path must come back within one SDF unit a stage, with default arcs on and off. A path that reads back as zero, a missing entry and a bare entry beside ``COND`` entries fail. A binate pin with one state a sense (``mux2i_2`` S) now gets a ``when`` group per sense as well, so every pin pair with more than one timing group carries ``COND`` entries.
      - ``tests/test_chain.py``: the ``xnor3_1`` chain reads back within 3 fs (one unit a stage), and the three edits of ``tests/cases/sdf/round_trip.toml`` (a bare zero entry after the ``COND`` entries, ``CONDELSE`` dropped, one ``COND`` entry missing) each fail. ``tests/test_state_groups.py``: ``mux2i_2`` S is written with a default and a ``when`` group per sense. The three CI chains in ``dalint qa``.
+   * - T1
+     - Each session spent 8 to 10 s reading the kit's whole model section, about 47 loads in a CI run (unit tests, the CI sample and the hot corner), or 400 to 500 s of two-core CPU. A model file cut down by hand could drop a parameter or an option that the kept devices read, and every number would change with it.
+     - medium
+     - The section is cut down by code, which keeps its ``.param`` lines, parameter files and global models whole and copies the used subcircuits line for line, and falls back to the whole library for any other device. A line of the section that it does not understand stops the run.
+     - ``tests/test_models.py``: the same ``clkinv_8`` timing and leakage points give equal raw results on both libraries at tt, ss and ff, and garbled libraries fail. The CI sample written from an empty cache with the cut-down models is the committed sample (the ``[[rebuilt]]`` check).

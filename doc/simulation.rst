@@ -8,7 +8,9 @@ Sessions
 
 A session is a process of our own, spawned with ``multiprocessing``, that owns one libngspice instance (``num_threads=1``), one run folder (``build/run/session-N/``) and one loaded circuit for its whole life. A circuit is the models' section, the netlists, the instances, a source per input and a load capacitor per output. Each point sets its values with ``alter`` and runs ``tran`` or ``op``, and every transient starts from its own operating point, so a point's result does not depend on the session that ran it or on what that session ran before.
 
-A process never loads a second circuit, because ngspice loads grow slower with every circuit a process has held, even after ``remcirc`` (5 s, 14 s and 27 s for three loads of one cell in a row). When a circuit has more queued points than free sessions and a place is free, the pool asks a loaded session of that circuit to fork. The child gets a run folder and a pipe of its own, and the pipe's other end is passed back to the pool over the parent session's pipe. A circuit therefore pays one model load however many sessions serve it. ``tests/test_pool.py`` runs 40 ``clkinv_8`` points in one freshly loaded session and again on four jobs with forked sessions, and the two sets of raw results must be equal.
+A process never loads a second circuit, because ngspice loads grow slower with every circuit a process has held, even after ``remcirc`` (5 s, 14 s and 27 s for three loads of one cell in a row). When a circuit has more queued points than free sessions and a place is free, the pool asks a loaded session of that circuit to fork. The child gets a run folder and a pipe of its own, and the pipe's other end is passed back to the pool over the parent session's pipe. A circuit therefore pays one model load however many sessions serve it.
+
+Most of a load is ngspice reading ``models_fet.spice``, which holds every transistor of the kit. ``dalint/spice/models.py`` writes each corner's section again into ``build/models/`` with only the subcircuits that the extracted netlists instantiate (``nfet_01v8`` and ``pfet_01v8_hvt`` for every cell so far), copied line for line, together with the section's ``.param`` lines, its parameter files and the global models with their scale option. The bipolar, diode, resistor, capacitor and legacy discrete models are left out. A load then takes about 0.06 s instead of 8 to 10 s. Where a netlist uses a device that is not a subcircuit of ``models_fet.spice``, the kit's whole library is used. The cut-down file holds everything it reads, so its own SHA-256 goes into the cache key. ``tests/test_models.py`` runs the same ``clkinv_8`` timing and leakage points on the whole and the cut-down library at tt, ss and ff, and the raw results must be equal. ``tests/test_pool.py`` runs 40 ``clkinv_8`` points in one freshly loaded session and again on four jobs with forked sessions, and the two sets of raw results must be equal.
 
 The pool keeps its sessions itself, keyed by circuit, because a ``concurrent.futures`` executor cannot send a point to the process that holds its circuit. It holds at most twice as many sessions as jobs, and at most ``jobs`` of them load or simulate at once. The parent process owns the cache. It looks every point up before it sends it, passes any cached trial along with the point, and writes every new row.
 

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import jinja2
 
+from .models import MARK
+
 TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
 
 
@@ -224,18 +226,26 @@ def folder_digest(path: str) -> str:
     return digest.hexdigest()
 
 
+def model_digest(path: str) -> str:
+    """A cut-down device library holds everything it reads; the kit's includes its folder."""
+    with open(path, "rb") as models:
+        if models.read(len(MARK)) == MARK.encode():
+            return file_digest(path)
+    return folder_digest(path)
+
+
 def point_key(point: Point, version: str) -> str:
     """Cache key: the standalone deck, the ngspice version and every file it reads.
 
     Netlist paths are taken out of the deck, since their contents are hashed anyway, so that a copy of
     the project and its build finds its runs in the copied cache."""
     deck = standalone_deck(point)
-    for path in (point.circuit.netlist, *point.circuit.extra_includes):
+    for path in (point.circuit.models, point.circuit.netlist, *point.circuit.extra_includes):
         deck = deck.replace(f'"{path}"', f'"{Path(path).name}"')
     digest = hashlib.sha256()
     digest.update(deck.encode())
     digest.update(version.encode())
-    digest.update(folder_digest(point.circuit.models).encode())
+    digest.update(model_digest(point.circuit.models).encode())
     for path in (point.circuit.netlist, *point.circuit.extra_includes):
         digest.update(file_digest(path).encode())
     return digest.hexdigest()
