@@ -10,6 +10,7 @@ from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
 from dalint.liberty.write import templates_of, write_fragment, write_library
+from dalint.spice.models import device_library, devices_of
 
 ROOT = Path(__file__).resolve().parent.parent
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
@@ -27,8 +28,10 @@ def extracted_setup(folder: Path, name: str, corner_name: str = "tt_025C_1v80") 
     corner = parse_corner(corner_name)
     liberty = kit.liberty(corner.name)
     cell = read_cell(liberty, name)
-    setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
-                  netlist=folder / f"{name}.spice", driver_netlist=folder / f"{INV}.spice", limits=Limits(5, 2))
+    netlists = [folder / f"{name}.spice", folder / f"{INV}.spice"]
+    models = device_library(kit.models, corner.process, devices_of(netlists), folder / "models")
+    setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=models,
+                  netlist=netlists[0], driver_netlist=netlists[1], limits=Limits(5, 2))
     setup.arcs = arcs.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})
     return setup
 
