@@ -73,6 +73,41 @@ Run figures
 
 The analysis seconds of the same points vary by up to 16 % between runs on this machine, so the efficiency is the better figure to compare. The seven model loads are one for the calibration and two for each cell. We have not measured where the eight-job run loses the rest. The calibration runs alone before the cells are admitted, and the last rounds of each cell hold few points, so cores wait in both.
 
+``bench/side_by_side.py`` runs the CI sample of two commits from an empty cache at the same time, each on two cores of its own, so that both see the same machine. The run of 2026-12-20 compared commit bf6a7e5 with commit f6de35c, which moved the chains and the energy balance into the characterisation pool, ran the chains' step test on one point a chain and cut the models down to the transistors used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bf6a7e5 (cores 0 and 1)
+     - f6de35c (cores 2 and 3)
+   * - ngspice runs simulated
+     - 5472
+     - 5490
+   * - model loads
+     - 7
+     - 13
+   * - analysis (s)
+     - 1858.6
+     - 2003.7
+   * - characterisation wall (s)
+     - 1007.5
+     - 1039.5
+   * - efficiency
+     - 0.92
+     - 0.96
+   * - energy balance stage (s)
+     - 46.7
+     - 0.2
+   * - chains stage (s)
+     - 184.4
+     - 1.3
+   * - all stages (s)
+     - 1240.2
+     - 1043.3
+
+The before run counts its characterisation pool only, and its chains (24 runs, half of them at half the step) and balance ran in pools of their own afterwards. The after run simulates 15 chain runs and the three balance runs inside the characterisation pool, and its 13 model loads took 15 s in all on a four-job run of the same commit, against 82 s for the seven loads before.
+
 Windows and convergence
 -----------------------
 
