@@ -106,7 +106,7 @@ The analysis seconds of the same points vary by up to 16 % between runs on this 
      - 1240.2
      - 1043.3
 
-The before run counts its characterisation pool only, and its chains (24 runs, half of them at half the step) and balance ran in pools of their own afterwards. The after run simulates 15 chain runs and the three balance runs inside the characterisation pool, and its 13 model loads took 15 s in all on a four-job run of the same commit, against 82 s for the seven loads before.
+The before run counts its characterisation pool only, and its chains (24 runs, half of them at half the step) and balance ran in pools of their own afterwards. The after run simulates 15 chain runs and the three balance runs inside the characterisation pool, and its 13 model loads took 13.5 s in all, against 80.4 s for the seven loads before.
 
 Windows and convergence
 -----------------------
