@@ -14,13 +14,21 @@ CLKINV = "sky130_fd_sc_hd__clkinv_8"
 INV = "sky130_fd_sc_hd__inv_1"
 
 
+def extract(folder: Path, name: str) -> None:
+    # signoff keeps its work folder under the checkout's build/signoff/ unless --out names one, and locks it,
+    # so two test workers extracting the same cell would stop each other there
+    command = ["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), name, "--to", str(folder),
+               "--out", str(folder / "signoff" / name)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"{' '.join(command)} exited {done.returncode}:\n{done.stdout}{done.stderr}", pytrace=False)
+
+
 def extracted_setup(folder: Path, name: str, corner_name: str = "tt_025C_1v80") -> Setup:
     """A cell on its extracted netlist, with the kit's inv_1 as driver."""
     if not (folder / f"{INV}.spice").is_file():
-        subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), INV, "--to", str(folder)],
-                       check=True, cwd=ROOT, capture_output=True)
-    subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), name, "--to", str(folder)],
-                   check=True, cwd=ROOT, capture_output=True)
+        extract(folder, INV)
+    extract(folder, name)
     kit = find_kit()
     corner = parse_corner(corner_name)
     liberty = kit.liberty(corner.name)
@@ -50,3 +58,5 @@ def nor4b_setup(extracted_folder):
 @pytest.fixture(scope="session")
 def fa_setup(extracted_folder):
     return extracted_setup(extracted_folder, "sky130_fd_sc_hd__fa_1")
+
+

@@ -179,7 +179,8 @@ def test_qa_misses_file_names_its_corner(tmp_path, monkeypatch):
 
     monkeypatch.setattr("dalint.cli.run_qa", run_qa)
     misses = tmp_path / "misses" / "latest"
-    assert main(["qa", "clkinv_8", "--corner", "tt_100C_1v80", "--misses", str(misses)]) == 0
+    assert main(["qa", "clkinv_8", "--corner", "tt_100C_1v80", "--build", str(tmp_path / "build"),
+                 "--misses", str(misses)]) == 0
     corner, cells, rows = read_misses(misses)
     assert corner == "tt_100C_1v80"
     assert cells == ["sky130_fd_sc_hd__clkinv_8"]
@@ -254,13 +255,13 @@ def test_damaged_cache(case, filled_cache, tmp_path):
         assert results == expected
 
 
-def test_cache_fault_stops_qa_with_one_line(monkeypatch, capsys):
+def test_cache_fault_stops_qa_with_one_line(tmp_path, monkeypatch, capsys):
     def run_qa(*args, **options):
         raise CacheError("build/cache/sim.sqlite: the row 0123456789ab holds no end; deleting the cache file makes "
                          "its runs simulate again")
 
     monkeypatch.setattr("dalint.cli.run_qa", run_qa)
-    assert main(["qa", "clkinv_8"]) == 2
+    assert main(["qa", "clkinv_8", "--build", str(tmp_path)]) == 2
     assert capsys.readouterr().err.splitlines() == [
         "dalint: build/cache/sim.sqlite: the row 0123456789ab holds no end; deleting the cache file makes its runs "
         "simulate again"]

@@ -4,14 +4,16 @@ from dalint.cli import main
 from dalint.qa import QaError, read_limits, run_qa
 
 
-def test_unknown_corner_stops_with_a_message(capsys):
-    assert main(["qa", "clkinv_8", "--corner", "nokit_025C_1v80"]) == 2
+def test_unknown_corner_stops_with_a_message(tmp_path, capsys):
+    assert main(["qa", "clkinv_8", "--corner", "nokit_025C_1v80", "--build", str(tmp_path / "build")]) == 2
     assert "nokit_025C_1v80" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
 
 
-def test_unknown_cell_stops_with_a_message(capsys):
-    assert main(["qa", "nokit_1"]) == 2
+def test_unknown_cell_stops_with_a_message(tmp_path, capsys):
+    assert main(["qa", "nokit_1", "--build", str(tmp_path / "build")]) == 2
     assert "nokit_1" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
 
 
 def test_check_without_a_record_fails(tmp_path, capsys):

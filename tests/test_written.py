@@ -108,8 +108,8 @@ def apply(case: dict, text: str) -> str:
 
 # Read back
 
-def test_untouched_library_reads_back_whole(build, capsys):
-    library, record = copy_build(build, build.parent / "untouched")
+def test_untouched_library_reads_back_whole(build, tmp_path, capsys):
+    library, record = copy_build(build, tmp_path / "untouched")
     assert check_read_back(library, json.loads(record.read_text())["written"]) == []
     assert main(["check", "--build", str(library.parents[2])]) == PASSED
     out = capsys.readouterr().out
@@ -240,12 +240,12 @@ def test_unknown_corner_on_check_stops(tmp_path, capsys):
     assert "xx_025C" in capsys.readouterr().err
 
 
-def test_crash_has_its_own_exit_code(monkeypatch, capsys):
+def test_crash_has_its_own_exit_code(tmp_path, monkeypatch, capsys):
     def broken(*args, **kwargs):
         raise ZeroDivisionError("planted in the test")
 
     monkeypatch.setattr("dalint.cli.run_qa", broken)
-    assert main(["qa", "clkinv_8"]) == CRASHED
+    assert main(["qa", "clkinv_8", "--build", str(tmp_path)]) == CRASHED
     err = capsys.readouterr().err
     assert "ZeroDivisionError" in err and "internal error" in err
     assert len({PASSED, MISSED, STOPPED, CRASHED}) == 4
