@@ -60,3 +60,24 @@ def fa_setup(extracted_folder):
     return extracted_setup(extracted_folder, "sky130_fd_sc_hd__fa_1")
 
 
+
+# skips fail
+def fail_skip(report) -> None:
+    # A test that cannot run has judged nothing, so it must not pass as a skip. An xfail is reported as a
+    # skip too, and keeps its outcome.
+    if report.skipped and not hasattr(report, "wasxfail"):
+        reason = report.longrepr[2] if isinstance(report.longrepr, tuple) else report.longrepr
+        report.outcome = "failed"
+        report.longrepr = f"{reason} (a test that cannot run fails)"
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    fail_skip(outcome.get_result())
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_make_collect_report(collector):
+    outcome = yield
+    fail_skip(outcome.get_result())
