@@ -60,7 +60,6 @@ def fa_setup(extracted_folder):
     return extracted_setup(extracted_folder, "sky130_fd_sc_hd__fa_1")
 
 
-
 # skips fail
 def fail_skip(report) -> None:
     # A test that cannot run has judged nothing, so it must not pass as a skip. An xfail is reported as a
