@@ -19,7 +19,8 @@ stage() {
     return $code
 }
 
-stage "unit tests" $PYTHON -m pytest -q -p no:cacheprovider tests || status=1
+# Whole files go to one worker, so a module's fixtures (a pool run, a filled cache) are built once.
+stage "unit tests" $PYTHON -m pytest -q -p no:cacheprovider -n "$JOBS" --dist loadfile tests || status=1
 stage "signoff extract" signoff extract signoff/dalint.toml || status=1
 stage "dalint qa" $PYTHON -m dalint.cli qa $CI_CELLS --jobs "$JOBS" --misses build/misses/tt_025C_1v80 || status=1
 stage "OpenSTA and Yosys read the library" bash scripts/read_liberty.sh build/lib/tt_025C_1v80/*.lib || status=1

@@ -15,6 +15,12 @@ make test      # install, unit tests, the CI sample through dalint qa and signof
 
 `make qa` writes `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib`, one fragment per cell under `build/fragments/`, and the reports under `build/reports/`. `make test` is what `.ci/run` calls.
 
+The unit tests run first in `make test`, spread over `JOBS` pytest-xdist workers (by default every core). Each worker takes whole test files, so the fixtures of a module are built once. Every test writes only under its own temporary folders, and that includes the work folder of `signoff extract` (given with `--out`, because signoff otherwise locks one under `build/signoff/`). A skipped test fails the run, because it has judged nothing. The one expected failure in `tests/test_energy_bench.py` stands in `signoff/pending` and stays an xfail. To run the unit tests alone on two cores:
+
+```
+python3 -m pytest -q -p no:cacheprovider -n 2 --dist loadfile tests
+```
+
 ## Tools the project needs
 
 | tool | use |
@@ -22,7 +28,7 @@ make test      # install, unit tests, the CI sample through dalint qa and signof
 | ngspice 45 and `libngspice` | every simulation, loaded through ctypes |
 | `signoff` | `signoff extract` writes the extracted netlists we characterise; `signoff run` signs off the written Liberty |
 | OpenSTA (`sta`) and Yosys | must read every library we write |
-| Python 3.11 with numpy, jinja2 and pytest | the package and its tests |
+| Python 3.11 with numpy, jinja2, pytest and pytest-xdist | the package and its tests |
 
 ## How a cell is characterised
 
