@@ -17,13 +17,21 @@ CLKINV = "sky130_fd_sc_hd__clkinv_8"
 INV = "sky130_fd_sc_hd__inv_1"
 
 
+def extract(folder: Path, name: str) -> None:
+    # signoff keeps its work folder under the checkout's build/signoff/ unless --out names one, and locks it,
+    # so two test workers extracting the same cell would stop each other there
+    command = ["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), name, "--to", str(folder),
+               "--out", str(folder / "signoff" / name)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"{' '.join(command)} exited {done.returncode}:\n{done.stdout}{done.stderr}", pytrace=False)
+
+
 def extracted_setup(folder: Path, name: str, corner_name: str = "tt_025C_1v80") -> Setup:
     """A cell on its extracted netlist, with the kit's inv_1 as driver."""
     if not (folder / f"{INV}.spice").is_file():
-        subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), INV, "--to", str(folder)],
-                       check=True, cwd=ROOT, capture_output=True)
-    subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "dalint.toml"), name, "--to", str(folder)],
-                   check=True, cwd=ROOT, capture_output=True)
+        extract(folder, INV)
+    extract(folder, name)
     kit = find_kit()
     corner = parse_corner(corner_name)
     liberty = kit.liberty(corner.name)
@@ -80,3 +88,25 @@ def mux2i_select_library(tmp_path_factory):
     path = folder / "dalint__tt_025C_1v80.lib"
     write_library(path, header, "dalint__tt_025C_1v80", [fragment], templates_of([result]))
     return path, found
+
+
+# skips fail
+def fail_skip(report) -> None:
+    # A test that cannot run has judged nothing, so it must not pass as a skip. An xfail is reported as a
+    # skip too, and keeps its outcome.
+    if report.skipped and not hasattr(report, "wasxfail"):
+        reason = report.longrepr[2] if isinstance(report.longrepr, tuple) else report.longrepr
+        report.outcome = "failed"
+        report.longrepr = f"{reason} (a test that cannot run fails)"
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    fail_skip(outcome.get_result())
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_make_collect_report(collector):
+    outcome = yield
+    fail_skip(outcome.get_result())
