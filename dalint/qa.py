@@ -84,7 +84,9 @@ def ensure_extracted(build: Path, config: Path, cells: list[str]) -> None:
     missing = [cell for cell in cells if not (build / "extracted" / f"{cell}.spice").is_file()]
     if not missing:
         return
-    command = ["signoff", "extract", str(config), *missing, "--to", str(build / "extracted")]
+    # signoff's own work folder goes inside the build too, so that two builds never share it
+    command = ["signoff", "extract", str(config), *missing, "--to", str(build / "extracted"),
+               "--out", str(build / "signoff" / "extract")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise QaError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
