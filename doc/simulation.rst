@@ -263,7 +263,7 @@ A binate pin whose senses each have one state (``mux2i_2`` S) would have two def
 CI sample
 ~~~~~~~~~
 
-The table gives the three chains of the CI sample, 11 stages each, timed on the committed library of commit c7776b5 (charge-over-swing capacitance and per-state groups) by ``dalint qa`` at commit 7678ee8 on 2026-12-19. A negative error means that OpenSTA is faster than ngspice.
+The table gives the three chains of the CI sample, 11 stages each, from ``dalint qa clkinv_8 xnor3_1 nor4b_4`` at commit f6de35c on 2026-12-20, run from an empty cache on four jobs. Every path also read back from its SDF within one unit a stage, with default arcs on and off. The same figures came from the committed library of commit c7776b5 at commit 7678ee8 on 2026-12-19, when the ``xnor3_1`` round trip was not yet judged. A negative error means that OpenSTA is faster than ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +347,7 @@ The table gives the three chains of the CI sample, 11 stages each, timed on the 
      - 2322.01
      - +2.29 %
 
-With the delay-matching capacitance of the earlier library the ``clkinv_8`` chains read 8.3 % to 8.7 % fast, because A's ``fall_capacitance`` (15.82 fF against 22.15 fF) put too light a load on every stage. The 24 chain points took 294 s of analysis and 107 s of wall time on four jobs, most of it in the runs at half the step.
+With the delay-matching capacitance of the earlier library the ``clkinv_8`` chains read 8.3 % to 8.7 % fast, because A's ``fall_capacitance`` (15.82 fF against 22.15 fF) put too light a load on every stage. At commit 7678ee8 every chain point also ran at half the step, and the 24 chain points took 294 s of analysis and 107 s of wall time on four jobs in a pool of their own. Now one point a chain runs at half the step, and the 15 runs share the characterisation pool.
 
 
 Energy balance
