@@ -82,12 +82,16 @@ def mux2i_select_library(tmp_path_factory):
             result.tables.append(Table(arc, edge, index_1, index_2, delay[0], delay[0] / 2, np.zeros((3, 3), int),
                                        1.0, delay, delay / 2))
     result.capacitance = {pin: {"rise": 2e-15, "fall": 2e-15} for pin in cell.inputs}
-    folder = tmp_path_factory.mktemp("mux2i")
-    fragment = folder / "mux2i_2.lib"
+    return library_of(tmp_path_factory.mktemp("mux2i"), cell, header, result), found
+
+
+def library_of(folder: Path, cell, header, result) -> Path:
+    """A tt library of one cell written from made-up results."""
+    fragment = folder / f"{cell.name.removeprefix('sky130_fd_sc_hd__')}.lib"
     write_fragment(fragment, cell, header, result)
     path = folder / "dalint__tt_025C_1v80.lib"
     write_library(path, header, "dalint__tt_025C_1v80", [fragment], templates_of([result]))
-    return path, found
+    return path
 
 
 # skips fail

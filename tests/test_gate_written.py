@@ -9,7 +9,8 @@ from dalint.checks.gate import GateError, check_written, load_records
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
-from dalint.liberty.write import templates_of, write_fragment, write_library
+
+from conftest import library_of
 
 CORNER = parse_corner("tt_025C_1v80")
 LIMITS = Limits(5, 2)
@@ -27,12 +28,7 @@ def library(tmp_path_factory):
     delay = 20e-12 + 0.3 * index_1[:, None] + 4000 * index_2[None, :] + 1e12 * index_1[:, None] * index_2[None, :]
     result.tables.append(Table(arc, "rise", index_1, index_2, delay, delay / 2, np.zeros((3, 3), int), 1.0))
     result.capacitance = {"A": {"rise": 20e-15, "fall": 18e-15}}
-    folder = tmp_path_factory.mktemp("gate")
-    fragment = folder / "clkinv_8.lib"
-    write_fragment(fragment, cell, header, result)
-    path = folder / "dalint__tt_025C_1v80.lib"
-    write_library(path, header, "dalint__tt_025C_1v80", [fragment], templates_of([result]))
-    return path, header
+    return library_of(tmp_path_factory.mktemp("gate"), cell, header, result), header
 
 
 def record(delay, slew):
