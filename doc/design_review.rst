@@ -198,7 +198,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - The SDF is written with default arcs on, and each bare entry of a pin pair that also has ``COND`` entries is rewritten as ``CONDELSE``. A second OpenSTA run reads it back, and every chain's path must come back within one SDF unit a stage, with default arcs on and off. A path that reads back as zero, a missing entry and a bare entry beside ``COND`` entries fail. A binate pin with one state a sense (``mux2i_2`` S) now gets a ``when`` group per sense as well, so every pin pair with more than one timing group carries ``COND`` entries.
      - ``tests/test_chain.py``: the ``xnor3_1`` chain reads back within 3 fs (one unit a stage), and the three edits of ``tests/cases/sdf/round_trip.toml`` (a bare zero entry after the ``COND`` entries, ``CONDELSE`` dropped, one ``COND`` entry missing) each fail. ``tests/test_state_groups.py``: ``mux2i_2`` S is written with a default and a ``when`` group per sense. The three CI chains in ``dalint qa``.
    * - T1
-     - Each session spent 8 to 10 s reading the kit's whole model section, about 47 loads in a CI run (unit tests, the CI sample and the hot corner), or 400 to 500 s of two-core CPU. A model file cut down by hand could drop a parameter or an option that the kept devices read, and every number would change with it.
+     - Each session spent 8 to 10 s reading the kit's whole model section. The seven loads of the CI sample took 80.4 s (side-by-side benchmark of 2026-12-20), and the unit tests, which load models in nearly every pool, took 327 s on one process in the two-core CI of commit bf6a7e5. A cut-down model file that dropped a parameter or an option that the kept devices read would change every number.
      - medium
      - The section is cut down by code, which keeps its ``.param`` lines, parameter files and global models whole and copies the used subcircuits line for line, and falls back to the whole library for any other device. A line of the section that it does not understand stops the run.
      - ``tests/test_models.py``: the same ``clkinv_8`` timing and leakage points give equal raw results on both libraries at tt, ss and ff, and garbled libraries fail. The CI sample written from an empty cache with the cut-down models is the committed sample (the ``[[rebuilt]]`` check).
