@@ -125,8 +125,8 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     check_netlists(build, kit_cells.values())
     run.stage("extract", started)
 
-    models = device_library(kit.models, corner.process, devices_of(extracted(build, name) for name in names + [DRIVER]),
-                            build / "models")
+    netlists = [extracted(build, name) for name in names + [DRIVER]]
+    models = device_library(kit.models, corner.process, devices_of(netlists), build / "models")
 
     fragments = []
     written: dict = dict(cells={})

@@ -228,17 +228,20 @@ def folder_digest(path: str) -> str:
 
 def model_digest(path: str) -> str:
     """A cut-down device library holds everything it reads; the kit's includes its folder."""
+    return file_digest(path) if _cut_down(path, Path(path).stat().st_mtime_ns) else folder_digest(path)
+
+
+@lru_cache(maxsize=None)
+def _cut_down(path: str, mtime: int) -> bool:
     with open(path, "rb") as models:
-        if models.read(len(MARK)) == MARK.encode():
-            return file_digest(path)
-    return folder_digest(path)
+        return models.read(len(MARK)) == MARK.encode()
 
 
 def point_key(point: Point, version: str) -> str:
     """Cache key: the standalone deck, the ngspice version and every file it reads.
 
-    Netlist paths are taken out of the deck, since their contents are hashed anyway, so that a copy of
-    the project and its build finds its runs in the copied cache."""
+    Model and netlist paths are taken out of the deck, since their contents are hashed anyway, so that a
+    copy of the project and its build finds its runs in the copied cache."""
     deck = standalone_deck(point)
     for path in (point.circuit.models, point.circuit.netlist, *point.circuit.extra_includes):
         deck = deck.replace(f'"{path}"', f'"{Path(path).name}"')
