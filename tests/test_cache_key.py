@@ -1,4 +1,8 @@
+import os
+from dataclasses import replace
+
 from dalint.spice.bench import Circuit, Point, folder_digest, point_key
+from dalint.spice.models import MARK
 
 
 def point(tmp_path, netlist_text="* cell\n", netlist_folder=None):
@@ -34,3 +38,19 @@ def test_key_does_not_follow_the_netlist_folder(tmp_path):
     (tmp_path / "copy").mkdir()
     assert point_key(point(tmp_path), "ngspice-45") == point_key(point(tmp_path, netlist_folder=tmp_path / "copy"),
                                                                  "ngspice-45")
+
+
+def test_cut_down_models_key_on_their_own_file(tmp_path):
+    folder = tmp_path / "cut"
+    folder.mkdir()
+    cut = folder / "sky130_tt_0.lib.spice"
+    cut.write_text(f"{MARK}: test\n.lib tt\n.endl tt\n")
+    base = point(tmp_path)
+    moved = replace(base, circuit=replace(base.circuit, models=str(cut)))
+    first = point_key(moved, "ngspice-45")
+    # another section's file beside it changes nothing
+    (folder / "sky130_ss_0.lib.spice").write_text(f"{MARK}: other\n.lib ss\n.endl ss\n")
+    assert point_key(moved, "ngspice-45") == first
+    cut.write_text(f"{MARK}: test\n.lib tt\n.param a=2\n.endl tt\n")
+    os.utime(cut, ns=(1, 1))
+    assert point_key(moved, "ngspice-45") != first
