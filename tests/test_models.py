@@ -1,4 +1,5 @@
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -28,6 +29,12 @@ def test_cut_down_section_holds_the_devices_and_the_parameters(kit_library, tmp_
     assert device_library(kit_library, "tt", devices, tmp_path) == path
     assert device_library(kit_library, "ss", devices, tmp_path) != path
     assert len(list(tmp_path.iterdir())) == 2
+
+
+def test_cut_down_library_path_is_absolute(kit_library, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path = device_library(kit_library, "tt", ["sky130_fd_pr__nfet_01v8"], Path("build") / "models")
+    assert path.is_absolute() and path.is_file()
 
 
 def test_device_outside_the_fet_models_keeps_the_whole_library(kit_library, tmp_path):

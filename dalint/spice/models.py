@@ -92,7 +92,8 @@ def device_library(library: Path, section: str, devices: list[str], folder: Path
 
     content = "\n".join(text) + "\n"
     digest = hashlib.sha256(content.encode()).hexdigest()[:12]
-    target = Path(folder) / f"sky130_{section}_{digest}.lib.spice"
+    # sessions run in folders of their own, so the path must not be relative
+    target = Path(folder).resolve() / f"sky130_{section}_{digest}.lib.spice"
     if not target.is_file() or target.read_text() != content:
         target.parent.mkdir(parents=True, exist_ok=True)
         partial = target.with_suffix(".partial")
