@@ -80,7 +80,7 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 | `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
 | `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance |
-| `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache and session pool |
+| `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache, session pool and the cut-down model library |
 | `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement (timing, capacitance, energy, leakage), grid refinement, energy jobs and the gates |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA runs and the SDF round trip |
 | `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate, the energy balance and the pending-list check |
