@@ -64,7 +64,8 @@ def device_library(library: Path, section: str, devices: list[str], folder: Path
     Where a device is not a subcircuit of models_fet.spice, the kit's library is returned as it is."""
     library = Path(library)
     lines = section_lines(library, section)
-    text = [f"{MARK}: section {section} of {library}, cut down by dalint/spice/models.py to "
+    # the kit's folder stays out of the text, so that the cache keys do not follow where the kit lies
+    text = [f"{MARK}: section {section} of {library.name}, cut down by dalint/spice/models.py to "
             f"{', '.join(devices)}; do not edit", f".lib {section}"]
     found = False
     for line in lines:
