@@ -8,6 +8,7 @@ import traceback
 from pathlib import Path
 
 from .arcs import FunctionError
+from .findings import FindingsError
 from .checks.gate import GateError
 from .kit import KitError, full_name
 from .liberty.header import HeaderError
@@ -23,7 +24,7 @@ from .spice.pool import PoolError, default_jobs
 
 
 STOPS = (QaError, KitError, HeaderError, LibertyError, FunctionError, MeasureError, NetlistError, SpiceError,
-         ModelError, GateError, PoolError, CacheError)
+         ModelError, GateError, PoolError, CacheError, FindingsError)
 
 
 # exit codes
@@ -75,7 +76,17 @@ def command(argv: list[str] | None = None) -> int:
     chain.add_argument("--config", type=Path, default=Path("signoff/dalint.toml"))
     chain.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
 
+    report = commands.add_parser("report", help="compare the shipped tables with the written library")
+    report.add_argument("cells", nargs="*", help="default: every cell of the written library")
+    report.add_argument("--corner", default=DEFAULT_CORNER)
+    report.add_argument("--build", type=Path, default=Path("build"))
+    report.add_argument("--library", type=Path, help="default: the library written in the build folder")
+    report.add_argument("--shipped", type=Path, help="default: the kit's Liberty file of the corner")
+    report.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
+
     args = parser.parse_args(argv)
+    if args.command == "report":
+        return findings_report(args)
     if args.command == "check":
         return check_written_library(args)
     if args.command == "chain":
@@ -151,6 +162,29 @@ def check_written_library(args) -> int:
     power_missed = sum(not row["passed"] for row in power)
     print(f"dalint check: {len(power)} energy tables, {power_missed} miss")
     return MISSED if missed or power_missed else PASSED
+
+
+def findings_report(args) -> int:
+    from .findings import library_cells, write_report
+    from .kit import find_kit, parse_corner
+    from .qa import read_limits
+
+    try:
+        corner = parse_corner(args.corner)
+        library = args.library or args.build / "lib" / args.corner / f"dalint__{args.corner}.lib"
+        shipped = args.shipped or find_kit().liberty(args.corner)
+        limits = read_limits(args.limits)
+        if not library.is_file():
+            raise FindingsError(f"{library}: our library missing (run dalint qa first, or name one with --library)")
+        cells = args.cells or library_cells(library)
+        folder = args.build / "reports" / args.corner
+        found = write_report(cells, corner, shipped, library, folder, limits)
+    except (OSError,) + STOPS as error:
+        print(f"dalint report: {error}", file=sys.stderr)
+        return STOPPED
+    compared = sum(row.compared for cell in found for row in cell.rows)
+    print(f"dalint report: {compared} shipped entries of {len(found)} cells compared, in {folder / 'findings.md'}")
+    return PASSED
 
 
 def time_one_chain(args) -> int:

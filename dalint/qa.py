@@ -15,6 +15,7 @@ from .characterise import (DRIVER, Limits, Setup, bench_ports, calibration, cell
                            driver_circuit, driver_ports, energy_gate, hidden_groups, internal_groups, kit_index)
 from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
+from .findings import write_report
 from .grid import EnergyOutcome, arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
 from .checks.gate import check_written
@@ -297,6 +298,13 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                                          + "".join(f"; {problem}" for problem in row["problems"])))
     write_whole(build / "reports" / corner_name / "qa.json", json.dumps(report, indent=1))
     run.stage("energy balance", started)
+
+    started = time.monotonic()
+    found = write_report(names, corner, liberty, library, build / "reports" / corner_name, limits)
+    compared = sum(row.compared for cell in found for row in cell.rows)
+    print(f"findings: {compared} shipped entries compared, in {build / 'reports' / corner_name / 'findings.md'}",
+          flush=True)
+    run.stage("findings", started)
 
     if not chains:
         print("chains: not run (--no-chains)", flush=True)
