@@ -93,6 +93,8 @@ class Finding:
     best_state: str = ""
     best_value: float | None = None
     note: str = ""
+    raw_shipped: float | None = None
+    ours_when: tuple[str, ...] = ()
 
     @property
     def compared(self) -> bool:
@@ -199,7 +201,8 @@ class Compare:
         yield from np.ndindex(np.asarray(table.values).shape)
 
     def table_rows(self, label: dict, kind: str, quantity: str, table, shipped: np.ndarray, measured: np.ndarray,
-                   cause: str, states: dict[str, np.ndarray], note: str = "") -> None:
+                   cause: str, states: dict[str, np.ndarray], ours_when: tuple[str, ...], note: str = "",
+                   raw: np.ndarray | None = None) -> None:
         best = ""
         if states:
             best, _ = causes.best_match({when: percent(shipped, values) for when, values in states.items()})
@@ -217,7 +220,8 @@ class Compare:
             self.row(**label, kind=kind, quantity=quantity, position=tuple(int(k) for k in position),
                      index=self.index_of(table, position), shipped=shipped_value, measured=measured_value,
                      cause=reason, best_state=best,
-                     best_value=float(states[best][position]) if best else None, note=note)
+                     best_value=float(states[best][position]) if best else None, note=note,
+                     raw_shipped=float((shipped if raw is None else raw)[position]), ours_when=ours_when)
 
     def missing(self, label: dict, kinds, quantity: str, note: str, shipped: bool = True) -> None:
         for kind, table in kinds:
@@ -277,7 +281,7 @@ class Compare:
                 if side:
                     found[kind] = f"{causes.SIDE_STATE}: matches when {side}"
             self.table_rows(dict(label, table=kind), kind, "time", group.tables[kind], shipped[kind], measured[kind],
-                            found.get(kind, ""), by_state[kind])
+                            found.get(kind, ""), by_state[kind], (target.when or "",))
 
     def our_timing(self, pin: str, related: str, sense: str):
         if self.ours is None or pin not in self.ours.pins:
@@ -329,6 +333,7 @@ class Compare:
             return
 
         shipped, states = {}, {}
+        ours_when = tuple(candidate.when or "" for candidate in ours)
         for table in POWER_TABLES:
             where = self.where(f"{what}: {table}")
             shipped[table] = np.asarray(group.tables[table].values, dtype=float) * self.units.energy
@@ -340,6 +345,7 @@ class Compare:
                  for table in POWER_TABLES}
 
         rise_table = group.tables["rise_power"]
+        raw = dict(shipped)
         note = ""
         if output and rise_table.index_2 is not None:
             loads = np.asarray(rise_table.index_2, dtype=float) * self.units.capacitance
@@ -362,13 +368,14 @@ class Compare:
             found = {table: causes.SWAPPED for table in POWER_TABLES}
         for table in POWER_TABLES:
             self.table_rows(dict(label, table=table), kind, "energy", group.tables[table], shipped[table],
-                            measured[table], found.get(table, ""), named[table], note)
+                            measured[table], found.get(table, ""), named[table], ours_when, note, raw[table])
 
         if output:
-            total = shipped["rise_power"] + shipped["fall_power"]
+            total = raw["rise_power"] + raw["fall_power"]
             total_states = {when: states["rise_power"][when] + states["fall_power"][when] for when in named["rise_power"]}
             self.table_rows(dict(label, table="rise_power+fall_power"), "output energy, rise plus fall", "energy",
-                            rise_table, total, measured["rise_power"] + measured["fall_power"], "", total_states)
+                            rise_table, total, measured["rise_power"] + measured["fall_power"], "", total_states,
+                            ours_when)
 
     def unmatched_power(self) -> None:
         if self.ours is None:
@@ -416,7 +423,7 @@ class Compare:
                 cause = causes.DEVICE_MODELS if modelled else causes.UNEXPLAINED
             self.row(**label, when=entry.when or "", table="leakage_power", kind="leakage", quantity="power",
                      shipped=shipped, measured=value, cause=cause, best_state=other or "",
-                     best_value=by_name[other] if other else None)
+                     best_value=by_name[other] if other else None, raw_shipped=shipped, ours_when=(names[key],))
 
         if self.shipped.cell_leakage_power is not None:
             shipped = self.shipped.cell_leakage_power * self.units.power
@@ -427,7 +434,7 @@ class Compare:
                 value = self.ours.cell_leakage_power * self.our_units.power
                 cause = causes.AGREES if self.bounds.agrees("power", shipped, value) else causes.UNEXPLAINED
                 self.row(**label, when="", table="cell_leakage_power", kind="leakage", quantity="power",
-                         shipped=shipped, measured=value, cause=cause)
+                         shipped=shipped, measured=value, cause=cause, raw_shipped=shipped)
 
     def capacitance(self) -> None:
         pairs = []
@@ -452,7 +459,7 @@ class Compare:
                 cause = causes.AGREES
             else:
                 cause = causes.DEVICE_MODELS if modelled else causes.UNEXPLAINED
-            self.row(**label, measured=value, cause=cause)
+            self.row(**label, measured=value, cause=cause, raw_shipped=label["shipped"])
 
 
 def percent(shipped, measured):
@@ -515,7 +522,7 @@ def shown(value: float | None, quantity: str) -> str:
 
 
 COLUMNS = ("cell", "pin", "related_pin", "timing_sense", "when", "table", "class", "i", "j", "index_1", "index_1_unit",
-           "index_2", "index_2_unit", "shipped", "measured", "unit", "error", "error_pct", "cause", "best_state",
+           "index_2", "index_2_unit", "shipped", "shipped_in_file", "measured", "unit", "error", "error_pct", "cause", "best_state",
            "best_state_value", "note")
 
 
@@ -535,7 +542,7 @@ def csv_text(rows: list[Finding]) -> str:
         percent_error = row.error_pct
         writer.writerow([row.cell.removeprefix(CELL_PREFIX), row.pin, row.related_pin, row.sense, row.when, row.table,
                          row.kind, *position, *index, shown(row.shipped, row.quantity),
-                         shown(row.measured, row.quantity), UNITS[row.quantity][0], shown(row.error, row.quantity),
+                         shown(row.raw_shipped, row.quantity), shown(row.measured, row.quantity), UNITS[row.quantity][0], shown(row.error, row.quantity),
                          "" if percent_error is None else f"{percent_error:.4g}", row.cause, row.best_state,
                          shown(row.best_value, row.quantity), row.note])
     return out.getvalue()
