@@ -171,3 +171,35 @@ def test_qa_stops_on_a_bad_netlist(bad_kit, liberty, capsys):
         path.write_text(text)
     stopped(capsys, qa_arguments(build), netlists[0])
     assert sorted(build.rglob("*")) == sorted([extracted, *netlists])
+
+
+# the findings report stops on a bad kit cell and leaves no report behind
+
+SAMPLE = TESTS.parent / "liberty" / "tt_025C_1v80" / "dalint__tt_025C_1v80.lib"
+
+
+@pytest.mark.parametrize("case", cases("findings.toml"))
+def test_findings_report_stops(tmp_path, liberty, capsys, case):
+    path = kit_copy(liberty, tmp_path, case)
+    build = tmp_path / "build"
+    folder = build / "reports" / TT.name
+    folder.mkdir(parents=True)
+    (folder / "findings.csv").write_text("an earlier report\n")
+    argv = ["report", "clkinv_8", "xnor3_1", "--build", str(build), "--library", str(SAMPLE), "--shipped", str(path),
+            "--limits", str(TESTS.parent / "signoff" / "dalint.limits.toml")]
+    assert main(argv) == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1
+    assert str(path) in lines[0]
+    for words in case["says"]:
+        assert words in lines[0]
+    assert not any(folder.iterdir())
+
+
+def test_findings_report_runs_on_the_kit_as_it_is(tmp_path, liberty, capsys):
+    build = tmp_path / "build"
+    argv = ["report", "clkinv_8", "xnor3_1", "--build", str(build), "--library", str(SAMPLE),
+            "--limits", str(TESTS.parent / "signoff" / "dalint.limits.toml")]
+    assert main(argv) == 0
+    folder = build / "reports" / TT.name
+    assert (folder / "findings.csv").is_file() and (folder / "findings.md").is_file()

@@ -1,0 +1,153 @@
+# Shipped cells made from a cell of the committed CI-sample library with one pattern applied. The shipped
+# cell keeps our default timing groups and one output energy group per related pin (the mean over our
+# states), as the kit's cells do. Every row of the named tables must carry the cause, or none may.
+#
+# patterns
+#   swap       exchange two tables of the group
+#   scale      multiply a table by factor
+#   ripple     multiply a table by 1 + factor, with the sign of factor alternating over the points
+#   state      take the table from our group of that `when`
+#   convention add C_L VDD^2 / 2 times factor to rise_power and take it off fall_power
+#   leakage    give vector `when` the measured leakage of vector `source`, times factor
+
+[[case]]
+name = "clkinv_8 cell_rise and cell_fall swapped"
+cell = "clkinv_8"
+pattern = "swap"
+pin = "Y"
+related_pin = "A"
+sense = "negative_unate"
+tables = ["cell_rise", "cell_fall"]
+cause = "rise and fall swapped"
+fires = true
+
+[[case]]
+name = "clkinv_8 transitions swapped"
+cell = "clkinv_8"
+pattern = "swap"
+pin = "Y"
+related_pin = "A"
+sense = "negative_unate"
+tables = ["rise_transition", "fall_transition"]
+cause = "rise and fall swapped"
+fires = true
+
+[[case]]
+name = "clkinv_8 cell_rise 30 % slow is not a swap"
+cell = "clkinv_8"
+pattern = "scale"
+factor = 1.3
+pin = "Y"
+related_pin = "A"
+sense = "negative_unate"
+tables = ["cell_rise"]
+cause = "rise and fall swapped"
+fires = false
+
+[[case]]
+name = "clkinv_8 output energy swapped"
+cell = "clkinv_8"
+pattern = "swap"
+pin = "Y"
+related_pin = "A"
+tables = ["rise_power", "fall_power"]
+cause = "rise and fall swapped"
+fires = true
+
+[[case]]
+name = "xnor3_1 B cell_fall from the faster state"
+cell = "xnor3_1"
+pattern = "state"
+when = "!A&C"
+pin = "X"
+related_pin = "B"
+sense = "positive_unate"
+tables = ["cell_fall"]
+cause = "side state: matches when !A&C"
+fires = true
+
+[[case]]
+name = "xnor3_1 B cell_fall 20 % above the slowest state is no side state"
+cell = "xnor3_1"
+pattern = "scale"
+factor = 1.2
+pin = "X"
+related_pin = "B"
+sense = "positive_unate"
+tables = ["cell_fall"]
+cause = "side state"
+fires = false
+
+[[case]]
+name = "xnor3_1 leakage of !A&!B&!C given the value of A&B&C"
+cell = "xnor3_1"
+pattern = "leakage"
+when = "!A&!B&!C"
+source = "A&B&C"
+factor = 1.0
+cause = "when mismatch: matches when A&B&C"
+fires = true
+
+[[case]]
+name = "xnor3_1 leakage of !A&!B&!C three times its own is no when mismatch"
+cell = "xnor3_1"
+pattern = "leakage"
+when = "!A&!B&!C"
+source = "!A&!B&!C"
+factor = 3.0
+cause = "when mismatch"
+fires = false
+
+[[case]]
+name = "clkinv_8 output energy in the kit's convention"
+cell = "clkinv_8"
+pattern = "convention"
+factor = 1.0
+pin = "Y"
+related_pin = "A"
+cause = "convention"
+fires = true
+
+[[case]]
+name = "clkinv_8 output energy with 0.8 of half the load energy"
+cell = "clkinv_8"
+pattern = "convention"
+factor = 0.8
+pin = "Y"
+related_pin = "A"
+cause = "convention"
+fires = false
+
+[[case]]
+name = "clkinv_8 output energy as ours"
+cell = "clkinv_8"
+pattern = "convention"
+factor = 0.0
+pin = "Y"
+related_pin = "A"
+cause = "convention"
+fires = false
+
+[[case]]
+name = "xnor3_1 C cell_rise 20 % slow everywhere"
+cell = "xnor3_1"
+pattern = "scale"
+factor = 1.2
+pin = "X"
+related_pin = "C"
+sense = "negative_unate"
+tables = ["cell_rise"]
+cause = "device models"
+fires = true
+
+[[case]]
+name = "xnor3_1 C cell_rise 20 % off in alternating signs"
+cell = "xnor3_1"
+pattern = "ripple"
+factor = 0.2
+pin = "X"
+related_pin = "C"
+sense = "negative_unate"
+tables = ["cell_rise"]
+cause = "device models"
+fires = false
