@@ -1,0 +1,113 @@
+Findings
+========
+
+A finding is one shipped table entry set against ours at the same index point. ``dalint qa`` ends by comparing every cell of its run with the kit's Liberty file of the corner, and ``dalint report`` does the same for a library already written (``--library`` and ``--shipped`` name other files). Both write ``build/reports/CORNER/findings.csv`` with one row per entry, ``findings.md`` with the summary, and one histogram per arc class under ``histograms/``.
+
+What is compared
+----------------
+
+Our timing and energy grids start on the kit's index and only gain points, so every shipped index point is in our tables and no value is interpolated. Index points match within a relative 1e-5 (``INDEX_TOLERANCE``), because the kit prints its power index to seven digits (0.02305058 ns) and its delay index to six (0.0230506 ns), and our grids start on the delay index. A shipped point that has no point in our table stops the report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - class
+     - shipped
+     - ours
+   * - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
+     - each timing group, by ``related_pin`` and ``timing_sense``
+     - the default group (the slowest state at each point), and each state's group for the best match
+   * - output internal energy
+     - ``rise_power`` and ``fall_power`` of each output group, by ``related_pin``
+     - the mean over our state groups of that pin, and each state for the best match
+   * - output energy, rise plus fall
+     - the sum of the two edges as the file gives them
+     - the sum of ours
+   * - hidden energy
+     - the input pin's group without ``related_pin``
+     - the mean over our holding-state groups of that pin
+   * - leakage
+     - each ``leakage_power`` by its ``when``, and ``cell_leakage_power``
+     - the group of the same vector, and our mean
+   * - capacitance
+     - ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of each input
+     - ours
+
+The error is the shipped value less ours, and its percent is of ours, so a positive error means that the kit's figure is larger. A ``when`` is compared as a set of literals, so ``!B&C`` and ``C&!B`` are one vector.
+
+The kit's hidden group is unconditioned, so an STA tool adds it on every toggle of the pin, while ours hold only where the output does not move. The two figures therefore answer different questions on a switching toggle, and the hidden rows say how far the kit's one number lies from the mean of our holding states.
+
+Power convention
+----------------
+
+The kit books half of C_L VDD^2 on each output edge: its rise tables carry +C_L VDD^2/2 and its fall tables -C_L VDD^2/2, while our rise table holds the internal energy alone (``doc/power.rst``). For each output group a straight line is fitted through (load, shipped less ours) on every slew row, and the median slope over the rows is divided by VDD^2/2. When both edges lie within 0.1 of one (``CONVENTION_TOLERANCE``), the group is said to follow the kit's convention. The report says so once per cell with the two fitted ratios, and that group's per-edge rows compare the shipped value moved to our convention (``shipped_in_file`` keeps the file's value). The rise-plus-fall rows need no such move, because both conventions share the sum.
+
+Probable causes
+---------------
+
+Each rule is a function in ``dalint/causes.py``. A row gets the first cause that fires, in the order of the table. The rules that need a whole table judge the shipped table against ours as one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 55 23
+
+   * - cause
+     - rule
+     - constant
+   * - rise and fall swapped
+     - The RMS percent error of shipped rise against our fall, and of shipped fall against our rise, are both below half of the straight comparisons, and a straight one exceeds the gate's percent. Timing pairs and output energy.
+     - ``SWAP_RATIO`` = 0.5
+   * - side state
+     - The RMS percent error of the table against one of our states is below half of that against our default group, which exceeds the gate's percent. The state is named. Timing only.
+     - ``SIDE_STATE_RATIO`` = 0.5
+   * - ``when`` mismatch
+     - A shipped leakage value that does not agree with its own vector agrees with another vector's, and the nearest such vector is named.
+     - the agreement bound below
+   * - agrees
+     - The row lies within the gate's bound: 5 % or 2 ps for delay and slew, 5 % or 0.5 fJ for energy, 5 % for leakage and capacitance.
+     - the limits file, ``ENERGY_ERROR_PCT`` and ``ENERGY_ERROR_J``
+   * - device models
+     - Every percent error of the table has one sign, and the largest and smallest lie within 10 points of each other. A cell's leakage vectors and its pin capacitances count as one table each.
+     - ``MODEL_SPREAD_PCT`` = 10
+   * - unexplained
+     - No rule fired.
+     -
+
+The leakage check's absolute floor of 5 pA times VDD is not used here, because it would pass every leakage value of these cells (0.1 to 40 pW).
+
+Three causes of the plan are not run yet, and the report names them: parasitics needs the plain-netlist library (``spec:plain-netlists``), and grid too coarse and last interval not linear come with the grid rules (``spec:grid-rules``). A ``when`` mismatch among vectors whose leakage lies within a few percent of each other (``xnor3_1`` at 25 C, 11.9 to 19.3 pW over eight vectors in the committed CI-sample library) can fire by chance, since one of them often lies within 5 % of a wrong value.
+
+Each rule has planted cases in ``tests/cases/findings/planted.toml``: a shipped cell made from one of ours in the committed CI-sample library with the pattern applied, on which the rule must fire, and one on which it must not. ``tests/test_causes.py`` holds each constant just inside and just past, and every pick of a best match with unequal values in both orders.
+
+Report
+------
+
+``findings.csv`` has these columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - column
+     - content
+   * - ``cell``, ``pin``, ``related_pin``, ``timing_sense``, ``when``
+     - where the shipped entry stands
+   * - ``table``, ``class``
+     - Liberty's name of the table (``rise_power+fall_power`` for the sum) and the arc class
+   * - ``i``, ``j``, ``index_1``, ``index_2`` and their units
+     - the position in the shipped table and its index values (slew in ps, load in fF)
+   * - ``shipped``, ``shipped_in_file``, ``measured``, ``unit``
+     - the compared values (delay and slew in ps, energy in fJ, leakage in pW, capacitance in fF)
+   * - ``error``, ``error_pct``
+     - shipped less ours, and as a percent of ours
+   * - ``cause``, ``best_state``, ``best_state_value``
+     - the probable cause, and the state whose table matches the shipped one best with its value here
+   * - ``note``
+     - why an entry was not compared, or that it was moved to our convention
+
+An entry that could not be compared, such as an arc or cell left out of our library, keeps its row with the reason in ``note`` and no error. ``findings.md`` gives the convention per cell, the counts per cause and per arc class, the histogram counts, the ten largest rows of each cell by percent (cells with the worst row first), and the entries not compared.
+
+The histograms bin the percent error of every compared row of a class between fixed edges at 0, 1, 2, 5, 10, 20, 50 and 100 % on either side, with one bin below -100 % and one at 100 % and above, so every row falls in exactly one bin. The count of each histogram equals the rows of its class (``tests/test_findings.py``).
+
+A kit file with a table missing, a garbled value, a cell that it does not hold, or an index that disagrees with ours stops the report with one line that names the file, cell and table, and exit code 2. The files of an earlier report are removed first, so a stopped report leaves none behind (``tests/cases/bad_input/findings.toml``).

@@ -13,7 +13,7 @@ make qa        # install, extract the default cells, run the main job (six cells
 make test      # install, unit tests, the CI sample through dalint qa and signoff
 ```
 
-`make qa` writes `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib`, one fragment per cell under `build/fragments/`, and the reports under `build/reports/`. `make test` is what `.ci/run` calls.
+`make qa` writes `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib`, one fragment per cell under `build/fragments/`, and the reports under `build/reports/tt_025C_1v80/`, among them the findings against the shipped tables (`findings.csv`, `findings.md` and `histograms/`). `make test` is what `.ci/run` calls.
 
 The unit tests run first in `make test`, spread over `JOBS` pytest-xdist workers (by default every core). Each worker takes whole test files, so the fixtures of a module are built once. Every test writes only under its own temporary folders, and that includes the work folder of `signoff extract` (given with `--out`, because signoff otherwise locks one under `build/signoff/`). A skipped test fails the run, because it has judged nothing. The one expected failure in `tests/test_energy_bench.py` stands in `signoff/pending` and stays an xfail. To run the unit tests alone on two cores:
 
@@ -28,7 +28,7 @@ python3 -m pytest -q -p no:cacheprovider -n 2 --dist loadfile tests
 | ngspice 45 and `libngspice` | every simulation, loaded through ctypes |
 | `signoff` | `signoff extract` writes the extracted netlists we characterise; `signoff run` signs off the written Liberty |
 | OpenSTA (`sta`) and Yosys | must read every library we write |
-| Python 3.11 with numpy, jinja2, pytest and pytest-xdist | the package and its tests |
+| Python 3.11 with numpy, jinja2, matplotlib, pytest and pytest-xdist | the package, its histograms and its tests |
 
 ## How a cell is characterised
 
@@ -46,6 +46,8 @@ Energy comes from the toggle bench, in which one input rises, falls, rises and f
 
 Leakage is solved with `op` at `gmin=1e-15` for every static input vector and written as one `leakage_power` group per vector. Each vector also runs as a short transient that starts from its own operating point, and the power of every source averaged over its second half is the second figure. The library is read back from its file, and for every vector exactly one group must hold and lie within 5 % or 5 pA times the supply of that figure. `nor4b_4` is also characterised and signed off at `tt_100C_1v80` (`signoff/dalint_hot.toml`), because at 25 C its states lie too close together for a wrong `when` to show.
 
+Before the chains are timed, every shipped table entry of each cell is compared with ours at the same index point (delay, slew, output internal energy per edge and as rise plus fall, hidden energy, leakage per `when` and pin capacitance) and given a probable cause by rules on the numbers (see `doc/findings.rst`). Where the kit has one table and we have one per state, the state that matches best is named. The kit books half of C_L VDD^2 on each output edge, which is found per group and reported once per cell. A kit file with a missing table, a garbled value, a missing cell or an index that disagrees with ours stops the report.
+
 Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use is simulated whole in ngspice, once with no wire and once with 2 fF a stage. The chains and the energy balance simulate in the same pool as the cells, since neither needs the written library until it is judged. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. OpenSTA then writes the chain's SDF (with `CONDELSE` for the default arc of a pin pair that has `COND` entries) and reads it back, and every path must come back within one SDF unit a stage. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
 
 ## Commands
@@ -53,6 +55,7 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 | command | does |
 |---|---|
 | `dalint qa [CELL ...] [--corner C] [--jobs N] [--misses FILE] [--cached-only] [--no-chains]` | all stages for a cell list (default: a2bb2oi_1 mux2i_2 fa_1 xnor3_1 nor4b_4 clkinv_8 at tt_025C_1v80); `--cached-only` stops at the first point not in the cache, as the planted faults run |
+| `dalint report [CELL ...] [--corner C] [--build DIR] [--library FILE] [--shipped FILE]` | the findings of a written library against the shipped tables (default: every cell of the library in the build folder against the kit's file of the corner), as `dalint qa` writes them at its end |
 | `dalint check [--corner C] [--build DIR]` | the written library read back against what its run wrote, then the timing and energy gates again from its unseen record |
 | `dalint chain CELL --input PIN --output PIN [--state 'B=0 C=0'] [--stages N] [--wire-cap F] [--corner C] [--build DIR] [--library FILE] [--jobs N]` | one chain, simulated and timed with the library written in the build folder (or `--library`), with both path delays and the error |
 | `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list; FILE is what `dalint qa --misses` writes, with its `# corner:` and `# cells:` lines |
@@ -83,9 +86,11 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache, session pool and the cut-down model library |
 | `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement (timing, capacitance, energy, leakage), grid refinement, energy jobs and the gates |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA runs and the SDF round trip |
+| `dalint/findings.py`, `dalint/causes.py` | findings against the shipped tables, the probable-cause rules, the report and its histograms |
 | `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate, the energy balance and the pending-list check |
 | `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
 | `tests/cases/bad_input/` | one file or folder per class of bad input (kit header, kit cell, netlist, written library, limits, convergence, cache, pending and misses files), each case with the words its error must hold |
 | `signoff/` | sign-off configurations (`dalint.toml`, and `dalint_hot.toml` for `nor4b_4` at `tt_100C_1v80`), locked limits and the pending list |
-| `doc/design_review.rst`, `doc/power.rst`, `doc/simulation.rst` | the design-review table, the power method, sessions and benches |
+| `doc/design_review.rst`, `doc/power.rst`, `doc/simulation.rst`, `doc/findings.rst` | the design-review table, the power method, sessions and benches, the findings and their causes |
+| `reports/` | the findings summary of the six default cells, with the run that made it |
 | `bench/` | the simulation benchmark |
