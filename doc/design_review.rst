@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, and T1 from the work on CI time. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 from the work on CI time, and F1 to F5 from building the findings report. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,28 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - medium
      - The section is cut down by code, which keeps its ``.param`` lines, parameter files and global models whole and copies the used subcircuits line for line, and falls back to the whole library for any other device. A line of the section that it does not understand stops the run.
      - ``tests/test_models.py``: the same ``clkinv_8`` timing and leakage points give equal raw results on both libraries at tt, ss and ff, and garbled libraries fail. The CI sample written from an empty cache with the cut-down models is the committed sample (the ``[[rebuilt]]`` check).
+   * - F1
+     - The kit prints its power index to seven digits (0.02305058 ns) and its delay index to six (0.0230506 ns), and our grids start on the delay index. An exact match found no point for a shipped energy entry, and interpolating there would hide a grid that does not hold the kit's points at all.
+     - medium
+     - Index points match within a relative 1e-5, and a shipped point with no match stops the report with its file, cell and table.
+     - ``tests/test_findings.py``: a point just inside and just past the tolerance, and a shipped slew index moved by 1 % stops. ``tests/cases/bad_input/findings.toml``: a kit slew and a kit load index point moved off ours stop ``dalint report`` and leave no report.
+   * - F2
+     - The kit books +C_L VDD^2/2 on each output rise and -C_L VDD^2/2 on each fall, and we book the load on neither edge. Compared per edge, ``clkinv_8`` at 1.38 pF shows 2273.7 fJ against our 66.7 fJ, which says nothing about the cell.
+     - high
+     - A line through (load, shipped less ours) on each slew row, its median slope over VDD^2/2 within 0.1 of one on both edges, marks the kit's convention for that group. It is reported once per cell, and the per-edge rows compare the shipped value moved to our convention. Rise plus fall is compared as well, as both conventions share it.
+     - ``tests/cases/findings/planted.toml``: ``clkinv_8`` with the convention applied fires and every moved row then agrees exactly; 0.8 of the offset and no offset do not fire. ``tests/test_causes.py``: the tolerance just inside and just past, and each edge alone does not fire.
+   * - F3
+     - The leakage check's floor of 5 pA times VDD (9 pW at 1.8 V) would let every leakage of these cells agree, such as ``clkinv_8`` with A low at 4.33 pW in the kit against our 0.46 pW.
+     - medium
+     - Leakage and capacitance agree within 5 % alone. Delay and slew keep 2 ps, and energy 0.5 fJ, as their gates do.
+     - ``tests/test_findings.py``: the ``clkinv_8`` pair does not agree, and each bound just inside and just past.
+   * - F4
+     - The kit's hidden group has no ``when``, so an STA tool adds it on every toggle of the pin, while ours hold only where the output does not move. The two figures answer different questions.
+     - low
+     - The hidden rows compare the kit's value with the mean of our holding states and say so in ``doc/findings.rst``. The rows are a finding on the kit's model of hidden power, not on a single number.
+     - None beyond the rows themselves.
+   * - F5
+     - Where a cell's leakage vectors lie within a few percent of each other, a shipped value often lies within 5 % of a wrong vector by chance (``xnor3_1`` at 25 C, eight vectors between 11.9 and 19.3 pW in the committed CI-sample library), and the ``when`` mismatch rule fires on it.
+     - low
+     - Kept as the plan's rule, with the matching vector named so that a reader can judge it. ``nor4b_4`` is also reported at ``tt_100C_1v80``, where its vectors lie further apart.
+     - ``tests/test_causes.py`` and the planted leakage cases; the chance match is named in ``doc/findings.rst``.

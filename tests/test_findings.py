@@ -330,3 +330,19 @@ def test_report_rows_are_worst_first_by_cell(report):
         values = [abs(float(line.split("|")[7])) for line in rows]
         assert len(values) == findings.ROWS_PER_CELL
         assert values == sorted(values, reverse=True)
+
+
+def test_leakage_agreement_has_no_absolute_floor(bounds):
+    # clkinv_8 with A low: the kit's 4.33 pW against our 0.46 pW, well inside the leakage check's 9 pW floor
+    assert not bounds.agrees("power", 4.33e-12, 0.4636e-12)
+    assert bounds.agrees("power", 1.0499e-12, 1e-12)
+    assert not bounds.agrees("power", 1.0501e-12, 1e-12)
+
+
+def test_energy_and_time_agreement_take_the_larger_bound(bounds):
+    assert bounds.agrees("energy", 0.4999e-15, 0.0)
+    assert not bounds.agrees("energy", 0.5001e-15, 0.0)
+    assert bounds.agrees("time", 11.9e-12, 10e-12)
+    assert not bounds.agrees("time", 12.1e-12, 10e-12)
+    assert bounds.agrees("time", 104.9e-12, 100e-12)
+    assert not bounds.agrees("time", 105.1e-12, 100e-12)
