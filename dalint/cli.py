@@ -165,6 +165,7 @@ def check_written_library(args) -> int:
 
 
 def findings_report(args) -> int:
+    from .checks.findings import failure_text
     from .findings import library_cells, write_report
     from .kit import find_kit, parse_corner
     from .qa import read_limits
@@ -178,13 +179,17 @@ def findings_report(args) -> int:
             raise FindingsError(f"{library}: our library missing (run dalint qa first, or name one with --library)")
         cells = args.cells or library_cells(library)
         folder = args.build / "reports" / args.corner
-        found = write_report(cells, corner, shipped, library, folder, limits)
+        found, checked = write_report(cells, corner, shipped, library, folder, limits)
     except (OSError,) + STOPS as error:
         print(f"dalint report: {error}", file=sys.stderr)
         return STOPPED
     compared = sum(row.compared for cell in found for row in cell.rows)
     print(f"dalint report: {compared} shipped entries of {len(found)} cells compared, in {folder / 'findings.md'}")
-    return PASSED
+    failed = [row for row in checked if not row["passed"]]
+    for row in failed:
+        print(f"MISS {failure_text(row)}")
+    print(f"dalint report: {len(checked)} table kinds read from a second source, {len(failed)} fail")
+    return MISSED if failed else PASSED
 
 
 def time_one_chain(args) -> int:

@@ -571,7 +571,8 @@ def index_text(row: Finding) -> str:
     return f"({', '.join(str(k) for k in row.position)}) {values}"
 
 
-def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindings], histograms: dict) -> str:
+def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindings], histograms: dict,
+             checked: list[dict]) -> str:
     rows = [row for cell in found for row in cell.rows]
     compared = [row for row in rows if row.compared]
     lines = [f"<!-- {GENERATED} -->", f"# Findings at {corner}", "",
@@ -640,6 +641,26 @@ def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindi
     for row in missing:
         lines.append(f"- `{row.cell.removeprefix(CELL_PREFIX)}` {where_text(row)} {row.table}: {row.note}")
     lines.append("")
+
+    from .checks.findings import AGREEMENT, display
+    lines += ["## Second source", "",
+              "The worst row of each table kind was read again from the raw text of both files, by a reader of "
+              "its own (`dalint/checks/findings.py`). The shipped value is taken from the kit file at the row's "
+              "table and position, and ours from our library at the point whose index matches the shipped one "
+              "(the mean over our groups where the row took several). Both are the same printed numbers, so "
+              f"they must agree within a relative {AGREEMENT:.0e}.".replace("e-0", "e-"), ""]
+    if not checked:
+        lines.append("No row was compared, so none was read a second time.")
+    else:
+        lines += ["| kind | cell | where | shipped / file | ours / library | verdict |", "|---|---|---|---|---|---|"]
+        for result in checked:
+            quantity = result["quantity"]
+            verdict = "pass" if result["passed"] else f"FAIL: {result['reason']}"
+            cells = [result["label"], result["cell"], result["where"],
+                     f"{display(result['shipped'], quantity)} / {display(result['file'], quantity)}",
+                     f"{display(result['measured'], quantity)} / {display(result['library'], quantity)}", verdict]
+            lines.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -690,7 +711,10 @@ def clear(folder: Path) -> None:
 
 
 def write_report(cells: list[str], corner, shipped_path: Path, library: Path, folder: Path,
-                 limits) -> list[CellFindings]:
+                 limits) -> tuple[list[CellFindings], list[dict]]:
+    """The findings of the cells, and the second-source rows of their worst entries (a failed row is returned,
+    not raised, so that the report is still written)."""
+    from .checks.findings import second_source
     from .kit import full_name
     from .liberty.header import read_header
     from .liberty.read import read_cell
@@ -711,13 +735,14 @@ def write_report(cells: list[str], corner, shipped_path: Path, library: Path, fo
                                    str(shipped_path)))
 
     rows = [row for cell in found for row in cell.rows]
+    checked = second_source(rows, shipped_path, library, Units.of(shipped_header), Units.of(our_header))
     errors = class_errors(rows)
     histograms = {kind: histogram(errors[kind]) for kind in CLASSES}
-    text = markdown(corner.name, str(shipped_path), str(library), found, histograms)
+    text = markdown(corner.name, str(shipped_path), str(library), found, histograms, checked)
 
     write_whole(folder / "findings.csv", csv_text(rows))
     (folder / "histograms").mkdir(parents=True, exist_ok=True)
     for kind in CLASSES:
         draw(kind, histograms[kind], corner.name, folder / "histograms" / f"{slug(kind)}.png")
     write_whole(folder / "findings.md", text)
-    return found
+    return found, checked

@@ -18,6 +18,7 @@ from .checks.power import check_power_written, load_slope
 from .findings import write_report
 from .grid import EnergyOutcome, arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
+from .checks.findings import failure_text as second_failure
 from .checks.gate import check_written
 from .checks.written import check_read_back, header_digest
 from .checks import leakage as leakage_check
@@ -300,7 +301,8 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     run.stage("energy balance", started)
 
     started = time.monotonic()
-    found = write_report(names, corner, liberty, library, build / "reports" / corner_name, limits)
+    found, checked = write_report(names, corner, liberty, library, build / "reports" / corner_name, limits)
+    run.check_failures += [second_failure(row) for row in checked if not row["passed"]]
     compared = sum(row.compared for cell in found for row in cell.rows)
     print(f"findings: {compared} shipped entries compared, in {build / 'reports' / corner_name / 'findings.md'}",
           flush=True)
