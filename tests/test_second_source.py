@@ -18,14 +18,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = parse_corner("tt_025C_1v80")
 SAMPLE = ROOT / "liberty" / CORNER.name / f"dalint__{CORNER.name}.lib"
 CASES = Path(__file__).parent / "cases" / "findings"
-CELLS = ("clkinv_8", "xnor3_1")
+CELLS = ("clkinv_8", "xnor3_1", "nor4b_4")
 
 # ns, pF, pJ and nW, as both case files are printed
 CASE_UNITS = Units(1e-9, 1e-12, 1e-12, 1e-9)
 
+# every kind the committed library holds, as the report labels them
 SAMPLE_KINDS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                 "rise_power (output internal energy)", "fall_power (output internal energy)", "rise_power+fall_power",
-                "leakage_power", "cell_leakage_power", "capacitance", "rise_capacitance", "fall_capacitance"}
+                "rise_power (hidden energy)", "fall_power (hidden energy)", "leakage_power", "cell_leakage_power",
+                "capacitance", "rise_capacitance", "fall_capacitance"}
 
 
 @pytest.fixture(scope="module")
