@@ -223,7 +223,7 @@ class Compare:
                      best_value=float(states[best][position]) if best else None, note=note,
                      raw_shipped=float((shipped if raw is None else raw)[position]), ours_when=ours_when)
 
-    def missing(self, label: dict, kinds, quantity: str, note: str, shipped: bool = True) -> None:
+    def missing(self, label: dict, kinds, quantity: str, note: str) -> None:
         for kind, table in kinds:
             self.row(**label, table=table, kind=kind, quantity=quantity, note=note)
 
@@ -394,7 +394,8 @@ class Compare:
     def leakage(self) -> None:
         label = dict(pin="", related_pin="", sense="")
         if self.ours is None:
-            self.missing(dict(label, when=""), [("leakage", "leakage_power")], "power", "not in our library")
+            self.missing(dict(label, when=""), [("leakage", "leakage_power"), ("leakage", "cell_leakage_power")],
+                         "power", "not in our library")
             return
         measured = {when_key(entry.when): entry.value * self.our_units.power for entry in self.ours.leakage}
         names = {when_key(entry.when): entry.when or "" for entry in self.ours.leakage}

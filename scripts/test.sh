@@ -23,6 +23,8 @@ stage() {
 stage "unit tests" $PYTHON -m pytest -q -p no:cacheprovider -n "$JOBS" --dist loadfile tests || status=1
 stage "signoff extract" signoff extract signoff/dalint.toml || status=1
 stage "dalint qa" $PYTHON -m dalint.cli qa $CI_CELLS --jobs "$JOBS" --misses build/misses/tt_025C_1v80 || status=1
+stage "findings report" bash -c 'f=build/reports/tt_025C_1v80; test -s $f/findings.md && test -s $f/findings.csv \
+    && [ "$(ls $f/histograms/*.png | wc -l)" -eq 9 ] && sed -n "/^## Power convention/,/^## Histograms/p" $f/findings.md' || status=1
 stage "OpenSTA and Yosys read the library" bash scripts/read_liberty.sh build/lib/tt_025C_1v80/*.lib || status=1
 stage "pending rows of misses" $PYTHON -m dalint.checks.pending signoff/pending build/misses/tt_025C_1v80 || status=1
 stage "signoff run" bash -c 'signoff run -v signoff/dalint.toml | tee build/signoff-dalint.txt; exit ${PIPESTATUS[0]}' || status=1

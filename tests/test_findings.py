@@ -287,7 +287,7 @@ def test_histogram_refuses_a_missing_value():
 def report(tmp_path_factory):
     folder = tmp_path_factory.mktemp("report")
     limits = read_limits(ROOT / "signoff" / "dalint.limits.toml")
-    found = write_report(["clkinv_8", "xnor3_1"], TT, find_kit().liberty(TT.name), SAMPLE, folder, limits)
+    found, _ = write_report(["clkinv_8", "xnor3_1"], TT, find_kit().liberty(TT.name), SAMPLE, folder, limits)
     return folder, found
 
 
