@@ -155,6 +155,41 @@ def at_points(shipped_table, our_table, scale_index: tuple[float, float], where:
     return values[np.ix_(*picks)] if len(picks) == 2 else values[picks[0]]
 
 
+# table templates
+
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+
+def template_axes(path) -> dict[str, tuple[str, ...]]:
+    """The variables of every lu_table_template and power_lut_template in a library's header."""
+    from .liberty.header import header_text
+    from .liberty.parse import _parse
+
+    library = _parse(header_text(path), str(path), open_end=True)
+    axes = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for group in library.children(kind):
+            if len(group.args) == 1:
+                axes[group.args[0]] = tuple(group.attrs.get(f"variable_{k}", "").strip('"') for k in (1, 2, 3)
+                                            if f"variable_{k}" in group.attrs)
+    return axes
+
+
+def check_axes(table, templates: dict[str, tuple[str, ...]] | None, where: str) -> None:
+    """Index_1 must run over slew and index_2 over load, as our tables do."""
+    if templates is None or table.template == "scalar":
+        return
+    if table.template not in templates:
+        raise FindingsError(f"{where}: template {table.template} is not defined in the header")
+    variables = templates[table.template]
+    wanted = 1 if table.index_2 is None else 2
+    if len(variables) != wanted or variables[0] not in SLEW_VARIABLES or \
+            (wanted == 2 and variables[1] != LOAD_VARIABLE):
+        raise FindingsError(f"{where}: template {table.template} runs over {', '.join(variables) or 'nothing'}, "
+                            f"not slew{' and load' if wanted == 2 else ''} as ours do")
+
+
 # when strings
 
 def when_key(when: str | None):
@@ -170,8 +205,10 @@ def when_key(when: str | None):
 # comparisons
 
 class Compare:
-    def __init__(self, shipped, ours, shipped_units: Units, our_units: Units, bounds: Bounds, source: str):
+    def __init__(self, shipped, ours, shipped_units: Units, our_units: Units, bounds: Bounds, source: str,
+                 templates: dict | None = None):
         self.shipped, self.ours = shipped, ours
+        self.templates = templates
         self.units, self.our_units = shipped_units, our_units
         self.bounds = bounds
         self.found = CellFindings(shipped.name)
@@ -245,6 +282,7 @@ class Compare:
         for kind in DELAY_TABLES:
             if kind not in group.tables:
                 raise FindingsError(self.where(f"{what}: table {kind} missing"))
+            check_axes(group.tables[kind], self.templates, self.where(f"{what}: {kind}"))
 
         ours = self.our_timing(pin, group.related_pin, group.timing_sense)
         key = when_key(group.when)
@@ -320,6 +358,7 @@ class Compare:
         for table in POWER_TABLES:
             if table not in group.tables:
                 raise FindingsError(self.where(f"{what}: table {table} missing"))
+            check_axes(group.tables[table], self.templates, self.where(f"{what}: {table}"))
 
         ours = []
         if self.ours is not None and pin.name in self.ours.pins:
@@ -471,9 +510,10 @@ def percent(shipped, measured):
 
 
 def cell_findings(shipped, ours, shipped_units: Units, our_units: Units, bounds: Bounds,
-                  source: str) -> CellFindings:
-    """All rows of one cell; `ours` is None when the cell is left out of our library."""
-    compare = Compare(shipped, ours, shipped_units, our_units, bounds, source)
+                  source: str, templates: dict | None = None) -> CellFindings:
+    """All rows of one cell; `ours` is None when the cell is left out of our library. The shipped tables'
+    axes are checked against `templates`, the header's, where it is given."""
+    compare = Compare(shipped, ours, shipped_units, our_units, bounds, source, templates)
     compare.timing()
     compare.power()
     compare.leakage()
@@ -728,12 +768,13 @@ def write_report(cells: list[str], corner, shipped_path: Path, library: Path, fo
     our_header = read_header(library, corner)
     bounds = Bounds(limits.arc_error_pct, limits.arc_error_ps * 1e-12, shipped_header.voltage)
     written = set(library_cells(library))
+    templates = template_axes(shipped_path)
     found = []
     for name in cells:
         shipped = read_cell(shipped_path, name)
         ours = read_cell(library, name) if full_name(name) in written else None
         found.append(cell_findings(shipped, ours, Units.of(shipped_header), Units.of(our_header), bounds,
-                                   str(shipped_path)))
+                                   str(shipped_path), templates))
 
     rows = [row for cell in found for row in cell.rows]
     checked = second_source(rows, shipped_path, library, Units.of(shipped_header), Units.of(our_header))

@@ -6,7 +6,7 @@ A finding is one shipped table entry set against ours at the same index point. `
 What is compared
 ----------------
 
-Our timing and energy grids start on the kit's index and only gain points, so every shipped index point is in our tables and no value is interpolated. Index points match within a relative 1e-5 (``INDEX_TOLERANCE``), because the kit prints its power index to seven digits (0.02305058 ns) and its delay index to six (0.0230506 ns), and our grids start on the delay index. A shipped point that has no point in our table stops the report.
+Our timing and energy grids start on the kit's index and only gain points, so every shipped index point is in our tables and no value is interpolated. Index points match within a relative 1e-5 (``INDEX_TOLERANCE``), because the kit prints its power index to seven digits (0.02305058 ns) and its delay index to six (0.0230506 ns), and our grids start on the delay index. A shipped point that has no point in our table stops the report, and so does a shipped template whose variables do not run over slew (and load) in that order.
 
 .. list-table::
    :header-rows: 1

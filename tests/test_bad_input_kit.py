@@ -181,6 +181,10 @@ SAMPLE = TESTS.parent / "liberty" / "tt_025C_1v80" / "dalint__tt_025C_1v80.lib"
 @pytest.mark.parametrize("case", cases("findings.toml"))
 def test_findings_report_stops(tmp_path, liberty, capsys, case):
     path = kit_copy(liberty, tmp_path, case)
+    if "header_edit" in case:
+        text = path.read_text()
+        header = text[:text.index("cell (")]
+        path.write_text(edited(header, case["header_edit"]) + text[len(header):])
     build = tmp_path / "build"
     folder = build / "reports" / TT.name
     folder.mkdir(parents=True)

@@ -42,3 +42,10 @@ file = "kit cell"
 cell = "clkinv_8"
 edit = [{ pattern = '(rise_power \("power_outputs_1"\) \{\s*index_1\("[^"]*"\);\s*index_2\("0\.0005000000, )0\.0018729910', replace = '\g<1>0.0019729910' }]
 says = ["cell sky130_fd_sc_hd__clkinv_8", "internal_power related_pin A", "rise_power", "index_2", "disagrees with ours"]
+
+[[case]]
+name = "del_1_7_7 runs over load first"
+file = "kit cell"
+cell = "clkinv_8"
+header_edit = [{ pattern = '(lu_table_template \("del_1_7_7"\) \{\s*variable_1 : )"input_net_transition";\s*variable_2 : "total_output_net_capacitance";', replace = '\g<1>"total_output_net_capacitance";\n        variable_2 : "input_net_transition";' }]
+says = ["cell sky130_fd_sc_hd__clkinv_8", "cell_rise", "template del_1_7_7 runs over total_output_net_capacitance, input_net_transition"]
