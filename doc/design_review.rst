@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 from the work on CI time, and F1 to F5 from building the findings report. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, and F1 to F5 from building the findings report. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - low
      - Kept as the plan's rule, with the matching vector named so that a reader can judge it. ``nor4b_4`` is also reported at ``tt_100C_1v80``, where its vectors lie further apart.
      - ``tests/test_causes.py`` and the planted leakage cases; the chance match is named in ``doc/findings.rst``.
+   * - T2
+     - A session killed after it reported ready and before the pool sent it a point made the send raise ``BrokenPipeError``, and the pool crashed instead of resending the point (``tests/test_pool.py``, the test that kills every session, failed once in a clean-clone CI run of commit a447a47 on eight cores).
+     - medium
+     - A closed pipe on a send or a fork request is that session's death, handled like any other, so the point is resent at most twice.
+     - ``tests/test_pool.py``: a session killed between ready and the send counts one death and its point goes back to the queue.

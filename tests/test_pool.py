@@ -1,4 +1,5 @@
 import os
+from collections import deque
 import threading
 import time
 from dataclasses import replace
@@ -12,7 +13,7 @@ from dalint.spice.bench import Circuit, Instance, Load, Point, Probe, Source, po
 from dalint.spice.cache import Cache
 from dalint.spice.convergence import trials
 from dalint.spice.ngspice import SpiceError
-from dalint.spice.pool import Pool, PoolError, Unit
+from dalint.spice.pool import Pool, PoolError, Task, Unit
 
 CASES = Path(__file__).resolve().parent / "cases" / "pool"
 
@@ -225,3 +226,23 @@ def test_circuit_that_does_not_load_stops_the_run(tmp_path):
         with pytest.raises(SpiceError, match="did not load"):
             pool.run([rc_point(circuit, 1e-15)])
         assert pool.sessions() == []
+
+
+def test_a_session_dead_before_a_send_is_a_death_not_a_crash(tmp_path):
+    # The session is killed after it reported ready and before the pool sends it a point, the window in
+    # which a send met a closed pipe.
+    circuit = rc_circuit(25.0)
+    point = rc_point(circuit, 1e-15)
+    with Pool(1, tmp_path) as pool:
+        pool._spawn(circuit)
+        handle = next(iter(pool.handles.values()))
+        while not handle.ready:
+            pool._listen()
+        os.kill(handle.pid, 9)
+        handle.process.join(timeout=10)
+        assert not handle.process.is_alive()
+        task = Task(point, [], 1)
+        pool.queues.setdefault(circuit, deque())
+        pool._send(handle, task)
+        assert pool.deaths == 1 and handle.number not in pool.handles
+        assert list(pool.queues[circuit]) == [task]

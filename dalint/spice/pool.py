@@ -333,7 +333,12 @@ class Pool:
     def _send(self, handle: Handle, task: Task) -> None:
         task.sent += 1
         handle.task = task
-        handle.connection.send(("point", task.tag, task.point, task.known))
+        # A session can die after it was last heard from and before this send, so a closed pipe here is
+        # that death and not a fault of the pool.
+        try:
+            handle.connection.send(("point", task.tag, task.point, task.known))
+        except OSError:
+            self._died(handle, "the session process ended")
 
     def _spawn(self, circuit: Circuit) -> None:
         self.numbers += 1
@@ -356,7 +361,10 @@ class Pool:
     def _fork(self, source: Handle) -> None:
         self.numbers += 1
         source.forking = self.numbers
-        source.connection.send(("fork", str(self.build / "run" / f"session-{self.numbers}"), os.getpid()))
+        try:
+            source.connection.send(("fork", str(self.build / "run" / f"session-{self.numbers}"), os.getpid()))
+        except OSError:
+            self._died(source, "the session process ended")
 
     def _add(self, handle: Handle) -> None:
         self.handles[handle.number] = handle
