@@ -28,6 +28,7 @@ NOT_RUN = {
     "parasitics": "needs the plain-netlist library, which is not built yet",
     "grid too coarse": "comes with the grid rules, which are not built yet",
     "last interval not linear": "comes with the grid rules, which are not built yet",
+    "history": "needs the periodic library, which is not built yet",
 }
 
 
@@ -99,9 +100,9 @@ def convention_ratios(loads, rise_difference, fall_difference, vdd: float) -> tu
     return ratios[0], ratios[1]
 
 
-def power_convention(loads, rise_difference, fall_difference, vdd: float) -> bool:
-    """The shipped tables book +C_L VDD^2 / 2 on the rise and -C_L VDD^2 / 2 on the fall."""
+def power_convention(loads, rise_difference, fall_difference, vdd: float) -> tuple[bool, bool]:
+    """Whether the shipped rise table books +C_L VDD^2 / 2, and whether the fall table books -C_L VDD^2 / 2."""
     if len(loads) < 2:
-        return False
+        return False, False
     rise, fall = convention_ratios(loads, rise_difference, fall_difference, vdd)
-    return abs(rise - 1) <= CONVENTION_TOLERANCE and abs(fall - 1) <= CONVENTION_TOLERANCE
+    return abs(rise - 1) <= CONVENTION_TOLERANCE, abs(fall - 1) <= CONVENTION_TOLERANCE

@@ -166,7 +166,7 @@ def check_written_library(args) -> int:
 
 def findings_report(args) -> int:
     from .checks.findings import failure_text
-    from .findings import library_cells, write_report
+    from .findings import commit, library_cells, write_report
     from .kit import find_kit, parse_corner
     from .qa import read_limits
 
@@ -179,7 +179,8 @@ def findings_report(args) -> int:
             raise FindingsError(f"{library}: our library missing (run dalint qa first, or name one with --library)")
         cells = args.cells or library_cells(library)
         folder = args.build / "reports" / args.corner
-        found, checked = write_report(cells, corner, shipped, library, folder, limits)
+        made_by = f"`dalint report` at commit {commit()} on `{library}`"
+        found, checked = write_report(cells, corner, shipped, library, folder, limits, made_by)
     except (OSError,) + STOPS as error:
         print(f"dalint report: {error}", file=sys.stderr)
         return STOPPED

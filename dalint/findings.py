@@ -385,19 +385,21 @@ class Compare:
 
         rise_table = group.tables["rise_power"]
         raw = dict(shipped)
-        note = ""
+        notes = {table: "" for table in POWER_TABLES}
         if output and rise_table.index_2 is not None:
             loads = np.asarray(rise_table.index_2, dtype=float) * self.units.capacitance
             rise_difference = shipped["rise_power"] - measured["rise_power"]
             fall_difference = shipped["fall_power"] - measured["fall_power"]
             rise_ratio, fall_ratio = causes.convention_ratios(loads, rise_difference, fall_difference,
                                                               self.bounds.vdd)
-            convention = causes.power_convention(loads, rise_difference, fall_difference, self.bounds.vdd)
-            self.found.convention.append(dict(group=what, rise=rise_ratio, fall=fall_ratio, fires=convention))
-            if convention:
-                half = loads * self.bounds.vdd ** 2 / 2
-                shipped = {"rise_power": shipped["rise_power"] - half, "fall_power": shipped["fall_power"] + half}
-                note = "shipped value moved by C_L VDD^2/2 to our convention"
+            edges = causes.power_convention(loads, rise_difference, fall_difference, self.bounds.vdd)
+            self.found.convention.append(dict(group=what, rise=rise_ratio, fall=fall_ratio, rise_fires=edges[0],
+                                              fall_fires=edges[1]))
+            half = loads * self.bounds.vdd ** 2 / 2
+            for table, sign, fires in (("rise_power", -1.0, edges[0]), ("fall_power", 1.0, edges[1])):
+                if fires:
+                    shipped[table] = shipped[table] + sign * half
+                    notes[table] = "shipped value moved by C_L VDD^2/2 to our convention"
 
         found = {}
         if causes.swapped(percent(shipped["rise_power"], measured["rise_power"]),
@@ -407,7 +409,7 @@ class Compare:
             found = {table: causes.SWAPPED for table in POWER_TABLES}
         for table in POWER_TABLES:
             self.table_rows(dict(label, table=table), kind, "energy", group.tables[table], shipped[table],
-                            measured[table], found.get(table, ""), named[table], ours_when, note, raw[table])
+                            measured[table], found.get(table, ""), named[table], ours_when, notes[table], raw[table])
 
         if output:
             total = raw["rise_power"] + raw["fall_power"]
@@ -613,29 +615,33 @@ def index_text(row: Finding) -> str:
 
 
 def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindings], histograms: dict,
-             checked: list[dict]) -> str:
+             checked: list[dict], made_by: str = "") -> str:
     rows = [row for cell in found for row in cell.rows]
     compared = [row for row in rows if row.compared]
-    lines = [f"<!-- {GENERATED} -->", f"# Findings at {corner}", "",
+    lines = [f"<!-- {GENERATED} -->", f"# Findings at {corner}", ""]
+    if made_by:
+        lines += [f"Made by {made_by}.", ""]
+    lines += [
              f"The shipped tables of `{shipped_path}` were compared with our library `{library}` at every shipped "
              f"index point, for {len(found)} cells. An error is the shipped value less ours, and its percent is "
              f"of ours. Where the shipped library has one table and we have one per sensitizing state, the shipped "
              f"table is compared with our default group (timing: the slowest state) or the mean over our states "
              f"(energy), and the state that matches best is named. The full list is in `findings.csv`.", ""]
 
-    lines += ["## Power convention", ""]
+    lines += ["## Power convention", "",
+              "The kit books half of C_L VDD^2 on each output edge. Where the fitted offset of an edge lies within "
+              f"{causes.CONVENTION_TOLERANCE:g} of C_L VDD^2/2, that edge's rows compare the shipped value moved to "
+              "our convention, and elsewhere the value as the file gives it.", ""]
     for cell in found:
         if not cell.convention:
             continue
-        fired = [entry for entry in cell.convention if entry["fires"]]
         name = cell.cell.removeprefix(CELL_PREFIX)
+        groups = len(cell.convention)
+        rises = sum(entry["rise_fires"] for entry in cell.convention)
+        falls = sum(entry["fall_fires"] for entry in cell.convention)
         ratios = ", ".join(f"{entry['rise']:.3f}/{entry['fall']:.3f}" for entry in cell.convention)
-        if fired:
-            lines.append(f"- `{name}`: the shipped output energy books C_L VDD^2/2 on each output edge in "
-                         f"{len(fired)} of {len(cell.convention)} groups (fitted offset over C_L VDD^2/2, rise/fall: "
-                         f"{ratios}); those per-edge rows are moved to our convention first.")
-        else:
-            lines.append(f"- `{name}`: no per-edge C_L VDD^2/2 offset found (rise/fall: {ratios}).")
+        lines.append(f"- `{name}`: +C_L VDD^2/2 found on the rise in {rises} of {groups} output groups and "
+                     f"-C_L VDD^2/2 on the fall in {falls} (fitted offset over C_L VDD^2/2, rise/fall: {ratios}).")
     lines.append("")
 
     lines += ["## Counts", "", "| cause | rows |", "|---|---|"]
@@ -751,8 +757,20 @@ def clear(folder: Path) -> None:
             path.unlink()
 
 
+def commit() -> str:
+    """The commit of the package's own tree, or 'no git commit' outside a clone."""
+    import subprocess
+
+    try:
+        done = subprocess.run(["git", "-C", str(Path(__file__).resolve().parent), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "no git commit"
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "no git commit"
+
+
 def write_report(cells: list[str], corner, shipped_path: Path, library: Path, folder: Path,
-                 limits) -> tuple[list[CellFindings], list[dict]]:
+                 limits, made_by: str = "") -> tuple[list[CellFindings], list[dict]]:
     """The findings of the cells, and the second-source rows of their worst entries (a failed row is returned,
     not raised, so that the report is still written)."""
     from .checks.findings import second_source
@@ -780,7 +798,7 @@ def write_report(cells: list[str], corner, shipped_path: Path, library: Path, fo
     checked = second_source(rows, shipped_path, library, Units.of(shipped_header), Units.of(our_header))
     errors = class_errors(rows)
     histograms = {kind: histogram(errors[kind]) for kind in CLASSES}
-    text = markdown(corner.name, str(shipped_path), str(library), found, histograms, checked)
+    text = markdown(corner.name, str(shipped_path), str(library), found, histograms, checked, made_by)
 
     write_whole(folder / "findings.csv", csv_text(rows))
     (folder / "histograms").mkdir(parents=True, exist_ok=True)

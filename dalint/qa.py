@@ -15,7 +15,7 @@ from .characterise import (DRIVER, Limits, Setup, bench_ports, calibration, cell
                            driver_circuit, driver_ports, energy_gate, hidden_groups, internal_groups, kit_index)
 from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
-from .findings import write_report
+from .findings import commit as findings_commit, write_report
 from .grid import EnergyOutcome, arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
 from .checks.findings import failure_text as second_failure
@@ -301,7 +301,9 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     run.stage("energy balance", started)
 
     started = time.monotonic()
-    found, checked = write_report(names, corner, liberty, library, build / "reports" / corner_name, limits)
+    made_by = (f"`dalint qa {' '.join(cell.removeprefix(CELL_PREFIX) for cell in names)} --corner {corner_name}` "
+               f"at commit {findings_commit()}")
+    found, checked = write_report(names, corner, liberty, library, build / "reports" / corner_name, limits, made_by)
     run.check_failures += [second_failure(row) for row in checked if not row["passed"]]
     compared = sum(row.compared for cell in found for row in cell.rows)
     print(f"findings: {compared} shipped entries compared, in {build / 'reports' / corner_name / 'findings.md'}",

@@ -210,8 +210,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - F2
      - The kit books +C_L VDD^2/2 on each output rise and -C_L VDD^2/2 on each fall, and we book the load on neither edge. Compared per edge, ``clkinv_8`` at 1.38 pF shows 2273.7 fJ against our 66.7 fJ, which says nothing about the cell.
      - high
-     - A line through (load, shipped less ours) on each slew row, its median slope over VDD^2/2 within 0.1 of one on both edges, marks the kit's convention for that group. It is reported once per cell, and the per-edge rows compare the shipped value moved to our convention. Rise plus fall is compared as well, as both conventions share it.
-     - ``tests/cases/findings/planted.toml``: ``clkinv_8`` with the convention applied fires and every moved row then agrees exactly; 0.8 of the offset and no offset do not fire. ``tests/test_causes.py``: the tolerance just inside and just past, and each edge alone does not fire.
+     - A line through (load, shipped less ours) on each slew row, its median slope over VDD^2/2 within 0.1 of one, marks the kit's convention on that edge of that group. The ratios are reported once per cell, and the rows of each such edge compare the shipped value moved to our convention. Rise plus fall is compared as well, as both conventions share it.
+     - ``tests/cases/findings/planted.toml``: ``clkinv_8`` with the convention applied fires on both edges and every moved row then agrees exactly; 0.8 of the offset and no offset do not fire. ``tests/test_causes.py``: the tolerance just inside and just past on each side of one, each edge judged alone, and a wrong sign does not fire.
    * - F3
      - The leakage check's floor of 5 pA times VDD (9 pW at 1.8 V) would let every leakage of these cells agree, such as ``clkinv_8`` with A low at 4.33 pW in the kit against our 0.46 pW.
      - medium

@@ -41,7 +41,9 @@ The kit's hidden group is unconditioned, so an STA tool adds it on every toggle 
 Power convention
 ----------------
 
-The kit books half of C_L VDD^2 on each output edge: its rise tables carry +C_L VDD^2/2 and its fall tables -C_L VDD^2/2, while our rise table holds the internal energy alone (``doc/power.rst``). For each output group a straight line is fitted through (load, shipped less ours) on every slew row, and the median slope over the rows is divided by VDD^2/2. When both edges lie within 0.1 of one (``CONVENTION_TOLERANCE``), the group is said to follow the kit's convention. The report says so once per cell with the two fitted ratios, and that group's per-edge rows compare the shipped value moved to our convention (``shipped_in_file`` keeps the file's value). The rise-plus-fall rows need no such move, because both conventions share the sum.
+The kit books half of C_L VDD^2 on each output edge: its rise tables carry +C_L VDD^2/2 and its fall tables -C_L VDD^2/2, while our rise table holds the internal energy alone (``doc/power.rst``). For each output group and edge a straight line is fitted through (load, shipped less ours) on every slew row, and the median slope over the rows is divided by VDD^2/2 (by -VDD^2/2 on the fall). Where that ratio lies within 0.1 of one (``CONVENTION_TOLERANCE``), the edge's rows compare the shipped value moved to our convention, and ``shipped_in_file`` keeps the file's value. The report gives the fitted ratios once per cell. The rise-plus-fall rows need no such move, because both conventions share the sum.
+
+Each edge is judged on its own, because one edge can carry the convention while the other also differs in its load slope. In ``fa_1`` the rise ratios lie between 0.95 and 1.01 and the fall ratios between 0.81 and 0.86 (six-cell run below), so its rise rows are moved and its fall rows keep the file's values, and their errors hold the whole offset.
 
 Probable causes
 ---------------

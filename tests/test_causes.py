@@ -132,29 +132,32 @@ HALF = LOADS * VDD ** 2 / 2
 
 def test_convention_fires_on_an_offset_of_half_the_load_energy():
     internal = np.array([[1e-15, 2e-15, 3e-15, 5e-15], [2e-15, 3e-15, 4e-15, 6e-15]])
-    assert causes.power_convention(LOADS, internal * 0 + HALF, internal * 0 - HALF, VDD)
+    assert causes.power_convention(LOADS, internal * 0 + HALF, internal * 0 - HALF, VDD) == (True, True)
     assert causes.convention_ratios(LOADS, np.vstack([HALF, HALF]), np.vstack([-HALF, -HALF]), VDD) == \
         pytest.approx((1.0, 1.0))
 
 
 def test_convention_does_not_fire_on_equal_tables_or_on_whole_load_energy():
     zero = np.zeros((2, 4))
-    assert not causes.power_convention(LOADS, zero, zero, VDD)
-    assert not causes.power_convention(LOADS, np.vstack([2 * HALF] * 2), np.vstack([-2 * HALF] * 2), VDD)
+    assert causes.power_convention(LOADS, zero, zero, VDD) == (False, False)
+    assert causes.power_convention(LOADS, np.vstack([2 * HALF] * 2), np.vstack([-2 * HALF] * 2), VDD) == \
+        (False, False)
 
 
-def test_convention_needs_both_edges():
-    assert not causes.power_convention(LOADS, np.vstack([HALF] * 2), np.zeros((2, 4)), VDD)
-    assert not causes.power_convention(LOADS, np.zeros((2, 4)), np.vstack([-HALF] * 2), VDD)
+def test_convention_is_judged_per_edge_with_its_own_sign():
+    assert causes.power_convention(LOADS, np.vstack([HALF] * 2), np.zeros((2, 4)), VDD) == (True, False)
+    assert causes.power_convention(LOADS, np.zeros((2, 4)), np.vstack([-HALF] * 2), VDD) == (False, True)
+    assert causes.power_convention(LOADS, np.vstack([-HALF] * 2), np.vstack([HALF] * 2), VDD) == (False, False)
 
 
 def test_convention_tolerance_just_inside_and_past():
-    inside = 1 + causes.CONVENTION_TOLERANCE * 0.99
-    past = 1 + causes.CONVENTION_TOLERANCE * 1.01
-    assert causes.power_convention(LOADS, np.vstack([inside * HALF] * 2), np.vstack([-HALF] * 2), VDD)
-    assert not causes.power_convention(LOADS, np.vstack([past * HALF] * 2), np.vstack([-HALF] * 2), VDD)
-    assert not causes.power_convention(LOADS, np.vstack([HALF] * 2), np.vstack([-past * HALF] * 2), VDD)
+    for factor, fires in ((1 + causes.CONVENTION_TOLERANCE * 0.99, True), (1 + causes.CONVENTION_TOLERANCE * 1.01, False),
+                          (1 - causes.CONVENTION_TOLERANCE * 0.99, True), (1 - causes.CONVENTION_TOLERANCE * 1.01, False)):
+        assert causes.power_convention(LOADS, np.vstack([factor * HALF] * 2), np.vstack([-HALF] * 2), VDD) == \
+            (fires, True)
+        assert causes.power_convention(LOADS, np.vstack([HALF] * 2), np.vstack([-factor * HALF] * 2), VDD) == \
+            (True, fires)
 
 
 def test_convention_needs_two_loads():
-    assert not causes.power_convention(LOADS[:1], np.array([[HALF[0]]]), np.array([[-HALF[0]]]), VDD)
+    assert causes.power_convention(LOADS[:1], np.array([[HALF[0]]]), np.array([[-HALF[0]]]), VDD) == (False, False)

@@ -147,7 +147,7 @@ def test_planted_cause(sample_cells, kit_cells, units, bounds, case):
 
     if case["pattern"] == "convention":
         entry = next(entry for entry in found.convention if entry["group"].endswith(f"related_pin {case['related_pin']}"))
-        assert entry["fires"] == case["fires"], entry
+        assert (entry["rise_fires"], entry["fall_fires"]) == (case["fires"], case["fires"]), entry
         if case["fires"]:
             moved = [row for row in found.rows if row.table in ("rise_power", "fall_power") and row.pin == case["pin"]]
             assert moved and all(row.error == pytest.approx(0, abs=1e-21) for row in moved)
@@ -167,7 +167,7 @@ def test_our_own_cell_agrees_everywhere(sample_cells, kit_cells, units, bounds):
         assert compared and len(compared) == len(found.rows)
         assert {row.cause for row in compared} == {causes.AGREES}
         assert max(abs(row.error_pct) for row in compared) < 1e-9
-        assert not any(entry["fires"] for entry in found.convention)
+        assert not any(entry["rise_fires"] or entry["fall_fires"] for entry in found.convention)
 
 
 def test_every_kind_of_row_is_made(sample_cells, kit_cells, units, bounds):
