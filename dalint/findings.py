@@ -758,11 +758,11 @@ def clear(folder: Path) -> None:
 
 
 def commit() -> str:
-    """The commit of the package's own tree, or 'no git commit' outside a clone."""
+    """The commit of the package's own tree (with -dirty for uncommitted edits), or 'no git commit' outside a clone."""
     import subprocess
 
     try:
-        done = subprocess.run(["git", "-C", str(Path(__file__).resolve().parent), "rev-parse", "--short", "HEAD"],
+        done = subprocess.run(["git", "-C", str(Path(__file__).resolve().parent), "describe", "--always", "--dirty"],
                               capture_output=True, text=True, timeout=30)
     except (OSError, subprocess.TimeoutExpired):
         return "no git commit"
