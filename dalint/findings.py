@@ -133,6 +133,12 @@ def match_index(shipped: np.ndarray, ours: np.ndarray) -> list[int] | None:
     return positions
 
 
+def axes(table) -> int:
+    if table.index_1.size == 0:
+        return 0
+    return 1 if table.index_2 is None else 2
+
+
 def at_points(shipped_table, our_table, scale_index: tuple[float, float], where: str) -> np.ndarray:
     """Our table's values at the shipped index points, in the shipped table's shape."""
     if (shipped_table.index_2 is None) != (our_table.index_2 is None) or \
@@ -369,6 +375,16 @@ class Compare:
         if not ours:
             self.missing(label, [(kind, table) for table in POWER_TABLES], "energy",
                          "not in our library" + ("" if output else " (no holding state of the pin)"))
+            return
+
+        # A group of ours on other axes is a fault of our library, which the energy checks judge, and not of
+        # the kit file, so it is listed rather than stopping the report.
+        odd = [candidate for candidate in ours for table in POWER_TABLES
+               if table in candidate.tables and axes(candidate.tables[table]) != axes(group.tables[table])]
+        if odd:
+            whens = ", ".join(sorted({candidate.when or "-" for candidate in odd}))
+            self.missing(label, [(kind, table) for table in POWER_TABLES], "energy",
+                         f"not compared: our groups (when {whens}) run over other axes than the shipped table")
             return
 
         shipped, states = {}, {}

@@ -346,3 +346,16 @@ def test_energy_and_time_agreement_take_the_larger_bound(bounds):
     assert not bounds.agrees("time", 12.1e-12, 10e-12)
     assert bounds.agrees("time", 104.9e-12, 100e-12)
     assert not bounds.agrees("time", 105.1e-12, 100e-12)
+
+
+def test_our_group_on_other_axes_is_listed_not_a_stop(sample_cells, kit_cells, units, bounds):
+    # as the planted hidden_on_output fault writes it: a slew-only group on the output, related to A
+    ours = copy.deepcopy(sample_cells["clkinv_8"])
+    shipped = kit_like(ours, kit_cells["clkinv_8"])
+    index = np.array([0.01, 0.1, 1.0])
+    flat_table = Table("hidden_3", index, None, np.array([1e-3, 2e-3, 3e-3]))
+    ours.pins["Y"].internal_power.append(PowerGroup("A", "A", {"rise_power": flat_table, "fall_power": flat_table}))
+    found = cell_findings(shipped, ours, units, units, bounds, "kit.lib")
+    energy = [row for row in found.rows if row.table in ("rise_power", "fall_power") and row.pin == "Y"]
+    assert len(energy) == 2 and not any(row.compared for row in energy)
+    assert all("other axes" in row.note for row in energy)
