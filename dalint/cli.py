@@ -179,7 +179,7 @@ def findings_report(args) -> int:
             raise FindingsError(f"{library}: our library missing (run dalint qa first, or name one with --library)")
         cells = args.cells or library_cells(library)
         folder = args.build / "reports" / args.corner
-        made_by = f"`dalint report` at commit {commit()} on `{library}`"
+        made_by = f"`dalint report` at commit {commit()}"
         found, checked = write_report(cells, corner, shipped, library, folder, limits, made_by)
     except (OSError,) + STOPS as error:
         print(f"dalint report: {error}", file=sys.stderr)

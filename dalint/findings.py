@@ -638,7 +638,7 @@ def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindi
     if made_by:
         lines += [f"Made by {made_by}.", ""]
     lines += [
-             f"The shipped tables of `{shipped_path}` were compared with our library `{library}` at every shipped "
+             f"The shipped tables of `{shipped_path}` were compared with our library ({library}) at every shipped "
              f"index point, for {len(found)} cells. An error is the shipped value less ours, and its percent is "
              f"of ours. Where the shipped library has one table and we have one per sensitizing state, the shipped "
              f"table is compared with our default group (timing: the slowest state) or the mean over our states "
@@ -773,6 +773,20 @@ def clear(folder: Path) -> None:
             path.unlink()
 
 
+def portable(path, folder: Path) -> str:
+    """A path as the report prints it: under $PDK_ROOT, inside the build folder, or as given."""
+    import os
+
+    path = Path(path).resolve()
+    build = Path(folder).resolve().parents[1]
+    root = os.environ.get("PDK_ROOT")
+    if root and path.is_relative_to(Path(root).resolve()):
+        return f"$PDK_ROOT/{path.relative_to(Path(root).resolve())}"
+    if path.is_relative_to(build):
+        return f"{path.relative_to(build)} in the build folder"
+    return str(path)
+
+
 def commit() -> str:
     """The commit of the package's own tree (with -dirty for uncommitted edits), or 'no git commit' outside a clone."""
     import subprocess
@@ -814,7 +828,8 @@ def write_report(cells: list[str], corner, shipped_path: Path, library: Path, fo
     checked = second_source(rows, shipped_path, library, Units.of(shipped_header), Units.of(our_header))
     errors = class_errors(rows)
     histograms = {kind: histogram(errors[kind]) for kind in CLASSES}
-    text = markdown(corner.name, str(shipped_path), str(library), found, histograms, checked, made_by)
+    text = markdown(corner.name, portable(shipped_path, folder), portable(library, folder), found, histograms, checked,
+                    made_by)
 
     write_whole(folder / "findings.csv", csv_text(rows))
     (folder / "histograms").mkdir(parents=True, exist_ok=True)
