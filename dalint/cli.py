@@ -119,16 +119,18 @@ def check_written_library(args) -> int:
     from .checks.written import check_read_back, load_written
     from .kit import find_kit, parse_corner
     from .liberty.header import read_header
+    from .liberty.library import read_written
     from .qa import read_limits
 
     record = args.build / "reports" / args.corner / "unseen.json"
     try:
         corner = parse_corner(args.corner)
-        records, library = load_records(record)
+        records, path = load_records(record)
         written = load_written(record)
         header = read_header(find_kit().liberty(args.corner), corner)
         limits = read_limits(args.limits)
         power_records = load_power_records(record)
+        library = read_written(path, corner)
         problems = check_read_back(library, written)
         if not problems:
             rows = check_written(library, records, limits, header)
@@ -139,7 +141,7 @@ def check_written_library(args) -> int:
 
     for problem in problems:
         print(f"MISS read back: {problem}")
-    print(f"dalint check: {library} read back, {len(problems)} differences from what the run wrote")
+    print(f"dalint check: {path} read back, {len(problems)} differences from what the run wrote")
     if problems:
         print("dalint check: timing and energy gates not run, because the library is not the one the run wrote")
         return MISSED
@@ -168,6 +170,7 @@ def findings_report(args) -> int:
     from .checks.findings import failure_text
     from .findings import commit, library_cells, write_report
     from .kit import find_kit, parse_corner
+    from .liberty.library import read_written
     from .qa import read_limits
 
     try:
@@ -180,7 +183,7 @@ def findings_report(args) -> int:
         cells = args.cells or library_cells(library)
         folder = args.build / "reports" / args.corner
         made_by = f"`dalint report` at commit {commit()} on `{library}`"
-        found, checked = write_report(cells, corner, shipped, library, folder, limits, made_by)
+        found, checked = write_report(cells, corner, shipped, read_written(library, corner), folder, limits, made_by)
     except (OSError,) + STOPS as error:
         print(f"dalint report: {error}", file=sys.stderr)
         return STOPPED

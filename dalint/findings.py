@@ -785,10 +785,11 @@ def commit() -> str:
     return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "no git commit"
 
 
-def write_report(cells: list[str], corner, shipped_path: Path, library: Path, folder: Path,
+def write_report(cells: list[str], corner, shipped_path: Path, library, folder: Path,
                  limits, made_by: str = "") -> tuple[list[CellFindings], list[dict]]:
-    """The findings of the cells, and the second-source rows of their worst entries (a failed row is returned,
-    not raised, so that the report is still written)."""
+    """The findings of the cells against our library as read (a WrittenLibrary), and the second-source rows
+    of their worst entries, which read the raw text of its file (a failed row is returned, not raised, so
+    that the report is still written)."""
     from .checks.findings import second_source
     from .kit import full_name
     from .liberty.header import read_header
@@ -796,25 +797,25 @@ def write_report(cells: list[str], corner, shipped_path: Path, library: Path, fo
     from .liberty.write import write_whole
 
     clear(folder)
-    if not Path(library).is_file():
-        raise FindingsError(f"{library}: our library missing (run dalint qa first)")
+    if not library.present:
+        raise FindingsError(f"{library.path}: our library missing (run dalint qa first)")
     shipped_header = read_header(shipped_path, corner)
-    our_header = read_header(library, corner)
+    our_header = library.header
     bounds = Bounds(limits.arc_error_pct, limits.arc_error_ps * 1e-12, shipped_header.voltage)
-    written = set(library_cells(library))
+    written = set(library.names)
     templates = template_axes(shipped_path)
     found = []
     for name in cells:
         shipped = read_cell(shipped_path, name)
-        ours = read_cell(library, name) if full_name(name) in written else None
+        ours = library.cell(name) if full_name(name) in written else None
         found.append(cell_findings(shipped, ours, Units.of(shipped_header), Units.of(our_header), bounds,
                                    str(shipped_path), templates))
 
     rows = [row for cell in found for row in cell.rows]
-    checked = second_source(rows, shipped_path, library, Units.of(shipped_header), Units.of(our_header))
+    checked = second_source(rows, shipped_path, library.path, Units.of(shipped_header), Units.of(our_header))
     errors = class_errors(rows)
     histograms = {kind: histogram(errors[kind]) for kind in CLASSES}
-    text = markdown(corner.name, str(shipped_path), str(library), found, histograms, checked, made_by)
+    text = markdown(corner.name, str(shipped_path), str(library.path), found, histograms, checked, made_by)
 
     write_whole(folder / "findings.csv", csv_text(rows))
     (folder / "histograms").mkdir(parents=True, exist_ok=True)

@@ -24,6 +24,7 @@ from .checks.written import check_read_back, header_digest
 from .checks import leakage as leakage_check
 from .kit import CELL_PREFIX, find_kit, full_name, parse_corner
 from .liberty.header import read_header
+from .liberty.library import read_written
 from .liberty.read import read_cell
 from .liberty.write import power_templates_of, templates_of, write_fragment, write_library, write_whole
 from .netlist import NetlistError, extracted
@@ -240,6 +241,8 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
                                            tables=records, power=power_records, written=written), indent=1))
     report["simulation"] = run.figures
 
+    library_path = library
+    library = read_written(library_path, corner)
     run.written_failures += check_read_back(library, written)
 
     for row in check_written(library, records, limits, header):
@@ -320,7 +323,7 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
         if setup.cell.name not in written_names:
             print(f"chain {chain.name}: not timed, the cell is left out of the library", flush=True)
     if timed:
-        for verdict in time_chains([plan for plan, _ in timed], [rows for _, rows in timed], library, build,
+        for verdict in time_chains([plan for plan, _ in timed], [rows for _, rows in timed], library_path, build,
                                    progress=lambda text: print(text, flush=True)):
             if not verdict["passed"]:
                 run.check_failures.append(failure_text(verdict))

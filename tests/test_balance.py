@@ -14,6 +14,7 @@ from dalint.checks.balance import (BOOKED_EDGES, BOUND_PCT, BURSTS, BalanceError
                                    read_library)
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
+from dalint.liberty.library import read_written
 from dalint.liberty.read import read_cell
 from dalint.liberty.write import header_text
 from dalint.spice.bench import Circuit, Instance, Load, Point, point_key, standalone_deck
@@ -215,7 +216,7 @@ def toy_library(tmp_path, *edits):
         text = text.replace(old, new)
     path = tmp_path / "toy.lib"
     path.write_text(text)
-    return read_library(path, CORNER, "toy_nand2")
+    return read_library(read_written(path, CORNER), "toy_nand2")
 
 
 def test_booking_matches_the_hand_calculation(tmp_path):
@@ -334,7 +335,7 @@ def test_garbled_table_fails_the_booking(tmp_path, edit, message):
 
 def test_missing_library_file_fails(tmp_path):
     with pytest.raises(BalanceError, match="library file not found"):
-        read_library(tmp_path / "absent.lib", CORNER, "toy_nand2")
+        read_library(read_written(tmp_path / "absent.lib", CORNER), "toy_nand2")
 
 
 def simulated(setup, result):
@@ -347,7 +348,8 @@ def simulated(setup, result):
 
 
 def test_verdict_with_no_library_fails(nor4b, tmp_path):
-    row = balance_verdict(nor4b, tmp_path / "absent.lib", simulated(nor4b, {"failed": "not run"}))
+    absent = read_written(tmp_path / "absent.lib", CORNER)
+    row = balance_verdict(nor4b, absent, simulated(nor4b, {"failed": "not run"}))
     assert row["passed"] is False and "library file not found" in row["failed"]
     assert "FAIL" in balance_line(row)
 
@@ -355,7 +357,8 @@ def test_verdict_with_no_library_fails(nor4b, tmp_path):
 def test_verdict_fails_when_the_simulation_failed(nor4b, tmp_path):
     library = tmp_path / "lib.lib"
     library.write_text(TOY.read_text().replace("toy_nand2", "nor4b_4"))
-    row = balance_verdict(nor4b, library, simulated(nor4b, {"failed": "Y at 0.9 V, not settled"}))
+    row = balance_verdict(nor4b, read_written(library, CORNER),
+                          simulated(nor4b, {"failed": "Y at 0.9 V, not settled"}))
     assert row["passed"] is False and "not settled" in row["failed"]
 
 
@@ -491,7 +494,7 @@ def test_clkinv_balance_closes_on_its_own_library(clkinv_balance):
     assert next(job) == [balance]
     with pytest.raises(StopIteration) as stop:
         job.send([result])
-    row = balance_verdict(setup, path, stop.value.value)
+    row = balance_verdict(setup, read_written(path, CORNER), stop.value.value)
     assert row["passed"], balance_line(row)
     assert abs(row["difference_pct"]) <= BOUND_PCT
     assert (row["rises"], row["falls"], row["held"]) == (24, 12, 0)
@@ -505,8 +508,8 @@ def test_clkinv_balance_sees_a_swapped_table(clkinv_balance, tmp_path):
     swapped = tmp_path / "swapped.lib"
     swapped.write_text(swap_edges(path.read_text()))
     sequence = balance_sequence(setup)
-    good = balance_row(setup, read_library(path, CORNER, "clkinv_8"), sequence, result)
-    bad = balance_row(setup, read_library(swapped, CORNER, "clkinv_8"), sequence, result)
+    good = balance_row(setup, read_library(read_written(path, CORNER), "clkinv_8"), sequence, result)
+    bad = balance_row(setup, read_library(read_written(swapped, CORNER), "clkinv_8"), sequence, result)
     # twelve more rises than falls book the other edge's internal energy, and the sum moves past the bound
     assert good["passed"] and not bad["passed"]
     assert abs(bad["difference_pct"]) > BOUND_PCT

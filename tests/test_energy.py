@@ -10,6 +10,7 @@ from dalint.checks.power import check_power_written, load_slope, lookup
 from dalint.grid import EnergyOutcome
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
+from dalint.liberty.library import read_written
 from dalint.liberty.read import read_cell
 from dalint.liberty.write import power_templates_of, templates_of, write_fragment, write_library
 from dalint.measure import energy
@@ -282,34 +283,35 @@ def power_record(edge, table, factor=1.0, when=None):
 
 def test_written_energy_reads_back_at_its_own_value(library):
     path, header = library
-    rows = check_power_written(path, [power_record("rise", RISE), power_record("fall", FALL)], header)
+    records = [power_record("rise", RISE), power_record("fall", FALL)]
+    rows = check_power_written(read_written(path, CORNER), records, header)
     assert all(row["passed"] for row in rows)
     assert max(row["worst"]["ratio"] for row in rows) < 1e-4
 
 
 def test_swapped_edges_in_the_written_file_fail(library):
     path, header = library
-    rows = check_power_written(path, [power_record("rise", FALL)], header)
+    rows = check_power_written(read_written(path, CORNER), [power_record("rise", FALL)], header)
     assert not rows[0]["passed"]
 
 
 @pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False)])
 def test_written_energy_just_inside_and_past_the_bound(library, share, passed):
     path, header = library
-    (row,) = check_power_written(path, [power_record("rise", RISE, 1 / (1 + share))], header)
+    (row,) = check_power_written(read_written(path, CORNER), [power_record("rise", RISE, 1 / (1 + share))], header)
     assert row["passed"] is passed
 
 
 def test_a_group_missing_from_the_written_file_fails(library):
     path, header = library
-    (row,) = check_power_written(path, [power_record("rise", RISE, when="B")], header)
+    (row,) = check_power_written(read_written(path, CORNER), [power_record("rise", RISE, when="B")], header)
     assert not row["passed"] and "no internal_power" in row["reason"]
 
 
 def test_two_groups_with_one_when_fail(tmp_path):
     group = PowerGroup("Y", "A", arcs.State(()), {"rise": (SLEWS, LOADS, RISE), "fall": (SLEWS, LOADS, FALL)})
     path, header = written(tmp_path, RISE, [group, group])
-    (row,) = check_power_written(path, [power_record("rise", RISE)], header)
+    (row,) = check_power_written(read_written(path, CORNER), [power_record("rise", RISE)], header)
     assert not row["passed"] and "2 internal_power" in row["reason"]
 
 
@@ -319,13 +321,13 @@ def test_a_garbled_energy_table_fails(library, tmp_path):
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(text)
     with pytest.raises(Exception):
-        check_power_written(garbled, [power_record("rise", RISE)], header)
+        check_power_written(read_written(garbled, CORNER), [power_record("rise", RISE)], header)
 
 
 def test_a_missing_library_fails(library, tmp_path):
     _, header = library
     with pytest.raises(Exception):
-        check_power_written(tmp_path / "none.lib", [power_record("rise", RISE)], header)
+        check_power_written(read_written(tmp_path / "none.lib", CORNER), [power_record("rise", RISE)], header)
 
 
 def test_lookup_off_the_grid_and_in_the_last_interval(library):
@@ -341,7 +343,7 @@ def test_lookup_off_the_grid_and_in_the_last_interval(library):
 
 def test_load_slope_of_internal_energy_is_far_below_vdd_squared(library):
     path, header = library
-    slope = load_slope(path, "sky130_fd_sc_hd__clkinv_8", header)
+    slope = load_slope(read_written(path, CORNER), "sky130_fd_sc_hd__clkinv_8", header)
     assert slope["passed"]
     # the made-up table grows 0.2 fJ/fF plus 1e9 fJ/fF per second of slew, 0.3 fJ/fF at 0.1 ns
     assert slope["slope_fj_per_ff"] == pytest.approx(0.3, rel=1e-6)
@@ -349,7 +351,7 @@ def test_load_slope_of_internal_energy_is_far_below_vdd_squared(library):
 
 def test_load_slope_with_the_load_charge_left_in_fails(tmp_path):
     path, header = written(tmp_path, RISE + LOADS[None, :] * 1.8 ** 2)
-    slope = load_slope(path, "sky130_fd_sc_hd__clkinv_8", header)
+    slope = load_slope(read_written(path, CORNER), "sky130_fd_sc_hd__clkinv_8", header)
     assert not slope["passed"]
     assert slope["slope_fj_per_ff"] == pytest.approx(3.24 + 0.3, rel=1e-6)
 
@@ -358,7 +360,7 @@ def test_load_slope_with_the_load_charge_left_in_fails(tmp_path):
 def test_load_slope_bound_is_half_of_vdd_squared(tmp_path, slope, passed):
     # half of 1.8 V squared is 1.62 fJ/fF, and the made-up table brings 0.3 fJ/fF of its own
     path, header = written(tmp_path, RISE + LOADS[None, :] * (slope - 0.3))
-    checked = load_slope(path, "sky130_fd_sc_hd__clkinv_8", header)
+    checked = load_slope(read_written(path, CORNER), "sky130_fd_sc_hd__clkinv_8", header)
     assert checked["slope_fj_per_ff"] == pytest.approx(slope, rel=1e-6)
     assert checked["passed"] is passed
 
@@ -366,7 +368,7 @@ def test_load_slope_bound_is_half_of_vdd_squared(tmp_path, slope, passed):
 def test_load_slope_without_an_output_rise_table_fails(tmp_path):
     path, header = written(tmp_path, RISE, [])
     with pytest.raises(GateError, match="no output rise_power"):
-        load_slope(path, "sky130_fd_sc_hd__clkinv_8", header)
+        load_slope(read_written(path, CORNER), "sky130_fd_sc_hd__clkinv_8", header)
 
 
 def test_power_records_missing_garbled_or_empty_fail(tmp_path):

@@ -12,6 +12,7 @@ from dalint.findings import (CLASSES, HISTOGRAM_EDGES, INDEX_TOLERANCE, Bounds, 
                              class_errors, histogram, match_index, when_key, write_report)
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
+from dalint.liberty.library import read_written
 from dalint.liberty.read import PowerGroup, Table, read_cell
 from dalint.qa import read_limits
 
@@ -287,7 +288,8 @@ def test_histogram_refuses_a_missing_value():
 def report(tmp_path_factory):
     folder = tmp_path_factory.mktemp("report")
     limits = read_limits(ROOT / "signoff" / "dalint.limits.toml")
-    found, _ = write_report(["clkinv_8", "xnor3_1"], TT, find_kit().liberty(TT.name), SAMPLE, folder, limits)
+    ours = read_written(SAMPLE, TT)
+    found, _ = write_report(["clkinv_8", "xnor3_1"], TT, find_kit().liberty(TT.name), ours, folder, limits)
     return folder, found
 
 

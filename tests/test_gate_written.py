@@ -8,6 +8,7 @@ from dalint.characterise import CellResult, Limits, Table
 from dalint.checks.gate import GateError, check_written, load_records
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
+from dalint.liberty.library import read_written
 from dalint.liberty.read import read_cell
 
 from conftest import library_of
@@ -43,7 +44,7 @@ EXACT = 20e-12 + 0.3 * 0.5e-9 + 4000 * 50e-15 + 1e12 * 0.5e-9 * 50e-15
 
 def test_written_table_passes_at_its_own_value(library):
     path, header = library
-    (row,) = check_written(path, [record(EXACT, EXACT / 2)], LIMITS, header)
+    (row,) = check_written(read_written(path, CORNER), [record(EXACT, EXACT / 2)], LIMITS, header)
     assert row["passed"]
     assert row["worst"]["ratio"] < 1e-5
 
@@ -51,7 +52,7 @@ def test_written_table_passes_at_its_own_value(library):
 @pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False)])
 def test_written_table_just_inside_and_past_the_bound(library, share, passed):
     path, header = library
-    (row,) = check_written(path, [record(EXACT / (1 + share), EXACT / 2)], LIMITS, header)
+    (row,) = check_written(read_written(path, CORNER), [record(EXACT / (1 + share), EXACT / 2)], LIMITS, header)
     assert row["passed"] is passed
 
 
@@ -60,7 +61,7 @@ def test_missing_group_fails(library):
     broken = record(EXACT, EXACT / 2)
     broken["related_pin"] = "B"
     with pytest.raises(GateError, match="timing group missing"):
-        check_written(path, [broken], LIMITS, header)
+        check_written(read_written(path, CORNER), [broken], LIMITS, header)
 
 
 def test_record_file_must_be_whole(tmp_path):

@@ -10,6 +10,8 @@ from dalint.arcs import State, static_vectors
 from dalint.characterise import leakage_points, settled_leakage_points
 from dalint.checks.gate import GateError
 from dalint.checks.leakage import check_leakage, failure_text, judge_vector, leakage_bound, report_row
+from dalint.kit import parse_corner
+from dalint.liberty.library import read_written
 from dalint.liberty.parse import LibertyError
 from dalint.measure.leakage import leakage_power, settled_leakage_power
 from dalint.measure.timing import MeasureError
@@ -18,6 +20,7 @@ from dalint.spice.pool import Pool
 
 CASES = Path(__file__).resolve().parent / "cases" / "leakage"
 NOR2 = "sky130_fd_sc_hd__nor2_1"
+CORNER = parse_corner("tt_025C_1v80")
 HEADER = SimpleNamespace(voltage=1.8, leakage_unit=1e-9)
 WRITTEN = {"!A&!B": 400e-12, "!A&B": 100e-12, "A&!B": 60e-12, "A&B": 30e-12}
 
@@ -133,7 +136,7 @@ def records(values=WRITTEN):
 
 
 def rows_of(library, values=WRITTEN):
-    (checked,) = check_leakage(CASES / library, records(values), HEADER)
+    (checked,) = check_leakage(read_written(CASES / library, CORNER), records(values), HEADER)
     return checked, {row["when"]: row for row in checked["rows"]}
 
 
@@ -173,16 +176,17 @@ def test_unreadable_library_fails(tmp_path):
     with pytest.raises(LibertyError, match="garbled"):
         rows_of("garbled.lib")
     with pytest.raises(LibertyError, match="cannot read"):
-        check_leakage(tmp_path / "absent.lib", records(), HEADER)
+        check_leakage(read_written(tmp_path / "absent.lib", CORNER), records(), HEADER)
     with pytest.raises(LibertyError, match="not found"):
-        check_leakage(CASES / "clean.lib", [dict(records()[0], cell="sky130_fd_sc_hd__nor3_1")], HEADER)
+        check_leakage(read_written(CASES / "clean.lib", CORNER), [dict(records()[0], cell="sky130_fd_sc_hd__nor3_1")],
+                      HEADER)
 
 
 def test_garbled_when_fails(tmp_path):
     library = tmp_path / "when.lib"
     library.write_text((CASES / "clean.lib").read_text().replace('"A&B"', '"A&&B"'))
     with pytest.raises(GateError, match="unreadable"):
-        check_leakage(library, records(), HEADER)
+        check_leakage(read_written(library, CORNER), records(), HEADER)
 
 
 def test_vector_without_a_second_value_fails():

@@ -16,6 +16,7 @@ from dalint.checks.written import check_read_back, differences, header_digest
 from dalint.cli import CRASHED, MISSED, PASSED, STOPPED, main
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
+from dalint.liberty.library import read_written
 from dalint.liberty.read import read_cell
 from dalint.liberty.write import liberty_number, power_templates_of, templates_of, write_fragment, write_library
 
@@ -111,7 +112,7 @@ def apply(case: dict, text: str) -> str:
 
 def test_untouched_library_reads_back_whole(build, tmp_path, capsys):
     library, record = copy_build(build, tmp_path / "untouched")
-    assert check_read_back(library, json.loads(record.read_text())["written"]) == []
+    assert check_read_back(read_written(library, CORNER), json.loads(record.read_text())["written"]) == []
     assert main(["check", "--build", str(library.parents[2])]) == PASSED
     out = capsys.readouterr().out
     assert "0 differences from what the run wrote" in out
@@ -122,7 +123,7 @@ def test_untouched_library_reads_back_whole(build, tmp_path, capsys):
 def test_edited_library_fails_the_check(build, tmp_path, capsys, case):
     library, record = copy_build(build, tmp_path / "copy")
     library.write_text(apply(case, library.read_text()))
-    problems = check_read_back(library, json.loads(record.read_text())["written"])
+    problems = check_read_back(read_written(library, CORNER), json.loads(record.read_text())["written"])
     assert len(problems) == 1 and case["says"] in problems[0], problems
     assert str(library) in problems[0]
 
@@ -172,7 +173,7 @@ def test_cell_added_or_removed_is_reported(build, tmp_path):
     written = json.loads(record.read_text())["written"]
     renamed = library.read_text().replace(f'cell ("{CELL}")', 'cell ("sky130_fd_sc_hd__clkinv_4")')
     library.write_text(renamed)
-    problems = check_read_back(library, written)
+    problems = check_read_back(read_written(library, CORNER), written)
     assert any("clkinv_4 was not written by the run" in problem for problem in problems)
     assert any(f"cell {CELL} missing" in problem for problem in problems)
 
@@ -180,7 +181,7 @@ def test_cell_added_or_removed_is_reported(build, tmp_path):
 def test_group_written_twice_is_reported(tmp_path):
     library = make_build(tmp_path, repeat_power=True)
     record = tmp_path / "reports" / CORNER.name / "unseen.json"
-    problems = check_read_back(library, json.loads(record.read_text())["written"])
+    problems = check_read_back(read_written(library, CORNER), json.loads(record.read_text())["written"])
     assert any("internal_power A/rise_power given twice" in problem for problem in problems), problems
 
 
@@ -202,11 +203,11 @@ def test_state_group_condition_is_read_back(tmp_path):
     library = tmp_path / "library.lib"
     write_library(library, header, "library", [fragment], templates_of([result]))
     written["header_sha256"] = header_digest(library)
-    assert check_read_back(library, written) == []
+    assert check_read_back(read_written(library, CORNER), written) == []
 
     library.write_text(library.read_text().replace("sdf_cond : \"A1 == 1'b0 && S == 1'b0\"",
                                                    "sdf_cond : \"A1 == 1'b1 && S == 1'b0\"", 1))
-    problems = check_read_back(library, written)
+    problems = check_read_back(read_written(library, CORNER), written)
     assert len(problems) == 1 and "when !A1&!S/sdf_cond: reads \"A1 == 1'b1 && S == 1'b0\"" in problems[0], problems
 
 

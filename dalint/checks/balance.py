@@ -12,9 +12,10 @@ import numpy as np
 from ..arcs import FunctionError, State, holding_states, parse_function
 from ..characterise import EDGE_DELAY, Setup, cell_circuit, kit_index, level, toggle_half, toggle_step
 from ..kit import CELL_PREFIX
-from ..liberty.header import HeaderError, header_text, read_header
-from ..liberty.parse import LibertyError, _parse
-from ..liberty.read import Cell, read_cell
+from ..liberty.header import HeaderError
+from ..liberty.library import WrittenLibrary
+from ..liberty.parse import LibertyError
+from ..liberty.read import Cell
 from ..spice.bench import Circuit, Load, Point
 from .power import lookup
 from ..spice.pool import Unit
@@ -261,14 +262,14 @@ class Library:
     templates: dict[str, tuple[str | None, str | None]]
 
 
-def read_library(path, corner, name: str) -> Library:
-    path = Path(path)
-    if not path.is_file():
+def read_library(written: WrittenLibrary, name: str) -> Library:
+    path = written.path
+    if not written.present:
         raise BalanceError(f"{path}: library file not found")
     try:
-        header = read_header(path, corner)
-        cell = read_cell(path, name)
-        top = _parse(header_text(path), str(path), open_end=True)
+        header = written.header
+        cell = written.cell(name)
+        top = written.header_group
     except (HeaderError, LibertyError) as error:
         raise BalanceError(str(error)) from None
     templates = {}
@@ -414,13 +415,13 @@ def balance_simulation(setup: Setup):
     return sequence, result
 
 
-def balance_verdict(setup: Setup, library_path, simulated) -> dict:
+def balance_verdict(setup: Setup, written: WrittenLibrary, simulated) -> dict:
     """The cell's row from its simulated balance and the written library."""
     if isinstance(simulated, dict):
         return simulated
     sequence, result = simulated
     try:
-        library = read_library(library_path, setup.corner, setup.cell.name)
+        library = read_library(written, setup.cell.name)
         return balance_row(setup, library, sequence, result)
     except BalanceError as error:
         return dict(cell=setup.cell.name, corner=setup.corner.name, passed=False, failed=str(error))

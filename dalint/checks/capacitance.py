@@ -2,9 +2,7 @@
 
 from __future__ import annotations
 
-from pathlib import Path
-
-from ..liberty.read import read_cell
+from ..liberty.library import WrittenLibrary
 from ..measure.capacitance import agreement
 from .gate import GateError
 
@@ -13,11 +11,11 @@ from .gate import GateError
 SECOND_SIMULATION_BOUND = 0.01
 
 
-def check_capacitance(library: Path, records: list[dict], header) -> list[dict]:
+def check_capacitance(library: WrittenLibrary, records: list[dict], header) -> list[dict]:
     """One row a pin: written rise and fall capacitance against the ideal-ramp charge in the same state."""
     rows = []
     for record in records:
-        cell = read_cell(library, record["cell"])
+        cell = library.cell(record["cell"])
         pin = cell.pins.get(record["pin"])
         if pin is None:
             raise GateError(f"{record['cell']}: pin {record['pin']} missing from the written library")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ..characterise import Limits, judge
-from ..liberty.read import read_cell
+from ..liberty.library import WrittenLibrary
 from ..measure.interp import bilinear
 
 
@@ -34,15 +34,12 @@ def written_table(cell, output: str, related: str, sense: str, output_edge: str,
         raise GateError(f"{name}: table {error} missing") from None
 
 
-def check_written(library: Path, records: list[dict], limits: Limits, header) -> list[dict]:
+def check_written(library: WrittenLibrary, records: list[dict], limits: Limits, header) -> list[dict]:
     """Judge every written table against its unseen runs; one row per table."""
     rows = []
-    cells = {}
     for record in records:
         name = record["cell"]
-        if name not in cells:
-            cells[name] = read_cell(library, name)
-        delay_table, slew_table = written_table(cells[name], record["output"], record["related_pin"],
+        delay_table, slew_table = written_table(library.cell(name), record["output"], record["related_pin"],
                                                 record["sense"], record["output_edge"], record.get("when"))
         t, c = header.time_unit, header.capacitance_unit
         xs = np.array([point["slew"] for point in record["points"]])

@@ -3,10 +3,9 @@
 from __future__ import annotations
 
 import math
-from pathlib import Path
 
 from ..arcs import FunctionError, static_vectors, when_holds
-from ..liberty.read import read_cell
+from ..liberty.library import WrittenLibrary
 from .gate import GateError
 
 # The bound is 5 % or 5 pA at the supply. At 25 C the states of nor4b_4 lie closer than the floor,
@@ -23,11 +22,11 @@ def vector_key(values: dict[str, int]) -> tuple:
     return tuple(sorted((pin, int(level)) for pin, level in values.items()))
 
 
-def check_leakage(library: Path, records: list[dict], header) -> list[dict]:
+def check_leakage(library: WrittenLibrary, records: list[dict], header) -> list[dict]:
     """Per cell, one row a static vector and the worst of them."""
     checked = []
     for record in records:
-        cell = read_cell(library, record["cell"])
+        cell = library.cell(record["cell"])
         second = {vector_key(vector["values"]): vector["power"] for vector in record["vectors"]}
         rows = [judge_vector(cell, vector, second.get(vector_key(vector.as_dict())), header)
                 for vector in static_vectors(cell.inputs)]

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ..characterise import ENERGY_ERROR_J, ENERGY_ERROR_PCT
-from ..liberty.read import read_cell
+from ..liberty.library import WrittenLibrary
 from ..measure.interp import bilinear, linear
 from .gate import GateError, read_record
 
@@ -37,20 +37,17 @@ def lookup(table, time_unit: float, capacitance_unit: float, energy_unit: float,
     return bilinear(index_1, np.asarray(table.index_2) * capacitance_unit, values, slew, load)
 
 
-def check_power_written(library, records: list[dict], header) -> list[dict]:
+def check_power_written(library: WrittenLibrary, records: list[dict], header) -> list[dict]:
     """Every written energy table against its unseen runs: worst error within 5 % or 0.5 fJ, per edge."""
     t, c = header.time_unit, header.capacitance_unit
     e = c * header.voltage_unit ** 2
-    cells = {}
     rows = []
     for record in records:
         name = record["cell"]
-        if name not in cells:
-            cells[name] = read_cell(library, name)
         group_name = f"{record['pin']}/{record['related_pin'] or 'hidden'} when {record['when'] or '-'}"
         edge = record["edge"]
         try:
-            group = written_power(cells[name], record["pin"], record["related_pin"], record["when"])
+            group = written_power(library.cell(name), record["pin"], record["related_pin"], record["when"])
         except GateError as error:
             rows.append(dict(cell=name, group=group_name, edge=edge, passed=False, worst=None, reason=str(error)))
             continue
@@ -77,11 +74,11 @@ def check_power_written(library, records: list[dict], header) -> list[dict]:
     return rows
 
 
-def load_slope(library, cell_name: str, header) -> dict:
+def load_slope(library: WrittenLibrary, cell_name: str, header) -> dict:
     """Growth of an output's internal rise energy with load, at the middle slew between the two middle
     loads of its first group. It must stay under half of VDD^2, which a table still holding the load's
     C_L*VDD^2 exceeds."""
-    cell = read_cell(library, cell_name)
+    cell = library.cell(cell_name)
     t, c = header.time_unit, header.capacitance_unit
     e = c * header.voltage_unit ** 2
     for pin_name in cell.outputs:

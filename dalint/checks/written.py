@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from ..liberty.header import header_text
+from ..liberty.library import WrittenLibrary
 from ..liberty.parse import LibertyError
-from ..liberty.read import read_cell
 from ..liberty.write import liberty_number, power_key, timing_key
 from .gate import GateError, read_record
 
@@ -107,33 +107,35 @@ def load_written(path: Path) -> dict:
     return written
 
 
-def check_read_back(library: Path, written: dict) -> list[str]:
-    """Problems: a table, value, cell or header of the library that is not what the run wrote."""
-    if not library.is_file():
-        raise GateError(f"{library}: written library missing")
+def check_read_back(library: WrittenLibrary, written: dict) -> list[str]:
+    """Problems: a table, value, cell or header of the library that is not what the run wrote. The header
+    digest and the cell names come from the file's text, the cells from the library as read."""
+    path = library.path
+    if not library.present:
+        raise GateError(f"{path}: written library missing")
     for key in ("header_sha256", "cells"):
         if key not in written:
-            raise GateError(f"{library}: the run's record of it has no {key}")
+            raise GateError(f"{path}: the run's record of it has no {key}")
     problems = []
-    if header_digest(library) != written["header_sha256"]:
-        problems.append(f"{library}: header differs from the one the run wrote")
-    names = cell_names(library)
+    if header_digest(path) != written["header_sha256"]:
+        problems.append(f"{path}: header differs from the one the run wrote")
+    names = cell_names(path)
     for name in sorted(set(names) - set(written["cells"])):
-        problems.append(f"{library}: cell {name} was not written by the run")
+        problems.append(f"{path}: cell {name} was not written by the run")
     for name, booked in written["cells"].items():
         if name not in names:
-            problems.append(f"{library}: cell {name} missing")
+            problems.append(f"{path}: cell {name} missing")
             continue
         try:
-            read = entries_of(read_cell(library, name))
+            read = entries_of(library.cell(name))
         except (LibertyError, GateError) as error:
             problems.append(str(error))
             continue
         for key in sorted(set(read) - set(booked)):
-            problems.append(f"{library}: {name} {key} was not written by the run")
+            problems.append(f"{path}: {name} {key} was not written by the run")
         for key, entry in booked.items():
             if key not in read:
-                problems.append(f"{library}: {name} {key} missing")
+                problems.append(f"{path}: {name} {key} missing")
                 continue
-            problems += [f"{library}: {name} {key}: {text}" for text in differences(entry, read[key])]
+            problems += [f"{path}: {name} {key}: {text}" for text in differences(entry, read[key])]
     return problems
