@@ -6,6 +6,7 @@ import json
 import subprocess
 import time
 import tomllib
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,9 +23,9 @@ from .checks.findings import failure_text as second_failure
 from .checks.gate import check_written
 from .checks.written import check_read_back, header_digest
 from .checks import leakage as leakage_check
-from .kit import CELL_PREFIX, find_kit, full_name, parse_corner
-from .liberty.header import read_header
-from .liberty.library import read_written
+from .kit import CELL_PREFIX, Corner, Kit, find_kit, full_name, parse_corner
+from .liberty.header import Header, read_header
+from .liberty.library import WrittenLibrary, read_written
 from .liberty.read import read_cell
 from .liberty.write import power_templates_of, templates_of, write_fragment, write_library, write_whole
 from .netlist import NetlistError, extracted
@@ -53,6 +54,13 @@ class Run:
         seconds = time.monotonic() - started
         self.stages.append((name, seconds))
         print(f"stage {name}: {seconds:.1f} s", flush=True)
+
+    @contextmanager
+    def timed(self, name: str):
+        """A stage that raises prints no time."""
+        started = time.monotonic()
+        yield
+        self.stage(name, started)
 
 
 def read_limits(path: Path) -> Limits:
@@ -103,6 +111,44 @@ def check_netlists(build: Path, cells) -> None:
     driver_ports(extracted(build, DRIVER))
 
 
+def say(text: str) -> None:
+    print(text, flush=True)
+
+
+@dataclass
+class RunState:
+    """What the stages of one run hand each other."""
+    run: Run
+    names: list[str]
+    build: Path
+    corner: Corner | None = None
+    kit: Kit | None = None
+    liberty: Path | None = None
+    header: Header | None = None
+    limits: Limits | None = None
+    kit_cells: dict = field(default_factory=dict)
+    setups: list[Setup] = field(default_factory=list)
+    plans: list = field(default_factory=list)
+    outcomes: list = field(default_factory=list)
+    chain_rows: list = field(default_factory=list)
+    balances: list = field(default_factory=list)
+    results: list = field(default_factory=list)
+    fragments: list[Path] = field(default_factory=list)
+    records: list[dict] = field(default_factory=list)
+    power_records: list[dict] = field(default_factory=list)
+    written: dict = field(default_factory=lambda: dict(cells={}))
+    report: dict = field(default_factory=dict)
+    library_path: Path | None = None
+    library: WrittenLibrary | None = None
+
+    @property
+    def reports(self) -> Path:
+        return self.build / "reports" / self.run.corner
+
+    def kept(self, setup: Setup) -> bool:
+        return any(result.name == setup.cell.name for result in self.results)
+
+
 def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_path: Path,
            config: Path, library_name: str | None = None, cached_only: bool = False, chains: bool = True) -> Run:
     run = Run(corner_name, build)
@@ -111,224 +157,290 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
     names = [full_name(cell) for cell in cells]
     if len(set(names)) != len(names):
         raise QaError(f"a cell is named twice: {' '.join(cells)}")
+    state = RunState(run, names, build, report=dict(corner=corner_name, cells={}))
 
-    started = time.monotonic()
-    kit = find_kit()
-    corner = parse_corner(corner_name)
-    liberty = kit.liberty(corner_name)
-    header = read_header(liberty, corner)
-    limits = read_limits(limits_path)
-    kit_cells = {name: read_cell(liberty, name) for name in names}
-    for cell in kit_cells.values():
+    with run.timed("kit, header and cells"):
+        read_kit(state, limits_path)
+    with run.timed("extract"):
+        extract(state, config)
+    prepare(state)
+    with run.timed("characterise " + " ".join(name.removeprefix(CELL_PREFIX) for name in state.kit_cells)):
+        characterise(state, jobs, cached_only, chains)
+    compose(state)
+    with run.timed("write and check written library"):
+        write(state, library_name)
+        check(state)
+    with run.timed("energy balance"):
+        balance(state)
+    with run.timed("findings"):
+        findings(state)
+    if not chains:
+        say("chains: not run (--no-chains)")
+        return run
+    with run.timed("chains"):
+        time_written_chains(state)
+    return run
+
+
+# kit and extraction
+
+def read_kit(state: RunState, limits_path: Path) -> None:
+    state.kit = find_kit()
+    state.corner = parse_corner(state.run.corner)
+    state.liberty = state.kit.liberty(state.run.corner)
+    state.header = read_header(state.liberty, state.corner)
+    state.limits = read_limits(limits_path)
+    state.kit_cells = {name: read_cell(state.liberty, name) for name in state.names}
+    for cell in state.kit_cells.values():
         check_kit_cell(cell)
-    run.stage("kit, header and cells", started)
 
-    started = time.monotonic()
-    ensure_extracted(build, config, names + [DRIVER])
-    check_netlists(build, kit_cells.values())
-    run.stage("extract", started)
 
-    netlists = [extracted(build, name) for name in names + [DRIVER]]
-    models = device_library(kit.models, corner.process, devices_of(netlists), build / "models")
+def extract(state: RunState, config: Path) -> None:
+    ensure_extracted(state.build, config, state.names + [DRIVER])
+    check_netlists(state.build, state.kit_cells.values())
 
-    fragments = []
-    written: dict = dict(cells={})
-    records = []
-    report = dict(corner=corner_name, cells={})
-    setups = []
-    for name in names:
-        cell = kit_cells[name]
-        setup = Setup(cell=cell, corner=corner, header=header, models=models,
+
+def prepare(state: RunState) -> None:
+    build = state.build
+    netlists = [extracted(build, name) for name in state.names + [DRIVER]]
+    models = device_library(state.kit.models, state.corner.process, devices_of(netlists), build / "models")
+    for name in state.names:
+        cell = state.kit_cells[name]
+        setup = Setup(cell=cell, corner=state.corner, header=state.header, models=models,
                       netlist=extracted(build, name).resolve(),
-                      driver_netlist=extracted(build, DRIVER).resolve(), limits=limits)
+                      driver_netlist=extracted(build, DRIVER).resolve(), limits=state.limits)
         setup.arcs = arcs_module.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})
-        setups.append(setup)
+        state.setups.append(setup)
 
-    started = time.monotonic()
+
+# characterisation
+
+def cell_unit(setup: Setup, shared: dict) -> Unit:
+    circuit = cell_circuit(setup)
+    jobs = [cell_job(setup, shared)]
+    jobs += [arc_job(setup, circuit, arc) for arc in setup.arcs]
+    holding = arcs_module.holding_states(setup.cell.inputs,
+                                         {out: setup.cell.pins[out].function for out in setup.cell.outputs})
+    for pin, states in holding.items():
+        if states:
+            arc = next(arc for arc in setup.arcs if arc.related_pin == pin)
+            jobs.append(hidden_job(setup, circuit, pin, states, kit_index(setup, arc, "rise")[0]))
+    return Unit(setup.cell.name.removeprefix(CELL_PREFIX), jobs, {circuit, driver_circuit(setup, with_cell=True)})
+
+
+def characterise(state: RunState, jobs: int, cached_only: bool, chains: bool) -> None:
+    setups = state.setups
     shared: dict = {}
-    units = []
-    for setup in setups:
-        circuit = cell_circuit(setup)
-        jobs_of_cell = [cell_job(setup, shared)]
-        jobs_of_cell += [arc_job(setup, circuit, arc) for arc in setup.arcs]
-        holding = arcs_module.holding_states(setup.cell.inputs,
-                                             {out: setup.cell.pins[out].function for out in setup.cell.outputs})
-        for pin, states in holding.items():
-            if states:
-                arc = next(arc for arc in setup.arcs if arc.related_pin == pin)
-                jobs_of_cell.append(hidden_job(setup, circuit, pin, states, kit_index(setup, arc, "rise")[0]))
-        units.append(Unit(setup.cell.name.removeprefix(CELL_PREFIX), jobs_of_cell,
-                          {circuit, driver_circuit(setup, with_cell=True)}))
+    units = [cell_unit(setup, shared) for setup in setups]
 
     # The chains and the energy balance need no written library to simulate, so they fill the cores
     # while the last cells finish. They come after the cells, because a unit holds its places.
-    plans = []
     if chains:
         for setup in setups:
             try:
-                plans.append((setup, ring_chain(setup.cell)))
+                state.plans.append((setup, ring_chain(setup.cell)))
             except ChainError as error:
-                run.check_failures.append(f"chain {setup.cell.name}: {error}")
-    later = [chain_unit(setup, chain) for setup, chain in plans] + [balance_unit(setup) for setup in setups]
-    with Pool(jobs, build, progress=lambda text: print(text, flush=True), cached_only=cached_only) as pool:
+                state.run.check_failures.append(f"chain {setup.cell.name}: {error}")
+    later = [chain_unit(setup, chain) for setup, chain in state.plans] + [balance_unit(setup) for setup in setups]
+    with Pool(jobs, state.build, progress=say, cached_only=cached_only) as pool:
         # the calibration's circuit is shared, so it runs and is retired before any cell holds a place
         pool.run_units([Unit("inv_1 calibration", [calibration(setups[0], shared)],
                              {driver_circuit(setups[0], with_cell=False)})])
         outcomes = pool.run_units(units + later)
-        run.figures = pool.figures()
-        print(figures_line(run.figures), flush=True)
-    outcomes, chain_rows, balances = (outcomes[:len(units)], outcomes[len(units):len(units) + len(plans)],
-                                      outcomes[len(units) + len(plans):])
-    run.stage("characterise " + " ".join(cell.name.removeprefix(CELL_PREFIX) for cell in kit_cells.values()),
-              started)
+        state.run.figures = pool.figures()
+        say(figures_line(state.run.figures))
+    cells, plans = len(units), len(state.plans)
+    state.outcomes = outcomes[:cells]
+    state.chain_rows = outcomes[cells:cells + plans]
+    state.balances = outcomes[cells + plans:]
 
+
+# results
+
+def gather(result, jobs_done) -> list[EnergyOutcome]:
+    """Fold the step tests and timing tables of a cell's jobs into its result; the energy outcomes are handed back."""
+    energies = []
+    for done in jobs_done:
+        tables = done if isinstance(done, list) else [done]
+        for outcome in tables:
+            result.step_tests += outcome.step_tests
+            if isinstance(outcome, EnergyOutcome):
+                energies.append(outcome)
+                continue
+            result.refined[outcome.name] = outcome.added
+            if outcome.table is not None:
+                result.tables.append(outcome.table)
+                result.gates[outcome.name] = outcome.gate
+                result.state_gates[outcome.name] = outcome.state_gates
+            if outcome.failed:
+                result.failed[outcome.name] = outcome.failed
+    return energies
+
+
+def compose(state: RunState) -> None:
+    run, corner_name = state.run, state.run.corner
     results = []
-    power_records = []
-    for setup, (result, *jobs_done) in zip(setups, outcomes):
+    for setup, (result, *jobs_done) in zip(state.setups, state.outcomes):
         results.append(result)
-        energies = []
-        for done in jobs_done:
-            tables = done if isinstance(done, list) else [done]
-            for outcome in tables:
-                result.step_tests += outcome.step_tests
-                if isinstance(outcome, EnergyOutcome):
-                    energies.append(outcome)
-                    continue
-                result.refined[outcome.name] = outcome.added
-                if outcome.table is not None:
-                    result.tables.append(outcome.table)
-                    result.gates[outcome.name] = outcome.gate
-                    result.state_gates[outcome.name] = outcome.state_gates
-                if outcome.failed:
-                    result.failed[outcome.name] = outcome.failed
-        power_misses = compose_power(setup, result, energies)
+        power_misses = compose_power(setup, result, gather(result, jobs_done))
         if power_misses:
             run.check_failures += [f"power {setup.cell.name}: {miss}" for miss in power_misses]
             run.misses.append(f"cell:{setup.cell.name}/{corner_name}/power  {'; '.join(power_misses)}"[:900])
 
-    kept = []
-    for setup, result in zip(setups, results):
+    for setup, result in zip(state.setups, results):
         cell = setup.cell
         left_out = arcs_left_out(result.failed)
         for arc_name, reasons in left_out.items():
             run.misses.append(f"arc:{cell.name}/{corner_name}/{arc_name}  {'; '.join(reasons)}")
         result.tables = [table for table in result.tables if arc_of(table.name) not in left_out]
-        report["cells"][cell.name] = cell_report(result)
+        state.report["cells"][cell.name] = cell_report(result)
         if any(row.startswith(f"cell:{cell.name}/") for row in run.misses):
             continue
-        kept.append(result)
-        path = build / "fragments" / corner_name / f"{cell.name}.lib"
-        written["cells"][cell.name] = write_fragment(path, cell, header, result)
-        fragments.append(path)
-        for table in result.tables:
-            for gate in [result.gates[table.name]] + result.state_gates[table.name]:
-                records.append(dict(cell=cell.name, table=table.name, when=gate.when, output=table.arc.output,
-                                    related_pin=table.arc.related_pin, sense=table.arc.sense,
-                                    output_edge=table.output_edge, points=gate.unseen))
-        for group in result.power:
-            for edge, points in group.unseen.items():
-                power_records.append(dict(cell=cell.name, pin=group.pin, related_pin=group.related_pin,
-                                          when=group.state.when or None, edge=edge, points=points))
-    results = kept
+        state.results.append(result)
+        path = state.build / "fragments" / corner_name / f"{cell.name}.lib"
+        state.written["cells"][cell.name] = write_fragment(path, cell, state.header, result)
+        state.fragments.append(path)
+        state.records += unseen_tables(cell, result)
+        state.power_records += unseen_energies(cell, result)
 
-    started = time.monotonic()
+
+def unseen_tables(cell, result) -> list[dict]:
+    return [dict(cell=cell.name, table=table.name, when=gate.when, output=table.arc.output,
+                 related_pin=table.arc.related_pin, sense=table.arc.sense, output_edge=table.output_edge,
+                 points=gate.unseen)
+            for table in result.tables for gate in [result.gates[table.name]] + result.state_gates[table.name]]
+
+
+def unseen_energies(cell, result) -> list[dict]:
+    return [dict(cell=cell.name, pin=group.pin, related_pin=group.related_pin, when=group.state.when or None,
+                 edge=edge, points=points)
+            for group in result.power for edge, points in group.unseen.items()]
+
+
+# writing and the checks of the written library
+
+def write(state: RunState, library_name: str | None) -> None:
+    corner_name, build = state.run.corner, state.build
     name = library_name or f"dalint__{corner_name}"
-    library = build / "lib" / corner_name / f"{name}.lib"
-    write_library(library, header, name, fragments, templates_of(results), power_templates_of(results))
-    written["header_sha256"] = header_digest(library)
-    record_path = build / "reports" / corner_name / "unseen.json"
-    write_whole(record_path, json.dumps(dict(corner=corner_name, library=str(library.relative_to(build)),
-                                           tables=records, power=power_records, written=written), indent=1))
-    report["simulation"] = run.figures
+    library = state.library_path = build / "lib" / corner_name / f"{name}.lib"
+    write_library(library, state.header, name, state.fragments, templates_of(state.results),
+                  power_templates_of(state.results))
+    state.written["header_sha256"] = header_digest(library)
+    write_whole(state.reports / "unseen.json",
+                json.dumps(dict(corner=corner_name, library=str(library.relative_to(build)), tables=state.records,
+                                power=state.power_records, written=state.written), indent=1))
+    state.report["simulation"] = state.run.figures
 
-    library_path = library
-    library = read_written(library_path, corner)
-    run.written_failures += check_read_back(library, written)
 
-    for row in check_written(library, records, limits, header):
+def check(state: RunState) -> None:
+    state.library = read_written(state.library_path, state.corner)
+    state.run.written_failures += check_read_back(state.library, state.written)
+    check_timing(state)
+    check_pin_capacitance(state)
+    check_energy(state)
+    check_load_slopes(state)
+    check_cell_leakage(state)
+
+
+def check_timing(state: RunState) -> None:
+    for row in check_written(state.library, state.records, state.limits, state.header):
         if not row["passed"]:
-            state = f" when {row['when']}" if row["when"] else ""
-            run.written_failures.append(f"{row['cell']} {row['table']}{state}: {row['worst']}")
-    second = [dict(cell=result.name, **record) for result in results for record in result.second_capacitance]
-    for row in check_capacitance(library, second, header):
-        report["cells"][row["cell"]].setdefault("capacitance_check", {})[row["pin"]] = dict(
+            when = f" when {row['when']}" if row["when"] else ""
+            state.run.written_failures.append(f"{row['cell']} {row['table']}{when}: {row['worst']}")
+
+
+def check_pin_capacitance(state: RunState) -> None:
+    second = [dict(cell=result.name, **record) for result in state.results for record in result.second_capacitance]
+    for row in check_capacitance(state.library, second, state.header):
+        state.report["cells"][row["cell"]].setdefault("capacitance_check", {})[row["pin"]] = dict(
             states=row["states"], passed=row["passed"], differences=row["differences"],
             written_ff={edge: value * 1e15 for edge, value in row["written"].items()},
             ideal_ramp_ff={edge: value * 1e15 for edge, value in row["second"].items()})
         if not row["passed"]:
-            run.check_failures.append(
+            state.run.check_failures.append(
                 f"{row['cell']} {row['pin']} capacitance: written "
                 + ", ".join(f"{edge} {row['written'][edge] * 1e15:.2f} fF against {row['second'][edge] * 1e15:.2f} fF"
                             for edge in ("rise", "fall"))
                 + f" from an ideal ramp (bound {100 * SECOND_SIMULATION_BOUND:.0f} %)")
-    for row in check_power_written(library, power_records, header):
+
+
+def check_energy(state: RunState) -> None:
+    for row in check_power_written(state.library, state.power_records, state.header):
         if row["reason"]:
-            run.written_failures.append(f"{row['cell']} {row['group']} {row['edge']} energy: {row['reason']}")
+            state.run.written_failures.append(f"{row['cell']} {row['group']} {row['edge']} energy: {row['reason']}")
         elif not row["passed"]:
             worst = row["worst"]
-            run.written_failures.append(
+            state.run.written_failures.append(
                 f"{row['cell']} {row['group']} {row['edge']} energy: {worst['error_fj']:+.3f} fJ "
                 f"({worst['error_pct']:+.2f} %) at slew {worst['slew'] * 1e12:.1f} ps")
-    for setup in setups:
-        if any(result.name == setup.cell.name for result in results):
-            slope = load_slope(library, setup.cell.name, header)
-            report["cells"][setup.cell.name]["load_slope"] = slope
-            if not slope["passed"]:
-                run.check_failures.append(
-                    f"{setup.cell.name} load slope: internal {slope['edge']} energy of {slope['pin']} grows "
-                    f"{slope['slope_fj_per_ff']:.3f} fJ/fF, not below half of VDD^2 "
-                    f"(VDD^2 is {slope['vdd_squared_fj_per_ff']:.3f} fJ/fF)")
+
+
+def check_load_slopes(state: RunState) -> None:
+    for setup in state.setups:
+        if not state.kept(setup):
+            continue
+        slope = load_slope(state.library, setup.cell.name, state.header)
+        state.report["cells"][setup.cell.name]["load_slope"] = slope
+        if not slope["passed"]:
+            state.run.check_failures.append(
+                f"{setup.cell.name} load slope: internal {slope['edge']} energy of {slope['pin']} grows "
+                f"{slope['slope_fj_per_ff']:.3f} fJ/fF, not below half of VDD^2 "
+                f"(VDD^2 is {slope['vdd_squared_fj_per_ff']:.3f} fJ/fF)")
+
+
+def check_cell_leakage(state: RunState) -> None:
     settled = [dict(cell=result.name, vectors=[dict(values=vector.as_dict(), power=power)
                                                for vector, power in result.settled_leakage])
-               for result in results]
-    for checked in leakage_check.check_leakage(library, settled, header):
-        report["cells"][checked["cell"]]["leakage_check"] = [leakage_check.report_row(row) for row in checked["rows"]]
-        run.check_failures += [leakage_check.failure_text(row) for row in checked["rows"] if not row["passed"]]
-    run.stage("write and check written library", started)
+               for result in state.results]
+    for checked in leakage_check.check_leakage(state.library, settled, state.header):
+        state.report["cells"][checked["cell"]]["leakage_check"] = [leakage_check.report_row(row)
+                                                                   for row in checked["rows"]]
+        state.run.check_failures += [leakage_check.failure_text(row) for row in checked["rows"] if not row["passed"]]
 
-    started = time.monotonic()
-    for setup, (simulated,) in zip(setups, balances):
-        if not any(result.name == setup.cell.name for result in results):
+
+# energy balance, findings and chains
+
+def balance(state: RunState) -> None:
+    for setup, (simulated,) in zip(state.setups, state.balances):
+        if not state.kept(setup):
             continue
-        row = balance_verdict(setup, library, simulated)
-        report["cells"][setup.cell.name]["energy_balance"] = row
-        print(balance_line(row), flush=True)
+        row = balance_verdict(setup, state.library, simulated)
+        state.report["cells"][setup.cell.name]["energy_balance"] = row
+        say(balance_line(row))
         if not row["passed"]:
-            run.check_failures.append(f"{setup.cell.name} energy balance: "
-                                      + (row["failed"] if "failed" in row else
-                                         f"booked {row['booked'] * 1e15:.2f} fJ against {row['measured'] * 1e15:.2f} fJ "
-                                         f"from the supplies, {row['difference_pct']:+.2f} % "
-                                         f"(bound {row['bound_pct']:g} %)"
-                                         + "".join(f"; {problem}" for problem in row["problems"])))
-    write_whole(build / "reports" / corner_name / "qa.json", json.dumps(report, indent=1))
-    run.stage("energy balance", started)
+            state.run.check_failures.append(f"{setup.cell.name} energy balance: " + balance_failure(row))
+    write_whole(state.reports / "qa.json", json.dumps(state.report, indent=1))
 
-    started = time.monotonic()
-    made_by = (f"`dalint qa {' '.join(cell.removeprefix(CELL_PREFIX) for cell in names)} --corner {corner_name}` "
-               f"at commit {findings_commit()}")
-    found, checked = write_report(names, corner, liberty, library, build / "reports" / corner_name, limits, made_by)
-    run.check_failures += [second_failure(row) for row in checked if not row["passed"]]
+
+def balance_failure(row: dict) -> str:
+    if "failed" in row:
+        return row["failed"]
+    return (f"booked {row['booked'] * 1e15:.2f} fJ against {row['measured'] * 1e15:.2f} fJ from the supplies, "
+            f"{row['difference_pct']:+.2f} % (bound {row['bound_pct']:g} %)"
+            + "".join(f"; {problem}" for problem in row["problems"]))
+
+
+def findings(state: RunState) -> None:
+    made_by = (f"`dalint qa {' '.join(name.removeprefix(CELL_PREFIX) for name in state.names)} "
+               f"--corner {state.run.corner}` at commit {findings_commit()}")
+    found, checked = write_report(state.names, state.corner, state.liberty, state.library, state.reports,
+                                  state.limits, made_by)
+    state.run.check_failures += [second_failure(row) for row in checked if not row["passed"]]
     compared = sum(row.compared for cell in found for row in cell.rows)
-    print(f"findings: {compared} shipped entries compared, in {build / 'reports' / corner_name / 'findings.md'}",
-          flush=True)
-    run.stage("findings", started)
+    say(f"findings: {compared} shipped entries compared, in {state.reports / 'findings.md'}")
 
-    if not chains:
-        print("chains: not run (--no-chains)", flush=True)
-        return run
-    started = time.monotonic()
-    written_names = {result.name for result in results}
-    timed = [(plan, rows) for plan, (rows,) in zip(plans, chain_rows) if plan[0].cell.name in written_names]
-    for setup, chain in plans:
+
+def time_written_chains(state: RunState) -> None:
+    written_names = {result.name for result in state.results}
+    timed = [(plan, rows) for plan, (rows,) in zip(state.plans, state.chain_rows) if plan[0].cell.name in written_names]
+    for setup, chain in state.plans:
         if setup.cell.name not in written_names:
-            print(f"chain {chain.name}: not timed, the cell is left out of the library", flush=True)
+            say(f"chain {chain.name}: not timed, the cell is left out of the library")
     if timed:
-        for verdict in time_chains([plan for plan, _ in timed], [rows for _, rows in timed], library_path, build,
-                                   progress=lambda text: print(text, flush=True)):
+        for verdict in time_chains([plan for plan, _ in timed], [rows for _, rows in timed], state.library_path,
+                                   state.build, progress=say):
             if not verdict["passed"]:
-                run.check_failures.append(failure_text(verdict))
-    run.stage("chains", started)
-    return run
+                state.run.check_failures.append(failure_text(verdict))
 
 
 def arc_of(table_name: str) -> str:
