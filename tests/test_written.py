@@ -15,8 +15,9 @@ from dalint.checks.gate import GateError, load_records
 from dalint.checks.written import check_read_back, differences, header_digest
 from dalint.cli import CRASHED, MISSED, PASSED, STOPPED, main
 from dalint.kit import find_kit, parse_corner
-from dalint.liberty.header import read_header
+from dalint.liberty.header import HeaderError, read_header
 from dalint.liberty.library import read_written
+from dalint.liberty.parse import LibertyError
 from dalint.liberty.read import read_cell
 from dalint.liberty.write import liberty_number, power_templates_of, templates_of, write_fragment, write_library
 
@@ -209,6 +210,53 @@ def test_state_group_condition_is_read_back(tmp_path):
                                                    "sdf_cond : \"A1 == 1'b1 && S == 1'b0\"", 1))
     problems = check_read_back(read_written(library, CORNER), written)
     assert len(problems) == 1 and "when !A1&!S/sdf_cond: reads \"A1 == 1'b1 && S == 1'b0\"" in problems[0], problems
+
+
+# The one reading
+
+def test_reading_holds_the_header_and_every_cell(build):
+    library = read_written(build / "lib" / CORNER.name / f"dalint__{CORNER.name}.lib", CORNER)
+    assert library.present and library.names == [CELL]
+    assert library.cell("clkinv_8") is library.cell(CELL)
+    assert repr(library.cell(CELL)) == repr(read_cell(library.path, CELL))
+    assert repr(library.header) == repr(read_header(library.path, CORNER))
+    assert library.header_group.kind == "library"
+
+
+def raised(ask) -> Exception:
+    with pytest.raises((HeaderError, LibertyError)) as error:
+        ask()
+    return error.value
+
+
+@pytest.mark.parametrize("old, new", [("time_unit", "tim_unit"), ('values("', 'values("zz'),
+                                      ('cell ("', 'cell ("x_')])
+def test_reading_raises_the_error_of_the_reader_it_stands_for(build, tmp_path, old, new):
+    library, _ = copy_build(build, tmp_path / "copy")
+    library.write_text(library.read_text().replace(old, new, 1))
+    written = read_written(library, CORNER)
+    asked = [(lambda: written.header, lambda: read_header(library, CORNER)),
+             (lambda: written.cell(CELL), lambda: read_cell(library, CELL))]
+    failed = 0
+    for reading, reader in asked:
+        try:
+            expected = reader()
+        except (HeaderError, LibertyError) as error:
+            failed += 1
+            assert str(raised(reading)) == str(error) and str(library) in str(error)
+        else:
+            assert repr(reading()) == repr(expected)
+    assert failed == 1
+
+
+def test_reading_of_a_missing_or_empty_file(tmp_path):
+    absent = read_written(tmp_path / "absent.lib", CORNER)
+    assert not absent.present
+    assert str(raised(lambda: absent.cell(CELL))) == str(raised(lambda: read_cell(absent.path, CELL)))
+    assert "cannot read" in str(raised(lambda: absent.cell(CELL)))
+    empty = tmp_path / "empty.lib"
+    empty.write_text("")
+    assert str(raised(lambda: read_written(empty, CORNER).cell(CELL))) == f"{empty}: file is empty"
 
 
 # Printing
