@@ -15,7 +15,9 @@ from dalint.checks.gate import GateError, load_records
 from dalint.checks.written import check_read_back, differences, header_digest
 from dalint.cli import CRASHED, MISSED, PASSED, STOPPED, main
 from dalint.kit import find_kit, parse_corner
-from dalint.liberty.header import read_header
+from dalint.liberty.header import HeaderError, read_header
+from dalint.liberty.library import read_written
+from dalint.liberty.parse import LibertyError
 from dalint.liberty.read import read_cell
 from dalint.liberty.write import liberty_number, power_templates_of, templates_of, write_fragment, write_library
 
@@ -111,7 +113,7 @@ def apply(case: dict, text: str) -> str:
 
 def test_untouched_library_reads_back_whole(build, tmp_path, capsys):
     library, record = copy_build(build, tmp_path / "untouched")
-    assert check_read_back(library, json.loads(record.read_text())["written"]) == []
+    assert check_read_back(read_written(library, CORNER), json.loads(record.read_text())["written"]) == []
     assert main(["check", "--build", str(library.parents[2])]) == PASSED
     out = capsys.readouterr().out
     assert "0 differences from what the run wrote" in out
@@ -122,7 +124,7 @@ def test_untouched_library_reads_back_whole(build, tmp_path, capsys):
 def test_edited_library_fails_the_check(build, tmp_path, capsys, case):
     library, record = copy_build(build, tmp_path / "copy")
     library.write_text(apply(case, library.read_text()))
-    problems = check_read_back(library, json.loads(record.read_text())["written"])
+    problems = check_read_back(read_written(library, CORNER), json.loads(record.read_text())["written"])
     assert len(problems) == 1 and case["says"] in problems[0], problems
     assert str(library) in problems[0]
 
@@ -172,7 +174,7 @@ def test_cell_added_or_removed_is_reported(build, tmp_path):
     written = json.loads(record.read_text())["written"]
     renamed = library.read_text().replace(f'cell ("{CELL}")', 'cell ("sky130_fd_sc_hd__clkinv_4")')
     library.write_text(renamed)
-    problems = check_read_back(library, written)
+    problems = check_read_back(read_written(library, CORNER), written)
     assert any("clkinv_4 was not written by the run" in problem for problem in problems)
     assert any(f"cell {CELL} missing" in problem for problem in problems)
 
@@ -180,7 +182,7 @@ def test_cell_added_or_removed_is_reported(build, tmp_path):
 def test_group_written_twice_is_reported(tmp_path):
     library = make_build(tmp_path, repeat_power=True)
     record = tmp_path / "reports" / CORNER.name / "unseen.json"
-    problems = check_read_back(library, json.loads(record.read_text())["written"])
+    problems = check_read_back(read_written(library, CORNER), json.loads(record.read_text())["written"])
     assert any("internal_power A/rise_power given twice" in problem for problem in problems), problems
 
 
@@ -202,12 +204,59 @@ def test_state_group_condition_is_read_back(tmp_path):
     library = tmp_path / "library.lib"
     write_library(library, header, "library", [fragment], templates_of([result]))
     written["header_sha256"] = header_digest(library)
-    assert check_read_back(library, written) == []
+    assert check_read_back(read_written(library, CORNER), written) == []
 
     library.write_text(library.read_text().replace("sdf_cond : \"A1 == 1'b0 && S == 1'b0\"",
                                                    "sdf_cond : \"A1 == 1'b1 && S == 1'b0\"", 1))
-    problems = check_read_back(library, written)
+    problems = check_read_back(read_written(library, CORNER), written)
     assert len(problems) == 1 and "when !A1&!S/sdf_cond: reads \"A1 == 1'b1 && S == 1'b0\"" in problems[0], problems
+
+
+# The one reading
+
+def test_reading_holds_the_header_and_every_cell(build):
+    library = read_written(build / "lib" / CORNER.name / f"dalint__{CORNER.name}.lib", CORNER)
+    assert library.present and library.names == [CELL]
+    assert library.cell("clkinv_8") is library.cell(CELL)
+    assert repr(library.cell(CELL)) == repr(read_cell(library.path, CELL))
+    assert repr(library.header) == repr(read_header(library.path, CORNER))
+    assert library.header_group.kind == "library"
+
+
+def raised(ask) -> Exception:
+    with pytest.raises((HeaderError, LibertyError)) as error:
+        ask()
+    return error.value
+
+
+@pytest.mark.parametrize("old, new", [("time_unit", "tim_unit"), ('values("', 'values("zz'),
+                                      ('cell ("', 'cell ("x_')])
+def test_reading_raises_the_error_of_the_reader_it_stands_for(build, tmp_path, old, new):
+    library, _ = copy_build(build, tmp_path / "copy")
+    library.write_text(library.read_text().replace(old, new, 1))
+    written = read_written(library, CORNER)
+    asked = [(lambda: written.header, lambda: read_header(library, CORNER)),
+             (lambda: written.cell(CELL), lambda: read_cell(library, CELL))]
+    failed = 0
+    for reading, reader in asked:
+        try:
+            expected = reader()
+        except (HeaderError, LibertyError) as error:
+            failed += 1
+            assert str(raised(reading)) == str(error) and str(library) in str(error)
+        else:
+            assert repr(reading()) == repr(expected)
+    assert failed == 1
+
+
+def test_reading_of_a_missing_or_empty_file(tmp_path):
+    absent = read_written(tmp_path / "absent.lib", CORNER)
+    assert not absent.present
+    assert str(raised(lambda: absent.cell(CELL))) == str(raised(lambda: read_cell(absent.path, CELL)))
+    assert "cannot read" in str(raised(lambda: absent.cell(CELL)))
+    empty = tmp_path / "empty.lib"
+    empty.write_text("")
+    assert str(raised(lambda: read_written(empty, CORNER).cell(CELL))) == f"{empty}: file is empty"
 
 
 # Printing
