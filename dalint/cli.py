@@ -168,7 +168,7 @@ def check_written_library(args) -> int:
 
 def findings_report(args) -> int:
     from .checks.findings import failure_text
-    from .findings import commit, library_cells, write_report
+    from .report import commit, library_cells, write_report
     from .kit import find_kit, parse_corner
     from .liberty.library import read_written
     from .qa import read_limits

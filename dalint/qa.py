@@ -16,7 +16,7 @@ from .characterise import (DRIVER, Limits, Setup, bench_ports, calibration, cell
                            driver_circuit, driver_ports, energy_gate, hidden_groups, internal_groups, kit_index)
 from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
-from .findings import commit as findings_commit, write_report
+from .report import commit as findings_commit, write_report
 from .grid import EnergyOutcome, arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
 from .checks.findings import failure_text as second_failure

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from dalint import causes, findings
-from dalint.findings import (CLASSES, HISTOGRAM_EDGES, INDEX_TOLERANCE, Bounds, FindingsError, Units, cell_findings,
-                             class_errors, histogram, match_index, when_key, write_report)
+from dalint.findings import (CLASSES, INDEX_TOLERANCE, Bounds, FindingsError, Units, cell_findings, class_errors,
+                             match_index, when_key)
+from dalint.report import HISTOGRAM_EDGES, ROWS_PER_CELL, histogram, slug, write_report
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.library import read_written
@@ -297,7 +298,7 @@ def test_report_files_are_written(report):
     folder, _ = report
     assert (folder / "findings.csv").is_file() and (folder / "findings.md").is_file()
     for kind in CLASSES:
-        assert (folder / "histograms" / f"{findings.slug(kind)}.png").stat().st_size > 1000
+        assert (folder / "histograms" / f"{slug(kind)}.png").stat().st_size > 1000
 
 
 def test_each_histogram_counts_the_rows_of_its_class(report):
@@ -330,7 +331,7 @@ def test_report_rows_are_worst_first_by_cell(report):
     for section in sections:
         rows = [line for line in section.splitlines() if line.startswith("| ") and not line.startswith("| where")]
         values = [abs(float(line.split("|")[7])) for line in rows]
-        assert len(values) == findings.ROWS_PER_CELL
+        assert len(values) == ROWS_PER_CELL
         assert values == sorted(values, reverse=True)
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from dalint import findings as report_module
+from dalint import report as report_module
 from dalint.checks import findings as second
 from dalint.checks.findings import failure_text, second_source, worst_rows
 from dalint.cli import MISSED, PASSED, main

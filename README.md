@@ -86,7 +86,7 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache, session pool and the cut-down model library |
 | `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement (timing, capacitance, energy, leakage), grid refinement, energy jobs and the gates |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA runs and the SDF round trip |
-| `dalint/findings.py`, `dalint/causes.py` | findings against the shipped tables, the probable-cause rules, the report and its histograms |
+| `dalint/findings.py`, `dalint/causes.py`, `dalint/report.py` | findings against the shipped tables, the probable-cause rules, and the report with its histograms |
 | `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate, the energy balance and the pending-list check |
 | `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
 | `tests/cases/bad_input/` | one file or folder per class of bad input (kit header, kit cell, netlist, written library, limits, convergence, cache, pending and misses files), each case with the words its error must hold |
