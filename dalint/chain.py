@@ -15,8 +15,9 @@ from .characterise import (EDGE_DELAY, STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_T
 from .checks.chain import judge_chain
 from .kit import CELL_PREFIX
 from .liberty.write import write_whole
+from .measure import MeasureError
 from .measure.path import path_delay, path_probes
-from .measure.timing import MeasureError, trip_points
+from .measure.timing import trip_points
 from .opensta import StaError, run_chain
 from .spice.bench import Circuit, Instance, Load, Point, Source
 from .spice.pool import Pool, Unit, figures_line

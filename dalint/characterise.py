@@ -13,11 +13,11 @@ from .arcs import Arc, FunctionError, State
 from .kit import CELL_PREFIX
 from .liberty.parse import LibertyError
 from .liberty.read import DELAY_TABLES
-from .measure import energy
+from .measure import MeasureError, energy
 from .measure.capacitance import matched_capacitance, pin_charge
 from .measure.interp import bilinear, linear
 from .measure.leakage import LEAKAGE_SOURCES, leakage_power, settled_leakage_power
-from .measure.timing import MeasureError, delay_and_slew, probes, trip_points
+from .measure.timing import delay_and_slew, probes, trip_points
 from .netlist import RAILS, checked_ports
 from .spice.bench import Circuit, Instance, Load, Point, Source
 

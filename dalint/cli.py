@@ -14,7 +14,7 @@ from .kit import KitError, full_name
 from .liberty.header import HeaderError
 from .liberty.parse import LibertyError
 from .liberty.write import write_whole
-from .measure.timing import MeasureError
+from .measure import MeasureError
 from .netlist import NetlistError
 from .qa import DEFAULT_CELLS, DEFAULT_CORNER, QaError, run_qa
 from .spice.cache import CacheError

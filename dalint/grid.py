@@ -11,8 +11,8 @@ from .characterise import (
     STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, UNSEEN_PER_TABLE, UNSEEN_SEED, GateResult, Table, judge,
     kit_index, reduce_states, slowest_of, sweep_points, toggle_at, toggle_raw, unseen_draw,
 )
+from .measure import MeasureError
 from .measure.interp import bilinear
-from .measure.timing import MeasureError
 
 REFINE_ROUNDS = 3
 MAX_AXIS_POINTS = 12

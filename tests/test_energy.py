@@ -12,9 +12,8 @@ from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
 from dalint.liberty.write import power_templates_of, templates_of, write_fragment, write_library
-from dalint.measure import energy
+from dalint.measure import MeasureError, energy
 from dalint.measure.interp import bilinear
-from dalint.measure.timing import MeasureError
 from dalint.qa import compose_power
 
 CORNER = parse_corner("tt_025C_1v80")

@@ -6,8 +6,9 @@ import pytest
 from dalint.characterise import (CALIBRATION_LOADS, UNSEEN_PER_TABLE, Limits, calibration_curves, edge_delay, judge,
                                  other, unseen_draw)
 from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
+from dalint.measure import MeasureError
 from dalint.measure.capacitance import agreement, matched_capacitance, pin_charge
-from dalint.measure.timing import MeasureError, TripPoints, delay_and_slew, probes, trip_points
+from dalint.measure.timing import TripPoints, delay_and_slew, probes, trip_points
 from dalint.spice.bench import Load, Point
 from dalint.spice.session import crossing, integral
 

@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from .timing import MeasureError
+from . import MeasureError
 
 
 def pin_charge(result: dict, source: str, vdd: float, what: str) -> float:

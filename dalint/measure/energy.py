@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from ..arcs import when_holds
-from .timing import MeasureError
+from . import MeasureError
 
 SUPPLIES = ("VPWR", "VPB")
 

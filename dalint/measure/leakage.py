@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import math
 
-from .timing import MeasureError
+from . import MeasureError
 
 LEAKAGE_SOURCES = ("VPWR", "VPB", "VGND", "VNB")
 

@@ -3,7 +3,8 @@
 from __future__ import annotations
 
 from ..spice.bench import Probe
-from .timing import MeasureError, TripPoints, crossing_times
+from . import MeasureError
+from .timing import TripPoints, crossing_times
 
 
 def path_probes(start: str, end: str, input_edge: str, output_edge: str, trips: TripPoints) -> tuple[Probe, Probe]:

@@ -5,10 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..spice.bench import Probe
-
-
-class MeasureError(Exception):
-    pass
+from . import MeasureError
 
 
 @dataclass(frozen=True)
