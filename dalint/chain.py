@@ -10,8 +10,8 @@ from pathlib import Path
 
 
 from .arcs import Arc, State, parse_function
-from .characterise import (EDGE_DELAY, STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, Setup, bench_ports,
-                           capacitance_slew, kit_edge_time, level, other, step_for)
+from .cell import EDGE_DELAY, Setup, bench_ports, kit_edge_time, level, other, step_for
+from .characterise import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, capacitance_slew
 from .checks.chain import judge_chain
 from .kit import CELL_PREFIX
 from .liberty.write import write_whole

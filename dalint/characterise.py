@@ -4,69 +4,27 @@ from __future__ import annotations
 
 import zlib
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from . import arcs as arcs_module
-from .arcs import Arc, FunctionError, State
-from .kit import CELL_PREFIX
-from .liberty.parse import LibertyError
-from .liberty.read import DELAY_TABLES
+from .arcs import Arc, State
+from .cell import (EDGE_DELAY, MAX_STEP, Limits, Setup, cell_circuit, driver_circuit, final_value, kit_edge_time, level,
+                   meter, other, other_load, sensitizing_states, step_for, vector_of, window)
 from .measure import MeasureError, energy
 from .measure.capacitance import matched_capacitance, pin_charge
 from .measure.interp import bilinear, linear
 from .measure.leakage import LEAKAGE_SOURCES, leakage_power, settled_leakage_power
 from .measure.timing import delay_and_slew, probes, trip_points
-from .netlist import RAILS, checked_ports
-from .spice.bench import Circuit, Instance, Load, Point, Source
+from .spice.bench import Circuit, Load, Point, Source
 
-EDGE_DELAY = 10e-12
-MAX_STEP = 10e-12
-STEPS_PER_WINDOW = 400
-STEPS_PER_RAMP = 20
 UNSEEN_SEED = 20240611
 UNSEEN_PER_TABLE = 4
 STEP_TEST_HALVINGS = 3
 STEP_TEST_PCT = 0.5
 STEP_TEST_PS = 0.2
-DRIVER = CELL_PREFIX + "inv_1"
-DRIVER_PINS = ("A", "Y")
 CALIBRATION_LOADS = np.geomspace(0.25e-15, 64e-15, 14)
 CAPACITANCE_SLEW_INDEX = 2
-
-
-def other(edge: str) -> str:
-    return "fall" if edge == "rise" else "rise"
-
-
-@dataclass(frozen=True)
-class Limits:
-    arc_error_pct: float
-    arc_error_ps: float
-
-    def tolerance(self, reference: float) -> float:
-        return max(self.arc_error_pct / 100 * abs(reference), self.arc_error_ps * 1e-12)
-
-
-@dataclass
-class Setup:
-    cell: object
-    corner: object
-    header: object
-    models: Path
-    netlist: Path
-    driver_netlist: Path
-    limits: Limits
-    arcs: list[Arc] = field(default_factory=list)
-    edge_times: dict = field(default_factory=dict, repr=False, compare=False)
-
-    @property
-    def vdd(self) -> float:
-        return self.header.voltage
-
-    def slew_ramp(self, slew: float) -> float:
-        return self.header.driver_waveform.rail_time(slew)
 
 
 @dataclass
@@ -120,156 +78,6 @@ class CellResult:
     power: list = field(default_factory=list)
 
 
-# circuits
-
-def bench_ports(netlist: Path, cell) -> tuple[str, ...]:
-    return checked_ports(netlist, cell.name, [*cell.pins, *(group.args[0] for group in cell.pg_pins)])
-
-
-def driver_ports(netlist: Path) -> tuple[str, ...]:
-    return checked_ports(netlist, DRIVER, DRIVER_PINS + RAILS)
-
-
-def cell_circuit(setup: Setup) -> Circuit:
-    cell = setup.cell
-    ports = bench_ports(setup.netlist, cell)
-    return Circuit(
-        bench="cell", cell=cell.name, corner=setup.corner.name, section=setup.corner.process,
-        temperature=setup.header.temperature, vdd=setup.vdd, models=str(setup.models),
-        netlist=str(setup.netlist), instances=(Instance("Xdut", ports, cell.name),),
-        source_pins=tuple((pin, pin) for pin in cell.inputs), load_nodes=tuple(cell.outputs),
-    )
-
-
-def driver_circuit(setup: Setup, with_cell: bool) -> Circuit:
-    """The kit's inv_1 driving either a capacitor (calibration) or each input of the cell."""
-    driver = driver_ports(setup.driver_netlist)
-    if not with_cell:
-        ports = tuple({"A": "in", "Y": "pin"}.get(port, port) for port in driver)
-        return Circuit(
-            bench="calibrate", cell=DRIVER, corner=setup.corner.name, section=setup.corner.process,
-            temperature=setup.header.temperature, vdd=setup.vdd, models=str(setup.models),
-            netlist=str(setup.driver_netlist), instances=(Instance("Xdrv", ports, DRIVER),),
-            source_pins=(("in", "in"),), load_nodes=("pin",),
-        )
-    cell = setup.cell
-    instances = []
-    for pin in cell.inputs:
-        ports = tuple({"A": f"in_{pin}", "Y": f"drv_{pin}"}.get(port, port) for port in driver)
-        instances.append(Instance(f"Xdrv_{pin}", ports, DRIVER))
-    instances.append(Instance("Xdut", bench_ports(setup.netlist, cell), cell.name))
-    return Circuit(
-        bench="capacitance", cell=cell.name, corner=setup.corner.name, section=setup.corner.process,
-        temperature=setup.header.temperature, vdd=setup.vdd, models=str(setup.models),
-        netlist=str(setup.netlist), instances=tuple(instances),
-        source_pins=tuple((f"in_{pin}", f"in_{pin}") for pin in cell.inputs),
-        load_nodes=tuple(cell.outputs), extra_includes=(str(setup.driver_netlist),),
-        meters=tuple((meter(pin), f"drv_{pin}", pin) for pin in cell.inputs),
-    )
-
-
-def meter(pin: str) -> str:
-    """The 0 V source between a pin and its inv_1, whose current is the pin's."""
-    return f"Vq_{pin}"
-
-
-def level(setup: Setup, value: int) -> float:
-    return setup.vdd if value else 0.0
-
-
-# kit index and windows
-
-def kit_group(cell, arc: Arc):
-    pin = cell.pins[arc.output]
-    same_pin = [group for group in pin.timing if group.related_pin == arc.related_pin]
-    for group in same_pin:
-        if group.timing_sense == arc.sense:
-            return group
-    if same_pin:
-        return same_pin[0]
-    if pin.timing:
-        return pin.timing[0]
-    raise MeasureError(f"{cell.name}: the kit has no timing group on {arc.output} to take an index from")
-
-
-def check_kit_cell(cell) -> None:
-    """Refuse a kit cell that lacks anything characterisation takes from it, before any run."""
-    where = f"{cell.source}: cell {cell.name}"
-
-    # pins and rails
-    for pin in cell.pins.values():
-        if pin.direction not in ("input", "output"):
-            raise LibertyError(f"{where}, pin {pin.name}: direction {pin.direction!r} is neither input nor output")
-        for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            value = getattr(pin, attribute)
-            if value is not None and value < 0:
-                raise LibertyError(f"{where}, pin {pin.name}: {attribute} {value:g} is negative")
-        if pin.direction == "output" and pin.function is None:
-            raise LibertyError(f"{where}, pin {pin.name}: output without a function")
-    for group in cell.pg_pins:
-        if len(group.args) != 1:
-            raise LibertyError(f"{where}: pg_pin at line {group.line} has no single name")
-    rails = [group.args[0] for group in cell.pg_pins]
-    if sorted(rails) != sorted(RAILS):
-        raise LibertyError(f"{where}: pg_pins are {', '.join(rails) or 'none'}, "
-                           f"but the testbench drives {', '.join(RAILS)} and nothing else")
-
-    # arcs and the kit tables they take indexes and guesses from
-    try:
-        found = arcs_module.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})
-    except FunctionError as error:
-        raise LibertyError(f"{where}: {error}") from None
-    used = []
-    for output in cell.outputs:
-        if not cell.pins[output].timing:
-            raise LibertyError(f"{where}, pin {output}: no timing group to take an index from")
-        used.append((output, cell.pins[output].timing[0]))
-    used += [(arc.output, kit_group(cell, arc)) for arc in found]
-    for output, group in used:
-        group_where = f"{where}, pin {output}, timing at line {group.line} (related_pin {group.related_pin})"
-        for name in DELAY_TABLES:
-            table = group.tables.get(name)
-            if table is None:
-                raise LibertyError(f"{group_where}: {name} missing")
-            if table.index_2 is None:
-                raise LibertyError(f"{group_where}: {name} has no index_2, but characterisation needs a table "
-                                   "of slew by load")
-            if min(len(table.index_1), len(table.index_2)) < 2:
-                raise LibertyError(f"{group_where}: {name} is {len(table.index_1)} by {len(table.index_2)}, but "
-                                   "characterisation needs two or more values on each index")
-
-
-def kit_index(setup: Setup, arc: Arc, output_edge: str) -> tuple[np.ndarray, np.ndarray]:
-    table = kit_group(setup.cell, arc).tables[f"cell_{output_edge}"]
-    return (np.asarray(table.index_1) * setup.header.time_unit,
-            np.asarray(table.index_2) * setup.header.capacitance_unit)
-
-
-def kit_edge_time(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
-    """The kit's delay plus slew of an edge; it sizes windows and nothing else."""
-    key = (arc, output_edge, slew, load)
-    if key not in setup.edge_times:
-        setup.edge_times[key] = _kit_edge_time(setup, arc, output_edge, slew, load)
-    return setup.edge_times[key]
-
-
-def _kit_edge_time(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
-    group = kit_group(setup.cell, arc)
-    scale = setup.header.time_unit
-    guess = 0.0
-    for name in (f"cell_{output_edge}", f"{output_edge}_transition"):
-        table = group.tables[name]
-        guess += bilinear(np.asarray(table.index_1) * scale, np.asarray(table.index_2) * setup.header.capacitance_unit,
-                          np.asarray(table.values) * scale, slew, load)
-    return float(guess)
-
-
-def window(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
-    """A first guess of the time an edge needs; the convergence check doubles it if short."""
-    guess = kit_edge_time(setup, arc, output_edge, slew, load)
-    return EDGE_DELAY + setup.slew_ramp(slew) + 3 * max(guess, 20e-12) + 20e-12
-
-
 # timing points
 
 def timing_point(setup: Setup, circuit: Circuit, arc: Arc, state: State, input_edge: str,
@@ -292,27 +100,6 @@ def timing_point(setup: Setup, circuit: Circuit, arc: Arc, state: State, input_e
         probes=probes(arc.related_pin, arc.output, input_edge, output_edge, trips),
         charges=(f"V{arc.related_pin}", "VPWR", "VPB"), finals=finals, targets=targets,
     )
-
-
-def other_load(setup: Setup, output: str) -> float:
-    pin = setup.cell.pins[output]
-    if not pin.timing:
-        raise MeasureError(f"{setup.cell.name}: no kit index for output {output}")
-    return float(pin.timing[0].tables["cell_rise"].index_2[0]) * setup.header.capacitance_unit
-
-
-def final_value(setup: Setup, output: str, side: dict, related: str, value: int) -> int:
-    values = {pin: bool(level_) for pin, level_ in side.items()}
-    values[related] = bool(value)
-    return int(arcs_module.parse_function(setup.cell.pins[output].function).evaluate(values))
-
-
-def step_for(stop: float, factor: float, ramp: float | None = None) -> float:
-    """Largest time step: a share of the window, of the input ramp, and never above 10 ps."""
-    step = min(MAX_STEP, stop / STEPS_PER_WINDOW)
-    if ramp is not None:
-        step = min(step, ramp / STEPS_PER_RAMP)
-    return step * factor
 
 
 def sweep_points(setup, circuit, arc, input_edge, slews, loads, factor):
@@ -446,10 +233,6 @@ def toggle_energy(setup: Setup, raw: dict, k: int, pin: str, state: State, leaka
     return raw["supply"][k] - raw["load"][k] - spent
 
 
-def vector_of(setup: Setup, values: dict[str, int]) -> State:
-    return State(tuple((pin, int(values[pin])) for pin in setup.cell.inputs))
-
-
 # unseen gate
 
 def unseen_draw(name: str, index_1: np.ndarray, index_2: np.ndarray) -> list[tuple[float, float]]:
@@ -556,14 +339,6 @@ def edge_delay(point: Point, result: dict, what: str) -> float:
 def capacitance_slew(setup: Setup) -> float:
     index_1 = setup.header.driver_waveform.slews
     return float(index_1[min(CAPACITANCE_SLEW_INDEX, len(index_1) - 1)])
-
-
-def sensitizing_states(setup: Setup, pin: str) -> list[State]:
-    states = []
-    for arc in setup.arcs:
-        if arc.related_pin == pin:
-            states.extend(state for state in arc.states if state not in states)
-    return states
 
 
 def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:

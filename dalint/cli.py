@@ -195,7 +195,7 @@ def findings_report(args) -> int:
 
 def time_one_chain(args) -> int:
     from .chain import ChainError, check_wires, define_chain, run_chains
-    from .characterise import DRIVER, Setup, check_kit_cell
+    from .cell import DRIVER, Setup, check_kit_cell
     from .kit import find_kit, parse_corner
     from .liberty.header import read_header
     from .liberty.read import read_cell

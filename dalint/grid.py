@@ -7,9 +7,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .cell import kit_index
 from .characterise import (
     STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, UNSEEN_PER_TABLE, UNSEEN_SEED, GateResult, Table, judge,
-    kit_index, reduce_states, slowest_of, sweep_points, toggle_at, toggle_raw, unseen_draw,
+    reduce_states, slowest_of, sweep_points, toggle_at, toggle_raw, unseen_draw,
 )
 from .measure import MeasureError
 from .measure.interp import bilinear

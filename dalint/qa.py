@@ -11,8 +11,9 @@ from pathlib import Path
 
 from . import arcs as arcs_module
 from .chain import ChainError, chain_unit, failure_text, ring_chain, time_chains
-from .characterise import (DRIVER, Limits, Setup, bench_ports, calibration, cell_circuit, cell_job, check_kit_cell,
-                           driver_circuit, driver_ports, energy_gate, hidden_groups, internal_groups, kit_index)
+from .cell import (DRIVER, Limits, Setup, bench_ports, cell_circuit, check_kit_cell, driver_circuit, driver_ports,
+                   kit_index)
+from .characterise import calibration, cell_job, energy_gate, hidden_groups, internal_groups
 from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
 from .findings import commit as findings_commit, write_report

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from dalint import arcs
-from dalint.characterise import CellResult, Limits, Setup, Table
+from dalint.cell import Limits, Setup
+from dalint.characterise import CellResult, Table
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from dalint.characterise import DRIVER, bench_ports, check_kit_cell, driver_ports
+from dalint.cell import DRIVER, bench_ports, check_kit_cell, driver_ports
 from dalint.cli import main
 from dalint.kit import LIBRARY, find_kit, full_name, parse_corner
 from dalint.liberty.header import HeaderError, read_header

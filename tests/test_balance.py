@@ -6,8 +6,8 @@ import pytest
 
 from dalint import arcs
 from dalint.arcs import State
-from dalint.characterise import (EDGE_DELAY, Limits, Setup, cell_circuit, kit_index, leakage_points, leakage_power,
-                                 toggle_half, toggle_point)
+from dalint.cell import EDGE_DELAY, Limits, Setup, cell_circuit, kit_index
+from dalint.characterise import leakage_points, leakage_power, toggle_half, toggle_point
 from dalint.checks.balance import (BOOKED_EDGES, BOUND_PCT, BURSTS, BalanceError, Event, Sequence,
                                    balance_circuit, balance_line, balance_point, balance_row, balance_sequence,
                                    balance_simulation, balance_verdict, book, judge, measured_energy,

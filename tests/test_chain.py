@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from dalint.cell import cell_circuit, step_for
 from dalint.chain import (ChainError, RING_ARCS, chain_circuit, chain_job, chain_point, define_chain,
                           ring_chain, run_chains)
-from dalint.characterise import capacitance_slew, cell_circuit, step_for, timing_point
+from dalint.characterise import capacitance_slew, timing_point
 from dalint.checks.chain import PATH_ERROR, judge_chain
 from dalint.cli import main
 from dalint.kit import find_kit

@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 from dalint import arcs
-from dalint.characterise import (cell_circuit, leakage_points, leakage_power, toggle_energy, toggle_half,
-                                 toggle_loads, toggle_point, toggle_raw)
+from dalint.cell import cell_circuit
+from dalint.characterise import (leakage_points, leakage_power, toggle_energy, toggle_half, toggle_loads, toggle_point,
+                                 toggle_raw)
 from dalint.spice.bench import standalone_deck
 from dalint.spice.pool import Pool
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from dalint import arcs
-from dalint.characterise import CellResult, Limits, Table
+from dalint.cell import Limits
+from dalint.characterise import CellResult, Table
 from dalint.checks.gate import GateError, check_written, load_records
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from dalint import arcs
-from dalint.characterise import EDGE_DELAY, STEP_TEST_PCT, STEP_TEST_PS, Limits, Setup, kit_index, step_for
+from dalint.cell import EDGE_DELAY, Limits, Setup, kit_index, step_for
+from dalint.characterise import STEP_TEST_PCT, STEP_TEST_PS
 from dalint.grid import (MAX_AXIS_POINTS, centres, check_cells, edge_middles, missed_cells, refinement,
                          table_job, within_step)
 from dalint.kit import find_kit, parse_corner

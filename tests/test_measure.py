@@ -3,8 +3,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from dalint.characterise import (CALIBRATION_LOADS, UNSEEN_PER_TABLE, Limits, calibration_curves, edge_delay, judge,
-                                 other, unseen_draw)
+from dalint.cell import Limits, other
+from dalint.characterise import CALIBRATION_LOADS, UNSEEN_PER_TABLE, calibration_curves, edge_delay, judge, unseen_draw
 from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
 from dalint.measure import MeasureError
 from dalint.measure.capacitance import agreement, matched_capacitance, pin_charge

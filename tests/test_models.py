@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from dalint.characterise import cell_circuit, leakage_points, step_for, timing_point, window
+from dalint.cell import cell_circuit, step_for, window
+from dalint.characterise import leakage_points, timing_point
 from dalint.kit import find_kit
 from dalint.spice.bench import point_key
 from dalint.spice.models import MARK, ModelError, device_library, devices_of, section_lines

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dalint.characterise import cell_circuit, step_for, timing_point, window
+from dalint.cell import cell_circuit, step_for, window
+from dalint.characterise import timing_point
 from dalint.spice.bench import Circuit, Instance, Load, Point, Probe, Source, point_key
 from dalint.spice.cache import Cache
 from dalint.spice.convergence import trials

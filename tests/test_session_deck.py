@@ -3,7 +3,8 @@ import subprocess
 
 import pytest
 
-from dalint.characterise import cell_circuit, step_for, timing_point, window
+from dalint.cell import cell_circuit, step_for, window
+from dalint.characterise import timing_point
 from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
 from dalint.spice.bench import standalone_deck
 from dalint.spice.pool import Pool

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from dalint import arcs
-from dalint.characterise import EDGE_DELAY, CellResult, Limits, Setup, Table
+from dalint.cell import EDGE_DELAY, Limits, Setup
+from dalint.characterise import CellResult, Table
 from dalint.checks.gate import GateError, written_table
 from dalint.grid import measured_variants, miss_share, table_job, variants
 from dalint.kit import find_kit, parse_corner

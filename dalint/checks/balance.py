@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from ..arcs import FunctionError, State, holding_states, parse_function
-from ..characterise import EDGE_DELAY, Setup, cell_circuit, kit_index, level, toggle_half, toggle_step
+from ..cell import EDGE_DELAY, Setup, cell_circuit, kit_index, level
+from ..characterise import toggle_half, toggle_step
 from ..kit import CELL_PREFIX
 from ..liberty.header import HeaderError, header_text, read_header
 from ..liberty.parse import LibertyError, _parse

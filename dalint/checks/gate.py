@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise import Limits, judge
+from ..cell import Limits
+from ..characterise import judge
 from ..liberty.read import read_cell
 from ..measure.interp import bilinear
 
