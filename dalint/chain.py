@@ -11,11 +11,12 @@ from pathlib import Path
 
 from .arcs import Arc, State, parse_function
 from .cell import EDGE_DELAY, Setup, bench_ports, kit_edge_time, level, other, step_for
-from .characterise import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, capacitance_slew
+from .characterise import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS
 from .checks.chain import judge_chain
 from .kit import CELL_PREFIX
 from .liberty.write import write_whole
 from .measure import MeasureError
+from .measure.capacitance import capacitance_slew
 from .measure.path import path_delay, path_probes
 from .measure.timing import trip_points
 from .opensta import StaError, run_chain

@@ -12,10 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from . import causes
-from .characterise import ENERGY_ERROR_J, ENERGY_ERROR_PCT
 from .checks.leakage import LEAKAGE_BOUND
 from .kit import CELL_PREFIX
 from .liberty.read import DELAY_TABLES, POWER_TABLES
+from .measure.energy import ENERGY_ERROR_J, ENERGY_ERROR_PCT
 
 # The kit prints some indexes to six digits (0.0230506 in its power tables against 0.02305058 in its delay
 # tables), and our grids start on the delay index, so index points match within this share.

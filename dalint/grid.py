@@ -10,10 +10,12 @@ import numpy as np
 from .cell import kit_index
 from .characterise import (
     STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, UNSEEN_PER_TABLE, UNSEEN_SEED, GateResult, Table, judge,
-    reduce_states, slowest_of, sweep_points, toggle_at, toggle_raw, unseen_draw,
+    unseen_draw,
 )
 from .measure import MeasureError
+from .measure.energy import toggle_at, toggle_raw
 from .measure.interp import bilinear
+from .measure.timing import reduce_states, slowest_of, sweep_points
 
 REFINE_ROUNDS = 3
 MAX_AXIS_POINTS = 12

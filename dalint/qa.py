@@ -13,7 +13,7 @@ from . import arcs as arcs_module
 from .chain import ChainError, chain_unit, failure_text, ring_chain, time_chains
 from .cell import (DRIVER, Limits, Setup, bench_ports, cell_circuit, check_kit_cell, driver_circuit, driver_ports,
                    kit_index)
-from .characterise import calibration, cell_job, energy_gate, hidden_groups, internal_groups
+from .characterise import calibration, cell_job
 from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
 from .findings import commit as findings_commit, write_report
@@ -27,6 +27,8 @@ from .kit import CELL_PREFIX, find_kit, full_name, parse_corner
 from .liberty.header import read_header
 from .liberty.read import read_cell
 from .liberty.write import power_templates_of, templates_of, write_fragment, write_library, write_whole
+from .measure.energy import energy_gate, internal_groups
+from .measure.hidden import hidden_groups
 from .netlist import NetlistError, extracted
 from .spice.models import device_library, devices_of
 from .spice.pool import Pool, Unit, figures_line

@@ -7,7 +7,6 @@ import pytest
 from dalint import arcs
 from dalint.arcs import State
 from dalint.cell import EDGE_DELAY, Limits, Setup, cell_circuit, kit_index
-from dalint.characterise import leakage_points, leakage_power, toggle_half, toggle_point
 from dalint.checks.balance import (BOOKED_EDGES, BOUND_PCT, BURSTS, BalanceError, Event, Sequence,
                                    balance_circuit, balance_line, balance_point, balance_row, balance_sequence,
                                    balance_simulation, balance_verdict, book, judge, measured_energy,
@@ -16,6 +15,8 @@ from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
 from dalint.liberty.write import header_text
+from dalint.measure.energy import toggle_half, toggle_point
+from dalint.measure.leakage import leakage_points, leakage_power
 from dalint.spice.bench import Circuit, Instance, Load, Point, point_key, standalone_deck
 from dalint.spice.convergence import trials
 from dalint.spice.pool import Pool

@@ -9,13 +9,13 @@ import pytest
 from dalint.cell import cell_circuit, step_for
 from dalint.chain import (ChainError, RING_ARCS, chain_circuit, chain_job, chain_point, define_chain,
                           ring_chain, run_chains)
-from dalint.characterise import capacitance_slew, timing_point
 from dalint.checks.chain import PATH_ERROR, judge_chain
 from dalint.cli import main
 from dalint.kit import find_kit
 from dalint.liberty.read import read_cell
+from dalint.measure.capacitance import capacitance_slew
 from dalint.measure.path import path_delay
-from dalint.measure.timing import delay_and_slew, trip_points
+from dalint.measure.timing import delay_and_slew, timing_point, trip_points
 from dalint.opensta import (Report, chain_spef, chain_verilog, condelse, entry_counts, instance_name, read_back,
                             read_report, run_chain)
 from dalint.spice.pool import Pool

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from dalint import arcs
-from dalint.characterise import CellResult, PowerGroup, Table, energy_gate, internal_groups, toggle_energy
+from dalint.characterise import CellResult, Table
 from dalint.checks.gate import GateError
 from dalint.checks.power import check_power_written, load_slope, lookup
 from dalint.grid import EnergyOutcome
@@ -13,6 +13,7 @@ from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
 from dalint.liberty.write import power_templates_of, templates_of, write_fragment, write_library
 from dalint.measure import MeasureError, energy
+from dalint.measure.energy import PowerGroup, energy_gate, internal_groups, toggle_energy
 from dalint.measure.interp import bilinear
 from dalint.qa import compose_power
 

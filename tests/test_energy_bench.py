@@ -6,8 +6,8 @@ import pytest
 
 from dalint import arcs
 from dalint.cell import cell_circuit
-from dalint.characterise import (leakage_points, leakage_power, toggle_energy, toggle_half, toggle_loads, toggle_point,
-                                 toggle_raw)
+from dalint.measure.energy import toggle_energy, toggle_half, toggle_loads, toggle_point, toggle_raw
+from dalint.measure.leakage import leakage_points, leakage_power
 from dalint.spice.bench import standalone_deck
 from dalint.spice.pool import Pool
 

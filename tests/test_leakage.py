@@ -7,12 +7,11 @@ from types import SimpleNamespace
 import pytest
 
 from dalint.arcs import State, static_vectors
-from dalint.characterise import leakage_points, settled_leakage_points
 from dalint.checks.gate import GateError
 from dalint.checks.leakage import check_leakage, failure_text, judge_vector, leakage_bound, report_row
 from dalint.liberty.parse import LibertyError
 from dalint.measure import MeasureError
-from dalint.measure.leakage import leakage_power, settled_leakage_power
+from dalint.measure.leakage import leakage_points, leakage_power, settled_leakage_points, settled_leakage_power
 from dalint.spice.bench import standalone_deck
 from dalint.spice.pool import Pool
 

@@ -4,10 +4,11 @@ import numpy as np
 import pytest
 
 from dalint.cell import Limits, other
-from dalint.characterise import CALIBRATION_LOADS, UNSEEN_PER_TABLE, calibration_curves, edge_delay, judge, unseen_draw
+from dalint.characterise import UNSEEN_PER_TABLE, judge, unseen_draw
 from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
 from dalint.measure import MeasureError
-from dalint.measure.capacitance import agreement, matched_capacitance, pin_charge
+from dalint.measure.capacitance import (CALIBRATION_LOADS, agreement, calibration_curves, edge_delay,
+                                        matched_capacitance, pin_charge)
 from dalint.measure.timing import TripPoints, delay_and_slew, probes, trip_points
 from dalint.spice.bench import Load, Point
 from dalint.spice.session import crossing, integral

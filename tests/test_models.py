@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 
 from dalint.cell import cell_circuit, step_for, window
-from dalint.characterise import leakage_points, timing_point
 from dalint.kit import find_kit
+from dalint.measure.leakage import leakage_points
+from dalint.measure.timing import timing_point
 from dalint.spice.bench import point_key
 from dalint.spice.models import MARK, ModelError, device_library, devices_of, section_lines
 from dalint.spice.pool import Pool

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from dalint.cell import cell_circuit, step_for, window
-from dalint.characterise import timing_point
+from dalint.measure.timing import timing_point
 from dalint.spice.bench import Circuit, Instance, Load, Point, Probe, Source, point_key
 from dalint.spice.cache import Cache
 from dalint.spice.convergence import trials

@@ -4,8 +4,8 @@ import subprocess
 import pytest
 
 from dalint.cell import cell_circuit, step_for, window
-from dalint.characterise import timing_point
 from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
+from dalint.measure.timing import timing_point
 from dalint.spice.bench import standalone_deck
 from dalint.spice.pool import Pool
 
@@ -47,8 +47,9 @@ def test_session_point_equals_standalone_deck(setup, tmp_path):
 
 
 def capacitance(setup, tmp_path):
-    from dalint.characterise import (CellResult, Requests, calibration_curves, calibration_points,
-                                     capacitance_points, capacitance_values, charge_points, charge_values)
+    from dalint.characterise import CellResult, Requests
+    from dalint.measure.capacitance import (calibration_curves, calibration_points, capacitance_points,
+                                            capacitance_values, charge_points, charge_values)
 
     calibration = calibration_points(setup)
     plans = capacitance_points(setup)

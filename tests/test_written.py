@@ -10,7 +10,7 @@ import pytest
 
 from dalint import arcs
 from dalint.arcs import State
-from dalint.characterise import CellResult, PowerGroup, Table
+from dalint.characterise import CellResult, Table
 from dalint.checks.gate import GateError, load_records
 from dalint.checks.written import check_read_back, differences, header_digest
 from dalint.cli import CRASHED, MISSED, PASSED, STOPPED, main
@@ -18,6 +18,7 @@ from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
 from dalint.liberty.write import liberty_number, power_templates_of, templates_of, write_fragment, write_library
+from dalint.measure.energy import PowerGroup
 
 CORNER = parse_corner("tt_025C_1v80")
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "bad_input" / "written.toml").read_text())["case"]

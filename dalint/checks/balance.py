@@ -11,11 +11,11 @@ import numpy as np
 
 from ..arcs import FunctionError, State, holding_states, parse_function
 from ..cell import EDGE_DELAY, Setup, cell_circuit, kit_index, level
-from ..characterise import toggle_half, toggle_step
 from ..kit import CELL_PREFIX
 from ..liberty.header import HeaderError, header_text, read_header
 from ..liberty.parse import LibertyError, _parse
 from ..liberty.read import Cell, read_cell
+from ..measure.energy import toggle_half, toggle_step
 from ..spice.bench import Circuit, Load, Point
 from .power import lookup
 from ..spice.pool import Unit

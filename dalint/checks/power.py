@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise import ENERGY_ERROR_J, ENERGY_ERROR_PCT
 from ..liberty.read import read_cell
+from ..measure.energy import ENERGY_ERROR_J, ENERGY_ERROR_PCT
 from ..measure.interp import bilinear, linear
 from .gate import GateError, read_record
 

@@ -1,12 +1,24 @@
-"""Pin capacitance from raw results: charge over swing, and delay matching against a calibration curve."""
+"""Pin capacitance: the inv_1 calibration, the pin benches, charge over swing and delay matching."""
 
 from __future__ import annotations
 
 import math
+from typing import TYPE_CHECKING
 
 import numpy as np
 
+from ..arcs import State
+from ..cell import (EDGE_DELAY, Setup, cell_circuit, driver_circuit, final_value, level, meter, other, other_load,
+                    sensitizing_states, step_for, window)
+from ..spice.bench import Load, Point, Source
 from . import MeasureError
+from .timing import probes, timing_point, trip_points
+
+if TYPE_CHECKING:
+    from ..characterise import CellResult
+
+CALIBRATION_LOADS = np.geomspace(0.25e-15, 64e-15, 14)
+CAPACITANCE_SLEW_INDEX = 2
 
 
 def pin_charge(result: dict, source: str, vdd: float, what: str) -> float:
@@ -37,3 +49,123 @@ def agreement(written: dict[str, float], second: dict[str, float], bound: float)
                 raise MeasureError(f"capacitance check: {edge} value {value!r} is not a positive number")
     differences = {edge: abs(written[edge] - second[edge]) / second[edge] for edge in ("rise", "fall")}
     return dict(differences=differences, passed=all(value <= bound for value in differences.values()))
+
+
+# calibration
+
+def calibration_points(setup: Setup) -> dict[str, list[Point]]:
+    """The kit's inv_1 driving known capacitors, per edge at its output."""
+    circuit = driver_circuit(setup, with_cell=False)
+    slew = capacitance_slew(setup)
+    ramp = setup.slew_ramp(slew)
+    points = {}
+    for pin_edge in ("rise", "fall"):
+        input_edge = other(pin_edge)
+        start, end = (0, 1) if input_edge == "rise" else (1, 0)
+        trips = trip_points(setup.header, input_edge, pin_edge)
+        stop = EDGE_DELAY + ramp + 400e-12
+        points[pin_edge] = [
+            Point(circuit=circuit,
+                  sources=(Source("in", "in", level(setup, start), level(setup, end), EDGE_DELAY, ramp),),
+                  loads=(Load("pin", float(load)),), analysis="tran", stop=stop, step=step_for(stop, 1.0, ramp),
+                  probes=probes("in", "pin", input_edge, pin_edge, trips)[:2],
+                  finals=("pin",), targets=(level(setup, end ^ 1),))
+            for load in CALIBRATION_LOADS]
+    return points
+
+
+def calibration_curves(points: dict[str, list[Point]], results: dict[str, list[dict]]):
+    curves = {}
+    for pin_edge, edge_points in points.items():
+        delays = np.array([edge_delay(point, result, "inv_1 calibration")
+                           for point, result in zip(edge_points, results[pin_edge])])
+        if np.any(np.diff(delays) <= 0):
+            raise MeasureError("inv_1 calibration delay does not grow with load")
+        curves[pin_edge] = (delays, CALIBRATION_LOADS.copy())
+    return curves
+
+
+def edge_delay(point: Point, result: dict, what: str) -> float:
+    if "failed" in result:
+        raise MeasureError(f"{what}: {result['failed']}")
+    crossings = result["crossings"]
+    return crossings[point.probes[1].key] - crossings[point.probes[0].key]
+
+
+def capacitance_slew(setup: Setup) -> float:
+    index_1 = setup.header.driver_waveform.slews
+    return float(index_1[min(CAPACITANCE_SLEW_INDEX, len(index_1) - 1)])
+
+
+# capacitance benches
+
+def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:
+    """inv_1 driving each pin in each of its sensitizing states, per edge at the pin."""
+    circuit = driver_circuit(setup, with_cell=True)
+    ramp = setup.slew_ramp(capacitance_slew(setup))
+    plans = {}
+    for pin in setup.cell.inputs:
+        for pin_edge in ("rise", "fall"):
+            input_edge = other(pin_edge)
+            start, end = (0, 1) if input_edge == "rise" else (1, 0)
+            trips = trip_points(setup.header, input_edge, pin_edge)
+            points = []
+            for state in sensitizing_states(setup, pin):
+                side = state.as_dict()
+                sources = []
+                for other_pin in setup.cell.inputs:
+                    node = f"in_{other_pin}"
+                    if other_pin == pin:
+                        sources.append(Source(node, node, level(setup, start), level(setup, end), EDGE_DELAY, ramp))
+                    else:
+                        held = level(setup, side[other_pin] ^ 1)
+                        sources.append(Source(node, node, held, held, EDGE_DELAY, 1e-12))
+                settled = tuple(setup.cell.outputs)
+                stop = EDGE_DELAY + ramp + 600e-12
+                points.append(Point(
+                    circuit=circuit, sources=tuple(sources),
+                    loads=tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs),
+                    analysis="tran", stop=stop, step=step_for(stop, 1.0, ramp),
+                    probes=probes(f"in_{pin}", pin, input_edge, pin_edge, trips)[:2], charges=(meter(pin),),
+                    finals=(pin,) + settled,
+                    targets=(level(setup, end ^ 1),) + tuple(
+                        level(setup, final_value(setup, out, side, pin, end ^ 1)) for out in settled)))
+            plans[(pin, pin_edge)] = points
+    return plans
+
+
+def capacitance_values(setup, plans, results, curves, result: CellResult) -> None:
+    """Charge over swing per edge, largest over states, is written; delay matching is reported beside it."""
+    for (pin, pin_edge), points in plans.items():
+        if not points:
+            result.problems.append(f"{pin}: no sensitizing state, capacitance not measured")
+            continue
+        what = f"{setup.cell.name} {pin} {pin_edge} capacitance"
+        runs = results[(pin, pin_edge)]
+        charges = [pin_charge(run, meter(pin), setup.vdd, what) for run in runs]
+        matched = [matched_capacitance(edge_delay(point, run, what), curves[pin_edge], what)
+                   for point, run in zip(points, runs)]
+        largest = int(np.argmax(charges))
+        result.capacitance.setdefault(pin, {})[pin_edge] = charges[largest]
+        result.capacitance_state.setdefault(pin, {})[pin_edge] = sensitizing_states(setup, pin)[largest]
+        result.delay_matching.setdefault(pin, {})[pin_edge] = max(matched)
+
+
+def charge_points(setup: Setup, pin: str) -> dict[tuple[str, State], Point]:
+    """An ideal ramp alone on the pin, in every sensitizing state, per edge at the pin."""
+    circuit = cell_circuit(setup)
+    slew = capacitance_slew(setup)
+    points = {}
+    for state in sensitizing_states(setup, pin):
+        arc = next(arc for arc in setup.arcs if arc.related_pin == pin and state in arc.states)
+        load = other_load(setup, arc.output)
+        for pin_edge in ("rise", "fall"):
+            stop = window(setup, arc, arc.output_edge(pin_edge), slew, load)
+            points[(pin_edge, state)] = timing_point(setup, circuit, arc, state, pin_edge, slew, load, stop,
+                                                     step_for(stop, 1.0, setup.slew_ramp(slew)))
+    return points
+
+
+def charge_values(setup: Setup, pin: str, results: dict[tuple[str, State], dict]) -> dict[tuple[str, State], float]:
+    return {key: pin_charge(run, f"V{pin}", setup.vdd, f"{setup.cell.name} {pin} {key[0]} ideal ramp")
+            for key, run in results.items()}

@@ -1,13 +1,17 @@
-"""Supply energy of each edge of a toggle run, and the internal energy left after the load and leakage."""
+"""The toggle bench, the supply energy of its edges, and the internal energy left after load and leakage."""
 
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..arcs import when_holds
+from ..arcs import State, when_holds
+from ..cell import EDGE_DELAY, MAX_STEP, Setup, final_value, kit_edge_time, level, other_load, vector_of
+from ..spice.bench import Circuit, Load, Point, Source
 from . import MeasureError
+from .interp import bilinear, linear
 
 SUPPLIES = ("VPWR", "VPB")
 
@@ -69,3 +73,189 @@ def within(value: float, reference: float, pct: float, floor: float) -> bool:
     if not (math.isfinite(value) and math.isfinite(reference)):
         raise MeasureError(f"energy {value!r} or {reference!r} is not a number")
     return abs(value - reference) <= max(pct / 100 * abs(reference), floor)
+
+
+# toggle bench
+
+TOGGLE_EDGES = 4
+TOGGLE_EDGE_TIMES = 2
+TOGGLE_STEPS_PER_HALF = 200
+
+
+def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: float, loads: dict[str, float],
+                 half: float, factor: float = 1.0, edges: int = TOGGLE_EDGES) -> Point:
+    """The pin rises, falls, rises and falls in one side state, `half` apart; a mark at every edge's start
+    and at the end splits the supply charge by edge."""
+    side = state.as_dict()
+    ramp = setup.slew_ramp(slew)
+    sources = []
+    for other_pin in setup.cell.inputs:
+        if other_pin == pin:
+            sources.append(Source(pin, pin, 0.0, setup.vdd, EDGE_DELAY, ramp, half=half))
+        else:
+            held = level(setup, side[other_pin])
+            sources.append(Source(other_pin, other_pin, held, held, EDGE_DELAY, 1e-12))
+    outputs = tuple(setup.cell.outputs)
+    settled = {value: tuple(level(setup, final_value(setup, out, side, pin, value)) for out in outputs)
+               for value in (0, 1)}
+    marks = tuple(EDGE_DELAY + k * half for k in range(edges + 1))
+    stop = marks[-1]
+
+    # The step follows the half period and not the ramp, as a ramp-sized step over four long levels
+    # costs five times the run; the step test checks the energy at half the step.
+    return Point(
+        circuit=circuit, sources=tuple(sources), loads=tuple(Load(out, loads[out]) for out in outputs),
+        analysis="tran", stop=stop, step=toggle_step(half, factor), charges=("VPWR", "VPB"),
+        finals=outputs, targets=settled[0], marks=marks,
+        mark_targets=tuple(settled[k % 2] for k in range(edges + 1)))
+
+
+def toggle_half(setup: Setup, pin: str, slew: float, loads: dict[str, float]) -> float:
+    """Time each level of a toggle is held: the ramp, twice the kit's delay plus slew of the pin's slowest
+    arc and edge, and 20 ps; the convergence check doubles it where an output has not settled."""
+    guess = 20e-12
+    for arc in setup.arcs:
+        if arc.related_pin == pin:
+            for edge in ("rise", "fall"):
+                guess = max(guess, kit_edge_time(setup, arc, edge, slew, loads[arc.output]))
+    return setup.slew_ramp(slew) + TOGGLE_EDGE_TIMES * guess + 20e-12
+
+
+def toggle_step(half: float, factor: float = 1.0) -> float:
+    return min(MAX_STEP, half / TOGGLE_STEPS_PER_HALF) * factor
+
+
+def base_loads(setup: Setup) -> dict[str, float]:
+    return {out: other_load(setup, out) for out in setup.cell.outputs}
+
+
+def toggle_loads(setup: Setup, output: str | None, load: float | None) -> dict[str, float]:
+    loads = base_loads(setup)
+    if output is not None:
+        loads[output] = load
+    return loads
+
+
+def toggle_at(setup: Setup, circuit: Circuit, pin: str, state: State, slew: float, output: str | None,
+              load: float | None, factor: float) -> Point:
+    loads = toggle_loads(setup, output, load)
+    return toggle_point(setup, circuit, pin, state, slew, loads, toggle_half(setup, pin, slew, loads), factor)
+
+
+def toggle_raw(setup: Setup, point: Point, result: dict, pin: str, state: State, what: str) -> dict:
+    """Supply energy and the rising loads' share per edge, with the marks and the input ramp."""
+    side = state.as_dict()
+    rising = []
+    for k in range(len(point.marks) - 1):
+        before, after = k % 2, 1 - k % 2
+        rising.append({out for out in setup.cell.outputs
+                       if not final_value(setup, out, side, pin, before) and final_value(setup, out, side, pin, after)})
+    loads = {load.node: load.value for load in point.loads}
+    ramp = next(source.ramp for source in point.sources if source.pin == pin)
+    return dict(supply=edge_supply(result, setup.vdd, what),
+                load=edge_load(result, setup.vdd, loads, rising, what),
+                marks=list(result["marks"]), ramp=ramp)
+
+
+def toggle_energy(setup: Setup, raw: dict, k: int, pin: str, state: State, leakage: dict[State, float]) -> float:
+    """Edge k of a toggle run less its rising loads' charge and the leakage over its window."""
+    side = state.as_dict()
+    vectors = [vector_of(setup, {**side, pin: value}) for value in (k % 2, 1 - k % 2)]
+    start, end = raw["marks"][k], raw["marks"][k + 1]
+    spent = leakage_energy(leakage[vectors[0]], leakage[vectors[1]], start, start + raw["ramp"] / 2, end)
+    return raw["supply"][k] - raw["load"][k] - spent
+
+
+# internal energy
+
+ENERGY_ERROR_PCT = 5.0
+ENERGY_ERROR_J = 0.5e-15
+
+
+@dataclass
+class PowerGroup:
+    """One written internal_power group: tables keyed by the edge of the pin it sits on."""
+    pin: str
+    related_pin: str | None
+    state: State
+    tables: dict[str, tuple]
+    unseen: dict[str, list[dict]] = field(default_factory=dict)
+    excess: dict[str, float] = field(default_factory=dict)
+    joint: tuple[str, ...] = ()
+    gate: dict | None = None
+
+    @property
+    def name(self) -> str:
+        where = f"{self.pin}/{self.related_pin}" if self.related_pin else f"{self.pin}/hidden"
+        return f"{where} when {self.state.when or '-'}"
+
+
+def energy_gate(group: PowerGroup) -> dict:
+    """Worst unseen error of a group's tables, as a share of 5 % or 0.5 fJ."""
+    worst = None
+    for edge, points in group.unseen.items():
+        index_1, index_2, values = group.tables[edge]
+        for point in points:
+            if index_2 is None:
+                predicted = linear(index_1, values, point["slew"])
+            else:
+                predicted = bilinear(index_1, index_2, values, point["slew"], point["load"])
+            reference = point["energy"]
+            if not (np.isfinite(predicted) and np.isfinite(reference)):
+                raise MeasureError(f"{group.name}: energy at slew {point['slew']:.3e} s is not a number")
+            error = float(predicted) - reference
+            ratio = abs(error) / max(ENERGY_ERROR_PCT / 100 * abs(reference), ENERGY_ERROR_J)
+            row = dict(edge=edge, slew=point["slew"], load=point.get("load"), table=float(predicted),
+                       ngspice=reference, error_fj=error * 1e15,
+                       error_pct=100 * error / reference if reference else float("inf"), ratio=ratio)
+            if worst is None or ratio > worst["ratio"]:
+                worst = row
+    if worst is None:
+        raise MeasureError(f"{group.name}: no unseen energy points")
+    return dict(group=group.name, passed=bool(worst["ratio"] <= 1.0), worst=worst)
+
+
+def internal_groups(setup: Setup, outcome, leakage: dict[State, float], hidden: list[PowerGroup]) -> list[PowerGroup]:
+    """Output internal energy of each sensitizing state, one table per output edge on its timing grid.
+
+    The input pin's own groups that hold in the state are taken off, as an STA tool adds them on the same
+    toggle; with hidden groups on holding states only, none holds here. An event that switches another
+    output too is split (see joint_split)."""
+    arc = outcome.arc
+    pin = arc.related_pin
+    # a group of the empty state is written without a when, and holds in every state
+    own = [(group.state.when or None,
+            {edge: (lambda x, table=group.tables[edge]: float(linear(table[0], table[2], x)))
+             for edge in ("rise", "fall")})
+           for group in hidden if group.pin == pin]
+    groups = []
+    for s, state in enumerate(outcome.states):
+        side = state.as_dict()
+        joint = tuple(out for out in setup.cell.outputs if out != arc.output
+                      and final_value(setup, out, side, pin, 0) != final_value(setup, out, side, pin, 1))
+        group = PowerGroup(arc.output, pin, state, {}, joint=joint)
+        for input_edge, k in (("rise", 2), ("fall", 3)):
+            index_1, index_2 = outcome.grids[input_edge]
+            before = {**side, pin: k % 2}
+
+            def internal(raw, x, edge_index=k):
+                return (toggle_energy(setup, raw, edge_index, pin, state, leakage)
+                        - input_share(own, before, input_edge, x))
+
+            values = np.array([[internal(outcome.grid[(s, float(x), float(y))], x) for y in index_2]
+                               for x in index_1])
+            first = np.array([[internal(outcome.grid[(s, float(x), float(y))], x, k - 2) for y in index_2]
+                              for x in index_1])
+            unseen = [dict(slew=x, load=y, energy=internal(outcome.unseen[(s, x, y)], x))
+                      for x, y in outcome.draws[input_edge]]
+            output_edge = arc.output_edge(input_edge)
+            group.excess[output_edge] = float((first - values).flat[np.argmax(np.abs(first - values))])
+            if joint:
+                base = other_load(setup, arc.output)
+                for point in unseen:
+                    point["energy"] -= 0.5 * float(bilinear(index_1, index_2, values, point["slew"], base))
+                values = joint_split(values, index_2, base)
+            group.tables[output_edge] = (index_1, index_2, values)
+            group.unseen[output_edge] = unseen
+        groups.append(group)
+    return groups

@@ -1,9 +1,13 @@
-"""Leakage power of a static input vector, from source currents or charges."""
+"""Leakage power of every static input vector, from an operating point and from a held transient."""
 
 from __future__ import annotations
 
 import math
 
+from .. import arcs as arcs_module
+from ..arcs import State
+from ..cell import Setup, cell_circuit, level, other_load, step_for
+from ..spice.bench import Load, Point, Source
 from . import MeasureError
 
 LEAKAGE_SOURCES = ("VPWR", "VPB", "VGND", "VNB")
@@ -50,3 +54,46 @@ def settled_leakage_power(setup, vector, run: dict) -> float:
             raise MeasureError(f"{what}: charge of {name} is not a number")
         energy -= voltage * moved
     return energy / (end - start)
+
+
+# leakage benches
+
+SETTLED_FROM = 1e-9
+SETTLED_STOP = 2e-9
+
+
+def held_sources(setup: Setup, vector: State) -> tuple[Source, ...]:
+    values = vector.as_dict()
+    return tuple(Source(pin, pin, level(setup, values[pin]), level(setup, values[pin]), 0.0, 1e-12)
+                 for pin in setup.cell.inputs)
+
+
+def leakage_points(setup: Setup) -> list[Point]:
+    circuit = cell_circuit(setup)
+    names = LEAKAGE_SOURCES + tuple(f"V{pin}" for pin in setup.cell.inputs)
+    points = []
+    for vector in arcs_module.static_vectors(setup.cell.inputs):
+        sources = held_sources(setup, vector)
+        loads = tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs)
+        points.append(Point(circuit=circuit, sources=sources, loads=loads, analysis="op", currents=names))
+    return points
+
+
+def settled_leakage_points(setup: Setup) -> list[Point]:
+    """A transient held at every static vector, with marks at both ends of the averaged part."""
+    # The transient starts from the vector's own operating point. Floating stack nodes settle by leakage
+    # over milliseconds, so a transient entering the vector from another one would not settle in time.
+    circuit = cell_circuit(setup)
+    names = LEAKAGE_SOURCES + tuple(f"V{pin}" for pin in setup.cell.inputs)
+    outputs = tuple(setup.cell.outputs)
+    points = []
+    for vector in arcs_module.static_vectors(setup.cell.inputs):
+        inputs = {pin: bool(value) for pin, value in vector.as_dict().items()}
+        levels = tuple(level(setup, arcs_module.parse_function(setup.cell.pins[out].function).evaluate(inputs))
+                       for out in outputs)
+        points.append(Point(
+            circuit=circuit, sources=held_sources(setup, vector),
+            loads=tuple(Load(out, other_load(setup, out)) for out in outputs), analysis="tran",
+            stop=SETTLED_STOP, step=step_for(SETTLED_STOP, 1.0), charges=names, finals=outputs, targets=levels,
+            marks=(SETTLED_FROM, SETTLED_STOP), mark_targets=(levels, levels)))
+    return points
