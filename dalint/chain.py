@@ -11,8 +11,8 @@ from pathlib import Path
 
 from .arcs import Arc, State, parse_function
 from .cell import EDGE_DELAY, Setup, bench_ports, kit_edge_time, level, other, step_for
-from .characterise import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS
 from .checks.chain import judge_chain
+from .grid import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS
 from .kit import CELL_PREFIX
 from .liberty.write import write_whole
 from .measure import MeasureError

@@ -2,25 +2,17 @@
 
 from __future__ import annotations
 
-import zlib
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import arcs as arcs_module
 from .arcs import Arc, State
-from .cell import Limits, Setup
-from .measure import MeasureError
+from .cell import Setup
 from .measure.capacitance import (calibration_curves, calibration_points, capacitance_points, capacitance_values,
                                   charge_points, charge_values)
 from .measure.leakage import leakage_points, leakage_power, settled_leakage_points, settled_leakage_power
 from .spice.bench import Point
-
-UNSEEN_SEED = 20240611
-UNSEEN_PER_TABLE = 4
-STEP_TEST_HALVINGS = 3
-STEP_TEST_PCT = 0.5
-STEP_TEST_PS = 0.2
 
 
 @dataclass
@@ -72,44 +64,6 @@ class CellResult:
     refined: dict[str, dict] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
     power: list = field(default_factory=list)
-
-
-# unseen gate
-
-def unseen_draw(name: str, index_1: np.ndarray, index_2: np.ndarray) -> list[tuple[float, float]]:
-    """Points off the grid in both axes; the first three sit in a last interval."""
-    rng = np.random.default_rng([UNSEEN_SEED, zlib.crc32(name.encode())])
-    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
-    intervals = [(last_1, last_2), (last_1, None), (None, last_2)] + [(None, None)] * (UNSEEN_PER_TABLE - 3)
-    draw = []
-    for i, j in intervals:
-        i = int(rng.integers(0, last_1 + 1)) if i is None else i
-        j = int(rng.integers(0, last_2 + 1)) if j is None else j
-        u, v = rng.uniform(0.15, 0.85, size=2)
-        draw.append((float(index_1[i] + u * (index_1[i + 1] - index_1[i])),
-                     float(index_2[j] + v * (index_2[j + 1] - index_2[j]))))
-    return draw
-
-
-def judge(limits: Limits, table_delay, table_slew, draw, reference_delay, reference_slew) -> GateResult:
-    """Worst unseen error of delay and slew, as a share of the tolerance at each point."""
-    points = []
-    worst = None
-    for k, (x, y) in enumerate(draw):
-        for quantity, predicted, reference in (("delay", table_delay[k], reference_delay[k]),
-                                               ("slew", table_slew[k], reference_slew[k])):
-            if not (np.isfinite(predicted) and np.isfinite(reference)):
-                raise MeasureError(f"{quantity} at slew {x:.3e} s, load {y:.3e} F is not a number")
-            error = predicted - reference
-            ratio = abs(error) / limits.tolerance(reference)
-            row = dict(slew=x, load=y, quantity=quantity, table=float(predicted), ngspice=float(reference),
-                       error_ps=error * 1e12, error_pct=100 * error / reference, ratio=ratio)
-            points.append(row)
-            if worst is None or ratio > worst["ratio"]:
-                worst = row
-    if worst is None:
-        raise MeasureError("no unseen points to judge")
-    return GateResult(points, worst, bool(worst["ratio"] <= 1.0))
 
 
 class Requests:

@@ -2,24 +2,24 @@
 
 from __future__ import annotations
 
-import zlib
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from .cell import kit_index
-from .characterise import (
-    STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, UNSEEN_PER_TABLE, UNSEEN_SEED, GateResult, Table, judge,
-    unseen_draw,
-)
+from .characterise import GateResult, Table
 from .measure import MeasureError
 from .measure.energy import toggle_at, toggle_raw
 from .measure.interp import bilinear
 from .measure.timing import reduce_states, slowest_of, sweep_points
+from .unseen import judge, unseen_draw, unseen_slews
 
 REFINE_ROUNDS = 3
 MAX_AXIS_POINTS = 12
 REFINE_SHARE = 0.5
+STEP_TEST_HALVINGS = 3
+STEP_TEST_PCT = 0.5
+STEP_TEST_PS = 0.2
 
 
 @dataclass
@@ -392,14 +392,3 @@ def hidden_job(setup, circuit, pin, states, index_1):
     grid = {edge: [(float(x), None) for x in index_1] for edge in ("rise", "fall")}
     checks = [(float(index_1[0]), None), (float(index_1[len(index_1) // 2]), None)]
     return (yield from toggle_job(setup, circuit, outcome, None, grid, outcome.draws, checks))
-
-
-def unseen_slews(name: str, index_1: np.ndarray) -> list[float]:
-    """Slews off the grid; the first sits in the last interval."""
-    rng = np.random.default_rng([UNSEEN_SEED, zlib.crc32(name.encode())])
-    last = len(index_1) - 2
-    slews = []
-    for k in range(UNSEEN_PER_TABLE):
-        i = last if k == 0 else int(rng.integers(0, last + 1))
-        slews.append(float(index_1[i] + rng.uniform(0.15, 0.85) * (index_1[i + 1] - index_1[i])))
-    return slews

@@ -5,9 +5,8 @@ import pytest
 
 from dalint import arcs
 from dalint.cell import EDGE_DELAY, Limits, Setup, kit_index, step_for
-from dalint.characterise import STEP_TEST_PCT, STEP_TEST_PS
-from dalint.grid import (MAX_AXIS_POINTS, centres, check_cells, edge_middles, missed_cells, refinement,
-                         table_job, within_step)
+from dalint.grid import (MAX_AXIS_POINTS, STEP_TEST_PCT, STEP_TEST_PS, centres, check_cells, edge_middles, missed_cells,
+                         refinement, table_job, within_step)
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell

@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from dalint.cell import Limits, other
-from dalint.characterise import UNSEEN_PER_TABLE, judge, unseen_draw
 from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
 from dalint.measure import MeasureError
 from dalint.measure.capacitance import (CALIBRATION_LOADS, agreement, calibration_curves, edge_delay,
@@ -12,6 +11,7 @@ from dalint.measure.capacitance import (CALIBRATION_LOADS, agreement, calibratio
 from dalint.measure.timing import TripPoints, delay_and_slew, probes, trip_points
 from dalint.spice.bench import Load, Point
 from dalint.spice.session import crossing, integral
+from dalint.unseen import UNSEEN_PER_TABLE, judge, unseen_draw
 
 
 def header(derate):

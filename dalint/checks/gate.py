@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from ..cell import Limits
-from ..characterise import judge
 from ..liberty.read import read_cell
 from ..measure.interp import bilinear
+from ..unseen import judge
 
 
 class GateError(Exception):
