@@ -19,6 +19,36 @@ Units and rounds
 
 Work comes to the pool as units: one unit a cell, holding the cell's capacitance, charge and leakage job, one job per arc (its two timing tables in step, then the toggle runs of its states on their grids) and one hidden-energy job per input pin with holding states, and one unit for the shared ``inv_1`` calibration. Every job asks for a list of points, receives their raw results and then either asks for more or returns. A unit's jobs advance in rounds of their own, so a round of one cell never waits for another cell. Identical points in a round are simulated once. ``dalint qa`` prints a line at the start of every round with the unit, the round, the points found in the cache, the points to simulate, and how far the run has come.
 
+Each measurement builds its points and turns their raw results into Liberty values in a module of its own, listed below. What every bench shares is in ``dalint/cell.py``: the cell and ``inv_1`` circuits, the kit index, the side loads, the window and the time step. The cell job in ``dalint/characterise.py`` gathers the capacitance, charge and leakage points of a cell into one round, and the arc and hidden-energy jobs are in ``dalint/grid.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - measurement
+     - circuit
+     - module
+   * - delay and slew
+     - ``cell``
+     - ``dalint/measure/timing.py``
+   * - output internal energy (toggle bench)
+     - ``cell``
+     - ``dalint/measure/energy.py``
+   * - hidden energy (toggle bench)
+     - ``cell``
+     - ``dalint/measure/hidden.py``
+   * - ``inv_1`` calibration curve
+     - ``calibrate``
+     - ``dalint/measure/capacitance.py``
+   * - pin capacitance and delay matching
+     - ``capacitance``
+     - ``dalint/measure/capacitance.py``
+   * - ideal-ramp charge (second capacitance)
+     - ``cell``
+     - ``dalint/measure/capacitance.py``
+   * - leakage and its held transient
+     - ``cell``
+     - ``dalint/measure/leakage.py``
+
 A unit is admitted only when every circuit it needs has a place, and its sessions are retired when its last job returns. An idle session beyond the first of its circuit gives up its place to a unit that waits. So no circuit can wait on a place that an idle session holds, and a run with more circuits than places cannot deadlock. A unit that needs more circuits than the pool holds is refused at the start. The calibration's circuit is shared by every cell, so the calibration runs first and its session is retired before the cells are admitted.
 
 A session that dies, or whose ngspice asks to exit, is dropped, and its point goes to another session of the circuit (forked from a live one, or loaded afresh when none is left). A point is sent again at most twice. After a third death it fails with that reason, and nothing a dead session sent is cached. A circuit whose sessions die three times while loading, or that does not load at all, stops the run with an error.
@@ -127,7 +157,7 @@ At every point the default timing group takes the slowest sensitizing state of t
 Accuracy gate
 -------------
 
-The gate draws four points a table on the final index, from a seed made of a fixed number and the CRC-32 of the cell, corner and table name. Every point lies between 15 % and 85 % of its interval on both axes. The first lies in the last interval of both axes, the second in the last slew interval, the third in the last load interval, and the fourth anywhere. Refinement never sees these points. The worst error of the table against fresh runs must be within 5 % or 2 ps.
+The gate draws four points a table on the final index, from a seed made of a fixed number and the CRC-32 of the cell, corner and table name. Every point lies between 15 % and 85 % of its interval on both axes. The first lies in the last interval of both axes, the second in the last slew interval, the third in the last load interval, and the fourth anywhere. Refinement never sees these points. The worst error of the table against fresh runs must be within 5 % or 2 ps. The draw and the gate are in ``dalint/unseen.py``.
 
 A timing group is written whole or not at all. If either edge of an arc misses the gate or has a failed point, the arc is left out of the written library and listed in ``signoff/pending`` with its error, and CI fails if a miss is not listed. After writing, the gate runs again on the library read back from its file (``dalint check`` runs it alone), and CI fails if a written arc misses.
 
@@ -355,7 +385,7 @@ Energy balance
 
 The energy balance checks the bookkeeping of our written library against raw supply charge. One transient a cell plays a fixed-seed input sequence, and VDD times the charge that ``VPWR`` and ``VPB`` deliver over the booked intervals must lie within 2 % of what the library, read back from its file, books for the same events. ``dalint qa`` runs it for every cell it writes, in a pool of its own after the library is written, and a balance that misses or cannot be judged makes it exit 1 (``dalint/checks/balance.py``).
 
-The sequence is twelve bursts, drawn from a seed made of a fixed number and the CRC-32 of the cell name. A burst picks a pin, a side state and a slew. When the cell has holding states every third burst is held, and the other bursts take the sensitizing states of the cell's arcs in shuffled order. The side pins first move to the burst's state together. The pin then toggles twice as a warm-up, which is not booked, and three more times, which are, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. A switching burst starts with its output low and a held burst with its pin low, so rises outnumber falls two to one. Each edge owns an interval of ``toggle_half`` at its slew and the sequence's loads, which is the bench's window. A slew lies between 15 % and 85 % of a random interval of the kit's slew index, and each output has one load drawn the same way from the kit's load index.
+The sequence is twelve bursts, drawn from a seed made of a fixed number and the CRC-32 of the cell name. A burst picks a pin, a side state and a slew. When the cell has holding states every third burst is held, and the other bursts take the sensitizing states of the cell's arcs in shuffled order. The side pins first move to the burst's state together. The pin then toggles twice as a warm-up, which is not booked, and three more times, which are, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. A switching burst starts with its output low and a held burst with its pin low, so rises outnumber falls two to one. Each edge owns an interval of ``toggle_half`` (``dalint/measure/energy.py``) at its slew and the sequence's loads, which is the bench's window. A slew lies between 15 % and 85 % of a random interval of the kit's slew index, and each output has one load drawn the same way from the kit's load index.
 
 The bench is the cell with a PWL source on every input (``dalint/decks/balance.sp``). The waves are part of the circuit, because a session alters only PULSE sources, so the point carries no sources. A mark at every event boundary gives the running supply charge and the output levels there, and at every mark the outputs must have settled within 1 % of their rails. The window is never stretched, since the waves would no longer match it. The maximum step is the smallest that any of its intervals would get on the toggle bench (10 ps, or a 200th of the interval). The three balances of the CI sample take about 30 s together on four jobs.
 

@@ -84,7 +84,9 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
 | `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache, session pool and the cut-down model library |
-| `dalint/measure/`, `dalint/characterise.py`, `dalint/grid.py` | measurement (timing, capacitance, energy, leakage), grid refinement, energy jobs and the gates |
+| `dalint/cell.py` | the cell under test at one corner: its circuits, the kit index, side loads, windows and time steps |
+| `dalint/measure/` | one module per thesis step (`timing`, `capacitance`, `leakage`, `energy`, `hidden`), each holding its bench points and the Liberty values made from their raw results, with the table lookup (`interp`) and the chain path delay (`path`) |
+| `dalint/characterise.py`, `dalint/grid.py`, `dalint/unseen.py` | the cell's results and its capacitance and leakage job, the timing and energy jobs with grid refinement, and the unseen points with their gate |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA runs and the SDF round trip |
 | `dalint/findings.py`, `dalint/causes.py` | findings against the shipped tables, the probable-cause rules, the report and its histograms |
 | `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate, the energy balance and the pending-list check |
