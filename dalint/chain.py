@@ -10,13 +10,15 @@ from pathlib import Path
 
 
 from .arcs import Arc, State, parse_function
-from .characterise import (EDGE_DELAY, STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, Setup, bench_ports,
-                           capacitance_slew, kit_edge_time, level, other, step_for)
+from .cell import EDGE_DELAY, Setup, bench_ports, kit_edge_time, level, other, step_for
 from .checks.chain import judge_chain
+from .grid import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS
 from .kit import CELL_PREFIX
 from .liberty.write import write_whole
+from .measure import MeasureError
+from .measure.capacitance import capacitance_slew
 from .measure.path import path_delay, path_probes
-from .measure.timing import MeasureError, trip_points
+from .measure.timing import trip_points
 from .opensta import StaError, run_chain
 from .spice.bench import Circuit, Instance, Load, Point, Source
 from .spice.pool import Pool, Unit, figures_line

@@ -14,7 +14,7 @@ from .kit import KitError, full_name
 from .liberty.header import HeaderError
 from .liberty.parse import LibertyError
 from .liberty.write import write_whole
-from .measure.timing import MeasureError
+from .measure import MeasureError
 from .netlist import NetlistError
 from .qa import DEFAULT_CELLS, DEFAULT_CORNER, QaError, run_qa
 from .spice.cache import CacheError
@@ -198,7 +198,7 @@ def findings_report(args) -> int:
 
 def time_one_chain(args) -> int:
     from .chain import ChainError, check_wires, define_chain, run_chains
-    from .characterise import DRIVER, Setup, check_kit_cell
+    from .cell import DRIVER, Setup, check_kit_cell
     from .kit import find_kit, parse_corner
     from .liberty.header import read_header
     from .liberty.read import read_cell

@@ -12,8 +12,9 @@ from pathlib import Path
 
 from . import arcs as arcs_module
 from .chain import ChainError, chain_unit, failure_text, ring_chain, time_chains
-from .characterise import (DRIVER, Limits, Setup, bench_ports, calibration, cell_circuit, cell_job, check_kit_cell,
-                           driver_circuit, driver_ports, energy_gate, hidden_groups, internal_groups, kit_index)
+from .cell import (DRIVER, Limits, Setup, bench_ports, cell_circuit, check_kit_cell, driver_circuit, driver_ports,
+                   kit_index)
+from .characterise import calibration, cell_job
 from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
 from .report import commit as findings_commit, write_report
@@ -28,7 +29,9 @@ from .liberty.header import Header, read_header
 from .liberty.library import WrittenLibrary, read_written
 from .liberty.read import read_cell
 from .liberty.write import power_templates_of, templates_of, write_fragment, write_library, write_whole
-from .netlist import NetlistError, extracted
+from .measure.energy import energy_gate, internal_groups
+from .measure.hidden import hidden_groups
+from .netlist import extracted
 from .spice.models import device_library, devices_of
 from .spice.pool import Pool, Unit, figures_line
 

@@ -10,12 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from ..arcs import FunctionError, State, holding_states, parse_function
-from ..characterise import EDGE_DELAY, Setup, cell_circuit, kit_index, level, toggle_half, toggle_step
+from ..cell import EDGE_DELAY, Setup, cell_circuit, kit_index, level
 from ..kit import CELL_PREFIX
 from ..liberty.header import HeaderError
 from ..liberty.library import WrittenLibrary
 from ..liberty.parse import LibertyError
 from ..liberty.read import Cell
+from ..measure.energy import toggle_half, toggle_step
 from ..spice.bench import Circuit, Load, Point
 from .power import lookup
 from ..spice.pool import Unit

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise import Limits, judge
+from ..cell import Limits
 from ..liberty.library import WrittenLibrary
 from ..measure.interp import bilinear
+from ..unseen import judge
 
 
 class GateError(Exception):
