@@ -383,7 +383,7 @@ With the delay-matching capacitance of the earlier library the ``clkinv_8`` chai
 Energy balance
 --------------
 
-The energy balance checks the bookkeeping of our written library against raw supply charge. One transient a cell plays a fixed-seed input sequence, and VDD times the charge that ``VPWR`` and ``VPB`` deliver over the booked intervals must lie within 2 % of what the library, read back from its file, books for the same events. ``dalint qa`` runs it for every cell it writes, in a pool of its own after the library is written, and a balance that misses or cannot be judged makes it exit 1 (``dalint/checks/balance.py``).
+The energy balance checks the bookkeeping of our written library against raw supply charge. One transient a cell plays a fixed-seed input sequence, and VDD times the charge that ``VPWR`` and ``VPB`` deliver over the booked intervals must lie within 2 % of what the library, read back from its file, books for the same events. ``dalint qa`` simulates it in the same pool as the cells, before the library is written, and judges it for every cell it writes once the library is read back. A balance that misses or cannot be judged makes it exit 1 (``dalint/checks/balance.py``).
 
 The sequence is twelve bursts, drawn from a seed made of a fixed number and the CRC-32 of the cell name. A burst picks a pin, a side state and a slew. When the cell has holding states every third burst is held, and the other bursts take the sensitizing states of the cell's arcs in shuffled order. The side pins first move to the burst's state together. The pin then toggles twice as a warm-up, which is not booked, and three more times, which are, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. A switching burst starts with its output low and a held burst with its pin low, so rises outnumber falls two to one. Each edge owns an interval of ``toggle_half`` (``dalint/measure/energy.py``) at its slew and the sequence's loads, which is the bench's window. A slew lies between 15 % and 85 % of a random interval of the kit's slew index, and each output has one load drawn the same way from the kit's load index.
 
