@@ -168,7 +168,7 @@ def check_written_library(args) -> int:
 
 def findings_report(args) -> int:
     from .checks.findings import failure_text
-    from .report import commit, library_cells, write_report
+    from .report import commit, write_report
     from .kit import find_kit, parse_corner
     from .liberty.library import read_written
     from .qa import read_limits
@@ -180,10 +180,11 @@ def findings_report(args) -> int:
         limits = read_limits(args.limits)
         if not library.is_file():
             raise FindingsError(f"{library}: our library missing (run dalint qa first, or name one with --library)")
-        cells = args.cells or library_cells(library)
+        written = read_written(library, corner)
+        cells = args.cells or written.names
         folder = args.build / "reports" / args.corner
         made_by = f"`dalint report` at commit {commit()}"
-        found, checked = write_report(cells, corner, shipped, read_written(library, corner), folder, limits, made_by)
+        found, checked = write_report(cells, corner, shipped, written, folder, limits, made_by)
     except (OSError,) + STOPS as error:
         print(f"dalint report: {error}", file=sys.stderr)
         return STOPPED

@@ -233,11 +233,6 @@ def draw(kind: str, counts: list[int], corner: str, path: Path) -> None:
 REPORT_FILES = ("findings.csv", "findings.md")
 
 
-def library_cells(path: Path) -> list[str]:
-    text = Path(path).read_text()
-    return re.findall(r'(?<![A-Za-z0-9_])cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{', text)
-
-
 def clear(folder: Path) -> None:
     """Take away an earlier report first, so that a stopped one leaves no stale files behind."""
     for name in REPORT_FILES:
