@@ -25,7 +25,6 @@ CLASSES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "outp
 UNITS = {"time": ("ps", 1e-12), "capacitance": ("fF", 1e-15), "energy": ("fJ", 1e-15), "power": ("pW", 1e-12)}
 
 
-
 class FindingsError(Exception):
     pass
 
@@ -132,16 +131,15 @@ def axes(table) -> int:
 
 def at_points(shipped_table, our_table, scale_index: tuple[float, float], where: str) -> np.ndarray:
     """Our table's values at the shipped index points, in the shipped table's shape."""
-    if (shipped_table.index_2 is None) != (our_table.index_2 is None) or \
-            (shipped_table.index_1.size == 0) != (our_table.index_1.size == 0):
+    if axes(shipped_table) != axes(our_table):
         raise FindingsError(f"{where}: the shipped index has other axes than ours")
-    if shipped_table.index_1.size == 0:
+    if axes(shipped_table) == 0:
         return np.asarray(our_table.values, dtype=float)
-    axes = [(shipped_table.index_1, our_table.index_1, scale_index[0])]
+    pairs = [(shipped_table.index_1, our_table.index_1, scale_index[0])]
     if shipped_table.index_2 is not None:
-        axes.append((shipped_table.index_2, our_table.index_2, scale_index[1]))
+        pairs.append((shipped_table.index_2, our_table.index_2, scale_index[1]))
     picks = []
-    for k, (theirs, ours, scale) in enumerate(axes, start=1):
+    for k, (theirs, ours, scale) in enumerate(pairs, start=1):
         positions = match_index(theirs * scale[0], ours * scale[1])
         if positions is None:
             shown = ", ".join(f"{value:g}" for value in theirs)
@@ -457,8 +455,8 @@ class Compare:
                 continue
             pairs.append((entry, key, shipped))
 
-        modelled = causes.device_models([100 * (shipped - measured[key]) / abs(measured[key])
-                                         for _, key, shipped in pairs if measured[key]])
+        modelled = causes.device_models([percent(shipped, measured[key]) for _, key, shipped in pairs
+                                         if measured[key]])
         by_name = {names[key]: value for key, value in measured.items()}
         for entry, key, shipped in pairs:
             value = measured[key]

@@ -221,7 +221,8 @@ def draw(kind: str, counts: list[int], corner: str, path: Path) -> None:
     axes.set_xlabel("shipped less ours, % of ours")
     axes.set_ylabel("rows")
     axes.set_title(f"{kind}, {corner} ({sum(counts)} rows)")
-    figure.tight_layout()
+    # fixed margins, as tight_layout draws the whole figure once more and doubles the report's time
+    figure.subplots_adjust(left=0.08, right=0.98, top=0.9, bottom=0.3)
     partial = path.with_name(path.name + ".partial.png")
     figure.savefig(partial, dpi=100, metadata={"Software": None})
     pyplot.close(figure)
