@@ -1,0 +1,66 @@
+Corners
+=======
+
+The kit ships 16 hd corners besides its ccsnoise files, and ``dalint qa`` characterises any list of them in one
+run. Each corner keeps its own header, model section, fragments, library, reports and pending rows, exactly as a
+one-corner run does, and only the pool is shared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - process
+     - corners
+   * - tt
+     - ``tt_025C_1v80``, ``tt_100C_1v80``
+   * - ss
+     - ``ss_100C_1v40``, ``ss_100C_1v60``, ``ss_n40C_1v28``, ``ss_n40C_1v35``, ``ss_n40C_1v40``, ``ss_n40C_1v44``,
+       ``ss_n40C_1v60``, ``ss_n40C_1v76``
+   * - ff
+     - ``ff_100C_1v65``, ``ff_100C_1v95``, ``ff_n40C_1v56``, ``ff_n40C_1v65``, ``ff_n40C_1v76``, ``ff_n40C_1v95``
+
+Running
+-------
+
+``--corner`` takes one corner, a comma-separated list, or ``all`` for exactly the 16 above, and may be given more
+than once::
+
+    dalint qa clkinv_8 xnor3_1 nor4b_4 --corner ss_n40C_1v28,ff_n40C_1v95
+    dalint qa --corner all
+
+Every corner is read and checked before anything is simulated. A name that is not a kit corner name
+(``nokit_025C_1v80``), a corner whose Liberty file the kit does not hold, a corner named twice, a header that
+disagrees with its name or a cell that a corner's file lacks stops the run with exit 2, and no simulation starts.
+
+The cells of all corners are units of one pool run, with one build folder and one cache. The ``inv_1``
+calibrations of all corners run first, each as its own unit, because every cell of a corner needs its curves.
+Then the cells of every corner are admitted, in the order corner by corner, followed by the chains and energy
+balances of every corner. A circuit belongs to one corner (its deck holds the corner's models, supply and
+temperature), so a session never serves two corners, and the pool's rule of one circuit a process holds across
+corners too. After the pool run, each corner is composed, written and checked on its own, in the order given.
+
+The pool keeps its figures per corner as well as for the run: points simulated and taken from the cache, model
+loads, analysis seconds and the span from the corner's first admitted unit to its last finished one. The spans
+overlap, so only the whole run has an efficiency.
+
+``--misses FOLDER`` writes one file per corner, ``FOLDER/CORNER``, each read by ``dalint.checks.pending``
+against ``signoff/pending``.
+
+Signing off every corner
+------------------------
+
+``make corners`` runs the six default cells at every corner, then ``dalint corners config``, which writes
+``build/corners/dalint_corners.toml``. That configuration includes the specification's limits for the
+extracted-netlist library (``signoff/dalint.limits.toml``), lists every corner of the run with its signed-off file
+by name (``build/lib/CORNER/dalint__CORNER.lib``) and lists the cells of the run. A corner that has a
+``dalint_corners:liberty:CORNER/present`` row in ``signoff/pending`` keeps its ``[[corner]]`` entry without a
+``lib``, as signoff asks for a corner left out. The configuration is written by dalint from the run and the
+pending list and is never edited by hand. ``signoff run`` then judges it, and ``dalint corners report`` writes
+``build/reports/corners.md`` from each corner's ``qa.json`` and signoff's ``report.json``.
+
+A corner whose kit median misses the specification's 10 % is a finding on the kit. It is named with its median
+in ``corners.md`` and in that corner's findings report, and its row goes into ``signoff/pending`` with the
+measured median. No bound is eased for it.
+
+CI runs ``clkinv_8`` at ``ss_n40C_1v28`` and ``ff_n40C_1v95`` in one ``dalint qa`` run and signs them off with
+``signoff/dalint_ends.toml``, which names both files and compares them with the samples under ``liberty/``.
