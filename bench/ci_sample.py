@@ -26,15 +26,16 @@ def main() -> int:
 
     # extracted netlists stay, every simulated result goes
     shutil.rmtree(args.build / "cache", ignore_errors=True)
-    run = run_qa(CI_CELLS, CORNER, args.build, args.jobs, ROOT / "signoff" / "dalint.limits.toml",
+    run = run_qa(CI_CELLS, [CORNER], args.build, args.jobs, ROOT / "signoff" / "dalint.limits.toml",
                  ROOT / "signoff" / "dalint.toml")
     figures = run.figures
+    stages = run.stages + run.corners[0].stages
     print(f"bench: CI sample {' '.join(CI_CELLS)} at {CORNER}, empty cache")
     print("bench: " + figures_line(figures))
-    for name, seconds in run.stages:
+    for name, seconds in stages:
         print(f"bench: stage {name}: {seconds:.1f} s")
     if args.json:
-        args.json.write_text(json.dumps(dict(figures, stages=run.stages), indent=1))
+        args.json.write_text(json.dumps(dict(figures, stages=stages), indent=1))
     return 0
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from .arcs import FunctionError
 from .findings import FindingsError
 from .checks.gate import GateError
-from .kit import KitError, full_name
+from .kit import KitError, corner_list, full_name
 from .liberty.header import HeaderError
 from .liberty.parse import LibertyError
 from .liberty.write import write_whole
@@ -46,14 +46,15 @@ def command(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="dalint")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    qa = commands.add_parser("qa", help="characterise cells at one corner and write their Liberty")
+    qa = commands.add_parser("qa", help="characterise cells at a list of corners and write their Liberty")
     qa.add_argument("cells", nargs="*", default=DEFAULT_CELLS)
-    qa.add_argument("--corner", default=DEFAULT_CORNER)
+    qa.add_argument("--corner", action="append",
+                    help=f"a corner, a comma-separated list or 'all', and may be given again (default: {DEFAULT_CORNER})")
     qa.add_argument("--build", type=Path, default=Path("build"))
     qa.add_argument("--jobs", type=int, default=default_jobs())
     qa.add_argument("--config", type=Path, default=Path("signoff/dalint.toml"))
     qa.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
-    qa.add_argument("--misses", type=Path, help="write the arcs left out, one pending row each")
+    qa.add_argument("--misses", type=Path, help="write the arcs left out, one pending row each, to FOLDER/CORNER")
     qa.add_argument("--cached-only", action="store_true", help="stop if a point is not in the build's cache")
     qa.add_argument("--no-chains", action="store_true", help="leave out the timed chains")
 
@@ -84,7 +85,28 @@ def command(argv: list[str] | None = None) -> int:
     report.add_argument("--shipped", type=Path, help="default: the kit's Liberty file of the corner")
     report.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
 
+    corners = commands.add_parser("corners", help="sign off every corner of a run: its configuration and summary")
+    steps = corners.add_subparsers(dest="step", required=True)
+    config = steps.add_parser("config", help="write the signoff configuration of the run's cells and corners")
+    config.add_argument("cells", nargs="*", default=DEFAULT_CELLS)
+    config.add_argument("--corner", action="append", help="as for dalint qa")
+    config.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    config.add_argument("--build", type=Path, default=Path("build"))
+    config.add_argument("--every-library", action="store_true",
+                        help="name every corner's library, also those signoff/pending leaves out")
+    config.add_argument("--to", type=Path, default=Path("build/corners/dalint_corners.toml"))
+    summary = steps.add_parser("report", help="write build/reports/corners.md after signoff has run")
+    summary.add_argument("--corner", action="append", help="as for dalint qa")
+    summary.add_argument("--build", type=Path, default=Path("build"))
+    summary.add_argument("--signoff", type=Path, default=Path("build/signoff/dalint_corners/report.json"))
+    summary.add_argument("--medians", type=Path, default=Path("build/corners/reference.json"),
+                         help="signoff's report of its reference check on every corner's library")
+    summary.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    summary.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
+
     args = parser.parse_args(argv)
+    if args.command == "corners":
+        return sign_off_corners(args)
     if args.command == "report":
         return findings_report(args)
     if args.command == "check":
@@ -92,25 +114,63 @@ def command(argv: list[str] | None = None) -> int:
     if args.command == "chain":
         return time_one_chain(args)
     if args.command == "qa":
-        try:
-            run = run_qa(args.cells, args.corner, args.build, args.jobs, args.limits, args.config,
-                         cached_only=args.cached_only, chains=not args.no_chains)
-        except STOPS as error:
-            print(f"dalint: {error}", file=sys.stderr)
-            return STOPPED
+        return characterise_corners(args)
+    return STOPPED
+
+
+def characterise_corners(args) -> int:
+    try:
+        corners = corner_list(args.corner or [DEFAULT_CORNER])
+        runs = run_qa(args.cells, corners, args.build, args.jobs, args.limits, args.config,
+                      cached_only=args.cached_only, chains=not args.no_chains)
+    except STOPS as error:
+        print(f"dalint: {error}", file=sys.stderr)
+        return STOPPED
+    cells = " ".join(full_name(cell) for cell in args.cells)
+    for run in runs.corners:
         if args.misses:
-            cells = " ".join(full_name(cell) for cell in args.cells)
-            write_whole(args.misses, f"# corner: {args.corner}\n# cells: {cells}\n"
+            write_whole(args.misses / run.corner, f"# corner: {run.corner}\n# cells: {cells}\n"
                         + "".join(f"{row}\n" for row in run.misses))
         for row in run.misses:
             print(f"miss: {row}")
         for row in run.written_failures:
-            print(f"written library misses: {row}")
+            print(f"{run.corner} written library misses: {row}")
         for row in run.check_failures:
-            print(f"check fails: {row}")
-        print("stage times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in run.stages))
-        return MISSED if run.written_failures or run.check_failures else PASSED
-    return STOPPED
+            print(f"{run.corner} check fails: {row}")
+        print(f"{run.corner} stage times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in run.stages))
+    print("stage times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in runs.stages))
+    return MISSED if runs.failed else PASSED
+
+
+def sign_off_corners(args) -> int:
+    from .checks.pending import PendingError, read_rows
+    from .corners import CornersError, add_median, configuration, left_out_corners, summary
+    from .report import commit
+
+    try:
+        corners = corner_list(args.corner or [DEFAULT_CORNER])
+        left_out = left_out_corners(read_rows(args.pending))
+        if args.step == "config":
+            if args.every_library:
+                left_out = {}
+            write_whole(args.to, configuration(args.cells, corners, left_out, args.build))
+            print(f"dalint corners: {args.to} names {len(corners) - len(left_out)} of {len(corners)} corners' "
+                  "libraries")
+            return PASSED
+        made_by = f"`dalint corners report` at commit {commit()}"
+        text, misses = summary(corners, args.build, args.signoff, args.medians, args.limits, left_out, made_by)
+        for corner in corners:
+            line = next(line for line in text.splitlines() if line.startswith(f"| {corner} |"))
+            add_median(args.build / "reports" / corner / "findings.md", corner, line.split(" | ")[3],
+                       f"signoff's reference check of every corner's library, read by {made_by}")
+        write_whole(args.build / "reports" / "corners.md", text)
+    except (OSError, PendingError, CornersError) + STOPS as error:
+        print(f"dalint corners: {error}", file=sys.stderr)
+        return STOPPED
+    print(f"dalint corners: {args.build / 'reports' / 'corners.md'} written for {len(corners)} corners")
+    for miss in misses:
+        print(f"MISS {miss}")
+    return MISSED if misses else PASSED
 
 
 def check_written_library(args) -> int:

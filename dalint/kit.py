@@ -15,6 +15,13 @@ LIBRARY = "sky130_fd_sc_hd"
 
 _CORNER = re.compile(r"(tt|ss|ff)_(n?)(\d+)C_(\d+)v(\d+)")
 
+# the kit's hd corners besides its ccsnoise files, which `--corner all` names
+KIT_CORNERS = (
+    "ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76", "ff_n40C_1v95",
+    "ss_100C_1v40", "ss_100C_1v60", "ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v44",
+    "ss_n40C_1v60", "ss_n40C_1v76", "tt_025C_1v80", "tt_100C_1v80",
+)
+
 
 def full_name(short: str) -> str:
     if short.startswith(CELL_PREFIX):
@@ -47,6 +54,25 @@ def parse_corner(name: str) -> Corner:
         temperature=temperature,
         voltage=float(f"{volts}.{millivolts}"),
     )
+
+
+def corner_list(values: list[str]) -> list[str]:
+    """Corner names from `--corner` values, each one name, a comma-separated list or `all`."""
+    names = [name.strip() for value in values for name in value.split(",")]
+    if not names:
+        raise KitError("no corner given")
+    if "" in names:
+        raise KitError(f"an empty corner name in {','.join(values)!r}")
+    if "all" in names:
+        if len(names) > 1:
+            raise KitError("'all' names every corner and takes no other corner beside it")
+        return list(KIT_CORNERS)
+    for name in names:
+        if names.count(name) > 1:
+            raise KitError(f"corner {name} is named twice")
+    for name in names:
+        parse_corner(name)
+    return names
 
 
 @dataclass(frozen=True)

@@ -1,4 +1,4 @@
-"""The main job: characterise a cell list at one corner, write and check its Liberty."""
+"""The main job: characterise a cell list at a list of corners, write and check each corner's Liberty."""
 
 from __future__ import annotations
 
@@ -24,7 +24,7 @@ from .checks.findings import failure_text as second_failure
 from .checks.gate import check_written
 from .checks.written import check_read_back, header_digest
 from .checks import leakage as leakage_check
-from .kit import CELL_PREFIX, Corner, Kit, find_kit, full_name, parse_corner
+from .kit import CELL_PREFIX, Corner, Kit, KitError, find_kit, full_name, parse_corner
 from .liberty.header import Header, read_header
 from .liberty.library import WrittenLibrary, read_written
 from .liberty.read import read_cell
@@ -33,7 +33,7 @@ from .measure.energy import energy_gate, internal_groups
 from .measure.hidden import hidden_groups
 from .netlist import extracted
 from .spice.models import device_library, devices_of
-from .spice.pool import Pool, Unit, figures_line
+from .spice.pool import Pool, Unit, figures_line, group_line
 
 DEFAULT_CELLS = ["a2bb2oi_1", "mux2i_2", "fa_1", "xnor3_1", "nor4b_4", "clkinv_8"]
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -41,6 +41,27 @@ DEFAULT_CORNER = "tt_025C_1v80"
 
 class QaError(Exception):
     pass
+
+
+@dataclass
+class Runs:
+    """One run over several corners: the stages they share, the pool's figures and each corner's Run."""
+    build: Path
+    corners: list["Run"] = field(default_factory=list)
+    stages: list[tuple[str, float]] = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
+
+    @contextmanager
+    def timed(self, name: str):
+        started = time.monotonic()
+        yield
+        seconds = time.monotonic() - started
+        self.stages.append((name, seconds))
+        say(f"stage {name}: {seconds:.1f} s")
+
+    @property
+    def failed(self) -> bool:
+        return any(run.written_failures or run.check_failures for run in self.corners)
 
 
 @dataclass
@@ -56,7 +77,7 @@ class Run:
     def stage(self, name: str, started: float) -> None:
         seconds = time.monotonic() - started
         self.stages.append((name, seconds))
-        print(f"stage {name}: {seconds:.1f} s", flush=True)
+        print(f"{self.corner} stage {name}: {seconds:.1f} s", flush=True)
 
     @contextmanager
     def timed(self, name: str):
@@ -152,23 +173,44 @@ class RunState:
         return any(result.name == setup.cell.name for result in self.results)
 
 
-def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_path: Path,
-           config: Path, library_name: str | None = None, cached_only: bool = False, chains: bool = True) -> Run:
-    run = Run(corner_name, build)
+def run_qa(cells: list[str], corners: list[str], build: Path, jobs: int, limits_path: Path,
+           config: Path, library_name: str | None = None, cached_only: bool = False, chains: bool = True) -> Runs:
     if not cells:
         raise QaError("no cells given")
     names = [full_name(cell) for cell in cells]
     if len(set(names)) != len(names):
         raise QaError(f"a cell is named twice: {' '.join(cells)}")
-    state = RunState(run, names, build, report=dict(corner=corner_name, cells={}))
+    if not corners:
+        raise QaError("no corner given")
+    if len(set(corners)) != len(corners):
+        raise QaError(f"a corner is named twice: {' '.join(corners)}")
+    runs = Runs(build)
+    states = []
+    for corner_name in corners:
+        run = Run(corner_name, build)
+        runs.corners.append(run)
+        states.append(RunState(run, names, build, report=dict(corner=corner_name, cells={})))
 
-    with run.timed("kit, header and cells"):
-        read_kit(state, limits_path)
-    with run.timed("extract"):
-        extract(state, config)
-    prepare(state)
-    with run.timed("characterise " + " ".join(name.removeprefix(CELL_PREFIX) for name in state.kit_cells)):
-        characterise(state, jobs, cached_only, chains)
+    # every corner is read before anything is simulated
+    with runs.timed("kit, header and cells"):
+        limits = read_limits(limits_path)
+        for state in states:
+            read_kit(state, limits)
+    with runs.timed("extract"):
+        extract(states, config)
+    for state in states:
+        prepare(state)
+    with runs.timed("characterise " + " ".join(name.removeprefix(CELL_PREFIX) for name in names)
+                    + " at " + " ".join(corners)):
+        characterise(states, jobs, cached_only, chains, runs)
+
+    for state in states:
+        finish(state, library_name, chains)
+    return runs
+
+
+def finish(state: "RunState", library_name: str | None, chains: bool) -> None:
+    run = state.run
     compose(state)
     with run.timed("write and check written library"):
         write(state, library_name)
@@ -177,30 +219,41 @@ def run_qa(cells: list[str], corner_name: str, build: Path, jobs: int, limits_pa
         balance(state)
     with run.timed("findings"):
         findings(state)
-    if not chains:
-        say("chains: not run (--no-chains)")
-        return run
-    with run.timed("chains"):
-        time_written_chains(state)
-    return run
+    if chains:
+        with run.timed("chains"):
+            time_written_chains(state)
+    else:
+        say(f"{run.corner} chains: not run (--no-chains)")
+    record_run(state, chains)
+
+
+def record_run(state: RunState, chains: bool) -> None:
+    """qa.json ends with what the run left out and what failed, which the corners summary reads."""
+    run = state.run
+    state.report.update(written=[result.name for result in state.results], left_out=run.misses,
+                        written_failures=run.written_failures, check_failures=run.check_failures,
+                        chains=state.report.get("chains", []) if chains else None)
+    write_whole(state.reports / "qa.json", json.dumps(state.report, indent=1))
 
 
 # kit and extraction
 
-def read_kit(state: RunState, limits_path: Path) -> None:
+def read_kit(state: RunState, limits: Limits) -> None:
     state.kit = find_kit()
     state.corner = parse_corner(state.run.corner)
     state.liberty = state.kit.liberty(state.run.corner)
     state.header = read_header(state.liberty, state.corner)
-    state.limits = read_limits(limits_path)
+    state.limits = limits
     state.kit_cells = {name: read_cell(state.liberty, name) for name in state.names}
     for cell in state.kit_cells.values():
         check_kit_cell(cell)
 
 
-def extract(state: RunState, config: Path) -> None:
-    ensure_extracted(state.build, config, state.names + [DRIVER])
-    check_netlists(state.build, state.kit_cells.values())
+def extract(states: list[RunState], config: Path) -> None:
+    build = states[0].build
+    ensure_extracted(build, config, states[0].names + [DRIVER])
+    for state in states:
+        check_netlists(build, state.kit_cells.values())
 
 
 def prepare(state: RunState) -> None:
@@ -228,34 +281,64 @@ def cell_unit(setup: Setup, shared: dict) -> Unit:
         if states:
             arc = next(arc for arc in setup.arcs if arc.related_pin == pin)
             jobs.append(hidden_job(setup, circuit, pin, states, kit_index(setup, arc, "rise")[0]))
-    return Unit(setup.cell.name.removeprefix(CELL_PREFIX), jobs, {circuit, driver_circuit(setup, with_cell=True)})
+    return Unit(unit_name(setup), jobs, {circuit, driver_circuit(setup, with_cell=True)}, group=setup.corner.name)
 
 
-def characterise(state: RunState, jobs: int, cached_only: bool, chains: bool) -> None:
-    setups = state.setups
+def unit_name(setup: Setup) -> str:
+    return f"{setup.cell.name.removeprefix(CELL_PREFIX)} at {setup.corner.name}"
+
+
+@dataclass
+class CornerUnits:
+    calibration: Unit
+    cells: list[Unit]
+    chains: list[Unit]
+    balances: list[Unit]
+
+
+def corner_units(state: RunState, chains: bool) -> CornerUnits:
+    setups, corner = state.setups, state.run.corner
     shared: dict = {}
-    units = [cell_unit(setup, shared) for setup in setups]
-
-    # The chains and the energy balance need no written library to simulate, so they fill the cores
-    # while the last cells finish. They come after the cells, because a unit holds its places.
+    calibration_unit = Unit(f"inv_1 calibration at {corner}", [calibration(setups[0], shared)],
+                            {driver_circuit(setups[0], with_cell=False)}, group=corner)
     if chains:
         for setup in setups:
             try:
                 state.plans.append((setup, ring_chain(setup.cell)))
             except ChainError as error:
                 state.run.check_failures.append(f"chain {setup.cell.name}: {error}")
-    later = [chain_unit(setup, chain) for setup, chain in state.plans] + [balance_unit(setup) for setup in setups]
-    with Pool(jobs, state.build, progress=say, cached_only=cached_only) as pool:
-        # the calibration's circuit is shared, so it runs and is retired before any cell holds a place
-        pool.run_units([Unit("inv_1 calibration", [calibration(setups[0], shared)],
-                             {driver_circuit(setups[0], with_cell=False)})])
-        outcomes = pool.run_units(units + later)
-        state.run.figures = pool.figures()
-        say(figures_line(state.run.figures))
-    cells, plans = len(units), len(state.plans)
-    state.outcomes = outcomes[:cells]
-    state.chain_rows = outcomes[cells:cells + plans]
-    state.balances = outcomes[cells + plans:]
+    units = CornerUnits(calibration_unit, [cell_unit(setup, shared) for setup in setups],
+                        [chain_unit(setup, chain) for setup, chain in state.plans],
+                        [balance_unit(setup) for setup in setups])
+    for unit in units.chains + units.balances:
+        unit.name += f" at {corner}"
+        unit.group = corner
+    return units
+
+
+def characterise(states: list[RunState], jobs: int, cached_only: bool, chains: bool, runs: Runs) -> None:
+    """Every corner's cells are units of one pool run, so the cores stay busy across corners."""
+    planned = [corner_units(state, chains) for state in states]
+
+    # The chains and the energy balances need no written library to simulate, so they fill the cores
+    # while the last cells finish. They come after every cell, because a unit holds its places.
+    cells = [unit for units in planned for unit in units.cells]
+    later = [unit for units in planned for unit in units.chains + units.balances]
+    with Pool(jobs, states[0].build, progress=say, cached_only=cached_only) as pool:
+        # the calibrations' circuits are shared, so they run and are retired before any cell holds a place
+        pool.run_units([units.calibration for units in planned])
+        outcomes = dict(zip(map(id, cells + later), pool.run_units(cells + later)))
+        runs.figures = pool.figures()
+        groups = pool.group_figures()
+    say(figures_line(runs.figures))
+
+    for state, units in zip(states, planned):
+        state.run.figures = groups[state.run.corner]
+        if len(states) > 1:
+            say(group_line(state.run.corner, state.run.figures))
+        state.outcomes = [outcomes[id(unit)] for unit in units.cells]
+        state.chain_rows = [outcomes[id(unit)] for unit in units.chains]
+        state.balances = [outcomes[id(unit)] for unit in units.balances]
 
 
 # results
@@ -409,10 +492,9 @@ def balance(state: RunState) -> None:
             continue
         row = balance_verdict(setup, state.library, simulated)
         state.report["cells"][setup.cell.name]["energy_balance"] = row
-        say(balance_line(row))
+        say(f"{state.run.corner} {balance_line(row)}")
         if not row["passed"]:
             state.run.check_failures.append(f"{setup.cell.name} energy balance: " + balance_failure(row))
-    write_whole(state.reports / "qa.json", json.dumps(state.report, indent=1))
 
 
 def balance_failure(row: dict) -> str:
@@ -442,6 +524,10 @@ def time_written_chains(state: RunState) -> None:
     if timed:
         for verdict in time_chains([plan for plan, _ in timed], [rows for _, rows in timed], state.library_path,
                                    state.build, progress=say):
+            worst = verdict["worst"]
+            state.report.setdefault("chains", []).append(dict(
+                chain=verdict["chain"], passed=verdict["passed"],
+                worst_pct=None if worst is None else 100 * worst["error"], bound_pct=100 * verdict["bound"]))
             if not verdict["passed"]:
                 state.run.check_failures.append(failure_text(verdict))
 

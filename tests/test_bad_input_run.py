@@ -10,7 +10,7 @@ import pytest
 
 from dalint.checks.pending import PendingError, main as pending_main, read_misses, read_rows
 from dalint.cli import main
-from dalint.qa import QaError, Run, read_limits
+from dalint.qa import QaError, Run, Runs, read_limits
 from dalint.spice.bench import Circuit, Instance, Load, Point, Probe, Source
 from dalint.spice.cache import CacheError, result_fault
 from dalint.spice.convergence import converge, problem
@@ -172,16 +172,16 @@ def test_pending_command_gives_two_on_a_binary_file():
 def test_qa_misses_file_names_its_corner(tmp_path, monkeypatch):
     row = "arc:sky130_fd_sc_hd__clkinv_8/tt_100C_1v80/Y/A/negative_unate  input rise: unseen delay error +6 %"
 
-    def run_qa(cells, corner, build, *rest, **options):
-        run = Run(corner, build)
+    def run_qa(cells, corners, build, *rest, **options):
+        run = Run(corners[0], build)
         run.misses.append(row)
-        return run
+        return Runs(build, [run])
 
     monkeypatch.setattr("dalint.cli.run_qa", run_qa)
-    misses = tmp_path / "misses" / "latest"
+    misses = tmp_path / "misses"
     assert main(["qa", "clkinv_8", "--corner", "tt_100C_1v80", "--build", str(tmp_path / "build"),
                  "--misses", str(misses)]) == 0
-    corner, cells, rows = read_misses(misses)
+    corner, cells, rows = read_misses(misses / "tt_100C_1v80")
     assert corner == "tt_100C_1v80"
     assert cells == ["sky130_fd_sc_hd__clkinv_8"]
     assert list(rows) == [row.split()[0]]

@@ -44,5 +44,5 @@ def test_limits_read(tmp_path):
 @pytest.mark.parametrize("cells, message", [([], "no cells given"), (["clkinv_8", "sky130_fd_sc_hd__clkinv_8"], "named twice")])
 def test_run_needs_a_cell_list(tmp_path, cells, message):
     with pytest.raises(QaError, match=message):
-        run_qa(cells, "tt_025C_1v80", tmp_path, 1, tmp_path / "limits.toml", tmp_path / "config.toml")
+        run_qa(cells, ["tt_025C_1v80"], tmp_path, 1, tmp_path / "limits.toml", tmp_path / "config.toml")
     assert list(tmp_path.iterdir()) == []

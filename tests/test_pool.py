@@ -247,3 +247,29 @@ def test_a_session_dead_before_a_send_is_a_death_not_a_crash(tmp_path):
         pool._send(handle, task)
         assert pool.deaths == 1 and handle.number not in pool.handles
         assert list(pool.queues[circuit]) == [task]
+
+
+def test_figures_are_kept_per_group(tmp_path):
+    circuits = [rc_circuit(60.0 + k) for k in range(3)]
+
+    def job(circuit_list, count):
+        return (yield [rc_point(circuit, (1 + k) * 1e-15) for circuit in circuit_list for k in range(count)])
+
+    units = [Unit("hot", [job(circuits[0:1], 3)], circuits[0:1], group="tt_100C_1v80"),
+             Unit("cold", [job(circuits[1:3], 2)], circuits[1:3], group="ss_n40C_1v28")]
+    with Pool(2, tmp_path) as pool:
+        pool.run_units(units)
+        groups = pool.group_figures()
+        figures = pool.figures()
+    assert groups["tt_100C_1v80"]["simulated"] == 3 and groups["ss_n40C_1v28"]["simulated"] == 4
+    assert groups["tt_100C_1v80"]["model_loads"] == 1 and groups["ss_n40C_1v28"]["model_loads"] == 2
+    assert groups["tt_100C_1v80"]["units"] == groups["ss_n40C_1v28"]["units"] == 1
+    assert sum(group["simulated"] for group in groups.values()) == figures["simulated"]
+    total = sum(group["analysis_seconds"] for group in groups.values())
+    assert total == pytest.approx(figures["analysis_seconds"])
+
+    # a second pool on the same cache finds every point of each group there
+    with Pool(2, tmp_path) as pool:
+        pool.run_units([Unit("hot", [job(circuits[0:1], 3)], circuits[0:1], group="tt_100C_1v80")])
+        again = pool.group_figures()
+    assert again["tt_100C_1v80"]["simulated"] == 0 and again["tt_100C_1v80"]["cache_hits"] == 3

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..kit import KitError, parse_corner
 
-CONFIGURATIONS = ("dalint", "dalint_hot", "dalint_plain")
+CONFIGURATIONS = ("dalint", "dalint_hot", "dalint_ends", "dalint_plain", "dalint_corners")
 ACCURACY_CHECKS = ("arcs", "reference")
 GATE_ITEMS = ("/delay/", "/slew/")
 OWN_GATES = ("gate", "unseen", "accuracy")

@@ -34,8 +34,9 @@ class PoolError(Exception):
 class Unit:
     """Jobs that run together and the circuits they need."""
 
-    def __init__(self, name: str, jobs: list, circuits):
+    def __init__(self, name: str, jobs: list, circuits, group: str = ""):
         self.name = name
+        self.group = group
         self.jobs = list(jobs)
         self.circuits = frozenset(circuits)
         self.results: list = [None] * len(self.jobs)
@@ -43,6 +44,17 @@ class Unit:
         self.answers: dict[Point, dict] = {}
         self.waiting = 0
         self.round = 0
+
+
+@dataclass
+class Tally:
+    simulated: int = 0
+    hits: int = 0
+    loads: int = 0
+    analysis_seconds: float = 0.0
+    units: int = 0
+    first: float = 0.0
+    last: float = 0.0
 
 
 @dataclass
@@ -105,6 +117,8 @@ class Pool:
         self.resent = 0
         self.peak = 0
         self.started = time.monotonic()
+        self.groups: dict[str, Tally] = {}
+        self.circuit_groups: dict[Circuit, str] = {}
 
     # public
 
@@ -133,6 +147,13 @@ class Pool:
             self._dispatch()
             self._listen()
         return [unit.results for unit in units]
+
+    def group_figures(self) -> dict[str, dict]:
+        """Figures of each group of units (a corner); the spans of groups overlap in one pool run."""
+        return {name: dict(simulated=tally.simulated, cache_hits=tally.hits, model_loads=tally.loads,
+                           analysis_seconds=tally.analysis_seconds, units=tally.units,
+                           span_seconds=tally.last - tally.first)
+                for name, tally in self.groups.items()}
 
     def figures(self) -> dict:
         wall = time.monotonic() - self.started
@@ -177,7 +198,11 @@ class Pool:
         for circuit in unit.circuits:
             self.held[circuit] = self.held.get(circuit, 0) + 1
             self.queues.setdefault(circuit, deque())
+            self.circuit_groups[circuit] = unit.group
         self.active.append(unit)
+        tally = self._tally(unit.group)
+        if tally.units == 0:
+            tally.first = time.monotonic()
         return True
 
     def _begin(self, unit: Unit) -> None:
@@ -200,7 +225,7 @@ class Pool:
             missing = []
             for point in points:
                 known = []
-                result = converge(self._cached(known), point)
+                result = converge(self._cached(known, unit.group), point)
                 if result is None:
                     missing.append((point, known))
                 else:
@@ -232,6 +257,9 @@ class Pool:
     def _finish(self, unit: Unit) -> None:
         self.active.remove(unit)
         self.units_done += 1
+        tally = self._tally(unit.group)
+        tally.units += 1
+        tally.last = time.monotonic()
         for circuit in unit.circuits:
             self.held[circuit] -= 1
             if self.held[circuit] == 0:
@@ -266,13 +294,17 @@ class Pool:
                 raise self.version
         return self.version
 
-    def _cached(self, known: list):
+    def _cached(self, known: list, group: str):
         def lookup(trial: Point) -> dict | None:
             result = self.cache.get(point_key(trial, self._version()), trial)
             known.append(result)
             self.hits += result is not None
+            self._tally(group).hits += result is not None
             return result
         return lookup
+
+    def _tally(self, group: str) -> "Tally":
+        return self.groups.setdefault(group, Tally())
 
     def _store(self, point: Point, simulated: list[tuple[int, dict]]) -> None:
         if not simulated:
@@ -394,6 +426,7 @@ class Pool:
             if handle.process is not None:
                 self.loads += 1
                 self.load_seconds += load_seconds
+                self._tally(self.circuit_groups.get(handle.circuit, "")).loads += 1
             if self.version is not None and version != self.version:
                 raise SpiceError(f"a session runs {version}, the cache keys hold {self.version}")
             handle.ready = True
@@ -417,6 +450,10 @@ class Pool:
                 self.forked_runs += len(simulated)
             self.hits += used
             self.analysis_seconds += seconds
+            tally = self._tally(task.units[0].group)
+            tally.simulated += len(simulated)
+            tally.hits += used
+            tally.analysis_seconds += seconds
             self._store(task.point, simulated)
             self._deliver(task, result)
         elif kind == "crashed":
@@ -494,6 +531,12 @@ def figures_line(figures: dict) -> str:
             f"{figures['sessions']} sessions, {figures['model_loads']} model loads; "
             f"analysis {figures['analysis_seconds']:.1f} s in {figures['wall_seconds']:.1f} s wall on "
             f"{figures['jobs']} jobs, efficiency {figures['efficiency']:.2f}")
+
+
+def group_line(group: str, figures: dict) -> str:
+    return (f"{group}: ngspice runs {figures['simulated']} simulated, {figures['cache_hits']} from the cache; "
+            f"{figures['model_loads']} model loads; analysis {figures['analysis_seconds']:.1f} s; "
+            f"{figures['units']} units over {figures['span_seconds']:.1f} s")
 
 
 def default_jobs() -> int:
