@@ -40,8 +40,10 @@ temperature), so a session never serves two corners, and the pool's rule of one 
 corners too. After the pool run, each corner is composed, written and checked on its own, in the order given.
 
 The pool keeps its figures per corner as well as for the run: points simulated and taken from the cache, model
-loads, analysis seconds and the span from the corner's first admitted unit to its last finished one. The spans
-overlap, so only the whole run has an efficiency.
+loads, analysis seconds, units, and the span from the corner's first admitted unit to its last finished one. The
+calibrations finish before any cell starts and the chains and balances of every corner follow the last cell, so
+the spans overlap and only the whole run has an efficiency. A corner's share of the analysis seconds is the
+figure to compare corners by.
 
 ``--misses FOLDER`` writes one file per corner, ``FOLDER/CORNER``, each read by ``dalint.checks.pending``
 against ``signoff/pending``.
@@ -49,18 +51,29 @@ against ``signoff/pending``.
 Signing off every corner
 ------------------------
 
-``make corners`` runs the six default cells at every corner, then ``dalint corners config``, which writes
-``build/corners/dalint_corners.toml``. That configuration includes the specification's limits for the
-extracted-netlist library (``signoff/dalint.limits.toml``), lists every corner of the run with its signed-off file
-by name (``build/lib/CORNER/dalint__CORNER.lib``) and lists the cells of the run. A corner that has a
-``dalint_corners:liberty:CORNER/present`` row in ``signoff/pending`` keeps its ``[[corner]]`` entry without a
-``lib``, as signoff asks for a corner left out. The configuration is written by dalint from the run and the
-pending list and is never edited by hand. ``signoff run`` then judges it, and ``dalint corners report`` writes
-``build/reports/corners.md`` from each corner's ``qa.json`` and signoff's ``report.json``.
+``make corners`` (``scripts/corners.sh``) runs the six default cells at every corner, or the ``CELLS`` and
+``CORNERS`` given on the command line, into the usual build folder. It then signs them off with a configuration of
+their own, ``build/corners/dalint_corners.toml``, written by ``dalint corners config``. That configuration
+includes the specification's limits for the extracted-netlist library (``signoff/dalint.limits.toml``), lists
+every corner of the run with its signed-off file by name (``build/lib/CORNER/dalint__CORNER.lib``) and lists the
+cells of the run. It is written from the run and ``signoff/pending`` and is never edited by hand.
 
-A corner whose kit median misses the specification's 10 % is a finding on the kit. It is named with its median
-in ``corners.md`` and in that corner's findings report, and its row goes into ``signoff/pending`` with the
-measured median. No bound is eased for it.
+Each corner's kit median is taken first, from ``signoff run --only reference`` on a configuration that names
+every corner's library, and kept as ``build/corners/reference.json``. A corner left out is still measured on
+every run this way, so its pending row can be checked against its median. The configuration is then written again
+with a ``[[corner]]`` entry without ``lib`` for each corner that has a ``dalint_corners:liberty:CORNER/present``
+row in ``signoff/pending``, as signoff asks for a corner left out, and ``signoff run`` judges it. Last,
+``dalint corners report`` writes ``build/reports/corners.md`` from each corner's ``qa.json``, the medians and the
+verdict, and adds the corner's median to its findings report.
+
+A corner whose kit median misses the specification's 10 % is a finding on the kit. It is named with its median in
+``corners.md`` and in that corner's findings report, and its row goes into ``signoff/pending`` with the measured
+median. No bound is eased for it. ``dalint corners report`` exits 1 where a median misses and the corner has no
+row, or where a row stands for a corner whose median is within the bound.
+
+A cell left out at one corner fails signoff's ``liberty`` check there, because signoff judges every cell of the
+configuration at every corner. Its row is ``dalint_corners:liberty:CELL/CORNER/present``, beside the run's own
+``cell:`` row.
 
 CI runs ``clkinv_8`` at ``ss_n40C_1v28`` and ``ff_n40C_1v95`` in one ``dalint qa`` run and signs them off with
 ``signoff/dalint_ends.toml``, which names both files and compares them with the samples under ``liberty/``.

@@ -15,6 +15,8 @@ make test      # install, unit tests, the CI sample through dalint qa and signof
 
 `make qa` writes `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib`, one fragment per cell under `build/fragments/`, and the reports under `build/reports/tt_025C_1v80/`, among them the findings against the shipped tables (`findings.csv`, `findings.md` and `histograms/`). `make test` is what `.ci/run` calls.
 
+`make corners` runs the six default cells at all 16 kit corners in one run and signs the 16 libraries off with a configuration written for the run (`build/corners/dalint_corners.toml`). `build/reports/corners.md` then holds one row per corner. `CELLS` and `CORNERS` narrow it, as in `make corners CELLS="clkinv_8 xnor3_1 nor4b_4" CORNERS=ss_n40C_1v28,ff_100C_1v95`. See `doc/corners.rst`.
+
 The unit tests run first in `make test`, spread over `JOBS` pytest-xdist workers (by default every core). Each worker takes whole test files, so the fixtures of a module are built once. Every test writes only under its own temporary folders, and that includes the work folder of `signoff extract` (given with `--out`, because signoff otherwise locks one under `build/signoff/`). A skipped test fails the run, because it has judged nothing. The one expected failure in `tests/test_energy_bench.py` stands in `signoff/pending` and stays an xfail. To run the unit tests alone on two cores:
 
 ```
@@ -32,7 +34,7 @@ python3 -m pytest -q -p no:cacheprovider -n 2 --dist loadfile tests
 
 ## How a cell is characterised
 
-A run takes a cell list and a corner. The corner's name gives the model section (tt, ss or ff), because every kit header says `process : 1.0`. Supply and temperature are read from the header's `operating_conditions` and must agree with the name. Thresholds, `slew_derate_from_library`, units and the normalized driver waveform are read from the same header, and a missing or garbled attribute stops the run.
+A run takes a cell list and a list of corners, whose cells share one pool of simulator sessions. Each corner's name gives the model section (tt, ss or ff), because every kit header says `process : 1.0`. Supply and temperature are read from the header's `operating_conditions` and must agree with the name. Thresholds, `slew_derate_from_library`, units and the normalized driver waveform are read from the same header, and a missing or garbled attribute stops the run.
 
 Every input is checked before the first simulation, and a fault stops the run with exit code 2 and one line that names the file. In the header, `voltage_map` must give `VPWR` and `VPB` at the supply and `VGND` and `VNB` at 0 V, and no rail may appear twice. Each edge's lower slew threshold must lie below its upper one, with the input and output thresholds strictly between them. `slew_derate_from_library` must lie in (0, 1], every unit must be 1, 10 or 100 of its base, `capacitive_load_unit` must be in ff or pf, and an attribute we read may not be given twice. A kit cell must have input and output pins only, a `function` on every output and exactly the four rails as pg_pins. The first timing group of each output, and the group each arc takes its index from, must hold `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over two or more slews by two or more loads. Every delay, transition and power index must be positive and strictly increasing, in the kit and in the library we write. The `.subckt` of each extracted netlist must be defined once and have the cell's pins and rails as its ports, each once, in any order. The cases are in `tests/cases/bad_input/`.
 
@@ -54,11 +56,12 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 
 | command | does |
 |---|---|
-| `dalint qa [CELL ...] [--corner C] [--jobs N] [--misses FILE] [--cached-only] [--no-chains]` | all stages for a cell list (default: a2bb2oi_1 mux2i_2 fa_1 xnor3_1 nor4b_4 clkinv_8 at tt_025C_1v80); `--cached-only` stops at the first point not in the cache, as the planted faults run |
+| `dalint qa [CELL ...] [--corner C[,C...]\|all] [--jobs N] [--misses FOLDER] [--cached-only] [--no-chains]` | all stages for a cell list at each corner (default: a2bb2oi_1 mux2i_2 fa_1 xnor3_1 nor4b_4 clkinv_8 at tt_025C_1v80); `--corner` may be given again, and `all` is the 16 kit corners; `--misses` writes `FOLDER/CORNER` for each corner; `--cached-only` stops at the first point not in the cache, as the planted faults run |
+| `dalint corners config [CELL ...] [--corner ...] [--every-library]` and `dalint corners report [--corner ...]` | the signoff configuration of a run over several corners, and `build/reports/corners.md` once signoff has judged it (`make corners` runs both) |
 | `dalint report [CELL ...] [--corner C] [--build DIR] [--library FILE] [--shipped FILE]` | the findings of a written library against the shipped tables (default: every cell of the library in the build folder against the kit's file of the corner), as `dalint qa` writes them at its end |
 | `dalint check [--corner C] [--build DIR]` | the written library read back against what its run wrote, then the timing and energy gates again from its unseen record |
 | `dalint chain CELL --input PIN --output PIN [--state 'B=0 C=0'] [--stages N] [--wire-cap F] [--corner C] [--build DIR] [--library FILE] [--jobs N]` | one chain, simulated and timed with the library written in the build folder (or `--library`), with both path delays and the error |
-| `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list; FILE is what `dalint qa --misses` writes, with its `# corner:` and `# cells:` lines |
+| `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list; FILE is one corner's file of those `dalint qa --misses` writes, with its `# corner:` and `# cells:` lines |
 | `scripts/read_liberty.sh LIB ...` | OpenSTA and Yosys read each library without a warning |
 | `bench/ci_sample.py [--jobs N]` | the CI sample from an empty cache, with the run figures (a benchmark, not a test) |
 | `bench/side_by_side.py BEFORE [AFTER] [--jobs N]` | the CI sample of two commits from an empty cache at the same time, each pinned to N cores of its own, with both sets of run figures in one table (a benchmark, not a test) |
@@ -89,10 +92,12 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 | `dalint/characterise.py`, `dalint/grid.py`, `dalint/unseen.py` | the cell's results and its capacitance and leakage job, the timing and energy jobs with grid refinement, and the unseen points with their gate |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA runs and the SDF round trip |
 | `dalint/findings.py`, `dalint/causes.py`, `dalint/report.py` | findings against the shipped tables, the probable-cause rules, and the report with its histograms |
+| `dalint/corners.py`, `scripts/corners.sh` | the signoff configuration of a run over several corners and its summary, and `make corners` |
 | `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate, the energy balance and the pending-list check |
 | `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
 | `tests/cases/bad_input/` | one file or folder per class of bad input (kit header, kit cell, netlist, written library, limits, convergence, cache, pending and misses files), each case with the words its error must hold |
-| `signoff/` | sign-off configurations (`dalint.toml`, and `dalint_hot.toml` for `nor4b_4` at `tt_100C_1v80`), locked limits and the pending list |
-| `doc/design_review.rst`, `doc/power.rst`, `doc/simulation.rst`, `doc/findings.rst` | the design-review table, the power method, sessions and benches, the findings and their causes |
-| `reports/` | the findings summary of the six default cells, with the run that made it |
+| `signoff/` | sign-off configurations (`dalint.toml`, `dalint_hot.toml` for `nor4b_4` at `tt_100C_1v80`, and `dalint_ends.toml` for `clkinv_8` at `ss_n40C_1v28` and `ff_n40C_1v95`), locked limits and the pending list |
+| `doc/design_review.rst`, `doc/power.rst`, `doc/simulation.rst`, `doc/findings.rst`, `doc/corners.rst` | the design-review table, the power method, sessions and benches, the findings and their causes, runs over several corners |
+| `reports/` | the findings summary of the six default cells and the summary of the CI-sample cells at every corner, each with the run that made it |
+| `liberty/` | committed samples of the CI libraries, one folder a corner, which signoff's `[[rebuilt]]` check compares with a fresh build |
 | `bench/` | the simulation benchmark |
