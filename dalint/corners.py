@@ -121,6 +121,19 @@ def worst_leakage(cells: dict) -> tuple[float, str] | None:
     return max(rows, default=None)
 
 
+def states_told_apart(cells: dict) -> tuple[int, int]:
+    """Leakage states whose nearest neighbour in the same cell lies outside the leakage check's bound, so
+    that a `when` swapped between the two moves a written value past it."""
+    told, total = 0, 0
+    for record in cells.values():
+        rows = record.get("leakage_check", [])
+        for row in rows:
+            others = [other["settled_pw"] for other in rows if other is not row]
+            total += 1
+            told += bool(others) and min(abs(value - row["settled_pw"]) for value in others) > row["bound_pw"]
+    return told, total
+
+
 def worst_balance(cells: dict) -> tuple[float, str] | None:
     rows = [(abs(row["difference_pct"]) / row["bound_pct"], f"{row['difference_pct']:+.2f} % ({short(cell)})")
             for cell, record in cells.items() for row in [record.get("energy_balance")]
@@ -162,8 +175,9 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
     medians = read_json(medians_path, "signoff report of every corner's median")
     misses = []
     table = ["| corner | cells written | left out | kit median | worst unseen delay or slew | worst unseen energy "
-             "| worst leakage difference | worst energy balance | worst capacitance check | chains | checks |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| worst leakage difference | leakage states told apart | worst energy balance | worst capacitance check "
+             "| chains | checks |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     details = []
     for corner in corners:
         record = read_json(build / "reports" / corner / "qa.json", "qa record")
@@ -185,7 +199,7 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
         table.append(" | ".join([
             f"| {corner}", " ".join(short(cell) for cell in record["written"]) or "none",
             str(len(record["left_out"])), median, text_of(worst_timing(cells)), text_of(worst_energy(cells)),
-            text_of(worst_leakage(cells)), text_of(worst_balance(cells)), text_of(worst_capacitance(cells)),
+            text_of(worst_leakage(cells)), "{} of {}".format(*states_told_apart(cells)), text_of(worst_balance(cells)), text_of(worst_capacitance(cells)),
             chains_text(record["chains"]), "pass" if not failures else f"{failures} fail"]) + " |")
         rows = record["left_out"] + [f"written library misses: {row}" for row in record["written_failures"]] + [
             f"check fails: {row}" for row in record["check_failures"]]
@@ -197,7 +211,9 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
             f"The kit median is signoff's median error of our delays and slews against the kit's tables of the "
             f"corner, and the specification's bound is {bound:g} %. Unseen errors are the worst of each class at "
             "the points no table was built from. The leakage difference is the written value against a settled "
-            "second simulation, and the capacitance check the written pin capacitance against an ideal ramp.", "",
+            "second simulation. A leakage state is told apart when its nearest neighbour in the cell lies further from "
+            "it than that check's bound (5 % or 5 pA at the supply), so that a `when` swapped between the two is "
+            "caught. The capacitance check is the written pin capacitance against an ideal ramp.", "",
             *table, ""]
     above = [corner for corner in corners if kit_median(medians, corner, medians_path) > bound]
     if above:

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from dalint.cli import STOPPED, main
-from dalint.corners import (CONFIGURATION, CornersError, add_median, configuration, left_out_corners, summary,
+from dalint.corners import (CONFIGURATION, CornersError, add_median, configuration, left_out_corners, states_told_apart,
+                            summary,
                             worst_balance, worst_capacitance, worst_energy, worst_leakage, worst_timing)
 from dalint.kit import KIT_CORNERS, KitError, corner_list, find_kit
 
@@ -149,3 +150,24 @@ def test_median_section_is_replaced_not_repeated(tmp_path):
     assert text.count("## Kit median") == 1 and "6.00 %" in text and "5.00 %" not in text and "rows" in text
     with pytest.raises(CornersError, match="missing"):
         add_median(tmp_path / "none.md", "ss_n40C_1v28", "5.00 %", "a run")
+
+
+def test_pending_rows_of_the_new_configurations_are_read(tmp_path):
+    from dalint.checks.pending import PendingError, read_rows
+
+    pending = tmp_path / "pending"
+    pending.write_text("dalint_corners:liberty:ss_n40C_1v35/present  kit median 12.30 % against 10 %\n"
+                       "dalint_ends:liberty:sky130_fd_sc_hd__clkinv_8/ss_n40C_1v28/present  left out in a test\n")
+    assert len(read_rows(pending)) == 2
+    pending.write_text("nokit_corners:liberty:ss_n40C_1v35/present  not a configuration of ours\n")
+    with pytest.raises(PendingError, match="row kind 'nokit_corners'"):
+        read_rows(pending)
+
+
+def test_leakage_states_told_apart_just_past_the_bound():
+    def rows(values, bound):
+        return {"leakage_check": [dict(settled_pw=value, bound_pw=bound) for value in values]}
+
+    assert states_told_apart({"a": rows([1.0, 10.0, 19.0], 9.0)}) == (0, 3)
+    assert states_told_apart({"a": rows([1.0, 10.001, 19.002], 9.0)}) == (3, 3)
+    assert states_told_apart({"a": rows([1.0, 10.001, 19.0], 9.0), "b": rows([5.0], 9.0)}) == (1, 4)
