@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, and F1 to F5 from building the findings report. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, and N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``). A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,58 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - medium
      - A closed pipe on a send or a fork request is that session's death, handled like any other, so the point is resent at most twice.
      - ``tests/test_pool.py``: a session killed between ready and the send counts one death and its point goes back to the queue.
+   * - N1
+     - A pending row of a new configuration (``dalint_corners:liberty:ss_n40C_1v35/present``) was refused by our own pending check, because its list of configurations held only ``dalint``, ``dalint_hot`` and ``dalint_plain``, so both CI pending stages would stop.
+     - high
+     - ``dalint_ends`` and ``dalint_corners`` are configurations of ours.
+     - ``tests/test_corners.py``: rows of both are read, and a row of ``nokit_corners`` is refused.
+   * - N2
+     - A configuration that drops a corner's library once its median misses never measures that corner again, so its pending row can never be found stale and ``corners.md`` has no median for it.
+     - high
+     - ``make corners`` first runs ``signoff run --only reference`` on a configuration that names every corner's library and keeps the medians, then writes the configuration that leaves out the corners ``signoff/pending`` names. ``dalint corners report`` exits 1 where a median and the pending list disagree.
+     - ``tests/test_corners.py``: medians at, just past and below the bound, with and without a row.
+   * - N3
+     - signoff judges every cell at every corner, so a cell left out at one corner fails there, and ``mux2i_2`` among the six default cells fails signoff's energy item at ``tt_025C_1v80`` (``check:signoff-energy``).
+     - high
+     - A cell left out at one corner gets a ``dalint_corners:liberty:CELL/CORNER/present`` row beside its ``cell:`` row. The six-cell ``make corners`` is not run yet, and its ``mux2i_2`` row waits for that run (``spec:other-corners``).
+     - The three-cell run over all 16 corners (``reports/corners_ci_sample.md``).
+   * - N4
+     - Three of the four hazards of the issue had no test or run. The kit's input slews reach 10 ns at ``ss_n40C_1v35`` and ``ss_n40C_1v40``, against 5 ns at ``ss_n40C_1v28``, so those corners have the longest windows.
+     - high
+     - The inv_1 calibration and capacitance windows are sized from the kit's inv_1 of the corner. The three CI-sample cells run at all 16 corners from an empty cache, and the leakage states each corner can tell apart are counted in ``corners.md`` and described in ``doc/power.rst``.
+     - ``tests/test_slow_windows.py``; the three-cell run over all 16 corners.
+   * - N5
+     - ``--misses`` as a folder made CI's ``--misses build/misses/tt_025C_1v80`` write a file one level deeper, and the pending stage would read a folder.
+     - medium
+     - CI passes ``--misses build/misses`` and reads ``build/misses/CORNER``.
+     - ``tests/test_bad_input_run.py``: the misses file of a run names its corner; CI.
+   * - N6
+     - The written ``max_capacitance`` is our largest load index, which at ``ss_100C_1v60`` is 2.83 pF for ``clkinv_8`` Y against the kit's 0.84 pF (the kit's own load axis also ends at 2.83 pF).
+     - medium
+     - Kept as the plan's rule, because every number in the written file is our own and the kit's value is a design limit that we do not characterise. The findings report does not compare ``max_capacitance``.
+     - None; named here and in the closing note of issue 18.
+   * - N7
+     - The CI time was not budgeted for the two new corners.
+     - medium
+     - Measured on a clean clone pinned to two cores.
+     - The clean-clone two-core CI run of issue 18, in its closing note.
+   * - N8
+     - ``make corners`` and ``make qa`` write into the same ``build/lib/tt_025C_1v80`` as CI, so a later ``signoff run signoff/dalint.toml`` in the same folder fails its ``[[rebuilt]]`` check.
+     - low
+     - Kept, as ``make qa`` already does this. CI builds in a clean clone, and the ``[[rebuilt]]`` check is meant for a CI build.
+     - None.
+   * - N9
+     - signoff pairs committed and built files by sorted name, so a glob over every corner would also pick up the ``tt_025C_1v80`` libraries.
+     - low
+     - ``signoff/dalint_ends.toml`` has one ``[[rebuilt]]`` entry a corner.
+     - ``signoff run signoff/dalint_ends.toml`` in CI.
+   * - N10
+     - With the calibrations first and the chains and balances after every cell, each corner's span covers most of the run and tells nothing.
+     - low
+     - The span is printed, and the doc says that only the whole run has an efficiency. A corner's simulated points and analysis seconds are its figures.
+     - ``tests/test_pool.py``: figures kept per group add up to the run's.
+   * - N11
+     - The kit's leakage tables at ``ss_n40C_1v76`` equal those at ``ff_n40C_1v76`` for ``clkinv_8``, ``xnor3_1``, ``fa_1`` and ``mux2i_2`` (``cell_leakage_power`` 0.01102858 nW in both).
+     - low
+     - A finding on the kit, which the findings report of ``ss_n40C_1v76`` shows as leakage rows far from ours.
+     - The three-cell run over all 16 corners.
