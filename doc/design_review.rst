@@ -246,7 +246,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - signoff judges every cell at every corner, so a cell left out at one corner fails there, and ``mux2i_2`` among the six default cells fails signoff's energy item at ``tt_025C_1v80`` (``check:signoff-energy``).
      - high
      - A cell left out at one corner gets a ``dalint_corners:liberty:CELL/CORNER/present`` row beside its ``cell:`` row. The six-cell ``make corners`` is not run yet, and its ``mux2i_2`` row waits for that run (``spec:other-corners``).
-     - The three-cell run over all 16 corners (``reports/corners_ci_sample.md``).
+     - The three-cell run over all 16 corners (``reports/corners.md``).
    * - N4
      - Three of the four hazards of the issue had no test or run. The kit's input slews reach 10 ns at ``ss_n40C_1v35`` and ``ss_n40C_1v40``, against 5 ns at ``ss_n40C_1v28``, so those corners have the longest windows.
      - high
