@@ -11,7 +11,7 @@ from . import arcs as arcs_module
 from .arcs import Arc, FunctionError, State
 from .kit import CELL_PREFIX
 from .liberty.parse import LibertyError
-from .liberty.read import DELAY_TABLES
+from .liberty.read import DELAY_TABLES, read_cell
 from .measure import MeasureError
 from .measure.interp import bilinear
 from .netlist import RAILS, checked_ports
@@ -23,6 +23,7 @@ STEPS_PER_WINDOW = 400
 STEPS_PER_RAMP = 20
 DRIVER = CELL_PREFIX + "inv_1"
 DRIVER_PINS = ("A", "Y")
+MIN_EDGE_TIME = 20e-12
 
 
 def other(edge: str) -> str:
@@ -49,10 +50,20 @@ class Setup:
     limits: Limits
     arcs: list[Arc] = field(default_factory=list)
     edge_times: dict = field(default_factory=dict, repr=False, compare=False)
+    driver_cell: object = field(default=None, repr=False, compare=False)
 
     @property
     def vdd(self) -> float:
         return self.header.voltage
+
+    @property
+    def driver(self):
+        """The kit's inv_1 from the Liberty file the cell under test was read from, read once."""
+        if self.driver_cell is None:
+            driver = read_cell(self.cell.source, DRIVER)
+            check_kit_cell(driver)
+            self.driver_cell = driver
+        return self.driver_cell
 
     def slew_ramp(self, slew: float) -> float:
         return self.header.driver_waveform.rail_time(slew)
@@ -144,6 +155,9 @@ def check_kit_cell(cell) -> None:
                 raise LibertyError(f"{where}, pin {pin.name}: {attribute} {value:g} is negative")
         if pin.direction == "output" and pin.function is None:
             raise LibertyError(f"{where}, pin {pin.name}: output without a function")
+        if pin.direction == "input" and all(getattr(pin, attribute) is None for attribute in
+                                            ("capacitance", "rise_capacitance", "fall_capacitance")):
+            raise LibertyError(f"{where}, pin {pin.name}: input without a capacitance to size its testbench from")
     for group in cell.pg_pins:
         if len(group.args) != 1:
             raise LibertyError(f"{where}: pg_pin at line {group.line} has no single name")
@@ -187,25 +201,65 @@ def kit_edge_time(setup: Setup, arc: Arc, output_edge: str, slew: float, load: f
     """The kit's delay plus slew of an edge; it sizes windows and nothing else."""
     key = (arc, output_edge, slew, load)
     if key not in setup.edge_times:
-        setup.edge_times[key] = _kit_edge_time(setup, arc, output_edge, slew, load)
+        setup.edge_times[key] = group_edge_time(setup, kit_group(setup.cell, arc), output_edge, slew, load)
     return setup.edge_times[key]
 
 
-def _kit_edge_time(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
-    group = kit_group(setup.cell, arc)
-    scale = setup.header.time_unit
-    guess = 0.0
-    for name in (f"cell_{output_edge}", f"{output_edge}_transition"):
-        table = group.tables[name]
-        guess += bilinear(np.asarray(table.index_1) * scale, np.asarray(table.index_2) * setup.header.capacitance_unit,
-                          np.asarray(table.values) * scale, slew, load)
-    return float(guess)
+def group_edge_time(setup: Setup, group, output_edge: str, slew: float, load: float) -> float:
+    return sum(kit_value(setup, group.tables[name], slew, load)
+               for name in (f"cell_{output_edge}", f"{output_edge}_transition"))
+
+
+def kit_value(setup: Setup, table, slew: float, load: float) -> float:
+    time, capacitance = setup.header.time_unit, setup.header.capacitance_unit
+    return float(bilinear(np.asarray(table.index_1) * time, np.asarray(table.index_2) * capacitance,
+                          np.asarray(table.values) * time, slew, load))
+
+
+def edge_window(setup: Setup, slew: float, guess: float) -> float:
+    return EDGE_DELAY + setup.slew_ramp(slew) + 3 * max(guess, MIN_EDGE_TIME) + MIN_EDGE_TIME
 
 
 def window(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
     """A first guess of the time an edge needs; the convergence check doubles it if short."""
-    guess = kit_edge_time(setup, arc, output_edge, slew, load)
-    return EDGE_DELAY + setup.slew_ramp(slew) + 3 * max(guess, 20e-12) + 20e-12
+    return edge_window(setup, slew, kit_edge_time(setup, arc, output_edge, slew, load))
+
+
+# the driver's own kit tables
+
+def driver_group(setup: Setup):
+    driver = setup.driver
+    for group in driver.pins["Y"].timing:
+        if group.related_pin == "A":
+            return group
+    raise LibertyError(f"{driver.source}: cell {driver.name}, pin Y: no timing group related to A")
+
+
+def driver_edge_time(setup: Setup, pin_edge: str, slew: float, load: float) -> float:
+    """The kit inv_1's delay plus slew of an edge at its output, driven at `slew`."""
+    key = (DRIVER, pin_edge, slew, load)
+    if key not in setup.edge_times:
+        setup.edge_times[key] = group_edge_time(setup, driver_group(setup), pin_edge, slew, load)
+    return setup.edge_times[key]
+
+
+def driver_slew(setup: Setup, pin_edge: str, slew: float, load: float) -> float:
+    return kit_value(setup, driver_group(setup).tables[f"{pin_edge}_transition"], slew, load)
+
+
+def driver_window(setup: Setup, pin_edge: str, slew: float, load: float) -> float:
+    """The window of the inv_1 alone on a capacitor, sized as window() sizes a cell's."""
+    return edge_window(setup, slew, driver_edge_time(setup, pin_edge, slew, load))
+
+
+def kit_pin_capacitance(cell, pin: str) -> float:
+    """The kit's capacitance of an input pin, in the Liberty file's unit."""
+    found = cell.pins[pin]
+    values = [value for value in (found.capacitance, found.rise_capacitance, found.fall_capacitance)
+              if value is not None]
+    if not values:
+        raise LibertyError(f"{cell.source}: cell {cell.name}, pin {pin}: no capacitance")
+    return max(values)
 
 
 # loads, levels and states

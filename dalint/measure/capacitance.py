@@ -8,7 +8,8 @@ from typing import TYPE_CHECKING
 import numpy as np
 
 from ..arcs import State
-from ..cell import (EDGE_DELAY, Setup, cell_circuit, driver_circuit, final_value, level, meter, other, other_load,
+from ..cell import (EDGE_DELAY, Setup, cell_circuit, driver_circuit, driver_edge_time, driver_slew, driver_window,
+                    edge_window, final_value, kit_edge_time, kit_pin_capacitance, level, meter, other, other_load,
                     sensitizing_states, step_for, window)
 from ..spice.bench import Load, Point, Source
 from . import MeasureError
@@ -19,6 +20,8 @@ if TYPE_CHECKING:
 
 CALIBRATION_LOADS = np.geomspace(0.25e-15, 64e-15, 14)
 CAPACITANCE_SLEW_INDEX = 2
+CALIBRATION_SETTLE = 400e-12
+CAPACITANCE_SETTLE = 600e-12
 
 
 def pin_charge(result: dict, source: str, vdd: float, what: str) -> float:
@@ -63,15 +66,22 @@ def calibration_points(setup: Setup) -> dict[str, list[Point]]:
         input_edge = other(pin_edge)
         start, end = (0, 1) if input_edge == "rise" else (1, 0)
         trips = trip_points(setup.header, input_edge, pin_edge)
-        stop = EDGE_DELAY + ramp + 400e-12
-        points[pin_edge] = [
-            Point(circuit=circuit,
-                  sources=(Source("in", "in", level(setup, start), level(setup, end), EDGE_DELAY, ramp),),
-                  loads=(Load("pin", float(load)),), analysis="tran", stop=stop, step=step_for(stop, 1.0, ramp),
-                  probes=probes("in", "pin", input_edge, pin_edge, trips)[:2],
-                  finals=("pin",), targets=(level(setup, end ^ 1),))
-            for load in CALIBRATION_LOADS]
+        points[pin_edge] = []
+        for load in CALIBRATION_LOADS:
+            stop = calibration_window(setup, pin_edge, slew, float(load))
+            points[pin_edge].append(Point(
+                circuit=circuit,
+                sources=(Source("in", "in", level(setup, start), level(setup, end), EDGE_DELAY, ramp),),
+                loads=(Load("pin", float(load)),), analysis="tran", stop=stop, step=step_for(stop, 1.0, ramp),
+                probes=probes("in", "pin", input_edge, pin_edge, trips)[:2],
+                finals=("pin",), targets=(level(setup, end ^ 1),)))
     return points
+
+
+def calibration_window(setup: Setup, pin_edge: str, slew: float, load: float) -> float:
+    # A light load keeps its 400 ps past the ramp where the kit asks for less, so its deck and
+    # cached run at tt stay as they were.
+    return max(EDGE_DELAY + setup.slew_ramp(slew) + CALIBRATION_SETTLE, driver_window(setup, pin_edge, slew, load))
 
 
 def calibration_curves(points: dict[str, list[Point]], results: dict[str, list[dict]]):
@@ -121,7 +131,7 @@ def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:
                         held = level(setup, side[other_pin] ^ 1)
                         sources.append(Source(node, node, held, held, EDGE_DELAY, 1e-12))
                 settled = tuple(setup.cell.outputs)
-                stop = EDGE_DELAY + ramp + 600e-12
+                stop = capacitance_window(setup, pin, pin_edge, state)
                 points.append(Point(
                     circuit=circuit, sources=tuple(sources),
                     loads=tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs),
@@ -132,6 +142,20 @@ def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:
                         level(setup, final_value(setup, out, side, pin, end ^ 1)) for out in settled)))
             plans[(pin, pin_edge)] = points
     return plans
+
+
+def capacitance_window(setup: Setup, pin: str, pin_edge: str, state: State) -> float:
+    """The inv_1's edge at the kit's pin capacitance, then the slowest output edge it moves in the state,
+    sized from the kit's tables as window() sizes a timing point."""
+    slew = capacitance_slew(setup)
+    load = kit_pin_capacitance(setup.cell, pin) * setup.header.capacitance_unit
+    guess = driver_edge_time(setup, pin_edge, slew, load)
+    pin_slew = driver_slew(setup, pin_edge, slew, load)
+    guess += max((kit_edge_time(setup, arc, arc.output_edge(pin_edge), pin_slew, other_load(setup, arc.output))
+                  for arc in setup.arcs if arc.related_pin == pin and state in arc.states), default=0.0)
+
+    # as in the calibration, the fixed 600 ps past the ramp stays where the kit asks for less
+    return max(EDGE_DELAY + setup.slew_ramp(slew) + CAPACITANCE_SETTLE, edge_window(setup, slew, guess))
 
 
 def capacitance_values(setup, plans, results, curves, result: CellResult) -> None:
