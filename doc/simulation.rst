@@ -168,6 +168,8 @@ Every input of the cell is driven by its own copy of the kit's ``inv_1``, throug
 
 Delay matching (the thesis, section 3.1.2) is measured on the same runs and reported beside the written figure in ``qa.json``. The ``inv_1`` first drives fourteen capacitors from 0.25 fF to 64 fF, which gives a delay against load curve per edge at its output, and the delay seen with the cell's pin is mapped back to a capacitance on that curve. On falling pins it reads much lower than the charge, because much of the hvt PMOS gate charge arrives after the 50 % point that delay matching sees (``clkinv_8`` A fall 15.82 fF against 22.15 fF).
 
+The windows of both benches come from the kit's ``inv_1`` tables of the corner, read once from the Liberty file the cell was read from. A calibration point gets the window a timing point of ``inv_1`` would get at its capacitor. A capacitance point adds the kit's delay and slew of ``inv_1`` at the pin's kit capacitance to those of the slowest output edge that the pin moves in its state, taken at the ``inv_1`` kit slew at the pin, and three times that sum goes into the window as for a timing point. Neither window is shorter than 400 ps (calibration) or 600 ps (capacitance bench) after the ramp, so at tt the light calibration loads keep the windows they always had. At ss_n40C_1v28 the kit's ``inv_1`` needs about 4.7 ns of delay plus slew to rise into 64 fF, and that calibration point gets 14.4 ns.
+
 As a second simulation, an ideal ramp of the same slew drives every pin alone, in the state that gave the written figure, and the charge the source delivers is compared with the written ``rise_capacitance`` and ``fall_capacitance`` read back from the library file. They must agree within 1 %. On the CI sample the two drives agree within 0.4 %, while rise and fall differ by up to 1.9 % (``nor4b_4`` A), so a swapped edge shows on such a pin. On pins whose edges differ by less than the bound a swap cannot be seen, and it then moves the figure by less than 1 %.
 
 Leakage

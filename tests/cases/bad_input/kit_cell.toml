@@ -161,6 +161,21 @@ edit = [{ pattern = 'capacitance : 0\.0202110000', replace = 'capacitance : -0.0
 says = ["pin A", "capacitance -0.02 is negative"]
 
 [[case]]
+name = "input pin without a capacitance"
+file = "kit cell"
+cell = "clkinv_8"
+edit = [{ drop = ' capacitance : 0\.0202110000;' }, { drop = 'fall_capacitance : 0\.0188400000;' },
+        { drop = 'rise_capacitance : 0\.0215810000;' }]
+says = ["pin A", "input without a capacitance"]
+
+[[case]]
+name = "input pin with a rise capacitance alone"
+file = "kit cell"
+cell = "clkinv_8"
+edit = [{ drop = ' capacitance : 0\.0202110000;' }, { drop = 'fall_capacitance : 0\.0188400000;' }]
+passes = true
+
+[[case]]
 name = "rail the testbench does not drive"
 file = "kit cell"
 cell = "clkinv_8"
