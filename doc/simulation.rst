@@ -145,6 +145,8 @@ A point's window is the input edge's start (10 ps), its ramp, and three times th
 
 A point is used only when ngspice printed no error, the transient reached its stop time, every trip point exists, and every output ends within 1 % of the supply of its expected rail. Otherwise the window doubles with the step kept, at most three times. A point on which ngspice reported an error is not run again. A point that still fails has no value.
 
+The doublings are a rescue, not the rule. In runs of ``clkinv_8``, ``xnor3_1`` and ``nor4b_4`` with the code of commit 59714fb, all 5459 points at ss_n40C_1v28 settled in their first window, and at ff_100C_1v95 four toggle runs of ``nor4b_4`` D_N at small slews and loads needed one doubling each.
+
 The unseen points of each table, its first grid point (smallest slew and load) and its middle grid point run again at half the step, and the two runs must agree within 0.5 % or 0.2 ps. Otherwise the step halves for the whole table, refinement runs again at the new step, and this happens at most three times.
 
 Grid refinement
