@@ -145,6 +145,8 @@ A point's window is the input edge's start (10 ps), its ramp, and three times th
 
 A point is used only when ngspice printed no error, the transient reached its stop time, every trip point exists, and every output ends within 1 % of the supply of its expected rail. Otherwise the window doubles with the step kept, at most three times. A point on which ngspice reported an error is not run again. A point that still fails has no value.
 
+The doublings are a rescue, not the rule. In runs of ``clkinv_8``, ``xnor3_1`` and ``nor4b_4`` with the code of commit 59714fb, all 5459 points at ss_n40C_1v28 settled in their first window, and at ff_100C_1v95 four toggle runs of ``nor4b_4`` D_N at small slews and loads needed one doubling each.
+
 The unseen points of each table, its first grid point (smallest slew and load) and its middle grid point run again at half the step, and the two runs must agree within 0.5 % or 0.2 ps. Otherwise the step halves for the whole table, refinement runs again at the new step, and this happens at most three times.
 
 Grid refinement
@@ -167,6 +169,8 @@ Capacitance bench
 Every input of the cell is driven by its own copy of the kit's ``inv_1``, through a 0 V source that measures the pin's current. The inverter of the pin under test switches, and the others hold the side inputs of one sensitizing state at their rails. Every inverter input is a ramp with the slew of the driver waveform's third index (53 ps), and the cell's outputs carry the smallest load of the kit's index. The run lasts until the pin and every output have settled within 1 % of their rails. The charge through the meter over the whole run, divided by the supply, is the pin's capacitance for that edge and state. The largest over the sensitizing states is written as ``rise_capacitance`` or ``fall_capacitance``, and ``capacitance`` is their mean. The rule is the same for every pin, edge and corner.
 
 Delay matching (the thesis, section 3.1.2) is measured on the same runs and reported beside the written figure in ``qa.json``. The ``inv_1`` first drives fourteen capacitors from 0.25 fF to 64 fF, which gives a delay against load curve per edge at its output, and the delay seen with the cell's pin is mapped back to a capacitance on that curve. On falling pins it reads much lower than the charge, because much of the hvt PMOS gate charge arrives after the 50 % point that delay matching sees (``clkinv_8`` A fall 15.82 fF against 22.15 fF).
+
+The windows of both benches come from the kit's ``inv_1`` tables of the corner, read once from the Liberty file the cell was read from. A calibration point gets the window a timing point of ``inv_1`` would get at its capacitor. A capacitance point adds the kit's delay and slew of ``inv_1`` at the pin's kit capacitance to those of the slowest output edge that the pin moves in its state, taken at the ``inv_1`` kit slew at the pin, and three times that sum goes into the window as for a timing point. Neither window is shorter than 400 ps (calibration) or 600 ps (capacitance bench) after the ramp, so at tt the light calibration loads keep the windows they always had. At ss_n40C_1v28 the kit's ``inv_1`` needs about 4.7 ns of delay plus slew to rise into 64 fF, and that calibration point gets 14.4 ns.
 
 As a second simulation, an ideal ramp of the same slew drives every pin alone, in the state that gave the written figure, and the charge the source delivers is compared with the written ``rise_capacitance`` and ``fall_capacitance`` read back from the library file. They must agree within 1 %. On the CI sample the two drives agree within 0.4 %, while rise and fall differ by up to 1.9 % (``nor4b_4`` A), so a swapped edge shows on such a pin. On pins whose edges differ by less than the bound a swap cannot be seen, and it then moves the figure by less than 1 %.
 
