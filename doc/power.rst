@@ -72,6 +72,30 @@ Four faults are planted by ``signoff run`` in a copy of the project and its buil
 
 The balance does not see the swapped-power fault. With every output group of ``xnor3_1`` swapped it moves 1.60 %, inside its bound, because that cell's rise and fall energies are close (``check:balance-swap:sky130_fd_sc_hd__xnor3_1``).
 
+Leakage at each corner
+----------------------
+
+The leakage check compares each written state with a settled transient and allows 5 % or 5 pA times the supply,
+whichever is larger. That floor is 6.4 pW at 1.28 V and 9.75 pW at 1.95 V. A ``when`` swapped between two states
+moves the written values past the bound only where the two states lie further apart than it, so the check can tell
+a state from its neighbours only where the cell leaks enough. ``corners.md`` counts, for every corner, the states
+whose nearest neighbour in the same cell lies outside the bound.
+
+At -40 C the states of the CI-sample cells lie far below the floor. At ``ss_n40C_1v28`` they span 0.012 to
+0.18 pW (``clkinv_8``), 0.068 to 0.134 pW (``xnor3_1``) and 0.029 to 0.062 pW (``nor4b_4``), so none of the 26
+states is told apart there. At ``tt_025C_1v80`` only the two ``clkinv_8`` states are (0.46 and 32.5 pW). At
+``ff_100C_1v95`` the cells leak 149 pW to 5.7 nW, and the 5 % part of the bound takes over, so 8 of the 26 states
+are told apart: both of ``clkinv_8``, 4 of 8 of ``xnor3_1`` and 2 of 16 of ``nor4b_4``. The figures are from
+``dalint qa`` runs of ``clkinv_8``, ``xnor3_1`` and ``nor4b_4`` at commit 9cbda10 (``ss_n40C_1v28`` and
+``ff_100C_1v95``) and 8477f6d (``tt_025C_1v80``).
+
+Where the states cannot be told apart, the check still sees a group that is missing, two groups that hold for one
+state, a value that is not a number, and any written value more than the floor away from the transient, such as a
+value in the wrong unit or one from another corner. It cannot see a swapped ``when``. That is why the planted
+``when`` fault runs on ``nor4b_4`` at ``tt_100C_1v80``. The energy balance books leakage over time too, but its
+leakage term is 0.0000 fJ of 2256 fJ for ``clkinv_8`` at ``ss_n40C_1v28`` and at most 0.11 fJ of 9811 fJ at
+``ff_100C_1v95``, so it cannot see a leakage error at any corner either.
+
 Known limits
 ------------
 
