@@ -24,7 +24,7 @@ from .checks.findings import failure_text as second_failure
 from .checks.gate import check_written
 from .checks.written import check_read_back, header_digest
 from .checks import leakage as leakage_check
-from .kit import CELL_PREFIX, Corner, Kit, KitError, find_kit, full_name, parse_corner
+from .kit import CELL_PREFIX, Corner, Kit, find_kit, full_name, parse_corner
 from .liberty.header import Header, read_header
 from .liberty.library import WrittenLibrary, read_written
 from .liberty.read import read_cell
