@@ -164,6 +164,14 @@ def chains_text(chains) -> str:
     return text + (f", worst {worst['worst_pct']:+.2f} % ({worst['chain']})" if worst else "")
 
 
+def simulation_text(figures: dict) -> str:
+    try:
+        return (f"{figures['simulated']} simulated, {figures['cache_hits']} cached, "
+                f"{figures['analysis_seconds']:.0f} s analysis")
+    except (KeyError, TypeError):
+        raise CornersError(f"simulation figures {figures!r} lack simulated, cache_hits or analysis_seconds") from None
+
+
 def summary(corners: list[str], build: Path, report_path: Path, medians_path: Path, limits: Path,
             left_out: dict[str, str], made_by: str) -> tuple[str, list[str]]:
     """corners.md, and the disagreements of the kit medians with signoff/pending.
@@ -172,16 +180,18 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
     run of the configuration that leaves out the corners signoff/pending names."""
     bound = reference_bound(limits)
     report = read_json(report_path, "signoff report")
+    if not isinstance(report.get("verdict"), str):
+        raise CornersError(f"{report_path}: no verdict")
     medians = read_json(medians_path, "signoff report of every corner's median")
     misses = []
     table = ["| corner | cells written | left out | kit median | worst unseen delay or slew | worst unseen energy "
              "| worst leakage difference | leakage states told apart | worst energy balance | worst capacitance check "
-             "| chains | checks |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| chains | checks | ngspice runs |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     details = []
     for corner in corners:
         record = read_json(build / "reports" / corner / "qa.json", "qa record")
-        for key in ("cells", "written", "left_out", "written_failures", "check_failures", "chains"):
+        for key in ("cells", "written", "left_out", "written_failures", "check_failures", "chains", "simulation"):
             if key not in record:
                 raise CornersError(f"{build / 'reports' / corner / 'qa.json'}: no '{key}' (a run of an older dalint)")
         value = kit_median(medians, corner, medians_path)
@@ -196,24 +206,27 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
                           f"is {value:.2f} %, within {bound:g} %")
         cells = record["cells"]
         failures = len(record["written_failures"]) + len(record["check_failures"])
+        told, states = states_told_apart(cells)
         table.append(" | ".join([
             f"| {corner}", " ".join(short(cell) for cell in record["written"]) or "none",
             str(len(record["left_out"])), median, text_of(worst_timing(cells)), text_of(worst_energy(cells)),
-            text_of(worst_leakage(cells)), "{} of {}".format(*states_told_apart(cells)), text_of(worst_balance(cells)), text_of(worst_capacitance(cells)),
-            chains_text(record["chains"]), "pass" if not failures else f"{failures} fail"]) + " |")
+            text_of(worst_leakage(cells)), f"{told} of {states}", text_of(worst_balance(cells)),
+            text_of(worst_capacitance(cells)), chains_text(record["chains"]),
+            "pass" if not failures else f"{failures} fail", simulation_text(record["simulation"])]) + " |")
         rows = record["left_out"] + [f"written library misses: {row}" for row in record["written_failures"]] + [
             f"check fails: {row}" for row in record["check_failures"]]
         if rows:
             details += [f"### {corner}", ""] + [f"- `{row}`" for row in rows] + [""]
 
     text = ["# Corners", "", f"Made by {made_by}, on {platform.node()} ({os.cpu_count()} cores), from each corner's "
-            f"`qa.json` and signoff's report of `{CONFIGURATION}` (verdict {report.get('verdict', 'missing')}).", "",
+            f"`qa.json` and signoff's report of `{CONFIGURATION}` (verdict {report['verdict']}).", "",
             f"The kit median is signoff's median error of our delays and slews against the kit's tables of the "
             f"corner, and the specification's bound is {bound:g} %. Unseen errors are the worst of each class at "
             "the points no table was built from. The leakage difference is the written value against a settled "
             "second simulation. A leakage state is told apart when its nearest neighbour in the cell lies further from "
             "it than that check's bound (5 % or 5 pA at the supply), so that a `when` swapped between the two is "
-            "caught. The capacitance check is the written pin capacitance against an ideal ramp.", "",
+            "caught. The capacitance check is the written pin capacitance against an ideal ramp. The ngspice runs are "
+            "the corner's share of the run's pool.", "",
             *table, ""]
     above = [corner for corner in corners if kit_median(medians, corner, medians_path) > bound]
     if above:

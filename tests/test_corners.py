@@ -102,7 +102,7 @@ def corner_build(tmp_path, corners, medians):
         folder.mkdir(parents=True)
         (folder / "qa.json").write_text(json.dumps(dict(
             corner=corner, cells={}, written=["sky130_fd_sc_hd__clkinv_8"], left_out=[], written_failures=[],
-            check_failures=[], chains=[])))
+            check_failures=[], chains=[], simulation=dict(simulated=10, cache_hits=2, analysis_seconds=3.0))))
         (folder / "findings.md").write_text("# Findings\n")
     report = dict(verdict="PASS", figures={f"kit_median_error_{corner}_extracted_pct": value
                                            for corner, value in medians.items()})
@@ -124,21 +124,33 @@ def test_median_against_the_bound_and_the_pending_list(tmp_path, median, listed,
 def test_summary_fails_on_what_it_cannot_read(tmp_path):
     corners = ["ss_n40C_1v28"]
     build, report = corner_build(tmp_path, corners, {})
+    medians = tmp_path / "medians.json"
+    verdictless = tmp_path / "verdictless.json"
+    verdictless.write_text(json.dumps(dict(figures={"kit_median_error_ss_n40C_1v28_extracted_pct": 5.0})))
+    with pytest.raises(CornersError, match="no verdict"):
+        summary(corners, build, verdictless, verdictless, LIMITS, {}, "a test")
     with pytest.raises(CornersError, match="no figure kit_median_error_ss_n40C_1v28_extracted_pct"):
         summary(corners, build, report, report, LIMITS, {}, "a test")
-    report.write_text(json.dumps(dict(figures={"kit_median_error_ss_n40C_1v28_extracted_pct": "5 %"})))
+    medians.write_text(json.dumps(dict(figures={"kit_median_error_ss_n40C_1v28_extracted_pct": "5 %"})))
     with pytest.raises(CornersError, match="not a number"):
-        summary(corners, build, report, report, LIMITS, {}, "a test")
-    report.write_text("{garbled")
+        summary(corners, build, report, medians, LIMITS, {}, "a test")
+    medians.write_text("{garbled")
     with pytest.raises(CornersError, match="garbled"):
-        summary(corners, build, report, report, LIMITS, {}, "a test")
+        summary(corners, build, report, medians, LIMITS, {}, "a test")
     with pytest.raises(CornersError, match="missing"):
-        summary(corners, build, tmp_path / "none.json", report, LIMITS, {}, "a test")
-    report.write_text(json.dumps(dict(figures={"kit_median_error_ss_n40C_1v28_extracted_pct": 5.0})))
+        summary(corners, build, tmp_path / "none.json", verdictless, LIMITS, {}, "a test")
+
     record = build / "reports" / "ss_n40C_1v28" / "qa.json"
     record.write_text(json.dumps(dict(cells={})))
     with pytest.raises(CornersError, match="no 'written'"):
-        summary(corners, build, report, report, LIMITS, {}, "a test")
+        summary(corners, build, report, verdictless, LIMITS, {}, "a test")
+    record.write_text(json.dumps(dict(cells={}, written=[], left_out=[], written_failures=[], check_failures=[],
+                                      chains=None, simulation={})))
+    with pytest.raises(CornersError, match="lack simulated"):
+        summary(corners, build, report, verdictless, LIMITS, {}, "a test")
+    record.unlink()
+    with pytest.raises(CornersError, match="qa record missing"):
+        summary(corners, build, report, verdictless, LIMITS, {}, "a test")
 
 
 def test_median_section_is_replaced_not_repeated(tmp_path):
