@@ -41,7 +41,7 @@ def configuration(cells: list[str], corners: list[str], left_out: dict[str, str]
     if build.is_absolute():
         raise CornersError(f"{build}: the build folder must be relative to the project's root")
     lines = [f"# Written by `dalint corners config` (dalint/corners.py) from the run's cells and corners and from",
-             "# signoff/pending; it is made again by every `make corners` and not edited by hand.",
+             "# signoff/pending, and again by every `make corners`; do not edit.",
              f'include = "{LIMITS}"', ""]
     for name in corners:
         corner = parse_corner(name)

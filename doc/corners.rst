@@ -56,7 +56,7 @@ Signing off every corner
 their own, ``build/corners/dalint_corners.toml``, written by ``dalint corners config``. That configuration
 includes the specification's limits for the extracted-netlist library (``signoff/dalint.limits.toml``), lists
 every corner of the run with its signed-off file by name (``build/lib/CORNER/dalint__CORNER.lib``) and lists the
-cells of the run. It is written from the run and ``signoff/pending`` and is never edited by hand.
+cells of the run. It is written from the run and ``signoff/pending`` each time, so edits to it are lost.
 
 Each corner's kit median is taken first, from ``signoff run --only reference`` on a configuration that names
 every corner's library, and kept as ``build/corners/reference.json``. A corner left out is still measured on
