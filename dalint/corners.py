@@ -100,14 +100,15 @@ def worst_timing(cells: dict) -> tuple[float, str] | None:
         for table, entry in record.get("tables", {}).items():
             for when, worst in [(None, entry["worst"])] + list(entry.get("states", {}).items()):
                 if worst is not None:
-                    rows.append((worst["ratio"], f"{worst['error_pct']:+.2f} % ({short(cell)} {table} "
+                    rows.append((worst["ratio"], f"{worst['error_pct']:+.2f} %, {worst['error_ps']:+.2f} ps, "
+                                 f"{worst['ratio']:.2f} of the bound ({short(cell)} {table} "
                                  f"{worst['quantity']}{f' when {when}' if when else ''})"))
     return max(rows, default=None)
 
 
 def worst_energy(cells: dict) -> tuple[float, str] | None:
-    rows = [(group["worst"]["ratio"], f"{group['worst']['error_pct']:+.2f} % ({short(cell)} {name} "
-             f"{group['worst']['edge']})")
+    rows = [(group["worst"]["ratio"], f"{group['worst']['error_pct']:+.2f} %, {group['worst']['error_fj']:+.3f} fJ, "
+             f"{group['worst']['ratio']:.2f} of the bound ({short(cell)} {name} {group['worst']['edge']})")
             for cell, record in cells.items() for name, group in record.get("power", {}).items()
             if group.get("worst")]
     return max(rows, default=None)
@@ -222,7 +223,8 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
             f"`qa.json` and signoff's report of `{CONFIGURATION}` (verdict {report['verdict']}).", "",
             f"The kit median is signoff's median error of our delays and slews against the kit's tables of the "
             f"corner, and the specification's bound is {bound:g} %. Unseen errors are the worst of each class at "
-            "the points no table was built from. The leakage difference is the written value against a settled "
+            "the points no table was built from, with their share of the bound (5 % or 2 ps for timing, 5 % or 0.5 fJ "
+            "for energy). The leakage difference is the written value against a settled "
             "second simulation. A leakage state is told apart when its nearest neighbour in the cell lies further from "
             "it than that check's bound (5 % or 5 pA at the supply), so that a `when` swapped between the two is "
             "caught. The capacitance check is the written pin capacitance against an ideal ramp. The ngspice runs are "

@@ -76,11 +76,14 @@ def two(first, second):
 
 
 @pytest.mark.parametrize("function, small, large, says", [
-    (worst_timing, {"tables": {"Y/A/rise": {"worst": dict(ratio=0.2, error_pct=1.0, quantity="delay"), "states": {}}}},
-     {"tables": {"Y/A/rise": {"worst": dict(ratio=0.1, error_pct=0.5, quantity="slew"),
-                              "states": {"B": dict(ratio=0.9, error_pct=-4.5, quantity="delay")}}}}, "-4.50 %"),
-    (worst_energy, {"power": {"Y/A": {"worst": dict(ratio=0.2, error_pct=1.0, edge="rise")}}},
-     {"power": {"Y/A": {"worst": dict(ratio=0.6, error_pct=-3.0, edge="fall")}}}, "-3.00 %"),
+    (worst_timing, {"tables": {"Y/A/rise": {"worst": dict(ratio=0.2, error_pct=1.0, error_ps=0.4, quantity="delay"),
+                                            "states": {}}}},
+     {"tables": {"Y/A/rise": {"worst": dict(ratio=0.1, error_pct=0.5, error_ps=0.2, quantity="slew"),
+                              "states": {"B": dict(ratio=0.9, error_pct=-4.5, error_ps=-1.8, quantity="delay")}}}},
+     "-4.50 %, -1.80 ps, 0.90 of the bound"),
+    (worst_energy, {"power": {"Y/A": {"worst": dict(ratio=0.2, error_pct=1.0, error_fj=0.1, edge="rise")}}},
+     {"power": {"Y/A": {"worst": dict(ratio=0.6, error_pct=-3.0, error_fj=-0.3, edge="fall")}}},
+     "-3.00 %, -0.300 fJ, 0.60 of the bound"),
     (worst_leakage, {"leakage_check": [dict(difference_pw=1.0, bound_pw=9.0, when="A")]},
      {"leakage_check": [dict(difference_pw=2.0, bound_pw=9.0, when="!A")]}, "2 pW of 9 pW"),
     (worst_balance, {"energy_balance": dict(difference_pct=0.5, bound_pct=2.0)},
