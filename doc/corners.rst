@@ -76,4 +76,22 @@ configuration at every corner. Its row is ``dalint_corners:liberty:CELL/CORNER/p
 ``cell:`` row.
 
 CI runs ``clkinv_8`` at ``ss_n40C_1v28`` and ``ff_n40C_1v95`` in one ``dalint qa`` run and signs them off with
-``signoff/dalint_ends.toml``, which names both files and compares them with the samples under ``liberty/``.
+``signoff/dalint_ends.toml``, which compares both files with the samples under ``liberty/``. The kit median of
+``clkinv_8`` at ``ss_n40C_1v28`` is 15.44 %, so that corner is left out of the configuration by its row
+``dalint_ends:liberty:ss_n40C_1v28/present`` and the configuration ends in ``SIGNOFF OPEN``. Its library is still
+written, gated, balanced, timed as a chain and compared with its sample in CI. At ``ff_n40C_1v95`` the median of
+``clkinv_8`` alone is 5.12 %, and that corner is signed off.
+
+What the corners show
+---------------------
+
+``reports/corners.md`` holds the run of ``clkinv_8``, ``xnor3_1`` and ``nor4b_4`` at all 16 corners. Every corner
+wrote all three cells with no arc left out, and every gate, balance, capacitance check and chain passed. The kit
+median misses 10 % at all 14 ss and ff corners, from 10.37 % at ``ss_n40C_1v44`` to 15.97 % at ``ff_100C_1v65``,
+while the two tt corners stay at 5.51 % and 5.61 %. In the signoff run that named every corner's library, signoff's
+own arcs check agreed with our tables at 3,352 of 3,356 items, so the gap lies between the kit's ss and ff tables
+and the models in ``libs.tech/combined``. Our delays and slews at ``ss_n40C_1v28`` lie below the kit's (medians
+of -12.1 % for ``cell_fall`` and -21.7 % for ``rise_transition`` on ``clkinv_8``, from signoff's reference table
+in the first run of ``signoff/dalint_ends.toml``, before that corner was left out). The kit's leakage tables at
+``ss_n40C_1v76`` equal those at ``ff_n40C_1v76`` for ``clkinv_8`` (21.20 and 0.85 pW in both files), against our
+17.99 and 0.023 pW at ``ss_n40C_1v76`` and 32.43 and 0.038 pW at ``ff_n40C_1v76``.

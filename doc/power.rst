@@ -87,7 +87,9 @@ states is told apart there. At ``tt_025C_1v80`` only the two ``clkinv_8`` states
 ``ff_100C_1v95`` the cells leak 149 pW to 5.7 nW, and the 5 % part of the bound takes over, so 8 of the 26 states
 are told apart: both of ``clkinv_8``, 4 of 8 of ``xnor3_1`` and 2 of 16 of ``nor4b_4``. The figures are from
 ``dalint qa`` runs of ``clkinv_8``, ``xnor3_1`` and ``nor4b_4`` at commit 9cbda10 (``ss_n40C_1v28`` and
-``ff_100C_1v95``) and 8477f6d (``tt_025C_1v80``).
+``ff_100C_1v95``) and 8477f6d (``tt_025C_1v80``). Over all 16 corners (``reports/corners.md``) the count is 0 of 26
+at every ss corner at -40 C but ``ss_n40C_1v76`` (2) and at ``ff_n40C_1v56``, 2 to 4 at the other cold ff and hot ss
+corners, 3 at ``tt_100C_1v80``, and 6 and 8 at the two hot ff corners.
 
 Where the states cannot be told apart, the check still sees a group that is missing, two groups that hold for one
 state, a value that is not a number, and any written value more than the floor away from the transient, such as a
