@@ -158,10 +158,10 @@ def sign_off_corners(args) -> int:
                   "libraries")
             return PASSED
         made_by = f"`dalint corners report` at commit {commit()}"
-        text, misses = summary(corners, args.build, args.signoff, args.medians, args.limits, left_out, made_by)
-        for corner in corners:
-            line = next(line for line in text.splitlines() if line.startswith(f"| {corner} |"))
-            add_median(args.build / "reports" / corner / "findings.md", corner, line.split(" | ")[3],
+        text, misses, medians = summary(corners, args.build, args.signoff, args.medians, args.limits, left_out,
+                                        made_by)
+        for corner, median in medians.items():
+            add_median(args.build / "reports" / corner / "findings.md", corner, median,
                        f"signoff's reference check of every corner's library, read by {made_by}")
         write_whole(args.build / "reports" / "corners.md", text)
     except (OSError, PendingError, CornersError) + STOPS as error:

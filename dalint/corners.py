@@ -174,8 +174,8 @@ def simulation_text(figures: dict) -> str:
 
 
 def summary(corners: list[str], build: Path, report_path: Path, medians_path: Path, limits: Path,
-            left_out: dict[str, str], made_by: str) -> tuple[str, list[str]]:
-    """corners.md, and the disagreements of the kit medians with signoff/pending.
+            left_out: dict[str, str], made_by: str) -> tuple[str, list[str], dict[str, str]]:
+    """corners.md, the disagreements of the kit medians with signoff/pending, and each corner's median as shown.
 
     The medians come from signoff's reference check of every corner's library, the verdict from the
     run of the configuration that leaves out the corners signoff/pending names."""
@@ -185,6 +185,8 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
         raise CornersError(f"{report_path}: no verdict")
     medians = read_json(medians_path, "signoff report of every corner's median")
     misses = []
+    shown: dict[str, str] = {}
+    above = []
     table = ["| corner | cells written | left out | kit median | worst unseen delay or slew | worst unseen energy "
              "| worst leakage difference | leakage states told apart | worst energy balance | worst capacitance check "
              "| chains | checks | ngspice runs |",
@@ -198,6 +200,7 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
         value = kit_median(medians, corner, medians_path)
         median = f"{value:.2f} %"
         if value > bound:
+            above.append(corner)
             median += f", misses {bound:g} %, left out" if corner in left_out else f", misses {bound:g} %"
             if corner not in left_out:
                 misses.append(f"kit median at {corner} is {value:.2f} %, above {bound:g} %, and signoff/pending "
@@ -207,6 +210,7 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
                           f"is {value:.2f} %, within {bound:g} %")
         cells = record["cells"]
         failures = len(record["written_failures"]) + len(record["check_failures"])
+        shown[corner] = median
         told, states = states_told_apart(cells)
         table.append(" | ".join([
             f"| {corner}", " ".join(short(cell) for cell in record["written"]) or "none",
@@ -230,7 +234,6 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
             "caught. The capacitance check is the written pin capacitance against an ideal ramp. The ngspice runs are "
             "the corner's share of the run's pool.", "",
             *table, ""]
-    above = [corner for corner in corners if kit_median(medians, corner, medians_path) > bound]
     if above:
         text += [f"The kit median misses {bound:g} % at {', '.join(above)}. This is a finding on the kit's tables, "
                  f"and such a corner is left out of the configuration by its row "
@@ -239,7 +242,7 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
         text += ["## Disagreements with signoff/pending", ""] + [f"- {miss}" for miss in misses] + [""]
     if details:
         text += ["## Left out and failed", ""] + details
-    return "\n".join(text).rstrip() + "\n", misses
+    return "\n".join(text).rstrip() + "\n", misses, shown
 
 
 def add_median(findings: Path, corner: str, median: str, made_by: str) -> None:

@@ -119,8 +119,9 @@ def test_median_against_the_bound_and_the_pending_list(tmp_path, median, listed,
     corners = ["ss_n40C_1v28", "ff_n40C_1v95"]
     build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": median, "ff_n40C_1v95": 5.0})
     left_out = {"ss_n40C_1v28": "kit median"} if listed else {}
-    text, misses = summary(corners, build, report, report, LIMITS, left_out, "a test")
+    text, misses, shown = summary(corners, build, report, report, LIMITS, left_out, "a test")
     assert bool(misses) == disagrees
+    assert shown["ff_n40C_1v95"] == "5.00 %" and shown["ss_n40C_1v28"].startswith(f"{median:.2f} %")
     assert f"{median:.2f} %" in text and "| ff_n40C_1v95 | clkinv_8 | 0 | 5.00 % |" in text
 
 

@@ -273,3 +273,13 @@ def test_figures_are_kept_per_group(tmp_path):
         pool.run_units([Unit("hot", [job(circuits[0:1], 3)], circuits[0:1], group="tt_100C_1v80")])
         again = pool.group_figures()
     assert again["tt_100C_1v80"]["simulated"] == 0 and again["tt_100C_1v80"]["cache_hits"] == 3
+
+
+def test_a_group_span_starts_at_its_first_admission(tmp_path):
+    circuits = [rc_circuit(70.0 + k) for k in range(2)]
+    with Pool(1, tmp_path) as pool:
+        assert pool._admit(Unit("first", [], circuits[0:1], group="tt_025C_1v80"))
+        first = pool.groups["tt_025C_1v80"].first
+        time.sleep(0.01)
+        assert pool._admit(Unit("second", [], circuits[1:2], group="tt_025C_1v80"))
+        assert pool.groups["tt_025C_1v80"].first == first

@@ -53,7 +53,7 @@ class Tally:
     loads: int = 0
     analysis_seconds: float = 0.0
     units: int = 0
-    first: float = 0.0
+    first: float | None = None
     last: float = 0.0
 
 
@@ -152,7 +152,7 @@ class Pool:
         """Figures of each group of units (a corner); the spans of groups overlap in one pool run."""
         return {name: dict(simulated=tally.simulated, cache_hits=tally.hits, model_loads=tally.loads,
                            analysis_seconds=tally.analysis_seconds, units=tally.units,
-                           span_seconds=tally.last - tally.first)
+                           span_seconds=tally.last - tally.first if tally.first is not None else 0.0)
                 for name, tally in self.groups.items()}
 
     def figures(self) -> dict:
@@ -201,7 +201,7 @@ class Pool:
             self.circuit_groups[circuit] = unit.group
         self.active.append(unit)
         tally = self._tally(unit.group)
-        if tally.units == 0:
+        if tally.first is None:
             tally.first = time.monotonic()
         return True
 
