@@ -8,7 +8,7 @@ import numpy as np
 
 from . import arcs as arcs_module
 from .arcs import Arc, State
-from .cell import Setup
+from .cell import Setup, sensitizing_states
 from .measure.capacitance import (calibration_curves, calibration_points, capacitance_points, capacitance_values,
                                   charge_points, charge_values)
 from .measure.leakage import leakage_points, leakage_power, settled_leakage_points, settled_leakage_power
@@ -62,8 +62,16 @@ class CellResult:
     settled_leakage: list[tuple[State, float]] = field(default_factory=list)
     step_tests: list[dict] = field(default_factory=list)
     refined: dict[str, dict] = field(default_factory=dict)
+    refinement: dict[str, dict] = field(default_factory=dict)
+    doublings: list[dict] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)
     power: list = field(default_factory=list)
+
+
+def doubled_runs(bench: str, labels: list[dict], results: list[dict]) -> list[dict]:
+    """The runs whose window the convergence check had to double, each with its label and count."""
+    return [dict(bench=bench, **label, doublings=result["doublings"])
+            for label, result in zip(labels, results, strict=True) if result.get("doublings")]
 
 
 class Requests:
@@ -117,6 +125,13 @@ def cell_job(setup: Setup, shared: dict):
 
     capacitance_values(setup, capacitance, {key: requests[handle] for key, handle in capacitance_handles.items()},
                        shared["curves"], result)
+    states = {pin: sensitizing_states(setup, pin) for pin in setup.cell.inputs}
+    for (pin, pin_edge), handle in capacitance_handles.items():
+        result.doublings += doubled_runs("capacitance", [dict(pin=pin, edge=pin_edge, when=state.when)
+                                                         for state in states[pin]], requests[handle])
+    for pin, points in ramps.items():
+        result.doublings += doubled_runs("capacitance ramp", [dict(pin=pin, edge=edge, when=state.when)
+                                                              for edge, state in points], requests[ramp_handles[pin]])
     for pin, points in ramps.items():
         ideal = charge_values(setup, pin, dict(zip(points, requests[ramp_handles[pin]])))
         states = result.capacitance_state.get(pin, {})

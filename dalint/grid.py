@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .cell import kit_index
-from .characterise import GateResult, Table
+from .characterise import GateResult, Table, doubled_runs
 from .measure import MeasureError
 from .measure.energy import toggle_at, toggle_raw
 from .measure.interp import bilinear
@@ -31,16 +31,33 @@ class Outcome:
     step_tests: list[dict] = field(default_factory=list)
     state_gates: list[GateResult] = field(default_factory=list)
     added: dict[str, list[float]] = field(default_factory=lambda: {"index_1": [], "index_2": []})
+    refinement: dict = field(default_factory=dict)
 
 
 def check_cells(index_1: np.ndarray, index_2: np.ndarray) -> list[tuple[int, int]]:
-    """Diagonal cells and every cell of the last interval of each axis."""
+    """Diagonal cells, and every cell of the first and the last interval of each axis."""
     rows, columns = len(index_1) - 1, len(index_2) - 1
     diagonal = max(rows, columns)
     cells = {(round(k * (rows - 1) / max(diagonal - 1, 1)), round(k * (columns - 1) / max(diagonal - 1, 1)))
              for k in range(diagonal)}
-    cells |= {(rows - 1, j) for j in range(columns)} | {(i, columns - 1) for i in range(rows)}
+    for i in {0, rows - 1}:
+        cells |= {(i, j) for j in range(columns)}
+    for j in {0, columns - 1}:
+        cells |= {(i, j) for i in range(rows)}
     return sorted(cells)
+
+
+def load_edge_points(index_1: np.ndarray, index_2: np.ndarray) -> list[tuple[float, float]]:
+    """Midpoints of the slew intervals on the first load index.
+
+    Delay bends most against slew at the smallest load, and no cell centre lies on that edge."""
+    return [(0.5 * (index_1[i] + index_1[i + 1]), index_2[0]) for i in range(len(index_1) - 1)]
+
+
+def check_points(index_1, index_2):
+    """The cells whose centres are checked, and every check point: those centres, then the load edge."""
+    cells = check_cells(index_1, index_2)
+    return cells, centres(index_1, index_2, cells) + load_edge_points(index_1, index_2)
 
 
 def centres(index_1, index_2, cells):
@@ -55,17 +72,31 @@ def edge_middles(index_1, index_2, cells):
     return points
 
 
-def miss_share(limits, index_1, index_2, delay, slew, point, measured_delay, measured_slew) -> float:
-    """The largest interpolation error of delay and slew at a point, as a share of the bound.
+def check_miss(limits, index_1, index_2, delay, slew, point, measured_delay, measured_slew) -> dict:
+    """The largest interpolation error of delay and slew at a point, with its share of the bound.
 
     Tables may be stacked on a leading axis (the slowest state, then each state), with one measured
-    value a table."""
+    value a table. `variant` 0 is the first table of the stack."""
     x, y = point
     delays, slews = _stacked(delay), _stacked(slew)
     measured = zip(np.atleast_1d(measured_delay), np.atleast_1d(measured_slew))
-    return max(abs(bilinear(index_1, index_2, table, x, y) - value) / limits.tolerance(value)
-               for table_delay, table_slew, (value_delay, value_slew) in zip(delays, slews, measured, strict=True)
-               for table, value in ((table_delay, value_delay), (table_slew, value_slew)))
+    worst = None
+    for variant, (table_delay, table_slew, (value_delay, value_slew)) in enumerate(
+            zip(delays, slews, measured, strict=True)):
+        for quantity, table, value in (("delay", table_delay, value_delay), ("slew", table_slew, value_slew)):
+            predicted = float(bilinear(index_1, index_2, table, x, y))
+            share = abs(predicted - value) / limits.tolerance(value)
+            if not np.isfinite(share):
+                raise MeasureError(f"{quantity} at slew {x:.3e} s, load {y:.3e} F is not a number")
+            if worst is None or share > worst["share"]:
+                worst = dict(slew=float(x), load=float(y), quantity=quantity, variant=variant, table=predicted,
+                             ngspice=float(value), share=float(share))
+    return worst
+
+
+def miss_share(limits, index_1, index_2, delay, slew, point, measured_delay, measured_slew) -> float:
+    """The largest interpolation error of delay and slew at a point, as a share of the bound."""
+    return check_miss(limits, index_1, index_2, delay, slew, point, measured_delay, measured_slew)["share"]
 
 
 def _stacked(table) -> np.ndarray:
@@ -103,25 +134,56 @@ def missed_cells(limits, index_1, index_2, delay, slew, cells, centre_delay, cen
     return missed
 
 
-def refinement(limits, index_1, index_2, delay, slew, missed, edge_delay, edge_slew):
-    """Index values to add, worst cell first: each missed cell gains the midpoint of the axis whose
-    edge misses more, up to the cap of values on an axis."""
+def missed_load_edge(limits, index_1, index_2, delay, slew, edge_delay, edge_slew):
+    """Slew midpoints on the first load index that miss by more than half the bound, with that share."""
+    missed = []
+    for k, point in enumerate(load_edge_points(index_1, index_2)):
+        share = miss_share(limits, index_1, index_2, delay, slew, point, edge_delay[k], edge_slew[k])
+        if share > REFINE_SHARE:
+            missed.append((float(point[0]), share))
+    return missed
+
+
+def refinement(limits, index_1, index_2, delay, slew, missed, edge_delay, edge_slew, load_edge=()):
+    """Index values to add, worst miss first, up to the cap of values on an axis.
+
+    A missed cell gains the midpoint of the axis whose edge misses more. A missed midpoint on the first
+    load index (`load_edge`, its slew and share) gains its own slew."""
     cells = [cell for cell, _ in missed]
     points = edge_middles(index_1, index_2, cells)
-    add_1, add_2 = [], []
-    order = sorted(range(len(missed)), key=lambda k: -missed[k][1])
-    for k in order:
-        (i, j), _ = missed[k]
+    wanted = []
+    for k, (_, share) in enumerate(missed):
         share_1 = miss_share(limits, index_1, index_2, delay, slew, points[2 * k], edge_delay[2 * k], edge_slew[2 * k])
         share_2 = miss_share(limits, index_1, index_2, delay, slew, points[2 * k + 1], edge_delay[2 * k + 1],
                              edge_slew[2 * k + 1])
         if share_1 >= share_2:
-            value, axis, limit = float(points[2 * k][0]), add_1, MAX_AXIS_POINTS - len(index_1)
+            wanted.append((share, 1, float(points[2 * k][0])))
         else:
-            value, axis, limit = float(points[2 * k + 1][1]), add_2, MAX_AXIS_POINTS - len(index_2)
-        if value not in axis and len(axis) < limit:
-            axis.append(value)
-    return sorted(add_1), sorted(add_2)
+            wanted.append((share, 2, float(points[2 * k + 1][1])))
+    wanted += [(share, 1, value) for value, share in load_edge]
+
+    add = {1: [], 2: []}
+    room = {1: MAX_AXIS_POINTS - len(index_1), 2: MAX_AXIS_POINTS - len(index_2)}
+    for _, axis, value in sorted(wanted, key=lambda item: -item[0]):
+        if value not in add[axis] and len(add[axis]) < room[axis]:
+            add[axis].append(value)
+    return sorted(add[1]), sorted(add[2])
+
+
+def worst_check(limits, index_1, index_2, tables, points, measured_delays, measured_slews, arc) -> dict:
+    """The check point that misses most, with the state whose table it is ('' for the default group)."""
+    worst = max((check_miss(limits, index_1, index_2, *tables, point, measured_delays[k], measured_slews[k])
+                 for k, point in enumerate(points)), key=lambda miss: miss["share"])
+    worst["when"] = arc.states[worst["variant"] - 1].when if worst["variant"] else ""
+    return worst
+
+
+def miss_text(miss: dict) -> str:
+    error = miss["table"] - miss["ngspice"]
+    return (f"{miss['quantity']} {1e12 * miss['table']:.2f} ps from the table against {1e12 * miss['ngspice']:.2f} ps, "
+            f"{100 * error / miss['ngspice']:+.2f} % ({miss['share']:.2f} of the bound) at slew "
+            f"{1e12 * miss['slew']:.1f} ps, load {1e15 * miss['load']:.3f} fF"
+            + (f" in state {miss['when']}" if miss["when"] else ""))
 
 
 def within_step(a: float, b: float) -> bool:
@@ -140,14 +202,13 @@ def table_job(setup, circuit, arc, input_edge):
             grid_slew, grid_load = np.meshgrid(index_1, index_2, indexing="ij")
             count = grid_slew.size
             grid = sweep_points(setup, circuit, arc, input_edge, grid_slew.ravel(), grid_load.ravel(), factor)
-            cells = check_cells(index_1, index_2)
-            middles = centres(index_1, index_2, cells)
-            checks = sweep_points(setup, circuit, arc, input_edge, np.array([x for x, _ in middles]),
-                                  np.array([y for _, y in middles]), factor)
+            cells, checked = check_points(index_1, index_2)
+            checks = sweep_points(setup, circuit, arc, input_edge, np.array([x for x, _ in checked]),
+                                  np.array([y for _, y in checked]), factor)
             results = yield grid + checks
             grid_delays, grid_slews, reasons = reduce_states(setup, arc, input_edge, results[:len(grid)], count)
-            centre_delays, centre_slews, check_reasons = reduce_states(
-                setup, arc, input_edge, results[len(grid):], len(middles))
+            check_delays, check_slews, check_reasons = reduce_states(
+                setup, arc, input_edge, results[len(grid):], len(checked))
             if reasons or check_reasons:
                 outcome.failed = "; ".join(reasons + check_reasons)[:500]
                 return outcome
@@ -155,12 +216,19 @@ def table_job(setup, circuit, arc, input_edge):
             delay, slew, pick = (values.reshape(shape) for values in slowest_of(grid_delays, grid_slews))
             state_delay = grid_delays.reshape((-1,) + shape)
             state_slew = grid_slews.reshape((-1,) + shape)
-            if round_ == REFINE_ROUNDS:
-                break
             tables = variants(delay, slew, state_delay, state_slew)
+            measured_delays, measured_slews = measured_variants(check_delays, check_slews)
+            outcome.refinement = dict(rounds=round_, limit=None, worst_check=worst_check(
+                setup.limits, index_1, index_2, tables, checked, measured_delays, measured_slews, arc))
+            centre_count = len(cells)
             missed = missed_cells(setup.limits, index_1, index_2, *tables, cells,
-                                  *measured_variants(centre_delays, centre_slews))
-            if not missed:
+                                  measured_delays[:centre_count], measured_slews[:centre_count])
+            missed_edge = missed_load_edge(setup.limits, index_1, index_2, *tables,
+                                           measured_delays[centre_count:], measured_slews[centre_count:])
+            if not missed and not missed_edge:
+                break
+            if round_ == REFINE_ROUNDS:
+                outcome.refinement["limit"] = f"{REFINE_ROUNDS} rounds"
                 break
 
             edges = edge_middles(index_1, index_2, [cell for cell, _ in missed])
@@ -171,13 +239,21 @@ def table_job(setup, circuit, arc, input_edge):
                 outcome.failed = "; ".join(reasons)[:500]
                 return outcome
             add_1, add_2 = refinement(setup.limits, index_1, index_2, *tables, missed,
-                                      *measured_variants(edge_delays, edge_slews))
+                                      *measured_variants(edge_delays, edge_slews), missed_edge)
             if not add_1 and not add_2:
+                outcome.refinement["limit"] = f"{MAX_AXIS_POINTS} values an axis"
                 break
             outcome.added["index_1"] += add_1
             outcome.added["index_2"] += add_2
             index_1 = np.array(sorted(set(index_1.tolist()) | set(add_1)))
             index_2 = np.array(sorted(set(index_2.tolist()) | set(add_2)))
+
+        # A count limit is never a pass: a check point still over the whole bound leaves the arc out.
+        worst = outcome.refinement["worst_check"]
+        if outcome.refinement["limit"] and worst["share"] > 1.0:
+            outcome.failed = (f"refinement stopped at its limit of {outcome.refinement['limit']} with a check "
+                              f"point still off: {miss_text(worst)}")
+            return outcome
 
         table = Table(arc, input_edge, index_1, index_2, delay, slew, pick, factor, state_delay, state_slew)
 
@@ -266,6 +342,7 @@ class EnergyOutcome:
     step_tests: list[dict] = field(default_factory=list)
     failed: str | None = None
     without_timing: bool = False
+    doublings: list[dict] = field(default_factory=list)
 
 
 def lockstep(*jobs):
@@ -344,6 +421,12 @@ def toggle_job(setup, circuit, outcome, output, grids, draws, checks):
                 return outcome
             runs.append(raw)
         grid, unseen, fine = runs
+        for keys, part in ((grid_keys, results[:len(grid_points)]),
+                           (unseen_keys, results[len(grid_points):len(grid_points) + len(unseen_points)]),
+                           (fine_keys, results[len(grid_points) + len(unseen_points):])):
+            outcome.doublings += doubled_runs("toggle", [dict(table=outcome.name, when=outcome.states[s].when,
+                                                              slew=x, load=y, step_factor=factor)
+                                                         for s, x, y in keys], part)
         coarse = {**grid, **unseen}
         worst = 0.0
         agree = True

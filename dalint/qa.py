@@ -351,9 +351,11 @@ def gather(result, jobs_done) -> list[EnergyOutcome]:
         for outcome in tables:
             result.step_tests += outcome.step_tests
             if isinstance(outcome, EnergyOutcome):
+                result.doublings += outcome.doublings
                 energies.append(outcome)
                 continue
             result.refined[outcome.name] = outcome.added
+            result.refinement[outcome.name] = dict(outcome.refinement, added=outcome.added)
             if outcome.table is not None:
                 result.tables.append(outcome.table)
                 result.gates[outcome.name] = outcome.gate
@@ -600,5 +602,7 @@ def cell_report(result) -> dict:
         step_tests=result.step_tests,
         refined={name: {axis: [value for value in values] for axis, values in added.items()}
                  for name, added in result.refined.items() if added["index_1"] or added["index_2"]},
+        refinement=result.refinement,
+        window_doublings=result.doublings,
         problems=result.problems,
     )

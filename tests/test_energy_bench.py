@@ -10,6 +10,7 @@ from dalint.measure.energy import toggle_energy, toggle_half, toggle_loads, togg
 from dalint.measure.leakage import leakage_points, leakage_power
 from dalint.spice.bench import standalone_deck
 from dalint.spice.pool import Pool
+from dalint.spice.ngspice import SPICEINIT
 
 FJ = 1e-15
 SLEW = 0.1e-9
@@ -96,6 +97,7 @@ def test_a_third_held_toggle_repeats_the_recorded_pair(nor4b):
 def ngspice_meas(deck: str, folder) -> dict[str, float]:
     path = folder / "deck.sp"
     path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=300)
     values = dict(re.findall(r"^(m\d+_\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.MULTILINE))
     assert values, done.stdout[-2000:] + done.stderr[-2000:]

@@ -5,8 +5,8 @@ import pytest
 
 from dalint import arcs
 from dalint.cell import EDGE_DELAY, Limits, Setup, kit_index, step_for
-from dalint.grid import (MAX_AXIS_POINTS, STEP_TEST_PCT, STEP_TEST_PS, centres, check_cells, edge_middles, missed_cells,
-                         refinement, table_job, within_step)
+from dalint.grid import (MAX_AXIS_POINTS, REFINE_ROUNDS, STEP_TEST_PCT, STEP_TEST_PS, centres, check_cells,
+                         check_points, edge_middles, missed_cells, refinement, table_job, within_step)
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
@@ -17,12 +17,20 @@ INDEX_1 = np.array([0.01, 0.05, 0.2, 1.0]) * 1e-9
 INDEX_2 = np.array([1.0, 5.0, 20.0, 100.0]) * 1e-15
 
 
-def test_check_cells_cover_diagonal_and_last_intervals():
+def test_check_cells_cover_diagonal_first_and_last_intervals():
     cells = check_cells(np.arange(7.0), np.arange(7.0))
     assert {(k, k) for k in range(6)} <= set(cells)
-    assert {(5, j) for j in range(6)} <= set(cells)
-    assert {(i, 5) for i in range(6)} <= set(cells)
-    assert len(cells) == 16
+    for edge in (0, 5):
+        assert {(edge, j) for j in range(6)} <= set(cells)
+        assert {(i, edge) for i in range(6)} <= set(cells)
+    assert len(cells) == 24
+
+
+def test_check_points_add_the_first_load_index():
+    index_1, index_2 = np.array([1.0, 2.0, 4.0, 8.0]), np.array([10.0, 20.0, 40.0])
+    cells, points = check_points(index_1, index_2)
+    assert points[:len(cells)] == centres(index_1, index_2, cells)
+    assert points[len(cells):] == [(1.5, 10.0), (3.0, 10.0), (6.0, 10.0)]
 
 
 def test_check_cells_on_unequal_axes():
@@ -127,9 +135,10 @@ def bilinear_slew(slew, load):
     return 8e-12 + 0.1 * slew + 5e3 * load + 0.5e12 * slew * load
 
 
-def simulate(setup, points, fault):
+def simulate(setup, points, fault, extra=None):
     """Crossings of a cell whose delay and slew are bilinear, except that every run at the grid point
-    `fault` moves by STEP_ERROR once its step is half the coarse one or less."""
+    `fault` moves by STEP_ERROR once its step is half the coarse one or less, and `extra(slew, load)` is
+    added to the delay."""
     waveform = setup.header.driver_waveform
     ramps = [setup.slew_ramp(slew) for slew in waveform.slews]
     results = []
@@ -137,7 +146,7 @@ def simulate(setup, points, fault):
         ramp = point.sources[0].ramp
         slew = float(np.interp(ramp, ramps, waveform.slews))
         load = point.loads[0].value
-        delay = bilinear_delay(slew, load)
+        delay = bilinear_delay(slew, load) + (extra(slew, load) if extra else 0.0)
         if (fault is not None and np.isclose(slew, fault[0], rtol=1e-9, atol=0) and load == fault[1]
                 and point.step <= step_for(point.stop, 0.5, ramp)):
             delay += STEP_ERROR
@@ -148,12 +157,12 @@ def simulate(setup, points, fault):
     return results
 
 
-def run_table(setup, fault):
+def run_table(setup, fault, extra=None):
     job = table_job(setup, CIRCUIT, setup.arcs[0], "rise")
     points = next(job)
     while True:
         try:
-            points = job.send(simulate(setup, points, fault))
+            points = job.send(simulate(setup, points, fault, extra))
         except StopIteration as stop:
             return stop.value
 
@@ -182,3 +191,108 @@ def test_step_test_runs_the_first_and_middle_grid_points(liberty_setup, position
     else:
         assert agree == [False, True] and factors == [1.0, 0.5]
         assert outcome.step_tests[0]["worst_ps"] == pytest.approx(STEP_ERROR * 1e12, rel=1e-6)
+
+
+# Refinement through the whole table job, on bends that only some check points see
+
+BEND = 20e-12
+
+
+def tent(slew, low, high):
+    """1 at the middle of (low, high), falling straight to 0 at both ends and outside."""
+    middle, half = 0.5 * (low + high), 0.5 * (high - low)
+    return np.maximum(0.0, 1.0 - np.abs(slew - middle) / half)
+
+
+def first_load_interval(load, index_2):
+    """1 on the first load index, falling straight to 0 at the second and beyond, so a bend that it
+    scales is bilinear once its slew is on the grid."""
+    return np.clip((index_2[1] - load) / (index_2[1] - index_2[0]), 0.0, 1.0)
+
+
+def nested_bends(index_1, index_2, interval, depth):
+    """Tents that each appear only once the one before is on the grid: the first spans the slew
+    interval, each further one the lower half of the one before."""
+    low, high = index_1[interval], index_1[interval + 1]
+    spans = []
+    for _ in range(depth):
+        spans.append((low, high))
+        high = 0.5 * (low + high)
+
+    def extra(slew, load):
+        return BEND * sum(tent(slew, a, b) for a, b in spans) * first_load_interval(load, index_2)
+    return extra, [0.5 * (a + b) for a, b in spans]
+
+
+def test_bend_on_the_first_load_index_is_refined(liberty_setup):
+    setup = liberty_setup
+    index_1, index_2 = kit_index(setup, setup.arcs[0], "fall")
+    extra, added = nested_bends(index_1, index_2, 3, 1)
+
+    # the check points of the diagonal and the last intervals never see it
+    rows, columns = len(index_1) - 1, len(index_2) - 1
+    old = {(k, k) for k in range(rows)} | {(rows - 1, j) for j in range(columns)} | {(i, columns - 1)
+                                                                                   for i in range(rows)}
+    assert all(extra(x, y) == 0.0 for x, y in centres(index_1, index_2, sorted(old)))
+
+    outcome = run_table(setup, None, extra)
+    assert outcome.failed is None and outcome.gate.passed
+    assert outcome.added == {"index_1": [pytest.approx(added[0], rel=1e-12)], "index_2": []}
+    assert outcome.refinement["rounds"] == 1 and outcome.refinement["limit"] is None
+
+
+def test_refinement_that_converges_in_its_last_round_passes(liberty_setup):
+    setup = liberty_setup
+    index_1, index_2 = kit_index(setup, setup.arcs[0], "fall")
+    extra, added = nested_bends(index_1, index_2, 3, REFINE_ROUNDS)
+    outcome = run_table(setup, None, extra)
+    assert outcome.failed is None and outcome.gate.passed
+    assert outcome.added["index_1"] == pytest.approx(added, rel=1e-12)
+    assert outcome.refinement["rounds"] == REFINE_ROUNDS and outcome.refinement["limit"] is None
+    assert outcome.refinement["worst_check"]["share"] <= 0.5
+
+
+def test_refinement_that_still_misses_after_its_rounds_leaves_the_arc_out(liberty_setup):
+    setup = liberty_setup
+    index_1, index_2 = kit_index(setup, setup.arcs[0], "fall")
+    extra, added = nested_bends(index_1, index_2, 3, REFINE_ROUNDS + 1)
+    outcome = run_table(setup, None, extra)
+    assert outcome.table is None
+    assert outcome.refinement["limit"] == f"{REFINE_ROUNDS} rounds"
+    worst = outcome.refinement["worst_check"]
+    assert worst["share"] > 1.0
+    assert worst["slew"] == pytest.approx(added[-1], rel=1e-12) and worst["load"] == index_2[0]
+    assert outcome.failed.startswith(f"refinement stopped at its limit of {REFINE_ROUNDS} rounds")
+    assert f"at slew {1e12 * added[-1]:.1f} ps, load {1e15 * index_2[0]:.3f} fF" in outcome.failed
+
+
+def test_refinement_within_its_bound_at_the_limit_passes(liberty_setup):
+    # the last bend misses by more than half the bound, so refinement wants more, but by less than the
+    # whole bound, so the table passes with its limit recorded
+    setup = liberty_setup
+    index_1, index_2 = kit_index(setup, setup.arcs[0], "fall")
+    extra, added = nested_bends(index_1, index_2, 3, REFINE_ROUNDS + 1)
+    last = nested_bends(index_1, index_2, 3, REFINE_ROUNDS)[0]
+    x, y = added[-1], index_2[0]
+    base = bilinear_delay(x, y) + last(x, y)
+    # a tent of 0.75 of the bound at its peak, the bound being 5 % of the delay there
+    height = 0.75 * 0.05 * base / (1 - 0.75 * 0.05)
+    assert height > 2e-12
+
+    def mild(slew, load):
+        return last(slew, load) + height / BEND * (extra(slew, load) - last(slew, load))
+    outcome = run_table(setup, None, mild)
+    assert outcome.failed is None
+    assert outcome.refinement["limit"] == f"{REFINE_ROUNDS} rounds"
+    assert 0.5 < outcome.refinement["worst_check"]["share"] <= 1.0
+
+
+def test_refinement_that_fills_an_axis_leaves_the_arc_out(liberty_setup):
+    setup = liberty_setup
+    index_1, index_2 = kit_index(setup, setup.arcs[0], "fall")
+    room = MAX_AXIS_POINTS - len(index_1)
+    bends = [nested_bends(index_1, index_2, interval, 1)[0] for interval in range(room + 1)]
+    outcome = run_table(setup, None, lambda slew, load: sum(bend(slew, load) for bend in bends))
+    assert len(outcome.added["index_1"]) == room
+    assert outcome.refinement["limit"] == f"{MAX_AXIS_POINTS} values an axis"
+    assert outcome.table is None and outcome.failed.startswith("refinement stopped at its limit")

@@ -16,6 +16,7 @@ from dalint.measure import MeasureError
 from dalint.measure.leakage import leakage_points, leakage_power, settled_leakage_points, settled_leakage_power
 from dalint.spice.bench import standalone_deck
 from dalint.spice.pool import Pool
+from dalint.spice.ngspice import SPICEINIT
 
 CASES = Path(__file__).resolve().parent / "cases" / "leakage"
 NOR2 = "sky130_fd_sc_hd__nor2_1"
@@ -92,6 +93,7 @@ def clkinv_leakage(clkinv_setup, tmp_path_factory):
 def printed(deck: str, folder: Path) -> dict[str, float]:
     path = folder / "leakage.sp"
     path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
     assert done.returncode == 0, done.stdout + done.stderr
     return {name.lower(): float(value) for name, value in re.findall(r"^(\S+)\s+=\s+(\S+)", done.stdout, flags=re.M)}

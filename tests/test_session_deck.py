@@ -6,7 +6,8 @@ import pytest
 from dalint.cell import cell_circuit, step_for, window
 from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
 from dalint.measure.timing import timing_point
-from dalint.spice.bench import standalone_deck
+from conftest import CLKINV, extracted_setup
+from dalint.spice.bench import standalone_deck, write_standalone
 from dalint.spice.pool import Pool
 
 
@@ -27,11 +28,7 @@ def test_session_point_equals_standalone_deck(setup, tmp_path):
     assert "failed" not in session
     assert session["doublings"] == 0
 
-    deck = tmp_path / "point.sp"
-    deck.write_text(standalone_deck(point))
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stdout + done.stderr
-    printed = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, flags=re.M))
+    printed = command_line(write_standalone(point, tmp_path / "point.sp"))
 
     for index, probe in enumerate(point.probes):
         assert float(printed[f"x{index}"]) == pytest.approx(session["crossings"][probe.key], abs=0.05e-12)
@@ -44,6 +41,39 @@ def test_session_point_equals_standalone_deck(setup, tmp_path):
     ramp = setup.slew_ramp(slew)
     assert session["crossings"][point.probes[0].key] == pytest.approx(10e-12 + ramp / 2, rel=1e-6, abs=0)
     assert session["crossings"][point.probes[1].key] > session["crossings"][point.probes[0].key]
+
+
+def command_line(deck) -> dict[str, str]:
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return dict(re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, flags=re.M))
+
+
+def test_sessions_read_the_models_in_the_kit_compatibility_mode(extracted_folder, tmp_path):
+    # At ff_100C_1v65 the compatibility mode of the kit's spinit moves this rise by about 4 ps, so a session
+    # that lost it would stand apart from the command line given the kit's mode.
+    setup = extracted_setup(extracted_folder, CLKINV, "ff_100C_1v65")
+    arc = setup.arcs[0]
+    slew, load = 1075e-12, 0.5e-15
+    stop = window(setup, arc, "rise", slew, load)
+    point = timing_point(setup, cell_circuit(setup), arc, arc.states[0], "fall", slew, load, stop,
+                         step_for(stop, 1.0, setup.slew_ramp(slew)))
+    with Pool(1, tmp_path / "build") as pool:
+        session = pool.run([point])[0]
+    session_delay = session["crossings"][point.probes[1].key] - session["crossings"][point.probes[0].key]
+
+    (tmp_path / "kit").mkdir()
+    kit_mode = command_line(write_standalone(point, tmp_path / "kit" / "point.sp"))
+    (tmp_path / "plain").mkdir()
+    plain = tmp_path / "plain" / "point.sp"
+    plain.write_text(standalone_deck(point))
+    default_mode = command_line(plain)
+
+    def delay(printed):
+        return float(printed["x1"]) - float(printed["x0"])
+    assert session_delay == pytest.approx(delay(kit_mode), abs=0.05e-12)
+    assert session_delay == pytest.approx(61.81e-12, abs=0.1e-12)
+    assert delay(kit_mode) - delay(default_mode) > 3e-12
 
 
 def capacitance(setup, tmp_path):

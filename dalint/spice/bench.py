@@ -10,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from .models import MARK
+from .ngspice import BEHAVIOUR, SPICEINIT
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
 
@@ -203,6 +204,14 @@ def standalone_deck(point: Point) -> str:
     return render(point.circuit, point.sources, point.loads, point)
 
 
+def write_standalone(point: Point, path: Path) -> Path:
+    """The point's standalone deck, with the .spiceinit that the ngspice command line needs beside it to read
+    the models as a session does."""
+    path.write_text(standalone_deck(point))
+    (path.parent / ".spiceinit").write_text(SPICEINIT)
+    return path
+
+
 def file_digest(path: str) -> str:
     return _file_digest(path, Path(path).stat().st_mtime_ns)
 
@@ -238,7 +247,7 @@ def _cut_down(path: str, mtime: int) -> bool:
 
 
 def point_key(point: Point, version: str) -> str:
-    """Cache key: the standalone deck, the ngspice version and every file it reads.
+    """Cache key: the standalone deck, the ngspice version and compatibility mode, and every file it reads.
 
     Model and netlist paths are taken out of the deck, since their contents are hashed anyway, so that a
     copy of the project and its build finds its runs in the copied cache."""
@@ -248,6 +257,7 @@ def point_key(point: Point, version: str) -> str:
     digest = hashlib.sha256()
     digest.update(deck.encode())
     digest.update(version.encode())
+    digest.update(BEHAVIOUR.encode())
     digest.update(model_digest(point.circuit.models).encode())
     for path in (point.circuit.netlist, *point.circuit.extra_includes):
         digest.update(file_digest(path).encode())

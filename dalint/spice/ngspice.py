@@ -53,6 +53,12 @@ _STDERR_ERRORS = (
 )
 _STDOUT_ERRORS = ("solution failed",)
 
+# The kit's own spinit (libs.tech/ngspice) sets HSPICE compatibility for its model cards, and every run
+# must read them the same way. Without it the ss and ff sections give other devices (clkinv_8 at
+# ff_100C_1v65, 1075 ps and 0.5 fF, rises in 57.93 ps instead of 61.81 ps), while tt reads the same.
+BEHAVIOUR = "hsa"
+SPICEINIT = f"set ngbehavior={BEHAVIOUR}\n"
+
 _SCALE = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
     "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
@@ -164,6 +170,7 @@ class NgSpice:
             raise SpiceError(f"ngSpice_Init returned {status}", banner)
 
         self.command("set num_threads=1")
+        self.command(f"set ngbehavior={BEHAVIOUR}")
 
     def _declare(self):
         lib = self._lib
