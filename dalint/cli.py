@@ -10,6 +10,7 @@ from pathlib import Path
 from .arcs import FunctionError
 from .findings import FindingsError
 from .checks.gate import GateError
+from .checks.pending import PendingError, read_rows, verdict
 from .kit import KitError, corner_list, full_name
 from .liberty.header import HeaderError
 from .liberty.parse import LibertyError
@@ -57,6 +58,8 @@ def command(argv: list[str] | None = None) -> int:
     qa.add_argument("--misses", type=Path, help="write the arcs left out, one pending row each, to FOLDER/CORNER")
     qa.add_argument("--cached-only", action="store_true", help="stop if a point is not in the build's cache")
     qa.add_argument("--no-chains", action="store_true", help="leave out the timed chains")
+    qa.add_argument("--pending", type=Path, default=Path("signoff/pending"),
+                    help="the list of open items that the verdict reads")
 
     check = commands.add_parser("check", help="gate the written library again from its unseen record")
     check.add_argument("--corner", default=DEFAULT_CORNER)
@@ -120,6 +123,11 @@ def command(argv: list[str] | None = None) -> int:
 
 def characterise_corners(args) -> int:
     try:
+        rows = read_rows(args.pending)
+    except PendingError as error:
+        print(f"dalint: {error}", file=sys.stderr)
+        return STOPPED
+    try:
         corners = corner_list(args.corner or [DEFAULT_CORNER])
         runs = run_qa(args.cells, corners, args.build, args.jobs, args.limits, args.config,
                       cached_only=args.cached_only, chains=not args.no_chains)
@@ -139,7 +147,30 @@ def characterise_corners(args) -> int:
             print(f"{run.corner} check fails: {row}")
         print(f"{run.corner} stage times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in run.stages))
     print("stage times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in runs.stages))
-    return MISSED if runs.failed else PASSED
+
+    word, lines = verdict(run_failures(runs), rows)
+    for line in lines[:-1]:
+        print(line)
+    summary = lines[-1] if word != "PASS" else "every check passed"
+    print(f"QA {word}: {summary} ({len(args.cells)} cells at {', '.join(corners)})")
+    return MISSED if word == "FAIL" else PASSED
+
+
+def run_failures(runs) -> list[tuple[str, str, bool]]:
+    """Every arc or cell left out and every failed check of a run, with the key that may list it."""
+    failures = []
+    for run in runs.corners:
+        missed = set()
+        for row in run.misses:
+            key = row.split()[0]
+            missed.add(key)
+            failures.append((key, f"{run.corner} miss: {row}", False))
+        for failure in run.written_failures + run.check_failures:
+            # a cell left out for its power carries its miss row already
+            if failure.key in missed and not failure.gate:
+                continue
+            failures.append((failure.key, f"{run.corner} {failure.text}", failure.gate))
+    return failures
 
 
 def sign_off_corners(args) -> int:

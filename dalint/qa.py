@@ -64,14 +64,25 @@ class Runs:
         return any(run.written_failures or run.check_failures for run in self.corners)
 
 
+@dataclass(frozen=True)
+class Failure:
+    """A failed check under the signoff/pending key that may list it. A gate's miss is never listed."""
+    key: str
+    text: str
+    gate: bool = False
+
+    def __str__(self) -> str:
+        return self.text
+
+
 @dataclass
 class Run:
     corner: str
     build: Path
     stages: list[tuple[str, float]] = field(default_factory=list)
     misses: list[str] = field(default_factory=list)
-    written_failures: list[str] = field(default_factory=list)
-    check_failures: list[str] = field(default_factory=list)
+    written_failures: list[Failure] = field(default_factory=list)
+    check_failures: list[Failure] = field(default_factory=list)
     figures: dict = field(default_factory=dict)
 
     def stage(self, name: str, started: float) -> None:
@@ -231,7 +242,8 @@ def record_run(state: RunState, chains: bool) -> None:
     """qa.json ends with what the run left out and what failed, which the corners summary reads."""
     run = state.run
     state.report.update(written=[result.name for result in state.results], left_out=run.misses,
-                        written_failures=run.written_failures, check_failures=run.check_failures,
+                        written_failures=list(map(str, run.written_failures)),
+                        check_failures=list(map(str, run.check_failures)),
                         chains=state.report.get("chains", []) if chains else None)
     write_whole(state.reports / "qa.json", json.dumps(state.report, indent=1))
 
@@ -306,7 +318,8 @@ def corner_units(state: RunState, chains: bool) -> CornerUnits:
             try:
                 state.plans.append((setup, ring_chain(setup.cell)))
             except ChainError as error:
-                state.run.check_failures.append(f"chain {setup.cell.name}: {error}")
+                state.run.check_failures.append(Failure(f"gate:chain:{setup.cell.name}",
+                                                        f"chain {setup.cell.name}: {error}", gate=True))
     units = CornerUnits(calibration_unit, [cell_unit(setup, shared) for setup in setups],
                         [chain_unit(setup, chain) for setup, chain in state.plans],
                         [balance_unit(setup) for setup in setups])
@@ -372,8 +385,9 @@ def compose(state: RunState) -> None:
         results.append(result)
         power_misses = compose_power(setup, result, gather(result, jobs_done))
         if power_misses:
-            run.check_failures += [f"power {setup.cell.name}: {miss}" for miss in power_misses]
-            run.misses.append(f"cell:{setup.cell.name}/{corner_name}/power  {'; '.join(power_misses)}"[:900])
+            key = f"cell:{setup.cell.name}/{corner_name}/power"
+            run.check_failures += [Failure(key, f"power {setup.cell.name}: {miss}") for miss in power_misses]
+            run.misses.append(f"{key}  {'; '.join(power_misses)}"[:900])
 
     for setup, result in zip(state.setups, results):
         cell = setup.cell
@@ -422,7 +436,8 @@ def write(state: RunState, library_name: str | None) -> None:
 
 def check(state: RunState) -> None:
     state.library = read_written(state.library_path, state.corner)
-    state.run.written_failures += check_read_back(state.library, state.written)
+    state.run.written_failures += [Failure(f"gate:written:{state.run.corner}", text, gate=True)
+                                   for text in check_read_back(state.library, state.written)]
     check_timing(state)
     check_pin_capacitance(state)
     check_energy(state)
@@ -434,7 +449,8 @@ def check_timing(state: RunState) -> None:
     for row in check_written(state.library, state.records, state.limits, state.header):
         if not row["passed"]:
             when = f" when {row['when']}" if row["when"] else ""
-            state.run.written_failures.append(f"{row['cell']} {row['table']}{when}: {row['worst']}")
+            state.run.written_failures.append(Failure(f"gate:written:{row['cell']}/{state.run.corner}",
+                                                      f"{row['cell']} {row['table']}{when}: {row['worst']}", gate=True))
 
 
 def check_pin_capacitance(state: RunState) -> None:
@@ -445,22 +461,26 @@ def check_pin_capacitance(state: RunState) -> None:
             written_ff={edge: value * 1e15 for edge, value in row["written"].items()},
             ideal_ramp_ff={edge: value * 1e15 for edge, value in row["second"].items()})
         if not row["passed"]:
-            state.run.check_failures.append(
+            state.run.check_failures.append(Failure(
+                f"check:capacitance:{row['cell']}/{state.run.corner}/{row['pin']}",
                 f"{row['cell']} {row['pin']} capacitance: written "
                 + ", ".join(f"{edge} {row['written'][edge] * 1e15:.2f} fF against {row['second'][edge] * 1e15:.2f} fF"
                             for edge in ("rise", "fall"))
-                + f" from an ideal ramp (bound {100 * SECOND_SIMULATION_BOUND:.0f} %)")
+                + f" from an ideal ramp (bound {100 * SECOND_SIMULATION_BOUND:.0f} %)"))
 
 
 def check_energy(state: RunState) -> None:
     for row in check_power_written(state.library, state.power_records, state.header):
         if row["reason"]:
-            state.run.written_failures.append(f"{row['cell']} {row['group']} {row['edge']} energy: {row['reason']}")
+            state.run.written_failures.append(Failure(
+                f"gate:written:{row['cell']}/{state.run.corner}",
+                f"{row['cell']} {row['group']} {row['edge']} energy: {row['reason']}", gate=True))
         elif not row["passed"]:
             worst = row["worst"]
-            state.run.written_failures.append(
+            state.run.written_failures.append(Failure(
+                f"gate:written:{row['cell']}/{state.run.corner}",
                 f"{row['cell']} {row['group']} {row['edge']} energy: {worst['error_fj']:+.3f} fJ "
-                f"({worst['error_pct']:+.2f} %) at slew {worst['slew'] * 1e12:.1f} ps")
+                f"({worst['error_pct']:+.2f} %) at slew {worst['slew'] * 1e12:.1f} ps", gate=True))
 
 
 def check_load_slopes(state: RunState) -> None:
@@ -470,10 +490,11 @@ def check_load_slopes(state: RunState) -> None:
         slope = load_slope(state.library, setup.cell.name, state.header)
         state.report["cells"][setup.cell.name]["load_slope"] = slope
         if not slope["passed"]:
-            state.run.check_failures.append(
+            state.run.check_failures.append(Failure(
+                f"check:load-slope:{setup.cell.name}/{state.run.corner}",
                 f"{setup.cell.name} load slope: internal {slope['edge']} energy of {slope['pin']} grows "
                 f"{slope['slope_fj_per_ff']:.3f} fJ/fF, not below half of VDD^2 "
-                f"(VDD^2 is {slope['vdd_squared_fj_per_ff']:.3f} fJ/fF)")
+                f"(VDD^2 is {slope['vdd_squared_fj_per_ff']:.3f} fJ/fF)"))
 
 
 def check_cell_leakage(state: RunState) -> None:
@@ -483,7 +504,9 @@ def check_cell_leakage(state: RunState) -> None:
     for checked in leakage_check.check_leakage(state.library, settled, state.header):
         state.report["cells"][checked["cell"]]["leakage_check"] = [leakage_check.report_row(row)
                                                                    for row in checked["rows"]]
-        state.run.check_failures += [leakage_check.failure_text(row) for row in checked["rows"] if not row["passed"]]
+        state.run.check_failures += [Failure(f"check:leakage:{checked['cell']}/{state.run.corner}",
+                                             leakage_check.failure_text(row))
+                                     for row in checked["rows"] if not row["passed"]]
 
 
 # energy balance, findings and chains
@@ -496,7 +519,8 @@ def balance(state: RunState) -> None:
         state.report["cells"][setup.cell.name]["energy_balance"] = row
         say(f"{state.run.corner} {balance_line(row)}")
         if not row["passed"]:
-            state.run.check_failures.append(f"{setup.cell.name} energy balance: " + balance_failure(row))
+            state.run.check_failures.append(Failure(f"check:energy-balance:{setup.cell.name}/{state.run.corner}",
+                                                    f"{setup.cell.name} energy balance: " + balance_failure(row)))
 
 
 def balance_failure(row: dict) -> str:
@@ -512,7 +536,8 @@ def findings(state: RunState) -> None:
                f"--corner {state.run.corner}` at commit {findings_commit()}")
     found, checked = write_report(state.names, state.corner, state.liberty, state.library, state.reports,
                                   state.limits, made_by)
-    state.run.check_failures += [second_failure(row) for row in checked if not row["passed"]]
+    state.run.check_failures += [Failure(f"check:second-source:{row['cell']}/{state.run.corner}", second_failure(row))
+                                 for row in checked if not row["passed"]]
     compared = sum(row.compared for cell in found for row in cell.rows)
     say(f"findings: {compared} shipped entries compared, in {state.reports / 'findings.md'}")
 
@@ -531,7 +556,19 @@ def time_written_chains(state: RunState) -> None:
                 chain=verdict["chain"], passed=verdict["passed"],
                 worst_pct=None if worst is None else 100 * worst["error"], bound_pct=100 * verdict["bound"]))
             if not verdict["passed"]:
-                state.run.check_failures.append(failure_text(verdict))
+                state.run.check_failures += chain_failures(verdict)
+
+
+def chain_failures(verdict: dict) -> list[Failure]:
+    """A path delay past its bound, or one that cannot be judged, is a miss of the timed-path gate; an SDF
+    round trip that changes a path is a check of its own."""
+    cell, text = verdict["cell"], failure_text(verdict)
+    failures = []
+    if any(not row["passed"] for row in verdict["rows"]) or not verdict["rows"]:
+        failures.append(Failure(f"gate:chain:{cell}", text, gate=True))
+    if verdict["sdf_problems"]:
+        failures.append(Failure(f"check:sdf-round-trip:{cell}", text))
+    return failures or [Failure(f"gate:chain:{cell}", text, gate=True)]
 
 
 def arc_of(table_name: str) -> str:

@@ -1,7 +1,10 @@
 import pytest
 
 from dalint.cli import main
-from dalint.qa import QaError, read_limits, run_qa
+from pathlib import Path
+
+from dalint.checks.pending import verdict
+from dalint.qa import Failure, QaError, read_limits, run_qa
 
 
 def test_unknown_corner_stops_with_a_message(tmp_path, capsys):
@@ -46,3 +49,71 @@ def test_run_needs_a_cell_list(tmp_path, cells, message):
     with pytest.raises(QaError, match=message):
         run_qa(cells, ["tt_025C_1v80"], tmp_path, 1, tmp_path / "limits.toml", tmp_path / "config.toml")
     assert list(tmp_path.iterdir()) == []
+
+
+# the verdict line of dalint qa
+
+def fake_runs(misses=(), checks=(), written=()):
+    from dalint.qa import Run, Runs
+    run = Run("tt_025C_1v80", Path("build"), misses=list(misses), check_failures=list(checks),
+              written_failures=list(written))
+    return Runs(Path("build"), corners=[run])
+
+
+SDF = Failure("check:sdf-round-trip:sky130_fd_sc_hd__a2bb2oi_1", "chain a2bb2oi_1: SDF round trip fails")
+CHAIN = Failure("gate:chain:sky130_fd_sc_hd__a2bb2oi_1", "chain a2bb2oi_1: OpenSTA +12.0 % (MISSES 10 %)", gate=True)
+LEFT_OUT = "arc:sky130_fd_sc_hd__clkinv_8/tt_025C_1v80/Y/A/negative_unate  input rise: unseen delay error +6.00 %"
+
+
+def verdict_of(monkeypatch, tmp_path, capsys, runs, pending: str):
+    path = tmp_path / "pending"
+    path.write_text(pending)
+    monkeypatch.setattr("dalint.cli.run_qa", lambda *args, **kwargs: runs)
+    code = main(["qa", "clkinv_8", "--build", str(tmp_path / "build"), "--pending", str(path)])
+    return code, capsys.readouterr().out.splitlines()
+
+
+def test_a_run_with_no_failure_passes(monkeypatch, tmp_path, capsys):
+    code, lines = verdict_of(monkeypatch, tmp_path, capsys, fake_runs(), "")
+    assert code == 0 and lines[-1].startswith("QA PASS")
+
+
+def test_a_listed_failure_is_open(monkeypatch, tmp_path, capsys):
+    pending = f"{SDF.key}  the round trip reads 40 fs off\n{LEFT_OUT.split()[0]}  unseen miss\n"
+    code, lines = verdict_of(monkeypatch, tmp_path, capsys, fake_runs(misses=[LEFT_OUT], checks=[SDF]), pending)
+    assert code == 0 and lines[-1].startswith("QA OPEN: 2 failures, each listed")
+    assert f"  listed: {SDF.key}  the round trip reads 40 fs off" in lines
+
+
+@pytest.mark.parametrize("listed", [True, False])
+def test_an_unlisted_failure_fails(monkeypatch, tmp_path, capsys, listed):
+    # one of two failures listed, in either order of the two
+    pending = f"{SDF.key}  the round trip\n" if listed else f"{LEFT_OUT.split()[0]}  unseen miss\n"
+    code, lines = verdict_of(monkeypatch, tmp_path, capsys, fake_runs(misses=[LEFT_OUT], checks=[SDF]), pending)
+    assert code == 1 and lines[-1].startswith("QA FAIL: 2 failures, 1 not listed")
+
+
+def test_a_listed_gate_miss_fails(monkeypatch, tmp_path, capsys):
+    # signoff/pending cannot hold a gate's key at all, and a row under another kind does not list it
+    pending = f"check:chain:sky130_fd_sc_hd__a2bb2oi_1  listed\n"
+    code, lines = verdict_of(monkeypatch, tmp_path, capsys, fake_runs(checks=[CHAIN]), pending)
+    assert code == 1 and lines[-1].startswith("QA FAIL: 1 failures, 1 gate misses")
+    word, lines = verdict([(CHAIN.key, CHAIN.text, True)], {CHAIN.key: "listed"})
+    assert word == "FAIL" and "a gate's miss" in lines[0]
+
+
+def test_a_cell_left_out_for_power_is_one_failure(monkeypatch, tmp_path, capsys):
+    key = "cell:sky130_fd_sc_hd__clkinv_8/tt_025C_1v80/power"
+    runs = fake_runs(misses=[f"{key}  Y/A energy"], checks=[Failure(key, "power clkinv_8: Y/A energy")])
+    code, lines = verdict_of(monkeypatch, tmp_path, capsys, runs, f"{key}  listed\n")
+    assert code == 0 and lines[-1].startswith("QA OPEN: 1 failures")
+
+
+@pytest.mark.parametrize("text", [None, "spec:x\n", "nokind:x  reason\n"])
+def test_a_missing_or_garbled_pending_list_stops_before_the_run(monkeypatch, tmp_path, capsys, text):
+    path = tmp_path / "pending"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr("dalint.cli.run_qa", lambda *args, **kwargs: pytest.fail("the run started"))
+    assert main(["qa", "clkinv_8", "--build", str(tmp_path / "build"), "--pending", str(path)]) == 2
+    assert str(path) in capsys.readouterr().err

@@ -131,6 +131,31 @@ def compare(pending: dict[str, str], misses: dict[str, str], corner: str, cells:
     return problems
 
 
+def verdict(failures, rows: dict[str, str]) -> tuple[str, list[str]]:
+    """PASS with no failure; OPEN when each failure stands in signoff/pending under its key; FAIL when any
+    does not, or is the miss of a gate, which the list may never hold.
+
+    `failures` are (key, text, gate) triples; one key may carry several texts."""
+    lines = []
+    unlisted = gates = 0
+    for key, text, gate in failures:
+        if gate:
+            gates += 1
+            lines.append(f"FAIL {text}\n  a gate's miss, which signoff/pending may not list ({key})")
+        elif key in rows:
+            lines.append(f"open {text}\n  listed: {key}  {rows[key]}")
+        else:
+            unlisted += 1
+            lines.append(f"FAIL {text}\n  not in signoff/pending: {key}")
+    count = len(failures)
+    if not count:
+        return "PASS", lines
+    if unlisted or gates:
+        parts = [f"{number} {what}" for number, what in ((gates, "gate misses"), (unlisted, "not listed")) if number]
+        return "FAIL", lines + [f"{count} failures, {', '.join(parts)}"]
+    return "OPEN", lines + [f"{count} failures, each listed in signoff/pending"]
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 2:
         print("usage: python -m dalint.checks.pending PENDING MISSES", file=sys.stderr)

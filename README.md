@@ -40,9 +40,9 @@ Every input is checked before the first simulation, and a fault stops the run wi
 
 Arcs come from each output's `function`. For every input we find the side vectors in which the output follows it. A binate input (such as any input of `xnor3_1`) gets one timing group per sense. At each table point the group holds the slowest of its sensitizing states, and the slew table holds the slew of that same state.
 
-Each session process owns one libngspice instance, one run folder and one loaded circuit for its whole life, and sets each point with `alter`. Further sessions of a circuit are forked from the loaded one, so a circuit loads the models once. The models are the kit's section for the corner cut down to the transistor subcircuits that the netlists use (`build/models/`), copied verbatim with the section's parameters and global models, which loads in well under a second instead of about 10 s and simulates to the same bits (`tests/test_models.py`, at tt, ss and ff). A run ends by printing its points simulated, cache hits, sessions, model loads and efficiency. A point is accepted only when ngspice reports no error, reaches the stop time, every trip point exists and the outputs settle within 1 % of their rail (the window doubles up to three times otherwise). Every point is also rendered as a standalone deck, whose SHA-256 with the ngspice version and the model and netlist hashes keys a sqlite cache of raw crossings and charges (`build/cache/sim.sqlite`).
+Each session process owns one libngspice instance, one run folder and one loaded circuit for its whole life, and sets each point with `alter`. It reads the models in the compatibility mode of the kit's own ngspice start-up file (`ngbehavior=hsa`), without which the ss and ff sections simulate other devices. Further sessions of a circuit are forked from the loaded one, so a circuit loads the models once. The models are the kit's section for the corner cut down to the transistor subcircuits that the netlists use (`build/models/`), copied verbatim with the section's parameters and global models, which loads in well under a second instead of about 10 s and simulates to the same bits (`tests/test_models.py`, at tt, ss and ff). A run ends by printing its points simulated, cache hits, sessions, model loads and efficiency. A point is accepted only when ngspice reports no error, reaches the stop time, every trip point exists and the outputs settle within 1 % of their rail (the window doubles up to three times otherwise). Every point is also rendered as a standalone deck, whose SHA-256 with the ngspice version and the model and netlist hashes keys a sqlite cache of raw crossings and charges (`build/cache/sim.sqlite`).
 
-Tables start on the kit's index. The centres of the diagonal cells and of every cell in the last interval of each axis are simulated too, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and two grid points a table (the first and the middle) are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. Every state's own group is refined and gated in the same way. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
+Tables start on the kit's index. The centres of the diagonal cells and of every cell in the first and the last interval of each axis are simulated too, with the middle of every slew interval on the first load index, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). A table that reaches either limit with a check point still over the whole bound is a miss, and its arc is left out. The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and two grid points a table (the first and the middle) are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. Every state's own group is refined and gated in the same way. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
 
 Energy comes from the toggle bench, in which one input rises, falls, rises and falls in one side state and the second pair is written, so that every written edge follows the opposite edge of the same pin (see `doc/power.rst`). Output internal energy is the supply energy of `VPWR` and `VPB` less the charge the supply put on rising loads, the input pin's own groups that hold and the leakage over the window. It is written as one `internal_power` group per sensitizing state on the grid of the timing table of the same edge. Hidden energy is written per holding state on the input pin, by slew alone. Every energy table is gated at four unseen points within 5 % or 0.5 fJ, runs the same step test (0.5 % or 0.05 fJ), and is gated again from the written file. The load slope of each cell's first output rise table must stay below half of VDD^2, which a table that kept C_L VDD^2 cannot. A cell whose power misses is left out of the library.
 
@@ -66,6 +66,10 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 | `bench/ci_sample.py [--jobs N]` | the CI sample from an empty cache, with the run figures (a benchmark, not a test) |
 | `bench/side_by_side.py BEFORE [AFTER] [--jobs N]` | the CI sample of two commits from an empty cache at the same time, each pinned to N cores of its own, with both sets of run figures in one table (a benchmark, not a test) |
 
+## The verdict of dalint qa
+
+`dalint qa` ends with one line in signoff's terms. `QA PASS` means that every gate and check passed and nothing was left out. `QA OPEN` (exit 0) means that something failed or was left out, and every such item stands in `signoff/pending` under its key; each is printed above the line with its row. `QA FAIL` (exit 1) means that an item has no row, or that a gate missed. A gate's miss is never open, because an accuracy gate (the written file read back against the unseen points, a timed chain against ngspice) may not stand on that list. The keys are those of `signoff/pending`: `arc:CELL/CORNER/ARC` and `cell:CELL/CORNER/power` for what was left out, and `check:KIND:CELL/CORNER` for a check (`energy-balance`, `capacitance`, `leakage`, `load-slope`, `second-source`), or `check:sdf-round-trip:CELL` for a chain's SDF round trip.
+
 ## Exit codes
 
 Every command tells a finding from a fault of its input and from a fault of dalint itself.
@@ -73,7 +77,7 @@ Every command tells a finding from a fault of its input and from a fault of dali
 | code | meaning |
 |---|---|
 | 0 | every gate and check passed |
-| 1 | a gate or check missed; the lines starting `miss:`, `MISS`, `written library misses:` or `check fails:` say which |
+| 1 | a gate or check missed; the lines starting `miss:`, `MISS`, `written library misses:` or `check fails:` say which, and for `dalint qa` the last line is `QA FAIL` |
 | 2 | stopped on bad input or a missing tool, with one line naming the file and what is wrong |
 | 3 | dalint crashed; the traceback is printed above `dalint: internal error`, and the run judged nothing |
 
