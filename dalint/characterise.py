@@ -1,77 +1,19 @@
-"""Results of one cell at one corner, and the jobs that gather its benches into rounds."""
+"""The jobs of one cell at one corner, and the cell's results composed from what they return."""
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field
-
-import numpy as np
-
 from . import arcs as arcs_module
-from .arcs import Arc, State
 from .cell import Setup, sensitizing_states
 from .measure.capacitance import (calibration_curves, calibration_points, capacitance_points, capacitance_values,
                                   charge_points, charge_values)
 from .measure.leakage import leakage_points, leakage_power, settled_leakage_points, settled_leakage_power
+from .grid import EnergyOutcome
+from .measure.energy import energy_gate, internal_groups
+from .measure.hidden import hidden_groups
+from .results import CellResult, GateResult, Table, doubled_runs
 from .spice.bench import Point
 
-
-@dataclass
-class Table:
-    arc: Arc
-    input_edge: str
-    index_1: np.ndarray
-    index_2: np.ndarray
-    delay: np.ndarray
-    slew: np.ndarray
-    state: np.ndarray
-    step: float
-    state_delay: np.ndarray | None = None
-    state_slew: np.ndarray | None = None
-
-    @property
-    def output_edge(self) -> str:
-        return self.arc.output_edge(self.input_edge)
-
-    @property
-    def name(self) -> str:
-        return f"{self.arc.output}/{self.arc.related_pin}/{self.arc.sense}/{self.input_edge}"
-
-
-@dataclass
-class GateResult:
-    points: list[dict]
-    worst: dict | None
-    passed: bool
-    unseen: list[dict] = field(default_factory=list)
-    when: str | None = None
-
-
-@dataclass
-class CellResult:
-    name: str
-    corner: str
-    tables: list[Table] = field(default_factory=list)
-    gates: dict[str, GateResult] = field(default_factory=dict)
-    state_gates: dict[str, list[GateResult]] = field(default_factory=dict)
-    failed: dict[str, str] = field(default_factory=dict)
-    capacitance: dict[str, dict[str, float]] = field(default_factory=dict)
-    capacitance_state: dict[str, dict[str, State]] = field(default_factory=dict)
-    delay_matching: dict[str, dict[str, float]] = field(default_factory=dict)
-    second_capacitance: list[dict] = field(default_factory=list)
-    leakage: list[tuple[State, float]] = field(default_factory=list)
-    settled_leakage: list[tuple[State, float]] = field(default_factory=list)
-    step_tests: list[dict] = field(default_factory=list)
-    refined: dict[str, dict] = field(default_factory=dict)
-    refinement: dict[str, dict] = field(default_factory=dict)
-    doublings: list[dict] = field(default_factory=list)
-    problems: list[str] = field(default_factory=list)
-    power: list = field(default_factory=list)
-
-
-def doubled_runs(bench: str, labels: list[dict], results: list[dict]) -> list[dict]:
-    """The runs whose window the convergence check had to double, each with its label and count."""
-    return [dict(bench=bench, **label, doublings=result["doublings"])
-            for label, result in zip(labels, results, strict=True) if result.get("doublings")]
+__all__ = ["CellResult", "GateResult", "Table", "calibration", "cell_job", "compose_power", "gather"]
 
 
 class Requests:
@@ -123,8 +65,10 @@ def cell_job(setup: Setup, shared: dict):
     settled_handle = requests.ask(settled)
     requests.take((yield requests.points()))
 
-    capacitance_values(setup, capacitance, {key: requests[handle] for key, handle in capacitance_handles.items()},
-                       shared["curves"], result)
+    pins = capacitance_values(setup, capacitance,
+                              {key: requests[handle] for key, handle in capacitance_handles.items()}, shared["curves"])
+    result.capacitance, result.capacitance_state = pins.charge, pins.state
+    result.delay_matching, result.problems = pins.delay_matching, result.problems + pins.problems
     states = {pin: sensitizing_states(setup, pin) for pin in setup.cell.inputs}
     for (pin, pin_edge), handle in capacitance_handles.items():
         result.doublings += doubled_runs("capacitance", [dict(pin=pin, edge=pin_edge, when=state.when)
@@ -143,3 +87,101 @@ def cell_job(setup: Setup, shared: dict):
     result.settled_leakage = [(vector, settled_leakage_power(setup, vector, run))
                               for vector, run in zip(vectors, requests[settled_handle])]
     return result
+
+
+# composing a cell
+
+def gather(result, jobs_done) -> list[EnergyOutcome]:
+    """Fold the step tests and timing tables of a cell's jobs into its result; the energy outcomes are handed back."""
+    energies = []
+    for done in jobs_done:
+        tables = done if isinstance(done, list) else [done]
+        for outcome in tables:
+            result.step_tests += outcome.step_tests
+            if isinstance(outcome, EnergyOutcome):
+                result.doublings += outcome.doublings
+                energies.append(outcome)
+                continue
+            result.refined[outcome.name] = outcome.added
+            result.refinement[outcome.name] = dict(outcome.refinement, added=outcome.added)
+            if outcome.table is not None:
+                result.tables.append(outcome.table)
+                result.gates[outcome.name] = outcome.gate
+                result.state_gates[outcome.name] = outcome.state_gates
+            if outcome.failed:
+                result.failed[outcome.name] = outcome.failed
+    return energies
+
+
+def compose_power(setup, result, energies) -> list[str]:
+    """Hidden groups first, since the output groups take off the input share; then the unseen gate."""
+    misses = []
+    leakage = dict(result.leakage)
+    hidden = []
+    for outcome in energies:
+        if outcome.arc is None:
+            if outcome.failed:
+                misses.append(f"{outcome.name}: {outcome.failed}")
+            else:
+                hidden += hidden_groups(setup, outcome, leakage)
+    result.power = list(hidden)
+    for outcome in energies:
+        if outcome.arc is None or outcome.without_timing:
+            continue
+        if outcome.failed:
+            misses.append(f"{outcome.name}: {outcome.failed}")
+        else:
+            result.power += internal_groups(setup, outcome, leakage, hidden)
+    for group in result.power:
+        gate = group.gate = energy_gate(group)
+        if not gate["passed"]:
+            worst = gate["worst"]
+            misses.append(f"{group.name} {worst['edge']} energy {worst['error_fj']:+.3f} fJ "
+                          f"({worst['error_pct']:+.2f} %) at slew {worst['slew'] * 1e12:.1f} ps"
+                          + (f", load {worst['load'] * 1e15:.2f} fF" if worst["load"] is not None else ""))
+
+    # With every arc left out for timing there is no output energy, and the load-slope check would stop
+    # the run on a cell that should only be left out.
+    if not misses and all(group.related_pin is None for group in result.power):
+        misses.append("no output energy to write, as every arc is left out for timing")
+    return misses
+
+
+def arc_of(table_name: str) -> str:
+    """output/related_pin/sense of a table name that ends in its input edge."""
+    return table_name.rsplit("/", 1)[0]
+
+
+def arcs_left_out(failed: dict[str, str]) -> dict[str, list[str]]:
+    """A timing group is written whole or not at all, so one failed edge leaves out its arc."""
+    left_out: dict[str, list[str]] = {}
+    for table_name, reason in sorted(failed.items()):
+        edge = table_name.rsplit("/", 1)[1]
+        left_out.setdefault(arc_of(table_name), []).append(f"input {edge}: {reason}")
+    return left_out
+
+
+def cell_report(result) -> dict:
+    return dict(
+        tables={table.name: dict(worst=result.gates[table.name].worst, step=table.step,
+                                 states={gate.when: gate.worst for gate in result.state_gates[table.name]})
+                for table in result.tables},
+        failed=result.failed,
+        capacitance_ff={pin: {edge: value * 1e15 for edge, value in edges.items()}
+                        for pin, edges in result.capacitance.items()},
+        capacitance_state={pin: {edge: state.when for edge, state in edges.items()}
+                           for pin, edges in result.capacitance_state.items()},
+        delay_matching_ff={pin: {edge: value * 1e15 for edge, value in edges.items()}
+                           for pin, edges in result.delay_matching.items()},
+        leakage_pw={state.when: power * 1e12 for state, power in result.leakage},
+        power={group.name: dict(worst=gate["worst"], passed=gate["passed"],
+                                first_toggle_excess_fj={edge: value * 1e15 for edge, value in group.excess.items()},
+                                joint=list(group.joint))
+               for group, gate in ((group, group.gate) for group in result.power)},
+        step_tests=result.step_tests,
+        refined={name: {axis: [value for value in values] for axis, values in added.items()}
+                 for name, added in result.refined.items() if added["index_1"] or added["index_2"]},
+        refinement=result.refinement,
+        window_doublings=result.doublings,
+        problems=result.problems,
+    )

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .cell import kit_index
-from .characterise import GateResult, Table, doubled_runs
+from .results import GateResult, Table, doubled_runs
 from .measure import MeasureError
 from .measure.energy import toggle_at, toggle_raw
 from .measure.interp import bilinear

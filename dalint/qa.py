@@ -11,14 +11,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arcs as arcs_module
+from .unseen import unseen_energies, unseen_tables
 from .chain import ChainError, chain_unit, failure_text, ring_chain, time_chains
 from .cell import (DRIVER, Limits, Setup, bench_ports, cell_circuit, check_kit_cell, driver_circuit, driver_ports,
                    kit_index)
-from .characterise import calibration, cell_job
+from .characterise import arc_of, arcs_left_out, calibration, cell_job, cell_report, compose_power, gather
 from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
 from .report import commit as findings_commit, write_report
-from .grid import EnergyOutcome, arc_job, hidden_job
+from .grid import arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
 from .checks.findings import failure_text as second_failure
 from .checks.gate import check_written
@@ -29,8 +30,6 @@ from .liberty.header import Header, read_header
 from .liberty.library import WrittenLibrary, read_written
 from .liberty.read import read_cell
 from .liberty.write import power_templates_of, templates_of, write_fragment, write_library, write_whole
-from .measure.energy import energy_gate, internal_groups
-from .measure.hidden import hidden_groups
 from .netlist import extracted
 from .spice.models import device_library, devices_of
 from .spice.pool import Pool, Unit, figures_line, group_line
@@ -356,26 +355,6 @@ def characterise(states: list[RunState], jobs: int, cached_only: bool, chains: b
 
 # results
 
-def gather(result, jobs_done) -> list[EnergyOutcome]:
-    """Fold the step tests and timing tables of a cell's jobs into its result; the energy outcomes are handed back."""
-    energies = []
-    for done in jobs_done:
-        tables = done if isinstance(done, list) else [done]
-        for outcome in tables:
-            result.step_tests += outcome.step_tests
-            if isinstance(outcome, EnergyOutcome):
-                result.doublings += outcome.doublings
-                energies.append(outcome)
-                continue
-            result.refined[outcome.name] = outcome.added
-            result.refinement[outcome.name] = dict(outcome.refinement, added=outcome.added)
-            if outcome.table is not None:
-                result.tables.append(outcome.table)
-                result.gates[outcome.name] = outcome.gate
-                result.state_gates[outcome.name] = outcome.state_gates
-            if outcome.failed:
-                result.failed[outcome.name] = outcome.failed
-    return energies
 
 
 def compose(state: RunState) -> None:
@@ -404,19 +383,6 @@ def compose(state: RunState) -> None:
         state.fragments.append(path)
         state.records += unseen_tables(cell, result)
         state.power_records += unseen_energies(cell, result)
-
-
-def unseen_tables(cell, result) -> list[dict]:
-    return [dict(cell=cell.name, table=table.name, when=gate.when, output=table.arc.output,
-                 related_pin=table.arc.related_pin, sense=table.arc.sense, output_edge=table.output_edge,
-                 points=gate.unseen)
-            for table in result.tables for gate in [result.gates[table.name]] + result.state_gates[table.name]]
-
-
-def unseen_energies(cell, result) -> list[dict]:
-    return [dict(cell=cell.name, pin=group.pin, related_pin=group.related_pin, when=group.state.when or None,
-                 edge=edge, points=points)
-            for group in result.power for edge, points in group.unseen.items()]
 
 
 # writing and the checks of the written library
@@ -569,77 +535,3 @@ def chain_failures(verdict: dict) -> list[Failure]:
     if verdict["sdf_problems"]:
         failures.append(Failure(f"check:sdf-round-trip:{cell}", text))
     return failures or [Failure(f"gate:chain:{cell}", text, gate=True)]
-
-
-def arc_of(table_name: str) -> str:
-    """output/related_pin/sense of a table name that ends in its input edge."""
-    return table_name.rsplit("/", 1)[0]
-
-
-def arcs_left_out(failed: dict[str, str]) -> dict[str, list[str]]:
-    """A timing group is written whole or not at all, so one failed edge leaves out its arc."""
-    left_out: dict[str, list[str]] = {}
-    for table_name, reason in sorted(failed.items()):
-        edge = table_name.rsplit("/", 1)[1]
-        left_out.setdefault(arc_of(table_name), []).append(f"input {edge}: {reason}")
-    return left_out
-
-
-def compose_power(setup, result, energies) -> list[str]:
-    """Hidden groups first, since the output groups take off the input share; then the unseen gate."""
-    misses = []
-    leakage = dict(result.leakage)
-    hidden = []
-    for outcome in energies:
-        if outcome.arc is None:
-            if outcome.failed:
-                misses.append(f"{outcome.name}: {outcome.failed}")
-            else:
-                hidden += hidden_groups(setup, outcome, leakage)
-    result.power = list(hidden)
-    for outcome in energies:
-        if outcome.arc is None or outcome.without_timing:
-            continue
-        if outcome.failed:
-            misses.append(f"{outcome.name}: {outcome.failed}")
-        else:
-            result.power += internal_groups(setup, outcome, leakage, hidden)
-    for group in result.power:
-        gate = group.gate = energy_gate(group)
-        if not gate["passed"]:
-            worst = gate["worst"]
-            misses.append(f"{group.name} {worst['edge']} energy {worst['error_fj']:+.3f} fJ "
-                          f"({worst['error_pct']:+.2f} %) at slew {worst['slew'] * 1e12:.1f} ps"
-                          + (f", load {worst['load'] * 1e15:.2f} fF" if worst["load"] is not None else ""))
-
-    # With every arc left out for timing there is no output energy, and the load-slope check would stop
-    # the run on a cell that should only be left out.
-    if not misses and all(group.related_pin is None for group in result.power):
-        misses.append("no output energy to write, as every arc is left out for timing")
-    return misses
-
-
-def cell_report(result) -> dict:
-    return dict(
-        tables={table.name: dict(worst=result.gates[table.name].worst, step=table.step,
-                                 states={gate.when: gate.worst for gate in result.state_gates[table.name]})
-                for table in result.tables},
-        failed=result.failed,
-        capacitance_ff={pin: {edge: value * 1e15 for edge, value in edges.items()}
-                        for pin, edges in result.capacitance.items()},
-        capacitance_state={pin: {edge: state.when for edge, state in edges.items()}
-                           for pin, edges in result.capacitance_state.items()},
-        delay_matching_ff={pin: {edge: value * 1e15 for edge, value in edges.items()}
-                           for pin, edges in result.delay_matching.items()},
-        leakage_pw={state.when: power * 1e12 for state, power in result.leakage},
-        power={group.name: dict(worst=gate["worst"], passed=gate["passed"],
-                                first_toggle_excess_fj={edge: value * 1e15 for edge, value in group.excess.items()},
-                                joint=list(group.joint))
-               for group, gate in ((group, group.gate) for group in result.power)},
-        step_tests=result.step_tests,
-        refined={name: {axis: [value for value in values] for axis, values in added.items()}
-                 for name, added in result.refined.items() if added["index_1"] or added["index_2"]},
-        refinement=result.refinement,
-        window_doublings=result.doublings,
-        problems=result.problems,
-    )

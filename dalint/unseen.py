@@ -7,7 +7,7 @@ import zlib
 import numpy as np
 
 from .cell import Limits
-from .characterise import GateResult
+from .results import GateResult
 from .measure import MeasureError
 
 UNSEEN_SEED = 20240611
@@ -59,3 +59,18 @@ def judge(limits: Limits, table_delay, table_slew, draw, reference_delay, refere
     if worst is None:
         raise MeasureError("no unseen points to judge")
     return GateResult(points, worst, bool(worst["ratio"] <= 1.0))
+
+
+# records of the written file's gates
+
+def unseen_tables(cell, result) -> list[dict]:
+    return [dict(cell=cell.name, table=table.name, when=gate.when, output=table.arc.output,
+                 related_pin=table.arc.related_pin, sense=table.arc.sense, output_edge=table.output_edge,
+                 points=gate.unseen)
+            for table in result.tables for gate in [result.gates[table.name]] + result.state_gates[table.name]]
+
+
+def unseen_energies(cell, result) -> list[dict]:
+    return [dict(cell=cell.name, pin=group.pin, related_pin=group.related_pin, when=group.state.when or None,
+                 edge=edge, points=points)
+            for group in result.power for edge, points in group.unseen.items()]

@@ -179,8 +179,9 @@ def test_qa_misses_file_names_its_corner(tmp_path, monkeypatch):
 
     monkeypatch.setattr("dalint.cli.run_qa", run_qa)
     misses = tmp_path / "misses"
+    # the miss stands in no signoff/pending row, so the verdict is FAIL, and the file is written all the same
     assert main(["qa", "clkinv_8", "--corner", "tt_100C_1v80", "--build", str(tmp_path / "build"),
-                 "--misses", str(misses)]) == 0
+                 "--misses", str(misses)]) == 1
     corner, cells, rows = read_misses(misses / "tt_100C_1v80")
     assert corner == "tt_100C_1v80"
     assert cells == ["sky130_fd_sc_hd__clkinv_8"]

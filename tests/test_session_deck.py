@@ -93,7 +93,8 @@ def capacitance(setup, tmp_path):
     calibration_results = {edge: requests[handle] for edge, handle in calibration_handles.items()}
     plan_results = {key: requests[handle] for key, handle in plan_handles.items()}
     result = CellResult(setup.cell.name, setup.corner.name)
-    capacitance_values(setup, plans, plan_results, calibration_curves(calibration, calibration_results), result)
+    pins = capacitance_values(setup, plans, plan_results, calibration_curves(calibration, calibration_results))
+    result.capacitance, result.delay_matching = pins.charge, pins.delay_matching
     ideal = charge_values(setup, "A", dict(zip(ramps, requests[ramp_handle])))
     return result, {key[0]: value for key, value in ideal.items()}
 

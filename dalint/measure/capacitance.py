@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from typing import TYPE_CHECKING
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -14,9 +14,6 @@ from ..cell import (EDGE_DELAY, Setup, cell_circuit, driver_circuit, driver_edge
 from ..spice.bench import Load, Point, Source
 from . import MeasureError
 from .timing import probes, timing_point, trip_points
-
-if TYPE_CHECKING:
-    from ..characterise import CellResult
 
 CALIBRATION_LOADS = np.geomspace(0.25e-15, 64e-15, 14)
 CAPACITANCE_SLEW_INDEX = 2
@@ -158,11 +155,21 @@ def capacitance_window(setup: Setup, pin: str, pin_edge: str, state: State) -> f
     return max(EDGE_DELAY + setup.slew_ramp(slew) + CAPACITANCE_SETTLE, edge_window(setup, slew, guess))
 
 
-def capacitance_values(setup, plans, results, curves, result: CellResult) -> None:
+@dataclass
+class PinCapacitance:
+    """Per pin and edge at the pin: the written charge figure, the state that gave it, and delay matching."""
+    charge: dict[str, dict[str, float]] = field(default_factory=dict)
+    state: dict[str, dict[str, State]] = field(default_factory=dict)
+    delay_matching: dict[str, dict[str, float]] = field(default_factory=dict)
+    problems: list[str] = field(default_factory=list)
+
+
+def capacitance_values(setup, plans, results, curves) -> PinCapacitance:
     """Charge over swing per edge, largest over states, is written; delay matching is reported beside it."""
+    values = PinCapacitance()
     for (pin, pin_edge), points in plans.items():
         if not points:
-            result.problems.append(f"{pin}: no sensitizing state, capacitance not measured")
+            values.problems.append(f"{pin}: no sensitizing state, capacitance not measured")
             continue
         what = f"{setup.cell.name} {pin} {pin_edge} capacitance"
         runs = results[(pin, pin_edge)]
@@ -170,9 +177,10 @@ def capacitance_values(setup, plans, results, curves, result: CellResult) -> Non
         matched = [matched_capacitance(edge_delay(point, run, what), curves[pin_edge], what)
                    for point, run in zip(points, runs)]
         largest = int(np.argmax(charges))
-        result.capacitance.setdefault(pin, {})[pin_edge] = charges[largest]
-        result.capacitance_state.setdefault(pin, {})[pin_edge] = sensitizing_states(setup, pin)[largest]
-        result.delay_matching.setdefault(pin, {})[pin_edge] = max(matched)
+        values.charge.setdefault(pin, {})[pin_edge] = charges[largest]
+        values.state.setdefault(pin, {})[pin_edge] = sensitizing_states(setup, pin)[largest]
+        values.delay_matching.setdefault(pin, {})[pin_edge] = max(matched)
+    return values
 
 
 def charge_points(setup: Setup, pin: str) -> dict[tuple[str, State], Point]:
