@@ -528,6 +528,50 @@ def cell_findings(shipped, ours, shipped_units: Units, our_units: Units, bounds:
     return compare.found
 
 
+# the kit's bias
+
+BIAS_KINDS = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
+
+
+def signed_median(values) -> float:
+    values = list(values)
+    if not values:
+        raise FindingsError("a median of no rows")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FindingsError(f"percent error {value!r} has no place in a median")
+    values.sort()
+    middle = len(values) // 2
+    return values[middle] if len(values) % 2 else (values[middle - 1] + values[middle]) / 2
+
+
+def bias_rows(rows: list[Finding], kinds) -> list[float]:
+    """Percent errors of the timing rows that were compared with our default (slowest-state) group."""
+    return [row.error_pct for row in rows if row.kind in kinds and row.compared and row.ours_when == ("",)]
+
+
+def bias(rows: list[Finding], kinds) -> dict:
+    errors = bias_rows(rows, kinds)
+    return dict(median_pct=signed_median(errors) if errors else None, rows=len(errors))
+
+
+def cell_bias(found: CellFindings) -> dict[str, dict]:
+    return {kind: bias(found.rows, (kind,)) for kind in DELAY_TABLES}
+
+
+def corner_bias(found: list[CellFindings]) -> dict[str, dict]:
+    rows = [row for cell in found for row in cell.rows]
+    return {name: bias(rows, kinds) for name, kinds in BIAS_KINDS.items()}
+
+
+def bias_words(median_pct: float | None) -> str:
+    if median_pct is None:
+        return "no row compared"
+    if median_pct == 0:
+        return "kit and ngspice equal"
+    return f"kit {'slower' if median_pct > 0 else 'faster'} than ngspice by {abs(median_pct):.1f} %"
+
+
 def class_errors(rows: list[Finding]) -> dict[str, list[float]]:
     errors = {kind: [] for kind in CLASSES}
     for row in rows:

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import causes
-from .findings import (CLASSES, UNITS, Bounds, CellFindings, Finding, FindingsError, Units, cell_findings,
-                       class_errors, template_axes)
+from .findings import (CLASSES, UNITS, Bounds, CellFindings, Finding, FindingsError, Units, bias_words, cell_bias,
+                       cell_findings, class_errors, corner_bias, template_axes)
 from .kit import CELL_PREFIX
 
 # Fixed, symmetric percent bin edges; the two outer bins hold everything beyond 100 %.
@@ -149,6 +149,16 @@ def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindi
             lines.append(f"| {kind} | 0 | | |")
     lines.append("")
 
+    lines += ["## Kit bias", "",
+              "Each figure is the median of the signed error (kit less ours, as a percent of ours) over every "
+              "shipped point of the table kind that was compared with our default group, the slowest sensitizing "
+              "state, so rows compared with one of our `when` groups do not count.", ""]
+    for cell in found:
+        lines += [f"### {cell.cell.removeprefix(CELL_PREFIX)}", "", "| table | signed median | rows |", "|---|---|---|"]
+        for kind, entry in cell_bias(cell).items():
+            lines.append(f"| {kind} | {bias_words(entry['median_pct'])} | {entry['rows']} |")
+        lines.append("")
+
     lines += ["## Histograms", "",
               "Percent error per arc class, with fixed bins (the two outer bins hold everything beyond 100 %). "
               "Each class is drawn in `histograms/`.", "",
@@ -231,7 +241,15 @@ def draw(kind: str, counts: list[int], corner: str, path: Path) -> None:
 
 # the report of a run
 
-REPORT_FILES = ("findings.csv", "findings.md")
+def bias_record(found: list[CellFindings]) -> str:
+    """The signed medians as the corners summary reads them, for each cell and pooled over the cells."""
+    import json
+
+    record = dict(cells={cell.cell: cell_bias(cell) for cell in found}, **corner_bias(found))
+    return json.dumps(record, indent=1) + "\n"
+
+
+REPORT_FILES = ("findings.csv", "findings.md", "bias.json")
 
 
 def clear(folder: Path) -> None:
@@ -304,6 +322,7 @@ def write_report(cells: list[str], corner, shipped_path: Path, library, folder: 
                     checked, made_by)
 
     write_whole(folder / "findings.csv", csv_text(rows))
+    write_whole(folder / "bias.json", bias_record(found))
     (folder / "histograms").mkdir(parents=True, exist_ok=True)
     for kind in CLASSES:
         draw(kind, histograms[kind], corner.name, folder / "histograms" / f"{slug(kind)}.png")
