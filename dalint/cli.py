@@ -99,8 +99,10 @@ def command(argv: list[str] | None = None) -> int:
     summary.add_argument("--corner", action="append", help="as for dalint qa")
     summary.add_argument("--build", type=Path, default=Path("build"))
     summary.add_argument("--signoff", type=Path, default=Path("build/signoff/dalint_corners/report.json"))
-    summary.add_argument("--medians", type=Path, default=Path("build/corners/reference.json"),
+    summary.add_argument("--medians", type=Path, default=Path("build/corners/every_library.json"),
                          help="signoff's report of its reference check on every corner's library")
+    summary.add_argument("--arcs", type=Path, default=Path("build/corners/every_library.json"),
+                         help="signoff's report of its arcs check on every corner's library")
     summary.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     summary.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
 
@@ -149,7 +151,8 @@ def sign_off_corners(args) -> int:
 
     try:
         corners = corner_list(args.corner or [DEFAULT_CORNER])
-        left_out = left_out_corners(read_rows(args.pending))
+        rows = read_rows(args.pending)
+        left_out = left_out_corners(rows)
         if args.step == "config":
             if args.every_library:
                 left_out = {}
@@ -158,7 +161,7 @@ def sign_off_corners(args) -> int:
                   "libraries")
             return PASSED
         made_by = f"`dalint corners report` at commit {commit()}"
-        text, misses, medians = summary(corners, args.build, args.signoff, args.medians, args.limits, left_out,
+        text, misses, medians = summary(corners, args.build, args.signoff, args.medians, args.arcs, args.limits, rows,
                                         made_by)
         for corner, median in medians.items():
             add_median(args.build / "reports" / corner / "findings.md", corner, median,
@@ -167,7 +170,8 @@ def sign_off_corners(args) -> int:
     except (OSError, PendingError, CornersError) + STOPS as error:
         print(f"dalint corners: {error}", file=sys.stderr)
         return STOPPED
-    print(f"dalint corners: {args.build / 'reports' / 'corners.md'} written for {len(corners)} corners")
+    print(f"dalint corners: {args.build / 'reports' / 'corners.md'} written for {len(medians)} of {len(corners)} "
+          "corners")
     for miss in misses:
         print(f"MISS {miss}")
     return MISSED if misses else PASSED

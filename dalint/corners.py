@@ -7,9 +7,11 @@ import math
 import platform
 import os
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import CELL_PREFIX, full_name, parse_corner
+from .findings import bias_words
+from .kit import CELL_PREFIX, KIT_CORNERS, full_name, parse_corner
 from .liberty.write import write_whole
 
 CONFIGURATION = "dalint_corners"
@@ -173,30 +175,253 @@ def simulation_text(figures: dict) -> str:
         raise CornersError(f"simulation figures {figures!r} lack simulated, cache_hits or analysis_seconds") from None
 
 
-def summary(corners: list[str], build: Path, report_path: Path, medians_path: Path, limits: Path,
-            left_out: dict[str, str], made_by: str) -> tuple[str, list[str], dict[str, str]]:
-    """corners.md, the disagreements of the kit medians with signoff/pending, and each corner's median as shown.
+# signoff's arcs check of every corner's library
 
-    The medians come from signoff's reference check of every corner's library, the verdict from the
-    run of the configuration that leaves out the corners signoff/pending names."""
+ARCS_ROW = "check:signoff-arcs:"
+
+
+def is_number(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def arc_bound(limits: Path) -> tuple[float, float]:
+    """The arcs check's bound, a percent or picoseconds, whichever is larger."""
+    try:
+        values = tomllib.loads(limits.read_text())["limits"]
+        bound = values["arc_error_pct"], values["arc_error_ps"]
+    except FileNotFoundError:
+        raise CornersError(f"{limits}: limits file missing") from None
+    except (KeyError, TypeError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CornersError(f"{limits}: no readable arc_error_pct and arc_error_ps ({error})") from None
+    if not all(is_number(value) and value > 0 for value in bound):
+        raise CornersError(f"{limits}: arc_error_pct and arc_error_ps = {bound!r} are not positive numbers")
+    return float(bound[0]), float(bound[1])
+
+
+def arcs_items(report: dict, path: Path) -> list[dict]:
+    checks = report.get("checks")
+    result = checks.get("arcs") if isinstance(checks, dict) else None
+    if not isinstance(result, dict):
+        raise CornersError(f"{path}: no arcs check (run signoff with --only reference,arcs)")
+    items = result.get("items")
+    if not isinstance(items, list):
+        raise CornersError(f"{path}: the arcs check has no list of items")
+    for item in items:
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str) or \
+                item.get("status") not in ("pass", "fail", "error"):
+            raise CornersError(f"{path}: garbled arcs item {item!r}")
+    return items
+
+
+def item_corner(item: dict) -> str | None:
+    parts = item["name"].split("/")
+    return parts[1] if len(parts) > 2 and parts[1] in KIT_CORNERS else None
+
+
+@dataclass
+class ArcsItem:
+    """One item of signoff's arcs check, with our table's error against the range ngspice gave over the
+    side states (none for an item without timing figures)."""
+    name: str
+    status: str
+    text: str
+    error_pct: float | None = None
+    ratio: float | None = None
+
+    @property
+    def failed(self) -> bool:
+        return self.status != "pass"
+
+    @property
+    def rank(self) -> tuple:
+        return self.failed, -1.0 if self.ratio is None else self.ratio, self.name
+
+    def shown(self) -> str:
+        cell, corner, rest = self.name.split("/", 2)
+        where = f"{short(cell)} {rest}"
+        if self.ratio is None:
+            return f"{self.status} ({where})"
+        prefix = f"{self.status}, " if self.failed else ""
+        return f"{prefix}{self.error_pct:+.2f} %, {self.ratio:.2f} of the bound ({where})"
+
+
+def arcs_item(item: dict, bound: tuple[float, float], path: Path) -> ArcsItem:
+    found = ArcsItem(item["name"], item["status"], str(item.get("text", "")))
+    if "table_ps" not in item and "ngspice_ps" not in item:
+        return found
+    table, span = item.get("table_ps"), item.get("ngspice_ps")
+    if not is_number(table) or not isinstance(span, list) or not span or not all(map(is_number, span)):
+        raise CornersError(f"{path}: arcs item {item['name']} has table_ps {table!r} and ngspice_ps {span!r}")
+    low, high = min(span), max(span)
+    nearest = low if table < low else high if table > high else None
+    if nearest is None:
+        found.error_pct, found.ratio = 0.0, 0.0
+    elif nearest == 0:
+        raise CornersError(f"{path}: arcs item {item['name']} has ngspice_ps {span!r}, a delay of zero")
+    else:
+        found.error_pct = 100 * (table - nearest) / abs(nearest)
+        found.ratio = abs(table - nearest) / max(bound[0] / 100 * abs(nearest), bound[1])
+    return found
+
+
+@dataclass
+class ArcsVerdict:
+    items: list[ArcsItem]
+
+    @property
+    def failed(self) -> list[ArcsItem]:
+        return [item for item in self.items if item.failed]
+
+    @property
+    def worst(self) -> ArcsItem:
+        return max(self.items, key=lambda item: item.rank)
+
+    def shown(self) -> str:
+        if not self.failed:
+            return f"pass, {len(self.items)} items"
+        return f"{len(self.failed)} of {len(self.items)} fail"
+
+
+def arcs_verdicts(report: dict, corners: list[str], limits: Path, path: Path) -> tuple[dict[str, ArcsVerdict],
+                                                                                    list[ArcsItem]]:
+    """Each corner's items, and the failed items that name no corner, which no corner's verdict can hold."""
+    bound = arc_bound(limits)
+    items = arcs_items(report, path)
+    verdicts = {corner: ArcsVerdict([]) for corner in corners}
+    stray = []
+    for item in items:
+        corner = item_corner(item)
+        if corner is None:
+            if item["status"] != "pass":
+                stray.append(ArcsItem(item["name"], item["status"], str(item.get("text", ""))))
+        elif corner in verdicts:
+            verdicts[corner].items.append(arcs_item(item, bound, path))
+    return verdicts, stray
+
+
+def arcs_rows(rows: dict[str, str], verdicts: dict[str, ArcsVerdict]) -> list[str]:
+    """A check:signoff-arcs row of a reported cell and corner under which nothing failed."""
+    failed = {item.name for verdict in verdicts.values() for item in verdict.failed}
+    judged = {tuple(item.name.split("/")[:2]) for verdict in verdicts.values() for item in verdict.items}
+    stale = []
+    for key in rows:
+        if key.startswith(ARCS_ROW):
+            name = key[len(ARCS_ROW):]
+            if tuple(name.split("/")[:2]) in judged and name not in failed:
+                stale.append(f"signoff/pending lists {key}, but signoff's arcs check did not fail that item")
+    return stale
+
+
+def corner_arcs(corner: str, verdict: ArcsVerdict, rows: dict[str, str], left_out: bool) -> list[str]:
+    """A corner is left out for the kit's tables alone, so our arcs must pass there, or each failed item
+    must have its own row."""
+    if not left_out:
+        return []
+    bare = [item.name for item in verdict.failed if f"{ARCS_ROW}{item.name}" not in rows]
+    if not bare:
+        return []
+    return [f"signoff/pending leaves out {corner} by {CONFIGURATION}:liberty:{corner}/present, but signoff's arcs "
+            f"check failed {len(bare)} items there without a row {ARCS_ROW}ITEM: {', '.join(bare)}"]
+
+
+# the kit's bias
+
+def read_bias(path: Path) -> dict[str, float | None]:
+    record = read_json(path, "bias record of the findings")
+    medians = {}
+    for name in ("delay", "slew"):
+        entry = record.get(name)
+        if not isinstance(entry, dict) or not isinstance(entry.get("rows"), int) or \
+                not (entry.get("median_pct") is None or is_number(entry.get("median_pct"))) or \
+                (entry["median_pct"] is None) != (entry["rows"] == 0):
+            raise CornersError(f"{path}: garbled {name} entry {entry!r}")
+        medians[name] = entry["median_pct"]
+    return medians
+
+
+# the table
+
+@dataclass
+class CornerRow:
+    name: str
+    record: dict
+    median: str
+    arcs: ArcsVerdict
+    bias: dict[str, float | None]
+
+    @property
+    def cells(self) -> dict:
+        return self.record["cells"]
+
+
+def checks_text(record: dict) -> str:
+    failures = len(record["written_failures"]) + len(record["check_failures"])
+    return "pass" if not failures else f"{failures} fail"
+
+
+COLUMNS = (
+    ("corner", lambda row: row.name),
+    ("cells written", lambda row: " ".join(short(cell) for cell in row.record["written"]) or "none"),
+    ("left out", lambda row: str(len(row.record["left_out"]))),
+    ("kit median", lambda row: row.median),
+    ("signoff arcs", lambda row: row.arcs.shown()),
+    ("worst signoff arcs item", lambda row: row.arcs.worst.shown()),
+    ("kit delay bias", lambda row: bias_words(row.bias["delay"])),
+    ("kit slew bias", lambda row: bias_words(row.bias["slew"])),
+    ("worst unseen delay or slew", lambda row: text_of(worst_timing(row.cells))),
+    ("worst unseen energy", lambda row: text_of(worst_energy(row.cells))),
+    ("worst leakage difference", lambda row: text_of(worst_leakage(row.cells))),
+    ("leakage states told apart", lambda row: "{} of {}".format(*states_told_apart(row.cells))),
+    ("worst energy balance", lambda row: text_of(worst_balance(row.cells))),
+    ("worst capacitance check", lambda row: text_of(worst_capacitance(row.cells))),
+    ("chains", lambda row: chains_text(row.record["chains"])),
+    ("checks", lambda row: checks_text(row.record)),
+    ("ngspice runs", lambda row: simulation_text(row.record["simulation"])),
+)
+
+
+def table_lines(rows: list[CornerRow]) -> list[str]:
+    lines = ["| " + " | ".join(heading for heading, _ in COLUMNS) + " |", "|---" * len(COLUMNS) + "|"]
+    for row in rows:
+        lines.append("| " + " | ".join(cell(row).replace("|", "\\|") for _, cell in COLUMNS) + " |")
+    return lines
+
+
+RECORD_KEYS = ("cells", "written", "left_out", "written_failures", "check_failures", "chains", "simulation")
+
+
+def summary(corners: list[str], build: Path, report_path: Path, medians_path: Path, arcs_path: Path, limits: Path,
+            rows: dict[str, str], made_by: str) -> tuple[str, list[str], dict[str, str]]:
+    """corners.md, its disagreements with signoff/pending, and each corner's median as shown.
+
+    The medians and the arcs verdicts come from signoff's reference and arcs checks of every corner's
+    library, the verdict from the run of the configuration that leaves out the corners signoff/pending
+    names. A corner without its qa.json was not run, and it is named as such."""
     bound = reference_bound(limits)
+    left_out = left_out_corners(rows)
     report = read_json(report_path, "signoff report")
     if not isinstance(report.get("verdict"), str):
         raise CornersError(f"{report_path}: no verdict")
+    run = [corner for corner in corners if (build / "reports" / corner / "qa.json").is_file()]
+    not_run = [corner for corner in corners if corner not in run]
     medians = read_json(medians_path, "signoff report of every corner's median")
-    misses = []
+    verdicts, stray = arcs_verdicts(read_json(arcs_path, "signoff report of every corner's arcs"), run, limits,
+                                    arcs_path)
+
+    misses = [f"{corner} was not run (no {build / 'reports' / corner / 'qa.json'})" for corner in not_run]
+    misses += [f"signoff's arcs check failed {item.name}, which is of no corner: {item.text}" for item in stray]
     shown: dict[str, str] = {}
     above = []
-    table = ["| corner | cells written | left out | kit median | worst unseen delay or slew | worst unseen energy "
-             "| worst leakage difference | leakage states told apart | worst energy balance | worst capacitance check "
-             "| chains | checks | ngspice runs |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    table = []
     details = []
-    for corner in corners:
-        record = read_json(build / "reports" / corner / "qa.json", "qa record")
-        for key in ("cells", "written", "left_out", "written_failures", "check_failures", "chains", "simulation"):
+    for corner in run:
+        path = build / "reports" / corner / "qa.json"
+        record = read_json(path, "qa record")
+        for key in RECORD_KEYS:
             if key not in record:
-                raise CornersError(f"{build / 'reports' / corner / 'qa.json'}: no '{key}' (a run of an older dalint)")
+                raise CornersError(f"{path}: no '{key}' (a run of an older dalint)")
+        if not verdicts[corner].items:
+            raise CornersError(f"{arcs_path}: no arcs item of {corner}, so it has no arcs verdict")
         value = kit_median(medians, corner, medians_path)
         median = f"{value:.2f} %"
         if value > bound:
@@ -208,38 +433,54 @@ def summary(corners: list[str], build: Path, report_path: Path, medians_path: Pa
         elif corner in left_out:
             misses.append(f"signoff/pending lists {CONFIGURATION}:liberty:{corner}/present, but its kit median "
                           f"is {value:.2f} %, within {bound:g} %")
-        cells = record["cells"]
-        failures = len(record["written_failures"]) + len(record["check_failures"])
+        misses += corner_arcs(corner, verdicts[corner], rows, corner in left_out)
         shown[corner] = median
-        told, states = states_told_apart(cells)
-        table.append(" | ".join([
-            f"| {corner}", " ".join(short(cell) for cell in record["written"]) or "none",
-            str(len(record["left_out"])), median, text_of(worst_timing(cells)), text_of(worst_energy(cells)),
-            text_of(worst_leakage(cells)), f"{told} of {states}", text_of(worst_balance(cells)),
-            text_of(worst_capacitance(cells)), chains_text(record["chains"]),
-            "pass" if not failures else f"{failures} fail", simulation_text(record["simulation"])]) + " |")
-        rows = record["left_out"] + [f"written library misses: {row}" for row in record["written_failures"]] + [
+        table.append(CornerRow(corner, record, median, verdicts[corner],
+                               read_bias(build / "reports" / corner / "bias.json")))
+
+        lines = record["left_out"] + [f"written library misses: {row}" for row in record["written_failures"]] + [
             f"check fails: {row}" for row in record["check_failures"]]
-        if rows:
-            details += [f"### {corner}", ""] + [f"- `{row}`" for row in rows] + [""]
+        for item in verdicts[corner].failed:
+            row = f" (row `{ARCS_ROW}{item.name}`)" if f"{ARCS_ROW}{item.name}" in rows else ""
+            lines.append(f"signoff arcs {item.status}: {item.name}: {item.text}{row}")
+        if lines:
+            details += [f"### {corner}", ""] + [f"- `{line}`" for line in lines] + [""]
+    misses += arcs_rows(rows, verdicts)
 
     text = ["# Corners", "", f"Made by {made_by}, on {platform.node()} ({os.cpu_count()} cores), from each corner's "
-            f"`qa.json` and signoff's report of `{CONFIGURATION}` (verdict {report['verdict']}).", "",
+            f"`qa.json` and findings, signoff's reference and arcs checks of every corner's library, and signoff's "
+            f"report of `{CONFIGURATION}` (verdict {report['verdict']}).", "",
             f"The kit median is signoff's median error of our delays and slews against the kit's tables of the "
-            f"corner, and the specification's bound is {bound:g} %. Unseen errors are the worst of each class at "
+            f"corner, and the specification's bound is {bound:g} %. The signoff arcs column is signoff's own check "
+            "of our library at the corner, run on every corner's library whether the corner is left out or not. "
+            "Its worst item is our table against the nearer end of the range signoff measured over the side states "
+            "(zero inside that range), with its share of the arcs bound, and a failed item comes first. The kit "
+            "bias is the median of the kit's delays (cell_rise and cell_fall) and slews (both transitions) less "
+            "ours, as a percent of ours, over every shipped point compared with our default group. "
+            "Unseen errors are the worst of each class at "
             "the points no table was built from, with their share of the bound (5 % or 2 ps for timing, 5 % or 0.5 fJ "
             "for energy). The leakage difference is the written value against a settled "
             "second simulation. A leakage state is told apart when its nearest neighbour in the cell lies further from "
             "it than that check's bound (5 % or 5 pA at the supply), so that a `when` swapped between the two is "
             "caught. The capacitance check is the written pin capacitance against an ideal ramp. The ngspice runs are "
             "the corner's share of the run's pool.", "",
-            *table, ""]
+            *table_lines(table), ""]
+    if not_run:
+        text += [f"Not run: {', '.join(not_run)}.", ""]
+    items = [item for row in table for item in row.arcs.items]
+    if items:
+        worst = max(((item, row.name) for row in table for item in row.arcs.items), key=lambda pair: pair[0].rank)
+        failed = sum(item.failed for item in items)
+        text += [f"signoff's arcs check passed {len(items) - failed} of its {len(items)} items at the {len(table)} "
+                 f"corners above, and its worst item is {worst[0].shown()} at {worst[1]}.", ""]
     if above:
         text += [f"The kit median misses {bound:g} % at {', '.join(above)}. This is a finding on the kit's tables, "
                  f"and such a corner is left out of the configuration by its row "
-                 f"`{CONFIGURATION}:liberty:CORNER/present` in `signoff/pending`.", ""]
+                 f"`{CONFIGURATION}:liberty:CORNER/present` in `signoff/pending`, as long as signoff's arcs check "
+                 f"passes on our library there or each failed item stands in `signoff/pending` as "
+                 f"`{ARCS_ROW}ITEM`.", ""]
     if misses:
-        text += ["## Disagreements with signoff/pending", ""] + [f"- {miss}" for miss in misses] + [""]
+        text += ["## Misses", ""] + [f"- {miss}" for miss in misses] + [""]
     if details:
         text += ["## Left out and failed", ""] + details
     return "\n".join(text).rstrip() + "\n", misses, shown

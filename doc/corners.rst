@@ -58,18 +58,52 @@ includes the specification's limits for the extracted-netlist library (``signoff
 every corner of the run with its signed-off file by name (``build/lib/CORNER/dalint__CORNER.lib``) and lists the
 cells of the run. It is written from the run and ``signoff/pending`` each time, so edits to it are lost.
 
-Each corner's kit median is taken first, from ``signoff run --only reference`` on a configuration that names
-every corner's library, and kept as ``build/corners/reference.json``. A corner left out is still measured on
-every run this way, so its pending row can be checked against its median. The configuration is then written again
-with a ``[[corner]]`` entry without ``lib`` for each corner that has a ``dalint_corners:liberty:CORNER/present``
-row in ``signoff/pending``, as signoff asks for a corner left out, and ``signoff run`` judges it. Last,
-``dalint corners report`` writes ``build/reports/corners.md`` from each corner's ``qa.json``, the medians and the
-verdict, and adds the corner's median to its findings report.
+Each corner's kit median and signoff's arcs verdict on our library are taken first, from ``signoff run --only
+reference,arcs`` on a configuration that names every corner's library, and kept as
+``build/corners/every_library.json``. A corner left out is still measured and judged on every run this way, so its
+pending row can be checked against its median and our arcs there are still simulated by signoff. The
+configuration is then written again with a ``[[corner]]`` entry without ``lib`` for each corner that has a
+``dalint_corners:liberty:CORNER/present`` row in ``signoff/pending``, as signoff asks for a corner left out, and
+``signoff run`` judges it. Last, ``dalint corners report`` writes ``build/reports/corners.md`` from each corner's
+``qa.json`` and ``bias.json``, the medians, the arcs items and the verdict, and adds the corner's median to its
+findings report.
 
 A corner whose kit median misses the specification's 10 % is a finding on the kit. It is named with its median in
 ``corners.md`` and in that corner's findings report, and its row goes into ``signoff/pending`` with the measured
-median. No bound is eased for it. ``dalint corners report`` exits 1 where a median misses and the corner has no
-row, or where a row stands for a corner whose median is within the bound.
+median. No bound is eased for it. Such a row is only right while our own arcs pass at the corner, because a corner
+left out is no longer judged by the signed-off run. ``dalint corners report`` exits 1 in these cases, with one
+``MISS`` line each:
+
+- a median misses and the corner has no row, or a row stands for a corner whose median is within the bound
+- a corner has its row, and signoff's arcs check failed an item there that has no row
+  ``check:signoff-arcs:ITEM`` of its own (ITEM is the item's name in ``report.json``, such as
+  ``sky130_fd_sc_hd__clkinv_8/ff_100C_1v65/delay/A-Y/rise``)
+- a ``check:signoff-arcs:ITEM`` row names a cell and corner of the run, and that item did not fail
+- an arcs item that names no corner failed (signoff's ``run`` or ``pending/...`` items)
+- a corner asked for has no ``qa.json`` in the build folder
+
+A corner signed off in the configuration needs no such row, since the signed-off run fails on its arcs itself.
+The arcs items are read from ``checks.arcs.items`` of ``report.json``, grouped by the corner in each item's name
+(``CELL/CORNER/...``). A missing or garbled report, an item without a name or status, garbled ``table_ps`` or
+``ngspice_ps`` figures, or a corner of the run without a single arcs item stops the report with exit 2, and so does
+a missing ``qa.json`` field or ``bias.json`` (``dalint report --corner CORNER`` writes it again for a build made
+before it existed).
+
+``corners.md`` gives each corner's arcs verdict (``pass, 205 items`` or ``2 of 205 fail``) beside the kit median,
+with its worst item. An item's figure is our table value against the nearer end of the range that signoff measured
+over the side states (``table_ps`` against ``ngspice_ps``), as a percent and as a share of the arcs bound of 5 % or
+2 ps. It is zero inside the range. signoff judges a default delay against the slowest state alone, so this figure
+can understate a delay miss, and a failed item therefore ranks above every item that passed. Items without timing
+figures (capacitance, energy, leakage) show their status only. A line under the table gives the items passed over
+all corners and the worst of them.
+
+The kit bias columns give the kit's signed medians per corner, read from each corner's ``bias.json`` (Findings,
+section Kit bias). The delay column pools ``cell_rise`` and ``cell_fall`` of every cell, and the slew column pools
+both transitions, in the same words as the findings report.
+
+A build that holds only some corners is reported as far as it goes. Every corner named with ``--corner`` whose
+``qa.json`` is missing is listed as not run under the table, is left out of every check above, and makes the
+report exit 1. Naming only the corners that were run gives a clean report of those.
 
 A cell left out at one corner fails signoff's ``liberty`` check there, because signoff judges every cell of the
 configuration at every corner. Its row is ``dalint_corners:liberty:CELL/CORNER/present``, beside the run's own

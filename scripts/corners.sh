@@ -20,14 +20,14 @@ for misses in $OUT/misses/*; do
     $PYTHON -m dalint.checks.pending signoff/pending "$misses" || status=1
 done
 
-# Every corner's median first, from every library, so that a corner left out is measured too.
+# Every corner's median and arcs first, from every library, so that a corner left out is judged too.
 $PYTHON -m dalint.cli corners config $CELLS --corner "$CORNERS" --build $BUILD --every-library --to $CONFIG || exit 2
-signoff run $CONFIG --only reference > $OUT/reference.txt
-cp build/signoff/dalint_corners/report.json $OUT/reference.json || exit 2
+signoff run -v -j "$JOBS" $CONFIG --only reference,arcs > $OUT/every_library.txt
+cp build/signoff/dalint_corners/report.json $OUT/every_library.json || exit 2
 
 $PYTHON -m dalint.cli corners config $CELLS --corner "$CORNERS" --build $BUILD --to $CONFIG || exit 2
-signoff run -v $CONFIG | tee build/signoff-dalint_corners.txt
+signoff run -v -j "$JOBS" $CONFIG | tee build/signoff-dalint_corners.txt
 tail -n 1 build/signoff-dalint_corners.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1
 $PYTHON -m dalint.cli corners report --corner "$CORNERS" --build $BUILD --signoff build/signoff/dalint_corners/report.json \
-    --medians $OUT/reference.json || status=1
+    --medians $OUT/every_library.json --arcs $OUT/every_library.json || status=1
 exit $status

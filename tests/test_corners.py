@@ -98,7 +98,12 @@ def test_worst_is_found_in_both_orders(function, small, large, says):
 
 # summary
 
-def corner_build(tmp_path, corners, medians):
+CASES = Path(__file__).resolve().parent / "cases" / "corners"
+PRESENT = f"{CONFIGURATION}:liberty:ss_n40C_1v28/present"
+BIAS = dict(cells={}, delay=dict(median_pct=15.24, rows=98), slew=dict(median_pct=-3.06, rows=98))
+
+
+def corner_build(tmp_path, corners, medians, arcs="arcs_pass.json"):
     build = tmp_path / "build"
     for corner in corners:
         folder = build / "reports" / corner
@@ -107,10 +112,15 @@ def corner_build(tmp_path, corners, medians):
             corner=corner, cells={}, written=["sky130_fd_sc_hd__clkinv_8"], left_out=[], written_failures=[],
             check_failures=[], chains=[], simulation=dict(simulated=10, cache_hits=2, analysis_seconds=3.0))))
         (folder / "findings.md").write_text("# Findings\n")
-    report = dict(verdict="PASS", figures={f"kit_median_error_{corner}_extracted_pct": value
-                                           for corner, value in medians.items()})
+        (folder / "bias.json").write_text(json.dumps(BIAS))
+    report = json.loads((CASES / arcs).read_text())
+    report["figures"] = {f"kit_median_error_{corner}_extracted_pct": value for corner, value in medians.items()}
     (tmp_path / "report.json").write_text(json.dumps(report))
     return build, tmp_path / "report.json"
+
+
+def run_summary(corners, build, report, rows, arcs=None, medians=None):
+    return summary(corners, build, report, medians or report, arcs or report, LIMITS, rows, "a test")
 
 
 @pytest.mark.parametrize("median, listed, disagrees", [(10.0, False, False), (10.001, False, True),
@@ -118,11 +128,11 @@ def corner_build(tmp_path, corners, medians):
 def test_median_against_the_bound_and_the_pending_list(tmp_path, median, listed, disagrees):
     corners = ["ss_n40C_1v28", "ff_n40C_1v95"]
     build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": median, "ff_n40C_1v95": 5.0})
-    left_out = {"ss_n40C_1v28": "kit median"} if listed else {}
-    text, misses, shown = summary(corners, build, report, report, LIMITS, left_out, "a test")
+    rows = {PRESENT: "kit median"} if listed else {}
+    text, misses, shown = run_summary(corners, build, report, rows)
     assert bool(misses) == disagrees
     assert shown["ff_n40C_1v95"] == "5.00 %" and shown["ss_n40C_1v28"].startswith(f"{median:.2f} %")
-    assert f"{median:.2f} %" in text and "| ff_n40C_1v95 | clkinv_8 | 0 | 5.00 % |" in text
+    assert f"{median:.2f} %" in text and "| ff_n40C_1v95 | clkinv_8 | 0 | 5.00 % | pass, 2 items |" in text
 
 
 def test_summary_fails_on_what_it_cannot_read(tmp_path):
@@ -130,31 +140,204 @@ def test_summary_fails_on_what_it_cannot_read(tmp_path):
     build, report = corner_build(tmp_path, corners, {})
     medians = tmp_path / "medians.json"
     verdictless = tmp_path / "verdictless.json"
-    verdictless.write_text(json.dumps(dict(figures={"kit_median_error_ss_n40C_1v28_extracted_pct": 5.0})))
+    verdictless.write_text(json.dumps(dict(figures={"kit_median_error_ss_n40C_1v28_extracted_pct": 5.0},
+                                           checks=json.loads((CASES / "arcs_pass.json").read_text())["checks"])))
     with pytest.raises(CornersError, match="no verdict"):
-        summary(corners, build, verdictless, verdictless, LIMITS, {}, "a test")
+        run_summary(corners, build, verdictless, {})
     with pytest.raises(CornersError, match="no figure kit_median_error_ss_n40C_1v28_extracted_pct"):
-        summary(corners, build, report, report, LIMITS, {}, "a test")
+        run_summary(corners, build, report, {})
     medians.write_text(json.dumps(dict(figures={"kit_median_error_ss_n40C_1v28_extracted_pct": "5 %"})))
     with pytest.raises(CornersError, match="not a number"):
-        summary(corners, build, report, medians, LIMITS, {}, "a test")
+        run_summary(corners, build, report, {}, medians=medians, arcs=verdictless)
     medians.write_text("{garbled")
     with pytest.raises(CornersError, match="garbled"):
-        summary(corners, build, report, medians, LIMITS, {}, "a test")
+        run_summary(corners, build, report, {}, medians=medians, arcs=verdictless)
     with pytest.raises(CornersError, match="missing"):
-        summary(corners, build, tmp_path / "none.json", verdictless, LIMITS, {}, "a test")
+        run_summary(corners, build, tmp_path / "none.json", {}, medians=verdictless, arcs=verdictless)
 
     record = build / "reports" / "ss_n40C_1v28" / "qa.json"
     record.write_text(json.dumps(dict(cells={})))
     with pytest.raises(CornersError, match="no 'written'"):
-        summary(corners, build, report, verdictless, LIMITS, {}, "a test")
+        run_summary(corners, build, report, {}, medians=verdictless)
     record.write_text(json.dumps(dict(cells={}, written=[], left_out=[], written_failures=[], check_failures=[],
                                       chains=None, simulation={})))
     with pytest.raises(CornersError, match="lack simulated"):
-        summary(corners, build, report, verdictless, LIMITS, {}, "a test")
-    record.unlink()
-    with pytest.raises(CornersError, match="qa record missing"):
-        summary(corners, build, report, verdictless, LIMITS, {}, "a test")
+        run_summary(corners, build, report, {}, medians=verdictless)
+
+
+# signoff's arcs check of every library
+
+def test_arcs_pass_gives_each_corner_its_verdict_and_worst_item(tmp_path):
+    corners = ["ss_n40C_1v28", "ff_n40C_1v95"]
+    build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": 15.44, "ff_n40C_1v95": 5.12})
+    text, misses, _ = run_summary(corners, build, report, {PRESENT: "kit median 15.44 %"})
+    assert misses == []
+    assert ("| ss_n40C_1v28 | clkinv_8 | 0 | 15.44 %, misses 10 %, left out | pass, 3 items "
+            "| +3.00 %, 0.60 of the bound (clkinv_8 delay/A-Y/rise) "
+            "| kit slower than ngspice by 15.2 % | kit faster than ngspice by 3.1 % |") in text
+    assert "| pass, 2 items | -4.76 %, 0.50 of the bound (clkinv_8 delay/A-Y/rise) |" in text
+    assert "passed 5 of its 5 items at the 2 corners above, and its worst item is +3.00 %" in text
+
+
+def test_arcs_failed_at_a_corner_left_out_is_a_miss_unless_each_item_has_its_row(tmp_path):
+    corners = ["ss_n40C_1v28", "ff_n40C_1v95"]
+    build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": 15.44, "ff_n40C_1v95": 5.12}, "arcs_fail.json")
+    delay = "check:signoff-arcs:sky130_fd_sc_hd__clkinv_8/ss_n40C_1v28/delay/A-Y/rise"
+    energy = "check:signoff-arcs:sky130_fd_sc_hd__clkinv_8/ss_n40C_1v28/energy/A"
+
+    text, misses, _ = run_summary(corners, build, report, {PRESENT: "kit median"})
+    assert len(misses) == 1 and "failed 2 items there without a row" in misses[0]
+    assert "| 2 of 3 fail | fail, +10.00 %, 2.00 of the bound (clkinv_8 delay/A-Y/rise) |" in text
+    assert "signoff arcs fail: sky130_fd_sc_hd__clkinv_8/ss_n40C_1v28/energy/A" in text
+
+    _, misses, _ = run_summary(corners, build, report, {PRESENT: "kit median", delay: "a reason"})
+    assert len(misses) == 1 and misses[0].endswith("without a row check:signoff-arcs:ITEM: "
+                                                   "sky130_fd_sc_hd__clkinv_8/ss_n40C_1v28/energy/A")
+
+    text, misses, _ = run_summary(corners, build, report, {PRESENT: "kit median", delay: "a", energy: "b"})
+    assert misses == []
+    assert f"(row `{energy}`)" in text
+
+    # ff_n40C_1v95 is signed off, so signoff's own run of the configuration judges its failed item
+    _, misses, _ = run_summary(["ff_n40C_1v95"], build, report, {})
+    assert misses == []
+
+
+def test_a_row_of_an_item_that_passed_is_a_miss(tmp_path):
+    corners = ["ss_n40C_1v28", "ff_n40C_1v95"]
+    build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": 15.44, "ff_n40C_1v95": 5.12})
+    passed = "check:signoff-arcs:sky130_fd_sc_hd__clkinv_8/ss_n40C_1v28/delay/A-Y/rise"
+    other = "check:signoff-arcs:sky130_fd_sc_hd__nor4b_4/ss_n40C_1v28/delay/A-Y/rise"
+    _, misses, _ = run_summary(corners, build, report, {PRESENT: "kit median", passed: "a", other: "b"})
+    assert misses == [f"signoff/pending lists {passed}, but signoff's arcs check did not fail that item"]
+
+
+@pytest.mark.parametrize("case, message", [("arcs_garbled.json", "garbled"), ("arcs_absent.json", "no arcs check"),
+                                           ("none.json", "missing")])
+def test_arcs_report_missing_or_garbled_fails(tmp_path, case, message):
+    corners = ["ss_n40C_1v28"]
+    build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": 15.44})
+    with pytest.raises(CornersError, match=message):
+        run_summary(corners, build, report, {PRESENT: "kit median"}, arcs=CASES / case)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda item: item.update(status="maybe"), "garbled arcs item"),
+    (lambda item: item.pop("name"), "garbled arcs item"),
+    (lambda item: item.update(table_ps="103 ps"), "has table_ps"),
+    (lambda item: item.update(ngspice_ps=[]), "has table_ps"),
+    (lambda item: item.pop("table_ps"), "has table_ps"),
+])
+def test_a_garbled_arcs_item_fails(tmp_path, change, message):
+    corners = ["ss_n40C_1v28"]
+    build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": 15.44})
+    record = json.loads(report.read_text())
+    change(record["checks"]["arcs"]["items"][0])
+    report.write_text(json.dumps(record))
+    with pytest.raises(CornersError, match=message):
+        run_summary(corners, build, report, {PRESENT: "kit median"})
+
+
+def test_a_corner_without_arcs_items_has_no_verdict(tmp_path):
+    corners = ["ss_n40C_1v28", "ff_n40C_1v95"]
+    build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": 15.44, "ff_n40C_1v95": 5.12})
+    record = json.loads(report.read_text())
+    items = record["checks"]["arcs"]["items"]
+    record["checks"]["arcs"]["items"] = [item for item in items if "/ff_n40C_1v95/" not in item["name"]]
+    report.write_text(json.dumps(record))
+    with pytest.raises(CornersError, match="no arcs item of ff_n40C_1v95"):
+        run_summary(corners, build, report, {PRESENT: "kit median"})
+
+
+def test_a_failed_item_of_no_corner_is_a_miss(tmp_path):
+    corners = ["ss_n40C_1v28"]
+    build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": 15.44})
+    record = json.loads(report.read_text())
+    record["checks"]["arcs"]["items"].append(dict(name="pending/sky130_fd_sc_hd__clkinv_8/ss_n40C_1v28/energy/A",
+                                                  status="fail", text="nothing fails under the pending row"))
+    report.write_text(json.dumps(record))
+    _, misses, _ = run_summary(corners, build, report, {PRESENT: "kit median"})
+    assert misses == ["signoff's arcs check failed pending/sky130_fd_sc_hd__clkinv_8/ss_n40C_1v28/energy/A, which is "
+                      "of no corner: nothing fails under the pending row"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_arcs_item_in_both_orders(tmp_path, swap, reverse):
+    """ss_n40C_1v28 holds an item at 0.60 of the bound and ff_n40C_1v95 one at 0.50, or the other way round."""
+    corners = ["ss_n40C_1v28", "ff_n40C_1v95"]
+    build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": 5.0, "ff_n40C_1v95": 5.0})
+    text = report.read_text()
+    if swap:
+        text = text.replace("ss_n40C_1v28", "corner_a").replace("ff_n40C_1v95", "ss_n40C_1v28").replace(
+            "corner_a", "ff_n40C_1v95")
+    record = json.loads(text)
+    if reverse:
+        record["checks"]["arcs"]["items"].reverse()
+    report.write_text(json.dumps(record))
+    text, misses, _ = run_summary(corners if not reverse else corners[::-1], build, report, {})
+    larger, smaller = ("ff_n40C_1v95", "ss_n40C_1v28") if swap else ("ss_n40C_1v28", "ff_n40C_1v95")
+    assert f"| {larger} | clkinv_8 | 0 | 5.00 % | pass, 3 items | +3.00 %, 0.60 of the bound" in text
+    assert f"| {smaller} | clkinv_8 | 0 | 5.00 % | pass, 2 items | -4.76 %, 0.50 of the bound" in text
+    assert f"its worst item is +3.00 %, 0.60 of the bound (clkinv_8 delay/A-Y/rise) at {larger}." in text
+
+
+@pytest.mark.parametrize("table, span, pct, ratio", [
+    (105.0, [100.0, 100.0], 5.0, 1.0), (105.001, [100.0, 100.0], 5.001, 1.0002),
+    (30.0, [28.0, 31.0], 0.0, 0.0), (27.0, [28.0, 31.0], -100 / 28, 0.5), (33.0, [28.0, 31.0], 200 / 31, 1.0)])
+def test_arcs_item_against_the_nearer_end_of_the_range(table, span, pct, ratio):
+    from dalint.corners import arcs_item
+
+    item = arcs_item(dict(name="sky130_fd_sc_hd__a/tt_025C_1v80/delay/A-Y/rise", status="pass", table_ps=table,
+                          ngspice_ps=span), (5.0, 2.0), Path("report.json"))
+    assert item.error_pct == pytest.approx(pct) and item.ratio == pytest.approx(ratio)
+
+
+def test_kit_bias_record_missing_or_garbled_fails(tmp_path):
+    corners = ["ss_n40C_1v28"]
+    build, report = corner_build(tmp_path, corners, {"ss_n40C_1v28": 15.44})
+    bias = build / "reports" / "ss_n40C_1v28" / "bias.json"
+    for garbled in [dict(BIAS, delay=dict(median_pct="15 %", rows=98)), dict(BIAS, slew=None),
+                    dict(BIAS, delay=dict(median_pct=None, rows=98))]:
+        bias.write_text(json.dumps(garbled))
+        with pytest.raises(CornersError, match="garbled"):
+            run_summary(corners, build, report, {PRESENT: "kit median"})
+    bias.write_text(json.dumps(dict(BIAS, delay=dict(median_pct=None, rows=0))))
+    assert "| no row compared |" in run_summary(corners, build, report, {PRESENT: "kit median"})[0]
+    bias.unlink()
+    with pytest.raises(CornersError, match="bias record of the findings missing"):
+        run_summary(corners, build, report, {PRESENT: "kit median"})
+
+
+# a build that holds only some corners
+
+def test_corners_not_run_are_named_and_the_rest_reported(tmp_path):
+    corners = ["ss_n40C_1v28", "tt_025C_1v80", "ff_n40C_1v95"]
+    build, report = corner_build(tmp_path, ["ss_n40C_1v28", "ff_n40C_1v95"],
+                                 {"ss_n40C_1v28": 15.44, "ff_n40C_1v95": 5.12})
+    text, misses, shown = run_summary(corners, build, report, {PRESENT: "kit median"})
+    assert sorted(shown) == ["ff_n40C_1v95", "ss_n40C_1v28"]
+    assert "| ss_n40C_1v28 |" in text and "| ff_n40C_1v95 |" in text and "| tt_025C_1v80 |" not in text
+    assert "Not run: tt_025C_1v80." in text
+    assert misses == [f"tt_025C_1v80 was not run (no {build / 'reports' / 'tt_025C_1v80' / 'qa.json'})"]
+
+
+def test_report_command_exit_codes(tmp_path, capsys):
+    corners = ["ss_n40C_1v28", "ff_n40C_1v95"]
+    build, _ = corner_build(tmp_path, corners, {"ss_n40C_1v28": 15.44, "ff_n40C_1v95": 5.12})
+    pending = tmp_path / "pending"
+    pending.write_text(f"{PRESENT}  kit median 15.44 % against 10 %\n")
+    arguments = ["corners", "report", "--corner", "ss_n40C_1v28,ff_n40C_1v95", "--build", str(build),
+                 "--signoff", str(tmp_path / "report.json"), "--medians", str(tmp_path / "report.json"),
+                 "--pending", str(pending), "--limits", str(LIMITS)]
+    assert main(arguments + ["--arcs", str(CASES / "arcs_pass.json")]) == 0
+    assert (build / "reports" / "corners.md").is_file()
+    assert main(arguments + ["--arcs", str(CASES / "arcs_fail.json")]) == 1
+    assert "MISS signoff/pending leaves out ss_n40C_1v28" in capsys.readouterr().out
+    assert main(arguments + ["--arcs", str(CASES / "arcs_garbled.json")]) == STOPPED
+    assert main(arguments + ["--arcs", str(tmp_path / "none.json")]) == STOPPED
+    assert main(arguments + ["--arcs", str(CASES / "arcs_pass.json"), "--corner", "tt_025C_1v80"]) == 1
+    assert "MISS tt_025C_1v80 was not run" in capsys.readouterr().out
 
 
 def test_median_section_is_replaced_not_repeated(tmp_path):

@@ -35,6 +35,13 @@ def test_unlisted_miss_and_stale_row():
     assert not compare({ARC: "x"}, {}, "tt_025C_1v80", ["sky130_fd_sc_hd__nokit_2"])
 
 
+
+def test_rows_of_signoff_items_are_left_to_the_corners_report():
+    key = "check:signoff-arcs:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/delay/A-Y/rise"
+    assert not compare({key: "x"}, {}, "tt_025C_1v80", CELLS)
+    assert compare({"check:energy-window:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/A": "x"}, {}, "tt_025C_1v80", CELLS)
+
+
 @pytest.mark.parametrize("key", ["dalint:arcs", "dalint:reference:tt_025C_1v80", "dalint-base:arcs",
                                  "dalint_hot:arcs:sky130_fd_sc_hd__nokit_1/tt_100C_1v80/delay/A-Y/fall",
                                  "dalint:arcs:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/slew/A-Y/rise/between",

@@ -17,6 +17,10 @@ OWN_GATES = ("gate", "unseen", "accuracy")
 PENDING_KINDS = ("spec", "check", "arc", "cell") + CONFIGURATIONS
 MISS_KINDS = ("arc", "cell")
 
+# A row for an item of signoff's own checks is never in a misses file, and `dalint corners report` judges it
+# against signoff's report.
+SIGNOFF_ROWS = "check:signoff-"
+
 
 class PendingError(Exception):
     pass
@@ -122,7 +126,7 @@ def compare(pending: dict[str, str], misses: dict[str, str], corner: str, cells:
         if key not in pending:
             problems.append(f"missed but not in signoff/pending: {key}  {reason}")
     for key in pending:
-        if key.split(":")[0] not in ("arc", "check") or key in misses:
+        if key.split(":")[0] not in ("arc", "check") or key in misses or key.startswith(SIGNOFF_ROWS):
             continue
         if any(f"{cell}/{corner}/" in key for cell in cells):
             problems.append(f"in signoff/pending but met this run: {key}")
