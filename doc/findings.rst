@@ -82,6 +82,71 @@ Three causes of the plan are not run yet, and the report names them: parasitics 
 
 Each rule has planted cases in ``tests/cases/findings/planted.toml``: a shipped cell made from one of ours in the committed CI-sample library with the pattern applied, on which the rule must fire, and one on which it must not. ``tests/test_causes.py`` holds each constant just inside and just past, and every pick of a best match with unequal values in both orders.
 
+Kit bias
+--------
+
+A designer acts on the sign of the kit's error, not on its size alone, so ``findings.md`` gives each cell's signed
+median error per timing table kind (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``). It is
+the median of the kit's value less ours, as a percent of ours, over every shipped point of that kind that was
+compared with our default group (the slowest sensitizing state), and a row compared with one of our ``when`` groups
+does not count. A positive median reads "kit slower than ngspice by 15.2 %" and a negative one "kit faster". The
+median of an even count is the mean of the two middle values. A kind with no such row reads "no row compared", and
+a percent that is not a finite number stops the report.
+
+The same medians go into ``bias.json`` beside the report, with two more pooled over every cell: delay
+(``cell_rise`` and ``cell_fall``) and slew (both transitions). ``dalint corners report`` reads those two for its
+kit bias columns.
+
+For the committed samples under ``liberty/`` (``dalint report --corner CORNER --library
+liberty/CORNER/dalint__CORNER.lib`` at commit 8353de8) the kit's ``clkinv_8`` delays are slower than ngspice at
+every corner, and by most at the slow one. The other two cells lie within a few percent at ``tt_025C_1v80``, and
+``xnor3_1`` is the one cell whose kit tables are faster there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - corner, cell
+     - ``cell_rise``
+     - ``cell_fall``
+     - ``rise_transition``
+     - ``fall_transition``
+     - rows each
+   * - ``ss_n40C_1v28``, ``clkinv_8``
+     - +16.3 %
+     - +15.0 %
+     - +23.8 %
+     - +18.1 %
+     - 49
+   * - ``tt_025C_1v80``, ``clkinv_8``
+     - +10.2 %
+     - +8.9 %
+     - +10.5 %
+     - +9.1 %
+     - 49
+   * - ``tt_025C_1v80``, ``xnor3_1``
+     - -1.2 %
+     - +2.2 %
+     - -7.5 %
+     - +1.7 %
+     - 294
+   * - ``tt_025C_1v80``, ``nor4b_4``
+     - +7.7 %
+     - -0.5 %
+     - +9.2 %
+     - +8.1 %
+     - 196
+   * - ``ff_n40C_1v95``, ``clkinv_8``
+     - +3.5 %
+     - +8.7 %
+     - -1.8 %
+     - +13.2 %
+     - 49
+
+``tests/test_bias.py`` reads the ``clkinv_8`` ``cell_rise`` table at ``ss_n40C_1v28`` from both files with a plain
+text reader of its own, takes the median of the 49 shipped points, and compares it with what the findings code
+gives.
+
 Report
 ------
 
@@ -108,7 +173,7 @@ Report
    * - ``note``
      - why an entry was not compared, or that it was moved to our convention
 
-An entry that could not be compared, such as an arc or cell left out of our library, keeps its row with the reason in ``note`` and no error. ``findings.md`` gives the convention per cell, the counts per cause and per arc class, the histogram counts, the ten largest rows of each cell by percent (cells with the worst row first), and the entries not compared.
+An entry that could not be compared, such as an arc or cell left out of our library, keeps its row with the reason in ``note`` and no error. ``findings.md`` gives the convention per cell, the counts per cause and per arc class, the kit bias per cell, the histogram counts, the ten largest rows of each cell by percent (cells with the worst row first), and the entries not compared.
 
 The histograms bin the percent error of every compared row of a class between fixed edges at 0, 1, 2, 5, 10, 20, 50 and 100 % on either side, with one bin below -100 % and one at 100 % and above, so every row falls in exactly one bin. The count of each histogram equals the rows of its class (``tests/test_findings.py``).
 
