@@ -237,7 +237,7 @@ class ArcsItem:
         return self.failed, -1.0 if self.ratio is None else self.ratio, self.name
 
     def shown(self) -> str:
-        cell, corner, rest = self.name.split("/", 2)
+        cell, _, rest = self.name.split("/", 2)
         where = f"{short(cell)} {rest}"
         if self.ratio is None:
             return f"{self.status} ({where})"
