@@ -89,7 +89,7 @@ The arcs items are read from ``checks.arcs.items`` of ``report.json``, grouped b
 a missing ``qa.json`` field or ``bias.json`` (``dalint report --corner CORNER`` writes it again for a build made
 before it existed).
 
-``corners.md`` gives each corner's arcs verdict (``pass, 205 items`` or ``2 of 205 fail``) beside the kit median,
+``corners.md`` gives each corner's arcs verdict (``pass, N items`` or ``K of N fail``) beside the kit median,
 with its worst item. An item's figure is our table value against the nearer end of the range that signoff measured
 over the side states (``table_ps`` against ``ngspice_ps``), as a percent and as a share of the arcs bound of 5 % or
 2 ps. It is zero inside the range. signoff judges a default delay against the slowest state alone, so this figure
