@@ -578,3 +578,30 @@ def class_errors(rows: list[Finding]) -> dict[str, list[float]]:
         if row.compared:
             errors[row.kind].append(row.error_pct)
     return errors
+
+
+# row text
+
+def shown(value: float | None, quantity: str) -> str:
+    if value is None:
+        return ""
+    unit, scale = UNITS[quantity]
+    return f"{value / scale:.6g}"
+
+
+def where_text(row: Finding) -> str:
+    parts = [row.pin]
+    if row.related_pin:
+        parts.append(f"from {row.related_pin}")
+    if row.sense:
+        parts.append(row.sense)
+    if row.when:
+        parts.append(f"when {row.when}")
+    return " ".join(part for part in parts if part)
+
+
+def index_text(row: Finding) -> str:
+    if not row.position:
+        return ""
+    values = ", ".join(f"{shown(value, quantity)} {UNITS[quantity][0]}" for value, quantity in row.index)
+    return f"({', '.join(str(k) for k in row.position)}) {values}"

@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from . import causes
+from .checks.findings import AGREEMENT, display, second_source
 from .findings import (CLASSES, UNITS, Bounds, CellFindings, Finding, FindingsError, Units, bias_words, cell_bias,
-                       cell_findings, class_errors, corner_bias, template_axes)
+                       cell_findings, class_errors, corner_bias, index_text, shown, template_axes, where_text)
 from .kit import CELL_PREFIX
 
 # Fixed, symmetric percent bin edges; the two outer bins hold everything beyond 100 %.
@@ -48,11 +49,7 @@ def slug(kind: str) -> str:
     return re.sub(r"[^a-z0-9]+", "_", kind.lower()).strip("_")
 
 
-def shown(value: float | None, quantity: str) -> str:
-    if value is None:
-        return ""
-    unit, scale = UNITS[quantity]
-    return f"{value / scale:.6g}"
+
 
 
 COLUMNS = ("cell", "pin", "related_pin", "timing_sense", "when", "table", "class", "i", "j", "index_1", "index_1_unit",
@@ -87,22 +84,10 @@ def ordered(rows: list[Finding]) -> list[Finding]:
                   key=lambda row: (-abs(row.error_pct), -abs(row.error), row.table, row.position))
 
 
-def where_text(row: Finding) -> str:
-    parts = [row.pin]
-    if row.related_pin:
-        parts.append(f"from {row.related_pin}")
-    if row.sense:
-        parts.append(row.sense)
-    if row.when:
-        parts.append(f"when {row.when}")
-    return " ".join(part for part in parts if part)
 
 
-def index_text(row: Finding) -> str:
-    if not row.position:
-        return ""
-    values = ", ".join(f"{shown(value, quantity)} {UNITS[quantity][0]}" for value, quantity in row.index)
-    return f"({', '.join(str(k) for k in row.position)}) {values}"
+
+
 
 
 def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindings], histograms: dict,
@@ -190,7 +175,6 @@ def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindi
         lines.append(f"- `{row.cell.removeprefix(CELL_PREFIX)}` {where_text(row)} {row.table}: {row.note}")
     lines.append("")
 
-    from .checks.findings import AGREEMENT, display
     lines += ["## Second source", "",
               "The worst row of each table kind was read again from the raw text of both files, by a reader of "
               "its own (`dalint/checks/findings.py`). The shipped value is taken from the kit file at the row's "
@@ -293,7 +277,6 @@ def write_report(cells: list[str], corner, shipped_path: Path, library, folder: 
     """The findings of the cells against our library as read (a WrittenLibrary), and the second-source rows
     of their worst entries, which read the raw text of its file (a failed row is returned, not raised, so
     that the report is still written)."""
-    from .checks.findings import second_source
     from .kit import full_name
     from .liberty.header import read_header
     from .liberty.read import read_cell

@@ -7,8 +7,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..findings import CLASSES, INDEX_TOLERANCE, UNITS, Finding, Units
-from ..report import index_text, shown, where_text
+from ..findings import CLASSES, INDEX_TOLERANCE, UNITS, Finding, Units, index_text, shown, where_text
 from ..kit import CELL_PREFIX
 
 # Both sides are the same printed numbers scaled by the same units, so only float noise may part them.
