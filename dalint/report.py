@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import causes
-from .checks.findings import AGREEMENT, display, second_source
+from .checks import findings as second
+from .checks.findings import AGREEMENT, display
 from .findings import (CLASSES, UNITS, Bounds, CellFindings, Finding, FindingsError, Units, bias_words, cell_bias,
                        cell_findings, class_errors, corner_bias, index_text, shown, template_axes, where_text)
 from .kit import CELL_PREFIX
@@ -298,7 +299,7 @@ def write_report(cells: list[str], corner, shipped_path: Path, library, folder: 
                                    str(shipped_path), templates))
 
     rows = [row for cell in found for row in cell.rows]
-    checked = second_source(rows, shipped_path, library.path, Units.of(shipped_header), Units.of(our_header))
+    checked = second.second_source(rows, shipped_path, library.path, Units.of(shipped_header), Units.of(our_header))
     errors = class_errors(rows)
     histograms = {kind: histogram(errors[kind]) for kind in CLASSES}
     text = markdown(corner.name, portable(shipped_path, folder), portable(library.path, folder), found, histograms,
