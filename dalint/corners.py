@@ -151,6 +151,29 @@ def worst_capacitance(cells: dict) -> tuple[float, str] | None:
     return max(rows, default=None)
 
 
+def refinement_limits(cells: dict) -> str:
+    """Tables whose refinement a count limit stopped, and the worst check point left in each."""
+    reached = []
+    for cell, record in cells.items():
+        if "refinement" not in record:
+            raise CornersError(f"{cell}: qa.json has no refinement record (a run older than the record)")
+        for table, row in record["refinement"].items():
+            if row.get("limit"):
+                reached.append(f"{short(cell)} {table} ({row['limit']}, {row['worst_check']['share']:.2f} of the bound)")
+    return f"{len(reached)}: " + "; ".join(reached) if reached else "none"
+
+
+def window_doublings(cells: dict) -> str:
+    """Runs whose window was doubled, counted by bench."""
+    counts: dict[str, int] = {}
+    for cell, record in cells.items():
+        if "window_doublings" not in record:
+            raise CornersError(f"{cell}: qa.json has no window_doublings record (a run older than the record)")
+        for row in record["window_doublings"]:
+            counts[row["bench"]] = counts.get(row["bench"], 0) + 1
+    return ", ".join(f"{count} {bench}" for bench, count in sorted(counts.items())) or "none"
+
+
 def text_of(worst) -> str:
     return "none" if worst is None else worst[1]
 
@@ -374,6 +397,8 @@ COLUMNS = (
     ("leakage states told apart", lambda row: "{} of {}".format(*states_told_apart(row.cells))),
     ("worst energy balance", lambda row: text_of(worst_balance(row.cells))),
     ("worst capacitance check", lambda row: text_of(worst_capacitance(row.cells))),
+    ("refinement limits reached", lambda row: refinement_limits(row.cells)),
+    ("window doublings", lambda row: window_doublings(row.cells)),
     ("chains", lambda row: chains_text(row.record["chains"])),
     ("checks", lambda row: checks_text(row.record)),
     ("ngspice runs", lambda row: simulation_text(row.record["simulation"])),

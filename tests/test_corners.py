@@ -370,3 +370,24 @@ def test_leakage_states_told_apart_just_past_the_bound():
     assert states_told_apart({"a": rows([1.0, 10.0, 19.0], 9.0)}) == (0, 3)
     assert states_told_apart({"a": rows([1.0, 10.001, 19.002], 9.0)}) == (3, 3)
     assert states_told_apart({"a": rows([1.0, 10.001, 19.0], 9.0), "b": rows([5.0], 9.0)}) == (1, 4)
+
+
+def test_refinement_limits_and_window_doublings_per_corner():
+    from dalint.corners import refinement_limits, window_doublings
+    worst = dict(share=1.0)
+    cells = {"sky130_fd_sc_hd__clkinv_8": dict(
+        refinement={"Y/A/negative_unate/rise": dict(rounds=3, limit="3 rounds", worst_check=dict(share=0.62)),
+                    "Y/A/negative_unate/fall": dict(rounds=0, limit=None, worst_check=worst)},
+        window_doublings=[dict(bench="toggle", doublings=1), dict(bench="capacitance", doublings=2),
+                          dict(bench="toggle", doublings=1)])}
+    assert refinement_limits(cells) == "1: clkinv_8 Y/A/negative_unate/rise (3 rounds, 0.62 of the bound)"
+    assert window_doublings(cells) == "1 capacitance, 2 toggle"
+    assert refinement_limits({"c": dict(refinement={})}) == "none"
+    assert window_doublings({"c": dict(window_doublings=[])}) == "none"
+
+
+@pytest.mark.parametrize("record, read", [({}, "refinement"), ({}, "window_doublings")])
+def test_a_record_without_refinement_or_doublings_fails(record, read):
+    from dalint.corners import refinement_limits, window_doublings
+    with pytest.raises(CornersError, match=read):
+        (refinement_limits if read == "refinement" else window_doublings)({"sky130_fd_sc_hd__clkinv_8": record})
