@@ -36,19 +36,22 @@ def left_out_corners(rows: dict[str, str]) -> dict[str, str]:
 
 
 def configuration(cells: list[str], corners: list[str], left_out: dict[str, str], build: Path) -> str:
-    """Every corner with its signed-off file by name, but those that signoff/pending leaves out."""
-    unknown = sorted(set(left_out) - set(corners))
-    if unknown:
-        raise CornersError(f"signoff/pending leaves out {', '.join(unknown)}, which the run does not hold")
+    """Every corner with its signed-off file by name, but those that signoff/pending leaves out.
+
+    A corner that signoff/pending leaves out and the run does not hold is named too, without a file, because
+    signoff fails a row that covers nothing."""
+    elsewhere = sorted(set(left_out) - set(corners))
     if build.is_absolute():
         raise CornersError(f"{build}: the build folder must be relative to the project's root")
     lines = [f"# Written by `dalint corners config` (dalint/corners.py) from the run's cells and corners and from",
              "# signoff/pending, and again by every `make corners`; do not edit.",
              f'include = "{LIMITS}"', ""]
-    for name in corners:
+    for name in corners + elsewhere:
         corner = parse_corner(name)
         lines += ["[[corner]]", f'name = "{name}"', f"vdd = {corner.voltage:g}", f"temp = {corner.temperature:g}"]
-        if name in left_out:
+        if name in elsewhere:
+            lines.append(f"# not in this run, and left out: {left_out[name]}")
+        elif name in left_out:
             lines.append(f"# left out: {left_out[name]}")
         else:
             lines.append(f'lib = ["{build.as_posix()}/lib/{name}/dalint__{name}.lib"]')

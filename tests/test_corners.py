@@ -55,9 +55,15 @@ def test_configuration_names_each_file_and_leaves_out_a_listed_corner():
     assert 'include = "signoff/dalint.limits.toml"' in text
 
 
+def test_a_corner_left_out_outside_the_run_is_named_without_its_file():
+    text = configuration(["clkinv_8"], ["ff_n40C_1v95"], {"ss_n40C_1v28": "kit median 12.00 %"}, Path("build"))
+    blocks = text.split("[[corner]]")
+    assert 'name = "ff_n40C_1v95"' in blocks[1] and "lib =" in blocks[1]
+    assert 'name = "ss_n40C_1v28"' in blocks[2] and "lib =" not in blocks[2]
+    assert "# not in this run, and left out: kit median 12.00 %" in blocks[2]
+
+
 def test_configuration_refusals():
-    with pytest.raises(CornersError, match="does not hold"):
-        configuration(["clkinv_8"], ["ff_n40C_1v95"], {"ss_n40C_1v28": "reason"}, Path("build"))
     with pytest.raises(CornersError, match="relative"):
         configuration(["clkinv_8"], ["ff_n40C_1v95"], {}, Path("/tmp/build"))
 
