@@ -5,8 +5,8 @@ import pytest
 
 from dalint import arcs
 from dalint.cell import EDGE_DELAY, Limits, Setup, kit_index, step_for
-from dalint.grid import (MAX_AXIS_POINTS, STEP_TEST_PCT, STEP_TEST_PS, centres, check_cells, edge_middles, missed_cells,
-                         refinement, table_job, within_step)
+from dalint.grid import (MAX_AXIS_POINTS, STEP_ENERGY_J, STEP_ENERGY_PCT, STEP_TEST_PCT, STEP_TEST_PS, centres,
+                         check_cells, edge_middles, missed_cells, refinement, table_job, within_energy_step, within_step)
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
@@ -86,6 +86,26 @@ def test_step_agreement_exactly_at_the_limit(a, b, limit):
     assert abs(past - b) > bound
     assert not within_step(past, b)
 
+
+
+# The values are picked so that the difference is exactly the bound in doubles. The percent of 0.5 % is of b
+# alone, so a above b and a below b are separate cases, as are negative energies.
+@pytest.mark.parametrize("a, b, limit", [(31.557e-15, 31.4e-15, "percent"), (31.243e-15, 31.4e-15, "percent"),
+                                         (-31.557e-15, -31.4e-15, "percent"), (-31.243e-15, -31.4e-15, "percent"),
+                                         (0.1e-15, 0.05e-15, "femtojoule"), (0.05e-15, 0.1e-15, "femtojoule"),
+                                         (0.05e-15, 0.0, "femtojoule"), (-0.05e-15, 0.0, "femtojoule"),
+                                         (-0.1e-15, -0.05e-15, "femtojoule")])
+def test_energy_step_agreement_exactly_at_the_limit(a, b, limit):
+    percent = STEP_ENERGY_PCT / 100 * abs(b)
+    femtojoule = STEP_ENERGY_J
+    bound = percent if limit == "percent" else femtojoule
+    assert bound == max(percent, femtojoule)
+    assert abs(a - b) == bound
+    assert within_energy_step(a, b)
+
+    past = np.nextafter(a, 2 * a - b)
+    assert abs(past - b) > bound
+    assert not within_energy_step(past, b)
 
 def test_cap_keeps_the_worst_cells_when_the_first_is_worst():
     index_1 = np.geomspace(0.01e-9, 1.5e-9, MAX_AXIS_POINTS - 1)
