@@ -95,6 +95,17 @@ def power_group(cell, case):
                 if group.related_pin == case["related_pin"] and not group.when)
 
 
+def with_our_slope(cell, case):
+    if "our_slope" not in case:
+        return cell
+    cell = copy.deepcopy(cell)
+    for group in cell.pins[case["pin"]].internal_power:
+        if group.related_pin == case["related_pin"]:
+            for table in group.tables.values():
+                table.values = table.values + case["our_slope"] * table.index_2[None, :] * TT.voltage ** 2 / 2
+    return cell
+
+
 def planted(ours, kit, case):
     shipped = kit_like(ours, kit)
     pattern = case["pattern"]
@@ -144,7 +155,7 @@ def rows_of(found, case):
 
 @pytest.mark.parametrize("case", planted_cases())
 def test_planted_cause(sample_cells, kit_cells, units, bounds, case):
-    ours = sample_cells[case["cell"]]
+    ours = with_our_slope(sample_cells[case["cell"]], case)
     found = cell_findings(planted(ours, kit_cells[case["cell"]], case), ours, units, units, bounds, "planted")
 
     if case["pattern"] == "convention":

@@ -9,6 +9,9 @@
 #   state      take the table from our group of that `when`
 #   convention add C_L VDD^2 / 2 times factor to rise_power and take it off fall_power
 #   leakage    give vector `when` the measured leakage of vector `source`, times factor
+#
+# A case with our_slope first adds C_L VDD^2 / 2 times our_slope to both energy tables of our own cell, so that
+# our energies climb with the load and the fit sees the difference of the two files, not the shipped table alone.
 
 [[case]]
 name = "clkinv_8 cell_rise and cell_fall swapped"
@@ -123,6 +126,28 @@ name = "clkinv_8 output energy as ours"
 cell = "clkinv_8"
 pattern = "convention"
 factor = 0.0
+pin = "Y"
+related_pin = "A"
+cause = "convention"
+fires = false
+
+[[case]]
+name = "clkinv_8 output energy in the kit's convention, ours climbing with the load"
+cell = "clkinv_8"
+pattern = "convention"
+factor = 1.0
+our_slope = 0.5
+pin = "Y"
+related_pin = "A"
+cause = "convention"
+fires = true
+
+[[case]]
+name = "clkinv_8 output energy as ours, ours climbing with the load"
+cell = "clkinv_8"
+pattern = "convention"
+factor = 0.0
+our_slope = 0.5
 pin = "Y"
 related_pin = "A"
 cause = "convention"
