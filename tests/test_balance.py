@@ -6,7 +6,7 @@ import pytest
 
 from dalint import arcs
 from dalint.arcs import State
-from dalint.cell import EDGE_DELAY, Limits, Setup, cell_circuit, kit_index
+from dalint.cell import EDGE_DELAY, Limits, Setup, cell_circuit, check_kit_cell, kit_index
 from dalint.checks.balance import (BOOKED_EDGES, BOUND_PCT, BURSTS, BalanceError, Event, Sequence,
                                    balance_circuit, balance_line, balance_point, balance_row, balance_sequence,
                                    balance_simulation, balance_verdict, book, judge, measured_energy,
@@ -24,6 +24,7 @@ from dalint.spice.pool import Pool
 
 CASES = Path(__file__).resolve().parent / "cases"
 TOY = CASES / "balance" / "toy_nand2.lib"
+SPLIT = CASES / "balance" / "toy_split_inv.lib"
 CORNER = parse_corner("tt_025C_1v80")
 DEFAULT_CELLS = ("a2bb2oi_1", "mux2i_2", "fa_1", "xnor3_1", "nor4b_4", "clkinv_8")
 FJ = 1e-15
@@ -140,6 +141,45 @@ def test_slews_and_loads_lie_off_the_grid_inside_the_kit_index(nor4b):
     for index, value in [(loads, load) for _, load in sequence.loads] + [(slews, e.slew) for e in sequence.booked]:
         assert index[0] < value < index[-1]
         assert np.min(np.abs(index - value)) > 1e-6 * value
+
+
+
+@pytest.fixture(scope="module")
+def split_inv():
+    """An inverter whose cell_rise runs over 0.01 to 0.6 ns and 1 to 20 fF and its cell_fall over 0.1 to
+    1.5 ns and 10 to 100 fF. Every kit cell has one index for both, so only a made-up cell tells them apart."""
+    cell = read_cell(SPLIT, "toy_split_inv")
+    check_kit_cell(cell)
+    setup = Setup(cell=cell, corner=CORNER, header=read_header(SPLIT, CORNER), models=Path("models.spice"),
+                  netlist=Path("cells.spice"), driver_netlist=Path("inv_1.spice"), limits=Limits(5, 2))
+    setup.arcs = arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function})
+    (rise_slews, rise_loads), (fall_slews, fall_loads) = (kit_index(setup, setup.arcs[0], edge)
+                                                          for edge in ("rise", "fall"))
+    assert rise_slews[0] < fall_slews[0] < rise_slews[-1] < fall_slews[-1]
+    assert rise_loads[0] < fall_loads[0] < rise_loads[-1] < fall_loads[-1]
+    return setup
+
+
+def test_slews_and_loads_come_from_the_rise_index_where_the_fall_index_differs(split_inv):
+    sequence = balance_sequence(split_inv)
+    slews, loads = kit_index(split_inv, split_inv.arcs[0], "rise")
+    booked = [event.slew for event in sequence.booked]
+    for index, value in [(loads, load) for _, load in sequence.loads] + [(slews, slew) for slew in booked]:
+        assert index[0] < value < index[-1]
+        assert np.min(np.abs(index - value)) > 1e-6 * value
+
+
+# The booking reads the fall_power of our library, which lies on the cell_fall grid, at the same slew and load,
+# so a value outside that index stops the balance. No kit cell has two indexes, so this stays a listed miss.
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as check:balance-split-index")
+def test_slews_and_loads_lie_inside_the_index_of_either_edge(split_inv):
+    sequence = balance_sequence(split_inv)
+    for edge in ("rise", "fall"):
+        slews, loads = kit_index(split_inv, split_inv.arcs[0], edge)
+        for _, load in sequence.loads:
+            assert loads[0] <= load <= loads[-1], edge
+        for event in sequence.booked:
+            assert slews[0] <= event.slew <= slews[-1], edge
 
 
 def test_bursts_book_three_edges_after_a_warm_pair(nor4b):
