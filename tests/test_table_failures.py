@@ -149,7 +149,7 @@ def test_both_failed_runs_of_one_state_are_named(setup, arc):
 
 @pytest.mark.parametrize("slow_unseen, named", [({1: 1.3}, 1), ({2: 1.3}, 2), ({1: 1.3, 2: 1.2}, 1),
                                                 ({1: 1.2, 2: 1.3}, 2)])
-def test_state_gate_miss_names_its_state_in_the_pending_row(setup, arc, slow_unseen, named):
+def test_state_gate_miss_names_its_state_in_the_failure_and_the_left_out_arc(setup, arc, slow_unseen, named):
     bench = Bench(setup, arc, slow_unseen=slow_unseen)
     outcome = drive(setup, arc, bench)
     assert bench.faulted > 0
