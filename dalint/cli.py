@@ -140,7 +140,7 @@ def characterise_corners(args) -> int:
     for run in runs.corners:
         if args.misses:
             write_whole(args.misses / run.corner, f"# corner: {run.corner}\n# cells: {cells}\n"
-                        + "".join(f"{row}\n" for row in run.misses))
+                        + "".join(f"{row}\n" for row in listable_rows(run)))
         for row in run.misses:
             print(f"miss: {row}")
         for row in run.written_failures:
@@ -156,6 +156,17 @@ def characterise_corners(args) -> int:
     summary = lines[-1] if word != "PASS" else "every check passed"
     print(f"QA {word}: {summary} ({len(args.cells)} cells at {', '.join(corners)})")
     return MISSED if word == "FAIL" else PASSED
+
+
+def listable_rows(run) -> list[str]:
+    """The misses file's rows: what was left out, then every failed check that signoff/pending may list."""
+    rows = list(run.misses)
+    keys = {row.split()[0] for row in rows}
+    for failure in run.written_failures + run.check_failures:
+        if not failure.gate and failure.key not in keys:
+            keys.add(failure.key)
+            rows.append(f"{failure.key}  {failure.text}"[:900])
+    return rows
 
 
 def run_failures(runs) -> list[tuple[str, str, bool]]:

@@ -197,8 +197,12 @@ def table_job(setup, circuit, arc, input_edge):
     index_1, index_2 = kit_index(setup, arc, arc.output_edge(input_edge))
     factor = 1.0
 
+    # Rounds are counted over the table's whole life, so a step-test halving does not earn new ones.
+    rounds = 0
+    outcome.refinement = dict(rounds=0, limit=None, worst_check=None, halvings=0)
     for halving in range(STEP_TEST_HALVINGS + 1):
-        for round_ in range(REFINE_ROUNDS + 1):
+        outcome.refinement["halvings"] = halving
+        while True:
             grid_slew, grid_load = np.meshgrid(index_1, index_2, indexing="ij")
             count = grid_slew.size
             grid = sweep_points(setup, circuit, arc, input_edge, grid_slew.ravel(), grid_load.ravel(), factor)
@@ -218,8 +222,8 @@ def table_job(setup, circuit, arc, input_edge):
             state_slew = grid_slews.reshape((-1,) + shape)
             tables = variants(delay, slew, state_delay, state_slew)
             measured_delays, measured_slews = measured_variants(check_delays, check_slews)
-            outcome.refinement = dict(rounds=round_, limit=None, worst_check=worst_check(
-                setup.limits, index_1, index_2, tables, checked, measured_delays, measured_slews, arc))
+            worst = worst_check(setup.limits, index_1, index_2, tables, checked, measured_delays, measured_slews, arc)
+            outcome.refinement.update(rounds=rounds, worst_check=worst)
             centre_count = len(cells)
             missed = missed_cells(setup.limits, index_1, index_2, *tables, cells,
                                   measured_delays[:centre_count], measured_slews[:centre_count])
@@ -227,7 +231,7 @@ def table_job(setup, circuit, arc, input_edge):
                                            measured_delays[centre_count:], measured_slews[centre_count:])
             if not missed and not missed_edge:
                 break
-            if round_ == REFINE_ROUNDS:
+            if rounds == REFINE_ROUNDS:
                 outcome.refinement["limit"] = f"{REFINE_ROUNDS} rounds"
                 break
 
@@ -238,11 +242,16 @@ def table_job(setup, circuit, arc, input_edge):
             if reasons:
                 outcome.failed = "; ".join(reasons)[:500]
                 return outcome
-            add_1, add_2 = refinement(setup.limits, index_1, index_2, *tables, missed,
-                                      *measured_variants(edge_delays, edge_slews), missed_edge)
+            edge_measured = measured_variants(edge_delays, edge_slews)
+            add_1, add_2 = refinement(setup.limits, index_1, index_2, *tables, missed, *edge_measured, missed_edge)
             if not add_1 and not add_2:
-                outcome.refinement["limit"] = f"{MAX_AXIS_POINTS} values an axis"
+                # the edge middles were simulated on this index too, so they are judged with the rest
+                if edges:
+                    worst = max(worst, worst_check(setup.limits, index_1, index_2, tables, edges, *edge_measured,
+                                                   arc), key=lambda miss: miss["share"])
+                outcome.refinement.update(limit=f"{MAX_AXIS_POINTS} values an axis", worst_check=worst)
                 break
+            rounds += 1
             outcome.added["index_1"] += add_1
             outcome.added["index_2"] += add_2
             index_1 = np.array(sorted(set(index_1.tolist()) | set(add_1)))

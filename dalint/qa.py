@@ -533,5 +533,5 @@ def chain_failures(verdict: dict) -> list[Failure]:
     if any(not row["passed"] for row in verdict["rows"]) or not verdict["rows"]:
         failures.append(Failure(f"gate:chain:{cell}", text, gate=True))
     if verdict["sdf_problems"]:
-        failures.append(Failure(f"check:sdf-round-trip:{cell}", text))
+        failures.append(Failure(f"check:sdf-round-trip:{cell}/{verdict['corner']}", text))
     return failures or [Failure(f"gate:chain:{cell}", text, gate=True)]

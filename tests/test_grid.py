@@ -317,3 +317,47 @@ def test_refinement_that_fills_an_axis_leaves_the_arc_out(liberty_setup):
     assert len(outcome.added["index_1"]) == room
     assert outcome.refinement["limit"] == f"{MAX_AXIS_POINTS} values an axis"
     assert outcome.table is None and outcome.failed.startswith("refinement stopped at its limit")
+
+
+def test_an_edge_middle_over_the_bound_when_an_axis_is_full_leaves_the_arc_out(liberty_setup):
+    # Five load-edge bends fill the slew axis in the first round. A sixth bend peaks on the second load
+    # index, where its cell centres miss by about 0.8 of the bound and the middle of their shared edge by
+    # 1.6. Refinement can add nothing more, and the edge middle it simulated must still be judged.
+    setup = liberty_setup
+    index_1, index_2 = kit_index(setup, setup.arcs[0], "fall")
+    room = MAX_AXIS_POINTS - len(index_1)
+    bends = [nested_bends(index_1, index_2, interval, 1)[0] for interval in range(room)]
+    last = room
+    middle = 0.5 * (index_1[last] + index_1[last + 1])
+    base = bilinear_delay(middle, index_2[1])
+    height = 1.6 * 0.05 * base / (1 - 1.6 * 0.05)
+
+    def extra(slew, load):
+        return (sum(bend(slew, load) for bend in bends)
+                + height * tent(slew, index_1[last], index_1[last + 1])
+                * np.interp(load, index_2[:3], [0.0, 1.0, 0.0], left=0.0, right=0.0))
+    outcome = run_table(setup, None, extra)
+    assert len(outcome.added["index_1"]) == room
+    assert outcome.refinement["limit"] == f"{MAX_AXIS_POINTS} values an axis"
+    worst = outcome.refinement["worst_check"]
+    assert worst["share"] == pytest.approx(1.6, rel=1e-3)
+    assert worst["slew"] == pytest.approx(middle, rel=1e-12) and worst["load"] == index_2[1]
+    assert outcome.table is None and outcome.failed.startswith("refinement stopped at its limit")
+
+
+def test_a_step_test_halving_earns_no_new_rounds(liberty_setup):
+    setup = liberty_setup
+    index_1, index_2 = kit_index(setup, setup.arcs[0], "fall")
+    extra, added = nested_bends(index_1, index_2, 3, REFINE_ROUNDS + 1)
+    last = nested_bends(index_1, index_2, 3, REFINE_ROUNDS)[0]
+    x, y = added[-1], index_2[0]
+    height = 0.75 * 0.05 * (bilinear_delay(x, y) + last(x, y)) / (1 - 0.75 * 0.05)
+
+    def mild(slew, load):
+        return last(slew, load) + height / BEND * (extra(slew, load) - last(slew, load))
+    outcome = run_table(setup, (index_1[0], index_2[0]), mild)
+    assert [entry["agree"] for entry in outcome.step_tests] == [False, True]
+    assert outcome.failed is None
+    assert outcome.added["index_1"] == pytest.approx(added[:REFINE_ROUNDS], rel=1e-12)
+    assert outcome.refinement["rounds"] == REFINE_ROUNDS and outcome.refinement["halvings"] == 1
+    assert outcome.refinement["limit"] == f"{REFINE_ROUNDS} rounds"

@@ -90,3 +90,31 @@ def test_crash_exits_3(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(pending, "main", broken)
     assert pending.run([str(tmp_path / "a"), str(tmp_path / "b")]) == 3
     assert "ZeroDivisionError" in capsys.readouterr().err
+
+
+CAPACITANCE = "check:capacitance:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/A"
+LEAKAGE = "check:leakage:sky130_fd_sc_hd__nokit_1/tt_025C_1v80"
+
+
+@pytest.mark.parametrize("key", [CAPACITANCE, LEAKAGE, "cell:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/power"])
+def test_check_and_cell_rows_are_judged_like_arc_rows(key):
+    assert not compare({key: "listed"}, {key: "failed"}, "tt_025C_1v80", CELLS)
+    assert compare({key: "listed"}, {}, "tt_025C_1v80", CELLS) == [f"in signoff/pending but met this run: {key}"]
+    assert not compare({key: "listed"}, {}, "tt_100C_1v80", CELLS)
+
+
+def test_a_check_row_of_no_corner_is_never_stale():
+    key = "check:signoff-energy:sky130_fd_sc_hd__nokit_1/A1"
+    assert not compare({key: "tool: a difference of definition"}, {}, "tt_025C_1v80", CELLS)
+
+
+@pytest.mark.parametrize("row, message", [
+    (f"{LEAKAGE.replace('tt_025C_1v80', 'tt_100C_1v80')}  failed", "not of its corner"),
+    (f"{CAPACITANCE.replace('nokit_1', 'nokit_2')}  failed", "not of a cell"),
+])
+def test_a_misses_file_refuses_a_check_row_of_another_corner_or_cell(tmp_path, row, message):
+    from dalint.checks.pending import read_misses
+    path = tmp_path / "tt_025C_1v80"
+    path.write_text(f"# corner: tt_025C_1v80\n# cells: sky130_fd_sc_hd__nokit_1\n{row}\n")
+    with pytest.raises(PendingError, match=message):
+        read_misses(path)

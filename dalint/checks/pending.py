@@ -15,7 +15,7 @@ OWN_GATES = ("gate", "unseen", "accuracy")
 
 # rows under a configuration's name are read by signoff itself
 PENDING_KINDS = ("spec", "check", "arc", "cell") + CONFIGURATIONS
-MISS_KINDS = ("arc", "cell")
+MISS_KINDS = ("arc", "cell", "check")
 
 # A row for an item of signoff's own checks is never in a misses file, and `dalint corners report` judges it
 # against signoff's report.
@@ -98,11 +98,21 @@ def read_misses(path: Path) -> tuple[str, list[str], dict[str, str]]:
 
     rows = rows_of(path, lines, MISS_KINDS)
     for key in rows:
-        if f"/{corner}/" not in key:
+        cell, row_corner = cell_and_corner(key)
+        if row_corner != corner:
             raise PendingError(f"{path}: row {key} is not of its corner {corner}")
-        if key.split(":", 1)[1].split("/", 1)[0] not in cells:
+        if cell not in cells:
             raise PendingError(f"{path}: row {key} is not of a cell on its '# cells:' line")
     return corner, cells, rows
+
+
+def cell_and_corner(key: str) -> tuple[str, str | None]:
+    """The cell and corner an arc:, cell: or check:KIND: row names, as in check:leakage:CELL/CORNER."""
+    kind, item = key.split(":", 1)
+    if kind == "check":
+        item = item.split(":", 1)[1] if ":" in item else ""
+    fields = item.split("/")
+    return fields[0], fields[1] if len(fields) > 1 else None
 
 
 def accuracy_rows(rows: dict[str, str]) -> list[str]:
@@ -126,9 +136,10 @@ def compare(pending: dict[str, str], misses: dict[str, str], corner: str, cells:
         if key not in pending:
             problems.append(f"missed but not in signoff/pending: {key}  {reason}")
     for key in pending:
-        if key.split(":")[0] not in ("arc", "check") or key in misses or key.startswith(SIGNOFF_ROWS):
+        if key.split(":")[0] not in MISS_KINDS or key in misses or key.startswith(SIGNOFF_ROWS):
             continue
-        if any(f"{cell}/{corner}/" in key for cell in cells):
+        cell, row_corner = cell_and_corner(key)
+        if cell in cells and row_corner == corner:
             problems.append(f"in signoff/pending but met this run: {key}")
     for key in accuracy_rows(pending):
         problems.append(f"an accuracy check may not stand on the pending list: {key}")
