@@ -10,7 +10,7 @@ A session is a process of our own, spawned with ``multiprocessing``, that owns o
 
 A process never loads a second circuit, because ngspice loads grow slower with every circuit a process has held, even after ``remcirc`` (5 s, 14 s and 27 s for three loads of one cell in a row). When a circuit has more queued points than free sessions and a place is free, the pool asks a loaded session of that circuit to fork. The child gets a run folder and a pipe of its own, and the pipe's other end is passed back to the pool over the parent session's pipe. A circuit therefore pays one model load however many sessions serve it.
 
-Every session sets ``ngbehavior=hsa`` before it loads its circuit, as the kit's own ngspice start-up file (``libs.tech/ngspice/spinit``) does. The compatibility mode changes how the model cards of the ss and ff sections are read. Without it, ``clkinv_8`` at ff_100C_1v65 rose in 57.93 ps at 1075 ps and 0.5 fF, against 61.81 ps with it and 61.88 ps in signoff's own run of that point. In command-line runs of the same bench, five more ``clkinv_8`` rise delays at ss_n40C_1v28, ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v65 moved by 0.2 % to 1.6 % with the mode, and three at tt_025C_1v80 and one at tt_100C_1v80 did not move. The mode goes into the cache key, and a standalone deck is run by the ngspice command line with a ``.spiceinit`` beside it that sets the same mode (``write_standalone`` in ``dalint/spice/bench.py``). ``tests/test_session_deck.py`` runs that ff point in a session and in the command line with and without the mode.
+Every session sets ``ngbehavior=hsa`` before it loads its circuit, as the kit's own ngspice start-up file (``libs.tech/ngspice/spinit``) does. The compatibility mode changes how the model cards of the ss and ff sections are read. Without it, ``clkinv_8`` at ff_100C_1v65 rose in 57.93 ps at 1075 ps and 0.5 fF, against 61.81 ps with it and 61.88 ps in signoff's own run of that point. In command-line runs of the same bench, five more ``clkinv_8`` rise delays at ss_n40C_1v28, ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v65 moved by 0.2 % to 1.6 % with the mode, and three at tt_025C_1v80 and one at tt_100C_1v80 did not move. A review of the change ran 24 grid points of the committed ff_n40C_1v95 sample the same way, and the rise delay and rise transition moved by up to 2.8 % at the largest load and the largest slew, while the fall tables moved by at most 0.3 % where the 2 ps floor does not apply. The committed samples of the ss and ff corners were therefore made again. The mode goes into the cache key, and a standalone deck is run by the ngspice command line with a ``.spiceinit`` beside it that sets the same mode (``write_standalone`` in ``dalint/spice/bench.py``). ``tests/test_session_deck.py`` runs that ff point in a session and in the command line with and without the mode.
 
 Most of a load is ngspice reading ``models_fet.spice``, which holds every transistor of the kit. ``dalint/spice/models.py`` writes each corner's section again into ``build/models/`` with only the subcircuits that the extracted netlists instantiate (``nfet_01v8`` and ``pfet_01v8_hvt`` for every cell so far), copied line for line, together with the section's ``.param`` lines, its parameter files and the global models with their scale option. The bipolar, diode, resistor, capacitor and legacy discrete models are left out. A load then takes about 0.06 s instead of 8 to 10 s. Where a netlist uses a device that is not a subcircuit of ``models_fet.spice``, the kit's whole library is used. The cut-down file holds everything it reads, so its own SHA-256 goes into the cache key. ``tests/test_models.py`` runs the same ``clkinv_8`` timing and leakage points on the whole and the cut-down library at tt, ss and ff, and the raw results must be equal. ``tests/test_pool.py`` runs 40 ``clkinv_8`` points in one freshly loaded session and again on four jobs with forked sessions, and the two sets of raw results must be equal.
 
@@ -154,9 +154,9 @@ The unseen points of each table, its first grid point (smallest slew and load) a
 Grid refinement
 ---------------
 
-A table starts on the kit's index for that arc. Each round also simulates check points: the centres of the diagonal cells, of every cell of the first and of the last interval of each axis (24 cells on a 7 by 7 index), and the middle of every slew interval on the first load index (6 more). Delay bends most against slew at the smallest load, and that edge holds no cell centre. Where bilinear interpolation misses a cell centre by more than half the bound (5 % or 2 ps), the middles of that cell's two lower edges are simulated in a second round, and the midpoint of the axis whose edge middle misses more is added. A missed middle on the first load index adds its own slew. Values are added worst miss first, until an axis holds twelve values. Refinement stops when no check point misses by more than half the bound, after three rounds of added values, or when an axis is full.
+A table starts on the kit's index for that arc. Each round also simulates check points: the centres of the diagonal cells, of every cell of the first and of the last interval of each axis (24 cells on a 7 by 7 index), and the middle of every slew interval on the first load index (6 more). Delay bends most against slew at the smallest load, and that edge holds no cell centre. Where bilinear interpolation misses a cell centre by more than half the bound (5 % or 2 ps), the middles of that cell's two lower edges are simulated in a second round, and the midpoint of the axis whose edge middle misses more is added. A missed middle on the first load index adds its own slew. Values are added worst miss first, and an axis takes no more once it holds twelve. Refinement stops when no check point misses by more than half the bound, after three rounds of added values (counted over the table's whole life, so a step-test halving earns no new rounds), or when no missed point can add a value to an axis that has room.
 
-A count limit is never a pass. When the rounds or the twelve values stop refinement, the check points of the last round are judged against the whole bound, and a table with a check point still over it is a miss. Its arc is left out and listed in ``signoff/pending`` with that point, like an unseen-gate miss. ``qa.json`` records for every table the rounds run, the values added on each axis, the limit that stopped it (if any) and its worst check point, and for every cell each toggle and capacitance run whose window was doubled (``window_doublings``).
+A count limit is never a pass. When the rounds or the twelve values stop refinement, the check points of the last round, and any edge middles simulated on the same index, are judged against the whole bound, and a table with such a point still over it is a miss. Its arc is left out and listed in ``signoff/pending`` with that point, like an unseen-gate miss. ``qa.json`` records for every table the rounds run, the values added on each axis, the limit that stopped it (if any) and its worst check point, and for every cell each toggle and capacitance run whose window was doubled (``window_doublings``).
 
 At every point the default timing group takes the slowest sensitizing state of the group's sense, the lowest-numbered state on a tie, and its slew table takes that same state's slew. A change of the slowest state between grid points shows as a bend that the refinement and the gate see like any other. Where an arc has more than one sensitizing state, every state also gets a timing group of its own with its ``when`` and ``sdf_cond`` (on ``xnor3_1`` A, for example, ``!B&!C`` and ``B == 1'b0 && C == 1'b0``). All states are simulated at every point anyway, so the state tables share the default group's index. Refinement takes the worst miss over the default and every state table, and the unseen points and the step test judge each of them. If any of them misses, the whole arc is left out.
 

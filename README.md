@@ -68,7 +68,18 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 
 ## The verdict of dalint qa
 
-`dalint qa` ends with one line in signoff's terms. `QA PASS` means that every gate and check passed and nothing was left out. `QA OPEN` (exit 0) means that something failed or was left out, and every such item stands in `signoff/pending` under its key; each is printed above the line with its row. `QA FAIL` (exit 1) means that an item has no row, or that a gate missed. A gate's miss is never open, because an accuracy gate (the written file read back against the unseen points, a timed chain against ngspice) may not stand on that list. The keys are those of `signoff/pending`: `arc:CELL/CORNER/ARC` and `cell:CELL/CORNER/power` for what was left out, and `check:KIND:CELL/CORNER` for a check (`energy-balance`, `capacitance`, `leakage`, `load-slope`, `second-source`), or `check:sdf-round-trip:CELL` for a chain's SDF round trip.
+`dalint qa` ends with one line in signoff's terms. `QA PASS` means that every gate and check passed and nothing was left out. `QA OPEN` (exit 0) means that something failed or was left out, and every such item stands in `signoff/pending` under its key; each is printed above the line with its row. `QA FAIL` (exit 1) means that an item has no row, or that a gate missed. A gate's miss is never open, because an accuracy gate (the written file read back against the unseen points, a timed chain against ngspice) may not stand on that list. The keys are those of `signoff/pending`, and `--misses` writes every listable one of a run to its corner's file:
+
+| key | item |
+|---|---|
+| `arc:CELL/CORNER/OUTPUT/PIN/SENSE` | an arc left out, with its reason |
+| `cell:CELL/CORNER/power` | a cell left out for its power |
+| `check:energy-balance:CELL/CORNER`, `check:leakage:CELL/CORNER`, `check:load-slope:CELL/CORNER`, `check:second-source:CELL/CORNER` | a check of the cell that failed |
+| `check:capacitance:CELL/CORNER/PIN` | the second simulation of a pin's capacitance |
+| `check:sdf-round-trip:CELL/CORNER` | a chain whose SDF round trip changes its path delay |
+| `gate:written:…`, `gate:chain:CELL` | a gate's miss, never listable |
+
+A chain runs through the arc a ring of its cell would use, so when that arc is left out of a cell that is still written, the chain cannot be timed and the verdict is FAIL. A cell left out whole is not chained.
 
 ## Exit codes
 
