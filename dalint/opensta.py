@@ -352,14 +352,16 @@ def read_report(report: Report | None, chain, wire: float, resolution: float) ->
         elif kinds["bare"] and (kinds["cond"] or kinds["condelse"]):
             problems.append(f"{name} has {kinds['bare']} entries from {chain.input} to {chain.output} "
                             "without a condition beside its COND entries")
-    # each cell arc on the path is rounded to the SDF's last digit
+    # Each cell arc on the path is rounded to the SDF's last digit. Both paths read back are compared with
+    # the path timed with the default arcs on, as the SDF is written. Those arcs change the slews that
+    # OpenSTA passes from stage to stage, so the path with them off can differ by more than the rounding.
     allowed = chain.stages * 10.0 ** -SDF_DIGITS * resolution
     for arcs in ARCS:
         for edge in EDGES:
-            was, now = before[(arcs, edge)], after[(arcs, edge)]
+            was, now = before[("default", edge)], after[(arcs, edge)]
             if not now > 0 or abs(now - was) > allowed:
-                problems.append(f"{edge} input with the {arcs} arcs {was * 1e12:.2f} ps, {now * 1e12:.2f} ps "
-                                "after the SDF is read back")
+                problems.append(f"{edge} input with the {arcs} arcs {now * 1e12:.2f} ps after the SDF is read "
+                                f"back, {was * 1e12:.2f} ps as written")
     return dict(delays={edge: before[("own", edge)] for edge in EDGES},
                 default={edge: before[("default", edge)] for edge in EDGES},
                 sdf={edge: after[("own", edge)] for edge in EDGES},

@@ -241,6 +241,45 @@ def test_condelse_only_where_the_pin_pair_has_cond_entries():
                                                       "stage2": {"cond": 0, "condelse": 0, "bare": 1}}
 
 
+def slow_default_library(path):
+    """The written library with the slews of xnor3_1's default groups from A half as large again, as where
+    the slowest state of an arc has the larger slew."""
+    text = LIBRARY.read_text()
+    start = text.index('    cell ("sky130_fd_sc_hd__xnor3_1")')
+    stop = text.index("    cell (", start + 1) if "    cell (" in text[start + 1:] else len(text)
+    cell_text = text[start:stop]
+    changed = 0
+    for begin, end in reversed(timing_blocks(cell_text)):
+        block = cell_text[begin:end]
+        if 'related_pin : "A";' not in block or "when :" in block:
+            continue
+        block = re.sub(r"((?:rise|fall)_transition \(.*?values\()(.*?)(\);)",
+                       lambda match: match.group(1) + re.sub(r"[0-9.e+-]+", lambda number: repr(
+                           float(number.group()) * 1.5), match.group(2)) + match.group(3), block, flags=re.S)
+        cell_text = cell_text[:begin] + block + cell_text[end:]
+        changed += 1
+    assert changed == 2
+    path.write_text(text[:start] + cell_text + text[stop:])
+    return path
+
+
+def test_sdf_round_trip_compares_with_the_default_arcs_it_was_written_with(tmp_path):
+    """OpenSTA writes the SDF with default arcs on, and their slews reach the next stage, so the path with
+    them off differs by more than the rounding while the SDF reads back as written."""
+    written = cell("xnor3_1")
+    chain = define_chain(written, "A", "X", "B=0 C=0", 3)
+    library = slow_default_library(tmp_path / "slow_default.lib")
+    report = run_chain(library, written, chain, 2e-15, 53e-12, tmp_path / "chain")
+    timed = read_report(report, chain, 2e-15, NS)
+    allowed = chain.stages * 1e-6 * NS
+    for edge in ("rise", "fall"):
+        print(edge, {name: timed[name][edge] * 1e12 for name in ("delays", "default", "sdf", "sdf_default")})
+        assert abs(timed["default"][edge] - timed["delays"][edge]) > 10 * allowed
+        for after in ("sdf", "sdf_default"):
+            assert abs(timed[after][edge] - timed["default"][edge]) <= allowed
+    assert timed["sdf_problem"] is None
+
+
 SDF_CASES = tomllib.loads((ROOT / "tests" / "cases" / "sdf" / "round_trip.toml").read_text())["case"]
 
 
@@ -279,7 +318,8 @@ def sdf_text(chain, kinds=("bare",)):
 def report(chain, delays, wire=0.0, extra="", default=None, after=None, kinds=("bare",)):
     """A report in the form sta/chain.tcl and sta/chain_sdf.tcl print it."""
     default = default or delays
-    after = after or {"own": delays, "default": default}
+    # the SDF is written with the default arcs on, and reads back as those arcs timed the path
+    after = after or {"own": default, "default": default}
     lines = [f"wire {chain.net(stage)} {wire!r}" for stage in range(1, chain.count + 1)]
     lines += ["unannotated 0 partially 0"]
     for arcs, values in (("own", delays), ("default", default)):
@@ -420,6 +460,26 @@ def test_sdf_round_trip_within_the_rounding_passes(chain, kinds):
     after = {"own": {"rise": 100.00299e-12, "fall": 100e-12}, "default": {"rise": 100e-12, "fall": 99.99701e-12}}
     verdict = judge_chain(chain, rows(SAME), {0.0: report(chain, SAME, after=after, kinds=kinds)}, NS)
     assert verdict["passed"] and not verdict["sdf_problems"]
+
+
+@pytest.mark.parametrize("written", [{"rise": 100.034e-12, "fall": 100e-12}, {"rise": 100e-12, "fall": 99.966e-12}])
+def test_sdf_round_trip_reads_back_the_path_with_default_arcs_on(chain, written):
+    verdict = judge_chain(chain, rows(SAME), {0.0: report(chain, SAME, default=written,
+                                                          after={"own": written, "default": written})}, NS)
+    assert verdict["passed"] and not verdict["sdf_problems"]
+
+
+@pytest.mark.parametrize("written, message", [
+    ({"rise": 100.034e-12, "fall": 100e-12}, "rise input with the own arcs 100.00 ps after the SDF is read back, "
+                                              "100.03 ps as written"),
+    ({"rise": 100e-12, "fall": 99.966e-12}, "fall input with the own arcs 100.00 ps after the SDF is read back, "
+                                             "99.97 ps as written"),
+])
+def test_sdf_round_trip_that_returns_the_path_with_default_arcs_off_fails(chain, written, message):
+    verdict = judge_chain(chain, rows(SAME), {0.0: report(chain, SAME, default=written,
+                                                          after={"own": SAME, "default": written})}, NS)
+    assert not verdict["passed"]
+    assert verdict["sdf_problems"][0]["problem"] == message
 
 
 def test_a_row_that_cannot_be_judged_fails_the_chain(chain):
