@@ -283,14 +283,16 @@ A side state must sensitize the arc, that is, the output must change when the in
 
 On the ngspice side the chain is one circuit (``dalint/decks/chain.sp``) with the side inputs tied to the ``VPWR`` and ``VGND`` nets. The wire capacitors and the input edge are set with ``alter``, so both wire values share one loaded circuit. Each chain is a pool unit of its own, and a cell's characterisation unit keeps its two circuits. Every point passes the convergence check, with every stage output as a settling node. The window is the input edge, 1.5 times the sum of the kit's delay and slew over the stages, and 20 ps. The point with the coarsest step (the longest window, as a rule the 2 fF wire) runs again at half the step, and both path delays must agree within 0.5 % or 0.2 ps. Otherwise the step halves for all four points of the chain, at most three times, as for a table. The chains need no written library to simulate, so their units join the characterisation pool behind the cells and fill the cores while the last cells finish. OpenSTA times them once the library is written.
 
-On the OpenSTA side we write the same chain as structural Verilog (``stage1`` to ``stageN`` and ``tail``, with ports ``chain_in``, ``chain_out`` and one per side input) and the wires as SPEF in fF. Each stage net holds its whole capacitance on the driving pin, with a 0 ohm resistor to each load. The resistors are needed because OpenSTA leaves out a capacitor that no resistor joins to the rest of its net. ``sta/chain.tcl`` reads our library, the Verilog and the SPEF, sets case analysis on the side ports and the input transition to the chain's slew, and reports the worst path delay from each input edge to each output edge. It times the path twice, with ``sta_cond_default_arcs_enabled`` off and on. With it off, the ``when`` group that the case analysis selects times the path, and that path is the one the gate compares with ngspice. OpenSTA also leaves a cond default arc out where a ``when`` holds under the case analysis, so the two agree on our chains (``tests/test_chain.py`` checks both on a copy of ``xnor3_1`` whose ``!B&!C`` group was halved). Every line that OpenSTA prints is parsed, and a warning, an error or any other line fails the chain. So do a wire capacitance that differs from the SPEF, an unannotated net, and a path to the output edge that the side state does not give.
+On the OpenSTA side we write the same chain as structural Verilog (``stage1`` to ``stageN`` and ``tail``, with ports ``chain_in``, ``chain_out`` and one per side input) and the wires as SPEF in fF. Each stage net holds its whole capacitance on the driving pin, with a 0 ohm resistor to each load. The resistors are needed because OpenSTA leaves out a capacitor that no resistor joins to the rest of its net. ``sta/chain.tcl`` reads our library, the Verilog and the SPEF, sets case analysis on the side ports and the input transition to the chain's slew, and reports the worst path delay from each input edge to each output edge. It times the path twice, with ``sta_cond_default_arcs_enabled`` off and on. With it off, the ``when`` group that the case analysis selects times the path, and that path is the one the gate compares with ngspice. OpenSTA also leaves a cond default arc out of the path where a ``when`` holds under the case analysis (``tests/test_chain.py`` checks this on a copy of ``xnor3_1`` whose ``!B&!C`` group was halved). The default arc still changes the slew passed on to the next stage, though, so the two paths can differ slightly (see below). Every line that OpenSTA prints is parsed, and a warning, an error or any other line fails the chain. So do a wire capacitance that differs from the SPEF, an unannotated net, and a path to the output edge that the side state does not give.
 
 The gate is the timed-path bound of 10 %. For each input edge and each wire, OpenSTA's path delay must lie within 10 % of ngspice, in either direction. A chain with a failed point, a failed step test or an OpenSTA report that cannot be read fails as well, and the failure goes to the run's check failures, never to ``signoff/pending``. ``build/reports/CORNER/chains.json`` holds each chain's figures, and ``dalint chain`` writes its one chain to the same file.
 
 SDF round trip
 ~~~~~~~~~~~~~~
 
-After timing, OpenSTA writes the chain's SDF (six digits in ns) with default arcs on, so that every default group carries its own delays. OpenSTA's reader applies an entry without ``COND`` to every arc between its pins, the conditional ones included, so each bare ``IOPATH`` of a pin pair that also has ``COND`` entries is rewritten as ``CONDELSE`` before the file is read back. A second OpenSTA run (``sta/chain_sdf.tcl``) reads the same design and the SDF, and times the path again with default arcs off and on. Every delay must be annotated with no warning, every instance must hold an entry for the chain's arc, and no pin pair may hold a bare entry beside its ``COND`` entries. Each path read back must equal the path before within one unit of the SDF's last digit per stage, and a path that reads back as zero fails.
+After timing, OpenSTA writes the chain's SDF (six digits in ns) with default arcs on, so that every default group carries its own delays. OpenSTA's reader applies an entry without ``COND`` to every arc between its pins, the conditional ones included, so each bare ``IOPATH`` of a pin pair that also has ``COND`` entries is rewritten as ``CONDELSE`` before the file is read back. A second OpenSTA run (``sta/chain_sdf.tcl``) reads the same design and the SDF, and times the path again with default arcs off and on. Every delay must be annotated with no warning, every instance must hold an entry for the chain's arc, and no pin pair may hold a bare entry beside its ``COND`` entries. Both paths read back must equal the path timed with default arcs on, within one unit of the SDF's last digit per stage, and a path that reads back as zero fails.
+
+The reference is the path with default arcs on, because that is how the SDF is written. With default arcs on, OpenSTA passes a different slew on to the next stage, although the default arc is left out of the path. On the 11-stage ``a2bb2oi_1`` chain from B1 (A1_N=1 A2_N=0 B2=1, 2 fF a stage) the first stage's Y fall passes on 55.454 ps with default arcs off and 55.535 ps with them on. The second stage's entry in the SDF is 0.175625 ns, the delay of that stage with default arcs on, against 0.175591 ns with them off. The rising path reads 1450.566 ps with default arcs off and 1450.600 ps with them on, and 1450.600 ps from the SDF. When each path was compared with the same path before the SDF, this chain failed by 34 fs against the bound of 11 fs (``dalint qa a2bb2oi_1`` at commit c2d13de). In a copy of the library whose default groups from B1 had slews half as large again, only the slew passed on with default arcs on moved (to 82.696 ps, so the default group gives 55.131 ps there). We have not traced how OpenSTA arrives at 55.535 ps, which is neither that nor the 55.454 ps of the case state's group. ``tests/test_chain.py`` shows the effect on a copy of ``xnor3_1`` whose default groups from A have slews half as large again.
 
 A binate pin whose senses each have one state (``mux2i_2`` S) would have two default groups that no SDF entry can tell apart, so such a pin also gets a ``when`` and ``sdf_cond`` group per sense, gated like the others. Every pin pair with more than one timing group therefore carries ``COND`` entries. Before this was done, OpenSTA wrote the switched-off default arcs as zero entries after the ``COND`` ones, and a three-stage ``xnor3_1`` chain from A to X read back as 0 ps. The edits of ``tests/cases/sdf/round_trip.toml`` bring such files back, and each must fail.
 
