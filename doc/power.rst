@@ -102,3 +102,5 @@ Known limits
 ------------
 
 A Y fall of ``nor4b_4`` leaves the inner nodes of the PMOS stack to drain by subthreshold current. The nwell keeps drawing a current that falls off roughly as 1/t (0.94 uA at 1 ns and 0.046 uA at 10 ns after an A rise at 10 fF, from a 20 ns probe run on 2026-12-20), so each doubling of the window adds about the same charge. One point at 0.1 ns and 10 fF gives 14.37 and 65.20 fJ for the recorded edges at one window and 15.22 and 65.90 fJ at twice that window (``tests/test_energy_bench.py`` at commit 69fc0b8), against 0.05 fJ asked by the window test. The test stays in as a known failure (``check:energy-window:sky130_fd_sc_hd__nor4b_4``). The written value is that of a toggle one half period after the previous edge.
+
+The energy item of ``signoff`` reads the first rise and the first fall after the operating point, while our hidden table holds the repeated pair. The two differ wherever a cell keeps charge from its operating point. In ``nor4b_4`` with C toggled and Y held low by A=1, B=0 and D_N=1 (10 ps, 0.5 fF), the repeated pair adds up to -0.041 fJ at ``ff_n40C_1v76`` and ``ff_n40C_1v95``, and it moves by less than 0.01 fJ when the window is doubled. Our bench starts with the pin low, so its first fall follows its first rise. The first fall after the operating point comes from the same bench started with the pin high. That fall draws 11.22 fJ against 6.35 fJ on every repeat at ``ff_n40C_1v76``, and it keeps drawing as the window grows. The first rise and first fall add up to 4.79 fJ at one half period of the bench and 5.47 fJ at two, and to 7.26 and 8.04 fJ at ``ff_n40C_1v95`` (``tests/test_first_edges.py`` at commit b7b0179). ``signoff`` read 5.194 and 7.897 fJ, which our bench gives at both corners with a window of about 0.8 ns. Two probes of the same bench at commit c2d13de, not kept as tests, gave that window (first-edge sums at windows from 0.5 to 3 ns) and showed that nearly all of the first fall's energy comes from ``VPB``. The item stands in ``signoff/pending`` with a reason starting with 'tool:', as the ``mux2i_2`` item does.
