@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, and N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``). A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``), Q1 to Q10 from the repairs after the run over every corner, and V1 to V9 from a review of those repairs by a fresh reader, who worked cases with the project's own table job and fake benches, 48 command-line ngspice runs and four single-core pool runs, and ran no ``dalint qa`` or ``signoff``. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +287,99 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - low
      - A finding on the kit, which the findings report of ``ss_n40C_1v76`` shows as leakage rows far from ours.
      - The three-cell run over all 16 corners.
+
+   * - Q1
+     - Refinement checked no point in the first interval of either axis, away from the diagonal, nor on the first load index. Signoff's arcs check then failed ``xnor3_1`` C-X fall slew at ``ss_n40C_1v60`` (74.79 ps against 70.22 ps at 1202 ps and 0.958 fF, the centre of a cell in the first load interval), and our gate passed it.
+     - high
+     - Check points gain the centres of every cell of the first interval of each axis and the middle of every slew interval on the first load index (24 centres and 6 edge points on a 7 by 7 index, against 16 centres).
+     - ``tests/test_grid.py``: a bend on the first load index that the old check points cannot see is refined; the four-corner rerun with signoff's arcs check (``reports/corners.md``).
+   * - Q2
+     - Refinement that reached three rounds or twelve values an axis stopped as if it had converged, and its last round's check points were simulated but never judged (``clkinv_8`` and ``nor4b_4`` at ``ff_100C_1v95``, ``clkinv_8`` rise at tt).
+     - high
+     - A count limit is never a pass: the last round's check points are judged against the whole bound, and a table with one over it is left out with that point. ``qa.json`` records per table the rounds, the values added, the limit and the worst check point.
+     - ``tests/test_grid.py``: nested bends that converge in the last round pass, one more round's bend is left out, a bend of 0.75 of the bound at the limit passes with its limit recorded, and a full slew axis is left out.
+   * - Q3
+     - Our bench read ``clkinv_8`` A-Y rise at ``ff_100C_1v65`` (1075 ps, 0.5 fF) as 57.93 ps and signoff's ngspice as 61.88 ps. The point lies on the first load index but our own table was right there, and the time step was not the cause (57.928, 57.929 and 57.929 ps at one, a quarter and a sixteenth of the step). Our sessions read the model cards without the compatibility mode that the kit's ngspice start-up file sets (``ngbehavior=hsa``), and the ss and ff sections then describe other devices. The same deck gives 61.81 ps with the mode.
+     - high
+     - Every session sets the kit's mode before it loads a circuit, the mode is in the cache key, standalone decks carry a ``.spiceinit`` with it, and the committed samples of every corner were made again.
+     - ``tests/test_session_deck.py``: the ff point in a session equals the command line in the kit's mode within 0.05 ps and stands more than 3 ps from the command line without it.
+   * - Q4
+     - A corner left out of ``dalint_corners`` for the kit's median was no longer judged by signoff's arcs check, so a miss of our own model there went unseen.
+     - high
+     - ``make corners`` runs ``--only reference,arcs`` on every corner's library, ``corners.md`` gives each corner's arcs verdict and worst item, and the corners report fails where a corner is left out while our arcs fail there without a row of their own.
+     - ``tests/test_corners.py`` with the report cases in ``tests/cases/corners/``; the four-corner rerun.
+   * - Q5
+     - ``make qa`` on a fresh clone ended in ``Error 1`` on a failure that ``signoff/pending`` lists (the ``a2bb2oi_1`` chain), so a new user read a listed, known item as a broken tool.
+     - medium
+     - ``dalint qa`` ends with ``QA PASS``, ``QA OPEN`` (every failure listed under its key, exit 0) or ``QA FAIL``. A gate's miss is never open.
+     - ``tests/test_cli.py``: no failure passes, listed failures are open, an unlisted one fails in either order, a gate's miss fails even where a row tries to list it, a garbled list stops before the run.
+   * - Q6
+     - The ``a2bb2oi_1`` B1 chain's SDF round trip read 34 fs off against an 11 fs bound. With default arcs on, OpenSTA hands a different slew on from the first stage (55.535 ps against 55.454 ps), and the SDF is written that way, so the read-back path equals the default-arcs path, not the own-arcs path it was compared with.
+     - medium
+     - Both read-back paths are compared with the path timed with default arcs on. The gate against ngspice still takes the own-arcs path, and the one-unit-a-stage bound is unchanged.
+     - ``tests/test_chain.py``; ``dalint qa a2bb2oi_1`` passes its chain.
+   * - Q7
+     - Signoff's held energy of ``nor4b_4`` C when A&!B&D_N at ``ff_n40C_1v76`` and ``ff_n40C_1v95`` (5.19 and 7.90 fJ) stood against our -0.04 fJ.
+     - low
+     - Our table holds the repeated pair, and signoff's figure matches our first rise plus first fall after the operating point at a window of about 0.8 ns, while that first fall keeps drawing nwell current as the window grows. The rows are ``tool:`` rows with both figures.
+     - ``tests/test_first_edges.py``.
+   * - Q8
+     - ``dalint qa nor3_1`` stopped its energy balance on an output that had not settled (1.7818 V at 63 ns), because the balance window did not grow as the other benches' windows do.
+     - medium
+     - The balance window doubles by count until the outputs settle, and fails with its reason when the count is spent.
+     - ``tests/test_balance.py``; ``dalint qa nor3_1``.
+   * - Q9
+     - ``dalint qa einvp_1`` ended in a traceback (exit 3), because a three-state output has no arcs we can find.
+     - medium
+     - A kit cell with a three-state output is refused before any run with exit 2, and ``spec:three-state`` lists what is not built.
+     - ``tests/cases/bad_input/kit_cell.toml``.
+   * - Q10
+     - A random one-line change left five of eight mutants of the grid, findings and balance code uncaught by the unit tests.
+     - medium
+     - A test for each, with the balance's burst index tested on a made-up cell whose rise and fall indexes differ. Drawing from the rise index alone is a listed miss (``check:balance-split-index``), since no kit cell has two indexes.
+     - ``tests/test_table_failures.py``, ``tests/test_grid.py``, ``tests/test_findings.py``, ``tests/test_balance.py``.
+   * - V1
+     - The mode of Q3 moved the committed ``ff_n40C_1v95`` sample by up to 2.8 % (``clkinv_8`` rise at the largest load and slew), past the 1 % of the ``[[rebuilt]]`` check.
+     - high
+     - Every committed sample was made again with the mode.
+     - ``signoff run signoff/dalint_ends.toml`` in CI.
+   * - V2
+     - When twelve values stop refinement, the edge middles simulated on that index were not judged, so a point known to miss by 1.9 times the bound passed.
+     - medium
+     - Those edge middles are judged with the check points.
+     - ``tests/test_grid.py``: a full slew axis with an edge middle at 1.6 times the bound is left out.
+   * - V3
+     - A step-test halving started refinement's round count again and overwrote the record, so a fourth value was added and ``qa.json`` said no limit was reached.
+     - medium
+     - Rounds count over the table's whole life, a limit once set stays, and the halvings are recorded.
+     - ``tests/test_grid.py``: a step fault at the limit adds no value beyond the three rounds.
+   * - V4
+     - A listed check failure of the form ``check:capacitance:CELL/CORNER/PIN`` was open to the verdict while the pending check called it met, and a ``check:…:CELL/CORNER`` row was never found stale.
+     - medium
+     - ``--misses`` writes every listable failure, and the pending check judges ``check:`` and ``cell:`` rows by their cell and corner like ``arc:`` rows.
+     - ``tests/test_pending.py``.
+   * - V5
+     - The added check points were not measured against two-core CI.
+     - medium
+     - Measured on the CI sample (see the closing note of issue 24 and ``doc/simulation.rst``).
+     - The clean-clone CI run of issue 24.
+   * - V6
+     - Cells away from the diagonal and from the first and last intervals are never checked (12 of 36 on a 7 by 7 index), so a bend of twice the bound in such a cell passes, and signoff's point between grid points can land there.
+     - low
+     - Kept. In the tables the reviewer simulated, no unchecked cell missed more than a checked cell of the same slew interval. Checking every cell would cost about half as many points again a round.
+     - None; named in the closing note of issue 24.
+   * - V7
+     - The verdict's documented keys differed from the code, and the SDF key had no corner.
+     - low
+     - The README lists the keys as built, and the SDF key names its corner.
+     - ``tests/test_cli.py``.
+   * - V8
+     - The plan said refinement stops when an axis is full, while the code adds to the other axis until neither can take a value.
+     - low
+     - The text follows the code.
+     - None.
+   * - V9
+     - When a cell stays written but the arc its chain runs through is left out, the chain cannot be timed, and nothing can open that FAIL.
+     - low
+     - Kept as a FAIL, because the timed-path gate then judges nothing for that cell. The README says so.
+     - None; from reading the code.
