@@ -153,6 +153,9 @@ def check_kit_cell(cell) -> None:
             value = getattr(pin, attribute)
             if value is not None and value < 0:
                 raise LibertyError(f"{where}, pin {pin.name}: {attribute} {value:g} is negative")
+        if pin.three_state is not None:
+            raise LibertyError(f"{where}, pin {pin.name}: three-state output (three_state \"{pin.three_state}\"), "
+                               "and three-state pins are not characterised yet")
         if pin.direction == "output" and pin.function is None:
             raise LibertyError(f"{where}, pin {pin.name}: output without a function")
         if pin.direction == "input" and all(getattr(pin, attribute) is None for attribute in
@@ -171,6 +174,11 @@ def check_kit_cell(cell) -> None:
         found = arcs_module.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})
     except FunctionError as error:
         raise LibertyError(f"{where}: {error}") from None
+    related = {arc.related_pin for arc in found}
+    for pin in cell.inputs:
+        if pin not in related:
+            raise LibertyError(f"{where}, pin {pin}: input that moves no output in any state, so no arc "
+                               "gives its testbench an index")
     used = []
     for output in cell.outputs:
         if not cell.pins[output].timing:

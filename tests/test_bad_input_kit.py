@@ -122,11 +122,12 @@ def bad_kit(tmp_path, liberty, monkeypatch):
     return folder, tmp_path / "build"
 
 
-def stopped(capsys, argv: list[str], path: Path) -> None:
+def stopped(capsys, argv: list[str], path: Path) -> str:
     assert main(argv) == 2
     lines = capsys.readouterr().err.splitlines()
     assert len(lines) == 1
     assert str(path) in lines[0]
+    return lines[0]
 
 
 def signoff_arguments(build: Path) -> list[str]:
@@ -156,6 +157,15 @@ def test_stops_on_a_bad_kit_cell(bad_kit, liberty, capsys, command):
     else:
         argv = ["chain", "clkinv_8", "--input", "A", "--output", "Y", "--library", str(path), *signoff_arguments(build)]
     stopped(capsys, argv, path)
+    assert not build.exists()
+
+
+def test_qa_refuses_a_three_state_cell(bad_kit, liberty, capsys):
+    folder, build = bad_kit
+    path = folder / liberty.name
+    path.symlink_to(liberty)
+    line = stopped(capsys, ["qa", "einvp_1", *signoff_arguments(build)], path)
+    assert "cell sky130_fd_sc_hd__einvp_1, pin Z: three-state output" in line
     assert not build.exists()
 
 

@@ -59,6 +59,7 @@ class Pin:
     rise_capacitance: float | None
     fall_capacitance: float | None
     max_capacitance: float | None
+    three_state: str | None
     timing: list[TimingGroup]
     internal_power: list[PowerGroup]
     attrs: dict[str, str]
@@ -264,6 +265,7 @@ def _pin(group: Group, where: str) -> Pin:
         rise_capacitance=_optional_number(group, "rise_capacitance", where),
         fall_capacitance=_optional_number(group, "fall_capacitance", where),
         max_capacitance=_optional_number(group, "max_capacitance", where),
+        three_state=group.attrs.get("three_state"),
         timing=[_timing(child, where) for child in group.children("timing")],
         internal_power=[_power(child, where) for child in group.children("internal_power")],
         attrs=group.attrs,

@@ -147,6 +147,20 @@ edit = [{ pattern = 'function : "\(!A\)"', replace = 'function : "(!B)"' }]
 says = ["cell sky130_fd_sc_hd__clkinv_8", "names pins that are not inputs: B"]
 
 [[case]]
+name = "three-state output of einvp_1"
+file = "kit cell"
+cell = "einvp_1"
+says = ["cell sky130_fd_sc_hd__einvp_1, pin Z", "three-state output (three_state \"(TE')\")",
+        "not characterised yet"]
+
+[[case]]
+name = "einvp_1 with its three_state dropped"
+file = "kit cell"
+cell = "einvp_1"
+edit = [{ drop = "three_state : \"\\(TE'\\)\";" }]
+says = ["cell sky130_fd_sc_hd__einvp_1, pin TE", "input that moves no output in any state"]
+
+[[case]]
 name = "inout pin"
 file = "kit cell"
 cell = "clkinv_8"

@@ -36,7 +36,7 @@ python3 -m pytest -q -p no:cacheprovider -n 2 --dist loadfile tests
 
 A run takes a cell list and a list of corners, whose cells share one pool of simulator sessions. Each corner's name gives the model section (tt, ss or ff), because every kit header says `process : 1.0`. Supply and temperature are read from the header's `operating_conditions` and must agree with the name. Thresholds, `slew_derate_from_library`, units and the normalized driver waveform are read from the same header, and a missing or garbled attribute stops the run.
 
-Every input is checked before the first simulation, and a fault stops the run with exit code 2 and one line that names the file. In the header, `voltage_map` must give `VPWR` and `VPB` at the supply and `VGND` and `VNB` at 0 V, and no rail may appear twice. Each edge's lower slew threshold must lie below its upper one, with the input and output thresholds strictly between them. `slew_derate_from_library` must lie in (0, 1], every unit must be 1, 10 or 100 of its base, `capacitive_load_unit` must be in ff or pf, and an attribute we read may not be given twice. A kit cell must have input and output pins only, a `function` on every output and exactly the four rails as pg_pins. The first timing group of each output, and the group each arc takes its index from, must hold `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over two or more slews by two or more loads. Every delay, transition and power index must be positive and strictly increasing, in the kit and in the library we write. The `.subckt` of each extracted netlist must be defined once and have the cell's pins and rails as its ports, each once, in any order. The cases are in `tests/cases/bad_input/`.
+Every input is checked before the first simulation, and a fault stops the run with exit code 2 and one line that names the file. In the header, `voltage_map` must give `VPWR` and `VPB` at the supply and `VGND` and `VNB` at 0 V, and no rail may appear twice. Each edge's lower slew threshold must lie below its upper one, with the input and output thresholds strictly between them. `slew_derate_from_library` must lie in (0, 1], every unit must be 1, 10 or 100 of its base, `capacitive_load_unit` must be in ff or pf, and an attribute we read may not be given twice. A kit cell must have input and output pins only, a `function` on every output, an arc from every input and exactly the four rails as pg_pins. A cell with a `three_state` output (such as `einvp_1`) is refused as well, because three-state pins are not characterised yet. The first timing group of each output, and the group each arc takes its index from, must hold `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over two or more slews by two or more loads. Every delay, transition and power index must be positive and strictly increasing, in the kit and in the library we write. The `.subckt` of each extracted netlist must be defined once and have the cell's pins and rails as its ports, each once, in any order. The cases are in `tests/cases/bad_input/`.
 
 Arcs come from each output's `function`. For every input we find the side vectors in which the output follows it. A binate input (such as any input of `xnor3_1`) gets one timing group per sense. At each table point the group holds the slowest of its sensitizing states, and the slew table holds the slew of that same state.
 
