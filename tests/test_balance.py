@@ -1,5 +1,6 @@
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -18,8 +19,8 @@ from dalint.liberty.read import read_cell
 from dalint.liberty.write import header_text
 from dalint.measure.energy import toggle_half, toggle_point
 from dalint.measure.leakage import leakage_points, leakage_power
-from dalint.spice.bench import Circuit, Instance, Load, Point, point_key, standalone_deck
-from dalint.spice.convergence import trials
+from dalint.spice.bench import Circuit, Instance, Load, Point, Probe, point_key, session_deck, standalone_deck
+from dalint.spice.convergence import problem, trials
 from dalint.spice.pool import Pool
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -47,27 +48,38 @@ def nor4b():
 
 # PWL bench
 
+RC_WAVE = (0.0, 0.0, 100e-12, 0.0, 150e-12, 1.8, 600e-12, 1.8, 650e-12, 0.0)
+
+
 def rc_balance_circuit() -> Circuit:
-    waves = (("A", (0.0, 0.0, 100e-12, 0.0, 150e-12, 1.8, 600e-12, 1.8, 650e-12, 0.0)),)
     return Circuit(bench="balance", cell="rc_stage", corner="tt_025C_1v80", section="tt", temperature=25.0,
                    vdd=1.8, models=str(CASES / "pool" / "models.lib"), netlist=str(CASES / "pool" / "rc_stage.spice"),
                    instances=(Instance("Xdut", ("A", "Y", "VGND"), "rc_stage"),), source_pins=(),
-                   load_nodes=("Y",), template="balance.sp", waves=waves)
+                   load_nodes=("Y",), template="balance.sp", wave_pins=("A",))
+
+
+def rc_balance_point(load: float, wave=RC_WAVE, marks=(100e-12, 600e-12, 1.2e-9)) -> Point:
+    """A up on the first mark and down on the second, into 10 kohm and 2 fF plus the load."""
+    return Point(circuit=rc_balance_circuit(), sources=(), loads=(Load("Y", load),), analysis="tran",
+                 stop=marks[-1], step=2e-12, probes=(Probe("A", "rise", 0.5), Probe("A", "fall", 0.5)),
+                 charges=("VA",), finals=("Y",), targets=(0.0,), marks=marks,
+                 mark_targets=((0.0,), (1.8,), (0.0,)), waves=(("A", wave),))
+
+
+def test_session_deck_holds_every_wave_pin_low():
+    assert "VA A 0 PWL(\n+ 0 0\n+ )" in session_deck(rc_balance_circuit())
 
 
 def test_point_with_no_sources_runs_on_its_waves(tmp_path):
-    circuit = rc_balance_circuit()
-    point = Point(circuit=circuit, sources=(), loads=(Load("Y", 3e-15),), analysis="tran", stop=1.2e-9, step=2e-12,
-                  charges=("VA",), finals=("Y",), targets=(0.0,), marks=(100e-12, 600e-12, 1.2e-9),
-                  mark_targets=((0.0,), (1.8,), (0.0,)))
+    point = rc_balance_point(3e-15)
     deck = standalone_deck(point)
     assert deck.startswith("* dalint balance bench: rc_stage")
     assert "VA A 0 PWL(\n+ 0 0  1e-10 0  1.5e-10 1.8  6e-10 1.8\n+ 6.5e-10 0\n+ )" in deck
-    assert trials(point) == [point]
+    assert len(trials(point)) == 4
 
     with Pool(1, tmp_path) as pool:
         (result,) = pool.run([point])
-    assert "failed" not in result
+    assert "failed" not in result and result["doublings"] == 0
 
     # the source charges 2 fF inside the stage and 3 fF of load to 1.8 V, then takes it back
     charges = result["marked"]["charges"]["VA"]
@@ -77,17 +89,61 @@ def test_point_with_no_sources_runs_on_its_waves(tmp_path):
 
 
 def test_cache_key_follows_the_waves():
-    circuit = rc_balance_circuit()
-    point = Point(circuit=circuit, sources=(), loads=(Load("Y", 3e-15),), analysis="tran", stop=1.2e-9, step=2e-12)
-    moved = replace(circuit, waves=(("A", (0.0, 0.0, 100e-12, 0.0, 160e-12, 1.8)),))
-    assert point_key(point, "ngspice-45") != point_key(replace(point, circuit=moved), "ngspice-45")
+    point = rc_balance_point(3e-15)
+    moved = replace(point, waves=(("A", (0.0, 0.0, 100e-12, 0.0, 160e-12, 1.8)),))
+    assert point_key(point, "ngspice-45") != point_key(moved, "ngspice-45")
+
+
+def test_stretched_wave_keeps_its_ramps():
+    doubled = trials(rc_balance_point(3e-15))[1]
+    assert doubled.marks == pytest.approx((100e-12, 1100e-12, 2300e-12), rel=1e-12, abs=0)
+    assert doubled.waves[0][1] == pytest.approx((0.0, 0.0, 100e-12, 0.0, 150e-12, 1.8, 1100e-12, 1.8,
+                                                 1150e-12, 0.0), rel=1e-12, abs=0)
+
+
+# 10 kohm into 2 fF and 10 fF is 120 ps, so Y lies 1.9 % short of the rail at the second mark, 450 ps after
+# the ramp, and 0.03 % short once that hold doubles.
+
+def test_slow_output_settles_on_the_doubled_window(tmp_path):
+    point = rc_balance_point(10e-15)
+    with Pool(1, tmp_path) as pool:
+        (result,) = pool.run([point])
+        first = pool.cache.get(point_key(point, pool.version), point)
+    reason = problem(point, first)
+    assert reason.startswith("Y at 1.7") and reason.endswith(" V at 6e-10 s, not settled to 1.800 V"), reason
+    assert "failed" not in result, result["failed"]
+    assert result["doublings"] == 1
+    assert result["marks"] == pytest.approx([100e-12, 1100e-12, 2300e-12], rel=1e-12, abs=0)
+
+    # both ramps kept their 50 ps and moved with their marks
+    assert result["crossings"]["A:rise:0.500000"] == pytest.approx(125e-12, rel=1e-6, abs=0)
+    assert result["crossings"]["A:fall:0.500000"] == pytest.approx(1125e-12, rel=1e-6, abs=0)
+    charges = result["marked"]["charges"]["VA"]
+    assert charges[1] - charges[0] == pytest.approx(-12e-15 * 1.8, rel=1e-3, abs=0)
+    assert charges[2] == pytest.approx(charges[0], abs=1e-3 * 12e-15 * 1.8)
+
+
+def test_output_still_unsettled_when_the_doublings_are_spent(tmp_path, nor4b):
+    # 800 fF gives 8 ns, which even eight times the window does not settle
+    point = rc_balance_point(800e-15)
+    with Pool(1, tmp_path / "build") as pool:
+        (result,) = pool.run([point])
+        ran = [pool.cache.get(point_key(trial, pool.version), trial) for trial in trials(point)]
+    assert len(ran) == 4 and all(raw is not None and problem(trial, raw) for trial, raw in zip(trials(point), ran))
+    assert result["failed"].startswith("Y at ") and "not settled" in result["failed"]
+
+    library = tmp_path / "lib.lib"
+    library.write_text(TOY.read_text().replace("toy_nand2", "nor4b_4"))
+    row = balance_verdict(nor4b, read_written(library, CORNER), simulated(nor4b, result))
+    assert row["passed"] is False and row["failed"] == f"balance bench: {result['failed']}"
+    assert "FAIL, balance bench: Y at " in balance_line(row)
 
 
 # sequence
 
 def test_same_seed_gives_the_same_sequence(nor4b):
     assert balance_sequence(nor4b) == balance_sequence(nor4b)
-    assert balance_circuit(nor4b) == balance_circuit(nor4b)
+    assert balance_point(nor4b, balance_sequence(nor4b)) == balance_point(nor4b, balance_sequence(nor4b))
 
 
 def test_nor4b_sequence_has_unequal_rises_and_falls_and_held_toggles(nor4b):
@@ -164,7 +220,8 @@ def test_waves_and_marks_follow_the_events(nor4b):
     assert point.sources == ()
     assert point.marks == sequence.marks and len(point.marks) == len(sequence.events) + 1
     assert point.stop == sequence.events[-1].end
-    for pin, values in point.circuit.waves:
+    assert point.circuit.wave_pins == tuple(nor4b.cell.inputs)
+    for pin, values in point.waves:
         times = values[0::2]
         assert all(later > earlier for earlier, later in zip(times, times[1:]))
         moved = [event for event in sequence.events if pin in event.pins]
@@ -173,6 +230,18 @@ def test_waves_and_marks_follow_the_events(nor4b):
     function = arcs.parse_function(nor4b.cell.pins["Y"].function)
     for event, (target,) in zip(sequence.events, point.mark_targets):
         assert target == (1.8 if function.evaluate(event.before.as_dict()) else 0.0)
+
+
+def test_doubled_point_plays_the_doubled_sequence(nor4b):
+    sequence = balance_sequence(nor4b)
+    for doublings, trial in enumerate(trials(balance_point(nor4b, sequence))):
+        stretched = sequence.stretched(2 ** doublings)
+        played = balance_point(nor4b, stretched)
+        assert trial.marks == pytest.approx(played.marks, rel=1e-12, abs=0)
+        assert trial.stop == pytest.approx(played.stop, rel=1e-12, abs=0)
+        for (pin, values), (played_pin, played_values) in zip(trial.waves, played.waves):
+            assert pin == played_pin and values == pytest.approx(played_values, rel=1e-12, abs=0)
+        assert [event.ramp for event in stretched.events] == [event.ramp for event in sequence.events]
 
 
 # booking on a hand-written library
@@ -209,6 +278,11 @@ HAND = dict(switching=8.5e-15 * 1.8 ** 2, internal=(1.625 + 3.25 + 1.625) * FJ, 
             leakage=(200 * 0.025 + 400 * 0.975 + 400 * 0.025 + 200 * 0.975 + 200 * 0.025 + 400 * 0.975
                      + 200 * 0.025 + 100 * 0.975 + 100 * 0.025 + 200 * 0.975) * 1e-18)
 
+# The same events with every interval doubled to 2 ns; the ramps stay, so each vector after an edge holds
+# for 1.975 ns.
+DOUBLED_LEAKAGE = (200 * 0.025 + 400 * 1.975 + 400 * 0.025 + 200 * 1.975 + 200 * 0.025 + 400 * 1.975
+                   + 200 * 0.025 + 100 * 1.975 + 100 * 0.025 + 200 * 1.975) * 1e-18
+
 
 def toy_library(tmp_path, *edits):
     text = TOY.read_text()
@@ -218,6 +292,14 @@ def toy_library(tmp_path, *edits):
     path = tmp_path / "toy.lib"
     path.write_text(text)
     return read_library(read_written(path, CORNER), "toy_nand2")
+
+
+def test_booking_on_a_doubled_window_books_leakage_over_the_longer_intervals(tmp_path):
+    booking = book(toy_sequence().stretched(2), toy_library(tmp_path), 1.8)
+    assert booking.problems == []
+    for part in ("switching", "internal", "hidden"):
+        assert getattr(booking, part) == pytest.approx(HAND[part], rel=1e-9, abs=0), part
+    assert booking.leakage == pytest.approx(DOUBLED_LEAKAGE, rel=1e-9, abs=0)
 
 
 def test_booking_matches_the_hand_calculation(tmp_path):
@@ -392,6 +474,56 @@ def test_bound_on_either_side(tmp_path, share, passed):
     for part in ("switching", "internal", "hidden", "leakage"):
         assert row[part] == getattr(booking, part)
     assert (row["rises"], row["falls"], row["held"]) == (1, 2, 2)
+
+
+TOY_SETUP = SimpleNamespace(vdd=1.8, cell=SimpleNamespace(name="toy_nand2"), corner=CORNER)
+
+
+def played_result(sequence: Sequence, energy: float, doublings: int) -> dict:
+    stretched = sequence.stretched(2 ** doublings)
+    return dict(measured_result(stretched, energy), doublings=doublings, marks=list(stretched.marks))
+
+
+@pytest.mark.parametrize("doublings", [0, 1, 3])
+def test_row_books_the_window_that_held(tmp_path, doublings):
+    sequence = toy_sequence()
+    library = toy_library(tmp_path)
+    booked = book(sequence.stretched(2 ** doublings), library, 1.8)
+    row = balance_row(TOY_SETUP, library, sequence, played_result(sequence, booked.total, doublings))
+    assert row["window_doublings"] == doublings
+    assert row["leakage"] == pytest.approx({0: HAND["leakage"], 1: DOUBLED_LEAKAGE}.get(doublings, booked.leakage),
+                                           rel=1e-9, abs=0)
+    assert row["difference_pct"] == pytest.approx(0.0, abs=1e-9) and row["passed"]
+    assert f"{doublings} window doublings" in balance_line(row)
+
+
+def test_row_on_the_first_window_misses_a_doubled_run(tmp_path):
+    # the doubled run's supply energy against the first window's leakage
+    sequence = toy_sequence()
+    library = toy_library(tmp_path)
+    booked = book(sequence.stretched(2), library, 1.8)
+    result = played_result(sequence, booked.total, 1)
+    short = booked.total - book(sequence, library, 1.8).total
+    assert short == pytest.approx(DOUBLED_LEAKAGE - HAND["leakage"], rel=1e-9, abs=0)
+    assert balance_row(TOY_SETUP, library, sequence, result)["difference_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (dict(doublings=None), "no window doublings and marks"),
+    (dict(doublings=-1), "no window doublings and marks"),
+    (dict(doublings=True), "no window doublings and marks"),
+    (dict(marks=None), "no window doublings and marks"),
+    (dict(doublings=0), "marks are not those of the sequence after 0 window doublings"),
+    (dict(doublings=2), "marks are not those of the sequence after 2 window doublings"),
+    (dict(marks=[0.0]), "1 marks are not those"),
+])
+def test_row_refuses_marks_that_do_not_match_the_doublings(tmp_path, edit, message):
+    sequence = toy_sequence()
+    result = played_result(sequence, 40 * FJ, 1)
+    result.update(edit)
+    result = {key: value for key, value in result.items() if value is not None}
+    with pytest.raises(BalanceError, match=message):
+        balance_row(TOY_SETUP, toy_library(tmp_path), sequence, result)
 
 
 def test_zero_measured_energy_fails(tmp_path):

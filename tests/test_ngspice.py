@@ -274,6 +274,14 @@ def test_bad_commands(spice):
         spice.run("tran 1p")
 
 
+def test_command_longer_than_the_buffer_is_refused(spice):
+    spice.load(RC)
+    values = " ".join(["1e-09 1.8"] * 200)
+    with pytest.raises(SpiceError, match="command of 1024 bytes, at most 1023 are read"):
+        spice.command("alter @v1[pwl] = [ " + values[:1024 - len("alter @v1[pwl] = [  ]")] + " ]")
+    spice.command("echo " + "x" * (1023 - len("echo ")))
+
+
 # stop time rule
 def test_stop_reached_limits():
     stop = 2e-9

@@ -91,6 +91,13 @@ class Sequence:
     def booked(self) -> list[Event]:
         return [event for event in self.events if event.booked]
 
+    def stretched(self, factor: float) -> "Sequence":
+        """The sequence as a window `factor` times as long plays it: every interval stretches about the
+        first event's start, and the input ramps keep their length."""
+        origin = self.events[0].start
+        return replace(self, events=tuple(replace(event, start=origin + (event.start - origin) * factor,
+                                                  length=event.length * factor) for event in self.events))
+
     def counts(self) -> dict[str, int]:
         edges = [edge for event in self.booked for _, edge in event.moves]
         return dict(rises=edges.count("rise"), falls=edges.count("fall"),
@@ -215,10 +222,9 @@ def wave(setup: Setup, sequence: Sequence, pin: str) -> tuple[float, ...]:
     return tuple(values)
 
 
-def balance_circuit(setup: Setup, sequence: Sequence | None = None) -> Circuit:
-    sequence = sequence or balance_sequence(setup)
+def balance_circuit(setup: Setup) -> Circuit:
     return replace(cell_circuit(setup), bench="balance", source_pins=(), template="balance.sp",
-                   waves=tuple((pin, wave(setup, sequence, pin)) for pin in setup.cell.inputs))
+                   wave_pins=tuple(setup.cell.inputs))
 
 
 def settled(setup: Setup, state: State) -> tuple[float, ...]:
@@ -227,16 +233,32 @@ def settled(setup: Setup, state: State) -> tuple[float, ...]:
                  for output in setup.cell.outputs)
 
 
-def balance_point(setup: Setup, sequence: Sequence, circuit: Circuit | None = None) -> Point:
-    """The whole sequence in one transient, with a mark at every event's start and at the end."""
-    circuit = circuit or balance_circuit(setup, sequence)
+def balance_point(setup: Setup, sequence: Sequence) -> Point:
+    """The whole sequence in one transient, with a mark at every event's start and at the end. The
+    convergence check doubles the window like any other, with the ramps kept."""
     events = sequence.events
     stop = events[-1].end
     return Point(
-        circuit=circuit, sources=(), loads=tuple(Load(output, value) for output, value in sequence.loads),
+        circuit=balance_circuit(setup), sources=(),
+        loads=tuple(Load(output, value) for output, value in sequence.loads),
         analysis="tran", stop=stop, step=min(toggle_step(event.length) for event in events), charges=SUPPLIES,
         finals=tuple(setup.cell.outputs), targets=settled(setup, events[-1].after), marks=sequence.marks,
-        mark_targets=tuple(settled(setup, event.before) for event in events) + (settled(setup, events[-1].after),))
+        mark_targets=tuple(settled(setup, event.before) for event in events) + (settled(setup, events[-1].after),),
+        waves=tuple((pin, wave(setup, sequence, pin)) for pin in setup.cell.inputs))
+
+
+def played(sequence: Sequence, result: dict) -> tuple[Sequence, int]:
+    """The sequence as the run that held played it, and the window doublings it took."""
+    doublings = result.get("doublings")
+    marks = result.get("marks")
+    if not isinstance(doublings, int) or isinstance(doublings, bool) or doublings < 0 or marks is None:
+        raise BalanceError("balance bench: the result gives no window doublings and marks")
+    stretched = sequence.stretched(2 ** doublings)
+    expected = np.asarray(stretched.marks)
+    if len(marks) != len(expected) or not np.allclose(marks, expected, rtol=1e-9, atol=0):
+        raise BalanceError(f"balance bench: the run's {len(marks)} marks are not those of the sequence "
+                           f"after {doublings} window doublings")
+    return stretched, doublings
 
 
 def measured_energy(sequence: Sequence, result: dict, vdd: float) -> float:
@@ -389,18 +411,23 @@ def book(sequence: Sequence, library: Library, vdd: float) -> Booking:
     return booking
 
 
-def judge(cell: str, corner: str, sequence: Sequence, measured: float, booking: Booking) -> dict:
+def judge(cell: str, corner: str, sequence: Sequence, measured: float, booking: Booking,
+          doublings: int = 0) -> dict:
     difference = 100 * (booking.total - measured) / abs(measured) if measured else math.inf
     return dict(cell=cell, corner=corner, measured=measured, booked=booking.total, switching=booking.switching,
                 internal=booking.internal, hidden=booking.hidden, leakage=booking.leakage,
                 **sequence.counts(), events=len(sequence.booked), difference_pct=difference, bound_pct=BOUND_PCT,
-                problems=list(booking.problems),
+                window_doublings=doublings, problems=list(booking.problems),
                 passed=not booking.problems and abs(difference) <= BOUND_PCT)
 
 
 def balance_row(setup: Setup, library: Library, sequence: Sequence, result: dict) -> dict:
+    if "failed" in result:
+        raise BalanceError(f"balance bench: {result['failed']}")
+    sequence, doublings = played(sequence, result)
     measured = measured_energy(sequence, result, setup.vdd)
-    return judge(setup.cell.name, setup.corner.name, sequence, measured, book(sequence, library, setup.vdd))
+    return judge(setup.cell.name, setup.corner.name, sequence, measured, book(sequence, library, setup.vdd),
+                 doublings)
 
 
 # pool
@@ -443,6 +470,7 @@ def balance_line(row: dict) -> str:
             f"(switching {row['switching'] * 1e15:.2f}, internal {row['internal'] * 1e15:.2f}, "
             f"hidden {row['hidden'] * 1e15:.2f}, leakage {row['leakage'] * 1e15:.4f}), "
             f"{row['rises']} output rises, {row['falls']} falls, {row['held']} held toggles, "
+            f"{row['window_doublings']} window doublings, "
             f"{row['difference_pct']:+.2f} % (bound {row['bound_pct']:g} %): {verdict}")
     for problem in row["problems"]:
         line += f"\n    {problem}"

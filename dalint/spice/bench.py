@@ -79,7 +79,7 @@ class Circuit:
     extra_includes: tuple[str, ...] = ()
     meters: tuple[tuple[str, str, str], ...] = ()
     template: str = "cell.sp"
-    waves: tuple[tuple[str, tuple[float, ...]], ...] = ()
+    wave_pins: tuple[str, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -97,20 +97,35 @@ class Point:
     currents: tuple[str, ...] = field(default=())
     marks: tuple[float, ...] = ()
     mark_targets: tuple[tuple[float, ...], ...] = ()
+    waves: tuple[tuple[str, tuple[float, ...]], ...] = ()
 
     def with_window(self, stop: float, step: float) -> "Point":
         return replace(self, stop=stop, step=step)
 
     def stretched(self, factor: float) -> "Point":
         """The window `factor` times as long; a toggling bench stretches its half periods and marks
-        about the first mark, so every edge keeps its place in the train."""
+        about the first mark, so every edge keeps its place in the train. PWL waves stretch their holds
+        about the same mark and keep the length of every ramp."""
         if not self.marks:
             return replace(self, stop=self.stop * factor)
         start = self.marks[0]
         return replace(
             self, stop=start + (self.stop - start) * factor,
             marks=tuple(start + (mark - start) * factor for mark in self.marks),
-            sources=tuple(replace(source, half=source.half * factor) for source in self.sources))
+            sources=tuple(replace(source, half=source.half * factor) for source in self.sources),
+            waves=tuple((pin, stretched_wave(values, start, factor)) for pin, values in self.waves))
+
+
+def stretched_wave(values: tuple[float, ...], origin: float, factor: float) -> tuple[float, ...]:
+    """A PWL wave whose holds after `origin` last `factor` times as long, each ramp following its start."""
+    times, levels = values[0::2], values[1::2]
+    moved = []
+    for k, (time, level) in enumerate(zip(times, levels)):
+        if k and level != levels[k - 1]:
+            moved.append(moved[-1] + time - times[k - 1])
+        else:
+            moved.append(origin + (time - origin) * factor if time > origin else time)
+    return tuple(value for pair in zip(moved, levels) for value in pair)
 
 
 def _environment() -> jinja2.Environment:
@@ -165,7 +180,7 @@ def _analysis(point: Point) -> str:
     raise ValueError(f"unknown analysis {point.analysis}")
 
 
-def render(circuit: Circuit, sources, loads, point: Point | None = None) -> str:
+def render(circuit: Circuit, sources, loads, waves, point: Point | None = None) -> str:
     context = dict(
         bench=circuit.bench,
         cell=circuit.cell,
@@ -185,22 +200,27 @@ def render(circuit: Circuit, sources, loads, point: Point | None = None) -> str:
         instances=[dict(name=i.name, ports=list(i.ports), cell=i.cell) for i in circuit.instances],
         meters=[dict(name=name, plus=plus, minus=minus) for name, plus, minus in circuit.meters],
         loads=[dict(node=load.node, value=number(load.value)) for load in loads],
-        waves=[dict(pin=pin, lines=_pwl_lines(values)) for pin, values in circuit.waves],
+        waves=[dict(pin=pin, lines=_pwl_lines(values)) for pin, values in waves],
         analysis=_analysis(point) if point else None,
         measures=_measures(point) if point else [],
     )
     return _template(circuit.template).render(**context)
 
 
-def session_deck(circuit: Circuit) -> str:
-    """The deck a session loads: every source low, every load at 1 fF, no analysis."""
+def held_waves(circuit: Circuit) -> tuple[tuple[str, tuple[float, ...]], ...]:
+    return tuple((pin, (0.0, 0.0)) for pin in circuit.wave_pins)
+
+
+def session_deck(circuit: Circuit, waves=None) -> str:
+    """The deck a session loads: every source low, every load at 1 fF, no analysis, and the PWL waves
+    given (every wave pin held low unless given)."""
     sources = [Source(pin, node, 0.0, 0.0) for pin, node in circuit.source_pins]
     loads = [Load(node, 1e-15) for node in circuit.load_nodes]
-    return render(circuit, sources, loads)
+    return render(circuit, sources, loads, held_waves(circuit) if waves is None else waves)
 
 
 def standalone_deck(point: Point) -> str:
-    return render(point.circuit, point.sources, point.loads, point)
+    return render(point.circuit, point.sources, point.loads, point.waves, point)
 
 
 def file_digest(path: str) -> str:

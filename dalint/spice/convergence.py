@@ -49,9 +49,7 @@ def numbers(value, place: str = ""):
 
 
 def trials(point: Point) -> list[Point]:
-    # A point on PWL waves runs once, because the waves are loaded with the circuit and a stretched
-    # window would no longer match them. It fails if it has not settled.
-    if point.analysis != "tran" or point.circuit.waves:
+    if point.analysis != "tran":
         return [point]
     return [point.stretched(2**doubling) for doubling in range(WINDOW_DOUBLINGS + 1)]
 

@@ -35,6 +35,8 @@ _BGThreadRunning = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, c
 # VF_COMPLEX in the vector flags
 _COMPLEX = 0x2
 
+COMMAND_BYTES = 1024
+
 # error rules, matched against what ngspice 45 prints
 _ERROR_START = re.compile(r"^error\b", re.IGNORECASE)
 _STDERR_ERRORS = (
@@ -261,6 +263,11 @@ class NgSpice:
             raise SpiceError(f"not a single ngspice command: {text!r}")
         if text.split()[0].lower().startswith("bg_"):
             raise SpiceError(f"background commands are not used: {text!r}")
+        # ngspice copies a command into a buffer of this size without ending it, so a longer one
+        # runs on past the buffer
+        if len(text.encode()) >= COMMAND_BYTES:
+            raise SpiceError(f"ngspice command of {len(text.encode())} bytes, at most {COMMAND_BYTES - 1} "
+                             f"are read: {text[:60]!r}")
         status, lines = self._send(text)
         return self._judge(f"ngspice command {text!r}", status, lines)
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import Circuit, Point, number, session_deck
+from .bench import Circuit, Point, held_waves, number, session_deck
 from .convergence import converge, trials
 from .ngspice import NgSpice, SpiceError
 
@@ -48,8 +48,20 @@ class Session:
         self.circuit = circuit
         self.analysis_seconds = 0.0
         started = time.perf_counter()
+        self.waves = held_waves(circuit)
         self.spice.load(session_deck(circuit).splitlines())
         self.load_seconds = time.perf_counter() - started
+
+    def hold(self, waves) -> None:
+        """Load the circuit again with a point's PWL waves.
+
+        The waves are loaded with the deck because ngspice copies a command into a 1024-byte buffer, which
+        an `alter` of a long PWL vector overruns."""
+        if tuple(pin for pin, _ in waves) != self.circuit.wave_pins:
+            raise SpiceError(f"point gives waves on {', '.join(pin for pin, _ in waves) or 'no pin'}, "
+                             f"the {self.circuit.bench} bench has PWL sources on {', '.join(self.circuit.wave_pins) or 'no pin'}")
+        self.spice.load(session_deck(self.circuit, waves).splitlines())
+        self.waves = waves
 
     def move(self, run_dir: Path) -> None:
         run_dir.mkdir(parents=True, exist_ok=True)
@@ -59,6 +71,8 @@ class Session:
         if point.circuit != self.circuit:
             raise SpiceError(f"session holds {self.circuit.bench} bench of {self.circuit.cell}, "
                              f"not the point's {point.circuit.bench} bench of {point.circuit.cell}")
+        if point.waves != self.waves:
+            self.hold(point.waves)
         for source in point.sources:
             self.spice.alter(
                 f"@v{source.pin}[pulse] = [ {number(source.v1)} {number(source.v2)} "
