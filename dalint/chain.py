@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from .arcs import Arc, State, parse_function
+from .arcs import Arc, State, find_arcs, parse_function
 from .cell import EDGE_DELAY, Setup, bench_ports, kit_edge_time, level, other, step_for
 from .checks.chain import judge_chain
 from .grid import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS
@@ -139,11 +139,20 @@ def define_chain(cell, input_pin: str, output_pin: str, state: str, stages: int,
 
 
 def ring_chain(cell, stages: int = STAGES) -> Chain:
+    """The chain through the arc a ring of the cell uses: the table's, or else the first inverting arc in
+    the order of the cell's outputs and inputs, in its first sensitizing state. A cell with no inverting
+    arc is chained through its first arc and makes no ring."""
     short = cell.name.removeprefix(CELL_PREFIX)
-    if short not in RING_ARCS:
-        raise ChainError(f"{short} has no ring arc in the chain table")
-    input_pin, output_pin, state = RING_ARCS[short]
-    return define_chain(cell, input_pin, output_pin, state, stages, ring=True)
+    if short in RING_ARCS:
+        input_pin, output_pin, state = RING_ARCS[short]
+        return define_chain(cell, input_pin, output_pin, state, stages, ring=True)
+    found = find_arcs(cell.inputs, {output: cell.pins[output].function for output in cell.outputs})
+    if not found:
+        raise ChainError(f"{short} has no arc to chain")
+    inverting = [arc for arc in found if arc.sense == "negative_unate"]
+    arc = (inverting or found)[0]
+    state = " ".join(f"{pin}={value}" for pin, value in arc.states[0].values)
+    return define_chain(cell, arc.related_pin, arc.output, state, stages, ring=bool(inverting))
 
 
 # ngspice bench

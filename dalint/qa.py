@@ -481,6 +481,15 @@ def balance(state: RunState) -> None:
     for setup, (simulated,) in zip(state.setups, state.balances):
         if not state.kept(setup):
             continue
+        # The sequence switches every arc, and an arc left out has no tables to book its events by.
+        left_out = [row.split()[0] for row in state.run.misses
+                    if row.startswith(f"arc:{setup.cell.name}/{state.run.corner}/")]
+        if left_out:
+            text = f"{setup.cell.name} energy balance: not judged, as {', '.join(left_out)} is left out"
+            state.report["cells"][setup.cell.name]["energy_balance"] = dict(passed=False, failed=text)
+            say(f"{state.run.corner} {text}")
+            state.run.check_failures.append(Failure(left_out[0], text))
+            continue
         row = balance_verdict(setup, state.library, simulated)
         state.report["cells"][setup.cell.name]["energy_balance"] = row
         say(f"{state.run.corner} {balance_line(row)}")

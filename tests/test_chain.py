@@ -39,6 +39,18 @@ def test_every_ring_arc_inverts():
         assert (chain.input, chain.output) == RING_ARCS[name][:2]
 
 
+@pytest.mark.parametrize("name, arc, state, inverting", [
+    ("nor3_1", ("A", "Y"), "B=0 C=0", True),
+    ("mux2_1", ("S", "X"), "A0=1 A1=0", True),
+    ("buf_8", ("A", "X"), "", False),
+])
+def test_a_cell_outside_the_table_is_chained_through_its_first_inverting_arc(name, arc, state, inverting):
+    kit_cell = read_cell(find_kit().liberty("tt_025C_1v80"), f"sky130_fd_sc_hd__{name}")
+    chain = ring_chain(kit_cell)
+    assert (chain.input, chain.output) == arc and chain.inverting is inverting
+    assert chain.side == define_chain(kit_cell, *arc, state, 3).side
+
+
 def test_state_that_does_not_sensitize_is_refused():
     with pytest.raises(ChainError, match="does not sensitize"):
         define_chain(cell("nor4b_4"), "A", "Y", "B=1 C=0 D_N=1", 3)

@@ -1,6 +1,6 @@
 import pytest
 
-from dalint.cli import main
+from dalint.cli import main, run_failures
 from pathlib import Path
 
 from dalint.checks.pending import verdict
@@ -117,3 +117,20 @@ def test_a_missing_or_garbled_pending_list_stops_before_the_run(monkeypatch, tmp
     monkeypatch.setattr("dalint.cli.run_qa", lambda *args, **kwargs: pytest.fail("the run started"))
     assert main(["qa", "clkinv_8", "--build", str(tmp_path / "build"), "--pending", str(path)]) == 2
     assert str(path) in capsys.readouterr().err
+
+
+def test_a_balance_with_an_arc_left_out_is_not_judged_and_keyed_to_that_arc(monkeypatch):
+    from types import SimpleNamespace
+    from dalint import qa
+    name = "sky130_fd_sc_hd__clkinv_8"
+    run = qa.Run("tt_025C_1v80", Path("build"), misses=[LEFT_OUT])
+    state = qa.RunState(run, [name], Path("build"), report=dict(cells={name: {}}))
+    state.setups = [SimpleNamespace(cell=SimpleNamespace(name=name))]
+    state.balances = [(dict(simulated=True),)]
+    state.results = [SimpleNamespace(name=name)]
+    monkeypatch.setattr(qa, "balance_verdict", lambda *args: pytest.fail("an arc left out was booked"))
+    qa.balance(state)
+    key = LEFT_OUT.split()[0]
+    assert [failure.key for failure in run.check_failures] == [key]
+    assert state.report["cells"][name]["energy_balance"]["passed"] is False
+    assert run_failures(qa.Runs(Path("build"), [run])) == [(key, f"tt_025C_1v80 miss: {LEFT_OUT}", False)]
