@@ -283,7 +283,7 @@ A chain is N stages of one cell, joined through one input pin and one output pin
      - SUM
      - B=1 CIN=0
 
-A side state must sensitize the arc, that is, the output must change when the input does in that state, and it must hold every other input of the cell. Anything else is refused before a run, as is an unknown pin. An open chain may be non-inverting, but the ring arcs above must invert, because a ring of an odd number of stages oscillates only when each stage inverts. ``dalint chain`` runs one chain of any arc, for example ``dalint chain nor4b_4 --input A --output Y --state 'B=0 C=0 D_N=1' --stages 11 --wire-cap 2e-15``.
+A side state must sensitize the arc, that is, the output must change when the input does in that state, and it must hold every other input of the cell. Anything else is refused before a run, as is an unknown pin. A cell that the table above does not name is chained through its first inverting arc, taking outputs and inputs in the kit's order, in the first sensitizing state of that arc (``nor3_1`` A to Y with B=0 C=0), or through its first arc where no arc inverts (``buf_8`` A to X), which no ring can use. An open chain may be non-inverting, but the ring arcs above must invert, because a ring of an odd number of stages oscillates only when each stage inverts. ``dalint chain`` runs one chain of any arc, for example ``dalint chain nor4b_4 --input A --output Y --state 'B=0 C=0 D_N=1' --stages 11 --wire-cap 2e-15``.
 
 On the ngspice side the chain is one circuit (``dalint/decks/chain.sp``) with the side inputs tied to the ``VPWR`` and ``VGND`` nets. The wire capacitors and the input edge are set with ``alter``, so both wire values share one loaded circuit. Each chain is a pool unit of its own, and a cell's characterisation unit keeps its two circuits. Every point passes the convergence check, with every stage output as a settling node. The window is the input edge, 1.5 times the sum of the kit's delay and slew over the stages, and 20 ps. The point with the coarsest step (the longest window, as a rule the 2 fF wire) runs again at half the step, and both path delays must agree within 0.5 % or 0.2 ps. Otherwise the step halves for all four points of the chain, at most three times, as for a table. The chains need no written library to simulate, so their units join the characterisation pool behind the cells and fill the cores while the last cells finish. OpenSTA times them once the library is written.
 

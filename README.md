@@ -50,7 +50,7 @@ Leakage is solved with `op` at `gmin=1e-15` for every static input vector and wr
 
 Before the chains are timed, every shipped table entry of each cell is compared with ours at the same index point (delay, slew, output internal energy per edge and as rise plus fall, hidden energy, leakage per `when` and pin capacitance) and given a probable cause by rules on the numbers (see `doc/findings.rst`). Where the kit has one table and we have one per state, the state that matches best is named. The kit books half of C_L VDD^2 on each output edge, which is found per group and reported once per cell. A kit file with a missing table, a garbled value, a missing cell or an index that disagrees with ours stops the report.
 
-Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use is simulated whole in ngspice, once with no wire and once with 2 fF a stage. The chains and the energy balance simulate in the same pool as the cells, since neither needs the written library until it is judged. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. OpenSTA then writes the chain's SDF (with `CONDELSE` for the default arc of a pin pair that has `COND` entries) and reads it back, and every path must come back within one SDF unit a stage. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
+Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use (for a cell outside the six default ones, its first inverting arc in its first sensitizing state, or its first arc where none inverts) is simulated whole in ngspice, once with no wire and once with 2 fF a stage. The chains and the energy balance simulate in the same pool as the cells, since neither needs the written library until it is judged. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. OpenSTA then writes the chain's SDF (with `CONDELSE` for the default arc of a pin pair that has `COND` entries) and reads it back, and every path must come back within one SDF unit a stage. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
 
 ## Commands
 
