@@ -336,8 +336,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - Q10
      - A random one-line change left five of eight mutants of the grid, findings and balance code uncaught by the unit tests.
      - medium
-     - A test for each, with the balance's burst index tested on a made-up cell whose rise and fall indexes differ. Drawing from the rise index alone is a listed miss (``check:balance-split-index``), since no kit cell has two indexes.
-     - ``tests/test_table_failures.py``, ``tests/test_grid.py``, ``tests/test_findings.py``, ``tests/test_balance.py``.
+     - A test for each, with the balance's burst index tested on a made-up cell whose rise and fall indexes differ. That cell showed that drawing from the rise index alone books falls outside their tables, so the balance now draws each slew and load from the span that every table of its pin or output covers, and indexes that do not overlap stop it. The fifth change is then an equivalent one, since that span is the same whichever index is read first.
+     - ``tests/test_table_failures.py``, ``tests/test_grid.py``, ``tests/test_findings.py``, ``tests/test_balance.py`` (the made-up inverter's draws lie inside both indexes, and indexes that do not overlap stop the balance).
    * - V1
      - The mode of Q3 moved the committed ``ff_n40C_1v95`` sample by up to 2.8 % (``clkinv_8`` rise at the largest load and slew), past the 1 % of the ``[[rebuilt]]`` check.
      - high

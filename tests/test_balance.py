@@ -226,8 +226,7 @@ def test_slews_and_loads_come_from_the_rise_index_where_the_fall_index_differs(s
 
 
 # The booking reads the fall_power of our library, which lies on the cell_fall grid, at the same slew and load,
-# so a value outside that index stops the balance. No kit cell has two indexes, so this stays a listed miss.
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as check:balance-split-index")
+# so a value outside that index would stop the balance.
 def test_slews_and_loads_lie_inside_the_index_of_either_edge(split_inv):
     sequence = balance_sequence(split_inv)
     for edge in ("rise", "fall"):
@@ -236,6 +235,14 @@ def test_slews_and_loads_lie_inside_the_index_of_either_edge(split_inv):
             assert loads[0] <= load <= loads[-1], edge
         for event in sequence.booked:
             assert slews[0] <= event.slew <= slews[-1], edge
+
+
+def test_indexes_that_do_not_overlap_stop_the_balance():
+    from dalint.checks.balance import BalanceError, common_index
+    assert list(common_index([[1.0, 2.0, 4.0, 8.0], [3.0, 5.0, 9.0]], "toy")) == [3.0, 4.0, 8.0]
+    assert list(common_index([[3.0, 5.0, 9.0], [1.0, 2.0, 4.0, 8.0]], "toy")) == [3.0, 5.0, 8.0]
+    with pytest.raises(BalanceError, match="do not overlap"):
+        common_index([[1.0, 2.0], [2.0, 3.0]], "toy")
 
 
 def test_bursts_book_three_edges_after_a_warm_pair(nor4b):

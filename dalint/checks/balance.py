@@ -120,6 +120,31 @@ def off_grid(rng: np.random.Generator, index) -> float:
     return float(index[k] + share * (index[k + 1] - index[k]))
 
 
+def common_index(indexes, what: str) -> np.ndarray:
+    """The span that every table of a pin or output covers, on the points of the first index inside it.
+
+    A draw inside it can be booked from each of those tables."""
+    indexes = [np.asarray(index, dtype=float) for index in indexes]
+    low, high = max(index[0] for index in indexes), min(index[-1] for index in indexes)
+    if not low < high:
+        raise BalanceError(f"{what}: the indexes of its tables do not overlap")
+    first = indexes[0]
+    return np.concatenate([[low], first[(first > low) & (first < high)], [high]])
+
+
+def load_index(setup: Setup, output: str) -> np.ndarray:
+    arcs = [arc for arc in setup.arcs if arc.output == output]
+    if not arcs:
+        raise BalanceError(f"{setup.cell.name}: output {output} has no arc")
+    return common_index([kit_index(setup, arc, edge)[1] for arc in arcs for edge in ("rise", "fall")],
+                        f"{setup.cell.name} output {output} loads")
+
+
+def slew_index(setup: Setup, pin: str) -> np.ndarray:
+    return common_index([kit_index(setup, arc, edge)[0] for arc in setup.arcs if arc.related_pin == pin
+                         for edge in ("rise", "fall")], f"{setup.cell.name} pin {pin} slews")
+
+
 def functions(setup: Setup) -> dict[str, str]:
     return {output: setup.cell.pins[output].function for output in setup.cell.outputs}
 
@@ -131,12 +156,7 @@ def plan(setup: Setup) -> tuple[tuple[tuple[str, float], ...], list[Burst]]:
         raise BalanceError(f"{setup.cell.name}: no arcs to build a sequence from")
 
     # loads
-    loads = []
-    for output in setup.cell.outputs:
-        arc = next((arc for arc in setup.arcs if arc.output == output), None)
-        if arc is None:
-            raise BalanceError(f"{setup.cell.name}: output {output} has no arc")
-        loads.append((output, off_grid(rng, kit_index(setup, arc, "rise")[1])))
+    loads = [(output, off_grid(rng, load_index(setup, output))) for output in setup.cell.outputs]
 
     # candidates
     switching = []
@@ -156,8 +176,7 @@ def plan(setup: Setup) -> tuple[tuple[tuple[str, float], ...], list[Burst]]:
         held_burst = bool(held) and number % HELD_EVERY == HELD_EVERY - 1
         pin, side, output = orders[held_burst][taken[held_burst] % len(orders[held_burst])]
         taken[held_burst] += 1
-        arc = next(arc for arc in setup.arcs if arc.related_pin == pin)
-        slew = off_grid(rng, kit_index(setup, arc, "rise")[0])
+        slew = off_grid(rng, slew_index(setup, pin))
 
         # A switching burst starts where its output is low and a held burst with its pin low, so the first
         # and third booked edges are rises. Rises then outnumber falls two to one, and a swapped rise and
