@@ -5,3 +5,5 @@
 `corners.md` is the summary of the CI-sample cells (`clkinv_8`, `xnor3_1`, `nor4b_4`) at all 16 kit corners, copied from `build/reports/corners.md` of `make corners CELLS="clkinv_8 xnor3_1 nor4b_4" CORNERS=all` on an eight-core machine. The `dalint qa` part of that run started from an empty cache at commit 330957f with five jobs and was stopped after 90 minutes (50,351 points simulated), because it shared the machine with a CI run, and then run again with eight jobs on its own cache (38,811 more points, 5,014 s). Between 330957f and the commit named in the file only an unused import changed in the code that simulates, so the libraries are those of one run. The ngspice runs column shows the second part alone, which is why the corners finished in the first part show few points simulated. The signoff runs and the summary were made at the commit named in the file, before `corners.md` gained its signoff arcs and kit bias columns, so those columns are not in it.
 
 At 14 of the 16 corners the kit median misses 10 %, from 10.37 % (`ss_n40C_1v44`) to 15.97 % (`ff_100C_1v65`), and only `tt_025C_1v80` (5.51 %) and `tt_100C_1v80` (5.61 %) are within it. signoff's own arcs check agreed with our tables at 3,352 of its 3,356 items over all 16 corners in the run that named every library, so the gap lies between the kit's tables and the models, not between our tables and ngspice. The four items it did not agree with stand in `signoff/pending`.
+
+`corners.md` ends with a section on four corners run again (`ff_100C_1v65`, `ff_100C_1v95`, `ss_n40C_1v60`, `tt_025C_1v80`) after refinement gained its first-interval check points and failing count limits and every ngspice session gained the kit's compatibility mode. That section names its own run and has the signoff arcs, kit bias, refinement limit and window doubling columns. The rows above it stay as the run over every corner made them, and at the ss and ff corners they predate the compatibility mode.

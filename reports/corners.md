@@ -24,3 +24,25 @@ The kit median is signoff's median error of our delays and slews against the kit
 | tt_100C_1v80 | clkinv_8 xnor3_1 nor4b_4 | 0 | 5.61 % | -2.05 %, -11.13 ps, 0.41 of the bound (nor4b_4 Y/D_N/positive_unate/fall delay) | +8.42 %, +0.347 fJ, 0.69 of the bound (clkinv_8 Y/A when - fall) | 0.00138 pW of 9 pW (nor4b_4 when !A&B&C&D_N) | 3 of 26 | +0.27 % (nor4b_4) | 0.44 % (nor4b_4 A rise) | 3 of 3 pass, worst +2.03 % (nor4b_4 A->Y B=0 C=0 D_N=1) | pass | 5524 simulated, 1291 cached, 2357 s analysis |
 
 The kit median misses 10 % at ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76. This is a finding on the kit's tables, and such a corner is left out of the configuration by its row `dalint_corners:liberty:CORNER/present` in `signoff/pending`.
+
+## Four corners rerun
+
+The four corners below were run again for the repairs of refinement (check points on the first intervals and the first load index, count limits that fail) and for the kit's compatibility mode in every ngspice session. `dalint qa clkinv_8 xnor3_1 nor4b_4 --corner ff_100C_1v65,ff_100C_1v95,ss_n40C_1v60,tt_025C_1v80 --jobs 5` ran at commit a35004f from an empty cache on eight cores: 25,838 points simulated and 9,029 from the cache, 11,422 s of analysis in 2,382 s wall, efficiency 0.96 (ff_100C_1v65 6,288 points and 2,288 s of analysis, ff_100C_1v95 6,622 and 2,369 s, ss_n40C_1v60 6,619 and 4,745 s, tt_025C_1v80 6,309 and 2,021 s). It was run again at commit ee855b6 on its own cache (no point simulated), and `scripts/corners.sh` with `BUILD=build/four` made the table below at the same commit, so its ngspice runs column shows that second pass. The code that simulates changed between the two commits only where refinement reaches a count limit (the edge middles of a full axis are judged, and a step-test halving earns no new rounds), and no table of this run changed its verdict.
+
+Both arcs that signoff's arcs check failed in the run over every corner now pass: `clkinv_8` A-Y rise at ff_100C_1v65 was a difference of ngspice compatibility mode, not of the table (our bench read 57.93 ps without the kit's mode and 61.81 ps with it, against signoff's 61.88 ps), and `xnor3_1` C-X fall slew at ss_n40C_1v60 lay in a cell of the first load interval that refinement now checks.
+
+
+Made by `dalint corners report` at commit ee855b6, with the rows of this rerun's corners in `signoff/pending` already edited, on vm (8 cores), from each corner's `qa.json` and findings, signoff's reference and arcs checks of every corner's library, and signoff's report of `dalint_corners` (verdict OPEN).
+
+The kit median is signoff's median error of our delays and slews against the kit's tables of the corner, and the specification's bound is 10 %. The signoff arcs column is signoff's own check of our library at the corner, run on every corner's library whether the corner is left out or not. Its worst item is our table against the nearer end of the range signoff measured over the side states (zero inside that range), with its share of the arcs bound, and a failed item comes first. The kit bias is the median of the kit's delays (cell_rise and cell_fall) and slews (both transitions) less ours, as a percent of ours, over every shipped point compared with our default group. Unseen errors are the worst of each class at the points no table was built from, with their share of the bound (5 % or 2 ps for timing, 5 % or 0.5 fJ for energy). The leakage difference is the written value against a settled second simulation. A leakage state is told apart when its nearest neighbour in the cell lies further from it than that check's bound (5 % or 5 pA at the supply), so that a `when` swapped between the two is caught. The capacitance check is the written pin capacitance against an ideal ramp. The ngspice runs are the corner's share of the run's pool.
+
+| corner | cells written | left out | kit median | signoff arcs | worst signoff arcs item | kit delay bias | kit slew bias | worst unseen delay or slew | worst unseen energy | worst leakage difference | leakage states told apart | worst energy balance | worst capacitance check | refinement limits reached | window doublings | chains | checks | ngspice runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_100C_1v65 | clkinv_8 xnor3_1 nor4b_4 | 0 | 15.56 %, misses 10 %, left out | pass, 208 items | -3.19 %, 0.64 of the bound (clkinv_8 slew/A-Y/rise/between) | kit faster than ngspice by 13.6 % | kit faster than ngspice by 5.7 % | -2.27 %, -8.96 ps, 0.45 of the bound (xnor3_1 X/A/positive_unate/rise delay when B&!C) | -6.25 %, +0.374 fJ, 0.75 of the bound (clkinv_8 Y/A when - fall) | 0.000424 pW of 13.5204 pW (clkinv_8 when !A) | 7 of 26 | +0.32 % (nor4b_4) | 0.46 % (nor4b_4 A rise) | 2: clkinv_8 Y/A/negative_unate/rise (12 values an axis, 0.50 of the bound); clkinv_8 Y/A/negative_unate/fall (12 values an axis, 0.51 of the bound) | 5 toggle | 3 of 3 pass, worst +1.91 % (nor4b_4 A->Y B=0 C=0 D_N=1) | pass | 0 simulated, 8331 cached, 0 s analysis |
+| ff_100C_1v95 | clkinv_8 xnor3_1 nor4b_4 | 0 | 13.42 %, misses 10 %, left out | pass, 210 items | -2.06 %, 0.41 of the bound (xnor3_1 delay/B-X@!A&!C/fall/between) | kit faster than ngspice by 10.8 % | kit faster than ngspice by 2.5 % | -4.04 %, -1.08 ps, 0.54 of the bound (nor4b_4 Y/B/negative_unate/rise delay) | +4.72 %, +1.604 fJ, 0.94 of the bound (clkinv_8 Y/A when - fall) | 0.0203 pW of 9.75 pW (nor4b_4 when A&!B&C&!D_N) | 5 of 26 | +0.54 % (nor4b_4) | 0.58 % (xnor3_1 C fall) | 5: clkinv_8 Y/A/negative_unate/rise (12 values an axis, 0.60 of the bound); clkinv_8 Y/A/negative_unate/fall (12 values an axis, 0.52 of the bound); nor4b_4 Y/A/negative_unate/rise (12 values an axis, 0.56 of the bound); nor4b_4 Y/B/negative_unate/rise (12 values an axis, 0.60 of the bound); nor4b_4 Y/C/negative_unate/rise (12 values an axis, 0.65 of the bound) | 5 toggle | 3 of 3 pass, worst +2.43 % (clkinv_8 A->Y) | pass | 0 simulated, 8906 cached, 0 s analysis |
+| ss_n40C_1v60 | clkinv_8 xnor3_1 nor4b_4 | 0 | 11.04 %, misses 10 %, left out | pass, 210 items | +3.38 %, 0.49 of the bound (nor4b_4 slew/A-Y/fall/between) | kit slower than ngspice by 15.0 % | kit slower than ngspice by 10.4 % | -2.01 %, -28.11 ps, 0.40 of the bound (xnor3_1 X/C/negative_unate/rise delay when !A&!B) | -0.76 %, -0.125 fJ, 0.15 of the bound (xnor3_1 X/C when A&B fall) | 0.000837 pW of 8 pW (nor4b_4 when !A&B&!C&D_N) | 0 of 26 | -0.03 % (nor4b_4) | 0.37 % (nor4b_4 A rise) | 1: clkinv_8 Y/A/negative_unate/rise (12 values an axis, 0.51 of the bound) | none | 3 of 3 pass, worst -3.70 % (clkinv_8 A->Y) | pass | 0 simulated, 9192 cached, 0 s analysis |
+| tt_025C_1v80 | clkinv_8 xnor3_1 nor4b_4 | 0 | 5.45 % | pass, 210 items | -2.35 %, 0.47 of the bound (xnor3_1 delay/A-X@B&!C/rise/between) | kit slower than ngspice by 2.6 % | kit slower than ngspice by 3.6 % | -1.98 %, -3.97 ps, 0.40 of the bound (nor4b_4 Y/B/negative_unate/rise delay) | -0.85 %, +0.066 fJ, 0.13 of the bound (clkinv_8 Y/A when - fall) | 0.000891 pW of 9 pW (xnor3_1 when A&!B&!C) | 2 of 26 | +0.05 % (clkinv_8) | 0.41 % (nor4b_4 A rise) | 1: clkinv_8 Y/A/negative_unate/rise (12 values an axis, 0.56 of the bound) | none | 3 of 3 pass, worst +2.67 % (nor4b_4 A->Y B=0 C=0 D_N=1) | pass | 0 simulated, 8438 cached, 0 s analysis |
+
+signoff's arcs check passed 838 of its 838 items at the 4 corners above, and its worst item is -3.19 %, 0.64 of the bound (clkinv_8 slew/A-Y/rise/between) at ff_100C_1v65.
+
+The kit median misses 10 % at ff_100C_1v65, ff_100C_1v95, ss_n40C_1v60. This is a finding on the kit's tables, and such a corner is left out of the configuration by its row `dalint_corners:liberty:CORNER/present` in `signoff/pending`, as long as signoff's arcs check passes on our library there or each failed item stands in `signoff/pending` as `check:signoff-arcs:ITEM`.
