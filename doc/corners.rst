@@ -103,11 +103,7 @@ both transitions, in the same words as the findings report.
 
 A build that holds only some corners is reported as far as it goes. Every corner named with ``--corner`` whose
 ``qa.json`` is missing is listed as not run under the table, is left out of every check above, and makes the
-report exit 1. Naming only the corners that were run gives a clean report of those. Note that ``make corners``
-over fewer corners than ``signoff/pending`` leaves out stops at the second ``dalint corners config`` with exit 2,
-because signoff fails a pending row under which nothing fails. Such a run is summarised by hand, with the
-configuration of every library, ``signoff run --only reference,arcs`` and ``dalint corners report`` given that
-run's report for ``--signoff``, ``--medians`` and ``--arcs``.
+report exit 1. Naming only the corners that were run gives a clean report of those. A run over fewer corners than ``signoff/pending`` leaves out still names the corners it does not hold in its configuration, without a file and with the row's reason beside them, because signoff fails a pending row under which nothing fails. ``make corners`` therefore works on any list of corners (``BUILD``, ``CELLS`` and ``CORNERS`` set, as in the rerun of four corners in ``reports/corners.md``).
 
 A cell left out at one corner fails signoff's ``liberty`` check there, because signoff judges every cell of the
 configuration at every corner. Its row is ``dalint_corners:liberty:CELL/CORNER/present``, beside the run's own

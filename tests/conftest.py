@@ -28,6 +28,18 @@ def extract(folder: Path, name: str) -> None:
         pytest.fail(f"{' '.join(command)} exited {done.returncode}:\n{done.stdout}{done.stderr}", pytrace=False)
 
 
+def planning_setup(name: str, corner_name: str = "tt_025C_1v80") -> Setup:
+    """A kit cell with made-up netlist paths, enough to plan its points for a fake bench."""
+    kit = find_kit()
+    corner = parse_corner(corner_name)
+    liberty = kit.liberty(corner.name)
+    cell = read_cell(liberty, name)
+    setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
+                  netlist=Path("cells.spice"), driver_netlist=Path("inv_1.spice"), limits=Limits(5, 2))
+    setup.arcs = arcs.find_arcs(cell.inputs, {output: cell.pins[output].function for output in cell.outputs})
+    return setup
+
+
 def extracted_setup(folder: Path, name: str, corner_name: str = "tt_025C_1v80") -> Setup:
     """A cell on its extracted netlist, with the kit's inv_1 as driver."""
     if not (folder / f"{INV}.spice").is_file():

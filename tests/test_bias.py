@@ -65,7 +65,7 @@ def test_words(median, words):
     assert bias_words(median) == words
 
 
-# one figure by hand: clkinv_8 cell_rise at ss_n40C_1v28, committed sample against the kit
+# one figure from a reader of its own: clkinv_8 cell_rise at ss_n40C_1v28, committed sample against the kit
 
 def braced(text: str, start: int) -> str:
     opening = text.index("{", start)

@@ -1,16 +1,11 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from dalint import arcs
-from dalint.cell import EDGE_DELAY, Limits, Setup, kit_index, step_for
+from conftest import planning_setup
+from dalint.cell import EDGE_DELAY, Limits, kit_index, step_for
 from dalint.grid import (MAX_AXIS_POINTS, REFINE_ROUNDS, STEP_ENERGY_J, STEP_ENERGY_PCT, STEP_TEST_PCT, STEP_TEST_PS,
                          centres, check_cells, check_points, edge_middles, missed_cells, refinement, table_job,
                          within_energy_step, within_step)
-from dalint.kit import find_kit, parse_corner
-from dalint.liberty.header import read_header
-from dalint.liberty.read import read_cell
 from dalint.spice.bench import Circuit
 
 LIMITS = Limits(arc_error_pct=5, arc_error_ps=2)
@@ -138,14 +133,7 @@ STEP_ERROR = 1e-12
 
 @pytest.fixture(scope="module")
 def liberty_setup():
-    kit = find_kit()
-    corner = parse_corner("tt_025C_1v80")
-    liberty = kit.liberty(corner.name)
-    cell = read_cell(liberty, CELL)
-    setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
-                  netlist=Path("cells.spice"), driver_netlist=Path("inv_1.spice"), limits=Limits(5, 2))
-    setup.arcs = arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function})
-    return setup
+    return planning_setup(CELL)
 
 
 def bilinear_delay(slew, load):

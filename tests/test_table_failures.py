@@ -1,15 +1,10 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from dalint import arcs
-from dalint.cell import EDGE_DELAY, Limits, Setup, kit_index
+from conftest import planning_setup
+from dalint.cell import EDGE_DELAY, kit_index
 from dalint.grid import table_job
-from dalint.kit import find_kit, parse_corner
-from dalint.liberty.header import read_header
-from dalint.liberty.read import read_cell
-from dalint.qa import arcs_left_out
+from dalint.characterise import arcs_left_out
 from dalint.spice.bench import Circuit
 
 CELL = "sky130_fd_sc_hd__a2bb2oi_1"
@@ -20,14 +15,7 @@ SLOWER = 1.5
 
 @pytest.fixture(scope="module")
 def setup():
-    kit = find_kit()
-    corner = parse_corner("tt_025C_1v80")
-    liberty = kit.liberty(corner.name)
-    cell = read_cell(liberty, CELL)
-    setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=kit.models,
-                  netlist=Path("cells.spice"), driver_netlist=Path("inv_1.spice"), limits=Limits(5, 2))
-    setup.arcs = arcs.find_arcs(cell.inputs, {"Y": cell.pins["Y"].function})
-    return setup
+    return planning_setup(CELL)
 
 
 @pytest.fixture(scope="module")
