@@ -361,7 +361,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - V5
      - The added check points were not measured against two-core CI.
      - medium
-     - Measured on the CI sample (see the closing note of issue 24 and ``doc/simulation.rst``).
+     - Measured on the CI sample from an empty cache on two cores: 6309 runs against 5480 and 1021 s of characterisation wall against 914 s (``bench/side_by_side.py c2d13de 5789c04 --jobs 2``), and the whole CI on a clean clone pinned to two cores (closing note of issue 24).
      - The clean-clone CI run of issue 24.
    * - V6
      - Cells away from the diagonal and from the first and last intervals are never checked (12 of 36 on a 7 by 7 index), so a bend of twice the bound in such a cell passes, and signoff's point between grid points can land there.

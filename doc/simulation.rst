@@ -156,6 +156,8 @@ Grid refinement
 
 A table starts on the kit's index for that arc. Each round also simulates check points: the centres of the diagonal cells, of every cell of the first and of the last interval of each axis (24 cells on a 7 by 7 index), and the middle of every slew interval on the first load index (6 more). Delay bends most against slew at the smallest load, and that edge holds no cell centre. Where bilinear interpolation misses a cell centre by more than half the bound (5 % or 2 ps), the middles of that cell's two lower edges are simulated in a second round, and the midpoint of the axis whose edge middle misses more is added. A missed middle on the first load index adds its own slew. Values are added worst miss first, and an axis takes no more once it holds twelve. Refinement stops when no check point misses by more than half the bound, after three rounds of added values (counted over the table's whole life, so a step-test halving earns no new rounds), or when no missed point can add a value to an axis that has room.
 
+The added check points cost the CI sample 15 % more runs. ``bench/side_by_side.py c2d13de 5789c04 --jobs 2`` ran the sample from an empty cache on two cores a side: 6309 runs simulated against 5480, 1974 s of analysis against 1762 s, and 1021 s of characterisation wall against 914 s.
+
 A count limit is never a pass. When the rounds or the twelve values stop refinement, the check points of the last round, and any edge middles simulated on the same index, are judged against the whole bound, and a table with such a point still over it is a miss. Its arc is left out and listed in ``signoff/pending`` with that point, like an unseen-gate miss. ``qa.json`` records for every table the rounds run, the values added on each axis, the limit that stopped it (if any) and its worst check point, and for every cell each toggle and capacitance run whose window was doubled (``window_doublings``).
 
 At every point the default timing group takes the slowest sensitizing state of the group's sense, the lowest-numbered state on a tie, and its slew table takes that same state's slew. A change of the slowest state between grid points shows as a bend that the refinement and the gate see like any other. Where an arc has more than one sensitizing state, every state also gets a timing group of its own with its ``when`` and ``sdf_cond`` (on ``xnor3_1`` A, for example, ``!B&!C`` and ``B == 1'b0 && C == 1'b0``). All states are simulated at every point anyway, so the state tables share the default group's index. Refinement takes the worst miss over the default and every state table, and the unseen points and the step test judge each of them. If any of them misses, the whole arc is left out.
