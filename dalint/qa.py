@@ -519,10 +519,23 @@ def findings(state: RunState) -> None:
 
 def time_written_chains(state: RunState) -> None:
     written_names = {result.name for result in state.results}
-    timed = [(plan, rows) for plan, (rows,) in zip(state.plans, state.chain_rows) if plan[0].cell.name in written_names]
-    for setup, chain in state.plans:
+    missed = {row.split()[0] for row in state.run.misses}
+    timed = []
+    for plan, (rows,) in zip(state.plans, state.chain_rows):
+        setup, chain = plan
         if setup.cell.name not in written_names:
             say(f"chain {chain.name}: not timed, the cell is left out of the library")
+            continue
+        # A chain through an arc left out has no tables to be timed by, like a cell left out, and it runs
+        # again once that arc's row is met.
+        sense = "negative_unate" if chain.inverting else "positive_unate"
+        arc = f"arc:{setup.cell.name}/{state.run.corner}/{chain.output}/{chain.input}/{sense}"
+        if arc in missed:
+            text = f"chain {chain.name}: not timed, as {arc} is left out"
+            say(text)
+            state.run.check_failures.append(Failure(arc, text))
+            continue
+        timed.append((plan, rows))
     if timed:
         for verdict in time_chains([plan for plan, _ in timed], [rows for _, rows in timed], state.library_path,
                                    state.build, progress=say):

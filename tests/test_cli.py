@@ -134,3 +134,29 @@ def test_a_balance_with_an_arc_left_out_is_not_judged_and_keyed_to_that_arc(monk
     assert [failure.key for failure in run.check_failures] == [key]
     assert state.report["cells"][name]["energy_balance"]["passed"] is False
     assert run_failures(qa.Runs(Path("build"), [run])) == [(key, f"tt_025C_1v80 miss: {LEFT_OUT}", False)]
+
+
+def test_a_chain_through_an_arc_left_out_is_not_timed_and_keyed_to_that_arc(monkeypatch):
+    from types import SimpleNamespace
+    from dalint import qa
+    from dalint.chain import ring_chain
+    from dalint.kit import find_kit
+    from dalint.liberty.read import read_cell
+    cell = read_cell(find_kit().liberty("tt_025C_1v80"), "sky130_fd_sc_hd__fa_1")
+    chain = ring_chain(cell)
+    row = "arc:sky130_fd_sc_hd__fa_1/tt_025C_1v80/SUM/A/negative_unate  input fall: refinement stopped"
+    run = qa.Run("tt_025C_1v80", Path("build"), misses=[row])
+    state = qa.RunState(run, [cell.name], Path("build"))
+    state.plans = [(SimpleNamespace(cell=cell), chain)]
+    state.chain_rows = [([],)]
+    state.results = [SimpleNamespace(name=cell.name)]
+    monkeypatch.setattr(qa, "time_chains", lambda *args, **kwargs: pytest.fail("a chain through a left-out arc ran"))
+    qa.time_written_chains(state)
+    assert [(failure.key, failure.gate) for failure in run.check_failures] == [(row.split()[0], False)]
+
+    # the same chain with its arc written is timed
+    run.misses.clear()
+    run.check_failures.clear()
+    monkeypatch.setattr(qa, "time_chains", lambda plans, *args, **kwargs: [])
+    qa.time_written_chains(state)
+    assert run.check_failures == []
