@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``), Q1 to Q10 from the repairs after the run over every corner, and V1 to V9 from a review of those repairs by a fresh reader, who worked cases with the project's own table job and fake benches, 48 command-line ngspice runs and four single-core pool runs, and ran no ``dalint qa`` or ``signoff``. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``), Q1 to Q11 from the repairs after the run over every corner, and V1 to V9 from a review of those repairs by a fresh reader, who worked cases with the project's own table job and fake benches, 48 command-line ngspice runs and four single-core pool runs, and ran no ``dalint qa`` or ``signoff``. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -381,5 +381,10 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - V9
      - When a cell stays written but the arc its chain runs through is left out, the chain cannot be timed, and nothing can open that FAIL.
      - low
-     - Kept as a FAIL, because the timed-path gate then judges nothing for that cell. The README says so.
-     - None; from reading the code.
+     - The chain is not timed, as for a cell left out whole, and its failure is keyed to the arc's row. This came up for real in ``make qa`` (Q11), where it had made the verdict FAIL.
+     - ``tests/test_cli.py``: a chain through an arc left out is not run and is keyed to that arc; with the arc written it is timed.
+   * - Q11
+     - The default group holds the slew of the slowest state, so where two states' delays cross while their slews differ, the default slew table jumps. ``fa_1`` SUM from A (input fall) at tt: the delays of !B&CIN and B&!CIN are 1027.46 and 1027.63 ps at 1393.75 ps and 0.5 fF, 1043.41 and 1043.36 ps at 1446.9 ps, and their slews 43.1 and 37.8 ps. Refinement added three slew values towards the jump and still missed by 1.22 of the bound. Before Q2 that table passed silently at its limit.
+     - medium
+     - The arc is left out and listed with its error. A default slew that does not jump (for example, the slowest state chosen over a whole interval) is not built.
+     - ``make qa`` on a fresh clone of commit fd6430e; the row in ``signoff/pending``.

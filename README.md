@@ -79,7 +79,7 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 | `check:sdf-round-trip:CELL/CORNER` | a chain whose SDF round trip changes its path delay |
 | `gate:written:…`, `gate:chain:CELL` | a gate's miss, never listable |
 
-A chain runs through the arc a ring of its cell would use, so when that arc is left out of a cell that is still written, the chain cannot be timed and the verdict is FAIL. A cell left out whole is not chained.
+A chain runs through the arc a ring of its cell would use. When that arc is left out, the chain is not timed, as when the whole cell is left out, and its failure stands under the arc's key, so it is open while the arc's row stands. The energy balance of a cell with an arc left out is not judged either, for the same reason.
 
 ## Exit codes
 
