@@ -171,9 +171,9 @@ def timing_blocks(text):
     return spans
 
 
-def per_state_library(path):
-    """The written library with the delays of xnor3_1's !B&!C group from A halved, so that a test can
-    tell which group timed the path."""
+def scaled_xnor3_library(path, keep, tables: str, factor: float, count: int):
+    """The written library with the `tables` values of xnor3_1's timing groups from A that `keep` takes
+    scaled by `factor`; exactly `count` groups must change."""
     text = LIBRARY.read_text()
     start = text.index('    cell ("sky130_fd_sc_hd__xnor3_1")')
     stop = text.index("    cell (", start + 1) if "    cell (" in text[start + 1:] else len(text)
@@ -181,16 +181,22 @@ def per_state_library(path):
     changed = 0
     for begin, end in reversed(timing_blocks(cell_text)):
         block = cell_text[begin:end]
-        if 'related_pin : "A";' not in block or 'when : "!B&!C";' not in block:
+        if 'related_pin : "A";' not in block or not keep(block):
             continue
-        block = re.sub(r"(cell_(?:rise|fall) \(.*?values\()(.*?)(\);)",
+        block = re.sub(rf"({tables} \(.*?values\()(.*?)(\);)",
                        lambda match: match.group(1) + re.sub(r"[0-9.e+-]+", lambda number: repr(
-                           float(number.group()) / 2), match.group(2)) + match.group(3), block, flags=re.S)
+                           float(number.group()) * factor), match.group(2)) + match.group(3), block, flags=re.S)
         cell_text = cell_text[:begin] + block + cell_text[end:]
         changed += 1
-    assert changed == 1
+    assert changed == count
     path.write_text(text[:start] + cell_text + text[stop:])
     return path
+
+
+def per_state_library(path):
+    """The written library with the delays of xnor3_1's !B&!C group from A halved, so that a test can
+    tell which group timed the path."""
+    return scaled_xnor3_library(path, lambda block: 'when : "!B&!C";' in block, "cell_(?:rise|fall)", 0.5, 1)
 
 
 def test_when_group_of_the_case_state_times_the_path(tmp_path):
@@ -256,23 +262,7 @@ def test_condelse_only_where_the_pin_pair_has_cond_entries():
 def slow_default_library(path):
     """The written library with the slews of xnor3_1's default groups from A half as large again, as where
     the slowest state of an arc has the larger slew."""
-    text = LIBRARY.read_text()
-    start = text.index('    cell ("sky130_fd_sc_hd__xnor3_1")')
-    stop = text.index("    cell (", start + 1) if "    cell (" in text[start + 1:] else len(text)
-    cell_text = text[start:stop]
-    changed = 0
-    for begin, end in reversed(timing_blocks(cell_text)):
-        block = cell_text[begin:end]
-        if 'related_pin : "A";' not in block or "when :" in block:
-            continue
-        block = re.sub(r"((?:rise|fall)_transition \(.*?values\()(.*?)(\);)",
-                       lambda match: match.group(1) + re.sub(r"[0-9.e+-]+", lambda number: repr(
-                           float(number.group()) * 1.5), match.group(2)) + match.group(3), block, flags=re.S)
-        cell_text = cell_text[:begin] + block + cell_text[end:]
-        changed += 1
-    assert changed == 2
-    path.write_text(text[:start] + cell_text + text[stop:])
-    return path
+    return scaled_xnor3_library(path, lambda block: "when :" not in block, "(?:rise|fall)_transition", 1.5, 2)
 
 
 def test_sdf_round_trip_compares_with_the_default_arcs_it_was_written_with(tmp_path):

@@ -16,15 +16,19 @@ def setup(clkinv_setup):
     return clkinv_setup
 
 
-def test_session_point_equals_standalone_deck(setup, tmp_path):
+def one_point(setup, input_edge, slew, load, build):
+    """A timing point of the first arc, and its result from a session."""
     arc = setup.arcs[0]
-    slew, load = 0.1e-9, 20e-15
-    stop = window(setup, arc, "fall", slew, load)
-    point = timing_point(setup, cell_circuit(setup), arc, arc.states[0], "rise", slew, load, stop,
+    stop = window(setup, arc, arc.output_edge(input_edge), slew, load)
+    point = timing_point(setup, cell_circuit(setup), arc, arc.states[0], input_edge, slew, load, stop,
                          step_for(stop, 1.0, setup.slew_ramp(slew)))
+    with Pool(1, build) as pool:
+        return point, pool.run([point])[0]
 
-    with Pool(1, tmp_path / "build") as pool:
-        session = pool.run([point])[0]
+
+def test_session_point_equals_standalone_deck(setup, tmp_path):
+    slew, load = 0.1e-9, 20e-15
+    point, session = one_point(setup, "rise", slew, load, tmp_path / "build")
     assert "failed" not in session
     assert session["doublings"] == 0
 
@@ -53,13 +57,7 @@ def test_sessions_read_the_models_in_the_kit_compatibility_mode(extracted_folder
     # At ff_100C_1v65 the compatibility mode of the kit's spinit moves this rise by about 4 ps, so a session
     # that lost it would stand apart from the command line given the kit's mode.
     setup = extracted_setup(extracted_folder, CLKINV, "ff_100C_1v65")
-    arc = setup.arcs[0]
-    slew, load = 1075e-12, 0.5e-15
-    stop = window(setup, arc, "rise", slew, load)
-    point = timing_point(setup, cell_circuit(setup), arc, arc.states[0], "fall", slew, load, stop,
-                         step_for(stop, 1.0, setup.slew_ramp(slew)))
-    with Pool(1, tmp_path / "build") as pool:
-        session = pool.run([point])[0]
+    point, session = one_point(setup, "fall", 1075e-12, 0.5e-15, tmp_path / "build")
     session_delay = session["crossings"][point.probes[1].key] - session["crossings"][point.probes[0].key]
 
     (tmp_path / "kit").mkdir()
