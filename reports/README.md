@@ -1,6 +1,6 @@
 # Reports
 
-`findings_tt_025C_1v80.md` is the findings summary of the six default cells at `tt_025C_1v80`, copied from `build/reports/tt_025C_1v80/findings.md` of `make qa` on a fresh clone. The simulation ran at commit fd6430e from an empty cache on six cores (18,762 points simulated, 1,082 s wall), and the clone was then moved to the commit the file names and `make qa` run again on its cache with no point simulated, which wrote this file. `fa_1` SUM from A (negative unate) is left out of that library, so its rows carry the reason and no error. The full CSV and the histograms stay in the build folder. See `doc/findings.rst` for how the rows and causes are made.
+`findings_tt_025C_1v80.md` is the findings summary of the six default cells at `tt_025C_1v80`, copied from `build/reports/tt_025C_1v80/findings.md` of `make qa` on a fresh clone. The simulation ran at commit fd6430e from an empty cache on six cores (18,762 points simulated, 1,082 s wall), and the clone was then moved to the commit the file names and `make qa` run again on its cache with no point simulated, which wrote this file. `fa_1` SUM from A (negative unate) is left out of that library, so its four timing tables stand under "Not compared". The full CSV and the histograms stay in the build folder. See `doc/findings.rst` for how the rows and causes are made.
 
 `corners.md` is the summary of the CI-sample cells (`clkinv_8`, `xnor3_1`, `nor4b_4`) at all 16 kit corners, copied from `build/reports/corners.md` of `make corners CELLS="clkinv_8 xnor3_1 nor4b_4" CORNERS=all` on an eight-core machine. The `dalint qa` part of that run started from an empty cache at commit 330957f with five jobs and was stopped after 90 minutes (50,351 points simulated), because it shared the machine with a CI run, and then run again with eight jobs on its own cache (38,811 more points, 5,014 s). Between 330957f and the commit named in the file only an unused import changed in the code that simulates, so the libraries are those of one run. The ngspice runs column shows the second part alone, which is why the corners finished in the first part show few points simulated. The signoff runs and the summary were made at the commit named in the file, before `corners.md` gained its signoff arcs and kit bias columns, so those columns are not in it.
 
