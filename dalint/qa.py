@@ -58,10 +58,6 @@ class Runs:
         self.stages.append((name, seconds))
         say(f"stage {name}: {seconds:.1f} s")
 
-    @property
-    def failed(self) -> bool:
-        return any(run.written_failures or run.check_failures for run in self.corners)
-
 
 @dataclass(frozen=True)
 class Failure:
