@@ -74,22 +74,25 @@ def test_step_agreement_limits(a, b, agree):
     assert within_step(a, b) is agree
 
 
+def at_the_limit(within, a, b, percent, floor, limit):
+    """`within` holds exactly at its bound and fails one double past it."""
+    percent = percent / 100 * abs(b)
+    bound = percent if limit == "percent" else floor
+    assert bound == max(percent, floor)
+    assert abs(a - b) == bound
+    assert within(a, b)
+
+    past = np.nextafter(a, 2 * a - b)
+    assert abs(past - b) > bound
+    assert not within(past, b)
+
+
 # 0.2 ps uses nearly every bit of a double, so its sum with anything much larger rounds. The
 # picosecond case therefore sits at an unphysically short 0.2 ps.
 @pytest.mark.parametrize("a, b, limit", [(91.455e-12, 91e-12, "percent"), (90.545e-12, 91e-12, "percent"),
                                          (0.4e-12, 0.2e-12, "picosecond")])
 def test_step_agreement_exactly_at_the_limit(a, b, limit):
-    percent = STEP_TEST_PCT / 100 * abs(b)
-    picosecond = STEP_TEST_PS * 1e-12
-    bound = percent if limit == "percent" else picosecond
-    assert bound == max(percent, picosecond)
-    assert abs(a - b) == bound
-    assert within_step(a, b)
-
-    past = np.nextafter(a, 2 * a - b)
-    assert abs(past - b) > bound
-    assert not within_step(past, b)
-
+    at_the_limit(within_step, a, b, STEP_TEST_PCT, STEP_TEST_PS * 1e-12, limit)
 
 
 # The values are picked so that the difference is exactly the bound in doubles. The percent of 0.5 % is of b
@@ -100,16 +103,8 @@ def test_step_agreement_exactly_at_the_limit(a, b, limit):
                                          (0.05e-15, 0.0, "femtojoule"), (-0.05e-15, 0.0, "femtojoule"),
                                          (-0.1e-15, -0.05e-15, "femtojoule")])
 def test_energy_step_agreement_exactly_at_the_limit(a, b, limit):
-    percent = STEP_ENERGY_PCT / 100 * abs(b)
-    femtojoule = STEP_ENERGY_J
-    bound = percent if limit == "percent" else femtojoule
-    assert bound == max(percent, femtojoule)
-    assert abs(a - b) == bound
-    assert within_energy_step(a, b)
+    at_the_limit(within_energy_step, a, b, STEP_ENERGY_PCT, STEP_ENERGY_J, limit)
 
-    past = np.nextafter(a, 2 * a - b)
-    assert abs(past - b) > bound
-    assert not within_energy_step(past, b)
 
 def test_cap_keeps_the_worst_cells_when_the_first_is_worst():
     index_1 = np.geomspace(0.01e-9, 1.5e-9, MAX_AXIS_POINTS - 1)
@@ -275,21 +270,24 @@ def test_refinement_that_still_misses_after_its_rounds_leaves_the_arc_out(libert
     assert f"at slew {1e12 * added[-1]:.1f} ps, load {1e15 * index_2[0]:.3f} fF" in outcome.failed
 
 
-def test_refinement_within_its_bound_at_the_limit_passes(liberty_setup):
-    # the last bend misses by more than half the bound, so refinement wants more, but by less than the
-    # whole bound, so the table passes with its limit recorded
-    setup = liberty_setup
-    index_1, index_2 = kit_index(setup, setup.arcs[0], "fall")
+def mild_last_bend(index_1, index_2):
+    """Nested bends one round past the limit, whose last tent peaks at 0.75 of the bound (5 % of the delay
+    there): refinement wants more, but the table is within its whole bound. Returns the bends and the values
+    that refinement can add."""
     extra, added = nested_bends(index_1, index_2, 3, REFINE_ROUNDS + 1)
     last = nested_bends(index_1, index_2, 3, REFINE_ROUNDS)[0]
     x, y = added[-1], index_2[0]
-    base = bilinear_delay(x, y) + last(x, y)
-    # a tent of 0.75 of the bound at its peak, the bound being 5 % of the delay there
-    height = 0.75 * 0.05 * base / (1 - 0.75 * 0.05)
+    height = 0.75 * 0.05 * (bilinear_delay(x, y) + last(x, y)) / (1 - 0.75 * 0.05)
     assert height > 2e-12
 
     def mild(slew, load):
         return last(slew, load) + height / BEND * (extra(slew, load) - last(slew, load))
+    return mild, added
+
+
+def test_refinement_within_its_bound_at_the_limit_passes(liberty_setup):
+    setup = liberty_setup
+    mild, _ = mild_last_bend(*kit_index(setup, setup.arcs[0], "fall"))
     outcome = run_table(setup, None, mild)
     assert outcome.failed is None
     assert outcome.refinement["limit"] == f"{REFINE_ROUNDS} rounds"
@@ -336,13 +334,7 @@ def test_an_edge_middle_over_the_bound_when_an_axis_is_full_leaves_the_arc_out(l
 def test_a_step_test_halving_earns_no_new_rounds(liberty_setup):
     setup = liberty_setup
     index_1, index_2 = kit_index(setup, setup.arcs[0], "fall")
-    extra, added = nested_bends(index_1, index_2, 3, REFINE_ROUNDS + 1)
-    last = nested_bends(index_1, index_2, 3, REFINE_ROUNDS)[0]
-    x, y = added[-1], index_2[0]
-    height = 0.75 * 0.05 * (bilinear_delay(x, y) + last(x, y)) / (1 - 0.75 * 0.05)
-
-    def mild(slew, load):
-        return last(slew, load) + height / BEND * (extra(slew, load) - last(slew, load))
+    mild, added = mild_last_bend(index_1, index_2)
     outcome = run_table(setup, (index_1[0], index_2[0]), mild)
     assert [entry["agree"] for entry in outcome.step_tests] == [False, True]
     assert outcome.failed is None
