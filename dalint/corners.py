@@ -211,17 +211,11 @@ def is_number(value) -> bool:
 
 
 def arc_bound(limits: Path) -> tuple[float, float]:
-    """The arcs check's bound, a percent or picoseconds, whichever is larger."""
-    try:
-        values = tomllib.loads(limits.read_text())["limits"]
-        bound = values["arc_error_pct"], values["arc_error_ps"]
-    except FileNotFoundError:
-        raise CornersError(f"{limits}: limits file missing") from None
-    except (KeyError, TypeError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CornersError(f"{limits}: no readable arc_error_pct and arc_error_ps ({error})") from None
-    if not all(is_number(value) and value > 0 for value in bound):
-        raise CornersError(f"{limits}: arc_error_pct and arc_error_ps = {bound!r} are not positive numbers")
-    return float(bound[0]), float(bound[1])
+    """The arcs check's bound, a percent or picoseconds, whichever is larger, as dalint qa reads it."""
+    from .qa import read_limits
+
+    read = read_limits(limits)
+    return read.arc_error_pct, read.arc_error_ps
 
 
 def arcs_items(report: dict, path: Path) -> list[dict]:

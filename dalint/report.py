@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import csv
 import io
+import json
 import math
 import re
 from pathlib import Path
@@ -50,9 +51,6 @@ def slug(kind: str) -> str:
     return re.sub(r"[^a-z0-9]+", "_", kind.lower()).strip("_")
 
 
-
-
-
 COLUMNS = ("cell", "pin", "related_pin", "timing_sense", "when", "table", "class", "i", "j", "index_1", "index_1_unit",
            "index_2", "index_2_unit", "shipped", "shipped_in_file", "measured", "unit", "error", "error_pct", "cause", "best_state",
            "best_state_value", "note")
@@ -83,12 +81,6 @@ def csv_text(rows: list[Finding]) -> str:
 def ordered(rows: list[Finding]) -> list[Finding]:
     return sorted((row for row in rows if row.compared),
                   key=lambda row: (-abs(row.error_pct), -abs(row.error), row.table, row.position))
-
-
-
-
-
-
 
 
 def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindings], histograms: dict,
@@ -228,8 +220,6 @@ def draw(kind: str, counts: list[int], corner: str, path: Path) -> None:
 
 def bias_record(found: list[CellFindings]) -> str:
     """The signed medians as the corners summary reads them, for each cell and pooled over the cells."""
-    import json
-
     record = dict(cells={cell.cell: cell_bias(cell) for cell in found}, **corner_bias(found))
     return json.dumps(record, indent=1) + "\n"
 
