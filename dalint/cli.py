@@ -17,6 +17,9 @@ from .liberty.parse import LibertyError
 from .liberty.write import write_whole
 from .measure import MeasureError
 from .netlist import NetlistError
+from .ring import RingError
+from .ring import predict as ring_predict
+from .ring import simulate as ring_simulate
 from .qa import DEFAULT_CELLS, DEFAULT_CORNER, QaError, run_qa
 from .spice.cache import CacheError
 from .spice.models import ModelError
@@ -25,7 +28,7 @@ from .spice.pool import PoolError, default_jobs
 
 
 STOPS = (QaError, KitError, HeaderError, LibertyError, FunctionError, MeasureError, NetlistError, SpiceError,
-         ModelError, GateError, PoolError, CacheError, FindingsError)
+         ModelError, GateError, PoolError, CacheError, FindingsError, RingError)
 
 
 # exit codes
@@ -109,7 +112,14 @@ def command(argv: list[str] | None = None) -> int:
     summary.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     summary.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
 
+    ring = commands.add_parser("ring", help="ring oscillators: simulate transistor rings, predict rings from tables")
+    ring_steps = ring.add_subparsers(dest="step", required=True)
+    ring_simulate.add_arguments(ring_steps.add_parser("simulate", help="simulate transistor rings and write their CSV"))
+    ring_predict.add_arguments(ring_steps.add_parser("predict", help="predict every ring of a CSV four ways"))
+
     args = parser.parse_args(argv)
+    if args.command == "ring":
+        return ring_simulate.command(args) if args.step == "simulate" else ring_predict.command(args)
     if args.command == "corners":
         return sign_off_corners(args)
     if args.command == "report":

@@ -1,0 +1,5 @@
+"""Ring oscillators: the ring CSV, transistor rings and their prediction from Liberty tables."""
+
+
+class RingError(Exception):
+    pass
