@@ -2,12 +2,14 @@
 
 from __future__ import annotations
 
+import numpy as np
+
 from . import arcs as arcs_module
 from .cell import Setup, sensitizing_states
 from .measure.capacitance import (calibration_curves, calibration_points, capacitance_points, capacitance_values,
                                   charge_points, charge_values)
 from .measure.leakage import leakage_points, leakage_power, settled_leakage_points, settled_leakage_power
-from .grid import EnergyOutcome
+from .grid import EnergyOutcome, periodic_outcomes
 from .measure.energy import energy_gate, internal_groups
 from .measure.hidden import hidden_groups
 from .results import CellResult, GateResult, Table, doubled_runs
@@ -147,6 +149,47 @@ def compose_power(setup, result, energies) -> list[str]:
     return misses
 
 
+def compose_periodic(setup, result, energies) -> None:
+    """Periodic tables of every arc written to the signed-off library; a table that fails leaves its arc out
+    of the periodic library, with the reason."""
+    written = {arc_of(table.name) for table in result.tables}
+    for outcome in energies:
+        if outcome.arc is None or outcome.without_timing or outcome.failed:
+            continue
+        for table in periodic_outcomes(setup, outcome):
+            if arc_of(table.name) not in written:
+                continue
+            if table.failed:
+                result.periodic_failed[table.name] = table.failed
+            result.periodic.append(table)
+
+
+def periodic_tables(result) -> list:
+    """The periodic tables of the arcs whose both edges passed."""
+    left_out = arcs_left_out(result.periodic_failed)
+    return [outcome.table for outcome in result.periodic if arc_of(outcome.name) not in left_out]
+
+
+def history(result) -> dict:
+    """Periodic less first-edge value at every grid point of the default group, per table."""
+    first = {table.name: table for table in result.tables}
+    rows = {}
+    for outcome in result.periodic:
+        if outcome.table is None or outcome.name not in first:
+            continue
+        table, periodic = first[outcome.name], outcome.table
+        row = {}
+        for quantity in ("delay", "slew"):
+            difference = getattr(periodic, quantity) - getattr(table, quantity)
+            share = 100 * difference / getattr(table, quantity)
+            k = np.unravel_index(np.argmax(np.abs(share)), share.shape)
+            row[quantity] = dict(median_pct=float(np.median(share)), largest_pct=float(share[k]),
+                                 largest_ps=float(1e12 * difference[k]), at_slew=float(table.index_1[k[0]]),
+                                 at_load=float(table.index_2[k[1]]))
+        rows[outcome.name] = row
+    return rows
+
+
 def arc_of(table_name: str) -> str:
     """output/related_pin/sense of a table name that ends in its input edge."""
     return table_name.rsplit("/", 1)[0]
@@ -183,5 +226,10 @@ def cell_report(result) -> dict:
                  for name, added in result.refined.items() if added["index_1"] or added["index_2"]},
         refinement=result.refinement,
         window_doublings=result.doublings,
+        periodic=dict(tables={outcome.name: dict(worst=outcome.gate.worst if outcome.gate else None,
+                                                 states={gate.when: gate.worst for gate in outcome.state_gates},
+                                                 step=outcome.table.step if outcome.table else None)
+                              for outcome in result.periodic},
+                      failed=result.periodic_failed, history=history(result)),
         problems=result.problems,
     )

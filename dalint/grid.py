@@ -10,6 +10,7 @@ from .cell import kit_index
 from .results import GateResult, Table, doubled_runs
 from .measure import MeasureError
 from .measure.energy import toggle_at, toggle_raw
+from .measure.periodic import RECORDED, periodic_timing
 from .measure.interp import bilinear
 from .measure.timing import reduce_states, slowest_of, sweep_points
 from .unseen import judge, unseen_draw, unseen_slews
@@ -329,7 +330,6 @@ def gate_of(setup, index_1, index_2, delay, slew, draw, reference_delay, referen
 
 # energy tables
 
-RECORDED = {"rise": 2, "fall": 3}
 FIRST = {"rise": 0, "fall": 1}
 STEP_ENERGY_PCT = 0.5
 STEP_ENERGY_J = 0.05e-15
@@ -352,6 +352,8 @@ class EnergyOutcome:
     failed: str | None = None
     without_timing: bool = False
     doublings: list[dict] = field(default_factory=list)
+    periodic_failed: str | None = None
+    step_factor: float = 1.0
 
 
 def lockstep(*jobs):
@@ -389,12 +391,15 @@ def within_energy_step(a: float, b: float) -> bool:
     return abs(a - b) <= max(STEP_ENERGY_PCT / 100 * abs(b), STEP_ENERGY_J)
 
 
-def _toggle_runs(setup, circuit, pin, states, output, pairs, factor):
+def _toggle_runs(setup, circuit, pin, states, output, pairs, factor, arc=None):
     keys = [(s, x, y) for s in range(len(states)) for x, y in pairs]
-    return keys, [toggle_at(setup, circuit, pin, states[s], x, output, y, factor) for s, x, y in keys]
+    return keys, [toggle_at(setup, circuit, pin, states[s], x, output, y, factor, arc) for s, x, y in keys]
 
 
 def _raw_runs(setup, pin, states, keys, points, results, outcome):
+    """Energy of every run, and the timing of its second pair where the run times an arc.
+
+    A run whose second pair cannot be timed leaves the arc out of the periodic library only."""
     raw = {}
     for key, point, result in zip(keys, points, results, strict=True):
         what = f"{setup.cell.name} {outcome.name} toggle at state {states[key[0]].when or '-'}"
@@ -403,7 +408,26 @@ def _raw_runs(setup, pin, states, keys, points, results, outcome):
         except MeasureError as error:
             outcome.failed = str(error)[:500]
             return None
+        if outcome.arc is not None:
+            try:
+                raw[key]["timing"] = periodic_timing(setup.header, outcome.arc, result, what)
+            except MeasureError as error:
+                raw[key]["timing"] = None
+                outcome.periodic_failed = outcome.periodic_failed or str(error)[:500]
     return raw
+
+
+def periodic_step(coarse: dict, fine: dict) -> tuple[bool, float]:
+    """Whether the second pair's delay and slew agree at half the step, and the largest difference."""
+    agree, worst = True, 0.0
+    for key, halved in fine.items():
+        for edge in RECORDED:
+            if coarse[key]["timing"] is None or halved["timing"] is None:
+                return False, float("nan")
+            for a, b in zip(coarse[key]["timing"][edge], halved["timing"][edge]):
+                agree &= within_step(a, b)
+                worst = max(worst, abs(a - b))
+    return agree, worst
 
 
 def toggle_job(setup, circuit, outcome, output, grids, draws, checks):
@@ -414,11 +438,12 @@ def toggle_job(setup, circuit, outcome, output, grids, draws, checks):
     again = unseen_pairs + [pair for pair in checks if pair not in unseen_pairs]
     factor = 1.0
     for halving in range(STEP_TEST_HALVINGS + 1):
-        grid_keys, grid_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output, pairs, factor)
+        arc = outcome.arc
+        grid_keys, grid_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output, pairs, factor, arc)
         unseen_keys, unseen_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output,
-                                                  unseen_pairs, factor)
+                                                  unseen_pairs, factor, arc)
         fine_keys, fine_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output, again,
-                                              factor / 2)
+                                              factor / 2, arc)
         results = yield grid_points + unseen_points + fine_points
         runs = []
         for keys, points, part in ((grid_keys, grid_points, results[:len(grid_points)]),
@@ -447,12 +472,27 @@ def toggle_job(setup, circuit, outcome, output, grids, draws, checks):
                 worst = max(worst, abs(a - b))
         outcome.step_tests.append(dict(table=outcome.name, step_factor=factor, agree=bool(agree),
                                        worst_fj=worst * 1e15))
-        if agree:
-            outcome.grid, outcome.unseen = grid, unseen
+
+        # The periodic tables come from the same runs, so their step test may halve the step too. Where
+        # only they still disagree at the last halving, the energy stands and the periodic arc is left out.
+        timed = arc is not None and outcome.periodic_failed is None
+        timing_agree = True
+        if timed:
+            timing_agree, timing_worst = periodic_step(coarse, fine)
+            outcome.step_tests.append(dict(table=periodic_name(outcome.name), step_factor=factor,
+                                           agree=bool(timing_agree), worst_ps=timing_worst * 1e12))
+        if agree and (timing_agree or halving == STEP_TEST_HALVINGS):
+            outcome.grid, outcome.unseen, outcome.step_factor = grid, unseen, factor
+            if not timing_agree:
+                outcome.periodic_failed = f"periodic step test did not hold after {STEP_TEST_HALVINGS} halvings"
             return outcome
         factor /= 2
     outcome.failed = f"energy step test did not hold after {STEP_TEST_HALVINGS} halvings"
     return outcome
+
+
+def periodic_name(energy_name: str) -> str:
+    return energy_name.rsplit("/", 1)[0] + "/periodic"
 
 
 def energy_job(setup, circuit, arc, outcomes):
@@ -484,3 +524,50 @@ def hidden_job(setup, circuit, pin, states, index_1):
     grid = {edge: [(float(x), None) for x in index_1] for edge in ("rise", "fall")}
     checks = [(float(index_1[0]), None), (float(index_1[len(index_1) // 2]), None)]
     return (yield from toggle_job(setup, circuit, outcome, None, grid, outcome.draws, checks))
+
+
+# periodic tables
+
+def periodic_outcomes(setup, outcome: EnergyOutcome) -> list[Outcome]:
+    """Delay and slew tables of an arc's second pair, on the grid of its first-edge table of the same edge,
+    gated at the energy tables' unseen points; the step test ran with the toggle runs."""
+    arc = outcome.arc
+    tables = []
+    for input_edge in RECORDED:
+        name = f"{arc.output}/{arc.related_pin}/{arc.sense}/{input_edge}"
+        result = Outcome(name)
+        tables.append(result)
+        if outcome.periodic_failed:
+            result.failed = outcome.periodic_failed
+            continue
+        index_1, index_2 = outcome.grids[input_edge]
+        shape = (len(outcome.states), len(index_1), len(index_2))
+        state_delay, state_slew = np.empty(shape), np.empty(shape)
+        for s in range(len(outcome.states)):
+            for i, x in enumerate(index_1):
+                for j, y in enumerate(index_2):
+                    state_delay[s, i, j], state_slew[s, i, j] = outcome.grid[(s, float(x), float(y))]["timing"][input_edge]
+        delay, slew, pick = (values.reshape(shape[1:]) for values in slowest_of(
+            state_delay.reshape(len(outcome.states), -1), state_slew.reshape(len(outcome.states), -1)))
+        result.table = Table(arc, input_edge, index_1, index_2, delay, slew, pick, outcome.step_factor,
+                             state_delay, state_slew)
+
+        draw = outcome.draws[input_edge]
+        reference = np.array([[outcome.unseen[(s, x, y)]["timing"][input_edge] for x, y in draw]
+                              for s in range(len(outcome.states))])
+        reference_delays, reference_slews = reference[:, :, 0], reference[:, :, 1]
+        reference_delay, reference_slew, _ = slowest_of(reference_delays, reference_slews)
+        gates = [gate_of(setup, index_1, index_2, delay, slew, draw, reference_delay, reference_slew, None)]
+        if arc.state_groups:
+            gates += [gate_of(setup, index_1, index_2, state_delay[k], state_slew[k], draw, reference_delays[k],
+                              reference_slews[k], state.when)
+                      for k, state in enumerate(arc.states)]
+        result.gate, result.state_gates = gates[0], gates[1:]
+        missed = [gate for gate in gates if not gate.passed]
+        if missed:
+            gate = max(missed, key=lambda gate: gate.worst["ratio"])
+            worst = gate.worst
+            result.failed = (f"periodic unseen {worst['quantity']} error {worst['error_pct']:+.2f} % "
+                             f"({worst['error_ps']:+.2f} ps) at slew {worst['slew'] * 1e12:.1f} ps, "
+                             f"load {worst['load'] * 1e15:.2f} fF" + (f" in state {gate.when}" if gate.when else ""))
+    return tables

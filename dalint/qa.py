@@ -7,7 +7,7 @@ import subprocess
 import time
 import tomllib
 from contextlib import contextmanager
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import arcs as arcs_module
@@ -15,7 +15,8 @@ from .unseen import unseen_energies, unseen_tables
 from .chain import ChainError, chain_unit, failure_text, ring_chain, time_chains
 from .cell import (DRIVER, Limits, Setup, bench_ports, cell_circuit, check_kit_cell, driver_circuit, driver_ports,
                    kit_index)
-from .characterise import arc_of, arcs_left_out, calibration, cell_job, cell_report, compose_power, gather
+from .characterise import (arc_of, arcs_left_out, calibration, cell_job, cell_report, compose_periodic,
+                           compose_power, gather, periodic_tables)
 from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
 from .report import commit as findings_commit, write_report
@@ -170,6 +171,11 @@ class RunState:
     report: dict = field(default_factory=dict)
     library_path: Path | None = None
     library: WrittenLibrary | None = None
+    periodic_results: list = field(default_factory=list)
+    periodic_fragments: list[Path] = field(default_factory=list)
+    periodic_written: dict = field(default_factory=lambda: dict(cells={}))
+    periodic_records: list[dict] = field(default_factory=list)
+    periodic_path: Path | None = None
 
     @property
     def reports(self) -> Path:
@@ -356,9 +362,11 @@ def characterise(states: list[RunState], jobs: int, cached_only: bool, chains: b
 def compose(state: RunState) -> None:
     run, corner_name = state.run, state.run.corner
     results = []
+    energies = {}
     for setup, (result, *jobs_done) in zip(state.setups, state.outcomes):
         results.append(result)
-        power_misses = compose_power(setup, result, gather(result, jobs_done))
+        energies[setup.cell.name] = gather(result, jobs_done)
+        power_misses = compose_power(setup, result, energies[setup.cell.name])
         if power_misses:
             key = f"cell:{setup.cell.name}/{corner_name}/power"
             run.check_failures += [Failure(key, f"power {setup.cell.name}: {miss}") for miss in power_misses]
@@ -370,6 +378,10 @@ def compose(state: RunState) -> None:
         for arc_name, reasons in left_out.items():
             run.misses.append(f"arc:{cell.name}/{corner_name}/{arc_name}  {'; '.join(reasons)}")
         result.tables = [table for table in result.tables if arc_of(table.name) not in left_out]
+        compose_periodic(setup, result, energies[cell.name])
+        for arc_name, reasons in arcs_left_out(result.periodic_failed).items():
+            run.misses.append(f"periodic:{cell.name}/{corner_name}/{arc_name}  left out of the periodic library: "
+                              f"{'; '.join(reasons)}"[:900])
         state.report["cells"][cell.name] = cell_report(result)
         if any(row.startswith(f"cell:{cell.name}/") for row in run.misses):
             continue
@@ -380,8 +392,33 @@ def compose(state: RunState) -> None:
         state.records += unseen_tables(cell, result)
         state.power_records += unseen_energies(cell, result)
 
+        periodic = periodic_result(result)
+        state.periodic_results.append(periodic)
+        path = periodic_folder(state.build, corner_name) / "fragments" / f"{cell.name}.lib"
+        state.periodic_written["cells"][cell.name] = write_fragment(path, cell, state.header, periodic)
+        state.periodic_fragments.append(path)
+        state.periodic_records += unseen_tables(cell, periodic)
+
 
 # writing and the checks of the written library
+
+PERIODIC_NOTE = ("Repeated-edge timing: every delay and slew is the toggle bench's second pair, each edge "
+                 "following the opposite edge of the same pin by the ramp, twice the kit's delay plus slew of the "
+                 "pin's slowest arc and edge, and 20 ps (longer where an output had not settled). Not signed off, "
+                 "as signoff times first edges; see the README.")
+
+
+def periodic_folder(build: Path, corner: str) -> Path:
+    return build / "periodic" / corner
+
+
+def periodic_result(result):
+    """The cell's result with its periodic tables in place of the first-edge ones."""
+    kept = periodic_tables(result)
+    gates = {outcome.name: outcome for outcome in result.periodic}
+    return replace(result, tables=kept, gates={table.name: gates[table.name].gate for table in kept},
+                   state_gates={table.name: gates[table.name].state_gates for table in kept})
+
 
 def write(state: RunState, library_name: str | None) -> None:
     corner_name, build = state.run.corner, state.build
@@ -390,6 +427,10 @@ def write(state: RunState, library_name: str | None) -> None:
     write_library(library, state.header, name, state.fragments, templates_of(state.results),
                   power_templates_of(state.results))
     state.written["header_sha256"] = header_digest(library)
+    state.periodic_path = periodic_folder(build, corner_name) / f"dalint_periodic__{corner_name}.lib"
+    write_library(state.periodic_path, state.header, f"dalint_periodic__{corner_name}", state.periodic_fragments,
+                  templates_of(state.periodic_results), power_templates_of(state.periodic_results), PERIODIC_NOTE)
+    state.periodic_written["header_sha256"] = header_digest(state.periodic_path)
     write_whole(state.reports / "unseen.json",
                 json.dumps(dict(corner=corner_name, library=str(library.relative_to(build)), tables=state.records,
                                 power=state.power_records, written=state.written), indent=1))
@@ -401,6 +442,7 @@ def check(state: RunState) -> None:
     state.run.written_failures += [Failure(f"gate:written:{state.run.corner}", text, gate=True)
                                    for text in check_read_back(state.library, state.written)]
     check_timing(state)
+    check_periodic(state)
     check_pin_capacitance(state)
     check_energy(state)
     check_load_slopes(state)
@@ -413,6 +455,19 @@ def check_timing(state: RunState) -> None:
             when = f" when {row['when']}" if row["when"] else ""
             state.run.written_failures.append(Failure(f"gate:written:{row['cell']}/{state.run.corner}",
                                                       f"{row['cell']} {row['table']}{when}: {row['worst']}", gate=True))
+
+
+def check_periodic(state: RunState) -> None:
+    """The periodic file read back, and its timing gated again from the file."""
+    periodic = read_written(state.periodic_path, state.corner)
+    state.run.written_failures += [Failure(f"gate:written:{state.run.corner}", f"periodic library: {text}", gate=True)
+                                   for text in check_read_back(periodic, state.periodic_written)]
+    for row in check_written(periodic, state.periodic_records, state.limits, state.header):
+        if not row["passed"]:
+            when = f" when {row['when']}" if row["when"] else ""
+            state.run.written_failures.append(Failure(
+                f"gate:written:{row['cell']}/{state.run.corner}",
+                f"periodic library {row['cell']} {row['table']}{when}: {row['worst']}", gate=True))
 
 
 def check_pin_capacitance(state: RunState) -> None:

@@ -60,6 +60,8 @@ class CellResult:
     doublings: list[dict] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)
     power: list = field(default_factory=list)
+    periodic: list = field(default_factory=list)
+    periodic_failed: dict[str, str] = field(default_factory=dict)
 
 
 def doubled_runs(bench: str, labels: list[dict], results: list[dict]) -> list[dict]:

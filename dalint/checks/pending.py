@@ -14,8 +14,8 @@ GATE_ITEMS = ("/delay/", "/slew/")
 OWN_GATES = ("gate", "unseen", "accuracy")
 
 # rows under a configuration's name are read by signoff itself
-PENDING_KINDS = ("spec", "check", "arc", "cell") + CONFIGURATIONS
-MISS_KINDS = ("arc", "cell", "check")
+PENDING_KINDS = ("spec", "check", "arc", "cell", "periodic") + CONFIGURATIONS
+MISS_KINDS = ("arc", "cell", "check", "periodic")
 
 # A row for an item of signoff's own checks is never in a misses file, and `dalint corners report` judges it
 # against signoff's report.
@@ -107,7 +107,7 @@ def read_misses(path: Path) -> tuple[str, list[str], dict[str, str]]:
 
 
 def cell_and_corner(key: str) -> tuple[str, str | None]:
-    """The cell and corner an arc:, cell: or check:KIND: row names, as in check:leakage:CELL/CORNER."""
+    """The cell and corner an arc:, cell:, periodic: or check:KIND: row names, as in check:leakage:CELL/CORNER."""
     kind, item = key.split(":", 1)
     if kind == "check":
         item = item.split(":", 1)[1] if ":" in item else ""

@@ -224,10 +224,10 @@ def _quote(value: str) -> str:
 
 
 def header_text(header, name: str, templates: set[tuple[int, int]],
-                power_templates: set[tuple[int, int | None]] = frozenset()) -> str:
+                power_templates: set[tuple[int, int | None]] = frozenset(), note: str = "") -> str:
     waveform = header.driver_waveform
     t, v = header.time_unit, header.voltage_unit
-    lines = [f"/* {GENERATED} */",
+    lines = [f"/* {GENERATED} */"] + ([f"/* {note} */"] if note else []) + [
              f"library (\"{name}\") {{",
              "    technology (\"cmos\");",
              "    delay_model : \"table_lookup\";",
@@ -323,8 +323,9 @@ def write_fragment(path: Path, cell, header, result) -> dict:
     return book.entries
 
 
-def write_library(path: Path, header, name: str, fragments: list[Path], templates, power_templates=frozenset()) -> None:
-    body = [header_text(header, name, templates, power_templates)]
+def write_library(path: Path, header, name: str, fragments: list[Path], templates, power_templates=frozenset(),
+                  note: str = "") -> None:
+    body = [header_text(header, name, templates, power_templates, note)]
     for fragment_path in fragments:
         text = fragment_path.read_text()
         body.append(text.split("*/\n", 1)[1] if text.startswith("/*") else text)

@@ -7,11 +7,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..arcs import State, when_holds
+from ..arcs import Arc, State, when_holds
 from ..cell import EDGE_DELAY, MAX_STEP, Setup, final_value, kit_edge_time, level, other_load, vector_of
 from ..spice.bench import Circuit, Load, Point, Source
 from . import MeasureError
 from .interp import bilinear, linear
+from .periodic import periodic_probes
 
 SUPPLIES = ("VPWR", "VPB")
 
@@ -83,9 +84,9 @@ TOGGLE_STEPS_PER_HALF = 200
 
 
 def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: float, loads: dict[str, float],
-                 half: float, factor: float = 1.0, edges: int = TOGGLE_EDGES) -> Point:
+                 half: float, factor: float = 1.0, edges: int = TOGGLE_EDGES, arc: Arc | None = None) -> Point:
     """The pin rises, falls, rises and falls in one side state, `half` apart; a mark at every edge's start
-    and at the end splits the supply charge by edge."""
+    and at the end splits the supply charge by edge. With an arc, the second pair is timed too."""
     side = state.as_dict()
     ramp = setup.slew_ramp(slew)
     sources = []
@@ -106,6 +107,7 @@ def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: f
     return Point(
         circuit=circuit, sources=tuple(sources), loads=tuple(Load(out, loads[out]) for out in outputs),
         analysis="tran", stop=stop, step=toggle_step(half, factor), charges=("VPWR", "VPB"),
+        probes=periodic_probes(setup.header, arc, marks) if arc is not None else (),
         finals=outputs, targets=settled[0], marks=marks,
         mark_targets=tuple(settled[k % 2] for k in range(edges + 1)))
 
@@ -137,9 +139,10 @@ def toggle_loads(setup: Setup, output: str | None, load: float | None) -> dict[s
 
 
 def toggle_at(setup: Setup, circuit: Circuit, pin: str, state: State, slew: float, output: str | None,
-              load: float | None, factor: float) -> Point:
+              load: float | None, factor: float, arc: Arc | None = None) -> Point:
     loads = toggle_loads(setup, output, load)
-    return toggle_point(setup, circuit, pin, state, slew, loads, toggle_half(setup, pin, slew, loads), factor)
+    return toggle_point(setup, circuit, pin, state, slew, loads, toggle_half(setup, pin, slew, loads), factor,
+                        arc=arc)
 
 
 def toggle_raw(setup: Setup, point: Point, result: dict, pin: str, state: State, what: str) -> dict:

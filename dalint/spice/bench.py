@@ -50,15 +50,23 @@ class Instance:
 
 @dataclass(frozen=True)
 class Probe:
-    """A crossing of `node` at `fraction` of the supply, in `direction`."""
+    """A crossing of `node` at `fraction` of the supply, in `direction`, the first one after `after`.
+
+    A cubic probe takes its crossing from a cubic through the four samples around it, for a bench whose
+    step is long against the edge it times."""
 
     node: str
     direction: str
     fraction: float
+    after: float = 0.0
+    cubic: bool = False
 
     @property
     def key(self) -> str:
-        return f"{self.node}:{self.direction}:{self.fraction:.6f}"
+        key = f"{self.node}:{self.direction}:{self.fraction:.6f}"
+        if self.after:
+            key += f":after:{self.after:.6e}"
+        return key + (":cubic" if self.cubic else "")
 
 
 @dataclass(frozen=True)
@@ -113,6 +121,8 @@ class Point:
         return replace(
             self, stop=start + (self.stop - start) * factor,
             marks=tuple(start + (mark - start) * factor for mark in self.marks),
+            probes=tuple(replace(probe, after=start + (probe.after - start) * factor) if probe.after > start
+                         else probe for probe in self.probes),
             sources=tuple(replace(source, half=source.half * factor) for source in self.sources),
             waves=tuple((pin, stretched_wave(values, start, factor)) for pin, values in self.waves))
 
@@ -151,7 +161,8 @@ def _measures(point: Point) -> list[str]:
     if point.analysis == "tran":
         for index, probe in enumerate(point.probes):
             level = number(probe.fraction * point.circuit.vdd)
-            lines.append(f".meas tran x{index} when v({probe.node})={level} {probe.direction}=1")
+            after = f" td={number(probe.after)}" if probe.after else ""
+            lines.append(f".meas tran x{index} when v({probe.node})={level} {probe.direction}=1{after}")
         for source in point.charges:
             lines.append(f".meas tran q_{source.lower()} integ i({source}) from=0 to={number(point.stop)}")
         for node in point.finals:

@@ -17,17 +17,38 @@ from .convergence import converge, trials
 from .ngspice import NgSpice, SpiceError
 
 
-def crossing(time_: np.ndarray, wave: np.ndarray, level: float, direction: str) -> float | None:
-    """First crossing of `level` in `direction`, linearly interpolated; None if it never happens."""
+def crossing(time_: np.ndarray, wave: np.ndarray, level: float, direction: str, after: float = 0.0,
+             cubic: bool = False) -> float | None:
+    """First crossing of `level` in `direction` after `after`, linearly interpolated or, for `cubic`, from
+    the cubic through the samples on either side; None if it never happens."""
     if direction not in ("rise", "fall"):
         raise ValueError(f"direction {direction!r}")
     above = wave >= level if direction == "rise" else wave <= level
-    hits = np.nonzero(above[1:] & ~above[:-1])[0]
+    begin = int(np.searchsorted(time_, after, side="left")) if after else 0
+    hits = np.nonzero(above[begin + 1:] & ~above[begin:-1])[0]
     if len(hits) == 0:
         return None
-    k = hits[0]
+    k = begin + hits[0]
     v0, v1 = wave[k], wave[k + 1]
-    return float(time_[k] + (level - v0) * (time_[k + 1] - time_[k]) / (v1 - v0))
+    linear = float(time_[k] + (level - v0) * (time_[k + 1] - time_[k]) / (v1 - v0))
+    if not cubic or k == 0 or k + 2 >= len(time_):
+        return linear
+    return cubic_crossing(time_[k - 1:k + 3], wave[k - 1:k + 3], level, linear)
+
+
+def cubic_crossing(times: np.ndarray, values: np.ndarray, level: float, linear: float) -> float:
+    """The root of the cubic through four samples that lies between the middle two, else `linear`."""
+    origin, scale = times[1], times[2] - times[1]
+    if scale <= 0:
+        return linear
+    try:
+        coefficients = np.polyfit((times - origin) / scale, values - level, 3)
+    except (np.linalg.LinAlgError, ValueError):
+        return linear
+    roots = [root.real for root in np.roots(coefficients) if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+    if len(roots) != 1:
+        return linear
+    return float(origin + roots[0] * scale)
 
 
 def integral(time_: np.ndarray, wave: np.ndarray) -> float:
@@ -126,7 +147,8 @@ class Session:
         time_ = waves["time"]
         vdd = point.circuit.vdd
         crossings = {
-            probe.key: crossing(time_, waves[probe.node.lower()], probe.fraction * vdd, probe.direction)
+            probe.key: crossing(time_, waves[probe.node.lower()], probe.fraction * vdd, probe.direction,
+                                probe.after, probe.cubic)
             for probe in point.probes
         }
         charges = {source: integral(time_, waves[f"{source.lower()}#branch"]) for source in point.charges}
