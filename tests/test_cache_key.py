@@ -1,7 +1,7 @@
 import os
 from dataclasses import replace
 
-from dalint.spice.bench import Circuit, Point, folder_digest, point_key
+from dalint.spice.bench import Circuit, Point, Probe, folder_digest, point_key
 from dalint.spice.models import MARK
 
 
@@ -54,3 +54,11 @@ def test_cut_down_models_key_on_their_own_file(tmp_path):
     cut.write_text(f"{MARK}: test\n.lib tt\n.param a=2\n.endl tt\n")
     os.utime(cut, ns=(1, 1))
     assert point_key(moved, "ngspice-45") != first
+
+
+def test_key_follows_the_probes_start_time_and_interpolation(tmp_path):
+    base = point(tmp_path)
+    keys = {point_key(replace(base, probes=probes), "ngspice-45")
+            for probes in ((Probe("Y", "rise", 0.5),), (Probe("Y", "rise", 0.5, 1e-10),),
+                           (Probe("Y", "rise", 0.5, 1e-10, True),), (Probe("Y", "rise", 0.5, 2e-10, True),))}
+    assert len(keys) == 4

@@ -163,6 +163,8 @@ def _measures(point: Point) -> list[str]:
             level = number(probe.fraction * point.circuit.vdd)
             after = f" td={number(probe.after)}" if probe.after else ""
             lines.append(f".meas tran x{index} when v({probe.node})={level} {probe.direction}=1{after}")
+            if probe.cubic:
+                lines.append(f"* x{index} is taken from a cubic through the samples either side")
         for source in point.charges:
             lines.append(f".meas tran q_{source.lower()} integ i({source}) from=0 to={number(point.stop)}")
         for node in point.finals:

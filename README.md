@@ -46,6 +46,10 @@ Tables start on the kit's index. The centres of the diagonal cells and of every 
 
 Energy comes from the toggle bench, in which one input rises, falls, rises and falls in one side state and the second pair is written, so that every written edge follows the opposite edge of the same pin (see `doc/power.rst`). Output internal energy is the supply energy of `VPWR` and `VPB` less the charge the supply put on rising loads, the input pin's own groups that hold and the leakage over the window. It is written as one `internal_power` group per sensitizing state on the grid of the timing table of the same edge. Hidden energy is written per holding state on the input pin, by slew alone. Every energy table is gated at four unseen points within 5 % or 0.5 fJ, runs the same step test (0.5 % or 0.05 fJ), and is gated again from the written file. The load slope of each cell's first output rise table must stay below half of VDD^2, which a table that kept C_L VDD^2 cannot. A cell whose power misses is left out of the library.
 
+The same toggle runs also time their second pair of edges, which gives a second set of timing tables, the periodic ones. A table of the signed-off library holds the first edge after a settled state, as the kit's tables and signoff's bench do, while a ring oscillator repeats its edges. In a stacked cell the two differ: the `nor4b_4` output rise through A is 9.5 % faster on a repeated edge at the median table point and 16 % faster at 10 ps and 0.5 fF, because the inner nodes of the PMOS stack are still charged from the edge before (`dalint qa clkinv_8 xnor3_1 nor4b_4` at commit 1d29784). The periodic tables are written on the grid of the first-edge table of the same edge, with the same groups and `when` strings, to `build/periodic/CORNER/dalint_periodic__CORNER.lib`. Pin capacitance, energy and leakage are those of the signed-off library. The crossings of the second pair are taken from a cubic through the nearest samples, because the toggle step is set by the slowest edge of the pin. Every periodic table is gated at the energy tables' four unseen points within 5 % or 2 ps, passes the step test of the toggle runs and is gated again from the written file. An arc that misses is left out of the periodic library and listed under `periodic:CELL/CORNER/OUTPUT/PIN/SENSE`. The difference between the two tables at each point is the arc's history, given per table in `qa.json`.
+
+The periodic library is never signed off. signoff's arcs check drives a first edge from a settled state, so it would fail the periodic `nor4b_4` tables by the history alone. The signoff configurations therefore name the signed-off file itself, and the periodic library lies outside `build/lib/`. OpenSTA and Yosys must read it without a warning, as they must read the signed-off one.
+
 Leakage is solved with `op` at `gmin=1e-15` for every static input vector and written as one `leakage_power` group per vector. Each vector also runs as a short transient that starts from its own operating point, and the power of every source averaged over its second half is the second figure. The library is read back from its file, and for every vector exactly one group must hold and lie within 5 % or 5 pA times the supply of that figure. `nor4b_4` is also characterised and signed off at `tt_100C_1v80` (`signoff/dalint_hot.toml`), because at 25 C its states lie too close together for a wrong `when` to show.
 
 Before the chains are timed, every shipped table entry of each cell is compared with ours at the same index point (delay, slew, output internal energy per edge and as rise plus fall, hidden energy, leakage per `when` and pin capacitance) and given a probable cause by rules on the numbers (see `doc/findings.rst`). Where the kit has one table and we have one per state, the state that matches best is named. The kit books half of C_L VDD^2 on each output edge, which is found per group and reported once per cell. A kit file with a missing table, a garbled value, a missing cell or an index that disagrees with ours stops the report.
