@@ -32,7 +32,8 @@ stage "signoff extract" signoff extract signoff/dalint.toml || status=1
 stage "dalint qa" $PYTHON -m dalint.cli qa $CI_CELLS --jobs "$JOBS" --misses build/misses || status=1
 stage "findings report" bash -c 'f=build/reports/tt_025C_1v80; test -s $f/findings.md && test -s $f/findings.csv \
     && [ "$(ls $f/histograms/*.png | wc -l)" -eq 9 ] && sed -n "/^## Power convention/,/^## Histograms/p" $f/findings.md' || status=1
-stage "OpenSTA and Yosys read the library" bash scripts/read_liberty.sh build/lib/tt_025C_1v80/*.lib || status=1
+stage "OpenSTA and Yosys read the library" bash scripts/read_liberty.sh build/lib/tt_025C_1v80/*.lib \
+    build/periodic/tt_025C_1v80/*.lib || status=1
 stage "pending rows of misses" $PYTHON -m dalint.checks.pending signoff/pending build/misses/tt_025C_1v80 || status=1
 stage "signoff run" signed_off dalint || status=1
 
@@ -44,7 +45,8 @@ for corner in $ENDS; do
     stage "pending rows of misses, $corner" $PYTHON -m dalint.checks.pending signoff/pending build/misses/$corner || status=1
 done
 stage "OpenSTA and Yosys read the libraries, ends of the range" bash scripts/read_liberty.sh \
-    build/lib/ss_n40C_1v28/*.lib build/lib/ff_n40C_1v95/*.lib || status=1
+    build/lib/ss_n40C_1v28/*.lib build/lib/ff_n40C_1v95/*.lib build/periodic/ss_n40C_1v28/*.lib \
+    build/periodic/ff_n40C_1v95/*.lib || status=1
 stage "signoff run, ends of the range" signed_off dalint_ends || status=1
 
 # nor4b_4 at the hot corner, for its leakage states
@@ -52,6 +54,8 @@ HOT=tt_100C_1v80
 stage "signoff extract, hot corner" signoff extract signoff/dalint_hot.toml || status=1
 stage "dalint qa, hot corner" $PYTHON -m dalint.cli qa nor4b_4 --corner $HOT --config signoff/dalint_hot.toml \
     --limits signoff/dalint_hot.limits.toml --jobs "$JOBS" --misses build/misses || status=1
+stage "OpenSTA and Yosys read the libraries, hot corner" bash scripts/read_liberty.sh build/lib/$HOT/*.lib \
+    build/periodic/$HOT/*.lib || status=1
 stage "pending rows of misses, hot corner" $PYTHON -m dalint.checks.pending signoff/pending build/misses/$HOT || status=1
 stage "signoff run, hot corner" signed_off dalint_hot || status=1
 
