@@ -37,6 +37,12 @@ stage "OpenSTA and Yosys read the library" bash scripts/read_liberty.sh build/li
 stage "pending rows of misses" $PYTHON -m dalint.checks.pending signoff/pending build/misses/tt_025C_1v80 || status=1
 stage "signoff run" signed_off dalint || status=1
 
+# rings of the CI sample: transistor rings into the CSV, then predicted from it
+RINGS=build/rings/tt_025C_1v80/rings.csv
+stage "ring simulate" $PYTHON -m dalint.cli ring simulate $CI_CELLS --corner tt_025C_1v80 --jobs "$JOBS" --out $RINGS \
+    || status=1
+stage "ring predict" $PYTHON -m dalint.cli ring predict $RINGS --process tt --jobs "$JOBS" || status=1
+
 # clkinv_8 at the two ends of the kit's range, in one run
 ENDS="ss_n40C_1v28 ff_n40C_1v95"
 stage "dalint qa, ends of the range" $PYTHON -m dalint.cli qa clkinv_8 --corner "${ENDS// /,}" --config signoff/dalint_ends.toml \
