@@ -6,6 +6,7 @@ import json
 import subprocess
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -19,6 +20,7 @@ from .characterise import (arc_of, arcs_left_out, calibration, cell_job, cell_re
                            compose_power, gather, periodic_tables)
 from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
+from .checks.repeated import check_repeated, periodic_points, run_repeated
 from .report import commit as findings_commit, write_report
 from .grid import arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
@@ -184,6 +186,11 @@ class RunState:
     def kept(self, setup: Setup) -> bool:
         return any(result.name == setup.cell.name for result in self.results)
 
+    def results_by_setup(self) -> list:
+        """Each setup's written result, None where the cell was left out."""
+        written = {result.name: result for result in self.results}
+        return [written.get(setup.cell.name) for setup in self.setups]
+
 
 def run_qa(cells: list[str], corners: list[str], build: Path, jobs: int, limits_path: Path,
            config: Path, library_name: str | None = None, cached_only: bool = False, chains: bool = True) -> Runs:
@@ -217,16 +224,18 @@ def run_qa(cells: list[str], corners: list[str], build: Path, jobs: int, limits_
         characterise(states, jobs, cached_only, chains, runs)
 
     for state in states:
-        finish(state, library_name, chains)
+        finish(state, library_name, chains, jobs)
     return runs
 
 
-def finish(state: "RunState", library_name: str | None, chains: bool) -> None:
+def finish(state: "RunState", library_name: str | None, chains: bool, jobs: int = 1) -> None:
     run = state.run
     compose(state)
     with run.timed("write and check written library"):
         write(state, library_name)
         check(state)
+    with run.timed("repeated-edge decks"):
+        check_second_deck(state, jobs)
     with run.timed("energy balance"):
         balance(state)
     with run.timed("findings"):
@@ -468,6 +477,43 @@ def check_periodic(state: RunState) -> None:
             state.run.written_failures.append(Failure(
                 f"gate:written:{row['cell']}/{state.run.corner}",
                 f"periodic library {row['cell']} {row['table']}{when}: {row['worst']}", gate=True))
+
+
+def check_second_deck(state: RunState, jobs: int) -> None:
+    """One point per edge and state of every periodic table against a standalone repeated-edge deck, one deck
+    a cell, since the gate and step test read their references through the toggle bench itself."""
+    kept = [(setup, result) for setup, result in zip(state.setups, state.results_by_setup()) if result is not None]
+    folder = periodic_folder(state.build, state.run.corner) / "decks"
+
+    def one(pair):
+        setup, result = pair
+        points = periodic_points(setup, periodic_tables(result))
+        if not points:
+            return setup, []
+        return setup, check_repeated(points, run_repeated(setup, points, folder), state.limits)
+
+    with ThreadPoolExecutor(max(1, jobs)) as executor:
+        checked = list(executor.map(one, kept))
+    for setup, rows in checked:
+        cell = setup.cell.name
+        state.report["cells"][cell]["periodic"]["second_deck"] = rows
+        failed = [row for row in rows if not row["passed"]]
+        say(f"{state.run.corner} {cell} repeated-edge decks: {len(rows) - len(failed)} of {len(rows)} points within "
+            f"{state.limits.arc_error_pct:g} % or {state.limits.arc_error_ps:g} ps")
+        if failed:
+            state.run.check_failures.append(Failure(
+                f"check:repeated-edge:{cell}/{state.run.corner}",
+                f"{cell} periodic tables against the repeated-edge deck: "
+                + "; ".join(repeated_text(row) for row in failed)[:800]))
+
+
+def repeated_text(row: dict) -> str:
+    where = (f"{row['related_pin']} {row['input_edge']} to {row['output']} at {row['slew'] * 1e12:.4g} ps, "
+             f"{row['load'] * 1e15:.4g} fF")
+    if row["share"] is None:
+        return f"{where}: {row.get('reason', 'not judged')}"
+    return where + ", " + ", ".join(f"{quantity} {error['table'] * 1e12:.2f} ps against {error['deck'] * 1e12:.2f} ps"
+                                    for quantity, error in row["errors"].items())
 
 
 def check_pin_capacitance(state: RunState) -> None:

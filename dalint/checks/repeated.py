@@ -326,3 +326,21 @@ def worst_repeated(rows: list[dict]) -> dict:
         if row["share"] is None:
             return row
     return max(rows, key=lambda row: row["share"])
+
+
+# the checked points of a cell
+
+def periodic_points(setup: Setup, tables) -> list[RepeatedPoint]:
+    """Each state's value of each periodic table at the middle grid point, at the toggle bench's interval.
+
+    The middle point keeps every copy of a cell's deck near one step and one stop, so the deck stays cheap."""
+    points = []
+    for table in tables:
+        i, j = len(table.index_1) // 2, len(table.index_2) // 2
+        slew, load = float(table.index_1[i]), float(table.index_2[j])
+        arc = table.arc
+        half = toggle_half(setup, arc.related_pin, slew, toggle_loads(setup, arc.output, load))
+        for k, state in enumerate(arc.states):
+            points.append(RepeatedPoint(arc.output, arc.related_pin, state.as_dict(), table.input_edge, slew, load,
+                                        half, float(table.state_delay[k, i, j]), float(table.state_slew[k, i, j])))
+    return points
