@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``), Q1 to Q11 from the repairs after the run over every corner, and V1 to V9 from a review of those repairs by a fresh reader, who worked cases with the project's own table job and fake benches, 48 command-line ngspice runs and four single-core pool runs, and ran no ``dalint qa`` or ``signoff``. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``), Q1 to Q11 from the repairs after the run over every corner, V1 to V9 from a review of those repairs by a fresh reader, who worked cases with the project's own table job and fake benches, 48 command-line ngspice runs and four single-core pool runs, and ran no ``dalint qa`` or ``signoff``, and M3, S3, S4 and H1 to H3 from the review of the periodic tables and rings. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -75,18 +75,18 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - C1
      - The ring CSV does not say which input, output and side state oscillate, so two ``nor4b_4`` rings through A and C cannot both be predicted from the right arc.
      - high
-     - The CSV must carry input pin, output pin and side state, rows without them are refused, and the prediction uses that state's own timing. Not built yet (``spec:ring-csv-arc``).
-     - Not built yet.
+     - The CSV may name ``input_pin``, ``output_pin`` and ``side_state``. A row of a cell with more than one inverting arc or state that does not name them is refused (S4), and every prediction reads the timing group whose ``when`` holds in the row's state.
+     - ``tests/test_ring_rows.py`` (a six-column ``nor4b_4`` row refused, a side state that does not invert, an unknown pin); ``tests/test_ring_predict.py`` (the group of the row's state).
    * - C2
      - The prediction leaves out the wire between stages, so all three predictions agree with each other and run faster than silicon.
      - high
-     - A required wire capacitance per stage, added to the load of both table predictions and placed as a capacitor in the transistor ring. Not built yet (``spec:ring-csv-wire``).
-     - Not built yet.
+     - A wire capacitance per stage (``wire_cap_per_stage_f``, or ``--wire-cap`` for rows without it) is added to the load of every table prediction and placed as a capacitor on every stage of the transistor ring. CI runs each ring with no wire and with 2 fF a stage.
+     - ``tests/test_ring_rows.py`` (the option and the row's own wire); CI's ``ring simulate`` and ``ring predict`` stages.
    * - C3
      - The user's current is per stage, the prediction's for the whole ring, which shows an 11-fold error on an 11-stage ring.
      - high
-     - The column is ``idd_per_stage_a``, and both simulated and predicted currents are divided by the number of stages. Not built yet (``spec:ring-csv-current``).
-     - Not built yet.
+     - The column is ``idd_per_stage_a``, and the simulated and predicted currents are both divided by the number of stages.
+     - ``tests/test_ring_predict.py`` (energy and current per stage against a hand calculation that catches a missing stage count); ``tests/test_ring_simulate.py``.
    * - D1
      - A process that loads a second ngspice circuit, even after ``remcirc``, loads it far slower (5 s, 14 s, then 27 s for the same cell), so a worker that moves between cells spends its time loading.
      - high
@@ -388,3 +388,33 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - medium
      - The arc is left out and listed with its error. A default slew that does not jump (for example, the slowest state chosen over a whole interval) is not built.
      - ``make qa`` on a fresh clone of commit fd6430e; the row in ``signoff/pending``.
+   * - M3
+     - An 11-stage ``nor4b_4`` ring through A runs at 3759.5 ps, while first-edge tables put it 7.5 to 10.9 % slow, because a ring repeats its edges and the PMOS stack's inner nodes are still charged from the edge before (284.1 ps first against 259.3 ps repeated for a stage's output rise).
+     - medium
+     - The signed-off tables stay first-edge, so that signoff's timing check holds. A second library of periodic tables is written from the toggle bench's second pair, and the ring gate reads it. The ring report gives the history part of each row's error, a first-edge run less a repeated-edge run at the stage's own slew and load.
+     - ``tests/test_periodic.py``; the error split in ``build/reports/rings.md`` of every CI run.
+   * - S3
+     - A ring row that cannot be predicted (its arc left out, a ring that never oscillated, a corner not characterised) drops out of the 10 % gate, and CI passes on the rows that remain. A one-stage ring passes every stated rule, and a simulated one settles at 0.838 V.
+     - high
+     - Any refused, unpredicted or failed row makes ``dalint ring predict`` exit 1 after the other rows are predicted. ``dalint ring simulate`` writes no row for a ring it could not measure and exits 1. Stages must be an odd integer of at least 3.
+     - ``tests/test_ring_rows.py`` (a garbled value, an even count, one stage, a side state that does not invert, a corner not characterised, an arc missing from the library); ``tests/test_ring_simulate.py``.
+   * - S4
+     - The shuttle team's six-column CSV would be refused whole once arc, state and wire columns are required.
+     - medium
+     - The six columns are required, and arc, state and wire optional. A cell with exactly one inverting arc and one state (``clkinv_8``) implies its arc, and the wire may come from ``--wire-cap``. One column name, ``idd_per_stage_a``, is used everywhere.
+     - ``tests/test_ring_rows.py``: a six-column ``clkinv_8`` file is read, a six-column ``nor4b_4`` row is refused.
+   * - H1
+     - Written under ``build/lib/CORNER/``, the periodic library would fall under a configuration's ``build/lib/CORNER/*.lib``, and signoff's first-edge arcs check would fail it by the history alone.
+     - high
+     - The periodic library is written to ``build/periodic/CORNER/``, and every signoff configuration names the signed-off file itself. The README and the ``spec:periodic-signoff`` row of ``signoff/pending`` say that signoff never judges it, and why.
+     - ``signoff run`` on the CI configurations with the periodic files written (the closing CI run).
+   * - H2
+     - The toggle step (a 200th of the half period, set by the slowest edge) samples a fast output edge coarsely, so a periodic slew can miss the step test.
+     - high
+     - The crossings of the second pair are taken from a cubic through the two samples either side. Against the other remedy, a toggle step capped at a 20th of the kit's faster output slew, the CI sample cost 1557 toggle runs and 939.8 s of analysis with the cubic, and 1625 runs and 1620.5 s with the cap (four jobs, first-edge points cached, commit 1d29784 and a copy of it). With the cubic, two of sixteen ``xnor3_1`` periodic step tests halved once (0.31 and 0.48 ps at the first step).
+     - The periodic step test of every ``dalint qa``; ``tests/test_periodic.py`` (cubic against linear on coarse samples, the step limits).
+   * - H3
+     - The periodic gate and step test read their references through the same bench code, so a swapped edge passes them, OpenSTA and the ring gate.
+     - medium
+     - Each state of each periodic table is compared at its middle grid point with a standalone repeated-edge deck (a PWL input with one preceding edge at the bench's interval, measured with ``.meas`` by the ngspice command line) within 5 % or 2 ps. A miss is listed under ``check:repeated-edge:CELL/CORNER``.
+     - ``tests/test_repeated.py``; ``tests/test_periodic_swap.py`` applies ``tests/faults/swapped_periodic_edges.patch`` to a copy, and the deck check must fail it.
