@@ -9,6 +9,7 @@ from conftest import planning_setup
 from dalint.cell import other
 from dalint.chain import define_chain
 from dalint.grid import STEP_TEST_HALVINGS
+from dalint.measure.energy import toggle_half, toggle_loads
 from dalint.ring import RingError
 from dalint.ring.split import (BENCH_INTERVAL, DRIVEN, FIRST_EDGE, NEXT_STAGE, PARTS, RING_INTERVAL, RUNS,
                                STAGE_IN, STAGE_OUT, StagePoint, split_job, split_parts, split_unit,
@@ -171,11 +172,14 @@ def test_stage_decks_hold_the_ring_stages(setup, chain):
     assert f"Xnext stage_out VGND VGND VPWR VGND VNB VPB VPWR next_out {NOR4B}" in deck
     assert "Cstage_in stage_in 0 2e-15" in deck and "Cstage_out stage_out 0 2e-15" in deck
     assert "Cnext_out next_out 0 9e-15" in deck
-    # the inverting previous stage gets a falling first ramp at the ring's half period
-    assert "Vramp ramp 0 PULSE(1.8 0 1e-11" in deck and " 3.7595e-09)" in deck
+    # the inverting previous stage gets a falling first ramp at the ring's half period, at the slew of
+    # the fall point, which its own input has in the ring
+    ramp = setup.slew_ramp(POINTS[1].slew)
+    assert f"Vramp ramp 0 PULSE(1.8 0 1e-11 {ramp:.9g} {ramp:.9g} " in deck and " 3.7595e-09)" in deck
 
     plain = standalone_deck(next(point for point in points if point.circuit.bench == "stage"))
-    assert "Xprevious" not in plain and "Vramp stage_in 0 PULSE(0 1.8 1e-11" in plain
+    ramp = setup.slew_ramp(POINTS[0].slew)
+    assert "Xprevious" not in plain and f"Vramp stage_in 0 PULSE(0 1.8 1e-11 {ramp:.9g} " in plain
     assert "Cstage_in" not in plain and "Cstage_out stage_out 0 2e-15" in plain
 
 
@@ -189,9 +193,11 @@ def test_runs_at_the_ring_interval_keep_the_bench_step(setup, chain):
 
 
 def edge_of(point, points) -> str:
+    """The input edge of the stage point a run belongs to, from its ramp; a driven stage's previous stage
+    ramps at the other edge's slew."""
     ramps = dict(points)
     ramp = next(source.ramp for source in point.sources if source.pin in ("A", "ramp"))
-    return ramps[ramp]
+    return other(ramps[ramp]) if point.circuit.bench == "driven stage" else ramps[ramp]
 
 
 def run_of(point) -> str:
@@ -249,6 +255,7 @@ def test_runs_that_hold_give_the_split(setup, chain):
     for name, part in expected["parts"].items():
         assert split["parts"][name]["seconds"] == pytest.approx(part["seconds"], abs=1e-18), name
     assert split["edges"]["rise"]["step_factors"] == {run: 1.0 for run in RUNS}
+    assert split["edges"]["rise"]["doublings"] == {run: 0 for run in RUNS}
     assert split["edges"]["fall"]["halves"]["ring"] == PERIOD / 2
     assert split["edges"]["rise"]["input_slew"] == pytest.approx(
         40e-12 * (setup.header.slew_upper_rise - setup.header.slew_lower_rise) / setup.header.slew_derate)
@@ -289,7 +296,11 @@ def test_a_doubled_window_fails_only_a_run_at_the_ring_interval(setup, chain, ru
     if fails:
         assert "parts" not in split and "window doubled 1 times" in split["failed"]
     else:
-        assert "failed" not in split
+        # the bench's own interval doubles with its window, as the table's run did
+        assert "failed" not in split and split["edges"]["rise"]["doublings"][run] == 1
+        halves = split["edges"]["rise"]["halves"]
+        assert halves["bench"] == pytest.approx(2 * toggle_half(setup, "A", POINTS[0].slew,
+                                                                toggle_loads(setup, "Y", POINTS[0].load)))
 
 
 @pytest.mark.parametrize("half_step, rounds", [(0.199e-12, 1), (0.201e-12, 2)])
@@ -321,7 +332,8 @@ def test_step_test_of_the_input_slew(setup, chain):
 
     split, asked = drive(setup, chain, lambda run, edge, factor: DELAYS[edge][run], change)
     assert len(asked) == STEP_TEST_HALVINGS + 1
-    assert "step test" in split["failed"] and "input rise, driven run" in split["failed"]
+    assert split["failed"].startswith("input rise, driven run: step test: input slew ")
+    assert "delay" not in split["failed"]
 
 
 def test_step_test_that_never_holds_fails_the_split(setup, chain):
@@ -329,7 +341,7 @@ def test_step_test_that_never_holds_fails_the_split(setup, chain):
         100e-12 * factor if (run, edge) == (FIRST_EDGE, "rise") else 0.0))
     assert len(asked) == STEP_TEST_HALVINGS + 1
     assert "parts" not in split
-    assert split["failed"].startswith("input rise, first_edge run: step test:")
+    assert split["failed"].startswith("input rise, first_edge run: step test: delay ")
     assert f"after {STEP_TEST_HALVINGS} halvings" in split["failed"]
 
 

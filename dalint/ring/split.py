@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, replace
 
-from ..cell import EDGE_DELAY, Setup, bench_ports, cell_circuit, level, other_load, step_for, window
+from ..cell import EDGE_DELAY, Setup, bench_ports, cell_circuit, level, other, other_load, step_for, window
 from ..chain import Chain
 from ..grid import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, within_step
 from ..measure import MeasureError
@@ -100,13 +100,14 @@ def stage_probes(setup: Setup, chain: Chain, input_edge: str, marks, driven: boo
 
 
 def stage_point(setup: Setup, chain: Chain, circuit: Circuit, point: StagePoint, wire: float, half: float,
-                step: float) -> Point:
-    """The stage's input rises, falls, rises and falls, `half` apart, as on the toggle bench."""
+                step: float, ramp_slew: float) -> Point:
+    """The stage's input rises, falls, rises and falls, `half` apart, as on the toggle bench; the source
+    ramps at `ramp_slew`, into the stage or into the previous stage."""
     driven = circuit.bench == "driven stage"
     # an inverting previous stage turns a falling ramp into the rising first edge of the stage
     start, end = (setup.vdd, 0.0) if driven and chain.inverting else (0.0, setup.vdd)
     node = SOURCE if driven else STAGE_IN
-    source = Source(SOURCE, node, start, end, EDGE_DELAY, setup.slew_ramp(point.slew), half=half)
+    source = Source(SOURCE, node, start, end, EDGE_DELAY, setup.slew_ramp(ramp_slew), half=half)
 
     def settled(value: int) -> tuple[float, ...]:
         output = value ^ int(chain.inverting)
@@ -173,7 +174,14 @@ class Plan:
             toggled = toggle_point(setup, cell, chain.input, chain.side, point.slew, loads, self.half, factor,
                                    arc=arc)
             return replace(toggled, step=step)
-        return stage_point(setup, chain, self.circuits[run], point, self.wire, self.half, step)
+        if run == NEXT_STAGE:
+            return stage_point(setup, chain, self.circuits[run], point, self.wire, self.half, step, point.slew)
+
+        # The previous stage ramps at the slew the fixed point gives its own input, which for an inverting
+        # stage is that of the other edge, so that it hands the stage about the slew of the point.
+        before = other(input_edge) if chain.inverting else input_edge
+        return stage_point(setup, chain, self.circuits[run], point, self.wire, self.half, step,
+                           self.points[before].slew)
 
     def measure(self, input_edge: str, run: str, result: dict, what: str) -> tuple[float, float | None]:
         """Delay of the run's recorded edge (and the real input slew of the driven stage)."""
@@ -231,6 +239,7 @@ def split_job(setup: Setup, chain: Chain, wire: float, stages: int, points: list
     measured = {edge: {} for edge in EDGES}
     slews = {}
     steps = {edge: {} for edge in EDGES}
+    doubled = {edge: {} for edge in EDGES}
     waiting = list(factors)
     for halving in range(STEP_TEST_HALVINGS + 1):
         asked = [plan.point(edge, run, factor) for edge, run in waiting
@@ -252,11 +261,14 @@ def split_job(setup: Setup, chain: Chain, wire: float, stages: int, points: list
                 if coarse[1] is not None:
                     slews[edge] = coarse[1]
                 steps[edge][run] = factor
+                doubled[edge][run] = results[2 * n].get("doublings", 0)
                 continue
             if halving == STEP_TEST_HALVINGS:
-                return dict(failed=(f"input {edge}, {run} run: step test: {values[0] * 1e12:.2f} ps at "
-                                    f"{factor:g} of the step, {halved[0] * 1e12:.2f} ps at half of it after "
-                                    f"{STEP_TEST_HALVINGS} halvings (bound {STEP_TEST_PCT} % or {STEP_TEST_PS} ps)"),
+                apart = "; ".join(f"{name} {a * 1e12:.2f} ps at {factor:g} of the step, {b * 1e12:.2f} ps at half of it"
+                                  for name, a, b in zip(("delay", "input slew"), values, halved)
+                                  if not within_step(a, b))
+                return dict(failed=(f"input {edge}, {run} run: step test: {apart}, after {STEP_TEST_HALVINGS} "
+                                    f"halvings (bound {STEP_TEST_PCT} % or {STEP_TEST_PS} ps)"),
                             stages=stages, period=period)
             factors[(edge, run)] = factor / 2
             following.append((edge, run))
@@ -267,10 +279,10 @@ def split_job(setup: Setup, chain: Chain, wire: float, stages: int, points: list
     split = split_parts(stages, points, period, measured, slews)
     for edge in EDGES:
         split["edges"][edge]["step_factors"] = steps[edge]
-        split["edges"][edge]["halves"] = dict(
-            bench=toggle_half(setup, chain.input, plan.points[edge].slew,
-                              toggle_loads(setup, chain.output, plan.points[edge].load)),
-            ring=plan.half)
+        split["edges"][edge]["doublings"] = doubled[edge]
+        bench = toggle_half(setup, chain.input, plan.points[edge].slew,
+                            toggle_loads(setup, chain.output, plan.points[edge].load))
+        split["edges"][edge]["halves"] = dict(bench=bench * 2 ** doubled[edge][BENCH_INTERVAL], ring=plan.half)
     return split
 
 
