@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import shlex
 import sys
 from pathlib import Path
 
@@ -81,7 +82,7 @@ def points_command(args, argv=None) -> int:
     periodic, first = read_cell(periodic_path, name), read_cell(first_path, name)
     chain = define_chain(periodic, args.input, args.output, args.state, args.stages, ring=True)
     points = fixed_point(header, periodic, first, chain, args.wire_cap)
-    made_by = " ".join(["scripts/ring_split.py", *(sys.argv[1:] if argv is None else argv)])
+    made_by = shlex.join(["scripts/ring_split.py", *(sys.argv[1:] if argv is None else argv)])
     json.dump(dict(made_by=made_by, periodic=str(periodic_path), first_edge=str(first_path),
                    cell=args.cell, input=args.input, output=args.output, side_state=args.state,
                    stages=args.stages, wire=args.wire_cap, period=args.period, corner=corner.name,

@@ -6,10 +6,10 @@ from pathlib import Path
 import pytest
 
 from conftest import planning_setup
-from dalint.cell import other
+from dalint.cell import other, other_load
 from dalint.chain import define_chain
 from dalint.grid import STEP_TEST_HALVINGS
-from dalint.measure.energy import toggle_half, toggle_loads
+from dalint.measure.energy import toggle_half, toggle_loads, toggle_step
 from dalint.ring import RingError
 from dalint.ring.split import (BENCH_INTERVAL, DRIVEN, FIRST_EDGE, NEXT_STAGE, PARTS, RING_INTERVAL, RUNS,
                                STAGE_IN, STAGE_OUT, StagePoint, split_job, split_parts, split_unit,
@@ -188,8 +188,19 @@ def test_runs_at_the_ring_interval_keep_the_bench_step(setup, chain):
     rise = points[:2 * len(RUNS)]
     bench, ring = rise[2], rise[4]
     assert bench.sources[0].half < PERIOD / 2 == ring.sources[0].half
+    assert bench.step < toggle_step(PERIOD / 2)
     assert all(point.step == bench.step for point in rise[2::2])
     assert all(point.step == pytest.approx(bench.step / 2) for point in rise[3::2])
+
+
+def test_runs_at_a_shorter_ring_interval_take_its_step(setup, chain):
+    period = 1e-9
+    points = next(split_job(setup, chain, 0.0, STAGES, POINTS, period))
+    rise = points[:2 * len(RUNS)]
+    bench = rise[2]
+    assert bench.sources[0].half > period / 2
+    assert bench.step == toggle_step(bench.sources[0].half)
+    assert all(point.step == toggle_step(period / 2) < bench.step for point in rise[4::2])
 
 
 def edge_of(point, points) -> str:
@@ -380,3 +391,19 @@ def test_nor4b_ring_history_near_the_plan(nor4b_split):
     # the plan's open chain took 284.1 ps on a first output rise and 259.3 ps on a repeated one
     history = nor4b_split["edges"]["fall"]["per_stage"]["history"]
     assert 19.8e-12 <= history <= 29.8e-12
+
+
+def test_other_outputs_get_nets_of_their_own_at_the_smallest_load(tmp_path):
+    adder = planning_setup("sky130_fd_sc_hd__fa_1")
+    adder.netlist = tmp_path / "fa_1.spice"
+    adder.netlist.write_text(".subckt sky130_fd_sc_hd__fa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n")
+    ring = define_chain(adder.cell, "A", "SUM", "B=1 CIN=0", 5, ring=True)
+    circuit = stage_circuit(adder, ring, True)
+    point = next(point for point in next(split_job(adder, ring, 0.0, 5, POINTS, PERIOD))
+                 if point.circuit == circuit)
+    deck = standalone_deck(point)
+    smallest = other_load(adder, "COUT")
+    for name, into, out in (("previous", "ramp", "stage_in"), ("stage", "stage_in", "stage_out"),
+                            ("next", "stage_out", "next_out")):
+        assert f"X{name} {into} VPWR VGND VGND VNB VPB VPWR {name}_COUT {out} sky130_fd_sc_hd__fa_1" in deck
+        assert f"C{name}_COUT {name}_COUT 0 {smallest:.9g}" in deck

@@ -115,12 +115,13 @@ def stage_point(setup: Setup, chain: Chain, circuit: Circuit, point: StagePoint,
 
     marks = marks_of(half)
     levels = tuple(settled(k % 2) for k in range(len(marks)))
-    loads = [Load(node_, wire) for node_ in circuit.load_nodes if node_ in (STAGE_IN, STAGE_OUT)]
-    loads.append(Load(NEXT_OUT, point.load))
-    loads += [Load(node_, other_load(setup, node_.split("_", 1)[1])) for node_ in circuit.load_nodes
-              if node_ not in (STAGE_IN, STAGE_OUT, NEXT_OUT)]
+    values = {STAGE_IN: wire, STAGE_OUT: wire, NEXT_OUT: point.load}
+    for net in circuit.load_nodes:
+        if net not in values:
+            values[net] = other_load(setup, net.split("_", 1)[1])
+    loads = tuple(Load(net, values[net]) for net in circuit.load_nodes)
     return Point(
-        circuit=circuit, sources=(source,), loads=tuple(loads), analysis="tran", stop=marks[-1], step=step,
+        circuit=circuit, sources=(source,), loads=loads, analysis="tran", stop=marks[-1], step=step,
         probes=stage_probes(setup, chain, point.input_edge, marks, driven),
         finals=(STAGE_IN, STAGE_OUT, NEXT_OUT), targets=levels[-1], marks=marks, mark_targets=levels)
 
