@@ -69,7 +69,7 @@ A row is one pool unit with 20 runs (ten runs and their step tests), on three ci
 Example
 -------
 
-The 11-stage ``nor4b_4`` ring through A (B=0, C=0, D_N=1, no wire) runs at 3759.5 ps in the plan's transistor ring. Our libraries come from ``dalint qa nor4b_4 --jobs 2`` at commit 1d29784. ``scripts/ring_split.py points`` iterates the fixed point in the periodic library and reads both tables there (``tests/cases/ring_split/nor4b_4.json``). The input rise sits at 225.9 ps and 9.431 fF and the input fall at 66.0 ps and 9.269 fF. The periodic prediction is 3843.2 ps (+2.23 %) and the first-edge prediction 4170.8 ps (+10.94 %). ``scripts/ring_split.py run tests/cases/ring_split/nor4b_4.json`` split it as follows, at commit 28ace8a with every run at the first step:
+The 11-stage ``nor4b_4`` ring through A (B=0, C=0, D_N=1, no wire) runs at 3759.5 ps in the transistor ring of the plan (dalint architecture, section Input capacitance, and design review row M3). That ring was not simulated again for this example. Our libraries come from ``dalint qa nor4b_4 --jobs 2`` at commit 1d29784. ``scripts/ring_split.py points`` iterates the fixed point in the periodic library and reads both tables there (``tests/cases/ring_split/nor4b_4.json``). The input rise sits at 225.9 ps and 9.431 fF and the input fall at 66.0 ps and 9.269 fF. The periodic prediction is 3843.2 ps (+2.23 %) and the first-edge prediction 4170.8 ps (+10.94 %). ``scripts/ring_split.py run tests/cases/ring_split/nor4b_4.json`` split it as follows at commit da63da0, from an empty cache (20 runs, 14 s on two jobs). Every run held its step test at the first step, and no window doubled.
 
 .. list-table::
    :header-rows: 1
