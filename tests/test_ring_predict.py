@@ -271,3 +271,49 @@ def test_the_report_lists_what_was_not_predicted():
     text = rings_markdown(outcomes, dict(made_by="a test", wire_default=None, bound_pct=RING_PERIOD_PCT))
     assert "| 2 | clkinv_8 | unpredicted | no characterised corner at 1.8 V and 100 C" in text
     assert "1 rows, 0 predicted, 0 passed." in text
+
+
+# the error split, with a stand-in for its runs
+
+def split_by(delays):
+    """An error split whose runs give `delays[run]` on both edges, each row at its own stage points."""
+    from dalint.ring.split import RUNS, split_parts
+
+    def split(rows, points, corner):
+        return [split_parts(row.stages, stage, 1 / row.frequency,
+                            {edge: {run: delays[run] for run in RUNS} for edge in ("rise", "fall")})
+                for row, stage in zip(rows, points)]
+    return split
+
+
+def test_the_split_is_written_per_row_and_adds_up(tmp_path, capsys):
+    build = build_folder(tmp_path)
+    delays = dict(first_edge=30e-12, bench_interval=29e-12, ring_interval=28.5e-12, next_stage=28e-12, driven=27e-12)
+    status = predict.run(arguments(build, CASES / "clkinv_8_six_columns.csv", "--wire-cap", "0"), rings_off_by(1.0),
+                         split_by(delays))
+    assert status == 0, capsys.readouterr().out
+    text = (build / "reports" / "rings.md").read_text()
+    assert "## Error split" in text and "| interval between edges | +" in text
+    record = next(csv.DictReader((build / "reports" / "rings.csv").open()))
+    parts = sum(float(record[f"split_{name}_pct"]) for name in ("table", "interval", "pin_capacitance", "waveform",
+                                                                 "remainder"))
+    whole = 100 * (float(record["periodic_period_s"]) * float(record["frequency_hz"]) - 1)
+    assert parts == pytest.approx(whole, abs=1e-9)
+    # 11 stages, two edges, 0.5 ps a stage edge between the bench's and the ring's interval
+    assert float(record["split_interval_pct"]) == pytest.approx(100 * 11 * 2 * 0.5e-12 * float(record["frequency_hz"]))
+
+
+def test_a_failed_split_fails_its_row(tmp_path, capsys):
+    build = build_folder(tmp_path)
+
+    def split(rows, points, corner):
+        return [dict(failed="input fall, driven run: step test did not hold")] + \
+            split_by(dict(first_edge=3e-11, bench_interval=3e-11, ring_interval=3e-11, next_stage=3e-11,
+                          driven=3e-11))(rows[1:], points[1:], corner)
+
+    status = predict.run(arguments(build, CASES / "clkinv_8_six_columns.csv", "--wire-cap", "0"), rings_off_by(1.0),
+                         split)
+    out = capsys.readouterr().out
+    assert status == 1 and "MISS line 2 clkinv_8: error split failed: input fall, driven run" in out
+    assert "MISS line 3" not in out
+    assert "Not split: input fall, driven run" in (build / "reports" / "rings.md").read_text()

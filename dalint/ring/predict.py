@@ -17,7 +17,8 @@ from ..liberty.read import read_cell
 from ..liberty.write import write_whole
 from . import RingError
 from .rows import Refused, RingRow, read_rings
-from .tables import PredictionError, predict_ring
+from .split import RUNS, StagePoint
+from .tables import PredictionError, predict_ring, stage_delays
 
 # the specification's bound on the periodic prediction against the transistor ring
 RING_PERIOD_PCT = 10.0
@@ -137,6 +138,7 @@ class Outcome:
     libraries: dict[str, str] = field(default_factory=dict)
     predictions: dict[str, dict] = field(default_factory=dict)
     gate: dict = field(default_factory=dict)
+    split: dict = field(default_factory=dict)
 
     @property
     def failures(self) -> list[str]:
@@ -147,6 +149,8 @@ class Outcome:
         if not self.gate["passed"] and self.gate["error_pct"] is not None:
             found.append(f"periodic tables {self.gate['error_pct']:+.2f} % from the transistor ring, "
                          f"past {self.gate['bound_pct']:g} %")
+        if "failed" in self.split:
+            found.append(f"error split failed: {self.split['failed']}")
         return found
 
     @property
@@ -173,12 +177,21 @@ def checked_direct(result) -> dict:
     return dict(result)
 
 
-def predict_rings(rows: list[RingRow], refused: list[Refused], corners: list[Corner], libraries, direct,
-                  bound_pct: float) -> list[Outcome]:
-    """Every row four ways, in the order of the CSV.
+def stage_points(outcome: Outcome, first_edge: _Library) -> list[StagePoint]:
+    """Both input edges of a stage at the periodic fixed point, with the first-edge table's delays there."""
+    periodic, row = outcome.predictions["periodic"], outcome.row
+    first = stage_delays(first_edge.cell(row.cell), first_edge.header, row.chain, periodic)
+    return [StagePoint("rise", periodic["slew_rise"], periodic["load_fall"], periodic["delay_fall"], first["rise"]),
+            StagePoint("fall", periodic["slew_fall"], periodic["load_rise"], periodic["delay_rise"], first["fall"])]
 
-    `libraries(corner)` gives the Liberty file of each table prediction, and `direct(rows, corner)` simulates
-    the transistor rings of one corner's rows, one result each."""
+
+def predict_rings(rows: list[RingRow], refused: list[Refused], corners: list[Corner], libraries, direct,
+                  bound_pct: float, split=None) -> list[Outcome]:
+    """Every row four ways, in the order of the CSV, and the error split of each row predicted.
+
+    `libraries(corner)` gives the Liberty file of each table prediction, `direct(rows, corner)` simulates
+    the transistor rings of one corner's rows, one result each, and `split(rows, points, corner)` the error
+    split of each row at its stage points."""
     outcomes = [Outcome(line=refusal.line, cell=refusal.cell, status="refused", reason=refusal.reason)
                 for refusal in refused]
 
@@ -206,8 +219,34 @@ def predict_rings(rows: list[RingRow], refused: list[Refused], corners: list[Cor
                 outcome.predictions[kind] = table_prediction(opened[kind], outcome.row)
             outcome.predictions["direct"] = checked_direct(result)
             outcome.gate = judge_gate(outcome.predictions["periodic"], outcome.predictions["direct"], bound_pct)
+        if split is not None:
+            split_rows(judged, opened["first_edge"], corner, split)
 
     return sorted(outcomes, key=lambda outcome: outcome.line)
+
+
+def split_rows(judged: list[Outcome], first_edge: _Library, corner: Corner, split) -> None:
+    """The error split of every row whose periodic prediction stands; one whose tables failed cannot be split."""
+    ready, points = [], []
+    for outcome in judged:
+        for kind in ("periodic", "first_edge"):
+            if "failed" in outcome.predictions[kind]:
+                outcome.split = dict(failed=f"no {LABELS[kind]} prediction to split")
+                break
+        else:
+            try:
+                points.append(stage_points(outcome, first_edge))
+            except (PredictionError, LibertyError) as error:
+                outcome.split = dict(failed=str(error))
+                continue
+            ready.append(outcome)
+    if not ready:
+        return
+    results = split([outcome.row for outcome in ready], points, corner)
+    if len(results) != len(ready):
+        results = [dict(failed=f"the split gave {len(results)} results for {len(ready)} rows")] * len(ready)
+    for outcome, result in zip(ready, results):
+        outcome.split = result if isinstance(result, dict) else dict(failed=f"the split gave {result!r}")
 
 
 # rings.md, one function a section
@@ -306,7 +345,49 @@ def unjudged_section(outcomes: list[Outcome], context: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-SECTIONS = [heading_section, rows_section, gate_section, libraries_section, unjudged_section]
+PART_LABELS = {"table": "table", "interval": "interval between edges", "pin_capacitance": "pin capacitance",
+               "waveform": "waveform shape", "remainder": "remainder (silicon and models for a measured row)"}
+BESIDE_LABELS = {"history": "history", "first_table": "first-edge table"}
+
+
+def split_section(outcomes: list[Outcome], context: dict) -> str:
+    parts = ["## Error split\n\nThe error of the periodic prediction against the row's own period, in parts "
+             "that each come from a simulation of their own (see `doc/rings.rst`). The parts add up to the whole "
+             "error. History and the first-edge table part are given beside, for the first-edge prediction.\n"]
+    for outcome in outcomes:
+        if outcome.status != "judged":
+            continue
+        split = outcome.split
+        title = f"### {_ring_title(outcome)}\n"
+        if not split:
+            parts.append(title + "\nNot split.\n")
+            continue
+        if "failed" in split:
+            parts.append(title + f"\nNot split: {_cell(split['failed'])}.\n")
+            continue
+        lines = [title,
+                 f"Periodic prediction {split['periodic'] * 1e12:.2f} ps against {split['period'] * 1e12:.2f} ps, "
+                 f"{split['error']['percent']:+.2f} %; first-edge prediction at the same slews "
+                 f"{split['first'] * 1e12:.2f} ps, {split['first_error']['percent']:+.2f} %. "
+                 f"Largest part: {PART_LABELS.get(split['largest'], split['largest'])}.\n",
+                 "| part | ps of period | % of period |", "|---|---|---|"]
+        lines += [f"| {PART_LABELS.get(name, name)} | {part['seconds'] * 1e12:+.2f} | {part['percent']:+.2f} |"
+                  for name, part in split["parts"].items()]
+        lines += [f"| {BESIDE_LABELS.get(name, name)} (beside) | {part['seconds'] * 1e12:+.2f} | {part['percent']:+.2f} |"
+                  for name, part in split["beside"].items()]
+        lines += ["", "| input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | "
+                  + " | ".join(f"{run} (ps)" for run in RUNS) + " |",
+                  "|---|---|---|---|---|" + "---|" * len(RUNS)]
+        for edge, values in split["edges"].items():
+            real = values.get("input_slew")
+            lines.append(f"| {edge} | {values['slew'] * 1e12:.2f} | {values['load'] * 1e15:.3f} | "
+                         + (f"{real * 1e12:.2f}" if real is not None else "") + f" | {values['delays']['table'] * 1e12:.2f} | "
+                         + " | ".join(f"{values['delays'][run] * 1e12:.2f}" for run in RUNS) + " |")
+        parts.append("\n".join(lines) + "\n")
+    return "\n".join(parts)
+
+
+SECTIONS = [heading_section, rows_section, gate_section, split_section, libraries_section, unjudged_section]
 
 
 def rings_markdown(outcomes: list[Outcome], context: dict) -> str:
@@ -327,6 +408,8 @@ def rings_csv(outcomes: list[Outcome]) -> str:
                     f"{kind}_energy_per_cycle_j", f"{kind}_current_per_stage_a", f"{kind}_current_error_pct",
                     f"{kind}_failed"]
     columns += ["gate_error_pct", "gate_bound_pct", "gate"]
+    columns += [f"split_{name}_pct" for name in PART_LABELS] + [f"split_{name}_pct" for name in BESIDE_LABELS]
+    columns += ["split_failed"]
 
     buffer = io.StringIO()
     writer = csv.DictWriter(buffer, columns, lineterminator="\n")
@@ -358,6 +441,12 @@ def rings_csv(outcomes: list[Outcome]) -> str:
             record.update(gate_error_pct=_number_text(outcome.gate["error_pct"]),
                           gate_bound_pct=_number_text(outcome.gate["bound_pct"]),
                           gate="pass" if outcome.gate["passed"] else "MISS")
+        if "failed" in outcome.split:
+            record["split_failed"] = outcome.split["failed"]
+        elif outcome.split:
+            for group in ("parts", "beside"):
+                record.update({f"split_{name}_pct": _number_text(part["percent"])
+                               for name, part in outcome.split[group].items()})
         writer.writerow(record)
     return buffer.getvalue()
 
@@ -395,11 +484,37 @@ def transistor_rings(args):
     return direct
 
 
+def error_split(args):
+    """The error split of one corner's rows, one unit a row, as `predict_rings` asks for it."""
+    from ..spice.pool import Pool, figures_line
+    from .setups import ring_setups
+    from .split import split_unit
+
+    def split(rows: list[RingRow], points: list[list[StagePoint]], corner: Corner) -> list[dict]:
+        setups = ring_setups([row.cell for row in rows], corner.name, args.build, args.config, args.limits)
+        results, units = [None] * len(rows), []
+        for k, (row, stage) in enumerate(zip(rows, points)):
+            try:
+                units.append((k, split_unit(setups[row.cell], row.chain, row.wire, row.stages, stage,
+                                            1 / row.frequency)))
+            except RingError as error:
+                results[k] = dict(failed=str(error))
+        # a split holds three circuits, more than the two sessions of a one-job pool
+        with Pool(max(2, args.jobs), args.build) as pool:
+            done = pool.run_units([unit for _, unit in units])
+            print(figures_line(pool.figures()), flush=True)
+        for (k, _), (result,) in zip(units, done):
+            results[k] = result
+        return results
+
+    return split
+
+
 def command(args) -> int:
-    return run(args, transistor_rings(args))
+    return run(args, transistor_rings(args), error_split(args))
 
 
-def run(args, direct) -> int:
+def run(args, direct, split=None) -> int:
     from ..cli import MISSED, PASSED, STOPPED, STOPS
     from ..kit import find_kit
     from ..report import commit
@@ -414,7 +529,7 @@ def run(args, direct) -> int:
             return dict(shipped=kit.liberty(corner.name), first_edge=first_edge_library(args.build, corner.name),
                         periodic=periodic_library(args.build, corner.name))
 
-        outcomes = predict_rings(rows, refused, corners, libraries, direct, bound)
+        outcomes = predict_rings(rows, refused, corners, libraries, direct, bound, split)
         made_by = f"`dalint ring predict {args.csv} --process {args.process}` at commit {commit()}"
         context = dict(made_by=made_by, wire_default=args.wire_cap, bound_pct=bound)
         report = write_reports(outcomes, args.build / "reports", context)

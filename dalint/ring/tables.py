@@ -232,3 +232,11 @@ def predict_ring(cell, header, chain, wire: float) -> dict:
                 load_rise=loads["rise"], load_fall=loads["fall"], when=group.when,
                 internal=stages * energy["internal"], load_energy=stages * energy["load"],
                 leakage=stages * energy["leakage"])
+
+
+def stage_delays(cell, header, chain, prediction: dict) -> dict[str, float]:
+    """Stage delays by input edge from this library, at another library's fixed point of slews and loads."""
+    tables = timing_group(cell, chain).tables
+    unit = header.time_unit
+    return {"rise": _lookup_2d(tables["cell_fall"], header, unit, prediction["slew_rise"], prediction["load_fall"]),
+            "fall": _lookup_2d(tables["cell_rise"], header, unit, prediction["slew_fall"], prediction["load_rise"])}
