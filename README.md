@@ -56,6 +56,25 @@ Before the chains are timed, every shipped table entry of each cell is compared 
 
 Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use (for a cell outside the six default ones, its first inverting arc in its first sensitizing state, or its first arc where none inverts) is simulated whole in ngspice, once with no wire and once with 2 fF a stage. The chains and the energy balance simulate in the same pool as the cells, since neither needs the written library until it is judged. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. OpenSTA then writes the chain's SDF (with `CONDELSE` for the default arc of a pin pair that has `COND` entries) and reads it back, and every path must come back within one SDF unit a stage. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
 
+## Rings
+
+A shuttle's ring oscillators come back as one row each: cell, stages, supply, temperature, frequency and supply current per stage. `dalint ring predict CSV --process tt` predicts every row four ways and writes `build/reports/rings.md` with `rings.csv` beside it.
+
+| prediction | how |
+|---|---|
+| shipped tables | the kit's file of the row's corner |
+| first-edge tables | our signed-off library |
+| periodic tables | our periodic library |
+| transistor ring | the ring simulated whole from the extracted netlists |
+
+The three table predictions share one method. Stage delay and slew come from the timing group whose `when` holds in the row's state, each output loaded by the next stage's pin capacitance for that edge plus the wire, with the slews iterated to a fixed point (50 rounds at most). The period is N (d_rise + d_fall). Energy per cycle is the internal energy of every group that holds in the ring's states, each switching output's C VDD^2 and the leakage over the period, and the current per stage is that energy over VDD and the period, divided by N. The corner is the characterised corner of the given process (one with a signed-off library in `build/lib/`) whose supply and temperature match the row.
+
+The period from our periodic tables must lie within 10 % of the transistor ring. The other predictions, the energies and the currents are reported and not gated. A ring repeats its edges, so the gate reads the periodic tables and never whichever prediction comes closest. The report splits each row's error into parts a designer can act on (table, interval between edges, pin capacitance, waveform shape and a remainder, with the history of the first-edge tables beside them), each measured by a simulation of its own (see `doc/rings.rst`). A row that is refused, matches no corner or more than one, or whose prediction, ring or split fails is listed with its reason, the other rows are still predicted, and the command exits 1.
+
+The CSV needs the columns `cell`, `stages`, `vdd_v`, `temp_c`, `frequency_hz` and `idd_per_stage_a`. `input_pin`, `output_pin`, `side_state` (such as `B=0 C=0 D_N=1`) and `wire_cap_per_stage_f` are optional. A cell with exactly one inverting arc and one state (`clkinv_8`) implies its arc, and any other row must name it. A row without a wire takes `--wire-cap`, and the report prints the value used. A row is refused when its stage count is not an odd integer of at least 3, its side state does not make the stage invert, it names a pin the cell does not have, or a value is not a finite positive number (the wire may be zero).
+
+`dalint ring simulate` fills such a CSV from transistor rings of the extracted netlists. CI simulates the 11-stage rings of the CI sample at `tt_025C_1v80`, with no wire and with 2 fF a stage, and predicts them. That CSV comes from ngspice and never from silicon.
+
 ## Commands
 
 | command | does |
@@ -65,6 +84,8 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 | `dalint report [CELL ...] [--corner C] [--build DIR] [--library FILE] [--shipped FILE]` | the findings of a written library against the shipped tables (default: every cell of the library in the build folder against the kit's file of the corner), as `dalint qa` writes them at its end |
 | `dalint check [--corner C] [--build DIR]` | the written library read back against what its run wrote, then the timing and energy gates again from its unseen record |
 | `dalint chain CELL --input PIN --output PIN [--state 'B=0 C=0'] [--stages N] [--wire-cap F] [--corner C] [--build DIR] [--library FILE] [--jobs N]` | one chain, simulated and timed with the library written in the build folder (or `--library`), with both path delays and the error |
+| `dalint ring simulate [CELL ...] [--corner C] [--stages N] [--wire-cap F[,F...]] [--out FILE] [--jobs N]` | transistor rings of each cell through its ring arc, one row a wire, into the ring CSV (default: the CI sample, 11 stages, 0 and 2 fF, `build/rings/CORNER/rings.csv`) |
+| `dalint ring predict CSV --process P [--wire-cap F] [--build DIR] [--jobs N]` | every row predicted from the shipped, first-edge and periodic tables and simulated as a transistor ring, with the gate and the error split, in `build/reports/rings.md` and `rings.csv` |
 | `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list; FILE is one corner's file of those `dalint qa --misses` writes, with its `# corner:` and `# cells:` lines |
 | `scripts/read_liberty.sh LIB ...` | OpenSTA and Yosys read each library without a warning |
 | `bench/ci_sample.py [--jobs N]` | the CI sample from an empty cache, with the run figures (a benchmark, not a test) |
