@@ -297,24 +297,30 @@ def table_job(setup, circuit, arc, input_edge):
         outcome.failed = f"step test did not hold after {STEP_TEST_HALVINGS} halvings"
         return outcome
 
-    reference_delay, reference_slew, _ = slowest_of(reference_delays, reference_slews)
-    gates = [gate_of(setup, index_1, index_2, delay, slew, draw, reference_delay, reference_slew, None)]
-    if arc.state_groups:
-        gates += [gate_of(setup, index_1, index_2, state_delay[k], state_slew[k], draw, reference_delays[k],
-                          reference_slews[k], state.when)
-                  for k, state in enumerate(arc.states)]
     outcome.table = table
-    outcome.gate = gates[0]
-    outcome.state_gates = gates[1:]
+    gate_table(setup, outcome, draw, reference_delays, reference_slews, "unseen")
+    return outcome
+
+
+def gate_table(setup, outcome: Outcome, draw, reference_delays, reference_slews, what: str) -> None:
+    """The default group's and every state group's gate at the unseen points; the worst miss fails the table."""
+    table, arc = outcome.table, outcome.table.arc
+    index_1, index_2 = table.index_1, table.index_2
+    reference_delay, reference_slew, _ = slowest_of(reference_delays, reference_slews)
+    gates = [gate_of(setup, index_1, index_2, table.delay, table.slew, draw, reference_delay, reference_slew, None)]
+    if arc.state_groups:
+        gates += [gate_of(setup, index_1, index_2, table.state_delay[k], table.state_slew[k], draw,
+                          reference_delays[k], reference_slews[k], state.when)
+                  for k, state in enumerate(arc.states)]
+    outcome.gate, outcome.state_gates = gates[0], gates[1:]
     missed = [gate for gate in gates if not gate.passed]
     if missed:
         gate = max(missed, key=lambda gate: gate.worst["ratio"])
         worst = gate.worst
-        outcome.failed = (f"unseen {worst['quantity']} error {worst['error_pct']:+.2f} % "
+        outcome.failed = (f"{what} {worst['quantity']} error {worst['error_pct']:+.2f} % "
                           f"({worst['error_ps']:+.2f} ps) at slew {worst['slew'] * 1e12:.1f} ps, "
                           f"load {worst['load'] * 1e15:.2f} fF"
                           + (f" in state {gate.when}" if gate.when else ""))
-    return outcome
 
 
 def gate_of(setup, index_1, index_2, delay, slew, draw, reference_delay, reference_slew, when):
@@ -555,19 +561,5 @@ def periodic_outcomes(setup, outcome: EnergyOutcome) -> list[Outcome]:
         draw = outcome.draws[input_edge]
         reference = np.array([[outcome.unseen[(s, x, y)]["timing"][input_edge] for x, y in draw]
                               for s in range(len(outcome.states))])
-        reference_delays, reference_slews = reference[:, :, 0], reference[:, :, 1]
-        reference_delay, reference_slew, _ = slowest_of(reference_delays, reference_slews)
-        gates = [gate_of(setup, index_1, index_2, delay, slew, draw, reference_delay, reference_slew, None)]
-        if arc.state_groups:
-            gates += [gate_of(setup, index_1, index_2, state_delay[k], state_slew[k], draw, reference_delays[k],
-                              reference_slews[k], state.when)
-                      for k, state in enumerate(arc.states)]
-        result.gate, result.state_gates = gates[0], gates[1:]
-        missed = [gate for gate in gates if not gate.passed]
-        if missed:
-            gate = max(missed, key=lambda gate: gate.worst["ratio"])
-            worst = gate.worst
-            result.failed = (f"periodic unseen {worst['quantity']} error {worst['error_pct']:+.2f} % "
-                             f"({worst['error_ps']:+.2f} ps) at slew {worst['slew'] * 1e12:.1f} ps, "
-                             f"load {worst['load'] * 1e15:.2f} fF" + (f" in state {gate.when}" if gate.when else ""))
+        gate_table(setup, result, draw, reference[:, :, 0], reference[:, :, 1], "periodic unseen")
     return tables
