@@ -10,6 +10,9 @@ SWAP_RATIO = 0.5
 # side state: a faster state's table must beat the default group's by this factor
 SIDE_STATE_RATIO = 0.5
 
+# history: our periodic table must beat our first-edge table by this factor
+HISTORY_RATIO = 0.5
+
 # device models: one sign, and the percent errors of the whole table within this many points of each other
 MODEL_SPREAD_PCT = 10.0
 
@@ -19,6 +22,7 @@ CONVENTION_TOLERANCE = 0.1
 AGREES = "agrees"
 SWAPPED = "rise and fall swapped"
 SIDE_STATE = "side state"
+HISTORY = "history"
 WHEN_MISMATCH = "when mismatch"
 DEVICE_MODELS = "device models"
 UNEXPLAINED = "unexplained"
@@ -28,7 +32,6 @@ NOT_RUN = {
     "parasitics": "needs the plain-netlist library, which is not built yet",
     "grid too coarse": "comes with the grid rules, which are not built yet",
     "last interval not linear": "comes with the grid rules, which are not built yet",
-    "history": "needs the periodic library, which is not built yet",
 }
 
 
@@ -64,6 +67,14 @@ def side_state(default_errors, state_errors: dict[str, np.ndarray], bound_pct: f
         return None
     name, score = best_match(state_errors)
     return name if score < SIDE_STATE_RATIO * default else None
+
+
+def history(first_edge_errors, periodic_errors, bound_pct: float) -> bool:
+    """The shipped table matches our repeated-edge table far better than our first-edge one."""
+    first_edge = rms(first_edge_errors)
+    if first_edge <= bound_pct:
+        return False
+    return rms(periodic_errors) < HISTORY_RATIO * first_edge
 
 
 def when_mismatch(shipped: float, own: str, measured: dict[str, float], agrees) -> str | None:

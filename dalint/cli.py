@@ -89,6 +89,8 @@ def command(argv: list[str] | None = None) -> int:
     report.add_argument("--build", type=Path, default=Path("build"))
     report.add_argument("--library", type=Path, help="default: the library written in the build folder")
     report.add_argument("--shipped", type=Path, help="default: the kit's Liberty file of the corner")
+    report.add_argument("--periodic", type=Path,
+                        help="our periodic library for the history rule (default: the one in the build folder)")
     report.add_argument("--limits", type=Path, default=Path("signoff/dalint.limits.toml"))
 
     corners = commands.add_parser("corners", help="sign off every corner of a run: its configuration and summary")
@@ -298,14 +300,22 @@ def findings_report(args) -> int:
             raise FindingsError(f"{library}: our library missing (run dalint qa first, or name one with --library)")
         written = read_written(library, corner)
         cells = args.cells or written.names
+        if args.periodic is not None and not args.periodic.is_file():
+            raise FindingsError(f"{args.periodic}: periodic library missing (named with --periodic)")
+        periodic = args.periodic or args.build / "periodic" / args.corner / f"dalint_periodic__{args.corner}.lib"
         folder = args.build / "reports" / args.corner
         made_by = f"`dalint report` at commit {commit()}"
-        found, checked = write_report(cells, corner, shipped, written, folder, limits, made_by)
+        found, checked = write_report(cells, corner, shipped, written, folder, limits, made_by, periodic)
     except (OSError,) + STOPS as error:
         print(f"dalint report: {error}", file=sys.stderr)
         return STOPPED
     compared = sum(row.compared for cell in found for row in cell.rows)
     print(f"dalint report: {compared} shipped entries of {len(found)} cells compared, in {folder / 'findings.md'}")
+    not_run = sum(len(cell.history_not_run) for cell in found)
+    if not_run:
+        print(f"dalint report: history rule not run on {not_run} timing group{'' if not_run == 1 else 's'} (the "
+              f"History section of "
+              f"{folder / 'findings.md'} says why)")
     failed = [row for row in checked if not row["passed"]]
     for row in failed:
         print(f"MISS {failure_text(row)}")

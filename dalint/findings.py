@@ -85,6 +85,7 @@ class Finding:
     note: str = ""
     raw_shipped: float | None = None
     ours_when: tuple[str, ...] = ()
+    periodic: float | None = None
 
     @property
     def compared(self) -> bool:
@@ -108,6 +109,17 @@ class CellFindings:
     cell: str
     rows: list[Finding] = field(default_factory=list)
     convention: list[dict] = field(default_factory=list)
+    history: list[dict] = field(default_factory=list)
+    history_not_run: list[str] = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class History:
+    """Our periodic cell for the history rule, or why the rule cannot run on the cell."""
+    cell: object | None = None
+    units: Units | None = None
+    source: str = ""
+    absent: str = "no periodic library was given"
 
 
 # index points
@@ -201,8 +213,9 @@ def when_key(when: str | None):
 
 class Compare:
     def __init__(self, shipped, ours, shipped_units: Units, our_units: Units, bounds: Bounds, source: str,
-                 templates: dict | None = None):
+                 templates: dict | None = None, history: History | None = None):
         self.shipped, self.ours = shipped, ours
+        self.history = history or History()
         self.templates = templates
         self.units, self.our_units = shipped_units, our_units
         self.bounds = bounds
@@ -234,7 +247,7 @@ class Compare:
 
     def table_rows(self, label: dict, kind: str, quantity: str, table, shipped: np.ndarray, measured: np.ndarray,
                    cause: str, states: dict[str, np.ndarray], ours_when: tuple[str, ...], note: str = "",
-                   raw: np.ndarray | None = None) -> None:
+                   raw: np.ndarray | None = None, periodic: np.ndarray | None = None) -> None:
         best = ""
         if states:
             best, _ = causes.best_match({when: percent(shipped, values) for when, values in states.items()})
@@ -253,7 +266,8 @@ class Compare:
                      index=self.index_of(table, position), shipped=shipped_value, measured=measured_value,
                      cause=reason, best_state=best,
                      best_value=float(states[best][position]) if best else None, note=note,
-                     raw_shipped=float((shipped if raw is None else raw)[position]), ours_when=ours_when)
+                     raw_shipped=float((shipped if raw is None else raw)[position]), ours_when=ours_when,
+                     periodic=None if periodic is None else float(periodic[position]))
 
     def missing(self, label: dict, kinds, quantity: str, note: str) -> None:
         for kind, table in kinds:
@@ -299,6 +313,11 @@ class Compare:
                                        where) * self.our_units.time
             by_state[kind] = {state.when: at_points(group.tables[kind], state.tables[kind], self.index_scales(),
                                                     where) * self.our_units.time for state in states}
+        periodic, absent = self.periodic_timing(pin, group, target, what)
+        note = f"history rule not run: {absent}" if absent else ""
+        if absent:
+            self.found.history_not_run.append(f"{pin} from {group.related_pin} {group.timing_sense or ''}"
+                                              f"{' when ' + target.when if target.when else ''}: {absent}")
 
         found = {}
         for rise, fall in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
@@ -313,8 +332,43 @@ class Compare:
                                           for when, values in by_state[kind].items()}, self.bounds.time_pct)
                 if side:
                     found[kind] = f"{causes.SIDE_STATE}: matches when {side}"
+            if periodic is not None:
+                first_edge = percent(shipped[kind], measured[kind])
+                repeated = percent(shipped[kind], periodic[kind])
+                fires = causes.history(first_edge, repeated, self.bounds.time_pct)
+                if kind not in found and fires:
+                    found[kind] = causes.HISTORY
+                self.found.history.append(dict(where=what, pin=pin, related_pin=group.related_pin,
+                                               sense=group.timing_sense or "", when=target.when or "", table=kind,
+                                               first_edge_rms=causes.rms(first_edge),
+                                               periodic_rms=causes.rms(repeated), fires=fires,
+                                               cause=found.get(kind, "")))
             self.table_rows(dict(label, table=kind), kind, "time", group.tables[kind], shipped[kind], measured[kind],
-                            found.get(kind, ""), by_state[kind], (target.when or "",))
+                            found.get(kind, ""), by_state[kind], (target.when or "",), note,
+                            periodic=None if periodic is None else periodic[kind])
+
+    def periodic_timing(self, pin: str, group, target, what: str) -> tuple[dict | None, str]:
+        """Our periodic tables of the compared group at the shipped points, or why the history rule cannot run."""
+        cell = self.history.cell
+        if cell is None:
+            return None, self.history.absent
+        when = f" with when {target.when}" if target.when else ""
+        if pin not in cell.pins:
+            return None, f"pin {pin} is not in the periodic library"
+        match = next((candidate for candidate in cell.pins[pin].timing
+                      if candidate.related_pin == target.related_pin and candidate.timing_sense == target.timing_sense
+                      and when_key(candidate.when) == when_key(target.when)), None)
+        if match is None:
+            return None, f"the periodic library has no such group{when}"
+        scales = ((self.units.time, self.history.units.time),
+                  (self.units.capacitance, self.history.units.capacitance))
+        values = {}
+        for kind in DELAY_TABLES:
+            where = f"{self.history.source}: cell {self.shipped.name}, {what}{when}: periodic {kind}"
+            if kind not in match.tables:
+                raise FindingsError(f"{where}: our periodic library has no such table")
+            values[kind] = at_points(group.tables[kind], match.tables[kind], scales, where) * self.history.units.time
+        return values, ""
 
     def our_timing(self, pin: str, related: str, sense: str):
         if self.ours is None or pin not in self.ours.pins:
@@ -517,10 +571,11 @@ def percent(shipped, measured):
 
 
 def cell_findings(shipped, ours, shipped_units: Units, our_units: Units, bounds: Bounds,
-                  source: str, templates: dict | None = None) -> CellFindings:
+                  source: str, templates: dict | None = None, history: History | None = None) -> CellFindings:
     """All rows of one cell; `ours` is None when the cell is left out of our library. The shipped tables'
-    axes are checked against `templates`, the header's, where it is given."""
-    compare = Compare(shipped, ours, shipped_units, our_units, bounds, source, templates)
+    axes are checked against `templates`, the header's, where it is given, and `history` holds our periodic
+    cell for the history rule."""
+    compare = Compare(shipped, ours, shipped_units, our_units, bounds, source, templates, history)
     compare.timing()
     compare.power()
     compare.leakage()

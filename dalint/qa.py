@@ -607,7 +607,7 @@ def findings(state: RunState) -> None:
     made_by = (f"`dalint qa {' '.join(name.removeprefix(CELL_PREFIX) for name in state.names)} "
                f"--corner {state.run.corner}` at commit {findings_commit()}")
     found, checked = write_report(state.names, state.corner, state.liberty, state.library, state.reports,
-                                  state.limits, made_by)
+                                  state.limits, made_by, state.periodic_path)
     state.run.check_failures += [Failure(f"check:second-source:{row['cell']}/{state.run.corner}", second_failure(row))
                                  for row in checked if not row["passed"]]
     compared = sum(row.compared for cell in found for row in cell.rows)

@@ -14,8 +14,9 @@ import numpy as np
 from . import causes
 from .checks import findings as second
 from .checks.findings import AGREEMENT, display
-from .findings import (CLASSES, UNITS, Bounds, CellFindings, Finding, FindingsError, Units, bias_words, cell_bias,
-                       cell_findings, class_errors, corner_bias, index_text, shown, template_axes, where_text)
+from .findings import (CLASSES, UNITS, Bounds, CellFindings, Finding, FindingsError, History, Units, bias_words,
+                       cell_bias, cell_findings, class_errors, corner_bias, index_text, shown, template_axes,
+                       where_text)
 from .kit import CELL_PREFIX
 
 # Fixed, symmetric percent bin edges; the two outer bins hold everything beyond 100 %.
@@ -53,7 +54,7 @@ def slug(kind: str) -> str:
 
 COLUMNS = ("cell", "pin", "related_pin", "timing_sense", "when", "table", "class", "i", "j", "index_1", "index_1_unit",
            "index_2", "index_2_unit", "shipped", "shipped_in_file", "measured", "unit", "error", "error_pct", "cause", "best_state",
-           "best_state_value", "note")
+           "best_state_value", "periodic", "note")
 
 
 def csv_text(rows: list[Finding]) -> str:
@@ -74,7 +75,7 @@ def csv_text(rows: list[Finding]) -> str:
                          row.kind, *position, *index, shown(row.shipped, row.quantity),
                          shown(row.raw_shipped, row.quantity), shown(row.measured, row.quantity), UNITS[row.quantity][0], shown(row.error, row.quantity),
                          "" if percent_error is None else f"{percent_error:.4g}", row.cause, row.best_state,
-                         shown(row.best_value, row.quantity), row.note])
+                         shown(row.best_value, row.quantity), shown(row.periodic, row.quantity), row.note])
     return out.getvalue()
 
 
@@ -84,7 +85,7 @@ def ordered(rows: list[Finding]) -> list[Finding]:
 
 
 def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindings], histograms: dict,
-             checked: list[dict], made_by: str = "") -> str:
+             checked: list[dict], made_by: str = "", periodic: str = "", periodic_absent: str = "") -> str:
     rows = [row for cell in found for row in cell.rows]
     compared = [row for row in rows if row.compared]
     lines = [f"<!-- {GENERATED} -->", f"# Findings at {corner}", ""]
@@ -126,6 +127,7 @@ def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindi
         else:
             lines.append(f"| {kind} | 0 | | |")
     lines.append("")
+    lines += history_lines(found, periodic, periodic_absent)
 
     lines += ["## Kit bias", "",
               "Each figure is the median of the signed error (kit less ours, as a percent of ours) over every "
@@ -187,6 +189,59 @@ def markdown(corner: str, shipped_path: str, library: str, found: list[CellFindi
             lines.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
     lines.append("")
     return "\n".join(lines)
+
+
+def history_lines(found: list[CellFindings], periodic: str, absent: str) -> list[str]:
+    lines = ["## History", ""]
+    if absent:
+        return lines + [f"The history rule was not run on any table: {absent}.", ""]
+    judged = [entry for cell in found for entry in cell.history]
+    given = [(cell, entry) for cell in found for entry in cell.history if entry["cause"] == causes.HISTORY]
+    lines += [f"Every shipped timing table was also compared with our periodic library ({periodic}), which holds "
+              f"the repeated edge of the toggle bench. A table gets the cause where its RMS percent error against "
+              f"the periodic table is below {causes.HISTORY_RATIO:g} of that against our first-edge table, and the "
+              f"latter exceeds the gate's percent. The cause was given to {len(given)} of the {len(judged)} tables "
+              f"judged.",
+              ""]
+    if given:
+        lines += ["| cell | where | table | RMS % against first edge | RMS % against periodic |", "|---|---|---|---|---|"]
+        for cell, entry in given:
+            where = f"{entry['pin']} from {entry['related_pin']} {entry['sense']}" + \
+                (f" when {entry['when']}" if entry["when"] else "")
+            lines.append(f"| {cell.cell.removeprefix(CELL_PREFIX)} | {where} | {entry['table']} | "
+                         f"{entry['first_edge_rms']:.3g} | {entry['periodic_rms']:.3g} |")
+        lines.append("")
+    missed = [(cell, text) for cell in found for text in cell.history_not_run]
+    if missed:
+        lines += ["The history rule was not run on these timing groups:", ""]
+        lines += [f"- `{cell.cell.removeprefix(CELL_PREFIX)}` {text}" for cell, text in missed]
+        lines.append("")
+    return lines
+
+
+def periodic_history(periodic, corner, names: list[str]) -> tuple[dict[str, History], str]:
+    """Our periodic cell of each name, read from the periodic library, or why the history rule cannot run.
+    A missing file or cell is reported as not run, and a garbled one stops the report as our library would."""
+    from .kit import full_name
+    from .liberty.library import read_written
+
+    if periodic is None:
+        absent = "no periodic library was given"
+        return {name: History(absent=absent) for name in names}, absent
+    periodic = Path(periodic)
+    if not periodic.is_file():
+        absent = f"the periodic library {periodic} is missing"
+        return {name: History(absent=absent) for name in names}, absent
+    library = read_written(periodic, corner)
+    units = Units.of(library.header)
+    written = set(library.names)
+    history = {}
+    for name in names:
+        if full_name(name) in written:
+            history[name] = History(library.cell(name), units, str(periodic))
+        else:
+            history[name] = History(absent="the cell is not in the periodic library")
+    return history, ""
 
 
 def cause_counts(rows: list[Finding]) -> dict[str, int]:
@@ -264,10 +319,10 @@ def commit() -> str:
 
 
 def write_report(cells: list[str], corner, shipped_path: Path, library, folder: Path,
-                 limits, made_by: str = "") -> tuple[list[CellFindings], list[dict]]:
+                 limits, made_by: str = "", periodic: Path | None = None) -> tuple[list[CellFindings], list[dict]]:
     """The findings of the cells against our library as read (a WrittenLibrary), and the second-source rows
     of their worst entries, which read the raw text of its file (a failed row is returned, not raised, so
-    that the report is still written)."""
+    that the report is still written). `periodic` is the path of our periodic library for the history rule."""
     from .kit import full_name
     from .liberty.header import read_header
     from .liberty.read import read_cell
@@ -281,19 +336,20 @@ def write_report(cells: list[str], corner, shipped_path: Path, library, folder: 
     bounds = Bounds(limits.arc_error_pct, limits.arc_error_ps * 1e-12, shipped_header.voltage)
     written = set(library.names)
     templates = template_axes(shipped_path)
+    history, absent = periodic_history(periodic, corner, cells)
     found = []
     for name in cells:
         shipped = read_cell(shipped_path, name)
         ours = library.cell(name) if full_name(name) in written else None
         found.append(cell_findings(shipped, ours, Units.of(shipped_header), Units.of(our_header), bounds,
-                                   str(shipped_path), templates))
+                                   str(shipped_path), templates, history[name]))
 
     rows = [row for cell in found for row in cell.rows]
     checked = second.second_source(rows, shipped_path, library.path, Units.of(shipped_header), Units.of(our_header))
     errors = class_errors(rows)
     histograms = {kind: histogram(errors[kind]) for kind in CLASSES}
     text = markdown(corner.name, portable(shipped_path, folder), portable(library.path, folder), found, histograms,
-                    checked, made_by)
+                    checked, made_by, "" if absent else portable(periodic, folder), absent)
 
     write_whole(folder / "findings.csv", csv_text(rows))
     write_whole(folder / "bias.json", bias_record(found))

@@ -79,6 +79,44 @@ def test_side_state_not_without_states():
     assert causes.side_state(flat(40.0), {}, BOUND) is None
 
 
+# history
+
+def test_history_fires_where_the_periodic_table_matches_far_better():
+    assert causes.history(flat(12.0), flat(0.5), BOUND)
+    assert causes.history(flat(-12.0), flat(-0.5), BOUND)
+
+
+def test_history_in_both_orders():
+    near, far = flat(2.0), flat(12.0)
+    assert causes.history(far, near, BOUND)
+    assert not causes.history(near, far, BOUND)
+    assert not causes.history(flat(12.0), flat(30.0), BOUND)
+
+
+def test_history_ratio_just_inside_and_past():
+    first_edge = 10.0
+    assert causes.history(flat(first_edge), flat(causes.HISTORY_RATIO * first_edge * 0.999), BOUND)
+    assert not causes.history(flat(first_edge), flat(causes.HISTORY_RATIO * first_edge * 1.001), BOUND)
+
+
+def test_history_not_when_the_first_edge_agrees():
+    assert not causes.history(flat(BOUND), flat(0.0), BOUND)
+    assert causes.history(flat(BOUND * 1.001), flat(0.0), BOUND)
+
+
+def test_history_weighs_the_whole_table_by_rms():
+    # a periodic table that matches at most points but misses badly at one is no match
+    periodic = flat(0.0)
+    periodic[2, 2] = 40.0
+    assert not causes.history(flat(12.0), periodic, BOUND)
+
+
+def test_history_refuses_a_broken_table():
+    assert not causes.history(flat(12.0), np.array([0.0, float("nan")]), BOUND)
+    assert not causes.history(flat(12.0), np.array([0.0, float("inf")]), BOUND)
+    assert not causes.history(np.array([12.0, float("nan")]), flat(0.0), BOUND)
+
+
 # when mismatch
 
 def agree(shipped, measured):

@@ -8,9 +8,10 @@ import numpy as np
 import pytest
 
 from dalint import causes, findings
-from dalint.findings import (CLASSES, INDEX_TOLERANCE, Bounds, FindingsError, Units, cell_findings, class_errors,
-                             match_index, when_key)
-from dalint.report import HISTOGRAM_EDGES, ROWS_PER_CELL, histogram, slug, write_report
+from dalint.findings import (CLASSES, INDEX_TOLERANCE, Bounds, FindingsError, History, Units, cell_findings,
+                             class_errors, match_index, when_key)
+from dalint.liberty.read import DELAY_TABLES
+from dalint.report import HISTOGRAM_EDGES, ROWS_PER_CELL, histogram, history_lines, slug, write_report
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.library import read_written
@@ -106,7 +107,25 @@ def with_our_slope(cell, case):
     return cell
 
 
-def planted(ours, kit, case):
+def periodic_of(ours, case):
+    """Our cell standing in for its periodic library: every timing table times periodic_factor, and the named
+    tables of the compared group taken from our group of when periodic_state."""
+    cell = copy.deepcopy(ours)
+    for pin in cell.pins.values():
+        for group in pin.timing:
+            for table in group.tables.values():
+                table.values = table.values * case.get("periodic_factor", 1.0)
+    if "periodic_state" in case:
+        target = timing_group(cell, case)
+        source = next(candidate for candidate in ours.pins[case["pin"]].timing
+                      if candidate.related_pin == case["related_pin"] and candidate.timing_sense == case["sense"]
+                      and candidate.when == case["periodic_state"])
+        for name in case["tables"]:
+            target.tables[name] = copy.deepcopy(source.tables[name])
+    return cell
+
+
+def planted(ours, kit, case, periodic=None):
     shipped = kit_like(ours, kit)
     pattern = case["pattern"]
     if pattern == "leakage":
@@ -141,6 +160,11 @@ def planted(ours, kit, case):
                       and candidate.when == case["when"])
         for name in tables:
             group.tables[name] = on_index(group.tables[name], [source.tables[name]])
+    elif pattern == "history":
+        source = timing_group(periodic, case)
+        for name in tables:
+            group.tables[name] = on_index(group.tables[name], [source.tables[name]])
+            group.tables[name].values = group.tables[name].values * case["factor"]
     else:
         raise AssertionError(f"unknown pattern {pattern}")
     return shipped
@@ -156,7 +180,10 @@ def rows_of(found, case):
 @pytest.mark.parametrize("case", planted_cases())
 def test_planted_cause(sample_cells, kit_cells, units, bounds, case):
     ours = with_our_slope(sample_cells[case["cell"]], case)
-    found = cell_findings(planted(ours, kit_cells[case["cell"]], case), ours, units, units, bounds, "planted")
+    periodic = periodic_of(ours, case)
+    found = cell_findings(planted(ours, kit_cells[case["cell"]], case, periodic), ours, units, units, bounds,
+                          "planted", history=History(periodic, units, "periodic.lib"))
+    assert not found.history_not_run
 
     if case["pattern"] == "convention":
         entry = next(entry for entry in found.convention if entry["group"].endswith(f"related_pin {case['related_pin']}"))
@@ -373,3 +400,159 @@ def test_our_group_on_other_axes_is_listed_not_a_stop(sample_cells, kit_cells, u
     energy = [row for row in found.rows if row.table in ("rise_power", "fall_power") and row.pin == "Y"]
     assert len(energy) == 2 and not any(row.compared for row in energy)
     assert all("other axes" in row.note for row in energy)
+
+
+# history
+
+def history_case(name):
+    return next(param.values[0] for param in planted_cases() if param.id == name)
+
+
+def test_history_rows_keep_our_periodic_value(sample_cells, kit_cells, units, bounds):
+    case = history_case("clkinv_8 cell_rise from a periodic table 10 % faster")
+    ours = sample_cells["clkinv_8"]
+    periodic = periodic_of(ours, case)
+    found = cell_findings(planted(ours, kit_cells["clkinv_8"], case, periodic), ours, units, units, bounds,
+                          "planted", history=History(periodic, units, "periodic.lib"))
+    rows = rows_of(found, case)
+    assert len(rows) == 49
+    assert all(row.periodic == pytest.approx(0.9 * row.measured, rel=1e-12) for row in rows)
+    assert all(row.shipped == pytest.approx(row.periodic, rel=1e-12) and not row.note for row in rows)
+    judged = [entry for entry in found.history if entry["table"] == "cell_rise"]
+    assert len(judged) == 1 and judged[0]["fires"] and judged[0]["periodic_rms"] < 1e-9
+    assert judged[0]["first_edge_rms"] == pytest.approx(10.0)
+    assert len(found.history) == len(DELAY_TABLES)
+
+    text = "\n".join(history_lines([found], "periodic.lib", ""))
+    assert "The cause was given to 1 of the 4 tables judged." in text
+    assert "| clkinv_8 | Y from A negative_unate | cell_rise | 10 | 0 |" in text
+
+
+def test_without_a_periodic_cell_the_history_rule_is_not_run(sample_cells, kit_cells, units, bounds):
+    case = history_case("clkinv_8 cell_rise from a periodic table 10 % faster")
+    ours = sample_cells["clkinv_8"]
+    shipped = planted(ours, kit_cells["clkinv_8"], case, periodic_of(ours, case))
+    found = cell_findings(shipped, ours, units, units, bounds, "planted")
+    timing = [row for row in found.rows if row.kind in CLASSES[:4]]
+    assert len(timing) == 4 * 49 and all(row.compared for row in timing)
+    assert not any(row.cause == causes.HISTORY for row in timing)
+    assert all(row.note == "history rule not run: no periodic library was given" and row.periodic is None
+               for row in timing)
+    assert found.history_not_run == ["Y from A negative_unate: no periodic library was given"]
+    assert not found.history
+
+    text = "\n".join(history_lines([found], "", "the periodic library build/x.lib is missing"))
+    assert "The history rule was not run on any table: the periodic library build/x.lib is missing." in text
+
+
+def test_a_group_missing_from_the_periodic_cell_is_listed_as_not_run(sample_cells, kit_cells, units, bounds):
+    ours = sample_cells["xnor3_1"]
+    periodic = copy.deepcopy(ours)
+    periodic.pins["X"].timing = [group for group in periodic.pins["X"].timing
+                                 if not (group.related_pin == "B" and group.timing_sense == "positive_unate"
+                                         and not group.when)]
+    found = cell_findings(kit_like(ours, kit_cells["xnor3_1"]), ours, units, units, bounds, "sample",
+                          history=History(periodic, units, "periodic.lib"))
+    assert len(found.history_not_run) == 1
+    assert found.history_not_run[0].startswith("X from B positive_unate: the periodic library has no such group")
+    noted = {(row.related_pin, row.sense) for row in found.rows if row.note.startswith("history rule not run")}
+    assert noted == {("B", "positive_unate")}
+    assert len(found.history) == 4 * (6 - 1)
+
+
+def test_a_periodic_table_off_the_shipped_index_stops(sample_cells, kit_cells, units, bounds):
+    ours = sample_cells["clkinv_8"]
+    periodic = copy.deepcopy(ours)
+    table = periodic.pins["Y"].timing[0].tables["cell_fall"]
+    table.index_2 = table.index_2.copy()
+    table.index_2[2] *= 1.01
+    with pytest.raises(FindingsError) as error:
+        cell_findings(kit_like(ours, kit_cells["clkinv_8"]), ours, units, units, bounds, "kit.lib",
+                      history=History(periodic, units, "periodic.lib"))
+    message = str(error.value)
+    for words in ("periodic.lib", "sky130_fd_sc_hd__clkinv_8", "pin Y", "periodic cell_fall", "index_2"):
+        assert words in message
+
+
+def test_a_periodic_group_without_a_table_stops(sample_cells, kit_cells, units, bounds):
+    ours = sample_cells["clkinv_8"]
+    periodic = copy.deepcopy(ours)
+    del periodic.pins["Y"].timing[0].tables["rise_transition"]
+    with pytest.raises(FindingsError, match="periodic.lib: cell sky130_fd_sc_hd__clkinv_8, .*periodic "
+                                            "rise_transition: our periodic library has no such table"):
+        cell_findings(kit_like(ours, kit_cells["clkinv_8"]), ours, units, units, bounds, "kit.lib",
+                      history=History(periodic, units, "periodic.lib"))
+
+
+# the periodic library of a report, as files
+
+def periodic_cases():
+    with open(TESTS / "cases" / "findings" / "periodic.toml", "rb") as handle:
+        return [pytest.param(case, id=case["name"]) for case in tomllib.load(handle)["case"]]
+
+
+def edited_sample(tmp_path, case) -> Path:
+    import re
+
+    text = SAMPLE.read_text()
+    for edit in case.get("edit", []):
+        text, count = re.subn(edit["pattern"], edit["replace"], text, count=1)
+        assert count == 1, edit["pattern"]
+    path = tmp_path / "dalint_periodic__tt_025C_1v80.lib"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("case", periodic_cases())
+def test_periodic_library_of_a_report(tmp_path, capsys, case):
+    from dalint.cli import main
+
+    build = tmp_path / "build"
+    folder = build / "reports" / TT.name
+    argv = ["report", "clkinv_8", "xnor3_1", "--build", str(build), "--library", str(SAMPLE),
+            "--limits", str(ROOT / "signoff" / "dalint.limits.toml")]
+    if case.get("file") == "named":
+        path = tmp_path / "nowhere.lib"
+        argv += ["--periodic", str(path)]
+    elif case.get("file") != "none":
+        path = edited_sample(tmp_path, case)
+        argv += ["--periodic", str(path)]
+    code = main(argv)
+    captured = capsys.readouterr()
+
+    if "says" in case:
+        assert code == 2
+        lines = captured.err.splitlines()
+        assert len(lines) == 1
+        for words in case["says"] + [str(path)]:
+            assert words in lines[0]
+        assert not (folder / "findings.md").exists()
+        return
+
+    assert code == 0, captured.err
+    text = (folder / "findings.md").read_text().split("## History")[1].split("## ")[0]
+    for words in case["not_run"]:
+        assert words in text
+    assert "history rule not run on" in captured.out
+    with open(folder / "findings.csv") as handle:
+        rows = [row for row in csv.DictReader(handle) if row["error_pct"] and row["class"] in CLASSES[:4]]
+    noted = [row for row in rows if row["note"].startswith("history rule not run")]
+    assert noted and all(not row["periodic"] for row in noted)
+    assert all(row["periodic"] for row in rows if row not in noted)
+
+
+def test_the_committed_sample_as_its_own_periodic_library(tmp_path, capsys):
+    from dalint.cli import main
+
+    build = tmp_path / "build"
+    argv = ["report", "clkinv_8", "xnor3_1", "--build", str(build), "--library", str(SAMPLE),
+            "--periodic", str(SAMPLE), "--limits", str(ROOT / "signoff" / "dalint.limits.toml")]
+    assert main(argv) == 0
+    assert "history rule not run" not in capsys.readouterr().out
+    folder = build / "reports" / TT.name
+    text = (folder / "findings.md").read_text().split("## History")[1].split("## ")[0]
+    assert "The cause was given to 0 of the 28 tables judged." in text
+    with open(folder / "findings.csv") as handle:
+        rows = [row for row in csv.DictReader(handle) if row["error_pct"] and row["class"] in CLASSES[:4]]
+    assert len(rows) == 4 * (49 + 6 * 49)
+    assert all(row["periodic"] == row["measured"] and not row["note"] for row in rows)

@@ -9,6 +9,11 @@
 #   state      take the table from our group of that `when`
 #   convention add C_L VDD^2 / 2 times factor to rise_power and take it off fall_power
 #   leakage    give vector `when` the measured leakage of vector `source`, times factor
+#   history    take a table from our periodic group, times factor
+#
+# Every case also has a periodic cell for the history rule: our own cell with every timing table times
+# periodic_factor (1 where not given), and with the named tables of the compared group taken from our group of
+# when periodic_state where that is given.
 #
 # A case with our_slope first adds C_L VDD^2 / 2 times our_slope to both energy tables of our own cell, so that
 # our energies climb with the load and the fit sees the difference of the two files, not the shipped table alone.
@@ -176,3 +181,93 @@ sense = "negative_unate"
 tables = ["cell_rise"]
 cause = "device models"
 fires = false
+
+[[case]]
+name = "clkinv_8 cell_rise from a periodic table 10 % faster"
+cell = "clkinv_8"
+pattern = "history"
+factor = 1.0
+periodic_factor = 0.9
+pin = "Y"
+related_pin = "A"
+sense = "negative_unate"
+tables = ["cell_rise"]
+cause = "history"
+fires = true
+
+[[case]]
+name = "clkinv_8 slews 2 % off a periodic table 10 % faster"
+cell = "clkinv_8"
+pattern = "history"
+factor = 1.02
+periodic_factor = 0.9
+pin = "Y"
+related_pin = "A"
+sense = "negative_unate"
+tables = ["rise_transition", "fall_transition"]
+cause = "history"
+fires = true
+
+[[case]]
+name = "clkinv_8 cell_fall from a periodic table 4 % faster agrees"
+cell = "clkinv_8"
+pattern = "history"
+factor = 1.0
+periodic_factor = 0.96
+pin = "Y"
+related_pin = "A"
+sense = "negative_unate"
+tables = ["cell_fall"]
+cause = "history"
+fires = false
+
+[[case]]
+name = "clkinv_8 cell_rise 10 % fast with a periodic table as ours is no history"
+cell = "clkinv_8"
+pattern = "scale"
+factor = 0.9
+pin = "Y"
+related_pin = "A"
+sense = "negative_unate"
+tables = ["cell_rise"]
+cause = "history"
+fires = false
+
+[[case]]
+name = "clkinv_8 cell_rise 10 % fast with a periodic table 5 % faster is no history"
+cell = "clkinv_8"
+pattern = "scale"
+factor = 0.9
+periodic_factor = 0.95
+pin = "Y"
+related_pin = "A"
+sense = "negative_unate"
+tables = ["cell_rise"]
+cause = "history"
+fires = false
+
+[[case]]
+name = "xnor3_1 C cell_rise from a periodic table 15 % faster"
+cell = "xnor3_1"
+pattern = "history"
+factor = 1.0
+periodic_factor = 0.85
+pin = "X"
+related_pin = "C"
+sense = "negative_unate"
+tables = ["cell_rise"]
+cause = "history"
+fires = true
+
+[[case]]
+name = "xnor3_1 B cell_fall from the faster state, which is also the periodic table, is side state"
+cell = "xnor3_1"
+pattern = "state"
+when = "!A&C"
+periodic_state = "!A&C"
+pin = "X"
+related_pin = "B"
+sense = "positive_unate"
+tables = ["cell_fall"]
+cause = "side state: matches when !A&C"
+fires = true
