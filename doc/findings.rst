@@ -63,6 +63,9 @@ Each rule is a function in ``dalint/causes.py``. A row gets the first cause that
    * - side state
      - The RMS percent error of the table against one of our states is below half of that against our default group, which exceeds the gate's percent. The state is named. Timing only.
      - ``SIDE_STATE_RATIO`` = 0.5
+   * - history
+     - The RMS percent error of the table against our periodic table of the same group is below half of that against our first-edge table, which exceeds the gate's percent. Timing only. It comes after side state because the kit's bench, like ours, times a first edge, so a faster state of that bench is the nearer explanation.
+     - ``HISTORY_RATIO`` = 0.5
    * - ``when`` mismatch
      - A shipped leakage value that does not agree with its own vector agrees with another vector's, and the nearest such vector is named.
      - the agreement bound below
@@ -76,11 +79,24 @@ Each rule is a function in ``dalint/causes.py``. A row gets the first cause that
      - No rule fired.
      -
 
+The three ratios are equal, so every rule that matches a whole table against another of ours asks for the same margin.
+
 The leakage check's absolute floor of 5 pA times VDD is not used here, because it would pass every leakage value of these cells (0.1 to 40 pW).
 
 Three causes of the plan are not run yet, and the report names them: parasitics needs the plain-netlist library (``spec:plain-netlists``), and grid too coarse and last interval not linear come with the grid rules (``spec:grid-rules``). A ``when`` mismatch among vectors whose leakage lies within a few percent of each other (``xnor3_1`` at 25 C, 11.9 to 19.3 pW over eight vectors in the committed CI-sample library) can fire by chance, since one of them often lies within 5 % of a wrong value.
 
 Each rule has planted cases in ``tests/cases/findings/planted.toml``: a shipped cell made from one of ours in the committed CI-sample library with the pattern applied, on which the rule must fire, and one on which it must not. ``tests/test_causes.py`` holds each constant just inside and just past, and every pick of a best match with unequal values in both orders.
+
+History
+-------
+
+The history rule reads our periodic library of the corner, ``build/periodic/CORNER/dalint_periodic__CORNER.lib``, which holds the repeated edge of the toggle bench in the same groups as the signed-off library (see the README). ``dalint report`` takes another with ``--periodic``. Each shipped timing table is compared with the periodic group of the same ``related_pin``, ``timing_sense`` and ``when`` as the group of ours it is compared with, at the same index points, and ``findings.csv`` gives our periodic value of every such row in its ``periodic`` column. ``findings.md`` lists the tables that get the cause, with both RMS errors.
+
+Where the periodic library is missing, or lacks the cell or the group, the history rule is not run on that group. The History section of ``findings.md`` then says so per group (or once, for a missing file), each row of the group says so in its ``note``, and ``dalint report`` prints the count. A periodic file that is garbled, of another corner, or off the shipped index stops the report like our own library would, and so does a file named with ``--periodic`` that does not exist.
+
+Its planted cases give every timing table of our own cell a factor, 0.9 for instance, to stand in for the periodic library, and ``tests/cases/findings/periodic.toml`` holds the missing, partial and garbled periodic files.
+
+In the CI sample (``dalint qa clkinv_8 xnor3_1 nor4b_4 --jobs 2`` at commit 709b6c2, its points taken from the simulation cache) no shipped table gets the cause. All 44 timing tables were judged. The periodic tables come closest on the ``nor4b_4`` rise transitions through A and B (9.2 against 9.9 % and 9.1 against 9.7 % RMS), far from half. The ``nor4b_4`` rise delays lean the other way. The kit's table through A lies 7.8 % RMS from our first edge and 18.6 % from our repeated edge, so it agrees with a first edge and not with a repeated one.
 
 Kit bias
 --------
@@ -170,10 +186,12 @@ Report
      - shipped less ours, and as a percent of ours
    * - ``cause``, ``best_state``, ``best_state_value``
      - the probable cause, and the state whose table matches the shipped one best with its value here
+   * - ``periodic``
+     - our periodic value at the point (timing rows that the history rule judged)
    * - ``note``
-     - why an entry was not compared, or that it was moved to our convention
+     - why an entry was not compared, that it was moved to our convention, or that the history rule was not run on it
 
-An entry that could not be compared, such as an arc or cell left out of our library, keeps its row with the reason in ``note`` and no error. ``findings.md`` gives the convention per cell, the counts per cause and per arc class, the kit bias per cell, the histogram counts, the ten largest rows of each cell by percent (cells with the worst row first), and the entries not compared.
+An entry that could not be compared, such as an arc or cell left out of our library, keeps its row with the reason in ``note`` and no error. ``findings.md`` gives the convention per cell, the counts per cause and per arc class, the history rule's tables and the groups it did not run on, the kit bias per cell, the histogram counts, the ten largest rows of each cell by percent (cells with the worst row first), and the entries not compared.
 
 The histograms bin the percent error of every compared row of a class between fixed edges at 0, 1, 2, 5, 10, 20, 50 and 100 % on either side, with one bin below -100 % and one at 100 % and above, so every row falls in exactly one bin. The count of each histogram equals the rows of its class (``tests/test_findings.py``).
 

@@ -42,3 +42,8 @@ says = ["cell sky130_fd_sc_hd__clkinv_8", "pin Y", "periodic cell_fall", "index_
 name = "periodic header garbled"
 edit = [{ pattern = 'time_unit : "1ns";', replace = 'time_unit : "1 nano";' }]
 says = ["time_unit"]
+
+[[case]]
+name = "periodic library of another corner"
+edit = [{ pattern = 'library \("dalint__tt_025C_1v80"\)', replace = 'library ("dalint__ss_n40C_1v28")' }]
+says = ["dalint__ss_n40C_1v28", "corner tt_025C_1v80 was asked for"]

@@ -46,7 +46,7 @@ Tables start on the kit's index. The centres of the diagonal cells and of every 
 
 Energy comes from the toggle bench, in which one input rises, falls, rises and falls in one side state and the second pair is written, so that every written edge follows the opposite edge of the same pin (see `doc/power.rst`). Output internal energy is the supply energy of `VPWR` and `VPB` less the charge the supply put on rising loads, the input pin's own groups that hold and the leakage over the window. It is written as one `internal_power` group per sensitizing state on the grid of the timing table of the same edge. Hidden energy is written per holding state on the input pin, by slew alone. Every energy table is gated at four unseen points within 5 % or 0.5 fJ, runs the same step test (0.5 % or 0.05 fJ), and is gated again from the written file. The load slope of each cell's first output rise table must stay below half of VDD^2, which a table that kept C_L VDD^2 cannot. A cell whose power misses is left out of the library.
 
-The same toggle runs also time their second pair of edges, which gives a second set of timing tables, the periodic ones. A table of the signed-off library holds the first edge after a settled state, as the kit's tables and signoff's bench do, while a ring oscillator repeats its edges. In a stacked cell the two differ: the `nor4b_4` output rise through A is 9.5 % faster on a repeated edge at the median table point and 16 % faster at 10 ps and 0.5 fF, because the inner nodes of the PMOS stack are still charged from the edge before (`dalint qa clkinv_8 xnor3_1 nor4b_4` at commit 1d29784). The periodic tables are written on the grid of the first-edge table of the same edge, with the same groups and `when` strings, to `build/periodic/CORNER/dalint_periodic__CORNER.lib`. Pin capacitance, energy and leakage are those of the signed-off library. The crossings of the second pair are taken from a cubic through the nearest samples, because the toggle step is set by the slowest edge of the pin. Every periodic table is gated at the energy tables' four unseen points within 5 % or 2 ps, passes the step test of the toggle runs and is gated again from the written file. An arc that misses is left out of the periodic library and listed under `periodic:CELL/CORNER/OUTPUT/PIN/SENSE`. The difference between the two tables at each point is the arc's history, given per table in `qa.json`.
+The same toggle runs also time their second pair of edges, which gives a second set of timing tables, the periodic ones. A table of the signed-off library holds the first edge after a settled state, as the kit's tables and signoff's bench do, while a ring oscillator repeats its edges. In a stacked cell the two differ: the `nor4b_4` output rise through A is 9.5 % faster on a repeated edge at the median table point and 16 % faster at 10 ps and 0.5 fF, because the inner nodes of the PMOS stack are still charged from the edge before (`dalint qa clkinv_8 xnor3_1 nor4b_4` at commit 1d29784). The periodic tables are written on the grid of the first-edge table of the same edge, with the same groups and `when` strings, to `build/periodic/CORNER/dalint_periodic__CORNER.lib`. Pin capacitance, energy and leakage are those of the signed-off library. The crossings of the second pair are taken from a cubic through the nearest samples, because the toggle step is set by the slowest edge of the pin. Every periodic table is gated at the energy tables' four unseen points within 5 % or 2 ps, passes the step test of the toggle runs and is gated again from the written file. An arc that misses is left out of the periodic library and listed under `periodic:CELL/CORNER/OUTPUT/PIN/SENSE`. The difference between the two tables at each point is the arc's history, given per table in `qa.json`. The findings give a shipped table the cause `history` where it matches the periodic table far better than the first-edge one (`doc/findings.rst`).
 
 The periodic library is never signed off. signoff's arcs check drives a first edge from a settled state, so it would fail the periodic `nor4b_4` tables by the history alone. The signoff configurations therefore name the signed-off file itself, and the periodic library lies outside `build/lib/`. OpenSTA and Yosys must read it without a warning, as they must read the signed-off one.
 
@@ -62,7 +62,7 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 |---|---|
 | `dalint qa [CELL ...] [--corner C[,C...]\|all] [--jobs N] [--misses FOLDER] [--cached-only] [--no-chains]` | all stages for a cell list at each corner (default: a2bb2oi_1 mux2i_2 fa_1 xnor3_1 nor4b_4 clkinv_8 at tt_025C_1v80); `--corner` may be given again, and `all` is the 16 kit corners; `--misses` writes `FOLDER/CORNER` for each corner; `--cached-only` stops at the first point not in the cache, as the planted faults run |
 | `dalint corners config [CELL ...] [--corner ...] [--every-library]` and `dalint corners report [--corner ...]` | the signoff configuration of a run over several corners, and `build/reports/corners.md` once signoff has judged it (`make corners` runs both) |
-| `dalint report [CELL ...] [--corner C] [--build DIR] [--library FILE] [--shipped FILE]` | the findings of a written library against the shipped tables (default: every cell of the library in the build folder against the kit's file of the corner), as `dalint qa` writes them at its end |
+| `dalint report [CELL ...] [--corner C] [--build DIR] [--library FILE] [--shipped FILE] [--periodic FILE]` | the findings of a written library against the shipped tables (default: every cell of the library in the build folder against the kit's file of the corner, with the build folder's periodic library for the history rule), as `dalint qa` writes them at its end |
 | `dalint check [--corner C] [--build DIR]` | the written library read back against what its run wrote, then the timing and energy gates again from its unseen record |
 | `dalint chain CELL --input PIN --output PIN [--state 'B=0 C=0'] [--stages N] [--wire-cap F] [--corner C] [--build DIR] [--library FILE] [--jobs N]` | one chain, simulated and timed with the library written in the build folder (or `--library`), with both path delays and the error |
 | `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list; FILE is one corner's file of those `dalint qa --misses` writes, with its `# corner:` and `# cells:` lines |
