@@ -90,7 +90,7 @@ Each rule has planted cases in ``tests/cases/findings/planted.toml``: a shipped 
 History
 -------
 
-The history rule reads our periodic library of the corner, ``build/periodic/CORNER/dalint_periodic__CORNER.lib``, which holds the repeated edge of the toggle bench in the same groups as the signed-off library (see the README). ``dalint report`` takes another with ``--periodic``. Each shipped timing table is compared with the periodic group of the same ``related_pin``, ``timing_sense`` and ``when`` as the group of ours it is compared with, at the same index points, and ``findings.csv`` gives our periodic value of every such row in its ``periodic`` column. ``findings.md`` lists the tables that get the cause, with both RMS errors.
+The history rule reads our periodic library of the corner, ``build/periodic/CORNER/dalint_periodic__CORNER.lib``, which holds the repeated edge of the toggle bench in the same groups as the signed-off library (see the README). ``dalint report`` takes another with ``--periodic``. Its default is the build folder's file even when ``--library`` names another library, so a report on a library from elsewhere should name that run's periodic library too. Each shipped timing table is compared with the periodic group of the same ``related_pin``, ``timing_sense`` and ``when`` as the group of ours it is compared with, at the same index points, and ``findings.csv`` gives our periodic value of every such row in its ``periodic`` column. ``findings.md`` lists the tables that get the cause, with both RMS errors.
 
 Where the periodic library is missing, or lacks the cell or the group, the history rule is not run on that group. The History section of ``findings.md`` then says so per group (or once, for a missing file), each row of the group says so in its ``note``, and ``dalint report`` prints the count. A periodic file that is garbled, of another corner, or off the shipped index stops the report like our own library would, and so does a file named with ``--periodic`` that does not exist.
 
