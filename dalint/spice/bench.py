@@ -62,6 +62,21 @@ class Probe:
 
 
 @dataclass(frozen=True)
+class Train:
+    """The first `count` crossings of `node` at `fraction` of the supply in `direction`, each with the
+    running charge of the point's charged sources at that time."""
+
+    node: str
+    direction: str
+    fraction: float
+    count: int
+
+    @property
+    def key(self) -> str:
+        return f"{self.node}:{self.direction}:{self.fraction:.6f}:{self.count}"
+
+
+@dataclass(frozen=True)
 class Circuit:
     """What a session loads once: models, netlists, instances, source and load names."""
 
@@ -99,6 +114,7 @@ class Point:
     marks: tuple[float, ...] = ()
     mark_targets: tuple[tuple[float, ...], ...] = ()
     waves: tuple[tuple[str, tuple[float, ...]], ...] = ()
+    trains: tuple[Train, ...] = ()
 
     def with_window(self, stop: float, step: float) -> "Point":
         return replace(self, stop=stop, step=step)
@@ -172,9 +188,26 @@ def _pwl_lines(values: tuple[float, ...], pairs: int = 4) -> list[str]:
     return ["  ".join(texts[k:k + pairs]) for k in range(0, len(texts), pairs)]
 
 
+def _train_lines(point: Point) -> list[str]:
+    lines = []
+    for index, train in enumerate(point.trains):
+        level = number(train.fraction * point.circuit.vdd)
+        for k in range(1, train.count + 1):
+            name = f"t{index}_{k}"
+            lines.append(f"meas tran {name} when v({train.node})={level} {train.direction}={k}")
+            for source in point.charges:
+                lines.append(f"meas tran {name}_q_{source.lower()} integ i({source}) from=0 to=$&{name}")
+    return lines
+
+
 def _analysis(point: Point) -> str:
     if point.analysis == "tran":
-        return f".tran {number(point.step)} {number(point.stop)} 0 {number(point.step)}"
+        tran = f"tran {number(point.step)} {number(point.stop)} 0 {number(point.step)}"
+        if not point.trains:
+            return f".{tran}"
+        # A .meas line takes no measured time as a bound, so the charge at each crossing is measured
+        # in a control block, which can.
+        return "\n".join([".control", tran, *_train_lines(point), ".endc"])
     if point.analysis == "op":
         currents = " ".join(f"i({name})" for name in point.currents)
         return f".control\nop\nprint {currents}\n.endc"

@@ -84,7 +84,8 @@ def result_fault(result, point: Point | None) -> str | None:
             return f"holds {name} = {shown(result[name])}, not a number"
     fault = (table_fault(result, "crossings", [probe.key for probe in point.probes] if point else (), absent=True)
              or table_fault(result, "charges", point.charges if point else ())
-             or table_fault(result, "finals", point.finals if point else ()))
+             or table_fault(result, "finals", point.finals if point else ())
+             or (train_fault(result, point) if point and point.trains else None))
     if fault or not (point and point.marks):
         return fault
 
@@ -94,6 +95,24 @@ def result_fault(result, point: Point | None) -> str | None:
         return "holds no marked values"
     return (table_fault(marked, "charges", point.charges, length=len(point.marks))
             or table_fault(marked, "levels", point.finals, length=len(point.marks)))
+
+
+def train_fault(result: dict, point: Point) -> str | None:
+    """A crossing train may hold fewer crossings than it asked for, and one charge a crossing."""
+    trains = result.get("trains")
+    if not isinstance(trains, dict):
+        return "holds no trains table"
+    for train in point.trains:
+        record = trains.get(train.key)
+        if not isinstance(record, dict):
+            return f"holds no train {train.key}"
+        times = record.get("times")
+        if not (isinstance(times, list) and len(times) <= train.count and all(map(is_number, times))):
+            return f"holds train {train.key} times = {shown(times)}, not at most {train.count} numbers"
+        fault = table_fault(record, "charges", point.charges, length=len(times))
+        if fault:
+            return f"train {train.key} {fault}"
+    return None
 
 
 def table_fault(group: dict, name: str, keys, absent: bool = False, length: int | None = None) -> str | None:

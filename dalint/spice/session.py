@@ -30,6 +30,25 @@ def crossing(time_: np.ndarray, wave: np.ndarray, level: float, direction: str) 
     return float(time_[k] + (level - v0) * (time_[k + 1] - time_[k]) / (v1 - v0))
 
 
+def crossings(time_: np.ndarray, wave: np.ndarray, level: float, direction: str) -> list[float]:
+    """Every crossing of `level` in `direction`, each linearly interpolated."""
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction {direction!r}")
+    above = wave >= level if direction == "rise" else wave <= level
+    hits = np.nonzero(above[1:] & ~above[:-1])[0]
+    v0, v1 = wave[hits], wave[hits + 1]
+    return (time_[hits] + (level - v0) * (time_[hits + 1] - time_[hits]) / (v1 - v0)).tolist()
+
+
+def train_record(time_: np.ndarray, wave: np.ndarray, level: float, direction: str, count: int,
+                 currents: dict[str, np.ndarray]) -> dict:
+    """The first `count` crossings, and the running charge of each current at those times."""
+    times = crossings(time_, wave, level, direction)[:count]
+    return {"times": times,
+            "charges": {source: np.interp(times, time_, running_integral(time_, current)).tolist()
+                        for source, current in currents.items()}}
+
+
 def integral(time_: np.ndarray, wave: np.ndarray) -> float:
     return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time_)))
 
@@ -120,7 +139,7 @@ class Session:
 
     def _tran(self, point: Point) -> dict:
         self._analyse(f"tran {number(point.step)} {number(point.stop)} 0 {number(point.step)}")
-        names = {probe.node for probe in point.probes} | set(point.finals)
+        names = {probe.node for probe in point.probes} | set(point.finals) | {train.node for train in point.trains}
         waves = self.spice.vectors(["time"] + [node.lower() for node in names]
                                    + [f"{source.lower()}#branch" for source in point.charges])
         time_ = waves["time"]
@@ -139,6 +158,12 @@ class Session:
                 "charges": {source: np.interp(marks, time_, running_integral(time_, waves[f"{source.lower()}#branch"]))
                             .tolist() for source in point.charges},
                 "levels": {node: np.interp(marks, time_, waves[node.lower()]).tolist() for node in point.finals}}
+        if point.trains:
+            currents = {source: waves[f"{source.lower()}#branch"] for source in point.charges}
+            result["trains"] = {
+                train.key: train_record(time_, waves[train.node.lower()], train.fraction * vdd, train.direction,
+                                        train.count, currents)
+                for train in point.trains}
         return result
 
     def _op(self, point: Point) -> dict:
