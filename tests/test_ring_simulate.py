@@ -56,7 +56,8 @@ def wave_of(periods, tail=2 * NS):
 
 
 def record(time, wave, supply, finals=None):
-    currents = {"VPWR": supply, "VPB": np.zeros_like(supply)}
+    # the well takes half the leakage, so a ring that read VPWR alone would fall short
+    currents = {"VPWR": supply + LEAK / 2, "VPB": np.full_like(supply, -LEAK / 2)}
     trains = {train.key: train_record(time, wave, train.fraction * VDD, train.direction, train.count, currents)
               for train in TRAINS.all}
     return {"trains": trains, "finals": finals or {f"n{k}": float(wave[-1]) for k in range(1, STAGES + 1)}}

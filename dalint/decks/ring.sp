@@ -24,8 +24,9 @@ C{{ load.node }} {{ load.node }} 0 {{ load.value }}
 {%- endfor %}
 
 * start-up
-* The stage nets start at alternate rails. With an odd count exactly one stage then starts against its
-* input, and its edge sets the ring going at once, so no ring can rest on its mid-level operating point.
+* The stage nets start at alternate rails. With an odd count exactly one stage starts against its input,
+* and its edge sets the ring going from the first step. Left to its operating point, a ring could rest
+* at the mid level.
 {%- for load in loads %}
 .ic v({{ load.node }})={{ vdd if loop.index is odd else 0 }}
 {%- endfor %}
