@@ -346,7 +346,7 @@ def test_a_simulated_one_stage_ring_settles_at_a_mid_level(clkinv_setup, tmp_pat
     # the plans refuse it; its job is run here directly to show the measurement fails it too
     chain = define_chain(clkinv_setup.cell, "A", "Y", "", 1, ring=True, tail=False)
     with Pool(1, tmp_path / "build") as pool:
-        (outcome,), = pool.run_units([Unit("one stage", [ring_job(clkinv_setup, chain, 0.0)],
+        ((outcome,),), = pool.run_units([Unit("one stage", [ring_job(clkinv_setup, chain, (0.0,))],
                                            {ring_circuit(clkinv_setup, chain)})])
     assert "settles at a mid level" in outcome["failed"]
     level = float(re.search(r"\(([0-9.]+) V\)", outcome["failed"]).group(1))
@@ -375,6 +375,10 @@ def test_clkinv_ring_runs_at_a_finite_frequency(clkinv_rings):
             ring["energy_per_cycle"], rel=1e-9)
     bare, wired = clkinv_rings
     assert wired["period"] > bare["period"]
+    # both wires share one step test, on the run with the coarser step
+    assert [ring["step_tested"] for ring in clkinv_rings].count(True) == 1
+    tested = next(ring for ring in clkinv_rings if ring["step_tested"])
+    assert tested["period_half_step"] == pytest.approx(tested["period"], rel=0.005)
 
 
 def test_clkinv_ring_energy_grows_by_the_wires_charge(clkinv_rings):

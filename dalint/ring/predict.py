@@ -479,7 +479,7 @@ def transistor_rings(args):
     def direct(rows: list[RingRow], corner: Corner) -> list[dict]:
         plans = [RingPlan(cell=row.cell, stages=row.stages, input_pin=row.chain.input,
                           output_pin=row.chain.output, side_state=row.side_text, wire=row.wire) for row in rows]
-        return simulate_rings(plans, corner, args.build, args.jobs, args.config, args.limits)
+        return simulate_rings(plans, corner.name, args.build, args.jobs, args.config, args.limits)
 
     return direct
 
@@ -487,11 +487,11 @@ def transistor_rings(args):
 def error_split(args):
     """The error split of one corner's rows, one unit a row, as `predict_rings` asks for it."""
     from ..spice.pool import Pool, figures_line
-    from .setups import ring_setups
+    from .setups import kit_state, ring_setups
     from .split import split_unit
 
     def split(rows: list[RingRow], points: list[list[StagePoint]], corner: Corner) -> list[dict]:
-        setups = ring_setups([row.cell for row in rows], corner.name, args.build, args.config, args.limits)
+        setups = ring_setups(kit_state([row.cell for row in rows], corner.name, args.build, args.limits), args.config)
         results, units = [None] * len(rows), []
         for k, (row, stage) in enumerate(zip(rows, points)):
             try:

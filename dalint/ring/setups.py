@@ -17,9 +17,8 @@ def kit_state(cells: list[str], corner: str, build: Path, limits: Path) -> RunSt
     return state
 
 
-def ring_setups(cells: list[str], corner: str, build: Path, config: Path, limits: Path) -> dict[str, Setup]:
-    """A setup a cell on its extracted netlist, keyed by full cell name."""
-    state = kit_state(cells, corner, build, limits)
+def ring_setups(state: RunState, config: Path) -> dict[str, Setup]:
+    """A setup a cell of `state` on its extracted netlist, keyed by full cell name."""
     extract([state], config)
     prepare(state)
     return {setup.cell.name: setup for setup in state.setups}

@@ -18,11 +18,12 @@ from ..measure import MeasureError
 from ..measure.capacitance import capacitance_slew
 from ..measure.energy import SUPPLIES
 from ..measure.ring import (MEASURED_PERIODS, SETTLING_PERIODS, ShortWindow, ring_figures, ring_trains)
-from ..qa import DEFAULT_CORNER, Run, RunState, extract, prepare, read_kit, read_limits
+from ..qa import DEFAULT_CORNER
 from ..spice.bench import Circuit, Instance, Load, Point
 from ..spice.convergence import WINDOW_DOUBLINGS
 from ..spice.pool import Pool, Unit, default_jobs, figures_line
 from . import RingError
+from .setups import kit_state, ring_setups
 
 DEFAULT_CELLS = ["clkinv_8", "xnor3_1", "nor4b_4"]
 DEFAULT_WIRES = "0,2e-15"
@@ -58,14 +59,6 @@ def ring_of(cell, plan: RingPlan) -> Chain:
                             tail=False)
     except ChainError as error:
         raise RingError(f"ring of {cell.name.removeprefix(CELL_PREFIX)}: {error}") from None
-
-
-def kit_state(cells: list[str], corner: str, build: Path, limits: Path) -> RunState:
-    """The kit's header and cells at the corner, read as dalint qa reads them."""
-    names = list(dict.fromkeys(full_name(cell) for cell in cells))
-    state = RunState(Run(corner, build), names, build)
-    read_kit(state, read_limits(limits))
-    return state
 
 
 def ring_plans(cells: list[str], corner: str, build: Path, limits: Path, stages: int,
@@ -131,42 +124,54 @@ def ring_point(circuit: Circuit, wire: float, stop: float, factor: float) -> Poi
     )
 
 
-def ring_job(setup: Setup, chain: Chain, wire: float):
-    """A generator: the ring at a step and at half of it. A window with too few periods doubles, at most
-    WINDOW_DOUBLINGS times; where the two periods disagree, the step halves, at most three times."""
+def ring_job(setup: Setup, chain: Chain, wires: tuple[float, ...]):
+    """A generator: the ring on every wire, and the one with the coarsest step again at half of it, as the
+    chains do. A window with too few periods doubles, at most WINDOW_DOUBLINGS times; where the two periods
+    disagree, the step halves for every wire, at most three times. Gives one dict a wire."""
     circuit = ring_circuit(setup, chain)
     trains = ring_trains(circuit.load_nodes[-1])
-    stop = ring_window(setup, chain, wire)
-    factor, doublings, halvings = 1.0, 0, 0
+    stops = {wire: ring_window(setup, chain, wire) for wire in wires}
+    doublings = dict.fromkeys(wires, 0)
+    factor, halvings = 1.0, 0
     while True:
-        results = yield [ring_point(circuit, wire, stop, factor), ring_point(circuit, wire, stop, factor / 2)]
-        figures = []
-        for result, at in zip(results, (factor, factor / 2)):
+        points = [ring_point(circuit, wire, stops[wire], factor) for wire in wires]
+        tested = max(range(len(wires)), key=lambda k: (points[k].step, points[k].stop))
+        wire = wires[tested]
+        results = yield points + [ring_point(circuit, wire, stops[wire], factor / 2)]
+
+        figures, short = [], []
+        for result, (at, run_wire) in zip(results, [(factor, w) for w in wires] + [(factor / 2, wire)]):
             try:
                 figures.append(ring_figures(result, trains, chain.stages, setup.vdd))
             except ShortWindow as error:
-                figures = None
-                short = f"at {at:g} of the step: {error}"
-                break
+                figures.append(None)
+                short.append((run_wire, f"wire {run_wire * 1e15:g} fF at {at:g} of the step: {error}"))
             except MeasureError as error:
-                return {"failed": f"at {at:g} of the step: {error}"}
-        if figures is None:
-            if doublings == WINDOW_DOUBLINGS:
-                return {"failed": f"{short}, after {WINDOW_DOUBLINGS} doublings of the window"}
-            doublings += 1
-            stop *= 2
+                return [{"failed": f"wire {run_wire * 1e15:g} fF at {at:g} of the step: {error}"}] * len(wires)
+        if short:
+            for run_wire, text in short:
+                if doublings[run_wire] == WINDOW_DOUBLINGS:
+                    return [{"failed": f"{text}, after {WINDOW_DOUBLINGS} doublings of the window"}] * len(wires)
+            for run_wire in dict(short):
+                doublings[run_wire] += 1
+                stops[run_wire] *= 2
             continue
 
-        coarse, fine = figures
+        coarse, fine = figures[tested], figures[-1]
         if within_step(fine.period, coarse.period):
-            return dict(period=coarse.period, frequency=coarse.frequency, energy_per_cycle=coarse.energy_per_cycle,
-                        current_per_stage=coarse.current_per_stage, periods=coarse.periods, step_factor=factor,
-                        period_half_step=fine.period, settling_periods=SETTLING_PERIODS, drift=coarse.drift,
-                        window=stop, window_doublings=doublings)
+            rings = []
+            for run_wire, ring in zip(wires, figures):
+                rings.append(dict(period=ring.period, frequency=ring.frequency,
+                                  energy_per_cycle=ring.energy_per_cycle, current_per_stage=ring.current_per_stage,
+                                  periods=ring.periods, step_factor=factor, settling_periods=SETTLING_PERIODS,
+                                  drift=ring.drift, window=stops[run_wire], window_doublings=doublings[run_wire],
+                                  step_tested=run_wire == wire,
+                                  period_half_step=fine.period if run_wire == wire else None))
+            return rings
         if halvings == STEP_TEST_HALVINGS:
-            return {"failed": f"step test: period {coarse.period * 1e12:.2f} ps at {factor:g} of the step, "
-                              f"{fine.period * 1e12:.2f} ps at half of it after {STEP_TEST_HALVINGS} halvings "
-                              f"(bound {STEP_TEST_PCT} % or {STEP_TEST_PS} ps)"}
+            return [{"failed": f"step test on wire {wire * 1e15:g} fF: period {coarse.period * 1e12:.2f} ps at "
+                               f"{factor:g} of the step, {fine.period * 1e12:.2f} ps at half of it after "
+                               f"{STEP_TEST_HALVINGS} halvings (bound {STEP_TEST_PCT} % or {STEP_TEST_PS} ps)"}] * len(wires)
         halvings += 1
         factor /= 2
 
@@ -187,21 +192,29 @@ def simulate_rings(plans: list[RingPlan], corner: str, build: Path, jobs: int, c
     state = kit_state([plan.cell for plan in plans], corner, build, limits)
     chains = [ring_of(state.kit_cells[full_name(plan.cell)], plan) for plan in plans]
 
-    extract([state], config)
-    prepare(state)
-    setups = {setup.cell.name: setup for setup in state.setups}
-    units = []
+    setups = ring_setups(state, config)
+
+    # the wires of one ring share a unit and its step test
+    groups: dict[Chain, list[float]] = {}
     for plan, chain in zip(plans, chains):
-        setup = setups[chain.cell]
-        units.append(Unit(f"{ring_name(chain, plan.wire)} at {corner}", [ring_job(setup, chain, plan.wire)],
-                          {ring_circuit(setup, chain)}, group=corner))
+        groups.setdefault(chain, [])
+        if plan.wire not in groups[chain]:
+            groups[chain].append(plan.wire)
+    units = [Unit(f"{ring_name(chain, wires[0])} at {corner}" if len(wires) == 1
+                  else f"{chain.name} ring of {chain.stages} at {corner}",
+                  [ring_job(setups[chain.cell], chain, tuple(wires))], {ring_circuit(setups[chain.cell], chain)},
+                  group=corner)
+             for chain, wires in groups.items()]
     say = progress or (lambda text: None)
     with Pool(jobs, build, progress=say) as pool:
-        outcomes = pool.run_units(units)
+        done = pool.run_units(units)
         say(figures_line(pool.figures()))
+    found = {(chain, wire): ring for (chain, wires), (rings,) in zip(groups.items(), done)
+             for wire, ring in zip(wires, rings)}
+    outcomes = [found[(chain, plan.wire)] for plan, chain in zip(plans, chains)]
 
     rings = []
-    for plan, chain, (outcome,) in zip(plans, chains, outcomes):
+    for plan, chain, outcome in zip(plans, chains, outcomes):
         if "failed" in outcome:
             rings.append({"failed": outcome["failed"]})
             continue

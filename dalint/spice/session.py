@@ -21,19 +21,29 @@ def crossing(time_: np.ndarray, wave: np.ndarray, level: float, direction: str, 
              cubic: bool = False) -> float | None:
     """First crossing of `level` in `direction` after `after`, linearly interpolated or, for `cubic`, from
     the cubic through the samples on either side; None if it never happens."""
-    if direction not in ("rise", "fall"):
-        raise ValueError(f"direction {direction!r}")
-    above = wave >= level if direction == "rise" else wave <= level
     begin = int(np.searchsorted(time_, after, side="left")) if after else 0
-    hits = np.nonzero(above[begin + 1:] & ~above[begin:-1])[0]
+    hits = crossing_indexes(wave[begin:], level, direction)
     if len(hits) == 0:
         return None
     k = begin + hits[0]
-    v0, v1 = wave[k], wave[k + 1]
-    linear = float(time_[k] + (level - v0) * (time_[k + 1] - time_[k]) / (v1 - v0))
+    linear = float(interpolated(time_, wave, level, k))
     if not cubic or k == 0 or k + 2 >= len(time_):
         return linear
     return cubic_crossing(time_[k - 1:k + 3], wave[k - 1:k + 3], level, linear)
+
+
+def crossing_indexes(wave: np.ndarray, level: float, direction: str) -> np.ndarray:
+    """Indexes of the samples after which `wave` crosses `level` in `direction`."""
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction {direction!r}")
+    above = wave >= level if direction == "rise" else wave <= level
+    return np.nonzero(above[1:] & ~above[:-1])[0]
+
+
+def interpolated(time_: np.ndarray, wave: np.ndarray, level: float, k):
+    """Time of `level` on the straight line from sample k to k + 1."""
+    v0, v1 = wave[k], wave[k + 1]
+    return time_[k] + (level - v0) * (time_[k + 1] - time_[k]) / (v1 - v0)
 
 
 def cubic_crossing(times: np.ndarray, values: np.ndarray, level: float, linear: float) -> float:
@@ -53,12 +63,7 @@ def cubic_crossing(times: np.ndarray, values: np.ndarray, level: float, linear: 
 
 def crossings(time_: np.ndarray, wave: np.ndarray, level: float, direction: str) -> list[float]:
     """Every crossing of `level` in `direction`, each linearly interpolated."""
-    if direction not in ("rise", "fall"):
-        raise ValueError(f"direction {direction!r}")
-    above = wave >= level if direction == "rise" else wave <= level
-    hits = np.nonzero(above[1:] & ~above[:-1])[0]
-    v0, v1 = wave[hits], wave[hits + 1]
-    return (time_[hits] + (level - v0) * (time_[hits + 1] - time_[hits]) / (v1 - v0)).tolist()
+    return interpolated(time_, wave, level, crossing_indexes(wave, level, direction)).tolist()
 
 
 def train_record(time_: np.ndarray, wave: np.ndarray, level: float, direction: str, count: int,
