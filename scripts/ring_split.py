@@ -9,68 +9,17 @@ import shlex
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from dalint import arcs
-from dalint.arcs import State
-from dalint.cell import DRIVER, Setup
 from dalint.chain import define_chain
-from dalint.kit import find_kit, full_name, parse_corner
+from dalint.kit import full_name, parse_corner
 from dalint.liberty.header import read_header
 from dalint.liberty.read import read_cell
-from dalint.measure.interp import bilinear
-from dalint.netlist import extracted
-from dalint.qa import read_limits
+from dalint.ring.setups import kit_state, ring_setups
 from dalint.ring.split import StagePoint, split_unit
-from dalint.spice.models import device_library, devices_of
+from dalint.ring.tables import predict_ring, stage_delays
 from dalint.spice.pool import Pool, figures_line
 
-ROUNDS = 50
 LIMITS = Path("signoff/dalint.limits.toml")
-SETTLED = 1e-16
-
-
-def timing_group(cell, chain):
-    """The group of the ring's own state where the library has when groups, else the arc's only one."""
-    when = State(chain.side.values).when
-    groups = [group for group in cell.pins[chain.output].timing if group.related_pin == chain.input]
-    own = [group for group in groups if group.when == when]
-    if own:
-        return own[0]
-    plain = [group for group in groups if group.when is None]
-    if len(plain) != 1:
-        raise SystemExit(f"{cell.name}: no timing group of {chain.input} to {chain.output} for {when}")
-    return plain[0]
-
-
-def lookup(header, group, name, slew, load):
-    table = group.tables[name]
-    return float(bilinear(np.asarray(table.index_1) * header.time_unit,
-                          np.asarray(table.index_2) * header.capacitance_unit,
-                          np.asarray(table.values) * header.time_unit, slew, load))
-
-
-def fixed_point(header, periodic, first, chain, wire):
-    """Input slews of both edges iterated until neither moves by 0.1 fs, a count-limited loop."""
-    pin = periodic.pins[chain.input]
-    loads = {"rise": pin.fall_capacitance * header.capacitance_unit + wire,
-             "fall": pin.rise_capacitance * header.capacitance_unit + wire}
-    groups = timing_group(periodic, chain), timing_group(first, chain)
-    slews = {"rise": 50e-12, "fall": 50e-12}
-    for _ in range(ROUNDS):
-        fall = lookup(header, groups[0], "fall_transition", slews["rise"], loads["rise"])
-        rise = lookup(header, groups[0], "rise_transition", fall, loads["fall"])
-        moved = max(abs(fall - slews["fall"]), abs(rise - slews["rise"]))
-        slews = {"rise": rise, "fall": fall}
-        if moved < SETTLED:
-            break
-    else:
-        raise SystemExit(f"no fixed point after {ROUNDS} rounds")
-    output = {"rise": "fall", "fall": "rise"}
-    return [dict(input_edge=edge, slew=slews[edge], load=loads[edge],
-                 table_delay=lookup(header, groups[0], f"cell_{output[edge]}", slews[edge], loads[edge]),
-                 first_delay=lookup(header, groups[1], f"cell_{output[edge]}", slews[edge], loads[edge]))
-            for edge in ("rise", "fall")]
+CONFIG = Path("signoff/dalint.toml")
 
 
 def points_command(args, argv=None) -> int:
@@ -81,7 +30,14 @@ def points_command(args, argv=None) -> int:
     header = read_header(periodic_path, corner)
     periodic, first = read_cell(periodic_path, name), read_cell(first_path, name)
     chain = define_chain(periodic, args.input, args.output, args.state, args.stages, ring=True)
-    points = fixed_point(header, periodic, first, chain, args.wire_cap)
+
+    # the fixed point that dalint ring predict finds, and the first-edge table read there
+    prediction = predict_ring(periodic, header, chain, args.wire_cap)
+    first_delays = stage_delays(first, header, chain, prediction)
+    points = [dict(input_edge="rise", slew=prediction["slew_rise"], load=prediction["load_fall"],
+                   table_delay=prediction["delay_fall"], first_delay=first_delays["rise"]),
+              dict(input_edge="fall", slew=prediction["slew_fall"], load=prediction["load_rise"],
+                   table_delay=prediction["delay_rise"], first_delay=first_delays["fall"])]
     made_by = shlex.join(["scripts/ring_split.py", *(sys.argv[1:] if argv is None else argv)])
     json.dump(dict(made_by=made_by, periodic=str(periodic_path), first_edge=str(first_path),
                    cell=args.cell, input=args.input, output=args.output, side_state=args.state,
@@ -91,23 +47,10 @@ def points_command(args, argv=None) -> int:
     return 0
 
 
-def kit_setup(build: Path, cell_name: str, corner_name: str) -> Setup:
-    """The cell on the netlist `dalint qa` extracted into the build folder."""
-    kit = find_kit()
-    corner = parse_corner(corner_name)
-    liberty = kit.liberty(corner.name)
-    cell = read_cell(liberty, cell_name)
-    netlists = [extracted(build, cell_name).resolve(), extracted(build, DRIVER).resolve()]
-    models = device_library(kit.models, corner.process, devices_of(netlists), build / "models")
-    setup = Setup(cell=cell, corner=corner, header=read_header(liberty, corner), models=models,
-                  netlist=netlists[0], driver_netlist=netlists[1], limits=read_limits(LIMITS))
-    setup.arcs = arcs.find_arcs(cell.inputs, {out: cell.pins[out].function for out in cell.outputs})
-    return setup
-
-
 def run_command(args) -> int:
     case = json.loads(args.case.read_text())
-    setup = kit_setup(args.build, full_name(case["cell"]), case["corner"])
+    name = full_name(case["cell"])
+    setup = ring_setups(kit_state([name], case["corner"], args.build, LIMITS), CONFIG)[name]
     chain = define_chain(setup.cell, case["input"], case["output"], case["side_state"], case["stages"], ring=True)
     points = [StagePoint(**point) for point in case["points"]]
     with Pool(args.jobs, args.build) as pool:

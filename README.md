@@ -125,19 +125,20 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 |---|---|
 | `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
-| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance |
+| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance, `repeated.sp` for the repeated-edge deck, `ring.sp` for transistor rings and `stage.sp` for the error split |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache, session pool and the cut-down model library |
 | `dalint/cell.py` | the cell under test at one corner: its circuits, the kit index, side loads, windows and time steps |
-| `dalint/measure/` | one module per thesis step (`timing`, `capacitance`, `leakage`, `energy`, `hidden`), each holding its bench points and the Liberty values made from their raw results, with the table lookup (`interp`) and the chain path delay (`path`) |
+| `dalint/measure/` | one module per thesis step (`timing`, `capacitance`, `leakage`, `energy`, `hidden`), each holding its bench points and the Liberty values made from their raw results, with the table lookup (`interp`), the chain path delay (`path`), the toggle bench's second pair (`periodic`) and the ring period and current (`ring`) |
 | `dalint/characterise.py`, `dalint/grid.py`, `dalint/unseen.py` | the cell's results and its capacitance and leakage job, the timing and energy jobs with grid refinement, and the unseen points with their gate |
+| `dalint/ring/` | the ring CSV, transistor rings, the table predictions and the error split (`rows`, `simulate`, `tables`, `predict`, `split`), and `scripts/ring_split.py` for one split alone |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA runs and the SDF round trip |
 | `dalint/findings.py`, `dalint/causes.py`, `dalint/report.py` | findings against the shipped tables, the probable-cause rules, and the report with its histograms |
 | `dalint/corners.py`, `scripts/corners.sh` | the signoff configuration of a run over several corners and its summary, and `make corners` |
-| `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the timed-path gate, the energy balance and the pending-list check |
+| `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the repeated-edge deck of the periodic tables, the timed-path gate, the energy balance and the pending-list check |
 | `tests/faults/` | the planted faults, each a patch that `signoff run` applies to a copy |
 | `tests/cases/bad_input/` | one file or folder per class of bad input (kit header, kit cell, netlist, written library, limits, convergence, cache, pending and misses files), each case with the words its error must hold |
 | `signoff/` | sign-off configurations (`dalint.toml`, `dalint_hot.toml` for `nor4b_4` at `tt_100C_1v80`, and `dalint_ends.toml` for `clkinv_8` at `ss_n40C_1v28` and `ff_n40C_1v95`), locked limits and the pending list |
-| `doc/design_review.rst`, `doc/power.rst`, `doc/simulation.rst`, `doc/findings.rst`, `doc/corners.rst` | the design-review table, the power method, sessions and benches, the findings and their causes, runs over several corners |
+| `doc/design_review.rst`, `doc/power.rst`, `doc/simulation.rst`, `doc/findings.rst`, `doc/corners.rst`, `doc/rings.rst` | the design-review table, the power method, sessions and benches, the findings and their causes, runs over several corners, rings and their error split |
 | `reports/` | the findings summary of the six default cells and the summary of the CI-sample cells at every corner, each with the run that made it |
 | `liberty/` | committed samples of the CI libraries, one folder a corner, which signoff's `[[rebuilt]]` check compares with a fresh build |
 | `bench/` | the simulation benchmark |
