@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``), Q1 to Q11 from the repairs after the run over every corner, V1 to V9 from a review of those repairs by a fresh reader, who worked cases with the project's own table job and fake benches, 48 command-line ngspice runs and four single-core pool runs, and ran no ``dalint qa`` or ``signoff``, and M3, S3, S4 and H1 to H3 from the review of the periodic tables and rings. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``), Q1 to Q11 from the repairs after the run over every corner, V1 to V9 from a review of those repairs by a fresh reader, who worked cases with the project's own table job and fake benches, 48 command-line ngspice runs and four single-core pool runs, and ran no ``dalint qa`` or ``signoff``, and M3, S3 to S5 and H1 to H4 from the review of the periodic tables and rings and from building them. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -418,3 +418,13 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - medium
      - Each state of each periodic table is compared at its middle grid point with a standalone repeated-edge deck (a PWL input with one preceding edge at the bench's interval, measured with ``.meas`` by the ngspice command line) within 5 % or 2 ps. A miss is listed under ``check:repeated-edge:CELL/CORNER``.
      - ``tests/test_repeated.py``; ``tests/test_periodic_swap.py`` applies ``tests/faults/swapped_periodic_edges.patch`` to a copy, and the deck check must fail it.
+   * - H4
+     - The cache key is the standalone deck, whose ``.meas`` lines cannot say how a crossing is interpolated, so a toggle run timed with cubic crossings and one timed with linear crossings shared a key and one would be read for the other.
+     - medium
+     - A probe taken from a cubic adds a comment line to the standalone deck, so the key differs. It was found when the timing of the two remedies of H2 ran from one cache, and the cache's own check refused the row, whose crossings were keyed otherwise.
+     - ``tests/test_cache_key.py``: probes that differ only in start time or interpolation give four keys.
+   * - S5
+     - Each transistor ring ran its own step test, so the six CI rings took 12 runs, the half-step ones the longest, and 8 min 36 s on two jobs from an empty cache.
+     - medium
+     - The wires of one ring share a unit, and only the run with the coarsest step runs again at half of it, as the chains do. The CI rings then take 9 runs (546 s of analysis, 192 s on four jobs).
+     - ``tests/test_ring_simulate.py`` (one step-tested run among the two wires of the ``clkinv_8`` ring); CI's ``ring simulate`` stage.
