@@ -157,18 +157,21 @@ def ring_chain(cell, stages: int = STAGES) -> Chain:
 
 # ngspice bench
 
+def stage_instance(setup: Setup, chain: Chain, stage: int, input_net: str, output_net: str, name: str) -> Instance:
+    """One stage of a chain or ring: side inputs on the rails, other outputs open."""
+    cell = setup.cell
+    nodes = {pin: "VPWR" if value else "VGND" for pin, value in chain.side.values}
+    nodes.update({pin: f"open{stage}_{pin}" for pin in cell.outputs})
+    nodes[chain.input] = input_net
+    nodes[chain.output] = output_net
+    return Instance(name, tuple(nodes.get(port, port) for port in bench_ports(setup.netlist, cell)), cell.name)
+
+
 def chain_circuit(setup: Setup, chain: Chain) -> Circuit:
     cell = setup.cell
-    ports = bench_ports(setup.netlist, cell)
-    rails = {pin: "VPWR" if value else "VGND" for pin, value in chain.side.values}
-    instances = []
-    for stage in range(1, chain.count + 1):
-        nodes = dict(rails)
-        nodes.update({pin: f"open{stage}_{pin}" for pin in cell.outputs})
-        nodes[chain.input] = chain.net(stage - 1)
-        nodes[chain.output] = chain.net(stage)
-        name = f"Xstage{stage}" if stage <= chain.stages else "Xtail"
-        instances.append(Instance(name, tuple(nodes.get(port, port) for port in ports), cell.name))
+    instances = [stage_instance(setup, chain, stage, chain.net(stage - 1), chain.net(stage),
+                                f"Xstage{stage}" if stage <= chain.stages else "Xtail")
+                 for stage in range(1, chain.count + 1)]
     return Circuit(
         bench="chain", template="chain.sp", cell=cell.name, corner=setup.corner.name,
         section=setup.corner.process, temperature=setup.header.temperature, vdd=setup.vdd,

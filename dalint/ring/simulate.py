@@ -9,8 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..cell import MIN_EDGE_TIME, Setup, bench_ports, kit_group, kit_pin_capacitance, kit_value, step_for
-from ..chain import EDGES, STAGES, Chain, ChainError, define_chain, ring_chain, within_step
+from ..cell import MIN_EDGE_TIME, Setup, kit_group, kit_pin_capacitance, kit_value, step_for
+from ..chain import EDGES, STAGES, Chain, ChainError, define_chain, ring_chain, stage_instance, within_step
 from ..grid import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS
 from ..kit import CELL_PREFIX, full_name
 from ..liberty.write import write_whole
@@ -19,7 +19,7 @@ from ..measure.capacitance import capacitance_slew
 from ..measure.energy import SUPPLIES
 from ..measure.ring import (MEASURED_PERIODS, SETTLING_PERIODS, ShortWindow, ring_figures, ring_trains)
 from ..qa import DEFAULT_CORNER
-from ..spice.bench import Circuit, Instance, Load, Point
+from ..spice.bench import Circuit, Load, Point
 from ..spice.convergence import WINDOW_DOUBLINGS
 from ..spice.pool import Pool, Unit, default_jobs, figures_line
 from . import RingError
@@ -87,15 +87,9 @@ def ring_net(stage: int) -> str:
 
 def ring_circuit(setup: Setup, chain: Chain) -> Circuit:
     cell = setup.cell
-    ports = bench_ports(setup.netlist, cell)
-    rails = {pin: "VPWR" if value else "VGND" for pin, value in chain.side.values}
-    instances = []
-    for stage in range(1, chain.stages + 1):
-        nodes = dict(rails)
-        nodes.update({pin: f"open{stage}_{pin}" for pin in cell.outputs})
-        nodes[chain.input] = ring_net(stage - 1 or chain.stages)
-        nodes[chain.output] = ring_net(stage)
-        instances.append(Instance(f"Xstage{stage}", tuple(nodes.get(port, port) for port in ports), cell.name))
+    instances = [stage_instance(setup, chain, stage, ring_net(stage - 1 or chain.stages), ring_net(stage),
+                                f"Xstage{stage}")
+                 for stage in range(1, chain.stages + 1)]
     return Circuit(
         bench="ring", template="ring.sp", cell=cell.name, corner=setup.corner.name,
         section=setup.corner.process, temperature=setup.header.temperature, vdd=setup.vdd,
