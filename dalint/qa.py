@@ -20,7 +20,7 @@ from .characterise import (arc_of, arcs_left_out, calibration, cell_job, cell_re
                            compose_power, gather, periodic_tables)
 from .checks.balance import balance_line, balance_unit, balance_verdict
 from .checks.power import check_power_written, load_slope
-from .checks.repeated import check_repeated, periodic_points, run_repeated
+from .checks.repeated import RepeatedError, check_repeated, periodic_points, run_repeated
 from .report import commit as findings_commit, write_report
 from .grid import arc_job, hidden_job
 from .checks.capacitance import SECOND_SIMULATION_BOUND, check_capacitance
@@ -35,6 +35,7 @@ from .liberty.read import read_cell
 from .liberty.write import power_templates_of, templates_of, write_fragment, write_library, write_whole
 from .netlist import extracted
 from .spice.models import device_library, devices_of
+from .spice.cache import Cache
 from .spice.pool import Pool, Unit, figures_line, group_line
 
 DEFAULT_CELLS = ["a2bb2oi_1", "mux2i_2", "fa_1", "xnor3_1", "nor4b_4", "clkinv_8"]
@@ -178,6 +179,7 @@ class RunState:
     periodic_written: dict = field(default_factory=lambda: dict(cells={}))
     periodic_records: list[dict] = field(default_factory=list)
     periodic_path: Path | None = None
+    cached_only: bool = False
 
     @property
     def reports(self) -> Path:
@@ -208,7 +210,7 @@ def run_qa(cells: list[str], corners: list[str], build: Path, jobs: int, limits_
     for corner_name in corners:
         run = Run(corner_name, build)
         runs.corners.append(run)
-        states.append(RunState(run, names, build, report=dict(corner=corner_name, cells={})))
+        states.append(RunState(run, names, build, report=dict(corner=corner_name, cells={}), cached_only=cached_only))
 
     # every corner is read before anything is simulated
     with runs.timed("kit, header and cells"):
@@ -490,10 +492,19 @@ def check_second_deck(state: RunState, jobs: int) -> None:
         points = periodic_points(setup, periodic_tables(result))
         if not points:
             return setup, []
-        return setup, check_repeated(points, run_repeated(setup, points, folder), state.limits)
+        # a connection a thread, as sqlite wants
+        cache = Cache(state.build / "cache" / "sim.sqlite")
+        try:
+            measured = run_repeated(setup, points, folder, cache=cache, cached_only=state.cached_only)
+        finally:
+            cache.db.close()
+        return setup, check_repeated(points, measured, state.limits)
 
-    with ThreadPoolExecutor(max(1, jobs)) as executor:
-        checked = list(executor.map(one, kept))
+    try:
+        with ThreadPoolExecutor(max(1, jobs)) as executor:
+            checked = list(executor.map(one, kept))
+    except RepeatedError as error:
+        raise QaError(f"{state.run.corner} repeated-edge decks: {error}") from None
     for setup, rows in checked:
         cell = setup.cell.name
         state.report["cells"][cell]["periodic"]["second_deck"] = rows

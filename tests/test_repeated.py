@@ -10,6 +10,7 @@ from dalint.checks.repeated import (RepeatedError, RepeatedPoint, check_repeated
 from dalint.measure.energy import toggle_half, toggle_loads
 from dalint.qa import read_limits
 from conftest import ROOT, planning_setup
+from dalint.spice.models import MARK
 
 NOR4B = "sky130_fd_sc_hd__nor4b_4"
 FA = "sky130_fd_sc_hd__fa_1"
@@ -275,3 +276,54 @@ def test_nor4b_swapped_edges_fail(nor4b_deck, limits):
     rows = check_repeated(swapped, results, limits)
     assert not any(row["passed"] for row in rows)
     assert min(row["share"] for row in rows) > 5
+
+
+# what the command line printed, kept in the run's cache
+
+def cached_setup(nor4b_plan, tmp_path):
+    setup = with_netlist(nor4b_plan, tmp_path, ("A", "B", "C", "D_N", "VGND", "VNB", "VPB", "VPWR", "Y"))
+    models = tmp_path / "models.lib.spice"
+    models.write_text(MARK + "\n* made-up models\n")
+    return dataclasses.replace(setup, models=models)
+
+
+def test_a_deck_is_run_once_and_read_again_from_the_cache(nor4b_plan, tmp_path, monkeypatch):
+    from dalint.checks import repeated
+    from dalint.spice.cache import Cache
+
+    setup = cached_setup(nor4b_plan, tmp_path)
+    runs = []
+
+    def printed(folder, deck):
+        runs.append(deck)
+        return dict(returncode=1, stdout="", stderr="Error: made-up models\n")
+
+    monkeypatch.setattr(repeated, "command_line", printed)
+    cache = Cache(tmp_path / "cache" / "sim.sqlite")
+    points = [nor4b_point("fall", delay=260e-12, transition=223e-12)]
+    first = run_repeated(setup, points, tmp_path / "deck", cache=cache)
+    again = run_repeated(setup, points, tmp_path / "deck", cache=cache, cached_only=True)
+    assert len(runs) == 1 and first == again and "failed" in first[0]
+
+    # another deck is not in the cache, and with cached_only it stops the check
+    other = [dataclasses.replace(points[0], load=10e-15)]
+    with pytest.raises(RepeatedError, match="not in the cache"):
+        run_repeated(setup, other, tmp_path / "deck", cache=cache, cached_only=True)
+    assert len(runs) == 1
+
+
+def test_a_garbled_printed_row_stops_with_the_cache_error(nor4b_plan, tmp_path, monkeypatch):
+    from dalint.checks import repeated
+    from dalint.spice.cache import Cache, CacheError
+
+    setup = cached_setup(nor4b_plan, tmp_path)
+    cache = Cache(tmp_path / "cache" / "sim.sqlite")
+    points = [nor4b_point("fall", delay=260e-12, transition=223e-12)]
+    monkeypatch.setattr(repeated, "command_line", lambda folder, deck: dict(returncode=0, stdout="", stderr=""))
+    run_repeated(setup, points, tmp_path / "deck", cache=cache)
+    cache.db.execute("update printed set result = ?", ('{"returncode": "0", "stdout": "", "stderr": ""}',))
+    with pytest.raises(CacheError, match="no exit status"):
+        run_repeated(setup, points, tmp_path / "deck", cache=cache)
+    cache.db.execute("update printed set result = ?", ("not json",))
+    with pytest.raises(CacheError, match="not JSON"):
+        run_repeated(setup, points, tmp_path / "deck", cache=cache)

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import hashlib
 import math
 import numbers
 import os
@@ -17,8 +18,9 @@ from ..cell import (EDGE_DELAY, MAX_STEP, STEPS_PER_RAMP, Limits, Setup, cell_ci
                     other_load)
 from ..measure.energy import toggle_half, toggle_loads
 from ..measure.timing import TripPoints, trip_points
-from ..spice.bench import TEMPLATES, number
-from ..spice.ngspice import _ERROR_START, _STDERR_ERRORS, _STDOUT_ERRORS, SPICEINIT, SpiceError, spice_number
+from ..spice.bench import TEMPLATES, file_digest, model_digest, number
+from ..spice.ngspice import (_ERROR_START, _STDERR_ERRORS, _STDOUT_ERRORS, BEHAVIOUR, SPICEINIT, SpiceError,
+                             spice_number)
 
 EDGES = ("rise", "fall")
 CROSSINGS = ("in", "out", "lower", "upper")
@@ -253,9 +255,11 @@ def printed_results(copies: list[Copy], returncode: int, stdout: str, stderr: st
     return [copy_result(copy, values, failed) for copy in copies]
 
 
-def run_repeated(setup: Setup, points: list[RepeatedPoint], folder: Path, factor: float = 1.0) -> list[dict]:
+def run_repeated(setup: Setup, points: list[RepeatedPoint], folder: Path, factor: float = 1.0, cache=None,
+                 cached_only: bool = False) -> list[dict]:
     """One deck for the cell with a copy per point, run by `ngspice -b`; a result a point, in order, holding
-    its delay and transition or the reason it failed."""
+    its delay and transition or the reason it failed. With a cache, what ngspice printed is kept by the deck's
+    key and read again, and with `cached_only` a deck not in it stops the check."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     results: list[dict] = [{} for _ in points]
@@ -269,21 +273,53 @@ def run_repeated(setup: Setup, points: list[RepeatedPoint], folder: Path, factor
         return results
 
     deck = folder / f"{setup.cell.name}__{setup.corner.name}.sp"
-    deck.write_text(render_deck(setup, copies, factor))
+    text = render_deck(setup, copies, factor)
+    deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    # one thread, as in a session, and every .meas printed to 12 digits
-    environment = dict(os.environ, OMP_NUM_THREADS="1", NGSPICE_MEAS_PRECISION=str(PRECISION))
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True,
-                              text=True)
+        key = deck_key(setup, text) if cache is not None else None
+        printed = cache.get_printed(key) if key else None
+        if printed is None and cached_only:
+            raise RepeatedError(f"{deck.name}: the repeated-edge deck is not in the cache")
+        if printed is None:
+            printed = command_line(folder, deck.name)
+            if cache is not None:
+                cache.put_printed(key, text, printed)
+        found = printed_results(copies, printed["returncode"], printed["stdout"], printed["stderr"])
     except OSError as error:
         found = [dict(failed=f"ngspice cannot run: {error}") for _ in copies]
-    else:
-        found = printed_results(copies, done.returncode, done.stdout, done.stderr)
     for copy, result in zip(copies, found):
         results[copy.index] = dict(result, deck=str(deck))
     return results
+
+
+def command_line(folder: Path, deck: str) -> dict:
+    # one thread, as in a session, and every .meas printed to 12 digits
+    environment = dict(os.environ, OMP_NUM_THREADS="1", NGSPICE_MEAS_PRECISION=str(PRECISION))
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
+    return dict(returncode=done.returncode, stdout=done.stdout, stderr=done.stderr)
+
+
+@lru_cache(maxsize=None)
+def command_line_version() -> str:
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    found = re.search(r"\bngspice-\d+(?:\.\d+)*\+?", done.stdout + done.stderr)
+    if done.returncode != 0 or found is None:
+        raise OSError(f"ngspice -v exited {done.returncode} and printed no version")
+    return found.group(0)
+
+
+def deck_key(setup: Setup, text: str) -> str:
+    """The deck with its model and netlist paths by name, the command line's version and mode, the
+    precision, and the files it reads, as a session point's key holds them."""
+    for path in (setup.models, setup.netlist):
+        text = text.replace(f'"{path}"', f'"{Path(path).name}"')
+    digest = hashlib.sha256()
+    for part in (text, command_line_version(), BEHAVIOUR, str(PRECISION), model_digest(str(setup.models)),
+                 file_digest(str(setup.netlist))):
+        digest.update(part.encode())
+    return digest.hexdigest()
 
 
 # check

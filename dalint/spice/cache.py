@@ -23,6 +23,9 @@ class Cache:
             self.db.execute(
                 "create table if not exists raw (key text primary key, deck text, result text)"
             )
+            self.db.execute(
+                "create table if not exists printed (key text primary key, deck text, result text)"
+            )
             self.db.commit()
         except sqlite3.DatabaseError as error:
             self.db.close()
@@ -52,6 +55,32 @@ class Cache:
                 "insert or replace into raw (key, deck, result) values (?, ?, ?)",
                 [(key, deck, json.dumps(result)) for key, deck, result in rows],
             )
+            self.db.commit()
+        except sqlite3.DatabaseError as error:
+            raise self.unsound(error) from None
+
+    def get_printed(self, key: str) -> dict | None:
+        """What the ngspice command line printed for a deck: its exit status, stdout and stderr."""
+        try:
+            row = self.db.execute("select result from printed where key = ?", (key,)).fetchone()
+        except sqlite3.DatabaseError as error:
+            raise self.unsound(error) from None
+        if row is None:
+            return None
+        try:
+            printed = json.loads(row[0])
+        except (TypeError, ValueError) as error:
+            raise self.garbled(f"the printed row {key[:12]} is not JSON ({error})") from None
+        if not (isinstance(printed, dict) and set(printed) == {"returncode", "stdout", "stderr"}
+                and isinstance(printed["returncode"], int) and not isinstance(printed["returncode"], bool)
+                and isinstance(printed["stdout"], str) and isinstance(printed["stderr"], str)):
+            raise self.garbled(f"the printed row {key[:12]} holds no exit status, stdout and stderr")
+        return printed
+
+    def put_printed(self, key: str, deck: str, printed: dict) -> None:
+        try:
+            self.db.execute("insert or replace into printed (key, deck, result) values (?, ?, ?)",
+                            (key, deck, json.dumps(printed)))
             self.db.commit()
         except sqlite3.DatabaseError as error:
             raise self.unsound(error) from None
