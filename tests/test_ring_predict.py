@@ -317,3 +317,10 @@ def test_a_failed_split_fails_its_row(tmp_path, capsys):
     assert status == 1 and "MISS line 2 clkinv_8: error split failed: input fall, driven run" in out
     assert "MISS line 3" not in out
     assert "Not split: input fall, driven run" in (build / "reports" / "rings.md").read_text()
+
+
+def test_the_report_names_kit_files_under_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    assert predict.shown_path(str(tmp_path / "pdk" / "sky130A" / "kit.lib")) == "$PDK_ROOT/sky130A/kit.lib"
+    assert predict.shown_path("build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib") == \
+        "build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib"

@@ -5,6 +5,7 @@ from __future__ import annotations
 import csv
 import io
 import math
+import os
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -324,6 +325,14 @@ def gate_section(outcomes: list[Outcome], context: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def shown_path(path: str) -> str:
+    """A kit file under $PDK_ROOT, so that the report names no path of one machine."""
+    root = os.environ.get("PDK_ROOT")
+    if root and Path(path).is_relative_to(root):
+        return f"$PDK_ROOT/{Path(path).relative_to(root).as_posix()}"
+    return path
+
+
 def libraries_section(outcomes: list[Outcome], context: dict) -> str:
     lines = ["## Libraries\n", "| corner | prediction | file |", "|---|---|---|"]
     seen = {}
@@ -331,7 +340,7 @@ def libraries_section(outcomes: list[Outcome], context: dict) -> str:
         if outcome.corner and outcome.corner not in seen:
             seen[outcome.corner] = outcome.libraries
     for corner, paths in seen.items():
-        lines += [f"| {corner} | {LABELS[kind]} | `{paths[kind]}` |" for kind in TABLE_KINDS]
+        lines += [f"| {corner} | {LABELS[kind]} | `{shown_path(paths[kind])}` |" for kind in TABLE_KINDS]
     return "\n".join(lines) + "\n"
 
 

@@ -34,20 +34,26 @@ class Cache:
     def get(self, key: str, point: Point | None = None) -> dict | None:
         """The stored result of a deck. Given the deck's point, the result must also hold every
         probe, final, charge, mark and current the point asks for."""
+        result = self._stored("raw", key, "row")
+        if result is None:
+            return None
+        fault = result_fault(result, point)
+        if fault:
+            raise self.garbled(f"the row {key[:12]} {fault}")
+        return result
+
+    def _stored(self, table: str, key: str, what: str):
+        """The JSON of a key's row in `table`, None where it has none."""
         try:
-            row = self.db.execute("select result from raw where key = ?", (key,)).fetchone()
+            row = self.db.execute(f"select result from {table} where key = ?", (key,)).fetchone()
         except sqlite3.DatabaseError as error:
             raise self.unsound(error) from None
         if row is None:
             return None
         try:
-            result = json.loads(row[0])
+            return json.loads(row[0])
         except (TypeError, ValueError) as error:
-            raise self.garbled(f"the row {key[:12]} is not JSON ({error})") from None
-        fault = result_fault(result, point)
-        if fault:
-            raise self.garbled(f"the row {key[:12]} {fault}")
-        return result
+            raise self.garbled(f"the {what} {key[:12]} is not JSON ({error})") from None
 
     def put_many(self, rows) -> None:
         try:
@@ -61,16 +67,9 @@ class Cache:
 
     def get_printed(self, key: str) -> dict | None:
         """What the ngspice command line printed for a deck: its exit status, stdout and stderr."""
-        try:
-            row = self.db.execute("select result from printed where key = ?", (key,)).fetchone()
-        except sqlite3.DatabaseError as error:
-            raise self.unsound(error) from None
-        if row is None:
+        printed = self._stored("printed", key, "printed row")
+        if printed is None:
             return None
-        try:
-            printed = json.loads(row[0])
-        except (TypeError, ValueError) as error:
-            raise self.garbled(f"the printed row {key[:12]} is not JSON ({error})") from None
         if not (isinstance(printed, dict) and set(printed) == {"returncode", "stdout", "stderr"}
                 and isinstance(printed["returncode"], int) and not isinstance(printed["returncode"], bool)
                 and isinstance(printed["stdout"], str) and isinstance(printed["stderr"], str)):
