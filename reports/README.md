@@ -6,4 +6,4 @@ At 14 of the 16 corners the kit median misses 10 %, from 10.37 % (`ss_n40C_1v44`
 
 `corners.md` ends with a section on four corners run again (`ff_100C_1v65`, `ff_100C_1v95`, `ss_n40C_1v60`, `tt_025C_1v80`) after refinement gained its first-interval check points and failing count limits and every ngspice session gained the kit's compatibility mode. That section names its own run and has the signoff arcs, kit bias, refinement limit and window doubling columns. The rows above it stay as the run over every corner made them, and at the ss and ff corners they predate the compatibility mode.
 
-`rings_tt_025C_1v80.md` is the ring report of the CI sample, copied from `build/reports/rings.md` of a clean-clone CI run (`.ci/run` on two cores with an empty HOME) at the commit it names. Its rings come from `dalint ring simulate` in the same run, so the rows are ngspice and not silicon.
+`rings_tt_025C_1v80.md` is the ring report of the CI sample, copied from `build/reports/rings.md` of `dalint ring predict` at the commit it names. Its rings come from `dalint ring simulate`, and every point came from the cache of the same runs that CI makes, so the rows are ngspice and not silicon. A clean-clone CI run on two cores at commit 37a5018 wrote the same figures.

@@ -1,6 +1,6 @@
 # Ring predictions
 
-Made by `dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt` at commit 37a5018, with `--wire-cap` not given. Each ring is predicted from the shipped tables, our first-edge tables and our periodic tables, and simulated as a transistor ring. The period from the periodic tables must lie within 10 % of the transistor ring. The other figures are reported and not gated.
+Made by `dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt` at commit 6458fa4, with `--wire-cap` not given. Each ring is predicted from the shipped tables, our first-edge tables and our periodic tables, and simulated as a transistor ring. The period from the periodic tables must lie within 10 % of the transistor ring. The other figures are reported and not gated.
 
 6 rows, 6 predicted, 6 passed.
 
@@ -213,7 +213,7 @@ Periodic prediction 4122.53 ps against 4039.13 ps, +2.06 %; first-edge predictio
 
 | corner | prediction | file |
 |---|---|---|
-| tt_025C_1v80 | shipped tables | `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| tt_025C_1v80 | shipped tables | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | tt_025C_1v80 | first-edge tables | `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib` |
 | tt_025C_1v80 | periodic tables | `build/periodic/tt_025C_1v80/dalint_periodic__tt_025C_1v80.lib` |
 
