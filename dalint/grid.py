@@ -444,6 +444,8 @@ def toggle_job(setup, circuit, outcome, output, grids, draws, checks):
     again = unseen_pairs + [pair for pair in checks if pair not in unseen_pairs]
     factor = 1.0
     for halving in range(STEP_TEST_HALVINGS + 1):
+        # a second pair that could not be timed is judged on this round's runs alone
+        outcome.periodic_failed = None
         arc = outcome.arc
         grid_keys, grid_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output, pairs, factor, arc)
         unseen_keys, unseen_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output,
