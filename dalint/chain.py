@@ -157,11 +157,12 @@ def ring_chain(cell, stages: int = STAGES) -> Chain:
 
 # ngspice bench
 
-def stage_instance(setup: Setup, chain: Chain, stage: int, input_net: str, output_net: str, name: str) -> Instance:
-    """One stage of a chain or ring: side inputs on the rails, other outputs open."""
+def stage_instance(setup: Setup, chain: Chain, prefix: str, input_net: str, output_net: str, name: str) -> Instance:
+    """One stage of a chain, ring or stage bench: side inputs on the rails, every other output on a net of
+    its own, `prefix`_PIN."""
     cell = setup.cell
     nodes = {pin: "VPWR" if value else "VGND" for pin, value in chain.side.values}
-    nodes.update({pin: f"open{stage}_{pin}" for pin in cell.outputs})
+    nodes.update({pin: f"{prefix}_{pin}" for pin in cell.outputs})
     nodes[chain.input] = input_net
     nodes[chain.output] = output_net
     return Instance(name, tuple(nodes.get(port, port) for port in bench_ports(setup.netlist, cell)), cell.name)
@@ -169,7 +170,7 @@ def stage_instance(setup: Setup, chain: Chain, stage: int, input_net: str, outpu
 
 def chain_circuit(setup: Setup, chain: Chain) -> Circuit:
     cell = setup.cell
-    instances = [stage_instance(setup, chain, stage, chain.net(stage - 1), chain.net(stage),
+    instances = [stage_instance(setup, chain, f"open{stage}", chain.net(stage - 1), chain.net(stage),
                                 f"Xstage{stage}" if stage <= chain.stages else "Xtail")
                  for stage in range(1, chain.count + 1)]
     return Circuit(

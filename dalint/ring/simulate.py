@@ -87,7 +87,7 @@ def ring_net(stage: int) -> str:
 
 def ring_circuit(setup: Setup, chain: Chain) -> Circuit:
     cell = setup.cell
-    instances = [stage_instance(setup, chain, stage, ring_net(stage - 1 or chain.stages), ring_net(stage),
+    instances = [stage_instance(setup, chain, f"open{stage}", ring_net(stage - 1 or chain.stages), ring_net(stage),
                                 f"Xstage{stage}")
                  for stage in range(1, chain.stages + 1)]
     return Circuit(

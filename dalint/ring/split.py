@@ -5,14 +5,14 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, replace
 
-from ..cell import EDGE_DELAY, Setup, bench_ports, cell_circuit, level, other, other_load, step_for, window
-from ..chain import Chain
+from ..cell import EDGE_DELAY, Setup, cell_circuit, level, other, other_load, step_for, window
+from ..chain import Chain, stage_instance
 from ..grid import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS, within_step
 from ..measure import MeasureError
 from ..measure.energy import TOGGLE_EDGES, toggle_at, toggle_half, toggle_loads, toggle_point, toggle_step
 from ..measure.periodic import RECORDED, periodic_timing
 from ..measure.timing import crossing_times, delay_and_slew, timing_point, trip_points
-from ..spice.bench import Circuit, Instance, Load, Point, Probe, Source
+from ..spice.bench import Circuit, Load, Point, Probe, Source
 from ..spice.pool import Unit
 from . import RingError
 
@@ -60,18 +60,10 @@ class StagePoint:
 def stage_circuit(setup: Setup, chain: Chain, driven: bool) -> Circuit:
     """The stage under test between a next stage and, where asked, a previous one, all tied as in the ring."""
     cell = setup.cell
-    ports = bench_ports(setup.netlist, cell)
-    rails = {pin: "VPWR" if value else "VGND" for pin, value in chain.side.values}
     stages = [("previous", SOURCE, STAGE_IN)] if driven else []
     stages += [("stage", STAGE_IN, STAGE_OUT), ("next", STAGE_OUT, NEXT_OUT)]
-    instances, others = [], []
-    for name, into, out in stages:
-        nodes = dict(rails)
-        nodes.update({pin: f"{name}_{pin}" for pin in cell.outputs})
-        nodes[chain.input] = into
-        nodes[chain.output] = out
-        instances.append(Instance(f"X{name}", tuple(nodes.get(port, port) for port in ports), cell.name))
-        others += [f"{name}_{pin}" for pin in cell.outputs if pin != chain.output]
+    instances = [stage_instance(setup, chain, name, into, out, f"X{name}") for name, into, out in stages]
+    others = [f"{name}_{pin}" for name, _, _ in stages for pin in cell.outputs if pin != chain.output]
     wires = (STAGE_IN, STAGE_OUT) if driven else (STAGE_OUT,)
     return Circuit(
         bench="driven stage" if driven else "stage", template="stage.sp", cell=cell.name,
