@@ -1,0 +1,62 @@
+from pathlib import Path
+
+import pytest
+
+from conftest import extract
+from dalint.paths import BOUND, DRIVER, PathError, judge, read_cases, uses, verilog
+from dalint.kit import find_kit
+from dalint.liberty.read import read_cell
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "paths" / "cases.toml"
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("path-netlists")
+    for name in [DRIVER] + sorted({f"sky130_fd_sc_hd__{case.cell}" for case in read_cases(CASES)}):
+        extract(folder, name)
+    return folder
+
+
+@pytest.mark.parametrize("case", read_cases(CASES), ids=lambda case: case.name)
+def test_path_under_fanout_within_bound(case, netlists, tmp_path):
+    verdict = judge(case, netlists, ROOT, tmp_path)
+    assert abs(verdict["error"]) <= BOUND, (
+        f"{case.name}: OpenSTA {verdict['opensta'] * 1e12:.1f} ps against ngspice {verdict['ngspice'] * 1e12:.1f} ps, "
+        f"{100 * verdict['error']:+.1f} %")
+
+
+def test_each_timed_net_carries_its_fanout():
+    case = next(case for case in read_cases(CASES) if case.stages == 11)
+    cell = read_cell(find_kit().liberty(case.corner), case.full_cell)
+    found = uses(case, cell)
+    for stage in range(1, case.stages + 1):
+        net = case.net(stage)
+        pins = [use for use in found for pin, value in use.nets if value == net and pin == case.input]
+        assert len(pins) == case.fanout
+    text = verilog(case, found)
+    assert text.count(f"{case.full_cell} ") == case.stages * case.fanout + case.stages
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no [[case]]"),
+    ("[[case]]\nname = 'x'\n", "missing"),
+    ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate=''\n"
+     "stages=0\nfanout=1\ninput_edge='rise'\n", "stages"),
+    ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate=''\n"
+     "stages=1\nfanout=1\ninput_edge='up'\n", "input_edge"),
+    ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate='B'\n"
+     "stages=1\nfanout=1\ninput_edge='rise'\n", "PIN=0"),
+])
+def test_garbled_case_is_refused(tmp_path, text, words):
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    with pytest.raises(PathError, match=words):
+        read_cases(path)
+
+
+def test_missing_library_fails(netlists, tmp_path):
+    case = read_cases(CASES)[0]
+    with pytest.raises(PathError, match="library missing"):
+        judge(case, netlists, tmp_path, tmp_path / "run")
