@@ -22,6 +22,7 @@ MAX_STEP = 10e-12
 STEPS_PER_WINDOW = 400
 STEPS_PER_RAMP = 20
 DRIVER = CELL_PREFIX + "inv_1"
+CHECK = "check"
 DRIVER_PINS = ("A", "Y")
 MIN_EDGE_TIME = 20e-12
 
@@ -68,6 +69,10 @@ class Setup:
     def slew_ramp(self, slew: float) -> float:
         return self.header.driver_waveform.rail_time(slew)
 
+    @property
+    def shape(self) -> tuple[float, ...]:
+        return self.header.driver_waveform.shape()
+
 
 # circuits
 
@@ -84,7 +89,7 @@ def cell_circuit(setup: Setup) -> Circuit:
     ports = bench_ports(setup.netlist, cell)
     return Circuit(
         bench="cell", cell=cell.name, corner=setup.corner.name, section=setup.corner.process,
-        temperature=setup.header.temperature, vdd=setup.vdd, models=str(setup.models),
+        temperature=setup.header.temperature, vdd=setup.vdd, shape=setup.shape, models=str(setup.models),
         netlist=str(setup.netlist), instances=(Instance("Xdut", ports, cell.name),),
         source_pins=tuple((pin, pin) for pin in cell.inputs), load_nodes=tuple(cell.outputs),
     )
@@ -97,7 +102,7 @@ def driver_circuit(setup: Setup, with_cell: bool) -> Circuit:
         ports = tuple({"A": "in", "Y": "pin"}.get(port, port) for port in driver)
         return Circuit(
             bench="calibrate", cell=DRIVER, corner=setup.corner.name, section=setup.corner.process,
-            temperature=setup.header.temperature, vdd=setup.vdd, models=str(setup.models),
+            temperature=setup.header.temperature, vdd=setup.vdd, shape=setup.shape, models=str(setup.models),
             netlist=str(setup.driver_netlist), instances=(Instance("Xdrv", ports, DRIVER),),
             source_pins=(("in", "in"),), load_nodes=("pin",),
         )
@@ -106,13 +111,16 @@ def driver_circuit(setup: Setup, with_cell: bool) -> Circuit:
     for pin in cell.inputs:
         ports = tuple({"A": f"in_{pin}", "Y": f"drv_{pin}"}.get(port, port) for port in driver)
         instances.append(Instance(f"Xdrv_{pin}", ports, DRIVER))
+    # one more inv_1 drives a capacitor of the written value, the second simulation of each figure
+    ports = tuple({"A": f"in_{CHECK}", "Y": CHECK}.get(port, port) for port in driver)
+    instances.append(Instance(f"Xdrv_{CHECK}", ports, DRIVER))
     instances.append(Instance("Xdut", bench_ports(setup.netlist, cell), cell.name))
     return Circuit(
         bench="capacitance", cell=cell.name, corner=setup.corner.name, section=setup.corner.process,
-        temperature=setup.header.temperature, vdd=setup.vdd, models=str(setup.models),
+        temperature=setup.header.temperature, vdd=setup.vdd, shape=setup.shape, models=str(setup.models),
         netlist=str(setup.netlist), instances=tuple(instances),
-        source_pins=tuple((f"in_{pin}", f"in_{pin}") for pin in cell.inputs),
-        load_nodes=tuple(cell.outputs), extra_includes=(str(setup.driver_netlist),),
+        source_pins=tuple((f"in_{pin}", f"in_{pin}") for pin in (*cell.inputs, CHECK)),
+        load_nodes=(*cell.outputs, CHECK), extra_includes=(str(setup.driver_netlist),),
         meters=tuple((meter(pin), f"drv_{pin}", pin) for pin in cell.inputs),
     )
 

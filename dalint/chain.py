@@ -175,7 +175,7 @@ def chain_circuit(setup: Setup, chain: Chain) -> Circuit:
                  for stage in range(1, chain.count + 1)]
     return Circuit(
         bench="chain", template="chain.sp", cell=cell.name, corner=setup.corner.name,
-        section=setup.corner.process, temperature=setup.header.temperature, vdd=setup.vdd,
+        section=setup.corner.process, temperature=setup.header.temperature, vdd=setup.vdd, shape=setup.shape,
         models=str(setup.models), netlist=str(setup.netlist), instances=tuple(instances),
         source_pins=((INPUT, INPUT),), load_nodes=tuple(chain.net(stage) for stage in range(1, chain.count + 1)),
     )

@@ -7,7 +7,7 @@ import numpy as np
 from . import arcs as arcs_module
 from .cell import Setup, sensitizing_states
 from .measure.capacitance import (calibration_curves, calibration_points, capacitance_points, capacitance_values,
-                                  charge_points, charge_values)
+                                  check_delays, check_points)
 from .measure.leakage import leakage_points, leakage_power, settled_leakage_points, settled_leakage_power
 from .grid import EnergyOutcome, periodic_outcomes
 from .measure.energy import energy_gate, internal_groups
@@ -52,15 +52,14 @@ def calibration(setup: Setup, shared: dict):
 
 
 def cell_job(setup: Setup, shared: dict):
-    """A generator: capacitance and leakage of one cell, each with its second simulation, in one round.
+    """A generator: capacitance and leakage of one cell in one round, then the second simulation of each
+    written capacitance in another.
 
-    `shared["curves"]` holds the inv_1 calibration by the time the round is back."""
+    `shared["curves"]` holds the inv_1 calibration by the time the first round is back."""
     result = CellResult(setup.cell.name, setup.corner.name)
     requests = Requests()
     capacitance = capacitance_points(setup)
     capacitance_handles = {key: requests.ask(points) for key, points in capacitance.items()}
-    ramps = {pin: charge_points(setup, pin) for pin in setup.cell.inputs}
-    ramp_handles = {pin: requests.ask(list(points.values())) for pin, points in ramps.items()}
     vectors = arcs_module.static_vectors(setup.cell.inputs)
     leakage_handle = requests.ask(leakage_points(setup))
     settled = settled_leakage_points(setup)
@@ -69,21 +68,23 @@ def cell_job(setup: Setup, shared: dict):
 
     pins = capacitance_values(setup, capacitance,
                               {key: requests[handle] for key, handle in capacitance_handles.items()}, shared["curves"])
-    result.capacitance, result.capacitance_state = pins.charge, pins.state
-    result.delay_matching, result.problems = pins.delay_matching, result.problems + pins.problems
+    result.capacitance, result.charge, result.charge_state = pins.written, pins.charge, pins.state
+    result.problems += pins.problems
     states = {pin: sensitizing_states(setup, pin) for pin in setup.cell.inputs}
     for (pin, pin_edge), handle in capacitance_handles.items():
         result.doublings += doubled_runs("capacitance", [dict(pin=pin, edge=pin_edge, when=state.when)
                                                          for state in states[pin]], requests[handle])
-    for pin, points in ramps.items():
-        result.doublings += doubled_runs("capacitance ramp", [dict(pin=pin, edge=edge, when=state.when)
-                                                              for edge, state in points], requests[ramp_handles[pin]])
-    for pin, points in ramps.items():
-        ideal = charge_values(setup, pin, dict(zip(points, requests[ramp_handles[pin]])))
-        states = result.capacitance_state.get(pin, {})
-        result.second_capacitance.append(dict(pin=pin,
-                                              values={edge: ideal[(edge, state)] for edge, state in states.items()},
-                                              states={edge: state.when for edge, state in states.items()}))
+
+    # second simulation: the inv_1 into a capacitor of each written value
+    checks = check_points(setup, pins.written)
+    second = Requests()
+    check_handle = second.ask(list(checks.values()))
+    second.take((yield second.points()))
+    delays = check_delays(checks, dict(zip(checks, second[check_handle])), setup.cell.name)
+    for pin, edges in pins.written.items():
+        result.second_capacitance.append(dict(
+            pin=pin, loads=dict(edges), values={edge: pins.delay[pin][edge] for edge in edges},
+            second={edge: delays[(pin, edge)] for edge in edges}))
     result.leakage = [(vector, leakage_power(setup, vector, run))
                       for vector, run in zip(vectors, requests[leakage_handle])]
     result.settled_leakage = [(vector, settled_leakage_power(setup, vector, run))
@@ -212,10 +213,9 @@ def cell_report(result) -> dict:
         failed=result.failed,
         capacitance_ff={pin: {edge: value * 1e15 for edge, value in edges.items()}
                         for pin, edges in result.capacitance.items()},
-        capacitance_state={pin: {edge: state.when for edge, state in edges.items()}
-                           for pin, edges in result.capacitance_state.items()},
-        delay_matching_ff={pin: {edge: value * 1e15 for edge, value in edges.items()}
-                           for pin, edges in result.delay_matching.items()},
+        charge_ff={pin: {edge: value * 1e15 for edge, value in edges.items()} for pin, edges in result.charge.items()},
+        charge_state={pin: {edge: state.when for edge, state in edges.items()}
+                      for pin, edges in result.charge_state.items()},
         leakage_pw={state.when: power * 1e12 for state, power in result.leakage},
         power={group.name: dict(worst=gate["worst"], passed=gate["passed"],
                                 first_toggle_excess_fj={edge: value * 1e15 for edge, value in group.excess.items()},

@@ -330,7 +330,8 @@ def time_one_chain(args) -> int:
     from .liberty.header import read_header
     from .liberty.read import read_cell
     from .netlist import extracted
-    from .qa import check_netlists, ensure_extracted, read_limits
+    from .measure.waveform import REFERENCE
+    from .qa import check_netlists, edge_header, ensure_extracted, read_limits
     from .spice.models import device_library, devices_of
 
     try:
@@ -346,11 +347,12 @@ def time_one_chain(args) -> int:
         library = args.library or args.build / "lib" / args.corner / f"dalint__{args.corner}.lib"
         if not library.is_file():
             raise ChainError(f"{library}: library missing (run dalint qa first, or name one with --library)")
-        ensure_extracted(args.build, args.config, [cell.name, DRIVER])
+        ensure_extracted(args.build, args.config, [cell.name, DRIVER, REFERENCE])
         check_netlists(args.build, [cell])
         models = device_library(kit.models, corner.process,
-                                devices_of([extracted(args.build, cell.name), extracted(args.build, DRIVER)]),
+                                devices_of([extracted(args.build, name) for name in (cell.name, DRIVER, REFERENCE)]),
                                 args.build / "models")
+        header = edge_header(header, corner, models, args.build)
         setup = Setup(cell=cell, corner=corner, header=header, models=models,
                       netlist=extracted(args.build, cell.name).resolve(),
                       driver_netlist=extracted(args.build, DRIVER).resolve(), limits=limits)

@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -36,8 +37,9 @@ START, END = "path_in", "path_out"
 TIES = {0: "tie_lo", 1: "tie_hi"}
 PATH_LINE = re.compile(r"^path (rise|fall) (rise|fall) (\S+)$")
 SLEW_WINDOWS = 3
-# a stage at ss_n40C_1v28 with eight clkinv_8 loads takes about 1 ns; the window doubles where it is short
-STAGE_GUESS = 1.5e-9
+# the window is sized from OpenSTA's path delay, and doubles where the end has not settled
+WINDOW_SHARE = 1.5
+SETTLE = 2e-9
 STEPS_PER_WINDOW = 1000
 MAX_STEP = 10e-12
 
@@ -122,7 +124,8 @@ def uses(case: PathCase, cell) -> list[Use]:
         raise PathError(f"{case.name}: {case.cell} has no arc {case.input} to {case.output}")
     state = dict(case.state)
     if set(state) != set(cell.inputs) - {case.input}:
-        raise PathError(f"{case.name}: side state must hold exactly {', '.join(sorted(set(cell.inputs) - {case.input}))}")
+        others = ', '.join(sorted(set(cell.inputs) - {case.input}))
+        raise PathError(f"{case.name}: side state must hold exactly {others}")
     found = []
 
     def place(name: str, input_net: str, output_net: str | None):
@@ -311,11 +314,14 @@ def opensta_path(case: PathCase, found: list[Use], library: Path, slew: float, f
     folder.mkdir(parents=True, exist_ok=True)
     design = folder / "path.v"
     design.write_text(verilog(case, found))
-    sta = shutil_which("sta")
+    sta = shutil.which("sta")
+    if sta is None:
+        raise PathError("OpenSTA (sta) is not on the path")
     environment = dict(os.environ, DALINT_LIBERTY=str(library), DALINT_VERILOG=str(design.resolve()),
                        DALINT_SLEW=number(slew), DALINT_LOAD=number(OFF_PATH_LOAD),
                        DALINT_OPEN=" ".join(open_nets(case, found)))
-    done = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(TCL)], env=environment, cwd=folder,
+    done = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(TCL)], env=environment,
+                          cwd=folder,
                           capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / "sta.log").write_text(text)
@@ -331,15 +337,6 @@ def opensta_path(case: PathCase, found: list[Use], library: Path, slew: float, f
     return paths
 
 
-def shutil_which(name: str) -> str:
-    import shutil
-
-    found = shutil.which(name)
-    if found is None:
-        raise PathError(f"{name} is not on the path")
-    return found
-
-
 def judge(case: PathCase, netlists: Path, root: Path, folder: Path) -> dict:
     """ngspice against OpenSTA on the case's library for one case; raises where it cannot be judged."""
     bench = make_bench(case, netlists, folder)
@@ -350,8 +347,8 @@ def judge(case: PathCase, netlists: Path, root: Path, folder: Path) -> dict:
     first = opensta_path(case, bench.found, library, DRIVER_SLEW, Path(folder) / "sta-guess")
     if (case.input_edge, output_edge) not in first:
         raise PathError(f"{case.name}: OpenSTA printed no {case.input_edge} to {output_edge} path")
-    simulated = ngspice_path(bench, Path(folder) / "ngspice", max(3 * first[(case.input_edge, output_edge)],
-                                                                   case.stages * STAGE_GUESS))
+    simulated = ngspice_path(bench, Path(folder) / "ngspice", WINDOW_SHARE * first[(case.input_edge, output_edge)]
+                             + SETTLE)
     if "failed" in simulated:
         raise PathError(f"{case.name}: ngspice: {simulated['failed']}")
     timed = opensta_path(case, bench.found, library, simulated["slew"], Path(folder) / "sta")

@@ -33,7 +33,9 @@ from .liberty.header import Header, read_header
 from .liberty.library import WrittenLibrary, read_written
 from .liberty.read import read_cell
 from .liberty.write import power_templates_of, templates_of, write_fragment, write_library, write_whole
-from .netlist import extracted
+from .measure import MeasureError
+from .measure.waveform import REFERENCE, REFERENCE_PINS, measure_waveform
+from .netlist import checked_ports, extracted
 from .spice.models import device_library, devices_of
 from .spice.cache import Cache
 from .spice.pool import Pool, Unit, figures_line, group_line
@@ -137,6 +139,25 @@ def ensure_extracted(build: Path, config: Path, cells: list[str]) -> None:
         raise QaError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
     for cell in missing:
         extracted(build, cell)
+
+
+def edge_header(header: Header, corner: Corner, models: Path, build: Path, cached_only: bool = False,
+                report: dict | None = None) -> Header:
+    """The kit's header with the driver waveform that every bench drives, measured at the corner."""
+    cache = Cache(build / "cache" / "sim.sqlite")
+    try:
+        waveform, record = measure_waveform(header, models, corner.process, extracted(build, REFERENCE).resolve(),
+                                            build / "run" / "edge", cache=cache, cached_only=cached_only)
+    except MeasureError as error:
+        raise QaError(f"{corner.name}: {error}") from None
+    finally:
+        cache.db.close()
+    say(f"{corner.name} driver waveform: a ramp through a low-pass of {record['tail']:.3f} of its length, "
+        f"{waveform.rail_time(100e-12) / 100e-12:.3f} slews from rail to rail (inv_2 fanout of four, edges of "
+        + " and ".join(f"{value:.1f} ps {edge}" for edge, value in record["slews_ps"].items()) + ")")
+    if report is not None:
+        report["driver_waveform"] = record
+    return replace(header, driver_waveform=waveform)
 
 
 def check_netlists(build: Path, cells) -> None:
@@ -278,12 +299,15 @@ def extract(states: list[RunState], config: Path) -> None:
     ensure_extracted(build, config, states[0].names + [DRIVER])
     for state in states:
         check_netlists(build, state.kit_cells.values())
+    ensure_extracted(build, config, [REFERENCE])
+    checked_ports(extracted(build, REFERENCE), REFERENCE, REFERENCE_PINS)
 
 
 def prepare(state: RunState) -> None:
     build = state.build
-    netlists = [extracted(build, name) for name in state.names + [DRIVER]]
+    netlists = [extracted(build, name) for name in state.names + [DRIVER, REFERENCE]]
     models = device_library(state.kit.models, state.corner.process, devices_of(netlists), build / "models")
+    state.header = edge_header(state.header, state.corner, models, build, state.cached_only, state.report)
     for name in state.names:
         cell = state.kit_cells[name]
         setup = Setup(cell=cell, corner=state.corner, header=state.header, models=models,
@@ -531,16 +555,18 @@ def check_pin_capacitance(state: RunState) -> None:
     second = [dict(cell=result.name, **record) for result in state.results for record in result.second_capacitance]
     for row in check_capacitance(state.library, second, state.header):
         state.report["cells"][row["cell"]].setdefault("capacitance_check", {})[row["pin"]] = dict(
-            states=row["states"], passed=row["passed"], differences=row["differences"],
+            passed=row["passed"], differences=row["differences"], problems=row["problems"],
             written_ff={edge: value * 1e15 for edge, value in row["written"].items()},
-            ideal_ramp_ff={edge: value * 1e15 for edge, value in row["second"].items()})
+            pin_delay_ps={edge: value * 1e12 for edge, value in row["delays"].items()},
+            capacitor_delay_ps={edge: value * 1e12 for edge, value in row["second"].items()})
         if not row["passed"]:
             state.run.check_failures.append(Failure(
                 f"check:capacitance:{row['cell']}/{state.run.corner}/{row['pin']}",
-                f"{row['cell']} {row['pin']} capacitance: written "
-                + ", ".join(f"{edge} {row['written'][edge] * 1e15:.2f} fF against {row['second'][edge] * 1e15:.2f} fF"
-                            for edge in ("rise", "fall"))
-                + f" from an ideal ramp (bound {100 * SECOND_SIMULATION_BOUND:.0f} %)"))
+                f"{row['cell']} {row['pin']} capacitance: "
+                + "; ".join(row["problems"] + [
+                    f"{edge} written {row['written'][edge] * 1e15:.2f} fF, inv_1 {row['second'][edge] * 1e12:.2f} ps "
+                    f"into it against {row['delays'][edge] * 1e12:.2f} ps into the pin" for edge in ("rise", "fall")])
+                + f" (bound {100 * SECOND_SIMULATION_BOUND:.0f} %)"))
 
 
 def check_energy(state: RunState) -> None:

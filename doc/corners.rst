@@ -111,10 +111,11 @@ configuration at every corner. Its row is ``dalint_corners:liberty:CELL/CORNER/p
 
 CI runs ``clkinv_8`` at ``ss_n40C_1v28`` and ``ff_n40C_1v95`` in one ``dalint qa`` run and signs them off with
 ``signoff/dalint_ends.toml``, which compares both files with the samples under ``liberty/``. The kit median of
-``clkinv_8`` at ``ss_n40C_1v28`` is 15.44 %, so that corner is left out of the configuration by its row
+``clkinv_8`` at ``ss_n40C_1v28`` is 19.11 % (signoff's reference check on the committed sample), so that corner is left out of the configuration by its row
 ``dalint_ends:liberty:ss_n40C_1v28/present`` and the configuration ends in ``SIGNOFF OPEN``. Its library is still
 written, gated, balanced, timed as a chain and compared with its sample in CI. At ``ff_n40C_1v95`` the median of
-``clkinv_8`` alone is 5.12 %, and that corner is signed off.
+``clkinv_8`` alone is 8.40 %, and that corner is signed off but for the ``clkinv_8`` A fall capacitance, which stands in
+``signoff/pending``.
 
 What the corners show
 ---------------------

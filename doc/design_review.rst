@@ -65,7 +65,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - R11
      - Table errors within the gate add up over a ring, and a pin capacitance 20 % high passes signoff's factor of 1.35.
      - medium
-     - Capacitance per edge by charge over swing under the kit's ``inv_1`` (M1), checked at every pin against an ideal-ramp drive within 1 %. The split of a ring's error into parts is not built yet (``spec:ring-prediction``).
+     - Capacitance per edge by charge over swing under the kit's ``inv_1`` (M1, replaced by L1), checked at every pin against an ideal-ramp drive within 1 %. The split of a ring's error into parts is not built yet (``spec:ring-prediction``).
      - ``tests/test_measure.py`` (bound just inside and just past 1 % on both edges and both sides, a factor of 2 either way, a swapped edge, garbled figures); ``tests/test_session_deck.py`` compares both drives on ``clkinv_8`` A; every ``dalint qa`` checks every pin of its cells from the written file.
    * - R12
      - At 25 C our ``nor4b_4`` leakage states lie within 5 pA of each other, so an inverted ``when`` cannot move a value past its tolerance.
@@ -95,7 +95,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - D2
      - Delay matching and charge over swing disagree on falling pins: ``clkinv_8`` A fall 15.82 fF against 22.15 fF, ``xnor3_1`` A fall 1.97 fF against 2.58 fF, ``nor4b_4`` A fall 7.36 fF against 9.44 fF, and 13 % to 28 % on the first pins of ``a2bb2oi_1``, ``mux2i_2`` and ``fa_1``. Much of the hvt PMOS gate charge of a falling pin arrives after the 50 % point that delay matching sees. signoff's factor of 1.35 fails on ``clkinv_8`` A.
      - medium
-     - The written figure is now the charge over swing (M1). Delay matching is reported beside it in ``qa.json``, and the comparison of the two methods is no longer a check.
+     - The written figure became the charge over swing (M1), and is delay matching again since L1.
      - ``tests/test_session_deck.py`` asserts that delay matching reads the ``clkinv_8`` A fall below 0.8 of the charge.
    * - D3
      - On the kit's own index, bilinear interpolation misses fresh runs by up to 7.8 % (``clkinv_8`` rise at 1.22 ns, 55 fF) and 6.4 % (fall at 0.89 ns, 185 fF).
@@ -110,7 +110,7 @@ Each row is a case in which the design fails, how bad it is, what we do about it
    * - M1
      - With delay matching as the written pin capacitance, signoff's charge check fails on ``clkinv_8`` A fall (15.82 fF against 22.15 fF, a factor of 1.40 against its 1.35), and a stage driving such a pin sees a lighter load than it carries, so paths and rings through it read fast. Our 11-stage ``clkinv_8`` chains read 8.3 % to 8.7 % fast in OpenSTA against ngspice with the delay-matching figure, and 0.1 % to 1.4 % with the charge (runs of 2026-12-19, ``doc/simulation.rst``).
      - high
-     - Written ``rise_capacitance`` and ``fall_capacitance`` are the charge over the whole swing under the kit's ``inv_1``, per edge, largest over the sensitizing states, by one rule for every pin and corner. Delay matching is reported beside it.
+     - Written ``rise_capacitance`` and ``fall_capacitance`` were the charge over the whole swing under the kit's ``inv_1``, per edge, largest over the sensitizing states, until L1 replaced it.
      - ``signoff run signoff/dalint.toml`` on the CI sample: arcs 106 of 107 with delay matching (CI run of commit 181326e), 203 of 203 and SIGNOFF PASS with the charge (library of commit c7776b5, 2026-12-19); the capacitance check at every pin in every ``dalint qa``.
    * - M2
      - The default timing group holds the slowest state at each point, so a path held in another state reads slow. On ``xnor3_1`` A to X (negative unate, 122 ps slew, 8.8 fF) the output rise takes 437.1 ps with B=C=0 and 409.8 ps with B=C=1, 6.7 % apart (library of commit c7776b5).
@@ -428,3 +428,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - medium
      - The wires of one ring share a unit, and only the run with the coarsest step runs again at half of it, as the chains do. The CI rings then take 9 runs (546 s of analysis, 192 s on four jobs).
      - ``tests/test_ring_simulate.py`` (one step-tested run among the two wires of the ``clkinv_8`` ring); CI's ``ring simulate`` stage.
+   * - L1
+     - Timed paths under real fanout missed 10 %, from charge-over-swing capacitance and a straight-ramp input.
+     - high
+     - Delay-matching capacitance, mean over states, and a measured filtered-ramp input edge per corner, also given to signoff.
+     - ``tests/test_paths.py``; the waveform check in CI.

@@ -113,8 +113,8 @@ The same medians go into ``bias.json`` beside the report, with two more pooled o
 (``cell_rise`` and ``cell_fall``) and slew (both transitions). ``dalint corners report`` reads those two for its
 kit bias columns.
 
-For the committed samples under ``liberty/`` (``dalint report --corner CORNER --library
-liberty/CORNER/dalint__CORNER.lib`` at commit 8353de8) the kit's ``clkinv_8`` delays are slower than ngspice at
+For the samples that were committed under ``liberty/`` at commit 8353de8 (``dalint report --corner CORNER --library
+liberty/CORNER/dalint__CORNER.lib``), before the input edge was measured, the kit's ``clkinv_8`` delays are slower than ngspice at
 every corner, and by most at the slow one. The other two cells lie within a few percent at ``tt_025C_1v80``, and
 ``xnor3_1`` is the one cell whose kit tables are faster there.
 

@@ -109,7 +109,7 @@ The split is a chain of runs. Every run differs from the one before it in exactl
      - the load capacitor replaced by a real next stage plus the wire, its own output loaded by the point's load
    * - ``driven``
      - driven stage bench
-     - the stage's input driven by a real previous stage through the same wire instead of the ramp
+     - the stage's input driven by a real previous stage through the same wire instead of the driver waveform
 
 The delay of the second pair of edges is read from every run, as on the toggle bench. A part is the difference of two delays of one input edge, times N, summed over both edges:
 
@@ -130,7 +130,7 @@ The delay of the second pair of edges is read from every run, as on the toggle b
      - a real gate as load against the Liberty pin capacitance
    * - waveform
      - ``next_stage`` less ``driven``
-     - a real input edge against the ramp of the same slew
+     - a real input edge against the driver waveform of the same slew
    * - remainder
      - N (d_rise + d_fall) of ``driven`` less the measured period
      - everything the stage bench does not hold
@@ -142,9 +142,9 @@ Two more figures are given beside the parts, for the first-edge prediction. Hist
 Benches of the split
 ~~~~~~~~~~~~~~~~~~~~
 
-The toggle runs and the first-edge run use the cell bench that made the tables, so ``bench_interval`` at a grid point is the table's own run. The two stage benches use ``dalint/decks/stage.sp``. A PULSE source toggles the stage's input (or the previous stage's input) four times, each level held for the ring's half period, and the second pair is timed as on the toggle bench. Every instance has its side inputs tied to the rails as in the ring, and any other output of the cell is loaded with the kit's smallest load, as on the cell bench. The wire capacitor sits on the stage's output, and on the driven bench also on the stage's input.
+The toggle runs and the first-edge run use the cell bench that made the tables, so ``bench_interval`` at a grid point is the table's own run. The two stage benches use ``dalint/decks/stage.sp``. A shaped source, as on the cell bench, toggles the stage's input (or the previous stage's input) four times, each level held for the ring's half period, and the second pair is timed as on the toggle bench. Every instance has its side inputs tied to the rails as in the ring, and any other output of the cell is loaded with the kit's smallest load, as on the cell bench. The wire capacitor sits on the stage's output, and on the driven bench also on the stage's input.
 
-The previous stage ramps at the slew that the fixed point gives its own input, which for an inverting ring stage is the slew of the other edge. It then hands the stage an edge of about the point's slew, so the waveform part holds the shape of the edge and not a different slew. The real input slew is reported beside the part.
+The previous stage is driven at the slew that the fixed point gives its own input, which for an inverting ring stage is the slew of the other edge. It then hands the stage an edge of about the point's slew, so the waveform part holds the shape of the edge and not a different slew. The real input slew is reported beside the part.
 
 The runs at the ring's half period keep the maximum time step of ``bench_interval`` (or the ring's own, where that is shorter), so that the interval part holds no change of step. Every run passes the convergence check and its own step test. It runs again at half its step and must agree within 0.5 % or 0.2 ps (the input slew of the driven run as well), and a run that disagrees halves its own step, three times at most. The convergence check may double the window of ``bench_interval`` and of the first-edge run, as it did for the table. A doubling of any run at the ring's half period would stretch that half period too, so it fails the split. A run that fails fails the split of its row with its reason, and the row then has no parts at all.
 
@@ -215,4 +215,4 @@ The delays behind it, in ps per stage edge:
 
 Nearly all of the interval part comes from the Y rise, which takes 2.56 ps longer after the ring's 1.88 ns than after the bench's 1.26 ns, because the PMOS stack drains between edges. History is 29.7 ps a stage on the Y rise and nothing on the Y fall. It is the bulk of the first-edge error, and it is not silicon. The real previous stage hands the stage 65.5 ps on the input fall and 236.3 ps on the input rise.
 
-The largest part is pin capacitance. A real ``nor4b_4`` input delays the stage by 3.6 ps (Y fall) and 5.1 ps (Y rise) less than our written A capacitance does, which is charge over swing. The waveform part follows, because a real edge reaches the stage's trip point sooner than a ramp of the same slew (4.9 ps on the Y rise). Together they make +4.1 % of the period, and the interval and the remainder take 1.6 % of it back. The tests in ``tests/test_ring_split.py`` run this split again from an empty cache, in about 20 s on two jobs. On the ``clkinv_8`` rings of the same run the pin capacitance and waveform parts are each near 7.8 % of the period and cancel, and the remainder is -2.3 %; that remainder has not been traced to a cause.
+The largest part is pin capacitance. A real ``nor4b_4`` input delays the stage by 3.6 ps (Y fall) and 5.1 ps (Y rise) less than our written A capacitance does, which in that library was the charge over swing. The waveform part follows, because a real edge reaches the stage's trip point sooner than the straight ramp of the same slew that those tables were made with (4.9 ps on the Y rise). Together they make +4.1 % of the period, and the interval and the remainder take 1.6 % of it back. The tests in ``tests/test_ring_split.py`` run this split again from an empty cache, in about 20 s on two jobs. On the ``clkinv_8`` rings of the same run the pin capacitance and waveform parts are each near 7.8 % of the period and cancel, and the remainder is -2.3 %; that remainder has not been traced to a cause.

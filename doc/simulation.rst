@@ -21,7 +21,7 @@ Units and rounds
 
 Work comes to the pool as units: one unit a cell, holding the cell's capacitance, charge and leakage job, one job per arc (its two timing tables in step, then the toggle runs of its states on their grids) and one hidden-energy job per input pin with holding states, and one unit for the shared ``inv_1`` calibration. Every job asks for a list of points, receives their raw results and then either asks for more or returns. A unit's jobs advance in rounds of their own, so a round of one cell never waits for another cell. Identical points in a round are simulated once. ``dalint qa`` prints a line at the start of every round with the unit, the round, the points found in the cache, the points to simulate, and how far the run has come.
 
-Each measurement builds its points and turns their raw results into Liberty values in a module of its own, listed below. What every bench shares is in ``dalint/cell.py``: the cell and ``inv_1`` circuits, the kit index, the side loads, the window and the time step. The cell job in ``dalint/characterise.py`` gathers the capacitance, charge and leakage points of a cell into one round, and the arc and hidden-energy jobs are in ``dalint/grid.py``.
+Each measurement builds its points and turns their raw results into Liberty values in a module of its own, listed below. What every bench shares is in ``dalint/cell.py``: the cell and ``inv_1`` circuits, the kit index, the side loads, the window and the time step. The cell job in ``dalint/characterise.py`` gathers the capacitance, charge and leakage points of a cell into one round and the capacitance's second simulation into another, and the arc and hidden-energy jobs are in ``dalint/grid.py``.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +41,12 @@ Each measurement builds its points and turns their raw results into Liberty valu
    * - ``inv_1`` calibration curve
      - ``calibrate``
      - ``dalint/measure/capacitance.py``
-   * - pin capacitance and delay matching
+   * - pin capacitance by delay matching, charge over swing, and the second simulation
      - ``capacitance``
      - ``dalint/measure/capacitance.py``
-   * - ideal-ramp charge (second capacitance)
-     - ``cell``
-     - ``dalint/measure/capacitance.py``
+   * - driver waveform
+     - ``edge`` and ``blend`` decks, by the ngspice command line
+     - ``dalint/measure/waveform.py``
    * - leakage and its held transient
      - ``cell``
      - ``dalint/measure/leakage.py``
@@ -140,10 +140,21 @@ The analysis seconds of the same points vary by up to 16 % between runs on this 
 
 The before run counts its characterisation pool only, and its chains (24 runs, half of them at half the step) and balance ran in pools of their own afterwards. The after run simulates 15 chain runs and the three balance runs inside the characterisation pool, and its 13 model loads took 13.5 s in all, against 80.4 s for the seven loads before.
 
+Input edge
+----------
+
+Every bench drives its inputs with one edge shape per corner, scaled so that its time between the slew thresholds is the point's slew. The kit's headers give a straight ramp, and a real edge of the same slew has a slow tail, which slows the stage it drives, by most at the slow corners. A stage driven by a PWL copy of a real edge takes the real edge's delay, so the shape is all that matters.
+
+The shape is a ramp through a first-order low-pass, whose time constant is a share of the ramp's length (the tail). Before any cell, each corner measures it with two decks that the ngspice command line runs (``dalint/decks/edge.sp`` and ``dalint/decks/blend.sp``, in ``dalint/measure/waveform.py``). The edge deck is a string of four kit ``inv_2`` stages, each loaded by four ``inv_2`` inputs, driven by the header's ramp, and it gives the slews of the third stage's two edges and the real delays of the fourth stage after them. The blend deck drives copies of that fourth stage, with the same loads, by the filtered ramp at each edge's real slew, for tails from 0 to 1.5 in steps of 0.25. The tail written is the one at which the two edges' relative delay errors add to zero, read linearly between the steps. One shape serves both edges, falling edges taking its mirror, because the Liberty ``normalized_driver_waveform`` and signoff's ``[models] waveform`` each hold one. A shape per edge, cut from the real edges themselves, fits its own edge better, but a rising and a falling real edge differ too much for either to serve both.
+
+The shape is sampled at 51 levels, where its 0 and 1 stand where the filtered ramp is 1 % from its rails, and written into the library header as ``normalized_driver_waveform`` (``inv_2_fanout_4``). The same shape stands in each signoff configuration as ``[models] waveform``, time in slews from the edge's start, so that signoff drives its runs with it. ``python3 -m dalint.checks.waveform`` writes that block from a built library and checks it, and CI runs the check after every ``dalint qa``.
+
+In a session an input is a B source: ``v = v_low + (v_high - v_low) * shape(u)``, where ``u`` is a unit PULSE with the edge's rail-to-rail time. A second, square PULSE selects the mirrored shape while ``u`` falls, so every point still sets its edges with one ``alter`` of each PULSE. The selector turns while ``u`` rests at 0 or 1 and ends its turn 1 ps before ``u`` moves, because with both corners at one instant ngspice stopped a toggle run on a step too small. The PWL decks (the energy balance and the repeated-edge deck) write each edge as the same 51 points.
+
 Windows and convergence
 -----------------------
 
-A point's window is the input edge's start (10 ps), its ramp, and three times the sum of the kit's delay and slew at that point (at least 20 ps), plus 20 ps. The kit's tables size the window and nothing else, and the settling test below guards against a window that is too short. The maximum time step is the smallest of 10 ps, a 400th of the window and a 20th of the input ramp.
+A point's window is the input edge's start (10 ps), its rail-to-rail time, and three times the sum of the kit's delay and slew at that point (at least 20 ps), plus 20 ps. The kit's tables size the window and nothing else, and the settling test below guards against a window that is too short. The maximum time step is the smallest of 10 ps, a 400th of the window and a 20th of the input edge's rail-to-rail time.
 
 A point is used only when ngspice printed no error, the transient reached its stop time, every trip point exists, and every output ends within 1 % of the supply of its expected rail. Otherwise the window doubles with the step kept, at most three times. A point on which ngspice reported an error is not run again. A point that still fails has no value.
 
@@ -172,13 +183,17 @@ A timing group is written whole or not at all. If either edge of an arc misses t
 Capacitance bench
 -----------------
 
-Every input of the cell is driven by its own copy of the kit's ``inv_1``, through a 0 V source that measures the pin's current. The inverter of the pin under test switches, and the others hold the side inputs of one sensitizing state at their rails. Every inverter input is a ramp with the slew of the driver waveform's third index (53 ps), and the cell's outputs carry the smallest load of the kit's index. The run lasts until the pin and every output have settled within 1 % of their rails. The charge through the meter over the whole run, divided by the supply, is the pin's capacitance for that edge and state. The largest over the sensitizing states is written as ``rise_capacitance`` or ``fall_capacitance``, and ``capacitance`` is their mean. The rule is the same for every pin, edge and corner.
+Every input of the cell is driven by its own copy of the kit's ``inv_1``, through a 0 V source that measures the pin's current. The inverter of the pin under test switches, and the others hold the side inputs of one sensitizing state at their rails. Every inverter input is the driver waveform at the slew of its third index (53 ps), and the cell's outputs carry the smallest load of the kit's index. The run lasts until the pin and every output have settled within 1 % of their rails.
 
-Delay matching (the thesis, section 3.1.2) is measured on the same runs and reported beside the written figure in ``qa.json``. The ``inv_1`` first drives fourteen capacitors from 0.25 fF to 64 fF, which gives a delay against load curve per edge at its output, and the delay seen with the cell's pin is mapped back to a capacitance on that curve. On falling pins it reads much lower than the charge, because much of the hvt PMOS gate charge arrives after the 50 % point that delay matching sees (``clkinv_8`` A fall 15.82 fF against 22.15 fF).
+The written figure is found by delay matching (the thesis, section 3.1.2). The ``inv_1`` first drives fourteen capacitors from 0.25 fF to 64 fF, which gives a delay against load curve per edge at its output. The delay into the pin is taken in every sensitizing state, and the capacitance at which the ``inv_1`` alone shows the mean of those delays is written as ``rise_capacitance`` or ``fall_capacitance``. ``capacitance`` is the mean of the two. The rule is the same for every pin, edge and corner.
 
-The windows of both benches come from the kit's ``inv_1`` tables of the corner, read once from the Liberty file the cell was read from. A calibration point gets the window a timing point of ``inv_1`` would get at its capacitor. A capacitance point adds the kit's delay and slew of ``inv_1`` at the pin's kit capacitance to those of the slowest output edge that the pin moves in its state, taken at the ``inv_1`` kit slew at the pin, and three times that sum goes into the window as for a timing point. Neither window is shorter than 400 ps (calibration) or 600 ps (capacitance bench) after the ramp, so at tt the light calibration loads keep the windows they always had. At ss_n40C_1v28 the kit's ``inv_1`` needs about 4.7 ns of delay plus slew to rise into 64 fF, and that calibration point gets 14.4 ns.
+We write the load that the driver's delay sees, because that is what a fanout of real pins puts on a path. The charge over the whole swing is measured on the same runs and reported beside it in ``qa.json`` (``charge_ff``), and it reads higher, most on falling pins, because much of a high-Vt PMOS's gate charge and the load's gate-drain charge arrive after the driver has passed 50 % (``clkinv_8`` A fall 15.86 fF against 22.15 fF at tt_025C_1v80). The mean over states keeps a pin whose load depends on its state right at both ends: ``xnor3_1`` C draws 2.82 fF of charge when A=B and 4.21 fF when A!=B. The written figure is what the timed paths under fanout of ``tests/test_paths.py`` are judged with.
 
-As a second simulation, an ideal ramp of the same slew drives every pin alone, in the state that gave the written figure, and the charge the source delivers is compared with the written ``rise_capacitance`` and ``fall_capacitance`` read back from the library file. They must agree within 1 %. On the CI sample the two drives agree within 0.4 %, while rise and fall differ by up to 1.9 % (``nor4b_4`` A), so a swapped edge shows on such a pin. On pins whose edges differ by less than the bound a swap cannot be seen, and it then moves the figure by less than 1 %.
+signoff compares every pin capacitance with its own charge over swing within a factor of 1.35. Where the load that the delay sees lies further from the charge than that, the item stands in ``signoff/pending`` with a reason that starts with ``tool:``, and the second simulation below stands in for it.
+
+The windows of both benches come from the kit's ``inv_1`` tables of the corner, read once from the Liberty file the cell was read from. A calibration point gets the window a timing point of ``inv_1`` would get at its capacitor. A capacitance point adds the kit's delay and slew of ``inv_1`` at the pin's kit capacitance to those of the slowest output edge that the pin moves in its state, taken at the ``inv_1`` kit slew at the pin, and three times that sum goes into the window as for a timing point. Neither window is shorter than 400 ps (calibration) or 600 ps (capacitance bench) after the edge, so at tt the light calibration loads keep short windows. At ss_n40C_1v28 the kit's ``inv_1`` needs about 4.7 ns of delay plus slew to rise into 64 fF, and that calibration point gets 14.4 ns.
+
+As a second simulation, one more ``inv_1`` of the capacitance bench drives a capacitor of the written value, read back from the library file, with every pin held, and its delay must lie within 1 % of the mean delay into the pin. The written value must also be the one the run loaded. So a figure off by a factor of two, or a swapped rise and fall, fails the check, because the two edges' delays differ by far more than 1 %. The calibration curve is read between its points, which moved the delay by at most 0.3 % on the CI sample.
 
 Leakage
 -------
@@ -249,7 +264,7 @@ A ``when`` string swapped between two vectors is seen only where their values di
 Timed chains
 ------------
 
-A chain is N stages of one cell, joined through one input pin and one output pin, with the other inputs held by a side state. The last timed stage drives one more stage of the same cell, which is not timed, so that every timed stage sees a real pin load. Every stage output, the untimed one included, carries a wire capacitor to ground (zero is allowed). The chain input is an ideal ramp with the slew of the driver waveform's third index (53 ps) and the rail-to-rail time that the waveform gives for it. The path delay runs from the input's trip point to the trip point of the last timed output, at the header's thresholds, for a rising and for a falling input.
+A chain is N stages of one cell, joined through one input pin and one output pin, with the other inputs held by a side state. The last timed stage drives one more stage of the same cell, which is not timed, so that every timed stage sees a real pin load. Every stage output, the untimed one included, carries a wire capacitor to ground (zero is allowed). The chain input is the driver waveform at the slew of its third index (53 ps). The path delay runs from the input's trip point to the trip point of the last timed output, at the header's thresholds, for a rising and for a falling input.
 
 ``dalint qa`` times one chain of 11 stages per cell, with no wire and with 2 fF a stage, after the library is written. The arc is the one a ring of that cell would use:
 

@@ -35,6 +35,8 @@ stage "findings report" bash -c 'f=build/reports/tt_025C_1v80; test -s $f/findin
 stage "OpenSTA and Yosys read the library" bash scripts/read_liberty.sh build/lib/tt_025C_1v80/*.lib \
     build/periodic/tt_025C_1v80/*.lib || status=1
 stage "pending rows of misses" $PYTHON -m dalint.checks.pending signoff/pending build/misses/tt_025C_1v80 || status=1
+stage "signoff waveform" $PYTHON -m dalint.checks.waveform signoff/dalint.toml \
+    build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib --corner tt_025C_1v80 || status=1
 stage "signoff run" signed_off dalint || status=1
 
 # rings of the CI sample: transistor rings into the CSV, then predicted from it
@@ -53,6 +55,9 @@ done
 stage "OpenSTA and Yosys read the libraries, ends of the range" bash scripts/read_liberty.sh \
     build/lib/ss_n40C_1v28/*.lib build/lib/ff_n40C_1v95/*.lib build/periodic/ss_n40C_1v28/*.lib \
     build/periodic/ff_n40C_1v95/*.lib || status=1
+# signoff judges the ff library only, since the kit median leaves ss_n40C_1v28 out
+stage "signoff waveform, ends of the range" $PYTHON -m dalint.checks.waveform signoff/dalint_ends.toml \
+    build/lib/ff_n40C_1v95/dalint__ff_n40C_1v95.lib --corner ff_n40C_1v95 || status=1
 stage "signoff run, ends of the range" signed_off dalint_ends || status=1
 
 # nor4b_4 at the hot corner, for its leakage states
@@ -63,6 +68,8 @@ stage "dalint qa, hot corner" $PYTHON -m dalint.cli qa nor4b_4 --corner $HOT --c
 stage "OpenSTA and Yosys read the libraries, hot corner" bash scripts/read_liberty.sh build/lib/$HOT/*.lib \
     build/periodic/$HOT/*.lib || status=1
 stage "pending rows of misses, hot corner" $PYTHON -m dalint.checks.pending signoff/pending build/misses/$HOT || status=1
+stage "signoff waveform, hot corner" $PYTHON -m dalint.checks.waveform signoff/dalint_hot.toml \
+    build/lib/$HOT/dalint__$HOT.lib --corner $HOT || status=1
 stage "signoff run, hot corner" signed_off dalint_hot || status=1
 
 echo "=== signoff/pending"

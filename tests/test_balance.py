@@ -272,7 +272,7 @@ def test_waves_and_marks_follow_the_events(nor4b):
         times = values[0::2]
         assert all(later > earlier for earlier, later in zip(times, times[1:]))
         moved = [event for event in sequence.events if pin in event.pins]
-        assert len(times) == 1 + 2 * len(moved)
+        assert len(times) == 1 + len(nor4b.header.driver_waveform.levels) * len(moved)
     # each mark expects the outputs of the vector before that event
     function = arcs.parse_function(nor4b.cell.pins["Y"].function)
     for event, (target,) in zip(sequence.events, point.mark_targets):

@@ -127,10 +127,11 @@ def test_clkinv_8_cell_rise_at_ss_by_hand(sample_report):
     errors = errors_by_hand("cell_rise")
     assert len(errors) == 49
     median = statistics.median(errors)
-    assert 15 < median < 24
+    # the committed sample, made with the measured input edge, puts the kit's rise 7.7 % fast at the median
+    assert -12 < median < -4
     entry = record["cells"][CELL]["cell_rise"]
     assert entry["rows"] == 49 and entry["median_pct"] == pytest.approx(median, rel=1e-9)
-    assert f"| cell_rise | kit slower than ngspice by {median:.1f} % | 49 |" in text
+    assert f"| cell_rise | kit faster than ngspice by {-median:.1f} % | 49 |" in text
 
 
 def test_clkinv_8_delay_at_ss_by_hand(sample_report):

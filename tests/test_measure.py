@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from dalint.cell import Limits, other
-from dalint.checks.capacitance import SECOND_SIMULATION_BOUND
+from dalint.checks.capacitance import check_capacitance
+from dalint.checks.gate import GateError
 from dalint.measure import MeasureError
-from dalint.measure.capacitance import (CALIBRATION_LOADS, agreement, calibration_curves, edge_delay,
+from dalint.measure.capacitance import (CALIBRATION_LOADS, calibration_curves, edge_delay,
                                         matched_capacitance, pin_charge)
 from dalint.measure.timing import TripPoints, delay_and_slew, probes, trip_points
 from dalint.spice.bench import Load, Point
@@ -138,35 +139,66 @@ def test_unseen_draw_is_four_points_off_the_grid_three_in_a_last_interval(name):
 
 # Capacitance
 
+class Written:
+    """A written library of one cell with one pin, as check_capacitance reads it."""
+
+    def __init__(self, rise, fall):
+        pin = SimpleNamespace(rise_capacitance=rise, fall_capacitance=fall)
+        self.cells = {"cell": SimpleNamespace(pins={"A": pin})}
+
+    def cell(self, name):
+        return self.cells[name]
+
+
+UNITS = SimpleNamespace(capacitance_unit=1e-12)
+LOADS = {"rise": 10e-15, "fall": 12e-15}
+DELAYS = {"rise": 80e-12, "fall": 60e-12}
+
+
+def record(second, loads=LOADS, delays=DELAYS):
+    return dict(cell="cell", pin="A", loads=dict(loads), values=dict(delays), second=dict(second))
+
+
+def check(written, second, **keys):
+    return check_capacitance(Written(written["rise"] * 1e12, written["fall"] * 1e12), [record(second, **keys)],
+                             UNITS)[0]
+
+
 @pytest.mark.parametrize("share, passed", [(0.0099, True), (0.0101, False)])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_capacitance_agreement_limit(share, passed, edge, sign):
-    second = {"rise": 10e-15, "fall": 12e-15}
-    written = dict(second)
-    written[edge] = second[edge] * (1 + sign * share)
-    assert agreement(written, second, SECOND_SIMULATION_BOUND)["passed"] is passed
+def test_capacitance_check_limit(share, passed, edge, sign):
+    second = dict(DELAYS)
+    second[edge] = DELAYS[edge] * (1 + sign * share)
+    assert check(LOADS, second)["passed"] is passed
 
 
-def test_capacitance_agreement_catches_a_factor_of_two():
-    second = {"rise": 5e-15, "fall": 5e-15}
-    assert not agreement({"rise": 10e-15, "fall": 10e-15}, second, SECOND_SIMULATION_BOUND)["passed"]
-    assert not agreement({"rise": 2.5e-15, "fall": 2.5e-15}, second, SECOND_SIMULATION_BOUND)["passed"]
+def test_capacitance_check_catches_a_factor_of_two_and_a_swapped_edge():
+    assert not check({"rise": 20e-15, "fall": 24e-15}, DELAYS)["passed"]
+    assert not check({"rise": 5e-15, "fall": 6e-15}, DELAYS)["passed"]
+    swapped = check({"rise": 12e-15, "fall": 10e-15}, DELAYS)
+    assert not swapped["passed"] and len(swapped["problems"]) == 2
 
 
-def test_capacitance_agreement_catches_a_swapped_edge():
-    # nor4b_4 A on the CI sample: rise 9.26 fF, fall 9.43 fF, 1.8 % apart
-    second = {"rise": 9.26e-15, "fall": 9.43e-15}
-    assert agreement(second, second, SECOND_SIMULATION_BOUND)["passed"]
-    swapped = {"rise": 9.43e-15, "fall": 9.26e-15}
-    assert not agreement(swapped, second, SECOND_SIMULATION_BOUND)["passed"]
+def test_capacitance_check_judges_each_edge_with_either_order_of_figures():
+    # the second run is faster than the pin on one edge and slower on the other, in both orders
+    assert not check(LOADS, {"rise": 80e-12 * 1.02, "fall": 60e-12 * 0.995})["passed"]
+    assert not check(LOADS, {"rise": 80e-12 * 0.995, "fall": 60e-12 * 1.02})["passed"]
+    assert check(LOADS, {"rise": 80e-12 * 1.005, "fall": 60e-12 * 0.995})["passed"]
 
 
-@pytest.mark.parametrize("written", [{"rise": 1e-15}, {"rise": 1e-15, "fall": np.nan}, {"rise": 1e-15, "fall": 0.0},
-                                     {"rise": 1e-15, "fall": -1e-15}])
-def test_capacitance_agreement_refuses_garbled_figures(written):
-    with pytest.raises(MeasureError):
-        agreement(written, {"rise": 1e-15, "fall": 1e-15}, SECOND_SIMULATION_BOUND)
+@pytest.mark.parametrize("second", [{"rise": 80e-12}, {"rise": 80e-12, "fall": float("nan")},
+                                    {"rise": 80e-12, "fall": 0.0}, {"rise": 80e-12, "fall": "x"}])
+def test_capacitance_check_refuses_garbled_records(second):
+    with pytest.raises(GateError):
+        check(LOADS, second)
+
+
+def test_capacitance_check_refuses_a_missing_pin_or_edge():
+    with pytest.raises(GateError, match="no fall_capacitance"):
+        check_capacitance(Written(0.01, None), [record(DELAYS)], UNITS)
+    with pytest.raises(GateError, match="missing"):
+        check_capacitance(Written(0.01, 0.012), [dict(record(DELAYS), pin="B")], UNITS)
 
 
 def test_pin_charge_over_swing():

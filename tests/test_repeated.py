@@ -220,10 +220,12 @@ def test_deck_has_a_copy_per_point(tmp_path):
     waves = {line.split()[0]: [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
              for line in lines if line.startswith("Vc")}
     ramps = [setup.slew_ramp(50e-12), setup.slew_ramp(400e-12)]
-    assert waves["Vc0_A"] == pytest.approx([0, 1.8, start - 0.9e-9, 1.8, start - 0.9e-9 + ramps[0], 0, start, 0,
-                                            start + ramps[0], 1.8], abs=1e-17)
-    assert waves["Vc1_CIN"] == pytest.approx([0, 0, 10e-12, 0, 10e-12 + ramps[1], 1.8, start, 1.8,
-                                              start + ramps[1], 0], abs=1e-17)
+    # the kit's ramp has its middle level as a point of its own
+    before = start - 0.9e-9
+    assert waves["Vc0_A"] == pytest.approx([0, 1.8, before, 1.8, before + ramps[0] / 2, 0.9, before + ramps[0], 0,
+                                            start, 0, start + ramps[0] / 2, 0.9, start + ramps[0], 1.8], abs=1e-17)
+    assert waves["Vc1_CIN"] == pytest.approx([0, 0, 10e-12, 0, 10e-12 + ramps[1] / 2, 0.9, 10e-12 + ramps[1], 1.8,
+                                              start, 1.8, start + ramps[1] / 2, 0.9, start + ramps[1], 0], abs=1e-17)
     measures = [line.split() for line in lines if line.startswith(".meas") and "when" in line]
     assert len(measures) == 8
     assert all(float(words[-1].removeprefix("td=")) == pytest.approx(start, abs=1e-18) for words in measures)

@@ -175,11 +175,13 @@ def test_stage_decks_hold_the_ring_stages(setup, chain):
     # the inverting previous stage gets a falling first ramp at the ring's half period, at the slew of
     # the fall point, which its own input has in the ring
     ramp = setup.slew_ramp(POINTS[1].slew)
-    assert f"Vramp ramp 0 PULSE(1.8 0 1e-11 {ramp:.9g} {ramp:.9g} " in deck and " 3.7595e-09)" in deck
+    assert f"Vramp_u u_ramp 0 PULSE(0 1 1e-11 {ramp:.9g} {ramp:.9g} " in deck and " 3.7595e-09)" in deck
+    assert "Vramp_lo lo_ramp 0 1.8" in deck and "Vramp_hi hi_ramp 0 0" in deck
 
     plain = standalone_deck(next(point for point in points if point.circuit.bench == "stage"))
     ramp = setup.slew_ramp(POINTS[0].slew)
-    assert "Xprevious" not in plain and f"Vramp stage_in 0 PULSE(0 1.8 1e-11 {ramp:.9g} " in plain
+    assert "Xprevious" not in plain and f"Vramp_u u_stage_in 0 PULSE(0 1 1e-11 {ramp:.9g} " in plain
+    assert "Vramp_lo lo_stage_in 0 0" in plain and "Vramp_hi hi_stage_in 0 1.8" in plain
     assert "Cstage_in" not in plain and "Cstage_out stage_out 0 2e-15" in plain
 
 

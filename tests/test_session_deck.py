@@ -75,26 +75,24 @@ def test_sessions_read_the_models_in_the_kit_compatibility_mode(extracted_folder
 
 
 def capacitance(setup, tmp_path):
-    from dalint.characterise import CellResult, Requests
+    from dalint.characterise import Requests
     from dalint.measure.capacitance import (calibration_curves, calibration_points, capacitance_points,
-                                            capacitance_values, charge_points, charge_values)
+                                            capacitance_values, check_delays, check_points)
 
     calibration = calibration_points(setup)
     plans = capacitance_points(setup)
-    ramps = charge_points(setup, "A")
     requests = Requests()
     calibration_handles = {edge: requests.ask(points) for edge, points in calibration.items()}
     plan_handles = {key: requests.ask(points) for key, points in plans.items()}
-    ramp_handle = requests.ask(list(ramps.values()))
     with Pool(2, tmp_path / "build") as pool:
         requests.take(pool.run(requests.points()))
-    calibration_results = {edge: requests[handle] for edge, handle in calibration_handles.items()}
-    plan_results = {key: requests[handle] for key, handle in plan_handles.items()}
-    result = CellResult(setup.cell.name, setup.corner.name)
-    pins = capacitance_values(setup, plans, plan_results, calibration_curves(calibration, calibration_results))
-    result.capacitance, result.delay_matching = pins.charge, pins.delay_matching
-    ideal = charge_values(setup, "A", dict(zip(ramps, requests[ramp_handle])))
-    return result, {key[0]: value for key, value in ideal.items()}
+        calibration_results = {edge: requests[handle] for edge, handle in calibration_handles.items()}
+        plan_results = {key: requests[handle] for key, handle in plan_handles.items()}
+        curves = calibration_curves(calibration, calibration_results)
+        pins = capacitance_values(setup, plans, plan_results, curves)
+        checks = check_points(setup, pins.written)
+        delays = check_delays(checks, dict(zip(checks, pool.run(list(checks.values())))), setup.cell.name)
+    return pins, curves, delays
 
 
 @pytest.fixture(scope="module")
@@ -102,18 +100,19 @@ def clkinv_capacitance(setup, tmp_path_factory):
     return capacitance(setup, tmp_path_factory.mktemp("capacitance"))
 
 
-def test_charge_over_swing_equals_an_ideal_ramp(clkinv_capacitance):
-    result, ideal = clkinv_capacitance
-    written = result.capacitance["A"]
+def test_written_capacitance_loads_the_inv_1_as_the_pin_does(clkinv_capacitance):
+    pins, curves, delays = clkinv_capacitance
     for edge in ("rise", "fall"):
-        assert written[edge] == pytest.approx(ideal[edge], rel=SECOND_SIMULATION_BOUND, abs=0)
+        assert delays[("A", edge)] == pytest.approx(pins.delay["A"][edge], rel=SECOND_SIMULATION_BOUND, abs=0)
     # the kit's own figure for clkinv_8 A is about 20 fF; a factor of 2 either way fails here
-    assert 15e-15 < written["rise"] < 30e-15 and 15e-15 < written["fall"] < 30e-15
+    written = pins.written["A"]
+    assert 12e-15 < written["rise"] < 30e-15 and 12e-15 < written["fall"] < 30e-15
+    # rise and fall differ by far more than the bound, so a swapped pair would show
+    assert abs(delays[("A", "rise")] - pins.delay["A"]["fall"]) > 0.1 * pins.delay["A"]["fall"]
 
 
-def test_delay_matching_is_reported_beside_the_charge(clkinv_capacitance):
-    result, _ = clkinv_capacitance
-    matched = result.delay_matching["A"]
-    # much of the hvt PMOS gate charge of a falling pin arrives after the 50 % point that delay matching sees
-    assert matched["fall"] < 0.8 * result.capacitance["A"]["fall"]
-    assert matched["rise"] == pytest.approx(result.capacitance["A"]["rise"], rel=0.10, abs=0)
+def test_charge_over_swing_is_reported_beside_the_written_figure(clkinv_capacitance):
+    pins, _, _ = clkinv_capacitance
+    # much of the hvt PMOS gate charge of a falling pin arrives after the 50 % point that the driver's delay sees
+    assert pins.written["A"]["fall"] < 0.8 * pins.charge["A"]["fall"]
+    assert pins.written["A"]["rise"] == pytest.approx(pins.charge["A"]["rise"], rel=0.10, abs=0)

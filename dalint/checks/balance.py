@@ -236,8 +236,10 @@ def wave(setup: Setup, sequence: Sequence, pin: str) -> tuple[float, ...]:
     values = [0.0, level(setup, sequence.events[0].before.as_dict()[pin])]
     for event in sequence.events:
         if pin in event.pins:
-            values += [event.start, level(setup, event.before.as_dict()[pin]),
-                       event.start + event.ramp, level(setup, event.after.as_dict()[pin])]
+            edge = setup.header.driver_waveform.points(event.slew, event.start,
+                                                       level(setup, event.before.as_dict()[pin]),
+                                                       level(setup, event.after.as_dict()[pin]))
+            values += [value for point in edge for value in point]
     return tuple(values)
 
 

@@ -153,7 +153,9 @@ def render_deck(setup: Setup, copies: list[Copy], factor: float = 1.0) -> str:
         high = point.input_edge == "rise"
         end, begin = level(setup, int(high)), level(setup, int(not high))
         before = start - point.half
-        wave = [(0.0, end), (before, end), (before + copy.ramp, begin), (start, begin), (start + copy.ramp, end)]
+        waveform = setup.header.driver_waveform
+        wave = [(0.0, end), *waveform.points(point.slew, before, end, begin),
+                *waveform.points(point.slew, start, begin, end)]
 
         # side inputs tie straight to the rails
         nodes = []

@@ -6,6 +6,8 @@
 {%- endfor %}
 .temp {{ temperature }}
 .option {{ options }}
+* the library's driver waveform, level against time, both from 0 to 1
+.func driver_edge(x) {pwl(x, {{ shape }})}
 
 * supplies, which also hold the side inputs
 VPWR VPWR 0 {{ vdd }}
@@ -15,7 +17,13 @@ VNB VNB 0 0
 
 * chain input
 {%- for source in sources %}
-V{{ source.pin }} {{ source.node }} 0 PULSE({{ source.v1 }} {{ source.v2 }} {{ source.delay }} {{ source.ramp }} {{ source.ramp }} 1 2)
+V{{ source.pin }}_u u_{{ source.node }} 0 PULSE(0 1 {{ source.delay }} {{ source.ramp }} {{ source.ramp }} {{ source.width }} {{ source.period }})
+V{{ source.pin }}_d d_{{ source.node }} 0 PULSE(0 1 {{ source.turn }} {{ source.flip }} {{ source.flip }} {{ source.hold }} {{ source.period }})
+V{{ source.pin }}_lo lo_{{ source.node }} 0 {{ source.v1 }}
+V{{ source.pin }}_hi hi_{{ source.node }} 0 {{ source.v2 }}
+B{{ source.pin }} b_{{ source.node }} 0 V = v(lo_{{ source.node }}) + (v(hi_{{ source.node }}) - v(lo_{{ source.node }}))
++ * (v(d_{{ source.node }}) * driver_edge(v(u_{{ source.node }})) + (1 - v(d_{{ source.node }})) * (1 - driver_edge(1 - v(u_{{ source.node }}))))
+V{{ source.pin }} {{ source.node }} b_{{ source.node }} 0
 {%- endfor %}
 
 * stages

@@ -38,6 +38,20 @@ class DriverWaveform:
         times, levels = self.edge(slew_s)
         return float(np.interp(1.0, levels, times) - np.interp(0.0, levels, times))
 
+    def shape(self) -> tuple[float, ...]:
+        """Level against time from rail to rail, both in shares of the whole, as flat pairs for a PWL.
+
+        A bench scales one shape to each slew, so every row must hold the same shape."""
+        rows = (self.times - self.times[:, :1]) / (self.times[:, -1:] - self.times[:, :1])
+        if not np.allclose(rows, rows[0], rtol=0, atol=1e-6):
+            raise ValueError(f"driver waveform {self.name}: its shape changes with the slew, which no bench drives")
+        return tuple(float(value) for pair in zip(rows[0], self.levels) for value in pair)
+
+    def points(self, slew_s: float, start: float, begin: float, end: float) -> list[tuple[float, float]]:
+        """Time and voltage of one edge from `begin` to `end` that leaves its first rail at `start`."""
+        times, levels = self.edge(slew_s)
+        return [(start + time - times[0], begin + (end - begin) * level) for time, level in zip(times, levels)]
+
 
 @dataclass(frozen=True)
 class Header:

@@ -8,12 +8,12 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..arcs import State
-from ..cell import (EDGE_DELAY, Setup, cell_circuit, driver_circuit, driver_edge_time, driver_slew, driver_window,
+from ..cell import (CHECK, EDGE_DELAY, Setup, driver_circuit, driver_edge_time, driver_slew, driver_window,
                     edge_window, final_value, kit_edge_time, kit_pin_capacitance, level, meter, other, other_load,
-                    sensitizing_states, step_for, window)
+                    sensitizing_states, step_for)
 from ..spice.bench import Load, Point, Source
 from . import MeasureError
-from .timing import probes, timing_point, trip_points
+from .timing import probes, trip_points
 
 CALIBRATION_LOADS = np.geomspace(0.25e-15, 64e-15, 14)
 CAPACITANCE_SLEW_INDEX = 2
@@ -37,18 +37,6 @@ def matched_capacitance(delay: float, curve: tuple[np.ndarray, np.ndarray], what
     if not delays[0] <= delay <= delays[-1]:
         raise MeasureError(f"{what}: delay {delay:.3e} s outside the inv_1 calibration")
     return float(np.interp(delay, delays, loads))
-
-
-def agreement(written: dict[str, float], second: dict[str, float], bound: float) -> dict:
-    """Relative difference per edge of the written capacitance from a second simulation."""
-    if set(written) != {"rise", "fall"} or set(second) != {"rise", "fall"}:
-        raise MeasureError("capacitance check needs both edges of the written and the second figure")
-    for edge in ("rise", "fall"):
-        for value in (written[edge], second[edge]):
-            if not (math.isfinite(value) and value > 0):
-                raise MeasureError(f"capacitance check: {edge} value {value!r} is not a positive number")
-    differences = {edge: abs(written[edge] - second[edge]) / second[edge] for edge in ("rise", "fall")}
-    return dict(differences=differences, passed=all(value <= bound for value in differences.values()))
 
 
 # calibration
@@ -119,7 +107,7 @@ def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:
             points = []
             for state in sensitizing_states(setup, pin):
                 side = state.as_dict()
-                sources = []
+                sources = [Source(f"in_{CHECK}", f"in_{CHECK}", 0.0, 0.0, EDGE_DELAY, 1e-12)]
                 for other_pin in setup.cell.inputs:
                     node = f"in_{other_pin}"
                     if other_pin == pin:
@@ -131,7 +119,8 @@ def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:
                 stop = capacitance_window(setup, pin, pin_edge, state)
                 points.append(Point(
                     circuit=circuit, sources=tuple(sources),
-                    loads=tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs),
+                    loads=tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs)
+                    + (Load(CHECK, 1e-15),),
                     analysis="tran", stop=stop, step=step_for(stop, 1.0, ramp),
                     probes=probes(f"in_{pin}", pin, input_edge, pin_edge, trips)[:2], charges=(meter(pin),),
                     finals=(pin,) + settled,
@@ -157,15 +146,18 @@ def capacitance_window(setup: Setup, pin: str, pin_edge: str, state: State) -> f
 
 @dataclass
 class PinCapacitance:
-    """Per pin and edge at the pin: the written charge figure, the state that gave it, and delay matching."""
+    """Per pin and edge at the pin: the written delay-matching figure and the mean inv_1 delay it maps, and the
+    largest charge over swing with its state, reported beside it."""
+    written: dict[str, dict[str, float]] = field(default_factory=dict)
+    delay: dict[str, dict[str, float]] = field(default_factory=dict)
     charge: dict[str, dict[str, float]] = field(default_factory=dict)
     state: dict[str, dict[str, State]] = field(default_factory=dict)
-    delay_matching: dict[str, dict[str, float]] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
 
 
 def capacitance_values(setup, plans, results, curves) -> PinCapacitance:
-    """Charge over swing per edge, largest over states, is written; delay matching is reported beside it."""
+    """The load at which the inv_1 alone takes its mean delay over the pin's sensitizing states is written, per
+    edge; the largest charge over swing is reported beside it."""
     values = PinCapacitance()
     for (pin, pin_edge), points in plans.items():
         if not points:
@@ -174,30 +166,39 @@ def capacitance_values(setup, plans, results, curves) -> PinCapacitance:
         what = f"{setup.cell.name} {pin} {pin_edge} capacitance"
         runs = results[(pin, pin_edge)]
         charges = [pin_charge(run, meter(pin), setup.vdd, what) for run in runs]
-        matched = [matched_capacitance(edge_delay(point, run, what), curves[pin_edge], what)
-                   for point, run in zip(points, runs)]
+        delay = float(np.mean([edge_delay(point, run, what) for point, run in zip(points, runs)]))
         largest = int(np.argmax(charges))
+        values.written.setdefault(pin, {})[pin_edge] = matched_capacitance(delay, curves[pin_edge], what)
+        values.delay.setdefault(pin, {})[pin_edge] = delay
         values.charge.setdefault(pin, {})[pin_edge] = charges[largest]
         values.state.setdefault(pin, {})[pin_edge] = sensitizing_states(setup, pin)[largest]
-        values.delay_matching.setdefault(pin, {})[pin_edge] = max(matched)
     return values
 
 
-def charge_points(setup: Setup, pin: str) -> dict[tuple[str, State], Point]:
-    """An ideal ramp alone on the pin, in every sensitizing state, per edge at the pin."""
-    circuit = cell_circuit(setup)
+def check_points(setup: Setup, written: dict[str, dict[str, float]]) -> dict[tuple[str, str], Point]:
+    """The spare inv_1 of the capacitance bench into a capacitor of each written value, every pin held low."""
+    circuit = driver_circuit(setup, with_cell=True)
     slew = capacitance_slew(setup)
+    ramp = setup.slew_ramp(slew)
     points = {}
-    for state in sensitizing_states(setup, pin):
-        arc = next(arc for arc in setup.arcs if arc.related_pin == pin and state in arc.states)
-        load = other_load(setup, arc.output)
-        for pin_edge in ("rise", "fall"):
-            stop = window(setup, arc, arc.output_edge(pin_edge), slew, load)
-            points[(pin_edge, state)] = timing_point(setup, circuit, arc, state, pin_edge, slew, load, stop,
-                                                     step_for(stop, 1.0, setup.slew_ramp(slew)))
+    for pin, edges in written.items():
+        for pin_edge, value in edges.items():
+            input_edge = other(pin_edge)
+            start, end = (0, 1) if input_edge == "rise" else (1, 0)
+            trips = trip_points(setup.header, input_edge, pin_edge)
+            sources = [Source(f"in_{CHECK}", f"in_{CHECK}", level(setup, start), level(setup, end), EDGE_DELAY, ramp)]
+            sources += [Source(f"in_{other_pin}", f"in_{other_pin}", level(setup, 1), level(setup, 1), EDGE_DELAY,
+                               1e-12) for other_pin in setup.cell.inputs]
+            stop = calibration_window(setup, pin_edge, slew, value)
+            points[(pin, pin_edge)] = Point(
+                circuit=circuit, sources=tuple(sources),
+                loads=tuple(Load(out, other_load(setup, out)) for out in setup.cell.outputs) + (Load(CHECK, value),),
+                analysis="tran", stop=stop, step=step_for(stop, 1.0, ramp),
+                probes=probes(f"in_{CHECK}", CHECK, input_edge, pin_edge, trips)[:2],
+                finals=(CHECK,), targets=(level(setup, end ^ 1),))
     return points
 
 
-def charge_values(setup: Setup, pin: str, results: dict[tuple[str, State], dict]) -> dict[tuple[str, State], float]:
-    return {key: pin_charge(run, f"V{pin}", setup.vdd, f"{setup.cell.name} {pin} {key[0]} ideal ramp")
-            for key, run in results.items()}
+def check_delays(points: dict[tuple[str, str], Point], results: dict[tuple[str, str], dict], what: str) -> dict:
+    return {key: edge_delay(point, results[key], f"{what} {key[0]} {key[1]} capacitance check")
+            for key, point in points.items()}

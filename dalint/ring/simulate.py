@@ -92,7 +92,7 @@ def ring_circuit(setup: Setup, chain: Chain) -> Circuit:
                  for stage in range(1, chain.stages + 1)]
     return Circuit(
         bench="ring", template="ring.sp", cell=cell.name, corner=setup.corner.name,
-        section=setup.corner.process, temperature=setup.header.temperature, vdd=setup.vdd,
+        section=setup.corner.process, temperature=setup.header.temperature, vdd=setup.vdd, shape=setup.shape,
         models=str(setup.models), netlist=str(setup.netlist), instances=tuple(instances),
         source_pins=(), load_nodes=tuple(ring_net(stage) for stage in range(1, chain.stages + 1)),
     )

@@ -68,8 +68,9 @@ def stage_circuit(setup: Setup, chain: Chain, driven: bool) -> Circuit:
     return Circuit(
         bench="driven stage" if driven else "stage", template="stage.sp", cell=cell.name,
         corner=setup.corner.name, section=setup.corner.process, temperature=setup.header.temperature,
-        vdd=setup.vdd, models=str(setup.models), netlist=str(setup.netlist), instances=tuple(instances),
-        source_pins=((SOURCE, SOURCE if driven else STAGE_IN),), load_nodes=wires + (NEXT_OUT,) + tuple(others),
+        vdd=setup.vdd, shape=setup.shape, models=str(setup.models), netlist=str(setup.netlist),
+        instances=tuple(instances), source_pins=((SOURCE, SOURCE if driven else STAGE_IN),),
+        load_nodes=wires + (NEXT_OUT,) + tuple(others),
     )
 
 

@@ -104,6 +104,7 @@ class Circuit:
     meters: tuple[tuple[str, str, str], ...] = ()
     template: str = "cell.sp"
     wave_pins: tuple[str, ...] = ()
+    shape: tuple[float, ...] = (0.0, 0.0, 1.0, 1.0)
 
 
 @dataclass(frozen=True)
@@ -170,6 +171,32 @@ def _template(name: str) -> jinja2.Template:
 
 def number(value: float) -> str:
     return f"{value:.9g}"
+
+
+# The selector of a shaped source turns while the unit ramp rests at 0 or 1, where both branches agree, and
+# ends its turn a step before the ramp moves: with both corners at one instant ngspice stopped on a step
+# too small.
+TURN = 1e-12
+
+
+def shaped(source: Source) -> dict:
+    """The PULSE values of a shaped source: its unit ramp, and the selector that is high from just before each
+    rising ramp until just before its falling one, so falling edges take the mirrored shape."""
+    return dict(pin=source.pin, node=source.node, v1=number(source.v1), v2=number(source.v2),
+                delay=number(source.delay), ramp=number(source.ramp), width=number(source.width),
+                period=number(source.period), turn=number(max(source.delay - 2 * TURN, 0.0)), flip=number(TURN),
+                hold=number(source.ramp + source.width - TURN))
+
+
+def shaped_alters(source: Source) -> list[str]:
+    values = shaped(source)
+    pin = source.pin.lower()
+    return [f"@v{pin}_u[pulse] = [ 0 1 {values['delay']} {values['ramp']} {values['ramp']} {values['width']} "
+            f"{values['period']} ]",
+            f"@v{pin}_d[pulse] = [ 0 1 {values['turn']} {values['flip']} {values['flip']} {values['hold']} "
+            f"{values['period']} ]",
+            f"@v{pin}_lo[dc] = {values['v1']}",
+            f"@v{pin}_hi[dc] = {values['v2']}"]
 
 
 def _measures(point: Point) -> list[str]:
@@ -239,11 +266,8 @@ def render(circuit: Circuit, sources, loads, waves, point: Point | None = None) 
         temperature=number(circuit.temperature),
         options=circuit.options,
         vdd=number(circuit.vdd),
-        sources=[
-            dict(pin=s.pin, node=s.node, v1=number(s.v1), v2=number(s.v2),
-                 delay=number(s.delay), ramp=number(s.ramp), width=number(s.width), period=number(s.period))
-            for s in sources
-        ],
+        sources=[shaped(source) for source in sources],
+        shape=", ".join(number(value) for value in circuit.shape),
         instances=[dict(name=i.name, ports=list(i.ports), cell=i.cell) for i in circuit.instances],
         meters=[dict(name=name, plus=plus, minus=minus) for name, plus, minus in circuit.meters],
         loads=[dict(node=load.node, value=number(load.value)) for load in loads],

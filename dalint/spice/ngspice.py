@@ -59,7 +59,8 @@ _STDOUT_ERRORS = ("solution failed",)
 # must read them the same way. Without it the ss and ff sections give other devices (clkinv_8 at
 # ff_100C_1v65, 1075 ps and 0.5 fF, rises in 57.93 ps instead of 61.81 ps), while tt reads the same.
 BEHAVIOUR = "hsa"
-SPICEINIT = f"set ngbehavior={BEHAVIOUR}\n"
+# The command line otherwise runs its device models on two threads, as a session never does.
+SPICEINIT = f"set ngbehavior={BEHAVIOUR}\nset num_threads=1\n"
 
 _SCALE = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,

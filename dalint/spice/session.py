@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import Circuit, Point, held_waves, number, session_deck
+from .bench import Circuit, Point, held_waves, number, session_deck, shaped_alters
 from .convergence import converge, trials
 from .ngspice import NgSpice, SpiceError
 
@@ -119,11 +119,8 @@ class Session:
         if point.waves != self.waves:
             self.hold(point.waves)
         for source in point.sources:
-            self.spice.alter(
-                f"@v{source.pin}[pulse] = [ {number(source.v1)} {number(source.v2)} "
-                f"{number(source.delay)} {number(source.ramp)} {number(source.ramp)} "
-                f"{number(source.width)} {number(source.period)} ]"
-            )
+            for text in shaped_alters(source):
+                self.spice.alter(text)
         for load in point.loads:
             self.spice.alter(f"c{load.node} = {number(load.value)}")
         try:

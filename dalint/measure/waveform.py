@@ -1,0 +1,266 @@
+"""The driver waveform: a real edge of the kit's inv_2 at a fanout of four, normalized to its own slew."""
+
+from __future__ import annotations
+
+import hashlib
+import math
+from functools import lru_cache
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from ..kit import CELL_PREFIX
+from ..liberty.header import DriverWaveform
+from ..netlist import checked_ports
+from ..spice.bench import TEMPLATES, file_digest, model_digest, number
+from ..spice.ngspice import BEHAVIOUR, SPICEINIT, SpiceError, spice_number
+from . import MeasureError
+
+REFERENCE = CELL_PREFIX + "inv_2"
+REFERENCE_PINS = ("A", "Y", "VGND", "VNB", "VPB", "VPWR")
+NAME = "inv_2_fanout_4"
+FANOUT = 4
+STAGES = 4
+MEASURED = 3
+# Dense levels keep the bends of the PWL shape small, since a cell driven by a slow edge switches wherever
+# its trip point falls on it.
+LEVELS = tuple(round(0.02 * step, 2) for step in range(51))
+# The shape's 0 and 1 are where the edge is within 1 % of its rails. A real edge only nears them, and
+# its first and last percent would double the edge's length for no change in any delay.
+ENDS = 0.01
+FIRST_HALF = 2e-9
+DOUBLINGS = 3
+STEPS_PER_HALF = 4000
+MAX_STEP = 1e-12
+BLEND_STEP = 10e-12
+STEPS_PER_SLEW = 20
+EDGE_DELAY = 100e-12
+TAILS = np.linspace(0.0, 1.5, 7)
+
+
+@lru_cache(maxsize=None)
+def _template(name: str) -> jinja2.Template:
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template(name)
+
+
+def measure_name(edge: str, level: float) -> str:
+    return f"{edge}_{int(round(level * 1000)):04d}"
+
+
+def edge_deck(header, models: Path, section: str, netlist: Path, half: float) -> str:
+    """inv_2 stages in a string, each output loaded by four inv_2 inputs; the third stage's output is timed."""
+    ports = checked_ports(netlist, REFERENCE, REFERENCE_PINS)
+
+    def instance(name, input_net, output_net):
+        nets = {"A": input_net, "Y": output_net}
+        return f"X{name} {' '.join(nets.get(port, port) for port in ports)} {REFERENCE}"
+
+    instances = []
+    for stage in range(1, STAGES + 1):
+        instances.append(instance(f"stage{stage}", f"n{stage - 1}", f"n{stage}"))
+        for load in range(FANOUT - (1 if stage < STAGES else 0)):
+            instances.append(instance(f"load{stage}_{load}", f"n{stage}", f"open{stage}_{load}"))
+
+    # a rising input makes the third stage fall, and the falling input after half a period makes it rise
+    vdd = header.voltage
+    ramp = header.driver_waveform.rail_time(header.driver_waveform.slews[min(2, len(header.driver_waveform.slews) - 1)])
+    stop = EDGE_DELAY + 2 * half
+    step = min(MAX_STEP, half / STEPS_PER_HALF)
+    node = f"v(n{MEASURED})"
+    measures = []
+    for level in LEVELS:
+        progress = min(max(level, ENDS), 1 - ENDS)
+        measures.append(f".meas tran {measure_name('fall', level)} when {node}={number((1 - progress) * vdd)} fall=1")
+        measures.append(f".meas tran {measure_name('rise', level)} when {node}={number(progress * vdd)} rise=1 "
+                        f"td={number(EDGE_DELAY + half)}")
+    # the fourth stage, driven by the measured edges, gives the delays each shape must reproduce
+    following = f"v(n{MEASURED + 1})"
+    measures.append(f".meas tran out_rise when {following}={number(0.5 * vdd)} rise=1")
+    measures.append(f".meas tran out_fall when {following}={number(0.5 * vdd)} fall=1 td={number(EDGE_DELAY + half)}")
+    measures.append(f".meas tran reached find v(VPWR) at={number(stop - step)}")
+    return _template("edge.sp").render(
+        reference=REFERENCE, fanout=FANOUT, corner=header.operating_conditions, models=models, section=section,
+        netlist=netlist, temperature=number(header.temperature), vdd=number(vdd), delay=number(EDGE_DELAY),
+        ramp=number(ramp), width=number(half - ramp), period=number(2 * half), instances=instances,
+        step=number(step), stop=number(stop), measures=measures)
+
+
+def edge_times(values: dict[str, str], failed: dict[str, str]) -> dict[str, np.ndarray] | None:
+    """Crossing times of each level on both edges and the real delays of the stage they drive, or None where
+    an edge had not ended in the window."""
+    names = {edge: [measure_name(edge, level) for level in LEVELS] for edge in ("rise", "fall")}
+    names["delay"] = ["out_rise", "out_fall"]
+    found = {}
+    for key, row in names.items():
+        if any(name in failed or name not in values for name in row):
+            return None
+        found[key] = np.array([printed_time(values, name, "edge") for name in row])
+    # the fourth stage rises after the third falls, and falls after it rises
+    middle = LEVELS.index(0.5)
+    found["delay"] = found["delay"] - np.array([found["fall"][middle], found["rise"][middle]])
+    return found
+
+
+def printed_time(values: dict[str, str], name: str, bench: str) -> float:
+    try:
+        time = spice_number(values[name])
+    except SpiceError:
+        time = math.nan
+    if not math.isfinite(time):
+        raise MeasureError(f"{bench} bench: .meas {name} printed {values[name]!r}, not a time")
+    return time
+
+
+def check_thresholds(header) -> None:
+    if not (math.isclose(1 - header.slew_upper_fall, header.slew_lower_rise)
+            and math.isclose(1 - header.slew_lower_fall, header.slew_upper_rise)
+            and math.isclose(header.input_threshold_rise, 1 - header.input_threshold_fall)):
+        raise MeasureError("edge bench: one shape serves both edges only where the fall thresholds mirror the "
+                           "rise ones")
+
+
+def filtered(tail: float, header) -> np.ndarray:
+    """Time at each level, from 0 at its first rail and with a time of 1 between the slew thresholds, of a
+    ramp through a first-order low-pass whose time constant is `tail` times the ramp's length."""
+    steps = np.linspace(0.0, 1.0 + 12 * tail, 200001)
+    if tail > 0:
+        level = np.where(steps <= 1, steps - tail * (1 - np.exp(-steps / tail)),
+                         1 - tail * (np.exp(-(steps - 1) / tail) - np.exp(-steps / tail)))
+    else:
+        level = steps.copy()
+    levels = np.clip(np.array(LEVELS), ENDS, 1 - ENDS) if tail > 0 else np.array(LEVELS)
+    shape = np.interp(levels, level, steps)
+    shape = shape - shape[0]
+    share = np.array(LEVELS)
+    return shape / (np.interp(header.slew_upper_rise, share, shape) - np.interp(header.slew_lower_rise, share, shape))
+
+
+def balance_weight(weights: np.ndarray, errors: np.ndarray) -> float:
+    """The tail at which the errors of the two edges' delays add to zero, read linearly between the grid
+    values; where they never change sign, the value of the smallest sum."""
+    if len(weights) != len(errors) or len(weights) < 2 or np.any(~np.isfinite(errors)):
+        raise MeasureError("blend bench: no delay error at some tail")
+    for k in range(len(weights) - 1):
+        if errors[k] == 0:
+            return float(weights[k])
+        if errors[k] * errors[k + 1] < 0:
+            return float(weights[k] + (weights[k + 1] - weights[k]) * errors[k] / (errors[k] - errors[k + 1]))
+    return float(weights[int(np.argmin(np.abs(errors)))])
+
+
+def shaped_waveform(header, shape: np.ndarray) -> DriverWaveform:
+    """The kit's slew index with the shape scaled to each slew."""
+    slews = header.driver_waveform.slews
+    times = np.outer(slews * header.slew_derate, shape)
+    levels = np.array(LEVELS)
+    for array in (slews, levels, times):
+        array.setflags(write=False)
+    return DriverWaveform(slews=slews.copy(), levels=levels, times=times, name=NAME)
+
+
+def blend_deck(header, models: Path, section: str, netlist: Path, times: dict[str, np.ndarray]) -> str:
+    """The fourth stage again, once per tail and edge, its input a filtered ramp at the measured edge's slew."""
+    ports = checked_ports(netlist, REFERENCE, REFERENCE_PINS)
+    vdd = header.voltage
+    copies, longest, shortest = [], 0.0, math.inf
+    for index, tail in enumerate(TAILS):
+        waveform = shaped_waveform(header, filtered(tail, header))
+        for input_edge, slew in edge_slews(times, header).items():
+            begin, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+            points = waveform.points(slew, EDGE_DELAY, begin, end)
+            name = f"w{index}_{input_edge}"
+            instances = []
+            for load in range(-1, FANOUT):
+                nets = {"A": f"{name}_in", "Y": f"{name}_out"} if load < 0 else {"A": f"{name}_out",
+                                                                                   "Y": f"{name}_open{load}"}
+                label = "stage" if load < 0 else f"load{load}"
+                instances.append(f"X{name}_{label} {' '.join(nets.get(port, port) for port in ports)} {REFERENCE}")
+            copies.append(dict(name=name, label=f"tail {tail:g}, input {input_edge}",
+                               wave=" ".join(f"{number(time)} {number(value)}" for time, value in points),
+                               instances=instances, input_level=number(0.5 * vdd), input_edge=input_edge,
+                               output_level=number(0.5 * vdd), output_edge="fall" if input_edge == "rise" else "rise"))
+            longest = max(longest, points[-1][0] + 3 * (times["rise"][-1] - times["rise"][0]))
+            shortest = min(shortest, slew)
+    step = min(BLEND_STEP, shortest / STEPS_PER_SLEW)
+    return _template("blend.sp").render(
+        reference=REFERENCE, fanout=FANOUT, corner=header.operating_conditions, models=models, section=section,
+        netlist=netlist, temperature=number(header.temperature), vdd=number(vdd), copies=copies,
+        step=number(step), stop=number(longest), last=number(longest - step))
+
+
+def deck_key(text: str, version: str, models: Path, netlist: Path) -> str:
+    for path in (models, netlist):
+        text = text.replace(f'"{path}"', f'"{Path(path).name}"')
+    digest = hashlib.sha256()
+    for part in (text, version, BEHAVIOUR, model_digest(str(models)), file_digest(str(netlist))):
+        digest.update(part.encode())
+    return digest.hexdigest()
+
+
+def printed(folder: Path, name: str, text: str, models: Path, netlist: Path, cache, cached_only: bool) -> tuple:
+    from ..checks.repeated import RepeatedError, command_line, command_line_version, read_printed
+
+    deck = folder / name
+    deck.write_text(text)
+    key = deck_key(text, command_line_version(), models, netlist) if cache is not None else None
+    output = cache.get_printed(key) if key else None
+    if output is None and cached_only:
+        raise MeasureError(f"{deck.name}: the deck is not in the cache")
+    if output is None:
+        output = command_line(folder, deck.name)
+        if cache is not None:
+            cache.put_printed(key, text, output)
+    try:
+        return read_printed(output["returncode"], output["stdout"], output["stderr"])
+    except RepeatedError as error:
+        raise MeasureError(f"{deck}: {error}") from None
+
+
+def edge_slews(times: dict[str, np.ndarray], header) -> dict[str, float]:
+    levels = np.array(LEVELS)
+    return {edge: (np.interp(header.slew_upper_rise, levels, row) - np.interp(header.slew_lower_rise, levels, row))
+            / header.slew_derate for edge, row in ((edge, times[edge]) for edge in ("rise", "fall"))}
+
+
+def measure_waveform(header, models: Path, section: str, netlist: Path, folder: Path, cache=None,
+                     cached_only: bool = False) -> tuple[DriverWaveform, dict]:
+    """The corner's driver waveform. The edge bench gives the inv_2's rising and falling shapes and the delays
+    they cause in the next stage, and the blend bench finds the one shape that errs on those two delays by
+    equal and opposite amounts. Both run by `ngspice -b`, and what ngspice printed is kept in `cache`."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    corner = header.operating_conditions
+    half = FIRST_HALF
+    for _ in range(DOUBLINGS + 1):
+        values, failed = printed(folder, f"edge__{corner}.sp", edge_deck(header, models, section, netlist, half),
+                                 models, netlist, cache, cached_only)
+        times = edge_times(values, failed)
+        if times is not None:
+            break
+        half *= 2
+    else:
+        raise MeasureError(f"edge bench at {corner}: an edge had not ended after {DOUBLINGS} doublings of the "
+                           "half period")
+    check_thresholds(header)
+    values, failed = printed(folder, f"blend__{corner}.sp", blend_deck(header, models, section, netlist, times),
+                             models, netlist, cache, cached_only)
+    errors = []
+    for index, _ in enumerate(TAILS):
+        total = 0.0
+        for input_edge, real in (("fall", times["delay"][0]), ("rise", times["delay"][1])):
+            name = f"w{index}_{input_edge}"
+            for part in ("in", "out"):
+                if f"{name}_{part}" in failed or f"{name}_{part}" not in values:
+                    raise MeasureError(f"blend bench at {corner}: {name}_{part} not measured")
+            delay = printed_time(values, f"{name}_out", "blend") - printed_time(values, f"{name}_in", "blend")
+            total += delay / real - 1
+        errors.append(total)
+    tail = balance_weight(TAILS, np.array(errors))
+    record = dict(tail=tail, slews_ps={edge: slew * 1e12 for edge, slew in edge_slews(times, header).items()},
+                  delays_ps={"after fall": times["delay"][0] * 1e12, "after rise": times["delay"][1] * 1e12},
+                  error_sums_pct={f"{value:.1f}": 100 * error for value, error in zip(TAILS, errors)})
+    return shaped_waveform(header, filtered(tail, header)), record

@@ -1,6 +1,6 @@
 # dalint
 
-dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance as the charge over the whole swing under the kit's `inv_1` (delay matching is reported beside it), output internal energy per sensitizing state, hidden energy per holding state on the input pins, and leakage for every static input vector. Arcs with more than one sensitizing state, and both senses of a binate pin, get a timing group per state with its `when`, beside the default group that holds the slowest state. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
+dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance by delay matching under the kit's `inv_1` (the charge over the whole swing is reported beside it), output internal energy per sensitizing state, hidden energy per holding state on the input pins, and leakage for every static input vector. Arcs with more than one sensitizing state, and both senses of a binate pin, get a timing group per state with its `when`, beside the default group that holds the slowest state. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
 
 The written library is signed off by `signoff`, which simulates it again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -15,7 +15,7 @@ make test      # install, unit tests, the CI sample through dalint qa and signof
 
 `make qa` writes `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib`, one fragment per cell under `build/fragments/`, and the reports under `build/reports/tt_025C_1v80/`, among them the findings against the shipped tables (`findings.csv`, `findings.md`, `bias.json` with the kit's signed medians, and `histograms/`). `make test` is what `.ci/run` calls.
 
-`make corners` runs the six default cells at all 16 kit corners in one run and signs the 16 libraries off with a configuration written for the run (`build/corners/dalint_corners.toml`). signoff's arcs check runs on every corner's library as well, including a corner that its kit median leaves out of that configuration, and `build/reports/corners.md` then holds one row per corner with its arcs verdict and the kit's signed bias. `CELLS` and `CORNERS` narrow it, as in `make corners CELLS="clkinv_8 xnor3_1 nor4b_4" CORNERS=ss_n40C_1v28,ff_100C_1v95`. See `doc/corners.rst`.
+`make corners` runs the six default cells at all 16 kit corners in one run and signs the 16 libraries off with a configuration written for the run (`build/corners/dalint_corners.toml`). signoff's arcs check runs on every corner's library as well, including a corner that its kit median leaves out of that configuration, and `build/reports/corners.md` then holds one row per corner with its arcs verdict and the kit's signed bias. That configuration holds no `[models] waveform` yet, so its signoff runs drive a straight ramp (`spec:corners-waveform` in `signoff/pending`). `CELLS` and `CORNERS` narrow it, as in `make corners CELLS="clkinv_8 xnor3_1 nor4b_4" CORNERS=ss_n40C_1v28,ff_100C_1v95`. See `doc/corners.rst`.
 
 The unit tests run first in `make test`, spread over `JOBS` pytest-xdist workers (by default every core). Each worker takes whole test files, so the fixtures of a module are built once. Every test writes only under its own temporary folders, and that includes the work folder of `signoff extract` (given with `--out`, because signoff otherwise locks one under `build/signoff/`). A skipped test fails the run, because it has judged nothing. The one expected failure in `tests/test_energy_bench.py` stands in `signoff/pending` and stays an xfail. To run the unit tests alone on two cores:
 
@@ -34,13 +34,17 @@ python3 -m pytest -q -p no:cacheprovider -n 2 --dist loadfile tests
 
 ## How a cell is characterised
 
-A run takes a cell list and a list of corners, whose cells share one pool of simulator sessions. Each corner's name gives the model section (tt, ss or ff), because every kit header says `process : 1.0`. Supply and temperature are read from the header's `operating_conditions` and must agree with the name. Thresholds, `slew_derate_from_library`, units and the normalized driver waveform are read from the same header, and a missing or garbled attribute stops the run.
+A run takes a cell list and a list of corners, whose cells share one pool of simulator sessions. Each corner's name gives the model section (tt, ss or ff), because every kit header says `process : 1.0`. Supply and temperature are read from the header's `operating_conditions` and must agree with the name. Thresholds, `slew_derate_from_library` and units are read from the same header, and a missing or garbled attribute stops the run.
 
 Every input is checked before the first simulation, and a fault stops the run with exit code 2 and one line that names the file. In the header, `voltage_map` must give `VPWR` and `VPB` at the supply and `VGND` and `VNB` at 0 V, and no rail may appear twice. Each edge's lower slew threshold must lie below its upper one, with the input and output thresholds strictly between them. `slew_derate_from_library` must lie in (0, 1], every unit must be 1, 10 or 100 of its base, `capacitive_load_unit` must be in ff or pf, and an attribute we read may not be given twice. A kit cell must have input and output pins only, a `function` on every output, an arc from every input and exactly the four rails as pg_pins. A cell with a `three_state` output (such as `einvp_1`) is refused as well, because three-state pins are not characterised yet. The first timing group of each output, and the group each arc takes its index from, must hold `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over two or more slews by two or more loads. Every delay, transition and power index must be positive and strictly increasing, in the kit and in the library we write. The `.subckt` of each extracted netlist must be defined once and have the cell's pins and rails as its ports, each once, in any order. The cases are in `tests/cases/bad_input/`.
 
 Arcs come from each output's `function`. For every input we find the side vectors in which the output follows it. A binate input (such as any input of `xnor3_1`) gets one timing group per sense. At each table point the group holds the slowest of its sensitizing states, and the slew table holds the slew of that same state.
 
 Each session process owns one libngspice instance, one run folder and one loaded circuit for its whole life, and sets each point with `alter`. It reads the models in the compatibility mode of the kit's own ngspice start-up file (`ngbehavior=hsa`), without which the ss and ff sections simulate other devices. Further sessions of a circuit are forked from the loaded one, so a circuit loads the models once. The models are the kit's section for the corner cut down to the transistor subcircuits that the netlists use (`build/models/`), copied verbatim with the section's parameters and global models, which loads in well under a second instead of about 10 s and simulates to the same bits (`tests/test_models.py`, at tt, ss and ff). A run ends by printing its points simulated, cache hits, sessions, model loads and efficiency. A point is accepted only when ngspice reports no error, reaches the stop time, every trip point exists and the outputs settle within 1 % of their rail (the window doubles up to three times otherwise). Every point is also rendered as a standalone deck, whose SHA-256 with the ngspice version and the model and netlist hashes keys a sqlite cache of raw crossings and charges (`build/cache/sim.sqlite`).
+
+Every bench drives its inputs with one edge shape per corner, scaled to the point's slew (falling edges take its mirror), in place of the kit's straight ramp, because a real edge of the same 20-80 % slew has a slow tail that slows the stage it drives. The shape is a ramp through a first-order low-pass. Its time constant, a share of the ramp's length, is measured at the start of each corner on a string of kit `inv_2` stages at a fanout of four, as the value at which that stage's delays after a rising and a falling input miss the real ones by equal and opposite amounts (`dalint/measure/waveform.py`). It is written into the library header as `normalized_driver_waveform`, and each signoff configuration holds the same shape as `[models] waveform`, so signoff drives its runs with it. `python3 -m dalint.checks.waveform CONFIG LIBRARY --corner C` checks the two against each other, and `--write` writes the block (see `doc/simulation.rst`).
+
+Pin capacitance is found by delay matching (the thesis, section 3.1.2). The kit's `inv_1` drives the pin in each sensitizing state, and the capacitance at which the `inv_1` alone takes the mean of those delays is written as `rise_capacitance` or `fall_capacitance`. This is the load that a fanout of real pins puts on a path. The charge over the whole swing reads higher, most on falling pins, because part of it arrives after the driver has passed 50 %, so it is reported beside the written figure in `qa.json`. A second simulation drives a capacitor of the written value, read back from the file, with one more `inv_1`, and its delay must lie within 1 % of the mean delay into the pin. signoff compares pin capacitance with its own charge over swing, and a pin outside its factor of 1.35 stands in `signoff/pending` with its reason.
 
 Tables start on the kit's index. The centres of the diagonal cells and of every cell in the first and the last interval of each axis are simulated too, with the middle of every slew interval on the first load index, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). A table that reaches either limit with a check point still over the whole bound is a miss, and its arc is left out. The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and two grid points a table (the first and the middle) are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. Every state's own group is refined and gated in the same way. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
 
@@ -55,6 +59,8 @@ Leakage is solved with `op` at `gmin=1e-15` for every static input vector and wr
 Before the chains are timed, every shipped table entry of each cell is compared with ours at the same index point (delay, slew, output internal energy per edge and as rise plus fall, hidden energy, leakage per `when` and pin capacitance) and given a probable cause by rules on the numbers (see `doc/findings.rst`). Where the kit has one table and we have one per state, the state that matches best is named. The kit books half of C_L VDD^2 on each output edge, which is found per group and reported once per cell. A kit file with a missing table, a garbled value, a missing cell or an index that disagrees with ours stops the report.
 
 Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use (for a cell outside the six default ones, its first inverting arc in its first sensitizing state, or its first arc where none inverts) is simulated whole in ngspice, once with no wire and once with 2 fF a stage. The chains and the energy balance simulate in the same pool as the cells, since neither needs the written library until it is judged. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. OpenSTA then writes the chain's SDF (with `CONDELSE` for the default arc of a pin pair that has `COND` entries) and reads it back, and every path must come back within one SDF unit a stage. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
+
+The chains run at a fanout of one. Paths under real fanout are timed by the unit tests (`tests/test_paths.py`, rows in `tests/cases/paths/cases.toml`) on the committed libraries: a kit `inv_2` from a 53 ps ramp drives the first stage, every net carries real input pins of the same cell, pin and side state, outputs off the path carry 0.5 fF, and OpenSTA, given the slew that ngspice shows at the first input, must come within 10 % of ngspice on the whole path. The rows cover `a2bb2oi_1` B2 at a fanout of 3, 5 and 8, `xnor3_1` C at a fanout of 3 in both its state classes and as an 11-stage chain, `clkinv_8` chains of 11 stages at a fanout of 4, 6 and 8 at ss_n40C_1v28, and single stages of `clkinv_8`, `a2bb2oi_1` B1 and `mux2i_2` A1 and S at a fanout of 3. The `a2bb2oi_1` and `mux2i_2` rows read `liberty/six/`, the library that `make qa` writes, which CI does not build again.
 
 ## Rings
 
@@ -87,6 +93,7 @@ The CSV needs the columns `cell`, `stages`, `vdd_v`, `temp_c`, `frequency_hz` an
 | `dalint ring simulate [CELL ...] [--corner C] [--stages N] [--wire-cap F[,F...]] [--out FILE] [--jobs N]` | transistor rings of each cell through its ring arc, one row a wire, into the ring CSV (default: the CI sample, 11 stages, 0 and 2 fF, `build/rings/CORNER/rings.csv`) |
 | `dalint ring predict CSV --process P [--wire-cap F] [--build DIR] [--jobs N]` | every row predicted from the shipped, first-edge and periodic tables and simulated as a transistor ring, with the gate and the error split, in `build/reports/rings.md` and `rings.csv` |
 | `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list; FILE is one corner's file of those `dalint qa --misses` writes, with its `# corner:` and `# cells:` lines |
+| `python3 -m dalint.checks.waveform CONFIG LIBRARY --corner C [--write]` | the `[models] waveform` of a signoff configuration against the driver waveform of a written library; `--write` writes it first |
 | `scripts/read_liberty.sh LIB ...` | OpenSTA and Yosys read each library without a warning |
 | `bench/ci_sample.py [--jobs N]` | the CI sample from an empty cache, with the run figures (a benchmark, not a test) |
 | `bench/side_by_side.py BEFORE [AFTER] [--jobs N]` | the CI sample of two commits from an empty cache at the same time, each pinned to N cores of its own, with both sets of run figures in one table (a benchmark, not a test) |
@@ -127,13 +134,14 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 |---|---|
 | `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
-| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance, `repeated.sp` for the repeated-edge deck, `ring.sp` for transistor rings and `stage.sp` for the error split |
+| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance, `repeated.sp` for the repeated-edge deck, `ring.sp` for transistor rings, `stage.sp` for the error split, `edge.sp` and `blend.sp` for the driver waveform, and `path.sp` for the paths under fanout |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache, session pool and the cut-down model library |
 | `dalint/cell.py` | the cell under test at one corner: its circuits, the kit index, side loads, windows and time steps |
-| `dalint/measure/` | one module per thesis step (`timing`, `capacitance`, `leakage`, `energy`, `hidden`), each holding its bench points and the Liberty values made from their raw results, with the table lookup (`interp`), the chain path delay (`path`), the toggle bench's second pair (`periodic`) and the ring period and current (`ring`) |
+| `dalint/measure/` | one module per thesis step (`timing`, `capacitance`, `leakage`, `energy`, `hidden`), each holding its bench points and the Liberty values made from their raw results, with the table lookup (`interp`), the chain path delay (`path`), the toggle bench's second pair (`periodic`), the ring period and current (`ring`) and the driver waveform (`waveform`) |
 | `dalint/characterise.py`, `dalint/grid.py`, `dalint/unseen.py` | the cell's results and its capacitance and leakage job, the timing and energy jobs with grid refinement, and the unseen points with their gate |
 | `dalint/ring/` | the ring CSV, transistor rings, the table predictions and the error split (`rows`, `simulate`, `tables`, `predict`, `split`), and `scripts/ring_split.py` for one split alone |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA runs and the SDF round trip |
+| `dalint/paths.py`, `sta/path.tcl` | paths under real fanout, timed by ngspice and by OpenSTA on a library, for `tests/test_paths.py` |
 | `dalint/findings.py`, `dalint/causes.py`, `dalint/report.py` | findings against the shipped tables, the probable-cause rules, and the report with its histograms |
 | `dalint/corners.py`, `scripts/corners.sh` | the signoff configuration of a run over several corners and its summary, and `make corners` |
 | `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the repeated-edge deck of the periodic tables, the timed-path gate, the energy balance and the pending-list check |
@@ -142,5 +150,5 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 | `signoff/` | sign-off configurations (`dalint.toml`, `dalint_hot.toml` for `nor4b_4` at `tt_100C_1v80`, and `dalint_ends.toml` for `clkinv_8` at `ss_n40C_1v28` and `ff_n40C_1v95`), locked limits and the pending list |
 | `doc/design_review.rst`, `doc/power.rst`, `doc/simulation.rst`, `doc/findings.rst`, `doc/corners.rst`, `doc/rings.rst` | the design-review table, the power method, sessions and benches, the findings and their causes, runs over several corners, rings and their error split |
 | `reports/` | the findings summary of the six default cells and the summary of the CI-sample cells at every corner, each with the run that made it |
-| `liberty/` | committed samples of the CI libraries, one folder a corner, which signoff's `[[rebuilt]]` check compares with a fresh build |
+| `liberty/` | committed samples of the CI libraries, one folder a corner, which signoff's `[[rebuilt]]` check compares with a fresh build, and under `liberty/six/` the library of `make qa`, which the path rows of `tests/test_paths.py` read and CI does not build |
 | `bench/` | the simulation benchmark |
