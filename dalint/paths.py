@@ -40,8 +40,8 @@ SLEW_WINDOWS = 3
 # the window is sized from OpenSTA's path delay, and doubles where the end has not settled
 WINDOW_SHARE = 1.5
 SETTLE = 2e-9
-STEPS_PER_WINDOW = 1000
-MAX_STEP = 10e-12
+STEPS_PER_WINDOW = 400
+MAX_STEP = 40e-12
 
 
 class PathError(Exception):

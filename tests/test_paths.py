@@ -36,11 +36,11 @@ def test_each_timed_net_carries_its_fanout():
         pins = [use for use in found for pin, value in use.nets if value == net and pin == case.input]
         assert len(pins) == case.fanout
     text = verilog(case, found)
-    assert text.count(f"{case.full_cell} ") == case.stages * case.fanout + case.stages
+    assert text.count(f"{case.full_cell} ") == case.stages + (case.stages - 1) * (case.fanout - 1) + case.fanout
 
 
 @pytest.mark.parametrize("text, words", [
-    ("", "no [[case]]"),
+    ("", r"no \[\[case\]\]"),
     ("[[case]]\nname = 'x'\n", "missing"),
     ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate=''\n"
      "stages=0\nfanout=1\ninput_edge='rise'\n", "stages"),

@@ -30,12 +30,12 @@ not_run = ["`clkinv_8` Y from A negative_unate: the periodic library has no such
 
 [[case]]
 name = "clkinv_8 cell_rise value garbled"
-edit = [{ pattern = '(cell \("sky130_fd_sc_hd__clkinv_8"\)[\s\S]*?cell_rise \("delay_10x12"\) \{\s*index_1\("[^"]*"\);\s*index_2\("[^"]*"\);\s*values\(")0\.', replace = '\g<1>0.x' }]
+edit = [{ pattern = '(cell \("sky130_fd_sc_hd__clkinv_8"\)[\s\S]*?cell_rise \("delay_\d+x\d+"\) \{\s*index_1\("[^"]*"\);\s*index_2\("[^"]*"\);\s*values\(")0\.', replace = '\g<1>0.x' }]
 says = ["sky130_fd_sc_hd__clkinv_8"]
 
 [[case]]
 name = "clkinv_8 cell_fall load index off the shipped one"
-edit = [{ pattern = '(cell \("sky130_fd_sc_hd__clkinv_8"\)[\s\S]*?cell_fall \("delay_11x12"\) \{\s*index_1\("[^"]*"\);\s*index_2\("0\.0005, )0\.00187299', replace = '\g<1>0.00197299' }]
+edit = [{ pattern = '(cell \("sky130_fd_sc_hd__clkinv_8"\)[\s\S]*?cell_fall \("delay_\d+x\d+"\) \{\s*index_1\("[^"]*"\);\s*index_2\("0\.0005, )0\.00187299', replace = '\g<1>0.00197299' }]
 says = ["cell sky130_fd_sc_hd__clkinv_8", "pin Y", "periodic cell_fall", "index_2", "disagrees with ours"]
 
 [[case]]
