@@ -10,7 +10,7 @@ Energy is measured on one bench, the toggle bench. One input toggles twice in a 
 
 The second pair is written because held energy depends on history. The stack nodes of a cell float between edges and keep their charge, so the first edge after the operating point draws a different energy from every later one. In ``nor4b_4`` (A rises and falls with B=0, C=0, D_N=1, 10 fF) the first Y rise drew 102.6 fJ and every repeat 98.1 fJ, and any other pin's move before the edge gave the repeat value too (standalone ngspice decks with PWL inputs and a 1 ps step, run on 2026-12-20, not kept as a test). Liberty tables have no history, so the bench fixes one: every written edge follows the opposite edge of the same pin in the same state, which is what a periodic workload sees. The difference between the first and the second pair is reported per state in ``qa.json`` (``first_toggle_excess_fj``) as a finding on the model.
 
-The half period is the input ramp, twice the kit's delay plus slew of the slowest arc of the pin at that slew and load, and 20 ps. The convergence check requires every output to sit within 1 % of its rail at each mark and doubles the half period (three times at most) if it does not. The maximum step is a 200th of the half period, or 10 ps if that is less. It does not follow the ramp, as a ramp-sized step over four long levels made a run up to five times longer, and the step test below checks the energy at half the step.
+The half period is the input edge from rail to rail (the driver waveform at that slew), twice the kit's delay plus slew of the slowest arc of the pin at that slew and load, and 20 ps. The convergence check requires every output to sit within 1 % of its rail at each mark and doubles the half period (three times at most) if it does not. The maximum step is a 200th of the half period, or 10 ps if that is less. It does not follow the ramp, as a ramp-sized step over four long levels made a run up to five times longer, and the step test below checks the energy at half the step.
 
 Output internal energy
 ----------------------

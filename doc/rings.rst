@@ -41,7 +41,7 @@ Each table prediction reads the timing group whose ``when`` holds in the row's s
 
 The period from the periodic library must lie within 10 % of the transistor ring. A ring repeats its edges, and the periodic tables are the ones that hold repeated edges, so this is the gate by one fixed rule. The shipped and first-edge predictions, and every energy and current, are reported and not gated.
 
-The CI sample's rings at ``tt_025C_1v80``, as the error of each prediction's period against the transistor ring (``dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt`` at commit 6cdf132, on the libraries of ``dalint qa clkinv_8 xnor3_1 nor4b_4`` at commit 1d29784):
+The CI sample's rings at ``tt_025C_1v80``, as the error of each prediction's period against the transistor ring (``dalint ring simulate`` and ``dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt`` in a clean-clone CI run at commit a8b7769, on that run's libraries):
 
 .. list-table::
    :header-rows: 1
@@ -53,38 +53,38 @@ The CI sample's rings at ``tt_025C_1v80``, as the error of each prediction's per
      - shipped
    * - ``clkinv_8``, 0 fF
      - 851.50
-     - -2.23 %
-     - -2.22 %
+     - +3.55 %
+     - +3.55 %
      - +9.36 %
    * - ``clkinv_8``, 2 fF
      - 900.56
-     - -2.54 %
-     - -2.54 %
+     - +3.84 %
+     - +3.84 %
      - +9.35 %
    * - ``xnor3_1`` A (B=0 C=0), 0 fF
      - 7986.59
-     - +0.77 %
-     - +0.81 %
+     - +2.27 %
+     - +2.30 %
      - -0.08 %
    * - ``xnor3_1`` A (B=0 C=0), 2 fF
      - 8568.25
-     - +0.20 %
-     - +0.22 %
+     - +2.18 %
+     - +2.20 %
      - -0.48 %
    * - ``nor4b_4`` A (B=0 C=0 D_N=1), 0 fF
      - 3759.69
-     - +2.22 %
-     - +10.91 %
+     - +0.56 %
+     - +9.58 %
      - +18.08 %
    * - ``nor4b_4`` A (B=0 C=0 D_N=1), 2 fF
      - 4039.13
-     - +2.06 %
-     - +10.08 %
+     - +0.48 %
+     - +8.80 %
      - +17.69 %
 
-Our first-edge tables put the ``nor4b_4`` ring 10.9 % slow, past the bound, and the periodic tables 2.2 % slow. The predicted energies per cycle from our tables lie within 1 % of the transistor rings on all six.
+Our first-edge tables put the ``nor4b_4`` ring 9.6 % slow and the periodic tables 0.6 % slow. The predicted energies per cycle from our tables lie within 2.2 % of the transistor rings on all six.
 
-The other three default cells were run the same way on the six-cell libraries of ``make qa`` (fresh clone of commit 37a5018, then ``dalint ring simulate a2bb2oi_1 mux2i_2 fa_1`` and ``dalint ring predict`` on its build). The periodic tables put the ``a2bb2oi_1`` ring through B1 (A1_N=1 A2_N=0 B2=1) +0.10 % and -0.73 % from the transistor ring (no wire, 2 fF), and the ``mux2i_2`` ring through A0 (A1=0 S=0) -0.74 % and -1.21 %, with energies per cycle within 0.25 %. The ``fa_1`` ring through A to SUM (B=1 CIN=0) runs at 11527.0 ps but cannot be predicted from our tables, because that arc is left out of both libraries (its ``arc:`` row in ``signoff/pending``). The command lists both rows with that reason and exits 1. Its shipped-table energy per cycle is 44.8 % below the transistor ring, which has not been traced.
+The other three default cells were run the same way on the six-cell libraries of ``make qa`` before the input edge was measured (fresh clone of commit 37a5018, then ``dalint ring simulate a2bb2oi_1 mux2i_2 fa_1`` and ``dalint ring predict`` on its build). The periodic tables put the ``a2bb2oi_1`` ring through B1 (A1_N=1 A2_N=0 B2=1) +0.10 % and -0.73 % from the transistor ring (no wire, 2 fF), and the ``mux2i_2`` ring through A0 (A1=0 S=0) -0.74 % and -1.21 %, with energies per cycle within 0.25 %. The ``fa_1`` ring through A to SUM (B=1 CIN=0) runs at 11527.0 ps but cannot be predicted from our tables, because that arc is left out of both libraries (its ``arc:`` row in ``signoff/pending``). The command lists both rows with that reason and exits 1. Its shipped-table energy per cycle is 44.8 % below the transistor ring, which has not been traced.
 
 Error split
 -----------

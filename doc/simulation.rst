@@ -145,7 +145,33 @@ Input edge
 
 Every bench drives its inputs with one edge shape per corner, scaled so that its time between the slew thresholds is the point's slew. The kit's headers give a straight ramp, and a real edge of the same slew has a slow tail, which slows the stage it drives, by most at the slow corners. A stage driven by a PWL copy of a real edge takes the real edge's delay, so the shape is all that matters.
 
-The shape is a ramp through a first-order low-pass, whose time constant is a share of the ramp's length (the tail). Before any cell, each corner measures it with two decks that the ngspice command line runs (``dalint/decks/edge.sp`` and ``dalint/decks/blend.sp``, in ``dalint/measure/waveform.py``). The edge deck is a string of four kit ``inv_2`` stages, each loaded by four ``inv_2`` inputs, driven by the header's ramp, and it gives the slews of the third stage's two edges and the real delays of the fourth stage after them. The blend deck drives copies of that fourth stage, with the same loads, by the filtered ramp at each edge's real slew, for tails from 0 to 1.5 in steps of 0.25. The tail written is the one at which the two edges' relative delay errors add to zero, read linearly between the steps. One shape serves both edges, falling edges taking its mirror, because the Liberty ``normalized_driver_waveform`` and signoff's ``[models] waveform`` each hold one. A shape per edge, cut from the real edges themselves, fits its own edge better, but a rising and a falling real edge differ too much for either to serve both.
+The shape is a ramp through a first-order low-pass, whose time constant is a share of the ramp's length (the tail). Before any cell, each corner measures it with two decks that the ngspice command line runs (``dalint/decks/edge.sp`` and ``dalint/decks/blend.sp``, in ``dalint/measure/waveform.py``). The edge deck is a string of four kit ``inv_2`` stages, each loaded by four ``inv_2`` inputs, driven by the header's ramp, and it gives the slews of the third stage's two edges and the real delays of the fourth stage after them. The blend deck drives copies of that fourth stage, with the same loads, by the filtered ramp at each edge's real slew, for tails from 0 to 1.5 in steps of 0.25. The tail written is the one at which the two edges' relative delay errors add to zero, read linearly between the steps. A clean-clone CI run at commit a8b7769 measured these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - inv_2 edges (rise, fall)
+     - tail
+     - rail to rail
+   * - tt_025C_1v80
+     - 119.9 ps, 62.6 ps
+     - 0.629
+     - 3.35 slews
+   * - ss_n40C_1v28
+     - 628.5 ps, 172.2 ps
+     - 0.501
+     - 3.23 slews
+   * - ff_n40C_1v95
+     - 107.4 ps, 51.7 ps
+     - 0.602
+     - 3.33 slews
+   * - tt_100C_1v80
+     - 117.8 ps, 71.7 ps
+     - 0.613
+     - 3.34 slews
+
+A straight ramp takes 1.67 slews from rail to rail, so every window and toggle half period holds a longer edge than before. One shape serves both edges, falling edges taking its mirror, because the Liberty ``normalized_driver_waveform`` and signoff's ``[models] waveform`` each hold one. A shape per edge, cut from the real edges themselves, fits its own edge better, but a rising and a falling real edge differ too much for either to serve both.
 
 The shape is sampled at 51 levels, where its 0 and 1 stand where the filtered ramp is 1 % from its rails, and written into the library header as ``normalized_driver_waveform`` (``inv_2_fanout_4``). The same shape stands in each signoff configuration as ``[models] waveform``, time in slews from the edge's start, so that signoff drives its runs with it. ``python3 -m dalint.checks.waveform`` writes that block from a built library and checks it, and CI runs the check after every ``dalint qa``.
 

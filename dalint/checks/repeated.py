@@ -281,19 +281,25 @@ def run_repeated(setup: Setup, points: list[RepeatedPoint], folder: Path, factor
 
     try:
         key = deck_key(setup, text) if cache is not None else None
-        printed = cache.get_printed(key) if key else None
-        if printed is None and cached_only:
-            raise RepeatedError(f"{deck.name}: the repeated-edge deck is not in the cache")
-        if printed is None:
-            printed = command_line(folder, deck.name)
-            if cache is not None:
-                cache.put_printed(key, text, printed)
+        printed = cached_output(folder, deck.name, text, key, cache, cached_only, "the repeated-edge deck")
         found = printed_results(copies, printed["returncode"], printed["stdout"], printed["stderr"])
     except OSError as error:
         found = [dict(failed=f"ngspice cannot run: {error}") for _ in copies]
     for copy, result in zip(copies, found):
         results[copy.index] = dict(result, deck=str(deck))
     return results
+
+
+def cached_output(folder: Path, deck: str, text: str, key: str | None, cache, cached_only: bool, what: str) -> dict:
+    """What the command line printed for a deck, from the cache by its key where it is there."""
+    printed = cache.get_printed(key) if key else None
+    if printed is None and cached_only:
+        raise RepeatedError(f"{deck}: {what} is not in the cache")
+    if printed is None:
+        printed = command_line(folder, deck)
+        if cache is not None:
+            cache.put_printed(key, text, printed)
+    return printed
 
 
 def command_line(folder: Path, deck: str) -> dict:

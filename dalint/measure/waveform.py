@@ -201,19 +201,13 @@ def deck_key(text: str, version: str, models: Path, netlist: Path) -> str:
 
 
 def printed(folder: Path, name: str, text: str, models: Path, netlist: Path, cache, cached_only: bool) -> tuple:
-    from ..checks.repeated import RepeatedError, command_line, command_line_version, read_printed
+    from ..checks.repeated import RepeatedError, cached_output, command_line_version, read_printed
 
     deck = folder / name
     deck.write_text(text)
     key = deck_key(text, command_line_version(), models, netlist) if cache is not None else None
-    output = cache.get_printed(key) if key else None
-    if output is None and cached_only:
-        raise MeasureError(f"{deck.name}: the deck is not in the cache")
-    if output is None:
-        output = command_line(folder, deck.name)
-        if cache is not None:
-            cache.put_printed(key, text, output)
     try:
+        output = cached_output(folder, deck.name, text, key, cache, cached_only, "the deck")
         return read_printed(output["returncode"], output["stdout"], output["stderr"])
     except RepeatedError as error:
         raise MeasureError(f"{deck}: {error}") from None

@@ -1,6 +1,6 @@
 # Ring predictions
 
-Made by `dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt` at commit 6458fa4, with `--wire-cap` not given. Each ring is predicted from the shipped tables, our first-edge tables and our periodic tables, and simulated as a transistor ring. The period from the periodic tables must lie within 10 % of the transistor ring. The other figures are reported and not gated.
+Made by `dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt` at commit a8b7769, with `--wire-cap` not given. Each ring is predicted from the shipped tables, our first-edge tables and our periodic tables, and simulated as a transistor ring. The period from the periodic tables must lie within 10 % of the transistor ring. The other figures are reported and not gated.
 
 6 rows, 6 predicted, 6 passed.
 
@@ -14,11 +14,11 @@ Errors are against the row's own frequency and current per stage.
 |---|---|---|---|---|---|---|
 | row | | 1174.395 | | | 76.9016 | |
 | shipped tables | 931.20 | 1073.882 | -8.56 | 1282.672 | 69.5676 | -9.54 |
-| first-edge tables | 832.58 | 1201.087 | +2.27 | 1303.355 | 79.0627 | +2.81 |
-| periodic tables | 832.56 | 1201.122 | +2.28 | 1303.359 | 79.0653 | +2.81 |
+| first-edge tables | 881.73 | 1134.138 | -3.43 | 1308.236 | 74.9354 | -2.56 |
+| periodic tables | 881.77 | 1134.088 | -3.43 | 1308.238 | 74.9322 | -2.56 |
 | transistor ring | 851.50 | 1174.395 | +0.00 | 1296.541 | 76.9016 | +0.00 |
 
-Gate (periodic tables against the transistor ring): -2.23 % against a bound of 10 %, pass.
+Gate (periodic tables against the transistor ring): +3.55 % against a bound of 10 %, pass.
 
 ### line 3: clkinv_8 A->Y, 11 stages, wire 2 fF from the row, tt_025C_1v80
 
@@ -26,11 +26,11 @@ Gate (periodic tables against the transistor ring): -2.23 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 1110.423 | | | 76.7405 | |
 | shipped tables | 984.79 | 1015.447 | -8.55 | 1356.266 | 69.5564 | -9.36 |
-| first-edge tables | 877.69 | 1139.352 | +2.61 | 1376.208 | 79.1912 | +3.19 |
-| periodic tables | 877.66 | 1139.392 | +2.61 | 1376.214 | 79.1943 | +3.20 |
+| first-edge tables | 935.11 | 1069.394 | -3.69 | 1381.533 | 74.6163 | -2.77 |
+| periodic tables | 935.16 | 1069.341 | -3.70 | 1381.534 | 74.6127 | -2.77 |
 | transistor ring | 900.56 | 1110.423 | +0.00 | 1368.362 | 76.7405 | +0.00 |
 
-Gate (periodic tables against the transistor ring): -2.54 % against a bound of 10 %, pass.
+Gate (periodic tables against the transistor ring): +3.84 % against a bound of 10 %, pass.
 
 ### line 4: xnor3_1 A->X B=0 C=0, 11 stages, wire 0 fF from the row, tt_025C_1v80
 
@@ -38,11 +38,11 @@ Gate (periodic tables against the transistor ring): -2.54 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 125.210 | | | 7.2932 | |
 | shipped tables | 7980.17 | 125.311 | +0.08 | 1041.955 | 6.5943 | -9.58 |
-| first-edge tables | 8051.25 | 124.204 | -0.80 | 1153.705 | 7.2371 | -0.77 |
-| periodic tables | 8047.85 | 124.257 | -0.76 | 1153.710 | 7.2402 | -0.73 |
+| first-edge tables | 8170.27 | 122.395 | -2.25 | 1141.020 | 7.0533 | -3.29 |
+| periodic tables | 8168.28 | 122.425 | -2.22 | 1141.024 | 7.0550 | -3.27 |
 | transistor ring | 7986.59 | 125.210 | +0.00 | 1153.313 | 7.2932 | +0.00 |
 
-Gate (periodic tables against the transistor ring): +0.77 % against a bound of 10 %, pass.
+Gate (periodic tables against the transistor ring): +2.27 % against a bound of 10 %, pass.
 
 ### line 5: xnor3_1 A->X B=0 C=0, 11 stages, wire 2 fF from the row, tt_025C_1v80
 
@@ -50,11 +50,11 @@ Gate (periodic tables against the transistor ring): +0.77 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 116.710 | | | 7.2163 | |
 | shipped tables | 8527.06 | 117.274 | +0.48 | 1128.892 | 6.6863 | -7.34 |
-| first-edge tables | 8587.46 | 116.449 | -0.22 | 1225.194 | 7.2057 | -0.15 |
-| periodic tables | 8585.26 | 116.479 | -0.20 | 1225.198 | 7.2076 | -0.12 |
+| first-edge tables | 8756.44 | 114.202 | -2.15 | 1212.436 | 6.9930 | -3.09 |
+| periodic tables | 8755.27 | 114.217 | -2.14 | 1212.439 | 6.9940 | -3.08 |
 | transistor ring | 8568.25 | 116.710 | +0.00 | 1224.260 | 7.2163 | +0.00 |
 
-Gate (periodic tables against the transistor ring): +0.20 % against a bound of 10 %, pass.
+Gate (periodic tables against the transistor ring): +2.18 % against a bound of 10 %, pass.
 
 ### line 6: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 0 fF from the row, tt_025C_1v80
 
@@ -62,11 +62,11 @@ Gate (periodic tables against the transistor ring): +0.20 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 265.979 | | | 16.2502 | |
 | shipped tables | 4439.59 | 225.246 | -15.31 | 1222.216 | 13.9040 | -14.44 |
-| first-edge tables | 4169.98 | 239.809 | -9.84 | 1201.849 | 14.5563 | -10.42 |
-| periodic tables | 3843.23 | 260.198 | -2.17 | 1201.838 | 15.7937 | -2.81 |
+| first-edge tables | 4119.72 | 242.735 | -8.74 | 1183.182 | 14.5050 | -10.74 |
+| periodic tables | 3780.84 | 264.491 | -0.56 | 1183.166 | 15.8049 | -2.74 |
 | transistor ring | 3759.69 | 265.979 | +0.00 | 1209.697 | 16.2502 | +0.00 |
 
-Gate (periodic tables against the transistor ring): +2.22 % against a bound of 10 %, pass.
+Gate (periodic tables against the transistor ring): +0.56 % against a bound of 10 %, pass.
 
 ### line 7: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 2 fF from the row, tt_025C_1v80
 
@@ -74,22 +74,22 @@ Gate (periodic tables against the transistor ring): +2.22 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 247.578 | | | 16.0334 | |
 | shipped tables | 4753.53 | 210.370 | -15.03 | 1293.604 | 13.7442 | -14.28 |
-| first-edge tables | 4446.34 | 224.904 | -9.16 | 1274.822 | 14.4804 | -9.69 |
-| periodic tables | 4122.53 | 242.570 | -2.02 | 1274.811 | 15.6177 | -2.59 |
+| first-edge tables | 4394.54 | 227.555 | -8.09 | 1256.086 | 14.4358 | -9.96 |
+| periodic tables | 4058.56 | 246.393 | -0.48 | 1256.067 | 15.6306 | -2.51 |
 | transistor ring | 4039.13 | 247.578 | +0.00 | 1282.269 | 16.0334 | +0.00 |
 
-Gate (periodic tables against the transistor ring): +2.06 % against a bound of 10 %, pass.
+Gate (periodic tables against the transistor ring): +0.48 % against a bound of 10 %, pass.
 
 ## Gate
 
 | line | ring | periodic tables (ps) | transistor ring (ps) | verdict |
 |---|---|---|---|---|
-| 2 | clkinv_8 A->Y, wire 0 fF | 832.56 | 851.50 | -2.23 % against a bound of 10 %, pass |
-| 3 | clkinv_8 A->Y, wire 2 fF | 877.66 | 900.56 | -2.54 % against a bound of 10 %, pass |
-| 4 | xnor3_1 A->X B=0 C=0, wire 0 fF | 8047.85 | 7986.59 | +0.77 % against a bound of 10 %, pass |
-| 5 | xnor3_1 A->X B=0 C=0, wire 2 fF | 8585.26 | 8568.25 | +0.20 % against a bound of 10 %, pass |
-| 6 | nor4b_4 A->Y B=0 C=0 D_N=1, wire 0 fF | 3843.23 | 3759.69 | +2.22 % against a bound of 10 %, pass |
-| 7 | nor4b_4 A->Y B=0 C=0 D_N=1, wire 2 fF | 4122.53 | 4039.13 | +2.06 % against a bound of 10 %, pass |
+| 2 | clkinv_8 A->Y, wire 0 fF | 881.77 | 851.50 | +3.55 % against a bound of 10 %, pass |
+| 3 | clkinv_8 A->Y, wire 2 fF | 935.16 | 900.56 | +3.84 % against a bound of 10 %, pass |
+| 4 | xnor3_1 A->X B=0 C=0, wire 0 fF | 8168.28 | 7986.59 | +2.27 % against a bound of 10 %, pass |
+| 5 | xnor3_1 A->X B=0 C=0, wire 2 fF | 8755.27 | 8568.25 | +2.18 % against a bound of 10 %, pass |
+| 6 | nor4b_4 A->Y B=0 C=0 D_N=1, wire 0 fF | 3780.84 | 3759.69 | +0.56 % against a bound of 10 %, pass |
+| 7 | nor4b_4 A->Y B=0 C=0 D_N=1, wire 2 fF | 4058.56 | 4039.13 | +0.48 % against a bound of 10 %, pass |
 
 ## Error split
 
@@ -97,117 +97,117 @@ The error of the periodic prediction against the row's own period, in parts that
 
 ### line 2: clkinv_8 A->Y, 11 stages, wire 0 fF from the row, tt_025C_1v80
 
-Periodic prediction 832.56 ps against 851.50 ps, -2.23 %; first-edge prediction at the same slews 832.55 ps, -2.23 %. Largest part: pin capacitance.
+Periodic prediction 881.77 ps against 851.50 ps, +3.55 %; first-edge prediction at the same slews 881.72 ps, +3.55 %. Largest part: pin capacitance.
 
 | part | ps of period | % of period |
 |---|---|---|
-| table | +1.01 | +0.12 |
-| interval between edges | -0.00 | -0.00 |
-| pin capacitance | +66.30 | +7.79 |
-| waveform shape | -66.27 | -7.78 |
-| remainder (silicon and models for a measured row) | -19.98 | -2.35 |
-| first-edge table (beside) | +0.97 | +0.11 |
-| history (beside) | +0.04 | +0.00 |
+| table | -9.09 | -1.07 |
+| interval between edges | +0.01 | +0.00 |
+| pin capacitance | +21.81 | +2.56 |
+| waveform shape | +17.97 | +2.11 |
+| remainder (silicon and models for a measured row) | -0.44 | -0.05 |
+| first-edge table (beside) | -9.09 | -1.07 |
+| history (beside) | -0.06 | -0.01 |
 
 | input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | first_edge (ps) | bench_interval (ps) | ring_interval (ps) | next_stage (ps) | driven (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| rise | 28.34 | 22.147 | 26.22 | 38.26 | 38.21 | 38.21 | 38.21 | 33.60 | 36.80 |
-| fall | 27.04 | 22.147 | 23.45 | 37.42 | 37.39 | 37.39 | 37.39 | 35.97 | 38.79 |
+| rise | 32.01 | 15.887 | 30.19 | 38.30 | 38.73 | 38.73 | 38.73 | 38.44 | 37.22 |
+| fall | 25.70 | 22.461 | 28.21 | 41.86 | 42.26 | 42.26 | 42.26 | 40.56 | 40.15 |
 
 ### line 3: clkinv_8 A->Y, 11 stages, wire 2 fF from the row, tt_025C_1v80
 
-Periodic prediction 877.66 ps against 900.56 ps, -2.54 %; first-edge prediction at the same slews 877.66 ps, -2.54 %. Largest part: waveform shape.
+Periodic prediction 935.16 ps against 900.56 ps, +3.84 %; first-edge prediction at the same slews 935.10 ps, +3.84 %. Largest part: waveform shape.
 
 | part | ps of period | % of period |
 |---|---|---|
-| table | +1.44 | +0.16 |
+| table | -9.76 | -1.08 |
 | interval between edges | -0.00 | -0.00 |
-| pin capacitance | +64.82 | +7.20 |
-| waveform shape | -68.71 | -7.63 |
-| remainder (silicon and models for a measured row) | -20.45 | -2.27 |
-| first-edge table (beside) | +1.40 | +0.16 |
-| history (beside) | +0.04 | +0.00 |
+| pin capacitance | +20.61 | +2.29 |
+| waveform shape | +22.60 | +2.51 |
+| remainder (silicon and models for a measured row) | +1.15 | +0.13 |
+| first-edge table (beside) | -9.79 | -1.09 |
+| history (beside) | -0.02 | -0.00 |
 
 | input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | first_edge (ps) | bench_interval (ps) | ring_interval (ps) | next_stage (ps) | driven (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| rise | 30.15 | 24.147 | 27.93 | 40.28 | 40.20 | 40.20 | 40.20 | 35.64 | 38.93 |
-| fall | 28.81 | 24.147 | 25.20 | 39.51 | 39.46 | 39.46 | 39.46 | 38.12 | 41.08 |
+| rise | 34.17 | 17.887 | 32.28 | 40.62 | 41.08 | 41.09 | 41.09 | 40.84 | 39.43 |
+| fall | 27.78 | 24.461 | 30.30 | 44.40 | 44.81 | 44.81 | 44.81 | 43.19 | 42.54 |
 
 ### line 4: xnor3_1 A->X B=0 C=0, 11 stages, wire 0 fF from the row, tt_025C_1v80
 
-Periodic prediction 8047.85 ps against 7986.59 ps, +0.77 %; first-edge prediction at the same slews 8050.81 ps, +0.80 %. Largest part: pin capacitance.
+Periodic prediction 8168.28 ps against 7986.59 ps, +2.27 %; first-edge prediction at the same slews 8169.92 ps, +2.30 %. Largest part: waveform shape.
 
 | part | ps of period | % of period |
 |---|---|---|
-| table | -16.19 | -0.20 |
-| interval between edges | -2.67 | -0.03 |
-| pin capacitance | +110.65 | +1.39 |
-| waveform shape | -26.99 | -0.34 |
-| remainder (silicon and models for a measured row) | -3.54 | -0.04 |
-| first-edge table (beside) | -15.76 | -0.20 |
-| history (beside) | +2.53 | +0.03 |
+| table | -29.70 | -0.37 |
+| interval between edges | -1.26 | -0.02 |
+| pin capacitance | -5.05 | -0.06 |
+| waveform shape | +220.98 | +2.77 |
+| remainder (silicon and models for a measured row) | -3.29 | -0.04 |
+| first-edge table (beside) | -28.44 | -0.36 |
+| history (beside) | +0.38 | +0.00 |
 
 | input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | first_edge (ps) | bench_interval (ps) | ring_interval (ps) | next_stage (ps) | driven (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| rise | 58.87 | 2.575 | 56.37 | 373.26 | 374.31 | 374.31 | 374.31 | 367.67 | 372.17 |
-| fall | 72.41 | 2.575 | 72.45 | 358.36 | 359.02 | 358.79 | 359.03 | 355.61 | 353.56 |
+| rise | 55.44 | 1.965 | 56.38 | 373.04 | 374.23 | 374.27 | 374.27 | 374.68 | 372.17 |
+| fall | 69.69 | 2.242 | 72.47 | 369.53 | 371.08 | 371.00 | 371.11 | 371.16 | 353.58 |
 
 ### line 5: xnor3_1 A->X B=0 C=0, 11 stages, wire 2 fF from the row, tt_025C_1v80
 
-Periodic prediction 8585.26 ps against 8568.25 ps, +0.20 %; first-edge prediction at the same slews 8587.03 ps, +0.22 %. Largest part: pin capacitance.
+Periodic prediction 8755.27 ps against 8568.25 ps, +2.18 %; first-edge prediction at the same slews 8756.19 ps, +2.19 %. Largest part: waveform shape.
 
 | part | ps of period | % of period |
 |---|---|---|
-| table | -27.86 | -0.33 |
-| interval between edges | -1.50 | -0.02 |
-| pin capacitance | +87.72 | +1.02 |
-| waveform shape | -38.28 | -0.45 |
-| remainder (silicon and models for a measured row) | -3.07 | -0.04 |
-| first-edge table (beside) | -27.32 | -0.32 |
-| history (beside) | +1.22 | +0.01 |
+| table | -42.03 | -0.49 |
+| interval between edges | -0.61 | -0.01 |
+| pin capacitance | -4.82 | -0.06 |
+| waveform shape | +237.22 | +2.77 |
+| remainder (silicon and models for a measured row) | -2.73 | -0.03 |
+| first-edge table (beside) | -40.50 | -0.47 |
+| history (beside) | -0.61 | -0.01 |
 
 | input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | first_edge (ps) | bench_interval (ps) | ring_interval (ps) | next_stage (ps) | driven (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| rise | 78.95 | 4.575 | 77.11 | 399.16 | 400.96 | 400.97 | 400.97 | 395.89 | 401.19 |
-| fall | 81.07 | 4.575 | 80.51 | 381.32 | 382.17 | 382.05 | 382.18 | 379.28 | 377.46 |
+| rise | 75.69 | 3.965 | 77.12 | 401.42 | 403.38 | 403.43 | 403.43 | 403.71 | 401.19 |
+| fall | 78.49 | 4.242 | 80.53 | 394.51 | 396.32 | 396.33 | 396.39 | 396.54 | 377.49 |
 
 ### line 6: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 0 fF from the row, tt_025C_1v80
 
-Periodic prediction 3843.23 ps against 3759.69 ps, +2.22 %; first-edge prediction at the same slews 4170.79 ps, +10.93 %. Largest part: pin capacitance.
+Periodic prediction 3780.84 ps against 3759.69 ps, +0.56 %; first-edge prediction at the same slews 4121.35 ps, +9.62 %. Largest part: waveform shape.
 
 | part | ps of period | % of period |
 |---|---|---|
-| table | -9.23 | -0.25 |
-| interval between edges | -28.28 | -0.75 |
-| pin capacitance | +95.59 | +2.54 |
-| waveform shape | +58.78 | +1.56 |
-| remainder (silicon and models for a measured row) | -33.33 | -0.89 |
-| first-edge table (beside) | -8.65 | -0.23 |
-| history (beside) | +326.98 | +8.70 |
+| table | -6.00 | -0.16 |
+| interval between edges | -25.24 | -0.67 |
+| pin capacitance | -4.91 | -0.13 |
+| waveform shape | +76.15 | +2.03 |
+| remainder (silicon and models for a measured row) | -18.85 | -0.50 |
+| first-edge table (beside) | -5.77 | -0.15 |
+| history (beside) | +340.28 | +9.05 |
 
 | input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | first_edge (ps) | bench_interval (ps) | ring_interval (ps) | next_stage (ps) | driven (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| rise | 225.92 | 9.431 | 236.33 | 88.70 | 89.42 | 89.38 | 89.38 | 85.79 | 85.35 |
-| fall | 66.03 | 9.269 | 65.47 | 260.68 | 290.52 | 260.85 | 263.41 | 258.31 | 253.41 |
+| rise | 219.58 | 7.384 | 236.69 | 81.87 | 82.15 | 82.11 | 82.13 | 82.34 | 85.34 |
+| fall | 64.41 | 8.603 | 66.16 | 261.84 | 293.04 | 262.15 | 264.42 | 264.66 | 254.74 |
 
 ### line 7: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 2 fF from the row, tt_025C_1v80
 
-Periodic prediction 4122.53 ps against 4039.13 ps, +2.06 %; first-edge prediction at the same slews 4447.15 ps, +10.10 %. Largest part: pin capacitance.
+Periodic prediction 4058.56 ps against 4039.13 ps, +0.48 %; first-edge prediction at the same slews 4396.29 ps, +8.84 %. Largest part: waveform shape.
 
 | part | ps of period | % of period |
 |---|---|---|
-| table | -12.89 | -0.32 |
-| interval between edges | -27.50 | -0.68 |
-| pin capacitance | +94.33 | +2.34 |
-| waveform shape | +62.60 | +1.55 |
-| remainder (silicon and models for a measured row) | -33.15 | -0.82 |
-| first-edge table (beside) | -11.91 | -0.29 |
-| history (beside) | +323.65 | +8.01 |
+| table | -11.99 | -0.30 |
+| interval between edges | -24.14 | -0.60 |
+| pin capacitance | -5.95 | -0.15 |
+| waveform shape | +79.57 | +1.97 |
+| remainder (silicon and models for a measured row) | -18.07 | -0.45 |
+| first-edge table (beside) | -10.91 | -0.27 |
+| history (beside) | +336.66 | +8.33 |
 
 | input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | first_edge (ps) | bench_interval (ps) | ring_interval (ps) | next_stage (ps) | driven (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| rise | 246.96 | 11.431 | 257.39 | 95.68 | 96.65 | 96.60 | 96.61 | 93.02 | 92.57 |
-| fall | 71.73 | 11.269 | 71.34 | 279.09 | 308.72 | 279.34 | 281.84 | 276.85 | 271.61 |
+| rise | 240.78 | 9.384 | 257.77 | 88.53 | 89.17 | 89.15 | 89.15 | 89.35 | 92.56 |
+| fall | 70.02 | 10.603 | 71.99 | 280.43 | 311.48 | 280.90 | 283.10 | 283.43 | 272.99 |
 
 ## Libraries
 
