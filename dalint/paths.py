@@ -353,6 +353,14 @@ def judge(case: PathCase, netlists: Path, root: Path, folder: Path) -> dict:
         raise PathError(f"{case.name}: ngspice: {simulated['failed']}")
     timed = opensta_path(case, bench.found, library, simulated["slew"], Path(folder) / "sta")
     opensta = timed[(case.input_edge, output_edge)]
-    error = opensta / simulated["delay"] - 1
-    return dict(case=case.name, ngspice=simulated["delay"], opensta=opensta, slew=simulated["slew"], error=error,
-                passed=abs(error) <= BOUND)
+    return dict(case=case.name, ngspice=simulated["delay"], opensta=opensta, slew=simulated["slew"],
+                **verdict(opensta, simulated["delay"]))
+
+
+def verdict(opensta: float, ngspice: float) -> dict:
+    """OpenSTA's path delay against ngspice's, as a share, and whether it lies within the bound."""
+    for value in (opensta, ngspice):
+        if not (math.isfinite(value) and value > 0):
+            raise PathError(f"path delay {value!r} is not a positive number")
+    error = opensta / ngspice - 1
+    return dict(error=error, passed=abs(error) <= BOUND)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from conftest import extract
-from dalint.paths import BOUND, DRIVER, PathError, judge, read_cases, uses, verilog
+from dalint.paths import BOUND, DRIVER, PathError, judge, read_cases, uses, verdict, verilog
 from dalint.kit import find_kit
 from dalint.liberty.read import read_cell
 
@@ -60,3 +60,23 @@ def test_missing_library_fails(netlists, tmp_path):
     case = read_cases(CASES)[0]
     with pytest.raises(PathError, match="library missing"):
         judge(case, netlists, tmp_path, tmp_path / "run")
+
+
+@pytest.mark.parametrize("share, passed", [(0.0999, True), (0.1001, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_verdict_just_inside_and_just_past_the_bound(share, passed, sign):
+    found = verdict(100e-12 * (1 + sign * share), 100e-12)
+    assert found["passed"] is passed and found["error"] == pytest.approx(sign * share, rel=1e-9)
+
+
+def test_verdict_reads_opensta_against_ngspice_and_not_the_reverse():
+    assert verdict(110e-12, 100e-12)["error"] == pytest.approx(0.10, rel=1e-9)
+    assert verdict(100e-12, 110e-12)["error"] == pytest.approx(-1 / 11, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-12, float("nan"), float("inf")])
+def test_verdict_refuses_a_delay_that_is_not_a_positive_number(value):
+    with pytest.raises(PathError):
+        verdict(value, 100e-12)
+    with pytest.raises(PathError):
+        verdict(100e-12, value)
