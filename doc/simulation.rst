@@ -45,7 +45,7 @@ Each measurement builds its points and turns their raw results into Liberty valu
      - ``capacitance``
      - ``dalint/measure/capacitance.py``
    * - driver waveform
-     - ``edge`` and ``blend`` decks, by the ngspice command line
+     - ``edge`` and ``tail`` decks, by the ngspice command line
      - ``dalint/measure/waveform.py``
    * - leakage and its held transient
      - ``cell``
@@ -145,7 +145,7 @@ Input edge
 
 Every bench drives its inputs with one edge shape per corner, scaled so that its time between the slew thresholds is the point's slew. The kit's headers give a straight ramp, and a real edge of the same slew has a slow tail, which slows the stage it drives, by most at the slow corners. A stage driven by a PWL copy of a real edge takes the real edge's delay, so the shape is all that matters.
 
-The shape is a ramp through a first-order low-pass, whose time constant is a share of the ramp's length (the tail). Before any cell, each corner measures it with two decks that the ngspice command line runs (``dalint/decks/edge.sp`` and ``dalint/decks/blend.sp``, in ``dalint/measure/waveform.py``). The edge deck is a string of four kit ``inv_2`` stages, each loaded by four ``inv_2`` inputs, driven by the header's ramp, and it gives the slews of the third stage's two edges and the real delays of the fourth stage after them. The blend deck drives copies of that fourth stage, with the same loads, by the filtered ramp at each edge's real slew, for tails from 0 to 1.5 in steps of 0.25. The tail written is the one at which the two edges' relative delay errors add to zero, read linearly between the steps. A clean-clone CI run at commit a8b7769 measured these:
+The shape is a ramp through a first-order low-pass, whose time constant is a share of the ramp's length (the tail). Before any cell, each corner measures it with two decks that the ngspice command line runs (``dalint/decks/edge.sp`` and ``dalint/decks/tail.sp``, in ``dalint/measure/waveform.py``). The edge deck is a string of four kit ``inv_2`` stages, each loaded by four ``inv_2`` inputs, driven by the header's ramp, and it gives the slews of the third stage's two edges and the real delays of the fourth stage after them. The tail deck drives copies of that fourth stage, with the same loads, by the filtered ramp at each edge's real slew, for tails from 0 to 1.5 in steps of 0.25. The tail written is the one at which the two edges' relative delay errors add to zero, read linearly between the steps. A clean-clone CI run at commit a8b7769 measured these:
 
 .. list-table::
    :header-rows: 1

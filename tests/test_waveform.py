@@ -5,7 +5,7 @@ from conftest import extracted_setup
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.measure import MeasureError
-from dalint.measure.waveform import (LEVELS, REFERENCE, TAILS, balance_weight, edge_times, filtered,
+from dalint.measure.waveform import (LEVELS, REFERENCE, TAILS, balance_tail, edge_times, filtered,
                                      measure_name, measure_waveform, shaped_waveform)
 from dalint.spice.models import device_library, devices_of
 
@@ -40,15 +40,16 @@ def test_a_tail_keeps_the_slew_and_lengthens_the_end(header, tail):
 
 def test_filtered_ramp_against_a_hand_figure(header):
     # A ramp of length 1 through a time constant of 1 stands at 1 - (1 - 1/e) = 0.3679 when the ramp ends, and
-    # reaches 1 %, 20 % and 80 % at 0.1447, 0.7067 and 2.1507 (solved by hand from y = t - 1 + exp(-t) before the
-    # ramp ends and y = 1 - (e - 1) exp(-t) after it), so that level lies 0.8553 / 1.4440 = 0.5923 slews in.
+    # reaches 1 %, 20 % and 80 % at 0.1447, 0.7067 and 2.1507 (the closed forms y = t - 1 + exp(-t) before the
+    # ramp ends and y = 1 - (e - 1) exp(-t) after it, solved for those levels), so that level lies
+    # 0.8553 / 1.4440 = 0.5923 slews in.
     shape = filtered(1.0, header)
     assert np.all(np.diff(shape) > 0)
     assert np.interp(1 / np.e, np.array(LEVELS), shape) == pytest.approx(0.5923, abs=0.002)
     assert shape[-1] > 2 * shape[LEVELS.index(0.5)]
 
 
-@pytest.mark.parametrize("errors, weight", [
+@pytest.mark.parametrize("errors, tail", [
     ([0.04, 0.02, -0.02], 0.75),
     ([-0.04, -0.02, 0.02], 0.75),
     ([0.02, -0.02, -0.04], 0.25),
@@ -56,15 +57,15 @@ def test_filtered_ramp_against_a_hand_figure(header):
     ([-0.01, -0.03, -0.05], 0.0),
     ([0.01, 0.0, -0.01], 0.5),
 ])
-def test_balance_weight(errors, weight):
-    assert balance_weight(np.array([0.0, 0.5, 1.0]), np.array(errors)) == pytest.approx(weight)
+def test_balance_tail(errors, tail):
+    assert balance_tail(np.array([0.0, 0.5, 1.0]), np.array(errors)) == pytest.approx(tail)
 
 
-def test_balance_weight_refuses_a_missing_error():
+def test_balance_tail_refuses_a_missing_error():
     with pytest.raises(MeasureError):
-        balance_weight(np.array([0.0, 0.5, 1.0]), np.array([0.01, np.nan, -0.01]))
+        balance_tail(np.array([0.0, 0.5, 1.0]), np.array([0.01, np.nan, -0.01]))
     with pytest.raises(MeasureError):
-        balance_weight(np.array([0.0, 0.5, 1.0]), np.array([0.01, -0.01]))
+        balance_tail(np.array([0.0, 0.5, 1.0]), np.array([0.01, -0.01]))
 
 
 def test_an_edge_that_had_not_ended_doubles_and_garbled_output_fails():

@@ -62,7 +62,7 @@ def differences(config: list[tuple[float, float]], library: list[tuple[float, fl
 def block(corner: str, shape: list[tuple[float, float]]) -> str:
     pairs = ", ".join(f"[{time:.6g}, {level:.6g}]" for time, level in shape)
     return (f"# the driver waveform of our {corner} library, time in slews from the start of the edge, written by\n"
-            f"# python3 -m dalint.checks.waveform --write; dalint's edge and blend benches measure it\n"
+            f"# python3 -m dalint.checks.waveform --write; dalint's edge and tail benches measure it\n"
             f"[models]\nwaveform = [{pairs}]\n")
 
 

@@ -1,4 +1,4 @@
-"""The driver waveform: a real edge of the kit's inv_2 at a fanout of four, normalized to its own slew."""
+"""The driver waveform: a filtered ramp whose tail is set by the delays a real inv_2 edge causes."""
 
 from __future__ import annotations
 
@@ -26,14 +26,13 @@ MEASURED = 3
 # Dense levels keep the bends of the PWL shape small, since a cell driven by a slow edge switches wherever
 # its trip point falls on it.
 LEVELS = tuple(round(0.02 * step, 2) for step in range(51))
-# The shape's 0 and 1 are where the edge is within 1 % of its rails. A real edge only nears them, and
-# its first and last percent would double the edge's length for no change in any delay.
+# The shape's 0 and 1 stand where the filtered ramp is 1 % from its rails, since it only nears the far one.
 ENDS = 0.01
 FIRST_HALF = 2e-9
 DOUBLINGS = 3
 STEPS_PER_HALF = 4000
 MAX_STEP = 1e-12
-BLEND_STEP = 10e-12
+TAIL_STEP = 10e-12
 STEPS_PER_SLEW = 20
 EDGE_DELAY = 100e-12
 TAILS = np.linspace(0.0, 1.5, 7)
@@ -138,17 +137,17 @@ def filtered(tail: float, header) -> np.ndarray:
     return shape / (np.interp(header.slew_upper_rise, share, shape) - np.interp(header.slew_lower_rise, share, shape))
 
 
-def balance_weight(weights: np.ndarray, errors: np.ndarray) -> float:
+def balance_tail(tails: np.ndarray, errors: np.ndarray) -> float:
     """The tail at which the errors of the two edges' delays add to zero, read linearly between the grid
     values; where they never change sign, the value of the smallest sum."""
-    if len(weights) != len(errors) or len(weights) < 2 or np.any(~np.isfinite(errors)):
-        raise MeasureError("blend bench: no delay error at some tail")
-    for k in range(len(weights) - 1):
+    if len(tails) != len(errors) or len(tails) < 2 or np.any(~np.isfinite(errors)):
+        raise MeasureError("tail bench: no delay error at some tail")
+    for k in range(len(tails) - 1):
         if errors[k] == 0:
-            return float(weights[k])
+            return float(tails[k])
         if errors[k] * errors[k + 1] < 0:
-            return float(weights[k] + (weights[k + 1] - weights[k]) * errors[k] / (errors[k] - errors[k + 1]))
-    return float(weights[int(np.argmin(np.abs(errors)))])
+            return float(tails[k] + (tails[k + 1] - tails[k]) * errors[k] / (errors[k] - errors[k + 1]))
+    return float(tails[int(np.argmin(np.abs(errors)))])
 
 
 def shaped_waveform(header, shape: np.ndarray) -> DriverWaveform:
@@ -161,7 +160,7 @@ def shaped_waveform(header, shape: np.ndarray) -> DriverWaveform:
     return DriverWaveform(slews=slews.copy(), levels=levels, times=times, name=NAME)
 
 
-def blend_deck(header, models: Path, section: str, netlist: Path, times: dict[str, np.ndarray]) -> str:
+def tail_deck(header, models: Path, section: str, netlist: Path, times: dict[str, np.ndarray]) -> str:
     """The fourth stage again, once per tail and edge, its input a filtered ramp at the measured edge's slew."""
     ports = checked_ports(netlist, REFERENCE, REFERENCE_PINS)
     vdd = header.voltage
@@ -184,8 +183,8 @@ def blend_deck(header, models: Path, section: str, netlist: Path, times: dict[st
                                output_level=number(0.5 * vdd), output_edge="fall" if input_edge == "rise" else "rise"))
             longest = max(longest, points[-1][0] + 3 * (times["rise"][-1] - times["rise"][0]))
             shortest = min(shortest, slew)
-    step = min(BLEND_STEP, shortest / STEPS_PER_SLEW)
-    return _template("blend.sp").render(
+    step = min(TAIL_STEP, shortest / STEPS_PER_SLEW)
+    return _template("tail.sp").render(
         reference=REFERENCE, fanout=FANOUT, corner=header.operating_conditions, models=models, section=section,
         netlist=netlist, temperature=number(header.temperature), vdd=number(vdd), copies=copies,
         step=number(step), stop=number(longest), last=number(longest - step))
@@ -221,9 +220,9 @@ def edge_slews(times: dict[str, np.ndarray], header) -> dict[str, float]:
 
 def measure_waveform(header, models: Path, section: str, netlist: Path, folder: Path, cache=None,
                      cached_only: bool = False) -> tuple[DriverWaveform, dict]:
-    """The corner's driver waveform. The edge bench gives the inv_2's rising and falling shapes and the delays
-    they cause in the next stage, and the blend bench finds the one shape that errs on those two delays by
-    equal and opposite amounts. Both run by `ngspice -b`, and what ngspice printed is kept in `cache`."""
+    """The corner's driver waveform. The edge bench gives the slews of the inv_2's rising and falling edges and
+    the delays they cause in the next stage, and the tail bench finds the filtered ramp that errs on those two
+    delays by equal and opposite amounts. Both run by `ngspice -b`, and what ngspice printed is kept in `cache`."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -240,7 +239,7 @@ def measure_waveform(header, models: Path, section: str, netlist: Path, folder: 
         raise MeasureError(f"edge bench at {corner}: an edge had not ended after {DOUBLINGS} doublings of the "
                            "half period")
     check_thresholds(header)
-    values, failed = printed(folder, f"blend__{corner}.sp", blend_deck(header, models, section, netlist, times),
+    values, failed = printed(folder, f"tail__{corner}.sp", tail_deck(header, models, section, netlist, times),
                              models, netlist, cache, cached_only)
     errors = []
     for index, _ in enumerate(TAILS):
@@ -249,11 +248,11 @@ def measure_waveform(header, models: Path, section: str, netlist: Path, folder: 
             name = f"w{index}_{input_edge}"
             for part in ("in", "out"):
                 if f"{name}_{part}" in failed or f"{name}_{part}" not in values:
-                    raise MeasureError(f"blend bench at {corner}: {name}_{part} not measured")
-            delay = printed_time(values, f"{name}_out", "blend") - printed_time(values, f"{name}_in", "blend")
+                    raise MeasureError(f"tail bench at {corner}: {name}_{part} not measured")
+            delay = printed_time(values, f"{name}_out", "tail") - printed_time(values, f"{name}_in", "tail")
             total += delay / real - 1
         errors.append(total)
-    tail = balance_weight(TAILS, np.array(errors))
+    tail = balance_tail(TAILS, np.array(errors))
     record = dict(tail=tail, slews_ps={edge: slew * 1e12 for edge, slew in edge_slews(times, header).items()},
                   delays_ps={"after fall": times["delay"][0] * 1e12, "after rise": times["delay"][1] * 1e12},
                   error_sums_pct={f"{value:.1f}": 100 * error for value, error in zip(TAILS, errors)})

@@ -1,4 +1,4 @@
-* dalint blend bench: {{ reference }} into a fanout of {{ fanout }} at {{ corner }}
+* dalint tail bench: {{ reference }} into a fanout of {{ fanout }} at {{ corner }}
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
 .temp {{ temperature }}

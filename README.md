@@ -134,7 +134,7 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 |---|---|
 | `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
-| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance, `repeated.sp` for the repeated-edge deck, `ring.sp` for transistor rings, `stage.sp` for the error split, `edge.sp` and `blend.sp` for the driver waveform, and `path.sp` for the paths under fanout |
+| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance, `repeated.sp` for the repeated-edge deck, `ring.sp` for transistor rings, `stage.sp` for the error split, `edge.sp` and `tail.sp` for the driver waveform, and `path.sp` for the paths under fanout |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache, session pool and the cut-down model library |
 | `dalint/cell.py` | the cell under test at one corner: its circuits, the kit index, side loads, windows and time steps |
 | `dalint/measure/` | one module per thesis step (`timing`, `capacitance`, `leakage`, `energy`, `hidden`), each holding its bench points and the Liberty values made from their raw results, with the table lookup (`interp`), the chain path delay (`path`), the toggle bench's second pair (`periodic`), the ring period and current (`ring`) and the driver waveform (`waveform`) |
