@@ -14,7 +14,8 @@ from pathlib import Path
 
 import jinja2
 
-from .cell import EDGE_DELAY
+from .arcs import parse_function
+from .cell import EDGE_DELAY, other
 from .chain import parse_state
 from .checks.repeated import RepeatedError, command_line, read_printed
 from .grid import STEP_TEST_HALVINGS, STEP_TEST_PCT, STEP_TEST_PS
@@ -219,14 +220,8 @@ def render(bench: Bench, stop: float, step: float) -> str:
         analysis=f".tran {number(step)} {number(stop)} 0 {number(step)}", measures=measures)
 
 
-def other(edge: str) -> str:
-    return "fall" if edge == "rise" else "rise"
-
-
 def make_bench(case: PathCase, netlists: Path, folder: Path) -> Bench:
     """The case's circuit on the extracted netlists in `netlists`, with the kit's driver and corner header."""
-    from .arcs import parse_function
-
     kit = find_kit()
     corner = parse_corner(case.corner)
     liberty = kit.liberty(corner.name)

@@ -5,8 +5,8 @@ from conftest import extracted_setup
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
 from dalint.measure import MeasureError
-from dalint.measure.waveform import (LEVELS, REFERENCE, TAILS, balance_tail, edge_times, filtered,
-                                     measure_name, measure_waveform, shaped_waveform)
+from dalint.measure.waveform import (CROSSINGS, LEVELS, REFERENCE, TAILS, balance_tail, edge_times, filtered,
+                                     measure_waveform, shaped_waveform)
 from dalint.spice.models import device_library, devices_of
 
 LEVEL = np.array(LEVELS)
@@ -69,16 +69,20 @@ def test_balance_tail_refuses_a_missing_error():
 
 
 def test_an_edge_that_had_not_ended_doubles_and_garbled_output_fails():
-    values = {measure_name(edge, level): "1e-9" for edge in ("rise", "fall") for level in LEVELS}
-    values.update(out_rise="1.2e-9", out_fall="1.3e-9")
+    values = {f"{edge}_{crossing}": f"{1 + 0.1 * k}e-9" for edge in ("rise", "fall")
+              for k, crossing in enumerate(CROSSINGS)}
+    values.update(out_rise="1.4e-9", out_fall="1.5e-9")
+    # each delay runs from its input's middle crossing at 1.2 ns
     assert edge_times(values, {})["delay"] == pytest.approx([0.2e-9, 0.3e-9])
     missing = dict(values)
-    del missing[measure_name("rise", 1.0)]
+    del missing["rise_end"]
     assert edge_times(missing, {}) is None
-    assert edge_times(values, {measure_name("fall", 0.5): "failed"}) is None
+    assert edge_times(values, {"fall_middle": "failed"}) is None
     assert edge_times(values, {"out_fall": "failed"}) is None
     with pytest.raises(MeasureError, match="not a time"):
-        edge_times(dict(values, **{measure_name("fall", 0.5): "nan"}), {})
+        edge_times(dict(values, fall_middle="nan"), {})
+    with pytest.raises(MeasureError, match="do not follow"):
+        edge_times(dict(values, rise_upper="1.05e-9"), {})
 
 
 def test_measured_edge_keeps_the_slew_and_its_tail_lies_inside_the_grid(extracted_folder, tmp_path, header):

@@ -45,8 +45,13 @@ def _template(name: str) -> jinja2.Template:
     return environment.get_template(name)
 
 
-def measure_name(edge: str, level: float) -> str:
-    return f"{edge}_{int(round(level * 1000)):04d}"
+# crossings of each inv_2 edge, as progress from its first rail; the last shows that the edge has ended
+CROSSINGS = ("start", "lower", "middle", "upper", "end")
+
+
+def crossing_levels(header) -> dict[str, float]:
+    return dict(start=ENDS, lower=header.slew_lower_rise, middle=header.input_threshold_rise,
+                upper=header.slew_upper_rise, end=1 - ENDS)
 
 
 def edge_deck(header, models: Path, section: str, netlist: Path, half: float) -> str:
@@ -70,10 +75,9 @@ def edge_deck(header, models: Path, section: str, netlist: Path, half: float) ->
     step = min(MAX_STEP, half / STEPS_PER_HALF)
     node = f"v(n{MEASURED})"
     measures = []
-    for level in LEVELS:
-        progress = min(max(level, ENDS), 1 - ENDS)
-        measures.append(f".meas tran {measure_name('fall', level)} when {node}={number((1 - progress) * vdd)} fall=1")
-        measures.append(f".meas tran {measure_name('rise', level)} when {node}={number(progress * vdd)} rise=1 "
+    for crossing, progress in crossing_levels(header).items():
+        measures.append(f".meas tran fall_{crossing} when {node}={number((1 - progress) * vdd)} fall=1")
+        measures.append(f".meas tran rise_{crossing} when {node}={number(progress * vdd)} rise=1 "
                         f"td={number(EDGE_DELAY + half)}")
     # the fourth stage, driven by the measured edges, gives the delays each shape must reproduce
     following = f"v(n{MEASURED + 1})"
@@ -88,9 +92,9 @@ def edge_deck(header, models: Path, section: str, netlist: Path, half: float) ->
 
 
 def edge_times(values: dict[str, str], failed: dict[str, str]) -> dict[str, np.ndarray] | None:
-    """Crossing times of each level on both edges and the real delays of the stage they drive, or None where
-    an edge had not ended in the window."""
-    names = {edge: [measure_name(edge, level) for level in LEVELS] for edge in ("rise", "fall")}
+    """The crossings of both edges, in the order of CROSSINGS, and the real delays of the stage they drive, or
+    None where an edge had not ended in the window."""
+    names = {edge: [f"{edge}_{crossing}" for crossing in CROSSINGS] for edge in ("rise", "fall")}
     names["delay"] = ["out_rise", "out_fall"]
     found = {}
     for key, row in names.items():
@@ -98,7 +102,10 @@ def edge_times(values: dict[str, str], failed: dict[str, str]) -> dict[str, np.n
             return None
         found[key] = np.array([printed_time(values, name, "edge") for name in row])
     # the fourth stage rises after the third falls, and falls after it rises
-    middle = LEVELS.index(0.5)
+    middle = CROSSINGS.index("middle")
+    for edge in ("rise", "fall"):
+        if np.any(np.diff(found[edge]) <= 0):
+            raise MeasureError(f"edge bench: the {edge} crossings do not follow each other")
     found["delay"] = found["delay"] - np.array([found["fall"][middle], found["rise"][middle]])
     return found
 
@@ -181,6 +188,7 @@ def tail_deck(header, models: Path, section: str, netlist: Path, times: dict[str
                                wave=" ".join(f"{number(time)} {number(value)}" for time, value in points),
                                instances=instances, input_level=number(0.5 * vdd), input_edge=input_edge,
                                output_level=number(0.5 * vdd), output_edge="fall" if input_edge == "rise" else "rise"))
+            # three times the real rising edge's length after the copy's own edge has ended
             longest = max(longest, points[-1][0] + 3 * (times["rise"][-1] - times["rise"][0]))
             shortest = min(shortest, slew)
     step = min(TAIL_STEP, shortest / STEPS_PER_SLEW)
@@ -213,9 +221,8 @@ def printed(folder: Path, name: str, text: str, models: Path, netlist: Path, cac
 
 
 def edge_slews(times: dict[str, np.ndarray], header) -> dict[str, float]:
-    levels = np.array(LEVELS)
-    return {edge: (np.interp(header.slew_upper_rise, levels, row) - np.interp(header.slew_lower_rise, levels, row))
-            / header.slew_derate for edge, row in ((edge, times[edge]) for edge in ("rise", "fall"))}
+    lower, upper = CROSSINGS.index("lower"), CROSSINGS.index("upper")
+    return {edge: (times[edge][upper] - times[edge][lower]) / header.slew_derate for edge in ("rise", "fall")}
 
 
 def measure_waveform(header, models: Path, section: str, netlist: Path, folder: Path, cache=None,
