@@ -213,6 +213,26 @@ def kit_index(setup: Setup, arc: Arc, output_edge: str) -> tuple[np.ndarray, np.
             np.asarray(table.index_2) * setup.header.capacitance_unit)
 
 
+def kit_energy_index(setup: Setup, arc: Arc) -> tuple[np.ndarray, np.ndarray]:
+    """The index of the kit's power tables of an arc's output and related pin, both edges merged; the kit's
+    timing index of both edges where it has none."""
+    timing = [kit_group(setup.cell, arc).tables[f"cell_{edge}"] for edge in ("rise", "fall")]
+    tables = [table for group in setup.cell.pins[arc.output].internal_power if group.related_pin == arc.related_pin
+              for name, table in group.tables.items() if name in ("rise_power", "fall_power")
+              and table.index_2 is not None] or timing
+    axes = []
+    for axis, unit in (("index_1", setup.header.time_unit), ("index_2", setup.header.capacitance_unit)):
+        # The kit prints some power indexes to more digits than its delay indexes (0.02305058 against
+        # 0.0230506), so such a value takes the delay index's, whose runs the timing tables already made.
+        known = {float(value) for table in timing for value in getattr(table, axis)}
+        values = set()
+        for table in tables:
+            for value in map(float, getattr(table, axis)):
+                values.add(next((same for same in known if abs(same - value) <= 1e-5 * abs(value)), value))
+        axes.append(np.array(sorted(values)) * unit)
+    return axes[0], axes[1]
+
+
 def kit_edge_time(setup: Setup, arc: Arc, output_edge: str, slew: float, load: float) -> float:
     """The kit's delay plus slew of an edge; it sizes windows and nothing else."""
     key = (arc, output_edge, slew, load)

@@ -104,6 +104,9 @@ def gather(result, jobs_done) -> list[EnergyOutcome]:
             if isinstance(outcome, EnergyOutcome):
                 result.doublings += outcome.doublings
                 energies.append(outcome)
+                if outcome.refinement:
+                    result.refined[outcome.name] = outcome.added
+                    result.refinement[outcome.name] = dict(outcome.refinement, added=outcome.added)
                 continue
             result.refined[outcome.name] = outcome.added
             result.refinement[outcome.name] = dict(outcome.refinement, added=outcome.added)

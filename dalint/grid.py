@@ -6,12 +6,14 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .cell import kit_index
+from .arcs import static_vectors
+from .cell import kit_energy_index, kit_index, other_load
 from .results import GateResult, Table, doubled_runs
 from .measure import MeasureError
-from .measure.energy import toggle_at, toggle_raw
+from .measure.energy import energy_share, joint_outputs, joint_split, toggle_at, toggle_energy, toggle_raw
+from .measure.leakage import leakage_points, leakage_power
 from .measure.periodic import RECORDED, periodic_timing
-from .measure.interp import bilinear
+from .measure.interp import bilinear, linear
 from .measure.timing import reduce_states, slowest_of, sweep_points
 from .unseen import judge, unseen_draw, unseen_slews
 
@@ -150,25 +152,53 @@ def refinement(limits, index_1, index_2, delay, slew, missed, edge_delay, edge_s
 
     A missed cell gains the midpoint of the axis whose edge misses more. A missed midpoint on the first
     load index (`load_edge`, its slew and share) gains its own slew."""
-    cells = [cell for cell, _ in missed]
-    points = edge_middles(index_1, index_2, cells)
+    points = edge_middles(index_1, index_2, [cell for cell, _ in missed])
+    shares = [tuple(miss_share(limits, index_1, index_2, delay, slew, points[2 * k + side], edge_delay[2 * k + side],
+                               edge_slew[2 * k + side]) for side in (0, 1))
+              for k in range(len(missed))]
+    return additions(index_1, index_2, missed, shares, load_edge)
+
+
+def additions(index_1, index_2, missed, edge_shares, load_edge=(), cap=MAX_AXIS_POINTS):
+    """The values that missed cells and load-edge midpoints ask for, given each missed cell's pair of edge
+    shares (its lower index_1 edge, then its lower index_2 edge)."""
+    points = edge_middles(index_1, index_2, [cell for cell, _ in missed])
     wanted = []
-    for k, (_, share) in enumerate(missed):
-        share_1 = miss_share(limits, index_1, index_2, delay, slew, points[2 * k], edge_delay[2 * k], edge_slew[2 * k])
-        share_2 = miss_share(limits, index_1, index_2, delay, slew, points[2 * k + 1], edge_delay[2 * k + 1],
-                             edge_slew[2 * k + 1])
+    for k, ((_, share), (share_1, share_2)) in enumerate(zip(missed, edge_shares, strict=True)):
         if share_1 >= share_2:
             wanted.append((share, 1, float(points[2 * k][0])))
         else:
             wanted.append((share, 2, float(points[2 * k + 1][1])))
     wanted += [(share, 1, value) for value, share in load_edge]
+    return capped(index_1, index_2, wanted, cap)
 
+
+def capped(index_1, index_2, wanted, cap=MAX_AXIS_POINTS):
+    """(share, axis, value) wishes, worst first, within the room left on each axis."""
     add = {1: [], 2: []}
-    room = {1: MAX_AXIS_POINTS - len(index_1), 2: MAX_AXIS_POINTS - len(index_2)}
+    room = {1: cap - len(index_1), 2: 0 if index_2 is None else cap - len(index_2)}
     for _, axis, value in sorted(wanted, key=lambda item: -item[0]):
         if value not in add[axis] and len(add[axis]) < room[axis]:
             add[axis].append(value)
     return sorted(add[1]), sorted(add[2])
+
+
+def extended(added, index_1, index_2, add_1, add_2):
+    """The index with the added values, which `added` records too."""
+    added["index_1"] += add_1
+    added["index_2"] += add_2
+    index_1 = np.array(sorted(set(index_1.tolist()) | set(add_1)))
+    if index_2 is not None:
+        index_2 = np.array(sorted(set(index_2.tolist()) | set(add_2)))
+    return index_1, index_2
+
+
+def stopped_off(refinement: dict, text, what: str) -> str | None:
+    """A count limit is never a pass: a check point still over the whole bound is a miss."""
+    worst = refinement["worst_check"]
+    if refinement["limit"] and worst["share"] > 1.0:
+        return f"{what} stopped at its limit of {refinement['limit']} with a check point still off: {text(worst)}"
+    return None
 
 
 def worst_check(limits, index_1, index_2, tables, points, measured_delays, measured_slews, arc) -> dict:
@@ -253,16 +283,10 @@ def table_job(setup, circuit, arc, input_edge):
                 outcome.refinement.update(limit=f"{MAX_AXIS_POINTS} values an axis", worst_check=worst)
                 break
             rounds += 1
-            outcome.added["index_1"] += add_1
-            outcome.added["index_2"] += add_2
-            index_1 = np.array(sorted(set(index_1.tolist()) | set(add_1)))
-            index_2 = np.array(sorted(set(index_2.tolist()) | set(add_2)))
+            index_1, index_2 = extended(outcome.added, index_1, index_2, add_1, add_2)
 
-        # A count limit is never a pass: a check point still over the whole bound leaves the arc out.
-        worst = outcome.refinement["worst_check"]
-        if outcome.refinement["limit"] and worst["share"] > 1.0:
-            outcome.failed = (f"refinement stopped at its limit of {outcome.refinement['limit']} with a check "
-                              f"point still off: {miss_text(worst)}")
+        outcome.failed = stopped_off(outcome.refinement, miss_text, "refinement")
+        if outcome.failed:
             return outcome
 
         table = Table(arc, input_edge, index_1, index_2, delay, slew, pick, factor, state_delay, state_slew)
@@ -336,22 +360,26 @@ def gate_of(setup, index_1, index_2, delay, slew, draw, reference_delay, referen
 
 # energy tables
 
-FIRST = {"rise": 0, "fall": 1}
 STEP_ENERGY_PCT = 0.5
 STEP_ENERGY_J = 0.05e-15
+ENERGY_AXIS_POINTS = 16
 
 
 @dataclass
 class EnergyOutcome:
     """Raw toggle runs of one arc's states (output energy) or one pin's holding states (hidden energy).
 
-    `grids` and `draws` are keyed by input edge; raw runs by (state index, slew, load)."""
+    The energy tables of every state and edge share `index` (index_2 is None for hidden energy) and are
+    gated at `energy_draws`. `grids` and `draws` are the timing grids and unseen points of the periodic
+    tables, keyed by input edge. Raw runs are keyed by (state index, slew, load)."""
     name: str
     pin: str
     states: tuple
     arc: object = None
     grids: dict = field(default_factory=dict)
     draws: dict = field(default_factory=dict)
+    index: tuple = (None, None)
+    energy_draws: list = field(default_factory=list)
     grid: dict = field(default_factory=dict)
     unseen: dict = field(default_factory=dict)
     step_tests: list[dict] = field(default_factory=list)
@@ -360,6 +388,8 @@ class EnergyOutcome:
     doublings: list[dict] = field(default_factory=list)
     periodic_failed: str | None = None
     step_factor: float = 1.0
+    added: dict[str, list[float]] = field(default_factory=lambda: {"index_1": [], "index_2": []})
+    refinement: dict = field(default_factory=dict)
 
 
 def lockstep(*jobs):
@@ -387,7 +417,7 @@ def lockstep(*jobs):
 
 
 def arc_job(setup, circuit, arc):
-    """Both timing tables of an arc, then the energy of its states on their grids."""
+    """Both timing tables of an arc, then the energy of its states."""
     outcomes = yield from lockstep(table_job(setup, circuit, arc, "rise"), table_job(setup, circuit, arc, "fall"))
     power = yield from energy_job(setup, circuit, arc, outcomes)
     return outcomes + [power]
@@ -397,12 +427,79 @@ def within_energy_step(a: float, b: float) -> bool:
     return abs(a - b) <= max(STEP_ENERGY_PCT / 100 * abs(b), STEP_ENERGY_J)
 
 
-def _toggle_runs(setup, circuit, pin, states, output, pairs, factor, arc=None):
-    keys = [(s, x, y) for s in range(len(states)) for x, y in pairs]
-    return keys, [toggle_at(setup, circuit, pin, states[s], x, output, y, factor, arc) for s, x, y in keys]
+def grid_pairs(index_1, index_2) -> list[tuple[float, float | None]]:
+    if index_2 is None:
+        return [(float(x), None) for x in index_1]
+    return [(float(x), float(y)) for x in index_1 for y in index_2]
 
 
-def _raw_runs(setup, pin, states, keys, points, results, outcome):
+def energy_check_points(index_1, index_2):
+    """Every cell with its centre, then the slew midpoints on the first load index (none by slew alone)."""
+    if index_2 is None:
+        cells = [(i, None) for i in range(len(index_1) - 1)]
+        return cells, [(0.5 * (index_1[i] + index_1[i + 1]), None) for i, _ in cells]
+    cells = [(i, j) for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
+    return cells, centres(index_1, index_2, cells) + load_edge_points(index_1, index_2)
+
+
+def energy_tables(setup, outcome, runs, leakage, index_1, index_2) -> dict[tuple[int, str], tuple]:
+    """Internal energy before the input share, per state and input edge, on an index: the table as written
+    and the table before the split of an event that switches another output too (else None)."""
+    tables = {}
+    for s, state in enumerate(outcome.states):
+        joint = outcome.arc is not None and joint_outputs(setup, outcome.arc, state)
+        for edge, k in RECORDED.items():
+            values = [toggle_energy(setup, runs[(s, x, y)], k, outcome.pin, state, leakage)
+                      for x, y in grid_pairs(index_1, index_2)]
+            values = np.array(values).reshape((len(index_1), -1) if index_2 is not None else (-1,))
+            if joint:
+                tables[(s, edge)] = (joint_split(values, index_2, other_load(setup, outcome.arc.output)), values)
+            else:
+                tables[(s, edge)] = (values, None)
+    return tables
+
+
+def energy_miss(setup, outcome, index_1, index_2, tables, point, runs, leakage) -> dict:
+    """The largest interpolation error of any state's and edge's energy at a point, as a share of the bound."""
+    x, y = point
+    worst = None
+    for (s, edge), (table, whole) in tables.items():
+        value = toggle_energy(setup, runs[(s, float(x), None if y is None else float(y))], RECORDED[edge],
+                              outcome.pin, outcome.states[s], leakage)
+        if whole is not None:
+            value -= 0.5 * float(bilinear(index_1, index_2, whole, x, other_load(setup, outcome.arc.output)))
+        predicted = float(linear(index_1, table, x) if index_2 is None else bilinear(index_1, index_2, table, x, y))
+        share = energy_share(predicted, value)
+        if not np.isfinite(share):
+            raise MeasureError(f"{outcome.name}: energy at slew {x:.3e} s is not a number")
+        if worst is None or share > worst["share"]:
+            worst = dict(slew=float(x), load=None if y is None else float(y), edge=edge,
+                         when=outcome.states[s].when, table=predicted, ngspice=float(value), share=float(share))
+    return worst
+
+
+def energy_missed(cells, misses) -> tuple[list, list]:
+    """Cells whose centre misses by more than half the bound, then load-edge slews that do, with their shares."""
+    missed = [(cell, miss["share"]) for cell, miss in zip(cells, misses) if miss["share"] > REFINE_SHARE]
+    edge = [(miss["slew"], miss["share"]) for miss in misses[len(cells):] if miss["share"] > REFINE_SHARE]
+    return missed, edge
+
+
+def energy_miss_text(miss: dict) -> str:
+    return (f"energy after an input {miss['edge']} {1e15 * miss['table']:.3f} fJ from the table against "
+            f"{1e15 * miss['ngspice']:.3f} fJ ({miss['share']:.2f} of the bound) at slew {1e12 * miss['slew']:.1f} ps"
+            + (f", load {1e15 * miss['load']:.3f} fF" if miss["load"] is not None else "")
+            + (f" in state {miss['when']}" if miss["when"] else ""))
+
+
+def _toggle_runs(setup, circuit, outcome, output, pairs, factor, timed):
+    """Toggle runs of every state at every pair; a pair in `timed` also times the second pair."""
+    keys = [(s, x, y) for s in range(len(outcome.states)) for x, y in pairs]
+    return keys, [toggle_at(setup, circuit, outcome.pin, outcome.states[s], x, output, y, factor,
+                            outcome.arc if (x, y) in timed else None) for s, x, y in keys]
+
+
+def _raw_runs(setup, states, keys, points, results, outcome):
     """Energy of every run, and the timing of its second pair where the run times an arc.
 
     A run whose second pair cannot be timed leaves the arc out of the periodic library only."""
@@ -410,11 +507,11 @@ def _raw_runs(setup, pin, states, keys, points, results, outcome):
     for key, point, result in zip(keys, points, results, strict=True):
         what = f"{setup.cell.name} {outcome.name} toggle at state {states[key[0]].when or '-'}"
         try:
-            raw[key] = toggle_raw(setup, point, result, pin, states[key[0]], what)
+            raw[key] = toggle_raw(setup, point, result, outcome.pin, states[key[0]], what)
         except MeasureError as error:
             outcome.failed = str(error)[:500]
             return None
-        if outcome.arc is not None:
+        if point.probes:
             try:
                 raw[key]["timing"] = periodic_timing(setup.header, outcome.arc, result, what)
             except MeasureError as error:
@@ -424,9 +521,12 @@ def _raw_runs(setup, pin, states, keys, points, results, outcome):
 
 
 def periodic_step(coarse: dict, fine: dict) -> tuple[bool, float]:
-    """Whether the second pair's delay and slew agree at half the step, and the largest difference."""
+    """Whether the second pair's delay and slew agree at half the step, and the largest difference, over
+    the runs that time it."""
     agree, worst = True, 0.0
     for key, halved in fine.items():
+        if "timing" not in halved:
+            continue
         for edge in RECORDED:
             if coarse[key]["timing"] is None or halved["timing"] is None:
                 return False, float("nan")
@@ -436,56 +536,126 @@ def periodic_step(coarse: dict, fine: dict) -> tuple[bool, float]:
     return agree, worst
 
 
-def toggle_job(setup, circuit, outcome, output, grids, draws, checks):
-    """Toggle runs on the grid points, the unseen points and the step test, halving the step until the
-    recorded edges agree at half the step."""
-    pairs = list(dict.fromkeys(pair for grid in grids.values() for pair in grid))
-    unseen_pairs = list(dict.fromkeys(pair for draw in draws.values() for pair in draw))
-    again = unseen_pairs + [pair for pair in checks if pair not in unseen_pairs]
+def toggle_job(setup, circuit, outcome, output):
+    """Toggle runs on the energy index, refined where interpolation of energy misses, and on the timing grids;
+    then the unseen points and the step test, halving the step until both agree at half the step."""
+    index_1, index_2 = outcome.index
+    timed = set()
+    periodic_pairs, periodic_checks = [], []
+    if outcome.arc is not None:
+        timed = {pair for grid in outcome.grids.values() for pair in grid_pairs(*grid)}
+        periodic_pairs = list(dict.fromkeys(pair for draw in outcome.draws.values() for pair in draw))
+        timed |= set(periodic_pairs)
+        periodic_checks = [(float(grid[0][i]), float(grid[1][j])) for grid in outcome.grids.values()
+                           for i, j in step_test_cells(*grid)]
+    vectors = static_vectors(setup.cell.inputs)
+    leakage = None
     factor = 1.0
+    rounds = 0
+    outcome.refinement = dict(rounds=0, limit=None, worst_check=None, halvings=0)
     for halving in range(STEP_TEST_HALVINGS + 1):
+        outcome.refinement["halvings"] = halving
         # a second pair that could not be timed is judged on this round's runs alone
         outcome.periodic_failed = None
-        arc = outcome.arc
-        grid_keys, grid_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output, pairs, factor, arc)
-        unseen_keys, unseen_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output,
-                                                  unseen_pairs, factor, arc)
-        fine_keys, fine_points = _toggle_runs(setup, circuit, outcome.pin, outcome.states, output, again,
-                                              factor / 2, arc)
-        results = yield grid_points + unseen_points + fine_points
-        runs = []
-        for keys, points, part in ((grid_keys, grid_points, results[:len(grid_points)]),
-                                   (unseen_keys, unseen_points,
-                                    results[len(grid_points):len(grid_points) + len(unseen_points)]),
-                                   (fine_keys, fine_points, results[len(grid_points) + len(unseen_points):])):
-            raw = _raw_runs(setup, outcome.pin, outcome.states, keys, points, part, outcome)
-            if raw is None:
+
+        # refinement at this step
+        while True:
+            pairs = list(dict.fromkeys([pair for grid in outcome.grids.values() for pair in grid_pairs(*grid)]
+                                       + grid_pairs(index_1, index_2)))
+            cells, checked = energy_check_points(index_1, index_2)
+            grid_keys, grid_points = _toggle_runs(setup, circuit, outcome, output, pairs, factor, timed)
+            check_keys, check_points = _toggle_runs(setup, circuit, outcome, output, checked, factor, timed)
+            leakage_asked = leakage_points(setup, circuit) if leakage is None else []
+            results = yield grid_points + check_points + leakage_asked
+            if leakage is None:
+                leakage = {vector: leakage_power(setup, vector, run)
+                           for vector, run in zip(vectors, results[len(results) - len(leakage_asked):], strict=True)}
+            grid = _raw_runs(setup, outcome.states, grid_keys, grid_points, results[:len(grid_points)], outcome)
+            checks = _raw_runs(setup, outcome.states, check_keys, check_points,
+                               results[len(grid_points):len(grid_points) + len(check_points)], outcome)
+            if grid is None or checks is None:
                 return outcome
-            runs.append(raw)
-        grid, unseen, fine = runs
-        for keys, part in ((grid_keys, results[:len(grid_points)]),
-                           (unseen_keys, results[len(grid_points):len(grid_points) + len(unseen_points)]),
-                           (fine_keys, results[len(grid_points) + len(unseen_points):])):
-            outcome.doublings += doubled_runs("toggle", [dict(table=outcome.name, when=outcome.states[s].when,
-                                                              slew=x, load=y, step_factor=factor)
-                                                         for s, x, y in keys], part)
+            outcome.doublings += _doublings(outcome, grid_keys + check_keys, results[:len(grid_points) + len(check_points)],
+                                            factor)
+            try:
+                tables = energy_tables(setup, outcome, grid, leakage, index_1, index_2)
+                misses = [energy_miss(setup, outcome, index_1, index_2, tables, point, checks, leakage)
+                          for point in checked]
+            except MeasureError as error:
+                outcome.failed = str(error)[:500]
+                return outcome
+            worst = max(misses, key=lambda miss: miss["share"])
+            outcome.refinement.update(rounds=rounds, worst_check=worst)
+            missed, missed_edge = energy_missed(cells, misses)
+            if not missed and not missed_edge:
+                break
+            if rounds == REFINE_ROUNDS:
+                outcome.refinement["limit"] = f"{REFINE_ROUNDS} rounds"
+                break
+
+            if index_2 is None:
+                wanted = [(share, 1, float(0.5 * (index_1[i] + index_1[i + 1]))) for (i, _), share in missed]
+                add_1, add_2 = capped(index_1, index_2, wanted, ENERGY_AXIS_POINTS)
+            else:
+                edges = edge_middles(index_1, index_2, [cell for cell, _ in missed])
+                edge_keys, edge_points = _toggle_runs(setup, circuit, outcome, output, edges, factor, timed)
+                results = yield edge_points
+                edge_runs = _raw_runs(setup, outcome.states, edge_keys, edge_points, results, outcome)
+                if edge_runs is None:
+                    return outcome
+                outcome.doublings += _doublings(outcome, edge_keys, results, factor)
+                try:
+                    edge_misses = [energy_miss(setup, outcome, index_1, index_2, tables, point, edge_runs, leakage)
+                                   for point in edges]
+                except MeasureError as error:
+                    outcome.failed = str(error)[:500]
+                    return outcome
+                shares = [(edge_misses[2 * k]["share"], edge_misses[2 * k + 1]["share"]) for k in range(len(missed))]
+                add_1, add_2 = additions(index_1, index_2, missed, shares, missed_edge, ENERGY_AXIS_POINTS)
+                worst = max([worst] + edge_misses, key=lambda miss: miss["share"])
+            if not add_1 and not add_2:
+                outcome.refinement.update(limit=f"{ENERGY_AXIS_POINTS} values an axis", worst_check=worst)
+                break
+            rounds += 1
+            index_1, index_2 = extended(outcome.added, index_1, index_2, add_1, add_2)
+
+        outcome.failed = stopped_off(outcome.refinement, energy_miss_text, "energy refinement")
+        if outcome.failed:
+            return outcome
+        outcome.index = (index_1, index_2)
+
+        # unseen points and the step test
+        outcome.energy_draws = energy_draw(setup, outcome)
+        unseen_pairs = list(dict.fromkeys(periodic_pairs + outcome.energy_draws))
+        again = unseen_pairs + [pair for pair in periodic_checks + energy_step_pairs(index_1, index_2)
+                                if pair not in unseen_pairs]
+        unseen_keys, unseen_points = _toggle_runs(setup, circuit, outcome, output, unseen_pairs, factor, timed)
+        fine_keys, fine_points = _toggle_runs(setup, circuit, outcome, output, list(dict.fromkeys(again)),
+                                              factor / 2, timed)
+        results = yield unseen_points + fine_points
+        unseen = _raw_runs(setup, outcome.states, unseen_keys, unseen_points, results[:len(unseen_points)], outcome)
+        fine = _raw_runs(setup, outcome.states, fine_keys, fine_points, results[len(unseen_points):], outcome)
+        if unseen is None or fine is None:
+            return outcome
+        outcome.doublings += _doublings(outcome, unseen_keys, results[:len(unseen_points)], factor)
+        outcome.doublings += _doublings(outcome, fine_keys, results[len(unseen_points):], factor / 2)
         coarse = {**grid, **unseen}
-        worst = 0.0
+        worst_step = 0.0
         agree = True
         for key, halved in fine.items():
             for k in RECORDED.values():
                 a = coarse[key]["supply"][k] - coarse[key]["load"][k]
                 b = halved["supply"][k] - halved["load"][k]
                 agree &= within_energy_step(a, b)
-                worst = max(worst, abs(a - b))
+                worst_step = max(worst_step, abs(a - b))
         outcome.step_tests.append(dict(table=outcome.name, step_factor=factor, agree=bool(agree),
-                                       worst_fj=worst * 1e15))
+                                       worst_fj=worst_step * 1e15))
 
         # The periodic tables come from the same runs, so their step test may halve the step too. Where
         # only they still disagree at the last halving, the energy stands and the periodic arc is left out.
-        timed = arc is not None and outcome.periodic_failed is None
+        periodic = outcome.arc is not None and outcome.periodic_failed is None
         timing_agree = True
-        if timed:
+        if periodic:
             timing_agree, timing_worst = periodic_step(coarse, fine)
             outcome.step_tests.append(dict(table=periodic_name(outcome.name), step_factor=factor,
                                            agree=bool(timing_agree), worst_ps=timing_worst * 1e12))
@@ -499,12 +669,34 @@ def toggle_job(setup, circuit, outcome, output, grids, draws, checks):
     return outcome
 
 
+def _doublings(outcome, keys, results, factor) -> list[dict]:
+    """Runs whose window was doubled, each once, though a refinement round asks for its grid again."""
+    rows = doubled_runs("toggle", [dict(table=outcome.name, when=outcome.states[s].when, slew=x, load=y,
+                                        step_factor=factor) for s, x, y in keys], results)
+    return [row for row in rows if row not in outcome.doublings]
+
+
+def energy_draw(setup, outcome) -> list[tuple[float, float | None]]:
+    """Unseen points of the energy tables, shared by both edges, on the energy index."""
+    index_1, index_2 = outcome.index
+    name = f"{setup.cell.name}/{setup.corner.name}/{outcome.name}"
+    if index_2 is None:
+        return [(x, None) for x in unseen_slews(name, index_1)]
+    return unseen_draw(name, index_1, index_2)
+
+
+def energy_step_pairs(index_1, index_2) -> list[tuple[float, float | None]]:
+    if index_2 is None:
+        return [(float(index_1[0]), None), (float(index_1[len(index_1) // 2]), None)]
+    return [(float(index_1[i]), float(index_2[j])) for i, j in step_test_cells(index_1, index_2)]
+
+
 def periodic_name(energy_name: str) -> str:
     return energy_name.rsplit("/", 1)[0] + "/periodic"
 
 
 def energy_job(setup, circuit, arc, outcomes):
-    """Toggle runs of every state of an arc, on the union of its two timing grids."""
+    """Toggle runs of every state of an arc, on the energy index and on both timing grids."""
     outcome = EnergyOutcome(f"{arc.output}/{arc.related_pin}/{arc.sense}/energy", arc.related_pin, arc.states, arc)
     for timing in outcomes:
         if timing.table is None or timing.failed:
@@ -513,25 +705,18 @@ def energy_job(setup, circuit, arc, outcomes):
             return outcome
         table = timing.table
         outcome.grids[table.input_edge] = (table.index_1, table.index_2)
-    grids, checks = {}, []
     for edge, (index_1, index_2) in outcome.grids.items():
-        grids[edge] = [(float(x), float(y)) for x in index_1 for y in index_2]
         outcome.draws[edge] = unseen_draw(f"{setup.cell.name}/{setup.corner.name}/{outcome.name}/{edge}",
                                           index_1, index_2)
-        checks += [(float(index_1[i]), float(index_2[j])) for i, j in step_test_cells(index_1, index_2)]
-    return (yield from toggle_job(setup, circuit, outcome, arc.output, grids, outcome.draws, checks))
+    outcome.index = kit_energy_index(setup, arc)
+    return (yield from toggle_job(setup, circuit, outcome, arc.output))
 
 
 def hidden_job(setup, circuit, pin, states, index_1):
     """Toggle runs of every holding state of a pin, by slew alone."""
     outcome = EnergyOutcome(f"{pin}/hidden", pin, tuple(states))
-    index_1 = np.asarray(index_1, dtype=float)
-    outcome.grids = {edge: (index_1, None) for edge in ("rise", "fall")}
-    slews = unseen_slews(f"{setup.cell.name}/{setup.corner.name}/{outcome.name}", index_1)
-    outcome.draws = {edge: [(x, None) for x in slews] for edge in ("rise", "fall")}
-    grid = {edge: [(float(x), None) for x in index_1] for edge in ("rise", "fall")}
-    checks = [(float(index_1[0]), None), (float(index_1[len(index_1) // 2]), None)]
-    return (yield from toggle_job(setup, circuit, outcome, None, grid, outcome.draws, checks))
+    outcome.index = (np.asarray(index_1, dtype=float), None)
+    return (yield from toggle_job(setup, circuit, outcome, None))
 
 
 # periodic tables

@@ -433,3 +433,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - high
      - Delay-matching capacitance, mean over states, and a measured filtered-ramp input edge per corner, also given to signoff.
      - ``tests/test_paths.py``; the waveform check in CI.
+   * - E1
+     - Energy tables on timing grids missed between points (``clkinv_8`` Y fall, ``ff_n40C_1v95``, 1.43 of the bound).
+     - high
+     - Own energy index per arc, every cell centre checked, 16 values an axis, toggle step within a 20th of the ramp.
+     - ``tests/test_energy_rows.py``; ``tests/test_energy_refinement.py``.

@@ -10,7 +10,7 @@ Energy is measured on one bench, the toggle bench. One input toggles twice in a 
 
 The second pair is written because held energy depends on history. The stack nodes of a cell float between edges and keep their charge, so the first edge after the operating point draws a different energy from every later one. In ``nor4b_4`` (A rises and falls with B=0, C=0, D_N=1, 10 fF) the first Y rise drew 102.6 fJ and every repeat 98.1 fJ, and any other pin's move before the edge gave the repeat value too (standalone ngspice decks with PWL inputs and a 1 ps step, run on 2026-12-20, not kept as a test). Liberty tables have no history, so the bench fixes one: every written edge follows the opposite edge of the same pin in the same state, which is what a periodic workload sees. The difference between the first and the second pair is reported per state in ``qa.json`` (``first_toggle_excess_fj``) as a finding on the model.
 
-The half period is the input edge from rail to rail (the driver waveform at that slew), twice the kit's delay plus slew of the slowest arc of the pin at that slew and load, and 20 ps. The convergence check requires every output to sit within 1 % of its rail at each mark and doubles the half period (three times at most) if it does not. The maximum step is a 200th of the half period, or 10 ps if that is less. It does not follow the ramp, as a ramp-sized step over four long levels made a run up to five times longer, and the step test below checks the energy at half the step.
+The half period is the input edge from rail to rail (the driver waveform at that slew), twice the kit's delay plus slew of the slowest arc of the pin at that slew and load, and 20 ps. The convergence check requires every output to sit within 1 % of its rail at each mark and doubles the half period (three times at most) if it does not. The maximum step is the least of a 200th of the half period, a 20th of the input ramp and 10 ps. The ramp term matters only for fast inputs into large loads, where the half period is long. Without it the step there reached 10 ps against a ramp of about 33 ps, and the recorded output fall of ``clkinv_8`` at ``ff_n40C_1v95`` and 1442 fF scattered between -13.10 and -14.05 fJ over input slews from 10 to 23 ps, which refinement then chased. At a quarter of that step the scatter was 0.07 fJ (probe runs at commit fa019dd, not kept as tests). The ramp term added 9 % to the analysis time of ``clkinv_8`` at that corner.
 
 Output internal energy
 ----------------------
@@ -23,19 +23,24 @@ For each edge of the toggle run,
 
 ``E_supply`` is VDD times the charge ``VPWR`` and ``VPB`` deliver between the edge's start and the next mark. The load term is taken on rising outputs only and from the output's own levels at the marks, so it is exact when a window ends short of the rail, and a falling output takes nothing from the supply. ``E_leakage`` is the leakage of the old vector up to the middle of the input ramp and of the new vector after it. ``E_input_share`` is the sum of the input pin's own groups whose ``when`` holds in the event's state, which is what an STA power tool adds for the same toggle. Our hidden groups sit on holding states only, so the share is zero on every switching event, but the code computes it from the ``when`` strings.
 
-Each sensitizing state gets one ``internal_power`` group with ``related_pin`` and ``when``. ``rise_power`` holds the energy of an output rise without the load's C_L VDD^2 and ``fall_power`` that of an output fall. Each table is indexed by input slew and output load on the grid of the timing table of the same edge, after refinement. The toggle bench runs on the union of the two timing grids of an arc, since one run gives both edges.
+Each sensitizing state gets one ``internal_power`` group with ``related_pin`` and ``when``. ``rise_power`` holds the energy of an output rise without the load's C_L VDD^2 and ``fall_power`` that of an output fall. Every table of an arc, both edges of every state, is indexed by input slew and output load on the arc's own energy index, described below. The toggle bench runs on that index and also on the two timing grids of the arc, whose points give the repeated-edge tables.
 
 In ``fa_1`` six of SUM's twelve states also switch COUT. Such an event is booked once, split over the two groups. Each output's group holds its own table less half of its value at the smallest load, measured with the other output at its smallest load too. The two groups then add up to the event. At A with B=1 and CIN=0, 0.1 ns and 40 fF on SUM and 25 fF on COUT, the groups gave 9.08 and 8.98 fJ against an event of 18.03 fJ on the second rise of A (``tests/test_energy_bench.py`` at commit 69fc0b8).
 
 Hidden energy
 -------------
 
-For each input pin and holding state the toggle bench runs with every output at its smallest load. The second pair, less leakage, is written as ``rise_power`` and ``fall_power`` of one ``internal_power`` group on the input pin with the state's ``when``, indexed by slew alone on the kit's slew index. Held toggles can return charge to the supply. In ``nor4b_4`` a B rise with A=0, C=0 and D_N=0 gives -12.67 fJ and the fall +12.67 fJ at 0.1 ns.
+For each input pin and holding state the toggle bench runs with every output at its smallest load. The second pair, less leakage, is written as ``rise_power`` and ``fall_power`` of one ``internal_power`` group on the input pin with the state's ``when``, indexed by slew alone. The slew index starts from the kit's and is refined like the output energy index, in one dimension. Held toggles can return charge to the supply. In ``nor4b_4`` a B rise with A=0, C=0 and D_N=0 gives -12.67 fJ and the fall +12.67 fJ at 0.1 ns.
+
+Energy index
+------------
+
+Energy does not bend where delay does. At slow inputs the output energy of ``clkinv_8`` curves strongly in load, so a grid refined for timing can hold it badly. The energy tables therefore get an index of their own, shared by every table of an arc, so one toggle run gives each of them a value at a point. It starts from the kit's index of the arc's power tables. The centre of every cell and the slew midpoints on the smallest load are then run in every state, and the internal energy as written (for an ``fa_1`` event that switches both outputs, less half of the load-independent rest) is compared with bilinear interpolation of each state's tables. The input share is left out there, as it is zero on every switching state. Every cell is checked, not only the diagonal and the edges, because the misses lie inside the table. A cell that misses by more than half of 5 % or 0.5 fJ gains the midpoint of the axis whose edge middle misses more, and a missed slew midpoint on the smallest load gains its slew, as for the timing tables. Refinement stops after three rounds or 16 values on an axis. Energy needs more values than timing's 12, because the knee in load at slow inputs spans a wide range. An index that stops there with a check point over the whole bound leaves the cell's power out. ``qa.json`` records the rounds, the values added and any limit reached under the arc's ``energy`` name.
 
 Gates and checks
 ----------------
 
-Every energy table is drawn four unseen points (off the grid in both axes, the first three in a last interval), simulated fresh, and its worst error must be within 5 % or 0.5 fJ per edge. The unseen points and the first and middle grid point of each grid also run at half the time step, and the recorded edges must agree within 0.5 % or 0.05 fJ. A cell whose power misses is left out of the written library, listed in ``signoff/pending`` as ``cell:CELL/CORNER/power`` with its error, and ``dalint qa`` exits 1. A cell whose arcs are all left out for timing has no output energy to write, and it is treated the same way.
+The energy tables of an arc share one draw of four unseen points on their index (off the grid in both axes, the first three in a last interval). Each point is simulated fresh, and the worst error of every table must be within 5 % or 0.5 fJ per edge. The repeated-edge timing tables keep their own draws on the timing grids. All of these points, and the first and middle grid point of the energy index and of each timing grid, also run at half the time step, and the recorded edges must agree within 0.5 % or 0.05 fJ. A cell whose power misses is left out of the written library, listed in ``signoff/pending`` as ``cell:CELL/CORNER/power`` with its error, and ``dalint qa`` exits 1. A cell whose arcs are all left out for timing has no output energy to write, and it is treated the same way.
 
 After writing, the gate runs again on the file, read back. Interpolating in load reproduces C_L VDD^2 exactly, so this gate cannot see a table that kept the load's charge. The load-slope check can. It reads the first output ``rise_power`` of each cell at the middle slew between the two middle loads, and its slope must be below half of VDD^2 (1.62 fJ/fF at 1.8 V).
 
@@ -44,7 +49,7 @@ Energy balance
 
 The bookkeeping is checked against raw supply charge. One transient a cell plays a fixed-seed sequence of bursts, each of which moves the side pins, toggles one pin twice without booking, and then books three more edges, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. Rises outnumber falls two to one, and every third burst is a held toggle where the cell has holding states. VDD times the charge of ``VPWR`` and ``VPB`` over the booked intervals must lie within 2 % of what the written library, read back, books for the same edges: C_L VDD^2 per output rise, the internal energy of every group that holds, the hidden energy of the input's group that holds, and leakage over time. The balance uses the raw charge, never the code that made the tables. The bench and its booking are described in ``doc/simulation.rst``.
 
-On the CI sample the balance reads +0.05 % (``clkinv_8``, 6443.6 fJ), +0.05 % (``xnor3_1``, 1476.8 fJ) and +0.01 % (``nor4b_4``, 1214.2 fJ), and +0.27 % on ``nor4b_4`` at ``tt_100C_1v80`` (runs of 2026-12-20 at commit 8b55ee4).
+On the CI sample the balance reads +0.08 % (``clkinv_8``, 6431.0 fJ), +0.07 % (``xnor3_1``, 1473.2 fJ) and +0.00 % (``nor4b_4``, 1211.6 fJ), and +0.08 % on ``nor4b_4`` at ``tt_100C_1v80`` (``dalint qa`` runs of 2026-12-21 with the code of commit COMMIT).
 
 Planted faults
 --------------

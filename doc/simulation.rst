@@ -19,7 +19,7 @@ The pool keeps its sessions itself, keyed by circuit, because a ``concurrent.fut
 Units and rounds
 ----------------
 
-Work comes to the pool as units: one unit a cell, holding the cell's capacitance, charge and leakage job, one job per arc (its two timing tables in step, then the toggle runs of its states on their grids) and one hidden-energy job per input pin with holding states, and one unit for the shared ``inv_1`` calibration. Every job asks for a list of points, receives their raw results and then either asks for more or returns. A unit's jobs advance in rounds of their own, so a round of one cell never waits for another cell. Identical points in a round are simulated once. ``dalint qa`` prints a line at the start of every round with the unit, the round, the points found in the cache, the points to simulate, and how far the run has come.
+Work comes to the pool as units: one unit a cell, holding the cell's capacitance, charge and leakage job, one job per arc (its two timing tables in step, then the toggle runs of its states on the arc's energy index and its two timing grids) and one hidden-energy job per input pin with holding states, and one unit for the shared ``inv_1`` calibration. Every job asks for a list of points, receives their raw results and then either asks for more or returns. A unit's jobs advance in rounds of their own, so a round of one cell never waits for another cell. Identical points in a round are simulated once. ``dalint qa`` prints a line at the start of every round with the unit, the round, the points found in the cache, the points to simulate, and how far the run has come.
 
 Each measurement builds its points and turns their raw results into Liberty values in a module of its own, listed below. What every bench shares is in ``dalint/cell.py``: the cell and ``inv_1`` circuits, the kit index, the side loads, the window and the time step. The cell job in ``dalint/characterise.py`` gathers the capacitance, charge and leakage points of a cell into one round and the capacitance's second simulation into another, and the arc and hidden-energy jobs are in ``dalint/grid.py``.
 
@@ -440,7 +440,7 @@ The energy balance checks the bookkeeping of our written library against raw sup
 
 The sequence is twelve bursts, drawn from a seed made of a fixed number and the CRC-32 of the cell name. A burst picks a pin, a side state and a slew. When the cell has holding states every third burst is held, and the other bursts take the sensitizing states of the cell's arcs in shuffled order. The side pins first move to the burst's state together. The pin then toggles twice as a warm-up, which is not booked, and three more times, which are, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. A switching burst starts with its output low and a held burst with its pin low, so rises outnumber falls two to one. Each edge owns an interval of ``toggle_half`` (``dalint/measure/energy.py``) at its slew and the sequence's loads, which is the bench's window. A slew lies between 15 % and 85 % of a random interval of the kit's slew index, and each output has one load drawn the same way from the kit's load index. Both are drawn from the span that every timing table of the pin or output covers, rise and fall alike, so that every booked event lies inside the tables it is booked from. In the kit every arc's rise and fall indexes are equal, so the span is the index itself.
 
-The bench is the cell with a PWL source on every input (``dalint/decks/balance.sp``). The point carries the waves, and the session loads its circuit again with them before it runs the point. They are not set with ``alter``, because ngspice 45 garbled an ``alter`` of a PWL wave longer than 1023 characters in our runs, leaving the source at a wrong level or failing with an unreadable message, so ``dalint/spice/ngspice.py`` refuses any command of that length. These loads are not counted among the model loads of a run. A mark at every event boundary gives the running supply charge and the output levels there, and at every mark the outputs must have settled within 1 % of their rails. Otherwise the window doubles, at most three times, as for any other point. Every hold of the waves stretches about the first mark while each ramp keeps its length, and the booked intervals stretch with it, so leakage is booked over the longer time in each state. ``qa.json`` gives each cell's doublings as ``window_doublings`` on its balance row. In a run of eleven cells outside the default list from an empty cache (``dalint qa inv_1 nand2_1 nor3_1 a21oi_1 o211ai_1 xor2_1 mux2_1 maj3_1 ha_1 and3b_1 buf_8 --jobs 2`` at commit ddf352e), ``nor3_1`` needed one doubling, because its Y rise had reached only 1.7818 V at the end of an interval in the first window, and then balanced at -0.32 %. The other ten needed none and balanced within +0.22 %. The maximum step is the smallest that any of its intervals would get on the toggle bench (10 ps, or a 200th of the interval). The three balances of the CI sample take about 30 s together on four jobs.
+The bench is the cell with a PWL source on every input (``dalint/decks/balance.sp``). The point carries the waves, and the session loads its circuit again with them before it runs the point. They are not set with ``alter``, because ngspice 45 garbled an ``alter`` of a PWL wave longer than 1023 characters in our runs, leaving the source at a wrong level or failing with an unreadable message, so ``dalint/spice/ngspice.py`` refuses any command of that length. These loads are not counted among the model loads of a run. A mark at every event boundary gives the running supply charge and the output levels there, and at every mark the outputs must have settled within 1 % of their rails. Otherwise the window doubles, at most three times, as for any other point. Every hold of the waves stretches about the first mark while each ramp keeps its length, and the booked intervals stretch with it, so leakage is booked over the longer time in each state. ``qa.json`` gives each cell's doublings as ``window_doublings`` on its balance row. In a run of eleven cells outside the default list from an empty cache (``dalint qa inv_1 nand2_1 nor3_1 a21oi_1 o211ai_1 xor2_1 mux2_1 maj3_1 ha_1 and3b_1 buf_8 --jobs 2`` at commit ddf352e), ``nor3_1`` needed one doubling, because its Y rise had reached only 1.7818 V at the end of an interval in the first window, and then balanced at -0.32 %. The other ten needed none and balanced within +0.22 %. The maximum step is a 200th of the shortest interval, or 10 ps if that is less. The three balances of the CI sample take about 30 s together on four jobs.
 
 Each booked event books four parts from the library, at the event's slew and the sequence's loads.
 

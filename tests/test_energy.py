@@ -139,9 +139,9 @@ def toggled(arc, without_timing=False):
                             without_timing=without_timing)
     if without_timing:
         return outcome
-    outcome.grids = {edge: (TOGGLE_SLEWS, TOGGLE_LOADS) for edge in ("rise", "fall")}
+    outcome.index = (TOGGLE_SLEWS, TOGGLE_LOADS)
     outcome.grid = {(0, float(x), float(y)): TOGGLE for x in TOGGLE_SLEWS for y in TOGGLE_LOADS}
-    outcome.draws = {edge: [UNSEEN] for edge in ("rise", "fall")}
+    outcome.energy_draws = [UNSEEN]
     outcome.unseen = {(0, *UNSEEN): TOGGLE}
     return outcome
 
@@ -149,9 +149,9 @@ def toggled(arc, without_timing=False):
 def held(pin, state):
     """A pin's toggle runs by slew alone in one holding state."""
     outcome = EnergyOutcome(f"{pin}/hidden", pin, (state,))
-    outcome.grids = {edge: (TOGGLE_SLEWS, None) for edge in ("rise", "fall")}
+    outcome.index = (TOGGLE_SLEWS, None)
     outcome.grid = {(0, float(x), None): TOGGLE for x in TOGGLE_SLEWS}
-    outcome.draws = {edge: [(UNSEEN[0], None)] for edge in ("rise", "fall")}
+    outcome.energy_draws = [(UNSEEN[0], None)]
     outcome.unseen = {(0, UNSEEN[0], None): TOGGLE}
     return outcome
 
@@ -404,3 +404,9 @@ def test_a_cell_with_every_arc_left_out_for_timing_is_a_power_miss(hidden):
     misses = compose_power(NOR2, result, energies)
     assert misses == ["no output energy to write, as every arc is left out for timing"]
     assert [group.name for group in result.power] == (["B/hidden when A"] if hidden else [])
+
+
+@pytest.mark.parametrize("ramp, step", [(None, 5e-12), (101e-12, 5e-12), (99e-12, 4.95e-12), (1e-9, 5e-12)])
+def test_toggle_step_is_the_least_of_half_period_ramp_and_ten_picoseconds(ramp, step):
+    assert energy.toggle_step(1e-9, 1.0, ramp) == pytest.approx(step, rel=1e-9)
+    assert energy.toggle_step(1e-8, 0.5) == pytest.approx(5e-12, rel=1e-9)

@@ -90,6 +90,9 @@ def fake_toggles(setup, points, states, faults=None):
     ramps = [setup.slew_ramp(slew) for slew in waveform.slews]
     results = []
     for point in points:
+        if point.analysis == "op":
+            results.append(dict(currents={name: 0.0 for name in point.currents}))
+            continue
         pin = next(source for source in point.sources if source.half)
         slew = float(np.interp(pin.ramp, ramps, waveform.slews))
         arc_output = point.probes[1].node if point.probes else None

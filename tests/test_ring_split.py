@@ -201,8 +201,9 @@ def test_runs_at_a_shorter_ring_interval_take_its_step(setup, chain):
     rise = points[:2 * len(RUNS)]
     bench = rise[2]
     assert bench.sources[0].half > period / 2
-    assert bench.step == toggle_step(bench.sources[0].half)
-    assert all(point.step == toggle_step(period / 2) < bench.step for point in rise[4::2])
+    ramp = bench.sources[0].ramp
+    assert bench.step == toggle_step(bench.sources[0].half, ramp=ramp)
+    assert all(point.step == toggle_step(period / 2, ramp=ramp) < bench.step for point in rise[4::2])
 
 
 def edge_of(point, points) -> str:

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ..liberty.library import WrittenLibrary
-from ..measure.energy import ENERGY_ERROR_J, ENERGY_ERROR_PCT
+from ..measure.energy import energy_share
 from ..measure.interp import bilinear, linear
 from .gate import GateError, read_record
 
@@ -63,7 +63,7 @@ def check_power_written(library: WrittenLibrary, records: list[dict], header) ->
             predicted = float(lookup(table, t, c, e, point["slew"], point.get("load")))
             reference = point["energy"]
             error = predicted - reference
-            ratio = abs(error) / max(ENERGY_ERROR_PCT / 100 * abs(reference), ENERGY_ERROR_J)
+            ratio = energy_share(predicted, reference)
             row = dict(edge=edge, slew=point["slew"], load=point.get("load"), table=predicted, ngspice=reference,
                        error_fj=error * 1e15, error_pct=100 * error / reference if reference else float("inf"),
                        ratio=ratio)

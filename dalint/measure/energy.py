@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..arcs import Arc, State, when_holds
-from ..cell import EDGE_DELAY, MAX_STEP, Setup, final_value, kit_edge_time, level, other_load, vector_of
+from ..cell import EDGE_DELAY, MAX_STEP, STEPS_PER_RAMP, Setup, final_value, kit_edge_time, level, other_load, vector_of
 from ..spice.bench import Circuit, Load, Point, Source
 from . import MeasureError
 from .interp import bilinear, linear
@@ -70,6 +70,14 @@ def joint_split(table: np.ndarray, index_2: np.ndarray, base_load: float) -> np.
     return table - 0.5 * rest[:, None]
 
 
+def joint_outputs(setup: Setup, arc: Arc, state: State) -> tuple[str, ...]:
+    """The other outputs that an arc's toggle in this state switches too."""
+    side = state.as_dict()
+    return tuple(out for out in setup.cell.outputs if out != arc.output
+                 and final_value(setup, out, side, arc.related_pin, 0)
+                 != final_value(setup, out, side, arc.related_pin, 1))
+
+
 def within(value: float, reference: float, pct: float, floor: float) -> bool:
     if not (math.isfinite(value) and math.isfinite(reference)):
         raise MeasureError(f"energy {value!r} or {reference!r} is not a number")
@@ -106,7 +114,7 @@ def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: f
     # costs five times the run; the step test checks the energy at half the step.
     return Point(
         circuit=circuit, sources=tuple(sources), loads=tuple(Load(out, loads[out]) for out in outputs),
-        analysis="tran", stop=stop, step=toggle_step(half, factor), charges=("VPWR", "VPB"),
+        analysis="tran", stop=stop, step=toggle_step(half, factor, ramp), charges=("VPWR", "VPB"),
         probes=periodic_probes(setup.header, arc, marks) if arc is not None else (),
         finals=outputs, targets=settled[0], marks=marks,
         mark_targets=tuple(settled[k % 2] for k in range(edges + 1)))
@@ -123,8 +131,12 @@ def toggle_half(setup: Setup, pin: str, slew: float, loads: dict[str, float]) ->
     return setup.slew_ramp(slew) + TOGGLE_EDGE_TIMES * guess + 20e-12
 
 
-def toggle_step(half: float, factor: float = 1.0) -> float:
-    return min(MAX_STEP, half / TOGGLE_STEPS_PER_HALF) * factor
+def toggle_step(half: float, factor: float = 1.0, ramp: float | None = None) -> float:
+    """A share of the half period, of the input ramp where given, and never above 10 ps."""
+    step = min(MAX_STEP, half / TOGGLE_STEPS_PER_HALF)
+    if ramp is not None:
+        step = min(step, ramp / STEPS_PER_RAMP)
+    return step * factor
 
 
 def base_loads(setup: Setup) -> dict[str, float]:
@@ -193,6 +205,11 @@ class PowerGroup:
         return f"{where} when {self.state.when or '-'}"
 
 
+def energy_share(predicted: float, reference: float) -> float:
+    """An energy error as a share of 5 % or 0.5 fJ, whichever is larger."""
+    return abs(predicted - reference) / max(ENERGY_ERROR_PCT / 100 * abs(reference), ENERGY_ERROR_J)
+
+
 def energy_gate(group: PowerGroup) -> dict:
     """Worst unseen error of a group's tables, as a share of 5 % or 0.5 fJ."""
     worst = None
@@ -207,7 +224,7 @@ def energy_gate(group: PowerGroup) -> dict:
             if not (np.isfinite(predicted) and np.isfinite(reference)):
                 raise MeasureError(f"{group.name}: energy at slew {point['slew']:.3e} s is not a number")
             error = float(predicted) - reference
-            ratio = abs(error) / max(ENERGY_ERROR_PCT / 100 * abs(reference), ENERGY_ERROR_J)
+            ratio = energy_share(float(predicted), reference)
             row = dict(edge=edge, slew=point["slew"], load=point.get("load"), table=float(predicted),
                        ngspice=reference, error_fj=error * 1e15,
                        error_pct=100 * error / reference if reference else float("inf"), ratio=ratio)
@@ -219,7 +236,7 @@ def energy_gate(group: PowerGroup) -> dict:
 
 
 def internal_groups(setup: Setup, outcome, leakage: dict[State, float], hidden: list[PowerGroup]) -> list[PowerGroup]:
-    """Output internal energy of each sensitizing state, one table per output edge on its timing grid.
+    """Output internal energy of each sensitizing state, one table per output edge on the arc's energy index.
 
     The input pin's own groups that hold in the state are taken off, as an STA tool adds them on the same
     toggle; with hidden groups on holding states only, none holds here. An event that switches another
@@ -234,11 +251,10 @@ def internal_groups(setup: Setup, outcome, leakage: dict[State, float], hidden: 
     groups = []
     for s, state in enumerate(outcome.states):
         side = state.as_dict()
-        joint = tuple(out for out in setup.cell.outputs if out != arc.output
-                      and final_value(setup, out, side, pin, 0) != final_value(setup, out, side, pin, 1))
+        joint = joint_outputs(setup, arc, state)
         group = PowerGroup(arc.output, pin, state, {}, joint=joint)
+        index_1, index_2 = outcome.index
         for input_edge, k in (("rise", 2), ("fall", 3)):
-            index_1, index_2 = outcome.grids[input_edge]
             before = {**side, pin: k % 2}
 
             def internal(raw, x, edge_index=k):
@@ -250,7 +266,7 @@ def internal_groups(setup: Setup, outcome, leakage: dict[State, float], hidden: 
             first = np.array([[internal(outcome.grid[(s, float(x), float(y))], x, k - 2) for y in index_2]
                               for x in index_1])
             unseen = [dict(slew=x, load=y, energy=internal(outcome.unseen[(s, x, y)], x))
-                      for x, y in outcome.draws[input_edge]]
+                      for x, y in outcome.energy_draws]
             output_edge = arc.output_edge(input_edge)
             group.excess[output_edge] = float((first - values).flat[np.argmax(np.abs(first - values))])
             if joint:

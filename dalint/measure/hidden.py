@@ -15,13 +15,13 @@ def hidden_groups(setup: Setup, outcome, leakage: dict[State, float]) -> list[Po
     for s, state in enumerate(outcome.states):
         group = PowerGroup(outcome.pin, None, state, {})
         for edge, k in (("rise", 2), ("fall", 3)):
-            index_1 = outcome.grids[edge][0]
+            index_1 = outcome.index[0]
             values = np.array([toggle_energy(setup, outcome.grid[(s, float(x), None)], k, outcome.pin, state, leakage)
                                for x in index_1])
             group.tables[edge] = (index_1, None, values)
             group.unseen[edge] = [dict(slew=x, energy=toggle_energy(setup, outcome.unseen[(s, x, None)], k,
                                                                     outcome.pin, state, leakage))
-                                  for x, _ in outcome.draws[edge]]
+                                  for x, _ in outcome.energy_draws]
             first = [toggle_energy(setup, outcome.grid[(s, float(x), None)], k - 2, outcome.pin, state, leakage)
                      for x in index_1]
             group.excess[edge] = float(max(np.subtract(first, values), key=abs))

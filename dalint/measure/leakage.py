@@ -68,8 +68,8 @@ def held_sources(setup: Setup, vector: State) -> tuple[Source, ...]:
                  for pin in setup.cell.inputs)
 
 
-def leakage_points(setup: Setup) -> list[Point]:
-    circuit = cell_circuit(setup)
+def leakage_points(setup: Setup, circuit=None) -> list[Point]:
+    circuit = circuit or cell_circuit(setup)
     names = LEAKAGE_SOURCES + tuple(f"V{pin}" for pin in setup.cell.inputs)
     points = []
     for vector in arcs_module.static_vectors(setup.cell.inputs):

@@ -162,8 +162,9 @@ class Plan:
         # The runs at the ring's interval keep the bench's step (or the ring's, where shorter), so that a
         # part holds what it names and not a change of step.
         loads = toggle_loads(setup, chain.output, point.load)
-        step = min(toggle_step(toggle_half(setup, chain.input, point.slew, loads), factor),
-                   toggle_step(self.half, factor))
+        ramp = setup.slew_ramp(point.slew)
+        step = min(toggle_step(toggle_half(setup, chain.input, point.slew, loads), factor, ramp),
+                   toggle_step(self.half, factor, ramp))
         if run == RING_INTERVAL:
             toggled = toggle_point(setup, cell, chain.input, chain.side, point.slew, loads, self.half, factor,
                                    arc=arc)

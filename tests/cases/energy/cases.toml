@@ -86,3 +86,15 @@ state = ""
 edge = "fall"
 slew_ps = 1488.6
 load_ff = 325.46
+
+[[case]]
+name = "clkinv_8 Y fall at ff_n40C_1v95, slew 1393.84 ps, load 158.395 fF"
+corner = "ff_n40C_1v95"
+library = "liberty/ff_n40C_1v95/dalint__ff_n40C_1v95.lib"
+cell = "clkinv_8"
+pin = "A"
+output = "Y"
+state = ""
+edge = "fall"
+slew_ps = 1393.84
+load_ff = 158.395

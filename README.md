@@ -48,9 +48,9 @@ Pin capacitance is found by delay matching (the thesis, section 3.1.2). The kit'
 
 Tables start on the kit's index. The centres of the diagonal cells and of every cell in the first and the last interval of each axis are simulated too, with the middle of every slew interval on the first load index, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). A table that reaches either limit with a check point still over the whole bound is a miss, and its arc is left out. The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and two grid points a table (the first and the middle) are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. Every state's own group is refined and gated in the same way. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
 
-Energy comes from the toggle bench, in which one input rises, falls, rises and falls in one side state and the second pair is written, so that every written edge follows the opposite edge of the same pin (see `doc/power.rst`). Output internal energy is the supply energy of `VPWR` and `VPB` less the charge the supply put on rising loads, the input pin's own groups that hold and the leakage over the window. It is written as one `internal_power` group per sensitizing state on the grid of the timing table of the same edge. Hidden energy is written per holding state on the input pin, by slew alone. Every energy table is gated at four unseen points within 5 % or 0.5 fJ, runs the same step test (0.5 % or 0.05 fJ), and is gated again from the written file. The load slope of each cell's first output rise table must stay below half of VDD^2, which a table that kept C_L VDD^2 cannot. A cell whose power misses is left out of the library.
+Energy comes from the toggle bench, in which one input rises, falls, rises and falls in one side state and the second pair is written, so that every written edge follows the opposite edge of the same pin (see `doc/power.rst`). Output internal energy is the supply energy of `VPWR` and `VPB` less the charge the supply put on rising loads, the input pin's own groups that hold and the leakage over the window. It is written as one `internal_power` group per sensitizing state, on an index of the arc's own that is refined where bilinear interpolation of energy misses. Hidden energy is written per holding state on the input pin, by slew alone. Every energy table is gated at four unseen points within 5 % or 0.5 fJ, runs the same step test (0.5 % or 0.05 fJ), and is gated again from the written file. The load slope of each cell's first output rise table must stay below half of VDD^2, which a table that kept C_L VDD^2 cannot. A cell whose power misses is left out of the library.
 
-The same toggle runs also time their second pair of edges, which gives a second set of timing tables, the periodic ones. A table of the signed-off library holds the first edge after a settled state, as the kit's tables and signoff's bench do, while a ring oscillator repeats its edges. In a stacked cell the two differ: the `nor4b_4` output rise through A is 9.5 % faster on a repeated edge at the median table point and 16 % faster at 10 ps and 0.5 fF, because the inner nodes of the PMOS stack are still charged from the edge before (`dalint qa clkinv_8 xnor3_1 nor4b_4` at commit 1d29784). The periodic tables are written on the grid of the first-edge table of the same edge, with the same groups and `when` strings, to `build/periodic/CORNER/dalint_periodic__CORNER.lib`. Pin capacitance, energy and leakage are those of the signed-off library. The crossings of the second pair are taken from a cubic through the nearest samples, because the toggle step is set by the slowest edge of the pin. Every periodic table is gated at the energy tables' four unseen points within 5 % or 2 ps, passes the step test of the toggle runs and is gated again from the written file. An arc that misses is left out of the periodic library and listed under `periodic:CELL/CORNER/OUTPUT/PIN/SENSE`. Because the gate and the step test read their references through the same bench code, one point per edge and state of every periodic table (its middle grid point) is also compared with a standalone repeated-edge deck (`dalint/decks/repeated.sp`: a PWL input with one preceding edge at the bench's interval, measured by `.meas` in the ngspice command line), within 5 % or 2 ps. The difference between the two tables at each point is the arc's history, given per table in `qa.json`. The findings give a shipped table the cause `history` where it matches the periodic table far better than the first-edge one (`doc/findings.rst`).
+The same toggle runs also time their second pair of edges, which gives a second set of timing tables, the periodic ones. A table of the signed-off library holds the first edge after a settled state, as the kit's tables and signoff's bench do, while a ring oscillator repeats its edges. In a stacked cell the two differ: the `nor4b_4` output rise through A is 9.5 % faster on a repeated edge at the median table point and 16 % faster at 10 ps and 0.5 fF, because the inner nodes of the PMOS stack are still charged from the edge before (`dalint qa clkinv_8 xnor3_1 nor4b_4` at commit 1d29784). The periodic tables are written on the grid of the first-edge table of the same edge, with the same groups and `when` strings, to `build/periodic/CORNER/dalint_periodic__CORNER.lib`. Pin capacitance, energy and leakage are those of the signed-off library. The crossings of the second pair are taken from a cubic through the nearest samples, because the toggle step is set by the slowest edge of the pin. Every periodic table is gated at four unseen points of its own grid within 5 % or 2 ps, passes the step test of the toggle runs and is gated again from the written file. An arc that misses is left out of the periodic library and listed under `periodic:CELL/CORNER/OUTPUT/PIN/SENSE`. Because the gate and the step test read their references through the same bench code, one point per edge and state of every periodic table (its middle grid point) is also compared with a standalone repeated-edge deck (`dalint/decks/repeated.sp`: a PWL input with one preceding edge at the bench's interval, measured by `.meas` in the ngspice command line), within 5 % or 2 ps. The difference between the two tables at each point is the arc's history, given per table in `qa.json`. The findings give a shipped table the cause `history` where it matches the periodic table far better than the first-edge one (`doc/findings.rst`).
 
 The periodic library is never signed off. signoff's arcs check drives a first edge from a settled state, so it would fail the periodic `nor4b_4` tables by the history alone. The signoff configurations therefore name the signed-off file itself, and the periodic library lies outside `build/lib/`. OpenSTA and Yosys must read it without a warning, as they must read the signed-off one.
 
