@@ -49,7 +49,7 @@ Energy balance
 
 The bookkeeping is checked against raw supply charge. One transient a cell plays a fixed-seed sequence of bursts, each of which moves the side pins, toggles one pin twice without booking, and then books three more edges, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. Rises outnumber falls two to one, and every third burst is a held toggle where the cell has holding states. VDD times the charge of ``VPWR`` and ``VPB`` over the booked intervals must lie within 2 % of what the written library, read back, books for the same edges: C_L VDD^2 per output rise, the internal energy of every group that holds, the hidden energy of the input's group that holds, and leakage over time. The balance uses the raw charge, never the code that made the tables. The bench and its booking are described in ``doc/simulation.rst``.
 
-On the CI sample the balance reads +0.08 % (``clkinv_8``, 6431.0 fJ), +0.07 % (``xnor3_1``, 1473.2 fJ) and +0.00 % (``nor4b_4``, 1211.6 fJ), and +0.08 % on ``nor4b_4`` at ``tt_100C_1v80`` (``dalint qa`` runs of 2026-12-21 with the code of commit COMMIT).
+On the CI sample the balance reads +0.08 % (``clkinv_8``, 6431.0 fJ), +0.07 % (``xnor3_1``, 1473.2 fJ) and +0.00 % (``nor4b_4``, 1211.6 fJ), and +0.08 % on ``nor4b_4`` at ``tt_100C_1v80`` (``dalint qa`` runs of 2026-12-21 with the code of commit 4e09344).
 
 Planted faults
 --------------
