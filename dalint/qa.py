@@ -422,7 +422,7 @@ def compose(state: RunState) -> None:
             continue
         state.results.append(result)
         path = state.build / "fragments" / corner_name / f"{cell.name}.lib"
-        state.written["cells"][cell.name] = write_fragment(path, cell, state.header, result)
+        state.written["cells"][cell.name] = write_fragment(path, cell, state.header, result, f"dalint__{corner_name}")
         state.fragments.append(path)
         state.records += unseen_tables(cell, result)
         state.power_records += unseen_energies(cell, result)
@@ -430,7 +430,8 @@ def compose(state: RunState) -> None:
         periodic = periodic_result(result)
         state.periodic_results.append(periodic)
         path = periodic_folder(state.build, corner_name) / "fragments" / f"{cell.name}.lib"
-        state.periodic_written["cells"][cell.name] = write_fragment(path, cell, state.header, periodic)
+        state.periodic_written["cells"][cell.name] = write_fragment(path, cell, state.header, periodic,
+                                                                    f"dalint_periodic__{corner_name}", PERIODIC_NOTE)
         state.periodic_fragments.append(path)
         state.periodic_records += unseen_tables(cell, periodic)
 

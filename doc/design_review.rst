@@ -438,3 +438,8 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - high
      - Own energy index per arc, every cell centre checked, 16 values an axis, toggle step within a 20th of the ramp.
      - ``tests/test_energy_rows.py``; ``tests/test_energy_refinement.py``.
+   * - W1
+     - A corrected fragment held a bare cell group, so OpenSTA crashed reading it alone.
+     - high
+     - Each fragment is a whole library with our header and the templates its tables use.
+     - ``tests/test_fragments.py``; CI reads every fragment.

@@ -32,8 +32,9 @@ stage "signoff extract" signoff extract signoff/dalint.toml || status=1
 stage "dalint qa" $PYTHON -m dalint.cli qa $CI_CELLS --jobs "$JOBS" --misses build/misses || status=1
 stage "findings report" bash -c 'f=build/reports/tt_025C_1v80; test -s $f/findings.md && test -s $f/findings.csv \
     && [ "$(ls $f/histograms/*.png | wc -l)" -eq 9 ] && sed -n "/^## Power convention/,/^## Histograms/p" $f/findings.md' || status=1
-stage "OpenSTA and Yosys read the library" bash scripts/read_liberty.sh build/lib/tt_025C_1v80/*.lib \
-    build/periodic/tt_025C_1v80/*.lib || status=1
+stage "OpenSTA and Yosys read the library and its fragments" bash scripts/read_liberty.sh build/lib/tt_025C_1v80/*.lib \
+    build/periodic/tt_025C_1v80/*.lib build/fragments/tt_025C_1v80/*.lib build/periodic/tt_025C_1v80/fragments/*.lib \
+    || status=1
 stage "pending rows of misses" $PYTHON -m dalint.checks.pending signoff/pending build/misses/tt_025C_1v80 || status=1
 stage "signoff waveform" $PYTHON -m dalint.checks.waveform signoff/dalint.toml \
     build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib --corner tt_025C_1v80 || status=1
@@ -52,9 +53,10 @@ stage "dalint qa, ends of the range" $PYTHON -m dalint.cli qa clkinv_8 --corner 
 for corner in $ENDS; do
     stage "pending rows of misses, $corner" $PYTHON -m dalint.checks.pending signoff/pending build/misses/$corner || status=1
 done
-stage "OpenSTA and Yosys read the libraries, ends of the range" bash scripts/read_liberty.sh \
+stage "OpenSTA and Yosys read the libraries and fragments, ends of the range" bash scripts/read_liberty.sh \
     build/lib/ss_n40C_1v28/*.lib build/lib/ff_n40C_1v95/*.lib build/periodic/ss_n40C_1v28/*.lib \
-    build/periodic/ff_n40C_1v95/*.lib || status=1
+    build/periodic/ff_n40C_1v95/*.lib build/fragments/ss_n40C_1v28/*.lib build/fragments/ff_n40C_1v95/*.lib \
+    build/periodic/ss_n40C_1v28/fragments/*.lib build/periodic/ff_n40C_1v95/fragments/*.lib || status=1
 # signoff judges the ff library only, since the kit median leaves ss_n40C_1v28 out
 stage "signoff waveform, ends of the range" $PYTHON -m dalint.checks.waveform signoff/dalint_ends.toml \
     build/lib/ff_n40C_1v95/dalint__ff_n40C_1v95.lib --corner ff_n40C_1v95 || status=1
@@ -65,8 +67,9 @@ HOT=tt_100C_1v80
 stage "signoff extract, hot corner" signoff extract signoff/dalint_hot.toml || status=1
 stage "dalint qa, hot corner" $PYTHON -m dalint.cli qa nor4b_4 --corner $HOT --config signoff/dalint_hot.toml \
     --limits signoff/dalint_hot.limits.toml --jobs "$JOBS" --misses build/misses || status=1
-stage "OpenSTA and Yosys read the libraries, hot corner" bash scripts/read_liberty.sh build/lib/$HOT/*.lib \
-    build/periodic/$HOT/*.lib || status=1
+stage "OpenSTA and Yosys read the libraries and fragments, hot corner" bash scripts/read_liberty.sh \
+    build/lib/$HOT/*.lib build/periodic/$HOT/*.lib build/fragments/$HOT/*.lib build/periodic/$HOT/fragments/*.lib \
+    || status=1
 stage "pending rows of misses, hot corner" $PYTHON -m dalint.checks.pending signoff/pending build/misses/$HOT || status=1
 stage "signoff waveform, hot corner" $PYTHON -m dalint.checks.waveform signoff/dalint_hot.toml \
     build/lib/$HOT/dalint__$HOT.lib --corner $HOT || status=1

@@ -13,7 +13,7 @@ make qa        # install, extract the default cells, run the main job (six cells
 make test      # install, unit tests, the CI sample through dalint qa and signoff
 ```
 
-`make qa` writes `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib`, one fragment per cell under `build/fragments/`, and the reports under `build/reports/tt_025C_1v80/`, among them the findings against the shipped tables (`findings.csv`, `findings.md`, `bias.json` with the kit's signed medians, and `histograms/`). `make test` is what `.ci/run` calls.
+`make qa` writes `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib`, one fragment per cell under `build/fragments/`, and the reports under `build/reports/tt_025C_1v80/`, among them the findings against the shipped tables (`findings.csv`, `findings.md`, `bias.json` with the kit's signed medians, and `histograms/`). Each fragment is a library of its own (`dalint__tt_025C_1v80__CELL`) with our header, the templates its tables use and the one cell, so a cell designer can read it alone into OpenSTA or Yosys. CI reads every fragment, as it reads the libraries, and fails on any error or warning. `make test` is what `.ci/run` calls.
 
 `make corners` runs the six default cells at all 16 kit corners in one run and signs the 16 libraries off with a configuration written for the run (`build/corners/dalint_corners.toml`). signoff's arcs check runs on every corner's library as well, including a corner that its kit median leaves out of that configuration, and `build/reports/corners.md` then holds one row per corner with its arcs verdict and the kit's signed bias. That configuration holds no `[models] waveform` yet, so its signoff runs drive a straight ramp (`spec:corners-waveform` in `signoff/pending`). `CELLS` and `CORNERS` narrow it, as in `make corners CELLS="clkinv_8 xnor3_1 nor4b_4" CORNERS=ss_n40C_1v28,ff_100C_1v95`. See `doc/corners.rst`.
 
