@@ -25,7 +25,7 @@ For each edge of the toggle run,
 
 Each sensitizing state gets one ``internal_power`` group with ``related_pin`` and ``when``. ``rise_power`` holds the energy of an output rise without the load's C_L VDD^2 and ``fall_power`` that of an output fall. Every table of an arc, both edges of every state, is indexed by input slew and output load on the arc's own energy index, described below. The toggle bench runs on that index and also on the two timing grids of the arc, whose points give the repeated-edge tables.
 
-In ``fa_1`` six of SUM's twelve states also switch COUT. Such an event is booked once, split over the two groups. Each output's group holds its own table less half of its value at the smallest load, measured with the other output at its smallest load too. The two groups then add up to the event. At A with B=1 and CIN=0, 0.1 ns and 40 fF on SUM and 25 fF on COUT, the groups gave 9.08 and 8.98 fJ against an event of 18.03 fJ on the second rise of A (``tests/test_energy_bench.py`` at commit 69fc0b8).
+In ``fa_1`` six of SUM's twelve states also switch COUT. Such an event is booked once, split over the two groups. Each output's group holds its own table less half of its value at the smallest load, measured with the other output at its smallest load too. The two groups then add up to the event. At A with B=1 and CIN=0, 0.1 ns and 40 fF on SUM and 25 fF on COUT, the groups gave 9.08 and 8.98 fJ against an event of 18.03 fJ on the second rise of A (``tests/test_energy_bench.py`` at commit 69fc0b8). While the negative unate arc of SUM from A is left out (``signoff/pending``), its groups are not written either, so the SUM group of A in these states is missing and such an A toggle books only COUT's group, about half of the event.
 
 Hidden energy
 -------------
