@@ -1,6 +1,6 @@
 # Ring predictions
 
-Made by `dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt` at commit a8b7769, with `--wire-cap` not given. Each ring is predicted from the shipped tables, our first-edge tables and our periodic tables, and simulated as a transistor ring. The period from the periodic tables must lie within 10 % of the transistor ring. The other figures are reported and not gated.
+Made by `dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt` at commit 3ebfe17, with `--wire-cap` not given. Each ring is predicted from the shipped tables, our first-edge tables and our periodic tables, and simulated as a transistor ring. The period from the periodic tables must lie within 10 % of the transistor ring. The other figures are reported and not gated.
 
 6 rows, 6 predicted, 6 passed.
 
@@ -14,8 +14,8 @@ Errors are against the row's own frequency and current per stage.
 |---|---|---|---|---|---|---|
 | row | | 1174.395 | | | 76.9016 | |
 | shipped tables | 931.20 | 1073.882 | -8.56 | 1282.672 | 69.5676 | -9.54 |
-| first-edge tables | 881.73 | 1134.138 | -3.43 | 1308.236 | 74.9354 | -2.56 |
-| periodic tables | 881.77 | 1134.088 | -3.43 | 1308.238 | 74.9322 | -2.56 |
+| first-edge tables | 881.73 | 1134.138 | -3.43 | 1305.263 | 74.7651 | -2.78 |
+| periodic tables | 881.77 | 1134.088 | -3.43 | 1305.265 | 74.7619 | -2.78 |
 | transistor ring | 851.50 | 1174.395 | +0.00 | 1296.541 | 76.9016 | +0.00 |
 
 Gate (periodic tables against the transistor ring): +3.55 % against a bound of 10 %, pass.
@@ -26,8 +26,8 @@ Gate (periodic tables against the transistor ring): +3.55 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 1110.423 | | | 76.7405 | |
 | shipped tables | 984.79 | 1015.447 | -8.55 | 1356.266 | 69.5564 | -9.36 |
-| first-edge tables | 935.11 | 1069.394 | -3.69 | 1381.533 | 74.6163 | -2.77 |
-| periodic tables | 935.16 | 1069.341 | -3.70 | 1381.534 | 74.6127 | -2.77 |
+| first-edge tables | 935.11 | 1069.394 | -3.69 | 1378.816 | 74.4696 | -2.96 |
+| periodic tables | 935.16 | 1069.341 | -3.70 | 1378.817 | 74.4659 | -2.96 |
 | transistor ring | 900.56 | 1110.423 | +0.00 | 1368.362 | 76.7405 | +0.00 |
 
 Gate (periodic tables against the transistor ring): +3.84 % against a bound of 10 %, pass.
@@ -62,8 +62,8 @@ Gate (periodic tables against the transistor ring): +2.18 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 265.979 | | | 16.2502 | |
 | shipped tables | 4439.59 | 225.246 | -15.31 | 1222.216 | 13.9040 | -14.44 |
-| first-edge tables | 4119.72 | 242.735 | -8.74 | 1183.182 | 14.5050 | -10.74 |
-| periodic tables | 3780.84 | 264.491 | -0.56 | 1183.166 | 15.8049 | -2.74 |
+| first-edge tables | 4119.72 | 242.735 | -8.74 | 1183.692 | 14.5113 | -10.70 |
+| periodic tables | 3780.84 | 264.491 | -0.56 | 1183.672 | 15.8117 | -2.70 |
 | transistor ring | 3759.69 | 265.979 | +0.00 | 1209.697 | 16.2502 | +0.00 |
 
 Gate (periodic tables against the transistor ring): +0.56 % against a bound of 10 %, pass.
@@ -74,8 +74,8 @@ Gate (periodic tables against the transistor ring): +0.56 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 247.578 | | | 16.0334 | |
 | shipped tables | 4753.53 | 210.370 | -15.03 | 1293.604 | 13.7442 | -14.28 |
-| first-edge tables | 4394.54 | 227.555 | -8.09 | 1256.086 | 14.4358 | -9.96 |
-| periodic tables | 4058.56 | 246.393 | -0.48 | 1256.067 | 15.6306 | -2.51 |
+| first-edge tables | 4394.54 | 227.555 | -8.09 | 1256.423 | 14.4397 | -9.94 |
+| periodic tables | 4058.56 | 246.393 | -0.48 | 1256.401 | 15.6348 | -2.49 |
 | transistor ring | 4039.13 | 247.578 | +0.00 | 1282.269 | 16.0334 | +0.00 |
 
 Gate (periodic tables against the transistor ring): +0.48 % against a bound of 10 %, pass.
