@@ -575,8 +575,8 @@ def toggle_job(setup, circuit, outcome, output):
                                results[len(grid_points):len(grid_points) + len(check_points)], outcome)
             if grid is None or checks is None:
                 return outcome
-            outcome.doublings += _doublings(outcome, grid_keys + check_keys, results[:len(grid_points) + len(check_points)],
-                                            factor)
+            outcome.doublings += _doublings(outcome, grid_keys + check_keys,
+                                            results[:len(grid_points) + len(check_points)], factor)
             try:
                 tables = energy_tables(setup, outcome, grid, leakage, index_1, index_2)
                 misses = [energy_miss(setup, outcome, index_1, index_2, tables, point, checks, leakage)

@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..arcs import Arc, State, when_holds
-from ..cell import EDGE_DELAY, MAX_STEP, STEPS_PER_RAMP, Setup, final_value, kit_edge_time, level, other_load, vector_of
+from ..cell import (EDGE_DELAY, MAX_STEP, STEPS_PER_RAMP, Setup, final_value, kit_edge_time, level, other_load,
+                    vector_of)
 from ..spice.bench import Circuit, Load, Point, Source
 from . import MeasureError
 from .interp import bilinear, linear
@@ -110,8 +111,8 @@ def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: f
     marks = tuple(EDGE_DELAY + k * half for k in range(edges + 1))
     stop = marks[-1]
 
-    # The step follows the half period and not the ramp, as a ramp-sized step over four long levels
-    # costs five times the run; the step test checks the energy at half the step.
+    # The step is also held to a share of the ramp, because a fast input into a large load sat between a
+    # few 10 ps steps and scattered the energy by nearly a femtojoule.
     return Point(
         circuit=circuit, sources=tuple(sources), loads=tuple(Load(out, loads[out]) for out in outputs),
         analysis="tran", stop=stop, step=toggle_step(half, factor, ramp), charges=("VPWR", "VPB"),
