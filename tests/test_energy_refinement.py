@@ -85,7 +85,7 @@ def energy_outcome(setup, energy):
     return run(energy_job(setup, CIRCUIT, arc, timing), setup, arc.states, energy)
 
 
-def table_of(setup, outcome, energy, edge):
+def table_of(outcome, energy, edge):
     index_1, index_2 = outcome.index
     return np.array([[energy(edge, x, y) for y in index_2] for x in index_1])
 
@@ -192,7 +192,7 @@ def test_a_knee_in_load_gains_loads_where_it_bends(clkinv):
     assert len(index_2) == len(kit_energy_index(clkinv, clkinv.arcs[0])[1]) + len(outcome.added["index_2"])
 
     # off the grid in both axes and in the last interval, the refined table holds the knee
-    table = table_of(clkinv, outcome, knee, "rise")
+    table = table_of(outcome, knee, "rise")
     for x, y in [(0.5 * (index_1[2] + index_1[3]), 0.5 * (index_2[3] + index_2[4])),
                  (0.5 * (index_1[-2] + index_1[-1]), 0.5 * (index_2[-2] + index_2[-1]))]:
         expected = knee("rise", x, y)
