@@ -216,3 +216,90 @@ state = "A0=0 A1=1"
 stages = 1
 fanout = 3
 input_edge = "fall"
+
+# C at A != B and A = B under heavier fanout, and a chain at A != B in which a real xnor3_1 edge drives every
+# stage after the first
+
+[[case]]
+name = "xnor3_1 C fanout 8, A=0 B=1, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 1
+fanout = 8
+input_edge = "rise"
+
+[[case]]
+name = "xnor3_1 C fanout 5, A=0 B=1, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 1
+fanout = 5
+input_edge = "rise"
+
+[[case]]
+name = "xnor3_1 C fanout 3, A=0 B=1, 11 stages, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 11
+fanout = 3
+input_edge = "rise"
+
+[[case]]
+name = "xnor3_1 C fanout 3, A=0 B=1, 11 stages, falling input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 11
+fanout = 3
+input_edge = "fall"
+
+[[case]]
+name = "xnor3_1 C fanout 8, A=0 B=1, falling input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 1
+fanout = 8
+input_edge = "fall"
+
+[[case]]
+name = "xnor3_1 C fanout 8, A=0 B=0, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=0"
+stages = 1
+fanout = 8
+input_edge = "rise"
+
+[[case]]
+name = "xnor3_1 C fanout 8, A=0 B=0, falling input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=0"
+stages = 1
+fanout = 8
+input_edge = "fall"
