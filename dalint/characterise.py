@@ -5,12 +5,12 @@ from __future__ import annotations
 import numpy as np
 
 from . import arcs as arcs_module
-from .cell import Setup, sensitizing_states
+from .cell import Setup
 from .measure.capacitance import (calibration_curves, calibration_points, capacitance_points, capacitance_values,
-                                  check_delays, check_points)
+                                  check_delays, check_points, pin_states)
 from .measure.leakage import leakage_points, leakage_power, settled_leakage_points, settled_leakage_power
 from .grid import EnergyOutcome, periodic_outcomes
-from .measure.energy import energy_gate, internal_groups
+from .measure.energy import charge_groups, energy_gate, internal_groups
 from .measure.hidden import hidden_groups
 from .results import CellResult, GateResult, Table, doubled_runs
 from .spice.bench import Point
@@ -69,8 +69,9 @@ def cell_job(setup: Setup, shared: dict):
     pins = capacitance_values(setup, capacitance,
                               {key: requests[handle] for key, handle in capacitance_handles.items()}, shared["curves"])
     result.capacitance, result.charge, result.charge_state = pins.written, pins.charge, pins.state
+    result.charges = pins.charges
     result.problems += pins.problems
-    states = {pin: sensitizing_states(setup, pin) for pin in setup.cell.inputs}
+    states = {pin: pin_states(setup, pin) for pin in setup.cell.inputs}
     for (pin, pin_edge), handle in capacitance_handles.items():
         result.doublings += doubled_runs("capacitance", [dict(pin=pin, edge=pin_edge, when=state.when)
                                                          for state in states[pin]], requests[handle])
@@ -138,7 +139,10 @@ def compose_power(setup, result, energies) -> list[str]:
             misses.append(f"{outcome.name}: {outcome.failed}")
         else:
             result.power += internal_groups(setup, outcome, leakage, hidden)
+    result.power += charge_groups(setup, result.capacitance, result.charges)
     for group in result.power:
+        if group.constant:
+            continue
         gate = group.gate = energy_gate(group)
         if not gate["passed"]:
             worst = gate["worst"]
@@ -148,7 +152,7 @@ def compose_power(setup, result, energies) -> list[str]:
 
     # With every arc left out for timing there is no output energy, and the load-slope check would stop
     # the run on a cell that should only be left out.
-    if not misses and all(group.related_pin is None for group in result.power):
+    if not misses and all(group.pin in setup.cell.inputs for group in result.power):
         misses.append("no output energy to write, as every arc is left out for timing")
     return misses
 
@@ -223,7 +227,11 @@ def cell_report(result) -> dict:
         power={group.name: dict(worst=gate["worst"], passed=gate["passed"],
                                 first_toggle_excess_fj={edge: value * 1e15 for edge, value in group.excess.items()},
                                 joint=list(group.joint))
-               for group, gate in ((group, group.gate) for group in result.power)},
+               for group, gate in ((group, group.gate) for group in result.power) if not group.constant},
+        pin_charge_fj={group.name: float(group.tables["rise"][2][0]) * 1e15
+                       for group in result.power if group.constant},
+        charge_by_state_ff={pin: {edge: {state.when or "-": value * 1e15 for state, value in states.items()}
+                                  for edge, states in edges.items()} for pin, edges in result.charges.items()},
         step_tests=result.step_tests,
         refined={name: {axis: [value for value in values] for axis, values in added.items()}
                  for name, added in result.refined.items() if added["index_1"] or added["index_2"]},

@@ -483,7 +483,10 @@ class Compare:
         for pin in self.ours.pins.values():
             shipped = self.shipped.pins.get(pin.name)
             kind = "output internal energy" if pin.direction == "output" else "hidden energy"
-            related = sorted({group.related_pin or "" for group in pin.internal_power})
+            # the pin-charge groups on an input (related_pin on the pin itself) book what our delay-matched
+            # capacitance leaves of the pin's charge, which the kit books in its capacitance instead
+            related = sorted({group.related_pin or "" for group in pin.internal_power
+                              if group.related_pin != pin.name})
             for name in related:
                 if shipped is None or not any((group.related_pin or "") == name for group in shipped.internal_power):
                     self.missing(dict(pin=pin.name, related_pin=name, sense="", when=""),

@@ -51,6 +51,7 @@ class CellResult:
     capacitance: dict[str, dict[str, float]] = field(default_factory=dict)
     charge: dict[str, dict[str, float]] = field(default_factory=dict)
     charge_state: dict[str, dict[str, State]] = field(default_factory=dict)
+    charges: dict[str, dict[str, dict[State, float]]] = field(default_factory=dict)
     second_capacitance: list[dict] = field(default_factory=list)
     leakage: list[tuple[State, float]] = field(default_factory=list)
     settled_leakage: list[tuple[State, float]] = field(default_factory=list)

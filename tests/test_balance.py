@@ -10,7 +10,7 @@ from dalint.arcs import State
 from dalint.cell import EDGE_DELAY, Limits, Setup, cell_circuit, check_kit_cell, kit_index
 from dalint.checks.balance import (BOOKED_EDGES, BOUND_PCT, BURSTS, BalanceError, Event, Sequence,
                                    balance_circuit, balance_line, balance_point, balance_row, balance_sequence,
-                                   balance_simulation, balance_verdict, book, judge, measured_energy,
+                                   balance_simulation, balance_verdict, book, input_energy, judge, measured_energy,
                                    read_library)
 from dalint.kit import find_kit, parse_corner
 from dalint.liberty.header import read_header
@@ -319,9 +319,10 @@ def toy_sequence() -> Sequence:
 
 
 # Hand figures at slew 0.0325 ns (a quarter into 0.01 to 0.1 ns) and load 8.5 fF (three quarters into 1 to 11 fF):
-# Y from A fall 1.625 fJ and rise 3.25 fJ, B hidden fall 0.5 fJ and rise 1.0 fJ. Leakage books the vector
+# Y from A fall 1.625 fJ and rise 3.25 fJ, B hidden fall 0.5 fJ and rise 1.0 fJ, and the pins' 2 fF on each of
+# the two booked A rises and the B rise. Leakage books the vector
 # before the edge for 0.025 ns and the one after for 0.975 ns, 100 to 400 nW by vector.
-HAND = dict(switching=8.5e-15 * 1.8 ** 2, internal=(1.625 + 3.25 + 1.625) * FJ, hidden=(0.5 + 1.0) * FJ,
+HAND = dict(switching=8.5e-15 * 1.8 ** 2, inputs=3 * 2e-15 * 1.8 ** 2, internal=(1.625 + 3.25 + 1.625) * FJ, hidden=(0.5 + 1.0) * FJ,
             leakage=(200 * 0.025 + 400 * 0.975 + 400 * 0.025 + 200 * 0.975 + 200 * 0.025 + 400 * 0.975
                      + 200 * 0.025 + 100 * 0.975 + 100 * 0.025 + 200 * 0.975) * 1e-18)
 
@@ -354,7 +355,7 @@ def test_booking_matches_the_hand_calculation(tmp_path):
     assert booking.problems == []
     for part, value in HAND.items():
         assert getattr(booking, part) == pytest.approx(value, rel=1e-9, abs=0), part
-    assert booking.total == pytest.approx(36.835 * FJ, rel=1e-9, abs=0)
+    assert booking.total == pytest.approx(56.275 * FJ, rel=1e-9, abs=0)
     assert toy_sequence().counts() == dict(rises=1, falls=2, held=2)
 
 
@@ -389,14 +390,14 @@ def test_swapped_rise_and_fall_moves_the_sum(tmp_path):
     booking = book(toy_sequence(), toy_library(tmp_path, (Y_FROM_A_TABLES, swap_edges(Y_FROM_A_TABLES))), 1.8)
     # two falls now read the rise table and one rise the fall table
     assert booking.internal == pytest.approx((3.25 + 1.625 + 3.25) * FJ, rel=1e-9, abs=0)
-    assert booking.total - 36.835 * FJ == pytest.approx(1.625 * FJ, rel=1e-9, abs=0)
+    assert booking.total - 56.275 * FJ == pytest.approx(1.625 * FJ, rel=1e-9, abs=0)
 
 
 def test_dropped_load_term_moves_the_sum(tmp_path):
     # C_L VDD^2 at 1 fF and 11 fF added to every rise_power value of Y from A
     kept = ('values ("0.002, 0.003", "0.004, 0.005");', 'values ("0.00524, 0.03864", "0.00724, 0.04064");')
     booking = book(toy_sequence(), toy_library(tmp_path, kept), 1.8)
-    assert booking.total - 36.835 * FJ == pytest.approx(LOAD * 1.8 ** 2, rel=1e-9, abs=0)
+    assert booking.total - 56.275 * FJ == pytest.approx(LOAD * 1.8 ** 2, rel=1e-9, abs=0)
 
 
 def test_hidden_power_on_the_output_pin_moves_the_sum_and_fails(tmp_path):
@@ -405,7 +406,7 @@ def test_hidden_power_on_the_output_pin_moves_the_sum_and_fails(tmp_path):
                           ('            function : "!(A&B)";\n', '            function : "!(A&B)";\n' + moved))
     booking = book(toy_sequence(), library, 1.8)
     assert booking.hidden == 0.0
-    assert booking.total - 36.835 * FJ == pytest.approx(-1.5 * FJ, rel=1e-9, abs=0)
+    assert booking.total - 56.275 * FJ == pytest.approx(-1.5 * FJ, rel=1e-9, abs=0)
     assert len(booking.problems) == 2 and all("held toggle" in problem for problem in booking.problems)
 
 
@@ -498,7 +499,9 @@ def measured_result(sequence: Sequence, energy: float, vdd: float = 1.8) -> dict
     """Marked charges that put `energy` into the booked intervals, split evenly, and some into the others."""
     steps = [(-energy / vdd / len(sequence.booked)) if event.booked else -3e-15 for event in sequence.events]
     total = np.concatenate([[0.0], np.cumsum(steps)])
-    return {"marked": {"charges": {"VPWR": (0.75 * total).tolist(), "VPB": (0.25 * total).tolist()}}}
+    pins = np.zeros(len(sequence.events) + 1).tolist()
+    return {"marked": {"charges": {"VPWR": (0.75 * total).tolist(), "VPB": (0.25 * total).tolist(),
+                                   "VA": pins, "VB": pins}}}
 
 
 def test_measured_energy_counts_only_booked_intervals():
@@ -507,6 +510,18 @@ def test_measured_energy_counts_only_booked_intervals():
     assert measured == pytest.approx(40 * FJ, rel=1e-12, abs=0)
     with pytest.raises(BalanceError, match="not settled"):
         measured_energy(sequence, {"failed": "Y not settled"}, 1.8)
+
+
+def test_input_energy_counts_the_booked_rises_of_each_pin():
+    # the two booked A rises take 3 and 5 fC, the booked B rise 7 fC; the booked A fall gives 4 fC back and
+    # the rise before the bursts 11 fC, and neither is counted
+    sequence = toy_sequence()
+    steps = {"VA": [-11, 0, -3, 4, -5, 0, 0, 0], "VB": [0, 0, 0, 0, 0, 0, 2, -7]}
+    charges = {source: np.concatenate([[0.0], np.cumsum(values) * 1e-15]).tolist() for source, values in steps.items()}
+    energy = input_energy(sequence, {"marked": {"charges": charges}}, 1.8)
+    assert energy == pytest.approx((3 + 5 + 7) * 1e-15 * 1.8, rel=1e-12, abs=0)
+    with pytest.raises(BalanceError, match="no charge of VB"):
+        input_energy(sequence, {"marked": {"charges": {"VA": charges["VA"]}}}, 1.8)
 
 
 @pytest.mark.parametrize("share, passed", [(0.0199, True), (0.0201, False), (-0.0199, True), (-0.0201, False)])
@@ -518,7 +533,7 @@ def test_bound_on_either_side(tmp_path, share, passed):
     assert row["difference_pct"] == pytest.approx(100 * share, rel=1e-9, abs=0)
     assert row["passed"] is passed
     assert row["bound_pct"] == BOUND_PCT
-    for part in ("switching", "internal", "hidden", "leakage"):
+    for part in ("switching", "internal", "hidden", "leakage", "inputs"):
         assert row[part] == getattr(booking, part)
     assert (row["rises"], row["falls"], row["held"]) == (1, 2, 2)
 
@@ -599,9 +614,14 @@ def edge_energy(setup, result: dict, edge: int, load: float, half: float, ramp: 
     return supply - load_charge - leakage[before] * ramp / 2 - leakage[after] * (half - ramp / 2)
 
 
-def written_clkinv(setup, slews, loads, rise, fall, leakage) -> str:
+def written_clkinv(setup, slews, loads, rise, fall, leakage, capacitance, remainder) -> str:
     def rows(values):
         return ", ".join('"' + ", ".join(f"{value / 1e-12:.9g}" for value in row) + '"' for row in values)
+
+    ends = f'index_1 ("{slews[0] / 1e-9:.9g}, {slews[-1] / 1e-9:.9g}");'
+    charge_group = (f'internal_power () {{ related_pin : "A"; '
+                    f'rise_power ("hidden") {{ {ends} values ("{remainder / 1e-12:.9g}, {remainder / 1e-12:.9g}"); }} '
+                    f'fall_power ("hidden") {{ {ends} values ("0, 0"); }} }}')
 
     index = (f'index_1 ("{", ".join(f"{slew / 1e-9:.9g}" for slew in slews)}"); '
              f'index_2 ("{", ".join(f"{load / 1e-12:.9g}" for load in loads)}");')
@@ -610,11 +630,14 @@ def written_clkinv(setup, slews, loads, rise, fall, leakage) -> str:
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
     }}
+    power_lut_template ("hidden") {{
+        variable_1 : input_transition_time;
+    }}
     cell ("sky130_fd_sc_hd__clkinv_8") {{
         leakage_power () {{ value : {leakage[0] / 1e-9:.9g}; when : "!A"; }}
         leakage_power () {{ value : {leakage[1] / 1e-9:.9g}; when : "A"; }}
         area : 15.0144;
-        pin ("A") {{ direction : "input"; }}
+        pin ("A") {{ direction : "input"; rise_capacitance : {capacitance / 1e-12:.9g}; {charge_group} }}
         pin ("Y") {{
             direction : "output";
             function : "(!A)";
@@ -645,7 +668,8 @@ def clkinv_balance(clkinv_setup, tmp_path_factory):
     circuit = cell_circuit(setup)
     grid = [(slew, grid_load) for slew in slews for grid_load in loads]
     halves = [toggle_half(setup, "A", slew, {"Y": grid_load}) for slew, grid_load in grid]
-    toggles = [toggle_point(setup, circuit, "A", State(()), slew, {"Y": grid_load}, half)
+    toggles = [replace(toggle_point(setup, circuit, "A", State(()), slew, {"Y": grid_load}, half),
+                       charges=("VPWR", "VPB", "VA"))
                for (slew, grid_load), half in zip(grid, halves)]
     vectors = arcs.static_vectors(setup.cell.inputs)
     balance = balance_point(setup, sequence)
@@ -662,13 +686,21 @@ def clkinv_balance(clkinv_setup, tmp_path_factory):
         ramp = setup.slew_ramp(slew)
         fall[np.unravel_index(k, rise.shape)] = edge_energy(setup, result, 2, grid_load, half, ramp, leakage)
         rise[np.unravel_index(k, rise.shape)] = edge_energy(setup, result, 3, grid_load, half, ramp, leakage)
+    # The pin's charge on the second rise of every toggle run, and a written capacitance a fifth short of it,
+    # as delay matching can give, so that the pin-charge group carries the rest.
+    charge = np.mean([-(result["marked"]["charges"]["VA"][3] - result["marked"]["charges"]["VA"][2]) / setup.vdd
+                      for result in toggle_results])
+    capacitance = 0.8 * charge
+    remainder = (charge - capacitance) * setup.vdd ** 2
     path = folder / "dalint.lib"
-    path.write_text(written_clkinv(setup, slews, loads, rise, fall, leakage))
-    return setup, path, balance, results[-1], len(toggles)
+    path.write_text(written_clkinv(setup, slews, loads, rise, fall, leakage, capacitance, remainder))
+    dropped = folder / "dropped.lib"
+    dropped.write_text(written_clkinv(setup, slews, loads, rise, fall, leakage, capacitance, 0.0))
+    return setup, path, balance, results[-1], len(toggles), dropped
 
 
 def test_clkinv_balance_closes_on_its_own_library(clkinv_balance):
-    setup, path, balance, result, runs = clkinv_balance
+    setup, path, balance, result, runs, _ = clkinv_balance
     assert runs <= 16
     job = balance_simulation(setup)
     assert next(job) == [balance]
@@ -680,11 +712,17 @@ def test_clkinv_balance_closes_on_its_own_library(clkinv_balance):
     assert (row["rises"], row["falls"], row["held"]) == (24, 12, 0)
     ((_, load),) = balance_sequence(setup).loads
     assert row["switching"] == pytest.approx(24 * load * setup.vdd ** 2, rel=1e-12, abs=0)
-    assert row["internal"] > 0 and row["leakage"] > 0 and row["hidden"] == 0
+    assert row["internal"] > 0 and row["leakage"] > 0 and row["hidden"] > 0 and row["inputs"] > 0
+
+
+def test_clkinv_balance_misses_without_the_pin_charge_group(clkinv_balance):
+    setup, _, _, result, _, dropped = clkinv_balance
+    row = balance_row(setup, read_library(read_written(dropped, CORNER), "clkinv_8"), balance_sequence(setup), result)
+    assert row["hidden"] == 0 and not row["passed"] and row["difference_pct"] < -BOUND_PCT, balance_line(row)
 
 
 def test_clkinv_balance_sees_a_swapped_table(clkinv_balance, tmp_path):
-    setup, path, _, result, _ = clkinv_balance
+    setup, path, _, result, _, _ = clkinv_balance
     swapped = tmp_path / "swapped.lib"
     swapped.write_text(swap_edges(path.read_text()))
     sequence = balance_sequence(setup)

@@ -114,8 +114,11 @@ def test_capacitance_windows_cover_inv_1_and_the_cell_at_the_slow_corner(name):
             moved = [edge_time(setup, setup.cell, arc.output, pin, arc.output_edge(edge), pin_slew,
                                other_load(setup, arc.output))
                      for arc in setup.arcs if arc.related_pin == pin and state in arc.states]
-            assert moved, f"{name} {pin} {edge}: no arc found for the point's side state"
-            assert room(setup, point) >= driver + max(moved)
+            # a holding state moves no output, so its window covers the inv_1 alone
+            holding = arcs.holding_states(setup.cell.inputs, {out: setup.cell.pins[out].function
+                                                              for out in setup.cell.outputs})[pin]
+            assert moved or state in holding, f"{name} {pin} {edge}: no arc found for the point's side state"
+            assert room(setup, point) >= driver + max(moved, default=0.0)
 
 
 def test_capacitance_window_grows_with_the_pin():

@@ -254,6 +254,10 @@ def settled(setup: Setup, state: State) -> tuple[float, ...]:
                  for output in setup.cell.outputs)
 
 
+def input_source(pin: str) -> str:
+    return f"V{pin}"
+
+
 def balance_point(setup: Setup, sequence: Sequence) -> Point:
     """The whole sequence in one transient, with a mark at every event's start and at the end. The
     convergence check doubles the window like any other, with the ramps kept."""
@@ -262,7 +266,8 @@ def balance_point(setup: Setup, sequence: Sequence) -> Point:
     return Point(
         circuit=balance_circuit(setup), sources=(),
         loads=tuple(Load(output, value) for output, value in sequence.loads),
-        analysis="tran", stop=stop, step=min(toggle_step(event.length) for event in events), charges=SUPPLIES,
+        analysis="tran", stop=stop, step=min(toggle_step(event.length) for event in events),
+        charges=SUPPLIES + tuple(input_source(pin) for pin in setup.cell.inputs),
         finals=tuple(setup.cell.outputs), targets=settled(setup, events[-1].after), marks=sequence.marks,
         mark_targets=tuple(settled(setup, event.before) for event in events) + (settled(setup, events[-1].after),),
         waves=tuple((pin, wave(setup, sequence, pin)) for pin in setup.cell.inputs))
@@ -291,6 +296,21 @@ def measured_energy(sequence: Sequence, result: dict, vdd: float) -> float:
     if total.shape != (len(sequence.events) + 1,):
         raise BalanceError(f"balance bench: {total.size} marked charges for {len(sequence.events)} events")
     return float(sum(-vdd * (total[k + 1] - total[k]) for k, event in enumerate(sequence.events) if event.booked))
+
+
+def input_energy(sequence: Sequence, result: dict, vdd: float) -> float:
+    """VDD times the charge the input sources give their pins on the booked rises, which a driving cell's
+    supply would give; a falling pin returns its charge to ground and takes nothing from a supply."""
+    marked = result["marked"]["charges"]
+    energy = 0.0
+    for k, event in enumerate(sequence.events):
+        if not event.booked or event.edge != "rise":
+            continue
+        charge = marked.get(input_source(event.pin))
+        if charge is None or len(charge) != len(sequence.events) + 1:
+            raise BalanceError(f"balance bench: no charge of {input_source(event.pin)} at the marks")
+        energy += -vdd * (charge[k + 1] - charge[k])
+    return float(energy)
 
 
 # library
@@ -383,11 +403,12 @@ class Booking:
     internal: float = 0.0
     hidden: float = 0.0
     leakage: float = 0.0
+    inputs: float = 0.0
     problems: list[str] = field(default_factory=list)
 
     @property
     def total(self) -> float:
-        return self.switching + self.internal + self.hidden + self.leakage
+        return self.switching + self.internal + self.hidden + self.leakage + self.inputs
 
 
 def book(sequence: Sequence, library: Library, vdd: float) -> Booking:
@@ -416,10 +437,19 @@ def book(sequence: Sequence, library: Library, vdd: float) -> Booking:
                 booking.internal += energy(library, group, f"{output_edge}_power", f"{where}, {output}",
                                            event.slew, loads[output])
 
-        # hidden energy on the input pin
+        # the input net's rise, booked at the pin's written capacitance
+        if edge == "rise":
+            capacitance = cell.pins[pin].rise_capacitance
+            if capacitance is None:
+                capacitance = cell.pins[pin].capacitance
+            if capacitance is None:
+                raise BalanceError(f"{where}: neither rise_capacitance nor capacitance given")
+            booking.inputs += capacitance * library.capacitance_unit * vdd ** 2
+
+        # hidden energy and pin charge on the input pin
         groups = [group for group in cell.pins[pin].internal_power
                   if group.related_pin in (None, pin) and holds(group.when, side, where)]
-        if not event.moves and not groups:
+        if not event.moves and not any(group.related_pin is None for group in groups):
             booking.problems.append(f"{pin} {edge} in {side.when or 'any state'}: held toggle, no internal_power "
                                     f"group of {pin} holds")
         for group in groups:
@@ -436,7 +466,7 @@ def judge(cell: str, corner: str, sequence: Sequence, measured: float, booking: 
           doublings: int = 0) -> dict:
     difference = 100 * (booking.total - measured) / abs(measured) if measured else math.inf
     return dict(cell=cell, corner=corner, measured=measured, booked=booking.total, switching=booking.switching,
-                internal=booking.internal, hidden=booking.hidden, leakage=booking.leakage,
+                internal=booking.internal, hidden=booking.hidden, leakage=booking.leakage, inputs=booking.inputs,
                 **sequence.counts(), events=len(sequence.booked), difference_pct=difference, bound_pct=BOUND_PCT,
                 window_doublings=doublings, problems=list(booking.problems),
                 passed=not booking.problems and abs(difference) <= BOUND_PCT)
@@ -446,7 +476,7 @@ def balance_row(setup: Setup, library: Library, sequence: Sequence, result: dict
     if "failed" in result:
         raise BalanceError(f"balance bench: {result['failed']}")
     sequence, doublings = played(sequence, result)
-    measured = measured_energy(sequence, result, setup.vdd)
+    measured = measured_energy(sequence, result, setup.vdd) + input_energy(sequence, result, setup.vdd)
     return judge(setup.cell.name, setup.corner.name, sequence, measured, book(sequence, library, setup.vdd),
                  doublings)
 
@@ -489,7 +519,8 @@ def balance_line(row: dict) -> str:
     verdict = "PASS" if row["passed"] else "FAIL"
     line = (f"{name} energy balance: measured {row['measured'] * 1e15:.2f} fJ, booked {row['booked'] * 1e15:.2f} fJ "
             f"(switching {row['switching'] * 1e15:.2f}, internal {row['internal'] * 1e15:.2f}, "
-            f"hidden {row['hidden'] * 1e15:.2f}, leakage {row['leakage'] * 1e15:.4f}), "
+            f"hidden and pin charge {row['hidden'] * 1e15:.2f}, leakage {row['leakage'] * 1e15:.4f}, "
+            f"input rises {row['inputs'] * 1e15:.2f}), "
             f"{row['rises']} output rises, {row['falls']} falls, {row['held']} held toggles, "
             f"{row['window_doublings']} window doublings, "
             f"{row['difference_pct']:+.2f} % (bound {row['bound_pct']:g} %): {verdict}")

@@ -100,7 +100,7 @@ def power_template_name(rows: int, columns: int | None) -> str:
 
 
 def _power(group, t: float, c: float, e: float, book: "Book") -> list[str]:
-    """One internal_power group: output energy with its related pin, or hidden energy on an input."""
+    """One internal_power group: output energy with its related pin, or an input's hidden energy or pin charge."""
     book.group = power_key(group.related_pin, group.state.when or None)
     lines = ["            internal_power () {"]
     if group.related_pin:
@@ -161,7 +161,7 @@ def fragment(cell, header, result, book: "Book | None" = None) -> str:
                 book.value(f"pin {pin.name}/{name}", value)
                 lines.append(f"            {name} : {liberty_number(value)};")
             for group in result.power:
-                if group.pin == pin.name and group.related_pin is None:
+                if group.pin == pin.name:
                     lines += _power(group, t, c, e, book)
         else:
             book.text(f"pin {pin.name}/function", pin.function)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..arcs import State
+from ..arcs import State, holding_states
 from ..cell import (CHECK, EDGE_DELAY, Setup, driver_circuit, driver_edge_time, driver_slew, driver_window,
                     edge_window, final_value, kit_edge_time, kit_pin_capacitance, level, meter, other, other_load,
                     sensitizing_states, step_for)
@@ -94,8 +94,15 @@ def capacitance_slew(setup: Setup) -> float:
 
 # capacitance benches
 
+def pin_states(setup: Setup, pin: str) -> list[State]:
+    """The pin's sensitizing states, then its holding states, which give a charge and no delay."""
+    functions = {output: setup.cell.pins[output].function for output in setup.cell.outputs}
+    holding = holding_states(list(setup.cell.inputs), functions)[pin]
+    return sensitizing_states(setup, pin) + [state for state in holding if state not in sensitizing_states(setup, pin)]
+
+
 def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:
-    """inv_1 driving each pin in each of its sensitizing states, per edge at the pin."""
+    """inv_1 driving each pin in each of its states, per edge at the pin."""
     circuit = driver_circuit(setup, with_cell=True)
     ramp = setup.slew_ramp(capacitance_slew(setup))
     plans = {}
@@ -105,7 +112,7 @@ def capacitance_points(setup: Setup) -> dict[tuple[str, str], list[Point]]:
             start, end = (0, 1) if input_edge == "rise" else (1, 0)
             trips = trip_points(setup.header, input_edge, pin_edge)
             points = []
-            for state in sensitizing_states(setup, pin):
+            for state in pin_states(setup, pin):
                 side = state.as_dict()
                 sources = [Source(f"in_{CHECK}", f"in_{CHECK}", 0.0, 0.0, EDGE_DELAY, 1e-12)]
                 for other_pin in setup.cell.inputs:
@@ -146,32 +153,36 @@ def capacitance_window(setup: Setup, pin: str, pin_edge: str, state: State) -> f
 
 @dataclass
 class PinCapacitance:
-    """Per pin and edge at the pin: the written delay-matching figure and the mean inv_1 delay it maps, and the
-    largest charge over swing with its state, reported beside it."""
+    """Per pin and edge at the pin: the written delay-matching figure and the slowest state's inv_1 delay it
+    maps, the charge over swing of every state, and the largest charge with its state, reported beside it."""
     written: dict[str, dict[str, float]] = field(default_factory=dict)
     delay: dict[str, dict[str, float]] = field(default_factory=dict)
     charge: dict[str, dict[str, float]] = field(default_factory=dict)
     state: dict[str, dict[str, State]] = field(default_factory=dict)
+    charges: dict[str, dict[str, dict[State, float]]] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
 
 
 def capacitance_values(setup, plans, results, curves) -> PinCapacitance:
-    """The load at which the inv_1 alone takes its mean delay over the pin's sensitizing states is written, per
-    edge; the largest charge over swing is reported beside it."""
+    """The load at which the inv_1 alone takes the pin's slowest sensitizing state's delay is written, per edge.
+    Charge over swing is kept for every state, since the pin's groups book what the written figure leaves."""
     values = PinCapacitance()
     for (pin, pin_edge), points in plans.items():
-        if not points:
+        sensitizing = len(sensitizing_states(setup, pin))
+        if not sensitizing:
             values.problems.append(f"{pin}: no sensitizing state, capacitance not measured")
             continue
         what = f"{setup.cell.name} {pin} {pin_edge} capacitance"
         runs = results[(pin, pin_edge)]
+        states = pin_states(setup, pin)
         charges = [pin_charge(run, meter(pin), setup.vdd, what) for run in runs]
-        delay = float(np.mean([edge_delay(point, run, what) for point, run in zip(points, runs)]))
+        delay = max(edge_delay(point, run, what) for point, run in zip(points[:sensitizing], runs[:sensitizing]))
         largest = int(np.argmax(charges))
         values.written.setdefault(pin, {})[pin_edge] = matched_capacitance(delay, curves[pin_edge], what)
         values.delay.setdefault(pin, {})[pin_edge] = delay
         values.charge.setdefault(pin, {})[pin_edge] = charges[largest]
-        values.state.setdefault(pin, {})[pin_edge] = sensitizing_states(setup, pin)[largest]
+        values.state.setdefault(pin, {})[pin_edge] = states[largest]
+        values.charges.setdefault(pin, {})[pin_edge] = dict(zip(states, charges))
     return values
 
 

@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..arcs import Arc, State, when_holds
-from ..cell import (EDGE_DELAY, MAX_STEP, STEPS_PER_RAMP, Setup, final_value, kit_edge_time, level, other_load,
-                    vector_of)
+from ..cell import (EDGE_DELAY, MAX_STEP, STEPS_PER_RAMP, Setup, final_value, kit_edge_time, kit_index, level,
+                    other_load, vector_of)
 from ..spice.bench import Circuit, Load, Point, Source
 from . import MeasureError
 from .interp import bilinear, linear
@@ -199,6 +199,7 @@ class PowerGroup:
     excess: dict[str, float] = field(default_factory=dict)
     joint: tuple[str, ...] = ()
     gate: dict | None = None
+    constant: bool = False
 
     @property
     def name(self) -> str:
@@ -278,4 +279,28 @@ def internal_groups(setup: Setup, outcome, leakage: dict[State, float], hidden: 
             group.tables[output_edge] = (index_1, index_2, values)
             group.unseen[output_edge] = unseen
         groups.append(group)
+    return groups
+
+
+# pin charge
+
+def charge_groups(setup: Setup, written: dict[str, dict[str, float]],
+                  charges: dict[str, dict[str, dict[State, float]]]) -> list[PowerGroup]:
+    """The charge each state of a pin draws on its rise beyond the written rise_capacitance, times VDD.
+
+    A driver's supply gives the pin its whole charge on the rise and nothing on the fall, while a power tool
+    books only rise_capacitance * VDD^2 for it, so the rest goes on the pin's rise_power in a group with
+    related_pin on the pin itself, beside the hidden groups. It is a constant in slew, because the gate
+    charge of a settled state does not depend on how the pin got there."""
+    groups = []
+    for pin in setup.cell.inputs:
+        if pin not in written:
+            continue
+        arc = next(arc for arc in setup.arcs if arc.related_pin == pin)
+        slews = kit_index(setup, arc, "rise")[0]
+        index_1 = np.array([slews[0], slews[-1]], dtype=float)
+        for state, charge in charges[pin]["rise"].items():
+            term = (charge - written[pin]["rise"]) * setup.vdd ** 2
+            groups.append(PowerGroup(pin, pin, state, {"rise": (index_1, None, np.full(2, term)),
+                                                       "fall": (index_1, None, np.zeros(2))}, constant=True))
     return groups

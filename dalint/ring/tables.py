@@ -173,9 +173,10 @@ def stage_energy(cell, chain, header, slews: dict[str, float], loads: dict[str, 
                                           f"{output_edge}_power missing")
                 internal += _lookup_2d(table, header, energy_unit, slews[input_edge], load)
 
-    # the input pin's own groups
+    # the input pin's own groups, hidden energy and the charge beyond its written capacitance
     for group in cell.pins[chain.input].internal_power:
-        if group.related_pin is not None or not _holds(group.when, state, f"{cell.name} {chain.input}"):
+        if group.related_pin not in (None, chain.input) or not _holds(group.when, state,
+                                                                       f"{cell.name} {chain.input}"):
             continue
         for input_edge in ("rise", "fall"):
             table = group.tables.get(f"{input_edge}_power")
