@@ -512,14 +512,15 @@ def test_measured_energy_counts_only_booked_intervals():
         measured_energy(sequence, {"failed": "Y not settled"}, 1.8)
 
 
-def test_input_energy_counts_the_booked_rises_of_each_pin():
-    # the two booked A rises take 3 and 5 fC, the booked B rise 7 fC; the booked A fall gives 4 fC back and
-    # the rise before the bursts 11 fC, and neither is counted
+def test_input_energy_counts_the_booked_rises_and_the_pins_held_high():
+    # The two booked A rises take 3 and 5 fC and the booked B rise 7 fC. B, held high, gives 1 fC back on the
+    # first booked A rise and takes 2 fC on the second. The booked A fall gives 4 fC back, B falling takes 2 fC
+    # and the rise before the bursts 11 fC, and none of these is counted.
     sequence = toy_sequence()
-    steps = {"VA": [-11, 0, -3, 4, -5, 0, 0, 0], "VB": [0, 0, 0, 0, 0, 0, 2, -7]}
+    steps = {"VA": [-11, 0, -3, 4, -5, 0, 0, 0], "VB": [0, 0, 1, 0, -2, 0, -2, -7]}
     charges = {source: np.concatenate([[0.0], np.cumsum(values) * 1e-15]).tolist() for source, values in steps.items()}
     energy = input_energy(sequence, {"marked": {"charges": charges}}, 1.8)
-    assert energy == pytest.approx((3 + 5 + 7) * 1e-15 * 1.8, rel=1e-12, abs=0)
+    assert energy == pytest.approx((3 + 5 + 7 - 1 + 2) * 1e-15 * 1.8, rel=1e-12, abs=0)
     with pytest.raises(BalanceError, match="no charge of VB"):
         input_energy(sequence, {"marked": {"charges": {"VA": charges["VA"]}}}, 1.8)
 

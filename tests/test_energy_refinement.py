@@ -61,7 +61,8 @@ def toggles(setup, points, states, energy, by_load=True):
         charge = [0.0]
         for k in range(len(point.marks) - 1):
             charge.append(charge[-1] - energy("rise" if k % 2 == 0 else "fall", slew, load) / setup.vdd)
-        result["marked"] = dict(charges={"VPWR": charge, "VPB": [0.0] * len(charge)},
+        result["marked"] = dict(charges={source: charge if source == "VPWR" else [0.0] * len(charge)
+                                         for source in point.charges},
                                 levels={out: [0.0] * len(charge) for out in point.finals})
     return results
 

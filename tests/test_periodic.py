@@ -119,8 +119,9 @@ def fake_toggles(setup, points, states, faults=None):
         marks = list(point.marks)
         levels = {out: [0.0 if k % 2 == 0 else setup.vdd for k in range(len(marks))] for out in point.finals}
         results.append(dict(crossings=crossings, marks=marks,
-                            marked=dict(charges={"VPWR": [-1e-15 * k for k in range(len(marks))],
-                                                 "VPB": [0.0] * len(marks)}, levels=levels)))
+                            marked=dict(charges={source: [-1e-15 * k for k in range(len(marks))]
+                                                 if source == "VPWR" else [0.0] * len(marks)
+                                                 for source in point.charges}, levels=levels)))
     return results
 
 

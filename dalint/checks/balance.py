@@ -299,17 +299,22 @@ def measured_energy(sequence: Sequence, result: dict, vdd: float) -> float:
 
 
 def input_energy(sequence: Sequence, result: dict, vdd: float) -> float:
-    """VDD times the charge the input sources give their pins on the booked rises, which a driving cell's
-    supply would give; a falling pin returns its charge to ground and takes nothing from a supply."""
+    """VDD times the charge the input sources give over the booked intervals where a driving cell's supply
+    would give it: the moving pin on its rise, and every pin held high. A falling pin, or one held low,
+    sends its charge to ground."""
     marked = result["marked"]["charges"]
     energy = 0.0
     for k, event in enumerate(sequence.events):
-        if not event.booked or event.edge != "rise":
+        if not event.booked:
             continue
-        charge = marked.get(input_source(event.pin))
-        if charge is None or len(charge) != len(sequence.events) + 1:
-            raise BalanceError(f"balance bench: no charge of {input_source(event.pin)} at the marks")
-        energy += -vdd * (charge[k + 1] - charge[k])
+        after = event.after.as_dict()
+        for pin, level in event.before.values:
+            if not (after[pin] and (level or pin == event.pin)):
+                continue
+            charge = marked.get(input_source(pin))
+            if charge is None or len(charge) != len(sequence.events) + 1:
+                raise BalanceError(f"balance bench: no charge of {input_source(pin)} at the marks")
+            energy += -vdd * (charge[k + 1] - charge[k])
     return float(energy)
 
 

@@ -18,14 +18,14 @@ from .periodic import periodic_probes
 SUPPLIES = ("VPWR", "VPB")
 
 
-def edge_supply(result: dict, vdd: float, what: str) -> list[float]:
-    """Energy VPWR and VPB deliver between consecutive marks."""
+def edge_supply(result: dict, vdd: float, what: str, sources: tuple[str, ...] = SUPPLIES) -> list[float]:
+    """Energy the sources at VDD deliver between consecutive marks."""
     if "failed" in result:
         raise MeasureError(f"{what}: {result['failed']}")
     marked = result.get("marked")
-    if not marked or any(source not in marked["charges"] for source in SUPPLIES):
+    if not marked or any(source not in marked["charges"] for source in sources):
         raise MeasureError(f"{what}: no supply charge at the marks")
-    charge = np.sum([np.asarray(marked["charges"][source], dtype=float) for source in SUPPLIES], axis=0)
+    charge = np.sum([np.asarray(marked["charges"][source], dtype=float) for source in sources], axis=0)
     if not np.all(np.isfinite(charge)):
         raise MeasureError(f"{what}: supply charge is not a number")
     return (-vdd * np.diff(charge)).tolist()
@@ -98,6 +98,10 @@ def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: f
     and at the end splits the supply charge by edge. With an arc, the second pair is timed too."""
     side = state.as_dict()
     ramp = setup.slew_ramp(slew)
+
+    # A side pin held high takes charge through its driver's PMOS when the toggled pin moves the cell's inner
+    # nodes, so its source counts as a supply; one held low sinks to ground and costs nothing.
+    high = tuple(f"V{other_pin}" for other_pin in setup.cell.inputs if other_pin != pin and side[other_pin])
     sources = []
     for other_pin in setup.cell.inputs:
         if other_pin == pin:
@@ -115,7 +119,7 @@ def toggle_point(setup: Setup, circuit: Circuit, pin: str, state: State, slew: f
     # few 10 ps steps and scattered the energy by nearly a femtojoule.
     return Point(
         circuit=circuit, sources=tuple(sources), loads=tuple(Load(out, loads[out]) for out in outputs),
-        analysis="tran", stop=stop, step=toggle_step(half, factor, ramp), charges=("VPWR", "VPB"),
+        analysis="tran", stop=stop, step=toggle_step(half, factor, ramp), charges=SUPPLIES + high,
         probes=periodic_probes(setup.header, arc, marks) if arc is not None else (),
         finals=outputs, targets=settled[0], marks=marks,
         mark_targets=tuple(settled[k % 2] for k in range(edges + 1)))
@@ -159,7 +163,8 @@ def toggle_at(setup: Setup, circuit: Circuit, pin: str, state: State, slew: floa
 
 
 def toggle_raw(setup: Setup, point: Point, result: dict, pin: str, state: State, what: str) -> dict:
-    """Supply energy and the rising loads' share per edge, with the marks and the input ramp."""
+    """Supply energy, side pins held high included, and the rising loads' share per edge, with the marks and
+    the input ramp."""
     side = state.as_dict()
     rising = []
     for k in range(len(point.marks) - 1):
@@ -168,7 +173,7 @@ def toggle_raw(setup: Setup, point: Point, result: dict, pin: str, state: State,
                        if not final_value(setup, out, side, pin, before) and final_value(setup, out, side, pin, after)})
     loads = {load.node: load.value for load in point.loads}
     ramp = next(source.ramp for source in point.sources if source.pin == pin)
-    return dict(supply=edge_supply(result, setup.vdd, what),
+    return dict(supply=edge_supply(result, setup.vdd, what, point.charges),
                 load=edge_load(result, setup.vdd, loads, rising, what),
                 marks=list(result["marks"]), ramp=ramp)
 
