@@ -443,3 +443,13 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - high
      - Each fragment is a whole library with our header and the templates its tables use.
      - ``tests/test_fragments.py``; CI reads every fragment.
+   * - P1
+     - A power tool books pin switching at the written delay-matched capacitance, so ``clkinv_8`` chains through real loads missed the 2 % balance (-8.45 % ss, +7.35 % ff).
+     - high
+     - Each state's charge beyond ``rise_capacitance`` is written on the pin's rise, and pins held high count as supplies.
+     - ``tests/test_loaded.py``
+   * - C2
+     - Capacitance of the mean over states read paths through ``xnor3_1`` C at A != B 12 % fast under fanout 8.
+     - high
+     - Delay matching of the pin's slowest sensitizing state.
+     - The ``xnor3_1`` rows of ``tests/cases/paths/cases.toml``.

@@ -38,6 +38,8 @@ The error is the shipped value less ours, and its percent is of ours, so a posit
 
 The kit's hidden group is unconditioned, so an STA tool adds it on every toggle of the pin, while ours hold only where the output does not move. The two figures therefore answer different questions on a switching toggle, and the hidden rows say how far the kit's one number lies from the mean of our holding states.
 
+Our energies count the charge that side pins held high draw through their drivers, and our pin-charge groups (``related_pin`` on the input itself, ``doc/power.rst``) book what a pin draws beyond its written capacitance. The kit has no pin-charge groups, so they are not compared, and its capacitance rows stand against our delay-matched figure.
+
 Power convention
 ----------------
 

@@ -21,7 +21,7 @@ For each edge of the toggle run,
 
    E_internal = E_supply - E_input_share - C_L VDD (V_end - V_start) - E_leakage
 
-``E_supply`` is VDD times the charge ``VPWR`` and ``VPB`` deliver between the edge's start and the next mark. The load term is taken on rising outputs only and from the output's own levels at the marks, so it is exact when a window ends short of the rail, and a falling output takes nothing from the supply. ``E_leakage`` is the leakage of the old vector up to the middle of the input ramp and of the new vector after it. ``E_input_share`` is the sum of the input pin's own groups whose ``when`` holds in the event's state, which is what an STA power tool adds for the same toggle. Our hidden groups sit on holding states only, so the share is zero on every switching event, but the code computes it from the ``when`` strings.
+``E_supply`` is VDD times the charge ``VPWR`` and ``VPB`` deliver between the edge's start and the next mark. The load term is taken on rising outputs only and from the output's own levels at the marks, so it is exact when a window ends short of the rail, and a falling output takes nothing from the supply. ``E_leakage`` is the leakage of the old vector up to the middle of the input ramp and of the new vector after it. ``E_input_share`` is the sum of the input pin's own hidden groups whose ``when`` holds in the event's state, which is what an STA power tool adds for the same toggle. Our hidden groups sit on holding states only, so the share is zero on every switching event, but the code computes it from the ``when`` strings. The pin-charge groups below are not taken off, because they book charge that the driver's supply gives and the bench's supply never sees.
 
 Each sensitizing state gets one ``internal_power`` group with ``related_pin`` and ``when``. ``rise_power`` holds the energy of an output rise without the load's C_L VDD^2 and ``fall_power`` that of an output fall. Every table of an arc, both edges of every state, is indexed by input slew and output load on the arc's own energy index, described below. The toggle bench runs on that index and also on the two timing grids of the arc, whose points give the repeated-edge tables.
 
@@ -31,6 +31,45 @@ Hidden energy
 -------------
 
 For each input pin and holding state the toggle bench runs with every output at its smallest load. The second pair, less leakage, is written as ``rise_power`` and ``fall_power`` of one ``internal_power`` group on the input pin with the state's ``when``, indexed by slew alone. The slew index starts from the kit's and is refined like the output energy index, in one dimension. Held toggles can return charge to the supply. In ``nor4b_4`` a B rise with A=0, C=0 and D_N=0 gives -12.67 fJ and the fall +12.67 fJ at 0.1 ns.
+
+Pin charge
+----------
+
+A power tool books the switching energy of a net as C VDD^2 per rise, where C is the wire plus the written ``rise_capacitance`` of every pin on the net (OpenSTA takes the larger of the rise and the fall sum, which is the rise sum in every library we have written). The driver's supply, however, gives each pin its whole charge over the swing on the rise, and nothing on the fall. Our written capacitance is the load the driver's delay sees, not that charge, so the rest is written on the pin. Every state of an input pin, sensitizing or holding, gets an ``internal_power`` group with ``related_pin`` on the pin itself and the state's ``when``, whose ``rise_power`` is (q - ``rise_capacitance``) VDD^2 and whose ``fall_power`` is zero. q is the pin's charge over swing in that state from the capacitance bench (``doc/simulation.rst``). The value is the same at every slew, because the gate charge of a settled state does not depend on the edge that brought the pin there, and each table holds it at the two ends of the pin's slew range. A tool that adds every group of the pin whose ``when`` holds then books exactly the charge the driver gives.
+
+.. list-table:: Pin-charge groups of the committed samples (``dalint qa`` at commit 3640220)
+   :header-rows: 1
+
+   * - pin, state, corner
+     - q
+     - ``rise_capacitance``
+     - ``rise_power``
+   * - ``clkinv_8`` A, tt_025C_1v80
+     - 22.15 fF
+     - 22.46 fF
+     - -1.02 fJ
+   * - ``clkinv_8`` A, ss_n40C_1v28
+     - 18.76 fF
+     - 15.80 fF
+     - +4.85 fJ
+   * - ``clkinv_8`` A, ff_n40C_1v95
+     - 22.43 fF
+     - 25.11 fF
+     - -10.21 fJ
+   * - ``xnor3_1`` C, A != B, tt_025C_1v80
+     - 4.21 fF
+     - 3.46 fF
+     - +2.44 fJ
+   * - ``xnor3_1`` C, A = B, tt_025C_1v80
+     - 2.82 fF
+     - 3.46 fF
+     - -2.07 fJ
+   * - ``nor4b_4`` C, !A&B&D_N (held), tt_025C_1v80
+     - 6.12 fF
+     - 8.37 fF
+     - -7.32 fJ
+
+signoff sums these groups with the hidden ones of a holding state and compares the sum with the cell's own supply energy, which never holds the driver's part, so a holding state whose group is large stands in ``signoff/pending`` with a reason that starts with ``tool:``. The energy balances below judge the groups instead.
 
 Energy index
 ------------
@@ -47,9 +86,50 @@ After writing, the gate runs again on the file, read back. Interpolating in load
 Energy balance
 --------------
 
-The bookkeeping is checked against raw supply charge. One transient a cell plays a fixed-seed sequence of bursts, each of which moves the side pins, toggles one pin twice without booking, and then books three more edges, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. Rises outnumber falls two to one, and every third burst is a held toggle where the cell has holding states. VDD times the charge of ``VPWR`` and ``VPB`` over the booked intervals must lie within 2 % of what the written library, read back, books for the same edges: C_L VDD^2 per output rise, the internal energy of every group that holds, the hidden energy of the input's group that holds, and leakage over time. The balance uses the raw charge, never the code that made the tables. The bench and its booking are described in ``doc/simulation.rst``.
+The bookkeeping is checked against raw supply charge. One transient a cell plays a fixed-seed sequence of bursts, each of which moves the side pins, toggles one pin twice without booking, and then books three more edges, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. Rises outnumber falls two to one, and every third burst is a held toggle where the cell has holding states. VDD times the charge of ``VPWR`` and ``VPB`` over the booked intervals, and of the input sources on the booked input rises (which a driving cell's supply would give), must lie within 2 % of what the written library, read back, books for the same edges: C_L VDD^2 per output rise, ``rise_capacitance`` VDD^2 per input rise, the internal energy of every group that holds, the hidden and pin-charge energy of the input's groups that hold, and leakage over time. The balance uses the raw charge, never the code that made the tables. The bench and its booking are described in ``doc/simulation.rst``.
 
-On the CI sample the balance reads +0.08 % (``clkinv_8``, 6431.0 fJ), +0.07 % (``xnor3_1``, 1473.2 fJ) and +0.00 % (``nor4b_4``, 1211.6 fJ), and +0.08 % on ``nor4b_4`` at ``tt_100C_1v80`` (``dalint qa`` runs of 2026-12-21 with the code of commit 4e09344).
+On the CI sample the balance reads +0.07 % (``clkinv_8``, 7292.1 fJ), +0.07 % (``xnor3_1``, 1721.5 fJ) and -0.13 % (``nor4b_4``, 1610.0 fJ), +0.04 % on ``nor4b_4`` at ``tt_100C_1v80``, and -0.01 % and +0.06 % on ``clkinv_8`` at ``ss_n40C_1v28`` and ``ff_n40C_1v95`` (``dalint qa`` runs with the code of commit 3640220).
+
+Energy through real loads
+-------------------------
+
+The balance above drives one cell from ideal sources, so the capacitance its pins are written with never enters its booking. ``tests/test_loaded.py`` checks that part. A kit ``inv_2`` on a supply of its own drives a string of five cells, each driving the next, and with a fanout above one every net also carries the same pin of more cells in the same state. Every net carries 2 fF of wire. ngspice runs the string through ``dalint/decks/loaded.sp`` and measures every edge of every stage net. The booking is what a power tool does with our library, read back: C VDD^2 on every rise of a net a cell drives (C is the wire and the ``rise_capacitance`` of the pins on it), every group of a toggled pin whose ``when`` holds, the output groups of every output it switches at the measured pin slew and the net's written load, and leakage by state. It must come within 2 % of VDD times the charge of the cells' ``VPWR`` and ``VPB`` and of the tie that holds side inputs high. The step halves until the error moves by less than 0.1 percentage point.
+
+.. list-table:: Energy through real loads on the committed samples (``tests/test_loaded.py`` at commit 3640220)
+   :header-rows: 1
+
+   * - row
+     - supply
+     - booked
+     - pin-charge groups
+     - error
+   * - ``clkinv_8``, 40 toggles 6 ns apart, tt_025C_1v80
+     - 10689.7 fJ
+     - 10723.3 fJ
+     - -101.7 fJ
+     - +0.31 %
+   * - the same at ss_n40C_1v28
+     - 5069.5 fJ
+     - 5125.6 fJ
+     - +484.9 fJ
+     - +1.11 %
+   * - the same at ff_n40C_1v95
+     - 12383.1 fJ
+     - 12275.4 fJ
+     - -1021.0 fJ
+     - -0.87 %
+   * - ``xnor3_1`` C at A=0 B=1, fanout 3, 20 toggles 3 ns apart, tt_025C_1v80
+     - 6981.5 fJ
+     - 7052.1 fJ
+     - +365.7 fJ
+     - +1.01 %
+   * - the same at A=0 B=0
+     - 8149.9 fJ
+     - 8094.7 fJ
+     - -309.8 fJ
+     - -0.68 %
+
+Without the pin-charge groups the ``clkinv_8`` rows read -8.46 % at ss_n40C_1v28 and +7.38 % at ff_n40C_1v95, and the ``xnor3_1`` row at A=0 B=1 -6.03 % (the libraries of commit 55e1833, whose capacitance was the mean over states).
 
 Planted faults
 --------------

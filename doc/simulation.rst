@@ -209,17 +209,19 @@ A timing group is written whole or not at all. If either edge of an arc misses t
 Capacitance bench
 -----------------
 
-Every input of the cell is driven by its own copy of the kit's ``inv_1``, through a 0 V source that measures the pin's current. The inverter of the pin under test switches, and the others hold the side inputs of one sensitizing state at their rails. Every inverter input is the driver waveform at the slew of its third index (53 ps), and the cell's outputs carry the smallest load of the kit's index. The run lasts until the pin and every output have settled within 1 % of their rails.
+Every input of the cell is driven by its own copy of the kit's ``inv_1``, through a 0 V source that measures the pin's current. The inverter of the pin under test switches, and the others hold the side inputs of one state at their rails. Every state of the pin is run, the holding states as well as the sensitizing ones. Every inverter input is the driver waveform at the slew of its third index (53 ps), and the cell's outputs carry the smallest load of the kit's index. The run lasts until the pin and every output have settled within 1 % of their rails.
 
-The written figure is found by delay matching (the thesis, section 3.1.2). The ``inv_1`` first drives fourteen capacitors from 0.25 fF to 64 fF, which gives a delay against load curve per edge at its output. The delay into the pin is taken in every sensitizing state, and the capacitance at which the ``inv_1`` alone shows the mean of those delays is written as ``rise_capacitance`` or ``fall_capacitance``. ``capacitance`` is the mean of the two. The rule is the same for every pin, edge and corner.
+The written figure is found by delay matching (the thesis, section 3.1.2). The ``inv_1`` first drives fourteen capacitors from 0.25 fF to 64 fF, which gives a delay against load curve per edge at its output. The delay into the pin is taken in every sensitizing state, and the capacitance at which the ``inv_1`` alone shows the slowest of those delays is written as ``rise_capacitance`` or ``fall_capacitance``. ``capacitance`` is the mean of the two. The rule is the same for every pin, edge and corner.
 
-We write the load that the driver's delay sees, because that is what a fanout of real pins puts on a path. The charge over the whole swing is measured on the same runs and reported beside it in ``qa.json`` (``charge_ff``), and it reads higher, most on falling pins, because much of a high-Vt PMOS's gate charge and the load's gate-drain charge arrive after the driver has passed 50 % (``clkinv_8`` A fall 15.86 fF against 22.15 fF at tt_025C_1v80). The mean over states keeps a pin whose load depends on its state right at both ends: ``xnor3_1`` C draws 2.82 fF of charge when A=B and 4.21 fF when A!=B. The written figure is what the timed paths under fanout of ``tests/test_paths.py`` are judged with.
+We write the load that the driver's delay sees, because that is what a fanout of real pins puts on a path, and we take it in the pin's slowest state, as the default timing group takes the slowest state. A pin whose load depends on its state would otherwise read fast under a large fanout in its heavier state: ``xnor3_1`` C draws 2.82 fF of charge when A=B and 4.21 fF when A!=B, and with the mean over states a stage at A!=B driving eight C pins read 12 % fast. The written figure is what the timed paths under fanout of ``tests/test_paths.py`` are judged with. For ``xnor3_1`` C it holds both state classes up to the rows' fanout of 12 (-9.1 % at A!=B, +9.6 % at A=B). A probe at a fanout of 16 on the library of commit 3640220 read -11.6 % and +9.6 %, so there no single figure holds both, because the slower edge into the pins brings more of the A!=B state's charge inside the delay.
+
+The charge over the whole swing is measured on the same runs, in every state of the pin, and reported beside the written figure in ``qa.json`` (``charge_ff`` holds the largest, ``charge_by_state_ff`` every state). It differs from the written figure, because part of a high-Vt PMOS's gate charge and the load's gate-drain charge arrive after the driver has passed 50 % (``clkinv_8`` A fall 15.86 fF against 22.15 fF at tt_025C_1v80), and because a holding state moves no gate-drain charge at all. A power tool books the pin's switching energy from the written figure, so each state's difference is written on the pin as energy (``doc/power.rst``, Pin charge).
 
 signoff compares every pin capacitance with its own charge over swing within a factor of 1.35. Where the load that the delay sees lies further from the charge than that, the item stands in ``signoff/pending`` with a reason that starts with ``tool:``, and the second simulation below stands in for it.
 
 The windows of both benches come from the kit's ``inv_1`` tables of the corner, read once from the Liberty file the cell was read from. A calibration point gets the window a timing point of ``inv_1`` would get at its capacitor. A capacitance point adds the kit's delay and slew of ``inv_1`` at the pin's kit capacitance to those of the slowest output edge that the pin moves in its state, taken at the ``inv_1`` kit slew at the pin, and three times that sum goes into the window as for a timing point. Neither window is shorter than 400 ps (calibration) or 600 ps (capacitance bench) after the edge, so at tt the light calibration loads keep short windows. At ss_n40C_1v28 the kit's ``inv_1`` needs about 4.7 ns of delay plus slew to rise into 64 fF, and that calibration point gets 14.4 ns.
 
-As a second simulation, one more ``inv_1`` of the capacitance bench drives a capacitor of the written value, read back from the library file, with every pin held, and its delay must lie within 1 % of the mean delay into the pin. The written value must also be the one the run loaded. So a figure off by a factor of two, or a swapped rise and fall, fails the check, because the two edges' delays differ by far more than 1 %. The calibration curve is read between its points, which moved the delay by at most 0.3 % on the CI sample.
+As a second simulation, one more ``inv_1`` of the capacitance bench drives a capacitor of the written value, read back from the library file, with every pin held, and its delay must lie within 1 % of the slowest state's delay into the pin. The written value must also be the one the run loaded. So a figure off by a factor of two, or a swapped rise and fall, fails the check, because the two edges' delays differ by far more than 1 %. The calibration curve is read between its points, which moved the delay by at most 0.3 % on the CI sample.
 
 Leakage
 -------

@@ -303,3 +303,30 @@ state = "A=0 B=0"
 stages = 1
 fanout = 8
 input_edge = "fall"
+
+# One C capacitance still holds both state classes at a fanout of 12. At 16 the A != B stage read 11.6 % fast
+# and the A = B one 9.6 % slow, so no single figure holds both there.
+
+[[case]]
+name = "xnor3_1 C fanout 12, A=0 B=1, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 1
+fanout = 12
+input_edge = "rise"
+
+[[case]]
+name = "xnor3_1 C fanout 12, A=0 B=0, falling input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=0"
+stages = 1
+fanout = 12
+input_edge = "fall"

@@ -1,6 +1,6 @@
 # dalint
 
-dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance by delay matching under the kit's `inv_1` (the charge over the whole swing is reported beside it), output internal energy per sensitizing state, hidden energy per holding state on the input pins, and leakage for every static input vector. Arcs with more than one sensitizing state, and both senses of a binate pin, get a timing group per state with its `when`, beside the default group that holds the slowest state. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
+dalint checks the sky130_fd_sc_hd Liberty tables against our own ngspice characterisation of the same cells. For every cell it runs, it measures delay and slew on the kit's index grid (refined where bilinear interpolation misses), pin capacitance by delay matching under the kit's `inv_1` in the pin's slowest state (with the charge beyond it written on the pin as energy), output internal energy per sensitizing state, hidden energy per holding state on the input pins, and leakage for every static input vector. Arcs with more than one sensitizing state, and both senses of a binate pin, get a timing group per state with its `when`, beside the default group that holds the slowest state. It then writes a corrected Liberty fragment per cell and corner and a library per corner. Every number in the written files comes from our own runs of the extracted netlists. The shipped tables are only ever the thing under test.
 
 The written library is signed off by `signoff`, which simulates it again. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -44,7 +44,7 @@ Each session process owns one libngspice instance, one run folder and one loaded
 
 Every bench drives its inputs with one edge shape per corner, scaled to the point's slew (falling edges take its mirror), in place of the kit's straight ramp, because a real edge of the same 20-80 % slew has a slow tail that slows the stage it drives. The shape is a ramp through a first-order low-pass. Its time constant, a share of the ramp's length, is measured at the start of each corner on a string of kit `inv_2` stages at a fanout of four, as the value at which that stage's delays after a rising and a falling input miss the real ones by equal and opposite amounts (`dalint/measure/waveform.py`). It is written into the library header as `normalized_driver_waveform`, and each signoff configuration holds the same shape as `[models] waveform`, so signoff drives its runs with it. `python3 -m dalint.checks.waveform CONFIG LIBRARY --corner C` checks the two against each other, and `--write` writes the block (see `doc/simulation.rst`).
 
-Pin capacitance is found by delay matching (the thesis, section 3.1.2). The kit's `inv_1` drives the pin in each sensitizing state, and the capacitance at which the `inv_1` alone takes the mean of those delays is written as `rise_capacitance` or `fall_capacitance`. This is the load that a fanout of real pins puts on a path. The charge over the whole swing reads higher, most on falling pins, because part of it arrives after the driver has passed 50 %, so it is reported beside the written figure in `qa.json`. A second simulation drives a capacitor of the written value, read back from the file, with one more `inv_1`, and its delay must lie within 1 % of the mean delay into the pin. signoff compares pin capacitance with its own charge over swing, and a pin outside its factor of 1.35 stands in `signoff/pending` with its reason.
+Pin capacitance is found by delay matching (the thesis, section 3.1.2). The kit's `inv_1` drives the pin in each sensitizing state, and the capacitance at which the `inv_1` alone takes the slowest of those delays is written as `rise_capacitance` or `fall_capacitance`. This is the load that a fanout of real pins puts on a path in the pin's heaviest state. The same bench measures the charge over the whole swing in every state of the pin, holding states too. It differs from the written figure, because part of it arrives after the driver has passed 50 %, so each state's difference times VDD^2 is written on the pin's rise, in an `internal_power` group with `related_pin` on the pin itself, where a power tool adds it to the switching energy it books from the written figure (see `doc/power.rst`). A second simulation drives a capacitor of the written value, read back from the file, with one more `inv_1`, and its delay must lie within 1 % of the slowest state's delay into the pin. signoff compares pin capacitance with its own charge over swing, and a pin outside its factor of 1.35 stands in `signoff/pending` with its reason.
 
 Tables start on the kit's index. The centres of the diagonal cells and of every cell in the first and the last interval of each axis are simulated too, with the middle of every slew interval on the first load index, and where bilinear interpolation misses by more than half the bound the midpoint of the worse axis is added (three rounds, twelve points an axis at most). A table that reaches either limit with a check point still over the whole bound is a miss, and its arc is left out. The accuracy gate then draws four points a table off the grid in both axes, three of them in a last interval, and simulates them fresh. The worst error must be within 5 % or 2 ps (the limits come from `signoff/dalint.limits.toml`). The unseen points and two grid points a table (the first and the middle) are also run at half the time step, and both runs must agree within 0.5 % or 0.2 ps. Every state's own group is refined and gated in the same way. An arc that misses is left out of the written library and listed in `signoff/pending`. The gate runs again on the written file, read back.
 
@@ -60,7 +60,9 @@ Before the chains are timed, every shipped table entry of each cell is compared 
 
 Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use (for a cell outside the six default ones, its first inverting arc in its first sensitizing state, or its first arc where none inverts) is simulated whole in ngspice, once with no wire and once with 2 fF a stage. The chains and the energy balance simulate in the same pool as the cells, since neither needs the written library until it is judged. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. OpenSTA then writes the chain's SDF (with `CONDELSE` for the default arc of a pin pair that has `COND` entries) and reads it back, and every path must come back within one SDF unit a stage. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
 
-The chains run at a fanout of one. Paths under real fanout are timed by the unit tests (`tests/test_paths.py`, rows in `tests/cases/paths/cases.toml`) on the committed libraries: a kit `inv_2` from a 53 ps ramp drives the first stage, every net carries real input pins of the same cell, pin and side state, outputs off the path carry 0.5 fF, and OpenSTA, given the slew that ngspice shows at the first input, must come within 10 % of ngspice on the whole path. The rows cover `a2bb2oi_1` B2 at a fanout of 3, 5 and 8, `xnor3_1` C at a fanout of 3 in both its state classes and as an 11-stage chain, `clkinv_8` chains of 11 stages at a fanout of 4, 6 and 8 at ss_n40C_1v28, and single stages of `clkinv_8`, `a2bb2oi_1` B1 and `mux2i_2` A1 and S at a fanout of 3. The `a2bb2oi_1` and `mux2i_2` rows read `liberty/six/`, the library that `make qa` writes, which CI does not build again.
+The chains run at a fanout of one. Paths under real fanout are timed by the unit tests (`tests/test_paths.py`, rows in `tests/cases/paths/cases.toml`) on the committed libraries: a kit `inv_2` from a 53 ps ramp drives the first stage, every net carries real input pins of the same cell, pin and side state, outputs off the path carry 0.5 fF, and OpenSTA, given the slew that ngspice shows at the first input, must come within 10 % of ngspice on the whole path. The rows cover `a2bb2oi_1` B2 at a fanout of 3, 5 and 8, `xnor3_1` C in both its state classes at a fanout of 3, 8 and 12 (5 as well at A != B) and as 11-stage chains, `clkinv_8` chains of 11 stages at a fanout of 4, 6 and 8 at ss_n40C_1v28, and single stages of `clkinv_8`, `a2bb2oi_1` B1 and `mux2i_2` A1 and S at a fanout of 3. The `a2bb2oi_1`, `mux2i_2` and newer `xnor3_1` rows read `liberty/six/`, the library that `make qa` writes, which CI does not build again.
+
+Energy through real loads is checked the same way (`tests/test_loaded.py`, rows in `tests/cases/loaded/cases.toml`): a kit `inv_2` on a supply of its own drives a string of cells that drive each other, with 2 fF of wire on every net, and VDD times the charge of the cells' supplies and of the tie that holds side inputs high must come within 2 % of what the library books as a power tool books it (see `doc/power.rst`).
 
 ## Rings
 
@@ -134,7 +136,7 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 |---|---|
 | `dalint/kit.py`, `dalint/liberty/` | kit paths, corner names, Liberty parser, header and cell reader, writer |
 | `dalint/arcs.py` | functions, sensitizing and holding states, `when` strings |
-| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance, `repeated.sp` for the repeated-edge deck, `ring.sp` for transistor rings, `stage.sp` for the error split, `edge.sp` and `tail.sp` for the driver waveform, and `path.sp` for the paths under fanout |
+| `dalint/decks/` | the Jinja2 deck templates: `cell.sp` for the cell (timing, toggle, leakage), capacitance and calibration benches, `chain.sp` for chains, `balance.sp` for the energy balance, `repeated.sp` for the repeated-edge deck, `ring.sp` for transistor rings, `stage.sp` for the error split, `edge.sp` and `tail.sp` for the driver waveform, `path.sp` for the paths under fanout and `loaded.sp` for energy through real loads |
 | `dalint/spice/` | libngspice wrapper, session processes, the convergence check, cache, session pool and the cut-down model library |
 | `dalint/cell.py` | the cell under test at one corner: its circuits, the kit index, side loads, windows and time steps |
 | `dalint/measure/` | one module per thesis step (`timing`, `capacitance`, `leakage`, `energy`, `hidden`), each holding its bench points and the Liberty values made from their raw results, with the table lookup (`interp`), the chain path delay (`path`), the toggle bench's second pair (`periodic`), the ring period and current (`ring`) and the driver waveform (`waveform`) |
@@ -142,6 +144,7 @@ Bad input covers the kit's header and cells, the extracted netlists, the limits 
 | `dalint/ring/` | the ring CSV, transistor rings, the table predictions and the error split (`rows`, `simulate`, `tables`, `predict`, `split`), and `scripts/ring_split.py` for one split alone |
 | `dalint/chain.py`, `dalint/opensta.py`, `sta/` | timed chains: the ngspice bench, Verilog and SPEF, the OpenSTA runs and the SDF round trip |
 | `dalint/paths.py`, `sta/path.tcl` | paths under real fanout, timed by ngspice and by OpenSTA on a library, for `tests/test_paths.py` |
+| `dalint/loaded.py` | energy through real loads, simulated and booked from a library, for `tests/test_loaded.py` |
 | `dalint/findings.py`, `dalint/causes.py`, `dalint/report.py` | findings against the shipped tables, the probable-cause rules, and the report with its histograms |
 | `dalint/corners.py`, `scripts/corners.sh` | the signoff configuration of a run over several corners and its summary, and `make corners` |
 | `dalint/checks/` | the timing and energy gates on the written file, the load-slope, capacitance and leakage checks, the repeated-edge deck of the periodic tables, the timed-path gate, the energy balance and the pending-list check |

@@ -1,4 +1,4 @@
-`findings_tt_025C_1v80.md` is the findings summary of the six default cells at `tt_025C_1v80`, copied from `build/reports/tt_025C_1v80/findings.md` of `dalint qa --jobs 6` (the command of `make qa`) at the commit it names. Its points came from a cache that the same command had filled from an empty cache with the code just before commit 4e09344, which judged the check points of `fa_1` energy before its split of joint events and otherwise ran alike, and the run at the named commit asked for no new point (22,869 points simulated, 1,072 s of characterisation on six cores, 19 min 49 s for the whole run, `QA OPEN` with exit 0). `fa_1` SUM from A (negative unate) is left out of that library, so its four timing tables stand under "Not compared". The full CSV and the histograms stay in the build folder. See `doc/findings.rst` for how the rows and causes are made.
+`findings_tt_025C_1v80.md` is the findings summary of the six default cells at `tt_025C_1v80`, copied from `build/reports/tt_025C_1v80/findings.md` of `make qa JOBS=3` at the commit it names. Its cache held the timing and capacitance points of a run of commit b92f8fe stopped part-way, whose code for those points was the same, so 17,990 points were simulated and 10,076 read from that cache (1,542 s of characterisation on three jobs, `QA OPEN` with exit 0). `fa_1` SUM from A (negative unate) is left out of that library, so its four timing tables stand under "Not compared". The full CSV and the histograms stay in the build folder. See `doc/findings.rst` for how the rows and causes are made.
 
 `corners.md` is the summary of the CI-sample cells (`clkinv_8`, `xnor3_1`, `nor4b_4`) at all 16 kit corners, copied from `build/reports/corners.md` of `make corners CELLS="clkinv_8 xnor3_1 nor4b_4" CORNERS=all` on an eight-core machine. The `dalint qa` part of that run started from an empty cache at commit 330957f with five jobs and was stopped after 90 minutes (50,351 points simulated), because it shared the machine with a CI run, and then run again with eight jobs on its own cache (38,811 more points, 5,014 s). Between 330957f and the commit named in the file only an unused import changed in the code that simulates, so the libraries are those of one run. The ngspice runs column shows the second part alone, which is why the corners finished in the first part show few points simulated. The signoff runs and the summary were made at the commit named in the file, before `corners.md` gained its signoff arcs and kit bias columns, so those columns are not in it.
 
