@@ -34,7 +34,7 @@ Our timing and energy grids start on the kit's index and only gain points, so ev
      - ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` of each input
      - ours
 
-The error is the shipped value less ours, and its percent is of ours, so a positive error means that the kit's figure is larger. A ``when`` is compared as a set of literals, so ``!B&C`` and ``C&!B`` are one vector.
+The error is the shipped value less ours, and its percent is of ours, so a positive error means that the kit's figure is larger. Our measured value is made with our own input edge, the filtered ramp of ``doc/simulation.rst``, while the kit's tables are made with the straight ramp that its header defines and every one of its cells names (``driver_waveform_rise`` and ``driver_waveform_fall`` : "ramp"), so an error holds the difference between the two edges as well as the table's own, most at large input slews. A ``when`` is compared as a set of literals, so ``!B&C`` and ``C&!B`` are one vector.
 
 The kit's hidden group is unconditioned, so an STA tool adds it on every toggle of the pin, while ours hold only where the output does not move. The two figures therefore answer different questions on a switching toggle, and the hidden rows say how far the kit's one number lies from the mean of our holding states.
 
