@@ -54,8 +54,9 @@ def test_output_energy_between_grid_points_within_bound(case, setups, tmp_path):
     arc = next(arc for arc in setup.arcs if arc.related_pin == pin and arc.output == output and state in arc.states)
     input_edge = next(edge for edge in ("rise", "fall") if arc.output_edge(edge) == case["edge"])
     written = read_written(library, setup.corner)
-    own = [group for group in written.cell(setup.cell.name).pins[pin].internal_power
-           if group.when is None or arcs.when_holds(group.when, {p: bool(v) for p, v in state.as_dict().items()})]
+    # the pin-charge groups (related_pin on the pin) book the driver's charge, which no output table holds
+    own = [group for group in written.cell(setup.cell.name).pins[pin].internal_power if group.related_pin is None
+           and (group.when is None or arcs.when_holds(group.when, {p: bool(v) for p, v in state.as_dict().items()}))]
     assert not own, f"{case['name']}: the input pin's own groups hold in this state, which this test does not add"
 
     slew, load = case["slew_ps"] * 1e-12, case["load_ff"] * 1e-15

@@ -77,6 +77,9 @@ def kit_like(cell, kit):
             by_related.setdefault(group.related_pin, []).append(group)
         power = []
         for related, groups in by_related.items():
+            # the kit writes no pin-charge group
+            if related == pin.name:
+                continue
             index = next(candidate for candidate in kit.pins[pin.name].internal_power
                          if candidate.related_pin == related).tables["rise_power"]
             power.append(PowerGroup(related, None, {name: on_index(index, [group.tables[name] for group in groups])
