@@ -16,15 +16,14 @@ from .chain import parse_state
 from .checks.balance import BalanceError, Library, energy, holds, leakage, read_library
 from .checks.repeated import MEASUREMENTS, PRINTED, REACHED, RepeatedError, command_line, read_printed
 from .grid import STEP_TEST_HALVINGS
-from .kit import CELL_PREFIX, KitError, find_kit, parse_corner
-from .liberty.header import Header, HeaderError, read_header
+from .kit import CELL_PREFIX, KitError, parse_corner
+from .liberty.header import Header, HeaderError
 from .liberty.library import read_written
 from .liberty.parse import LibertyError
-from .liberty.read import read_cell
-from .netlist import NetlistError, checked_ports
-from .paths import DRIVER, TIES, Use, spice_instance
+from .netlist import NetlistError
+from .paths import DRIVER, TIES, PathError, Use, kit_circuit, place, side_state, spice_instance
 from .spice.bench import TEMPLATES, number
-from .spice.models import ModelError, device_library, devices_of
+from .spice.models import ModelError
 from .spice.ngspice import SPICEINIT, SpiceError, spice_number
 
 BOUND = 0.02
@@ -138,26 +137,15 @@ def read_cases(path: Path) -> list[LoadedCase]:
 
 def uses(case: LoadedCase, cell) -> list[Use]:
     """Stages first, in order, then the loads; side inputs on the tie nets, other outputs on nets of their own."""
-    if case.input not in cell.inputs or case.output not in cell.outputs:
-        raise LoadedError(f"{case.name}: {case.cell} has no arc {case.input} to {case.output}")
-    state = dict(case.state)
-    if set(state) != set(cell.inputs) - {case.input}:
-        others = ", ".join(sorted(set(cell.inputs) - {case.input}))
-        raise LoadedError(f"{case.name}: side state must hold exactly {others}")
-    found = []
-
-    def place(name: str, input_net: str, output_net: str | None):
-        nets = {pin: TIES[value] for pin, value in state.items()}
-        nets[case.input] = input_net
-        for pin in cell.outputs:
-            nets[pin] = output_net if (pin == case.output and output_net) else f"{name}_{pin}"
-        found.append(Use(name, cell.name, tuple((pin, nets[pin]) for pin in cell.pins)))
-
-    for stage in range(1, case.stages + 1):
-        place(f"stage{stage}", net(stage - 1), net(stage))
+    try:
+        state = side_state(case, cell)
+    except PathError as error:
+        raise LoadedError(str(error)) from None
+    found = [place(case, cell, state, f"stage{stage}", net(stage - 1), net(stage))
+             for stage in range(1, case.stages + 1)]
     for stage in range(case.stages):
         for load in range(1, case.fanout):
-            place(f"load{stage}_{load}", net(stage), None)
+            found.append(place(case, cell, state, f"load{stage}_{load}", net(stage), None))
     return found
 
 
@@ -222,32 +210,15 @@ class Bench:
 def make_bench(case: LoadedCase, netlists: Path, folder: Path) -> Bench:
     """The case's circuit on the extracted netlists in `netlists`, with the kit's driver and corner header."""
     try:
-        kit = find_kit()
-        corner = parse_corner(case.corner)
-        liberty = kit.liberty(corner.name)
-        header = read_header(liberty, corner)
-        cell = read_cell(liberty, case.full_cell)
-    except (KitError, HeaderError, LibertyError) as error:
+        built = kit_circuit(case, netlists, folder)
+    except PathError as error:
+        raise LoadedError(str(error)) from None
+    except (KitError, HeaderError, LibertyError, FunctionError, NetlistError, ModelError) as error:
         raise LoadedError(f"{case.name}: {error}") from error
-    found = uses(case, cell)
-    functions = output_functions(cell)
-    state = dict(case.state)
-    low, high = (functions[case.output].evaluate({**state, case.input: value}) for value in (0, 1))
-    if low == high:
-        raise LoadedError(f"{case.name}: {case.output} does not follow {case.input} in that side state")
-
-    paths = (Path(netlists) / f"{cell.name}.spice", Path(netlists) / f"{DRIVER}.spice")
-    for path in paths:
-        if not path.is_file():
-            raise LoadedError(f"{path}: extracted netlist missing")
-    try:
-        cell_ports = checked_ports(paths[0], cell.name, [*cell.pins, *(group.args[0] for group in cell.pg_pins)])
-        driver_ports = checked_ports(paths[1], DRIVER, ["A", "Y", "VGND", "VNB", "VPB", "VPWR"])
-        models = device_library(kit.models, corner.process, devices_of(paths), Path(folder) / "models")
-    except (NetlistError, ModelError) as error:
-        raise LoadedError(f"{case.name}: {error}") from error
-    return Bench(case, header.voltage, header.temperature, corner.process, models, paths, header, found, functions,
-                 driver_ports, cell_ports)
+    cell = built.cell
+    return Bench(case, built.header.voltage, built.header.temperature, built.corner.process, built.models,
+                 built.netlists, built.header, uses(case, cell), output_functions(cell), built.driver_ports,
+                 built.cell_ports)
 
 
 def wave(bench: Bench) -> list[str]:

@@ -119,29 +119,36 @@ class Use:
     nets: tuple[tuple[str, str], ...]
 
 
-def uses(case: PathCase, cell) -> list[Use]:
-    """Stages and loads; side inputs on the tie nets, outputs off the path on nets of their own."""
+def side_state(case, cell) -> dict[str, int]:
+    """The case's side state, which must hold every other input of an arc the cell has."""
     if case.input not in cell.inputs or case.output not in cell.outputs:
         raise PathError(f"{case.name}: {case.cell} has no arc {case.input} to {case.output}")
     state = dict(case.state)
     if set(state) != set(cell.inputs) - {case.input}:
         others = ', '.join(sorted(set(cell.inputs) - {case.input}))
         raise PathError(f"{case.name}: side state must hold exactly {others}")
-    found = []
+    return state
 
-    def place(name: str, input_net: str, output_net: str | None):
-        nets = {pin: TIES[value] for pin, value in state.items()}
-        nets[case.input] = input_net
-        for pin in cell.outputs:
-            nets[pin] = output_net if (pin == case.output and output_net) else f"{name}_{pin}"
-        found.append(Use(name, cell.name, tuple((pin, nets[pin]) for pin in cell.pins)))
 
-    for stage in range(1, case.stages + 1):
-        place(f"stage{stage}", case.net(stage - 1), case.net(stage))
+def place(case, cell, state: dict[str, int], name: str, input_net: str, output_net: str | None) -> Use:
+    """One instance of the case's cell: side inputs on the tie nets, and every output but the case's own on a
+    net of its own."""
+    nets = {pin: TIES[value] for pin, value in state.items()}
+    nets[case.input] = input_net
+    for pin in cell.outputs:
+        nets[pin] = output_net if (pin == case.output and output_net) else f"{name}_{pin}"
+    return Use(name, cell.name, tuple((pin, nets[pin]) for pin in cell.pins))
+
+
+def uses(case: PathCase, cell) -> list[Use]:
+    """Stages and loads; side inputs on the tie nets, outputs off the path on nets of their own."""
+    state = side_state(case, cell)
+    found = [place(case, cell, state, f"stage{stage}", case.net(stage - 1), case.net(stage))
+             for stage in range(1, case.stages + 1)]
     for stage in range(1, case.stages + 1):
         extra = case.fanout - (1 if stage < case.stages else 0)
         for load in range(1, extra + 1):
-            place(f"load{stage}_{load}", case.net(stage), None)
+            found.append(place(case, cell, state, f"load{stage}_{load}", case.net(stage), None))
     return found
 
 
@@ -220,8 +227,23 @@ def render(bench: Bench, stop: float, step: float) -> str:
         analysis=f".tran {number(step)} {number(stop)} 0 {number(step)}", measures=measures)
 
 
-def make_bench(case: PathCase, netlists: Path, folder: Path) -> Bench:
-    """The case's circuit on the extracted netlists in `netlists`, with the kit's driver and corner header."""
+@dataclass(frozen=True)
+class KitCircuit:
+    """What a string of one kit cell behind the kit driver is built from at the case's corner."""
+
+    corner: object
+    header: object
+    cell: object
+    inverting: bool
+    netlists: tuple[Path, Path]
+    cell_ports: tuple[str, ...]
+    driver_ports: tuple[str, ...]
+    models: Path
+
+
+def kit_circuit(case, netlists: Path, folder: Path) -> KitCircuit:
+    """The corner's header and kit cell, whose output must follow the input in the side state, the extracted
+    netlists of the cell and the driver in `netlists` with their ports, and the corner's models."""
     kit = find_kit()
     corner = parse_corner(case.corner)
     liberty = kit.liberty(corner.name)
@@ -232,8 +254,6 @@ def make_bench(case: PathCase, netlists: Path, folder: Path) -> Bench:
     low, high = function.evaluate({**state, case.input: 0}), function.evaluate({**state, case.input: 1})
     if low == high:
         raise PathError(f"{case.name}: {case.output} does not follow {case.input} in that side state")
-    inverting = not high
-    output_edge = other(case.input_edge) if inverting and case.stages % 2 else case.input_edge
 
     paths = (Path(netlists) / f"{cell.name}.spice", Path(netlists) / f"{DRIVER}.spice")
     for path in paths:
@@ -242,13 +262,21 @@ def make_bench(case: PathCase, netlists: Path, folder: Path) -> Bench:
     cell_ports = checked_ports(paths[0], cell.name, [*cell.pins, *(group.args[0] for group in cell.pg_pins)])
     driver_ports = checked_ports(paths[1], DRIVER, ["A", "Y", "VGND", "VNB", "VPB", "VPWR"])
     models = device_library(kit.models, corner.process, devices_of(paths), Path(folder) / "models")
+    return KitCircuit(corner, header, cell, not high, paths, cell_ports, driver_ports, models)
+
+
+def make_bench(case: PathCase, netlists: Path, folder: Path) -> Bench:
+    """The case's circuit on the extracted netlists in `netlists`, with the kit's driver and corner header."""
+    built = kit_circuit(case, netlists, folder)
+    header, cell, corner = built.header, built.cell, built.corner
+    output_edge = other(case.input_edge) if built.inverting and case.stages % 2 else case.input_edge
     thresholds = dict(input=getattr(header, f"input_threshold_{case.input_edge}"),
                       output=getattr(header, f"output_threshold_{output_edge}"),
                       lower_in=getattr(header, f"slew_lower_{case.input_edge}"),
                       upper_in=getattr(header, f"slew_upper_{case.input_edge}"))
-    return Bench(case, header.voltage, header.temperature, corner.process, models, paths,
+    return Bench(case, header.voltage, header.temperature, corner.process, built.models, built.netlists,
                  header.driver_waveform.rail_time(DRIVER_SLEW), thresholds, header.slew_derate,
-                 uses(case, cell), output_edge, driver_ports, cell_ports)
+                 uses(case, cell), output_edge, built.driver_ports, built.cell_ports)
 
 
 def simulate(bench: Bench, folder: Path, stop: float, step: float) -> dict:
