@@ -158,7 +158,7 @@ def test_verdict_refuses_an_energy_that_is_not_a_positive_number(value):
         verdict(10e-12, value)
 
 
-# booking by hand
+# booking against a hand calculation
 
 def toy():
     library = read_library(read_written(TOY, parse_corner("tt_025C_1v80")), "toy_nand2")
@@ -170,7 +170,7 @@ def toy():
     return library, uses(case, library.cell), levels, edges
 
 
-def test_booking_of_a_made_up_run_by_hand():
+def test_booking_of_a_made_up_run_matches_the_hand_calculation():
     """Two NAND stages with B high, each stage input with one more load, 1 fF of wire, VDD 1.8 V.
 
     Switching: n2 and load1_1_Y rise with n1's fall (1 fF each), n1 and load0_1_Y with n0's fall (1 + 2 * 2 fF
