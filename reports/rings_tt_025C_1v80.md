@@ -1,6 +1,6 @@
 # Ring predictions
 
-Made by `dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt` at commit 3ebfe17, with `--wire-cap` not given. Each ring is predicted from the shipped tables, our first-edge tables and our periodic tables, and simulated as a transistor ring. The period from the periodic tables must lie within 10 % of the transistor ring. The other figures are reported and not gated.
+Made by `dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt` at commit b64bd17, with `--wire-cap` not given. Each ring is predicted from the shipped tables, our first-edge tables and our periodic tables, and simulated as a transistor ring. The period from the periodic tables must lie within 10 % of the transistor ring. The other figures are reported and not gated.
 
 6 rows, 6 predicted, 6 passed.
 
@@ -14,8 +14,8 @@ Errors are against the row's own frequency and current per stage.
 |---|---|---|---|---|---|---|
 | row | | 1174.395 | | | 76.9016 | |
 | shipped tables | 931.20 | 1073.882 | -8.56 | 1282.672 | 69.5676 | -9.54 |
-| first-edge tables | 881.73 | 1134.138 | -3.43 | 1305.263 | 74.7651 | -2.78 |
-| periodic tables | 881.77 | 1134.088 | -3.43 | 1305.265 | 74.7619 | -2.78 |
+| first-edge tables | 881.73 | 1134.138 | -3.43 | 1294.079 | 74.1245 | -3.61 |
+| periodic tables | 881.77 | 1134.088 | -3.43 | 1294.081 | 74.1213 | -3.62 |
 | transistor ring | 851.50 | 1174.395 | +0.00 | 1296.541 | 76.9016 | +0.00 |
 
 Gate (periodic tables against the transistor ring): +3.55 % against a bound of 10 %, pass.
@@ -26,8 +26,8 @@ Gate (periodic tables against the transistor ring): +3.55 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 1110.423 | | | 76.7405 | |
 | shipped tables | 984.79 | 1015.447 | -8.55 | 1356.266 | 69.5564 | -9.36 |
-| first-edge tables | 935.11 | 1069.394 | -3.69 | 1378.816 | 74.4696 | -2.96 |
-| periodic tables | 935.16 | 1069.341 | -3.70 | 1378.817 | 74.4659 | -2.96 |
+| first-edge tables | 935.11 | 1069.394 | -3.69 | 1367.632 | 73.8655 | -3.75 |
+| periodic tables | 935.16 | 1069.341 | -3.70 | 1367.633 | 73.8619 | -3.75 |
 | transistor ring | 900.56 | 1110.423 | +0.00 | 1368.362 | 76.7405 | +0.00 |
 
 Gate (periodic tables against the transistor ring): +3.84 % against a bound of 10 %, pass.
@@ -38,11 +38,11 @@ Gate (periodic tables against the transistor ring): +3.84 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 125.210 | | | 7.2932 | |
 | shipped tables | 7980.17 | 125.311 | +0.08 | 1041.955 | 6.5943 | -9.58 |
-| first-edge tables | 8170.27 | 122.395 | -2.25 | 1141.020 | 7.0533 | -3.29 |
-| periodic tables | 8168.28 | 122.425 | -2.22 | 1141.024 | 7.0550 | -3.27 |
+| first-edge tables | 8171.14 | 122.382 | -2.26 | 1152.900 | 7.1260 | -2.29 |
+| periodic tables | 8169.15 | 122.412 | -2.23 | 1152.905 | 7.1277 | -2.27 |
 | transistor ring | 7986.59 | 125.210 | +0.00 | 1153.313 | 7.2932 | +0.00 |
 
-Gate (periodic tables against the transistor ring): +2.27 % against a bound of 10 %, pass.
+Gate (periodic tables against the transistor ring): +2.29 % against a bound of 10 %, pass.
 
 ### line 5: xnor3_1 A->X B=0 C=0, 11 stages, wire 2 fF from the row, tt_025C_1v80
 
@@ -50,11 +50,11 @@ Gate (periodic tables against the transistor ring): +2.27 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 116.710 | | | 7.2163 | |
 | shipped tables | 8527.06 | 117.274 | +0.48 | 1128.892 | 6.6863 | -7.34 |
-| first-edge tables | 8756.44 | 114.202 | -2.15 | 1212.436 | 6.9930 | -3.09 |
-| periodic tables | 8755.27 | 114.217 | -2.14 | 1212.439 | 6.9940 | -3.08 |
+| first-edge tables | 8757.11 | 114.193 | -2.16 | 1224.317 | 7.0610 | -2.15 |
+| periodic tables | 8755.94 | 114.208 | -2.14 | 1224.320 | 7.0620 | -2.14 |
 | transistor ring | 8568.25 | 116.710 | +0.00 | 1224.260 | 7.2163 | +0.00 |
 
-Gate (periodic tables against the transistor ring): +2.18 % against a bound of 10 %, pass.
+Gate (periodic tables against the transistor ring): +2.19 % against a bound of 10 %, pass.
 
 ### line 6: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 0 fF from the row, tt_025C_1v80
 
@@ -62,8 +62,8 @@ Gate (periodic tables against the transistor ring): +2.18 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 265.979 | | | 16.2502 | |
 | shipped tables | 4439.59 | 225.246 | -15.31 | 1222.216 | 13.9040 | -14.44 |
-| first-edge tables | 4119.72 | 242.735 | -8.74 | 1183.692 | 14.5113 | -10.70 |
-| periodic tables | 3780.84 | 264.491 | -0.56 | 1183.672 | 15.8117 | -2.70 |
+| first-edge tables | 4119.72 | 242.735 | -8.74 | 1207.550 | 14.8038 | -8.90 |
+| periodic tables | 3780.84 | 264.491 | -0.56 | 1207.531 | 16.1304 | -0.74 |
 | transistor ring | 3759.69 | 265.979 | +0.00 | 1209.697 | 16.2502 | +0.00 |
 
 Gate (periodic tables against the transistor ring): +0.56 % against a bound of 10 %, pass.
@@ -74,8 +74,8 @@ Gate (periodic tables against the transistor ring): +0.56 % against a bound of 1
 |---|---|---|---|---|---|---|
 | row | | 247.578 | | | 16.0334 | |
 | shipped tables | 4753.53 | 210.370 | -15.03 | 1293.604 | 13.7442 | -14.28 |
-| first-edge tables | 4394.54 | 227.555 | -8.09 | 1256.423 | 14.4397 | -9.94 |
-| periodic tables | 4058.56 | 246.393 | -0.48 | 1256.401 | 15.6348 | -2.49 |
+| first-edge tables | 4394.54 | 227.555 | -8.09 | 1280.282 | 14.7139 | -8.23 |
+| periodic tables | 4058.56 | 246.393 | -0.48 | 1280.260 | 15.9317 | -0.63 |
 | transistor ring | 4039.13 | 247.578 | +0.00 | 1282.269 | 16.0334 | +0.00 |
 
 Gate (periodic tables against the transistor ring): +0.48 % against a bound of 10 %, pass.
@@ -86,8 +86,8 @@ Gate (periodic tables against the transistor ring): +0.48 % against a bound of 1
 |---|---|---|---|---|
 | 2 | clkinv_8 A->Y, wire 0 fF | 881.77 | 851.50 | +3.55 % against a bound of 10 %, pass |
 | 3 | clkinv_8 A->Y, wire 2 fF | 935.16 | 900.56 | +3.84 % against a bound of 10 %, pass |
-| 4 | xnor3_1 A->X B=0 C=0, wire 0 fF | 8168.28 | 7986.59 | +2.27 % against a bound of 10 %, pass |
-| 5 | xnor3_1 A->X B=0 C=0, wire 2 fF | 8755.27 | 8568.25 | +2.18 % against a bound of 10 %, pass |
+| 4 | xnor3_1 A->X B=0 C=0, wire 0 fF | 8169.15 | 7986.59 | +2.29 % against a bound of 10 %, pass |
+| 5 | xnor3_1 A->X B=0 C=0, wire 2 fF | 8755.94 | 8568.25 | +2.19 % against a bound of 10 %, pass |
 | 6 | nor4b_4 A->Y B=0 C=0 D_N=1, wire 0 fF | 3780.84 | 3759.69 | +0.56 % against a bound of 10 %, pass |
 | 7 | nor4b_4 A->Y B=0 C=0 D_N=1, wire 2 fF | 4058.56 | 4039.13 | +0.48 % against a bound of 10 %, pass |
 
@@ -135,41 +135,41 @@ Periodic prediction 935.16 ps against 900.56 ps, +3.84 %; first-edge prediction 
 
 ### line 4: xnor3_1 A->X B=0 C=0, 11 stages, wire 0 fF from the row, tt_025C_1v80
 
-Periodic prediction 8168.28 ps against 7986.59 ps, +2.27 %; first-edge prediction at the same slews 8169.92 ps, +2.30 %. Largest part: waveform shape.
+Periodic prediction 8169.15 ps against 7986.59 ps, +2.29 %; first-edge prediction at the same slews 8170.79 ps, +2.31 %. Largest part: waveform shape.
 
 | part | ps of period | % of period |
 |---|---|---|
-| table | -29.70 | -0.37 |
+| table | -29.75 | -0.37 |
 | interval between edges | -1.26 | -0.02 |
-| pin capacitance | -5.05 | -0.06 |
-| waveform shape | +220.98 | +2.77 |
-| remainder (silicon and models for a measured row) | -3.29 | -0.04 |
-| first-edge table (beside) | -28.44 | -0.36 |
+| pin capacitance | -4.38 | -0.05 |
+| waveform shape | +221.23 | +2.77 |
+| remainder (silicon and models for a measured row) | -3.28 | -0.04 |
+| first-edge table (beside) | -28.49 | -0.36 |
 | history (beside) | +0.38 | +0.00 |
 
 | input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | first_edge (ps) | bench_interval (ps) | ring_interval (ps) | next_stage (ps) | driven (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| rise | 55.44 | 1.965 | 56.38 | 373.04 | 374.23 | 374.27 | 374.27 | 374.68 | 372.17 |
-| fall | 69.69 | 2.242 | 72.47 | 369.53 | 371.08 | 371.00 | 371.11 | 371.16 | 353.58 |
+| rise | 55.46 | 1.969 | 56.38 | 373.09 | 374.28 | 374.33 | 374.33 | 374.69 | 372.17 |
+| fall | 69.71 | 2.244 | 72.47 | 369.56 | 371.11 | 371.03 | 371.14 | 371.17 | 353.59 |
 
 ### line 5: xnor3_1 A->X B=0 C=0, 11 stages, wire 2 fF from the row, tt_025C_1v80
 
-Periodic prediction 8755.27 ps against 8568.25 ps, +2.18 %; first-edge prediction at the same slews 8756.19 ps, +2.19 %. Largest part: waveform shape.
+Periodic prediction 8755.94 ps against 8568.25 ps, +2.19 %; first-edge prediction at the same slews 8756.86 ps, +2.20 %. Largest part: waveform shape.
 
 | part | ps of period | % of period |
 |---|---|---|
-| table | -42.03 | -0.49 |
+| table | -42.10 | -0.49 |
 | interval between edges | -0.61 | -0.01 |
-| pin capacitance | -4.82 | -0.06 |
-| waveform shape | +237.22 | +2.77 |
+| pin capacitance | -4.27 | -0.05 |
+| waveform shape | +237.41 | +2.77 |
 | remainder (silicon and models for a measured row) | -2.73 | -0.03 |
-| first-edge table (beside) | -40.50 | -0.47 |
+| first-edge table (beside) | -40.57 | -0.47 |
 | history (beside) | -0.61 | -0.01 |
 
 | input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | first_edge (ps) | bench_interval (ps) | ring_interval (ps) | next_stage (ps) | driven (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| rise | 75.69 | 3.965 | 77.12 | 401.42 | 403.38 | 403.43 | 403.43 | 403.71 | 401.19 |
-| fall | 78.49 | 4.242 | 80.53 | 394.51 | 396.32 | 396.33 | 396.39 | 396.54 | 377.49 |
+| rise | 75.71 | 3.969 | 77.12 | 401.45 | 403.42 | 403.47 | 403.47 | 403.71 | 401.19 |
+| fall | 78.51 | 4.244 | 80.53 | 394.54 | 396.34 | 396.36 | 396.41 | 396.55 | 377.49 |
 
 ### line 6: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 0 fF from the row, tt_025C_1v80
 
