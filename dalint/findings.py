@@ -484,7 +484,7 @@ class Compare:
             shipped = self.shipped.pins.get(pin.name)
             kind = "output internal energy" if pin.direction == "output" else "hidden energy"
             # the pin-charge groups on an input (related_pin on the pin itself) book what our delay-matched
-            # capacitance leaves of the pin's charge, which the kit books in its capacitance instead
+            # capacitance leaves of the pin's charge, and the kit writes no such group
             related = sorted({group.related_pin or "" for group in pin.internal_power
                               if group.related_pin != pin.name})
             for name in related:
