@@ -6,23 +6,21 @@ import math
 import numbers
 import tomllib
 from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
-
-import jinja2
 
 from .arcs import FunctionError, State, parse_function
 from .chain import parse_state
 from .checks.balance import BalanceError, Library, energy, holds, leakage, read_library
 from .checks.repeated import MEASUREMENTS, PRINTED, REACHED, RepeatedError, command_line, read_printed
 from .grid import STEP_TEST_HALVINGS
-from .kit import CELL_PREFIX, KitError, parse_corner
+from .kit import KitError, parse_corner
 from .liberty.header import Header, HeaderError
 from .liberty.library import read_written
 from .liberty.parse import LibertyError
 from .netlist import NetlistError
-from .paths import DRIVER, TIES, PathError, Use, kit_circuit, place, side_state, spice_instance
-from .spice.bench import TEMPLATES, number
+from .paths import (DRIVER, TIES, PathError, StringCase, Use, kit_circuit, place, side_state,
+                    spice_instance)
+from .spice.bench import deck_template, number
 from .spice.models import ModelError
 from .spice.ngspice import SPICEINIT, SpiceError, spice_number
 
@@ -50,26 +48,13 @@ class LoadedError(Exception):
 # cases
 
 @dataclass(frozen=True)
-class LoadedCase:
-    """`stages` copies of one arc in a string behind a kit inv_2; every stage input carries `fanout` input pins
-    of the same cell and pin in the same side state, and every net `wire` farads of wire."""
+class LoadedCase(StringCase):
+    """A string behind a kit inv_2 whose input toggles `toggles` times `interval` apart; every net carries
+    `wire` farads of wire."""
 
-    name: str
-    corner: str
-    library: str
-    cell: str
-    input: str
-    output: str
-    state: tuple[tuple[str, int], ...]
-    stages: int
-    fanout: int
     wire: float
     toggles: int
     interval: float
-
-    @property
-    def full_cell(self) -> str:
-        return CELL_PREFIX + self.cell
 
     @property
     def edge_times(self) -> list[float]:
@@ -177,13 +162,6 @@ def wired_nets(found: list[Use], functions: dict) -> list[str]:
     return [net(0)] + [dict(use.nets)[output] for use in found for output in functions]
 
 
-@lru_cache(maxsize=None)
-def _template() -> jinja2.Template:
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    return environment.get_template("loaded.sp")
-
-
 @dataclass
 class Bench:
     case: LoadedCase
@@ -271,7 +249,7 @@ def render(bench: Bench, step: float) -> str:
     case = bench.case
     driver = spice_instance(Use("drv", DRIVER, (("A", "drive"), ("Y", net(0)), ("VPWR", "drive_vpwr"),
                                                 ("VPB", "drive_vpb"))), bench.driver_ports)
-    return _template().render(
+    return deck_template("loaded.sp").render(
         case=case.name, corner=case.corner, models=bench.models, section=bench.section,
         netlists=[str(Path(path).resolve()) for path in bench.netlists], temperature=number(bench.temperature),
         vdd=number(bench.vdd), ties={TIES[0]: number(0.0), TIES[1]: number(bench.vdd)}, wave=wave(bench),

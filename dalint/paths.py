@@ -9,10 +9,7 @@ import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
-
-import jinja2
 
 from .arcs import parse_function
 from .cell import EDGE_DELAY, other
@@ -23,7 +20,7 @@ from .kit import CELL_PREFIX, find_kit, parse_corner
 from .liberty.header import read_header
 from .liberty.read import read_cell
 from .netlist import checked_ports
-from .spice.bench import TEMPLATES, number
+from .spice.bench import deck_template, number
 from .spice.models import device_library, devices_of
 from .spice.ngspice import SPICEINIT, SpiceError, spice_number
 
@@ -50,9 +47,9 @@ class PathError(Exception):
 
 
 @dataclass(frozen=True)
-class PathCase:
-    """`stages` copies of one arc in a string; every timed net, the last one included, carries `fanout` input
-    pins of the same cell and pin in the same side state, the next stage's among them."""
+class StringCase:
+    """`stages` copies of one arc of a kit cell in a string, every stage input among `fanout` pins of the same
+    cell and pin in the same side state, judged on a library."""
 
     name: str
     corner: str
@@ -63,11 +60,18 @@ class PathCase:
     state: tuple[tuple[str, int], ...]
     stages: int
     fanout: int
-    input_edge: str
 
     @property
     def full_cell(self) -> str:
         return CELL_PREFIX + self.cell
+
+
+@dataclass(frozen=True)
+class PathCase(StringCase):
+    """A timed string; every timed net, the last one included, carries `fanout` input pins, the next stage's
+    among them."""
+
+    input_edge: str
 
     def net(self, stage: int) -> str:
         if stage == 0:
@@ -172,13 +176,6 @@ def verilog(case: PathCase, found: list[Use]) -> str:
     return "\n".join(lines + ["endmodule", ""])
 
 
-@lru_cache(maxsize=None)
-def _template() -> jinja2.Template:
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    return environment.get_template("path.sp")
-
-
 @dataclass
 class Bench:
     case: PathCase
@@ -217,7 +214,7 @@ def render(bench: Bench, stop: float, step: float) -> str:
         f".meas tran settled FIND v({END}) AT={number(stop - step)}",
         f".meas tran reached FIND v(VPWR) AT={number(stop - step)}",
     ]
-    return _template().render(
+    return deck_template("path.sp").render(
         case=case.name, corner=case.corner, models=bench.models, section=bench.section,
         netlists=[str(path) for path in bench.netlists], temperature=number(bench.temperature),
         vdd=number(bench.vdd), ties=ties,

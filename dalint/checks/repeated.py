@@ -12,13 +12,11 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-import jinja2
-
 from ..cell import (EDGE_DELAY, MAX_STEP, STEPS_PER_RAMP, Limits, Setup, cell_circuit, kit_group, kit_value, level,
                     other_load)
 from ..measure.energy import toggle_half, toggle_loads
 from ..measure.timing import TripPoints, trip_points
-from ..spice.bench import TEMPLATES, file_digest, model_digest, number
+from ..spice.bench import deck_template, file_digest, model_digest, number
 from ..spice.ngspice import (_ERROR_START, _STDERR_ERRORS, _STDOUT_ERRORS, BEHAVIOUR, SPICEINIT, SpiceError,
                              spice_number)
 
@@ -131,13 +129,6 @@ def deck_step(copies: list[Copy], factor: float = 1.0) -> float:
 
 # deck
 
-@lru_cache(maxsize=None)
-def _template() -> jinja2.Template:
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template("repeated.sp")
-
-
 def render_deck(setup: Setup, copies: list[Copy], factor: float = 1.0) -> str:
     """Every measured edge starts at the same time, each copy's preceding edge its own interval earlier, so the
     deck lasts the longest interval and the longest tail."""
@@ -182,7 +173,7 @@ def render_deck(setup: Setup, copies: list[Copy], factor: float = 1.0) -> str:
                              ports=nodes, loads=loads, measures=measures, after=number(start)))
 
     # the deck runs in its own folder, so it names every file it reads by its whole path
-    return _template().render(
+    return deck_template("repeated.sp").render(
         cell=setup.cell.name, corner=circuit.corner, models=Path(circuit.models).resolve(), section=circuit.section,
         netlist=Path(circuit.netlist).resolve(), temperature=number(circuit.temperature), options=circuit.options,
         vdd=number(circuit.vdd), copies=rendered, step=number(step), stop=number(stop), reached=REACHED,

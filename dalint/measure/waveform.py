@@ -4,16 +4,14 @@ from __future__ import annotations
 
 import hashlib
 import math
-from functools import lru_cache
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from ..kit import CELL_PREFIX
 from ..liberty.header import DriverWaveform
 from ..netlist import checked_ports
-from ..spice.bench import TEMPLATES, file_digest, model_digest, number
+from ..spice.bench import deck_template, file_digest, model_digest, number
 from ..spice.ngspice import BEHAVIOUR, SPICEINIT, SpiceError, spice_number
 from . import MeasureError
 
@@ -36,13 +34,6 @@ TAIL_STEP = 10e-12
 STEPS_PER_SLEW = 20
 EDGE_DELAY = 100e-12
 TAILS = np.linspace(0.0, 1.5, 7)
-
-
-@lru_cache(maxsize=None)
-def _template(name: str) -> jinja2.Template:
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    return environment.get_template(name)
 
 
 # crossings of each inv_2 edge, as progress from its first rail; the last shows that the edge has ended
@@ -84,7 +75,7 @@ def edge_deck(header, models: Path, section: str, netlist: Path, half: float) ->
     measures.append(f".meas tran out_rise when {following}={number(0.5 * vdd)} rise=1")
     measures.append(f".meas tran out_fall when {following}={number(0.5 * vdd)} fall=1 td={number(EDGE_DELAY + half)}")
     measures.append(f".meas tran reached find v(VPWR) at={number(stop - step)}")
-    return _template("edge.sp").render(
+    return deck_template("edge.sp").render(
         reference=REFERENCE, fanout=FANOUT, corner=header.operating_conditions, models=models, section=section,
         netlist=netlist, temperature=number(header.temperature), vdd=number(vdd), delay=number(EDGE_DELAY),
         ramp=number(ramp), width=number(half - ramp), period=number(2 * half), instances=instances,
@@ -192,7 +183,7 @@ def tail_deck(header, models: Path, section: str, netlist: Path, times: dict[str
             longest = max(longest, points[-1][0] + 3 * (times["rise"][-1] - times["rise"][0]))
             shortest = min(shortest, slew)
     step = min(TAIL_STEP, shortest / STEPS_PER_SLEW)
-    return _template("tail.sp").render(
+    return deck_template("tail.sp").render(
         reference=REFERENCE, fanout=FANOUT, corner=header.operating_conditions, models=models, section=section,
         netlist=netlist, temperature=number(header.temperature), vdd=number(vdd), copies=copies,
         step=number(step), stop=number(longest), last=number(longest - step))

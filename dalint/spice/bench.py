@@ -165,7 +165,7 @@ def _environment() -> jinja2.Environment:
 
 
 @lru_cache(maxsize=None)
-def _template(name: str) -> jinja2.Template:
+def deck_template(name: str) -> jinja2.Template:
     return _environment().get_template(name)
 
 
@@ -275,7 +275,7 @@ def render(circuit: Circuit, sources, loads, waves, point: Point | None = None) 
         analysis=_analysis(point) if point else None,
         measures=_measures(point) if point else [],
     )
-    return _template(circuit.template).render(**context)
+    return deck_template(circuit.template).render(**context)
 
 
 def held_waves(circuit: Circuit) -> tuple[tuple[str, tuple[float, ...]], ...]:
