@@ -330,3 +330,101 @@ state = "A=0 B=0"
 stages = 1
 fanout = 12
 input_edge = "fall"
+
+# C up to X's max_capacitance (154.7 fF, about 44 C pins): fanout 16 and 32 in both state classes and edges
+
+[[case]]
+name = "xnor3_1 C fanout 16, A=0 B=1, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 1
+fanout = 16
+input_edge = "rise"
+
+[[case]]
+name = "xnor3_1 C fanout 16, A=0 B=1, falling input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 1
+fanout = 16
+input_edge = "fall"
+
+[[case]]
+name = "xnor3_1 C fanout 16, A=0 B=0, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=0"
+stages = 1
+fanout = 16
+input_edge = "rise"
+
+[[case]]
+name = "xnor3_1 C fanout 16, A=0 B=0, falling input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=0"
+stages = 1
+fanout = 16
+input_edge = "fall"
+
+[[case]]
+name = "xnor3_1 C fanout 32, A=0 B=1, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 1
+fanout = 32
+input_edge = "rise"
+
+[[case]]
+name = "xnor3_1 C fanout 32, A=0 B=1, falling input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 1
+fanout = 32
+input_edge = "fall"
+
+[[case]]
+name = "xnor3_1 C fanout 32, A=0 B=0, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=0"
+stages = 1
+fanout = 32
+input_edge = "rise"
+
+[[case]]
+name = "xnor3_1 C fanout 32, A=0 B=0, falling input"
+corner = "tt_025C_1v80"
+library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=0"
+stages = 1
+fanout = 32
+input_edge = "fall"
