@@ -43,6 +43,15 @@ from .spice.pool import Pool, Unit, figures_line, group_line
 DEFAULT_CELLS = ["a2bb2oi_1", "mux2i_2", "fa_1", "xnor3_1", "nor4b_4", "clkinv_8"]
 DEFAULT_CORNER = "tt_025C_1v80"
 
+# Cells whose written model misses the timed paths under fanout of tests/test_paths.py, which no run of
+# dalint qa times. They are characterised and gated like the rest at every corner, but their fragment goes to
+# build/left_out/CORNER/ and not into the written or the periodic library.
+PATH_MISSES = {
+    f"{CELL_PREFIX}xnor3_1": "no one rise_capacitance of C holds the paths into C at A=B and at A!=B, because "
+                             "C takes more of its charge before the midpoint of a slow edge at A!=B alone",
+}
+LEFT_OUT_NOTE = "Left out of the written library, as its model misses the timed paths under fanout: {reason}."
+
 
 class QaError(Exception):
     pass
@@ -420,6 +429,14 @@ def compose(state: RunState) -> None:
         state.report["cells"][cell.name] = cell_report(result)
         if any(row.startswith(f"cell:{cell.name}/") for row in run.misses):
             continue
+        if cell.name in PATH_MISSES:
+            path = left_out_folder(state.build, corner_name) / f"{cell.name}.lib"
+            reason = PATH_MISSES[cell.name]
+            write_fragment(path, cell, state.header, result, f"dalint__{corner_name}",
+                           LEFT_OUT_NOTE.format(reason=reason))
+            run.misses.append(f"cell:{cell.name}/{corner_name}/paths  left out of the written library: {reason} "
+                              f"(its model: {path})")
+            continue
         state.results.append(result)
         path = state.build / "fragments" / corner_name / f"{cell.name}.lib"
         state.written["cells"][cell.name] = write_fragment(path, cell, state.header, result, f"dalint__{corner_name}")
@@ -446,6 +463,10 @@ PERIODIC_NOTE = ("Repeated-edge timing: every delay and slew is the toggle bench
 
 def periodic_folder(build: Path, corner: str) -> Path:
     return build / "periodic" / corner
+
+
+def left_out_folder(build: Path, corner: str) -> Path:
+    return build / "left_out" / corner
 
 
 def periodic_result(result):

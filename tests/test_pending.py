@@ -1,6 +1,6 @@
 import pytest
 
-from dalint.checks.pending import PendingError, accuracy_rows, compare, main, read_rows
+from dalint.checks.pending import PendingError, accuracy_rows, compare, main, read_rows, verdict
 
 ARC = "arc:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/Y/A/negative_unate/rise"
 
@@ -118,3 +118,32 @@ def test_a_misses_file_refuses_a_check_row_of_another_corner_or_cell(tmp_path, r
     path.write_text(f"# corner: tt_025C_1v80\n# cells: sky130_fd_sc_hd__nokit_1\n{row}\n")
     with pytest.raises(PendingError, match=message):
         read_misses(path)
+
+
+EVERY = "cell:sky130_fd_sc_hd__nokit_1/*/paths"
+LEFT_OUT = "cell:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/paths"
+
+
+def test_a_cell_row_of_every_corner_lists_the_miss_at_each():
+    assert not compare({EVERY: "listed"}, {LEFT_OUT: "left out"}, "tt_025C_1v80", CELLS)
+    ss = LEFT_OUT.replace("tt_025C_1v80", "ss_n40C_1v28")
+    assert not compare({EVERY: "listed"}, {ss: "left out"}, "ss_n40C_1v28", CELLS)
+
+
+def test_a_cell_row_of_every_corner_is_met_where_the_cell_is_not_left_out():
+    assert compare({EVERY: "listed"}, {}, "tt_025C_1v80", CELLS) == [f"in signoff/pending but met this run: {EVERY}"]
+    assert not compare({EVERY: "listed"}, {}, "tt_025C_1v80", ["sky130_fd_sc_hd__nokit_2"])
+
+
+@pytest.mark.parametrize("row", ["cell:sky130_fd_sc_hd__nokit_2/*/paths", "cell:sky130_fd_sc_hd__nokit_1/*/power",
+                                 "arc:sky130_fd_sc_hd__nokit_1/*/paths", "cell:sky130_fd_sc_hd__nokit_1/*"])
+def test_a_row_of_every_corner_lists_only_its_own_cell_and_cause(row):
+    assert compare({row: "listed"}, {LEFT_OUT: "left out"}, "tt_025C_1v80", CELLS)[0].startswith(
+        f"missed but not in signoff/pending: {LEFT_OUT}")
+
+
+def test_the_verdict_opens_on_a_row_of_every_corner():
+    word, lines = verdict([(LEFT_OUT, "tt_025C_1v80 miss", False)], {EVERY: "no one figure"})
+    assert word == "OPEN" and f"listed: {EVERY}  no one figure" in lines[0]
+    word, _ = verdict([(LEFT_OUT, "tt_025C_1v80 miss", False)], {"cell:sky130_fd_sc_hd__nokit_1/*/power": "x"})
+    assert word == "FAIL"

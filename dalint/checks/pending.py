@@ -115,6 +115,19 @@ def cell_and_corner(key: str) -> tuple[str, str | None]:
     return fields[0], fields[1] if len(fields) > 1 else None
 
 
+def listing(key: str, rows: dict[str, str]) -> str | None:
+    """The row that lists a miss: its own key, or for a cell: miss the row that names every corner as *."""
+    if key in rows:
+        return key
+    kind, _, item = key.partition(":")
+    fields = item.split("/")
+    if kind == "cell" and len(fields) >= 2:
+        every = f"cell:{'/'.join([fields[0], '*'] + fields[2:])}"
+        if every in rows:
+            return every
+    return None
+
+
 def accuracy_rows(rows: dict[str, str]) -> list[str]:
     found = []
     for key in rows:
@@ -133,13 +146,14 @@ def compare(pending: dict[str, str], misses: dict[str, str], corner: str, cells:
     accuracy gate on the list."""
     problems = []
     for key, reason in misses.items():
-        if key not in pending:
+        if listing(key, pending) is None:
             problems.append(f"missed but not in signoff/pending: {key}  {reason}")
+    listed = {listing(key, pending) for key in misses}
     for key in pending:
-        if key.split(":")[0] not in MISS_KINDS or key in misses or key.startswith(SIGNOFF_ROWS):
+        if key.split(":")[0] not in MISS_KINDS or key in listed or key.startswith(SIGNOFF_ROWS):
             continue
         cell, row_corner = cell_and_corner(key)
-        if cell in cells and row_corner == corner:
+        if cell in cells and row_corner in (corner, "*"):
             problems.append(f"in signoff/pending but met this run: {key}")
     for key in accuracy_rows(pending):
         problems.append(f"an accuracy check may not stand on the pending list: {key}")
@@ -157,8 +171,8 @@ def verdict(failures, rows: dict[str, str]) -> tuple[str, list[str]]:
         if gate:
             gates += 1
             lines.append(f"FAIL {text}\n  a gate's miss, which signoff/pending may not list ({key})")
-        elif key in rows:
-            lines.append(f"open {text}\n  listed: {key}  {rows[key]}")
+        elif (row := listing(key, rows)) is not None:
+            lines.append(f"open {text}\n  listed: {row}  {rows[row]}")
         else:
             unlisted += 1
             lines.append(f"FAIL {text}\n  not in signoff/pending: {key}")
