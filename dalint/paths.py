@@ -72,6 +72,7 @@ class PathCase(StringCase):
     among them."""
 
     input_edge: str
+    listed: str = ""
 
     def net(self, stage: int) -> str:
         if stage == 0:
@@ -91,9 +92,12 @@ def read_cases(path: Path) -> list[PathCase]:
     cases = []
     for number_, row in enumerate(rows, 1):
         where = f"{path}: case {number_}"
-        if set(row) != keys:
-            missing, extra = sorted(keys - set(row)), sorted(set(row) - keys)
+        if not keys <= set(row) <= keys | {"listed"}:
+            missing, extra = sorted(keys - set(row)), sorted(set(row) - keys - {"listed"})
             raise PathError(f"{where}: missing {missing or 'nothing'}, unknown {extra or 'nothing'}")
+        listed = row.get("listed", "")
+        if "listed" in row and not (isinstance(listed, str) and listed.startswith("cell:")):
+            raise PathError(f"{where}: listed {listed!r} is not a cell: key of signoff/pending")
         for key in ("stages", "fanout"):
             if not (isinstance(row[key], int) and not isinstance(row[key], bool) and row[key] >= 1):
                 raise PathError(f"{where}: {key} {row[key]!r} is not a whole number of at least 1")
@@ -105,7 +109,7 @@ def read_cases(path: Path) -> list[PathCase]:
         except Exception as error:
             raise PathError(f"{where}: {error}") from error
         cases.append(PathCase(row["name"], row["corner"], row["library"], row["cell"], row["input"], row["output"],
-                              state, row["stages"], row["fanout"], row["input_edge"]))
+                              state, row["stages"], row["fanout"], row["input_edge"], listed))
     names = [case.name for case in cases]
     if len(set(names)) != len(names):
         raise PathError(f"{path}: a case name is given twice")

@@ -50,7 +50,8 @@ PATH_MISSES = {
     f"{CELL_PREFIX}xnor3_1": "no one rise_capacitance of C holds the paths into C at A=B and at A!=B, because "
                              "C takes more of its charge before the midpoint of a slow edge at A!=B alone",
 }
-LEFT_OUT_NOTE = "Left out of the written library, as its model misses the timed paths under fanout: {reason}."
+LEFT_OUT_NOTE = ("Models left out of the written library, because they miss the timed paths under fanout. "
+                 "Checked as the written library is, and not to be used for timing.")
 
 
 class QaError(Exception):
@@ -209,6 +210,13 @@ class RunState:
     periodic_written: dict = field(default_factory=lambda: dict(cells={}))
     periodic_records: list[dict] = field(default_factory=list)
     periodic_path: Path | None = None
+    left_out_results: list = field(default_factory=list)
+    left_out_fragments: list[Path] = field(default_factory=list)
+    left_out_records: list[dict] = field(default_factory=list)
+    left_out_power_records: list[dict] = field(default_factory=list)
+    left_out_written: dict = field(default_factory=lambda: dict(cells={}))
+    left_out_path: Path | None = None
+    left_out_library: WrittenLibrary | None = None
     cached_only: bool = False
 
     @property
@@ -360,6 +368,9 @@ def corner_units(state: RunState, chains: bool) -> CornerUnits:
                             {driver_circuit(setups[0], with_cell=False)}, group=corner)
     if chains:
         for setup in setups:
+            if setup.cell.name in PATH_MISSES:
+                say(f"chain {setup.cell.name.removeprefix(CELL_PREFIX)}: not run, the cell is left out for its paths")
+                continue
             try:
                 state.plans.append((setup, ring_chain(setup.cell)))
             except ChainError as error:
@@ -430,12 +441,15 @@ def compose(state: RunState) -> None:
         if any(row.startswith(f"cell:{cell.name}/") for row in run.misses):
             continue
         if cell.name in PATH_MISSES:
-            path = left_out_folder(state.build, corner_name) / f"{cell.name}.lib"
-            reason = PATH_MISSES[cell.name]
-            write_fragment(path, cell, state.header, result, f"dalint__{corner_name}",
-                           LEFT_OUT_NOTE.format(reason=reason))
-            run.misses.append(f"cell:{cell.name}/{corner_name}/paths  left out of the written library: {reason} "
-                              f"(its model: {path})")
+            path = left_out_folder(state.build, corner_name) / "fragments" / f"{cell.name}.lib"
+            state.left_out_written["cells"][cell.name] = write_fragment(path, cell, state.header, result,
+                                                                        f"dalint_left_out__{corner_name}")
+            state.left_out_fragments.append(path)
+            state.left_out_results.append(result)
+            state.left_out_records += unseen_tables(cell, result)
+            state.left_out_power_records += unseen_energies(cell, result)
+            run.misses.append(f"cell:{cell.name}/{corner_name}/paths  left out of the written library: "
+                              f"{PATH_MISSES[cell.name]} (its model: {left_out_path(state.build, corner_name)})")
             continue
         state.results.append(result)
         path = state.build / "fragments" / corner_name / f"{cell.name}.lib"
@@ -469,6 +483,10 @@ def left_out_folder(build: Path, corner: str) -> Path:
     return build / "left_out" / corner
 
 
+def left_out_path(build: Path, corner: str) -> Path:
+    return left_out_folder(build, corner) / f"dalint_left_out__{corner}.lib"
+
+
 def periodic_result(result):
     """The cell's result with its periodic tables in place of the first-edge ones."""
     kept = periodic_tables(result)
@@ -488,6 +506,11 @@ def write(state: RunState, library_name: str | None) -> None:
     write_library(state.periodic_path, state.header, f"dalint_periodic__{corner_name}", state.periodic_fragments,
                   templates_of(state.periodic_results), power_templates_of(state.periodic_results), PERIODIC_NOTE)
     state.periodic_written["header_sha256"] = header_digest(state.periodic_path)
+    if state.left_out_results:
+        state.left_out_path = left_out_path(build, corner_name)
+        write_library(state.left_out_path, state.header, f"dalint_left_out__{corner_name}", state.left_out_fragments,
+                      templates_of(state.left_out_results), power_templates_of(state.left_out_results), LEFT_OUT_NOTE)
+        state.left_out_written["header_sha256"] = header_digest(state.left_out_path)
     write_whole(state.reports / "unseen.json",
                 json.dumps(dict(corner=corner_name, library=str(library.relative_to(build)), tables=state.records,
                                 power=state.power_records, written=state.written), indent=1))
@@ -504,6 +527,30 @@ def check(state: RunState) -> None:
     check_energy(state)
     check_load_slopes(state)
     check_cell_leakage(state)
+    if state.left_out_results:
+        check_left_out(state)
+
+
+def check_left_out(state: RunState) -> None:
+    """The models left out for their paths, read back and checked from their file as the written library is,
+    because the path rows time them."""
+    run = state.run
+    written, checked = len(run.written_failures), len(run.check_failures)
+    view = replace(state, results=state.left_out_results, library_path=state.left_out_path,
+                   records=state.left_out_records, power_records=state.left_out_power_records,
+                   written=state.left_out_written)
+    view.library = state.left_out_library = read_written(view.library_path, state.corner)
+    run.written_failures += [Failure(f"gate:written:{run.corner}", text, gate=True)
+                             for text in check_read_back(view.library, view.written)]
+    check_timing(view)
+    check_pin_capacitance(view)
+    check_energy(view)
+    check_load_slopes(view)
+    check_cell_leakage(view)
+    run.written_failures[written:] = [replace(failure, text=f"left-out model {failure.text}")
+                                      for failure in run.written_failures[written:]]
+    run.check_failures[checked:] = [replace(failure, text=f"left-out model {failure.text}")
+                                    for failure in run.check_failures[checked:]]
 
 
 def check_timing(state: RunState) -> None:
@@ -634,24 +681,30 @@ def check_cell_leakage(state: RunState) -> None:
 # energy balance, findings and chains
 
 def balance(state: RunState) -> None:
+    models = {result.name for result in state.left_out_results}
     for setup, (simulated,) in zip(state.setups, state.balances):
-        if not state.kept(setup):
+        if state.kept(setup):
+            library, model = state.library, ""
+        elif setup.cell.name in models:
+            library, model = state.left_out_library, "left-out model "
+        else:
             continue
         # The sequence switches every arc, and an arc left out has no tables to book its events by.
         left_out = [row.split()[0] for row in state.run.misses
                     if row.startswith(f"arc:{setup.cell.name}/{state.run.corner}/")]
         if left_out:
-            text = f"{setup.cell.name} energy balance: not judged, as {', '.join(left_out)} is left out"
+            text = f"{model}{setup.cell.name} energy balance: not judged, as {', '.join(left_out)} is left out"
             state.report["cells"][setup.cell.name]["energy_balance"] = dict(passed=False, failed=text)
             say(f"{state.run.corner} {text}")
             state.run.check_failures.append(Failure(left_out[0], text))
             continue
-        row = balance_verdict(setup, state.library, simulated)
+        row = balance_verdict(setup, library, simulated)
         state.report["cells"][setup.cell.name]["energy_balance"] = row
-        say(f"{state.run.corner} {balance_line(row)}")
+        say(f"{state.run.corner} {model}{balance_line(row)}")
         if not row["passed"]:
             state.run.check_failures.append(Failure(f"check:energy-balance:{setup.cell.name}/{state.run.corner}",
-                                                    f"{setup.cell.name} energy balance: " + balance_failure(row)))
+                                                    f"{model}{setup.cell.name} energy balance: "
+                                                    + balance_failure(row)))
 
 
 def balance_failure(row: dict) -> str:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``), Q1 to Q11 from the repairs after the run over every corner, V1 to V9 from a review of those repairs by a fresh reader, who worked cases with the project's own table job and fake benches, 48 command-line ngspice runs and four single-core pool runs, and ran no ``dalint qa`` or ``signoff``, and M3, S3 to S5 and H1 to H4 from the review of the periodic tables and rings and from building them. A row whose part is not built yet names its row in ``signoff/pending``.
+Each row is a case in which the design fails, how bad it is, what we do about it, and the test or run that covers it. R1 to R12 come from the first review of the plan, C1 to C3 from the second, D1 onwards from building and running the timing method, M1, M2, S1 and S2 from the review of the changed plan, P1 to P4 from building the power method, B1 to B9 from trying bad input on the readers and checks, B10 from a first run at another corner, K1 from the audit of the chains and their SDF, T1 and T2 from the work on CI time and a CI run, F1 to F5 from building the findings report, N1 to N11 from the review of the plan for runs over several corners (``doc/corners.rst``), Q1 to Q11 from the repairs after the run over every corner, V1 to V9 from a review of those repairs by a fresh reader, who worked cases with the project's own table job and fake benches, 48 command-line ngspice runs and four single-core pool runs, and ran no ``dalint qa`` or ``signoff``, M3, S3 to S5 and H1 to H4 from the review of the periodic tables and rings and from building them, P5 and C4 from the work on energy through real loads and on the capacitance of ``xnor3_1`` C, and C5 from its paths under heavy fanout. A row whose part is not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -443,13 +443,18 @@ Each row is a case in which the design fails, how bad it is, what we do about it
      - high
      - Each fragment is a whole library with our header and the templates its tables use.
      - ``tests/test_fragments.py``; CI reads every fragment.
-   * - P1
+   * - P5
      - A power tool books pin switching at the written delay-matched capacitance, so ``clkinv_8`` chains through real loads missed the 2 % balance (-8.45 % ss, +7.35 % ff).
      - high
      - Each state's charge beyond ``rise_capacitance`` is written on the pin's rise, and pins held high count as supplies.
      - ``tests/test_loaded.py``
-   * - C2
+   * - C4
      - Capacitance of the mean over states read paths through ``xnor3_1`` C at A != B 12 % fast under fanout 8.
      - high
      - Delay matching of the pin's slowest sensitizing state.
      - The ``xnor3_1`` rows of ``tests/cases/paths/cases.toml``.
+   * - C5
+     - Under fanout 32 a slow edge into ``xnor3_1`` C at A != B reads 21.7 % fast, and no one figure also holds A = B.
+     - high
+     - ``xnor3_1`` is left out of every written library and listed, and its rows time its left-out model.
+     - ``tests/test_paths.py``

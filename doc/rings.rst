@@ -82,7 +82,7 @@ The CI sample's rings at ``tt_025C_1v80``, as the error of each prediction's per
      - +8.80 %
      - +17.69 %
 
-Our first-edge tables put the ``nor4b_4`` ring 9.6 % slow and the periodic tables 0.6 % slow. The predicted energies per cycle from our tables lie within 2.2 % of the transistor rings on all six.
+Our first-edge tables put the ``nor4b_4`` ring 9.6 % slow and the periodic tables 0.6 % slow. The predicted energies per cycle from our tables lie within 2.2 % of the transistor rings on all six. ``xnor3_1`` has since been left out of the written libraries (``cell:sky130_fd_sc_hd__xnor3_1/*/paths`` in ``signoff/pending``), so its rings can no longer be predicted from our tables, and CI simulates and predicts the rings of ``clkinv_8`` and ``nor4b_4`` alone.
 
 The other three default cells were run the same way on the six-cell libraries of ``make qa`` before the input edge was measured (fresh clone of commit 37a5018, then ``dalint ring simulate a2bb2oi_1 mux2i_2 fa_1`` and ``dalint ring predict`` on its build). The periodic tables put the ``a2bb2oi_1`` ring through B1 (A1_N=1 A2_N=0 B2=1) +0.10 % and -0.73 % from the transistor ring (no wire, 2 fF), and the ``mux2i_2`` ring through A0 (A1=0 S=0) -0.74 % and -1.21 %, with energies per cycle within 0.25 %. The ``fa_1`` ring through A to SUM (B=1 CIN=0) runs at 11527.0 ps but cannot be predicted from our tables, because that arc is left out of both libraries (its ``arc:`` row in ``signoff/pending``). The command lists both rows with that reason and exits 1. Its shipped-table energy per cycle is 44.8 % below the transistor ring, which has not been traced.
 

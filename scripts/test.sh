@@ -5,6 +5,8 @@ cd "$(dirname "$0")/.."
 PYTHON=${PYTHON:-python3}
 JOBS=${JOBS:-$(nproc)}
 CI_CELLS="clkinv_8 xnor3_1 nor4b_4"
+# xnor3_1 is left out of the written library, so its rings cannot be predicted from our tables
+RING_CELLS="clkinv_8 nor4b_4"
 status=0
 times=()
 
@@ -32,17 +34,18 @@ stage "signoff extract" signoff extract signoff/dalint.toml || status=1
 stage "dalint qa" $PYTHON -m dalint.cli qa $CI_CELLS --jobs "$JOBS" --misses build/misses || status=1
 stage "findings report" bash -c 'f=build/reports/tt_025C_1v80; test -s $f/findings.md && test -s $f/findings.csv \
     && [ "$(ls $f/histograms/*.png | wc -l)" -eq 9 ] && sed -n "/^## Power convention/,/^## Histograms/p" $f/findings.md' || status=1
-stage "OpenSTA and Yosys read the library and its fragments" bash scripts/read_liberty.sh build/lib/tt_025C_1v80/*.lib \
-    build/periodic/tt_025C_1v80/*.lib build/fragments/tt_025C_1v80/*.lib build/periodic/tt_025C_1v80/fragments/*.lib \
-    || status=1
+stage "OpenSTA and Yosys read the library, its fragments and the model left out" bash scripts/read_liberty.sh \
+    build/lib/tt_025C_1v80/*.lib build/periodic/tt_025C_1v80/*.lib build/fragments/tt_025C_1v80/*.lib \
+    build/periodic/tt_025C_1v80/fragments/*.lib build/left_out/tt_025C_1v80/*.lib \
+    build/left_out/tt_025C_1v80/fragments/*.lib || status=1
 stage "pending rows of misses" $PYTHON -m dalint.checks.pending signoff/pending build/misses/tt_025C_1v80 || status=1
 stage "signoff waveform" $PYTHON -m dalint.checks.waveform signoff/dalint.toml \
     build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib --corner tt_025C_1v80 || status=1
 stage "signoff run" signed_off dalint || status=1
 
-# rings of the CI sample: transistor rings into the CSV, then predicted from it
+# rings of the written CI cells: transistor rings into the CSV, then predicted from it
 RINGS=build/rings/tt_025C_1v80/rings.csv
-stage "ring simulate" $PYTHON -m dalint.cli ring simulate $CI_CELLS --corner tt_025C_1v80 --jobs "$JOBS" --out $RINGS \
+stage "ring simulate" $PYTHON -m dalint.cli ring simulate $RING_CELLS --corner tt_025C_1v80 --jobs "$JOBS" --out $RINGS \
     || status=1
 stage "ring predict" $PYTHON -m dalint.cli ring predict $RINGS --process tt --jobs "$JOBS" || status=1
 

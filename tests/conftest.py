@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -16,6 +17,33 @@ from dalint.spice.models import device_library, devices_of
 ROOT = Path(__file__).resolve().parent.parent
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
 INV = "sky130_fd_sc_hd__inv_1"
+SAMPLE = ROOT / "liberty" / "tt_025C_1v80" / "dalint__tt_025C_1v80.lib"
+LEFT_OUT = ROOT / "liberty" / "left_out" / "tt_025C_1v80"
+TEMPLATE = re.compile(r"^    (?:lu_table_template|power_lut_template) \((\S+)\) \{\n.*?^    \}\n", re.M | re.S)
+
+
+def library_with(library: Path, models: list[Path], path: Path) -> Path:
+    """A written library with the cells of left-out models put back, with the templates they use, for tests
+    whose subject is such a cell beside the written ones."""
+    text = library.read_text()
+    head, cells = text.split("\n    cell (", 1)
+    cells = "\n    cell (" + cells.rstrip().removesuffix("}")
+    names = set(TEMPLATE.findall(head))
+    for model in models:
+        model_head, model_cells = model.read_text().split("\n    cell (", 1)
+        extra = [match.group() for match in TEMPLATE.finditer(model_head) if match.group(1) not in names]
+        names |= {match.group(1) for match in TEMPLATE.finditer(model_head)}
+        waveform = head.index("    normalized_driver_waveform")
+        head = head[:waveform] + "".join(extra) + head[waveform:]
+        cells += "\n    cell (" + model_cells.rstrip().removesuffix("}")
+    path.write_text(head + cells.rstrip() + "\n}\n")
+    return path
+
+
+@pytest.fixture(scope="session")
+def sample_library(tmp_path_factory):
+    """The committed CI-sample library with xnor3_1, which it leaves out, put back from its left-out model."""
+    return library_with(SAMPLE, sorted(LEFT_OUT.glob("*.lib")), tmp_path_factory.mktemp("sample") / SAMPLE.name)
 
 
 def extract(folder: Path, name: str) -> None:

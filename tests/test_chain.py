@@ -22,11 +22,13 @@ from dalint.spice.pool import Pool
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "liberty" / "tt_025C_1v80" / "dalint__tt_025C_1v80.lib"
+# xnor3_1 is left out of the written library, and its model still has the when groups these tests need
+XNOR3_MODEL = ROOT / "liberty" / "left_out" / "tt_025C_1v80" / "dalint_left_out__tt_025C_1v80.lib"
 NS = 1e-9
 
 
 def cell(name):
-    return read_cell(LIBRARY, f"sky130_fd_sc_hd__{name}")
+    return read_cell(XNOR3_MODEL if name == "xnor3_1" else LIBRARY, f"sky130_fd_sc_hd__{name}")
 
 
 # definition and refusal
@@ -174,7 +176,7 @@ def timing_blocks(text):
 def scaled_xnor3_library(path, keep, tables: str, factor: float, count: int):
     """The written library with the `tables` values of xnor3_1's timing groups from A that `keep` takes
     scaled by `factor`; exactly `count` groups must change."""
-    text = LIBRARY.read_text()
+    text = XNOR3_MODEL.read_text()
     start = text.index('    cell ("sky130_fd_sc_hd__xnor3_1")')
     stop = text.index("    cell (", start + 1) if "    cell (" in text[start + 1:] else len(text)
     cell_text = text[start:stop]
@@ -202,7 +204,7 @@ def per_state_library(path):
 def test_when_group_of_the_case_state_times_the_path(tmp_path):
     written = cell("xnor3_1")
     chain = define_chain(written, "A", "X", "B=0 C=0", 3)
-    plain = read_report(run_chain(LIBRARY, written, chain, 0.0, 53e-12, tmp_path / "plain"), chain, 0.0, NS)
+    plain = read_report(run_chain(XNOR3_MODEL, written, chain, 0.0, 53e-12, tmp_path / "plain"), chain, 0.0, NS)
     library = per_state_library(tmp_path / "per_state.lib")
     groups = read_cell(library, "sky130_fd_sc_hd__xnor3_1").pins["X"].timing
     assert sorted(group.when for group in groups if group.when and group.related_pin == "A") == \
@@ -218,7 +220,7 @@ def test_when_group_of_the_case_state_times_the_path(tmp_path):
 def xnor3_round_trip(folder):
     written = cell("xnor3_1")
     chain = define_chain(written, "A", "X", "B=0 C=0", 3)
-    return chain, run_chain(LIBRARY, written, chain, 2e-15, 53e-12, folder)
+    return chain, run_chain(XNOR3_MODEL, written, chain, 2e-15, 53e-12, folder)
 
 
 def test_xnor3_chain_reads_back_within_one_sdf_unit_a_stage(tmp_path):
@@ -292,7 +294,7 @@ def test_edited_sdf_fails_the_round_trip(tmp_path, case):
     assert found, case["name"]
     sdf = tmp_path / "edited.sdf"
     sdf.write_text(edited)
-    after = read_back(LIBRARY, chain, 53e-12, tmp_path, sdf)
+    after = read_back(XNOR3_MODEL, chain, 53e-12, tmp_path, sdf)
     timed = read_report(Report(report.before, after, edited), chain, 2e-15, NS)
     assert timed["sdf_problem"] is not None and case["says"] in timed["sdf_problem"], timed["sdf_problem"]
 

@@ -3,12 +3,15 @@ from pathlib import Path
 import pytest
 
 from conftest import extract
+from dalint.checks.pending import listing, read_rows
 from dalint.paths import BOUND, DRIVER, PathError, judge, read_cases, uses, verdict, verilog
 from dalint.kit import find_kit
 from dalint.liberty.read import read_cell
+from dalint.qa import PATH_MISSES
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "paths" / "cases.toml"
+PENDING = ROOT / "signoff" / "pending"
 
 
 @pytest.fixture(scope="module")
@@ -22,9 +25,35 @@ def netlists(tmp_path_factory):
 @pytest.mark.parametrize("case", read_cases(CASES), ids=lambda case: case.name)
 def test_path_under_fanout_within_bound(case, netlists, tmp_path):
     verdict = judge(case, netlists, ROOT, tmp_path)
-    assert abs(verdict["error"]) <= BOUND, (
-        f"{case.name}: OpenSTA {verdict['opensta'] * 1e12:.1f} ps against ngspice {verdict['ngspice'] * 1e12:.1f} ps, "
-        f"{100 * verdict['error']:+.1f} %")
+    text = (f"{case.name}: OpenSTA {verdict['opensta'] * 1e12:.1f} ps against ngspice "
+            f"{verdict['ngspice'] * 1e12:.1f} ps, {100 * verdict['error']:+.1f} %")
+    if case.listed:
+        assert abs(verdict["error"]) > BOUND, f"{text}, which holds, so the row must no longer name {case.listed}"
+        pytest.xfail(f"listed miss, {case.listed}: {text}")
+    assert abs(verdict["error"]) <= BOUND, text
+
+
+def test_a_listed_row_is_of_a_cell_left_out_and_timed_on_its_model():
+    rows = read_rows(PENDING)
+    listed = [case for case in read_cases(CASES) if case.listed]
+    for case in listed:
+        assert case.full_cell in PATH_MISSES, case.name
+        assert listing(f"cell:{case.full_cell}/{case.corner}/paths", rows) == case.listed, case.name
+        assert Path(case.library).parts[:2] == ("liberty", "left_out"), case.name
+    # a cell left out with no row that misses has passed, and goes back into the written library
+    assert {case.full_cell for case in listed} == set(PATH_MISSES)
+
+
+def test_a_cell_left_out_is_timed_on_its_model_and_in_no_written_library():
+    for case in read_cases(CASES):
+        if case.full_cell in PATH_MISSES:
+            assert Path(case.library).parts[:2] == ("liberty", "left_out"), case.name
+    written = [path for path in (ROOT / "liberty").rglob("dalint__*.lib") if "left_out" not in path.parts]
+    assert written
+    for path in written:
+        text = path.read_text()
+        for cell in PATH_MISSES:
+            assert f'cell ("{cell}")' not in text, f"{path} holds {cell}"
 
 
 def test_each_timed_net_carries_its_fanout():
@@ -48,6 +77,10 @@ def test_each_timed_net_carries_its_fanout():
      "stages=1\nfanout=1\ninput_edge='up'\n", "input_edge"),
     ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate='B'\n"
      "stages=1\nfanout=1\ninput_edge='rise'\n", "PIN=0"),
+    ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate=''\n"
+     "stages=1\nfanout=1\ninput_edge='rise'\nlisted='spec:x'\n", "listed"),
+    ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate=''\n"
+     "stages=1\nfanout=1\ninput_edge='rise'\nlisted=1\n", "listed"),
 ])
 def test_garbled_case_is_refused(tmp_path, text, words):
     path = tmp_path / "cases.toml"

@@ -25,7 +25,8 @@ from ..spice.pool import Pool, Unit, default_jobs, figures_line
 from . import RingError
 from .setups import kit_state, ring_setups
 
-DEFAULT_CELLS = ["clkinv_8", "xnor3_1", "nor4b_4"]
+# the written cells of the CI sample, whose rings our tables can predict
+DEFAULT_CELLS = ["clkinv_8", "nor4b_4"]
 DEFAULT_WIRES = "0,2e-15"
 WINDOW_MARGIN = 1.1
 COLUMNS = ("cell", "stages", "vdd_v", "temp_c", "frequency_hz", "idd_per_stage_a",

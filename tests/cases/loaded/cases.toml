@@ -47,7 +47,7 @@ interval_ns = 6.0
 [[case]]
 name = "xnor3_1 C fanout 3, A=0 B=1"
 corner = "tt_025C_1v80"
-library = "liberty/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -61,7 +61,7 @@ interval_ns = 3.0
 [[case]]
 name = "xnor3_1 C fanout 3, A=0 B=0"
 corner = "tt_025C_1v80"
-library = "liberty/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"

@@ -1,6 +1,8 @@
 # Timed paths under real fanout. A kit inv_2 from a 53 ps ramp drives the first stage, every load is an input
 # pin of the same cell and pin in the same side state (the next stage's among them), outputs off the path
-# carry 0.5 fF, and there is no wire. OpenSTA must come within 10 % of ngspice on each.
+# carry 0.5 fF, and there is no wire. OpenSTA must come within 10 % of ngspice on each. A cell left out of the
+# written library is timed on its left-out model, and a row of it that misses names its signoff/pending row
+# under listed.
 
 [[case]]
 name = "a2bb2oi_1 B2 fanout 3, rising input"
@@ -41,7 +43,7 @@ input_edge = "rise"
 [[case]]
 name = "xnor3_1 C fanout 3, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -53,7 +55,7 @@ input_edge = "fall"
 [[case]]
 name = "xnor3_1 C fanout 3, 11 stages, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -65,7 +67,7 @@ input_edge = "fall"
 [[case]]
 name = "xnor3_1 C fanout 3, 11 stages, rising input"
 corner = "tt_025C_1v80"
-library = "liberty/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -77,7 +79,7 @@ input_edge = "rise"
 [[case]]
 name = "xnor3_1 C fanout 3, A=0 B=1, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -223,7 +225,7 @@ input_edge = "fall"
 [[case]]
 name = "xnor3_1 C fanout 8, A=0 B=1, rising input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -235,7 +237,7 @@ input_edge = "rise"
 [[case]]
 name = "xnor3_1 C fanout 5, A=0 B=1, rising input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -247,7 +249,7 @@ input_edge = "rise"
 [[case]]
 name = "xnor3_1 C fanout 3, A=0 B=1, 11 stages, rising input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -259,7 +261,7 @@ input_edge = "rise"
 [[case]]
 name = "xnor3_1 C fanout 3, A=0 B=1, 11 stages, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -271,7 +273,7 @@ input_edge = "fall"
 [[case]]
 name = "xnor3_1 C fanout 8, A=0 B=1, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -283,7 +285,7 @@ input_edge = "fall"
 [[case]]
 name = "xnor3_1 C fanout 8, A=0 B=0, rising input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -295,7 +297,7 @@ input_edge = "rise"
 [[case]]
 name = "xnor3_1 C fanout 8, A=0 B=0, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -304,13 +306,12 @@ stages = 1
 fanout = 8
 input_edge = "fall"
 
-# One C capacitance still holds both state classes at a fanout of 12. At 16 the A != B stage read 11.6 % fast
-# and the A = B one 9.6 % slow, so no single figure holds both there.
+# C at fanout 12
 
 [[case]]
 name = "xnor3_1 C fanout 12, A=0 B=1, rising input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -322,7 +323,7 @@ input_edge = "rise"
 [[case]]
 name = "xnor3_1 C fanout 12, A=0 B=0, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -331,12 +332,13 @@ stages = 1
 fanout = 12
 input_edge = "fall"
 
-# C up to X's max_capacitance (154.7 fF, about 44 C pins): fanout 16 and 32 in both state classes and edges
+# C up to X's max_capacitance (154.7 fF, about 44 C pins). At A != B a slow edge lets more of C's charge
+# arrive before the midpoint, so no one rise_capacitance holds both state classes here.
 
 [[case]]
 name = "xnor3_1 C fanout 16, A=0 B=1, rising input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -344,11 +346,12 @@ state = "A=0 B=1"
 stages = 1
 fanout = 16
 input_edge = "rise"
+listed = "cell:sky130_fd_sc_hd__xnor3_1/*/paths"
 
 [[case]]
 name = "xnor3_1 C fanout 16, A=0 B=1, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -360,7 +363,7 @@ input_edge = "fall"
 [[case]]
 name = "xnor3_1 C fanout 16, A=0 B=0, rising input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -372,7 +375,7 @@ input_edge = "rise"
 [[case]]
 name = "xnor3_1 C fanout 16, A=0 B=0, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -384,7 +387,7 @@ input_edge = "fall"
 [[case]]
 name = "xnor3_1 C fanout 32, A=0 B=1, rising input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -392,11 +395,12 @@ state = "A=0 B=1"
 stages = 1
 fanout = 32
 input_edge = "rise"
+listed = "cell:sky130_fd_sc_hd__xnor3_1/*/paths"
 
 [[case]]
 name = "xnor3_1 C fanout 32, A=0 B=1, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -408,7 +412,7 @@ input_edge = "fall"
 [[case]]
 name = "xnor3_1 C fanout 32, A=0 B=0, rising input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"
@@ -420,7 +424,7 @@ input_edge = "rise"
 [[case]]
 name = "xnor3_1 C fanout 32, A=0 B=0, falling input"
 corner = "tt_025C_1v80"
-library = "liberty/six/tt_025C_1v80/dalint__tt_025C_1v80.lib"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
 cell = "xnor3_1"
 input = "C"
 output = "X"

@@ -60,7 +60,9 @@ Before the chains are timed, every shipped table entry of each cell is compared 
 
 Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use (for a cell outside the six default ones, its first inverting arc in its first sensitizing state, or its first arc where none inverts) is simulated whole in ngspice, once with no wire and once with 2 fF a stage. The chains and the energy balance simulate in the same pool as the cells, since neither needs the written library until it is judged. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. OpenSTA then writes the chain's SDF (with `CONDELSE` for the default arc of a pin pair that has `COND` entries) and reads it back, and every path must come back within one SDF unit a stage. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
 
-The chains run at a fanout of one. Paths under real fanout are timed by the unit tests (`tests/test_paths.py`, rows in `tests/cases/paths/cases.toml`) on the committed libraries: a kit `inv_2` from a 53 ps ramp drives the first stage, every net carries real input pins of the same cell, pin and side state, outputs off the path carry 0.5 fF, and OpenSTA, given the slew that ngspice shows at the first input, must come within 10 % of ngspice on the whole path. The rows cover `a2bb2oi_1` B2 at a fanout of 3, 5 and 8, `xnor3_1` C in both its state classes at a fanout of 3, 8 and 12 (5 as well at A != B) and as 11-stage chains, `clkinv_8` chains of 11 stages at a fanout of 4, 6 and 8 at ss_n40C_1v28, and single stages of `clkinv_8`, `a2bb2oi_1` B1 and `mux2i_2` A1 and S at a fanout of 3. The `a2bb2oi_1`, `mux2i_2` and newer `xnor3_1` rows read `liberty/six/`, the library that `make qa` writes, which CI does not build again.
+The chains run at a fanout of one. Paths under real fanout are timed by the unit tests (`tests/test_paths.py`, rows in `tests/cases/paths/cases.toml`) on the committed libraries: a kit `inv_2` from a 53 ps ramp drives the first stage, every net carries real input pins of the same cell, pin and side state, outputs off the path carry 0.5 fF, and OpenSTA, given the slew that ngspice shows at the first input, must come within 10 % of ngspice on the whole path. The rows cover `a2bb2oi_1` B2 at a fanout of 3, 5 and 8, `xnor3_1` C in both its state classes at a fanout of 3, 8, 12, 16 and 32 (5 as well at A != B) and as 11-stage chains, `clkinv_8` chains of 11 stages at a fanout of 4, 6 and 8 at ss_n40C_1v28, and single stages of `clkinv_8`, `a2bb2oi_1` B1 and `mux2i_2` A1 and S at a fanout of 3. The `a2bb2oi_1` and `mux2i_2` rows read `liberty/six/`, the library that `make qa` writes, which CI does not build again.
+
+`xnor3_1` is left out of every written library, because no one capacitance of its pin C holds these paths. C takes 2.82 fF of charge at A = B and 4.21 fF at A != B, and a slow edge into C at A != B lets more of that charge arrive before the midpoint. At a fanout of 32 with A=0 B=1 a rising C reads 21.7 % fast, and a figure large enough to hold it puts the A=0 B=0 rows more than 20 % slow. `dalint qa` still characterises and gates such a cell, named in `PATH_MISSES` of `dalint/qa.py`, and writes its model to `build/left_out/CORNER/` alone, and each run lists it under `cell:CELL/CORNER/paths`. The `xnor3_1` rows are timed on that model, committed as `liberty/left_out/tt_025C_1v80/`. A row that misses names its `signoff/pending` row under `listed` and is an expected failure, and it fails the tests once it holds, so the cell goes back into the library when its model passes.
 
 Energy through real loads is checked the same way (`tests/test_loaded.py`, rows in `tests/cases/loaded/cases.toml`): a kit `inv_2` on a supply of its own drives a string of cells that drive each other, with 2 fF of wire on every net, and VDD times the charge of the cells' supplies and of the tie that holds side inputs high must come within 2 % of what the library books as a power tool books it (see `doc/power.rst`).
 
@@ -81,7 +83,7 @@ The period from our periodic tables must lie within 10 % of the transistor ring.
 
 The CSV needs the columns `cell`, `stages`, `vdd_v`, `temp_c`, `frequency_hz` and `idd_per_stage_a`. `input_pin`, `output_pin`, `side_state` (such as `B=0 C=0 D_N=1`) and `wire_cap_per_stage_f` are optional. A cell with exactly one inverting arc and one state (`clkinv_8`) implies its arc, and any other row must name it. A row without a wire takes `--wire-cap`, and the report prints the value used. A row is refused when its stage count is not an odd integer of at least 3, its side state does not make the stage invert, it names a pin the cell does not have, or a value is not a finite positive number (the wire may be zero).
 
-`dalint ring simulate` fills such a CSV from transistor rings of the extracted netlists. CI simulates the 11-stage rings of the CI sample at `tt_025C_1v80`, with no wire and with 2 fF a stage, and predicts them. That CSV comes from ngspice and never from silicon.
+`dalint ring simulate` fills such a CSV from transistor rings of the extracted netlists. CI simulates the 11-stage rings of the written CI cells (`clkinv_8` and `nor4b_4`) at `tt_025C_1v80`, with no wire and with 2 fF a stage, and predicts them. That CSV comes from ngspice and never from silicon.
 
 ## Commands
 
@@ -92,7 +94,7 @@ The CSV needs the columns `cell`, `stages`, `vdd_v`, `temp_c`, `frequency_hz` an
 | `dalint report [CELL ...] [--corner C] [--build DIR] [--library FILE] [--shipped FILE] [--periodic FILE]` | the findings of a written library against the shipped tables (default: every cell of the library in the build folder against the kit's file of the corner, with the build folder's periodic library for the history rule), as `dalint qa` writes them at its end |
 | `dalint check [--corner C] [--build DIR]` | the written library read back against what its run wrote, then the timing and energy gates again from its unseen record |
 | `dalint chain CELL --input PIN --output PIN [--state 'B=0 C=0'] [--stages N] [--wire-cap F] [--corner C] [--build DIR] [--library FILE] [--jobs N]` | one chain, simulated and timed with the library written in the build folder (or `--library`), with both path delays and the error |
-| `dalint ring simulate [CELL ...] [--corner C] [--stages N] [--wire-cap F[,F...]] [--out FILE] [--jobs N]` | transistor rings of each cell through its ring arc, one row a wire, into the ring CSV (default: the CI sample, 11 stages, 0 and 2 fF, `build/rings/CORNER/rings.csv`) |
+| `dalint ring simulate [CELL ...] [--corner C] [--stages N] [--wire-cap F[,F...]] [--out FILE] [--jobs N]` | transistor rings of each cell through its ring arc, one row a wire, into the ring CSV (default: `clkinv_8` and `nor4b_4`, the written cells of the CI sample, 11 stages, 0 and 2 fF, `build/rings/CORNER/rings.csv`) |
 | `dalint ring predict CSV --process P [--wire-cap F] [--build DIR] [--jobs N]` | every row predicted from the shipped, first-edge and periodic tables and simulated as a transistor ring, with the gate and the error split, in `build/reports/rings.md` and `rings.csv` |
 | `python -m dalint.checks.pending signoff/pending FILE` | every miss of a run is listed, no listed arc is written, no accuracy check is on the list; FILE is one corner's file of those `dalint qa --misses` writes, with its `# corner:` and `# cells:` lines |
 | `python3 -m dalint.checks.waveform CONFIG LIBRARY --corner C [--write]` | the `[models] waveform` of a signoff configuration against the driver waveform of a written library; `--write` writes it first |
@@ -108,6 +110,7 @@ The CSV needs the columns `cell`, `stages`, `vdd_v`, `temp_c`, `frequency_hz` an
 |---|---|
 | `arc:CELL/CORNER/OUTPUT/PIN/SENSE` | an arc left out, with its reason |
 | `cell:CELL/CORNER/power` | a cell left out for its power |
+| `cell:CELL/CORNER/paths` | a cell left out because its model misses the timed paths under fanout (a row `cell:CELL/*/paths` lists it at every corner) |
 | `check:energy-balance:CELL/CORNER`, `check:leakage:CELL/CORNER`, `check:load-slope:CELL/CORNER`, `check:second-source:CELL/CORNER` | a check of the cell that failed |
 | `check:capacitance:CELL/CORNER/PIN` | the second simulation of a pin's capacitance |
 | `check:sdf-round-trip:CELL/CORNER` | a chain whose SDF round trip changes its path delay |
