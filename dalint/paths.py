@@ -73,6 +73,7 @@ class PathCase(StringCase):
 
     input_edge: str
     listed: str = ""
+    listed_error: float | None = None
 
     def net(self, stage: int) -> str:
         if stage == 0:
@@ -92,12 +93,17 @@ def read_cases(path: Path) -> list[PathCase]:
     cases = []
     for number_, row in enumerate(rows, 1):
         where = f"{path}: case {number_}"
-        if not keys <= set(row) <= keys | {"listed"}:
-            missing, extra = sorted(keys - set(row)), sorted(set(row) - keys - {"listed"})
+        listing = {"listed", "listed_error_pct"}
+        if not keys <= set(row) <= keys | listing:
+            missing, extra = sorted(keys - set(row)), sorted(set(row) - keys - listing)
             raise PathError(f"{where}: missing {missing or 'nothing'}, unknown {extra or 'nothing'}")
-        listed = row.get("listed", "")
+        listed, error = row.get("listed", ""), row.get("listed_error_pct")
+        if ("listed" in row) != ("listed_error_pct" in row):
+            raise PathError(f"{where}: listed and listed_error_pct come together")
         if "listed" in row and not (isinstance(listed, str) and listed.startswith("cell:")):
             raise PathError(f"{where}: listed {listed!r} is not a cell: key of signoff/pending")
+        if "listed" in row and not (isinstance(error, float) and math.isfinite(error)):
+            raise PathError(f"{where}: listed_error_pct {error!r} is not a percentage")
         for key in ("stages", "fanout"):
             if not (isinstance(row[key], int) and not isinstance(row[key], bool) and row[key] >= 1):
                 raise PathError(f"{where}: {key} {row[key]!r} is not a whole number of at least 1")
@@ -109,7 +115,7 @@ def read_cases(path: Path) -> list[PathCase]:
         except Exception as error:
             raise PathError(f"{where}: {error}") from error
         cases.append(PathCase(row["name"], row["corner"], row["library"], row["cell"], row["input"], row["output"],
-                              state, row["stages"], row["fanout"], row["input_edge"], listed))
+                              state, row["stages"], row["fanout"], row["input_edge"], listed, error))
     names = [case.name for case in cases]
     if len(set(names)) != len(names):
         raise PathError(f"{path}: a case name is given twice")

@@ -146,8 +146,8 @@ Four faults are planted by ``signoff run`` in a copy of the project and its buil
      - load slope and energy balance
      - slopes of 3.26 to 3.31 fJ/fF against a bound of 1.62 fJ/fF
    * - rise and fall power swapped on ``xnor3_1`` X from A (``swapped_power.patch``)
-     - per-edge energy gate on the written file
-     - errors of 11.8 % to 29.9 % at the unseen points
+     - per-edge energy gate on the file of the left-out model
+     - worst errors of 15.9 % to 26.1 % by group at the unseen points (``dalint qa --cached-only`` at commit 9eebe05)
    * - hidden power on the output pin (``hidden_on_output.patch``)
      - energy balance
      - ``nor4b_4`` +3.12 %, and 12 held toggles with no group
@@ -155,7 +155,7 @@ Four faults are planted by ``signoff run`` in a copy of the project and its buil
      - leakage check
      - 272.16 pW written against 71.24 pW, and the reverse
 
-The balance does not see the swapped-power fault. With every output group of ``xnor3_1`` swapped it moves 1.60 %, inside its bound, because that cell's rise and fall energies are close (``check:balance-swap:sky130_fd_sc_hd__xnor3_1``).
+The balance does not see the swapped-power fault. With every output group of ``xnor3_1`` swapped it moves 1.60 %, inside its bound, because that cell's rise and fall energies are close (``check:balance-swap:sky130_fd_sc_hd__xnor3_1``). ``xnor3_1`` is left out of the written library, and its left-out model is gated and balanced from its own file like a written one (README), so the fault is still planted on it.
 
 Leakage at each corner
 ----------------------

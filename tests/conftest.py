@@ -1,5 +1,7 @@
+import functools
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -40,10 +42,11 @@ def library_with(library: Path, models: list[Path], path: Path) -> Path:
     return path
 
 
-@pytest.fixture(scope="session")
-def sample_library(tmp_path_factory):
-    """The committed CI-sample library with xnor3_1, which it leaves out, put back from its left-out model."""
-    return library_with(SAMPLE, sorted(LEFT_OUT.glob("*.lib")), tmp_path_factory.mktemp("sample") / SAMPLE.name)
+@functools.cache
+def sample_with_left_out() -> Path:
+    """The committed CI-sample library with xnor3_1, which it leaves out, put back from its left-out model; one
+    copy a test process."""
+    return library_with(SAMPLE, sorted(LEFT_OUT.glob("*.lib")), Path(tempfile.mkdtemp(prefix="sample-")) / SAMPLE.name)
 
 
 def extract(folder: Path, name: str) -> None:

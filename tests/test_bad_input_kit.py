@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import sample_with_left_out
 from dalint.cell import DRIVER, bench_ports, check_kit_cell, driver_ports
 from dalint.cli import main
 from dalint.kit import LIBRARY, find_kit, full_name, parse_corner
@@ -185,7 +186,8 @@ def test_qa_stops_on_a_bad_netlist(bad_kit, liberty, capsys):
 
 # the findings report stops on a bad kit cell and leaves no report behind
 
-SAMPLE = TESTS.parent / "liberty" / "tt_025C_1v80" / "dalint__tt_025C_1v80.lib"
+# the committed sample with xnor3_1, which it leaves out, put back from its left-out model
+SAMPLE = sample_with_left_out()
 
 
 @pytest.mark.parametrize("case", cases("findings.toml"))

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import sample_with_left_out
 from dalint import causes, findings
 from dalint.findings import (CLASSES, INDEX_TOLERANCE, Bounds, FindingsError, History, Units, cell_findings,
                              class_errors, match_index, when_key)
@@ -20,7 +21,8 @@ from dalint.qa import read_limits
 
 TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
-SAMPLE = ROOT / "liberty" / "tt_025C_1v80" / "dalint__tt_025C_1v80.lib"
+# xnor3_1 is left out of the committed sample, and these tests need it beside the written cells
+SAMPLE = sample_with_left_out()
 TT = parse_corner("tt_025C_1v80")
 
 

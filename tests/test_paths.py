@@ -12,6 +12,8 @@ from dalint.qa import PATH_MISSES
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "paths" / "cases.toml"
 PENDING = ROOT / "signoff" / "pending"
+# how far a listed miss may move before its row and pending figure must be measured again, in points
+LISTED_DRIFT_PCT = 1.0
 
 
 @pytest.fixture(scope="module")
@@ -29,6 +31,8 @@ def test_path_under_fanout_within_bound(case, netlists, tmp_path):
             f"{verdict['ngspice'] * 1e12:.1f} ps, {100 * verdict['error']:+.1f} %")
     if case.listed:
         assert abs(verdict["error"]) > BOUND, f"{text}, which holds, so the row must no longer name {case.listed}"
+        assert abs(100 * verdict["error"] - case.listed_error) <= LISTED_DRIFT_PCT, (
+            f"{text}, where the row lists {case.listed_error:+.2f} %")
         pytest.xfail(f"listed miss, {case.listed}: {text}")
     assert abs(verdict["error"]) <= BOUND, text
 
@@ -39,6 +43,7 @@ def test_a_listed_row_is_of_a_cell_left_out_and_timed_on_its_model():
     for case in listed:
         assert case.full_cell in PATH_MISSES, case.name
         assert listing(f"cell:{case.full_cell}/{case.corner}/paths", rows) == case.listed, case.name
+        assert f"{case.listed_error:.2f} %" in rows[case.listed], f"{case.name}: the pending row lacks its error"
         assert Path(case.library).parts[:2] == ("liberty", "left_out"), case.name
     # a cell left out with no row that misses has passed, and goes back into the written library
     assert {case.full_cell for case in listed} == set(PATH_MISSES)
@@ -78,9 +83,13 @@ def test_each_timed_net_carries_its_fanout():
     ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate='B'\n"
      "stages=1\nfanout=1\ninput_edge='rise'\n", "PIN=0"),
     ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate=''\n"
-     "stages=1\nfanout=1\ninput_edge='rise'\nlisted='spec:x'\n", "listed"),
+     "stages=1\nfanout=1\ninput_edge='rise'\nlisted='spec:x'\nlisted_error_pct=-12.0\n", "listed"),
     ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate=''\n"
-     "stages=1\nfanout=1\ninput_edge='rise'\nlisted=1\n", "listed"),
+     "stages=1\nfanout=1\ninput_edge='rise'\nlisted=1\nlisted_error_pct=-12.0\n", "listed"),
+    ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate=''\n"
+     "stages=1\nfanout=1\ninput_edge='rise'\nlisted='cell:x/*/paths'\n", "come together"),
+    ("[[case]]\nname='x'\ncorner='tt_025C_1v80'\nlibrary='x'\ncell='clkinv_8'\ninput='A'\noutput='Y'\nstate=''\n"
+     "stages=1\nfanout=1\ninput_edge='rise'\nlisted='cell:x/*/paths'\nlisted_error_pct='big'\n", "percentage"),
 ])
 def test_garbled_case_is_refused(tmp_path, text, words):
     path = tmp_path / "cases.toml"

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import sample_with_left_out
 from dalint import report as report_module
 from dalint.checks import findings as second
 from dalint.checks.findings import failure_text, second_source, worst_rows
@@ -16,7 +17,8 @@ from dalint.liberty.read import read_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = parse_corner("tt_025C_1v80")
-SAMPLE = ROOT / "liberty" / CORNER.name / f"dalint__{CORNER.name}.lib"
+# xnor3_1 is left out of the committed sample, and these tests need it beside the written cells
+SAMPLE = sample_with_left_out()
 CASES = Path(__file__).parent / "cases" / "findings"
 CELLS = ("clkinv_8", "xnor3_1", "nor4b_4")
 

@@ -347,6 +347,7 @@ stages = 1
 fanout = 16
 input_edge = "rise"
 listed = "cell:sky130_fd_sc_hd__xnor3_1/*/paths"
+listed_error_pct = -11.62
 
 [[case]]
 name = "xnor3_1 C fanout 16, A=0 B=1, falling input"
@@ -396,6 +397,7 @@ stages = 1
 fanout = 32
 input_edge = "rise"
 listed = "cell:sky130_fd_sc_hd__xnor3_1/*/paths"
+listed_error_pct = -21.68
 
 [[case]]
 name = "xnor3_1 C fanout 32, A=0 B=1, falling input"

@@ -62,7 +62,7 @@ Last, every cell is timed as a chain. An open chain of eleven stages through the
 
 The chains run at a fanout of one. Paths under real fanout are timed by the unit tests (`tests/test_paths.py`, rows in `tests/cases/paths/cases.toml`) on the committed libraries: a kit `inv_2` from a 53 ps ramp drives the first stage, every net carries real input pins of the same cell, pin and side state, outputs off the path carry 0.5 fF, and OpenSTA, given the slew that ngspice shows at the first input, must come within 10 % of ngspice on the whole path. The rows cover `a2bb2oi_1` B2 at a fanout of 3, 5 and 8, `xnor3_1` C in both its state classes at a fanout of 3, 8, 12, 16 and 32 (5 as well at A != B) and as 11-stage chains, `clkinv_8` chains of 11 stages at a fanout of 4, 6 and 8 at ss_n40C_1v28, and single stages of `clkinv_8`, `a2bb2oi_1` B1 and `mux2i_2` A1 and S at a fanout of 3. The `a2bb2oi_1` and `mux2i_2` rows read `liberty/six/`, the library that `make qa` writes, which CI does not build again.
 
-`xnor3_1` is left out of every written library, because no one capacitance of its pin C holds these paths. C takes 2.82 fF of charge at A = B and 4.21 fF at A != B, and a slow edge into C at A != B lets more of that charge arrive before the midpoint. At a fanout of 32 with A=0 B=1 a rising C reads 21.7 % fast, and a figure large enough to hold it puts the A=0 B=0 rows more than 20 % slow. `dalint qa` still characterises and gates such a cell, named in `PATH_MISSES` of `dalint/qa.py`, and writes its model to `build/left_out/CORNER/` alone, and each run lists it under `cell:CELL/CORNER/paths`. The `xnor3_1` rows are timed on that model, committed as `liberty/left_out/tt_025C_1v80/`. A row that misses names its `signoff/pending` row under `listed` and is an expected failure, and it fails the tests once it holds, so the cell goes back into the library when its model passes.
+`xnor3_1` is left out of every written library, because no one capacitance of its pin C holds these paths. C takes 2.82 fF of charge at A = B and 4.21 fF at A != B, and a slow edge into C at A != B lets more of that charge arrive before the midpoint. At a fanout of 32 with A=0 B=1 a rising C reads 21.7 % fast, and a figure large enough to hold it puts the A=0 B=0 rows more than 20 % slow. `dalint qa` still characterises and gates such a cell (named in `PATH_MISSES` of `dalint/qa.py`), but writes it to a library of its own, `build/left_out/CORNER/dalint_left_out__CORNER.lib`, which is read back and checked from its file as the written library is, and each run lists the cell under `cell:CELL/CORNER/paths`. No chain is run for it. The `xnor3_1` path and loaded rows and the SDF tests that need `xnor3_1` use that model, committed as `liberty/left_out/tt_025C_1v80/`. A row that misses names its `signoff/pending` row under `listed`, with its error under `listed_error_pct`, and is an expected failure. It fails the tests once it holds or once its error moves by more than one point, so the row and its listed figure stay true.
 
 Energy through real loads is checked the same way (`tests/test_loaded.py`, rows in `tests/cases/loaded/cases.toml`): a kit `inv_2` on a supply of its own drives a string of cells that drive each other, with 2 fF of wire on every net, and VDD times the charge of the cells' supplies and of the tie that holds side inputs high must come within 2 % of what the library books as a power tool books it (see `doc/power.rst`).
 
