@@ -21,7 +21,7 @@ For each edge of the toggle run,
 
    E_internal = E_supply - E_input_share - C_L VDD (V_end - V_start) - E_leakage
 
-``E_supply`` is VDD times the charge ``VPWR`` and ``VPB`` deliver between the edge's start and the next mark. The load term is taken on rising outputs only and from the output's own levels at the marks, so it is exact when a window ends short of the rail, and a falling output takes nothing from the supply. ``E_leakage`` is the leakage of the old vector up to the middle of the input ramp and of the new vector after it. ``E_input_share`` is the sum of the input pin's own hidden groups whose ``when`` holds in the event's state, which is what an STA power tool adds for the same toggle. Our hidden groups sit on holding states only, so the share is zero on every switching event, but the code computes it from the ``when`` strings. The pin-charge groups below are not taken off, because they book charge that the driver's supply gives and the bench's supply never sees.
+``E_supply`` is VDD times the charge that ``VPWR``, ``VPB`` and the source of every side input held high deliver between the edge's start and the next mark. A side input held high is counted because in a real circuit its driver's supply gives that charge when the edge moves the cell's inner nodes. The load term is taken on rising outputs only and from the output's own levels at the marks, so it is exact when a window ends short of the rail, and a falling output takes nothing from the supply. ``E_leakage`` is the leakage of the old vector up to the middle of the input ramp and of the new vector after it. ``E_input_share`` is the sum of the input pin's own hidden groups whose ``when`` holds in the event's state, which is what an STA power tool adds for the same toggle. Our hidden groups sit on holding states only, so the share is zero on every switching event, but the code computes it from the ``when`` strings. The pin-charge groups below are not taken off, because they book charge that the driver's supply gives and the bench's supply never sees.
 
 Each sensitizing state gets one ``internal_power`` group with ``related_pin`` and ``when``. ``rise_power`` holds the energy of an output rise without the load's C_L VDD^2 and ``fall_power`` that of an output fall. Every table of an arc, both edges of every state, is indexed by input slew and output load on the arc's own energy index, described below. The toggle bench runs on that index and also on the two timing grids of the arc, whose points give the repeated-edge tables.
 
@@ -86,7 +86,7 @@ After writing, the gate runs again on the file, read back. Interpolating in load
 Energy balance
 --------------
 
-The bookkeeping is checked against raw supply charge. One transient a cell plays a fixed-seed sequence of bursts, each of which moves the side pins, toggles one pin twice without booking, and then books three more edges, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. Rises outnumber falls two to one, and every third burst is a held toggle where the cell has holding states. VDD times the charge of ``VPWR`` and ``VPB`` over the booked intervals, and of the input sources on the booked input rises (which a driving cell's supply would give), must lie within 2 % of what the written library, read back, books for the same edges: C_L VDD^2 per output rise, ``rise_capacitance`` VDD^2 per input rise, the internal energy of every group that holds, the hidden and pin-charge energy of the input's groups that hold, and leakage over time. The balance uses the raw charge, never the code that made the tables. The bench and its booking are described in ``doc/simulation.rst``.
+The bookkeeping is checked against raw supply charge. One transient a cell plays a fixed-seed sequence of bursts, each of which moves the side pins, toggles one pin twice without booking, and then books three more edges, so every booked edge follows the opposite edge of the same pin in the same state, as on the toggle bench. Rises outnumber falls two to one, and every third burst is a held toggle where the cell has holding states. VDD times the charge of ``VPWR``, ``VPB`` and the sources of the inputs held high over the booked intervals, and of the moving input's source on the booked input rises (each of which a driving cell's supply would give), must lie within 2 % of what the written library, read back, books for the same edges: C_L VDD^2 per output rise, ``rise_capacitance`` VDD^2 per input rise, the internal energy of every group that holds, the hidden and pin-charge energy of the input's groups that hold, and leakage over time. The balance uses the raw charge, never the code that made the tables. The bench and its booking are described in ``doc/simulation.rst``.
 
 On the CI sample the balance reads +0.07 % (``clkinv_8``, 7292.1 fJ), +0.07 % (``xnor3_1``, 1721.5 fJ) and -0.13 % (``nor4b_4``, 1610.0 fJ), +0.04 % on ``nor4b_4`` at ``tt_100C_1v80``, and -0.01 % and +0.06 % on ``clkinv_8`` at ``ss_n40C_1v28`` and ``ff_n40C_1v95`` (``dalint qa`` runs with the code of commit 3640220).
 
