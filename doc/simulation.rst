@@ -213,7 +213,7 @@ Every input of the cell is driven by its own copy of the kit's ``inv_1``, throug
 
 The written figure is found by delay matching (the thesis, section 3.1.2). The ``inv_1`` first drives fourteen capacitors from 0.25 fF to 64 fF, which gives a delay against load curve per edge at its output. The delay into the pin is taken in every sensitizing state, and the capacitance at which the ``inv_1`` alone shows the slowest of those delays is written as ``rise_capacitance`` or ``fall_capacitance``. ``capacitance`` is the mean of the two. The rule is the same for every pin, edge and corner.
 
-We write the load that the driver's delay sees, because that is what a fanout of real pins puts on a path, and we take it in the pin's slowest state, as the default timing group takes the slowest state. A pin whose load depends on its state would otherwise read fast under a large fanout in its heavier state: ``xnor3_1`` C draws 2.82 fF of charge when A=B and 4.21 fF when A!=B, and with the mean over states a stage at A!=B driving eight C pins read 12 % fast. The written figure is what the timed paths under fanout of ``tests/test_paths.py`` are judged with. For ``xnor3_1`` C no figure holds both state classes up to the load that X allows (154.7 fF, about 44 C pins), because a slow edge into the pins brings more of the A!=B state's charge inside the delay. With 3.461 fF a stage at A=0 B=1 driving 16 and 32 C pins on a rising C reads -11.6 % and -21.7 %, while the A=0 B=0 stage on a falling C reads +9.6 % at 16. A figure of 3.55 fF holds the first at 16 (-9.8 %) and moves the second to +11.6 %, and 4.2 fF still reads -6.9 % at 32 against +26.5 % (trial copies of the ``make qa`` library of commit 5f1f83d with only that figure changed). ``xnor3_1`` is therefore left out of the written library (README, How a cell is characterised).
+We write the load that the driver's delay sees, because that is what a fanout of real pins puts on a path, and we take it in the pin's slowest state, as the default timing group takes the slowest state. A pin whose load depends on its state would otherwise read fast under a large fanout in its heavier state: ``xnor3_1`` C draws 2.82 fF of charge when A=B and 4.21 fF when A!=B, and with the mean over states a stage at A!=B driving eight C pins read 12 % fast. The written figure is what the timed paths under fanout of ``tests/test_paths.py`` are judged with. For ``xnor3_1`` C no figure holds both state classes up to the load that X allows (154.7 fF, about 44 C pins), because a slow edge into the pins brings more of the A!=B state's charge inside the delay. With 3.461 fF a stage at A=0 B=1 driving 16 and 32 C pins on a rising C reads -11.6 % and -21.7 %, while the A=0 B=0 stage on a falling C reads +9.6 % at 16. A figure of 3.55 fF holds the first at 16 (-9.8 %) and moves the second to +11.6 %, and 4.2 fF still reads -6.9 % at 32 against +26.5 % (trial copies of the ``make qa`` library of commit 5f1f83d with only that figure changed). At ``ff_n40C_1v95`` the A=0 B=1 rows on a rising C read -22.2 % and -27.8 % at 16 and 32, and at ``ss_n40C_1v28`` all eight rows hold (-1.8 % to +9.2 %), in a probe on the models of ``dalint qa xnor3_1 --corner ss_n40C_1v28,ff_n40C_1v95`` at commit 0c5c6bb. ``xnor3_1`` is therefore left out of the written library at every corner, so that every corner's library holds the same cells (README, How a cell is characterised).
 
 The charge over the whole swing is measured on the same runs, in every state of the pin, and reported beside the written figure in ``qa.json`` (``charge_ff`` holds the largest, ``charge_by_state_ff`` every state). It differs from the written figure, because part of a high-Vt PMOS's gate charge and the load's gate-drain charge arrive after the driver has passed 50 % (``clkinv_8`` A fall 15.86 fF against 22.15 fF at tt_025C_1v80), and because a holding state moves no gate-drain charge at all. A power tool books the pin's switching energy from the written figure, so each state's difference is written on the pin as energy (``doc/power.rst``, Pin charge).
 
