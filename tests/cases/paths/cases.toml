@@ -434,3 +434,56 @@ state = "A=0 B=0"
 stages = 1
 fanout = 32
 input_edge = "fall"
+
+# The heaviest loads X allows: 44 C pins on the classes whose loads rise (rise_capacitance) and 49 on those
+# whose loads fall (fall_capacitance)
+
+[[case]]
+name = "xnor3_1 C fanout 44, A=0 B=1, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 1
+fanout = 44
+input_edge = "rise"
+listed = "cell:sky130_fd_sc_hd__xnor3_1/*/paths"
+listed_error_pct = -25.93
+
+[[case]]
+name = "xnor3_1 C fanout 44, A=0 B=0, falling input"
+corner = "tt_025C_1v80"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=0"
+stages = 1
+fanout = 44
+input_edge = "fall"
+
+[[case]]
+name = "xnor3_1 C fanout 49, A=0 B=1, falling input"
+corner = "tt_025C_1v80"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=1"
+stages = 1
+fanout = 49
+input_edge = "fall"
+
+[[case]]
+name = "xnor3_1 C fanout 49, A=0 B=0, rising input"
+corner = "tt_025C_1v80"
+library = "liberty/left_out/tt_025C_1v80/dalint_left_out__tt_025C_1v80.lib"
+cell = "xnor3_1"
+input = "C"
+output = "X"
+state = "A=0 B=0"
+stages = 1
+fanout = 49
+input_edge = "rise"

@@ -13,7 +13,7 @@ make qa        # install, extract the default cells, run the main job (six cells
 make test      # install, unit tests, the CI sample through dalint qa and signoff
 ```
 
-`make qa` writes `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib`, one fragment per cell under `build/fragments/`, and the reports under `build/reports/tt_025C_1v80/`, among them the findings against the shipped tables (`findings.csv`, `findings.md`, `bias.json` with the kit's signed medians, and `histograms/`). Each fragment is a library of its own (`dalint__tt_025C_1v80__CELL`) with our header, the templates its tables use and the one cell, so a cell designer can read it alone into OpenSTA or Yosys. CI reads every fragment, as it reads the libraries, and fails on any error or warning. `make test` is what `.ci/run` calls.
+`make qa` writes `build/lib/tt_025C_1v80/dalint__tt_025C_1v80.lib`, one fragment per cell under `build/fragments/`, and the reports under `build/reports/tt_025C_1v80/`, among them the findings against the shipped tables (`findings.csv`, `findings.md`, `bias.json` with the kit's signed medians, and `histograms/`). Each fragment is a library of its own (`dalint__tt_025C_1v80__CELL`) with our header, the templates its tables use and the one cell, so a cell designer can read it alone into OpenSTA or Yosys. A cell left out for its paths (`xnor3_1`) goes to `build/left_out/tt_025C_1v80/` instead, and the run ends `QA OPEN` on its listed rows. CI reads every fragment, as it reads the libraries, and fails on any error or warning. `make test` is what `.ci/run` calls.
 
 `make corners` runs the six default cells at all 16 kit corners in one run and signs the 16 libraries off with a configuration written for the run (`build/corners/dalint_corners.toml`). signoff's arcs check runs on every corner's library as well, including a corner that its kit median leaves out of that configuration, and `build/reports/corners.md` then holds one row per corner with its arcs verdict and the kit's signed bias. That configuration holds no `[models] waveform` yet, so its signoff runs drive a straight ramp (`spec:corners-waveform` in `signoff/pending`). `CELLS` and `CORNERS` narrow it, as in `make corners CELLS="clkinv_8 xnor3_1 nor4b_4" CORNERS=ss_n40C_1v28,ff_100C_1v95`. See `doc/corners.rst`.
 
@@ -60,7 +60,7 @@ Before the chains are timed, every shipped table entry of each cell is compared 
 
 Last, every cell is timed as a chain. An open chain of eleven stages through the arc a ring of that cell would use (for a cell outside the six default ones, its first inverting arc in its first sensitizing state, or its first arc where none inverts) is simulated whole in ngspice, once with no wire and once with 2 fF a stage. The chains and the energy balance simulate in the same pool as the cells, since neither needs the written library until it is judged. OpenSTA times the same chain from our written library, with the wires as SPEF and the side inputs under case analysis, and its path delay must lie within 10 % of ngspice for a rising and a falling input. OpenSTA then writes the chain's SDF (with `CONDELSE` for the default arc of a pin pair that has `COND` entries) and reads it back, and every path must come back within one SDF unit a stage. A chain that misses, or that cannot be judged, makes `dalint qa` exit 1.
 
-The chains run at a fanout of one. Paths under real fanout are timed by the unit tests (`tests/test_paths.py`, rows in `tests/cases/paths/cases.toml`) on the committed libraries: a kit `inv_2` from a 53 ps ramp drives the first stage, every net carries real input pins of the same cell, pin and side state, outputs off the path carry 0.5 fF, and OpenSTA, given the slew that ngspice shows at the first input, must come within 10 % of ngspice on the whole path. The rows cover `a2bb2oi_1` B2 at a fanout of 3, 5 and 8, `xnor3_1` C in both its state classes at a fanout of 3, 8, 12, 16 and 32 (5 as well at A != B) and as 11-stage chains, `clkinv_8` chains of 11 stages at a fanout of 4, 6 and 8 at ss_n40C_1v28, and single stages of `clkinv_8`, `a2bb2oi_1` B1 and `mux2i_2` A1 and S at a fanout of 3. The `a2bb2oi_1` and `mux2i_2` rows read `liberty/six/`, the library that `make qa` writes, which CI does not build again.
+The chains run at a fanout of one. Paths under real fanout are timed by the unit tests (`tests/test_paths.py`, rows in `tests/cases/paths/cases.toml`) on the committed libraries: a kit `inv_2` from a 53 ps ramp drives the first stage, every net carries real input pins of the same cell, pin and side state, outputs off the path carry 0.5 fF, and OpenSTA, given the slew that ngspice shows at the first input, must come within 10 % of ngspice on the whole path. The rows cover `a2bb2oi_1` B2 at a fanout of 3, 5 and 8, `xnor3_1` C in both its state classes at a fanout of 3, 8, 12, 16 and 32 and at the most pins X allows (44 on a rising load, 49 on a falling one; 5 as well at A != B) and as 11-stage chains, `clkinv_8` chains of 11 stages at a fanout of 4, 6 and 8 at ss_n40C_1v28, and single stages of `clkinv_8`, `a2bb2oi_1` B1 and `mux2i_2` A1 and S at a fanout of 3. The `a2bb2oi_1` and `mux2i_2` rows read `liberty/six/`, the library that `make qa` writes, which CI does not build again.
 
 `xnor3_1` is left out of every written library, because no one capacitance of its pin C holds these paths. C takes 2.82 fF of charge at A = B and 4.21 fF at A != B, and a slow edge into C at A != B lets more of that charge arrive before the midpoint. At a fanout of 32 with A=0 B=1 a rising C reads 21.7 % fast, and a figure large enough to hold it puts the A=0 B=0 rows more than 20 % slow. `dalint qa` still characterises and gates such a cell (named in `PATH_MISSES` of `dalint/qa.py`), but writes it to a library of its own, `build/left_out/CORNER/dalint_left_out__CORNER.lib`, which is read back and checked from its file as the written library is, and each run lists the cell under `cell:CELL/CORNER/paths`. No chain is run for it. The `xnor3_1` path and loaded rows and the SDF tests that need `xnor3_1` use that model, committed as `liberty/left_out/tt_025C_1v80/`. A row that misses names its `signoff/pending` row under `listed`, with its error under `listed_error_pct`, and is an expected failure. It fails the tests once it holds or once its error moves by more than one point, so the row and its listed figure stay true.
 

@@ -1,8 +1,8 @@
 # Ring predictions
 
-Made by `dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt` at commit b64bd17, with `--wire-cap` not given. Each ring is predicted from the shipped tables, our first-edge tables and our periodic tables, and simulated as a transistor ring. The period from the periodic tables must lie within 10 % of the transistor ring. The other figures are reported and not gated.
+Made by `dalint ring predict build/rings/tt_025C_1v80/rings.csv --process tt` at commit 973dd25, with `--wire-cap` not given. Each ring is predicted from the shipped tables, our first-edge tables and our periodic tables, and simulated as a transistor ring. The period from the periodic tables must lie within 10 % of the transistor ring. The other figures are reported and not gated.
 
-6 rows, 6 predicted, 6 passed.
+4 rows, 4 predicted, 4 passed.
 
 ## Rings
 
@@ -32,31 +32,7 @@ Gate (periodic tables against the transistor ring): +3.55 % against a bound of 1
 
 Gate (periodic tables against the transistor ring): +3.84 % against a bound of 10 %, pass.
 
-### line 4: xnor3_1 A->X B=0 C=0, 11 stages, wire 0 fF from the row, tt_025C_1v80
-
-| prediction | period (ps) | frequency (MHz) | error (%) | energy per cycle (fJ) | current per stage (uA) | error (%) |
-|---|---|---|---|---|---|---|
-| row | | 125.210 | | | 7.2932 | |
-| shipped tables | 7980.17 | 125.311 | +0.08 | 1041.955 | 6.5943 | -9.58 |
-| first-edge tables | 8171.14 | 122.382 | -2.26 | 1152.900 | 7.1260 | -2.29 |
-| periodic tables | 8169.15 | 122.412 | -2.23 | 1152.905 | 7.1277 | -2.27 |
-| transistor ring | 7986.59 | 125.210 | +0.00 | 1153.313 | 7.2932 | +0.00 |
-
-Gate (periodic tables against the transistor ring): +2.29 % against a bound of 10 %, pass.
-
-### line 5: xnor3_1 A->X B=0 C=0, 11 stages, wire 2 fF from the row, tt_025C_1v80
-
-| prediction | period (ps) | frequency (MHz) | error (%) | energy per cycle (fJ) | current per stage (uA) | error (%) |
-|---|---|---|---|---|---|---|
-| row | | 116.710 | | | 7.2163 | |
-| shipped tables | 8527.06 | 117.274 | +0.48 | 1128.892 | 6.6863 | -7.34 |
-| first-edge tables | 8757.11 | 114.193 | -2.16 | 1224.317 | 7.0610 | -2.15 |
-| periodic tables | 8755.94 | 114.208 | -2.14 | 1224.320 | 7.0620 | -2.14 |
-| transistor ring | 8568.25 | 116.710 | +0.00 | 1224.260 | 7.2163 | +0.00 |
-
-Gate (periodic tables against the transistor ring): +2.19 % against a bound of 10 %, pass.
-
-### line 6: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 0 fF from the row, tt_025C_1v80
+### line 4: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 0 fF from the row, tt_025C_1v80
 
 | prediction | period (ps) | frequency (MHz) | error (%) | energy per cycle (fJ) | current per stage (uA) | error (%) |
 |---|---|---|---|---|---|---|
@@ -68,7 +44,7 @@ Gate (periodic tables against the transistor ring): +2.19 % against a bound of 1
 
 Gate (periodic tables against the transistor ring): +0.56 % against a bound of 10 %, pass.
 
-### line 7: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 2 fF from the row, tt_025C_1v80
+### line 5: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 2 fF from the row, tt_025C_1v80
 
 | prediction | period (ps) | frequency (MHz) | error (%) | energy per cycle (fJ) | current per stage (uA) | error (%) |
 |---|---|---|---|---|---|---|
@@ -86,10 +62,8 @@ Gate (periodic tables against the transistor ring): +0.48 % against a bound of 1
 |---|---|---|---|---|
 | 2 | clkinv_8 A->Y, wire 0 fF | 881.77 | 851.50 | +3.55 % against a bound of 10 %, pass |
 | 3 | clkinv_8 A->Y, wire 2 fF | 935.16 | 900.56 | +3.84 % against a bound of 10 %, pass |
-| 4 | xnor3_1 A->X B=0 C=0, wire 0 fF | 8169.15 | 7986.59 | +2.29 % against a bound of 10 %, pass |
-| 5 | xnor3_1 A->X B=0 C=0, wire 2 fF | 8755.94 | 8568.25 | +2.19 % against a bound of 10 %, pass |
-| 6 | nor4b_4 A->Y B=0 C=0 D_N=1, wire 0 fF | 3780.84 | 3759.69 | +0.56 % against a bound of 10 %, pass |
-| 7 | nor4b_4 A->Y B=0 C=0 D_N=1, wire 2 fF | 4058.56 | 4039.13 | +0.48 % against a bound of 10 %, pass |
+| 4 | nor4b_4 A->Y B=0 C=0 D_N=1, wire 0 fF | 3780.84 | 3759.69 | +0.56 % against a bound of 10 %, pass |
+| 5 | nor4b_4 A->Y B=0 C=0 D_N=1, wire 2 fF | 4058.56 | 4039.13 | +0.48 % against a bound of 10 %, pass |
 
 ## Error split
 
@@ -133,45 +107,7 @@ Periodic prediction 935.16 ps against 900.56 ps, +3.84 %; first-edge prediction 
 | rise | 34.17 | 17.887 | 32.28 | 40.62 | 41.08 | 41.09 | 41.09 | 40.84 | 39.43 |
 | fall | 27.78 | 24.461 | 30.30 | 44.40 | 44.81 | 44.81 | 44.81 | 43.19 | 42.54 |
 
-### line 4: xnor3_1 A->X B=0 C=0, 11 stages, wire 0 fF from the row, tt_025C_1v80
-
-Periodic prediction 8169.15 ps against 7986.59 ps, +2.29 %; first-edge prediction at the same slews 8170.79 ps, +2.31 %. Largest part: waveform shape.
-
-| part | ps of period | % of period |
-|---|---|---|
-| table | -29.75 | -0.37 |
-| interval between edges | -1.26 | -0.02 |
-| pin capacitance | -4.38 | -0.05 |
-| waveform shape | +221.23 | +2.77 |
-| remainder (silicon and models for a measured row) | -3.28 | -0.04 |
-| first-edge table (beside) | -28.49 | -0.36 |
-| history (beside) | +0.38 | +0.00 |
-
-| input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | first_edge (ps) | bench_interval (ps) | ring_interval (ps) | next_stage (ps) | driven (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | 55.46 | 1.969 | 56.38 | 373.09 | 374.28 | 374.33 | 374.33 | 374.69 | 372.17 |
-| fall | 69.71 | 2.244 | 72.47 | 369.56 | 371.11 | 371.03 | 371.14 | 371.17 | 353.59 |
-
-### line 5: xnor3_1 A->X B=0 C=0, 11 stages, wire 2 fF from the row, tt_025C_1v80
-
-Periodic prediction 8755.94 ps against 8568.25 ps, +2.19 %; first-edge prediction at the same slews 8756.86 ps, +2.20 %. Largest part: waveform shape.
-
-| part | ps of period | % of period |
-|---|---|---|
-| table | -42.10 | -0.49 |
-| interval between edges | -0.61 | -0.01 |
-| pin capacitance | -4.27 | -0.05 |
-| waveform shape | +237.41 | +2.77 |
-| remainder (silicon and models for a measured row) | -2.73 | -0.03 |
-| first-edge table (beside) | -40.57 | -0.47 |
-| history (beside) | -0.61 | -0.01 |
-
-| input edge | slew (ps) | load (fF) | real input slew (ps) | table (ps) | first_edge (ps) | bench_interval (ps) | ring_interval (ps) | next_stage (ps) | driven (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | 75.71 | 3.969 | 77.12 | 401.45 | 403.42 | 403.47 | 403.47 | 403.71 | 401.19 |
-| fall | 78.51 | 4.244 | 80.53 | 394.54 | 396.34 | 396.36 | 396.41 | 396.55 | 377.49 |
-
-### line 6: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 0 fF from the row, tt_025C_1v80
+### line 4: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 0 fF from the row, tt_025C_1v80
 
 Periodic prediction 3780.84 ps against 3759.69 ps, +0.56 %; first-edge prediction at the same slews 4121.35 ps, +9.62 %. Largest part: waveform shape.
 
@@ -190,7 +126,7 @@ Periodic prediction 3780.84 ps against 3759.69 ps, +0.56 %; first-edge predictio
 | rise | 219.58 | 7.384 | 236.69 | 81.87 | 82.15 | 82.11 | 82.13 | 82.34 | 85.34 |
 | fall | 64.41 | 8.603 | 66.16 | 261.84 | 293.04 | 262.15 | 264.42 | 264.66 | 254.74 |
 
-### line 7: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 2 fF from the row, tt_025C_1v80
+### line 5: nor4b_4 A->Y B=0 C=0 D_N=1, 11 stages, wire 2 fF from the row, tt_025C_1v80
 
 Periodic prediction 4058.56 ps against 4039.13 ps, +0.48 %; first-edge prediction at the same slews 4396.29 ps, +8.84 %. Largest part: waveform shape.
 
