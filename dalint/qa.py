@@ -44,8 +44,8 @@ DEFAULT_CELLS = ["a2bb2oi_1", "mux2i_2", "fa_1", "xnor3_1", "nor4b_4", "clkinv_8
 DEFAULT_CORNER = "tt_025C_1v80"
 
 # Cells whose written model misses the timed paths under fanout of tests/test_paths.py, which no run of
-# dalint qa times. They are characterised and gated like the rest at every corner, but their fragment goes to
-# build/left_out/CORNER/ and not into the written or the periodic library.
+# dalint qa times. They are characterised and gated like the rest at every corner, but go into a library of
+# their own under build/left_out/CORNER/, never into the written or the periodic library.
 PATH_MISSES = {
     f"{CELL_PREFIX}xnor3_1": "no one rise_capacitance of C holds the paths into C at A=B and at A!=B, because "
                              "C takes more of its charge before the midpoint of a slow edge at A!=B alone",
